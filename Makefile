@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIG := signoff/dilinkscan.toml
+CORNER ?= tt
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: lane wck channel unit test signoff bench clean
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+wck:
+	signoff sim $(CONFIG) wck --corner $(CORNER)
+	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+channel:
+	$(PYTHON) -m dilinkscan.channel --out circuits/channel.sp --plot doc/channel_loss.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	  echo "pending list:"; cat signoff/pending; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,454 @@
+"""Multiple-edge-response model of the DQ bit at the slicer input.
+
+We follow Hybrid Statistical and Time-Domain Simulation Methodology for
+High-speed Links, Section III.A, with edges of second order. Waveforms are
+sampled uniformly, spu samples a UI, and bit n of every line launches at
+sample start + n * spu.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from dilinkscan.measure import decision_margin, eye_height_after_dfe, sample
+
+# thr_code order, each with the (phase, previous bit) it sees
+SLICERS = ("even+", "even-", "odd+", "odd-")
+SLICER_CLASS = {"even+": (0, 1), "even-": (0, 0), "odd+": (1, 1), "odd-": (1, 0)}
+DELAY_CODES = 128
+THRESHOLD_CODES = 64
+
+
+@dataclass
+class VictimEdges:
+    level: float
+    rise_00: np.ndarray
+    rise_10: np.ndarray
+    fall_11: np.ndarray
+    fall_01: np.ndarray
+    residual_rms: float
+    spu: int
+
+
+@dataclass
+class AggressorEdges:
+    rise: list
+    fall: list
+    level: float
+    residual_rms: float
+    spu: int
+
+
+@dataclass
+class Samples:
+    index: np.ndarray
+    instants: np.ndarray
+    values: np.ndarray
+    bits: np.ndarray
+    previous: np.ndarray
+
+    @property
+    def phase(self):
+        return self.index % 2
+
+
+@dataclass
+class Opening:
+    lo: float
+    hi: float
+
+    @property
+    def centre(self):
+        return 0.5 * (self.lo + self.hi)
+
+    @property
+    def half(self):
+        return 0.5 * (self.lo - self.hi)
+
+
+@dataclass
+class Training:
+    delay_code: int
+    threshold_codes: tuple
+    eye_height: float
+    decision_margin: float
+    worst_half_opening: np.ndarray
+    openings: dict
+
+
+# input checks
+
+def _count(value, name, smallest):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} {value!r} is not an integer")
+    if value < smallest:
+        raise ValueError(f"{name} {value} is below {smallest}")
+    return int(value)
+
+
+def _waveform(v):
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or v.size == 0:
+        raise ValueError(f"waveform of shape {v.shape} is not a trace")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("waveform holds a non-finite value")
+    return v
+
+
+def _bits(bits, name):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2:
+        raise ValueError(f"{name} is not a sequence of at least two bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return bits.astype(np.int8)
+
+
+def _covers(bits, name, spu, start, count):
+    if start + len(bits) * spu < count:
+        raise ValueError(f"{name} has {len(bits)} bits, which end at sample "
+                         f"{start + len(bits) * spu} before the {count} samples")
+
+
+# transitions
+
+def victim_transitions(bits):
+    """Launch bit numbers of rise_00, rise_10, fall_11, fall_01.
+
+    The line is taken as settled at bits[0] before the sequence, so bit 1 is
+    the first that can switch and it sees b[-1] = b[0].
+    """
+    b = np.asarray(bits, dtype=np.int8)
+    before = np.concatenate([b[:1], b[:-1]])
+    earlier = np.concatenate([b[:1], before[:-1]])
+    rise = (before == 0) & (b == 1)
+    fall = (before == 1) & (b == 0)
+    return {
+        "rise_00": np.flatnonzero(rise & (earlier == 0)),
+        "rise_10": np.flatnonzero(rise & (earlier == 1)),
+        "fall_11": np.flatnonzero(fall & (earlier == 1)),
+        "fall_01": np.flatnonzero(fall & (earlier == 0)),
+    }
+
+
+def aggressor_transitions(bits):
+    b = np.asarray(bits, dtype=np.int8)
+    before = np.concatenate([b[:1], b[:-1]])
+    return {
+        "rise": np.flatnonzero((before == 0) & (b == 1)),
+        "fall": np.flatnonzero((before == 1) & (b == 0)),
+    }
+
+
+# least squares
+
+def _solve_edges(v, launches, names, spu, start, length_ui):
+    """Starting level and one edge response for each list of launches.
+
+    A sample at phase r within its UI only sees edge samples of that same
+    phase, so each phase is its own small problem. The level and the held
+    tails are shared by every phase: we remove them per phase by projection,
+    solve for them from what is left, and then finish each phase.
+    """
+    count = len(v)
+    if start + length_ui * spu > count:
+        raise ValueError(f"waveform of {count} samples ends before {length_ui} UI "
+                         f"after the first launch at sample {start}")
+    responses = len(launches)
+    length = length_ui * spu
+    launches = [np.asarray(n, dtype=np.int64) for n in launches]
+
+    projected_shared = []
+    projected_values = []
+    solutions = []
+    for r in range(spu):
+        rows = np.arange((start + r) % spu, count, spu)
+        m = (rows - start - r) // spu
+
+        # The last free sample of each edge is also its tail
+        free = length_ui if r < spu - 1 else length_ui - 1
+        local = np.zeros((rows.size, responses * free))
+        shared = np.zeros((rows.size, 1 + responses))
+        shared[:, 0] = 1.0
+        for e, n in enumerate(launches):
+            row = n[:, None] + np.arange(free)[None, :] - m[0]
+            column = np.broadcast_to(e * free + np.arange(free), row.shape)
+            inside = row < rows.size
+            np.add.at(local, (row[inside], column[inside]), 1.0)
+            shared[:, 1 + e] = np.searchsorted(n, m - free, side="right")
+
+        if free:
+            solution, _, rank, _ = np.linalg.lstsq(local, np.column_stack([shared, v[rows]]), rcond=None)
+            if rank < local.shape[1]:
+                missing = [names[e] for e in range(responses)
+                           if np.linalg.matrix_rank(local[:, e * free:(e + 1) * free]) < free]
+                raise ValueError(f"bits do not excite {', '.join(missing) or 'the edges independently'} "
+                                 f"over {length_ui} UI (phase {r} of {spu})")
+            remainder = np.column_stack([shared, v[rows]]) - local @ solution
+        else:
+            solution = np.zeros((0, responses + 2))
+            remainder = np.column_stack([shared, v[rows]])
+        projected_shared.append(remainder[:, :-1])
+        projected_values.append(remainder[:, -1])
+        solutions.append((free, solution))
+
+    # level and tails
+    a = np.vstack(projected_shared)
+    y = np.concatenate(projected_values)
+    common, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < a.shape[1]:
+        raise ValueError("bits do not separate the level from the edge tails")
+
+    edges = np.zeros((responses, length))
+    for r, (free, solution) in enumerate(solutions):
+        phase = solution[:, -1] - solution[:, :-1] @ common
+        for e in range(responses):
+            edges[e, r:free * spu:spu] = phase[e * free:(e + 1) * free]
+    edges[:, -1] = common[1:]
+    return float(common[0]), edges
+
+
+def _synthesise(level, edges, launches, spu, start, count):
+    """Equation 2: shifted edge responses summed onto the starting level."""
+    steps = np.zeros(count)
+    for edge, n in zip(edges, launches):
+        change = np.diff(edge, prepend=0.0)
+        for launch in start + np.asarray(n, dtype=np.int64) * spu:
+            if launch >= count:
+                break
+            stop = min(launch + len(change), count)
+            steps[launch:stop] += change[:stop - launch]
+    return level + np.cumsum(steps)
+
+
+def extract_victim_edges(v, bits, spu, start, length_ui):
+    v = _waveform(v)
+    bits = _bits(bits, "bits")
+    spu = _count(spu, "spu", 1)
+    start = _count(start, "start", 0)
+    length_ui = _count(length_ui, "length_ui", 1)
+    _covers(bits, "bits", spu, start, len(v))
+
+    transitions = victim_transitions(bits)
+    names = list(transitions)
+    launches = list(transitions.values())
+    level, edges = _solve_edges(v, launches, names, spu, start, length_ui)
+    model = _synthesise(level, edges, launches, spu, start, len(v))
+    residual = float(np.sqrt(np.mean((v - model) ** 2)))
+    return VictimEdges(level, *edges, residual_rms=residual, spu=spu)
+
+
+def extract_aggressor_edges(v, aggressor_bits_list, spu, start, length_ui):
+    v = _waveform(v)
+    spu = _count(spu, "spu", 1)
+    start = _count(start, "start", 0)
+    length_ui = _count(length_ui, "length_ui", 1)
+    if len(aggressor_bits_list) == 0:
+        raise ValueError("no aggressor sequences")
+
+    names = []
+    launches = []
+    for i, bits in enumerate(aggressor_bits_list):
+        bits = _bits(bits, f"aggressor {i} bits")
+        _covers(bits, f"aggressor {i} bits", spu, start, len(v))
+        for kind, n in aggressor_transitions(bits).items():
+            names.append(f"aggressor {i} {kind}")
+            launches.append(n)
+
+    level, edges = _solve_edges(v, launches, names, spu, start, length_ui)
+    model = _synthesise(level, edges, launches, spu, start, len(v))
+    residual = float(np.sqrt(np.mean((v - model) ** 2)))
+    return AggressorEdges(rise=list(edges[0::2]), fall=list(edges[1::2]),
+                          level=level, residual_rms=residual, spu=spu)
+
+
+def superpose(victim, bits, aggressors, aggressor_bits_list, spu, start, count):
+    """Model waveform of `count` samples; aggressors may be None for quiet neighbours."""
+    bits = _bits(bits, "bits")
+    spu = _count(spu, "spu", 1)
+    start = _count(start, "start", 0)
+    count = _count(count, "count", 1)
+    if victim.spu != spu:
+        raise ValueError(f"victim edges were taken at {victim.spu} samples a UI, not {spu}")
+    _covers(bits, "bits", spu, start, count)
+
+    transitions = victim_transitions(bits)
+    edges = [victim.rise_00, victim.rise_10, victim.fall_11, victim.fall_01]
+    waveform = _synthesise(victim.level, edges, transitions.values(), spu, start, count)
+
+    # Neighbours add edges only, since their level is the quiet victim's own
+    if aggressors is None:
+        return waveform
+    if aggressors.spu != spu:
+        raise ValueError(f"aggressor edges were taken at {aggressors.spu} samples a UI, not {spu}")
+    if len(aggressor_bits_list) != len(aggressors.rise):
+        raise ValueError(f"{len(aggressor_bits_list)} aggressor sequences for "
+                         f"{len(aggressors.rise)} characterised aggressors")
+    for i, aggressor_bits in enumerate(aggressor_bits_list):
+        aggressor_bits = _bits(aggressor_bits, f"aggressor {i} bits")
+        _covers(aggressor_bits, f"aggressor {i} bits", spu, start, count)
+        transitions = aggressor_transitions(aggressor_bits)
+        waveform += _synthesise(0.0, [aggressors.rise[i], aggressors.fall[i]],
+                                [transitions["rise"], transitions["fall"]], spu, start, count)
+    return waveform
+
+
+# sampling and the DFE eye
+
+def bit_instants(even_instant, odd_instant, spu, count):
+    """Fractional sample index at which each of `count` bits is sampled.
+
+    even_instant is where clk_e samples bit 0 and odd_instant where clk_o
+    samples bit 1; each phase then repeats every 2 UI.
+    """
+    n = np.arange(count)
+    return np.where(n % 2 == 0, even_instant + n * spu, odd_instant + (n - 1) * spu).astype(float)
+
+
+def sample_bits(waveform, bits, instants, first=1, last=None):
+    """Values of bits[first:last] at their own instants.
+
+    By default `last` is the first bit whose instant falls past the waveform.
+    """
+    waveform = _waveform(waveform)
+    bits = _bits(bits, "bits")
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != bits.shape:
+        raise ValueError(f"{instants.size} instants for {bits.size} bits")
+    first = _count(first, "first", 1)
+    if last is None:
+        beyond = np.flatnonzero(instants[first:] > len(waveform) - 1)
+        last = first + beyond[0] if beyond.size else len(bits)
+    last = _count(last, "last", first + 1)
+    if last > len(bits):
+        raise ValueError(f"last bit {last} is past the {len(bits)} bits")
+
+    index = np.arange(first, last)
+    values = sample(np.arange(len(waveform), dtype=float), waveform, instants[index])
+    return Samples(index=index, instants=instants[index], values=values,
+                   bits=bits[index], previous=bits[index - 1])
+
+
+def dfe_openings(samples):
+    """Per slicer, lowest 1 and highest 0 among the bits it decides."""
+    openings = {}
+    for name in SLICERS:
+        phase, previous = SLICER_CLASS[name]
+        chosen = (samples.phase == phase) & (samples.previous == previous)
+        ones = samples.values[chosen & (samples.bits == 1)]
+        zeros = samples.values[chosen & (samples.bits == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise ValueError(f"no 1 or no 0 among the bits that the {name} slicer decides")
+        openings[name] = Opening(lo=float(ones.min()), hi=float(zeros.max()))
+    return openings
+
+
+def dfe_eye_height(samples):
+    return eye_height_after_dfe(samples.values, samples.bits, samples.previous)
+
+
+def slicer_used(phase, previous):
+    """Index into SLICERS of the slicer that decides a bit."""
+    return 2 * np.asarray(phase) + 1 - np.asarray(previous)
+
+
+def predicted_decisions(samples, references, offsets):
+    """Noiseless decisions of the loop-unrolled DFE.
+
+    Like dfe_select, each decision picks the slicer by the previous decision
+    rather than the sent bit, so one error can run on; the first compared bit
+    uses its sent previous bit.
+    """
+    thresholds = np.asarray(references, dtype=float) + np.asarray(offsets, dtype=float)
+    if thresholds.shape != (len(SLICERS),):
+        raise ValueError(f"need {len(SLICERS)} references and offsets")
+    decisions = np.empty(len(samples.values), dtype=np.int8)
+    previous = samples.previous[0] if len(decisions) else 0
+    for i, (value, phase) in enumerate(zip(samples.values, samples.phase)):
+        decisions[i] = value > thresholds[slicer_used(phase, previous)]
+        previous = decisions[i]
+    return decisions
+
+
+def samples_margin(samples, references, offsets):
+    """Smallest decision margin, each bit against the slicer its sent previous bit selects."""
+    references = np.asarray(references, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    used = slicer_used(samples.phase, samples.previous)
+    return decision_margin(samples.values, references[used], offsets[used], samples.bits)
+
+
+# training
+
+def centre_delay_code(worst_half_opening):
+    worst = np.asarray(worst_half_opening, dtype=float)
+    if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
+        raise ValueError("worst half-openings must be a finite sequence")
+    best = worst.max()
+    if best <= 0:
+        raise ValueError(f"eye closed at every delay code (best half-opening {best * 1e3:.1f} mV)")
+
+    # A code is open where its worst class keeps half the best opening; we
+    # take the middle of the widest open run, as delay centring does, so one
+    # sharp peak does not pull the code away from a broad eye.
+    open_codes = np.concatenate([[False], worst > 0.5 * best, [False]])
+    edges = np.flatnonzero(np.diff(open_codes.astype(np.int8)))
+    starts, stops = edges[0::2], edges[1::2]
+    widest = np.argmax(stops - starts)
+    return int((starts[widest] + stops[widest] - 1) // 2)
+
+
+def choose_codes(waveform, bits, spu, even_instants, odd_instants, dac_maps, offsets, first=1):
+    """Delay code and the four threshold codes (SLICERS order) from the model.
+
+    even_instants[code] and odd_instants[code] are where clk_e samples bit 0
+    and clk_o samples bit 1 at that delay code, as fractional sample indices of
+    the waveform. dac_maps[s][code] is slicer s's reference in volts and
+    offsets[s] its input-referred offset.
+    """
+    waveform = _waveform(waveform)
+    bits = _bits(bits, "bits")
+    spu = _count(spu, "spu", 1)
+    first = _count(first, "first", 1)
+    even_instants = np.asarray(even_instants, dtype=float)
+    odd_instants = np.asarray(odd_instants, dtype=float)
+    dac_maps = np.asarray(dac_maps, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if even_instants.shape != (DELAY_CODES,) or odd_instants.shape != (DELAY_CODES,):
+        raise ValueError(f"need {DELAY_CODES} even and odd instants, "
+                         f"got {even_instants.shape} and {odd_instants.shape}")
+    if dac_maps.shape != (len(SLICERS), THRESHOLD_CODES):
+        raise ValueError(f"DAC maps of shape {dac_maps.shape}, not {(len(SLICERS), THRESHOLD_CODES)}")
+    if offsets.shape != (len(SLICERS),):
+        raise ValueError(f"{offsets.size} offsets for {len(SLICERS)} slicers")
+    for name, array in (("even instants", even_instants), ("odd instants", odd_instants),
+                        ("DAC maps", dac_maps), ("offsets", offsets)):
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} hold a non-finite value")
+
+    # Same bits at every code, up to the latest instant
+    latest = max(even_instants.max(), odd_instants.max() - spu)
+    last = min(len(bits), int((len(waveform) - 1 - latest) // spu) + 1)
+    if last <= first + 1:
+        raise ValueError(f"waveform of {len(waveform)} samples holds no bit at every delay code")
+
+    # delay scan
+    worst = np.empty(DELAY_CODES)
+    for code in range(DELAY_CODES):
+        instants = bit_instants(even_instants[code], odd_instants[code], spu, len(bits))
+        openings = dfe_openings(sample_bits(waveform, bits, instants, first, last))
+        worst[code] = min(opening.half for opening in openings.values())
+    delay_code = centre_delay_code(worst)
+
+    # thresholds at the chosen delay
+    instants = bit_instants(even_instants[delay_code], odd_instants[delay_code], spu, len(bits))
+    samples = sample_bits(waveform, bits, instants, first, last)
+    openings = dfe_openings(samples)
+    codes = tuple(int(np.argmin(np.abs(dac_maps[s] + offsets[s] - openings[name].centre)))
+                  for s, name in enumerate(SLICERS))
+    references = dac_maps[np.arange(len(SLICERS)), codes]
+
+    return Training(delay_code=delay_code, threshold_codes=codes,
+                    eye_height=dfe_eye_height(samples),
+                    decision_margin=samples_margin(samples, references, offsets),
+                    worst_half_opening=worst, openings=openings)

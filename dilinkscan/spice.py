@@ -1,0 +1,72 @@
+"""ngspice runs for the project's command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|"
+    r"^error|\berror:|could not find|unknown subckt|no such vector|"
+    r"cannot open|unable to find definition|measure .* failed)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_environment():
+    """The corner as signoff hands it to a command bench."""
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "VDDQ", "RSCALE", "CSCALE", "WIRE", "HEADER", "NETLIST", "DIR"]
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise SimulationError("signoff environment incomplete: " + ", ".join("SIGNOFF_" + m for m in missing))
+    corner = {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+    for key in ("vdd", "temp", "vddq", "rscale", "cscale", "wire"):
+        corner[key] = float(corner[key])
+    return corner
+
+
+def circuit(name):
+    path = ROOT / "circuits" / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"missing circuit {path}")
+    return path
+
+
+def run(deck_text, folder, name, outputs=(), timeout=3600):
+    """Write and run one deck; fail on any error, abort or missing output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    match = FATAL.search(text)
+    if match:
+        raise SimulationError(f"{deck}: '{match.group(0)}' in {log}")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise SimulationError(f"{deck}: no output {output}, see {log}")
+    return log
+
+
+def run_parallel(jobs, timeout=3600):
+    """Run several (deck_text, folder, name, outputs) jobs as separate single-thread processes."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run, *job, timeout=timeout) for job in jobs]
+        return [future.result() for future in futures]
