@@ -25,6 +25,8 @@ def dac_map_deck(corner):
         "Xdac c0 c1 c2 c3 c4 c5 ref vddq vdd 0 threshold_dac",
         ".control",
         "set num_threads=1",
+        "* Straight to gmin stepping: plain Newton can settle on a false point with these models",
+        "option noopiter",
         "let code = 0",
         "while code < 64",
         "  let bit = 0",
@@ -39,7 +41,8 @@ def dac_map_deck(corner):
         "    let bit = bit + 1",
         "  end",
         "  op",
-        '  echo "dac_map $&code $&v(ref)"',
+        "  let supply = abs(i(vdd)) + abs(i(vddq))",
+        '  echo "dac_map $&code $&v(ref) $&supply"',
         "  destroy all",
         "  let code = code + 1",
         "end",
@@ -49,13 +52,18 @@ def dac_map_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+SUPPLY_LIMIT = 100e-6
+
+
 def parse_dac_map(log_text):
     """The 64 references, volts; every code must be there once and the map must rise."""
     found = {}
-    for match in re.finditer(r"^dac_map (\d+) (\S+)\s*$", log_text, re.MULTILINE):
+    for match in re.finditer(r"^dac_map (\d+) (\S+) (\S+)\s*$", log_text, re.MULTILINE):
         code = int(match.group(1))
         if code in found:
             raise ValueError(f"DAC code {code} printed twice")
+        if float(match.group(3)) > SUPPLY_LIMIT:
+            raise ValueError(f"DAC code {code}: supply current {float(match.group(3)):.3g} A, a false operating point")
         found[code] = float(match.group(2))
     if sorted(found) != list(range(64)):
         raise ValueError(f"DAC map has {len(found)} of 64 codes")
@@ -85,19 +93,23 @@ def slicer_schedule():
     return ramp, steps_even, steps_odd, stop
 
 
-def slicer_deck(corner, mismatch, code, output, clock_delay=0.0):
-    """Four slicers with the lane's mismatch, fed by one bench input, real clock and DACs."""
-    ramp, steps_even, steps_odd, stop = slicer_schedule()
-    centre = 0.7 * corner["vddq"]
+def input_points(centre, clock_delay=0.0):
+    """The bench input: a slow ramp, then steps swept across each phase's clock edge."""
+    ramp, steps_even, steps_odd, _ = slicer_schedule()
     low, high = centre - STEP_SPAN, centre + STEP_SPAN
-
-    # input waveform: ramp, then steps into each phase's clock edge
     points = [(0.0, centre - RAMP_SPAN / 2), (ramp[0], centre - RAMP_SPAN / 2),
               (ramp[-1] + PERIOD, centre + RAMP_SPAN / 2), (ramp[-1] + PERIOD + UI, low)]
     for edges, phase_shift in ((steps_even, 0.0), (steps_odd, UI)):
         for edge, offset in zip(edges, STEP_OFFSETS):
             at = edge + phase_shift + clock_delay + offset
             points += [(at, low), (at + EDGE, high), (at + EDGE + 40e-12, high), (at + 2 * EDGE + 40e-12, low)]
+    return points
+
+
+def slicer_deck(corner, mismatch, code, output, clock_delay=0.0):
+    """Four slicers with the lane's mismatch, fed by one bench input, real clock and DACs."""
+    stop = slicer_schedule()[3]
+    points = input_points(0.7 * corner["vddq"], clock_delay)
     pwl = "\n".join(f"+ {time * 1e12:.3f}p {value:.6f}" for time, value in points)
 
     lines = [

@@ -3,6 +3,7 @@
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -18,9 +19,11 @@ SEED = 7
 MISMATCH_SIGMA = 0.012
 IMPOSED_OFFSET = 0.025
 IDLE_BITS = 16
-LANE_BITS = 184
+SETTLE_BITS = 16
+LANE_BITS = 168
 COMPARED_BITS = 127
-CHARACTERISATION_BITS = 176
+CHARACTERISATION_IDLE_BITS = 32
+CHARACTERISATION_BITS = 192
 CHARACTERISATION_DELAY_CODE = 64
 ZPD_CODE = 0b00111000
 ZPU_CODE = 0b00111000
@@ -30,9 +33,9 @@ SLICERS = characterise.SLICER_NODES
 
 # stimulus
 
-def idle_then(bits, count):
+def idle_then(bits, count, idle=IDLE_BITS):
     """Idle-high bits first, so every deck and the model start from the same settled line."""
-    sequence = np.concatenate([np.ones(IDLE_BITS, dtype=np.int8), np.asarray(bits, dtype=np.int8)])
+    sequence = np.concatenate([np.ones(idle, dtype=np.int8), np.asarray(bits, dtype=np.int8)])
     return np.resize(sequence, count) if len(sequence) < count else sequence[:count]
 
 
@@ -44,7 +47,7 @@ def lane_stimulus(mismatch):
 
 def victim_stimulus(mismatch):
     """Edge characterisation: the victim alone, on a PRBS9 stretch that excites all four edges."""
-    victim = idle_then(prbs(9, CHARACTERISATION_BITS, seed=0x1A5), CHARACTERISATION_BITS)
+    victim = idle_then(prbs(9, CHARACTERISATION_BITS, seed=0x1A5), CHARACTERISATION_BITS, CHARACTERISATION_IDLE_BITS)
     quiet = np.ones(CHARACTERISATION_BITS, dtype=np.int8)
     return Stimulus(victim=victim, aggressors=(quiet, quiet), bits=CHARACTERISATION_BITS, mismatch=mismatch)
 
@@ -53,7 +56,8 @@ def aggressor_stimulus(mismatch):
     """Crosstalk characterisation: the victim idle, the neighbours on sequences that differ from the lane's."""
     count = CHARACTERISATION_BITS
     quiet = np.ones(count, dtype=np.int8)
-    aggressors = (idle_then(prbs(9, count, seed=0x0F3), count), idle_then(prbs(11, count, seed=0x5A1), count))
+    aggressors = tuple(idle_then(prbs(order, count, seed=seed), count, CHARACTERISATION_IDLE_BITS)
+                       for order, seed in ((9, 0x0F3), (11, 0x5A1)))
     return Stimulus(victim=quiet, aggressors=aggressors, bits=count, mismatch=mismatch)
 
 
@@ -103,7 +107,8 @@ def uniform(wave, node, timing, first_bit, bits):
 # model
 
 def extract(corner, timing, victim_wave, aggressor_wave, victim_bits, aggressor_bits):
-    first = IDLE_BITS // 2
+    # The deck's start-up (latches filling, WCK coupling) dies out within the idle bits
+    first = CHARACTERISATION_IDLE_BITS - 8
     count = len(victim_bits) - first - 4
     victim = mer.extract_victim_edges(uniform(victim_wave, "v(inp)", timing, first, count),
                                       victim_bits[first:first + count], SPU, 0, EDGE_UI)
@@ -130,6 +135,40 @@ def phase_instants(arrival, timing, centre):
     return index + np.round((centre - index) / period) * period
 
 
+SWEEP_CODES = tuple(range(0, 128, 8)) + (127,)
+
+
+def delay_arrivals(corner, folder):
+    """clk_e and clk_o rising arrivals for every delay code, from a sparse sweep and interpolation."""
+    arrivals = wck.sweep(corner, folder, codes=list(SWEEP_CODES))
+    codes = np.arange(mer.DELAY_CODES)
+    measured = np.asarray(arrivals.codes)
+    result = {}
+    for name, values in (("clk_e", arrivals.clk_e_rise), ("clk_o", arrivals.clk_o_rise)):
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} arrivals are missing or not monotonic over the swept codes")
+        result[name] = np.interp(codes, measured, values)
+    return result
+
+
+def train_on_model(model, stimulus, even_arrival, odd_arrival, cursor, timing, dac_maps, offsets):
+    """The model search, with either parity of bit as the one that clk_e samples.
+
+    Which bits clk_e samples depends on where the delay line puts it, so we also try the
+    sequence shifted by one bit and keep the search that finds the wider open run.
+    """
+    results = []
+    for shift in (0, 1):
+        even = phase_instants(even_arrival, timing, cursor + (shift + 0.5) * SPU) - shift * SPU
+        odd = phase_instants(odd_arrival, timing, cursor + (shift + 1.5) * SPU) - shift * SPU
+        trained = mer.choose_codes(model[shift * SPU:], stimulus.victim[shift:], SPU, even, odd,
+                                   dac_maps, offsets, first=IDLE_BITS + SETTLE_BITS)
+        open_run = trained.worst_half_opening > 0.5 * trained.worst_half_opening.max()
+        results.append((int(open_run.sum()), trained.eye_height, shift, trained))
+    return max(results, key=lambda result: result[:2])
+
+
 def main():
     started = time.time()
     corner = spice.corner_environment()
@@ -141,7 +180,7 @@ def main():
     print(f"# lane at {corner['corner']}: slicer mismatch seed {SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma a device, "
           f"{IMPOSED_OFFSET * 1e3:.0f} mV more on the even + input device")
 
-    # characterisation, all decks at once
+    # characterisation, every deck at once
     victim_run = victim_stimulus(mismatch)
     aggressor_run = aggressor_stimulus(mismatch)
     jobs = [
@@ -149,9 +188,12 @@ def main():
         deck_job(corner, "aggressors", aggressor_run, nominal, timing),
         (characterise.slicer_deck(corner, mismatch, 32, "slicers.txt"), folder / "slicers", "slicers", ["slicers.txt"]),
         (characterise.dac_map_deck(corner), folder / "dac", "dac", []),
-        wck.sweep_job(corner, folder / "delay"),
     ]
-    logs = spice.run_parallel(jobs)
+    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
+        runs = [pool.submit(spice.run, *job) for job in jobs]
+        sweep = pool.submit(delay_arrivals, corner, folder / "delay")
+        logs = [run.result() for run in runs]
+        arrivals = sweep.result()
     characterised = time.time()
 
     dac_map = characterise.parse_dac_map(Path(logs[3]).read_text())
@@ -161,37 +203,35 @@ def main():
     victim_wave = read(folder, "victim")
     victim, aggressors = extract(corner, timing, victim_wave, read(folder, "aggressors"),
                                  victim_run.victim, aggressor_run.aggressors)
-    arrivals = wck.sweep_arrivals(folder / "delay")
-    for name, value in zip(SLICERS, offsets):
-        print(f"# slicer {name}: offset {value * 1e3:+.1f} mV, sampling {slicers[name]['sampling_delay'] * 1e12:.1f} ps after its clock")
-    print(f"# victim edges: residual {victim.residual_rms * 1e3:.2f} mV rms; neighbours: {aggressors.residual_rms * 1e3:.2f} mV rms")
+    for name, offset, delay in zip(SLICERS, offsets, delays):
+        print(f"# slicer {name}: offset {offset * 1e3:+.1f} mV, samples {delay * 1e12:.1f} ps after its clock")
+    print(f"# edge fit residual: victim {victim.residual_rms * 1e3:.2f} mV rms, "
+          f"neighbours {aggressors.residual_rms * 1e3:.2f} mV rms")
 
-    # per-code sampling instants in the lane's time base
+    # per-code sampling instants in the lane's time base, pinned to the victim deck's own clocks
     measured_e = measure.crossings(victim_wave["time"], victim_wave["v(clk_e)"], corner["vdd"] / 2, "rise")
     measured_o = measure.crossings(victim_wave["time"], victim_wave["v(clk_o)"], corner["vdd"] / 2, "rise")
     shift_e = measured_e[-1] - arrivals["clk_e"][CHARACTERISATION_DELAY_CODE]
     shift_o = measured_o[-1] - arrivals["clk_o"][CHARACTERISATION_DELAY_CODE]
     cursor = main_cursor_delay(victim)
-    even_delay = 0.5 * (delays[0] + delays[1])
-    odd_delay = 0.5 * (delays[2] + delays[3])
-    even = phase_instants(arrivals["clk_e"] + shift_e + even_delay, timing, cursor + 0.5 * SPU)
-    odd = phase_instants(arrivals["clk_o"] + shift_o + odd_delay, timing, cursor + 1.5 * SPU)
+    even = arrivals["clk_e"] + shift_e + 0.5 * (delays[0] + delays[1])
+    odd = arrivals["clk_o"] + shift_o + 0.5 * (delays[2] + delays[3])
 
     # model search, which the training logic replaces
     lane_run = lane_stimulus(mismatch)
     model = model_waveform(victim, aggressors, lane_run)
-    dac_maps = np.tile(dac_map, (4, 1))
-    training = mer.choose_codes(model, lane_run.victim, SPU, even, odd, dac_maps, offsets, first=IDLE_BITS + 8)
+    _, _, parity, training = train_on_model(model, lane_run, even, odd, cursor, timing,
+                                            np.tile(dac_map, (4, 1)), offsets)
     codes = replace(nominal, threshold=training.threshold_codes, delay=training.delay_code)
-    print(f"# codes from the model search (the training logic replaces this search): delay {codes.delay}, "
-          f"thresholds {' '.join(str(code) for code in codes.threshold)} (e+ e- o+ o-)")
+    print(f"# codes from the search on the model (the training logic replaces this search): delay {codes.delay}, "
+          f"thresholds {' '.join(str(code) for code in codes.threshold)} (e+ e- o+ o-), clk_e on bits of parity {parity}")
     print(f"# model at those codes: eye {training.eye_height * 1e3:.1f} mV, margin {training.decision_margin * 1e3:.1f} mV")
 
     # the transistor lane
     spice.run(*deck_job(corner, "lane", lane_run, codes, timing))
     finished = time.time()
     figures = measure_lane(corner, read(folder, "lane"), lane_run, timing, victim, aggressors, offsets, delays)
-    print(f"# CPU: characterisation {characterised - started:.0f} s wall, lane deck {finished - characterised:.0f} s wall")
+    print(f"# wall time: characterisation {characterised - started:.0f} s, lane deck {finished - characterised:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -218,7 +258,7 @@ def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, de
 
     # The checker locks on the latency with the fewest errors within two bits of the one that the
     # victim's edge response predicts, then compares 127 bits after the settling bits.
-    first = IDLE_BITS + 8
+    first = IDLE_BITS + SETTLE_BITS
     predicted = np.floor((instants - timing.launch(0) - cursor) / UI).astype(int)
     start = int(np.searchsorted(predicted, first))
     window = slice(start, start + COMPARED_BITS)

@@ -115,6 +115,27 @@ def line_source(name, bits, launch, node):
     ]
 
 
+def wck_sources(timing, tstop):
+    """WCK_t and WCK_c bench drivers, 40 ohm and 15 ps edges, starting from mid-level.
+
+    The receiver's input coupling settles within a few cycles from mid-level, where a start from
+    the rails leaves it unbalanced for about a nanosecond.
+    """
+    lines = []
+    first = timing.wck_rise % (2 * UI)
+    edges = np.arange(first, tstop, UI)
+    for polarity, sign in (("wckt", 1), ("wckc", -1)):
+        points = [(0.0, "{vddq/2}")]
+        previous = "{vddq/2}"
+        for index, edge in enumerate(edges):
+            level = "{vddq}" if (index % 2 == 0) == (sign > 0) else "0"
+            points += [(edge - EDGE / 2, previous), (edge + EDGE / 2, level)]
+            previous = level
+        text = "\n".join(f"+ {time * 1e12:.3f}p {value}" for time, value in points)
+        lines += [f"V{polarity} {polarity}_src 0 PWL(\n{text})", f"R{polarity} {polarity}_src {polarity}_tx 40"]
+    return lines
+
+
 def mismatch_parameters(values):
     return " ".join(f"{name}={value:.6g}" for name, value in sorted(values.items()))
 
@@ -154,14 +175,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
     ]
     lines += line_source("agg1", stimulus.aggressors[0], timing.aggressor_launch, "agg1_tx")
     lines += line_source("agg2", stimulus.aggressors[1], timing.aggressor_launch, "agg2_tx")
-    delay = (timing.wck_rise - EDGE / 2) % (2 * UI)
-    for polarity, start in (("wckt", "0"), ("wckc", "{vddq}")):
-        other = "{vddq}" if start == "0" else "0"
-        lines += [
-            f"V{polarity} {polarity}_src 0 PULSE({start} {other} {delay * 1e12:.3f}p "
-            f"{EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p {(UI - EDGE) * 1e12:.3f}p {2 * UI * 1e12:.3f}p)",
-            f"R{polarity} {polarity}_src {polarity}_tx 40",
-        ]
+    lines += wck_sources(timing, tstop)
     for node in ("agg1_tx", "agg2_tx", "wckt_tx", "wckc_tx", "agg1_rx", "agg2_rx", "wckt_rx", "wckc_rx"):
         lines.append(f"Xpad_{node} {node} 0 pad")
     lines += [

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from dilinkscan import lane, mer
+from dilinkscan.lanedeck import UI, Stimulus, Timing
+from dilinkscan.prbs import prbs
+
+SPU = lane.SPU
+VDD = 0.7
+CORNER = {"vdd": VDD, "vddq": VDD}
+DELAYS = np.array([2e-12, 2e-12, 3e-12, 3e-12])
+OFFSETS = np.zeros(4)
+
+
+def linear_edges():
+    """A first-order channel: every rising edge is the same step, every falling edge its negative."""
+    t = np.arange(lane.EDGE_UI * SPU) / SPU
+    step = 0.42 * (1 - np.exp(-np.clip(t - 1.0, 0, None) / 0.6))
+    victim = mer.VictimEdges(level=0.7, rise_00=step, rise_10=step, fall_11=-step, fall_01=-step,
+                             residual_rms=0.0, spu=SPU)
+    crosstalk = 0.004 * np.exp(-((t - 2.0) / 0.4) ** 2)
+    aggressors = mer.AggressorEdges(rise=[crosstalk, crosstalk], fall=[-crosstalk, -crosstalk],
+                                    level=0.7, residual_rms=0.0, spu=SPU)
+    return victim, aggressors
+
+
+def stimulus():
+    count = lane.LANE_BITS
+    victim = lane.idle_then(np.tile(prbs(7, 127), 2), count)
+    aggressors = (lane.idle_then(prbs(9, count), count), lane.idle_then(prbs(11, count), count))
+    return Stimulus(victim=victim, aggressors=aggressors, bits=count)
+
+
+def synthetic_lane(flip=None, swap=False):
+    """Waveforms of a lane whose slicers decide exactly at their instants, with known supply currents."""
+    timing = Timing()
+    victim, aggressors = linear_edges()
+    run = stimulus()
+    model = lane.model_waveform(victim, aggressors, run)
+    step = 0.25e-12
+    t = np.arange(0.0, timing.launch(run.bits) + 8 * UI, step)
+    grid = timing.launch(0) + np.arange(len(model)) * UI / SPU
+    inp = np.interp(t, grid, model, left=model[0], right=model[-1])
+
+    cursor = lane.main_cursor_delay(victim) / SPU * UI
+    first = timing.launch(0) + cursor + 0.5 * UI
+    wave = {"time": t, "v(inp)": inp, "i(vdd_ip)": np.full_like(t, -1e-3), "i(vddq_ip)": np.full_like(t, -2e-3)}
+    clock_edges = [first + phase * UI - DELAYS[2 * phase] + 2 * UI * np.arange(run.bits // 2 + 2) for phase in (0, 1)]
+    values = [np.interp(edges + DELAYS[2 * phase], t, inp) for phase, edges in enumerate(clock_edges)]
+    if swap:
+        # each even decision carries the odd bit after it and the odd decision the even bit before
+        values = values[::-1]
+    for phase, name in ((0, "e"), (1, "o")):
+        wave[f"v(clk_{name})"] = np.where(((t - clock_edges[phase][0]) % (2 * UI)) < UI, VDD, 0.0)
+        decisions = np.zeros_like(t)
+        for index, (edge, value) in enumerate(zip(clock_edges[phase], values[phase])):
+            decision = value > 0.49
+            if flip is not None and index == flip and phase == 0:
+                decision = not decision
+            decisions[t >= edge + 30e-12] = VDD if decision else 0.0
+        wave["v(d_even)" if phase == 0 else "v(d_odd)"] = decisions
+    for name in lane.SLICERS:
+        wave[f"v(ref_{name})"] = np.full_like(t, 0.49)
+    return wave, run, timing, victim, aggressors
+
+
+def measure(**kwargs):
+    wave, run, timing, victim, aggressors = synthetic_lane(**kwargs)
+    return lane.measure_lane(CORNER, wave, run, timing, victim, aggressors, OFFSETS, DELAYS)
+
+
+def expected_eye(wave, run, timing, victim):
+    """Eye after the DFE straight from its definition, at the synthetic slicers' own instants."""
+    cursor = lane.main_cursor_delay(victim) / SPU * UI
+    offset = lane.IDLE_BITS + lane.SETTLE_BITS
+    bits = offset + np.arange(lane.COMPARED_BITS)
+    instants = timing.launch(bits) + cursor + 0.5 * UI
+    values = np.interp(instants, wave["time"], wave["v(inp)"])
+    sent, previous = run.victim[bits], run.victim[bits - 1]
+    return min(values[(sent == 1) & (previous == p)].min() - values[(sent == 0) & (previous == p)].max()
+               for p in (0, 1))
+
+
+def test_clean_lane_has_no_errors_and_the_model_agrees():
+    wave, run, timing, victim, aggressors = synthetic_lane()
+    figures = lane.measure_lane(CORNER, wave, run, timing, victim, aggressors, OFFSETS, DELAYS)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] == lane.COMPARED_BITS
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["eye_height_mv"] == pytest.approx(expected_eye(wave, run, timing, victim) * 1e3, abs=0.5)
+
+
+def test_energy_counts_both_rails():
+    # 0.7 V at 1 mA and 0.7 V at 2 mA over one UI a bit
+    assert measure()["energy_pj_per_bit"] == pytest.approx(2.1e-3 * UI * 1e12, rel=1e-3)
+
+
+def test_margin_is_half_the_eye_at_centred_thresholds():
+    figures = measure()
+    assert figures["decision_margin_mv"] <= figures["eye_height_mv"] / 2 + 1e-6
+    assert figures["decision_margin_mv"] > 0.3 * figures["eye_height_mv"]
+
+
+def test_one_wrong_decision_is_one_error():
+    assert measure(flip=lane.IDLE_BITS // 2 + 20)["bit_errors"] == 1
+
+
+def test_swapped_phases_fail():
+    assert measure(swap=True)["bit_errors"] > 20
+
+
+def test_phase_instants_take_the_nearest_period():
+    timing = Timing()
+    centre = 300.0
+    period = 2 * UI
+    for offset in (-0.4 * period, 0.3 * period):
+        arrival = timing.launch(0) + (centre + offset * SPU / UI) * UI / SPU + 7 * period
+        assert lane.phase_instants(np.array([arrival]), timing, centre)[0] == pytest.approx(centre + offset * SPU / UI)
+
+
+def test_main_cursor_delay_finds_the_half_point():
+    victim, _ = linear_edges()
+    half = np.argmax(victim.rise_00 >= 0.5 * victim.rise_00[-1])
+    assert lane.main_cursor_delay(victim) == half
+    assert SPU < half < 3 * SPU
+
+
+def test_mismatch_is_fixed_and_imposes_the_offset_on_one_device():
+    first = lane.slicer_mismatch()
+    second = lane.slicer_mismatch()
+    assert first == second
+    drawn = lane.slicer_mismatch(seed=lane.SEED)["em"]["dvt_input"]
+    assert drawn == first["em"]["dvt_input"]
+    values = [value for slicer in lane.SLICERS for value in first[slicer].values()]
+    assert 0.005 < np.std(values) < 0.02
+    reference = np.random.default_rng(lane.SEED)
+    names = lane.slicer_parameters()
+    draws = {slicer: {name: reference.normal(0.0, lane.MISMATCH_SIGMA) for name in names} for slicer in lane.SLICERS}
+    assert first["ep"]["dvt_input"] - draws["ep"]["dvt_input"] == pytest.approx(lane.IMPOSED_OFFSET)
+    assert first["op"]["dvt_input"] == pytest.approx(draws["op"]["dvt_input"])
