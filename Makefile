@@ -4,10 +4,14 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: lane wck channel unit test signoff bench clean
+.PHONY: lane wck channel unit test signoff bench eye clean
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the lane's eye at typical, for the datasheet; it comes from the run that `make lane` leaves
+eye:
+	cp build/signoff/dilinkscan.sim.lane/spec/lane/tt/lane_eye.png doc/lane_eye_tt.png
 
 wck:
 	signoff sim $(CONFIG) wck --corner $(CORNER)

@@ -81,6 +81,8 @@ RAMP_SPAN = 0.150
 STEP_SPAN = 0.100
 STEP_OFFSETS = np.arange(-30e-12, 50e-12 + 1e-15, 2e-12)
 SETTLE_CYCLES = 4
+# high long enough to cover the slowest corner's clock latency from the earliest step
+STEP_HOLD = 70e-12
 
 
 def slicer_schedule():
@@ -102,7 +104,7 @@ def input_points(centre, clock_delay=0.0):
     for edges, phase_shift in ((steps_even, 0.0), (steps_odd, UI)):
         for edge, offset in zip(edges, STEP_OFFSETS):
             at = edge + phase_shift + clock_delay + offset
-            points += [(at, low), (at + EDGE, high), (at + EDGE + 40e-12, high), (at + 2 * EDGE + 40e-12, low)]
+            points += [(at, low), (at + EDGE, high), (at + EDGE + STEP_HOLD, high), (at + 2 * EDGE + STEP_HOLD, low)]
     return points
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, measure, mer, spice, waveform, wck
+from dilinkscan import characterise, measure, mer, plots, spice, waveform, wck
 from dilinkscan.lanedeck import UI, Codes, Stimulus, Timing, lane_deck
 from dilinkscan.prbs import prbs
 
@@ -230,14 +230,15 @@ def main():
     # the transistor lane
     spice.run(*deck_job(corner, "lane", lane_run, codes, timing))
     finished = time.time()
-    figures = measure_lane(corner, read(folder, "lane"), lane_run, timing, victim, aggressors, offsets, delays)
+    figures = measure_lane(corner, read(folder, "lane"), lane_run, timing, victim, aggressors, offsets, delays,
+                           plot=(f"lane at {corner['corner']}", folder / "lane_eye.png"))
     print(f"# wall time: characterisation {characterised - started:.0f} s, lane deck {finished - characterised:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
-def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, delays):
+def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, delays, plot=None):
     t = wave["time"]
     vdd = corner["vdd"]
     edges = (measure.crossings(t, wave["v(clk_e)"], vdd / 2, "rise"),
@@ -286,6 +287,11 @@ def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, de
     margin = measure.decision_margin(values, references[used, np.arange(len(used))], offsets[used], sent[indices])
 
     # model on the deck's own bits, neighbours and instants
+    if plot:
+        thresholds = {name: float(np.mean(references[index]) + offsets[index]) for index, name in enumerate(SLICERS)}
+        plots.lane_eye(t, wave["v(inp)"], instants, sent[indices], thresholds,
+                       f"{plot[0]}: v(inp) at the slicers, {COMPARED_BITS} bits of PRBS7, schematic", plot[1])
+
     model = model_waveform(victim, aggressors, stimulus)
     grid = timing.launch(0) + np.arange(len(model)) * UI / SPU
     model_values = measure.sample(grid, model, instants)

@@ -47,16 +47,18 @@ def run(deck_text, folder, name, outputs=(), timeout=3600):
     deck.write_text(deck_text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    with open(log, "w") as handle:
+    errors = folder / f"{name}.err"
+    # stderr apart, so that its notes never break a line that the deck echoes
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
         result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle, timeout=timeout
         )
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
     match = FATAL.search(text)
     if match:
-        raise SimulationError(f"{deck}: '{match.group(0)}' in {log}")
+        raise SimulationError(f"{deck}: '{match.group(0)}' in {log} or {errors.name}")
     for output in outputs:
         if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
             raise SimulationError(f"{deck}: no output {output}, see {log}")

@@ -1,5 +1,101 @@
 Design failures
 ===============
 
-Each failure met while designing the lane, with its cause and its fix.
+Each failure met while designing the lane, with its cause and its fix. The runs named are the
+block's own bench through ``signoff sim`` unless a note says otherwise.
 
+Transmitter
+-----------
+
+Pattern-dependent jitter at the mux output
+   The first mux_stage3, built from clocked inverters, moved its output edge by up to 3 ps between
+   even and odd edges (±1.5 ps at q). The internal stack node of each branch kept a charge that
+   depended on earlier data. A pass-gate mux replaced it, and the spread fell under 0.3 ps.
+
+Bit errors at ss in the mux tree
+   Stage 2, with 1-fin clocked-inverter stacks, took 41 ps from clk4 to its output at ss, which left
+   the stage-3 latch about 9 ps of setup, and it missed. Stage 2 went to 2 fins with a 4-fin output
+   (22 to 25 ps at ss), and stage 3 now has at least 24 ps of setup and hold margin at every corner.
+
+No operating point at ff
+   Nodes between two off transistors in the clocked-inverter latches floated, and the operating
+   point failed at ff. Raising rshunt made it converge, but all three stages were rebuilt with
+   transmission-gate latches instead, which have no floating node.
+
+Driver transient abort at ff
+   The driver bench stopped with "timestep too small" at ff. The bench runs with ``method=gear``.
+
+Pad edges too fast
+   With 70 % of each leg in its resistor, the leg current changes only near the gate threshold,
+   which compressed the pad edge to 10 to 12 ps. Stacked pre-driver devices slow the gate edges,
+   giving 17 ps at tt. At ff the falling edge is still 14.4 ps, under the 15 ps floor.
+
+Receiver
+--------
+
+Slow slicer at ss
+   A StrongARM with rvt devices took 40 to 47 ps at ss to resolve 10 mV, because a three-high stack
+   has little headroom at 0.665 V. The core moved to slvt devices and resolves in 13 ps.
+
+Slow dfe_select latch
+   The first merged latch fought a cross-coupled keeper and was pulled up by a 1-fin keeper alone,
+   so it took 50 ps at tt. A second version with precharged nodes into a NAND latch switched in
+   sequence and took 46.5 ps at ss. Driving both latch outputs at once from precharged set and reset
+   nodes brought the loop to 31.5 ps at ss.
+
+Hold race in dfe_select
+   Found by reasoning rather than by a failing run. A slicer's outputs take up to 20 ps to return low
+   after its clock falls, and the other phase's latch can move the select about that soon after its
+   own clock rises. Each phase's stack is now enabled only by its gated clock, so it is off a few ps
+   after the clock falls.
+
+Clock buffer skew
+   The even-odd skew first read 1.9 ps at ss. The bench's own source had 1.3 ps of duty error and
+   the output drivers were unequal. A resistor-fed 50 % source and 10-fin PMOS with 12-fin NMOS
+   drivers gave 1.05 ps.
+
+False operating point in the termination bench
+   At ss the termination's DC sweep settled on a non-physical point (megaamperes in the vdd source)
+   and printed 115 kΩ with no error. Plain Newton iteration with the BSIM-CMG models reached it. The
+   bench goes straight to gmin stepping (``option noopiter``) and quits with an error if the supply
+   current or the pad current balance is off by more than 1 µA. The lane's DAC map met the same
+   trap at code 31 and now carries the same guard.
+
+Threshold DAC too slow, then too large
+   A 6-level tree of 1-fin rvt switches settled in about 10 ns at tt, too slow for ss, and 2-fin lvt
+   switches fixed that. The 276 devices of that DAC then made up over half of the lane's simulation
+   time, four times over, so it was replaced by an R-2R ladder of 25 devices. The first ladder took a
+   fixed switch allowance off each leg and showed 0.1 LSB of DNL at the major carry at ss. Scaling the
+   allowance with rscale brought DNL to 0.05 LSB.
+
+WCK path
+--------
+
+Receiver swing
+   A tail set from a diode reference swung 0.08 V. A replica leg with a loop amplifier and a 0.6·VDD
+   reference replaced it. The amplifier's inputs were first swapped, so the loop latched, and then
+   its 20 kΩ feedback loaded the CML outputs. A 60 kΩ feedback, 10 fF coupling and a wide slvt input
+   pair at low current density fixed both.
+
+Receiver start-up
+   With WCK held static at the operating point, the receiver's AC coupling starts unbalanced and the
+   duty error decays with a time constant of about 1 ns. Benches and the lane start both WCK lines
+   from mid-level.
+
+Delay line
+   The first line put one switch on every 1 fF unit, which kept each bit's plate wiring in proportion
+   to its weight, but its 254 switches made the wck bench take 11 to 16 CPU-min a run. Open plates had
+   no DC path, so the operating point failed until each plate got a 1 GΩ leak. A switch on the node
+   side of its capacitor passed a weak high and set rise and fall steps 20 % apart, so the switch sits
+   on the ground side. With 16 loaded nodes the clock died inside the line at ss at code 127, so the
+   line has 32 loaded nodes. A P/N ratio of 28:24 gave about 1 ps of DCD, and 34:24 gives 0.3 ps.
+
+Lane
+----
+
+Start-up in the edge characterisation
+   The first least-squares fit of the victim's edges left 4.2 mV rms of residual, and the model's eye
+   differed from the transistors' by 13.9 % at tt. Nearly all of the residual sat in the first 20 UI,
+   where the deck is still settling from its operating point. The characterisation decks now idle
+   for 32 bits and the fit starts 8 bits before the data. On the same run the residual fell to
+   0.6 mV rms and the difference to 0.9 %.

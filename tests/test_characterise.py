@@ -75,10 +75,11 @@ def ideal_slicer_run(offsets, delays, clock_latency=25e-12, reference=0.49):
     return wave
 
 
-def test_slicers_known_offsets_and_instants():
+@pytest.mark.parametrize("latency", [22e-12, 37e-12])
+def test_slicers_known_offsets_and_instants(latency):
     offsets = (0.026, -0.004, 0.011, -0.031)
     delays = (3e-12, 1e-12, 6e-12, 2e-12)
-    results = characterise.analyse_slicers(ideal_slicer_run(offsets, delays), CORNER)
+    results = characterise.analyse_slicers(ideal_slicer_run(offsets, delays, clock_latency=latency), CORNER)
     for name, offset, delay in zip(SLICER_NODES, offsets, delays):
         assert results[name]["offset"] == pytest.approx(offset, abs=1.2e-3)
         assert results[name]["sampling_delay"] == pytest.approx(delay, abs=1.5e-12)

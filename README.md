@@ -93,3 +93,17 @@ threshold, so that slicer trips about 25 mV low.
 | lane.decision_margin_mv | smallest (v(inp) − v(ref) − offset), signed by the sent bit, for the slicer that dfe_select used |
 | lane.energy_pj_per_bit | energy from the IP's VDD and VDDQ sources over the compared bits, bench sources and neighbours excluded |
 | lane.model_error_pct | the noiseless model's eye height on the deck's own bits, neighbour sequences and sampling instants, against the transistors' |
+
+## Parts not built yet
+
+These parts of the specification are not built. Each stands in signoff/pending with its rows, and the
+rules below are part of their description.
+
+| part | what it holds | rules it must keep |
+|---|---|---|
+| zq_calibration | replica driver and termination legs against an off-die 240 Ω resistor, with a slicer cell as comparator | The comparator's own offset is nulled before calibration, by shorting its inputs and trimming its reference, because 17 mV of input-pair offset alone is a 10 % impedance error against 240 Ω. Its bench runs with 12 mV of mismatch over fixed seeds. |
+| dq_logic | ser16to8, the 8:16 stage, PRBS7/15/31 generator and checker, DC bus inversion, registers, bring-up sequencer and margin scan | PRBS lock tolerates errors: it keeps the delay code and PRBS phase with the fewest errors over a coarse threshold sweep, threshold training runs next, and only the final check needs zero errors (a logic case with 60 mV of slicer offset covers it). Delay centring accepts only an open run bounded by errors on both sides; a run cut by code 0 or 127 shifts the expected sequence by one UI and scans the neighbouring eye (a logic case sweeps the starting phase over 1 UI). |
+| model bench | the byte of nine lines with bus inversion, noise, jitter and the extreme-value tail fit | The model applies each code change through the characterised settling of the DAC and the delay line. |
+| slicer bench | slicer and DAC with 25 mV imposed offset and 12 mV mismatch over fixed seeds | It trains by the logic's own rule from a Python reference that the logic bench holds the RTL to. |
+| flow | the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate | |
+| faults | four planted design slips: two in circuits (one that moves a row of the model), one in the logic and one in the layout where there is one | Each is a patch applied to a copy, which says in its first lines that it is a deliberate test bug. |
