@@ -140,7 +140,7 @@ SWEEP_CODES = tuple(range(0, 128, 8)) + (127,)
 
 def delay_arrivals(corner, folder):
     """clk_e and clk_o rising arrivals for every delay code, from a sparse sweep and interpolation."""
-    arrivals = wck.sweep(corner, folder, codes=list(SWEEP_CODES))
+    arrivals = wck.sweep(corner, folder, halves=1, codes=list(SWEEP_CODES))
     codes = np.arange(mer.DELAY_CODES)
     measured = np.asarray(arrivals.codes)
     result = {}

@@ -17,19 +17,24 @@ CODES = 128
 BITS = 7
 START = 20e-12
 WCK_EDGE = 50e-12
-CODE_EDGE = 20e-12
+CODE_EDGE = 10e-12
 CODE_RESISTANCE = 200
-CODE_LEAD = 40e-12
-EXIT_SLACK = 20e-12
-LATENCY_MARGIN = 15e-12
-START_CYCLES = 10
+CODE_LEAD = 5e-12
+# the WCK crossing at the pins lands up to 6 ps after the source's nominal edge
+LATENCY_MARGIN = 12e-12
+START_CYCLES = 8
 SETTLE_TOLERANCE = 0.1e-12
+SETTLE_PERIOD = 16
+SETTLE_CYCLES = 1
 CLOCK_LOAD = "5f"
+
+LOADED_STAGES = 34
 
 # probe nets in signal order, each less than half a period behind the one before
 PROBE_NETS = (
-    ["ck", "xdelay.in1"] + [f"xdelay.n{i}" for i in range(33)] + ["xdelay.o1", "ckd", "clk_e"]
+    ["ck", "xdelay.in1"] + [f"xdelay.n{i}" for i in range(LOADED_STAGES + 1)] + ["xdelay.o1", "ckd", "clk_e"]
 )
+LAST_LOADED_NET = f"xdelay.n{LOADED_STAGES}"
 
 
 class MeasurementError(RuntimeError):
@@ -37,8 +42,31 @@ class MeasurementError(RuntimeError):
 
 
 @dataclass
+class Latency:
+    """WCK pins to clk_e at codes 0 and 127, and the stretch of it behind the last loaded node."""
+
+    low: float
+    high: float
+    tail: float
+
+    def at(self, code):
+        return self.low + (self.high - self.low) * code / (CODES - 1)
+
+    def exit_slack(self):
+        """How long after the next code change an edge may reach clk_e and still be clean.
+
+        An edge is clean once it has left the last loaded node before the next code starts to move.
+        """
+        return self.tail - CODE_EDGE
+
+
+@dataclass
 class Plan:
-    """Codes in simulation order and the WCK cycles that each one holds."""
+    """Codes in simulation order and the WCK cycles, in steps of half a cycle, that each one holds.
+
+    A code that holds a whole number and a half of cycles hands the next code a window that
+    opens with a falling launch, which is as good as a rising one.
+    """
 
     codes: list
     cycles: list
@@ -61,9 +89,10 @@ class Plan:
 class Arrivals:
     """Per-code arrivals at the slicer clocks, in seconds.
 
-    clk_e_rise and clk_o_rise are both taken from the WCK_t - WCK_c rising zero crossing at the
-    receiver pins that launched the clk_e rising edge, so clk_o_rise is about half a period later.
-    clk_e_fall is taken from the falling zero crossing that launched it.
+    clk_e_rise is taken from the WCK_t - WCK_c rising zero crossing at the receiver pins that
+    launched it, and clk_e_fall from the falling one. clk_o_rise is taken from the falling zero
+    crossing that launched it plus half a period, so it reads as from the rising crossing before,
+    about half a period after clk_e_rise.
     """
 
     codes: np.ndarray
@@ -179,10 +208,11 @@ def wck_launches(t, wck_t, wck_c):
 def chained_latency(t, traces, launch, vdd):
     """Follow one edge net by net; each net must answer within half a period.
 
-    Returns the delay to the last net and whether that net went up.
+    Returns the delay to each net and whether the last net went up.
     """
     time = launch
     rising = None
+    delays = []
     for name, v in traces:
         rises = crossings(t, v, vdd / 2, "rise")
         falls = crossings(t, v, vdd / 2, "fall")
@@ -195,7 +225,8 @@ def chained_latency(t, traces, launch, vdd):
         if following - time > PERIOD / 2:
             raise MeasurementError(f"{name} answered {(following - time) * 1e12:.1f} ps late")
         time = following
-    return time - launch, rising
+        delays.append(time - launch)
+    return delays, rising
 
 
 def matched_arrivals(launches, edges, expected):
@@ -213,15 +244,15 @@ def matched_arrivals(launches, edges, expected):
     return result
 
 
-def window_delays(launches, delays, start, end, change, settle_tolerance=SETTLE_TOLERANCE):
-    """Delay of the last edge launched in [start, end) that arrived before end + EXIT_SLACK.
+def window_delays(launches, delays, start, end, change, slack, settle_tolerance=SETTLE_TOLERANCE):
+    """Delay of the last edge launched in [start, end) that arrived before end + slack.
 
     Also returns the cycles from the code change to the first launch that matched the final delay.
     """
     launches = np.asarray(launches, dtype=float)
     delays = np.asarray(delays, dtype=float)
     inside = (launches >= start) & (launches < end) & np.isfinite(delays)
-    inside &= launches + np.where(np.isfinite(delays), delays, 0.0) <= end + EXIT_SLACK
+    inside &= launches + np.where(np.isfinite(delays), delays, 0.0) <= end + slack
     if not inside.any():
         raise MeasurementError(f"no settled edge in the window at {start * 1e12:.1f} ps")
     chosen = np.flatnonzero(inside)
@@ -267,7 +298,7 @@ def load_trace(path, names):
 
 def probe_latency(corner, folder):
     """Latency at codes 0 and 127, followed net by net so that no period can slip."""
-    plan = Plan(codes=[0, CODES - 1], cycles=[2, 6])
+    plan = Plan(codes=[0, CODES - 1], cycles=[3, 4])
     output = "probe.txt"
     saves = ["wckt_rx", "wckc_rx"] + list(PROBE_NETS)
     spice.run(deck(corner, plan, 600e-12, output, saves), folder, "wck_probe", outputs=[output])
@@ -275,28 +306,39 @@ def probe_latency(corner, folder):
     t = table["time"]
     rises, _ = wck_launches(t, table["v(wckt_rx)"], table["v(wckc_rx)"])
     traces = [(net, table[f"v({net})"]) for net in PROBE_NETS]
+    last_loaded = PROBE_NETS.index(LAST_LOADED_NET)
     vdd = corner["vdd"]
     latencies = []
+    tails = []
     firsts = plan.first_cycles()
     for first, count in zip(firsts, plan.cycles):
         launch = START + (first + count - 2) * PERIOD
         nearest = rises[np.argmin(np.abs(rises - launch))]
-        latency, rising = chained_latency(t, traces, nearest, vdd)
+        delays, rising = chained_latency(t, traces, nearest, vdd)
         if not rising:
             raise MeasurementError("clk_e answers a rising WCK with a falling edge")
-        latencies.append(latency)
-    return latencies
+        latencies.append(delays[-1])
+        tails.append(delays[-1] - delays[last_loaded])
+    return Latency(low=latencies[0], high=latencies[1], tail=min(tails))
 
 
-def sweep_plan(codes, latency_low, latency_high):
+def sweep_plan(codes, latency):
+    """Each code holds until the later of its two edges has left the line, plus a margin.
+
+    Codes at multiples of SETTLE_PERIOD, which include the carries that switch the most load,
+    hold a cycle longer so that settle_cycles sees more than one clean edge there.
+    """
     cycles = []
     for code in codes:
-        latency = latency_low + (latency_high - latency_low) * code / (CODES - 1) + LATENCY_MARGIN
-        cycles.append(max(2, math.ceil((CODE_LEAD + PERIOD / 2 + latency - EXIT_SLACK) / PERIOD)))
+        span = CODE_LEAD + PERIOD / 2 + latency.at(code) + LATENCY_MARGIN - latency.exit_slack()
+        count = math.ceil(2 * span / PERIOD) / 2
+        if code % SETTLE_PERIOD == 0:
+            count += SETTLE_CYCLES
+        cycles.append(count)
     return Plan(codes=list(codes), cycles=cycles)
 
 
-def analyse(table, plan, latency_low, latency_high, vdd):
+def analyse(table, plan, latency, vdd):
     t = table["time"]
     rises, falls = wck_launches(t, table["v(wckt_rx)"], table["v(wckc_rx)"])
     clk_e_rises = crossings(t, table["v(clk_e)"], vdd / 2, "rise")
@@ -304,48 +346,85 @@ def analyse(table, plan, latency_low, latency_high, vdd):
     clk_o_rises = crossings(t, table["v(clk_o)"], vdd / 2, "rise")
     changes = plan.change_times()
     ends = changes[1:] + [math.inf]
+    slack = latency.exit_slack()
     result = {name: {} for name in ("clk_e_rise", "clk_e_fall", "clk_o_rise")}
     settle = 0
     for index, (code, change, end) in enumerate(zip(plan.codes, changes, ends)):
-        expected = latency_low + (latency_high - latency_low) * code / (CODES - 1)
+        expected = latency.at(code)
         for name, launches, edges, offset in (
             ("clk_e_rise", rises, clk_e_rises, 0.0),
             ("clk_e_fall", falls, clk_e_falls, 0.0),
-            ("clk_o_rise", rises, clk_o_rises, PERIOD / 2),
+            ("clk_o_rise", falls, clk_o_rises, PERIOD / 2),
         ):
-            delays = matched_arrivals(launches, edges, expected + offset)
-            value, cycles = window_delays(launches, delays, change, end, change)
-            result[name][code] = value
+            delays = matched_arrivals(launches, edges, expected)
+            value, cycles = window_delays(launches, delays, change, end, change, slack)
+            result[name][code] = value + offset
             # the first code has been in place since the operating point
             if index > 0:
                 settle = max(settle, cycles)
     return result, settle
 
 
-def sweep(corner, folder, halves=2):
-    """Arrivals of every delay code at the corner that `corner` describes (see spice.corner_environment)."""
+def sweep_codes(codes=None):
+    """The codes to measure in rising order; all of them unless a subset is given."""
+    if codes is None:
+        return list(range(CODES))
+    codes = [int(code) for code in codes]
+    chosen = sorted(set(codes))
+    if len(chosen) != len(codes):
+        raise ValueError("a delay code is repeated")
+    if not chosen or chosen[0] < 0 or chosen[-1] >= CODES:
+        raise ValueError(f"delay codes must lie in 0 to {CODES - 1}")
+    return chosen
+
+
+def sweep_parts(codes, halves):
+    """Consecutive runs of codes, one a deck; each run after the first repeats the code before it.
+
+    The repeated code is measured again but its value comes from the earlier deck. It makes the
+    later deck start with a real code change, so no transition between neighbouring codes,
+    such as the 63 to 64 carry, goes untried.
+    """
+    size = math.ceil(len(codes) / halves)
+    return [codes[max(0, i - 1):i + size] for i in range(0, len(codes), size)]
+
+
+def merge_results(results):
+    """One arrival a code and edge; a code that two decks measured keeps the earlier deck's value."""
+    merged = {name: {} for name in ("clk_e_rise", "clk_e_fall", "clk_o_rise")}
+    for result in results:
+        for name in merged:
+            for code, value in result[name].items():
+                merged[name].setdefault(code, value)
+    return merged
+
+
+def sweep(corner, folder, halves=2, codes=None):
+    """Arrivals of the delay codes at the corner that `corner` describes (see spice.corner_environment).
+
+    codes, a subset such as every 8th code and 127, lets a caller measure a few codes and
+    interpolate; by default every code is measured.
+    """
     folder = Path(folder)
-    latency_low, latency_high = probe_latency(corner, folder)
-    codes = list(range(CODES))
-    size = math.ceil(CODES / halves)
-    parts = [codes[i:i + size] for i in range(0, CODES, size)]
+    codes = sweep_codes(codes)
+    latency = probe_latency(corner, folder)
     jobs = []
     plans = []
-    for index, part in enumerate(parts):
-        plan = sweep_plan(part, latency_low, latency_high)
+    for index, part in enumerate(sweep_parts(codes, halves)):
+        plan = sweep_plan(part, latency)
         output = f"sweep{index}.txt"
         saves = ["wckt_rx", "wckc_rx", "clk_e", "clk_o"]
-        jobs.append((deck(corner, plan, latency_high + 50e-12, output, saves), folder, f"wck_sweep{index}", [output]))
+        jobs.append((deck(corner, plan, latency.high + 50e-12, output, saves), folder, f"wck_sweep{index}", [output]))
         plans.append((plan, output))
     spice.run_parallel(jobs)
-    merged = {name: {} for name in ("clk_e_rise", "clk_e_fall", "clk_o_rise")}
+    results = []
     settle = 0
     for plan, output in plans:
         table = load_trace(folder / output, ["time", "v(wckt_rx)", "v(wckc_rx)", "v(clk_e)", "v(clk_o)"])
-        result, cycles = analyse(table, plan, latency_low, latency_high, corner["vdd"])
-        for name in merged:
-            merged[name].update(result[name])
+        result, cycles = analyse(table, plan, latency, corner["vdd"])
+        results.append(result)
         settle = max(settle, cycles)
+    merged = merge_results(results)
     values = {name: np.array([merged[name].get(code, np.nan) for code in codes]) for name in merged}
     return Arrivals(np.array(codes), values["clk_e_rise"], values["clk_e_fall"], values["clk_o_rise"], settle)
 

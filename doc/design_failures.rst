@@ -87,8 +87,18 @@ Delay line
    to its weight, but its 254 switches made the wck bench take 11 to 16 CPU-min a run. Open plates had
    no DC path, so the operating point failed until each plate got a 1 GΩ leak. A switch on the node
    side of its capacitor passed a weak high and set rise and fall steps 20 % apart, so the switch sits
-   on the ground side. With 16 loaded nodes the clock died inside the line at ss at code 127, so the
-   line has 32 loaded nodes. A P/N ratio of 28:24 gave about 1 ps of DCD, and 34:24 gives 0.3 ps.
+   on the ground side. A P/N ratio of 28:24 gave about 1 ps of DCD, and 34:24 gives under 0.7 ps.
+
+   The line was then rebuilt with one switch and one plate net for each group of a bit's units on a
+   node, 114 devices in all. A plate that joins N units carries N times the 0.15 fF wire estimate, so
+   each bit's wire still scales with its weight. Three attempts failed on the way. With 16 loaded
+   stages the clock died inside the line at ss, wire 2, code 127, because nodes carrying 16 units
+   could not swing within a half period. With 24 stages the DCD reached 8.8 ps at the same point,
+   because nodes that do not settle amplify duty error along the chain. A larger first output
+   inverter raised the DCD to 1.9 ps. The line now has 34 loaded stages with about 8 units a node at
+   full code and the original output inverter. Steps still jumped to 2.6 ps at tt at the b3 carries,
+   because a unit adds more delay when its neighbouring pairs are loaded too. Placing the bits in
+   bit-reversed order with b6 on both end pairs brought the steps to 1.2 to 1.7 ps at tt.
 
 Lane
 ----

@@ -22,25 +22,28 @@ def square(t, rises, falls, ramp=6 * PS):
     return v
 
 
-def synthetic_sweep(codes, rise_delay, fall_delay, low=172 * PS, high=360 * PS):
+def synthetic_sweep(codes, rise_delay, fall_delay, low=172 * PS, high=360 * PS, tail=60 * PS):
     """Waveforms of a delay line whose delays follow the code of the window each edge launches in."""
-    plan = wck.sweep_plan(codes, low, high)
+    latency = wck.Latency(low=low, high=high, tail=tail)
+    plan = wck.sweep_plan(codes, latency)
     stop = plan.stop(high + 50 * PS)
     t = np.arange(0.0, stop, 0.5 * PS)
     wck_t = np.sin(2 * np.pi * (t - wck.START) / wck.PERIOD)
     wck_c = np.zeros_like(t)
     firsts = plan.first_cycles()
+
+    def code_at(cycle):
+        return plan.codes[max(i for i, first in enumerate(firsts) if first <= max(cycle, firsts[0]))]
+
     rises, falls = [], []
     for k in range(int(stop / wck.PERIOD) + 1):
-        index = max(i for i, first in enumerate(firsts) if first <= max(k, firsts[0]))
-        code = plan.codes[index]
         launch = wck.START + k * wck.PERIOD
-        rises.append(launch + rise_delay(code))
-        falls.append(launch + wck.PERIOD / 2 + fall_delay(code))
+        rises.append(launch + rise_delay(code_at(k)))
+        falls.append(launch + wck.PERIOD / 2 + fall_delay(code_at(k + 0.5)))
     clk_e = square(t, [time for time in rises if time < stop], [time for time in falls if time < stop])
     clk_o = VDD - clk_e
     table = {"time": t, "v(wckt_rx)": wck_t, "v(wckc_rx)": wck_c, "v(clk_e)": clk_e, "v(clk_o)": clk_o}
-    return table, plan, low, high
+    return table, plan, latency
 
 
 # figures
@@ -114,9 +117,9 @@ def test_arrival_longer_than_a_period_is_not_folded():
 
 def test_rising_and_falling_edges_stay_apart():
     codes = [0, 1, 2, 3]
-    table, plan, low, high = synthetic_sweep(
+    table, plan, latency = synthetic_sweep(
         codes, lambda code: (160 + 1.5 * code) * PS, lambda code: (170 + 3.0 * code) * PS)
-    result, settle = wck.analyse(table, plan, low, high, VDD)
+    result, settle = wck.analyse(table, plan, latency, VDD)
     for code in codes:
         assert result["clk_e_rise"][code] == pytest.approx((160 + 1.5 * code) * PS, abs=0.02 * PS)
         assert result["clk_e_fall"][code] == pytest.approx((170 + 3.0 * code) * PS, abs=0.02 * PS)
@@ -125,17 +128,117 @@ def test_rising_and_falling_edges_stay_apart():
     assert settle == 1
 
 
+def test_sparse_codes_each_get_their_own_arrival():
+    codes = [0, 8, 16, 127]
+    table, plan, latency = synthetic_sweep(
+        codes, lambda code: (160 + 1.5 * code) * PS, lambda code: (161 + 1.5 * code) * PS)
+    result, _ = wck.analyse(table, plan, latency, VDD)
+    assert sorted(result["clk_e_rise"]) == codes
+    for code in codes:
+        assert result["clk_e_rise"][code] == pytest.approx((160 + 1.5 * code) * PS, abs=0.02 * PS)
+        assert result["clk_e_fall"][code] == pytest.approx((161 + 1.5 * code) * PS, abs=0.02 * PS)
+
+
+def test_window_opening_on_a_falling_launch():
+    codes = [5, 6, 7]
+    table, plan, latency = synthetic_sweep(
+        codes, lambda code: (100 + 1.5 * code) * PS, lambda code: (103 + 2.5 * code) * PS,
+        low=100 * PS, high=300 * PS)
+    assert plan.cycles[:2] == [1.5, 1.5]
+    result, _ = wck.analyse(table, plan, latency, VDD)
+    for code in codes:
+        assert result["clk_e_rise"][code] == pytest.approx((100 + 1.5 * code) * PS, abs=0.02 * PS)
+        assert result["clk_e_fall"][code] == pytest.approx((103 + 2.5 * code) * PS, abs=0.02 * PS)
+        assert result["clk_o_rise"][code] == pytest.approx((103 + 2.5 * code) * PS + wck.PERIOD / 2,
+                                                           abs=0.02 * PS)
+
+
+def test_edge_still_in_the_line_at_the_next_change_is_skipped():
+    launches = np.array([0.0, 125.0, 250.0]) * PS
+    delays = np.array([300.0, 301.0, 302.0]) * PS
+    late, _ = wck.window_delays(launches, delays, 0.0, 600 * PS, 0.0, 20 * PS)
+    early, _ = wck.window_delays(launches, delays, 0.0, 600 * PS, 0.0, -60 * PS)
+    assert late == pytest.approx(302.0 * PS)
+    assert early == pytest.approx(301.0 * PS)
+
+
+@pytest.mark.parametrize("low, high, tail", [(150 * PS, 330 * PS, 90 * PS), (330 * PS, 600 * PS, 40 * PS)])
+def test_every_window_lets_both_edges_leave(low, high, tail):
+    latency = wck.Latency(low=low, high=high, tail=tail)
+    codes = list(range(wck.CODES))
+    plan = wck.sweep_plan(codes, latency)
+    changes = plan.change_times()
+    for code, change, following in zip(codes, changes, changes[1:]):
+        later_launch = change + wck.CODE_LEAD + wck.PERIOD / 2
+        assert later_launch + latency.at(code) <= following + latency.exit_slack() - wck.LATENCY_MARGIN + 1e-18
+
+
+def test_windows_are_not_longer_than_needed():
+    latency = wck.Latency(low=150 * PS, high=330 * PS, tail=90 * PS)
+    plan = wck.sweep_plan([1, 126], latency)
+    assert plan.cycles == [1.5, 3.0]
+
+
+def test_settle_codes_hold_longer():
+    latency = wck.Latency(low=150 * PS, high=150 * PS, tail=90 * PS)
+    plan = wck.sweep_plan([31, 32, 33], latency)
+    assert plan.cycles[1] == plan.cycles[0] + wck.SETTLE_CYCLES
+    assert plan.cycles[2] == plan.cycles[0]
+
+
+def test_exit_slack_follows_the_tail():
+    short = wck.Latency(low=150 * PS, high=330 * PS, tail=40 * PS)
+    long = wck.Latency(low=150 * PS, high=330 * PS, tail=90 * PS)
+    assert long.exit_slack() - short.exit_slack() == pytest.approx(50 * PS)
+    assert long.exit_slack() == pytest.approx(90 * PS - wck.CODE_EDGE)
+    assert long.at(0) == pytest.approx(150 * PS)
+    assert long.at(wck.CODES - 1) == pytest.approx(330 * PS)
+
+
+# code lists
+
+def test_default_sweep_takes_every_code():
+    assert wck.sweep_codes() == list(range(wck.CODES))
+
+
+def test_code_subset_is_sorted():
+    assert wck.sweep_codes([127, 0, 64]) == [0, 64, 127]
+
+
+@pytest.mark.parametrize("codes", [[0, 8, 8], [-1, 5], [0, wck.CODES], []])
+def test_bad_code_subset_fails(codes):
+    with pytest.raises(ValueError):
+        wck.sweep_codes(codes)
+
+
+def test_decks_overlap_by_one_code():
+    parts = wck.sweep_parts(list(range(wck.CODES)), 2)
+    assert parts[0] == list(range(64))
+    assert parts[1] == list(range(63, 128))
+    sparse = wck.sweep_parts([0, 8, 16, 24, 127], 2)
+    assert sparse == [[0, 8, 16], [16, 24, 127]]
+
+
+def test_repeated_code_keeps_the_earlier_deck():
+    first = {name: {62: 1.0, 63: 2.0} for name in ("clk_e_rise", "clk_e_fall", "clk_o_rise")}
+    second = {name: {63: 5.0, 64: 3.0} for name in ("clk_e_rise", "clk_e_fall", "clk_o_rise")}
+    merged = wck.merge_results([first, second])
+    assert merged["clk_e_fall"] == {62: 1.0, 63: 2.0, 64: 3.0}
+    merged = wck.merge_results([second, first])
+    assert merged["clk_e_fall"][63] == 5.0
+
+
 def test_window_without_a_settled_edge_fails():
     launches = np.array([0.0, 125.0, 250.0]) * PS
     delays = np.array([400.0, 400.0, 400.0]) * PS
     with pytest.raises(wck.MeasurementError):
-        wck.window_delays(launches, delays, 0.0, 300 * PS, 0.0)
+        wck.window_delays(launches, delays, 0.0, 300 * PS, 0.0, 20 * PS)
 
 
 def test_settling_counts_cycles_to_the_final_delay():
     launches = np.array([40.0, 165.0, 290.0, 415.0]) * PS
     delays = np.array([150.0, 150.6, 151.0, 151.0]) * PS
-    final, cycles = wck.window_delays(launches, delays, 0.0, 700 * PS, 0.0)
+    final, cycles = wck.window_delays(launches, delays, 0.0, 700 * PS, 0.0, 20 * PS)
     assert final == pytest.approx(151.0 * PS)
     assert cycles == 3
 
