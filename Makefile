@@ -4,26 +4,32 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: lane wck channel unit test signoff bench eye clean
+.PHONY: deps lane wck channel unit test signoff bench eye clean
 
-lane:
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	mkdir -p build && touch $@
+
+lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the lane's eye at typical, for the datasheet; it comes from the run that `make lane` leaves
 eye:
 	cp build/signoff/dilinkscan.sim.lane/spec/lane/tt/lane_eye.png doc/lane_eye_tt.png
 
-wck:
+wck: deps
 	signoff sim $(CONFIG) wck --corner $(CORNER)
 	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
 
-bench:
+bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-channel:
+channel: deps
 	$(PYTHON) -m dilinkscan.channel --out circuits/channel.sp --plot doc/channel_loss.png
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

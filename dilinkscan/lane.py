@@ -1,6 +1,7 @@
 """The lane bench: characterise the blocks, build the MER model, pick codes, run the transistor lane."""
 
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -135,20 +136,15 @@ def phase_instants(arrival, timing, centre):
     return index + np.round((centre - index) / period) * period
 
 
-SWEEP_CODES = tuple(range(0, 128, 8)) + (127,)
-
-
 def delay_arrivals(corner, folder):
-    """clk_e and clk_o rising arrivals for every delay code, from a sparse sweep and interpolation."""
-    arrivals = wck.sweep(corner, folder, halves=1, codes=list(SWEEP_CODES))
-    codes = np.arange(mer.DELAY_CODES)
-    measured = np.asarray(arrivals.codes)
+    """clk_e and clk_o rising arrivals for every delay code, from the WCK pins."""
+    arrivals = wck.sweep(corner, folder)
     result = {}
     for name, values in (("clk_e", arrivals.clk_e_rise), ("clk_o", arrivals.clk_o_rise)):
         values = np.asarray(values, dtype=float)
-        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-            raise ValueError(f"{name} arrivals are missing or not monotonic over the swept codes")
-        result[name] = np.interp(codes, measured, values)
+        if values.shape != (mer.DELAY_CODES,) or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} arrivals are missing or not monotonic over the delay codes")
+        result[name] = values
     return result
 
 
@@ -214,6 +210,10 @@ def main():
     shift_e = measured_e[-1] - arrivals["clk_e"][CHARACTERISATION_DELAY_CODE]
     shift_o = measured_o[-1] - arrivals["clk_o"][CHARACTERISATION_DELAY_CODE]
     cursor = main_cursor_delay(victim)
+    print(f"# data latency, bit launch at the mux output to 50 % of the edge at the slicer input: "
+          f"{cursor / SPU * UI * 1e12:.1f} ps")
+    print(f"# WCK latency, pins to clk_e at delay code 0 and 127: {arrivals['clk_e'][0] * 1e12:.1f} and "
+          f"{arrivals['clk_e'][-1] * 1e12:.1f} ps")
     even = arrivals["clk_e"] + shift_e + 0.5 * (delays[0] + delays[1])
     odd = arrivals["clk_o"] + shift_o + 0.5 * (delays[2] + delays[3])
 
@@ -232,7 +232,9 @@ def main():
     finished = time.time()
     figures = measure_lane(corner, read(folder, "lane"), lane_run, timing, victim, aggressors, offsets, delays,
                            plot=(f"lane at {corner['corner']}", folder / "lane_eye.png"))
-    print(f"# wall time: characterisation {characterised - started:.0f} s, lane deck {finished - characterised:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# wall time: characterisation {characterised - started:.0f} s, lane deck {finished - characterised:.0f} s; "
+          f"ngspice CPU time {children.ru_utime + children.ru_stime:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

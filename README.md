@@ -73,9 +73,11 @@ leaf cells. It first characterises the blocks at that corner, all decks at once:
    responses at the slicer input are solved together.
 3. Each slicer, with the lane's own mismatch, sees a slow ramp for its input-referred offset and input
    steps swept across its clock edge for its sampling instant.
-4. One DAC is swept over all 64 codes.
-5. The delay line is swept over a subset of its codes, and the arrivals of clk_e and clk_o are
-   interpolated between them.
+4. One DAC is swept over all 64 codes. The four DACs are the same circuit and carry no mismatch, so
+   one map serves all four.
+5. The WCK path is swept over all 128 delay codes for the arrivals of clk_e and clk_o, and the victim
+   deck's own clocks pin those arrivals to the lane's time base. The bench prints the data latency
+   (bit launch to the slicer input) and the WCK latency (pins to clk_e).
 
 The model then superposes the edges bit by bit for the lane's PRBS7 with both neighbours switching,
 and the search picks the delay code in the middle of the widest open run and each slicer's code
@@ -103,7 +105,7 @@ rules below are part of their description.
 |---|---|---|
 | zq_calibration | replica driver and termination legs against an off-die 240 Ω resistor, with a slicer cell as comparator | The comparator's own offset is nulled before calibration, by shorting its inputs and trimming its reference, because 17 mV of input-pair offset alone is a 10 % impedance error against 240 Ω. Its bench runs with 12 mV of mismatch over fixed seeds. |
 | dq_logic | ser16to8, the 8:16 stage, PRBS7/15/31 generator and checker, DC bus inversion, registers, bring-up sequencer and margin scan | PRBS lock tolerates errors: it keeps the delay code and PRBS phase with the fewest errors over a coarse threshold sweep, threshold training runs next, and only the final check needs zero errors (a logic case with 60 mV of slicer offset covers it). Delay centring accepts only an open run bounded by errors on both sides; a run cut by code 0 or 127 shifts the expected sequence by one UI and scans the neighbouring eye (a logic case sweeps the starting phase over 1 UI). |
-| model bench | the byte of nine lines with bus inversion, noise, jitter and the extreme-value tail fit | The model applies each code change through the characterised settling of the DAC and the delay line. |
+| model bench | the byte of nine lines with bus inversion, noise, jitter and the extreme-value tail fit | The model applies each code change through the characterised settling of the DAC and the delay line. Until it exists the stretch row eye_width_stretch is printed as not measured; it gates nothing, so signoff does not let it stand in the pending list. |
 | slicer bench | slicer and DAC with 25 mV imposed offset and 12 mV mismatch over fixed seeds | It trains by the logic's own rule from a Python reference that the logic bench holds the RTL to. |
 | flow | the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate | |
 | faults | four planted design slips: two in circuits (one that moves a row of the model), one in the logic and one in the layout where there is one | Each is a patch applied to a copy, which says in its first lines that it is a deliberate test bug. |
