@@ -2,10 +2,11 @@ import argparse
 import dataclasses
 import math
 import pathlib
-import subprocess
 
 import numpy as np
 from scipy.optimize import nnls
+
+from dilinkscan import spice
 
 PORT_IMPEDANCE = 50.0
 REFERENCE_FREQUENCY = 1e9
@@ -461,26 +462,9 @@ def read_table(path, columns):
     return data
 
 
-def run_ngspice(deck, folder, output=None, timeout=600):
-    """Run one deck in folder; any error, abort or missing output raises."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    if output:
-        (folder / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    lowered = log.lower()
-    failures = [word for word in ("error", "abort", "too small", "singular") if word in lowered]
-    if result.returncode != 0 or failures:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}, {failures})")
-
-
 def simulate_ac(netlist_path, folder, **sweep):
     """Frequency and the complex far-end responses named by AC_PROBES."""
-    run_ngspice(ac_deck(pathlib.Path(netlist_path).resolve(), **sweep), folder, "ac.txt")
+    spice.run(ac_deck(pathlib.Path(netlist_path).resolve(), **sweep), folder, "ac", ["ac.txt"])
     data = read_table(pathlib.Path(folder) / "ac.txt", 1 + 2 * len(AC_PROBES))
     responses = data[:, 1::2] + 1j * data[:, 2::2]
     names = [f"{prefix}.{line}" for prefix, line in AC_PROBES]
@@ -489,7 +473,7 @@ def simulate_ac(netlist_path, folder, **sweep):
 
 def simulate_pulse(netlist_path, folder, stop=3e-9, **pulse):
     """Time, victim far end and agg1 far end for a pulse on dq."""
-    run_ngspice(pulse_deck(pathlib.Path(netlist_path).resolve(), stop=stop, **pulse), folder, "pulse.txt")
+    spice.run(pulse_deck(pathlib.Path(netlist_path).resolve(), stop=stop, **pulse), folder, "pulse", ["pulse.txt"])
     data = read_table(pathlib.Path(folder) / "pulse.txt", 3)
     if data[-1, 0] < stop * (1 - 1e-6):
         raise ValueError(f"transient stopped at {data[-1, 0]:g} s of {stop:g} s")

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from dilinkscan import measure
+from dilinkscan import measure, spice
 from dilinkscan.lanedeck import BENCH_CELLS, EDGE, UI, clock_source, code_nodes, mismatch_parameters
 
 SLICER_NODES = ("ep", "em", "op", "om")
@@ -141,18 +141,8 @@ def slicer_deck(corner, mismatch, code, output, clock_delay=0.0):
         "Xdfe ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob 0 0 d_even d_odd vdd 0 dfe_select",
         "Xload_even d_even vdd_bench 0 bench_load",
         "Xload_odd d_odd vdd_bench 0 bench_load",
-        f".save {' '.join(saves)}",
-        f".tran 0.5p {stop * 1e12:.3f}p 0 1p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        f"wrdata {output} {' '.join(saves)}",
-        ".endc",
-        ".end",
     ]
+    lines += spice.transient(stop, saves, output)
     return "\n".join(lines) + "\n"
 
 

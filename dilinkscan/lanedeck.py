@@ -209,16 +209,6 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         f"Xdelay ck {code_nodes('dly', codes.delay, 7)} ckd vdd 0 delay_line",
         "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer",
         "",
-        f".save {' '.join(saves)}",
-        f".tran 0.5p {tstop * 1e12:.3f}p 0 1p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        f"wrdata {output} {' '.join(saves)}",
-        ".endc",
-        ".end",
     ]
+    lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"

@@ -38,6 +38,24 @@ def circuit(name):
     return path
 
 
+def transient(stop, saves, output):
+    """Deck tail: a transient at the kit's time step that writes the saved vectors as columns."""
+    vectors = " ".join(saves)
+    return [
+        f".save {vectors}",
+        f".tran 0.5p {stop * 1e12:.3f}p 0 1p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"wrdata {output} {vectors}",
+        ".endc",
+        ".end",
+    ]
+
+
 def run(deck_text, folder, name, outputs=(), timeout=3600):
     """Write and run one deck; fail on any error, abort or missing output."""
     folder = Path(folder)

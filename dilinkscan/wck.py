@@ -180,21 +180,8 @@ def deck(corner, plan, latency, output, saves):
     ]
     for name in ("clk_e", "clk_eb", "clk_o", "clk_ob"):
         lines.append(f"Cload_{name} {name} 0 {{{CLOCK_LOAD}*cscale}}")
-    vectors = " ".join(f"v({net})" for net in saves)
-    lines += [
-        "",
-        f".save {vectors}",
-        f".tran 0.5p {plan.stop(latency) * 1e12:.3f}p 0 1p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        f"wrdata {output} {vectors}",
-        ".endc",
-        ".end",
-    ]
+    lines.append("")
+    lines += spice.transient(plan.stop(latency), [f"v({net})" for net in saves], output)
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from dilinkscan import channel
+from dilinkscan import channel, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "circuits" / "channel.sp"
@@ -164,4 +164,4 @@ def test_nokit_deck_fails(tmp_path):
     deck = "\n".join(["bad deck", ".include /opt/pdk/nokit/models.pm", "R1 a 0 50",
                       ".control", "set num_threads=1", "op", ".endc", ".end", ""])
     with pytest.raises(RuntimeError):
-        channel.run_ngspice(deck, tmp_path)
+        spice.run(deck, tmp_path, "nokit")
