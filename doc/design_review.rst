@@ -39,8 +39,9 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - serious
      - Binary-weighted driver and termination segments that a ZQ calibration block trims, and a ZQ
        step in the sequencer.
-     - Waits for zq_calibration and the logic. The lane runs a fixed nominal code at every corner for now,
-       and the driver and termination benches print the drift at that code.
+     - Waits for zq_calibration and the logic. The lane runs a fixed nominal code at every corner for now.
+       Project rows hold the driver and termination within ±10 % at tt from 0.2 V to VDDQ, and their
+       benches print the drift at that code at ss and ff.
    * - 4
      - Thresholds trained 40 mV off centre still pass 127 noiseless bits and read a full eye height.
      - serious
@@ -70,7 +71,7 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - Slicer 25 ps, gate mux 35 ps and latch setup 21 ps make 81 ps at ss, over the 62.5 ps UI.
      - serious
      - A merged mux-latch in dfe_select driven straight from the StrongARM outputs.
-     - Now: project row dfe_loop at every corner.
+     - Now: project row dfe_loop at every corner, 31.5 ps at ss.
    * - 9
      - A 1e-12 eye height compared with 127 noiseless bits is 20 to 26 % off even for a perfect model.
      - serious

@@ -20,11 +20,64 @@ drawn on ASAP7, and every figure below comes from the schematic or from the mode
 
 ## Results
 
-Each figure names the run that made it. "Schematic" figures come from ngspice on the transistor
-netlists, "model" figures from the MER model. The lane carries 127 compared bits of PRBS7 at each
-corner. That is a short noiseless run, so it shows that the lane works but proves no error rate.
+All figures below come from one run of `signoff run signoff/dilinkscan.toml` on this revision, as
+CI runs it, and the prefix of each figure names its bench in that run. The lane carries 127 compared
+bits of PRBS7 at each corner with both neighbours switching. That is a short noiseless run, so it
+shows that the lane works but proves no error rate. The driver and termination rows hold at tt only,
+because both run a fixed nominal code until ZQ calibration exists, and a dash marks a figure that the
+run does not make. The termination bench reads 73.0 to 78.3 Ω at ss and 48.2 to 49.5 Ω at ff at that
+code (`signoff sim signoff/dilinkscan.toml termination --corner ss`, and ff).
 
-RESULTS_TABLE
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| lane.bit_errors (bits) | schematic | 0 | 0 | 0 | max 0 (tt, every corner) |
+| lane.bits_compared (bits) | schematic | 127 | 127 | 127 | min 127 |
+| lane.eye_height_mv (mV) | schematic | 187.8 | 141.3 | 207.7 | min 60 at ss |
+| lane.decision_margin_mv (mV) | schematic | 91.5 | 71.1 | 102.5 | min 22 (project) |
+| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.603 | 0.510 | 0.727 | max 1.0 at tt |
+| lane.model_eye_height_mv (mV) | model | 184.1 | 132.4 | 208.4 |  |
+| lane.model_error_pct (%) | model against schematic | 2.0 | 6.3 | 0.3 | max 20 |
+| wck.step_ps (ps), wire 1 / 2 | schematic | 1.68 / 1.55 | 2.79 / 2.54 | 1.04 / 0.95 | max 4 at ss |
+| wck.range_ps (ps), wire 1 / 2 | schematic | 191 / 176 | 315 / 290 | 116 / 107 | min 69 |
+| wck.min_step_ps (ps), wire 1 / 2 | schematic | 1.23 / 1.18 | 2.02 / 1.90 | 0.69 / 0.63 | above 0 (project) |
+| wck.dcd_ps (ps), wire 1 / 2 | schematic | 0.53 / 0.47 | 0.58 / 0.57 | 0.68 / 0.42 | max 1 (project) |
+| wckrx.swing_v (V), rscale 0.85 / 1.15 | schematic | 0.360 / 0.390 | 0.308 / 0.341 | 0.385 / 0.417 | min 0.3 (project) |
+| wckrx.dcd_ps (ps), rscale 0.85 / 1.15 | schematic | 0.16 / 0.08 | 0.13 / 0.12 | 0.10 / 0.05 | max 2 (project) |
+| dfe.loop_ps (ps) | schematic | 23.4 | 31.5 | 18.9 | max 50 (project) |
+| dfe.errors (bits) | schematic | 0 | 0 | 0 | max 0 |
+| muxtree.errors (bits) | schematic | 0 | 0 | 0 | max 0 |
+| muxtree.dcd_ps (ps) | schematic | 0.01 | 0.06 | 0.01 | max 1 |
+| muxtree.eye_width_ps (ps) | schematic | 61.7 | 61.1 | 61.9 |  |
+| driver.rpd_min_ohm (ohm) | schematic | 39.0 | 47.1 | 32.7 | min 36 at tt |
+| driver.rpd_max_ohm (ohm) | schematic | 42.3 | 52.6 | 34.7 | max 44 at tt |
+| driver.rpu_min_ohm (ohm) | schematic | 58.8 | 73.6 | 48.5 | min 54 at tt |
+| driver.rpu_max_ohm (ohm) | schematic | 61.6 | 81.3 | 50.2 | max 66 at tt |
+| driver.rise_ps (ps) | schematic | 17.3 | 20.8 | 16.1 | 15 to 25 |
+| driver.fall_ps (ps) | schematic | 17.5 | 24.7 | 14.4 | 15 to 25 |
+| termination.r_min_ohm (ohm) | schematic | 58.6 | — | — | min 54 at tt |
+| termination.r_max_ohm (ohm) | schematic | 61.2 | — | — | max 66 at tt |
+| strongarm.resolve_ps (ps) | schematic | 9.9 | 13.2 | 8.0 | max 25 |
+| strongarm.kickback_mv (mV) | schematic | 0.37 | 0.29 | 0.52 | max 5 |
+| dac.lsb_mv (mV) | schematic | 5.150 | 4.887 | 5.410 |  |
+| dac.dnl_max_lsb (LSB) | schematic | 0.028 | 0.034 | 0.051 |  |
+| dac.settle_ns (ns) | schematic | 4.84 | 6.37 | 3.53 | max 20 |
+| dac.current_ua (uA) | schematic | 6.3 | 5.2 | 7.8 | max 50 |
+| clkbuf.skew_ps (ps) | schematic | 0.64 | 1.05 | 0.47 | max 2 (project) |
+
+One row is unmet: the driver's falling edge at ff is 14.4 ps, under the plan's 15 to 25 ps. It stands
+in signoff/pending with its reason, with every row of the specification that is not built yet
+(the slicer residual bench, the model bench, the logic and its flow).
+
+That run took 27.5 min on 8 cores. The lane bench takes about 35 CPU-min a corner (26 min of wall
+time, its characterisation decks running side by side), over the plan's 15 CPU-min, because each
+BSIM-CMG device costs about 10 µs of CPU per Newton iteration and the lane deck holds about 770 of
+them besides the channel.
+
+![The lane's eye at typical](doc/lane_eye_tt.png)
+
+The eye above is v(inp) of the lane deck at tt, folded on each bit's own sampling instant, with the
+four effective thresholds (DAC reference plus the slicer's own offset) dashed. It is written by the
+lane bench at every corner (lane_eye.png in its run folder), and `make eye` copies the typical one.
 
 The threshold and delay codes of the lane are picked by a search on the MER model in the lane bench
 (`dilinkscan/lane.py`). The training logic (threshold training and WCK delay centring in
@@ -83,6 +136,12 @@ The model then superposes the edges bit by bit for the lane's PRBS7 with both ne
 and the search picks the delay code in the middle of the widest open run and each slicer's code
 nearest the middle of its own conditional eye. Finally the whole transistor deck runs PRBS7 with
 those codes, starting from an operating point with the codes applied.
+
+The deck holds no ideal source, switch, delay or amplifier in or between the IP's blocks. The bench
+feeds the mux tree's words and clocks from sources with 15 ps edges behind 100 Ω and 50 Ω, the
+neighbours and WCK from 40 Ω drivers with 15 ps edges, and the codes as static logic levels. The
+channel, the neighbours' 60 Ω terminations and the WCK line terminations are ideal resistors and
+capacitors, as every resistor and capacitor here is.
 
 The four slicers carry fixed-seed delvtrand offsets of 12 mV sigma on every device, plus 25 mV more
 on the input device of the even + slicer. In this model card a positive delvtrand lowers the
