@@ -131,7 +131,7 @@ def slicer_deck(corner, mismatch, code, output, clock_delay=0.0):
         "Xpad inp 0 pad",
     ]
     for name in SLICER_NODES:
-        lines.append(f"Xdac_{name} {code_nodes('thr', code, 6)} ref_{name} vddq vdd 0 threshold_dac")
+        lines.append(f"Xdac_{name} {code_nodes(code, 6)} ref_{name} vddq vdd 0 threshold_dac")
         parameters = mismatch_parameters(mismatch.get(name, {}))
         lines.append(f"Xslicer_{name} inp ref_{name} {CLOCK_OF[name]} {name}_p {name}_n vdd 0 slicer {parameters}")
     saves = ["v(inp)", "v(clk_e)", "v(clk_o)"]

@@ -107,7 +107,7 @@ def uniform(wave, node, timing, first_bit, bits):
 
 # model
 
-def extract(corner, timing, victim_wave, aggressor_wave, victim_bits, aggressor_bits):
+def extract(timing, victim_wave, aggressor_wave, victim_bits, aggressor_bits):
     # The deck's start-up (latches filling, WCK coupling) dies out within the idle bits
     first = CHARACTERISATION_IDLE_BITS - 8
     count = len(victim_bits) - first - 4
@@ -197,7 +197,7 @@ def main():
     offsets = np.array([slicers[name]["offset"] for name in SLICERS])
     delays = np.array([slicers[name]["sampling_delay"] for name in SLICERS])
     victim_wave = read(folder, "victim")
-    victim, aggressors = extract(corner, timing, victim_wave, read(folder, "aggressors"),
+    victim, aggressors = extract(timing, victim_wave, read(folder, "aggressors"),
                                  victim_run.victim, aggressor_run.aggressors)
     for name, offset, delay in zip(SLICERS, offsets, delays):
         print(f"# slicer {name}: offset {offset * 1e3:+.1f} mV, samples {delay * 1e12:.1f} ps after its clock")
@@ -288,12 +288,12 @@ def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, de
     references = np.stack([measure.sample(t, wave[f"v(ref_{name})"], instants) for name in SLICERS])
     margin = measure.decision_margin(values, references[used, np.arange(len(used))], offsets[used], sent[indices])
 
-    # model on the deck's own bits, neighbours and instants
     if plot:
         thresholds = {name: float(np.mean(references[index]) + offsets[index]) for index, name in enumerate(SLICERS)}
         plots.lane_eye(t, wave["v(inp)"], instants, sent[indices], thresholds,
                        f"{plot[0]}: v(inp) at the slicers, {COMPARED_BITS} bits of PRBS7, schematic", plot[1])
 
+    # model on the deck's own bits, neighbours and instants
     model = model_waveform(victim, aggressors, stimulus)
     grid = timing.launch(0) + np.arange(len(model)) * UI / SPU
     model_values = measure.sample(grid, model, instants)

@@ -46,7 +46,6 @@ class Stimulus:
     aggressors: tuple
     bits: int
     mismatch: dict = field(default_factory=dict)
-    extra_saves: tuple = ()
 
 
 def pwl(times, levels, edge):
@@ -66,7 +65,7 @@ def bits_to_levels(bits, high):
     return [high if bit else "0" for bit in bits]
 
 
-def code_nodes(prefix, value, width):
+def code_nodes(value, width):
     return " ".join("vdd" if (value >> index) & 1 else "0" for index in range(width))
 
 
@@ -168,7 +167,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         lines += clock_source(name + "b", period, rise, invert=True)
     lines += [
         "Xtree d0 d1 d2 d3 d4 d5 d6 d7 clk2 clk2b clk4 clk4b clk8 clk8b q vdd 0 mux_tree",
-        f"Xdriver q {code_nodes('zpd', codes.zpd, 8)} {code_nodes('zpu', codes.zpu, 8)} pad_tx vddq vdd 0 driver",
+        f"Xdriver q {code_nodes(codes.zpd, 8)} {code_nodes(codes.zpu, 8)} pad_tx vddq vdd 0 driver",
         "Xpad_tx pad_tx 0 pad",
         "",
         "* neighbours and WCK, bench drivers",
@@ -187,13 +186,13 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         "",
         "* receiver",
         "Xpad_rx inp 0 pad",
-        f"Xtermination inp {code_nodes('ztt', codes.ztt, 8)} vddq vdd 0 termination",
+        f"Xtermination inp {code_nodes(codes.ztt, 8)} vddq vdd 0 termination",
     ]
     slicers = ("ep", "em", "op", "om")
     for index, name in enumerate(slicers):
         clock = "clk_e" if name[0] == "e" else "clk_o"
         lines.append(
-            f"Xdac_{name} {code_nodes('thr', codes.threshold[index], 6)} ref_{name} vddq vdd 0 threshold_dac"
+            f"Xdac_{name} {code_nodes(codes.threshold[index], 6)} ref_{name} vddq vdd 0 threshold_dac"
         )
         parameters = mismatch_parameters(stimulus.mismatch.get(name, {}))
         lines.append(f"Xslicer_{name} inp ref_{name} {clock} {name}_p {name}_n vdd 0 slicer {parameters}")
@@ -206,7 +205,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         "Rterm_wckt wckt_rx vddq {60*rscale}",
         "Rterm_wckc wckc_rx vddq {60*rscale}",
         "Xwck_receiver wckt_rx wckc_rx ck vdd 0 wck_receiver",
-        f"Xdelay ck {code_nodes('dly', codes.delay, 7)} ckd vdd 0 delay_line",
+        f"Xdelay ck {code_nodes(codes.delay, 7)} ckd vdd 0 delay_line",
         "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer",
         "",
     ]
