@@ -68,7 +68,7 @@ One row is unmet: the driver's falling edge at ff is 14.4 ps, under the plan's 1
 in signoff/pending with its reason, with every row of the specification that is not built yet
 (the slicer residual bench, the model bench, the logic and its flow).
 
-That run took 27.5 min on 8 cores. The lane bench takes about 35 CPU-min a corner (26 min of wall
+That run took 30 min on 8 cores. The lane bench takes about 40 CPU-min a corner (29 min of wall
 time, its characterisation decks running side by side), over the plan's 15 CPU-min, because each
 BSIM-CMG device costs about 10 µs of CPU per Newton iteration and the lane deck holds about 770 of
 them besides the channel.
