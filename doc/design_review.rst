@@ -3,11 +3,16 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was
-changed. No requirement was eased. A second reading of the plan and the specification added three more
-cases (rows 17 to 19), found by reading alone, with nothing simulated.
+changed. No requirement was eased. The plan for the logic and the model had a second review of its own
+before they were built (rows 17 to 23), and a reading of the plan and the specification added three
+more cases (rows A to C), found by reading alone, with nothing simulated.
 
 The last column says what covers each finding in the project today. "Waits" means that the part that
-carries the test is not built yet, and the item stands in signoff/pending until it is.
+carries the test is not built yet, and the item stands in signoff/pending until it is. The logic cases
+named below are the cocotb tests in tests/logic/cases.py, which the logic bench runs.
+
+The plan
+--------
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +29,8 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - serious
      - The coarse map only finds the open region. Training then searches each edge code by code and
        takes the midpoint.
-     - Waits for the logic: a logic case with an eye edge between two coarse columns.
+     - Now: the logic case edge_between_columns, which must train within one code of the middle, and
+       test_eye_edges_between_coarse_columns in tests/test_training.py for the reference rule.
    * - 2
      - A slicer bench that trains by its own trip-point search, and a lane whose four slicers are
        identical, pass with thr_code[0] wired to the wrong DAC or with a sign slip in the offset.
@@ -32,8 +38,9 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - The lane's four slicers carry fixed-seed delvtrand offsets (12 mV sigma on every device) plus
        25 mV on the even + input device, and the model uses each slicer's own measured offset.
        The slicer bench trains by the logic's rule from a Python reference.
-     - Now: the lane bench with offsets, and the offset-sign cases in tests/test_mer.py. Waits: the
-       slicer residual bench and the logic case comparing the RTL with the reference rule.
+     - Now: the lane bench with offsets, the offset-sign cases in tests/test_mer.py, and the logic case
+       rtl_matches_reference, which holds the RTL's codes to the reference rule. Waits: the slicer
+       residual bench.
    * - 3
      - At ss a leg that is half resistor moves by about 29 %, so one fixed code can't hold ±10 %.
      - serious
@@ -66,7 +73,9 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - serious
      - The scan waits a programmable settle time, and the model applies each code through the
        characterised settling.
-     - Waits for the logic and the model as plant. The DAC bench prints its settling time now.
+     - Now: the logic case zero_settle. The plant applies each code through the characterised DAC and
+       delay-line settling, a zero settle time moves the trained code, and the default of 64 word clocks
+       does not.
    * - 8
      - Slicer 25 ps, gate mux 35 ps and latch setup 21 ps make 81 ps at ss, over the 62.5 ps UI.
      - serious
@@ -98,7 +107,8 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - The 8:16 stage's bit order was never exercised.
      - minor
      - The model feeds 8 bits at 2 GHz into the 8:16 stage.
-     - Waits for the logic bench.
+     - Now: the plant feeds rx_data, 8 bits at 2 GHz, through the FIFO into the 8:16 stage, and the
+       planted slip tests/faults/logic_deser_order.patch (fault_logic) must fail the logic bench.
    * - 14
      - Residual ISI at ss sums to 75 to 98 mV, over a 70 mV budget line.
      - minor
@@ -115,23 +125,103 @@ carries the test is not built yet, and the item stands in signoff/pending until 
      - minor
      - All edges from one deck, faults aimed at short benches.
      - Now: the victim edges come from one deck by least squares, and CI's wall time is printed.
+
+The logic and the model
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 17
+     - Received words cross from the WCK side into clk_ser at a phase that is arbitrary after reset and
+       moves by up to 315 ps over the delay sweep. Where it falls inside the open eye the stream slips
+       8 bits mid-scan and centring takes a piece of the eye.
+     - serious
+     - rx_data is framed on clk_e's own edges with no wrap and passes a 4-word FIFO whose pointers are
+       set once after reset. The plant emits words at the delay that the code gives.
+     - Now: the logic case crossing_worst_phase, all 128 delay codes with the crossing at its worst
+       phase.
+   * - 18
+     - A cheaper characterisation loses the pin that ties a delay code to a sampling instant, and the
+       agreement row can't see an error of several codes.
+     - serious
+     - The lane measures clk_e and clk_o in its transistor deck at the trained code and compares them
+       with the model's instant for that code.
+     - Now: project row clock_instant (lane.clock_instant_error_ps, at most 2 ps at every corner).
+   * - 19
+     - ser16to8 sending word[15:8] first, with the 8:16 stage packing the same way, passes a bench whose
+       model serialises by its own convention, while the line carries a byte-swapped PRBS7.
+     - serious
+     - The plant serialises tx_data as the mux tree does (d0 first) and checks the line against the
+       Python PRBS. The lane deck sends dq_logic's own tx_data words from Verilator.
+     - Now: the logic case line_prbs, and the lane bench's victim words.
+   * - 20
+     - A tail fitted after noise and jitter were drawn as samples puts 1e-12 near 5 sigma and overstates
+       the eye.
+     - serious
+     - The tail is fitted to the noiseless ISI and crosstalk histograms only. Noise and jitter are added
+       analytically afterwards.
+     - Now: tests/test_statistics.py (3 mV rms of noise alone gives a 21.1 mV half-opening at 1e-12,
+       1 ps rms of jitter on an ideal edge costs 14.06 ps of width), and the model bench.
+   * - 21
+     - The CPU budgets did not add up once the model bench and the logic bench characterise again.
+     - serious
+     - One characterisation deck a corner, logic cases on committed fixtures, and a budget for each bench.
+     - Now: every command bench prints its ngspice CPU time, and the README gives them from the sign-off
+       run.
+   * - 22
+     - With bus inversion on, quieting the neighbours changes the victim's coded sequence, so the
+       penalty mixes crosstalk with another victim pattern.
+     - minor
+     - The penalty holds the victim's coded sequence and replaces only the neighbours' lines.
+     - Now: the model bench's penalty, and its test in tests/test_model.py.
+   * - 23
+     - A fixed time-out either fails a healthy link when the dwell is raised or makes every time-out
+       case cost millions of clocks.
+     - minor
+     - Time-outs count scan points, so they scale with the settle and dwell, and a calibration that
+       can't succeed is detected directly.
+     - Now: the logic cases cant_calibrate_offset and cant_calibrate_closed_eye (FAILED by their own
+       cause, not by a time-out), and timeout_enable to timeout_final, each ending FAILED with its own
+       cause.
+
+Cases from a reading of the plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
      - PRBS lock needs working thresholds, but they are trained only after lock. At ss a slicer with
        25 mV plus two sigma of offset errs in every PRBS7 period at every delay code, so the checker
        never locks and the sequencer fails.
      - serious
      - Lock tolerates errors: it keeps the delay and PRBS phase with the fewest errors over a coarse
        threshold sweep, then training runs, and only the final check needs zero errors.
-     - Waits for the logic: a logic case with 60 mV of slicer offset.
-   * - 18
+     - Now: the logic case offset_60mv, which must lock, train and end READY, and
+       test_sixty_millivolt_offset_on_one_slicer in tests/test_training.py.
+   * - B
      - Delay centring can settle on the remnant of an eye cut off by code 0, about 3 ps from its edge,
        because the next full eye carries the sequence shifted by one bit.
      - serious
      - Only a run bounded by errors on both sides is accepted. A run cut by code 0 or 127 makes the
        logic shift the expected sequence by one UI and scan the neighbouring eye.
-     - Waits for the logic: a case sweeping the starting phase over 1 UI. The model search in the lane
-       bench takes the widest open run and does not yet apply this rule.
-   * - 19
+     - Now: the logic cases start_phase_0 to start_phase_7, which sweep the starting phase over 1 UI and
+       must each train to a run bounded on both sides, and the reference tests of an eye cut by code 0
+       and by code 127.
+   * - C
      - The ZQ comparator is a slicer with no offset trim. With 17 mV sigma on its input pair, a 240 Ω
        replica against the 240 Ω resistor reads about 10 % off at one sigma.
      - serious

@@ -1,0 +1,358 @@
+"""Reference of dq_logic's training rule, run on a steady-state oracle."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+PERIOD = 254
+WORD = 16
+THRESHOLD_CODES = 64
+DELAY_CODES = 128
+COARSE_THRESHOLDS = tuple(range(0, THRESHOLD_CODES, 4))
+COARSE_DELAYS = tuple(range(0, DELAY_CODES, 8))
+SEED_ATTEMPTS = 4
+
+# Words between the seed words of two attempts beyond the dwell itself: the seed word, three
+# words of counting pipeline, the decision and the start of the next point
+SEED_OVERHEAD = 6
+
+NORMAL, FORCE_PLUS, FORCE_MINUS = 0, 1, 2
+
+# thr_code order e+ e- o+ o-, each with its dfe_mode, phase and the previous bit it speculates on
+SLICERS = ((FORCE_PLUS, 0, 1), (FORCE_MINUS, 0, 0), (FORCE_PLUS, 1, 1), (FORCE_MINUS, 1, 0))
+
+STEPS = ("enable", "zq", "lock", "threshold", "delay", "retrain", "final")
+
+CAUSES = {
+    0: "none",
+    1: "enable_timeout",
+    2: "zq_timeout",
+    3: "lock_timeout",
+    4: "lock_no_point",
+    5: "lock_no_seed",
+    6: "threshold_timeout",
+    7: "threshold_closed",
+    8: "delay_timeout",
+    9: "delay_no_run",
+    10: "retrain_timeout",
+    11: "retrain_closed",
+    12: "final_timeout",
+    13: "final_errors",
+}
+CAUSE = {name: code for code, name in CAUSES.items()}
+
+TIMEOUTS = {"enable": 4, "zq": 8, "lock": 264, "threshold": 104, "delay": 264, "retrain": 104,
+            "final": 2}
+
+
+@dataclass
+class Settings:
+    settle: int = 64
+    dwell: int = 16
+    lock_dwell: int = 127
+    final_length: int = 256
+    zq_bypass: bool = True
+    timeouts: dict = field(default_factory=lambda: dict(TIMEOUTS))
+    seed_phase: int = 0
+
+    def check(self):
+        # Shorter windows would make open or closed depend on where the RTL's window falls
+        if self.dwell * WORD < PERIOD or self.final_length * WORD < PERIOD:
+            raise ValueError("dwell and final length must cover 254 bits (16 words)")
+        if self.lock_dwell < 1 or self.lock_dwell >= 1 << 12:
+            raise ValueError(f"lock dwell {self.lock_dwell} outside 1 to 4095 words")
+        if set(self.timeouts) != set(STEPS):
+            raise ValueError(f"time-outs must name exactly the steps {STEPS}")
+
+
+@dataclass
+class ScanPoint:
+    """errors counts one 254-bit period, except at a seed attempt, where it counts the RTL's
+    window and is None for a seed of seven zeros."""
+    step: str
+    thr_codes: tuple
+    dly_code: int
+    dfe_mode: int
+    errors: int | None
+
+
+@dataclass
+class Result:
+    state: str = "FAILED"
+    cause: int = 0
+    thr_codes: tuple | None = None
+    dly_code: int | None = None
+    failed_slicer: int | None = None
+    lock_dly_code: int | None = None
+    lock_thr_code: int | None = None
+    lock_errors: int | None = None
+    lock_latency: int | None = None
+    latency: int | None = None
+    shift: int = 0
+    delay_run: tuple | None = None
+    expected: np.ndarray | None = None
+    point_counts: dict = field(default_factory=lambda: {step: 0 for step in STEPS})
+    points: list = field(default_factory=list)
+
+    @property
+    def cause_name(self):
+        return CAUSES[self.cause]
+
+
+class Failed(Exception):
+    def __init__(self, cause, slicer=None):
+        super().__init__(CAUSES[cause])
+        self.cause = cause
+        self.slicer = slicer
+
+
+def widest_run(open_flags, bounded):
+    """First widest run of True, as (first, last) indices; bounded runs may not touch either end."""
+    best, start = None, None
+    last = len(open_flags) - 1
+    for i, flag in enumerate(list(open_flags) + [False]):
+        if flag and start is None:
+            start = i
+        elif not flag and start is not None:
+            stop = i - 1
+            if not bounded or (start > 0 and stop < last):
+                if best is None or stop - start > best[1] - best[0]:
+                    best = (start, stop)
+            start = None
+    return best
+
+
+def expected_from_seed(seed_bits, start, count):
+    """PRBS7 continuing seven seed bits (oldest first), as placed from pattern index start."""
+    bits = list(seed_bits)
+    for _ in range(count):
+        bits.append(bits[-7] ^ bits[-6])
+    out = np.zeros(PERIOD, dtype=np.int8)
+    for j, bit in enumerate(bits[7:]):
+        out[(start + j) % PERIOD] = bit
+    return out
+
+
+class Trainer:
+    def __init__(self, oracle, settings):
+        settings.check()
+        self.oracle = oracle
+        self.settings = settings
+        self.result = Result()
+        self.thr = [32, 32, 32, 32]
+        self.dly = 0
+        self.expected = None
+
+    # Oracle access
+
+    def stream(self, thr, dly, mode):
+        received, sent = self.oracle.steady_stream(tuple(int(c) for c in thr), int(dly), int(mode))
+        received = np.asarray(received)
+        sent = np.asarray(sent)
+        if received.shape != (PERIOD,) or sent.shape != (PERIOD,):
+            raise ValueError(f"the oracle must return {PERIOD} received and sent bits")
+        if not (np.isin(received, (0, 1)).all() and np.isin(sent, (0, 1)).all()):
+            raise ValueError("the oracle returned bits other than 0 and 1")
+        return received.astype(np.int8), sent.astype(np.int8)
+
+    def start_point(self, step):
+        counts = self.result.point_counts
+        if counts[step] >= self.settings.timeouts[step]:
+            raise Failed(CAUSE[step + "_timeout"])
+        counts[step] += 1
+
+    def record(self, step, thr, dly, mode, errors):
+        errors = None if errors is None else int(errors)
+        self.result.points.append(ScanPoint(step, tuple(thr), dly, mode, errors))
+
+    # Counting
+
+    def shifted(self, shift):
+        return np.roll(self.expected, -shift)
+
+    def counted_errors(self, received, expected, slicer=None):
+        wrong = received != expected
+        if slicer is not None:
+            _, phase, previous = SLICERS[slicer]
+            index = np.arange(PERIOD)
+            wrong &= (index % 2 == phase) & (np.roll(expected, 1) == previous)
+        return int(wrong.sum())
+
+    # Steps
+
+    def enable(self):
+        self.start_point("enable")
+
+    def zq(self):
+        if self.settings.zq_bypass:
+            return
+        while True:
+            self.start_point("zq")
+
+    def lock(self):
+        best = None
+        for dly in COARSE_DELAYS:
+            for code in COARSE_THRESHOLDS:
+                self.start_point("lock")
+                thr = (code,) * 4
+                received, _ = self.stream(thr, dly, NORMAL)
+                errors = int((received ^ np.roll(received, 6) ^ np.roll(received, 7)).sum())
+                ones = int(received.sum())
+                self.record("lock", thr, dly, NORMAL, errors)
+                # ones within a quarter and three quarters of the bits, scaled to one period
+                if not 4 * PERIOD <= 16 * ones <= 12 * PERIOD:
+                    continue
+                if best is None or errors < best[0]:
+                    best = (errors, dly, code)
+        if best is None:
+            raise Failed(CAUSE["lock_no_point"])
+
+        errors, self.dly, code = best
+        self.thr = [code] * 4
+        result = self.result
+        result.lock_dly_code, result.lock_thr_code = self.dly, code
+        scale = 8 * self.settings.lock_dwell / 127
+        result.lock_errors = round(errors * scale) if self.settings.lock_dwell % 127 == 0 \
+            else errors * scale
+
+        dwell = self.settings.dwell
+        kept = None
+        for attempt in range(SEED_ATTEMPTS):
+            self.start_point("lock")
+            received, _ = self.stream(self.thr, self.dly, NORMAL)
+            # The RTL seeds from wherever its words fall in the pattern, which seed_phase gives
+            word = (self.settings.seed_phase + attempt * WORD * (dwell + SEED_OVERHEAD)) % PERIOD
+            seed = [received[(word + 9 + j) % PERIOD] for j in range(7)]
+            if not any(seed):
+                self.record("lock", self.thr, self.dly, NORMAL, None)
+                continue
+            expected = expected_from_seed(seed, word + WORD, PERIOD)
+            window = (word + WORD + np.arange(dwell * WORD)) % PERIOD
+            errors = int((received[window] != expected[window]).sum())
+            self.record("lock", self.thr, self.dly, NORMAL, errors)
+            if kept is None or errors < kept[0]:
+                kept = (errors, expected)
+        if kept is None:
+            raise Failed(CAUSE["lock_no_seed"])
+        self.expected = kept[1]
+
+    def train_thresholds(self, step):
+        for slicer, (mode, _, _) in enumerate(SLICERS):
+            def closed(code):
+                self.start_point(step)
+                thr = list(self.thr)
+                thr[slicer] = code
+                received, _ = self.stream(thr, self.dly, mode)
+                errors = self.counted_errors(received, self.shifted(self.result.shift), slicer)
+                self.record(step, thr, self.dly, mode, errors)
+                return errors > 0
+
+            coarse = [not closed(code) for code in COARSE_THRESHOLDS]
+            run = widest_run(coarse, bounded=False)
+            if run is None:
+                raise Failed(CAUSE[step + "_closed"], slicer)
+
+            low, high = 4 * run[0], 4 * run[1]
+            code = low - 1
+            while code >= 0 and not closed(code):
+                low = code
+                code -= 1
+            code = high + 1
+            while code < THRESHOLD_CODES and not closed(code):
+                high = code
+                code += 1
+            self.thr[slicer] = (low + high) >> 1
+
+    def centre_delay(self):
+        result = self.result
+        while True:
+            opened = []
+            for dly in range(DELAY_CODES):
+                self.start_point("delay")
+                received, _ = self.stream(self.thr, dly, NORMAL)
+                errors = self.counted_errors(received, self.shifted(result.shift))
+                self.record("delay", self.thr, dly, NORMAL, errors)
+                opened.append(errors == 0)
+
+            run = widest_run(opened, bounded=True)
+            if run is not None:
+                result.delay_run = run
+                self.dly = (run[0] + run[1]) >> 1
+                return
+
+            # No bounded run, so we look for the remnant of an eye at either end. A later
+            # sampling instant sees a later bit, so the eye beyond a run cut by code 0 wants
+            # the sequence advanced.
+            if result.shift != 0 or all(opened):
+                raise Failed(CAUSE["delay_no_run"])
+            left = opened.index(False) if opened[0] else 0
+            right = opened[::-1].index(False) if opened[-1] else 0
+            if left == 0 and right == 0:
+                raise Failed(CAUSE["delay_no_run"])
+            result.shift = 1 if left >= right else -1
+
+    def final(self):
+        self.start_point("final")
+        received, _ = self.stream(self.thr, self.dly, NORMAL)
+        errors = self.counted_errors(received, self.shifted(self.result.shift))
+        self.record("final", self.thr, self.dly, NORMAL, errors)
+        if errors:
+            raise Failed(CAUSE["final_errors"])
+
+    def latency(self, shift):
+        _, sent = self.stream(self.thr, self.dly, NORMAL)
+        expected = self.shifted(shift)
+        for lag in range(127):
+            if np.array_equal(expected, np.roll(sent, lag)):
+                return lag
+        return None
+
+    def run(self):
+        result = self.result
+        try:
+            self.enable()
+            self.zq()
+            self.lock()
+            result.lock_latency = self.latency(0)
+            self.train_thresholds("threshold")
+            self.centre_delay()
+            self.train_thresholds("retrain")
+            self.final()
+            result.expected = self.expected
+            result.state = "READY"
+            result.latency = self.latency(result.shift)
+            result.thr_codes = tuple(self.thr)
+            result.dly_code = self.dly
+        except Failed as failure:
+            # The RTL leaves the codes of its last point on the outputs, which we don't model
+            result.state = "FAILED"
+            result.cause = failure.cause
+            result.failed_slicer = failure.slicer
+        return result
+
+
+def train(oracle, settings=None):
+    """Train the four thresholds and the delay code as dq_logic does, and return a Result."""
+    return Trainer(oracle, settings or Settings()).run()
+
+
+def margin_map(oracle, result, slicer, settings=None):
+    """The margin scan of one slicer after READY, as errors a 254-bit period.
+
+    Row t is threshold code 4t and column d is delay code 8d. The RTL counts over its own window
+    and saturates at 15, so its cells are zero exactly where ours are.
+    """
+    if result.state != "READY":
+        raise ValueError("the margin scan runs only after READY")
+    trainer = Trainer(oracle, settings or Settings())
+    trainer.expected = result.expected
+    mode = SLICERS[slicer][0]
+    errors = np.zeros((16, 16), dtype=int)
+    for column, dly in enumerate(COARSE_DELAYS):
+        for row, code in enumerate(COARSE_THRESHOLDS):
+            thr = list(result.thr_codes)
+            thr[slicer] = code
+            received, _ = trainer.stream(thr, dly, mode)
+            errors[row, column] = trainer.counted_errors(
+                received, trainer.shifted(result.shift), slicer)
+    return errors

@@ -1,0 +1,567 @@
+Training logic
+==============
+
+dq_logic is the digital half of the DQ bit. It serialises 16-bit words from the 1 GHz word clock
+into bytes for the mux tree, brings the received bytes from the WCK side into the logic's own
+clocks, and trains the four slicer thresholds and the WCK delay code on a PRBS7 pattern. Software
+talks to it through a small APB register block, which also holds the driver and termination codes,
+the enables and the margin scan's map.
+
+The logic has three clock domains. clk_word (1 GHz) and clk_ser (2 GHz) come from one source with
+their rising edges aligned. rx_clk is the WCK-side word clock (clk_e divided by 4, 2 GHz) and its
+phase against clk_ser is arbitrary. rst_n is asserted asynchronously and released synchronously in
+each of the three domains.
+
+Ports
+-----
+
+Every bus carries its earliest bit in bit 0. In rx_data and rx_word the even bits are clk_e
+decisions (d_even) and the odd bits are clk_o decisions (d_odd).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 6 12 60
+
+   * - Port
+     - Dir
+     - Width
+     - Clock
+     - Meaning
+   * - clk_word
+     - in
+     - 1
+     -
+     - 1 GHz word clock, also the APB clock
+   * - clk_ser
+     - in
+     - 1
+     -
+     - 2 GHz byte clock, rising edges aligned with clk_word
+   * - rx_clk
+     - in
+     - 1
+     -
+     - WCK-side byte clock (clk_e / 4), any phase against clk_ser
+   * - rst_n
+     - in
+     - 1
+     - async
+     - active-low reset
+   * - tx_word
+     - in
+     - 16
+     - clk_word
+     - mission data, bit 0 sent first, used when PRBS_CTRL.tx_user is set and no training runs
+   * - tx_data
+     - out
+     - 8
+     - clk_ser
+     - to the mux tree (d0 to d7), bit 0 leaves first, so word[7:0] goes out before word[15:8]
+   * - rx_data
+     - in
+     - 8
+     - rx_clk
+     - received byte, sampled on the rising edge of rx_clk, bit 0 earliest (a clk_e decision)
+   * - rx_word
+     - out
+     - 16
+     - clk_word
+     - received word from the 8:16 stage, the earlier byte in [7:0]
+   * - thr_code0 .. thr_code3
+     - out
+     - 4 × 6
+     - clk_word
+     - threshold DAC codes in the order e+, e−, o+, o−
+   * - dly_code
+     - out
+     - 7
+     - clk_word
+     - WCK delay code
+   * - dfe_mode
+     - out
+     - 2
+     - clk_word
+     - 0 normal, 1 force the + slicers, 2 force the − slicers
+   * - zpd, zpu, ztt
+     - out
+     - 3 × 8
+     - clk_word
+     - driver pull-down, pull-up and termination segments, held in ZQ_CODES
+   * - tx_en, rx_en, term_en, wck_en
+     - out
+     - 4 × 1
+     - clk_word
+     - enables, held in ENABLES
+   * - zq_cmp
+     - in
+     - 1
+     - async
+     - ZQ comparator, taken through two synchroniser flops
+   * - ready
+     - out
+     - 1
+     - clk_word
+     - training ended in READY and no margin scan is running
+   * - failed
+     - out
+     - 1
+     - clk_word
+     - training ended in FAILED
+   * - psel, penable, pwrite
+     - in
+     - 3 × 1
+     - clk_word
+     - APB control
+   * - paddr
+     - in
+     - 10
+     - clk_word
+     - APB byte address (bits 1:0 ignored)
+   * - pwdata
+     - in
+     - 32
+     - clk_word
+     - APB write data
+   * - prdata
+     - out
+     - 32
+     - clk_word
+     - APB read data, valid in the access phase
+   * - pready, pslverr
+     - out
+     - 2 × 1
+     - clk_word
+     - always 1 and 0, so no wait states and no errors
+   * - dbi_data_in
+     - in
+     - 8
+     - clk_word
+     - byte into the bus-inversion encoder
+   * - dbi_dq_out, dbi_n_out
+     - out
+     - 8, 1
+     - clk_word
+     - encoded byte and its DBI line (low means inverted), two clocks after dbi_data_in
+   * - dbi_dq_in, dbi_n_in
+     - in
+     - 8, 1
+     - clk_word
+     - received byte and DBI line into the decoder
+   * - dbi_data_out
+     - out
+     - 8
+     - clk_word
+     - decoded byte, two clocks after dbi_dq_in
+
+Register map
+------------
+
+The APB port is 32 bits wide at byte addresses. Reads and writes complete without wait states. An
+unused address reads 0 and ignores writes, and unused bits read 0. Bits marked "set" are written
+with 1 to act and always read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 6 52 16
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - rw
+     - [0] start (set), [1] manual, [2] zq_bypass, [4] scan_start (set), [9:8] scan_slicer
+     - 0x0000_0004
+   * - 0x04
+     - STATUS
+     - ro
+     - [3:0] state, [4] ready, [5] failed, [11:8] cause, [12] zq_bypassed, [13] scan_done,
+       [14] rx_running, [15] zq_cmp, [17:16] failed_slicer, [19:18] shift
+     - 0
+   * - 0x08
+     - ENABLES
+     - rw
+     - [0] tx_en, [1] rx_en, [2] term_en, [3] wck_en
+     - 0
+   * - 0x0C
+     - SETTLE
+     - rw
+     - [11:0] word clocks after each code change
+     - 64
+   * - 0x10
+     - DWELL
+     - rw
+     - [11:0] words counted at each scan point
+     - 16
+   * - 0x14
+     - LOCK_DWELL
+     - rw
+     - [11:0] words counted at each PRBS lock point
+     - 127
+   * - 0x18
+     - FINAL_LENGTH
+     - rw
+     - [11:0] words counted by the final check
+     - 256
+   * - 0x1C
+     - ZQ_CODES
+     - rw
+     - [7:0] zpd, [15:8] zpu, [23:16] ztt
+     - 0x0060_3838
+   * - 0x20
+     - TIMEOUT_ENABLE
+     - rw
+     - [8:0] scan points
+     - 4
+   * - 0x24
+     - TIMEOUT_ZQ
+     - rw
+     - [8:0] scan points
+     - 8
+   * - 0x28
+     - TIMEOUT_LOCK
+     - rw
+     - [8:0] scan points
+     - 264
+   * - 0x2C
+     - TIMEOUT_THRESHOLD
+     - rw
+     - [8:0] scan points
+     - 104
+   * - 0x30
+     - TIMEOUT_DELAY
+     - rw
+     - [8:0] scan points
+     - 264
+   * - 0x34
+     - TIMEOUT_RETRAIN
+     - rw
+     - [8:0] scan points
+     - 104
+   * - 0x38
+     - TIMEOUT_FINAL
+     - rw
+     - [8:0] scan points
+     - 2
+   * - 0x40
+     - THR_CODES
+     - ro
+     - codes on the outputs: [5:0] e+, [13:8] e−, [21:16] o+, [29:24] o−
+     - 0x2020_2020
+   * - 0x44
+     - DLY_CODE
+     - ro
+     - [6:0] dly_code and [9:8] dfe_mode on the outputs
+     - 0
+   * - 0x48
+     - THR_OVERRIDE
+     - rw
+     - codes driven while CTRL.manual is set, laid out as THR_CODES
+     - 0x2020_2020
+   * - 0x4C
+     - DLY_OVERRIDE
+     - rw
+     - [6:0] dly_code and [9:8] dfe_mode driven while CTRL.manual is set
+     - 0
+   * - 0x50
+     - PRBS_CTRL
+     - rw
+     - [1:0] order (0 PRBS7, 1 PRBS15, 2 PRBS31), [4] tx_user, [5] check_en, [6] clear (set)
+     - 0
+   * - 0x54
+     - ERROR_COUNT
+     - ro
+     - [15:0] checker errors while check_en is set, saturating
+     - 0
+   * - 0x58
+     - TRAIN_TIME
+     - ro
+     - [23:0] word clocks from start to READY or FAILED
+     - 0
+   * - 0x5C
+     - LOCK_RESULT
+     - ro
+     - [6:0] delay code and [13:8] threshold code of the lock point, [31:16] its error count
+     - 0
+   * - 0x60
+     - DELAY_RESULT
+     - ro
+     - [6:0] lowest and [14:8] highest code of the chosen delay run
+     - 0
+   * - 0x64
+     - POINTS_0
+     - ro
+     - scan points of the last run: [8:0] enable, [24:16] ZQ
+     - 0
+   * - 0x68
+     - POINTS_1
+     - ro
+     - [8:0] PRBS lock, [24:16] threshold training
+     - 0
+   * - 0x6C
+     - POINTS_2
+     - ro
+     - [8:0] delay centring, [24:16] threshold retraining
+     - 0
+   * - 0x70
+     - POINTS_3
+     - ro
+     - [8:0] final check
+     - 0
+   * - 0x80 .. 0xFC
+     - MAP_0 .. MAP_31
+     - ro
+     - margin map, MAP_n holds threshold row n / 2 and delay columns 8 (n mod 2) to
+       8 (n mod 2) + 7, column j in bits [4j+3:4j]
+     - 0
+
+The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
+threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
+errors that saturates at 15.
+
+STATUS.state takes these values: 0 idle, 1 enable and settle, 2 ZQ calibration, 3 PRBS lock,
+4 threshold training, 5 delay centring, 6 threshold retraining, 7 final check, 8 READY, 9 FAILED,
+10 margin scan. STATUS.shift is the one-UI shift that delay centring applied to the expected
+sequence, as a 2-bit signed number (1 for a sequence advanced by one bit, 3 for one delayed by one
+bit). STATUS.failed_slicer names the slicer (0 e+, 1 e−, 2 o+, 3 o−) whose eye was found closed.
+
+Writing CTRL.start while no training runs starts one from the enable step, clears the cause,
+STATUS.shift and the point counts, and restarts TRAIN_TIME. CTRL.scan_start is taken only in
+READY. CTRL.manual switches the four thresholds, the delay code and dfe_mode to the override
+registers, whatever the sequencer is doing.
+
+Training sequence
+-----------------
+
+Training is a series of scan points. At each point the sequencer sets the codes, waits SETTLE word
+clocks, counts errors over a window of words and then decides. The window is LOCK_DWELL words in
+PRBS lock, FINAL_LENGTH words in the final check and DWELL words everywhere else. The error count
+runs through a short pipeline, so a point lasts SETTLE + window + 6 word clocks. Every step counts
+its points, and a step that is about to start a point beyond its time-out register ends in FAILED
+with that step's time-out cause. The time-outs therefore scale with SETTLE and the windows, and the
+reset values sit a little above the largest count that a healthy run can reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 52 12 14
+
+   * - Step
+     - What it does
+     - Largest count
+     - Time-out
+   * - enable and settle
+     - sets all four enables and waits one point at a time until the receive FIFO runs
+     - 1
+     - 4
+   * - ZQ calibration
+     - skipped while CTRL.zq_bypass is set (STATUS.zq_bypassed tells), otherwise it has no ZQ
+       block to wait for and runs into its time-out
+     - 0
+     - 8
+   * - PRBS lock
+     - 256 points of the coarse grid, then four seed attempts
+     - 260
+     - 264
+   * - threshold training
+     - each slicer in turn, 16 coarse points and up to four at each edge
+     - 96
+     - 104
+   * - delay centring
+     - every delay code, twice if the expected sequence is shifted
+     - 256
+     - 264
+   * - threshold retraining
+     - threshold training again at the centred delay
+     - 96
+     - 104
+   * - final check
+     - one point of FINAL_LENGTH words in normal mode, which must count no error
+     - 1
+     - 2
+
+With the reset values a run without a shift takes about 76,500 word clocks (77 µs), two thirds of it in
+PRBS lock. TRAIN_TIME holds the figure of the last run.
+
+Counting
+~~~~~~~~
+
+PRBS lock counts with the phase-free PRBS7 check e[k] = r[k] xor r[k−6] xor r[k−7], which needs
+no expected sequence. Every other step compares the received bits with the expected sequence.
+With one slicer forced, only the bits that this slicer decides for real are counted: bits of its
+own phase whose expected previous bit matches its speculation. For e+ these are the even bits
+after an expected 1, and for o− the odd bits after an expected 0.
+
+A received PRBS7 with unequal even and odd slicers repeats every 254 bits, not 127, because an odd
+period moves each pattern position to the other phase on the next pass. A window of 16 words
+(256 bits) covers every position in both phases, so whether a point is open does not depend on
+where its window starts. This is why DWELL and FINAL_LENGTH should stay at 16 or more. The lock
+window of 127 words is exactly eight such periods.
+
+PRBS lock
+~~~~~~~~~
+
+Lock must work before any threshold is trained, when one slicer may sit 60 mV off. It steps the
+delay code over 0, 8, .. 120 and, at each, all four thresholds together over 0, 4, .. 60 in normal
+mode, and keeps the point with the fewest errors. On a tie the first point in scan order wins
+(delay outer, threshold inner, both ascending). No point has to be free of errors.
+
+A point qualifies only if between a quarter and three quarters of its received bits are ones.
+Without that rule a dead line or a threshold above the eye, which reads all zeros, passes the
+self-synchronising check with no error at all and wins the lock. No qualifying point ends in
+lock_no_point.
+
+At the chosen point the expected-sequence generator is seeded from the last seven received bits
+of a word, and the seed is then checked against the following DWELL words. Four attempts are
+made, one after the other with no settle between them, and the seed with the fewest errors is
+kept (the first on a tie). An attempt that reads seven zeros does not count, and four such
+attempts end in lock_no_seed. From then on the expected sequence runs in lockstep with the
+received words and is never seeded again, because a forced-slicer scan slices half the bits at
+the wrong threshold and a checker that followed them would follow the errors.
+
+Threshold training
+~~~~~~~~~~~~~~~~~~
+
+Each slicer is trained in turn (e+, e−, o+, o−) with dfe_mode forcing its sign. A coarse sweep
+over codes 0, 4, .. 60 finds the open region, which is the widest run of coarse codes without
+errors (the lowest on a tie). With no open coarse code the step fails with threshold_closed (or
+retrain_closed) and STATUS.failed_slicer names the slicer. The two edges are then searched code
+by code outward from the region until the first code with errors, or code 0 or 63, and the
+slicer gets the midpoint of the lowest and highest open codes, rounded down. An eye open from
+code 19 to 58 trains to 38, so an edge between two coarse columns costs at most half a code.
+
+Delay centring
+~~~~~~~~~~~~~~
+
+Delay centring scans every delay code from 0 to 127 at the trained thresholds in normal mode. An
+open run counts only when errors bound it on both sides, and the widest such run (the lowest on a
+tie) gives the delay code at its middle, rounded down. DELAY_RESULT keeps the run.
+
+A run cut by code 0 or 127 is the remnant of an eye that lies mostly outside the range. When no
+bounded run exists, the sequencer shifts the expected sequence by one UI and scans the
+neighbouring eye. A later sampling instant sees a later bit, so a run cut by code 0 advances the
+sequence by one bit (the eye beyond it lies at later codes) and a run cut by code 127 delays it
+by one bit. If both ends carry a cut run, the longer one decides, and code 0 wins a tie. A second
+scan without a bounded run, or a first one with no run at all or with every code open, ends in
+delay_no_run.
+
+End of training
+~~~~~~~~~~~~~~~
+
+Threshold retraining repeats threshold training at the centred delay, and the final check then
+counts FINAL_LENGTH words in normal mode. Only this check needs zero errors. On READY the trained
+codes stay on the outputs and ready is set. On FAILED the codes of the last point stay where
+they were, dfe_mode may still force a slicer, and failed is set with the cause in STATUS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - Cause
+     - Name
+     - Meaning
+   * - 0
+     - none
+     - training is running or ended in READY
+   * - 1
+     - enable_timeout
+     - rx_clk never started the receive FIFO
+   * - 2
+     - zq_timeout
+     - ZQ calibration ran out of points
+   * - 3
+     - lock_timeout
+     - PRBS lock ran out of points
+   * - 4
+     - lock_no_point
+     - no lock point had between a quarter and three quarters ones
+   * - 5
+     - lock_no_seed
+     - every seed attempt read seven zeros
+   * - 6
+     - threshold_timeout
+     - threshold training ran out of points
+   * - 7
+     - threshold_closed
+     - no coarse code open for the slicer in STATUS.failed_slicer
+   * - 8
+     - delay_timeout
+     - delay centring ran out of points
+   * - 9
+     - delay_no_run
+     - no open delay run bounded by errors on both sides
+   * - 10
+     - retrain_timeout
+     - threshold retraining ran out of points
+   * - 11
+     - retrain_closed
+     - no coarse code open at the centred delay
+   * - 12
+     - final_timeout
+     - the final check ran out of points
+   * - 13
+     - final_errors
+     - the final check counted errors
+
+Margin scan
+-----------
+
+Writing CTRL.scan_start with CTRL.scan_slicer while READY runs the margin scan of that slicer. It
+steps the delay code over 0, 8, .. 120 and, at each, the slicer's threshold over 0, 4, .. 60, with
+its sign forced and the other three slicers at their trained codes. Each point counts as threshold
+training does over DWELL words and stores the count, saturated at 15, in the map. STATUS.state
+reads 10 and ready is low while the scan runs. At the end the trained codes come back, READY
+returns and STATUS.scan_done is set.
+
+Data paths and clock crossings
+------------------------------
+
+The transmit word comes from the PRBS generator, or from tx_word when PRBS_CTRL.tx_user is set and
+no training runs. Training always sends PRBS7. The generator restarts from its seed on every write
+of PRBS_CTRL and at the start of training, because a PRBS31 history can end in seven zeros, which
+would stop PRBS7. ser16to8 registers the word in clk_word and sends its low byte at the clk_ser
+edge in the middle of the word and its high byte at the next edge.
+
+The receive FIFO has four slots, written on rx_clk from the first edge after reset. The clk_ser
+side starts reading two slots behind once it has seen the first write through a synchroniser.
+The pointers are never moved again, so each slot is read one to three clk_ser cycles after it is
+written. That covers the whole delay range, because rx_clk can then move up to 315 ps later (ss)
+and still leave 185 ps of margin. The delay code is 0 from reset, so the pointers are set at the
+earliest rx_clk phase. The 8:16 stage pairs consecutive bytes into a word, the earlier byte in
+[7:0]. Which two bytes pair up depends on the FIFO's start and does not matter to any check.
+
+The PRBS generator and the mission checker produce and check 16 bits a word clock with the
+recurrence b[k] = b[k−n] xor b[k−m] (x^7+x^6+1, x^15+x^14+1, x^31+x^28+1), in the bit order of
+dilinkscan.prbs, from whose default seed the generator starts. The mission checker is
+self-synchronising, so one flipped bit counts three errors in ERROR_COUNT.
+
+The byte port passes dbi_data_in through the bus-inversion encoder and dbi_dq_in through the
+decoder, a register on each side. A byte with more than four zeros is sent inverted with
+dbi_n_out low, so the nine lines never carry more than four zeros in a UI.
+
+Python reference
+----------------
+
+dilinkscan.training.train(oracle, settings) runs the same steps on an oracle that returns the
+settled 254-bit receive pattern of one point, and returns the end state, the cause, the codes,
+the lock point and its count, the delay run, the shift, the latency at lock and at the end, and
+every scan point with its count. It makes the same decisions at the same points in the same
+order, so the RTL and the reference must agree on all of these.
+
+Two things are exact only under conditions. The lock count is exact when LOCK_DWELL is a multiple
+of 127, as it is from reset. The seed attempts read the received bits where the RTL's words happen
+to fall, which the reference takes from Settings.seed_phase. When the lock point is free of
+errors every seed gives the same sequence and the two always agree. When it carries errors they
+can keep different seeds, and the reference may lock to another bit of the same link.
+
+Verification
+------------
+
+``make rtl`` runs the three checks that the RTL must pass. It lints clean under
+``verilator --lint-only -Wall`` with three waivers, each commented in the source (unused APB
+address and data bits, and generator and checker outputs left open). It compiles with
+``iverilog -g2012`` without messages. ``yosys`` (read_slang, then ``synth -top dq_logic``) maps it
+to 10,085 generic cells, 2,004 of them flip-flops and 1,024 of those in the margin map, and the
+target fails if any latch is left. The reference has its own tests in tests/test_training.py.
+The logic has not been through the OpenROAD flow yet.

@@ -1,0 +1,190 @@
+// APB register block in clk_word. Read data is taken in the setup phase and held for the
+// access phase, so prdata comes straight from a flop. Self-clearing bits pulse for one clock.
+module apb_registers (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    // Registers are word-aligned and no field reaches bits 31:30
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [9:0]  paddr,
+    input  logic [31:0] pwdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    output logic        start,
+    output logic        manual,
+    output logic        zq_bypass,
+    output logic        scan_start,
+    output logic [1:0]  scan_slicer,
+    output logic [3:0]  enables,
+    output logic [11:0] settle,
+    output logic [11:0] dwell,
+    output logic [11:0] lock_dwell,
+    output logic [11:0] final_length,
+    output logic [23:0] zq_codes,
+    output logic [62:0] timeouts,
+    output logic [23:0] thr_override,
+    output logic [8:0]  dly_override,
+    output logic [1:0]  prbs_order,
+    output logic        tx_user,
+    output logic        check_enable,
+    output logic        check_clear,
+    output logic        prbs_written,
+
+    input  logic        enable_all,
+    input  logic [19:0] status,
+    input  logic [23:0] thr_applied,
+    input  logic [8:0]  dly_applied,
+    input  logic [15:0] error_count,
+    input  logic [23:0] train_time,
+    input  logic [6:0]  lock_dly_code,
+    input  logic [5:0]  lock_thr_code,
+    input  logic [15:0] lock_errors,
+    input  logic [6:0]  run_low,
+    input  logic [6:0]  run_high,
+    input  logic [62:0] points,
+    output logic [4:0]  map_word,
+    input  logic [31:0] map_data
+);
+
+    localparam logic [62:0] TIMEOUT_RESET = {9'd2, 9'd104, 9'd264, 9'd104, 9'd264, 9'd8, 9'd4};
+
+    logic       write;
+    logic [7:0] index;
+
+    assign write    = psel && penable && pwrite;
+    assign index    = paddr[9:2];
+    assign map_word = paddr[6:2];
+    assign pready   = 1'b1;
+    assign pslverr  = 1'b0;
+
+    // Writes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start        <= 1'b0;
+            manual       <= 1'b0;
+            zq_bypass    <= 1'b1;
+            scan_start   <= 1'b0;
+            scan_slicer  <= '0;
+            enables      <= '0;
+            settle       <= 12'd64;
+            dwell        <= 12'd16;
+            lock_dwell   <= 12'd127;
+            final_length <= 12'd256;
+            zq_codes     <= {8'd96, 8'b0011_1000, 8'b0011_1000};
+            timeouts     <= TIMEOUT_RESET;
+            thr_override <= {4{6'd32}};
+            dly_override <= '0;
+            prbs_order   <= '0;
+            tx_user      <= 1'b0;
+            check_enable <= 1'b0;
+            check_clear  <= 1'b0;
+            prbs_written <= 1'b0;
+        end else begin
+            start        <= 1'b0;
+            scan_start   <= 1'b0;
+            check_clear  <= 1'b0;
+            prbs_written <= 1'b0;
+            if (enable_all) enables <= 4'hF;
+            if (write) begin
+                case (index)
+                    8'h00: begin
+                        start       <= pwdata[0];
+                        manual      <= pwdata[1];
+                        zq_bypass   <= pwdata[2];
+                        scan_start  <= pwdata[4];
+                        scan_slicer <= pwdata[9:8];
+                    end
+                    8'h02: enables      <= pwdata[3:0];
+                    8'h03: settle       <= pwdata[11:0];
+                    8'h04: dwell        <= pwdata[11:0];
+                    8'h05: lock_dwell   <= pwdata[11:0];
+                    8'h06: final_length <= pwdata[11:0];
+                    8'h07: zq_codes     <= pwdata[23:0];
+                    8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E:
+                        timeouts[9 * (index - 8'h08) +: 9] <= pwdata[8:0];
+                    8'h12: thr_override <= {pwdata[29:24], pwdata[21:16], pwdata[13:8],
+                                            pwdata[5:0]};
+                    8'h13: dly_override <= {pwdata[9:8], pwdata[6:0]};
+                    8'h14: begin
+                        prbs_order   <= pwdata[1:0];
+                        tx_user      <= pwdata[4];
+                        check_enable <= pwdata[5];
+                        check_clear  <= pwdata[6];
+                        prbs_written <= 1'b1;
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Read words
+    logic [31:0] ctrl_word, thr_word, dly_word, thr_override_word, dly_override_word;
+    logic [31:0] prbs_word, lock_word, run_word, timeout_word;
+    logic [31:0] points_word [4];
+    logic        map_access;
+
+    assign ctrl_word         = {22'd0, scan_slicer, 5'd0, zq_bypass, manual, 1'b0};
+    assign thr_word          = {2'b00, thr_applied[23:18], 2'b00, thr_applied[17:12],
+                                2'b00, thr_applied[11:6], 2'b00, thr_applied[5:0]};
+    assign dly_word          = {22'd0, dly_applied[8:7], 1'b0, dly_applied[6:0]};
+    assign thr_override_word = {2'b00, thr_override[23:18], 2'b00, thr_override[17:12],
+                                2'b00, thr_override[11:6], 2'b00, thr_override[5:0]};
+    assign dly_override_word = {22'd0, dly_override[8:7], 1'b0, dly_override[6:0]};
+    assign prbs_word         = {26'd0, check_enable, tx_user, 2'd0, prbs_order};
+    assign lock_word         = {lock_errors, 2'd0, lock_thr_code, 1'b0, lock_dly_code};
+    assign run_word          = {17'd0, run_high, 1'b0, run_low};
+    assign timeout_word      = (index[2:0] == 3'd7) ? '0 : {23'd0, timeouts[9 * index[2:0] +: 9]};
+    assign points_word[0]    = {7'd0, points[17:9], 7'd0, points[8:0]};
+    assign points_word[1]    = {7'd0, points[35:27], 7'd0, points[26:18]};
+    assign points_word[2]    = {7'd0, points[53:45], 7'd0, points[44:36]};
+    assign points_word[3]    = {23'd0, points[62:54]};
+    assign map_access        = index[7:5] == 3'b001;
+
+    logic [31:0] read_value;
+
+    always_comb begin
+        read_value = '0;
+        if (map_access) begin
+            read_value = map_data;
+        end else begin
+            case (index)
+                8'h00: read_value = ctrl_word;
+                8'h01: read_value = {12'd0, status};
+                8'h02: read_value = {28'd0, enables};
+                8'h03: read_value = {20'd0, settle};
+                8'h04: read_value = {20'd0, dwell};
+                8'h05: read_value = {20'd0, lock_dwell};
+                8'h06: read_value = {20'd0, final_length};
+                8'h07: read_value = {8'd0, zq_codes};
+                8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E: read_value = timeout_word;
+                8'h10: read_value = thr_word;
+                8'h11: read_value = dly_word;
+                8'h12: read_value = thr_override_word;
+                8'h13: read_value = dly_override_word;
+                8'h14: read_value = prbs_word;
+                8'h15: read_value = {16'd0, error_count};
+                8'h16: read_value = {8'd0, train_time};
+                8'h17: read_value = lock_word;
+                8'h18: read_value = run_word;
+                8'h19: read_value = points_word[0];
+                8'h1A: read_value = points_word[1];
+                8'h1B: read_value = points_word[2];
+                8'h1C: read_value = points_word[3];
+                default: read_value = '0;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                 prdata <= '0;
+        else if (psel && !penable)  prdata <= read_value;
+    end
+
+endmodule

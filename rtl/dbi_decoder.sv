@@ -1,0 +1,9 @@
+module dbi_decoder (
+    input  logic [7:0] dq,
+    input  logic       dbi_n,
+    output logic [7:0] data
+);
+
+    assign data = dbi_n ? dq : ~dq;
+
+endmodule

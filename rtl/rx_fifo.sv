@@ -1,0 +1,54 @@
+// Four-slot FIFO from rx_clk into clk_ser. The write side starts on its first rx_clk edge
+// after reset, and the read side starts once it sees that through a synchroniser, two slots
+// behind. The pointers are never moved again. A slot is read one to three clk_ser cycles
+// after it is written, so rx_clk can move 315 ps later (the delay range at ss) and still
+// leave 185 ps of margin.
+module rx_fifo (
+    input  logic       rx_clk,
+    input  logic       rst_rx_n,
+    input  logic [7:0] rx_data,
+    input  logic       clk_ser,
+    input  logic       rst_ser_n,
+    output logic [7:0] byte_out,
+    output logic       running
+);
+
+    logic [7:0] slots [4];
+    logic [1:0] write_pointer;
+    logic       writing;
+
+    always_ff @(posedge rx_clk or negedge rst_rx_n) begin
+        if (!rst_rx_n) begin
+            for (int i = 0; i < 4; i++) slots[i] <= '0;
+            write_pointer <= 2'd0;
+            writing       <= 1'b0;
+        end else begin
+            slots[write_pointer] <= rx_data;
+            write_pointer        <= write_pointer + 2'd1;
+            writing              <= 1'b1;
+        end
+    end
+
+    logic       writing_seen;
+    logic [1:0] read_pointer;
+
+    bit_sync write_started (
+        .clk(clk_ser), .rst_n(rst_ser_n), .in(writing), .out(writing_seen)
+    );
+
+    // Timing exception: slots and writing are read in clk_ser without a clock relation
+    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+        if (!rst_ser_n) begin
+            running      <= 1'b0;
+            read_pointer <= 2'd2;
+            byte_out     <= '0;
+        end else begin
+            if (writing_seen) running <= 1'b1;
+            if (running) begin
+                read_pointer <= read_pointer + 2'd1;
+                byte_out     <= slots[read_pointer];
+            end
+        end
+    end
+
+endmodule

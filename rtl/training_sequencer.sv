@@ -1,0 +1,747 @@
+// Bring-up sequencer and margin scan. Every step is a series of scan points: set the codes,
+// wait settle words, count errors over a window of words, then decide. PRBS lock counts with a
+// self-synchronising check and seeds the expected sequence at its best point; after that the
+// expected sequence runs in lockstep and is never re-seeded, and delay centring may only view
+// it one bit advanced or delayed. The time-out of each step counts its scan points.
+module training_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic        scan_start,
+    input  logic [1:0]  scan_slicer,
+    input  logic        zq_bypass,
+    input  logic [11:0] settle,
+    input  logic [11:0] dwell,
+    input  logic [11:0] lock_dwell,
+    input  logic [11:0] final_length,
+    input  logic [62:0] timeouts,
+    input  logic        rx_running,
+    input  logic [15:0] received,
+
+    output logic [23:0] thr_codes,
+    output logic [6:0]  dly_code,
+    output logic [1:0]  dfe_mode,
+    output logic [3:0]  state,
+    output logic [3:0]  cause,
+    output logic [1:0]  failed_slicer,
+    output logic [1:0]  shift,
+    output logic        zq_bypassed,
+    output logic        scan_done,
+    output logic        training,
+    output logic        enable_all,
+    output logic [23:0] train_time,
+    output logic [6:0]  lock_dly_code,
+    output logic [5:0]  lock_thr_code,
+    output logic [15:0] lock_errors,
+    output logic [6:0]  run_low,
+    output logic [6:0]  run_high,
+    output logic [62:0] points,
+
+    output logic        map_write,
+    output logic [3:0]  map_row,
+    output logic [3:0]  map_column,
+    output logic [3:0]  map_value
+);
+
+    // Steps, as STATUS.state reads them
+    localparam logic [3:0] IDLE = 4'd0, ENABLE = 4'd1, ZQ = 4'd2, LOCK = 4'd3,
+                           THRESHOLD = 4'd4, DELAY = 4'd5, RETRAIN = 4'd6, FINAL = 4'd7,
+                           READY = 4'd8, FAILED = 4'd9, SCAN = 4'd10;
+
+    // Causes
+    localparam logic [3:0] LOCK_NO_POINT = 4'd4, LOCK_NO_SEED = 4'd5,
+                           THRESHOLD_CLOSED = 4'd7, DELAY_NO_RUN = 4'd9,
+                           RETRAIN_CLOSED = 4'd11, FINAL_ERRORS = 4'd13;
+
+    // Scan point phases
+    localparam logic [2:0] P_IDLE = 3'd0, P_START = 3'd1, P_SETTLE = 3'd2, P_SEED = 3'd3,
+                           P_COUNT = 3'd4, P_FLUSH = 3'd5, P_DONE = 3'd6;
+
+    // Threshold search phases
+    localparam logic [1:0] COARSE = 2'd0, DOWN = 2'd1, UP = 2'd2;
+
+    localparam logic [1:0] NORMAL = 2'd0, FORCE_PLUS = 2'd1, FORCE_MINUS = 2'd2;
+
+    logic [3:0]  step;
+    logic [2:0]  phase;
+    logic [11:0] timer;
+    logic [1:0]  flush;
+    logic        seeding;
+    logic        settled;
+
+    logic [1:0]  scan_slicer_q;
+    logic [3:0]  scan_row;
+    logic [3:0]  scan_column;
+
+    logic [5:0]  thr [4];
+    logic [5:0]  trained_thr [4];
+    logic [6:0]  trained_dly;
+    logic [8:0]  step_points [7];
+
+    // Expected sequence
+    logic [30:0] candidate_next;
+    logic [15:0] candidate_word;
+    logic [15:0] kept_word;
+    logic        kept_lookahead;
+    logic        seed_load;
+    logic        keep_load;
+    logic [30:0] seed_history;
+
+    always_comb begin
+        seed_history = '0;
+        for (int i = 0; i < 7; i++) seed_history[i] = received[15 - i];
+    end
+
+    // Only the kept sequence is ever viewed one bit ahead
+    /* verilator lint_off PINCONNECTEMPTY */
+    prbs_generator candidate (
+        .clk(clk), .rst_n(rst_n), .order(2'd0), .load(seed_load), .load_history(seed_history),
+        .word(candidate_word), .lookahead(), .next_history(candidate_next)
+    );
+
+    prbs_generator kept (
+        .clk(clk), .rst_n(rst_n), .order(2'd0), .load(keep_load), .load_history(candidate_next),
+        .word(kept_word), .lookahead(kept_lookahead), .next_history()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    logic        kept_last;
+    logic        view_last;
+    logic [15:0] view;
+    logic [15:0] view_previous;
+    logic [15:0] view_advanced;
+    logic [15:0] view_delayed;
+
+    assign view_advanced = {kept_lookahead, kept_word[15:1]};
+    assign view_delayed  = {kept_word[14:0], kept_last};
+    assign view          = (shift == 2'b01) ? view_advanced
+                         : (shift == 2'b11) ? view_delayed : kept_word;
+    assign view_previous = {view[14:0], view_last};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kept_last <= 1'b0;
+            view_last <= 1'b0;
+        end else begin
+            kept_last <= kept_word[15];
+            view_last <= view[15];
+        end
+    end
+
+    // Error bits of the current word
+    logic [6:0]  received_last;
+    logic [22:0] received_line;
+    logic [15:0] self_check;
+    logic [1:0]  slicer;
+    logic [1:0]  mask_slicer;
+    logic [15:0] slicer_mask;
+    logic [15:0] error_bits;
+    logic        counting;
+
+    assign received_line = {received, received_last};
+
+    logic phase_odd;
+    logic speculation;
+
+    assign mask_slicer = (step == SCAN) ? scan_slicer_q : slicer;
+    assign phase_odd   = mask_slicer[1];
+    assign speculation = !mask_slicer[0];
+
+    for (genvar j = 0; j < 16; j++) begin : bits
+        assign self_check[j]  = received_line[7 + j] ^ received_line[1 + j] ^ received_line[j];
+        assign slicer_mask[j] = ((j % 2 == 1) == phase_odd) && view_previous[j] == speculation;
+    end
+
+    logic forced;
+
+    assign forced = step == THRESHOLD || step == RETRAIN || step == SCAN;
+
+    always_comb begin
+        if (step == LOCK && seeding) error_bits = received ^ candidate_word;
+        else if (step == LOCK)       error_bits = self_check;
+        else if (forced)             error_bits = (received ^ view) & slicer_mask;
+        else                         error_bits = received ^ view;
+    end
+
+    logic [15:0] error_flags;
+    logic [15:0] one_flags;
+    logic        counted;
+    logic        clear_counts;
+    logic [15:0] errors;
+    logic [15:0] ones;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            received_last <= '0;
+            error_flags   <= '0;
+            one_flags     <= '0;
+            counted       <= 1'b0;
+        end else begin
+            received_last <= received[15:9];
+            error_flags   <= error_bits;
+            one_flags     <= received;
+            counted       <= counting;
+        end
+    end
+
+    error_accumulator error_count (
+        .clk(clk), .rst_n(rst_n), .clear(clear_counts), .enable(counted), .bits(error_flags),
+        .total(errors)
+    );
+
+    error_accumulator one_count (
+        .clk(clk), .rst_n(rst_n), .clear(clear_counts), .enable(counted), .bits(one_flags),
+        .total(ones)
+    );
+
+    // Lock bookkeeping
+
+    logic [3:0]  lock_dly_index;
+    logic [3:0]  lock_thr_index;
+    logic        best_valid;
+    logic [15:0] best_errors;
+    logic [3:0]  best_dly_index;
+    logic [3:0]  best_thr_index;
+    logic [1:0]  attempt;
+    logic        seed_ok;
+    logic        kept_valid;
+    logic [15:0] kept_errors;
+    logic [15:0] ones_low;
+    logic [15:0] ones_high;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ones_low  <= '0;
+            ones_high <= '0;
+        end else begin
+            ones_low  <= {2'b00, lock_dwell, 2'b00};
+            ones_high <= {1'b0, lock_dwell, 3'b000} + {2'b00, lock_dwell, 2'b00};
+        end
+    end
+
+    logic balanced;
+    logic lock_take;
+    logic lock_last;
+    logic lock_found;
+    logic seed_take;
+
+    assign balanced   = ones >= ones_low && ones <= ones_high;
+    assign lock_take  = balanced && (!best_valid || errors < best_errors);
+    assign lock_last  = lock_dly_index == 4'd15 && lock_thr_index == 4'd15;
+    assign lock_found = best_valid || lock_take;
+    assign seed_take  = seed_ok && (!kept_valid || errors < kept_errors);
+
+    logic [3:0] next_dly_index;
+    logic [3:0] next_thr_index;
+    logic [3:0] chosen_dly_index;
+    logic [3:0] chosen_thr_index;
+
+    assign next_thr_index   = lock_thr_index + 4'd1;
+    assign next_dly_index   = (lock_thr_index == 4'd15) ? lock_dly_index + 4'd1 : lock_dly_index;
+    assign chosen_dly_index = lock_take ? lock_dly_index : best_dly_index;
+    assign chosen_thr_index = lock_take ? lock_thr_index : best_thr_index;
+
+    // Run bookkeeping, shared by the coarse threshold sweep and delay centring
+
+    logic        open_now;
+    logic [6:0]  code;
+    logic        in_run;
+    logic [6:0]  run_start;
+    logic        run_found;
+    logic [6:0]  best_low;
+    logic [6:0]  best_high;
+    logic [6:0]  left_length;
+    logic [1:0]  search;
+    logic [5:0]  low_code;
+    logic [5:0]  high_code;
+
+    assign open_now = errors == 16'd0;
+
+    // The run that ends at this point, if any: a closing run ends at code - 1, and an open
+    // last code ends one at code itself
+    logic [6:0] last_code;
+    logic       ends_run;
+    logic [6:0] end_start;
+    logic [6:0] end_stop;
+    logic       end_bounded;
+    logic       end_better;
+
+    assign last_code = (step == DELAY) ? 7'd127 : 7'd15;
+
+    always_comb begin
+        ends_run  = 1'b0;
+        end_start = in_run ? run_start : code;
+        end_stop  = code;
+        if (in_run && !open_now) begin
+            ends_run = 1'b1;
+            end_stop = code - 7'd1;
+        end else if (open_now && code == last_code) begin
+            ends_run = 1'b1;
+        end
+        end_bounded = end_start != 7'd0 && !(open_now && code == last_code);
+        end_better  = !run_found || (end_stop - end_start) > (best_high - best_low);
+    end
+
+    logic       take_run;
+    logic [6:0] final_low;
+    logic [6:0] final_high;
+    logic       final_found;
+
+    assign take_run    = ends_run && end_better && (step != DELAY || end_bounded);
+    assign final_found = run_found || take_run;
+    assign final_low   = take_run ? end_start : best_low;
+    assign final_high  = take_run ? end_stop : best_high;
+
+    // Remnants of an eye at either end of the delay range
+    logic [6:0] left_final;
+    logic [7:0] right_final;
+    logic       all_open;
+
+    assign left_final  = (ends_run && end_start == 7'd0 && !open_now) ? code : left_length;
+    assign right_final = (open_now && end_start != 7'd0) ? 8'd128 - {1'b0, end_start} : 8'd0;
+    assign all_open    = open_now && end_start == 7'd0;
+
+    // Threshold search bookkeeping
+    logic [5:0] search_low;
+    logic [5:0] search_high;
+    logic [5:0] middle;
+
+    assign search_low  = (search == DOWN && open_now) ? code[5:0] : low_code;
+    assign search_high = (search == UP && open_now) ? code[5:0] : high_code;
+    assign middle      = 6'(({1'b0, search_low} + {1'b0, search_high}) >> 1);
+
+    function automatic logic [1:0] forced_mode(input logic minus);
+        return minus ? FORCE_MINUS : FORCE_PLUS;
+    endfunction
+
+    function automatic logic [3:0] timeout_cause(input logic [3:0] which);
+        case (which)
+            ENABLE:    return 4'd1;
+            ZQ:        return 4'd2;
+            LOCK:      return 4'd3;
+            THRESHOLD: return 4'd6;
+            DELAY:     return 4'd8;
+            RETRAIN:   return 4'd10;
+            default:   return 4'd12;
+        endcase
+    endfunction
+
+    logic [2:0] step_slot;
+    logic [8:0] step_limit;
+    logic [11:0] window;
+
+    assign step_slot  = (step >= ENABLE && step <= FINAL) ? 3'(step - ENABLE) : 3'd0;
+    assign step_limit = timeouts[9 * step_slot +: 9];
+
+    always_comb begin
+        if (step == LOCK && !seeding) window = lock_dwell;
+        else if (step == FINAL)       window = final_length;
+        else                          window = dwell;
+    end
+
+    assign counting     = phase == P_COUNT;
+    assign seed_load    = phase == P_SEED;
+    assign keep_load    = phase == P_DONE && step == LOCK && seeding && seed_take;
+    assign clear_counts = phase == P_START;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step           <= IDLE;
+            phase          <= P_IDLE;
+            timer          <= '0;
+            flush          <= '0;
+            seeding        <= 1'b0;
+            settled        <= 1'b0;
+            for (int i = 0; i < 4; i++) begin
+                thr[i]         <= 6'd32;
+                trained_thr[i] <= 6'd32;
+            end
+            for (int i = 0; i < 7; i++) step_points[i] <= '0;
+            trained_dly    <= '0;
+            dly_code       <= '0;
+            dfe_mode       <= NORMAL;
+            cause          <= '0;
+            failed_slicer  <= '0;
+            shift          <= '0;
+            zq_bypassed    <= 1'b0;
+            scan_done      <= 1'b0;
+            enable_all     <= 1'b0;
+            lock_dly_index <= '0;
+            lock_thr_index <= '0;
+            best_valid     <= 1'b0;
+            best_errors    <= '0;
+            best_dly_index <= '0;
+            best_thr_index <= '0;
+            attempt        <= '0;
+            seed_ok        <= 1'b0;
+            kept_valid     <= 1'b0;
+            kept_errors    <= '0;
+            lock_dly_code  <= '0;
+            lock_thr_code  <= '0;
+            lock_errors    <= '0;
+            code           <= '0;
+            in_run         <= 1'b0;
+            run_start      <= '0;
+            run_found      <= 1'b0;
+            best_low       <= '0;
+            best_high      <= '0;
+            left_length    <= '0;
+            search         <= COARSE;
+            low_code       <= '0;
+            high_code      <= '0;
+            slicer         <= '0;
+            run_low        <= '0;
+            run_high       <= '0;
+            scan_slicer_q  <= '0;
+            scan_row       <= '0;
+            scan_column    <= '0;
+            map_write      <= 1'b0;
+            map_row        <= '0;
+            map_column     <= '0;
+            map_value      <= '0;
+        end else begin
+            enable_all <= 1'b0;
+            map_write  <= 1'b0;
+
+            // Scan point
+            case (phase)
+                P_START: begin
+                    if (step != SCAN && step_points[step_slot] >= step_limit) begin
+                        step     <= FAILED;
+                        cause    <= timeout_cause(step);
+                        dfe_mode <= NORMAL;
+                        phase    <= P_IDLE;
+                    end else begin
+                        if (step != SCAN) step_points[step_slot] <= step_points[step_slot] + 9'd1;
+                        timer <= settle;
+                        phase <= settled ? P_SEED : P_SETTLE;
+                    end
+                end
+                P_SETTLE: begin
+                    if (timer == 12'd0) begin
+                        timer <= (window == 12'd0) ? 12'd0 : window - 12'd1;
+                        phase <= seeding ? P_SEED : P_COUNT;
+                    end else begin
+                        timer <= timer - 12'd1;
+                    end
+                end
+                P_SEED: begin
+                    seed_ok <= received[15:9] != 7'd0;
+                    timer   <= (window == 12'd0) ? 12'd0 : window - 12'd1;
+                    phase   <= P_COUNT;
+                end
+                P_COUNT: begin
+                    if (timer == 12'd0) begin
+                        flush <= 2'd2;
+                        phase <= P_FLUSH;
+                    end else begin
+                        timer <= timer - 12'd1;
+                    end
+                end
+                P_FLUSH: begin
+                    if (flush == 2'd0) phase <= P_DONE;
+                    else               flush <= flush - 2'd1;
+                end
+                P_DONE:  phase <= P_IDLE;
+                default: phase <= P_IDLE;
+            endcase
+
+            // Start of a training run or a margin scan
+            if (start && (step == IDLE || step == READY || step == FAILED)) begin
+                step        <= ENABLE;
+                phase       <= P_START;
+                settled     <= 1'b0;
+                seeding     <= 1'b0;
+                for (int i = 0; i < 4; i++) thr[i] <= 6'd32;
+                for (int i = 0; i < 7; i++) step_points[i] <= '0;
+                dly_code    <= '0;
+                dfe_mode    <= NORMAL;
+                cause       <= '0;
+                failed_slicer <= '0;
+                shift       <= '0;
+                zq_bypassed <= 1'b0;
+                scan_done   <= 1'b0;
+                run_low     <= '0;
+                run_high    <= '0;
+                lock_dly_code <= '0;
+                lock_thr_code <= '0;
+                lock_errors <= '0;
+                enable_all  <= 1'b1;
+            end else if (scan_start && step == READY) begin
+                step          <= SCAN;
+                phase         <= P_START;
+                settled       <= 1'b0;
+                scan_slicer_q <= scan_slicer;
+                scan_done     <= 1'b0;
+                scan_row      <= '0;
+                scan_column   <= '0;
+                thr[scan_slicer] <= 6'd0;
+                dly_code      <= '0;
+                dfe_mode      <= forced_mode(scan_slicer[0]);
+            end
+
+            // Decisions at the end of each scan point
+            if (phase == P_DONE) begin
+                phase <= P_START;
+                case (step)
+                    ENABLE: begin
+                        if (rx_running) begin
+                            if (zq_bypass) begin
+                                zq_bypassed    <= 1'b1;
+                                step           <= LOCK;
+                                lock_dly_index <= '0;
+                                lock_thr_index <= '0;
+                                best_valid     <= 1'b0;
+                                for (int i = 0; i < 4; i++) thr[i] <= 6'd0;
+                                dly_code       <= '0;
+                            end else begin
+                                step <= ZQ;
+                            end
+                        end
+                    end
+
+                    ZQ: ;
+
+                    LOCK: begin
+                        if (!seeding) begin
+                            if (lock_take) begin
+                                best_valid     <= 1'b1;
+                                best_errors    <= errors;
+                                best_dly_index <= lock_dly_index;
+                                best_thr_index <= lock_thr_index;
+                            end
+                            if (!lock_last) begin
+                                lock_thr_index <= next_thr_index;
+                                lock_dly_index <= next_dly_index;
+                                for (int i = 0; i < 4; i++) thr[i] <= {next_thr_index, 2'b00};
+                                dly_code <= {next_dly_index, 3'b000};
+                            end else if (!lock_found) begin
+                                step  <= FAILED;
+                                cause <= LOCK_NO_POINT;
+                                phase <= P_IDLE;
+                            end else begin
+                                seeding    <= 1'b1;
+                                attempt    <= '0;
+                                kept_valid <= 1'b0;
+                                lock_dly_code <= {chosen_dly_index, 3'b000};
+                                lock_thr_code <= {chosen_thr_index, 2'b00};
+                                lock_errors   <= lock_take ? errors : best_errors;
+                                for (int i = 0; i < 4; i++) thr[i] <= {chosen_thr_index, 2'b00};
+                                dly_code      <= {chosen_dly_index, 3'b000};
+                            end
+                        end else begin
+                            if (seed_take) begin
+                                kept_valid  <= 1'b1;
+                                kept_errors <= errors;
+                            end
+                            if (attempt != 2'd3) begin
+                                attempt <= attempt + 2'd1;
+                                settled <= 1'b1;
+                            end else if (!(kept_valid || seed_take)) begin
+                                step  <= FAILED;
+                                cause <= LOCK_NO_SEED;
+                                phase <= P_IDLE;
+                            end else begin
+                                seeding   <= 1'b0;
+                                settled   <= 1'b0;
+                                step      <= THRESHOLD;
+                                slicer    <= '0;
+                                search    <= COARSE;
+                                code      <= '0;
+                                in_run    <= 1'b0;
+                                run_found <= 1'b0;
+                                thr[0]    <= 6'd0;
+                                dfe_mode  <= FORCE_PLUS;
+                            end
+                        end
+                    end
+
+                    THRESHOLD, RETRAIN: begin
+                        case (search)
+                            COARSE: begin
+                                if (take_run) begin
+                                    run_found <= 1'b1;
+                                    best_low  <= end_start;
+                                    best_high <= end_stop;
+                                end
+                                if (open_now && !in_run) run_start <= code;
+                                in_run <= open_now;
+                                if (code != 7'd15) begin
+                                    code        <= code + 7'd1;
+                                    thr[slicer] <= {code[3:0] + 4'd1, 2'b00};
+                                end else if (!final_found) begin
+                                    step          <= FAILED;
+                                    cause         <= (step == THRESHOLD) ? THRESHOLD_CLOSED
+                                                                         : RETRAIN_CLOSED;
+                                    failed_slicer <= slicer;
+                                    dfe_mode      <= NORMAL;
+                                    phase         <= P_IDLE;
+                                end else begin
+                                    low_code  <= {final_low[3:0], 2'b00};
+                                    high_code <= {final_high[3:0], 2'b00};
+                                    if (final_low == 7'd0) begin
+                                        search      <= UP;
+                                        code        <= {final_high[4:0], 2'b01};
+                                        thr[slicer] <= {final_high[3:0], 2'b01};
+                                    end else begin
+                                        search      <= DOWN;
+                                        code        <= {final_low[4:0], 2'b00} - 7'd1;
+                                        thr[slicer] <= {final_low[3:0], 2'b00} - 6'd1;
+                                    end
+                                end
+                            end
+
+                            DOWN: begin
+                                if (open_now) low_code <= code[5:0];
+                                if (open_now && code != 7'd0) begin
+                                    code        <= code - 7'd1;
+                                    thr[slicer] <= code[5:0] - 6'd1;
+                                end else begin
+                                    search      <= UP;
+                                    code        <= {1'b0, high_code} + 7'd1;
+                                    thr[slicer] <= high_code + 6'd1;
+                                end
+                            end
+
+                            default: begin
+                                if (open_now) high_code <= code[5:0];
+                                if (open_now && code != 7'd63) begin
+                                    code        <= code + 7'd1;
+                                    thr[slicer] <= code[5:0] + 6'd1;
+                                end else begin
+                                    thr[slicer] <= middle;
+                                    search      <= COARSE;
+                                    code        <= '0;
+                                    in_run      <= 1'b0;
+                                    run_found   <= 1'b0;
+                                    if (slicer != 2'd3) begin
+                                        slicer           <= slicer + 2'd1;
+                                        thr[slicer + 2'd1] <= 6'd0;
+                                        dfe_mode         <= forced_mode(!slicer[0]);
+                                    end else if (step == THRESHOLD) begin
+                                        step        <= DELAY;
+                                        dfe_mode    <= NORMAL;
+                                        dly_code    <= '0;
+                                        left_length <= '0;
+                                    end else begin
+                                        step     <= FINAL;
+                                        dfe_mode <= NORMAL;
+                                    end
+                                end
+                            end
+                        endcase
+                    end
+
+                    DELAY: begin
+                        if (take_run) begin
+                            run_found <= 1'b1;
+                            best_low  <= end_start;
+                            best_high <= end_stop;
+                        end
+                        if (ends_run && end_start == 7'd0 && !open_now) left_length <= code;
+                        if (open_now && !in_run) run_start <= code;
+                        in_run <= open_now;
+                        if (code != 7'd127) begin
+                            code     <= code + 7'd1;
+                            dly_code <= code + 7'd1;
+                        end else if (final_found) begin
+                            run_low  <= final_low;
+                            run_high <= final_high;
+                            dly_code <= 7'(({1'b0, final_low} + {1'b0, final_high}) >> 1);
+                            step     <= RETRAIN;
+                            slicer   <= '0;
+                            search   <= COARSE;
+                            code     <= '0;
+                            in_run   <= 1'b0;
+                            run_found <= 1'b0;
+                            thr[0]   <= 6'd0;
+                            dfe_mode <= FORCE_PLUS;
+                        end else if (shift != 2'b00 || all_open
+                                     || (left_final == 7'd0 && right_final == 8'd0)) begin
+                            step  <= FAILED;
+                            cause <= DELAY_NO_RUN;
+                            phase <= P_IDLE;
+                        end else begin
+                            // a later sampling instant sees a later bit
+                            shift       <= ({1'b0, left_final} >= right_final) ? 2'b01 : 2'b11;
+                            code        <= '0;
+                            dly_code    <= '0;
+                            in_run      <= 1'b0;
+                            left_length <= '0;
+                        end
+                    end
+
+                    FINAL: begin
+                        phase <= P_IDLE;
+                        if (open_now) begin
+                            step        <= READY;
+                            trained_dly <= dly_code;
+                            for (int i = 0; i < 4; i++) trained_thr[i] <= thr[i];
+                        end else begin
+                            step  <= FAILED;
+                            cause <= FINAL_ERRORS;
+                        end
+                    end
+
+                    SCAN: begin
+                        map_write  <= 1'b1;
+                        map_row    <= scan_row;
+                        map_column <= scan_column;
+                        map_value  <= (errors > 16'd15) ? 4'd15 : errors[3:0];
+                        if (scan_row != 4'd15) begin
+                            scan_row            <= scan_row + 4'd1;
+                            thr[scan_slicer_q]  <= {scan_row + 4'd1, 2'b00};
+                        end else if (scan_column != 4'd15) begin
+                            scan_row            <= '0;
+                            scan_column         <= scan_column + 4'd1;
+                            thr[scan_slicer_q]  <= 6'd0;
+                            dly_code            <= {scan_column + 4'd1, 3'b000};
+                        end else begin
+                            step      <= READY;
+                            phase     <= P_IDLE;
+                            scan_done <= 1'b1;
+                            dfe_mode  <= NORMAL;
+                            dly_code  <= trained_dly;
+                            for (int i = 0; i < 4; i++) thr[i] <= trained_thr[i];
+                        end
+                    end
+
+                    default: phase <= P_IDLE;
+                endcase
+            end
+        end
+    end
+
+    // Training time, split so that no path holds a 24-bit incrementer
+    logic [7:0]  time_low;
+    logic [15:0] time_high;
+    logic        time_carry;
+
+    assign training = step >= ENABLE && step <= FINAL;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            time_low   <= '0;
+            time_high  <= '0;
+            time_carry <= 1'b0;
+        end else if (start && !training && step != SCAN) begin
+            time_low   <= '0;
+            time_high  <= '0;
+            time_carry <= 1'b0;
+        end else begin
+            if (training) time_low <= time_low + 8'd1;
+            time_carry <= training && time_low == 8'hFF;
+            if (time_carry) time_high <= time_high + 16'd1;
+        end
+    end
+
+    assign train_time = {time_high, time_low};
+    assign state      = step;
+
+    always_comb begin
+        for (int i = 0; i < 4; i++) thr_codes[6 * i +: 6] = thr[i];
+        for (int i = 0; i < 7; i++) points[9 * i +: 9] = step_points[i];
+    end
+
+endmodule

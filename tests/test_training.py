@@ -1,0 +1,232 @@
+import numpy as np
+import pytest
+
+from dilinkscan.prbs import prbs
+from dilinkscan.training import CAUSE, PERIOD, Settings, margin_map, train, widest_run
+
+PATTERN = prbs(7, 127)
+LSB = 5.0
+
+
+class ToyLink:
+    """Noiseless link whose bit-centre value is cursor*s[m] + post*s[m-1] + residual*s[m-2],
+    held flat for most of a UI and ramped linearly into the next bit over `ramp` UI."""
+
+    def __init__(self, cursor=100.0, post=40.0, residual=0.0, offsets=(0, 0, 0, 0),
+                 codes_per_ui=60.0, start=0.0, ramp=0.25, latency=40):
+        self.cursor, self.post, self.residual = cursor, post, residual
+        self.offsets = offsets
+        self.codes_per_ui = codes_per_ui
+        self.start = start
+        self.ramp = ramp
+        self.latency = latency
+
+    def centre(self, n):
+        s = [2.0 * PATTERN[(n - j) % 127] - 1 for j in range(3)]
+        return self.cursor * s[0] + self.post * s[1] + self.residual * s[2]
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        k0 = 2 * PERIOD
+        k = np.arange(k0 + PERIOD)
+        u = k - self.latency + self.start + dly_code / self.codes_per_ui
+        n = np.floor(u).astype(int)
+        w = np.clip((u - n - (1 - self.ramp)) / self.ramp, 0, 1)
+        v = (1 - w) * self.centre(n) + w * self.centre(n + 1)
+        refs = [LSB * (c - 32) + o for c, o in zip(thr_codes, self.offsets)]
+        received = np.zeros(len(k), dtype=np.int8)
+        previous = 0
+        for i in range(len(k)):
+            plus = previous == 1 if dfe_mode == 0 else dfe_mode == 1
+            received[i] = v[i] > refs[2 * (i % 2) + (0 if plus else 1)]
+            previous = received[i]
+        return received[k0:], PATTERN[np.arange(k0, k0 + PERIOD) % 127]
+
+    def open_codes(self, slicer):
+        """Threshold codes that slice the flat part of the eye right for one slicer."""
+        speculated = self.post if slicer in (0, 2) else -self.post
+        low = speculated - self.cursor + abs(self.residual)
+        high = speculated + self.cursor - abs(self.residual)
+        codes = [c for c in range(64) if low <= LSB * (c - 32) + self.offsets[slicer] < high]
+        return codes[0], codes[-1]
+
+
+class TableLink:
+    """A clean PRBS7 at a fixed latency with flips[(dly, thr)] isolated bit errors a period."""
+
+    def __init__(self, flips, default=6, latency=40):
+        self.flips = flips
+        self.default = default
+        self.latency = latency
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        sent = PATTERN[np.arange(PERIOD) % 127]
+        received = np.roll(sent, self.latency).copy()
+        for j in range(self.flips.get((dly_code, thr_codes[0]), self.default)):
+            received[20 + 20 * j] ^= 1
+        return received, sent
+
+
+class Constant:
+    def __init__(self, bit):
+        self.bit = bit
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        return np.full(PERIOD, self.bit, dtype=np.int8), PATTERN[np.arange(PERIOD) % 127]
+
+
+def expected_codes(link):
+    return tuple((lo + hi) // 2 for lo, hi in map(link.open_codes, range(4)))
+
+
+def test_eye_edges_between_coarse_columns():
+    # +8 mV puts the + slicers' edges at codes 19 and 58, the - slicers' at 3 and 42
+    link = ToyLink(offsets=(8, 8, 8, 8), start=-0.125)
+    assert link.open_codes(0) == (19, 58) and link.open_codes(1) == (3, 42)
+    result = train(link)
+    assert result.state == "READY" and result.cause == 0
+    assert result.thr_codes == (38, 22, 38, 22)
+    assert all(abs(code - 38.5) <= 1 for code in result.thr_codes[::2])
+    assert result.shift == 0
+    # code 0 sits on the crossing, so the eye of the following bit is whole in the range
+    low, high = result.delay_run
+    assert 0 < low < 15 < 45 < high < 127
+    assert result.dly_code == (low + high) // 2
+    assert result.latency == result.lock_latency
+
+
+def test_sixty_millivolt_offset_on_one_slicer():
+    # No common code opens all four slicers, so the lock has to live with errors
+    link = ToyLink(post=30, residual=50, offsets=(-60, 0, 0, 0), start=-1.0)
+    result = train(link)
+    assert result.lock_errors > 0
+    assert result.state == "READY"
+    assert result.thr_codes == expected_codes(link) == (49, 25, 37, 25)
+    assert result.thr_codes[0] - result.thr_codes[2] == 12
+
+
+def test_closed_eye_fails_on_the_first_slicer():
+    # Closed at every latency: 30 < 40 for the bit itself, and one or two bits later the
+    # post-cursor (20) or the residual (40) does not beat what the DFE can't cancel (30, 50)
+    link = ToyLink(cursor=30, post=20, residual=40)
+    result = train(link)
+    assert result.state == "FAILED"
+    assert result.cause == CAUSE["threshold_closed"] and result.failed_slicer == 0
+    assert result.point_counts["threshold"] == 16 and result.point_counts["delay"] == 0
+    assert result.thr_codes is None
+    with pytest.raises(ValueError):
+        margin_map(link, result, 0)
+
+
+@pytest.mark.parametrize("slicer", [0, 1])
+def test_margin_map_opens_on_the_slicer_own_range(slicer):
+    link = ToyLink(offsets=(8, 8, 8, 8), start=-0.125)
+    result = train(link)
+    errors = margin_map(link, result, slicer)
+    low, high = link.open_codes(slicer)
+    # delay codes 8 to 48 sample the flat part of the trained eye
+    for column in range(1, 7):
+        opened = [row for row in range(16) if errors[row, column] == 0]
+        assert opened == [row for row in range(16) if low <= 4 * row <= high]
+    assert (errors[:, 15] > 0).all()
+
+
+def test_eye_cut_by_code_zero_advances_the_sequence():
+    # code 0 samples the flat part of an eye, whose open run starts at code 0
+    result = train(ToyLink(start=0.0))
+    assert result.state == "READY"
+    assert result.lock_dly_code == 0 and result.shift == 1
+    assert result.latency == result.lock_latency - 1
+    low, high = result.delay_run
+    assert 45 < low < 60 and 105 < high < 127
+    assert abs(result.dly_code - 82.5) <= 2
+    assert result.point_counts["delay"] == 256
+
+
+def test_eye_cut_by_code_127_delays_the_sequence():
+    # 68 codes a UI with eye centres at 52 and 120: the lock lands on the eye at 120, which the
+    # top of the range cuts, and the eye centred at 52 must be taken
+    link = ToyLink(codes_per_ui=68, start=-120 / 68, residual=60, offsets=(20, 0, 0, 0), ramp=1.0)
+    result = train(link)
+    assert result.state == "READY"
+    assert result.lock_dly_code == 120 and result.shift == -1
+    assert result.latency == result.lock_latency + 1
+    assert 30 < result.delay_run[0] < 52 < result.delay_run[1] < 80
+    assert abs(result.dly_code - 52) <= 5
+
+
+@pytest.mark.parametrize("start", [0.0, 0.25, 0.5, 0.75])
+def test_starting_phase_over_one_ui(start):
+    link = ToyLink(start=start)
+    result = train(link)
+    assert result.state == "READY"
+    assert result.thr_codes == expected_codes(link)
+    # the flat part of each eye spans 0.75 UI, 45 codes
+    flat = (result.dly_code / link.codes_per_ui + start) % 1
+    assert 0.25 < flat < 0.5
+
+
+def test_widest_run_ties_and_order():
+    assert widest_run([True, True, False, True, True], bounded=False) == (0, 1)
+    assert widest_run([True, False, True, True], bounded=False) == (2, 3)
+    assert widest_run([True, True, False, True], bounded=False) == (0, 1)
+    assert widest_run([True, True, False, True, False], bounded=True) == (3, 3)
+    assert widest_run([False, True, False, True, True, False], bounded=True) == (3, 4)
+    assert widest_run([False, True, True, False, True, False], bounded=True) == (1, 2)
+    assert widest_run([False] * 4, bounded=False) is None
+    assert widest_run([True] * 4, bounded=True) is None
+
+
+@pytest.mark.parametrize("flips, point", [
+    ({(16, 20): 1, (48, 8): 2}, (16, 20)),
+    ({(16, 20): 2, (48, 8): 1}, (48, 8)),
+    ({(16, 20): 1, (48, 8): 1}, (16, 20)),
+    ({(16, 20): 1, (16, 8): 1}, (16, 8)),
+])
+def test_lock_keeps_the_fewest_errors_first_in_scan_order(flips, point):
+    result = train(TableLink(flips))
+    assert (result.lock_dly_code, result.lock_thr_code) == point
+    # each isolated flip shows three times in the self-synchronising check, 8 periods a lock dwell
+    assert result.lock_errors == 3 * 8 * min(flips.values())
+    assert result.lock_latency == 40
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_dead_line_has_no_lock_point(bit):
+    result = train(Constant(bit))
+    assert result.state == "FAILED" and result.cause == CAUSE["lock_no_point"]
+    assert result.point_counts["lock"] == 256
+
+
+@pytest.mark.parametrize("step, limit", [("lock", 100), ("threshold", 30), ("delay", 127),
+                                         ("retrain", 5), ("final", 0), ("enable", 0)])
+def test_time_outs(step, limit):
+    settings = Settings()
+    settings.timeouts[step] = limit
+    result = train(ToyLink(start=-0.125), settings)
+    assert result.state == "FAILED" and result.cause == CAUSE[step + "_timeout"]
+    assert result.point_counts[step] == limit
+
+
+def test_zq_without_bypass_ends_at_its_time_out():
+    result = train(ToyLink(), Settings(zq_bypass=False))
+    assert result.cause == CAUSE["zq_timeout"] and result.point_counts["zq"] == 8
+    assert result.point_counts["lock"] == 0
+
+
+class Garbled:
+    def __init__(self, received):
+        self.received = received
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        return self.received, PATTERN[np.arange(PERIOD) % 127]
+
+
+@pytest.mark.parametrize("received", [np.zeros(253, dtype=np.int8), np.full(PERIOD, 2)])
+def test_garbled_oracle_fails(received):
+    with pytest.raises(ValueError):
+        train(Garbled(received))
+
+
+def test_short_dwell_is_refused():
+    with pytest.raises(ValueError):
+        train(ToyLink(), Settings(dwell=15))
