@@ -1,35 +1,26 @@
-"""The lane bench: characterise the blocks, build the MER model, pick codes, run the transistor lane."""
+"""The lane bench: characterise the corner, train dq_logic on its model, run the transistor lane."""
 
-import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, measure, mer, plots, spice, waveform, wck
+from dilinkscan import characterise, logictrain, measure, mer, plots, spice, waveform
+from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import UI, Codes, Stimulus, Timing, lane_deck
 from dilinkscan.prbs import prbs
 
-SPU = 125
-EDGE_UI = 32
-SEED = 7
-MISMATCH_SIGMA = 0.012
-IMPOSED_OFFSET = 0.025
+SPU = characterise.EDGE_SPU
+EDGE_UI = characterise.EDGE_UI
 IDLE_BITS = 16
 SETTLE_BITS = 16
 LANE_BITS = 168
 COMPARED_BITS = 127
-CHARACTERISATION_IDLE_BITS = 32
-CHARACTERISATION_BITS = 192
-CHARACTERISATION_DELAY_CODE = 64
-ZPD_CODE = 0b00111000
-ZPU_CODE = 0b00111000
-ZTT_CODE = 96
 SLICERS = characterise.SLICER_NODES
+# clk_e and clk_o edges compared with the model's instants, after the deck's clocks have settled
+CLOCK_EDGES = 24
 
 
 # stimulus
@@ -40,47 +31,24 @@ def idle_then(bits, count, idle=IDLE_BITS):
     return np.resize(sequence, count) if len(sequence) < count else sequence[:count]
 
 
-def lane_stimulus(mismatch):
-    victim = idle_then(np.tile(prbs(7, 127), 2), LANE_BITS)
+def word_bits(words):
+    """tx_data bytes as line bits, bit 0 of each byte first, as the mux tree sends them."""
+    words = np.asarray(words, dtype=np.int64)
+    if words.ndim != 1 or words.size == 0 or np.any((words < 0) | (words > 255)):
+        raise ValueError("tx_data words must be bytes")
+    return ((words[:, None] >> np.arange(8)[None, :]) & 1).astype(np.int8).ravel()
+
+
+def is_prbs7(bits):
+    """True where every bit is the xor of the bits 7 and 6 before it, as the ITU PRBS7 makes them."""
+    bits = np.asarray(bits, dtype=np.int8)
+    return len(bits) > 7 and bool(np.all(bits[7:] == bits[:-7] ^ bits[1:-6]))
+
+
+def lane_stimulus(mismatch, victim_bits):
+    victim = idle_then(victim_bits, LANE_BITS)
     aggressors = (idle_then(prbs(9, LANE_BITS), LANE_BITS), idle_then(prbs(11, LANE_BITS), LANE_BITS))
     return Stimulus(victim=victim, aggressors=aggressors, bits=LANE_BITS, mismatch=mismatch)
-
-
-def victim_stimulus(mismatch):
-    """Edge characterisation: the victim alone, on a PRBS9 stretch that excites all four edges."""
-    victim = idle_then(prbs(9, CHARACTERISATION_BITS, seed=0x1A5), CHARACTERISATION_BITS, CHARACTERISATION_IDLE_BITS)
-    quiet = np.ones(CHARACTERISATION_BITS, dtype=np.int8)
-    return Stimulus(victim=victim, aggressors=(quiet, quiet), bits=CHARACTERISATION_BITS, mismatch=mismatch)
-
-
-def aggressor_stimulus(mismatch):
-    """Crosstalk characterisation: the victim idle, the neighbours on sequences that differ from the lane's."""
-    count = CHARACTERISATION_BITS
-    quiet = np.ones(count, dtype=np.int8)
-    aggressors = tuple(idle_then(prbs(order, count, seed=seed), count, CHARACTERISATION_IDLE_BITS)
-                       for order, seed in ((9, 0x0F3), (11, 0x5A1)))
-    return Stimulus(victim=quiet, aggressors=aggressors, bits=count, mismatch=mismatch)
-
-
-# mismatch
-
-def slicer_parameters():
-    text = spice.circuit("slicer").read_text()
-    header = text[text.index(".subckt slicer"):]
-    header = header[:header.index("\nN")]
-    names = sorted(set(re.findall(r"(dvt_\w+)=", header)))
-    if "dvt_input" not in names:
-        raise spice.SimulationError("slicer has no dvt_input parameter")
-    return names
-
-
-def slicer_mismatch(seed=SEED):
-    """Fixed-seed delvtrand on every slicer device, and 25 mV more on the even + input device."""
-    names = slicer_parameters()
-    generator = np.random.default_rng(seed)
-    mismatch = {slicer: {name: float(generator.normal(0.0, MISMATCH_SIGMA)) for name in names} for slicer in SLICERS}
-    mismatch["ep"]["dvt_input"] += IMPOSED_OFFSET
-    return mismatch
 
 
 # decks
@@ -95,28 +63,7 @@ def deck_job(corner, name, stimulus, codes, timing):
     return (text, Path(corner["dir"]) / name, name, [f"{name}.txt"])
 
 
-def read(folder, name):
-    return waveform.read_wrdata(Path(folder) / name / f"{name}.txt")
-
-
-def uniform(wave, node, timing, first_bit, bits):
-    """The node on the model's grid: SPU samples a UI from the launch of first_bit."""
-    times = timing.launch(first_bit) + np.arange(bits * SPU) * UI / SPU
-    return measure.sample(wave["time"], wave[node], times)
-
-
 # model
-
-def extract(timing, victim_wave, aggressor_wave, victim_bits, aggressor_bits):
-    # The deck's start-up (latches filling, WCK coupling) dies out within the idle bits
-    first = CHARACTERISATION_IDLE_BITS - 8
-    count = len(victim_bits) - first - 4
-    victim = mer.extract_victim_edges(uniform(victim_wave, "v(inp)", timing, first, count),
-                                      victim_bits[first:first + count], SPU, 0, EDGE_UI)
-    aggressors = mer.extract_aggressor_edges(uniform(aggressor_wave, "v(inp)", timing, first, count),
-                                             [bits[first:first + count] for bits in aggressor_bits], SPU, 0, EDGE_UI)
-    return victim, aggressors
-
 
 def model_waveform(victim, aggressors, stimulus):
     return mer.superpose(victim, stimulus.victim, aggressors, list(stimulus.aggressors), SPU, 0,
@@ -129,40 +76,52 @@ def main_cursor_delay(victim):
     return float(np.argmax(edge >= 0.5 * edge[-1]))
 
 
-def phase_instants(arrival, timing, centre):
-    """Fractional sample index of one phase's sampling instant nearest the model's bit centre."""
-    index = (arrival - timing.launch(0)) / UI * SPU
+def phase_instants(instants, centre):
+    """Fractional sample index of one phase's sampling instants nearest the model's bit centre.
+
+    instants are in seconds from bit 0's launch, one a delay code.
+    """
+    index = np.asarray(instants, dtype=float) / UI * SPU
     period = 2 * SPU
     return index + np.round((centre - index) / period) * period
 
 
-def delay_arrivals(corner, folder):
-    """clk_e and clk_o rising arrivals for every delay code, from the WCK pins."""
-    arrivals = wck.sweep(corner, folder)
-    result = {}
-    for name, values in (("clk_e", arrivals.clk_e_rise), ("clk_o", arrivals.clk_o_rise)):
-        values = np.asarray(values, dtype=float)
-        if values.shape != (mer.DELAY_CODES,) or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-            raise ValueError(f"{name} arrivals are missing or not monotonic over the delay codes")
-        result[name] = values
-    return result
-
-
-def train_on_model(model, stimulus, even_arrival, odd_arrival, cursor, timing, dac_maps, offsets):
-    """The model search, with either parity of bit as the one that clk_e samples.
+def reference_rule(record, stimulus):
+    """The search on the model that came before the logic, kept as a reference beside its codes.
 
     Which bits clk_e samples depends on where the delay line puts it, so we also try the
     sequence shifted by one bit and keep the search that finds the wider open run.
     """
+    model = model_waveform(record.victim, record.aggressors, stimulus)
+    cursor = main_cursor_delay(record.victim)
     results = []
     for shift in (0, 1):
-        even = phase_instants(even_arrival, timing, cursor + (shift + 0.5) * SPU) - shift * SPU
-        odd = phase_instants(odd_arrival, timing, cursor + (shift + 1.5) * SPU) - shift * SPU
+        even = phase_instants(record.even_instant, cursor + (shift + 0.5) * SPU) - shift * SPU
+        odd = phase_instants(record.odd_instant, cursor + (shift + 1.5) * SPU) - shift * SPU
         trained = mer.choose_codes(model[shift * SPU:], stimulus.victim[shift:], SPU, even, odd,
-                                   dac_maps, offsets, first=IDLE_BITS + SETTLE_BITS)
+                                   np.tile(record.dac_map, (4, 1)), record.offsets, first=IDLE_BITS + SETTLE_BITS)
         open_run = trained.worst_half_opening > 0.5 * trained.worst_half_opening.max()
-        results.append((int(open_run.sum()), trained.eye_height, shift, trained))
-    return max(results, key=lambda result: result[:2])
+        results.append((int(open_run.sum()), trained.eye_height, trained))
+    return max(results, key=lambda result: result[:2])[2]
+
+
+def clock_instant_error(wave, corner, timing, record, code):
+    """Worst over clk_e and clk_o of the mean gap between the deck's last clock edges and the model's.
+
+    The model's instant carries the mean sampling delay of the phase's two slicers, which we take
+    off again to compare with the clock's crossing of mid-supply.
+    """
+    delays = record.sampling_delay
+    worst = 0.0
+    for node, instant, delay in (("v(clk_e)", record.even_instant[code], 0.5 * (delays[0] + delays[1])),
+                                 ("v(clk_o)", record.odd_instant[code], 0.5 * (delays[2] + delays[3]))):
+        edges = measure.crossings(wave["time"], wave[node], corner["vdd"] / 2, "rise")
+        if len(edges) < CLOCK_EDGES:
+            raise ValueError(f"{node} has {len(edges)} rising edges, fewer than {CLOCK_EDGES}")
+        predicted = timing.launch(0) + instant - delay
+        gap = np.mod(edges[-CLOCK_EDGES:] - predicted + UI, 2 * UI) - UI
+        worst = max(worst, abs(float(np.mean(gap))))
+    return worst
 
 
 def main():
@@ -171,70 +130,54 @@ def main():
     folder = Path(corner["dir"])
     timing = Timing()
     mismatch = slicer_mismatch()
-    nominal = Codes(threshold=(32, 32, 32, 32), delay=CHARACTERISATION_DELAY_CODE,
-                    zpd=ZPD_CODE, zpu=ZPU_CODE, ztt=ZTT_CODE)
-    print(f"# lane at {corner['corner']}: slicer mismatch seed {SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma a device, "
-          f"{IMPOSED_OFFSET * 1e3:.0f} mV more on the even + input device")
+    print(f"# lane at {corner['corner']}: slicer mismatch seed {MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma "
+          f"a device, {IMPOSED_OFFSET * 1e3:.0f} mV more on the even + input device")
 
-    # characterisation, every deck at once
-    victim_run = victim_stimulus(mismatch)
-    aggressor_run = aggressor_stimulus(mismatch)
-    jobs = [
-        deck_job(corner, "victim", victim_run, nominal, timing),
-        deck_job(corner, "aggressors", aggressor_run, nominal, timing),
-        (characterise.slicer_deck(corner, mismatch, 32, "slicers.txt"), folder / "slicers", "slicers", ["slicers.txt"]),
-        (characterise.dac_map_deck(corner), folder / "dac", "dac", []),
-    ]
-    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
-        runs = [pool.submit(spice.run, *job) for job in jobs]
-        sweep = pool.submit(delay_arrivals, corner, folder / "delay")
-        logs = [run.result() for run in runs]
-        arrivals = sweep.result()
+    # characterisation
+    record = characterise.characterise(corner, folder / "characterisation", mismatch)
+    record.to_json(folder / "characterisation.json",
+                   generated=f"by the lane bench at {corner['corner']} (python3 -m dilinkscan.lane)")
     characterised = time.time()
-
-    dac_map = characterise.parse_dac_map(Path(logs[3]).read_text())
-    slicers = characterise.analyse_slicers(read(folder, "slicers"), corner)
-    offsets = np.array([slicers[name]["offset"] for name in SLICERS])
-    delays = np.array([slicers[name]["sampling_delay"] for name in SLICERS])
-    victim_wave = read(folder, "victim")
-    victim, aggressors = extract(timing, victim_wave, read(folder, "aggressors"),
-                                 victim_run.victim, aggressor_run.aggressors)
-    for name, offset, delay in zip(SLICERS, offsets, delays):
+    for name, offset, delay in zip(SLICERS, record.offsets, record.sampling_delay):
         print(f"# slicer {name}: offset {offset * 1e3:+.1f} mV, samples {delay * 1e12:.1f} ps after its clock")
-    print(f"# edge fit residual: victim {victim.residual_rms * 1e3:.2f} mV rms, "
-          f"neighbours {aggressors.residual_rms * 1e3:.2f} mV rms")
+    print(f"# edge fit residual {record.victim.residual_rms * 1e3:.2f} mV rms, data latency "
+          f"{record.data_latency * 1e12:.1f} ps, DAC settling {record.dac_settle_tau * 1e9:.2f} ns, "
+          f"delay code settling {record.delay_settle * 1e9:.2f} ns")
+    for name, seconds in record.extra["cpu_seconds"].items():
+        print(f"# ngspice CPU time of characterisation deck {name}: {seconds:.0f} s")
 
-    # per-code sampling instants in the lane's time base, pinned to the victim deck's own clocks
-    measured_e = measure.crossings(victim_wave["time"], victim_wave["v(clk_e)"], corner["vdd"] / 2, "rise")
-    measured_o = measure.crossings(victim_wave["time"], victim_wave["v(clk_o)"], corner["vdd"] / 2, "rise")
-    shift_e = measured_e[-1] - arrivals["clk_e"][CHARACTERISATION_DELAY_CODE]
-    shift_o = measured_o[-1] - arrivals["clk_o"][CHARACTERISATION_DELAY_CODE]
-    cursor = main_cursor_delay(victim)
-    print(f"# data latency, bit launch at the mux output to 50 % of the edge at the slicer input: "
-          f"{cursor / SPU * UI * 1e12:.1f} ps")
-    print(f"# WCK latency, pins to clk_e at delay code 0 and 127: {arrivals['clk_e'][0] * 1e12:.1f} and "
-          f"{arrivals['clk_e'][-1] * 1e12:.1f} ps")
-    even = arrivals["clk_e"] + shift_e + 0.5 * (delays[0] + delays[1])
-    odd = arrivals["clk_o"] + shift_o + 0.5 * (delays[2] + delays[3])
-
-    # model search, which the training logic replaces
-    lane_run = lane_stimulus(mismatch)
-    model = model_waveform(victim, aggressors, lane_run)
-    _, _, parity, training = train_on_model(model, lane_run, even, odd, cursor, timing,
-                                            np.tile(dac_map, (4, 1)), offsets)
-    codes = replace(nominal, threshold=training.threshold_codes, delay=training.delay_code)
-    print(f"# codes from the search on the model (the training logic replaces this search): delay {codes.delay}, "
-          f"thresholds {' '.join(str(code) for code in codes.threshold)} (e+ e- o+ o-), clk_e on bits of parity {parity}")
-    print(f"# model at those codes: eye {training.eye_height * 1e3:.1f} mV, margin {training.decision_margin * 1e3:.1f} mV")
+    # the logic trains on the model
+    trained = logictrain.train(record, folder / "logic")
+    print(f"# dq_logic {'READY' if trained.ready else 'FAILED'} (cause {trained.cause}) after {trained.training_bits} "
+          f"bits of training: delay {trained.dly_code}, thresholds "
+          f"{' '.join(str(code) for code in trained.thr_codes)} (e+ e- o+ o-)")
+    print(f"training_ready = {int(trained.ready)}")
+    if not trained.ready:
+        print("lane bench: dq_logic did not reach READY on the model", file=sys.stderr)
+        return 1
+    sent = word_bits(trained.tx_words)
+    print(f"# the lane sends {len(sent)} bits of dq_logic's tx_data, "
+          f"{'a' if is_prbs7(sent) else 'NOT a'} PRBS7 in the mux tree's order")
+    stimulus = lane_stimulus(mismatch, sent)
+    reference = reference_rule(record, stimulus)
+    print(f"# reference rule on the model: delay {reference.delay_code}, thresholds "
+          f"{' '.join(str(code) for code in reference.threshold_codes)}")
+    codes = Codes(threshold=tuple(trained.thr_codes), delay=int(trained.dly_code), **characterise.NOMINAL_CODES)
 
     # the transistor lane
-    spice.run(*deck_job(corner, "lane", lane_run, codes, timing))
+    spice.run(*deck_job(corner, "lane", stimulus, codes, timing))
     finished = time.time()
-    figures = measure_lane(corner, read(folder, "lane"), lane_run, timing, victim, aggressors, offsets, delays,
-                           plot=(f"lane at {corner['corner']}", folder / "lane_eye.png"))
+    wave = waveform.read_wrdata(folder / "lane" / "lane.txt")
+    figures = measure_lane(corner, wave, stimulus, timing, record.victim, record.aggressors, record.offsets,
+                           record.sampling_delay, plot=(f"lane at {corner['corner']}", folder / "lane_eye.png"))
+    figures["clock_instant_error_ps"] = clock_instant_error(wave, corner, timing, record, codes.delay) * 1e12
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# wall time: characterisation {characterised - started:.0f} s, lane deck {finished - characterised:.0f} s; "
-          f"ngspice CPU time {children.ru_utime + children.ru_stime:.0f} s")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"# wall time: characterisation {characterised - started:.0f} s, training and lane deck "
+          f"{finished - characterised:.0f} s")
+    print(f"# ngspice CPU time {sum(spice.CPU_SECONDS.values()):.0f} s, of which the lane deck "
+          f"{spice.CPU_SECONDS[str(folder / 'lane' / 'lane')]:.0f} s; every child process "
+          f"{children.ru_utime + children.ru_stime:.0f} s, the bench itself {own.ru_utime + own.ru_stime:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -123,10 +123,14 @@ def wck_sources(timing, tstop):
     lines = []
     first = timing.wck_rise % (2 * UI)
     edges = np.arange(first, tstop, UI)
+
+    # An edge whose ramp starts at or before 0 would repeat the first PWL time point
+    keep = edges - EDGE / 2 > 0
+    edges, start_index = edges[keep], int(np.argmax(keep))
     for polarity, sign in (("wckt", 1), ("wckc", -1)):
         points = [(0.0, "{vddq/2}")]
         previous = "{vddq/2}"
-        for index, edge in enumerate(edges):
+        for index, edge in enumerate(edges, start=start_index):
             level = "{vddq}" if (index % 2 == 0) == (sign > 0) else "0"
             points += [(edge - EDGE / 2, previous), (edge + EDGE / 2, level)]
             previous = level
@@ -139,18 +143,31 @@ def mismatch_parameters(values):
     return " ".join(f"{name}={value:.6g}" for name, value in sorted(values.items()))
 
 
-def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural=()):
-    """The whole lane as one ngspice deck."""
-    lines = [
-        f"dilinkscan lane at {corner['corner']}",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-    ]
-    for name in TX_CELLS + RX_CELLS:
-        lines.append(f".include {spice.circuit(name)}")
-    lines.append(f".include {spice.circuit('channel')}")
-    lines.append(BENCH_CELLS)
+def stage3_sources(bits, timing, tstop, settle=20e-12):
+    """Bench sources for the last mux stage's even and odd inputs, as the 4:2 stage would feed them.
 
+    The even input carries bit 2k through the clk8 low phase before bit 2k launches, and changes
+    just after the stage closes on the bit before; the odd input does the same half a period later.
+    The last bit is held to tstop on both inputs, since two different held levels would alternate.
+    """
+    lines = []
+    bits = np.asarray(bits)
+    count = max(len(bits), int(np.ceil((tstop - timing.launch(0)) / UI)) + 2)
+    bits = np.concatenate([bits, np.full(count - len(bits), bits[-1])])
+    for name, parity in (("bits_even", 0), ("bits_odd", 1)):
+        stream = bits[parity::2]
+        times = [0.0] + [timing.launch(parity + 2 * k) - 2 * UI + settle for k in range(1, len(stream))]
+        times = [time for time in times if time < tstop]
+        levels = bits_to_levels(stream[:len(times)], "{vdd}")
+        lines.append(f"V{name} {name}_src 0 PWL(\n{pwl(times, levels, EDGE)})")
+        lines.append(f"R{name} {name}_src {name} 100")
+    return lines
+
+
+def _head(title, corner, cells):
+    lines = [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {spice.circuit(name)}" for name in cells]
+    lines += [f".include {spice.circuit('channel')}", BENCH_CELLS]
     lines += [
         "* supplies: IP rails apart from bench rails, so energy counts the IP alone",
         "Vdd_ip vdd 0 {vdd}",
@@ -158,15 +175,12 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         "Vdd_bench vdd_bench 0 {vdd}",
         "Vddq_bench vddq_bench 0 {vddq}",
         "",
-        "* transmitter",
     ]
-    lines += word_sources(stimulus.victim, timing, int(tstop // WORD) + 2)
-    for name, period, rise in (("clk2", 8 * UI, timing.clk2_rise), ("clk4", 4 * UI, timing.clk4_rise),
-                               ("clk8", 2 * UI, timing.clk8_rise)):
-        lines += clock_source(name, period, rise)
-        lines += clock_source(name + "b", period, rise, invert=True)
-    lines += [
-        "Xtree d0 d1 d2 d3 d4 d5 d6 d7 clk2 clk2b clk4 clk4b clk8 clk8b q vdd 0 mux_tree",
+    return lines
+
+
+def _line_and_neighbours(stimulus, codes, timing, tstop):
+    lines = [
         f"Xdriver q {code_nodes(codes.zpd, 8)} {code_nodes(codes.zpu, 8)} pad_tx vddq vdd 0 driver",
         "Xpad_tx pad_tx 0 pad",
         "",
@@ -188,19 +202,26 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         "Xpad_rx inp 0 pad",
         f"Xtermination inp {code_nodes(codes.ztt, 8)} vddq vdd 0 termination",
     ]
-    slicers = ("ep", "em", "op", "om")
-    for index, name in enumerate(slicers):
+    return lines
+
+
+def _slicers(mismatch, reference):
+    lines = []
+    for name in ("ep", "em", "op", "om"):
         clock = "clk_e" if name[0] == "e" else "clk_o"
-        lines.append(
-            f"Xdac_{name} {code_nodes(codes.threshold[index], 6)} ref_{name} vddq vdd 0 threshold_dac"
-        )
-        parameters = mismatch_parameters(stimulus.mismatch.get(name, {}))
+        lines += reference(name)
+        parameters = mismatch_parameters(mismatch.get(name, {}))
         lines.append(f"Xslicer_{name} inp ref_{name} {clock} {name}_p {name}_n vdd 0 slicer {parameters}")
-    lines += [
+    return lines + [
         "Xdfe ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob 0 0 d_even d_odd vdd 0 dfe_select",
         "Xload_even d_even vdd_bench 0 bench_load",
         "Xload_odd d_odd vdd_bench 0 bench_load",
         "",
+    ]
+
+
+def _wck_path(codes):
+    return [
         "* WCK path",
         "Rterm_wckt wckt_rx vddq {60*rscale}",
         "Rterm_wckc wckc_rx vddq {60*rscale}",
@@ -209,5 +230,105 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output, behavioural
         "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer",
         "",
     ]
+
+
+def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
+    """The whole lane as one ngspice deck."""
+    lines = _head("dilinkscan lane", corner, TX_CELLS + RX_CELLS)
+    lines.append("* transmitter")
+    lines += word_sources(stimulus.victim, timing, int(tstop // WORD) + 2)
+    for name, period, rise in (("clk2", 8 * UI, timing.clk2_rise), ("clk4", 4 * UI, timing.clk4_rise),
+                               ("clk8", 2 * UI, timing.clk8_rise)):
+        lines += clock_source(name, period, rise)
+        lines += clock_source(name + "b", period, rise, invert=True)
+    lines.append("Xtree d0 d1 d2 d3 d4 d5 d6 d7 clk2 clk2b clk4 clk4b clk8 clk8b q vdd 0 mux_tree")
+    lines += _line_and_neighbours(stimulus, codes, timing, tstop)
+
+    def dac(name):
+        index = ("ep", "em", "op", "om").index(name)
+        return [f"Xdac_{name} {code_nodes(codes.threshold[index], 6)} ref_{name} vddq vdd 0 threshold_dac"]
+
+    lines += _slicers(stimulus.mismatch, dac)
+    lines += _wck_path(codes)
+    lines += spice.transient(tstop, saves, output)
+    return "\n".join(lines) + "\n"
+
+
+# The DACs hold one code through the edge deck, so a bench level behind the ladder's 56 kohm and its
+# 20 fF stands in for each
+DAC_RESISTANCE = "{56k*rscale}"
+DAC_CAPACITANCE = "{20f*cscale}"
+
+
+def bench_reference(name):
+    return [f"Vref_{name} ref_{name}_src 0 {{0.7*vddq}}", f"Rref_{name} ref_{name}_src ref_{name} {DAC_RESISTANCE}",
+            f"Cref_{name} ref_{name} 0 {DAC_CAPACITANCE}"]
+
+
+def edge_deck(corner, stimulus, codes, timing, tstop, saves, output, clock_rise):
+    """The edge characterisation deck: the victim from its last mux stage, both neighbours, clocked slicers.
+
+    A bench clock with 15 ps edges behind 200 ohm stands in for the delay line's output, rising at
+    clock_rise, and each slicer output drives a bench inverter in place of dfe_select. The line's
+    waveform does not see either, and leaving the WCK path and dfe_select out saves a third of the run.
+    """
+    lines = _head("dilinkscan edges", corner, ("driver",) + RX_CELLS)
+    lines.append("* transmitter from the last mux stage")
+    lines += stage3_sources(stimulus.victim, timing, tstop)
+    lines += clock_source("clk8", 2 * UI, timing.clk8_rise)
+    lines += clock_source("clk8b", 2 * UI, timing.clk8_rise, invert=True)
+    lines.append("Xthird bits_even bits_odd clk8 clk8b q vdd 0 mux_stage3")
+
+    # The side that the stage passes is always the one holding, so its operating point can settle on
+    # either level; we hold both latches at the first bits for it, and the line starts settled there
+    high = corner["vdd"]
+    lines += [f".ic v(xthird.a_store)={high if stimulus.victim[0] else 0} "
+              f"v(xthird.b_store)={high if stimulus.victim[1] else 0}"]
+    lines += _line_and_neighbours(stimulus, codes, timing, tstop)
+    for node in ("wckt_rx", "wckc_rx"):
+        lines.append(f"Rterm_{node} {node} vddq {{60*rscale}}")
+
+    lines.append("* delay line output stand-in")
+    lines += clock_source("ckd", 2 * UI, clock_rise, resistance=200)
+    lines.append("Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer")
+    for name in ("ep", "em", "op", "om"):
+        clock = "clk_e" if name[0] == "e" else "clk_o"
+        parameters = mismatch_parameters(stimulus.mismatch.get(name, {}))
+        lines += bench_reference(name) + [
+            f"Xslicer_{name} inp ref_{name} {clock} {name}_p {name}_n vdd 0 slicer {parameters}",
+            f"Xload_{name}_p {name}_p vdd_bench 0 bench_load",
+            f"Xload_{name}_n {name}_n vdd_bench 0 bench_load",
+        ]
+    lines.append("")
+    lines += spice.transient(tstop, saves, output)
+    return "\n".join(lines) + "\n"
+
+
+def clock_pin_deck(corner, mismatch, codes, timing, tstop, saves, output):
+    """The WCK path from the pins through its channel copies into the slicer clocks, lines held idle.
+
+    The slicers, dfe_select and the clock buffer load the clocks as in the lane, so clk_e and clk_o
+    here give the absolute sampling instants of one delay code in the lane's time base.
+    """
+    lines = _head("dilinkscan clock pin", corner, RX_CELLS)
+    lines += ["* WCK, bench drivers; the data lines idle high"]
+    lines += wck_sources(timing, tstop)
+    for node in ("pad_tx", "agg1_tx", "agg2_tx", "wckt_tx", "wckc_tx", "agg1_rx", "agg2_rx", "wckt_rx", "wckc_rx"):
+        lines.append(f"Xpad_{node} {node} 0 pad")
+    lines += [
+        "Ridle_dq pad_tx vddq_bench 60",
+        "Ridle_agg1 agg1_tx vddq_bench 40",
+        "Ridle_agg2 agg2_tx vddq_bench 40",
+        "Rterm_agg1 agg1_rx vddq_bench {60*rscale}",
+        "Rterm_agg2 agg2_rx vddq_bench {60*rscale}",
+        "Xchannel pad_tx agg1_tx agg2_tx wckt_tx wckc_tx inp agg1_rx agg2_rx wckt_rx wckc_rx 0 channel",
+        "",
+        "* receiver",
+        "Xpad_rx inp 0 pad",
+        f"Xtermination inp {code_nodes(codes.ztt, 8)} vddq vdd 0 termination",
+    ]
+
+    lines += _slicers(mismatch, bench_reference)
+    lines += _wck_path(codes)
     lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"

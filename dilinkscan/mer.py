@@ -142,21 +142,57 @@ def aggressor_transitions(bits):
 
 # least squares
 
-def _solve_edges(v, launches, names, spu, start, length_ui):
+def _tail_shapes(samples, spu, taus):
+    """Decaying exponentials of time constants taus (UI), held after `samples` like the edge itself."""
+    after = np.arange(samples) / spu
+    return [np.exp(-after / tau) for tau in taus]
+
+
+def _tail_columns(count, launches, start, spu, free, taus, length):
+    """Shared columns of one response over the whole waveform: its held value, then its tail shapes.
+
+    From sample `free` after a launch on, the response is a held value plus a sum of decaying
+    exponentials of unknown amplitude, each held from sample `length` on as the edge is.
+    """
+    columns = np.zeros((count, 1 + len(taus)))
+    shapes = _tail_shapes(length - free, spu, taus)
+    for launch in start + np.asarray(launches, dtype=np.int64) * spu + free:
+        if launch >= count:
+            break
+        columns[launch:, 0] += 1.0
+        for k, shape in enumerate(shapes):
+            span = min(len(shape), count - launch)
+            columns[launch:launch + span, 1 + k] += shape[:span]
+            columns[launch + span:, 1 + k] += shape[-1]
+    return columns
+
+
+def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus, lead):
     """Starting level and one edge response for each list of launches.
 
-    A sample at phase r within its UI only sees edge samples of that same
-    phase, so each phase is its own small problem. The level and the held
-    tails are shared by every phase: we remove them per phase by projection,
-    solve for them from what is left, and then finish each phase.
+    Samples lead to free[e] of response e are unknowns of their own, and the `lead` samples
+    before them are zero, as they are before a response crosses the channel. From free[e] on the
+    response is sign * (final + tail) of its tail group, tails[e] = (group, sign), where a group's
+    tail is a sum of exponentials of time constants tail_taus[group] (UI) with unknown amplitudes,
+    or a held final value where there are none. Finals and tails are shared by every phase; a
+    sample at phase r within its UI only sees free samples of that same phase, so each phase is
+    its own small problem. We remove the shared unknowns per phase by projection, solve for them
+    from what is left, and then finish each phase. Responses come out `length` samples long.
     """
     count = len(v)
-    if start + length_ui * spu > count:
-        raise ValueError(f"waveform of {count} samples ends before {length_ui} UI "
-                         f"after the first launch at sample {start}")
     responses = len(launches)
-    length = length_ui * spu
     launches = [np.asarray(n, dtype=np.int64) for n in launches]
+    if start + max(free) > count:
+        raise ValueError(f"waveform of {count} samples ends before the longest free edge "
+                         f"after the first launch at sample {start}")
+
+    sizes = [1 + len(t) for t in tail_taus]
+    offsets = np.concatenate([[1], 1 + np.cumsum(sizes)])
+    shared_full = np.zeros((count, offsets[-1]))
+    shared_full[:, 0] = 1.0
+    for n, f, (group, sign) in zip(launches, free, tails):
+        columns = _tail_columns(count, n, start, spu, f, tail_taus[group], length)
+        shared_full[:, offsets[group]:offsets[group + 1]] += sign * columns
 
     projected_shared = []
     projected_values = []
@@ -164,35 +200,35 @@ def _solve_edges(v, launches, names, spu, start, length_ui):
     for r in range(spu):
         rows = np.arange((start + r) % spu, count, spu)
         m = (rows - start - r) // spu
-
-        # The last free sample of each edge is also its tail
-        free = length_ui if r < spu - 1 else length_ui - 1
-        local = np.zeros((rows.size, responses * free))
-        shared = np.zeros((rows.size, 1 + responses))
-        shared[:, 0] = 1.0
+        first = -(-(lead - r) // spu) if lead > r else 0
+        counts = [max(0, -(-(f - r) // spu) - first) for f in free]
+        columns = np.concatenate([[0], np.cumsum(counts)])
+        local = np.zeros((rows.size, columns[-1]))
         for e, n in enumerate(launches):
-            row = n[:, None] + np.arange(free)[None, :] - m[0]
-            column = np.broadcast_to(e * free + np.arange(free), row.shape)
+            if counts[e] == 0:
+                continue
+            row = n[:, None] + first + np.arange(counts[e])[None, :] - m[0]
+            column = np.broadcast_to(columns[e] + np.arange(counts[e]), row.shape)
             inside = row < rows.size
             np.add.at(local, (row[inside], column[inside]), 1.0)
-            shared[:, 1 + e] = np.searchsorted(n, m - free, side="right")
 
-        if free:
-            solution, _, rank, _ = np.linalg.lstsq(local, np.column_stack([shared, v[rows]]), rcond=None)
+        target = np.column_stack([shared_full[rows], v[rows]])
+        if local.shape[1]:
+            solution, _, rank, _ = np.linalg.lstsq(local, target, rcond=None)
             if rank < local.shape[1]:
-                missing = [names[e] for e in range(responses)
-                           if np.linalg.matrix_rank(local[:, e * free:(e + 1) * free]) < free]
+                missing = [names[e] for e in range(responses) if counts[e] and
+                           np.linalg.matrix_rank(local[:, columns[e]:columns[e + 1]]) < counts[e]]
                 raise ValueError(f"bits do not excite {', '.join(missing) or 'the edges independently'} "
-                                 f"over {length_ui} UI (phase {r} of {spu})")
-            remainder = np.column_stack([shared, v[rows]]) - local @ solution
+                                 f"over their free length (phase {r} of {spu})")
+            remainder = target - local @ solution
         else:
-            solution = np.zeros((0, responses + 2))
-            remainder = np.column_stack([shared, v[rows]])
+            solution = np.zeros((0, target.shape[1]))
+            remainder = target
         projected_shared.append(remainder[:, :-1])
         projected_values.append(remainder[:, -1])
-        solutions.append((free, solution))
+        solutions.append((first, counts, columns, solution))
 
-    # level and tails
+    # level, held values and tails
     a = np.vstack(projected_shared)
     y = np.concatenate(projected_values)
     common, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
@@ -200,11 +236,16 @@ def _solve_edges(v, launches, names, spu, start, length_ui):
         raise ValueError("bits do not separate the level from the edge tails")
 
     edges = np.zeros((responses, length))
-    for r, (free, solution) in enumerate(solutions):
+    for r, (first, counts, columns, solution) in enumerate(solutions):
         phase = solution[:, -1] - solution[:, :-1] @ common
         for e in range(responses):
-            edges[e, r:free * spu:spu] = phase[e * free:(e + 1) * free]
-    edges[:, -1] = common[1:]
+            at = r + (first + np.arange(counts[e])) * spu
+            edges[e, at] = phase[columns[e]:columns[e + 1]]
+    for e, (f, (group, sign)) in enumerate(zip(free, tails)):
+        tail = np.full(length - f, common[offsets[group]])
+        for k, shape in enumerate(_tail_shapes(length - f, spu, tail_taus[group])):
+            tail += common[offsets[group] + 1 + k] * shape
+        edges[e, f:] = sign * tail
     return float(common[0]), edges
 
 
@@ -221,45 +262,58 @@ def _synthesise(level, edges, launches, spu, start, count):
     return level + np.cumsum(steps)
 
 
-def extract_victim_edges(v, bits, spu, start, length_ui):
+def extract_edges(v, victim_bits, aggressor_bits_list, spu, start, victim_ui, aggressor_ui, length_ui, tail_taus=(),
+                  lead_ui=0):
+    """The victim's four edges and each neighbour's rise and fall, solved together from one waveform.
+
+    Every edge is zero for lead_ui, the time that no response takes to cross the channel. Victim
+    edges are then free up to victim_ui and follow a fitted tail of exponentials with time
+    constants tail_taus (UI) to their final value; neighbour edges are free up to aggressor_ui and
+    then held. Every edge comes out length_ui long, its last sample held after that.
+    """
     v = _waveform(v)
-    bits = _bits(bits, "bits")
+    victim_bits = _bits(victim_bits, "victim bits")
     spu = _count(spu, "spu", 1)
     start = _count(start, "start", 0)
-    length_ui = _count(length_ui, "length_ui", 1)
-    _covers(bits, "bits", spu, start, len(v))
+    victim_ui = _count(victim_ui, "victim_ui", 1)
+    aggressor_ui = _count(aggressor_ui, "aggressor_ui", 1)
+    length_ui = _count(length_ui, "length_ui", max(victim_ui, aggressor_ui) + 1)
+    lead_ui = _count(lead_ui, "lead_ui", 0)
+    if lead_ui >= min(victim_ui, aggressor_ui):
+        raise ValueError(f"lead of {lead_ui} UI leaves no free samples")
+    tail_taus = tuple(float(tau) for tau in tail_taus)
+    if any(not tau > 0 for tau in tail_taus):
+        raise ValueError(f"tail time constants {tail_taus} must be positive")
+    _covers(victim_bits, "victim bits", spu, start, len(v))
 
-    transitions = victim_transitions(bits)
+    # Every rise of a line ends at the same level and every fall at the other, and late in the edge
+    # the line is linear, so each line's edges share one final swing and one tail, signed.
+    transitions = victim_transitions(victim_bits)
     names = list(transitions)
     launches = list(transitions.values())
-    level, edges = _solve_edges(v, launches, names, spu, start, length_ui)
-    model = _synthesise(level, edges, launches, spu, start, len(v))
-    residual = float(np.sqrt(np.mean((v - model) ** 2)))
-    return VictimEdges(level, *edges, residual_rms=residual, spu=spu)
-
-
-def extract_aggressor_edges(v, aggressor_bits_list, spu, start, length_ui):
-    v = _waveform(v)
-    spu = _count(spu, "spu", 1)
-    start = _count(start, "start", 0)
-    length_ui = _count(length_ui, "length_ui", 1)
-    if len(aggressor_bits_list) == 0:
-        raise ValueError("no aggressor sequences")
-
-    names = []
-    launches = []
+    free = [victim_ui * spu] * 4
+    tails = [(0, 1.0), (0, 1.0), (0, -1.0), (0, -1.0)]
+    group_taus = [tail_taus]
     for i, bits in enumerate(aggressor_bits_list):
         bits = _bits(bits, f"aggressor {i} bits")
         _covers(bits, f"aggressor {i} bits", spu, start, len(v))
-        for kind, n in aggressor_transitions(bits).items():
+        group_taus.append(())
+        for (kind, n), sign in zip(aggressor_transitions(bits).items(), (1.0, -1.0)):
             names.append(f"aggressor {i} {kind}")
             launches.append(n)
+            free.append(aggressor_ui * spu)
+            tails.append((len(group_taus) - 1, sign))
+    if len(names) == 4:
+        raise ValueError("no aggressor sequences")
 
-    level, edges = _solve_edges(v, launches, names, spu, start, length_ui)
+    level, edges = _solve_edges(v, launches, names, spu, start, free, length_ui * spu, tails, group_taus,
+                                lead_ui * spu)
     model = _synthesise(level, edges, launches, spu, start, len(v))
     residual = float(np.sqrt(np.mean((v - model) ** 2)))
-    return AggressorEdges(rise=list(edges[0::2]), fall=list(edges[1::2]),
-                          level=level, residual_rms=residual, spu=spu)
+    victim = VictimEdges(level, *edges[:4], residual_rms=residual, spu=spu)
+    aggressors = AggressorEdges(rise=list(edges[4::2]), fall=list(edges[5::2]), level=level,
+                                residual_rms=residual, spu=spu)
+    return victim, aggressors
 
 
 def superpose(victim, bits, aggressors, aggressor_bits_list, spu, start, count):

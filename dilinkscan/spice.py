@@ -3,6 +3,9 @@
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|"
     r"^error|\berror:|could not find|unknown subckt|no such vector|"
-    r"cannot open|unable to find definition|measure .* failed)",
+    r"cannot open|unable to find definition|measure .* failed|"
+    r"non-increasing PWL time points)",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -56,8 +60,24 @@ def transient(stop, saves, output):
     ]
 
 
+_PROGRESS = threading.Lock()
+
+
+def progress(text):
+    """A line on stderr as it happens, so that a long bench shows where it is."""
+    with _PROGRESS:
+        sys.stderr.write(f"# {time.strftime('%H:%M:%S')} {text}\n")
+        sys.stderr.flush()
+
+
+CPU_SECONDS = {}
+
+
 def run(deck_text, folder, name, outputs=(), timeout=3600):
-    """Write and run one deck; fail on any error, abort or missing output."""
+    """Write and run one deck; fail on any error, abort or missing output.
+
+    Each run's ngspice CPU time is kept in CPU_SECONDS under its folder and name.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -66,14 +86,25 @@ def run(deck_text, folder, name, outputs=(), timeout=3600):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     errors = folder / f"{name}.err"
+    progress(f"deck {name} started")
+
     # stderr apart, so that its notes never break a line that the deck echoes
     with open(log, "w") as handle, open(errors, "w") as error_handle:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle, timeout=timeout
-        )
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[str(folder / name)] = cpu
+    progress(f"deck {name} finished, ngspice CPU time {cpu:.0f} s")
+
     text = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {process.returncode}, see {log}")
     match = FATAL.search(text)
     if match:
         raise SimulationError(f"{deck}: '{match.group(0)}' in {log} or {errors.name}")

@@ -434,6 +434,7 @@ def main():
     except (spice.SimulationError, MeasurementError) as error:
         print(f"wck bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"# ngspice CPU time {sum(spice.CPU_SECONDS.values()):.0f} s")
     for name in ("step", "range", "min_step", "dcd"):
         print(f"{name}_ps = {result[name] * 1e12:.4f}")
     print(f"settle_cycles = {arrivals.settle_cycles}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dilinkscan import lane, mer
+from dilinkscan import characterise, lane, mer
 from dilinkscan.lanedeck import UI, Stimulus, Timing
 from dilinkscan.prbs import prbs
 
@@ -110,12 +110,11 @@ def test_swapped_phases_fail():
 
 
 def test_phase_instants_take_the_nearest_period():
-    timing = Timing()
     centre = 300.0
     period = 2 * UI
     for offset in (-0.4 * period, 0.3 * period):
-        arrival = timing.launch(0) + (centre + offset * SPU / UI) * UI / SPU + 7 * period
-        assert lane.phase_instants(np.array([arrival]), timing, centre)[0] == pytest.approx(centre + offset * SPU / UI)
+        instant = (centre + offset * SPU / UI) * UI / SPU + 7 * period
+        assert lane.phase_instants(np.array([instant]), centre)[0] == pytest.approx(centre + offset * SPU / UI)
 
 
 def test_main_cursor_delay_finds_the_half_point():
@@ -125,16 +124,56 @@ def test_main_cursor_delay_finds_the_half_point():
     assert SPU < half < 3 * SPU
 
 
-def test_mismatch_is_fixed_and_imposes_the_offset_on_one_device():
-    first = lane.slicer_mismatch()
-    second = lane.slicer_mismatch()
-    assert first == second
-    drawn = lane.slicer_mismatch(seed=lane.SEED)["em"]["dvt_input"]
-    assert drawn == first["em"]["dvt_input"]
-    values = [value for slicer in lane.SLICERS for value in first[slicer].values()]
-    assert 0.005 < np.std(values) < 0.02
-    reference = np.random.default_rng(lane.SEED)
-    names = lane.slicer_parameters()
-    draws = {slicer: {name: reference.normal(0.0, lane.MISMATCH_SIGMA) for name in names} for slicer in lane.SLICERS}
-    assert first["ep"]["dvt_input"] - draws["ep"]["dvt_input"] == pytest.approx(lane.IMPOSED_OFFSET)
-    assert first["op"]["dvt_input"] == pytest.approx(draws["op"]["dvt_input"])
+def test_words_leave_bit_0_first():
+    assert lane.word_bits([0x01, 0x80, 0x0F]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0,
+                                                          0, 0, 0, 0, 0, 0, 0, 1,
+                                                          1, 1, 1, 1, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        lane.word_bits([12, 256])
+    with pytest.raises(ValueError):
+        lane.word_bits([])
+
+
+def test_prbs7_is_told_from_a_byte_swapped_stream():
+    bits = prbs(7, 256, seed=0x35)
+    assert lane.is_prbs7(bits)
+    words = np.packbits(bits.reshape(-1, 8)[:, ::-1], axis=1).ravel()
+    assert lane.is_prbs7(lane.word_bits(words))
+    swapped = words.reshape(-1, 2)[:, ::-1].ravel()
+    assert not lane.is_prbs7(lane.word_bits(swapped))
+
+
+def clock_run(even_gap, odd_gap, record):
+    """Clocks of a lane deck whose edges miss the record's instants at code 40 by the given gaps."""
+    timing = Timing()
+    t = np.arange(0.0, 6e-9, 0.25e-12)
+    delays = record.sampling_delay
+    wave = {"time": t}
+    for node, instant, delay, gap in (("v(clk_e)", record.even_instant[40], 0.5 * (delays[0] + delays[1]), even_gap),
+                                      ("v(clk_o)", record.odd_instant[40], 0.5 * (delays[2] + delays[3]), odd_gap)):
+        rise = timing.launch(0) + instant - delay + gap
+        wave[node] = np.where(np.mod(t - rise, 2 * UI) < UI, VDD, 0.0)
+    return wave, timing
+
+
+@pytest.mark.parametrize("even_gap, odd_gap", [(1.3e-12, -0.4e-12), (0.2e-12, -2.6e-12)])
+def test_clock_instant_error_is_the_worse_phase(even_gap, odd_gap):
+    record = characterise.synthetic()
+    wave, timing = clock_run(even_gap, odd_gap, record)
+    error = lane.clock_instant_error(wave, CORNER, timing, record, 40)
+    assert error == pytest.approx(max(abs(even_gap), abs(odd_gap)), abs=0.15e-12)
+
+
+def test_clock_instant_error_sees_a_whole_code_off():
+    record = characterise.synthetic()
+    wave, timing = clock_run(0.0, 0.0, record)
+    step = record.even_instant[41] - record.even_instant[40]
+    assert lane.clock_instant_error(wave, CORNER, timing, record, 41) == pytest.approx(step, abs=0.15e-12)
+
+
+def test_clock_instant_error_needs_the_clocks():
+    record = characterise.synthetic()
+    wave, timing = clock_run(0.0, 0.0, record)
+    wave["v(clk_o)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        lane.clock_instant_error(wave, CORNER, timing, record, 40)

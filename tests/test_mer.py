@@ -50,6 +50,16 @@ def nonlinear_edges():
 
 # edge extraction
 
+def switching_neighbours(count=300):
+    """Two neighbours on their own sequences; with no crosstalk, their edges must come out zero."""
+    return [prbs(11, count, seed=0x3C1), prbs(15, count, seed=0x0F3)]
+
+
+def extract(v, bits, neighbours, **options):
+    """The joint extraction with every edge free over LENGTH_UI and held after it."""
+    return mer.extract_edges(v, bits, neighbours, SPU, START, LENGTH_UI, LENGTH_UI, LENGTH_UI + 1, **options)
+
+
 def test_linear_channel_gives_the_step():
     bits = prbs(9, 300)
     count = START + len(bits) * SPU
@@ -66,14 +76,13 @@ def test_linear_channel_gives_the_step():
         v[k] = a * v[k - 1] + (1 - a) * (low + swing * drive[k - 1])
 
     # the channel's step, which a one-sample lag starts at zero
-    step = swing * (1 - a ** np.arange(LENGTH_UI * SPU))
+    step = swing * (1 - a ** np.arange((LENGTH_UI + 1) * SPU))
 
-    edges = mer.extract_victim_edges(v, bits, SPU, START, LENGTH_UI)
+    edges, crosstalk = extract(v, bits, switching_neighbours())
     assert edges.level == pytest.approx(low + swing * bits[0], abs=1e-6)
-    np.testing.assert_allclose(edges.rise_00, step, atol=1e-6)
-    np.testing.assert_allclose(edges.rise_10, step, atol=1e-6)
-    np.testing.assert_allclose(edges.fall_11, -step, atol=1e-6)
-    np.testing.assert_allclose(edges.fall_01, -step, atol=1e-6)
+    for kind, sign in (("rise_00", 1), ("rise_10", 1), ("fall_11", -1), ("fall_01", -1)):
+        np.testing.assert_allclose(getattr(edges, kind)[:LENGTH_UI * SPU], sign * step[:LENGTH_UI * SPU], atol=1e-6)
+    np.testing.assert_allclose(np.concatenate(crosstalk.rise + crosstalk.fall), 0.0, atol=1e-6)
     assert edges.residual_rms < 1e-6
 
 
@@ -83,48 +92,31 @@ def test_rise_after_10_is_told_from_rise_after_00():
     edges, bump = nonlinear_edges()
     v = reference_waveform(0.49, edges, bits, SPU, START, count)
 
-    found = mer.extract_victim_edges(v, bits, SPU, START, LENGTH_UI)
-    assert found.level == pytest.approx(0.49, abs=1e-9)
+    found, _ = extract(v, bits, switching_neighbours())
+    assert found.level == pytest.approx(0.49, abs=1e-8)
     for kind, edge in edges.items():
-        np.testing.assert_allclose(getattr(found, kind), edge, atol=1e-6, err_msg=kind)
-    np.testing.assert_allclose(found.rise_10 - found.rise_00, bump, atol=1e-6)
-    np.testing.assert_allclose(found.fall_01 - found.fall_11, -0.5 * bump, atol=1e-6)
+        np.testing.assert_allclose(getattr(found, kind)[:-SPU], edge, atol=1e-6, err_msg=kind)
+    np.testing.assert_allclose(found.rise_10[:-SPU] - found.rise_00[:-SPU], bump, atol=1e-6)
+    np.testing.assert_allclose(found.fall_01[:-SPU] - found.fall_11[:-SPU], -0.5 * bump, atol=1e-6)
 
     # swapped at the source
     swapped = dict(edges, rise_00=edges["rise_10"], rise_10=edges["rise_00"])
     v = reference_waveform(0.49, swapped, bits, SPU, START, count)
-    found = mer.extract_victim_edges(v, bits, SPU, START, LENGTH_UI)
-    np.testing.assert_allclose(found.rise_00, edges["rise_10"], atol=1e-6)
-    assert np.max(np.abs(found.rise_00 - edges["rise_00"])) > 0.03
+    found, _ = extract(v, bits, switching_neighbours())
+    np.testing.assert_allclose(found.rise_00[:-SPU], edges["rise_10"], atol=1e-6)
+    assert np.max(np.abs(found.rise_00[:-SPU] - edges["rise_00"])) > 0.03
 
 
 def aggressor_case():
-    crosstalk = rc_step(SPU, LENGTH_UI, 0.6) * np.exp(-np.arange(LENGTH_UI * SPU) / (3.0 * SPU))
+    crosstalk = rc_step(SPU, LENGTH_UI, 0.6) * np.exp(-np.arange(LENGTH_UI * SPU) / (2.0 * SPU))
     edges = [
         {"rise": 0.012 * crosstalk, "fall": -0.009 * crosstalk},
-        {"rise": 0.004 * crosstalk, "fall": -0.007 * crosstalk + 0.001 * rc_step(SPU, LENGTH_UI, 2.0)},
+        {"rise": 0.004 * crosstalk - 0.001 * rc_step(SPU, LENGTH_UI, 2.0),
+         "fall": -0.007 * crosstalk + 0.001 * rc_step(SPU, LENGTH_UI, 2.0)},
     ]
-    sequences = [prbs(9, 300, seed=0x1A5), prbs(11, 300, seed=0x3C1)]
+    sequences = [prbs(11, 300, seed=0x3C1), prbs(15, 300, seed=0x5A1)]
     return edges, sequences
 
-
-def test_aggressors_are_solved_jointly():
-    edges, sequences = aggressor_case()
-    count = START + 300 * SPU
-    quiet = 0.70
-    v = quiet + sum(reference_waveform(0.0, e, s, SPU, START, count, order=0)
-                    for e, s in zip(edges, sequences))
-
-    found = mer.extract_aggressor_edges(v, sequences, SPU, START, LENGTH_UI)
-    assert found.level == pytest.approx(quiet, abs=1e-9)
-    assert len(found.rise) == len(found.fall) == 2
-    for i, e in enumerate(edges):
-        np.testing.assert_allclose(found.rise[i], e["rise"], atol=1e-9, err_msg=f"aggressor {i} rise")
-        np.testing.assert_allclose(found.fall[i], e["fall"], atol=1e-9, err_msg=f"aggressor {i} fall")
-    assert found.residual_rms < 1e-9
-
-
-# superposition
 
 def test_superpose_reproduces_the_source():
     bits = prbs(9, 300)
@@ -136,14 +128,13 @@ def test_superpose_reproduces_the_source():
                   for e, s in zip(crosstalk, sequences)]
     source = victim_alone + sum(neighbours)
 
-    victim = mer.extract_victim_edges(victim_alone, bits, SPU, START, LENGTH_UI)
-    aggressors = mer.extract_aggressor_edges(0.70 + sum(neighbours), sequences, SPU, START, LENGTH_UI)
+    victim, aggressors = extract(source, bits, sequences)
     model = mer.superpose(victim, bits, aggressors, sequences, SPU, START, count)
     np.testing.assert_allclose(model, source, atol=1e-6)
 
     quiet = mer.superpose(victim, bits, None, [], SPU, START, count)
     np.testing.assert_allclose(quiet, victim_alone, atol=1e-6)
-    assert np.max(np.abs(model - quiet)) > 0.01
+    assert np.max(np.abs(model - quiet)) > 0.005
 
 
 def test_superpose_of_given_edges_matches_reference():
@@ -315,44 +306,136 @@ def test_garbled_inputs_fail():
     count = START + len(bits) * SPU
     edges, _ = nonlinear_edges()
     v = reference_waveform(0.49, edges, bits, SPU, START, count)
+    neighbours = switching_neighbours()
 
     with pytest.raises(ValueError, match="ends before"):
-        mer.extract_victim_edges(v[:START + 10 * SPU], bits, SPU, START, LENGTH_UI)
+        extract(v[:START + 10 * SPU], bits[:10], [n[:10] for n in neighbours])
     with pytest.raises(ValueError, match="bits"):
-        mer.extract_victim_edges(v, bits[:200], SPU, START, LENGTH_UI)
+        extract(v, bits[:200], neighbours)
     with pytest.raises(ValueError, match="non-finite"):
-        mer.extract_victim_edges(np.where(np.arange(count) == 500, np.nan, v), bits, SPU, START, LENGTH_UI)
+        extract(np.where(np.arange(count) == 500, np.nan, v), bits, neighbours)
     with pytest.raises(ValueError, match="other than 0 and 1"):
-        mer.extract_victim_edges(v, np.where(np.arange(len(bits)) == 7, 2, bits), SPU, START, LENGTH_UI)
+        extract(v, np.where(np.arange(len(bits)) == 7, 2, bits), neighbours)
     with pytest.raises(ValueError, match="integer"):
-        mer.extract_victim_edges(v, bits, 8.5, START, LENGTH_UI)
+        mer.extract_edges(v, bits, neighbours, 8.5, START, LENGTH_UI, LENGTH_UI, LENGTH_UI + 1)
 
     # 0011 repeated never rises after 10
     pattern = np.tile([0, 0, 1, 1], 75)
     with pytest.raises(ValueError, match="rise_10"):
-        mer.extract_victim_edges(v, pattern, SPU, START, LENGTH_UI)
+        extract(v, pattern, neighbours)
 
-    victim = mer.extract_victim_edges(v, bits, SPU, START, LENGTH_UI)
+    victim, _ = extract(v, bits, neighbours)
     with pytest.raises(ValueError, match="bits"):
         mer.superpose(victim, bits[:100], None, [], SPU, START, count)
     with pytest.raises(ValueError, match="samples a UI"):
         mer.superpose(victim, bits, None, [], 2 * SPU, START, count)
-
-    _, sequences = aggressor_case()
     with pytest.raises(ValueError, match="aggressor 1"):
-        mer.extract_aggressor_edges(v, [sequences[0], sequences[1][:100]], SPU, START, LENGTH_UI)
+        extract(v, bits, [neighbours[0], neighbours[1][:100]])
 
 
-def test_garbled_training_inputs_fail():
-    waveform, bits, even, odd, dac = training_inputs(40, "even+", 10)
-    with pytest.raises(ValueError, match="128"):
-        mer.choose_codes(waveform, bits, SPU_TRAINING, even[:127], odd, dac, OFFSETS)
+# joint extraction with fitted tails
+
+FREE_UI = 10
+NEIGHBOUR_UI = 4
+TAUS = (2.0, 7.0)
+
+
+def tailed_edges():
+    """Victim edges free for FREE_UI, then one signed tail; neighbour edges free for NEIGHBOUR_UI, then held."""
+    j = np.arange(LENGTH_UI * SPU)
+    after = np.clip(j - FREE_UI * SPU, 0, None) / SPU
+    tail = 0.42 - 0.03 * np.exp(-after / TAUS[0]) - 0.012 * np.exp(-after / TAUS[1])
+    early = j < FREE_UI * SPU
+    rise = np.where(early, 0.42 * rc_step(SPU, LENGTH_UI, 1.1) - 0.04 * j / (FREE_UI * SPU), tail)
+    fall = np.where(early, -0.42 * rc_step(SPU, LENGTH_UI, 0.8) + 0.03 * j / (FREE_UI * SPU), -tail)
+    bump = np.where(early, 0.03 * (j / 10.0) * np.exp(1 - j / 10.0), 0.0)
+    victim = {"rise_00": rise, "rise_10": rise + bump, "fall_11": fall, "fall_01": fall - 0.5 * bump}
+
+    short = j < NEIGHBOUR_UI * SPU
+    pulse = 0.01 * np.exp(-((j - 2.0 * SPU) / SPU) ** 2)
+    neighbours = [{"rise": np.where(short, pulse, 0.0004), "fall": np.where(short, -0.8 * pulse, -0.0004)},
+                  {"rise": np.where(short, 0.5 * pulse, -0.0002), "fall": np.where(short, -0.6 * pulse, 0.0002)}]
+    return victim, neighbours
+
+
+def joint_case(sequences):
+    victim, neighbours = tailed_edges()
+    bits = np.concatenate([np.ones(3, dtype=np.int8), prbs(9, 157, seed=0x1A5)])
+    count = START + len(bits) * SPU
+    v = reference_waveform(0.70, victim, bits, SPU, START, count)
+    for edges, sequence in zip(neighbours, sequences):
+        v += reference_waveform(0.0, edges, sequence, SPU, START, count, order=0)
+    return v, bits, victim, neighbours
+
+
+def neighbour_sequences():
+    return [np.concatenate([np.ones(3, dtype=np.int8), prbs(order, 157, seed=seed)])
+            for order, seed in ((11, 0x0F3), (15, 0x5A1))]
+
+
+def test_joint_extraction_recovers_every_edge_and_tail():
+    sequences = neighbour_sequences()
+    v, bits, victim, neighbours = joint_case(sequences)
+    found, crosstalk = mer.extract_edges(v, bits, sequences, SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, TAUS)
+    assert found.level == pytest.approx(0.70, abs=1e-9)
+    for kind, edge in victim.items():
+        np.testing.assert_allclose(getattr(found, kind), edge, atol=1e-8, err_msg=kind)
+    for i, edges in enumerate(neighbours):
+        np.testing.assert_allclose(crosstalk.rise[i], edges["rise"], atol=1e-8, err_msg=f"neighbour {i} rise")
+        np.testing.assert_allclose(crosstalk.fall[i], edges["fall"], atol=1e-8, err_msg=f"neighbour {i} fall")
+    assert found.residual_rms < 1e-8
+
+
+def test_joint_extraction_keeps_the_neighbours_apart():
+    sequences = neighbour_sequences()
+    v, bits, _, neighbours = joint_case(sequences)
+    _, crosstalk = mer.extract_edges(v, bits, sequences[::-1], SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, TAUS)
+    np.testing.assert_allclose(crosstalk.rise[0], neighbours[1]["rise"], atol=1e-8)
+    np.testing.assert_allclose(crosstalk.fall[1], neighbours[0]["fall"], atol=1e-8)
+    assert np.max(np.abs(crosstalk.rise[0] - neighbours[0]["rise"])) > 2e-3
+
+
+def test_joint_extraction_refuses_neighbours_that_repeat_the_victim():
+    bits = np.concatenate([np.ones(3, dtype=np.int8), prbs(9, 157, seed=0x1A5)])
+    alike = [np.concatenate([np.ones(3, dtype=np.int8), prbs(9, 157, seed=0x0F3)]), neighbour_sequences()[1]]
+    v, _, _, _ = joint_case(alike)
+    with pytest.raises(ValueError, match="excite"):
+        mer.extract_edges(v, bits, alike, SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, TAUS)
+
+
+def test_joint_extraction_refuses_garbled_input():
+    sequences = neighbour_sequences()
+    v, bits, _, _ = joint_case(sequences)
+    with pytest.raises(ValueError, match="no aggressor"):
+        mer.extract_edges(v, bits, [], SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, TAUS)
+    with pytest.raises(ValueError, match="positive"):
+        mer.extract_edges(v, bits, sequences, SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, (2.0, -1.0))
+    with pytest.raises(ValueError, match="bits"):
+        mer.extract_edges(v, bits, [sequences[0][:100], sequences[1]], SPU, START, FREE_UI, NEIGHBOUR_UI,
+                          LENGTH_UI, TAUS)
     with pytest.raises(ValueError, match="non-finite"):
-        mer.choose_codes(waveform, bits, SPU_TRAINING, even, odd, np.where(dac > 0.5, np.nan, dac), OFFSETS)
-    with pytest.raises(ValueError, match="non-finite"):
-        mer.choose_codes(np.where(np.arange(len(waveform)) == 900, np.nan, waveform),
-                         bits, SPU_TRAINING, even, odd, dac, OFFSETS)
-    with pytest.raises(ValueError, match="offsets"):
-        mer.choose_codes(waveform, bits, SPU_TRAINING, even, odd, dac, OFFSETS[:3])
-    with pytest.raises(ValueError, match="no bit"):
-        mer.choose_codes(waveform[:SPU_TRAINING], bits, SPU_TRAINING, even, odd, dac, OFFSETS)
+        mer.extract_edges(np.where(np.arange(len(v)) == 300, np.inf, v), bits, sequences, SPU, START, FREE_UI,
+                          NEIGHBOUR_UI, LENGTH_UI, TAUS)
+
+
+def test_joint_extraction_with_a_lead_keeps_the_leading_samples_zero():
+    sequences = neighbour_sequences()
+    victim, neighbours = tailed_edges()
+    lead = 2 * SPU
+    for edges in [victim] + neighbours:
+        for kind in edges:
+            edges[kind] = np.concatenate([np.zeros(lead), edges[kind][:-lead]])
+    bits = np.concatenate([np.ones(3, dtype=np.int8), prbs(9, 157, seed=0x1A5)])
+    count = START + len(bits) * SPU
+    v = reference_waveform(0.70, victim, bits, SPU, START, count)
+    for edges, sequence in zip(neighbours, sequences):
+        v += reference_waveform(0.0, edges, sequence, SPU, START, count, order=0)
+
+    found, crosstalk = mer.extract_edges(v, bits, sequences, SPU, START, FREE_UI + 2, NEIGHBOUR_UI + 2, LENGTH_UI,
+                                         TAUS, lead_ui=2)
+    for kind, edge in victim.items():
+        np.testing.assert_allclose(getattr(found, kind), edge, atol=1e-8, err_msg=kind)
+        assert np.all(getattr(found, kind)[:lead] == 0.0)
+    np.testing.assert_allclose(crosstalk.fall[1], neighbours[1]["fall"], atol=1e-8)
+    with pytest.raises(ValueError, match="lead"):
+        mer.extract_edges(v, bits, sequences, SPU, START, FREE_UI, NEIGHBOUR_UI, LENGTH_UI, TAUS, lead_ui=NEIGHBOUR_UI)

@@ -1,0 +1,82 @@
+import re
+
+import numpy as np
+import pytest
+
+from dilinkscan import lanedeck
+from dilinkscan.lanedeck import UI, Timing
+from dilinkscan.prbs import prbs
+
+CORNER = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 0.7, "vddq": 0.7}
+
+
+def pwl_points(lines, name):
+    """(time, level) points of one PWL source, levels as written."""
+    text = "\n".join(lines)
+    body = re.search(rf"^V{name} \S+ 0 PWL\((.*?)\)", text, re.MULTILINE | re.DOTALL).group(1)
+    points = re.findall(r"\+ ([-\d.]+)p (\S+)", body)
+    return [(float(time) * 1e-12, level) for time, level in points]
+
+
+def level_at(points, time, high="{vdd}"):
+    """Value of a PWL of 0 and `high` at `time`, as 0 or 1 between its ramps."""
+    times = [point[0] for point in points]
+    values = [1.0 if point[1] == high else 0.0 for point in points]
+    return float(np.interp(time, times, values))
+
+
+@pytest.mark.parametrize("rise", [0.0, 40e-12, 125e-12])
+def test_wck_sources_have_rising_time_points(rise):
+    lines = lanedeck.wck_sources(Timing(wck_rise=rise), 2e-9)
+    for name in ("wckt", "wckc"):
+        times = [time for time, _ in pwl_points(lines, name)]
+        assert times[0] == 0.0
+        assert np.all(np.diff(times) > 0)
+
+
+def test_wck_sources_keep_their_phase():
+    points = pwl_points(lanedeck.wck_sources(Timing(), 1e-9), "wckt")
+    highs = [time for time, level in points if level == "{vddq}"]
+    # wckt reaches its high level 7.5 ps after each rise at 2 UI spacing, the edge at 0 dropped
+    assert highs[0] == pytest.approx(2 * UI + lanedeck.EDGE / 2)
+    assert highs[2] - highs[0] == pytest.approx(2 * UI)
+
+
+def test_last_stage_inputs_hold_each_bit_while_the_stage_samples_it():
+    timing = Timing()
+    bits = np.concatenate([np.ones(4, dtype=np.int8), prbs(9, 60)])
+    lines = lanedeck.stage3_sources(bits, timing, timing.launch(len(bits)))
+    even, odd = pwl_points(lines, "bits_even"), pwl_points(lines, "bits_odd")
+    for n in range(2, len(bits) - 1):
+        points = even if n % 2 == 0 else odd
+        # the stage samples bit n through the clk8 phase before it launches
+        for time in (timing.launch(n) - UI + 5e-12, timing.launch(n) - 1e-12):
+            assert level_at(points, time) == bits[n], f"bit {n}"
+
+
+def test_edge_deck_starts_the_last_stage_on_the_first_bits():
+    timing = Timing()
+    victim = np.array([1, 0] + [1, 0] * 20, dtype=np.int8)
+    stimulus = lanedeck.Stimulus(victim=victim, aggressors=(victim, victim), bits=len(victim))
+    deck = lanedeck.edge_deck(CORNER, stimulus, lanedeck.Codes(), timing, 3e-9, ["v(inp)"], "out.txt", 55e-12)
+    assert ".ic v(xthird.a_store)=0.7 v(xthird.b_store)=0" in deck
+    assert "delay_line" not in deck and "Xdfe" not in deck
+
+
+def test_last_stage_inputs_hold_the_last_bit_on_both_phases():
+    timing = Timing()
+    bits = np.array([1, 1, 0, 1, 1, 0, 0, 1, 0], dtype=np.int8)
+    lines = lanedeck.stage3_sources(bits, timing, timing.launch(30))
+    even, odd = pwl_points(lines, "bits_even"), pwl_points(lines, "bits_odd")
+    for n in range(len(bits), 28):
+        points = even if n % 2 == 0 else odd
+        assert level_at(points, timing.launch(n) - 1e-12) == bits[-1], f"bit {n}"
+
+
+def test_clock_pin_deck_loads_the_clocks_as_the_lane_does():
+    codes = lanedeck.Codes(delay=64, ztt=96)
+    deck = lanedeck.clock_pin_deck(CORNER, {"ep": {"dvt_input": 0.025}}, codes, Timing(), 2.5e-9, ["v(clk_e)"], "pin.txt")
+    assert f"Xdelay ck {lanedeck.code_nodes(64, 7)} ckd vdd 0 delay_line" in deck
+    assert "Xchannel pad_tx" in deck and "Xdfe ep_p" in deck
+    assert deck.count(" slicer ") == 4 and "dvt_input=0.025" in deck
+    assert "threshold_dac" not in deck and "Xtree" not in deck
