@@ -4,7 +4,7 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps lane wck channel unit test signoff bench eye clean
+.PHONY: deps lane wck channel unit test signoff bench eye fixtures clean rtl logic
 
 deps: build/.deps
 
@@ -19,6 +19,20 @@ lane: deps
 eye:
 	cp build/signoff/dilinkscan.sim.lane/spec/lane/tt/lane_eye.png doc/lane_eye_tt.png
 
+# the model's bathtub at typical, for the datasheet; it comes from the run that `make bench BENCH=model` leaves
+.PHONY: bathtub
+bathtub:
+	cp build/signoff/dilinkscan.sim.model/spec/model/tt/bathtub.png doc/bathtub_tt.png
+
+# plant fixtures for the logic and model tests, from the lane bench's characterisation at each corner;
+# the lane writes it before training, so a lane that fails later still leaves it
+LANE_RUNS := build/signoff/dilinkscan.sim.lane/spec/lane
+fixtures: deps
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) lane --corner $$corner; \
+	  $(PYTHON) -m dilinkscan.fixtures $(LANE_RUNS)/$$corner/characterisation.json tests/cases/plant_$$corner.json || exit 1; \
+	done
+
 wck: deps
 	signoff sim $(CONFIG) wck --corner $(CORNER)
 	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
@@ -28,6 +42,18 @@ bench: deps
 
 channel: deps
 	$(PYTHON) -m dilinkscan.channel --out circuits/channel.sp --plot doc/channel_loss.png
+
+# dq_logic: lint, a compile in Icarus and a synthesis that must hold no latch
+rtl:
+	mkdir -p build
+	verilator --lint-only -Wall --top-module dq_logic rtl/*.sv
+	iverilog -g2012 -s dq_logic -o build/dq_logic.vvp rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top dq_logic; synth -top dq_logic; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/dq_logic_cells.txt stat"
+
+# dq_logic's closed-loop cases, reset test and planted slip, in build/logic
+logic: deps
+	SIGNOFF_DIR=build/logic $(PYTHON) -m dilinkscan.logicbench
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

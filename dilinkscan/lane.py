@@ -86,7 +86,7 @@ def phase_instants(instants, centre):
     return index + np.round((centre - index) / period) * period
 
 
-def reference_rule(record, stimulus):
+def model_search(record, stimulus):
     """The search on the model that came before the logic, kept as a reference beside its codes.
 
     Which bits clk_e samples depends on where the delay line puts it, so we also try the
@@ -159,9 +159,9 @@ def main():
     print(f"# the lane sends {len(sent)} bits of dq_logic's tx_data, "
           f"{'a' if is_prbs7(sent) else 'NOT a'} PRBS7 in the mux tree's order")
     stimulus = lane_stimulus(mismatch, sent)
-    reference = reference_rule(record, stimulus)
-    print(f"# reference rule on the model: delay {reference.delay_code}, thresholds "
-          f"{' '.join(str(code) for code in reference.threshold_codes)}")
+    search = model_search(record, stimulus)
+    print(f"# the earlier search on the model (widest run at half the best opening), for comparison only: "
+          f"delay {search.delay_code}, thresholds {' '.join(str(code) for code in search.threshold_codes)}")
     codes = Codes(threshold=tuple(trained.thr_codes), delay=int(trained.dly_code), **characterise.NOMINAL_CODES)
 
     # the transistor lane

@@ -518,9 +518,10 @@ Data paths and clock crossings
 ------------------------------
 
 The transmit word comes from the PRBS generator, or from tx_word when PRBS_CTRL.tx_user is set and
-no training runs. Training always sends PRBS7. The generator restarts from its seed on every write
-of PRBS_CTRL and at the start of training, because a PRBS31 history can end in seven zeros, which
-would stop PRBS7. ser16to8 registers the word in clk_word and sends its low byte at the clk_ser
+no training runs. Training always sends PRBS7. The generator restarts from its seed when a write
+of PRBS_CTRL changes the order and at the start of training, because a PRBS31 history can end in
+seven zeros, which would stop PRBS7. Other writes leave the pattern running, so clearing the error
+count or enabling the checker never moves the sequence that training locked to. ser16to8 registers the word in clk_word and sends its low byte at the clk_ser
 edge in the middle of the word and its high byte at the next edge.
 
 The receive FIFO has four slots, written on rx_clk from the first edge after reset. The clk_ser

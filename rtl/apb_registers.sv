@@ -34,7 +34,7 @@ module apb_registers (
     output logic        tx_user,
     output logic        check_enable,
     output logic        check_clear,
-    output logic        prbs_written,
+    output logic        order_changed,
 
     input  logic        enable_all,
     input  logic [19:0] status,
@@ -84,12 +84,12 @@ module apb_registers (
             tx_user      <= 1'b0;
             check_enable <= 1'b0;
             check_clear  <= 1'b0;
-            prbs_written <= 1'b0;
+            order_changed <= 1'b0;
         end else begin
             start        <= 1'b0;
             scan_start   <= 1'b0;
             check_clear  <= 1'b0;
-            prbs_written <= 1'b0;
+            order_changed <= 1'b0;
             if (enable_all) enables <= 4'hF;
             if (write) begin
                 case (index)
@@ -116,7 +116,7 @@ module apb_registers (
                         tx_user      <= pwdata[4];
                         check_enable <= pwdata[5];
                         check_clear  <= pwdata[6];
-                        prbs_written <= 1'b1;
+                        order_changed <= pwdata[1:0] != prbs_order;
                     end
                     default: ;
                 endcase

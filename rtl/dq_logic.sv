@@ -76,7 +76,7 @@ module dq_logic (
     logic        tx_user;
     logic        check_enable;
     logic        check_clear;
-    logic        prbs_written;
+    logic        order_changed;
     logic        enable_all;
     logic [19:0] status;
     logic [15:0] error_count;
@@ -101,7 +101,7 @@ module dq_logic (
         .lock_dwell(lock_dwell), .final_length(final_length), .zq_codes(zq_codes),
         .timeouts(timeouts), .thr_override(thr_override), .dly_override(dly_override),
         .prbs_order(prbs_order), .tx_user(tx_user), .check_enable(check_enable),
-        .check_clear(check_clear), .prbs_written(prbs_written), .enable_all(enable_all),
+        .check_clear(check_clear), .order_changed(order_changed), .enable_all(enable_all),
         .status(status),
         .thr_applied(thr_applied), .dly_applied(dly_applied), .error_count(error_count),
         .train_time(train_time), .lock_dly_code(lock_dly_code), .lock_thr_code(lock_thr_code),
@@ -121,7 +121,7 @@ module dq_logic (
     // end in seven zeros, which would stop PRBS7
     /* verilator lint_off PINCONNECTEMPTY */
     prbs_generator tx_generator (
-        .clk(clk_word), .rst_n(rst_word_n), .order(tx_order), .load(prbs_written || enable_all),
+        .clk(clk_word), .rst_n(rst_word_n), .order(tx_order), .load(order_changed || enable_all),
         .load_history(31'd1),
         .word(prbs_word), .lookahead(), .next_history()
     );

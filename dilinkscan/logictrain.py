@@ -1,0 +1,456 @@
+"""dq_logic in Verilator, trained in closed loop around the plant."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, with_timeout
+
+from dilinkscan.characterise import Characterisation
+from dilinkscan.plant import Plant
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCH_TOP = ROOT / "tests" / "logic" / "dq_bench.sv"
+
+# Bench timing in ps. A byte that tx_data takes at a clk_ser edge leaves the mux tree
+# TX_LATENCY later, which is long enough that the plant always holds the line bits that the next
+# block of received words needs. WORD_LATENCY runs from a word's last sample to its rx_clk edge
+# and must exceed two clk_word cycles, so that a code change reaches every word it affects
+# before the bench plays it.
+BLOCK = 32
+SLOTS = BLOCK + 4
+HISTORY = 2 * BLOCK + 8
+FIRST_EDGE = 500
+CYCLE = 1000
+TX_LATENCY = (SLOTS + 2) * CYCLE
+WORD_LATENCY = 2.5e-9
+ORIGIN = FIRST_EDGE + TX_LATENCY
+
+# registers
+CTRL, STATUS, ENABLES, SETTLE, DWELL, LOCK_DWELL, FINAL_LENGTH, ZQ_CODES = range(0, 0x20, 4)
+TIMEOUT = {"enable": 0x20, "zq": 0x24, "lock": 0x28, "threshold": 0x2C, "delay": 0x30, "retrain": 0x34,
+           "final": 0x38}
+THR_CODES, DLY_CODE, THR_OVERRIDE, DLY_OVERRIDE, PRBS_CTRL, ERROR_COUNT, TRAIN_TIME = range(0x40, 0x5C, 4)
+LOCK_RESULT, DELAY_RESULT = 0x5C, 0x60
+POINTS = (0x64, 0x68, 0x6C, 0x70)
+MAP = 0x80
+START, MANUAL, ZQ_BYPASS, SCAN_START = 1, 2, 4, 16
+READY_STATE, FAILED_STATE = 8, 9
+STEPS = ("enable", "zq", "lock", "threshold", "delay", "retrain", "final")
+# The enable step reloads the transmit generator, which breaks the line's pattern once, within
+# this many words of the start of training
+RELOAD_WORDS = 200
+
+# every output of dq_logic with its width
+OUTPUTS = {"rx_word": 16, "tx_data": 8, "thr_code0": 6, "thr_code1": 6, "thr_code2": 6, "thr_code3": 6,
+           "dly_code": 7, "dfe_mode": 2, "zpd": 8, "zpu": 8, "ztt": 8, "tx_en": 1, "rx_en": 1, "term_en": 1,
+           "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
+           "dbi_n_out": 1, "dbi_data_out": 8}
+# far more word clocks than any training at the reset settle and dwell takes
+TRAINING_LIMIT = 400_000
+
+
+class LogicError(RuntimeError):
+    """A build or a simulation of dq_logic failed."""
+
+
+@dataclass
+class Trained:
+    ready: bool
+    cause: int
+    thr_codes: tuple
+    dly_code: int
+    training_bits: int
+    tx_words: list = field(default_factory=list)
+    line_slips: int = 0
+    status: int = 0
+
+
+# the cocotb side
+
+class Harness:
+    """Clocks come from dq_bench; the plant answers a block of clk_word cycles at a time."""
+
+    def __init__(self, dut, characterisation, rx_phase=0.0, **plant_options):
+        self.dut = dut
+        self.plant = Plant(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
+        self.origin = ORIGIN
+        self.replacement = None
+        self.consumed = 0
+        self.codes = None
+        self.pending = []
+        self.ready = False
+        self.failed = False
+        self.cycle = 0
+        self.tx_bytes = []
+        self.keep_tx = False
+        self.done = cocotb.triggers.Event()
+        self.started_at = 0
+        self.problem = None
+
+    @staticmethod
+    def edge(cycle):
+        return FIRST_EDGE + CYCLE * cycle
+
+    def plant_time(self, ps):
+        return (ps - self.origin) * 1e-12
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "tx_word", "zq_cmp", "dbi_data_in",
+                     "dbi_dq_in"):
+            getattr(dut, name).value = 0
+        dut.dbi_n_in.value = 1
+        if len(dut.snapshot) != 8 * HISTORY + 128 or len(dut.rx_schedule) != 56 * SLOTS + 32:
+            raise LogicError(f"dq_bench was built for another block than {BLOCK} cycles")
+
+        # An earlier test may have run in this simulation, so the plant's line starts at the next byte
+        snapshot = dut.snapshot.value.to_unsigned()
+        self.consumed = (snapshot >> 96) & 0xFFFF_FFFF
+        self.origin = FIRST_EDGE + CYCLE // 2 * self.consumed + TX_LATENCY
+        dut.rx_schedule.value = (snapshot & 0xFFFF_FFFF) + 2 << (SLOTS * 56)
+        await RisingEdge(dut.clk_word)
+        cocotb.start_soon(self._serve())
+        await self._release()
+
+    async def _release(self):
+        for _ in range(40):
+            await RisingEdge(self.dut.clk_word)
+        self.dut.rst_n.value = 1
+        for _ in range(20):
+            await RisingEdge(self.dut.clk_word)
+
+    async def restart(self, characterisation, rx_phase=0.0, **plant_options):
+        """Reset dq_logic and go on with a fresh plant, whose line starts at the next tx byte."""
+        self.dut.rst_n.value = 0
+        self.replacement = Plant(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
+        while self.replacement is not None:
+            await self.dut.wake.value_change
+        await self._release()
+
+    async def _serve(self):
+        try:
+            while True:
+                await self.dut.wake.value_change
+                self._service()
+        except Exception as error:
+            self.problem = error
+            self.done.set()
+            raise
+
+    def _service(self):
+        snapshot = self.dut.snapshot.value.to_unsigned()
+        cycle = snapshot & 0xFFFF_FFFF
+        codes = (snapshot >> 32) & ((1 << 64) - 1)
+        count = (snapshot >> 96) & 0xFFFF_FFFF
+        history = snapshot >> 128
+        woke = cycle + 1
+        self.cycle = woke
+
+        if self.replacement is not None:
+            self.plant, self.replacement = self.replacement, None
+            self.origin = FIRST_EDGE + CYCLE // 2 * self.consumed + TX_LATENCY
+            self.pending = []
+            self.codes = None
+
+        # new tx bytes, oldest first
+        if count - self.consumed > HISTORY:
+            raise LogicError(f"{count - self.consumed} tx bytes since the last look, more than {HISTORY} kept")
+        fresh = (history & ((1 << (8 * (count - self.consumed))) - 1)).to_bytes(HISTORY, "little")
+        fresh = fresh[:count - self.consumed][::-1]
+        self.plant.transmit_many(list(fresh))
+        if self.keep_tx:
+            self.tx_bytes += list(fresh)
+        self.consumed = count
+
+        thr = tuple((codes >> (6 * s)) & 63 for s in range(4))
+        dly = (codes >> 24) & 127
+        mode = (codes >> 31) & 3
+        self.ready = bool((codes >> 33) & 1)
+        self.failed = bool((codes >> 34) & 1)
+        if (codes >> 35) & 1:
+            raise LogicError("rx_clk ran past the bytes the plant had given it")
+        if (self.ready or self.failed) and not self.done.is_set():
+            self.done.set()
+
+        # The codes changed at the edge before the snapshot, so every word not yet played is taken back
+        if (thr, dly, mode) != self.codes:
+            committed = self.edge(woke + 1)
+            for index, (edge_time, _, saved) in enumerate(self.pending):
+                if edge_time > committed:
+                    self.plant.restore(saved)
+                    del self.pending[index:]
+                    break
+            self.plant.change_codes(self.plant_time(self.edge(cycle)), thr, dly, mode)
+            self.codes = (thr, dly, mode)
+
+        base = woke + 1
+        first = FIRST_EDGE + CYCLE * base
+        self.pending = [entry for entry in self.pending if entry[0] > first]
+        horizon = first + CYCLE * SLOTS
+        self.plant.advance(self.plant_time(horizon))
+        origin = self.origin
+        for delivery, byte, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12, saves=True):
+            self.pending.append((int(round(delivery * 1e12)) + origin, byte, saved))
+        self.dut.rx_schedule.value = self._schedule(base)
+
+    def _schedule(self, base):
+        """Slot j: byte count, then (rx_clk edge after the cycle's edge less 1 ps, byte) for each."""
+        slots = [0] * SLOTS
+        start = FIRST_EDGE + CYCLE * base
+        for edge_time, byte, _ in self.pending:
+            offset = edge_time - start - 1
+            slot = offset // CYCLE
+            if not 0 <= slot < SLOTS:
+                continue
+            entry = slots[slot]
+            count = entry & 3
+            if count == 3:
+                raise LogicError("more than three received bytes in one clk_word cycle")
+            slots[slot] = (entry + 1) | (offset - CYCLE * slot) << (2 + 18 * count) | byte << (12 + 18 * count)
+        packed = b"".join(slot.to_bytes(7, "little") for slot in slots) + base.to_bytes(4, "little")
+        return int.from_bytes(packed, "little")
+
+    # APB
+
+    async def write(self, address, value):
+        dut = self.dut
+        await RisingEdge(dut.clk_word)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
+        dut.paddr.value, dut.pwdata.value = address, value
+        await RisingEdge(dut.clk_word)
+        dut.penable.value = 1
+        await RisingEdge(dut.clk_word)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.clk_word)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 0, 0
+        dut.paddr.value = address
+        await RisingEdge(dut.clk_word)
+        dut.penable.value = 1
+        await FallingEdge(dut.clk_word)
+        value = dut.prdata.value.to_unsigned()
+        await RisingEdge(dut.clk_word)
+        dut.psel.value, dut.penable.value = 0, 0
+        return value
+
+    # training
+
+    async def configure(self, settle=None, dwell=None, lock_dwell=None, final_length=None, timeouts=None,
+                        zq_bypass=True):
+        for address, value in ((SETTLE, settle), (DWELL, dwell), (LOCK_DWELL, lock_dwell),
+                               (FINAL_LENGTH, final_length)):
+            if value is not None:
+                await self.write(address, value)
+        for step, value in (timeouts or {}).items():
+            await self.write(TIMEOUT[step], value)
+        await self.write(CTRL, ZQ_BYPASS if zq_bypass else 0)
+
+    async def train(self, limit=TRAINING_LIMIT, zq_bypass=True):
+        """Start training and wait, at most `limit` word clocks, for READY or FAILED."""
+        self.done.clear()
+        self.ready = self.failed = False
+        self.started_at = self.plant.line_bits
+        await self.write(CTRL, START | (ZQ_BYPASS if zq_bypass else 0))
+        try:
+            await with_timeout(self.done.wait(), limit, "ns")
+        except cocotb.triggers.SimTimeoutError:
+            raise LogicError(f"training neither READY nor FAILED after {limit} word clocks") from None
+        if self.problem:
+            raise LogicError(f"plant stopped: {self.problem!r}")
+        return await self.result()
+
+    async def result(self):
+        status = await self.read(STATUS)
+        thr = await self.read(THR_CODES)
+        dly = await self.read(DLY_CODE)
+        time = await self.read(TRAIN_TIME)
+        return Trained(ready=(status & 0xF) == READY_STATE and bool(status >> 4 & 1), cause=status >> 8 & 0xF,
+                       thr_codes=tuple(thr >> (8 * s) & 63 for s in range(4)), dly_code=dly & 127,
+                       training_bits=16 * time, line_slips=len(self.line_slips()), status=status)
+
+    def line_slips(self, after_words=RELOAD_WORDS):
+        """Line bits where the transmitted PRBS7 broke off, later than the reload that starts training."""
+        return [bit for bit in self.plant.slips if bit > self.started_at + 16 * after_words]
+
+    async def points(self):
+        """Scan points of each step in the last run."""
+        words = [await self.read(address) for address in POINTS]
+        counts = [word >> shift & 0x1FF for word in words for shift in (0, 16)]
+        return dict(zip(STEPS, counts))
+
+    async def read_map(self):
+        """Margin map: rows threshold code 4 t, columns delay code 8 d, 4-bit counts."""
+        cells = [[0] * 16 for _ in range(16)]
+        for n in range(32):
+            word = await self.read(MAP + 4 * n)
+            for j in range(8):
+                cells[n // 2][8 * (n % 2) + j] = word >> (4 * j) & 0xF
+        return cells
+
+    async def capture_tx(self, bytes_wanted):
+        """tx_data bytes in the order they leave, from the next block on."""
+        self.tx_bytes = []
+        self.keep_tx = True
+        while len(self.tx_bytes) < bytes_wanted:
+            await self.dut.wake.value_change
+        self.keep_tx = False
+        return list(self.tx_bytes[:bytes_wanted])
+
+
+@cocotb.test()
+async def lane_training(dut):
+    """Train from reset on the characterisation in LOGICTRAIN_PLANT and write the outcome."""
+    options = json.loads(os.environ.get("LOGICTRAIN_OPTIONS", "{}"))
+    harness = Harness(dut, Characterisation.from_json(os.environ["LOGICTRAIN_PLANT"]),
+                      rx_phase=options.pop("rx_phase", 0.0))
+    await harness.start()
+    await harness.configure(**options)
+    trained = await harness.train()
+    if trained.ready:
+        trained.tx_words = await harness.capture_tx(TX_WORDS)
+        bits = [word >> j & 1 for word in trained.tx_words for j in range(8)]
+        if any(bits[k] ^ bits[k - 6] ^ bits[k - 7] for k in range(7, len(bits))) or not any(bits):
+            raise LogicError("the tx_data words after READY are not PRBS7")
+    Path(os.environ["LOGICTRAIN_RESULT"]).write_text(json.dumps(asdict(trained)) + "\n")
+
+
+# building and running
+
+TX_WORDS = 32
+
+
+def rtl_sources(rtl=RTL):
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not any(source.name == "dq_logic.sv" for source in sources):
+        raise LogicError(f"no dq_logic.sv in {rtl}")
+    return sources
+
+
+def build(folder, rtl=RTL, runtime_from=None):
+    """Verilate dq_logic inside dq_bench once into folder; a failed build raises.
+
+    We call Verilator as cocotb's runner does, except that only dq_bench's own signals are made
+    public and the model is compiled at -O2, which together run the bench about twice as fast.
+    Verilator's own runtime does not depend on the design, so a second build can take its
+    objects from runtime_from.
+    """
+    import cocotb_tools.config
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    control = folder / "public.vlt"
+    control.write_text('`verilator_config\npublic_flat_rw -module "dq_bench" -var "*"\n')
+    libraries = cocotb_tools.config.libs_dir
+    verilate = ["verilator", "-cc", "--exe", "-Mdir", str(folder), "--top-module", "dq_bench", "--vpi",
+                "--prefix", "Vtop", "-o", "dq_bench",
+                "-LDFLAGS", f"-Wl,-rpath,{libraries} -L{libraries} -lcocotbvpi_verilator",
+                "--timing", "--no-sched-zero-delay", "-Wno-fatal", "--timescale", "1ps/1ps", f"-GBLOCK={BLOCK}",
+                str(cocotb_tools.config.share_dir / "lib" / "verilator" / "verilator.cpp"),
+                *map(str, rtl_sources(rtl)), str(BENCH_TOP), str(control)]
+    compile_model = ["make", "-j", "4", "-C", str(folder), "-f", "Vtop.mk", "OPT_FAST=-O2"]
+    for runtime in sorted(Path(runtime_from).glob("verilated*.o")) if runtime_from else []:
+        shutil.copy2(runtime, folder / runtime.name)
+        compile_model += ["-o", runtime.name]
+    log_path = folder / "build.log"
+    with open(log_path, "w") as log:
+        for command in (verilate, compile_model):
+            try:
+                done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
+            except OSError as error:
+                raise LogicError(f"{command[0]} did not run: {error}") from None
+            if done.returncode:
+                raise LogicError(f"{command[0]} failed with code {done.returncode}; see {log_path}")
+    if not (folder / "dq_bench").exists():
+        raise LogicError(f"Verilator left no dq_bench in {folder}; see {log_path}")
+    return folder
+
+
+RUNNER = """
+import sys
+from cocotb_tools.runner import get_runner
+get_runner(sys.argv[1]).test(test_module=sys.argv[2], hdl_toplevel=sys.argv[3], testcase=sys.argv[4].split(","),
+                             build_dir=sys.argv[5], test_dir=sys.argv[6], results_xml=sys.argv[7],
+                             hdl_toplevel_lang="verilog", timescale=("1ps", "1ps"))
+"""
+
+
+def run(build_dir, module, testcases, folder, env=None, simulator="verilator", toplevel="dq_bench",
+        limit_seconds=1800):
+    """Run cocotb tests one after another in one simulation, in a child process.
+
+    Returns {test: (passed, message)}; a test that left no result failed.
+    """
+    testcases = [testcases] if isinstance(testcases, str) else list(testcases)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    environment = dict(os.environ, **(env or {}))
+    environment["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(ROOT / "tests" / "logic"),
+                                                 environment.get("PYTHONPATH", "")])
+    environment.setdefault("OPENBLAS_NUM_THREADS", "1")
+    environment["COCOTB_RANDOM_SEED"] = "1"
+    with open(folder / "run.log", "w") as log:
+        try:
+            subprocess.run([sys.executable, "-c", RUNNER, simulator, module, toplevel, ",".join(testcases),
+                            str(Path(build_dir).resolve()), str(folder.resolve()), str(results.resolve())],
+                           cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT,
+                           timeout=limit_seconds, check=False)
+        except subprocess.TimeoutExpired:
+            return {case: (False, f"no result within {limit_seconds} s") for case in testcases}
+    return read_results(results, testcases)
+
+
+def read_results(path, testcases):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        return {case: (False, f"no results ({error})") for case in testcases}
+    verdicts = {}
+    for testcase in testcases:
+        cases = [case for case in root.iter("testcase") if case.get("name") == testcase]
+        if len(cases) != 1:
+            verdicts[testcase] = (False, f"{len(cases)} results")
+            continue
+        failure = cases[0].find("failure")
+        if failure is None:
+            failure = cases[0].find("error")
+        if failure is not None:
+            verdicts[testcase] = (False, failure.get("message") or "failed")
+        elif cases[0].find("skipped") is not None:
+            verdicts[testcase] = (False, "skipped")
+        else:
+            verdicts[testcase] = (True, "passed")
+    return verdicts
+
+
+def train(characterisation, folder, **options):
+    """Build dq_logic in folder, train it round a plant of the characterisation, return Trained."""
+    folder = Path(folder)
+    build_dir = folder / "verilator"
+    if not (build_dir / "dq_bench").exists():
+        build(build_dir)
+    plant_file = folder / "plant.json"
+    characterisation.to_json(plant_file)
+    result = folder / "trained.json"
+    result.unlink(missing_ok=True)
+    passed, message = run(build_dir, "dilinkscan.logictrain", "lane_training", folder / "run",
+                          env={"LOGICTRAIN_PLANT": str(plant_file.resolve()),
+                               "LOGICTRAIN_RESULT": str(result.resolve()),
+                               "LOGICTRAIN_OPTIONS": json.dumps(options)})["lane_training"]
+    if not passed or not result.exists():
+        raise LogicError(f"training run failed: {message}; see {folder / 'run' / 'run.log'}")
+    data = json.loads(result.read_text())
+    data["thr_codes"] = tuple(data["thr_codes"])
+    return Trained(**data)

@@ -1,0 +1,601 @@
+"""The MER model of the victim line and both neighbours, as the plant that dq_logic trains on."""
+
+import math
+
+import numpy as np
+
+from dilinkscan.prbs import prbs
+
+PATTERN = prbs(7, 127)
+PATTERN_BITS = 127
+STREAM = 2 * PATTERN_BITS
+NORMAL, FORCE_PLUS, FORCE_MINUS = 0, 1, 2
+THRESHOLD_CODES = 64
+DELAY_CODES = 128
+
+# A DAC step counts as settled once what is left of it is below this, far under any margin
+DAC_RESIDUE = 1e-7
+
+# We let a delay code move the instant at most half a second per second, so that rx_clk keeps
+# rising in order even when the code jumps from one end of the line to the other.
+DELAY_SLEW = 0.5
+
+# victim transition (b[n-2], b[n-1], b[n]) to edge row: rise_00, rise_10, fall_11, fall_01, none
+VICTIM_ROW = np.array([4, 0, 3, 4, 4, 1, 2, 4])
+# neighbour transition (g[n-1], g[n]) to edge row: rise, fall, none
+NEIGHBOUR_ROW = np.array([2, 0, 1, 2])
+
+_WINDOWS = {}
+for _start in range(PATTERN_BITS):
+    _WINDOWS[tuple(PATTERN[(_start + np.arange(7)) % PATTERN_BITS])] = _start
+
+BYTE_BITS = [np.array([(byte >> j) & 1 for j in range(8)], dtype=np.int8) for byte in range(256)]
+PATTERN_BYTES = [sum(int(PATTERN[(start + j) % PATTERN_BITS]) << j for j in range(8)) for start in range(PATTERN_BITS)]
+SENT = np.resize(PATTERN, STREAM).astype(np.int8)
+
+
+class CausalityError(RuntimeError):
+    """The plant was asked for a decision that depends on codes or bits it has not been given yet."""
+
+
+class Plant:
+    """Line, slicers, DACs and WCK delay of one characterised corner, a received word at a time.
+
+    Plant time is in seconds from the launch of line bit 0 at the mux output. Line bit n launches
+    at n UI, and sample k is taken at clk_e (k even) or clk_o (k odd) at its slicer's instant for
+    the delay code then in force. Received word w holds samples 8w to 8w + 7, bit 0 first, and
+    reaches rx_data word_latency after its last sample.
+    """
+
+    def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9):
+        c = characterisation
+        self.characterisation = c
+        self.ui = float(c.ui)
+        self.spu = int(c.spu)
+        self.word_latency = float(word_latency)
+        self.noise = float(noise)
+        self.random = np.random.default_rng(seed)
+        if self.noise < 0:
+            raise ValueError(f"noise {self.noise} is negative")
+        if len(neighbour_phases) != 2 or len(set(int(p) % PATTERN_BITS for p in neighbour_phases)) != 2 \
+                or any(int(p) % PATTERN_BITS == 0 for p in neighbour_phases):
+            raise ValueError(f"neighbour phases {neighbour_phases} must be two different phases other than 0")
+        self.neighbour_phases = tuple(int(p) % PATTERN_BITS for p in neighbour_phases)
+
+        self._load_edges(c)
+        self.offsets = np.asarray(c.offsets, dtype=float)
+        self.dac_map = np.asarray(c.dac_map, dtype=float)
+        self.tau = float(c.dac_settle_tau)
+        self.delay_settle = float(c.delay_settle)
+        self.instants = np.stack([np.asarray(c.even_instant, dtype=float), np.asarray(c.odd_instant, dtype=float)])
+        delays = np.asarray(c.sampling_delay, dtype=float)
+        # each slicer samples at its own delay, the phase instant holds the mean of its pair
+        self.slicer_skew = delays - np.repeat([delays[:2].mean(), delays[2:].mean()], 2)
+        self.skew_after = max(0.0, float(self.slicer_skew.max()))
+        if self.offsets.shape != (4,) or self.dac_map.shape != (THRESHOLD_CODES,) \
+                or self.instants.shape != (2, DELAY_CODES) or delays.shape != (4,):
+            raise ValueError("characterisation arrays have the wrong sizes")
+        if not (self.tau > 0 and self.delay_settle > 0):
+            raise ValueError("settling times must be positive")
+
+        self.periodic = self._grid_values(np.arange(PATTERN_BITS * self.spu), periodic=True)
+        self._values = {}
+        self._decisions = {}
+        self._tables = {}
+        self.reset()
+
+    # edges
+
+    def _load_edges(self, c):
+        victim = c.victim
+        edges = [np.array(getattr(victim, name), dtype=float) for name in ("rise_00", "rise_10", "fall_11", "fall_01")]
+        length = len(edges[0])
+        if length == 0 or length % self.spu or any(len(edge) != length for edge in edges):
+            raise ValueError("victim edges are not whole UIs of equal length")
+        self.length = length // self.spu
+
+        # The fitted tails of the four edges differ a little, and a periodic pattern would drift
+        # by that difference every period, so we set each held tail to the common swing.
+        swing = float(np.mean([edges[0][-1], edges[1][-1], -edges[2][-1], -edges[3][-1]]))
+        if not swing > 0:
+            raise ValueError(f"victim edges swing {swing:.4g} V, not a positive step")
+        adjustment = [abs(edges[0][-1] - swing), abs(edges[1][-1] - swing),
+                      abs(edges[2][-1] + swing), abs(edges[3][-1] + swing)]
+        for edge, sign in zip(edges, (1, 1, -1, -1)):
+            edge[-1] = sign * swing
+        self.swing = swing
+        self.level = float(victim.level)
+        # the quiet line idles at the level the characterisation started from, high or low
+        self.idle = int(self.level > 0.7 * c.vddq)
+        self.victim_edges = np.vstack(edges + [np.zeros(length)])
+
+        neighbours, finals = [], []
+        for rise, fall in zip(c.aggressors.rise, c.aggressors.fall):
+            rise = np.array(rise, dtype=float)
+            fall = np.array(fall, dtype=float)
+            if rise.shape != (length,) or fall.shape != (length,):
+                raise ValueError("neighbour edges are not as long as the victim's")
+            final = 0.5 * (rise[-1] - fall[-1])
+            adjustment += [abs(rise[-1] - final), abs(fall[-1] + final)]
+            rise[-1], fall[-1] = final, -final
+            neighbours.append(np.vstack([rise, fall, np.zeros(length)]))
+            finals.append(final)
+        if len(neighbours) != 2:
+            raise ValueError(f"{len(neighbours)} neighbours characterised, not 2")
+        self.neighbour_edges = neighbours
+        self.neighbour_finals = finals
+        self.tail_adjustment = float(max(adjustment))
+        for table in [self.victim_edges] + neighbours:
+            if not np.all(np.isfinite(table)):
+                raise ValueError("edges hold a non-finite value")
+
+    def _grid_values(self, grid, periodic=False, line=None, phase=0):
+        """Noiseless waveform at grid points j (time j / spu UI), by superposing every edge.
+
+        The edges of bits older than the edge length have settled, and their sum telescopes to
+        the swing times the change of the line since it idled.
+        """
+        grid = np.asarray(grid, dtype=np.int64)
+        spu, length = self.spu, self.length
+        newest = grid // spu
+        column = (grid % spu)[:, None] + spu * np.arange(length)[None, :]
+        bits = newest[:, None] - np.arange(length)[None, :]
+        settled = newest - length
+
+        if periodic:
+            def victim(n):
+                return PATTERN[np.mod(n, PATTERN_BITS)]
+        else:
+            victim = line
+        value = self.level + self.swing * (victim(settled) - self.idle)
+        code = 4 * victim(bits - 2) + 2 * victim(bits - 1) + victim(bits)
+        value = value + self.victim_edges[VICTIM_ROW[code], column].sum(axis=1)
+
+        for edges, final, offset in zip(self.neighbour_edges, self.neighbour_finals, self.neighbour_phases):
+            def neighbour(n):
+                return PATTERN[np.mod(n + phase + offset, PATTERN_BITS)]
+            code = 2 * neighbour(bits - 1) + neighbour(bits)
+            value = value + final * neighbour(settled) + edges[NEIGHBOUR_ROW[code], column].sum(axis=1)
+        return value
+
+    def _periodic_value(self, position):
+        """Steady waveform at fractional grid positions, with the victim on pattern index 0 at bit 0."""
+        size = PATTERN_BITS * self.spu
+        position = np.mod(position, size)
+        low = np.floor(position).astype(np.int64)
+        fraction = position - low
+        return (1 - fraction) * self.periodic[low % size] + fraction * self.periodic[(low + 1) % size]
+
+    # the steady state at one code set
+
+    def sample_positions(self, dly, k):
+        """Grid position of each slicer's sample k at a settled delay code, shape (2 slicers, len(k))."""
+        k = np.asarray(k)
+        phase = k % 2
+        base = self.instants[phase, dly] + (k - phase) * self.ui
+        slicers = 2 * phase[None, :] + np.array([[0], [1]])
+        return (base[None, :] + self.slicer_skew[slicers]) / self.ui * self.spu
+
+    def steady_values(self, dly, phase=0):
+        """Input of the + and - slicer of each of the 254 samples of one pattern period, shape (2, 254)."""
+        key = (dly, phase)
+        if key not in self._values:
+            if not 0 <= dly < DELAY_CODES:
+                raise ValueError(f"delay code {dly} outside 0 to {DELAY_CODES - 1}")
+            positions = self.sample_positions(dly, np.arange(STREAM)) + phase * self.spu
+            self._values[key] = self._periodic_value(positions)
+        return self._values[key]
+
+    def thresholds(self, thr):
+        codes = np.asarray(thr)
+        if codes.shape != (4,) or np.any(codes < 0) or np.any(codes >= THRESHOLD_CODES):
+            raise ValueError(f"threshold codes {thr} are not four codes 0 to {THRESHOLD_CODES - 1}")
+        return self.dac_map[codes] + self.offsets
+
+    def decisions(self, thr, dly, mode, phase=0):
+        """Decision of each sample of the period after a previous decision of 0 and of 1, as lists."""
+        key = (tuple(int(c) for c in thr), int(dly), int(mode), phase)
+        found = self._decisions.get(key)
+        if found is None:
+            if mode not in (NORMAL, FORCE_PLUS, FORCE_MINUS):
+                raise ValueError(f"dfe_mode {mode} is not 0, 1 or 2")
+            values = self.steady_values(int(dly), phase)
+            limits = self.thresholds(key[0])
+            plus = values[0] > np.resize(limits[0::2], STREAM)
+            minus = values[1] > np.resize(limits[1::2], STREAM)
+            after_zero = plus if mode == FORCE_PLUS else minus
+            after_one = minus if mode == FORCE_MINUS else plus
+            found = (after_zero.astype(int).tolist(), after_one.astype(int).tolist())
+            if len(self._decisions) > 8192:
+                self._decisions.clear()
+            self._decisions[key] = found
+        return found
+
+    def decision_tables(self, thr, dly, mode, phase=0):
+        """Decisions, and every word that starts on an even sample from either previous decision.
+
+        Each word position also gets the smallest distance of its samples from their thresholds,
+        which says how much unsettled reference the settled decisions can stand.
+        """
+        key = (tuple(int(c) for c in thr), int(dly), int(mode), phase)
+        table = self._tables.get(key)
+        if table is None:
+            after_zero, after_one = self.decisions(*key)
+            values = self.steady_values(int(dly), phase)
+            limits = self.thresholds(key[0])
+            distance = np.abs(values - np.stack([np.resize(limits[0::2], STREAM), np.resize(limits[1::2], STREAM)]))
+            closest = np.resize(distance.min(axis=0), STREAM + 8)
+            word_margin = np.lib.stride_tricks.sliding_window_view(closest, 8).min(axis=1)[:STREAM:2]
+
+            zero = np.resize(after_zero, STREAM + 8)
+            one = np.resize(after_one, STREAM + 8)
+            starts = np.arange(0, STREAM, 2)
+            words = []
+            for entry in (0, 1):
+                state = np.full(starts.size, entry)
+                byte = np.zeros(starts.size, dtype=np.int64)
+                for j in range(8):
+                    state = np.where(state == 1, one[starts + j], zero[starts + j])
+                    byte |= state << j
+                words.append((byte | state << 8).tolist())
+            table = (after_zero, after_one, words, word_margin.tolist())
+            if len(self._tables) > 4096:
+                self._tables.clear()
+            self._tables[key] = table
+        return table
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        """Settled received bits r[k], k = 0 .. 253, and the victim's bits t[n] over the same span.
+
+        The victim sends PRBS7 from pattern index 0 at line bit 0, so in an open eye
+        r[k] = t[k - latency]. Starting from a 0 decision we run the loop-unrolled DFE round the
+        period four times and keep the last, by when it repeats.
+        """
+        after_zero, after_one = self.decisions(thr_codes, dly_code, dfe_mode)
+        state = 0
+        for _ in range(3):
+            for k in range(STREAM):
+                state = after_one[k] if state else after_zero[k]
+        received = []
+        for k in range(STREAM):
+            state = after_one[k] if state else after_zero[k]
+            received.append(state)
+        return np.array(received, dtype=np.int8), SENT.copy()
+
+    # the closed loop
+
+    def reset(self):
+        """Idle line, codes at their reset values, nothing sent or received."""
+        self.line = np.full(1024, self.idle, dtype=np.int8)
+        self.line_bits = 0
+        self.line_phase = 0
+        self.line_locked = False
+        self.steady_from = None
+        self.line_errors = 0
+        self.slips = []
+        self.known_until = 0.0
+        self.codes = ((32, 32, 32, 32), 0, NORMAL)
+        self.dac_segments = [[(0.0, v, v)] for v in self.dac_map[[32, 32, 32, 32]]]
+        self.delay_knots = [[(0.0, float(self.instants[0, 0]))], [(0.0, float(self.instants[1, 0]))]]
+        self.mode_changes = [(0.0, NORMAL)]
+        self.timing_settled = 0.0
+        self.dac_settled = 0.0
+        self.next_word = 0
+        self.decision = 0
+        self.latest_sample = -math.inf
+        self._current = None
+
+    def transmit(self, byte):
+        """Next tx_data byte, whose bit 0 leaves first; the line is checked against PRBS7 as it goes."""
+        byte = int(byte)
+        if not 0 <= byte < 256:
+            raise ValueError(f"tx byte {byte} is not 8 bits")
+        n = self.line_bits
+        if n + 8 > len(self.line):
+            self.line = np.concatenate([self.line, np.full(len(self.line), self.idle, dtype=np.int8)])
+        self.line[n:n + 8] = BYTE_BITS[byte]
+        self.line_bits = n + 8
+        if self.line_locked and byte == PATTERN_BYTES[(n + self.line_phase) % PATTERN_BITS]:
+            return
+        for j in range(8):
+            if self.line_locked and BYTE_BITS[byte][j] == PATTERN[(n + j + self.line_phase) % PATTERN_BITS]:
+                continue
+            # a lock that has held for a whole period is the line's own, and a slip from it an error
+            if self.line_locked and n + j >= self.steady_from + PATTERN_BITS:
+                self.line_errors += 1
+                self.slips.append(n + j)
+            self._relock(n + j)
+
+    def transmit_many(self, data):
+        """Several tx_data bytes in the order they leave."""
+        data = list(data)
+        n = self.line_bits
+        if self.line_locked:
+            position = (n + self.line_phase) % PATTERN_BITS
+            for byte in data:
+                if byte != PATTERN_BYTES[position]:
+                    break
+                position = (position + 8) % PATTERN_BITS
+            else:
+                size = 8 * len(data)
+                if n + size > len(self.line):
+                    grow = max(len(self.line), size)
+                    self.line = np.concatenate([self.line, np.full(grow, self.idle, dtype=np.int8)])
+                self.line[n:n + size] = np.unpackbits(np.array(data, dtype=np.uint8), bitorder="little")
+                self.line_bits = n + size
+                return
+        for byte in data:
+            self.transmit(byte)
+
+    def _relock(self, n):
+        self.line_locked = False
+        self.steady_from = None
+        if n < 6:
+            return
+        window = tuple(int(b) for b in self.line[n - 6:n + 1])
+        start = _WINDOWS.get(window)
+        if start is not None:
+            self.line_phase = (start - (n - 6)) % PATTERN_BITS
+            self.line_locked = True
+            self.steady_from = n - 6
+
+    @property
+    def line_confirmed(self):
+        """The line has followed PRBS7 for at least a whole period since it last slipped."""
+        return self.line_locked and self.line_bits - self.steady_from >= PATTERN_BITS
+
+    def line_function(self):
+        bits, count, idle = self.line, self.line_bits, self.idle
+
+        def victim(n):
+            n = np.asarray(n)
+            if np.any(n >= count):
+                raise CausalityError(f"line bit {int(np.max(n))} asked for, {count} sent")
+            return np.where(n < 0, idle, bits[np.clip(n, 0, None)])
+        return victim
+
+    def change_codes(self, time, thr, dly, mode):
+        """Codes in force from plant time `time`; each change starts its own settling."""
+        thr = tuple(int(c) for c in thr)
+        dly, mode = int(dly), int(mode)
+        if (thr, dly, mode) == self.codes:
+            return
+        self.thresholds(thr)
+        if not 0 <= dly < DELAY_CODES or mode not in (NORMAL, FORCE_PLUS, FORCE_MINUS):
+            raise ValueError(f"delay code {dly} or dfe_mode {mode} out of range")
+        if time < self.latest_sample:
+            raise CausalityError(f"a code change at {time:.4g} s comes after a sample at {self.latest_sample:.4g} s")
+        old_thr, old_dly, old_mode = self.codes
+
+        for s in range(4):
+            if thr[s] != old_thr[s]:
+                start = self._dac_value(s, time)
+                target = self.dac_map[thr[s]]
+                segments = self.dac_segments[s]
+                segments[:] = [segment for segment in segments if segment[0] < time][-2:] + [(time, start, target)]
+        self.dac_settled = max(self._dac_settled(s) for s in range(4))
+
+        if dly != old_dly:
+            for phase in range(2):
+                knots = self.delay_knots[phase]
+                start = _interpolate(knots, time)
+                target = float(self.instants[phase, dly])
+                ramp = max(self.delay_settle, abs(target - start) / DELAY_SLEW)
+                knots[:] = [knot for knot in knots if knot[0] < time][-2:] + [(time, start), (time + ramp, target)]
+            self.timing_settled = max(self.timing_settled, self.delay_knots[0][-1][0], self.delay_knots[1][-1][0])
+        if mode != old_mode:
+            self.mode_changes = [change for change in self.mode_changes if change[0] < time][-2:] + [(time, mode)]
+            self.timing_settled = max(self.timing_settled, time)
+        self.codes = (thr, dly, mode)
+        self._current = None
+
+    def save(self):
+        """Where the received stream stands, so that words computed ahead can be taken back."""
+        state = self.random.bit_generator.state if self.noise else None
+        return (self.next_word, self.decision, self.latest_sample, state)
+
+    def restore(self, saved):
+        self.next_word, self.decision, self.latest_sample, state = saved
+        if state is not None:
+            self.random.bit_generator.state = state
+
+    def advance(self, time):
+        """The codes are known to hold up to plant time `time`."""
+        self.known_until = max(self.known_until, time)
+
+    def _dac_value(self, slicer, time):
+        segments = self.dac_segments[slicer]
+        start_time, start, target = segments[0]
+        for segment in segments:
+            if time >= segment[0]:
+                start_time, start, target = segment
+        if time <= start_time:
+            return start
+        return target + (start - target) * math.exp(-(time - start_time) / self.tau)
+
+    def _dac_settled(self, slicer):
+        start_time, start, target = self.dac_segments[slicer][-1]
+        step = abs(start - target)
+        return start_time + self.tau * math.log(step / DAC_RESIDUE) if step > DAC_RESIDUE else start_time
+
+    def _dac_residue(self, time):
+        """Largest distance of any reference from its target at `time`."""
+        largest = 0.0
+        for segments in self.dac_segments:
+            start_time, start, target = segments[-1]
+            if time < start_time:
+                return math.inf
+            largest = max(largest, abs(start - target) * math.exp(-(time - start_time) / self.tau))
+        return largest
+
+    def _mode(self, time):
+        mode = self.mode_changes[0][1]
+        for start, value in self.mode_changes:
+            if time >= start:
+                mode = value
+        return mode
+
+    def sample_time(self, k):
+        """When clk_e (k even) or clk_o (k odd) takes sample k, under the delay code in force then."""
+        phase = k % 2
+        return _solve_instant(self.delay_knots[phase], (k - phase) * self.ui)
+
+    def word_time(self, w):
+        """When rx_clk rises with received word w."""
+        return self.sample_time(8 * w + 7) + self.word_latency
+
+    def receive(self, until, saves=False):
+        """Received words whose rx_clk edge comes before plant time `until`, as (time, byte) in order.
+
+        With saves, each also carries what save() returned just before it was taken.
+        """
+        words = []
+        while True:
+            w = self.next_word
+            last = self.sample_time(8 * w + 7)
+            delivery = last + self.word_latency
+            if delivery >= until:
+                return words
+            run = self._settled_run(w, until)
+            if run:
+                words += self._settled_words(w, run, saves)
+                continue
+            saved = self.save() if saves else None
+            byte = self._word(w, last)
+            self.next_word = w + 1
+            words.append((delivery, byte, saved) if saves else (delivery, byte))
+
+    def _settled_run(self, w, until):
+        """How many words from w on are settled, steady and due before `until`."""
+        if self.noise or not self.line_locked:
+            return 0
+        ui = self.ui
+        start = self.sample_time(8 * w)
+        if start - 2 * ui < self.timing_settled or start < self.dac_settled:
+            return 0
+        if (start - ui) / ui - self.length - 4 < self.steady_from:
+            return 0
+        odd = self.delay_knots[1][-1][1]
+        # the last sample of word v is taken at (8 v + 6) UI + odd
+        last_due = (until - self.word_latency - odd) / ui
+        last_known = (self.known_until - self.skew_after - odd) / ui
+        last_sent = self.line_bits - 4 - (self.skew_after + odd) / ui
+        limit = min(last_due, last_known, last_sent)
+        return max(0, math.ceil((limit - 6) / 8) - w)
+
+    def _settled_words(self, w, count, saves):
+        if self._current is None or self._current[0] != self.line_phase:
+            self._current = (self.line_phase, self.decision_tables(*self.codes, self.line_phase))
+        table = self._current[1][2]
+        ui = self.ui
+        odd = self.delay_knots[1][-1][1]
+        index = (8 * w % STREAM) >> 1
+        state = self.decision
+        latest = self.latest_sample
+        words = []
+        for v in range(w, w + count):
+            last = (8 * v + 6) * ui + odd
+            word = table[state][index]
+            if saves:
+                words.append((last + self.word_latency, word & 0xFF, (v, state, latest, None)))
+            else:
+                words.append((last + self.word_latency, word & 0xFF))
+            state = word >> 8
+            latest = last + self.skew_after
+            index += 4
+            if index >= PATTERN_BITS:
+                index -= PATTERN_BITS
+        self.decision = state
+        self.latest_sample = max(self.latest_sample, latest)
+        self.next_word = w + count
+        return words
+
+    def _word(self, w, last):
+        first = 8 * w
+        start = self.sample_time(first)
+        latest = last + self.skew_after
+        if latest > self.known_until:
+            raise CausalityError(f"word {w} samples up to {latest:.4g} s, codes known up to {self.known_until:.4g} s")
+        if latest > self.latest_sample:
+            self.latest_sample = latest
+        newest_bit = int((latest + self.ui) / self.ui) + 1
+        if newest_bit >= self.line_bits:
+            raise CausalityError(f"word {w} needs line bit {newest_bit}, {self.line_bits} sent")
+        steady = self.line_locked and (start - self.ui) / self.ui - self.length - 4 >= self.steady_from
+
+        if steady and not self.noise and start - 2 * self.ui >= self.timing_settled:
+            if self._current is None or self._current[0] != self.line_phase:
+                self._current = (self.line_phase, self.decision_tables(*self.codes, self.line_phase))
+            _, _, words, margin = self._current[1]
+            index = (first % STREAM) >> 1
+            if start >= self.dac_settled or self._dac_residue(start - 2 * self.ui) < margin[index]:
+                word = words[self.decision][index]
+                self.decision = word >> 8
+                return word & 0xFF
+        return self._word_in_detail(first, steady)
+
+    def _word_in_detail(self, first, steady):
+        """One word sample by sample, through the settling of each code and the line as sent."""
+        k = np.arange(first, first + 8)
+        times = np.array([self.sample_time(int(i)) for i in k])
+        phase = k % 2
+        slicers = 2 * phase[:, None] + np.array([0, 1])[None, :]
+        instants = times[:, None] + self.slicer_skew[slicers]
+        positions = instants / self.ui * self.spu
+        if steady:
+            values = self._periodic_value(positions + self.line_phase * self.spu)
+        else:
+            values = self._line_values(positions)
+        if self.noise:
+            values = values + self.noise * self.random.standard_normal(values.shape)
+
+        state = self.decision
+        byte = 0
+        for j in range(8):
+            mode = self._mode(times[j])
+            use_minus = int(mode == FORCE_MINUS or (mode == NORMAL and state == 0))
+            slicer = 2 * phase[j] + use_minus
+            limit = self._dac_value(slicer, instants[j, use_minus]) + self.offsets[slicer]
+            state = int(values[j, use_minus] > limit)
+            byte |= state << j
+        self.decision = state
+        return byte
+
+    def _line_values(self, positions):
+        low = np.floor(positions).astype(np.int64)
+        fraction = positions - low
+        line = self.line_function()
+        values = self._grid_values(np.concatenate([low.ravel(), low.ravel() + 1]), line=line, phase=self.line_phase)
+        below, above = values[:low.size].reshape(low.shape), values[low.size:].reshape(low.shape)
+        return (1 - fraction) * below + fraction * above
+
+    def sent_bits(self):
+        return self.line[:self.line_bits].copy()
+
+
+def _interpolate(knots, time):
+    if time <= knots[0][0]:
+        return knots[0][1]
+    for (t0, v0), (t1, v1) in zip(knots[:-1], knots[1:]):
+        if time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+    return knots[-1][1]
+
+
+def _solve_instant(knots, base):
+    """Time t with t = base + instant(t), for an instant that moves slower than time."""
+    last_time, last_value = knots[-1]
+    if base + last_value >= last_time:
+        return base + last_value
+    first_time, first_value = knots[0]
+    if base + first_value <= first_time:
+        return base + first_value
+    for (t0, v0), (t1, v1) in zip(knots[:-1], knots[1:]):
+        if base + v1 < t1:
+            if t1 == t0:
+                continue
+            slope = (v1 - v0) / (t1 - t0)
+            t = (base + v0 - slope * t0) / (1 - slope)
+            if t0 <= t <= t1:
+                return t
+    return base + last_value

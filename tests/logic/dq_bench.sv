@@ -1,0 +1,142 @@
+// Closed-loop bench top: dq_logic with its clocks, and the hooks through which the plant
+// model in Python reads tx_data and the codes and plays received bytes back on rx_clk.
+`timescale 1ps/1ps
+
+module dq_bench #(
+    parameter int BLOCK = 32,
+    parameter int SLOTS = BLOCK + 4,
+    parameter int HISTORY = 2 * BLOCK + 8
+) (
+    input  logic                  rst_n,
+    input  logic                  psel,
+    input  logic                  penable,
+    input  logic                  pwrite,
+    input  logic [9:0]            paddr,
+    input  logic [31:0]           pwdata,
+    output logic [31:0]           prdata,
+    input  logic [15:0]           tx_word,
+    input  logic                  zq_cmp,
+    input  logic [7:0]            dbi_data_in,
+    output logic [7:0]            dbi_dq_out,
+    output logic                  dbi_n_out,
+    input  logic [7:0]            dbi_dq_in,
+    input  logic                  dbi_n_in,
+    output logic [7:0]            dbi_data_out,
+    output logic [15:0]           rx_word,
+    input  logic [SLOTS*56+31:0]  rx_schedule,
+    output logic [HISTORY*8+127:0] snapshot,
+    output logic                  wake,
+    output logic                  starved
+);
+
+    logic clk_word;
+    logic clk_ser;
+    logic rx_clk;
+    logic [7:0] rx_data;
+
+    // clocks, clk_word rising at 0.5 ns + k ns and clk_ser every 0.5 ns
+    initial begin
+        clk_word = 1'b0;
+        clk_ser  = 1'b1;
+        rx_clk   = 1'b0;
+        rx_data  = '0;
+    end
+    always #250 clk_ser = ~clk_ser;
+    always #500 clk_word = ~clk_word;
+
+    logic [7:0]  tx_data;
+    logic [5:0]  thr_code0, thr_code1, thr_code2, thr_code3;
+    logic [6:0]  dly_code;
+    logic [1:0]  dfe_mode;
+    logic [7:0]  zpd, zpu, ztt;
+    logic        tx_en, rx_en, term_en, wck_en;
+    logic        ready, failed;
+    logic        pready, pslverr;
+
+    dq_logic dut (
+        .clk_word, .clk_ser, .rx_clk, .rst_n,
+        .tx_word, .tx_data, .rx_data, .rx_word,
+        .thr_code0, .thr_code1, .thr_code2, .thr_code3, .dly_code, .dfe_mode,
+        .zpd, .zpu, .ztt, .tx_en, .rx_en, .term_en, .wck_en, .zq_cmp,
+        .ready, .failed,
+        .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .dbi_data_in, .dbi_dq_out, .dbi_n_out, .dbi_dq_in, .dbi_n_in, .dbi_data_out
+    );
+
+    // tx capture, each byte half a clk_ser cycle after the edge that launched it
+    logic [31:0]          tx_count;
+    logic [HISTORY*8-1:0] tx_history;
+
+    initial begin
+        tx_count   = '0;
+        tx_history = '0;
+    end
+    always @(negedge clk_ser) begin
+        tx_history <= {tx_history[HISTORY*8-9:0], tx_data};
+        tx_count   <= tx_count + 32'd1;
+    end
+
+    // snapshot between clk_word edges, when every output of the last edge has settled
+    logic [31:0] cycle;
+    logic [63:0] codes;
+    logic [63:0] codes_before;
+    logic [63:0] codes_seen;
+    logic [31:0] last_wake;
+
+    assign codes = {28'd0, starved, failed, ready, dfe_mode, dly_code, thr_code3, thr_code2, thr_code1,
+                    thr_code0};
+
+    initial begin
+        cycle        = '0;
+        snapshot     = '0;
+        codes_seen   = '0;
+        codes_before = '0;
+        wake         = 1'b0;
+        last_wake    = '0;
+        starved      = 1'b0;
+    end
+
+    always @(negedge clk_word) begin
+        snapshot     <= {tx_history, tx_count, codes, cycle - 32'd1};
+        codes_before <= codes_seen;
+        codes_seen   <= codes;
+    end
+
+    // Python wakes every BLOCK cycles and on every code change
+    always @(posedge clk_word) begin
+        cycle <= cycle + 32'd1;
+        if (cycle - last_wake >= BLOCK || codes_seen[32:0] != codes_before[32:0]) begin
+            wake      <= ~wake;
+            last_wake <= cycle;
+        end
+    end
+
+    // Received bytes: slot j of rx_schedule covers clock cycle base + j and holds up to three
+    // bytes, each with the time in ps after that cycle's rising edge, less 1 ps, at which rx_clk
+    // rises with it. rx_data changes in the same step just before the edge, which the FIFO's
+    // flops see as data set up ahead of their clock.
+    always @(posedge clk_word) begin
+        automatic int unsigned slot = cycle - rx_schedule[SLOTS*56 +: 32];
+        if (!rst_n) begin
+            starved <= 1'b0;
+        end else if (slot >= SLOTS) begin
+            starved <= 1'b1;
+        end
+        if (slot < SLOTS) begin
+            for (int i = 0; i < 3; i++) begin
+                if (i < int'(rx_schedule[slot*56 +: 2])) begin
+                    automatic int unsigned at = {22'd0, rx_schedule[slot*56 + 2 + 18*i +: 10]} + 1;
+                    automatic logic [7:0] value = rx_schedule[slot*56 + 12 + 18*i +: 8];
+                    fork
+                        begin
+                            #(at) rx_data = value;
+                            rx_clk = 1'b1;
+                            #100 rx_clk = 1'b0;
+                        end
+                    join_none
+                end
+            end
+        end
+    end
+
+endmodule

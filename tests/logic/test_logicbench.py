@@ -1,0 +1,66 @@
+import pytest
+
+from dilinkscan import logicbench, logictrain
+
+RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
+<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="train_tt" classname="cases" file="cases.py" lineno="1" time="1" sim_time_ns="1" ratio_time="1"/>
+    <testcase name="train_ss" classname="cases" file="cases.py" lineno="1" time="1" sim_time_ns="1" ratio_time="1">
+      <failure message="thresholds (1, 2, 3, 4), reference (1, 2, 3, 5)"/>
+    </testcase>
+    <testcase name="train_ff" classname="cases" file="cases.py" lineno="1" time="1" sim_time_ns="1" ratio_time="1">
+      <error message="plant stopped"/>
+    </testcase>
+    <testcase name="line_prbs" classname="cases" file="cases.py" lineno="1" time="1" sim_time_ns="1" ratio_time="1">
+      <skipped/>
+    </testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def test_results_read_each_verdict(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    verdicts = logictrain.read_results(path, ["train_tt", "train_ss", "train_ff", "line_prbs", "bus_inversion"])
+    assert verdicts["train_tt"] == (True, "passed")
+    assert verdicts["train_ss"] == (False, "thresholds (1, 2, 3, 4), reference (1, 2, 3, 5)")
+    assert verdicts["train_ff"] == (False, "plant stopped")
+    assert verdicts["line_prbs"][0] is False
+    assert verdicts["bus_inversion"] == (False, "0 results")
+
+
+@pytest.mark.parametrize("text", [None, "", RESULTS[:200]])
+def test_missing_or_garbled_results_fail_every_case(tmp_path, text):
+    path = tmp_path / "results.xml"
+    if text is not None:
+        path.write_text(text)
+    verdicts = logictrain.read_results(path, ["train_tt", "train_ss"])
+    assert [passed for passed, _ in verdicts.values()] == [False, False]
+
+
+def test_fault_patch_says_what_it_is_and_swaps_the_halves(tmp_path):
+    first = logicbench.FAULT.read_text().splitlines()[0]
+    assert "deliberate test bug" in first
+    rtl = logicbench.patched_rtl(tmp_path / "copy", logicbench.FAULT)
+    clean = (logictrain.RTL / "deser8to16.sv").read_text()
+    patched = (rtl / "deser8to16.sv").read_text()
+    assert "{byte_in, earlier}" in clean and "{earlier, byte_in}" in patched
+    assert clean.replace("{byte_in, earlier}", "{earlier, byte_in}") == patched
+
+
+def test_a_patch_that_does_not_apply_fails(tmp_path):
+    patch = tmp_path / "broken.patch"
+    patch.write_text("--- a/rtl/deser8to16.sv\n+++ b/rtl/deser8to16.sv\n@@ -1,1 +1,1 @@\n-no such line\n+other\n")
+    with pytest.raises(logictrain.LogicError):
+        logicbench.patched_rtl(tmp_path / "copy", patch)
+
+
+def test_every_case_is_in_one_group(monkeypatch):
+    monkeypatch.syspath_prepend(str(logictrain.ROOT / "tests" / "logic"))
+    import cases
+
+    tests = {name for name, value in vars(cases).items() if type(value).__name__ == "TestGenerator"}
+    assert len(logicbench.CASES) == len(set(logicbench.CASES))
+    assert set(logicbench.CASES) == tests

@@ -1,0 +1,339 @@
+import json
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from dilinkscan import characterise, mer, plant
+from dilinkscan.plant import FORCE_MINUS, FORCE_PLUS, NORMAL, PATTERN, Plant
+from dilinkscan.prbs import prbs
+
+UI = 62.5e-12
+SPU = 20
+LENGTH_UI = 8
+HIGH, LOW = 0.70, 0.30
+MID = 0.5 * (HIGH + LOW)
+
+
+def step_corner(arrival=2.5, post_cursor=0.0, first_instant=0.2, tau=1e-9, delay_settle=0.5e-9):
+    """Ideal edges that land `arrival` UI after launch, quiet neighbours.
+
+    With a post-cursor the edge reaches only 1 - post_cursor of its swing in its first UI.
+    DAC code 32 sits at mid-level, one code a 10 mV step, and delay code c moves both instants
+    by c ps from first_instant UI.
+    """
+    t = np.arange(LENGTH_UI * SPU) / SPU
+    swing = HIGH - LOW
+    rise = np.where(t >= arrival, swing, 0.0)
+    rise = rise - np.where((t >= arrival) & (t < arrival + 1), post_cursor * swing, 0.0)
+    victim = mer.VictimEdges(level=HIGH, rise_00=rise, rise_10=rise.copy(), fall_11=-rise, fall_01=-rise.copy(),
+                             residual_rms=0.0, spu=SPU)
+    quiet = np.zeros_like(t)
+    neighbours = mer.AggressorEdges(rise=[quiet, quiet], fall=[quiet, quiet], level=HIGH, residual_rms=0.0, spu=SPU)
+    even = first_instant * UI + 1e-12 * np.arange(128)
+    return characterise.Characterisation(
+        corner="tt", vdd=0.7, vddq=0.7, ui=UI, spu=SPU, victim=victim, aggressors=neighbours,
+        offsets=np.zeros(4), sampling_delay=np.full(4, 3e-12), dac_map=MID + 0.01 * (np.arange(64) - 32),
+        dac_settle_tau=tau, even_instant=even, odd_instant=even + UI, delay_settle=delay_settle)
+
+
+def latency_of(received, sent):
+    for lag in range(127):
+        if np.array_equal(received, np.roll(sent, lag)):
+            return lag
+    return None
+
+
+def prbs_bytes(count, start=0):
+    bits = np.resize(np.roll(PATTERN, -start), 8 * count)
+    return [int(sum(int(b) << j for j, b in enumerate(bits[8 * i:8 * i + 8]))) for i in range(count)]
+
+
+def run(model, words, changes=(), step=1e-9):
+    """Drive the plant as the bench does: a clk_word cycle at a time, two tx bytes and any code change."""
+    received = []
+    changes = sorted(changes)
+    for cycle, pair in enumerate(zip(words[0::2], words[1::2])):
+        now = cycle * step
+        while changes and changes[0][0] <= now:
+            model.change_codes(*changes.pop(0))
+        for byte in pair:
+            model.transmit(byte)
+        model.advance(now)
+        received += model.receive(now - 0.0)
+    return received
+
+
+def bits_of(received):
+    return np.array([(byte >> j) & 1 for _, byte in received for j in range(8)], dtype=np.int8)
+
+
+# the steady stream
+
+@pytest.mark.parametrize("first_instant, latency", [(0.2, 3), (0.6, 2)])
+def test_step_edges_give_the_sent_bits_at_a_known_latency(first_instant, latency):
+    model = Plant(step_corner(first_instant=first_instant))
+    received, sent = model.steady_stream((32, 32, 32, 32), 0, NORMAL)
+    assert np.array_equal(sent, np.resize(prbs(7, 127), 254))
+    assert latency_of(received, sent) == latency
+
+
+def test_instant_crossing_a_ui_moves_the_latency_by_one():
+    # The edge lands 2.5 UI after launch, and 0.45 UI + 10 codes of 1 ps is past 0.5 UI.
+    model = Plant(step_corner(first_instant=0.45))
+    early, sent = model.steady_stream((32,) * 4, 0, NORMAL)
+    late, _ = model.steady_stream((32,) * 4, 10, NORMAL)
+    assert latency_of(early, sent) == 3
+    assert latency_of(late, sent) == 2
+
+
+def test_threshold_beyond_the_levels_reads_constant():
+    model = Plant(step_corner())
+    received, _ = model.steady_stream((63, 63, 63, 63), 0, NORMAL)
+    assert not received.any()
+    received, _ = model.steady_stream((0, 0, 0, 0), 0, NORMAL)
+    assert received.all()
+
+
+def test_offset_sign_moves_the_trip_point():
+    corner = step_corner()
+    # a slicer with +0.25 V of offset needs inp - ref above 0.25 V, which no 1 reaches at code 32
+    corner.offsets = np.array([0.25, 0.0, 0.0, 0.0])
+    received, sent = Plant(corner).steady_stream((32,) * 4, 0, FORCE_PLUS)
+    assert not received[0::2].any()
+    assert np.array_equal(received[1::2], np.roll(sent, 3)[1::2])
+    corner.offsets = np.array([-0.25, 0.0, 0.0, 0.0])
+    received, _ = Plant(corner).steady_stream((32,) * 4, 0, FORCE_PLUS)
+    assert received[0::2].all()
+
+
+def test_dfe_selects_by_the_previous_decision():
+    # with o- far above the high level, an odd bit after a 0 decision always reads 0
+    corner = step_corner()
+    model = Plant(corner)
+    received, sent = model.steady_stream((32, 32, 32, 63), 0, NORMAL)
+    expected = np.roll(sent, 3)
+    assert np.array_equal(received[0::2], expected[0::2])
+    assert np.array_equal(received[1::2], expected[1::2] & received[0::2])
+
+    # forcing + uses o+ only, forcing - uses o- only
+    received, _ = model.steady_stream((32, 32, 32, 63), 0, FORCE_PLUS)
+    assert np.array_equal(received, expected)
+    received, _ = model.steady_stream((32, 32, 32, 63), 0, FORCE_MINUS)
+    assert not received[1::2].any()
+    assert np.array_equal(received[0::2], expected[0::2])
+
+
+def test_loop_unrolled_dfe_cancels_a_post_cursor():
+    # A bit after a change reaches only 0.46 V or 0.54 V, so mid-level reads the previous bit.
+    # After a 1 the eye spans 0.54 to 0.70 V and after a 0 it spans 0.30 to 0.46 V.
+    model = Plant(step_corner(post_cursor=0.6))
+    received, sent = model.steady_stream((32,) * 4, 0, NORMAL)
+    assert latency_of(received, sent) == 4
+    received, sent = model.steady_stream((44, 20, 44, 20), 0, NORMAL)
+    assert latency_of(received, sent) == 3
+    # the same thresholds on the wrong slicers fail
+    received, sent = model.steady_stream((20, 44, 20, 44), 0, NORMAL)
+    assert latency_of(received, sent) is None
+
+
+def test_neighbour_pattern_repeats_every_127_bits():
+    model = Plant(characterise.synthetic())
+    values = model.steady_values(60)
+    positions = model.sample_positions(60, np.arange(254, 508))
+    again = model._periodic_value(positions)
+    assert np.allclose(values, again)
+    with pytest.raises(ValueError):
+        Plant(characterise.synthetic(), neighbour_phases=(40, 40))
+
+
+def test_crosstalk_reaches_the_samples():
+    corner = characterise.synthetic()
+    quiet = replace(corner, aggressors=mer.AggressorEdges(
+        rise=[np.zeros(32 * 25)] * 2, fall=[np.zeros(32 * 25)] * 2, level=0.7, residual_rms=0.0, spu=25))
+    difference = Plant(corner).steady_values(60) - Plant(quiet).steady_values(60)
+    assert 1e-3 < np.abs(difference).max() < 0.03
+
+
+# the closed loop
+
+def test_closed_loop_settles_to_the_steady_stream():
+    model = Plant(characterise.synthetic())
+    codes = ((30, 34, 31, 33), 60, NORMAL)
+    received = run(model, prbs_bytes(600, start=17), changes=[(0.0, *codes)])
+    bits = bits_of(received)
+    steady, _ = model.steady_stream(*codes)
+    # Line bit n carries pattern index n + 17. Sample k + 144 of the steady stream has the same
+    # phase as sample k and sees the same pattern index, neighbours included.
+    assert model.line_phase == 17
+    k = np.arange(len(bits) - 508, len(bits))
+    assert np.array_equal(bits[k], steady[(k + 144) % 254])
+    assert model.line_errors == 0 and model.line_locked
+
+
+def test_bit_order_d0_first():
+    model = Plant(characterise.synthetic())
+    for byte in prbs_bytes(40, start=5):
+        model.transmit(byte)
+    assert model.line_confirmed and model.line_errors == 0
+    assert np.array_equal(model.sent_bits(), np.resize(np.roll(PATTERN, -5), 320))
+
+    # the same bytes sent bit 7 first are no PRBS7
+    swapped = Plant(characterise.synthetic())
+    for byte in prbs_bytes(40, start=5):
+        swapped.transmit(int(f"{byte:08b}"[::-1], 2))
+    assert not swapped.line_confirmed
+
+    # one flipped bit in a confirmed line counts as a line error
+    flipped = Plant(characterise.synthetic())
+    words = prbs_bytes(40, start=5)
+    words[30] ^= 4
+    for byte in words:
+        flipped.transmit(byte)
+    assert flipped.line_errors == 1
+
+
+def test_dac_step_reads_wrong_early_and_right_late():
+    tau = 5e-9
+    model = Plant(step_corner(tau=tau))
+    words = prbs_bytes(1000)
+    # with e+ forced, code 63 reads every even bit 0 and code 32 reads the sent bits once settled
+    change = 60e-9
+    received = run(model, words, changes=[(0.0, (63, 32, 32, 32), 0, FORCE_PLUS),
+                                          (change, (32, 32, 32, 32), 0, FORCE_PLUS)])
+    steady, sent = model.steady_stream((32,) * 4, 0, FORCE_PLUS)
+    times = np.array([t for t, _ in received])
+    bits = bits_of(received)
+    word_index = np.arange(len(received))
+    early = word_index[(times > change + model.word_latency) & (times < change + model.word_latency + 0.3 * tau)]
+    late = word_index[times > change + model.word_latency + 25 * tau]
+    assert len(early) >= 2 and len(late) >= 20
+
+    # Until the reference has come down below the high level, even ones still read 0
+    def even_ones_missed(indices):
+        missed = 0
+        for w in indices:
+            k = 8 * w + np.arange(0, 8, 2)
+            missed += int(np.sum((np.roll(sent, 3)[k % 254] == 1) & (bits[k] == 0)))
+        return missed
+
+    assert even_ones_missed(early) > 0
+    assert even_ones_missed(late) == 0
+    k = 8 * late[0] + np.arange(8 * len(late))
+    assert np.array_equal(bits[k], steady[k % 254])
+
+
+def test_delay_step_reads_wrong_early_and_right_late():
+    settle = 6e-9
+    model = Plant(step_corner(first_instant=0.3, delay_settle=settle))
+    # from code 0 (latency 3) to code 40, 0.3 UI + 40 ps past the next UI (latency 2)
+    change = 60e-9
+    received = run(model, prbs_bytes(400), changes=[(change, (32,) * 4, 40, NORMAL)])
+    old, sent = model.steady_stream((32,) * 4, 0, NORMAL)
+    new, _ = model.steady_stream((32,) * 4, 40, NORMAL)
+    times = np.array([t for t, _ in received])
+    bits = bits_of(received)
+    word_index = np.arange(len(received))
+    # the instant ramps over the settling and passes the UI boundary a third of the way along
+    early = word_index[(times > change + model.word_latency) & (times < change + model.word_latency + 0.25 * settle)]
+    late = word_index[times > change + model.word_latency + settle + 1e-9]
+    assert len(early) >= 2
+    for w in early:
+        k = 8 * w + np.arange(8)
+        assert np.array_equal(bits[k], old[k % 254])
+    k = 8 * late[0] + np.arange(8 * len(late))
+    assert np.array_equal(bits[k], new[k % 254])
+
+    # rx_clk follows the instant, so the words come later by the delay change
+    spacing = np.diff(times)
+    assert spacing.min() > 0.5 * 8 * UI
+    assert times[late[-1]] - times[late[0]] == pytest.approx((late[-1] - late[0]) * 8 * UI, abs=1e-15)
+
+
+def test_large_delay_jump_keeps_rx_clk_rising():
+    model = Plant(step_corner())
+    received = run(model, prbs_bytes(300), changes=[(20e-9, (32,) * 4, 127, NORMAL), (60e-9, (32,) * 4, 0, NORMAL)])
+    spacing = np.diff([t for t, _ in received])
+    assert spacing.min() > 0.5 * 8 * UI
+
+
+def test_words_taken_back_come_again_under_the_new_codes():
+    words = prbs_bytes(400)
+    # one plant sees the change in time, the other computes ahead and takes back what it must
+    direct = Plant(characterise.synthetic())
+    received = run(direct, words, changes=[(100e-9, (30, 34, 31, 33), 70, NORMAL)])
+
+    ahead = Plant(characterise.synthetic())
+    ahead.transmit_many(words[:20])
+    taken = []
+    for cycle, pair in enumerate(zip(words[20::2], words[21::2])):
+        ahead.transmit_many(pair)
+        if cycle == 110:
+            kept = [word for word in taken if word[0] < 100e-9 + ahead.word_latency]
+            ahead.restore(taken[len(kept)][2])
+            taken = kept
+            ahead.change_codes(100e-9, (30, 34, 31, 33), 70, NORMAL)
+        ahead.advance((cycle + 8) * 1e-9)
+        taken += ahead.receive((cycle + 8) * 1e-9, saves=True)
+    common = min(len(taken), len(received))
+    assert common > 300 and received[common - 1][0] > 150e-9
+    assert [(t, b) for t, b, _ in taken[:common]] == received[:common]
+
+
+def test_asking_for_the_future_fails():
+    model = Plant(characterise.synthetic())
+    for byte in prbs_bytes(100):
+        model.transmit(byte)
+    model.advance(5e-9)
+    with pytest.raises(plant.CausalityError):
+        model.receive(20e-9)
+
+
+def test_code_change_before_a_taken_sample_fails():
+    model = Plant(characterise.synthetic())
+    for byte in prbs_bytes(100):
+        model.transmit(byte)
+    model.advance(20e-9)
+    model.receive(20e-9)
+    with pytest.raises(plant.CausalityError):
+        model.change_codes(10e-9, (1, 2, 3, 4), 5, NORMAL)
+
+
+def test_noise_is_seeded_and_off_by_default():
+    words = prbs_bytes(300)
+    quiet = bits_of(run(Plant(characterise.synthetic()), words))
+    first = bits_of(run(Plant(characterise.synthetic(), noise=0.05, seed=3), words))
+    second = bits_of(run(Plant(characterise.synthetic(), noise=0.05, seed=3), words))
+    assert np.array_equal(first, second)
+    assert not np.array_equal(first, quiet)
+
+
+# bad input
+
+@pytest.mark.parametrize("damage", ["dac", "instants", "edge", "json"])
+def test_garbled_characterisation_fails(tmp_path, damage):
+    corner = characterise.synthetic()
+    data = corner.to_dict()
+    if damage == "dac":
+        data["dac_map"] = data["dac_map"][:40]
+    elif damage == "instants":
+        data["even_instant"][5] = "x"
+    elif damage == "edge":
+        data["victim"]["rise_00"] = data["victim"]["rise_00"][:-3]
+    path = tmp_path / "plant.json"
+    text = json.dumps(data)
+    path.write_text(text[:len(text) // 2] if damage == "json" else text)
+    with pytest.raises(ValueError):
+        Plant(characterise.Characterisation.from_json(path))
+
+
+def test_bad_codes_fail():
+    model = Plant(characterise.synthetic())
+    with pytest.raises(ValueError):
+        model.steady_stream((32, 32, 32, 64), 0, NORMAL)
+    with pytest.raises(ValueError):
+        model.steady_stream((32, 32, 32, 32), 128, NORMAL)
+    with pytest.raises(ValueError):
+        model.steady_stream((32, 32, 32, 32), 0, 3)
+    with pytest.raises(ValueError):
+        model.transmit(256)
