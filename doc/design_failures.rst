@@ -109,3 +109,96 @@ Start-up in the edge characterisation
    where the deck is still settling from its operating point. The characterisation decks now idle
    for 32 bits and the fit starts 8 bits before the data. On the same run the residual fell to
    0.6 mV rms and the difference to 0.9 %.
+
+Characterisation
+----------------
+
+Edge fit residual of 19.8 mV
+   After the last bit the two inputs of mux_stage3 held different levels, so the line toggled while
+   the model held the last bit. The edge deck now holds the last bit on both inputs to the end.
+
+Line starting at the wrong level
+   mux_stage3 always passes the side that is holding, so its operating point settled low as often as
+   high, and ``.nodeset`` did not move it. An ``.ic`` on both latches at the first bits fixed it.
+
+Neighbour responses cut short
+   With a free window of 6 UI the neighbours' responses ended before the channel's flight time of
+   about 6 UI. They now have 4 UI of zero lead and are free to 10 UI.
+
+Free tails that blew up
+   With a final value and a tail of its own for each edge, predictions on bits that the fit never saw
+   were off by hundreds of mV. The four victim edges now share one signed swing and one tail, and
+   each neighbour's rise and fall share one held value. The tail shapes are held from the edge's end,
+   as the edge is.
+
+Singular least squares
+   The old decks drove the victim and one neighbour with PRBS9 at two shifts of one m-sequence, which
+   the joint solve can't separate. The edge deck uses PRBS9, PRBS11 and PRBS15, with a victim seed
+   that gives each edge type 15 to 16 times.
+
+Slicer step window too late at ff
+   A sweep window of 12 to 50 ps after the clock missed the e− slicer at ff, whose input lags the
+   source through 27 Ω into 200 fF. The window now opens at −10 ps.
+
+Coarser time step
+   A 2 ps maximum step moved clk_e by 1.45 ps and v(inp) by 0.55 mV rms on the same stretch, so every
+   deck stays at 1 ps.
+
+Logic
+-----
+
+Lock on a dead line
+   An all-zero stream passes the self-synchronising PRBS check with no errors, so "fewest errors"
+   picked a threshold above the eye. A lock point now qualifies only if a quarter to three quarters of
+   its bits are ones, and a seed of seven zeros is refused.
+
+Generator stopped by a change of order
+   Switching from PRBS31 to PRBS7 could leave seven zeros in the history and stop the generator. It
+   now reloads its seed when the order changes and when training starts.
+
+Margin scan after a register write
+   The generator also reloaded on every write of PRBS_CTRL, so clearing the error count moved the
+   transmitted pattern under the expected sequence that training had locked, and a margin scan after
+   such a write read 15 in every cell. Only a change of order reloads it now.
+
+Margin map written to the wrong cell
+   The map's row and column were read after they had already moved to the next point. They are now
+   registered with the count.
+
+Plant too slow
+   A Python plant answering every clock cycle cost about 10 CPU-s a training. It now answers every
+   32 cycles and at each code change, computing ahead and taking words back when a code changes,
+   and raises an error if it is ever asked for a sample beyond what it knows. A training costs about
+   4.5 CPU-s.
+
+Zero settle time
+   With settle 0 the trained codes move, but mostly because of the scan's own pipeline, not the DAC:
+   with the characterised settling (1.16 ns at tt) a wait of 4 word clocks already trains correctly.
+   The zero_settle case therefore also runs a plant that settles four times slower and checks that
+   4 word clocks move the codes while the default 64 does not.
+
+Model
+-----
+
+Line drifting to −1.24 V
+   Edges from the old decks ended 0.1 to 0.5 mV apart between rise and fall, which builds up over
+   2^18 bits of superposition. The model pulls each edge's end to one common swing over its second
+   half. The joint solve's edges already share one swing.
+
+Unstable estimates at 1e-12
+   With 2^15 bits a line the estimated heights on one synthetic corner spread from −9 to 113 mV. The
+   bench now runs 2^18 bits a line and weights each tail point by the samples beyond it.
+
+Precision of the error ratio
+   Computed as 1 − Φ, the error ratio of the zeros lost all precision below about 1e-16. It is
+   computed from the upper tail directly.
+
+Superposition too slow
+   The first model ran 2.7e3 bits a CPU second, mostly in histograms and tail fits. Trimming each
+   histogram to its occupied range, taking one slicer's bits at a time and fitting all tails in one
+   batch brought it to about 1.1e5.
+
+A planted slip that no row caught
+   A channel whose board capacitive coupling was entered a decade low raised FEXT to −22 dB but left
+   the eye width at 0.29 UI and the penalty at 34.6 mV at tt, inside both limits. The planted slip
+   now counts the section length twice in the mutual capacitance (−18 dB), which closes the eye.

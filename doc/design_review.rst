@@ -180,7 +180,9 @@ The logic and the model
        penalty mixes crosstalk with another victim pattern.
      - minor
      - The penalty holds the victim's coded sequence and replaces only the neighbours' lines.
-     - Now: the model bench's penalty, and its test in tests/test_model.py.
+     - Now: the model bench, whose quiet and switching histograms come from the same coded lines, and
+       test_zero_coupling_gives_zero_penalty in tests/test_model.py (zero coupling gives zero penalty
+       and a known 30 mV coupling its known penalty).
    * - 23
      - A fixed time-out either fails a healthy link when the dwell is raised or makes every time-out
        case cost millions of clocks.
