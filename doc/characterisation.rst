@@ -138,8 +138,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/dilinkscan.toml lane --corner tt`` (then ss and
-ff) on this revision. CPU times are ngspice's own, one thread a deck. The lane's total counts every
-child process, Verilator's build of dq_logic included.
+ff), run one corner at a time on the characterisation code of commit 6859947, with other
+simulations sharing the machine. The README gives the same decks' CPU times from the sign-off
+run. CPU times are ngspice's own, one thread a deck. The lane's total counts every child process,
+Verilator's build of dq_logic included.
 
 .. list-table::
    :header-rows: 1
