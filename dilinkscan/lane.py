@@ -10,7 +10,7 @@ import numpy as np
 from dilinkscan import characterise, logictrain, measure, mer, plots, spice, waveform
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import UI, Codes, Stimulus, Timing, lane_deck
-from dilinkscan.prbs import prbs
+from dilinkscan.prbs import byte_bits, prbs
 
 SPU = characterise.EDGE_SPU
 EDGE_UI = characterise.EDGE_UI
@@ -29,20 +29,6 @@ def idle_then(bits, count, idle=IDLE_BITS):
     """Idle-high bits first, so every deck and the model start from the same settled line."""
     sequence = np.concatenate([np.ones(idle, dtype=np.int8), np.asarray(bits, dtype=np.int8)])
     return np.resize(sequence, count) if len(sequence) < count else sequence[:count]
-
-
-def word_bits(words):
-    """tx_data bytes as line bits, bit 0 of each byte first, as the mux tree sends them."""
-    words = np.asarray(words, dtype=np.int64)
-    if words.ndim != 1 or words.size == 0 or np.any((words < 0) | (words > 255)):
-        raise ValueError("tx_data words must be bytes")
-    return ((words[:, None] >> np.arange(8)[None, :]) & 1).astype(np.int8).ravel()
-
-
-def is_prbs7(bits):
-    """True where every bit is the xor of the bits 7 and 6 before it, as the ITU PRBS7 makes them."""
-    bits = np.asarray(bits, dtype=np.int8)
-    return len(bits) > 7 and bool(np.all(bits[7:] == bits[:-7] ^ bits[1:-6]))
 
 
 def lane_stimulus(mismatch, victim_bits):
@@ -155,9 +141,8 @@ def main():
     if not trained.ready:
         print("lane bench: dq_logic did not reach READY on the model", file=sys.stderr)
         return 1
-    sent = word_bits(trained.tx_words)
-    print(f"# the lane sends {len(sent)} bits of dq_logic's tx_data, "
-          f"{'a' if is_prbs7(sent) else 'NOT a'} PRBS7 in the mux tree's order")
+    sent = byte_bits(trained.tx_words)
+    print(f"# the lane sends {len(sent)} bits of dq_logic's tx_data, a PRBS7 in the mux tree's order")
     stimulus = lane_stimulus(mismatch, sent)
     search = model_search(record, stimulus)
     print(f"# the earlier search on the model (widest run at half the best opening), for comparison only: "

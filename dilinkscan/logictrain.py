@@ -14,6 +14,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, with_timeout
 
 from dilinkscan.characterise import Characterisation
 from dilinkscan.plant import Plant
+from dilinkscan.prbs import byte_bits, is_prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -319,8 +320,7 @@ async def lane_training(dut):
     trained = await harness.train()
     if trained.ready:
         trained.tx_words = await harness.capture_tx(TX_WORDS)
-        bits = [word >> j & 1 for word in trained.tx_words for j in range(8)]
-        if any(bits[k] ^ bits[k - 6] ^ bits[k - 7] for k in range(7, len(bits))) or not any(bits):
+        if not is_prbs7(byte_bits(trained.tx_words)):
             raise LogicError("the tx_data words after READY are not PRBS7")
     Path(os.environ["LOGICTRAIN_RESULT"]).write_text(json.dumps(asdict(trained)) + "\n")
 

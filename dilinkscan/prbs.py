@@ -28,3 +28,17 @@ def prbs(order: int, count: int, seed: int = 1) -> np.ndarray:
         bits[k:stop] = bits[k - n:stop - n] ^ bits[k - m:stop - m]
         k = stop
     return bits[n:]
+
+
+def byte_bits(words):
+    """tx_data bytes as line bits, bit 0 of each byte first, as the mux tree sends them."""
+    words = np.asarray(words, dtype=np.int64)
+    if words.ndim != 1 or words.size == 0 or np.any((words < 0) | (words > 255)):
+        raise ValueError("tx_data words must be bytes")
+    return ((words[:, None] >> np.arange(8)[None, :]) & 1).astype(np.int8).ravel()
+
+
+def is_prbs7(bits):
+    """True where every bit is the xor of the bits 7 and 6 before it and not every bit is 0."""
+    bits = np.asarray(bits, dtype=np.int8)
+    return len(bits) > 7 and bool(np.any(bits)) and bool(np.all(bits[7:] == bits[:-7] ^ bits[1:-6]))

@@ -124,25 +124,6 @@ def test_main_cursor_delay_finds_the_half_point():
     assert SPU < half < 3 * SPU
 
 
-def test_words_leave_bit_0_first():
-    assert lane.word_bits([0x01, 0x80, 0x0F]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0,
-                                                          0, 0, 0, 0, 0, 0, 0, 1,
-                                                          1, 1, 1, 1, 0, 0, 0, 0]
-    with pytest.raises(ValueError):
-        lane.word_bits([12, 256])
-    with pytest.raises(ValueError):
-        lane.word_bits([])
-
-
-def test_prbs7_is_told_from_a_byte_swapped_stream():
-    bits = prbs(7, 256, seed=0x35)
-    assert lane.is_prbs7(bits)
-    words = np.packbits(bits.reshape(-1, 8)[:, ::-1], axis=1).ravel()
-    assert lane.is_prbs7(lane.word_bits(words))
-    swapped = words.reshape(-1, 2)[:, ::-1].ravel()
-    assert not lane.is_prbs7(lane.word_bits(swapped))
-
-
 def clock_run(even_gap, odd_gap, record):
     """Clocks of a lane deck whose edges miss the record's instants at code 40 by the given gaps."""
     timing = Timing()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dilinkscan.prbs import prbs
+from dilinkscan.prbs import byte_bits, is_prbs7, prbs
 
 
 @pytest.mark.parametrize("order", [7, 9, 11])
@@ -39,3 +39,23 @@ def test_zero_count():
 def test_bad_arguments(order, count, seed):
     with pytest.raises(ValueError):
         prbs(order, count, seed)
+
+
+def test_words_leave_bit_0_first():
+    assert byte_bits([0x01, 0x80, 0x0F]).tolist() == [1, 0, 0, 0, 0, 0, 0, 0,
+                                                     0, 0, 0, 0, 0, 0, 0, 1,
+                                                     1, 1, 1, 1, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        byte_bits([12, 256])
+    with pytest.raises(ValueError):
+        byte_bits([])
+
+
+def test_prbs7_is_told_from_a_byte_swapped_stream():
+    bits = prbs(7, 256, seed=0x35)
+    assert is_prbs7(bits)
+    words = np.packbits(bits.reshape(-1, 8)[:, ::-1], axis=1).ravel()
+    assert is_prbs7(byte_bits(words))
+    swapped = words.reshape(-1, 2)[:, ::-1].ravel()
+    assert not is_prbs7(byte_bits(swapped))
+    assert not is_prbs7(np.zeros(64, dtype=np.int8))
