@@ -591,7 +591,6 @@ def characterise(corner, folder, mismatch=None):
         (clock_pin_deck(corner, mismatch, codes, timing, PIN_STOP, clocks, "pin.txt"), folder / "pin", "pin",
          ["pin.txt"]),
     ]
-    started = len(spice.CPU_SECONDS)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         runs = [pool.submit(spice.run, *job) for job in jobs]
         logs = [run.result() for run in runs[2:]]
@@ -599,7 +598,7 @@ def characterise(corner, folder, mismatch=None):
         runs[0].result()
         runs[1].result()
         arrivals = sweep.result()
-    cpu = dict(list(spice.CPU_SECONDS.items())[started:])
+    cpu = {name: seconds for name, seconds in spice.CPU_SECONDS.items() if Path(name).is_relative_to(folder)}
 
     # slicers and DAC
     slicers = analyse_slicers(waveform.read_wrdata(folder / "slicers" / "slicers.txt"), corner)
