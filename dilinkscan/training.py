@@ -38,6 +38,7 @@ CAUSES = {
     11: "retrain_closed",
     12: "final_timeout",
     13: "final_errors",
+    14: "zq_no_code",
 }
 CAUSE = {name: code for code, name in CAUSES.items()}
 
@@ -120,6 +121,30 @@ def widest_run(open_flags, bounded):
                     best = (start, stop)
             start = None
     return best
+
+
+def threshold_search(closed):
+    """The middle of the open range of one threshold, or None when no coarse code is open.
+
+    A coarse pass every fourth code finds the widest open run, and each of its edges is then
+    searched code by code, because the coarse pitch alone would leave the middle up to two
+    codes off.
+    """
+    coarse = [not closed(code) for code in COARSE_THRESHOLDS]
+    run = widest_run(coarse, bounded=False)
+    if run is None:
+        return None
+
+    low, high = 4 * run[0], 4 * run[1]
+    code = low - 1
+    while code >= 0 and not closed(code):
+        low = code
+        code -= 1
+    code = high + 1
+    while code < THRESHOLD_CODES and not closed(code):
+        high = code
+        code += 1
+    return (low + high) >> 1
 
 
 def expected_from_seed(seed_bits, start, count):
@@ -247,21 +272,10 @@ class Trainer:
                 self.record(step, thr, self.dly, mode, errors)
                 return errors > 0
 
-            coarse = [not closed(code) for code in COARSE_THRESHOLDS]
-            run = widest_run(coarse, bounded=False)
-            if run is None:
+            code = threshold_search(closed)
+            if code is None:
                 raise Failed(CAUSE[step + "_closed"], slicer)
-
-            low, high = 4 * run[0], 4 * run[1]
-            code = low - 1
-            while code >= 0 and not closed(code):
-                low = code
-                code -= 1
-            code = high + 1
-            while code < THRESHOLD_CODES and not closed(code):
-                high = code
-                code += 1
-            self.thr[slicer] = (low + high) >> 1
+            self.thr[slicer] = code
 
     def centre_delay(self):
         result = self.result
@@ -356,3 +370,105 @@ def margin_map(oracle, result, slicer, settings=None):
             errors[row, column] = trainer.counted_errors(
                 received, trainer.shifted(result.shift), slicer)
     return errors
+
+
+# ZQ calibration
+
+# Replicas in the order the step calibrates them (zq_sel 0 to 3), each with the top of its search.
+# The driver legs' replicas count half units, so that the nearer of two bracketing driver codes can
+# be chosen; the termination and the slew replica count whole units.
+ZQ_REPLICAS = ("pull_up", "termination", "pull_down", "slew")
+ZQ_TOP = {"pull_up": 95, "termination": 255, "pull_down": 95, "slew": 31}
+DRIVER_UNITS = 47
+
+
+@dataclass
+class ZqResult:
+    zpu_units: int
+    ztt: int
+    zpd_units: int
+    slew_units: int
+    comparisons: int
+    boundaries: dict
+
+    @property
+    def zpu(self):
+        return driver_code(self.zpu_units)
+
+    @property
+    def zpd(self):
+        return driver_code(self.zpd_units)
+
+
+def driver_code(units):
+    """Driver segment bits for a unit count: bits 0 to 2 in binary, then 8-unit segments from bit 3 up."""
+    if not 0 <= units <= DRIVER_UNITS:
+        raise ValueError(f"{units} units outside the driver's 0 to {DRIVER_UNITS}")
+    return (units & 7) | (((1 << (units >> 3)) - 1) << 3)
+
+
+def replica_code(replica, code):
+    """The replica's code inputs for a search code: (segment bits, half-unit bit)."""
+    if replica in ("pull_up", "pull_down"):
+        return driver_code(code >> 1), code & 1
+    return code, 0
+
+
+def zq_boundary(strong, top):
+    """Smallest code in 0..top at which strong(code) holds, by bisection, or None.
+
+    Both ends are tried first, so a replica that is strong at code 0 or still weak at its top
+    code fails at once instead of walking to its end.
+    """
+    if strong(0) or not strong(top):
+        return None
+    weak, enough = 0, top
+    while enough - weak > 1:
+        middle = (weak + enough) >> 1
+        if strong(middle):
+            enough = middle
+        else:
+            weak = middle
+    return enough
+
+
+def zq_calibrate(compare, start_point=lambda: None):
+    """dq_logic's ZQ step on a comparator, compare(replica, code, zpu_units, swap) -> strong.
+
+    Each replica is searched twice, with the comparator's inputs straight and swapped, and the
+    two boundaries are averaged, which cancels the comparator's own offset to first order. A
+    replica with no boundary raises Failed with cause zq_no_code.
+    """
+    boundaries = {}
+    count = 0
+    units = {}
+    for replica in ZQ_REPLICAS:
+        found = []
+        for swap in (0, 1):
+            def strong(code):
+                nonlocal count
+                start_point()
+                count += 1
+                return bool(compare(replica, code, units.get("pull_up"), swap))
+
+            boundary = zq_boundary(strong, ZQ_TOP[replica])
+            if boundary is None:
+                raise Failed(CAUSE["zq_no_code"])
+            found.append(boundary)
+        boundaries[replica] = tuple(found)
+        if replica in ("pull_up", "pull_down"):
+            # half units: the nearer whole unit to the boundary's estimate, half a step below the mean
+            units[replica] = min((found[0] + found[1] + 1) >> 2, DRIVER_UNITS)
+        else:
+            units[replica] = (found[0] + found[1]) >> 1
+    return ZqResult(units["pull_up"], units["termination"], units["pull_down"], units["slew"], count, boundaries)
+
+
+# Slew setting from the transistor-only replica's count: more units to reach the 240 ohm means
+# slower transistors, so a stronger pre-driver. The register holds these limits from reset.
+SLEW_LIMITS = (14, 18, 22)
+
+
+def slew_setting(units):
+    """Pre-driver setting 0 to 3 for the slew replica's unit count."""
+    return sum(units >= limit for limit in SLEW_LIMITS)
