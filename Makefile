@@ -4,7 +4,7 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps lane wck channel unit test signoff bench eye fixtures clean rtl logic
+.PHONY: deps lane wck channel unit test signoff bench eye fixtures clean rtl logic crossings wire2
 
 deps: build/.deps
 
@@ -54,6 +54,15 @@ rtl:
 # dq_logic's closed-loop cases, reset test and planted slip, in build/logic
 logic: deps
 	SIGNOFF_DIR=build/logic $(PYTHON) -m dilinkscan.logicbench
+
+# every block bench once at the crossings that the specification's ranges allow, into doc/crossings.rst
+crossings: deps
+	$(PYTHON) -m dilinkscan.sweeps crossings
+
+# every bench at every corner with the delay line's wire loads as estimated and doubled, into doc/wire2.rst;
+# the lane and model take about 17 and 9 CPU-min a corner, so the whole sweep is near 200 CPU-min
+wire2: deps
+	$(PYTHON) -m dilinkscan.sweeps wire2
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

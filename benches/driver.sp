@@ -3,8 +3,12 @@ POD driver: impedance over pad voltage and edge rate into the line
 .include circuits/driver.sp
 .include circuits/pad.sp
 
-* gear: at ff the trapezoidal method stops on a timestep too small
-.option method=gear
+* itl1 and rshunt: at ss and 0 C the operating point needs more than 100
+* iterations, and at 0 C it only converges with 10 Gohm on each node
+* (70 pA at VDD, far below any current that the bench measures)
+* The transient runs trapezoidal with a 0.5 ps step. With gear it stopped on a
+* timestep too small at several settings and corners.
+.option itl1=2000 rshunt=1e10
 
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
@@ -28,17 +32,22 @@ Vzpu5 zpu5 0 {vdd*(floor(zpu_code/8)>=3)}
 Vzpu6 zpu6 0 {vdd*(floor(zpu_code/8)>=4)}
 Vzpu7 zpu7 0 {vdd*(floor(zpu_code/8)>=5)}
 
+* pre-driver setting 0 to 3 (sr1 the high bit), 1 at tt
+.param slew=1
+Vsr0 sr0 0 {vdd*(floor(slew/1)%2)}
+Vsr1 sr1 0 {vdd*(floor(slew/2)%2)}
+
 * static driver for the impedance sweeps
 Vstatic_q static_q 0 0
 Vforce force 0 0.45
 Xstatic static_q zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 force vddq vdd 0 driver
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 sr0 sr1 force vddq vdd 0 driver
 
 * switching driver into a pad, a 50 ohm line and the far-end termination
 Vdata data_source 0 pulse(0 {vdd} 100p 15p 15p 785p 1600p)
 Rdata data_source data 50
 Xdriver data zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 pad vddq vdd 0 driver
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 sr0 sr1 pad vddq vdd 0 driver
 Xpad pad 0 pad
 Tline pad 0 far 0 z0=50 td=150p
 Xfar_pad far 0 pad
@@ -71,7 +80,7 @@ echo "rpu_min_ohm = $&rpu_min"
 echo "rpu_max_ohm = $&rpu_max"
 
 * edges at the pad, 20-80 % of the step that leaves the driver
-tran 0.5p 3400p
+tran 0.5p 2700p 0 0.5p
 meas tran low_before find v(pad) at=1680p
 meas tran high_after find v(pad) at=1800p
 meas tran high_before find v(pad) at=2480p

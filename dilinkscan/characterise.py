@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import measure, mer, spice, waveform, wck
+from dilinkscan import measure, mer, spice, training, waveform, wck, zq
 from dilinkscan.lanedeck import (BENCH_CELLS, EDGE, UI, Codes, Stimulus, Timing, bench_reference, clock_pin_deck,
                                  clock_source, edge_deck, mismatch_parameters)
 from dilinkscan.prbs import prbs
@@ -36,6 +36,11 @@ class Characterisation:
     samples at even_instant[code] + 2k UI. odd_instant[code] is the clk_o instant that follows it,
     about one UI later. Both include the mean sampling delay of their two slicers, and
     sampling_delay keeps each slicer's own.
+
+    zq, when present, holds the ZQ cell's margin tables in volts, positive where the replica is
+    stronger than its target: one a search code for pull_up (96), termination (256) and slew (32),
+    one a search code for each pull-up unit count 0 to 47 for pull_down, and the reference
+    voltage of each replica in reference_v.
     """
 
     corner: str
@@ -54,6 +59,7 @@ class Characterisation:
     delay_settle: float
     source: str = ""
     extra: dict = field(default_factory=dict)
+    zq: dict | None = None
 
     def __post_init__(self):
         self.validate()
@@ -100,6 +106,34 @@ class Characterisation:
         for name in ("dac_settle_tau", "delay_settle"):
             if not np.isfinite(getattr(self, name)) or getattr(self, name) <= 0:
                 raise ValueError(f"{name} {getattr(self, name)} is not positive")
+        if self.zq is not None:
+            self.zq = self._checked_zq(self.zq)
+
+    @staticmethod
+    def _checked_zq(tables):
+        if not isinstance(tables, dict):
+            raise ValueError("ZQ tables are not a record of replicas")
+        codes = {replica: training.ZQ_TOP[replica] + 1 for replica in training.ZQ_REPLICAS}
+        shapes = dict(codes, pull_down=(training.DRIVER_UNITS + 1, codes["pull_down"]))
+        checked = {}
+        for replica in training.ZQ_REPLICAS:
+            try:
+                margins = np.asarray(tables[replica], dtype=float)
+            except KeyError:
+                raise ValueError(f"ZQ tables hold no {replica} table") from None
+            except (TypeError, ValueError):
+                raise ValueError(f"ZQ {replica} table is not numbers") from None
+            if margins.shape != np.empty(shapes[replica]).shape or not np.all(np.isfinite(margins)):
+                raise ValueError(f"ZQ {replica} table of shape {margins.shape} is not {shapes[replica]} finite margins")
+            checked[replica] = margins
+        reference = tables.get("reference_v")
+        try:
+            checked["reference_v"] = {replica: float(reference[replica]) for replica in training.ZQ_REPLICAS}
+        except (KeyError, TypeError, ValueError):
+            raise ValueError("ZQ tables lack a reference voltage for every replica") from None
+        if not all(np.isfinite(list(checked["reference_v"].values()))):
+            raise ValueError("a ZQ reference voltage is not finite")
+        return checked
 
     def resampled(self, spu):
         """A copy with edges at fewer samples a UI; spu must divide the present one."""
@@ -127,6 +161,10 @@ class Characterisation:
             "even_instant": _list(self.even_instant), "odd_instant": _list(self.odd_instant),
             "delay_settle": self.delay_settle, "extra": self.extra,
         })
+        if self.zq is not None:
+            data["zq"] = {replica: np.asarray(self.zq[replica], dtype=float).tolist()
+                          for replica in training.ZQ_REPLICAS}
+            data["zq"]["reference_v"] = dict(self.zq["reference_v"])
         return data
 
     def to_json(self, path, generated=None):
@@ -153,7 +191,7 @@ class Characterisation:
                        even_instant=np.array(data["even_instant"], dtype=float),
                        odd_instant=np.array(data["odd_instant"], dtype=float),
                        delay_settle=float(data["delay_settle"]), source=str(data.get("source", "")),
-                       extra=dict(data.get("extra", {})))
+                       extra=dict(data.get("extra", {})), zq=data.get("zq"))
         except (KeyError, TypeError) as error:
             raise ValueError(f"characterisation record incomplete or garbled: {error!r}") from None
 
@@ -200,11 +238,36 @@ def synthetic(corner="tt", spu=25, edge_ui=32):
     delays = np.array([3.1e-12, 2.6e-12, 3.4e-12, 2.9e-12])
     even = 0.35 * UI + 0.5 * (delays[0] + delays[1]) + 1.5e-12 * np.arange(DELAY_CODES)
     odd = even + UI + 0.4e-12 + 0.5 * (delays[2] + delays[3] - delays[0] - delays[1])
+
+    # ZQ replicas as ideal conductances against their targets. The legs are mostly resistor and
+    # move less with the corner than the transistor-only slew replica. A replica of n units at
+    # its target balances a divider whose reference sits at `ratio` of VDDQ.
+    leg, transistor = {"ss": (0.80, 0.76), "ff": (1.18, 1.30)}.get(corner, (1.0, 1.0))
+    half_units = np.arange(96) / 2
+
+    def margins(units, target, ratio=0.5):
+        conductance = units / target
+        return vddq * (conductance / (1 + conductance) - ratio)
+
+    pull_up_target = 24.3 / leg
+    pull_down = []
+    for zpu_units in range(48):
+        # the pull-down replica pulls against a pull-up copy at zpu_units, and 40 ohm against
+        # 60 ohm balances at 0.4 VDDQ
+        pull_up = zpu_units / pull_up_target
+        pulled = 1.5 * half_units / (23.6 / leg)
+        node = np.divide(pull_up, pull_up + pulled, out=np.zeros_like(pulled), where=pull_up + pulled > 0)
+        pull_down.append(vddq * (0.4 - node))
+    zq = {"pull_up": margins(half_units, pull_up_target), "termination": margins(np.arange(256), 96.4 / leg),
+          "pull_down": np.array(pull_down), "slew": margins(np.arange(32), 15.6 / transistor),
+          "reference_v": {"pull_up": 0.5 * vddq, "termination": 0.5 * vddq, "pull_down": 0.4 * vddq,
+                          "slew": 0.5 * vddq}}
+
     return Characterisation(
         corner=corner, vdd=vddq, vddq=vddq, ui=UI, spu=spu, victim=victim, aggressors=aggressors,
         offsets=np.array([-0.031, 0.006, -0.009, 0.013]), sampling_delay=delays, dac_map=dac_map,
         dac_settle_tau=1.2e-9, even_instant=even, odd_instant=odd, delay_settle=0.6e-9,
-        source="synthetic: closed-form edges, no simulation")
+        source="synthetic: closed-form edges and ZQ replicas, no simulation", zq=zq)
 
 
 DAC_STEP = (16, 48)
@@ -506,7 +569,12 @@ PIN_CODE = 64
 # the WCK receiver starts from mid-level, and 20 cycles bring clk_e within 0.05 ps of where it stays
 PIN_STOP = 2.5e-9
 WCK_CODE_STEP = 8
-NOMINAL_CODES = dict(zpd=0b00111000, zpu=0b00111000, ztt=96)
+
+
+def zq_codes(calibrated):
+    """The lane's driver, termination and slew codes from a ZQ result."""
+    return dict(zpd=calibrated.zpd, zpu=calibrated.zpu, ztt=calibrated.ztt,
+                slew=training.slew_setting(calibrated.slew_units))
 
 
 def edge_stimulus(mismatch):
@@ -579,7 +647,11 @@ def characterise(corner, folder, mismatch=None):
     folder = Path(folder)
     mismatch = slicer_mismatch() if mismatch is None else mismatch
     timing = Timing()
-    codes = Codes(threshold=(32, 32, 32, 32), delay=PIN_CODE, **NOMINAL_CODES)
+
+    # ZQ first, because the edges belong to the driver and termination codes that it finds
+    tables = zq.replica_tables(corner, folder / "zq")
+    calibrated = training.zq_calibrate(training.table_compare(tables))
+    codes = Codes(threshold=(32, 32, 32, 32), delay=PIN_CODE, **zq_codes(calibrated))
     stimulus = edge_stimulus(mismatch)
     edge_stop = timing.launch(stimulus.bits + EDGE_TAIL_UI) + 2 * UI
     clocks = ["v(clk_e)", "v(clk_o)"]
@@ -626,4 +698,8 @@ def characterise(corner, folder, mismatch=None):
         even_instant=even, odd_instant=odd, delay_settle=settle, source=f"characterise() at {corner['corner']}",
         extra={"cpu_seconds": {Path(name).name: seconds for name, seconds in cpu.items()},
                "wck_codes": wck_codes(), "pin_clk_e": pin_e, "pin_clk_o": pin_o,
-               "slicer_references": [slicers[name]["reference"] for name in SLICER_NODES]})
+               "slicer_references": [slicers[name]["reference"] for name in SLICER_NODES],
+               "zq_units": {"pull_up": calibrated.zpu_units, "termination": calibrated.ztt,
+                            "pull_down": calibrated.zpd_units, "slew": calibrated.slew_units},
+               "codes": {"zpd": codes.zpd, "zpu": codes.zpu, "ztt": codes.ztt, "slew": codes.slew}},
+        zq=tables)

@@ -133,7 +133,7 @@ def main():
         print(f"# ngspice CPU time of characterisation deck {name}: {seconds:.0f} s")
 
     # the logic trains on the model
-    trained = logictrain.train(record, folder / "logic")
+    trained = logictrain.train(record, folder / "logic", zq_bypass=False)
     print(f"# dq_logic {'READY' if trained.ready else 'FAILED'} (cause {trained.cause}) after {trained.training_bits} "
           f"bits of training: delay {trained.dly_code}, thresholds "
           f"{' '.join(str(code) for code in trained.thr_codes)} (e+ e- o+ o-)")
@@ -147,7 +147,15 @@ def main():
     search = model_search(record, stimulus)
     print(f"# the earlier search on the model (widest run at half the best opening), for comparison only: "
           f"delay {search.delay_code}, thresholds {' '.join(str(code) for code in search.threshold_codes)}")
-    codes = Codes(threshold=tuple(trained.thr_codes), delay=int(trained.dly_code), **characterise.NOMINAL_CODES)
+    found = {"zpd": trained.zpd, "zpu": trained.zpu, "ztt": trained.ztt, "slew": trained.slew}
+    print(f"# dq_logic's ZQ codes: zpd {found['zpd']:08b}, zpu {found['zpu']:08b}, ztt {found['ztt']}, "
+          f"slew setting {found['slew']}")
+    # the edges were characterised with the reference rule's ZQ codes, so the logic must agree with it
+    if found != record.extra["codes"]:
+        print(f"lane bench: dq_logic's ZQ codes {found} differ from the characterisation's "
+              f"{record.extra['codes']}", file=sys.stderr)
+        return 1
+    codes = Codes(threshold=tuple(trained.thr_codes), delay=int(trained.dly_code), **found)
 
     # the transistor lane
     spice.run(*deck_job(corner, "lane", stimulus, codes, timing))

@@ -21,6 +21,7 @@ class Codes:
     zpd: int = 0
     zpu: int = 0
     ztt: int = 0
+    slew: int = 0
 
 
 @dataclass
@@ -168,6 +169,9 @@ def _head(title, corner, cells):
     lines = [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {spice.circuit(name)}" for name in cells]
     lines += [f".include {spice.circuit('channel')}", BENCH_CELLS]
+    # The operating point at ff can end in NaN without it (termination at its ZQ code, 79); 10 Gohm
+    # a node is 70 pA at VDD, far below any current that the decks measure
+    lines += [".option rshunt=1e10", ""]
     lines += [
         "* supplies: IP rails apart from bench rails, so energy counts the IP alone",
         "Vdd_ip vdd 0 {vdd}",
@@ -181,7 +185,7 @@ def _head(title, corner, cells):
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
     lines = [
-        f"Xdriver q {code_nodes(codes.zpd, 8)} {code_nodes(codes.zpu, 8)} pad_tx vddq vdd 0 driver",
+        f"Xdriver q {code_nodes(codes.zpd, 8)} {code_nodes(codes.zpu, 8)} {code_nodes(codes.slew, 2)} pad_tx vddq vdd 0 driver",
         "Xpad_tx pad_tx 0 pad",
         "",
         "* neighbours and WCK, bench drivers",

@@ -22,6 +22,7 @@ GROUPS = {
     "phases": tuple(f"start_phase_{step}" for step in range(8)),
     "crossing": ("crossing_worst_phase",),
     "ports": ("bus_inversion", "line_prbs"),
+    "zq": ("zq_tt", "zq_ss", "zq_ff", "zq_comparator_offset", "zq_no_code", "zq_unit_steps"),
 }
 CASES = tuple(case for group in GROUPS.values() for case in group)
 FAULT = ROOT / "tests" / "faults" / "logic_deser_order.patch"
@@ -84,6 +85,11 @@ def main(argv=None):
     started = time.time()
 
     spent = [cpu_seconds()]
+
+    # The ZQ cases take their corner's synthetic tables where a fixture holds none, and say so
+    for fixture in sorted(arguments.cases.glob("plant_*.json")):
+        if "zq" not in json.loads(fixture.read_text()):
+            print(f"# {fixture.name} holds no ZQ tables, so the ZQ cases run on synthetic ones", flush=True)
 
     def verdict(name, passed, message):
         nonlocal failures, ran

@@ -10,11 +10,13 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, with_timeout
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.utils import get_sim_time
 
 from dilinkscan.characterise import Characterisation
 from dilinkscan.plant import Plant
 from dilinkscan.prbs import byte_bits, is_prbs7
+from dilinkscan.training import ZQ_REPLICAS
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -33,6 +35,10 @@ CYCLE = 1000
 TX_LATENCY = (SLOTS + 2) * CYCLE
 WORD_LATENCY = 2.5e-9
 ORIGIN = FIRST_EDGE + TX_LATENCY
+# The ZQ comparator's latch takes its new decision this long after zq_clk rises, late in the
+# shortest high phase, so that a logic reading it early reads the previous decision.
+ZQ_RESOLVE = 7500
+ZQ_HIGH_MIN = 8000
 
 # registers
 CTRL, STATUS, ENABLES, SETTLE, DWELL, LOCK_DWELL, FINAL_LENGTH, ZQ_CODES = range(0, 0x20, 4)
@@ -42,6 +48,7 @@ THR_CODES, DLY_CODE, THR_OVERRIDE, DLY_OVERRIDE, PRBS_CTRL, ERROR_COUNT, TRAIN_T
 LOCK_RESULT, DELAY_RESULT = 0x5C, 0x60
 POINTS = (0x64, 0x68, 0x6C, 0x70)
 MAP = 0x80
+ZQ_SETTLE, SLEW_LIMITS, ZQ_APPLIED, ZQ_UNITS, ZQ_BOUNDS_0, ZQ_BOUNDS_1 = range(0x100, 0x118, 4)
 START, MANUAL, ZQ_BYPASS, SCAN_START = 1, 2, 4, 16
 READY_STATE, FAILED_STATE = 8, 9
 STEPS = ("enable", "zq", "lock", "threshold", "delay", "retrain", "final")
@@ -51,8 +58,9 @@ RELOAD_WORDS = 200
 
 # every output of dq_logic with its width
 OUTPUTS = {"rx_word": 16, "tx_data": 8, "thr_code0": 6, "thr_code1": 6, "thr_code2": 6, "thr_code3": 6,
-           "dly_code": 7, "dfe_mode": 2, "zpd": 8, "zpu": 8, "ztt": 8, "tx_en": 1, "rx_en": 1, "term_en": 1,
-           "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
+           "dly_code": 7, "dfe_mode": 2, "zpd": 8, "zpu": 8, "ztt": 8, "slew": 2, "zq_rpu": 8, "zq_rpu_half": 1,
+           "zq_rtt": 8, "zq_rpd": 8, "zq_rpd_half": 1, "zq_rsl": 5, "zq_sel": 2, "zq_swap": 1, "zq_clk": 1,
+           "tx_en": 1, "rx_en": 1, "term_en": 1, "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
            "dbi_n_out": 1, "dbi_data_out": 8}
 # far more word clocks than any training at the reset settle and dwell takes
 TRAINING_LIMIT = 400_000
@@ -72,6 +80,25 @@ class Trained:
     tx_words: list = field(default_factory=list)
     line_slips: int = 0
     status: int = 0
+    zpd: int | None = None
+    zpu: int | None = None
+    ztt: int | None = None
+    slew: int | None = None
+
+
+def driver_units(code):
+    """Units of a driver leg's code, its bits weighing 1, 2, 4 and then 8 each."""
+    return (code & 7) + 8 * bin(code >> 3).count("1")
+
+
+@dataclass
+class Comparison:
+    """One comparator clock as the ZQ cell saw it."""
+    replica: str
+    code: int
+    zpu_units: int
+    swap: int
+    strong: bool
 
 
 # the cocotb side
@@ -95,6 +122,7 @@ class Harness:
         self.done = cocotb.triggers.Event()
         self.started_at = 0
         self.problem = None
+        self.comparisons = []
 
     @staticmethod
     def edge(cycle):
@@ -118,8 +146,10 @@ class Harness:
         self.consumed = (snapshot >> 96) & 0xFFFF_FFFF
         self.origin = FIRST_EDGE + CYCLE // 2 * self.consumed + TX_LATENCY
         dut.rx_schedule.value = (snapshot & 0xFFFF_FFFF) + 2 << (SLOTS * 56)
+        dut.zq_cmp.value = 0
         await RisingEdge(dut.clk_word)
         cocotb.start_soon(self._serve())
+        cocotb.start_soon(self._comparator())
         await self._release()
 
     async def _release(self):
@@ -146,6 +176,44 @@ class Harness:
             self.problem = error
             self.done.set()
             raise
+
+    async def _comparator(self):
+        """The ZQ cell's comparator on the plant's margin tables, latched from each zq_clk edge."""
+        dut = self.dut
+        try:
+            while True:
+                await RisingEdge(dut.zq_clk)
+                rose = get_sim_time("ps")
+                pins = self._zq_pins()
+                strong = self.plant.zq_strong(*pins)
+                self.comparisons.append(Comparison(*pins, strong))
+                await Timer(ZQ_RESOLVE, "ps")
+                dut.zq_cmp.value = int(strong)
+                await FallingEdge(dut.zq_clk)
+                # a reset may cut the high phase short
+                if not dut.rst_n.value:
+                    continue
+                if get_sim_time("ps") - rose < ZQ_HIGH_MIN:
+                    raise LogicError(f"zq_clk high for {get_sim_time('ps') - rose} ps")
+                if self._zq_pins() != pins:
+                    raise LogicError("the ZQ codes moved while zq_clk was high")
+        except Exception as error:
+            self.problem = error
+            self.done.set()
+            raise
+
+    def _zq_pins(self):
+        """(replica, search code, pull-up units, swap) on the ZQ cell's pins; every other replica must be off."""
+        dut = self.dut
+        codes = {"pull_up": 2 * driver_units(dut.zq_rpu.value.to_unsigned()) + int(dut.zq_rpu_half.value),
+                 "termination": dut.zq_rtt.value.to_unsigned(),
+                 "pull_down": 2 * driver_units(dut.zq_rpd.value.to_unsigned()) + int(dut.zq_rpd_half.value),
+                 "slew": dut.zq_rsl.value.to_unsigned()}
+        replica = ZQ_REPLICAS[dut.zq_sel.value.to_unsigned()]
+        driven = [name for name, code in codes.items() if code and name != replica]
+        if driven:
+            raise LogicError(f"replicas {driven} driven while zq_sel selects {replica}")
+        return replica, codes[replica], driver_units(dut.zpu.value.to_unsigned()), int(dut.zq_swap.value)
 
     def _service(self):
         snapshot = self.dut.snapshot.value.to_unsigned()
@@ -248,11 +316,13 @@ class Harness:
     # training
 
     async def configure(self, settle=None, dwell=None, lock_dwell=None, final_length=None, timeouts=None,
-                        zq_bypass=True):
+                        zq_bypass=True, zq_settle=None, slew_limits=None):
         for address, value in ((SETTLE, settle), (DWELL, dwell), (LOCK_DWELL, lock_dwell),
-                               (FINAL_LENGTH, final_length)):
+                               (FINAL_LENGTH, final_length), (ZQ_SETTLE, zq_settle)):
             if value is not None:
                 await self.write(address, value)
+        if slew_limits is not None:
+            await self.write(SLEW_LIMITS, sum(int(limit) << (8 * k) for k, limit in enumerate(slew_limits)))
         for step, value in (timeouts or {}).items():
             await self.write(TIMEOUT[step], value)
         await self.write(CTRL, ZQ_BYPASS if zq_bypass else 0)
@@ -262,7 +332,13 @@ class Harness:
         self.done.clear()
         self.ready = self.failed = False
         self.started_at = self.plant.line_bits
+        self.comparisons = []
         await self.write(CTRL, START | (ZQ_BYPASS if zq_bypass else 0))
+        # ready and failed of an earlier run reach the snapshot until three clocks after the write
+        for _ in range(4):
+            await RisingEdge(self.dut.clk_word)
+        if not self.problem:
+            self.done.clear()
         try:
             await with_timeout(self.done.wait(), limit, "ns")
         except cocotb.triggers.SimTimeoutError:
@@ -276,9 +352,24 @@ class Harness:
         thr = await self.read(THR_CODES)
         dly = await self.read(DLY_CODE)
         time = await self.read(TRAIN_TIME)
+        applied = await self.read(ZQ_APPLIED)
         return Trained(ready=(status & 0xF) == READY_STATE and bool(status >> 4 & 1), cause=status >> 8 & 0xF,
                        thr_codes=tuple(thr >> (8 * s) & 63 for s in range(4)), dly_code=dly & 127,
-                       training_bits=16 * time, line_slips=len(self.line_slips()), status=status)
+                       training_bits=16 * time, line_slips=len(self.line_slips()), status=status,
+                       zpd=applied & 0xFF, zpu=applied >> 8 & 0xFF, ztt=applied >> 16 & 0xFF, slew=applied >> 24 & 3)
+
+    async def zq_result(self):
+        """Units and boundaries of the last ZQ run, and which replicas it found."""
+        units = await self.read(ZQ_UNITS)
+        first, second = await self.read(ZQ_BOUNDS_0), await self.read(ZQ_BOUNDS_1)
+        status = await self.read(STATUS)
+        return {"units": {"pull_up": units & 63, "termination": units >> 16 & 255, "pull_down": units >> 8 & 63,
+                          "slew": units >> 24 & 31},
+                "boundaries": {"pull_up": (first & 127, first >> 8 & 127),
+                               "termination": (first >> 16 & 255, first >> 24 & 255),
+                               "pull_down": (second & 127, second >> 8 & 127),
+                               "slew": (second >> 16 & 31, second >> 24 & 31)},
+                "found": tuple(ZQ_REPLICAS[k] for k in range(4) if status >> (20 + k) & 1)}
 
     def line_slips(self, after_words=RELOAD_WORDS):
         """Line bits where the transmitted PRBS7 broke off, later than the reload that starts training."""
@@ -313,11 +404,12 @@ class Harness:
 async def lane_training(dut):
     """Train from reset on the characterisation in LOGICTRAIN_PLANT and write the outcome."""
     options = json.loads(os.environ.get("LOGICTRAIN_OPTIONS", "{}"))
+    zq_bypass = options.pop("zq_bypass", True)
     harness = Harness(dut, Characterisation.from_json(os.environ["LOGICTRAIN_PLANT"]),
-                      rx_phase=options.pop("rx_phase", 0.0))
+                      rx_phase=options.pop("rx_phase", 0.0), zq_offset=options.pop("zq_offset", 0.0))
     await harness.start()
-    await harness.configure(**options)
-    trained = await harness.train()
+    await harness.configure(zq_bypass=zq_bypass, **options)
+    trained = await harness.train(zq_bypass=zq_bypass)
     if trained.ready:
         trained.tx_words = await harness.capture_tx(TX_WORDS)
         if not is_prbs7(byte_bits(trained.tx_words)):
@@ -436,7 +528,13 @@ def read_results(path, testcases):
 
 
 def train(characterisation, folder, **options):
-    """Build dq_logic in folder, train it round a plant of the characterisation, return Trained."""
+    """Build dq_logic in folder, train it round a plant of the characterisation, return Trained.
+
+    Training calibrates ZQ on the characterisation's ZQ tables when zq_bypass=False is among
+    the options, and otherwise takes the codes held in ZQ_CODES.
+    """
+    if not options.get("zq_bypass", True) and characterisation.zq is None:
+        raise LogicError("ZQ calibration asked for on a characterisation without ZQ tables")
     folder = Path(folder)
     build_dir = folder / "verilator"
     if not (build_dir / "dq_bench").exists():

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from dilinkscan.prbs import prbs
+from dilinkscan.training import DRIVER_UNITS, ZQ_REPLICAS, ZQ_TOP, table_compare
 
 PATTERN = prbs(7, 127)
 PATTERN_BITS = 127
@@ -47,7 +48,8 @@ class Plant:
     reaches rx_data word_latency after its last sample.
     """
 
-    def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9):
+    def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9,
+                 zq_offset=0.0):
         c = characterisation
         self.characterisation = c
         self.ui = float(c.ui)
@@ -61,6 +63,10 @@ class Plant:
                 or any(int(p) % PATTERN_BITS == 0 for p in neighbour_phases):
             raise ValueError(f"neighbour phases {neighbour_phases} must be two different phases other than 0")
         self.neighbour_phases = tuple(int(p) % PATTERN_BITS for p in neighbour_phases)
+        self.zq_offset = float(zq_offset)
+        if not math.isfinite(self.zq_offset):
+            raise ValueError(f"ZQ comparator offset {zq_offset} is not a number")
+        self.zq_tables = c.zq
 
         self._load_edges(c)
         self.offsets = np.asarray(c.offsets, dtype=float)
@@ -261,6 +267,20 @@ class Plant:
             state = after_one[k] if state else after_zero[k]
             received.append(state)
         return np.array(received, dtype=np.int8), SENT.copy()
+
+    # the ZQ cell
+
+    def zq_strong(self, replica, code, zpu_units=None, swap=0):
+        """The ZQ comparator's latched decision: the replica at this search code is stronger than
+        its target. The pull-down replica pulls against a pull-up copy of zpu_units units."""
+        if self.zq_tables is None:
+            raise ValueError(f"the characterisation at {self.characterisation.corner} holds no ZQ tables")
+        if replica not in ZQ_REPLICAS or not 0 <= int(code) <= ZQ_TOP[replica] or swap not in (0, 1):
+            raise ValueError(f"no ZQ comparison of {replica} at code {code} with swap {swap}")
+        if replica == "pull_down" and (zpu_units is None or not 0 <= int(zpu_units) <= DRIVER_UNITS):
+            raise ValueError(f"pull-down replica against a pull-up copy of {zpu_units} units")
+        compare = table_compare(self.zq_tables, self.zq_offset)
+        return bool(compare(replica, int(code), None if zpu_units is None else int(zpu_units), swap))
 
     # the closed loop
 

@@ -42,7 +42,8 @@ CAUSES = {
 }
 CAUSE = {name: code for code, name in CAUSES.items()}
 
-TIMEOUTS = {"enable": 4, "zq": 8, "lock": 264, "threshold": 104, "delay": 264, "retrain": 104,
+# ZQ counts comparisons, 70 at most in a healthy run
+TIMEOUTS = {"enable": 4, "zq": 80, "lock": 264, "threshold": 104, "delay": 264, "retrain": 104,
             "final": 2}
 
 
@@ -55,6 +56,7 @@ class Settings:
     zq_bypass: bool = True
     timeouts: dict = field(default_factory=lambda: dict(TIMEOUTS))
     seed_phase: int = 0
+    slew_limits: tuple = field(default_factory=lambda: SLEW_LIMITS)
 
     def check(self):
         # Shorter windows would make open or closed depend on where the RTL's window falls
@@ -64,6 +66,8 @@ class Settings:
             raise ValueError(f"lock dwell {self.lock_dwell} outside 1 to 4095 words")
         if set(self.timeouts) != set(STEPS):
             raise ValueError(f"time-outs must name exactly the steps {STEPS}")
+        if len(self.slew_limits) != 3 or not all(0 <= int(limit) <= ZQ_TOP["slew"] for limit in self.slew_limits):
+            raise ValueError(f"slew limits {self.slew_limits} are not three counts 0 to {ZQ_TOP['slew']}")
 
 
 @dataclass
@@ -94,6 +98,11 @@ class Result:
     expected: np.ndarray | None = None
     point_counts: dict = field(default_factory=lambda: {step: 0 for step in STEPS})
     points: list = field(default_factory=list)
+    zq: "ZqResult | None" = None
+    zpd: int | None = None
+    zpu: int | None = None
+    ztt: int | None = None
+    slew: int | None = None
 
     @property
     def cause_name(self):
@@ -211,8 +220,14 @@ class Trainer:
     def zq(self):
         if self.settings.zq_bypass:
             return
-        while True:
-            self.start_point("zq")
+        compare = getattr(self.oracle, "zq_strong", None)
+        if compare is None:
+            raise ValueError("the oracle has no ZQ comparator, so ZQ can't run unbypassed")
+        found = zq_calibrate(compare, lambda: self.start_point("zq"))
+        result = self.result
+        result.zq = found
+        result.zpd, result.zpu, result.ztt = found.zpd, found.zpu, found.ztt
+        result.slew = slew_setting(found.slew_units, self.settings.slew_limits)
 
     def lock(self):
         best = None
@@ -469,6 +484,23 @@ def zq_calibrate(compare, start_point=lambda: None):
 SLEW_LIMITS = (14, 18, 22)
 
 
-def slew_setting(units):
+def slew_setting(units, limits=SLEW_LIMITS):
     """Pre-driver setting 0 to 3 for the slew replica's unit count."""
-    return sum(units >= limit for limit in SLEW_LIMITS)
+    return sum(units >= limit for limit in limits)
+
+
+def table_compare(tables, offset=0.0):
+    """compare() for zq_calibrate from the plant's ZQ margin tables and a comparator offset in volts.
+
+    A margin is the replica side's voltage above its reference, signed so that strong means
+    positive; swapping the inputs turns the offset's sign.
+    """
+    def compare(replica, code, zpu_units, swap):
+        margins = tables[replica]
+        if replica == "pull_down":
+            if zpu_units is None:
+                raise ValueError("the pull-down replica is compared only after the pull-up step")
+            margins = margins[zpu_units]
+        return margins[code] + (-offset if swap else offset) > 0
+
+    return compare

@@ -23,12 +23,37 @@ No operating point at ff
    transmission-gate latches instead, which have no floating node.
 
 Driver transient abort at ff
-   The driver bench stopped with "timestep too small" at ff. The bench runs with ``method=gear``.
+   The driver bench stopped with "timestep too small" at ff. The bench ran with ``method=gear``.
+   With the slew settings gear stopped the same way at several settings and corners, and at ss and
+   0 °C the operating point failed outright. The bench now runs trapezoidal with a 0.5 ps step,
+   ``itl1=2000`` and 10 GΩ on each node (``rshunt``, 70 pA at VDD).
 
 Pad edges too fast
    With 70 % of each leg in its resistor, the leg current changes only near the gate threshold,
    which compressed the pad edge to 10 to 12 ps. Stacked pre-driver devices slow the gate edges,
-   giving 17 ps at tt. At ff the falling edge is still 14.4 ps, under the 15 ps floor.
+   giving 17 ps at tt. At ff the falling edge was still 14.4 ps, under the 15 ps floor, and at ss
+   24.7 ps, a spread of 1.72 to 1 that no fixed pre-driver fits into 15 to 25 ps. The pre-driver's
+   supply-side stack now has two switched pairs (sr0 adds w fins, sr1 4w), and the logic picks the
+   setting from the ZQ cell's transistor-only replica: 0 at ff, 1 at tt, 3 at ss.
+
+ZQ calibration
+--------------
+
+Comparator offset left in the codes
+   With the slicer alone as the comparator, one seed at ss read about 50 mV off. Averaging the
+   straight and swapped searches in code space then left the pull-down three units strong (34.3 Ω),
+   because the code-to-voltage slope differs on the two sides of the balance. A preamplifier with a
+   gain of about 5 in front of the slicer shrinks the offset against the replica's step, and every
+   seed at ss now lands on the nominal codes.
+
+Floating pull-down node
+   With both the pull-down replica and its pull-up copy off, the internal node that the comparator
+   reads had no DC path. A 1 MΩ bleed to vss holds it, which draws 0.04 % of the current at balance.
+
+Lane operating point at ff
+   The clock pin deck at ff, with the termination at its ZQ code of 79, ended its operating point
+   in NaN ("timestep too small" at the initial time point), while code 96 converged. The lane's decks
+   now carry 10 GΩ on each node (``rshunt``), which converges at every corner.
 
 Receiver
 --------

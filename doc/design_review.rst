@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was
 changed. No requirement was eased. The plan for the logic and the model had a second review of its own
-before they were built (rows 17 to 23), and a reading of the plan and the specification added three
-more cases (rows A to C), found by reading alone, with nothing simulated.
+before they were built (rows 17 to 23), and so did the plan for every corner and the doubled wire
+loads (rows 24 to 31). A reading of the plan and the specification added three more cases (rows A to
+C), found by reading alone, with nothing simulated.
 
 The last column says what covers each finding in the project today. "Waits" means that the part that
 carries the test is not built yet, and the item stands in signoff/pending until it is. The logic cases
@@ -38,17 +39,20 @@ The plan
      - The lane's four slicers carry fixed-seed delvtrand offsets (12 mV sigma on every device) plus
        25 mV on the even + input device, and the model uses each slicer's own measured offset.
        The slicer bench trains by the logic's rule from a Python reference.
-     - Now: the lane bench with offsets, the offset-sign cases in tests/test_mer.py, and the logic case
-       rtl_matches_reference, which holds the RTL's codes to the reference rule. Waits: the slicer
-       residual bench.
+     - Now: the lane bench with offsets, the offset-sign cases in tests/test_mer.py, the logic case
+       rtl_matches_reference, which holds the RTL's codes to the reference rule, and the slicer bench,
+       which trains 8 seeds of slicer and DAC on transistors by training.threshold_search, the rule
+       that the logic bench holds the RTL to (row slicer_residual).
    * - 3
      - At ss a leg that is half resistor moves by about 29 %, so one fixed code can't hold ±10 %.
      - serious
      - Binary-weighted driver and termination segments that a ZQ calibration block trims, and a ZQ
        step in the sequencer.
-     - Waits for zq_calibration and the logic. The lane runs a fixed nominal code at every corner for now.
-       Project rows hold the driver and termination within ±10 % at tt from 0.2 V to VDDQ, and their
-       benches print the drift at that code at ss and ff.
+     - Now: the zq bench at every corner, which calibrates 8 comparator seeds by the logic's rule and
+       holds the driver and termination within ±10 % from 0.2 V to VDDQ with each seed's codes (rows
+       driver_pulldown_*, driver_pullup_* and termination_*), and the logic cases zq_no_code (the
+       240 Ω missing, so ZQ can't converge) and zq_tt, zq_ss and zq_ff. The lane runs the codes that
+       dq_logic's ZQ step finds on the model of the ZQ loop.
    * - 4
      - Thresholds trained 40 mV off centre still pass 127 noiseless bits and read a full eye height.
      - serious
@@ -193,6 +197,86 @@ The logic and the model
        cause, not by a time-out), and timeout_enable to timeout_final, each ending FAILED with its own
        cause.
 
+Every corner and the doubled wire loads
+---------------------------------------
+
+The plan for ZQ calibration, the slicer bench, the crossings, the driver's edge and the wire-doubled
+rows had a third review before they were built (rows 24 to 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At ss the nominal pull-down spans 47.1 to 52.6 Ω from 0.2 V to VDDQ, 11.7 % of a 20 % window.
+       Matched at one point near VDDQ/2, the leg sits 8 % high at the pad's top before any error, and
+       a whole-unit step of 3.3 % with the comparator's residual takes it past 44 Ω.
+     - serious
+     - Each replica balances where its leg's R(V) is centred at ss, the driver replicas carry a
+       half-unit segment so that the nearer of two bracketing codes is chosen, and the budget is
+       written down in doc/zq.rst.
+     - Now: the zq bench over 8 seeds at every corner, its codes fed into the driver's and
+       termination's sweeps (rows driver_pulldown_*, driver_pullup_*, termination_*), and the same
+       bench at the four crossings in doc/crossings.rst.
+   * - 25
+     - The slicer's outputs return to zero while its clock is low, so a flop in clk_word reads 0 and
+       the ZQ loop walks to its end. A null taken with both inputs shorted misses the clock kick on a
+       reference behind 56 kΩ.
+     - serious
+     - An SR latch on the comparator's outputs inside zq_calibration, a slow comparator clock from the
+       logic (8 ns high), zq_cmp through two synchroniser flops. The offset is cancelled in the
+       configuration of use by searching each replica with the inputs straight and swapped.
+     - Now: zq.forced_reads (row zq_forced_reads, 0 at every corner), which reads the latch after the
+       clock's high phase with each replica forced 5 % strong and 5 % weak, every seed and both swap
+       states, and the final impedance of every seed in the zq bench.
+   * - 26
+     - Slew control from the ZQ code can't see transistor speed, because the legs are 70 % resistor.
+     - serious
+     - A resistor-free replica (pmos_rvt units against the off-die 240 Ω) gives a transistor-only
+       count within the ZQ step, and the logic maps it to the pre-driver's strength setting.
+     - Now: the zq bench's edges with each seed's setting at every corner (rows driver_rise_* and
+       driver_fall_*), and at the crossings with rscale and cscale moved, in doc/crossings.rst.
+   * - 27
+     - The lane and model at wire 2 would double both benches, and a slicer or ZQ bench that trains
+       by transient waits the DAC's settling at every code, 30 to 400 CPU-min a corner.
+     - serious
+     - The lane and model at wire 2 come from `make wire2`, recorded in doc/wire2.rst. The slicer and
+       ZQ benches evaluate each code from an operating point with the code applied and run their seeds
+       as parallel instances in one deck.
+     - Now: each bench prints its CPU time (slicer about 80 s, zq about 140 s a corner), and CI's
+       total in the README.
+   * - 28
+     - The FIFO's write clock is missing from an SDC that names only clk_word and clk_ser, so the
+       crossing is never timed.
+     - serious
+     - A 500 ps clock on the FIFO's write side, declared asynchronous, with set_max_delay
+       -datapath_only on the FIFO's paths, and the count of unconstrained endpoints printed.
+     - Waits for the logic's flow.
+   * - 29
+     - A ZQ counter stepping zpd as a binary number is not monotonic, since 0000_1111 is 15 units and
+       0001_0000 only 8.
+     - minor
+     - The logic counts units and encodes them as the driver's segments weigh them.
+     - Now: the logic case zq_unit_steps, which steps every unit count from 0 to 47 and checks the code
+       and a conductance that rises by exactly one unit a step.
+   * - 30
+     - Midpoint training leaves up to 1 LSB, and a trip ramp of ±75 mV centred on ref misses a seed
+       beyond about 2.5 sigma.
+     - minor
+     - The trip point is searched around the DC eye's middle, not around ref, and the bench prints
+       the quantisation.
+     - Now: the slicer bench over its 8 seeds (row slicer_residual).
+   * - 31
+     - A 1/6-scale pull-down replica needs 3.33 fins a unit, about 3 % of fixed error.
+     - minor
+     - Replica scales that land on whole fins.
+     - Now: zq_calibration's replicas (reasons beside the devices) and the zq bench.
+
 Cases from a reading of the plan
 --------------------------------
 
@@ -227,5 +311,8 @@ Cases from a reading of the plan
      - The ZQ comparator is a slicer with no offset trim. With 17 mV sigma on its input pair, a 240 Ω
        replica against the 240 Ω resistor reads about 10 % off at one sigma.
      - serious
-     - Null the comparator's offset before calibration by shorting its inputs and trimming its reference.
-     - Waits for zq_calibration: the ZQ bench with 12 mV mismatch over fixed seeds.
+     - Cancel the comparator's offset in the configuration of use: each replica is searched with the
+       comparator's inputs straight and swapped, and the two boundaries are averaged. A null taken
+       with shorted inputs would miss the clock kick on the reference (finding 25).
+     - Now: the zq bench with 12 mV sigma on every comparator device over 8 fixed seeds, and the logic
+       case zq_comparator_offset (±15 mV on the plant's comparator moves no code by more than one unit).

@@ -3,9 +3,10 @@ Training logic
 
 dq_logic is the digital half of the DQ bit. It serialises 16-bit words from the 1 GHz word clock
 into bytes for the mux tree, brings the received bytes from the WCK side into the logic's own
-clocks, and trains the four slicer thresholds and the WCK delay code on a PRBS7 pattern. Software
-talks to it through a small APB register block, which also holds the driver and termination codes,
-the enables and the margin scan's map.
+clocks, calibrates the driver, the termination and the driver's slew against the ZQ cell, and trains
+the four slicer thresholds and the WCK delay code on a PRBS7 pattern. Software talks to it through a
+small APB register block, which also holds fallback driver and termination codes, the enables and
+the margin scan's map.
 
 The logic has three clock domains. clk_word (1 GHz) and clk_ser (2 GHz) come from one source with
 their rising edges aligned. rx_clk is the WCK-side word clock (clk_e divided by 4, 2 GHz) and its
@@ -86,7 +87,47 @@ decisions (d_even) and the odd bits are clk_o decisions (d_odd).
      - out
      - 3 × 8
      - clk_word
-     - driver pull-down, pull-up and termination segments, held in ZQ_CODES
+     - driver pull-down, pull-up and termination codes, from ZQ calibration or from ZQ_CODES
+   * - slew
+     - out
+     - 2
+     - clk_word
+     - driver pre-driver setting (sr1 in bit 1), 3 the strongest and fastest
+   * - zq_rpu, zq_rpu_half
+     - out
+     - 8, 1
+     - clk_word
+     - ZQ cell's pull-up replica, segments as zpu plus a half-unit leg
+   * - zq_rtt
+     - out
+     - 8
+     - clk_word
+     - ZQ cell's termination replica
+   * - zq_rpd, zq_rpd_half
+     - out
+     - 8, 1
+     - clk_word
+     - ZQ cell's pull-down replica, segments as zpd plus a half-unit leg
+   * - zq_rsl
+     - out
+     - 5
+     - clk_word
+     - ZQ cell's slew replica, binary units 1 to 16
+   * - zq_sel
+     - out
+     - 2
+     - clk_word
+     - replica under comparison: 0 pull-up, 1 termination, 2 pull-down, 3 slew
+   * - zq_swap
+     - out
+     - 1
+     - clk_word
+     - comparator inputs crossed, outputs crossed back
+   * - zq_clk
+     - out
+     - 1
+     - clk_word
+     - ZQ comparator clock, one rising edge a comparison, 8 ns high
    * - tx_en, rx_en, term_en, wck_en
      - out
      - 4 × 1
@@ -96,7 +137,8 @@ decisions (d_even) and the odd bits are clk_o decisions (d_odd).
      - in
      - 1
      - async
-     - ZQ comparator, taken through two synchroniser flops
+     - ZQ comparator, 1 when the selected replica is stronger than its target, latched in the cell
+       until the next rising edge of zq_clk and taken through two synchroniser flops
    * - ready
      - out
      - 1
@@ -178,7 +220,7 @@ with 1 to act and always read 0.
      - STATUS
      - ro
      - [3:0] state, [4] ready, [5] failed, [11:8] cause, [12] zq_bypassed, [13] scan_done,
-       [14] rx_running, [15] zq_cmp, [17:16] failed_slicer, [19:18] shift
+       [14] rx_running, [15] zq_cmp, [17:16] failed_slicer, [19:18] shift, [23:20] zq_found
      - 0
    * - 0x08
      - ENABLES
@@ -208,8 +250,9 @@ with 1 to act and always read 0.
    * - 0x1C
      - ZQ_CODES
      - rw
-     - [7:0] zpd, [15:8] zpu, [23:16] ztt
-     - 0x0060_3838
+     - [7:0] zpd, [15:8] zpu, [23:16] ztt, [25:24] slew, used while ZQ is bypassed or has not
+       found them
+     - 0x0160_3838
    * - 0x20
      - TIMEOUT_ENABLE
      - rw
@@ -218,8 +261,8 @@ with 1 to act and always read 0.
    * - 0x24
      - TIMEOUT_ZQ
      - rw
-     - [8:0] scan points
-     - 8
+     - [8:0] comparisons
+     - 80
    * - 0x28
      - TIMEOUT_LOCK
      - rw
@@ -316,6 +359,38 @@ with 1 to act and always read 0.
      - margin map, MAP_n holds threshold row n / 2 and delay columns 8 (n mod 2) to
        8 (n mod 2) + 7, column j in bits [4j+3:4j]
      - 0
+   * - 0x100
+     - ZQ_SETTLE
+     - rw
+     - [11:0] word clocks from a replica code change to the rising edge of zq_clk
+     - 64
+   * - 0x104
+     - SLEW_LIMITS
+     - rw
+     - [4:0], [12:8], [20:16] slew units at which the setting reaches 1, 2 and 3
+     - 0x0016_120E
+   * - 0x108
+     - ZQ_APPLIED
+     - ro
+     - codes on the outputs: [7:0] zpd, [15:8] zpu, [23:16] ztt, [25:24] slew
+     - 0x0160_3838
+   * - 0x10C
+     - ZQ_UNITS
+     - ro
+     - last run's results: [5:0] pull-up units, [13:8] pull-down units, [23:16] termination
+       code, [28:24] slew units
+     - 0
+   * - 0x110
+     - ZQ_BOUNDS_0
+     - ro
+     - boundaries straight and swapped: pull-up [6:0] and [14:8], termination [23:16] and
+       [31:24]
+     - 0
+   * - 0x114
+     - ZQ_BOUNDS_1
+     - ro
+     - boundaries straight and swapped: pull-down [6:0] and [14:8], slew [20:16] and [28:24]
+     - 0
 
 The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
 threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
@@ -326,6 +401,7 @@ STATUS.state takes these values: 0 idle, 1 enable and settle, 2 ZQ calibration, 
 10 margin scan. STATUS.shift is the one-UI shift that delay centring applied to the expected
 sequence, as a 2-bit signed number (1 for a sequence advanced by one bit, 3 for one delayed by one
 bit). STATUS.failed_slicer names the slicer (0 e+, 1 e−, 2 o+, 3 o−) whose eye was found closed.
+STATUS.zq_found has one bit a replica in zq_sel order, set when the last run found its code.
 
 Writing CTRL.start while no training runs starts one from the enable step, clears the cause,
 STATUS.shift and the point counts, and restarts TRAIN_TIME. CTRL.scan_start is taken only in
@@ -356,10 +432,10 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 1
      - 4
    * - ZQ calibration
-     - skipped while CTRL.zq_bypass is set (STATUS.zq_bypassed tells), otherwise it has no ZQ
-       block to wait for and runs into its time-out
-     - 0
-     - 8
+     - one comparison a point over the four replicas, or skipped while CTRL.zq_bypass is set
+       (STATUS.zq_bypassed tells)
+     - 70
+     - 80
    * - PRBS lock
      - 256 points of the coarse grid, then four seed attempts
      - 260
@@ -382,7 +458,82 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 2
 
 With the reset values a run without a shift takes about 76,500 word clocks (77 µs), two thirds of it in
-PRBS lock. TRAIN_TIME holds the figure of the last run.
+PRBS lock, and ZQ calibration adds about 5,500 when it runs. TRAIN_TIME holds the figure of the last
+run.
+
+ZQ calibration
+~~~~~~~~~~~~~~
+
+The ZQ cell holds a replica of each driver leg and of the termination, and a slew replica built of
+transistors alone. Its comparator, a slicer with an SR latch on its outputs, holds the selected
+replica against the off-die 240 Ω resistor and reads 1 on zq_cmp when the replica is stronger than
+its target, that is when its resistance is below the target. The pull-down replica pulls against a
+copy of the pull-up leg set by zpu instead, so the step calibrates the replicas in zq_sel order
+(pull-up, termination, pull-down, slew) and puts the pull-up code on zpu before the pull-down
+search starts. Only the selected replica is driven, and the others get code 0.
+
+Each replica is searched for its boundary, the smallest search code at which it reads strong. Code 0
+and the top code are compared first. A replica that reads strong at 0 or weak at its top has no
+code, and the step ends at once in FAILED with zq_no_code instead of walking to the end of its
+range. Otherwise a bisection between the two ends finds the boundary. Every replica is searched
+twice, with the comparator's inputs straight and then crossed (zq_swap, with the outputs crossed
+back so that zq_cmp keeps its meaning), and the mean of the two boundaries cancels the comparator's
+own offset to first order. The difference of the two boundaries is twice the offset in codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 16 30 32
+
+   * - Replica
+     - zq_sel
+     - Search codes
+     - Pins at search code c
+     - Result from boundaries b0 and b1
+   * - pull-up
+     - 0
+     - 0 to 95
+     - zq_rpu for c / 2 units, zq_rpu_half = c mod 2
+     - (b0 + b1 + 1) / 4 units, rounded down, on zpu
+   * - termination
+     - 1
+     - 0 to 255
+     - zq_rtt = c
+     - (b0 + b1) / 2, rounded down, on ztt
+   * - pull-down
+     - 2
+     - 0 to 95
+     - zq_rpd for c / 2 units, zq_rpd_half = c mod 2
+     - (b0 + b1 + 1) / 4 units, rounded down, on zpd
+   * - slew
+     - 3
+     - 0 to 31
+     - zq_rsl = c
+     - (b0 + b1) / 2 units, rounded down, to the slew setting
+
+The driver replicas count half units so that the nearer of the two whole-unit codes around the
+boundary is chosen. Boundaries of 48 and 50 (24.5 units) give 24, and 51 and 52 (25.75 units) give
+26. The driver legs weigh their bits 1, 2 and 4 and then 8 for each of bits 3 to 7, so the logic
+keeps a unit count and encodes it: the count modulo 8 in bits 0 to 2 and one 8-unit segment for
+each further 8 units, filling from bit 3. 24 units is 0011_1000 and 47 units is 1111_1111. The
+count is never stepped as a binary number, because 0000_1111 (15 units) would be followed by
+0001_0000 (8 units).
+
+A slow corner needs more slew units to reach the 240 Ω, and a stronger pre-driver. The slew
+setting is the number of SLEW_LIMITS fields at or below the slew count, so with the reset limits
+of 14, 18 and 22 units a count of 16 gives setting 1 and a count of 22 or more gives 3.
+
+Each comparison is one scan point. The sequencer sets the codes, zq_clk rises ZQ_SETTLE word clocks
+later and stays high for 8 word clocks (8 ns). The latch holds its result from the comparator's
+resolution until the next rising edge, so the first synchroniser flop takes zq_cmp one word clock
+after zq_clk has fallen, when even a slow resolution is over. A comparison therefore lasts
+ZQ_SETTLE + 15 word clocks. A healthy run takes 68 to 70 comparisons (18 or fewer for each driver
+replica, 20 for the termination and 14 for the slew replica), and TIMEOUT_ZQ counts comparisons.
+
+While CTRL.zq_bypass is set, zpd, zpu, ztt and slew come from ZQ_CODES. Otherwise each comes from
+the last run as soon as that run has found its replica, and from ZQ_CODES until then, so a run
+that bypassed ZQ or failed before a replica leaves that code at the register's value.
+STATUS.zq_found tells which codes are calibrated, ZQ_APPLIED reads the codes on the outputs,
+ZQ_UNITS the unit counts and ZQ_BOUNDS_0 and ZQ_BOUNDS_1 the boundaries.
 
 Counting
 ~~~~~~~~
@@ -469,7 +620,7 @@ they were, dfe_mode may still force a slicer, and failed is set with the cause i
      - rx_clk never started the receive FIFO
    * - 2
      - zq_timeout
-     - ZQ calibration ran out of points
+     - ZQ calibration ran out of comparisons
    * - 3
      - lock_timeout
      - PRBS lock ran out of points
@@ -503,6 +654,10 @@ they were, dfe_mode may still force a slicer, and failed is set with the cause i
    * - 13
      - final_errors
      - the final check counted errors
+   * - 14
+     - zq_no_code
+     - a ZQ replica read strong at code 0 or weak at its top code, the first replica whose
+       STATUS.zq_found bit is clear
 
 Margin scan
 -----------
@@ -548,7 +703,10 @@ dilinkscan.training.train(oracle, settings) runs the same steps on an oracle tha
 settled 254-bit receive pattern of one point, and returns the end state, the cause, the codes,
 the lock point and its count, the delay run, the shift, the latency at lock and at the end, and
 every scan point with its count. It makes the same decisions at the same points in the same
-order, so the RTL and the reference must agree on all of these.
+order, so the RTL and the reference must agree on all of these. Unless Settings.zq_bypass is set,
+it first runs training.zq_calibrate on the oracle's ZQ comparator, zq_strong(replica, code,
+zpu_units, swap), which the plant answers from the characterisation's ZQ tables with an optional
+comparator offset, and the result carries the ZQ codes.
 
 Two things are exact only under conditions. The lock count is exact when LOCK_DWELL is a multiple
 of 127, as it is from reset. The seed attempts read the received bits where the RTL's words happen
@@ -563,6 +721,14 @@ Verification
 ``verilator --lint-only -Wall`` with three waivers, each commented in the source (unused APB
 address and data bits, and generator and checker outputs left open). It compiles with
 ``iverilog -g2012`` without messages. ``yosys`` (read_slang, then ``synth -top dq_logic``) maps it
-to 10,085 generic cells, 2,004 of them flip-flops and 1,024 of those in the margin map, and the
-target fails if any latch is left. The reference has its own tests in tests/test_training.py.
-The logic has not been through the OpenROAD flow yet.
+to 11,127 generic cells, 2,184 of them flip-flops and 1,024 of those in the margin map, and the
+target fails if any latch is left. The ZQ step added 1,025 of those cells and 180 of the
+flip-flops. The reference has its own tests in tests/test_training.py.
+
+The logic bench holds the ZQ step to the reference comparison by comparison on each corner's ZQ
+tables and then trains to READY. It also runs the step with a comparator offset of +15 mV and of
+−15 mV, where every result must stay within one unit of the result without offset, with replicas
+that have no code, at its time-out, and with the pull-up and pull-down boundaries placed at every
+unit count from 0 to 47, where each step must add exactly one unit of conductance. The bench's
+comparator takes its new decision 7.5 ns after zq_clk rises, so a logic that read it during the
+high phase would read the previous one. The logic has not been through the OpenROAD flow yet.

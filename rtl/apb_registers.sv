@@ -26,7 +26,9 @@ module apb_registers (
     output logic [11:0] dwell,
     output logic [11:0] lock_dwell,
     output logic [11:0] final_length,
-    output logic [23:0] zq_codes,
+    output logic [25:0] zq_codes,
+    output logic [11:0] zq_settle,
+    output logic [14:0] slew_limits,
     output logic [62:0] timeouts,
     output logic [23:0] thr_override,
     output logic [8:0]  dly_override,
@@ -37,7 +39,7 @@ module apb_registers (
     output logic        order_changed,
 
     input  logic        enable_all,
-    input  logic [19:0] status,
+    input  logic [23:0] status,
     input  logic [23:0] thr_applied,
     input  logic [8:0]  dly_applied,
     input  logic [15:0] error_count,
@@ -48,11 +50,18 @@ module apb_registers (
     input  logic [6:0]  run_low,
     input  logic [6:0]  run_high,
     input  logic [62:0] points,
+    input  logic [25:0] zq_applied,
+    input  logic [5:0]  zpu_units,
+    input  logic [7:0]  ztt_units,
+    input  logic [5:0]  zpd_units,
+    input  logic [4:0]  slew_units,
+    input  logic [53:0] zq_boundaries,
     output logic [4:0]  map_word,
     input  logic [31:0] map_data
 );
 
-    localparam logic [62:0] TIMEOUT_RESET = {9'd2, 9'd104, 9'd264, 9'd104, 9'd264, 9'd8, 9'd4};
+    localparam logic [62:0] TIMEOUT_RESET = {9'd2, 9'd104, 9'd264, 9'd104, 9'd264, 9'd80, 9'd4};
+    localparam logic [14:0] SLEW_LIMITS_RESET = {5'd22, 5'd18, 5'd14};
 
     logic       write;
     logic [7:0] index;
@@ -76,7 +85,9 @@ module apb_registers (
             dwell        <= 12'd16;
             lock_dwell   <= 12'd127;
             final_length <= 12'd256;
-            zq_codes     <= {8'd96, 8'b0011_1000, 8'b0011_1000};
+            zq_codes     <= {2'd1, 8'd96, 8'b0011_1000, 8'b0011_1000};
+            zq_settle    <= 12'd64;
+            slew_limits  <= SLEW_LIMITS_RESET;
             timeouts     <= TIMEOUT_RESET;
             thr_override <= {4{6'd32}};
             dly_override <= '0;
@@ -105,7 +116,7 @@ module apb_registers (
                     8'h04: dwell        <= pwdata[11:0];
                     8'h05: lock_dwell   <= pwdata[11:0];
                     8'h06: final_length <= pwdata[11:0];
-                    8'h07: zq_codes     <= pwdata[23:0];
+                    8'h07: zq_codes     <= pwdata[25:0];
                     8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E:
                         timeouts[9 * (index - 8'h08) +: 9] <= pwdata[8:0];
                     8'h12: thr_override <= {pwdata[29:24], pwdata[21:16], pwdata[13:8],
@@ -118,6 +129,8 @@ module apb_registers (
                         check_clear  <= pwdata[6];
                         order_changed <= pwdata[1:0] != prbs_order;
                     end
+                    8'h40: zq_settle    <= pwdata[11:0];
+                    8'h41: slew_limits  <= {pwdata[20:16], pwdata[12:8], pwdata[4:0]};
                     default: ;
                 endcase
             end
@@ -127,6 +140,7 @@ module apb_registers (
     // Read words
     logic [31:0] ctrl_word, thr_word, dly_word, thr_override_word, dly_override_word;
     logic [31:0] prbs_word, lock_word, run_word, timeout_word;
+    logic [31:0] slew_limits_word, zq_units_word, zq_bounds_word [2];
     logic [31:0] points_word [4];
     logic        map_access;
 
@@ -145,6 +159,13 @@ module apb_registers (
     assign points_word[1]    = {7'd0, points[35:27], 7'd0, points[26:18]};
     assign points_word[2]    = {7'd0, points[53:45], 7'd0, points[44:36]};
     assign points_word[3]    = {23'd0, points[62:54]};
+    assign slew_limits_word  = {11'd0, slew_limits[14:10], 3'd0, slew_limits[9:5], 3'd0,
+                                slew_limits[4:0]};
+    assign zq_units_word     = {3'd0, slew_units, ztt_units, 2'd0, zpd_units, 2'd0, zpu_units};
+    assign zq_bounds_word[0] = {zq_boundaries[29:14], 1'b0, zq_boundaries[13:7], 1'b0,
+                                zq_boundaries[6:0]};
+    assign zq_bounds_word[1] = {3'd0, zq_boundaries[53:49], 3'd0, zq_boundaries[48:44], 1'b0,
+                                zq_boundaries[43:37], 1'b0, zq_boundaries[36:30]};
     assign map_access        = index[7:5] == 3'b001;
 
     logic [31:0] read_value;
@@ -156,13 +177,13 @@ module apb_registers (
         end else begin
             case (index)
                 8'h00: read_value = ctrl_word;
-                8'h01: read_value = {12'd0, status};
+                8'h01: read_value = {8'd0, status};
                 8'h02: read_value = {28'd0, enables};
                 8'h03: read_value = {20'd0, settle};
                 8'h04: read_value = {20'd0, dwell};
                 8'h05: read_value = {20'd0, lock_dwell};
                 8'h06: read_value = {20'd0, final_length};
-                8'h07: read_value = {8'd0, zq_codes};
+                8'h07: read_value = {6'd0, zq_codes};
                 8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E: read_value = timeout_word;
                 8'h10: read_value = thr_word;
                 8'h11: read_value = dly_word;
@@ -177,6 +198,12 @@ module apb_registers (
                 8'h1A: read_value = points_word[1];
                 8'h1B: read_value = points_word[2];
                 8'h1C: read_value = points_word[3];
+                8'h40: read_value = {20'd0, zq_settle};
+                8'h41: read_value = slew_limits_word;
+                8'h42: read_value = {6'd0, zq_applied};
+                8'h43: read_value = zq_units_word;
+                8'h44: read_value = zq_bounds_word[0];
+                8'h45: read_value = zq_bounds_word[1];
                 default: read_value = '0;
             endcase
         end

@@ -1,8 +1,9 @@
 // Digital half of one DQ bit. Words of 16 bits at clk_word go out as bytes at clk_ser, and
 // received bytes cross from the WCK-side rx_clk through a small FIFO and come back as words.
 // The training sequencer owns the four thresholds, the delay code and dfe_mode unless the
-// register block switches them to manual values, and the APB registers hold everything else
-// that faces the analog slice.
+// register block switches them to manual values. It also runs the ZQ cell's replicas, and the
+// driver, termination and slew codes that it finds replace the register-held ones unless ZQ is
+// bypassed. The APB registers hold everything else that faces the analog slice.
 module dq_logic (
     input  logic        clk_word,
     input  logic        clk_ser,
@@ -23,6 +24,16 @@ module dq_logic (
     output logic [7:0]  zpd,
     output logic [7:0]  zpu,
     output logic [7:0]  ztt,
+    output logic [1:0]  slew,
+    output logic [7:0]  zq_rpu,
+    output logic        zq_rpu_half,
+    output logic [7:0]  zq_rtt,
+    output logic [7:0]  zq_rpd,
+    output logic        zq_rpd_half,
+    output logic [4:0]  zq_rsl,
+    output logic [1:0]  zq_sel,
+    output logic        zq_swap,
+    output logic        zq_clk,
     output logic        tx_en,
     output logic        rx_en,
     output logic        term_en,
@@ -68,7 +79,9 @@ module dq_logic (
     logic [11:0] dwell;
     logic [11:0] lock_dwell;
     logic [11:0] final_length;
-    logic [23:0] zq_codes;
+    logic [25:0] zq_codes;
+    logic [11:0] zq_settle;
+    logic [14:0] slew_limits;
     logic [62:0] timeouts;
     logic [23:0] thr_override;
     logic [8:0]  dly_override;
@@ -78,7 +91,7 @@ module dq_logic (
     logic        check_clear;
     logic        order_changed;
     logic        enable_all;
-    logic [19:0] status;
+    logic [23:0] status;
     logic [15:0] error_count;
     logic [23:0] train_time;
     logic [6:0]  lock_dly_code;
@@ -91,6 +104,12 @@ module dq_logic (
     logic [31:0] map_data;
     logic [23:0] thr_applied;
     logic [8:0]  dly_applied;
+    logic [25:0] zq_applied;
+    logic [5:0]  zpu_units;
+    logic [7:0]  ztt_units;
+    logic [5:0]  zpd_units;
+    logic [4:0]  slew_units;
+    logic [53:0] zq_boundaries;
 
     apb_registers registers (
         .clk(clk_word), .rst_n(rst_word_n),
@@ -99,13 +118,15 @@ module dq_logic (
         .start(start), .manual(manual), .zq_bypass(zq_bypass), .scan_start(scan_start),
         .scan_slicer(scan_slicer), .enables(enables), .settle(settle), .dwell(dwell),
         .lock_dwell(lock_dwell), .final_length(final_length), .zq_codes(zq_codes),
-        .timeouts(timeouts), .thr_override(thr_override), .dly_override(dly_override),
+        .zq_settle(zq_settle), .slew_limits(slew_limits), .timeouts(timeouts), .thr_override(thr_override), .dly_override(dly_override),
         .prbs_order(prbs_order), .tx_user(tx_user), .check_enable(check_enable),
         .check_clear(check_clear), .order_changed(order_changed), .enable_all(enable_all),
         .status(status),
         .thr_applied(thr_applied), .dly_applied(dly_applied), .error_count(error_count),
         .train_time(train_time), .lock_dly_code(lock_dly_code), .lock_thr_code(lock_thr_code),
         .lock_errors(lock_errors), .run_low(run_low), .run_high(run_high), .points(points),
+        .zq_applied(zq_applied), .zpu_units(zpu_units), .ztt_units(ztt_units),
+        .zpd_units(zpd_units), .slew_units(slew_units), .zq_boundaries(zq_boundaries),
         .map_word(map_word), .map_data(map_data)
     );
 
@@ -178,11 +199,21 @@ module dq_logic (
     logic [3:0]  map_row;
     logic [3:0]  map_column;
     logic [3:0]  map_value;
+    logic        zq_seen;
+    logic        zq_active;
+    logic [1:0]  seq_zq_sel;
+    logic        seq_zq_swap;
+    logic [7:0]  zq_code;
+    logic        zq_clock;
+    logic [3:0]  zq_found;
+
+    bit_sync zq_sync (.clk(clk_word), .rst_n(rst_word_n), .in(zq_cmp), .out(zq_seen));
 
     training_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(start), .scan_start(scan_start), .scan_slicer(scan_slicer),
-        .zq_bypass(zq_bypass), .settle(settle), .dwell(dwell), .lock_dwell(lock_dwell),
+        .zq_bypass(zq_bypass), .zq_settle(zq_settle), .zq_strong(zq_seen),
+        .settle(settle), .dwell(dwell), .lock_dwell(lock_dwell),
         .final_length(final_length), .timeouts(timeouts), .rx_running(rx_running),
         .received(rx_word),
         .thr_codes(seq_thr), .dly_code(seq_dly), .dfe_mode(seq_mode), .state(seq_state),
@@ -191,6 +222,10 @@ module dq_logic (
         .enable_all(enable_all), .train_time(train_time), .lock_dly_code(lock_dly_code),
         .lock_thr_code(lock_thr_code), .lock_errors(lock_errors), .run_low(run_low),
         .run_high(run_high), .points(points),
+        .zq_active(zq_active), .zq_sel(seq_zq_sel), .zq_swap(seq_zq_swap), .zq_code(zq_code),
+        .zq_clock(zq_clock), .zq_found(zq_found), .zq_boundaries(zq_boundaries),
+        .zpu_units(zpu_units), .ztt_units(ztt_units), .zpd_units(zpd_units),
+        .slew_units(slew_units),
         .map_write(map_write), .map_row(map_row), .map_column(map_column),
         .map_value(map_value)
     );
@@ -201,21 +236,61 @@ module dq_logic (
     );
 
     // Analog-facing codes, each straight from a flop
-    logic zq_seen;
 
-    bit_sync zq_sync (.clk(clk_word), .rst_n(rst_word_n), .in(zq_cmp), .out(zq_seen));
+    // The driver legs weigh their bits 1, 2, 4 and then five segments of 8 units, so a unit count
+    // is encoded, never stepped as a binary number.
+    function automatic logic [7:0] driver_code(input logic [5:0] units);
+        logic [4:0] segments;
+        for (int k = 0; k < 5; k++) segments[k] = units[5:3] > 3'(k);
+        return {segments, units[2:0]};
+    endfunction
+
+    logic [1:0] slew_setting;
+
+    assign slew_setting = 2'(slew_units >= slew_limits[4:0]) + 2'(slew_units >= slew_limits[9:5])
+                        + 2'(slew_units >= slew_limits[14:10]);
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             thr_applied <= {4{6'd32}};
             dly_applied <= '0;
+            zq_applied  <= {2'd1, 8'd96, 8'b0011_1000, 8'b0011_1000};
             ready       <= 1'b0;
             failed      <= 1'b0;
         end else begin
             thr_applied <= manual ? thr_override : seq_thr;
             dly_applied <= manual ? dly_override : {seq_mode, seq_dly};
+            zq_applied[7:0]   <= (zq_found[2] && !zq_bypass) ? driver_code(zpd_units) : zq_codes[7:0];
+            zq_applied[15:8]  <= (zq_found[0] && !zq_bypass) ? driver_code(zpu_units) : zq_codes[15:8];
+            zq_applied[23:16] <= (zq_found[1] && !zq_bypass) ? ztt_units : zq_codes[23:16];
+            zq_applied[25:24] <= (zq_found[3] && !zq_bypass) ? slew_setting : zq_codes[25:24];
             ready       <= seq_state == 4'd8;
             failed      <= seq_state == 4'd9;
+        end
+    end
+
+    // ZQ cell, only the selected replica driven
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            zq_rpu      <= '0;
+            zq_rpu_half <= 1'b0;
+            zq_rtt      <= '0;
+            zq_rpd      <= '0;
+            zq_rpd_half <= 1'b0;
+            zq_rsl      <= '0;
+            zq_sel      <= '0;
+            zq_swap     <= 1'b0;
+            zq_clk      <= 1'b0;
+        end else begin
+            zq_rpu      <= (zq_active && seq_zq_sel == 2'd0) ? driver_code(zq_code[6:1]) : '0;
+            zq_rpu_half <= zq_active && seq_zq_sel == 2'd0 && zq_code[0];
+            zq_rtt      <= (zq_active && seq_zq_sel == 2'd1) ? zq_code : '0;
+            zq_rpd      <= (zq_active && seq_zq_sel == 2'd2) ? driver_code(zq_code[6:1]) : '0;
+            zq_rpd_half <= zq_active && seq_zq_sel == 2'd2 && zq_code[0];
+            zq_rsl      <= (zq_active && seq_zq_sel == 2'd3) ? zq_code[4:0] : '0;
+            zq_sel      <= zq_active ? seq_zq_sel : 2'd0;
+            zq_swap     <= zq_active && seq_zq_swap;
+            zq_clk      <= zq_clock;
         end
     end
 
@@ -225,15 +300,16 @@ module dq_logic (
     assign thr_code3 = thr_applied[23:18];
     assign dly_code  = dly_applied[6:0];
     assign dfe_mode  = dly_applied[8:7];
-    assign zpd       = zq_codes[7:0];
-    assign zpu       = zq_codes[15:8];
-    assign ztt       = zq_codes[23:16];
+    assign zpd       = zq_applied[7:0];
+    assign zpu       = zq_applied[15:8];
+    assign ztt       = zq_applied[23:16];
+    assign slew      = zq_applied[25:24];
     assign tx_en     = enables[0];
     assign rx_en     = enables[1];
     assign term_en   = enables[2];
     assign wck_en    = enables[3];
 
-    assign status = {shift, failed_slicer, zq_seen, rx_running, scan_done, zq_bypassed,
+    assign status = {zq_found, shift, failed_slicer, zq_seen, rx_running, scan_done, zq_bypassed,
                      seq_cause, 2'b00, failed, ready, seq_state};
 
     // Bus inversion on the byte port

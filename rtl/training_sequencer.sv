@@ -1,7 +1,8 @@
 // Bring-up sequencer and margin scan. Every step is a series of scan points: set the codes,
-// wait settle words, count errors over a window of words, then decide. PRBS lock counts with a
-// self-synchronising check and seeds the expected sequence at its best point; after that the
-// expected sequence runs in lockstep and is never re-seeded, and delay centring may only view
+// wait settle words, count errors over a window of words, then decide. ZQ calibration uses the
+// same points, but each one is a single comparator clock instead of a count. PRBS lock counts
+// with a self-synchronising check and seeds the expected sequence at its best point; after that
+// the expected sequence runs in lockstep and is never re-seeded, and delay centring may only view
 // it one bit advanced or delayed. The time-out of each step counts its scan points.
 module training_sequencer (
     input  logic        clk,
@@ -11,6 +12,8 @@ module training_sequencer (
     input  logic        scan_start,
     input  logic [1:0]  scan_slicer,
     input  logic        zq_bypass,
+    input  logic [11:0] zq_settle,
+    input  logic        zq_strong,
     input  logic [11:0] settle,
     input  logic [11:0] dwell,
     input  logic [11:0] lock_dwell,
@@ -38,6 +41,18 @@ module training_sequencer (
     output logic [6:0]  run_high,
     output logic [62:0] points,
 
+    output logic        zq_active,
+    output logic [1:0]  zq_sel,
+    output logic        zq_swap,
+    output logic [7:0]  zq_code,
+    output logic        zq_clock,
+    output logic [3:0]  zq_found,
+    output logic [53:0] zq_boundaries,
+    output logic [5:0]  zpu_units,
+    output logic [7:0]  ztt_units,
+    output logic [5:0]  zpd_units,
+    output logic [4:0]  slew_units,
+
     output logic        map_write,
     output logic [3:0]  map_row,
     output logic [3:0]  map_column,
@@ -52,16 +67,23 @@ module training_sequencer (
     // Causes
     localparam logic [3:0] LOCK_NO_POINT = 4'd4, LOCK_NO_SEED = 4'd5,
                            THRESHOLD_CLOSED = 4'd7, DELAY_NO_RUN = 4'd9,
-                           RETRAIN_CLOSED = 4'd11, FINAL_ERRORS = 4'd13;
+                           RETRAIN_CLOSED = 4'd11, FINAL_ERRORS = 4'd13, ZQ_NO_CODE = 4'd14;
 
     // Scan point phases
     localparam logic [2:0] P_IDLE = 3'd0, P_START = 3'd1, P_SETTLE = 3'd2, P_SEED = 3'd3,
-                           P_COUNT = 3'd4, P_FLUSH = 3'd5, P_DONE = 3'd6;
+                           P_COUNT = 3'd4, P_FLUSH = 3'd5, P_DONE = 3'd6, P_CLOCK = 3'd7;
 
     // Threshold search phases
     localparam logic [1:0] COARSE = 2'd0, DOWN = 2'd1, UP = 2'd2;
 
     localparam logic [1:0] NORMAL = 2'd0, FORCE_PLUS = 2'd1, FORCE_MINUS = 2'd2;
+
+    // ZQ search phases and replicas, in zq_sel order
+    localparam logic [1:0] Z_LOW = 2'd0, Z_HIGH = 2'd1, Z_BISECT = 2'd2;
+    localparam logic [1:0] PULL_UP = 2'd0, TERMINATION = 2'd1, PULL_DOWN = 2'd2, SLEW = 2'd3;
+
+    // Word clocks of zq_clock high
+    localparam logic [11:0] ZQ_HIGH = 12'd8;
 
     logic [3:0]  step;
     logic [2:0]  phase;
@@ -311,6 +333,49 @@ module training_sequencer (
     assign search_high = (search == UP && open_now) ? code[5:0] : high_code;
     assign middle      = 6'(({1'b0, search_low} + {1'b0, search_high}) >> 1);
 
+    // ZQ search bookkeeping. Each replica's boundary is the smallest strong code, found by
+    // bisection after both ends have been tried, once with the comparator straight and once
+    // swapped.
+    logic [1:0] zq_search;
+    logic [7:0] zq_weak;
+    logic [7:0] zq_enough;
+    logic [7:0] zq_top;
+    logic [7:0] next_weak;
+    logic [7:0] next_enough;
+    logic       zq_bounded;
+    logic       zq_no_code;
+
+    logic [6:0] pull_up_bound [2];
+    logic [7:0] termination_bound [2];
+    logic [6:0] pull_down_bound [2];
+    logic [4:0] slew_bound [2];
+
+    always_comb begin
+        case (zq_sel)
+            PULL_UP, PULL_DOWN: zq_top = 8'd95;
+            TERMINATION:        zq_top = 8'd255;
+            default:            zq_top = 8'd31;
+        endcase
+    end
+
+    // a strong top code opens the bisection over the whole range
+    assign next_weak   = (zq_search != Z_BISECT) ? 8'd0 : zq_strong ? zq_weak : zq_code;
+    assign next_enough = (zq_search != Z_BISECT) ? zq_top : zq_strong ? zq_code : zq_enough;
+    assign zq_bounded  = zq_search == Z_BISECT && next_enough - next_weak <= 8'd1;
+    assign zq_no_code  = (zq_search == Z_LOW && zq_strong) || (zq_search == Z_HIGH && !zq_strong);
+
+    // Units from the two boundaries. The driver replicas count half units, and their mean is
+    // rounded to the nearer whole unit, a half unit rounding down. Boundaries of at most 95
+    // give at most 47 units, so no clamp is needed.
+    assign zpu_units  = 6'(({1'b0, pull_up_bound[0]} + {1'b0, pull_up_bound[1]} + 8'd1) >> 2);
+    assign ztt_units  = 8'(({1'b0, termination_bound[0]} + {1'b0, termination_bound[1]}) >> 1);
+    assign zpd_units  = 6'(({1'b0, pull_down_bound[0]} + {1'b0, pull_down_bound[1]} + 8'd1) >> 2);
+    assign slew_units = 5'(({1'b0, slew_bound[0]} + {1'b0, slew_bound[1]}) >> 1);
+    assign zq_boundaries = {slew_bound[1], slew_bound[0], pull_down_bound[1], pull_down_bound[0],
+                            termination_bound[1], termination_bound[0], pull_up_bound[1],
+                            pull_up_bound[0]};
+    assign zq_active     = step == ZQ;
+
     function automatic logic [1:0] forced_mode(input logic minus);
         return minus ? FORCE_MINUS : FORCE_PLUS;
     endfunction
@@ -400,6 +465,20 @@ module training_sequencer (
             map_row        <= '0;
             map_column     <= '0;
             map_value      <= '0;
+            zq_sel         <= PULL_UP;
+            zq_swap        <= 1'b0;
+            zq_code        <= '0;
+            zq_clock       <= 1'b0;
+            zq_found       <= '0;
+            zq_search      <= Z_LOW;
+            zq_weak        <= '0;
+            zq_enough      <= '0;
+            for (int i = 0; i < 2; i++) begin
+                pull_up_bound[i]     <= '0;
+                termination_bound[i] <= '0;
+                pull_down_bound[i]   <= '0;
+                slew_bound[i]        <= '0;
+            end
         end else begin
             enable_all <= 1'b0;
             map_write  <= 1'b0;
@@ -414,12 +493,16 @@ module training_sequencer (
                         phase    <= P_IDLE;
                     end else begin
                         if (step != SCAN) step_points[step_slot] <= step_points[step_slot] + 9'd1;
-                        timer <= settle;
+                        timer <= (step == ZQ) ? zq_settle : settle;
                         phase <= settled ? P_SEED : P_SETTLE;
                     end
                 end
                 P_SETTLE: begin
-                    if (timer == 12'd0) begin
+                    if (timer == 12'd0 && step == ZQ) begin
+                        timer    <= ZQ_HIGH - 12'd1;
+                        zq_clock <= 1'b1;
+                        phase    <= P_CLOCK;
+                    end else if (timer == 12'd0) begin
                         timer <= (window == 12'd0) ? 12'd0 : window - 12'd1;
                         phase <= seeding ? P_SEED : P_COUNT;
                     end else begin
@@ -443,6 +526,18 @@ module training_sequencer (
                     if (flush == 2'd0) phase <= P_DONE;
                     else               flush <= flush - 2'd1;
                 end
+                // The latch holds its result until the next rising edge, so we let the
+                // synchroniser take it only after the falling edge, when even a slow
+                // resolution is over.
+                P_CLOCK: begin
+                    if (timer == 12'd0) begin
+                        zq_clock <= 1'b0;
+                        flush    <= 2'd2;
+                        phase    <= P_FLUSH;
+                    end else begin
+                        timer <= timer - 12'd1;
+                    end
+                end
                 P_DONE:  phase <= P_IDLE;
                 default: phase <= P_IDLE;
             endcase
@@ -461,6 +556,8 @@ module training_sequencer (
                 failed_slicer <= '0;
                 shift       <= '0;
                 zq_bypassed <= 1'b0;
+                zq_found    <= '0;
+                zq_clock    <= 1'b0;
                 scan_done   <= 1'b0;
                 run_low     <= '0;
                 run_high    <= '0;
@@ -496,12 +593,52 @@ module training_sequencer (
                                 for (int i = 0; i < 4; i++) thr[i] <= 6'd0;
                                 dly_code       <= '0;
                             end else begin
-                                step <= ZQ;
+                                step      <= ZQ;
+                                zq_sel    <= PULL_UP;
+                                zq_swap   <= 1'b0;
+                                zq_search <= Z_LOW;
+                                zq_code   <= '0;
                             end
                         end
                     end
 
-                    ZQ: ;
+                    ZQ: begin
+                        if (zq_no_code) begin
+                            step  <= FAILED;
+                            cause <= ZQ_NO_CODE;
+                            phase <= P_IDLE;
+                        end else if (zq_search == Z_LOW) begin
+                            zq_search <= Z_HIGH;
+                            zq_code   <= zq_top;
+                        end else if (!zq_bounded) begin
+                            zq_search <= Z_BISECT;
+                            zq_weak   <= next_weak;
+                            zq_enough <= next_enough;
+                            zq_code   <= 8'(({1'b0, next_weak} + {1'b0, next_enough}) >> 1);
+                        end else begin
+                            case (zq_sel)
+                                PULL_UP:     pull_up_bound[zq_swap]     <= next_enough[6:0];
+                                TERMINATION: termination_bound[zq_swap] <= next_enough;
+                                PULL_DOWN:   pull_down_bound[zq_swap]   <= next_enough[6:0];
+                                default:     slew_bound[zq_swap]        <= next_enough[4:0];
+                            endcase
+                            zq_search <= Z_LOW;
+                            zq_code   <= '0;
+                            zq_swap   <= !zq_swap;
+                            if (zq_swap) begin
+                                zq_found[zq_sel] <= 1'b1;
+                                zq_sel           <= zq_sel + 2'd1;
+                            end
+                            if (zq_swap && zq_sel == SLEW) begin
+                                step           <= LOCK;
+                                lock_dly_index <= '0;
+                                lock_thr_index <= '0;
+                                best_valid     <= 1'b0;
+                                for (int i = 0; i < 4; i++) thr[i] <= 6'd0;
+                                dly_code       <= '0;
+                            end
+                        end
+                    end
 
                     LOCK: begin
                         if (!seeding) begin

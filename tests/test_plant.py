@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from dilinkscan import characterise, mer, plant
+from dilinkscan import characterise, mer, plant, training
 from dilinkscan.plant import FORCE_MINUS, FORCE_PLUS, NORMAL, PATTERN, Plant
 from dilinkscan.prbs import prbs
 
@@ -337,3 +337,85 @@ def test_bad_codes_fail():
         model.steady_stream((32, 32, 32, 32), 0, 3)
     with pytest.raises(ValueError):
         model.transmit(256)
+
+
+# the ZQ comparator
+
+def zq_corner(**tables):
+    """step_corner with linear ZQ margins of 4 mV a code, through zero half a code below `centre`."""
+    codes = {"pull_up": 96, "termination": 256, "slew": 32}
+    centre = {"pull_up": 49, "termination": 97, "slew": 16}
+    zq = {replica: 0.004 * (np.arange(size) - centre[replica] + 0.5) for replica, size in codes.items()}
+    # the pull-down balances at twice the pull-up copy's units
+    zq["pull_down"] = np.array([0.004 * (np.arange(96) - 2 * units + 0.5) for units in range(48)])
+    zq["reference_v"] = {"pull_up": 0.35, "termination": 0.35, "pull_down": 0.28, "slew": 0.35}
+    zq.update(tables)
+    return replace(step_corner(), zq=zq)
+
+
+@pytest.mark.parametrize("offset, swap, boundary", [(0.0, 0, 49), (0.0, 1, 49), (0.009, 0, 47), (0.009, 1, 51),
+                                                    (-0.009, 0, 51), (-0.009, 1, 47)])
+def test_zq_offset_turns_with_swap(offset, swap, boundary):
+    model = Plant(zq_corner(), zq_offset=offset)
+    assert model.zq_strong("pull_up", boundary, swap=swap)
+    assert not model.zq_strong("pull_up", boundary - 1, swap=swap)
+
+
+@pytest.mark.parametrize("zpu_units, boundary", [(10, 20), (24, 48), (30, 60)])
+def test_zq_pull_down_against_the_pull_up_copy(zpu_units, boundary):
+    model = Plant(zq_corner())
+    assert model.zq_strong("pull_down", boundary, zpu_units)
+    assert not model.zq_strong("pull_down", boundary - 1, zpu_units)
+
+
+def test_zq_without_tables_fails():
+    with pytest.raises(ValueError):
+        Plant(step_corner()).zq_strong("pull_up", 10)
+
+
+@pytest.mark.parametrize("call", [("pull_up", 96), ("termination", -1), ("slew", 32), ("pull_down", 40),
+                                  ("pull_down", 40, 48), ("pull_up", 10, None, 2), ("drive", 3)])
+def test_zq_bad_comparison_fails(call):
+    with pytest.raises(ValueError):
+        Plant(zq_corner()).zq_strong(*call)
+
+
+def test_zq_tables_survive_the_record(tmp_path):
+    corner = zq_corner()
+    corner.to_json(tmp_path / "plant.json")
+    again = characterise.Characterisation.from_json(tmp_path / "plant.json")
+    for replica in ("pull_up", "termination", "pull_down", "slew"):
+        assert np.array_equal(again.zq[replica], corner.zq[replica])
+    assert again.zq["reference_v"] == corner.zq["reference_v"]
+    assert "zq" not in step_corner().to_dict()
+
+
+@pytest.mark.parametrize("damage", ["short", "missing", "rows", "nan", "reference", "text"])
+def test_garbled_zq_tables_fail(damage):
+    zq = dict(zq_corner().zq)
+    if damage == "short":
+        zq["termination"] = zq["termination"][:255]
+    elif damage == "missing":
+        del zq["slew"]
+    elif damage == "rows":
+        zq["pull_down"] = zq["pull_down"][:47]
+    elif damage == "nan":
+        zq["pull_up"] = np.where(np.arange(96) == 7, np.nan, zq["pull_up"])
+    elif damage == "reference":
+        zq["reference_v"] = {"pull_up": 0.35}
+    else:
+        zq["slew"] = ["x"] * 32
+    with pytest.raises(ValueError):
+        replace(step_corner(), zq=zq)
+
+
+def test_synthetic_zq_tables_track_the_corner():
+    counts = {}
+    for corner in ("ff", "tt", "ss"):
+        found = training.zq_calibrate(Plant(characterise.synthetic(corner)).zq_strong)
+        counts[corner] = found
+        assert found.comparisons <= 70
+    # mostly resistor legs move a little, the transistor-only slew replica more
+    assert counts["ff"].zpu_units < counts["tt"].zpu_units == 24 < counts["ss"].zpu_units
+    assert counts["ff"].ztt < counts["tt"].ztt < counts["ss"].ztt
+    assert [training.slew_setting(counts[corner].slew_units) for corner in ("ff", "tt", "ss")] == [0, 1, 2]

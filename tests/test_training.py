@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from dilinkscan.prbs import prbs
-from dilinkscan.training import CAUSE, PERIOD, Settings, margin_map, train, widest_run
+from dilinkscan.training import (CAUSE, DRIVER_UNITS, PERIOD, ZQ_REPLICAS, ZQ_TOP, Failed, Settings, driver_code,
+                                 margin_map, slew_setting, train, widest_run, zq_boundary, zq_calibrate)
 
 PATTERN = prbs(7, 127)
 LSB = 5.0
@@ -207,10 +208,176 @@ def test_time_outs(step, limit):
     assert result.point_counts[step] == limit
 
 
-def test_zq_without_bypass_ends_at_its_time_out():
-    result = train(ToyLink(), Settings(zq_bypass=False))
-    assert result.cause == CAUSE["zq_timeout"] and result.point_counts["zq"] == 8
+# ZQ calibration
+
+BOUNDARIES = {"pull_up": (49, 49), "termination": (97, 97), "pull_down": (47, 47), "slew": (16, 16)}
+
+
+class Boundaries:
+    """A comparator that reads strong from a fixed code on, for each replica and swap, and logs its calls."""
+
+    def __init__(self, boundaries=None):
+        self.boundaries = dict(BOUNDARIES, **(boundaries or {}))
+        self.calls = []
+
+    def __call__(self, replica, code, zpu_units, swap):
+        self.calls.append((replica, code, zpu_units, swap))
+        return code >= self.boundaries[replica][swap]
+
+
+class ZqLink(ToyLink):
+    def __init__(self, boundaries=None, **options):
+        super().__init__(**options)
+        self.zq_strong = Boundaries(boundaries)
+
+
+def linear(centre, slope, offset):
+    """A comparator whose margin rises by `slope` volts a code through zero at `centre`, plus an offset
+    whose sign turns with swap."""
+    def compare(replica, code, zpu_units, swap):
+        return slope[replica] * (code - centre[replica]) + (-offset if swap else offset) > 0
+    return compare
+
+
+@pytest.mark.parametrize("units, code", [(0, 0), (1, 1), (7, 0b111), (8, 0b1000), (15, 0b1111), (16, 0b11000),
+                                         (23, 0b11111), (24, 0b111000), (40, 0xF8), (47, 0xFF)])
+def test_driver_code_known_answers(units, code):
+    assert driver_code(units) == code
+
+
+def test_driver_code_adds_one_unit_a_step():
+    weights = (1, 2, 4, 8, 8, 8, 8, 8)
+    conductance = [sum(w for bit, w in enumerate(weights) if driver_code(u) >> bit & 1) for u in range(48)]
+    assert conductance == list(range(48))
+
+
+@pytest.mark.parametrize("units", [-1, DRIVER_UNITS + 1])
+def test_driver_code_out_of_range_fails(units):
+    with pytest.raises(ValueError):
+        driver_code(units)
+
+
+@pytest.mark.parametrize("boundary, top, calls", [(1, 95, 8), (49, 95, 9), (95, 95, 9), (64, 95, 9), (128, 255, 10),
+                                                  (255, 255, 10), (16, 31, 7)])
+def test_zq_boundary_finds_the_smallest_strong_code(boundary, top, calls):
+    asked = []
+
+    def strong(code):
+        asked.append(code)
+        return code >= boundary
+
+    assert zq_boundary(strong, top) == boundary
+    assert asked[:2] == [0, top] and len(asked) == calls
+
+
+@pytest.mark.parametrize("strong_from, calls", [(0, 1), (96, 2)])
+def test_zq_boundary_fails_at_the_ends_at_once(strong_from, calls):
+    asked = []
+
+    def strong(code):
+        asked.append(code)
+        return code >= strong_from
+
+    assert zq_boundary(strong, 95) is None
+    assert len(asked) == calls
+
+
+def test_zq_calibrate_known_answer():
+    compare = Boundaries()
+    found = zq_calibrate(compare)
+    assert (found.zpu_units, found.ztt, found.zpd_units, found.slew_units) == (24, 97, 23, 16)
+    assert (found.zpu, found.zpd) == (0b111000, 0b11111)
+    assert found.boundaries == BOUNDARIES
+    assert found.comparisons == len(compare.calls) == 70
+    # replicas in zq_sel order, straight before swapped, and the pull-down against the pull-up's units
+    order = [(replica, swap) for replica, _, _, swap in compare.calls]
+    assert order == sorted(order, key=lambda entry: (ZQ_REPLICAS.index(entry[0]), entry[1]))
+    assert {zpu for replica, _, zpu, _ in compare.calls if replica == "pull_down"} == {24}
+    assert {zpu for replica, _, zpu, _ in compare.calls if replica == "pull_up"} == {None}
+
+
+@pytest.mark.parametrize("pair, units", [((47, 49), 24), ((48, 50), 24), ((50, 51), 25), ((51, 52), 26),
+                                         ((52, 51), 26), ((94, 95), 47), ((1, 1), 0)])
+def test_zq_half_units_round_to_the_nearer_unit(pair, units):
+    # 48 half units is 24.0, 49 rounds a half down, 50.5 rounds to 25 and 51.5 up to 26
+    found = zq_calibrate(Boundaries({"pull_up": pair, "pull_down": pair}))
+    assert found.zpu_units == found.zpd_units == units
+
+
+@pytest.mark.parametrize("pair, code", [((96, 99), 97), ((99, 96), 97), ((1, 255), 128)])
+def test_zq_whole_units_average_rounding_down(pair, code):
+    found = zq_calibrate(Boundaries({"termination": pair}))
+    assert found.ztt == code
+
+
+@pytest.mark.parametrize("offset", [0.015, -0.015])
+def test_zq_offset_is_cancelled_to_a_unit(offset):
+    # 3.6 mV a half unit on the driver replicas moves each boundary by four codes, in opposite ways
+    centre = {"pull_up": 48.6, "termination": 96.6, "pull_down": 47.2, "slew": 15.6}
+    slope = {"pull_up": 0.0036, "termination": 0.0018, "pull_down": 0.0036, "slew": 0.011}
+    plain = zq_calibrate(linear(centre, slope, 0.0))
+    moved = zq_calibrate(linear(centre, slope, offset))
+    assert (plain.zpu_units, plain.ztt, plain.zpd_units, plain.slew_units) == (24, 97, 24, 16)
+    straight, swapped = moved.boundaries["pull_up"]
+    assert (straight, swapped) == ((45, 53) if offset > 0 else (53, 45))
+    for name in ("zpu_units", "ztt", "zpd_units", "slew_units"):
+        assert abs(getattr(moved, name) - getattr(plain, name)) <= 1, name
+
+
+@pytest.mark.parametrize("replica, pair, calls", [("pull_up", (0, 49), 1), ("pull_up", (49, 96), 11),
+                                                  ("termination", (97, 256), 18 + 10 + 2), ("pull_down", (0, 47), 18 + 20 + 1),
+                                                  ("slew", (32, 16), 18 + 20 + 18 + 2)])
+def test_zq_no_code_fails_at_the_ends(replica, pair, calls):
+    compare = Boundaries({replica: pair})
+    with pytest.raises(Failed) as failure:
+        zq_calibrate(compare)
+    assert failure.value.cause == CAUSE["zq_no_code"]
+    assert len(compare.calls) == calls
+    assert compare.calls[-1][0] == replica and compare.calls[-1][1] in (0, ZQ_TOP[replica])
+
+
+@pytest.mark.parametrize("units, setting", [(0, 0), (13, 0), (14, 1), (17, 1), (18, 2), (22, 3), (31, 3)])
+def test_slew_setting_known_answers(units, setting):
+    assert slew_setting(units) == setting
+
+
+def test_slew_setting_takes_its_limits():
+    assert [slew_setting(units, (4, 8, 12)) for units in (3, 4, 8, 12)] == [0, 1, 2, 3]
+
+
+def test_training_runs_zq_before_lock():
+    link = ZqLink(start=-0.125)
+    result = train(link, Settings(zq_bypass=False, slew_limits=(10, 16, 20)))
+    assert result.state == "READY"
+    assert result.point_counts["zq"] == result.zq.comparisons == 70
+    assert (result.zpu, result.zpd, result.ztt, result.slew) == (0b111000, 0b11111, 97, 2)
+    assert result.thr_codes == train(ToyLink(start=-0.125)).thr_codes
+
+
+def test_zq_time_out_counts_comparisons():
+    settings = Settings(zq_bypass=False)
+    settings.timeouts["zq"] = 50
+    result = train(ZqLink(), settings)
+    assert result.cause == CAUSE["zq_timeout"] and result.point_counts["zq"] == 50
     assert result.point_counts["lock"] == 0
+
+
+def test_zq_no_code_ends_training():
+    result = train(ZqLink({"termination": (0, 97)}), Settings(zq_bypass=False))
+    assert result.cause == CAUSE["zq_no_code"] and result.point_counts["zq"] == 18 + 1
+    assert result.zpu is None
+
+
+def test_zq_without_a_comparator_fails():
+    with pytest.raises(ValueError):
+        train(ToyLink(), Settings(zq_bypass=False))
+
+
+def test_zq_bypassed_leaves_the_codes_unset():
+    link = ZqLink(start=-0.125)
+    result = train(link)
+    assert result.state == "READY" and not link.zq_strong.calls
+    assert result.point_counts["zq"] == 0 and result.zq is None and result.zpd is None
 
 
 class Garbled:

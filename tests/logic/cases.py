@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from dilinkscan import dbi, logictrain, training
 from dilinkscan.characterise import Characterisation
 from dilinkscan.logictrain import (CTRL, DELAY_RESULT, ERROR_COUNT, LOCK_RESULT, PRBS_CTRL, SCAN_START, STATUS,
-                                   ZQ_BYPASS, Harness)
+                                   ZQ_APPLIED, ZQ_BYPASS, Harness, driver_units)
 from dilinkscan.plant import STREAM, Plant
 from dilinkscan.prbs import prbs
 
@@ -26,8 +26,15 @@ def fixture(corner):
     return Characterisation.from_json(CASES / f"plant_{corner}.json")
 
 
+def with_zq(characterisation):
+    """The characterisation, which must hold the ZQ tables of its corner."""
+    assert characterisation.zq is not None, f"the {characterisation.corner} fixture holds no ZQ tables"
+    return characterisation
+
+
 def reference(characterisation, plant_options=None, **settings):
     """The reference rule on the settled stream of the same plant."""
+    settings.pop("zq_settle", None)
     timeouts = dict(training.TIMEOUTS, **settings.pop("timeouts", {}))
     return training.train(Plant(characterisation, **(plant_options or {})),
                           training.Settings(timeouts=timeouts, **settings))
@@ -76,7 +83,7 @@ async def mission_errors(harness, words=1024):
 async def train_and_check(dut, characterisation, settings=None, rx_phase=0.0, mission=True, **plant_options):
     settings = dict(settings or {})
     harness = await start(dut, characterisation, settings, rx_phase, **plant_options)
-    trained = await harness.train()
+    trained = await harness.train(zq_bypass=settings.get("zq_bypass", True))
     expected = reference(characterisation, plant_options, **settings)
     await check_against_reference(harness, trained, expected)
     assert not harness.line_slips(), f"the line left PRBS7 during training at bits {harness.line_slips()[:4]}"
@@ -405,7 +412,7 @@ async def error_map(dut):
 # (k) each step's time-out
 
 async def timeout_case(dut, step, points):
-    corner = fixture("tt")
+    corner = with_zq(fixture("tt")) if step == "zq" else fixture("tt")
     harness = await start(dut, corner, dict(QUICK, timeouts={step: points}, zq_bypass=step != "zq"))
     trained = await harness.train(zq_bypass=step != "zq")
     expected = reference(corner, timeouts={step: points}, zq_bypass=step != "zq", **QUICK)
@@ -424,7 +431,8 @@ async def timeout_enable(dut):
 
 @cocotb.test()
 async def timeout_zq(dut):
-    await timeout_case(dut, "zq", 8)
+    # a healthy run takes 68 to 70 comparisons, and 50 ends it in the pull-down replica
+    await timeout_case(dut, "zq", 50)
 
 
 @cocotb.test()
@@ -499,3 +507,175 @@ async def line_prbs(dut):
         assert len(line) > 4000 and np.array_equal(line[order:], expected), \
             f"PRBS{order}: the line differs from dilinkscan.prbs"
     assert harness.plant.line_confirmed is False, "the plant still takes the PRBS31 line for PRBS7"
+
+
+# (n) ZQ calibration
+
+# ZQ runs that stop after the step, to look at its codes alone
+ZQ_ONLY = dict(QUICK, zq_bypass=False, zq_settle=4, timeouts={"lock": 0})
+ZQ_FIELDS = ("pull_up", "termination", "pull_down", "slew")
+
+
+def zq_reference(characterisation, plant_options=None):
+    """zq_calibrate on the plant's comparator, with every comparison it made in order."""
+    plant = Plant(characterisation, **(plant_options or {}))
+    comparisons = []
+
+    def compare(replica, code, zpu_units, swap):
+        strong = plant.zq_strong(replica, code, zpu_units, swap)
+        # only the pull-down step's comparator sees the pull-up copy
+        comparisons.append((replica, code, zpu_units if replica == "pull_down" else None, swap, strong))
+        return strong
+
+    try:
+        found = training.zq_calibrate(compare)
+    except training.Failed as failure:
+        found = failure
+    return found, comparisons
+
+
+def zq_units(found):
+    return dict(zip(ZQ_FIELDS, (found.zpu_units, found.ztt, found.zpd_units, found.slew_units)))
+
+
+async def check_zq(harness, characterisation, plant_options=None):
+    """The RTL's comparisons, boundaries, units, codes and count against the reference; returns its result."""
+    expected, comparisons = zq_reference(characterisation, plant_options)
+    seen = [(c.replica, c.code, c.zpu_units if c.replica == "pull_down" else None, c.swap, c.strong)
+            for c in harness.comparisons]
+    for index, (ours, theirs) in enumerate(zip(seen, comparisons)):
+        assert ours == theirs, f"comparison {index}: the RTL made {ours}, the reference {theirs}"
+    assert len(seen) == len(comparisons), f"{len(seen)} comparisons, reference {len(comparisons)}"
+    points = await harness.points()
+    assert points["zq"] == len(comparisons), f"{points['zq']} ZQ points counted for {len(comparisons)} comparisons"
+    if isinstance(expected, training.Failed):
+        return expected
+
+    result = await harness.zq_result()
+    assert result["found"] == training.ZQ_REPLICAS, f"replicas found {result['found']}"
+    assert result["boundaries"] == expected.boundaries, \
+        f"boundaries {result['boundaries']}, reference {expected.boundaries}"
+    assert result["units"] == zq_units(expected), f"units {result['units']}, reference {zq_units(expected)}"
+    applied = await harness.read(ZQ_APPLIED)
+    codes = (applied & 255, applied >> 8 & 255, applied >> 16 & 255, applied >> 24 & 3)
+    dut = harness.dut
+    pins = tuple(getattr(dut, name).value.to_unsigned() for name in ("zpd", "zpu", "ztt", "slew"))
+    wanted = (expected.zpd, expected.zpu, expected.ztt, training.slew_setting(expected.slew_units))
+    assert codes == pins == wanted, f"codes {codes} on the pins {pins}, reference {wanted}"
+    return expected
+
+
+async def zq_corner(dut, corner):
+    characterisation = with_zq(fixture(corner))
+    harness, trained, expected = await train_and_check(dut, characterisation, {"zq_bypass": False})
+    found = await check_zq(harness, characterisation)
+    assert (trained.zpd, trained.zpu, trained.ztt, trained.slew) == (expected.zpd, expected.zpu, expected.ztt,
+                                                                       expected.slew)
+    dut._log.info("%s: units %s, boundaries %s, %d comparisons, slew setting %d, then READY",
+                  corner, zq_units(found), found.boundaries, found.comparisons, expected.slew)
+
+
+@cocotb.test()
+async def zq_tt(dut):
+    await zq_corner(dut, "tt")
+
+
+@cocotb.test()
+async def zq_ss(dut):
+    await zq_corner(dut, "ss")
+
+
+@cocotb.test()
+async def zq_ff(dut):
+    await zq_corner(dut, "ff")
+
+
+@cocotb.test()
+async def zq_comparator_offset(dut):
+    characterisation = with_zq(fixture("tt"))
+    plain, _ = zq_reference(characterisation)
+    harness = None
+    for offset in (0.015, -0.015):
+        if harness is None:
+            harness = await start(dut, characterisation, ZQ_ONLY, zq_offset=offset)
+        else:
+            await harness.restart(characterisation, zq_offset=offset)
+            await harness.configure(**ZQ_ONLY)
+        await harness.train(zq_bypass=False)
+        found = await check_zq(harness, characterisation, {"zq_offset": offset})
+        dut._log.info("%+.0f mV: boundaries %s, units %s against %s without offset", offset * 1e3,
+                      found.boundaries, zq_units(found), zq_units(plain))
+        for replica, units in zq_units(found).items():
+            assert abs(units - zq_units(plain)[replica]) <= 1, \
+                f"{offset * 1e3:+.0f} mV moves {replica} from {zq_units(plain)[replica]} to {units}"
+
+
+def broken_zq(characterisation, **margins):
+    """The ZQ tables with some replicas' margins replaced by a constant."""
+    tables = dict(with_zq(characterisation).zq)
+    for replica, margin in margins.items():
+        tables[replica] = np.full_like(tables[replica], margin)
+    return replace(characterisation, zq=tables)
+
+
+@cocotb.test()
+async def zq_no_code(dut):
+    # Without the 240 ohm the pull-up replica holds the zq pin high at every code, and a pull-down
+    # replica that never conducts reads weak at its top code. Either must fail at the ends.
+    corner = fixture("tt")
+    runs = ((broken_zq(corner, pull_up=0.2), (), 1), (broken_zq(corner, pull_down=-0.2), ("pull_up", "termination"), 2))
+    harness = None
+    for characterisation, found, failing in runs:
+        if harness is None:
+            harness = await start(dut, characterisation, {"zq_bypass": False})
+        else:
+            await harness.restart(characterisation)
+            await harness.configure(zq_bypass=False)
+        trained = await harness.train(zq_bypass=False)
+        expected = reference(characterisation, zq_bypass=False)
+        assert expected.cause == CAUSE["zq_no_code"], f"the reference rule ends with {expected.cause_name}"
+        assert trained.status & 0xF == logictrain.FAILED_STATE and trained.cause == CAUSE["zq_no_code"], \
+            f"training ended in state {trained.status & 0xF} with cause {training.CAUSES.get(trained.cause)}"
+        await check_zq(harness, characterisation)
+        result = await harness.zq_result()
+        assert result["found"] == found, f"replicas found {result['found']}, not {found}"
+        last = harness.comparisons[-1].replica
+        tried = sum(c.replica == last for c in harness.comparisons)
+        assert tried == failing, f"{last} failed after {tried} comparisons, not {failing}"
+        dut._log.info("no code at %s after %d comparisons", last, len(harness.comparisons))
+
+
+@cocotb.test()
+async def zq_unit_steps(dut):
+    # The pull-up boundary is placed at each unit count in turn, and the pull-down one at the
+    # count from the top, so both legs' codes step through every count. The driver's bits weigh
+    # 1, 2, 4 and then 8 each, so the conductance must rise by exactly one unit a step.
+    corner = with_zq(fixture("tt"))
+    step = 0.05
+    harness = None
+    previous = None
+    for units in range(training.DRIVER_UNITS + 1):
+        tables = dict(corner.zq)
+        tables["pull_up"] = np.where(np.arange(96) > 2 * units, step, -step)
+        down = np.where(np.arange(96) > 2 * (training.DRIVER_UNITS - units), step, -step)
+        tables["pull_down"] = np.tile(down, (training.DRIVER_UNITS + 1, 1))
+        characterisation = replace(corner, zq=tables)
+        if harness is None:
+            harness = await start(dut, characterisation, ZQ_ONLY)
+        else:
+            harness.plant.zq_tables = characterisation.zq
+        trained = await harness.train(zq_bypass=False)
+        assert trained.cause == CAUSE["lock_timeout"], f"the ZQ run ended with {training.CAUSES.get(trained.cause)}"
+        found = await check_zq(harness, characterisation)
+        down_units = training.DRIVER_UNITS - units
+        assert (found.zpu_units, found.zpd_units) == (units, down_units), \
+            f"boundaries placed at {units} and {down_units} units give {found.zpu_units} and {found.zpd_units}"
+        zpu, zpd = trained.zpu, trained.zpd
+        assert zpu == training.driver_code(units) and zpd == training.driver_code(down_units), \
+            f"{units} units: zpu {zpu:08b}, zpd {zpd:08b}"
+        if previous is not None:
+            assert driver_units(zpu) - driver_units(previous[0]) == 1, \
+                f"zpu {previous[0]:08b} to {zpu:08b} is not one unit stronger"
+            assert driver_units(previous[1]) - driver_units(zpd) == 1, \
+                f"zpd {previous[1]:08b} to {zpd:08b} is not one unit weaker"
+        previous = (zpu, zpd)

@@ -1,5 +1,6 @@
 // Closed-loop bench top: dq_logic with its clocks, and the hooks through which the plant
-// model in Python reads tx_data and the codes and plays received bytes back on rx_clk.
+// model in Python reads tx_data and the codes and plays received bytes back on rx_clk. The plant
+// reads the ZQ pins itself and answers on zq_cmp.
 `timescale 1ps/1ps
 
 module dq_bench #(
@@ -49,6 +50,12 @@ module dq_bench #(
     logic [6:0]  dly_code;
     logic [1:0]  dfe_mode;
     logic [7:0]  zpd, zpu, ztt;
+    logic [1:0]  slew;
+    logic [7:0]  zq_rpu, zq_rtt, zq_rpd;
+    logic        zq_rpu_half, zq_rpd_half;
+    logic [4:0]  zq_rsl;
+    logic [1:0]  zq_sel;
+    logic        zq_swap, zq_clk;
     logic        tx_en, rx_en, term_en, wck_en;
     logic        ready, failed;
     logic        pready, pslverr;
@@ -57,7 +64,8 @@ module dq_bench #(
         .clk_word, .clk_ser, .rx_clk, .rst_n,
         .tx_word, .tx_data, .rx_data, .rx_word,
         .thr_code0, .thr_code1, .thr_code2, .thr_code3, .dly_code, .dfe_mode,
-        .zpd, .zpu, .ztt, .tx_en, .rx_en, .term_en, .wck_en, .zq_cmp,
+        .zpd, .zpu, .ztt, .slew, .zq_rpu, .zq_rpu_half, .zq_rtt, .zq_rpd, .zq_rpd_half, .zq_rsl,
+        .zq_sel, .zq_swap, .zq_clk, .tx_en, .rx_en, .term_en, .wck_en, .zq_cmp,
         .ready, .failed,
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .dbi_data_in, .dbi_dq_out, .dbi_n_out, .dbi_dq_in, .dbi_n_in, .dbi_data_out

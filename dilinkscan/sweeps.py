@@ -1,0 +1,675 @@
+"""Crossings and wire-2 sweeps: signoff sim runs held to the rows that name their figures."""
+
+import argparse
+import itertools
+import math
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dilinkscan import spice
+
+ROOT = spice.ROOT
+CONFIG = "signoff/dilinkscan.toml"
+TOOLS = ("signoff", "ngspice", "git")
+JOBS = 6
+LOGS = ("run.log", "post.log", "command.log")
+NOT_AT_CROSSINGS = ("lane", "model", "logic")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+class FigureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    title: str
+    corner: str
+    at: dict
+
+
+CROSSINGS = (
+    Crossing("ss_cold", "ss at 0 °C", "ss", {"temp": 0}),
+    Crossing("ff_hot_low", "ff at 105 °C with 0.665 V on VDD and VDDQ", "ff",
+             {"temp": 105, "vdd": 0.665, "vddq": 0.665}),
+    Crossing("ss_passives_low", "ss with resistors and capacitors at 0.85", "ss", {"rscale": 0.85, "cscale": 0.85}),
+    Crossing("ff_passives_high", "ff with resistors and capacitors at 1.15", "ff", {"rscale": 1.15, "cscale": 1.15}),
+)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+    corners: tuple = None
+    at: dict = field(default_factory=dict)
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def quantity(self):
+        return self.figure.split(".", 1)[1].lower()
+
+    def margin(self, value):
+        """Distance inside the nearer limit; negative outside."""
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins)
+
+    def limit_text(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} to {self.maximum:g}{unit}"
+        if self.minimum is not None:
+            return f"at least {self.minimum:g}{unit}"
+        if self.maximum is not None:
+            return f"at most {self.maximum:g}{unit}"
+        return "—"
+
+
+@dataclass
+class Configuration:
+    benches: list
+    rows: list
+    corners: list
+    cells: list
+    schematic: str
+
+    def bench(self, name):
+        return next(bench for bench in self.benches if bench["name"] == name)
+
+    def rows_of(self, bench):
+        return [row for row in self.rows if row.bench == bench]
+
+
+@dataclass
+class Point:
+    """One run folder of a signoff sim call: its conditions and figures, or why it has none."""
+
+    condition: dict
+    figures: dict = field(default_factory=dict)
+    problem: str = None
+
+
+@dataclass
+class Job:
+    bench: str
+    corner: str
+    at: dict
+    out: Path
+    command: list
+    returncode: int = None
+    seconds: float = 0.0
+    points: list = field(default_factory=list)
+    problem: str = None
+
+
+@dataclass
+class Verdict:
+    row: Row
+    value: float = None
+    where: str = ""
+    problem: str = None
+
+    @property
+    def met(self):
+        return self.problem is None and self.row.margin(self.value) >= 0
+
+    @property
+    def failed(self):
+        """A miss of a binding row, or a row that got no value."""
+        return self.problem is not None or not (self.met or self.row.stretch)
+
+    def text(self):
+        if self.problem:
+            return self.problem
+        if self.met:
+            return "met (stretch)" if self.row.stretch else "met"
+        return "missed (stretch, gates nothing)" if self.row.stretch else "missed"
+
+
+# configuration
+
+def load_config(path=CONFIG, root=ROOT):
+    benches, rows, corners, cells = [], [], [], []
+    schematic = "circuits/{cell}.sp"
+    pending = [Path(path)]
+    while pending:
+        file = pending.pop(0)
+        with open(root / file, "rb") as handle:
+            data = tomllib.load(handle)
+        included = data.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        benches += data.get("bench", [])
+        corners += data.get("corner", [])
+        cells += data.get("library", {}).get("cells", [])
+        schematic = data.get("library", {}).get("schematic", schematic)
+        for entry in data.get("spec", []):
+            at = {key: [float(value) for value in (values if isinstance(values, list) else [values])]
+                  for key, values in entry.get("at", {}).items()}
+            rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                            tuple(entry["corners"]) if "corners" in entry else None, at, entry.get("stretch", False)))
+    return Configuration(benches, rows, corners, cells, schematic)
+
+
+def reaches_wire(config, bench, root=ROOT):
+    """Whether any netlist of the bench carries {wire}, which only the delay line's loads do."""
+    texts = []
+    if "deck" in bench:
+        pending = [root / bench["deck"]]
+        seen = set()
+        while pending:
+            file = pending.pop()
+            if file in seen or not file.is_file():
+                continue
+            seen.add(file)
+            text = file.read_text(errors="replace")
+            texts.append(text)
+            pending += [root / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", text)]
+    cells = bench.get("cell", [])
+    cells = [cells] if isinstance(cells, str) else list(cells)
+    named = " ".join(texts).lower()
+    cells += [cell for cell in config.cells if re.search(rf"\b{re.escape(cell.lower())}\b", named)]
+    for cell in cells:
+        schematic = root / config.schematic.format(cell=cell)
+        if schematic.is_file():
+            texts.append(schematic.read_text(errors="replace"))
+    return any(re.search(r"\bwire\b", without_comments(text), re.IGNORECASE) for text in texts)
+
+
+def without_comments(text):
+    """SPICE text less its comment lines and the comments after ';' or ' $ '."""
+    lines = [re.split(r";|\s\$\s", line, maxsplit=1)[0] for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return "\n".join(lines)
+
+
+# figures
+
+def parse_figures(text, names):
+    """Values of the lines 'name = number' for the given names, every one of them in order.
+
+    A line that names one of them with anything but a finite number raises FigureError.
+    """
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        words = match[2].split()
+        number = words[0] if words else ""
+        if not NUMBER.fullmatch(number) or not math.isfinite(float(number)):
+            raise FigureError(f"unreadable figure line {line.strip()!r}")
+        found.setdefault(match[1].lower(), []).append(float(number))
+    return found
+
+
+def folder_condition(name, corner):
+    """{key: value} from a run folder's name, such as ss_temp_0.0_rscale_0.85."""
+    if name != corner and not name.startswith(corner + "_"):
+        raise SweepError(f"run folder {name} is not of corner {corner}")
+    words = name[len(corner) + 1:].split("_") if name != corner else []
+    if len(words) % 2:
+        raise SweepError(f"run folder {name} does not read as key and value pairs")
+    condition = {}
+    for key, value in zip(words[::2], words[1::2]):
+        if not NUMBER.fullmatch(value):
+            raise SweepError(f"run folder {name} has a value {value!r} that is not a number")
+        condition[key] = float(value)
+    return condition
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 104) + [""]
+
+
+def condition_text(condition, skip=()):
+    return ", ".join(f"{key} {value:g}" for key, value in condition.items() if key not in skip) or "—"
+
+
+# rows
+
+def applies(row, corner, condition):
+    """Whether a row holds at a locked corner under these extra conditions; wire counts as always set."""
+    if row.corners and corner not in row.corners:
+        return False
+    keys = set(condition) - {"wire"}
+    if keys != set(row.at) - {"wire"}:
+        return False
+    return all(any(math.isclose(condition[key], value, rel_tol=1e-9, abs_tol=1e-12) for value in row.at[key])
+               for key in keys)
+
+
+def worst(row, values):
+    """The value with the least margin against the row's limits."""
+    if not values:
+        raise ValueError(f"no value of {row.figure}")
+    return min(values, key=row.margin)
+
+
+def judge(row, points, skip=()):
+    """The row's worst value over the points, or a failure when any point lacks it."""
+    if not points:
+        return Verdict(row, problem="did not run")
+    values = []
+    for point in points:
+        if point.problem:
+            return Verdict(row, where=condition_text(point.condition, skip), problem=point.problem)
+        found = point.figures.get(row.quantity)
+        if not found:
+            return Verdict(row, where=condition_text(point.condition, skip), problem="no figure printed")
+        values += [(value, point) for value in found]
+    value, point = min(values, key=lambda pair: row.margin(pair[0]))
+    return Verdict(row, value, condition_text(point.condition, skip))
+
+
+# runs
+
+def check_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise SweepError(f"not on PATH: {', '.join(missing)}")
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SweepError(f"git rev-parse failed: {head.stderr.strip()}")
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
+    changed = len(status.stdout.splitlines())
+    return head.stdout.strip() + (f", with uncommitted changes to {changed} files" if changed else "")
+
+
+def signoff_command(bench, corner, at, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    for key, value in at.items():
+        command += ["--at", f"{key}={value:g}"]
+    return command + ["-j", "1", "--out", str(out)]
+
+
+def label(job):
+    return " ".join([job.bench, job.corner] + [f"{key}={value:g}" for key, value in job.at.items()])
+
+
+def run_job(job, config):
+    """One signoff sim call; its run folders become points."""
+    spice.progress(f"start {label(job)}")
+    started = time.monotonic()
+    job.out.parent.mkdir(parents=True, exist_ok=True)
+    log = job.out.parent / f"{job.out.name}.signoff.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    job.returncode = done.returncode
+    job.seconds = time.monotonic() - started
+    read_points(job, config, log)
+    state = job.problem or ("a run failed" if any(point.problem for point in job.points) else "figures read")
+    spice.progress(f"end {label(job)} after {job.seconds:.0f} s, exit {job.returncode}, {state}")
+    return job
+
+
+def read_points(job, config, log):
+    shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
+    if job.returncode not in (0, 1):
+        tail = [line for line in log.read_text(errors="replace").splitlines() if line.strip()][-1:]
+        job.problem = f"did not run (signoff sim exit {job.returncode}: {' '.join(tail)[:160]})"
+        return
+    folders = sorted(path for path in (job.out / "spec" / job.bench).glob("*") if path.is_dir())
+    if not folders:
+        job.problem = f"did not run (no run folder, see {shown})"
+        return
+    names = [row.quantity for row in config.rows_of(job.bench)]
+    for folder in folders:
+        try:
+            point = Point(folder_condition(folder.name, job.corner))
+        except SweepError as error:
+            job.problem = f"did not run ({error})"
+            return
+        job.points.append(point)
+        texts = [(folder / name, (folder / name).read_text(errors="replace")) for name in LOGS if (folder / name).is_file()]
+        if not texts:
+            point.problem = f"did not run (no log in {folder.name})"
+            continue
+        for path, text in texts:
+            if path.name == "command.log" and "Traceback (most recent call last)" in text:
+                point.problem = f"crashed (traceback in {path.name})"
+            elif path.name != "command.log" and (fault := spice.FATAL.search(text)):
+                line = text[text.rfind("\n", 0, fault.start()) + 1:].splitlines()[0].strip()
+                point.problem = f"crashed ({line[:100]!r} in {path.name})"
+        if point.problem:
+            continue
+        try:
+            for _, text in texts:
+                for name, values in parse_figures(text, names).items():
+                    point.figures.setdefault(name, []).extend(values)
+        except FigureError as error:
+            point.problem = str(error)
+
+    # signoff saw something that the logs do not show when it fails a run whose every row is met here
+    if job.returncode == 1 and not any(point.problem for point in job.points):
+        verdicts = [judge(row, job.points) for row in config.rows_of(job.bench) if not row.stretch]
+        if all(verdict.met for verdict in verdicts):
+            job.problem = f"failed (signoff sim exit 1 with every row met in the logs, see {shown})"
+
+
+def run_jobs(jobs, config, workers):
+    order = sorted(jobs, key=lambda job: -config.bench(job.bench).get("minutes", 0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda job: run_job(job, config), order))
+
+
+def job_points(job):
+    if job.problem:
+        return [Point({}, problem=job.problem)]
+    return job.points
+
+
+# crossings
+
+def crossing_benches(config, chosen=None):
+    names = [bench["name"] for bench in config.benches
+             if bench["name"] not in NOT_AT_CROSSINGS and "no_corners" not in bench]
+    return [name for name in names if not chosen or name in chosen]
+
+
+def crossing_verdicts(config, job):
+    rows = config.rows_of(job.bench)
+    if not rows:
+        return [Verdict(Row("no row", f"{job.bench}.—"), problem=job.problem)] if job.problem else []
+    return [judge(row, job_points(job), skip=tuple(job.at)) for row in rows]
+
+
+def crossings_doc(config, crossings, benches, jobs, revision, left_out, workers, invocation):
+    lines = [
+        ".. Generated by dilinkscan/sweeps.py (make crossings). Rerun the target rather than editing this file.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+    ]
+    lines += paragraph(
+        "The locked corners pair slow transistors with a hot die, a low supply and high resistors, and fast "
+        "transistors with the opposite. The specification's ranges (0.7 V ±5 %, 0 to 105 °C and a 15 % spread "
+        "of resistors and capacitors) also allow the crossings below. We run every block's own bench once at "
+        "each crossing, outside CI, and hold each figure to every row of the sign-off configuration and the "
+        "locked limits that names it. A row's own corners and at values are set aside at a crossing. Where "
+        "a row's at values make signoff run the bench more than once, the worst value is given with the "
+        "values that gave it. A bench that did not run, or a row whose figure was not printed, counts as a "
+        "failure.")
+    restricted = [row.name for bench in benches for row in config.rows_of(bench) if row.corners]
+    if restricted:
+        lines += paragraph(
+            f"The rows {listing(restricted)} are held at every crossing, although the locked configuration "
+            "holds them at some corners only.")
+    lines += paragraph(f"The tables come from commit {revision}, through {invocation}, which ran")
+    for crossing in crossings:
+        folder = Path(jobs[crossing.name][0].out).parent if jobs[crossing.name] else Path("build/crossings")
+        folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        lines.append(f"- ``{' '.join(signoff_command('BENCH', crossing.corner, crossing.at, folder / 'BENCH'))}``")
+    lines.append("")
+    lines += paragraph(
+        f"with BENCH each of {listing(benches)}, at most {workers} at a time. The lane, model and logic "
+        "benches are left out, because the lane's figures rest on these blocks and the logic has no corner.")
+    if left_out:
+        lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
+    verdicts = {crossing.name: [v for job in jobs[crossing.name] for v in crossing_verdicts(config, job)]
+                for crossing in crossings}
+    everything = [verdict for group in verdicts.values() for verdict in group]
+    misses = [verdict for verdict in everything if verdict.problem is None and verdict.failed]
+    broken = [verdict for verdict in everything if verdict.problem is not None]
+    lines += paragraph(
+        f"Of {len(everything)} rows held, {len(everything) - len(misses) - len(broken)} were met, "
+        f"{len(misses)} missed and {len(broken)} got no value. Each table lists its misses and failures first.")
+    for crossing in crossings:
+        lines += [crossing.title, "-" * len(crossing.title), ""]
+        lines += verdict_table(verdicts[crossing.name])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def ordered(verdicts):
+    """Misses and failures first, then the rest in configuration order."""
+    return sorted(verdicts, key=lambda verdict: not verdict.failed)
+
+
+def verdict_table(verdicts):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Row",
+             "     - Value", "     - Also at", "     - Limit", "     - Verdict"]
+    for verdict in ordered(verdicts):
+        row = verdict.row
+        value = "—" if verdict.value is None else f"{verdict.value:.4g}"
+        lines += [f"   * - {row.bench}", f"     - {row.quantity}", f"     - {row.name}", f"     - {value}",
+                  f"     - {verdict.where or '—'}", f"     - {row.limit_text()}", f"     - {verdict.text()}"]
+    return lines + [""]
+
+
+# wire 2
+
+@dataclass
+class Change:
+    row: Row
+    corner: str
+    condition: dict
+    wire1: Verdict
+    wire2: Verdict
+    reached: bool
+
+    @property
+    def failed(self):
+        return self.wire2.failed or self.wire1.problem is not None
+
+    def change_text(self):
+        if not self.reached:
+            return "no wire load"
+        if self.wire1.value is None or self.wire2.value is None:
+            return "—"
+        delta = self.wire2.value - self.wire1.value
+        if self.wire1.value == 0:
+            return f"{delta:+.3g}"
+        return f"{delta:+.3g} ({100 * delta / abs(self.wire1.value):+.1f} %)"
+
+
+def wire_changes(config, corner, bench, runs, reached):
+    """Row by row and condition by condition, the figures at wire 1 and wire 2 of one bench at one corner."""
+    points = {}
+    for wire, job in zip((1, 2), runs):
+        for point in job_points(job):
+            key = tuple(sorted((name, value) for name, value in point.condition.items() if name != "wire"))
+            points.setdefault(key, {})[wire] = point
+    changes = []
+    for row in config.rows_of(bench):
+        if row.corners and corner not in row.corners:
+            continue
+        held = []
+        for key, pair in points.items():
+            # a call that never reached a run folder fails every row of its bench
+            lost = any(point.problem and not point.condition for point in pair.values())
+            if not lost and not applies(row, corner, dict(key)):
+                continue
+            wire1 = judge(row, [pair[1]]) if 1 in pair else Verdict(row, problem="did not run")
+            wire2 = judge(row, [pair[2]]) if 2 in pair else Verdict(row, problem="did not run")
+            held.append(Change(row, corner, dict(key), wire1, wire2, reached))
+        if not held:
+            missing = Verdict(row, problem="no run at its at values")
+            held.append(Change(row, corner, {}, missing, missing, reached))
+        changes += held
+    return changes
+
+
+def wire2_doc(config, corners, changes, unswept, revision, left_out, benches, workers, invocation, out):
+    lines = [
+        ".. Generated by dilinkscan/sweeps.py (make wire2). Rerun the target rather than editing this file.",
+        "",
+        "Wire loads doubled",
+        "==================",
+        "",
+    ]
+    lines += paragraph(
+        "The delay line's local nets carry an estimated 0.15 fF of wire each, scaled by the parameter wire. "
+        "Nothing analog is drawn, so we stand in for layout by doubling that estimate and watching every row "
+        "move. make wire2 runs each bench at each locked corner with wire at 1 and at 2, and holds the wire-2 "
+        "figures to the rows' own limits. A row's corners and at values are kept, so a row held at typical "
+        "only appears at typical only. A bench that did not run, or a row whose figure was not printed, "
+        "counts as a failure.")
+    lines += paragraph(f"The tables come from commit {revision}, through {invocation}, which ran")
+    for wire in (1, 2):
+        command = signoff_command("BENCH", "CORNER", {"wire": wire}, out / "CORNER" / f"BENCH_wire{wire}")
+        lines.append(f"- ``{' '.join(command)}``")
+    lines.append("")
+    lines += paragraph(
+        f"for CORNER each of {listing(corners)} and BENCH each of {listing(benches)}, at most {workers} at a "
+        "time. The lane and model benches run their characterisation decks side by side within each call, "
+        "and the logic bench has no corners, so it is not run here.")
+    if unswept:
+        command = " ".join(signoff_command("BENCH", "CORNER", {}, out / "CORNER" / "BENCH"))
+        lines += paragraph(
+            f"The benches {listing(unswept)} hold no net that carries wire, and signoff refuses --at wire for a "
+            f"deck that never uses it. Each ran once a corner (``{command}``), so one value stands for both "
+            "wire values in the last table.")
+    if left_out:
+        lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
+    misses = [change for change in changes if change.wire2.problem is None and change.wire2.failed]
+    broken = [change for change in changes if change.wire1.problem or change.wire2.problem]
+    lines += paragraph(
+        f"Of {len(changes)} rows held at wire 2, {len(changes) - len(misses) - len(broken)} were met, "
+        f"{len(misses)} missed and {len(broken)} got no value at one wire value or both. Each table lists its "
+        "misses and failures first.")
+    for corner in corners:
+        swept = [change for change in changes if change.corner == corner and change.reached]
+        title = f"At {corner}"
+        lines += [title, "-" * len(title), ""]
+        lines += change_table(swept) if swept else paragraph("No bench that the wire load reaches ran at this corner.")
+    fixed = [change for change in changes if not change.reached]
+    if fixed:
+        title = "Benches without wire load"
+        lines += [title, "-" * len(title), ""] + change_table(fixed, with_corner=True)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def change_table(changes, with_corner=False):
+    header = ["Corner"] * with_corner + ["Row", "Figure", "At", "Wire 1", "Wire 2", "Change", "Limit",
+                                         "Verdict at wire 2"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
+    for change in sorted(changes, key=lambda change: not change.failed):
+        wire1 = change.wire1.problem or f"{change.wire1.value:.4g}"
+        wire2 = change.wire2.problem or f"{change.wire2.value:.4g}"
+        if not change.reached:
+            wire2 = "same run"
+        verdict = change.wire2.text()
+        if change.wire1.problem and not change.wire2.problem:
+            verdict += ", wire 1 gave no value"
+        cells = [change.corner] * with_corner + [change.row.name, change.row.figure,
+                                                 condition_text(change.condition, skip=("wire",)),
+                                                 wire1, wire2, change.change_text(), change.row.limit_text(), verdict]
+        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
+    return lines + [""]
+
+
+# commands
+
+def crossings(arguments, config):
+    chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.name in arguments.only]
+    benches = crossing_benches(config, arguments.bench)
+    left_out = [name for name in crossing_benches(config) if name not in benches]
+    out = ROOT / arguments.out
+    jobs = {crossing.name: [Job(bench, crossing.corner, crossing.at, out / crossing.name / bench,
+                                signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench))
+                            for bench in benches]
+            for crossing in chosen}
+    run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
+    if left_out or len(chosen) < len(CROSSINGS):
+        left_out = left_out + [f"the crossing {crossing.title}" for crossing in CROSSINGS if crossing not in chosen]
+    text = crossings_doc(config, chosen, benches, jobs, commit(), left_out, arguments.jobs, arguments.invocation)
+    verdicts = [verdict for group in jobs.values() for job in group for verdict in crossing_verdicts(config, job)]
+    return text, verdicts
+
+
+def wire2(arguments, config):
+    corners = [corner["name"] for corner in config.corners]
+    names = [bench["name"] for bench in config.benches if "no_corners" not in bench]
+    benches = [name for name in names if not arguments.bench or name in arguments.bench]
+    left_out = [name for name in names if name not in benches]
+    reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
+    out = ROOT / arguments.out
+    runs = {}
+    for corner, bench in itertools.product(corners, benches):
+        wires = (1, 2) if reached[bench] else (None,)
+        for wire in wires:
+            at = {"wire": wire} if wire else {}
+            folder = out / corner / (f"{bench}_wire{wire}" if wire else bench)
+            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder))
+    run_jobs(list(runs.values()), config, arguments.jobs)
+    changes = []
+    for corner, bench in itertools.product(corners, benches):
+        pair = (runs[corner, bench, 1], runs[corner, bench, 2]) if reached[bench] else (runs[corner, bench, None],) * 2
+        changes += wire_changes(config, corner, bench, pair, reached[bench])
+    unswept = [name for name in benches if not reached[name]]
+    text = wire2_doc(config, corners, changes, unswept, commit(), left_out, benches, arguments.jobs,
+                     arguments.invocation, Path(arguments.out))
+    return text, [change.wire2 if not change.wire1.problem else change.wire1 for change in changes]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dilinkscan.sweeps")
+    parser.add_argument("sweep", choices=["crossings", "wire2"])
+    parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim calls at once (at most 6)")
+    parser.add_argument("--bench", nargs="+", help="only these benches")
+    parser.add_argument("--only", nargs="+", choices=[crossing.name for crossing in CROSSINGS], help="only these crossings")
+    parser.add_argument("--doc", help="document to write (default doc/crossings.rst or doc/wire2.rst)")
+    parser.add_argument("--out", help="folder of the runs (default build/crossings or build/wire2)")
+    arguments = parser.parse_args(argv)
+    words = sys.argv[1:] if argv is None else argv
+    arguments.invocation = f"``python3 -m dilinkscan.sweeps {' '.join(words)}``"
+    if words == [arguments.sweep]:
+        arguments.invocation += f" (make {arguments.sweep})"
+    arguments.jobs = max(1, min(arguments.jobs, JOBS))
+    arguments.out = arguments.out or f"build/{arguments.sweep}"
+    doc = ROOT / (arguments.doc or f"doc/{arguments.sweep}.rst")
+
+    try:
+        check_tools()
+        config = load_config()
+        unknown = set(arguments.bench or []) - {bench["name"] for bench in config.benches}
+        if unknown:
+            raise SweepError(f"no bench {', '.join(sorted(unknown))} in {CONFIG}")
+        text, verdicts = (crossings if arguments.sweep == "crossings" else wire2)(arguments, config)
+    except (SweepError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 2
+
+    doc.write_text(text)
+    failed = [verdict for verdict in verdicts if verdict.failed]
+    broken = [verdict for verdict in failed if verdict.problem]
+    print(f"{len(verdicts)} rows held, {len(failed) - len(broken)} missed, {len(broken)} got no value; wrote {doc}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

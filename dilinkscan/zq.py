@@ -1,0 +1,854 @@
+"""The zq bench: ZQ calibration over comparator mismatch seeds, and the driver and termination at its codes."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dilinkscan import spice, training
+
+# the off-die precision resistor on the zq pin, a bench part with no spread
+PRECISION_OHM = 240
+
+CODE_PORTS = {
+    "pull_up": [f"rpu{bit}" for bit in range(8)] + ["rpu_half"],
+    "termination": [f"rtt{bit}" for bit in range(8)],
+    "pull_down": [f"rpd{bit}" for bit in range(8)] + ["rpd_half"],
+    "slew": [f"rsl{bit}" for bit in range(5)],
+}
+COPY_PORTS = [f"zpu{bit}" for bit in range(8)]
+CELL_PORTS = (["zq"] + CODE_PORTS["pull_up"] + CODE_PORTS["termination"] + CODE_PORTS["pull_down"]
+              + CODE_PORTS["slew"] + COPY_PORTS + ["sel0", "sel1", "swap"])
+
+REFERENCE_NETS = {"pull_up": "ref_pu", "termination": "ref_tt", "pull_down": "ref_pd", "slew": "ref_slew"}
+SELECT = {replica: index for index, replica in enumerate(training.ZQ_REPLICAS)}
+DRIVER_UNITS = training.DRIVER_UNITS
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# codes
+
+def port_levels(replica, code, zpu_units=None):
+    """0/1 for every code port of the cell with one replica at a search code and the others off."""
+    levels = {port: 0 for port in CODE_PORTS["pull_up"] + CODE_PORTS["termination"] + CODE_PORTS["pull_down"]
+              + CODE_PORTS["slew"] + COPY_PORTS}
+    segments, half = training.replica_code(replica, code)
+    ports = CODE_PORTS[replica]
+    for bit in range(len(ports) - (1 if replica in ("pull_up", "pull_down") else 0)):
+        levels[ports[bit]] = (segments >> bit) & 1
+    if replica in ("pull_up", "pull_down"):
+        levels[ports[-1]] = half
+    if replica == "pull_down" and zpu_units is not None:
+        copy = training.driver_code(zpu_units)
+        for bit, port in enumerate(COPY_PORTS):
+            levels[port] = (copy >> bit) & 1
+    levels["sel0"] = SELECT[replica] & 1
+    levels["sel1"] = SELECT[replica] >> 1
+    return levels
+
+
+def _bit_expression(node, port, bit, kind):
+    """B-source level of one code port from a swept index on node, so that one DC sweep walks the codes.
+
+    kind is "binary", "units" (the driver's segments) or "half_units" (a replica's search code).
+    """
+    count = f"v({node})"
+    if kind == "half_units":
+        units = f"floor(v({node})/2+0.25)"
+        if port.endswith("_half"):
+            return f"{{vdd}}*(({count})-2*{units} > 0.5)"
+        count = units
+    if kind != "binary" and bit >= 3:
+        return f"{{vdd}}*(floor(({count})/8+0.01) > {bit - 3}.5)"
+    shifted = f"floor(({count})/{1 << bit}+0.01)"
+    return f"{{vdd}}*(({shifted})-2*floor(({shifted})/2+0.01) > 0.5)"
+
+
+def _indexed_sources(index_node, ports, kind):
+    lines = [f"V{index_node} {index_node} 0 0"]
+    for bit, port in enumerate(ports):
+        lines.append(f"B{port} {port} 0 V={_bit_expression(index_node, port, bit, kind)}")
+    return lines
+
+
+# deck head
+
+def cell_includes(corner):
+    """The corner's header and netlist, and zq_calibration when the netlist does not hold it."""
+    lines = [f".include {corner['header']}", f".include {corner['netlist']}"]
+    netlist = Path(corner["netlist"])
+    if not netlist.is_file():
+        raise spice.SimulationError(f"missing netlist {netlist}")
+    if not re.search(r"(?im)^\s*\.subckt\s+zq_calibration\b", netlist.read_text()):
+        lines.append(f".include {spice.circuit('zq_calibration')}")
+    return lines
+
+
+# plant tables
+
+SWEEP_STEP = 0.005
+
+
+def _static_sources(levels):
+    return [f"V{port} {port} 0 {'{vdd}' if level else 0}" for port, level in levels.items()]
+
+
+def legs_deck(corner):
+    """zq forced over its range with legs switched on, for the currents of every leg of the zq-side replicas.
+
+    Each leg's current is taken through its own resistor, so that one sweep gives all the legs
+    of the pull-up and termination replicas. The slew legs have no resistor and get a sweep each.
+    """
+    levels = {port: 0 for port in CELL_PORTS[1:]}
+    lines = [f"zq replica legs at {corner['corner']}"] + cell_includes(corner) + [
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vddq vddq 0 {vddq}",
+        "Vzq zq 0 0",
+        "Voutp cmp_outp 0 0",
+        "Voutn cmp_outn 0 0",
+    ]
+    lines += _static_sources(levels)
+    lines += [
+        "Xcal " + " ".join(CELL_PORTS) + " cmp_inp cmp_ref cmp_outp cmp_outn zq_cmp vddq vdd 0 zq_calibration",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "op",
+    ]
+    lines += [f"print v(xcal.{net})" for net in REFERENCE_NETS.values()]
+    lines += [
+        "let high = v(vdd)",
+        "let top = v(vddq)",
+        "set high_text = \"$&high\"",
+        "set top_text = \"$&top\"",
+        f"dc vzq 0 $top_text {SWEEP_STEP}",
+        "wrdata off.txt i(vzq)",
+    ]
+    resistor_legs = CODE_PORTS["pull_up"] + CODE_PORTS["termination"]
+    lines += [f"alter v{port} dc=$high_text" for port in resistor_legs]
+    currents = " ".join(f"@r.xcal.{port}[i]" for port in resistor_legs)
+    lines += [f"save {currents}", f"dc vzq 0 $top_text {SWEEP_STEP}", f"wrdata resistor_legs.txt {currents}"]
+    lines += [f"alter v{port} dc=0" for port in resistor_legs]
+    lines += ["save i(vzq)"]
+    for port in CODE_PORTS["slew"]:
+        lines += [f"alter v{port} dc=$high_text", f"dc vzq 0 $top_text {SWEEP_STEP}", f"wrdata {port}.txt i(vzq)",
+                  f"alter v{port} dc=0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pull_down_deck(corner, copies=(0, DRIVER_UNITS)):
+    """Every pull-down search code against every pull-up copy code, one nested DC sweep.
+
+    The pull-down node can't be forced from outside, so the codes are walked instead; the
+    pull-down gates follow the code ports directly, which keeps each point a short solve.
+    """
+    lines = [f"zq pull-down table at {corner['corner']}"] + cell_includes(corner) + [
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vddq vddq 0 {vddq}",
+        f"Rzq zq 0 {PRECISION_OHM}",
+        "Voutp cmp_outp 0 0",
+        "Voutn cmp_outn 0 0",
+    ]
+    lines += _indexed_sources("index_pd", CODE_PORTS["pull_down"], "half_units")
+    lines += _indexed_sources("index_zpu", COPY_PORTS, "units")
+    others = {port: 0 for port in CELL_PORTS[1:] if port not in CODE_PORTS["pull_down"] + COPY_PORTS}
+    others["sel1"] = 1
+    lines += _static_sources(others)
+    lines += [
+        "Xcal " + " ".join(CELL_PORTS) + " cmp_inp cmp_ref cmp_outp cmp_outn zq_cmp vddq vdd 0 zq_calibration",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"dc vindex_pd 0 95 1 vindex_zpu {copies[0]} {copies[1]} 1",
+        "wrdata pull_down.txt v(xcal.ref_pd) v(xcal.pd_node)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, columns, rows=None):
+    """The columns after the sweep scale of a wrdata file, as (scale, table); a short or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    if len(lines[0]) != columns + 1:
+        raise MeasurementError(f"{path}: {len(lines[0])} columns, {columns + 1} expected")
+    if rows is not None and len(lines) - 1 != rows:
+        raise MeasurementError(f"{path}: {len(lines) - 1} points, {rows} expected")
+    try:
+        table = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path}: a field is not a number") from None
+    if table.shape != (len(lines) - 1, columns + 1) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: garbled or non-finite rows")
+    return table[:, 0], table[:, 1:]
+
+
+def balance(voltage, current, load=PRECISION_OHM):
+    """Where a replica's current into zq, sampled over zq's voltage, meets the precision resistor."""
+    excess = np.asarray(current) - np.asarray(voltage) / load
+    below = np.flatnonzero(excess <= 0)
+    if excess[-1] > 0 or below.size == 0:
+        raise MeasurementError("the replica current never meets the precision resistor's")
+    first = below[0]
+    if first == 0:
+        return float(voltage[0])
+    weight = excess[first - 1] / (excess[first - 1] - excess[first])
+    return float(voltage[first - 1] + weight * (voltage[first] - voltage[first - 1]))
+
+
+def zq_side_tables(folder, references):
+    """zq's voltage for every code of the zq-side replicas, from the leg currents, less the reference."""
+    folder = Path(folder)
+    voltage, off = read_columns(folder / "off.txt", 1)
+    scale, legs = read_columns(folder / "resistor_legs.txt", 17, len(voltage))
+    leg = dict(zip(CODE_PORTS["pull_up"] + CODE_PORTS["termination"], legs.T))
+    for port in CODE_PORTS["slew"]:
+        _, current = read_columns(folder / f"{port}.txt", 1, len(voltage))
+        leg[port] = current[:, 0] - off[:, 0]
+    if not np.allclose(scale, voltage):
+        raise MeasurementError("the leg sweeps do not share one voltage scale")
+
+    tables = {}
+    for replica in ("pull_up", "termination", "slew"):
+        margins = []
+        for code in range(training.ZQ_TOP[replica] + 1):
+            levels = port_levels(replica, code)
+            current = off[:, 0] + sum(leg[port] for port in CODE_PORTS[replica] if levels[port])
+            margins.append(balance(voltage, current) - references[replica])
+        tables[replica] = margins
+    return tables
+
+
+def parse_references(text):
+    found = {}
+    for replica, net in REFERENCE_NETS.items():
+        match = re.search(rf"(?im)^v\(xcal\.{net}\)\s*=\s*(\S+)", text)
+        if not match:
+            raise MeasurementError(f"no operating point of {net} in the log")
+        value = float(match.group(1))
+        if not math.isfinite(value):
+            raise MeasurementError(f"{net} is not finite")
+        found[replica] = value
+    return found
+
+
+def pull_down_table(folder, copies=(0, DRIVER_UNITS)):
+    """Rows of 96 margins for pull-up copy codes copies[0] to copies[1]; the rows outside are None."""
+    rows = copies[1] - copies[0] + 1
+    _, columns = read_columns(Path(folder) / "pull_down.txt", 2, 96 * rows)
+    margins = (columns[:, 0] - columns[:, 1]).reshape(rows, 96).tolist()
+    return [margins[units - copies[0]] if copies[0] <= units <= copies[1] else None
+            for units in range(DRIVER_UNITS + 1)]
+
+
+def replica_tables(corner, folder, copies=(0, DRIVER_UNITS)):
+    """The plant's ZQ margins in volts from DC operating points of the nominal cell.
+
+    copies narrows the pull-down rows to a range of pull-up copy codes; the others are None.
+    """
+    folder = Path(folder)
+    slew = [f"{port}.txt" for port in CODE_PORTS["slew"]]
+    logs = spice.run_parallel([
+        (legs_deck(corner), folder / "legs", "legs", ["off.txt", "resistor_legs.txt"] + slew),
+        (pull_down_deck(corner, copies), folder / "pull_down", "pull_down", ["pull_down.txt"]),
+    ])
+    references = parse_references(Path(logs[0]).read_text())
+    tables = zq_side_tables(folder / "legs", references)
+    tables["pull_down"] = pull_down_table(folder / "pull_down", copies)
+    tables["reference_v"] = references
+    return tables
+
+
+# comparator mismatch
+
+SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
+MISMATCH_SIGMA = 0.012
+
+
+def mismatch_parameters():
+    """The delvtrand parameter of every comparator device, slicer and latch, from circuits/zq.sp."""
+    text = spice.circuit("zq").read_text()
+    header = text[text.index(".subckt zq "):]
+    header = header[:header.index("\nX")]
+    names = re.findall(r"(dvt_\w+)=0", header)
+    if "dvt_input" not in names or "dvt_set_n" not in names:
+        raise spice.SimulationError("zq has no delvtrand parameter for its comparator or latch")
+    return names
+
+
+def seed_mismatch(seed):
+    generator = np.random.default_rng(seed)
+    return {name: float(generator.normal(0.0, MISMATCH_SIGMA)) for name in mismatch_parameters()}
+
+
+# one comparison a seed from an operating point
+
+CLOCK_RISE = 20e-12
+CLOCK_EDGE = 20e-12
+CLOCK_HIGH = 0.2e-9
+READ_AFTER_FALL = 50e-12
+CLOCK_OHM = 200
+# The bench holds clk high for 0.2 ns, where the logic holds it at least 8 ns, because the
+# slicer resolves and sets the latch well within that; one that has not is rerun with 8 ns.
+LOGIC_HIGH = 8e-9
+# Ways to simulate a comparison deck, tried in this order from the last one that worked. A plain
+# Newton start fails on these cells. Source stepping alone finds the operating point in half the
+# time that gmin stepping takes, where it succeeds (at ss). At tt and ff it fails, and a 5 ps step
+# stopped at the clock edge on a timestep too small (also with 60 ps clock edges at tt). One deck
+# at ff needed 10 Gohm on each node as well, as the driver's own bench does.
+SOLVERS = (
+    (".option gminsteps=0 noopiter", 5e-12),
+    ("* ngspice's own operating-point search", 2e-12),
+    (".option itl1=2000 rshunt=1e10", 2e-12),
+)
+
+
+def comparison_deck(corner, requests, output, high_phase=CLOCK_HIGH, solver=0):
+    """One zq cell a seed, each with its own codes, its 240 ohm and its clock, over one clock pulse.
+
+    requests maps a seed's index to (levels, mismatch, latched), where levels gives every code,
+    select and swap port, and latched is the decision the latch holds from before. solver picks
+    one of SOLVERS.
+    """
+    options, step = SOLVERS[solver]
+    high = corner["vdd"]
+    fall = CLOCK_RISE + CLOCK_EDGE + high_phase
+    stop = fall + CLOCK_EDGE + READ_AFTER_FALL
+    lines = [f"zq comparisons at {corner['corner']}"] + cell_includes(corner) + [
+        f".include {spice.circuit('zq')}",
+        "",
+    ]
+    lines += [options, ""]
+    lines += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
+    saves = []
+    initial = []
+    for index, (levels, mismatch, latched) in sorted(requests.items()):
+        name = f"s{index}"
+        ports = [f"{name}_{port}" if levels[port] else "0" for port in CELL_PORTS[1:]]
+        points = (f"0 0 {CLOCK_RISE * 1e12:.3f}p 0 {(CLOCK_RISE + CLOCK_EDGE) * 1e12:.3f}p {{vdd}} "
+                  f"{fall * 1e12:.3f}p {{vdd}} {(fall + CLOCK_EDGE) * 1e12:.3f}p 0")
+        lines += [
+            f"* seed {index}",
+            f"V{name}_code {name}_code 0 {{vdd}}",
+            f"V{name}_clock {name}_clock_source 0 PWL({points})",
+            f"R{name}_clock {name}_clock_source {name}_clk {CLOCK_OHM}",
+            f"R{name}_zq {name}_zq 0 {PRECISION_OHM}",
+            f"X{name}_pad {name}_zq 0 pad",
+            f"X{name}_load {name}_cmp vdd 0 zq_flop_input",
+        ]
+        for port in CELL_PORTS[1:]:
+            if levels[port]:
+                lines.append(f"R{name}_{port} {name}_code {name}_{port} 1k")
+        lines.append(f"X{name} {name}_zq " + " ".join(ports) + f" {name}_clk {name}_cmp vddq vdd 0 zq "
+                     + mismatch_parameters_text(mismatch))
+        saves += [f"v({name}_cmp)", f"v(x{name}.cmp_outp)", f"v(x{name}.cmp_outn)"]
+        latch, latch_b = (high, 0) if latched else (0, high)
+        initial.append(f"v(x{name}.xcalibration.latch)={latch} v(x{name}.xcalibration.latch_b)={latch_b}")
+    lines += [FLOP_INPUT, ""]
+    lines += [".ic " + text for text in initial]
+    lines += [
+        f".tran 1p {stop * 1e12:.3f}p 0 {step * 1e12:.3f}p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {' '.join(saves)}",
+        "run",
+        f"wrdata {output} {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+FLOP_INPUT = """* the logic's first synchroniser flop, as a load on zq_cmp
+.subckt zq_flop_input in vdd vss
+Nload_p out in vdd vdd pmos_rvt l=20n nfin=1
+Nload_n out in vss vss nmos_rvt l=20n nfin=1
+Cwire in vss 1f
+.ends zq_flop_input"""
+
+
+def mismatch_parameters_text(mismatch):
+    return " ".join(f"{name}={value:.6g}" for name, value in sorted(mismatch.items()))
+
+
+def read_decisions(path, indices, vdd, fall):
+    """zq_cmp of each seed at the start and after the clock's high phase, as 0 or 1, and whether its
+    slicer resolved, as three dicts by seed index.
+
+    A slicer has resolved when one of its outputs is high just before the clock falls.
+    """
+    from dilinkscan.waveform import read_wrdata
+
+    columns = read_wrdata(path)
+    time = columns["time"]
+    if time[-1] < fall + CLOCK_EDGE:
+        raise MeasurementError(f"{path}: ends at {time[-1] * 1e12:.0f} ps, before the clock has fallen")
+    before = np.searchsorted(time, fall - 5e-12)
+    started, decisions, resolved = {}, {}, {}
+    for index in indices:
+        keys = [f"v(s{index}_cmp)", f"v(xs{index}.cmp_outp)", f"v(xs{index}.cmp_outn)"]
+        missing = [key for key in keys if key not in columns]
+        if missing:
+            raise MeasurementError(f"{path}: no {missing[0]}")
+        for level in (float(columns[keys[0]][0]), float(columns[keys[0]][-1])):
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise MeasurementError(f"{path}: zq_cmp of seed {index} at {level:.3f} V, neither 0 nor 1")
+        started[index] = int(columns[keys[0]][0] > 0.5 * vdd)
+        decisions[index] = int(columns[keys[0]][-1] > 0.5 * vdd)
+        resolved[index] = max(columns[keys[1]][before], columns[keys[2]][before]) > 0.8 * vdd
+    return started, decisions, resolved
+
+
+class Comparator:
+    """Runs one comparison a seed in one deck, and reruns an unresolved seed with the logic's whole high phase."""
+
+    def __init__(self, corner, folder, mismatches):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.mismatches = mismatches
+        self.latched = {index: 0 for index in mismatches}
+        self.solver = 0
+        self.rounds = 0
+        self.reruns = 0
+
+    def run(self, requests, latched=None):
+        """requests: {seed index: (replica, code, zpu_units, swap)}; latched: the latch's state before,
+        by default the last decision. Returns {seed index: zq_cmp}."""
+        latched = {**self.latched, **(latched or {})}
+        started, decisions, unresolved = self._deck(requests, latched, CLOCK_HIGH)
+        astray = [index for index in requests if started[index] != latched[index]]
+        if astray:
+            raise MeasurementError(f"the latch of seeds {astray} did not start where it was put")
+        if unresolved:
+            self.reruns += len(unresolved)
+            _, slow, still = self._deck({index: requests[index] for index in unresolved}, latched, LOGIC_HIGH)
+            if still:
+                raise MeasurementError(f"seeds {sorted(still)} unresolved after {LOGIC_HIGH * 1e9:.0f} ns")
+            decisions.update(slow)
+        self.latched.update(decisions)
+        return decisions
+
+    def _deck(self, requests, latched, high_phase):
+        """One deck, with the first of SOLVERS from the last that worked that simulates it."""
+        self.rounds += 1
+        name = f"round{self.rounds:03d}"
+        output = f"{name}.txt"
+        cells = {}
+        for index, (replica, code, zpu_units, swap) in requests.items():
+            levels = port_levels(replica, code, zpu_units)
+            levels["swap"] = swap
+            cells[index] = (levels, self.mismatches[index], latched[index])
+        while True:
+            try:
+                spice.run(comparison_deck(self.corner, cells, output, high_phase, self.solver), self.folder / name,
+                          name, [output])
+                break
+            except spice.SimulationError:
+                if self.solver == len(SOLVERS) - 1:
+                    raise
+                self.solver += 1
+        fall = CLOCK_RISE + CLOCK_EDGE + high_phase
+        found = read_decisions(self.folder / name / output, requests, self.corner["vdd"], fall)
+        (self.folder / name / output).unlink()
+        started, decisions, resolved = found
+        return started, decisions, [index for index, done in resolved.items() if not done]
+
+
+# the search, every seed in step
+
+def lockstep_calibrate(comparator, indices):
+    """training.zq_calibrate for every seed, each round applying each seed's own next code.
+
+    Each seed's rule runs in its own thread and waits in compare() until the round's deck has run.
+    Returns {index: ZqResult or training.Failed}.
+    """
+    import queue
+    import threading
+
+    asked = {index: queue.Queue() for index in indices}
+    answered = {index: queue.Queue() for index in indices}
+
+    def search(index):
+        def compare(replica, code, zpu_units, swap):
+            asked[index].put(("compare", (replica, code, zpu_units, swap)))
+            answer = answered[index].get()
+            if isinstance(answer, Exception):
+                raise answer
+            return answer
+
+        try:
+            asked[index].put(("done", training.zq_calibrate(compare)))
+        except training.Failed as failure:
+            asked[index].put(("done", failure))
+        except Exception as error:
+            asked[index].put(("error", error))
+
+    threads = [threading.Thread(target=search, args=(index,), daemon=True) for index in indices]
+    for thread in threads:
+        thread.start()
+    results = {}
+    active = set(indices)
+    try:
+        while active:
+            requests = {}
+            for index in sorted(active):
+                kind, payload = asked[index].get()
+                if kind == "compare":
+                    requests[index] = payload
+                elif kind == "done":
+                    results[index] = payload
+                    active.discard(index)
+                else:
+                    raise payload
+            if requests:
+                decisions = comparator.run(requests)
+                for index, decision in decisions.items():
+                    answered[index].put(bool(decision))
+    except BaseException as error:
+        for index in active:
+            answered[index].put(MeasurementError("search stopped"))
+        raise error
+    for thread in threads:
+        thread.join()
+    return results
+
+
+# the finding-25 check: forced 5 % strong and weak
+
+FORCE = 0.05
+
+
+def replica_resistance(tables, vddq, replica, zpu_units=None):
+    """Each search code's replica resistance, in ohms on the zq side and relative to the pull-up copy's on
+    the pull-down node, from the nominal tables."""
+    reference = tables["reference_v"][replica]
+    if replica == "pull_down":
+        node = reference - np.asarray(tables["pull_down"][zpu_units])
+        return node / (vddq - node)
+    node = np.asarray(tables[replica]) + reference
+    return PRECISION_OHM * (vddq / node - 1)
+
+
+def forced_codes(resistance, boundary, force=FORCE):
+    """The codes at least `force` stronger and weaker than the trip that lies between boundary - 1 and boundary.
+
+    None where no code is that far from the trip.
+    """
+    resistance = np.asarray(resistance)
+    strong = [code for code in range(boundary, len(resistance)) if resistance[code] <= (1 - force) * resistance[boundary]]
+    weak = [code for code in range(boundary - 1, -1, -1)
+            if resistance[code] >= (1 + force) * resistance[boundary - 1]]
+    return (strong[0] if strong else None), (weak[0] if weak else None)
+
+
+def forced_reads(comparator, tables, vddq, results):
+    """Wrong reads of zq_cmp with each replica forced 5 % strong and 5 % weak of each seed's own trip.
+
+    The latch starts from the wrong answer each time, so that a read is right only if the
+    comparison flips it. A code that can't be forced that far counts as a wrong read.
+    Returns the wrong reads as (seed index, replica, swap, expected) tuples.
+    """
+    wrong = []
+    cases = []
+    for index, result in results.items():
+        for replica in training.ZQ_REPLICAS:
+            zpu_units = result.zpu_units if replica == "pull_down" else None
+            resistance = replica_resistance(tables, vddq, replica, zpu_units)
+            for swap, boundary in enumerate(result.boundaries[replica]):
+                strong, weak = forced_codes(resistance, boundary)
+                for code, expected in ((strong, 1), (weak, 0)):
+                    if code is None:
+                        wrong.append((index, replica, swap, expected))
+                        continue
+                    cases.append((index, (replica, code, zpu_units, swap), expected))
+    while cases:
+        round_cases = {}
+        rest = []
+        for case in cases:
+            if case[0] in round_cases:
+                rest.append(case)
+            else:
+                round_cases[case[0]] = case
+        decisions = comparator.run({index: request for index, (_, request, _) in round_cases.items()},
+                                   {index: 1 - expected for index, (_, _, expected) in round_cases.items()})
+        wrong += [(index, request[0], request[3], expected) for index, (_, request, expected) in round_cases.items()
+                  if decisions[index] != expected]
+        cases = rest
+    return wrong
+
+
+# the driver and termination at each seed's codes
+
+def driver_ports():
+    """The driver's ports, so that the bench drives sr0 and sr1 once the driver has them."""
+    text = spice.circuit("driver").read_text()
+    match = re.search(r"(?im)^\s*\.subckt\s+driver\s+(.*)$", text)
+    if not match:
+        raise spice.SimulationError("no .subckt driver in circuits/driver.sp")
+    return match.group(1).split()
+
+
+def code_nodes(rail, value, width):
+    return " ".join(rail if (value >> bit) & 1 else "0" for bit in range(width))
+
+
+def driver_instance(name, data, codes, pad, slew_ports):
+    """A driver instance; codes is (zpd, zpu, slew setting)."""
+    zpd, zpu, setting = codes
+    slew = f" {code_nodes('vdd', setting, 2)}" if slew_ports else ""
+    return f"X{name} {data} {code_nodes('vdd', zpd, 8)} {code_nodes('vdd', zpu, 8)}{slew} {pad} vddq vdd 0 driver"
+
+
+def deck_head(title, corner, parents):
+    # The driver's operating point needs more than 100 iterations at ss and 0 C, and 10 Gohm on
+    # each node to converge at all there, as in its own bench
+    return [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"] + [
+        f".include {spice.circuit(name)}" for name in parents] + [
+        "", ".option itl1=2000 rshunt=1e10", "", "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
+
+
+def impedance_deck(corner, driver_codes, termination_codes):
+    """Pad forced from 0.2 V to VDDQ for every distinct driver and termination code, each through its own sense source."""
+    slew_ports = "sr0" in driver_ports()
+    lines = deck_head("zq impedance sweeps", corner, ("driver", "termination"))
+    lines += ["Vstatic_q static_q 0 0", "Vforce force 0 0.3"]
+    for index, codes in enumerate(driver_codes):
+        lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}", slew_ports),
+                  f"Vsense_driver{index} force driver_pad{index} 0"]
+    for index, code in enumerate(termination_codes):
+        lines += [f"Xtermination{index} termination_pad{index} {code_nodes('vdd', code, 8)} vddq vdd 0 termination",
+                  f"Vsense_termination{index} force termination_pad{index} 0"]
+    drivers = " ".join(f"i(vsense_driver{index})" for index in range(len(driver_codes)))
+    terminations = " ".join(f"i(vsense_termination{index})" for index in range(len(termination_codes)))
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "op",
+        "let high = v(vdd)",
+        "let top = v(vddq)",
+        "set high_text = \"$&high\"",
+        "set top_text = \"$&top\"",
+        f"dc vforce 0.2 $top_text {SWEEP_STEP}",
+        f"wrdata pull_down.txt {drivers}",
+        f"wrdata termination.txt {terminations}",
+        "alter vstatic_q dc=$high_text",
+        f"dc vforce 0.2 $top_text {SWEEP_STEP}",
+        f"wrdata pull_up.txt {drivers}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pull_down_resistance(voltage, current):
+    """Pad voltage over the current into the pad, which the sense source sees leaving the force node."""
+    voltage, current = np.asarray(voltage), np.asarray(current)
+    if np.any(current <= 0):
+        raise MeasurementError("the pull-down does not sink current at every pad voltage")
+    return voltage / current
+
+
+def pull_up_resistance(voltage, current, vddq):
+    """Chord resistance to VDDQ; the last point, where the chord is 0/0, is replaced by the incremental one."""
+    voltage, current = np.asarray(voltage), -np.asarray(current)
+    if len(voltage) < 3 or np.any(current[:-1] <= 0):
+        raise MeasurementError("the leg does not source current at every pad voltage below VDDQ")
+    chord = (vddq - voltage[:-1]) / current[:-1]
+    end = (voltage[-1] - voltage[-2]) / (current[-2] - current[-1])
+    return np.append(chord, end)
+
+
+def impedances(folder, vddq, driver_count, termination_count):
+    """{"pull_down", "pull_up": [ohms over the sweep for each driver code], "termination": [for each termination code]}."""
+    folder = Path(folder)
+    voltage, down = read_columns(folder / "pull_down.txt", driver_count)
+    up_voltage, up = read_columns(folder / "pull_up.txt", driver_count, len(voltage))
+    term_voltage, term = read_columns(folder / "termination.txt", termination_count, len(voltage))
+    if voltage[0] > 0.2 + 1e-6 or voltage[-1] < vddq - SWEEP_STEP:
+        raise MeasurementError(f"the sweep covers {voltage[0]:.3f} to {voltage[-1]:.3f} V, not 0.2 V to VDDQ")
+    return {
+        "pull_down": [pull_down_resistance(voltage, down[:, index]) for index in range(driver_count)],
+        "pull_up": [pull_up_resistance(up_voltage, up[:, index], vddq) for index in range(driver_count)],
+        "termination": [pull_up_resistance(term_voltage, term[:, index], vddq) for index in range(termination_count)],
+    }
+
+
+EDGE_PERIOD = 1600e-12
+EDGE_START = 100e-12
+EDGE_STOP = 1300e-12
+
+
+def edge_deck(corner, driver_codes, output):
+    """Each distinct code's driver into its pad, a 50 ohm line and the far-end termination, one rise and one fall."""
+    slew_ports = "sr0" in driver_ports()
+    lines = deck_head("zq driver edges", corner, ("driver",))
+    lines.append(f"Vdata data_source 0 pulse(0 {{vdd}} {EDGE_START * 1e12:.0f}p 15p 15p "
+                 f"{(EDGE_PERIOD / 2 - 15e-12) * 1e12:.0f}p {EDGE_PERIOD * 1e12:.0f}p)")
+    saves = []
+    for index, codes in enumerate(driver_codes):
+        lines += [
+            f"Rdata{index} data_source data{index} 50",
+            driver_instance(f"driver{index}", f"data{index}", codes, f"pad{index}", slew_ports),
+            f"Xpad{index} pad{index} 0 pad",
+            f"Tline{index} pad{index} 0 far{index} 0 z0=50 td=150p",
+            f"Xfar_pad{index} far{index} 0 pad",
+            f"Rtermination{index} far{index} vddq {{60*rscale}}",
+        ]
+        saves.append(f"v(pad{index})")
+    lines += spice.transient(EDGE_STOP, saves, output)
+    return "\n".join(lines) + "\n"
+
+
+def edge_times(time, pad):
+    """20-80 % rise and fall times of the pad's first rising and falling edge, from the levels each edge leaves and reaches."""
+    from dilinkscan.measure import crossings
+
+    time, pad = np.asarray(time), np.asarray(pad)
+
+    def level(at):
+        return float(np.interp(at, time, pad))
+
+    rise_start, rise_end = EDGE_START - 20e-12, EDGE_START + 100e-12
+    fall_launch = EDGE_START + EDGE_PERIOD / 2
+    fall_start, fall_end = fall_launch - 20e-12, fall_launch + 100e-12
+    if time[-1] < fall_end:
+        raise MeasurementError("the edge run ends before the falling edge has settled")
+    low, high = level(rise_start), level(rise_end)
+    high_before, low_after = level(fall_start), level(fall_end)
+    if high - low < 0.1 or high_before - low_after < 0.1:
+        raise MeasurementError(f"the pad swings {high - low:.3f} V up and {high_before - low_after:.3f} V down")
+
+    def first(level_value, direction, start, stop):
+        window = (time >= start) & (time <= stop)
+        found = crossings(time[window], pad[window], level_value, direction)
+        if not len(found):
+            raise MeasurementError(f"the pad never crosses {level_value:.3f} V on its {direction}")
+        return found[0]
+
+    rise = (first(low + 0.8 * (high - low), "rise", rise_start, rise_end)
+            - first(low + 0.2 * (high - low), "rise", rise_start, rise_end))
+    fall = (first(low_after + 0.2 * (high_before - low_after), "fall", fall_start, fall_end)
+            - first(low_after + 0.8 * (high_before - low_after), "fall", fall_start, fall_end))
+    return rise, fall
+
+
+def worst(values):
+    """(smallest, largest) over every seed's values; empty or non-finite fails."""
+    flat = np.concatenate([np.atleast_1d(np.asarray(value, dtype=float)) for value in values]) if values else np.array([])
+    if flat.size == 0 or not np.all(np.isfinite(flat)):
+        raise MeasurementError("no finite values to pick the worst from")
+    return float(flat.min()), float(flat.max())
+
+
+# the bench
+
+def seed_codes(result):
+    return result.zpd, result.zpu, training.slew_setting(result.slew_units)
+
+
+def main():
+    import resource
+
+    corner = spice.corner_environment()
+    folder = Path(corner["dir"])
+    try:
+        comparator = Comparator(corner, folder / "comparisons",
+                                {index: seed_mismatch(seed) for index, seed in enumerate(SEEDS)})
+        results = lockstep_calibrate(comparator, list(range(len(SEEDS))))
+        failed = [SEEDS[index] for index, result in results.items() if isinstance(result, training.Failed)]
+        for index, result in sorted(results.items()):
+            if isinstance(result, training.Failed):
+                print(f"# seed {SEEDS[index]}: no code ({result})")
+            else:
+                print(f"# seed {SEEDS[index]}: zpu {result.zpu_units} units ({result.zpu:08b}), ztt {result.ztt}, "
+                      f"zpd {result.zpd_units} units ({result.zpd:08b}), slew {result.slew_units} units "
+                      f"(setting {training.slew_setting(result.slew_units)}), boundaries {result.boundaries}")
+        if failed:
+            # Forced reads still run, about the nominal cell's trips, so that a comparator that
+            # reads backwards shows as wrong reads and not only as a missing code
+            tables = replica_tables(corner, folder / "tables")
+            nominal = training.zq_calibrate(training.table_compare(tables))
+            checked = {index: nominal if isinstance(result, training.Failed) else result
+                       for index, result in results.items()}
+            print(f"forced_reads = {len(forced_reads(comparator, tables, corner['vddq'], checked))}")
+            print(f"# seeds {failed} found no code, so the driver and termination were not run")
+            return 0
+        # only the pull-down rows of the copy codes that the seeds found
+        copies = [result.zpu_units for result in results.values()]
+        tables = replica_tables(corner, folder / "tables", (min(copies), max(copies)))
+        wrong = forced_reads(comparator, tables, corner["vddq"], results)
+
+        driver_codes = sorted({seed_codes(result) for result in results.values()})
+        termination_codes = sorted({result.ztt for result in results.values()})
+        spice.run_parallel([
+            (impedance_deck(corner, driver_codes, termination_codes), folder / "impedance", "impedance",
+             ["pull_down.txt", "pull_up.txt", "termination.txt"]),
+            (edge_deck(corner, driver_codes, "edges.txt"), folder / "edges", "edges", ["edges.txt"]),
+        ])
+        found = impedances(folder / "impedance", corner["vddq"], len(driver_codes), len(termination_codes))
+        from dilinkscan.waveform import read_wrdata
+
+        edges = read_wrdata(folder / "edges" / "edges.txt")
+        times = [edge_times(edges["time"], edges[f"v(pad{index})"]) for index in range(len(driver_codes))]
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"zq bench failed: {error}", file=sys.stderr)
+        return 1
+
+    if "sr0" not in driver_ports():
+        print("# the driver has no sr0 and sr1 yet, so its edges ran without the slew setting")
+    rpd = worst(found["pull_down"])
+    rpu = worst(found["pull_up"])
+    rtt = worst(found["termination"])
+    rise = worst([rise for rise, _ in times])
+    fall = worst([fall for _, fall in times])
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# {comparator.rounds} comparison decks, {comparator.reruns} comparisons rerun with the whole high phase, "
+          f"solver {comparator.solver} of 0 to {len(SOLVERS) - 1} at the end")
+    print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+    print(f"rpd_min_ohm = {rpd[0]:.3f}")
+    print(f"rpd_max_ohm = {rpd[1]:.3f}")
+    print(f"rpu_min_ohm = {rpu[0]:.3f}")
+    print(f"rpu_max_ohm = {rpu[1]:.3f}")
+    print(f"rtt_min_ohm = {rtt[0]:.3f}")
+    print(f"rtt_max_ohm = {rtt[1]:.3f}")
+    print(f"rise_min_ps = {rise[0] * 1e12:.3f}")
+    print(f"rise_max_ps = {rise[1] * 1e12:.3f}")
+    print(f"fall_min_ps = {fall[0] * 1e12:.3f}")
+    print(f"fall_max_ps = {fall[1] * 1e12:.3f}")
+    for index, replica, swap, expected in wrong:
+        print(f"# wrong forced read: seed {SEEDS[index]}, {replica}, swap {swap}, forced {'strong' if expected else 'weak'}")
+    print(f"forced_reads = {len(wrong)}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

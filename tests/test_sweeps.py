@@ -1,0 +1,294 @@
+import math
+
+import pytest
+
+from dilinkscan import sweeps
+from dilinkscan.sweeps import Configuration, Job, Point, Row
+
+RUN_LOG = """
+No. of Data Rows : 9836
+supply              =  6.650000e-01 from=  0.000000e+00 to=  1.000125e-09
+pad_max             =  4.655955e-01 at=  1.156875e-09
+resolve_ps = 12.253
+kickback_mv = 0.2517
+Resolve_PS = 1.5e+01
+Note: Simulation executed from .control section
+"""
+
+RESOLVE = Row("slicer_resolution", "strongarm.resolve_ps", maximum=25, unit="ps")
+KICKBACK = Row("slicer_kickback", "strongarm.kickback_mv", maximum=5, unit="mV")
+SWING = Row("wckrx_swing", "wckrx.swing_v", minimum=0.3, unit="V", at={"rscale": [0.85, 1.15]})
+RISE = Row("driver_rise", "driver.rise_ps", minimum=15, maximum=25, unit="ps")
+PULLDOWN = Row("driver_pulldown_min", "driver.rpd_min_ohm", minimum=36, unit="ohm", corners=("tt",))
+RANGE = Row("wck_range", "wck.range_ps", minimum=69, unit="ps", at={"wire": [1, 2]})
+
+
+def configuration(*rows):
+    return Configuration(benches=[{"name": row.bench} for row in rows], rows=list(rows), corners=[], cells=[],
+                         schematic="circuits/{cell}.sp")
+
+
+# figure lines
+
+def test_figures_from_known_text():
+    found = sweeps.parse_figures(RUN_LOG, ["resolve_ps", "kickback_mv", "supply"])
+    assert found["resolve_ps"] == [12.253, 15.0]
+    assert found["kickback_mv"] == [0.2517]
+    assert found["supply"] == [0.665]
+    assert "pad_max" not in found
+
+
+@pytest.mark.parametrize("line", ["resolve_ps = nan", "resolve_ps = failed", "resolve_ps =", "resolve_ps = $&resolve_ps",
+                                  "resolve_ps = inf"])
+def test_garbled_figure_line_fails(line):
+    with pytest.raises(sweeps.FigureError):
+        sweeps.parse_figures(RUN_LOG + line + "\n", ["resolve_ps"])
+
+
+def test_garbled_line_of_another_name_is_left_alone():
+    assert sweeps.parse_figures("margin = failed\nresolve_ps = 9\n", ["resolve_ps"]) == {"resolve_ps": [9.0]}
+
+
+def test_run_folder_names():
+    assert sweeps.folder_condition("ss_temp_0.0_rscale_0.85", "ss") == {"temp": 0.0, "rscale": 0.85}
+    assert sweeps.folder_condition("ff_temp_-40_vdd_0.665", "ff") == {"temp": -40.0, "vdd": 0.665}
+    assert sweeps.folder_condition("tt", "tt") == {}
+    for name, corner in (("ss_temp", "ss"), ("ss_temp_cold", "ss"), ("ff_temp_0", "ss")):
+        with pytest.raises(sweeps.SweepError):
+            sweeps.folder_condition(name, corner)
+
+
+# limits
+
+def test_limit_with_max():
+    assert sweeps.judge(RESOLVE, [Point({}, {"resolve_ps": [25.0]})]).met
+    missed = sweeps.judge(RESOLVE, [Point({}, {"resolve_ps": [25.01]})])
+    assert not missed.met and missed.failed and missed.text() == "missed"
+
+
+def test_limit_with_min():
+    assert sweeps.judge(SWING, [Point({}, {"swing_v": [0.3]})]).met
+    assert not sweeps.judge(SWING, [Point({}, {"swing_v": [0.29]})]).met
+
+
+def test_limit_with_both():
+    for value, met in ((14.9, False), (15.0, True), (20.0, True), (25.0, True), (25.1, False)):
+        assert sweeps.judge(RISE, [Point({}, {"rise_ps": [value]})]).met is met
+    assert RISE.limit_text() == "15 to 25 ps"
+    assert RESOLVE.limit_text() == "at most 25 ps"
+    assert SWING.limit_text() == "at least 0.3 V"
+
+
+def test_stretch_miss_gates_nothing():
+    stretch = Row("eye_width_stretch", "model.eye_width_ui", minimum=0.35, stretch=True)
+    verdict = sweeps.judge(stretch, [Point({}, {"eye_width_ui": [0.3]})])
+    assert not verdict.met and not verdict.failed
+
+
+def test_missing_figure_fails():
+    verdict = sweeps.judge(KICKBACK, [Point({}, {"resolve_ps": [12.0]})])
+    assert verdict.failed and verdict.value is None and verdict.problem == "no figure printed"
+
+
+def test_missing_at_one_of_several_runs_fails():
+    points = [Point({"rscale": 0.85}, {"swing_v": [0.4]}), Point({"rscale": 1.15}, {})]
+    assert sweeps.judge(SWING, points).failed
+
+
+def test_broken_run_and_no_run_fail():
+    assert sweeps.judge(RESOLVE, [Point({}, problem="crashed")]).failed
+    assert sweeps.judge(RESOLVE, []).problem == "did not run"
+
+
+# worst
+
+@pytest.mark.parametrize("values", [[3.0, 1.0], [1.0, 3.0]])
+def test_worst_of_min_and_max_rows_in_both_orders(values):
+    assert sweeps.worst(SWING, values) == 1.0
+    assert sweeps.worst(RESOLVE, values) == 3.0
+
+
+@pytest.mark.parametrize("values, expected", [([16.0, 24.5], 24.5), ([24.5, 16.0], 24.5), ([14.5, 26.0], 26.0),
+                                              ([26.0, 14.5], 26.0), ([15.2, 24.0], 15.2), ([24.0, 15.2], 15.2)])
+def test_worst_of_a_window_in_both_orders(values, expected):
+    assert sweeps.worst(RISE, values) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_runs_names_its_run(order):
+    points = [Point({"rscale": 0.85}, {"swing_v": [0.36]}), Point({"rscale": 1.15}, {"swing_v": [0.31]})][::order]
+    verdict = sweeps.judge(SWING, points)
+    assert verdict.value == 0.31 and verdict.where == "rscale 1.15"
+
+
+# row selection
+
+def test_rows_by_corner():
+    assert sweeps.applies(PULLDOWN, "tt", {})
+    assert not sweeps.applies(PULLDOWN, "ss", {})
+    assert sweeps.applies(RESOLVE, "ff", {})
+
+
+def test_rows_by_at():
+    assert sweeps.applies(SWING, "tt", {"rscale": 0.85})
+    assert sweeps.applies(SWING, "ss", {"rscale": 1.15})
+    assert not sweeps.applies(SWING, "tt", {"rscale": 1.0})
+    assert not sweeps.applies(SWING, "tt", {})
+    assert not sweeps.applies(RESOLVE, "tt", {"rscale": 0.85})
+
+
+def test_wire_is_set_for_every_row():
+    assert sweeps.applies(RANGE, "tt", {"wire": 2.0})
+    assert sweeps.applies(RESOLVE, "tt", {"wire": 2.0})
+    assert sweeps.applies(SWING, "tt", {"wire": 2.0, "rscale": 0.85})
+
+
+def test_wire_changes_pair_runs_and_keep_at_values():
+    config = configuration(SWING)
+    wire1 = Job("wckrx", "tt", {"wire": 1}, None, [], points=[
+        Point({"rscale": 0.85, "wire": 1.0}, {"swing_v": [0.36]}), Point({"rscale": 1.15, "wire": 1.0}, {"swing_v": [0.39]})])
+    wire2 = Job("wckrx", "tt", {"wire": 2}, None, [], points=[
+        Point({"rscale": 0.85, "wire": 2.0}, {"swing_v": [0.29]}), Point({"rscale": 1.15, "wire": 2.0}, {"swing_v": [0.40]})])
+    changes = sweeps.wire_changes(config, "tt", "wckrx", (wire1, wire2), True)
+    assert [(change.condition["rscale"], change.wire1.value, change.wire2.value) for change in changes] == [
+        (0.85, 0.36, 0.29), (1.15, 0.39, 0.40)]
+    assert changes[0].failed and not changes[1].failed
+    assert changes[0].change_text().startswith("-0.07")
+
+
+def test_wire_changes_fail_every_row_of_a_lost_run():
+    config = configuration(RESOLVE, KICKBACK)
+    good = Job("strongarm", "tt", {"wire": 1}, None, [], points=[Point({"wire": 1.0}, {"resolve_ps": [10.0], "kickback_mv": [0.3]})])
+    lost = Job("strongarm", "tt", {"wire": 2}, None, [], problem="did not run (signoff sim exit 2)")
+    changes = sweeps.wire_changes(config, "tt", "strongarm", (good, lost), True)
+    assert len(changes) == 2 and all(change.failed for change in changes)
+    assert all(change.wire2.problem.startswith("did not run") for change in changes)
+
+
+def test_wire_changes_skip_rows_of_other_corners():
+    config = configuration(PULLDOWN)
+    job = Job("driver", "ss", {}, None, [], points=[Point({}, {"rpd_min_ohm": [48.0]})])
+    assert sweeps.wire_changes(config, "ss", "driver", (job, job), False) == []
+    assert len(sweeps.wire_changes(config, "tt", "driver", (job, job), False)) == 1
+
+
+def test_row_with_no_run_at_its_at_values_fails():
+    config = configuration(SWING)
+    job = Job("wckrx", "tt", {}, None, [], points=[Point({}, {"swing_v": [0.4]})])
+    changes = sweeps.wire_changes(config, "tt", "wckrx", (job, job), False)
+    assert len(changes) == 1 and changes[0].failed
+
+
+def test_crossing_holds_every_row_of_a_failed_bench():
+    config = configuration(RESOLVE, KICKBACK)
+    job = Job("strongarm", "ss", {"temp": 0}, None, [], problem="did not run (signoff sim exit 2)")
+    verdicts = sweeps.crossing_verdicts(config, job)
+    assert [verdict.row.name for verdict in verdicts] == ["slicer_resolution", "slicer_kickback"]
+    assert all(verdict.failed for verdict in verdicts)
+
+
+def test_crossing_holds_rows_of_other_corners():
+    config = configuration(PULLDOWN)
+    job = Job("driver", "ss", {"temp": 0}, None, [], points=[Point({"temp": 0.0}, {"rpd_min_ohm": [35.0]})])
+    verdicts = sweeps.crossing_verdicts(config, job)
+    assert len(verdicts) == 1 and verdicts[0].failed and verdicts[0].value == 35.0 and verdicts[0].where == "—"
+
+
+# run folders
+
+def run_folder(tmp_path, name, text, log="run.log"):
+    folder = tmp_path / "spec" / "strongarm" / name
+    folder.mkdir(parents=True)
+    (folder / log).write_text(text)
+    return folder
+
+
+def read(tmp_path, returncode, log_text="SIGNOFF ERROR: the deck never uses {rscale}\n"):
+    signoff_log = tmp_path / "call.signoff.log"
+    signoff_log.write_text(log_text)
+    job = Job("strongarm", "ss", {"temp": 0}, tmp_path, [], returncode=returncode)
+    sweeps.read_points(job, configuration(RESOLVE, KICKBACK), signoff_log)
+    return job
+
+
+def test_points_from_a_run_folder(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", RUN_LOG)
+    job = read(tmp_path, 0)
+    assert job.problem is None
+    assert job.points[0].condition == {"temp": 0.0}
+    assert job.points[0].figures == {"resolve_ps": [12.253, 15.0], "kickback_mv": [0.2517]}
+
+
+def test_signoff_error_is_a_run_that_did_not_happen(tmp_path):
+    job = read(tmp_path, 2)
+    assert job.problem.startswith("did not run") and "never uses" in job.problem
+
+
+def test_no_run_folder_fails(tmp_path):
+    assert read(tmp_path, 1).problem.startswith("did not run")
+
+
+def test_ngspice_error_is_a_crash(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", RUN_LOG + "doAnalyses: TRAN:  Timestep too small\n")
+    assert read(tmp_path, 1).points[0].problem.startswith("crashed")
+
+
+def test_traceback_in_a_command_bench_is_a_crash(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", "resolve_ps = 3\nTraceback (most recent call last):\n", log="command.log")
+    assert read(tmp_path, 1).points[0].problem.startswith("crashed")
+
+
+def test_unreadable_figure_fails_the_run(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", RUN_LOG + "kickback_mv = nan\n")
+    assert "unreadable" in read(tmp_path, 1).points[0].problem
+
+
+def test_exit_1_with_every_row_met_fails(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", RUN_LOG)
+    assert read(tmp_path, 1).problem.startswith("failed")
+
+
+def test_exit_1_explained_by_a_miss(tmp_path):
+    run_folder(tmp_path, "ss_temp_0.0", RUN_LOG.replace("kickback_mv = 0.2517", "kickback_mv = 7.5"))
+    job = read(tmp_path, 1)
+    assert job.problem is None and not sweeps.judge(KICKBACK, job.points).met
+
+
+# configuration
+
+def test_configuration_and_include(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "main.toml").write_text(
+        'include = "signoff/locked.toml"\n[library]\ncells = ["delay_line"]\n'
+        '[[bench]]\nname = "strongarm"\ndeck = "benches/slicer.sp"\n'
+        '[[spec]]\nname = "wckrx_swing"\nfigure = "wckrx.swing_v"\nmin = 0.3\nunit = "V"\nat = {rscale = [0.85, 1.15]}\n')
+    (tmp_path / "signoff" / "locked.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[spec]]\nname = "wck_step_slow"\nfigure = "wck.step_ps"\nmax = 4\n'
+        'corners = ["ss"]\nat = {wire = 2}\n')
+    config = sweeps.load_config("signoff/main.toml", tmp_path)
+    rows = {row.name: row for row in config.rows}
+    assert rows["wckrx_swing"].at == {"rscale": [0.85, 1.15]}
+    assert rows["wck_step_slow"].corners == ("ss",) and rows["wck_step_slow"].at == {"wire": [2.0]}
+    assert config.cells == ["delay_line"] and [corner["name"] for corner in config.corners] == ["tt"]
+    assert math.isclose(rows["wck_step_slow"].maximum, 4)
+
+
+def test_wire_reach_ignores_comments(tmp_path):
+    for folder in ("benches", "circuits"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "benches" / "loaded.sp").write_text("loaded\n.include circuits/line.sp\nXline a b line\n")
+    (tmp_path / "benches" / "plain.sp").write_text("plain\n* a comment on wire load\nR1 a b 100 ; wire\n")
+    (tmp_path / "circuits" / "line.sp").write_text(".subckt line a b\nC1 a 0 {0.15f*cscale*wire}\n.ends\n")
+    (tmp_path / "circuits" / "delay_line.sp").write_text(".subckt delay_line a b\nC1 a 0 {0.15f*wire}\n.ends\n")
+    config = Configuration([], [], [], ["delay_line"], "circuits/{cell}.sp")
+    assert sweeps.reaches_wire(config, {"deck": "benches/loaded.sp"}, tmp_path)
+    assert not sweeps.reaches_wire(config, {"deck": "benches/plain.sp"}, tmp_path)
+    assert sweeps.reaches_wire(config, {"command": "x", "cell": ["delay_line"]}, tmp_path)
+    assert not sweeps.reaches_wire(config, {"command": "x", "cell": "line_missing"}, tmp_path)
+
+
+def test_missing_tool_stops_the_sweep(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sweeps.shutil, "which", lambda tool: None if tool == "signoff" else "/usr/bin/" + tool)
+    assert sweeps.main(["crossings", "--doc", str(tmp_path / "crossings.rst")]) == 2
+    assert "signoff" in capsys.readouterr().err
+    assert not (tmp_path / "crossings.rst").exists()

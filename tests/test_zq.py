@@ -1,0 +1,319 @@
+import numpy as np
+import pytest
+
+from dilinkscan import training, zq
+
+VDDQ = 0.7
+PS = 1e-12
+
+
+def write_columns(path, names, columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text(" " + "  ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def sweep_voltages():
+    return np.arange(0.2, VDDQ + 1e-9, zq.SWEEP_STEP)
+
+
+# impedance from a sweep
+
+def linear_sweeps(folder, pull_down_ohms, pull_up_ohms, termination_ohms):
+    voltage = sweep_voltages()
+    down = [voltage / ohms for ohms in pull_down_ohms]
+    up = [-(VDDQ - voltage) / ohms for ohms in pull_up_ohms]
+    termination = [-(VDDQ - voltage) / ohms for ohms in termination_ohms]
+    write_columns(folder / "pull_down.txt", ["v-sweep"] + [f"i(vsense_driver{i})" for i in range(len(down))],
+                  [voltage] + down)
+    write_columns(folder / "pull_up.txt", ["v-sweep"] + [f"i(vsense_driver{i})" for i in range(len(up))],
+                  [voltage] + up)
+    write_columns(folder / "termination.txt",
+                  ["v-sweep"] + [f"i(vsense_termination{i})" for i in range(len(termination))],
+                  [voltage] + termination)
+
+
+def test_linear_legs_read_their_resistance(tmp_path):
+    linear_sweeps(tmp_path, [40.0], [60.0], [58.0])
+    found = zq.impedances(tmp_path, VDDQ, 1, 1)
+    assert zq.worst(found["pull_down"]) == pytest.approx((40.0, 40.0), rel=1e-6)
+    assert zq.worst(found["pull_up"]) == pytest.approx((60.0, 60.0), rel=1e-6)
+    assert zq.worst(found["termination"]) == pytest.approx((58.0, 58.0), rel=1e-6)
+
+
+def test_pull_up_that_weakens_towards_the_low_pad_reads_its_spread(tmp_path):
+    voltage = sweep_voltages()
+    ohms = 66.0 - 12.0 * (voltage - 0.2) / (VDDQ - 0.2)
+    current = -(VDDQ - voltage) / ohms
+    resistance = zq.pull_up_resistance(voltage, current, VDDQ)
+    assert resistance.max() == pytest.approx(66.0, rel=1e-6)
+    assert resistance.min() == pytest.approx(54.0, abs=0.2)
+
+
+def test_worst_is_picked_over_seeds_in_either_order():
+    low_first = [np.array([38.0, 41.0]), np.array([36.5, 43.0])]
+    assert zq.worst(low_first) == (36.5, 43.0)
+    assert zq.worst(low_first[::-1]) == (36.5, 43.0)
+
+
+def test_worst_of_nothing_or_a_nan_fails():
+    with pytest.raises(zq.MeasurementError):
+        zq.worst([])
+    with pytest.raises(zq.MeasurementError):
+        zq.worst([np.array([40.0, np.nan])])
+
+
+def test_a_pull_down_that_sources_current_fails():
+    voltage = sweep_voltages()
+    with pytest.raises(zq.MeasurementError):
+        zq.pull_down_resistance(voltage, -voltage / 40.0)
+
+
+def test_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(zq.MeasurementError, match="missing"):
+        zq.impedances(tmp_path, VDDQ, 1, 1)
+    linear_sweeps(tmp_path, [40.0], [60.0], [60.0])
+    text = (tmp_path / "pull_up.txt").read_text().splitlines()
+    text[5] = text[5].replace("e-0", "x-0", 1)
+    (tmp_path / "pull_up.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(zq.MeasurementError, match="not a number"):
+        zq.impedances(tmp_path, VDDQ, 1, 1)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    linear_sweeps(tmp_path, [40.0], [60.0], [60.0])
+    lines = (tmp_path / "termination.txt").read_text().splitlines()
+    (tmp_path / "termination.txt").write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(zq.MeasurementError, match="points"):
+        zq.impedances(tmp_path, VDDQ, 1, 1)
+
+
+# edge times
+
+def pad_wave(rise, fall, low=0.25, high=0.62):
+    time = np.arange(0.0, zq.EDGE_STOP, 0.25 * PS)
+    launch_rise = zq.EDGE_START + 20 * PS
+    launch_fall = zq.EDGE_START + zq.EDGE_PERIOD / 2 + 20 * PS
+    # linear edges, so that 20-80 % takes 0.6 of the whole ramp
+    up = np.clip((time - launch_rise) / (rise / 0.6), 0.0, 1.0)
+    down = np.clip((time - launch_fall) / (fall / 0.6), 0.0, 1.0)
+    return time, low + (high - low) * (up - down)
+
+
+def test_edge_times_of_linear_ramps():
+    time, pad = pad_wave(18 * PS, 23 * PS)
+    rise, fall = zq.edge_times(time, pad)
+    assert rise == pytest.approx(18 * PS, abs=0.2 * PS)
+    assert fall == pytest.approx(23 * PS, abs=0.2 * PS)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    time, pad = pad_wave(30 * PS, 12 * PS)
+    rise, fall = zq.edge_times(time, pad)
+    assert rise > 2 * fall
+
+
+def test_a_pad_that_never_moves_fails():
+    time = np.arange(0.0, zq.EDGE_STOP, PS)
+    with pytest.raises(zq.MeasurementError, match="swings"):
+        zq.edge_times(time, np.full_like(time, 0.4))
+
+
+def test_a_short_edge_run_fails():
+    time, pad = pad_wave(18 * PS, 23 * PS)
+    keep = time < zq.EDGE_START + zq.EDGE_PERIOD / 2
+    with pytest.raises(zq.MeasurementError, match="ends before"):
+        zq.edge_times(time[keep], pad[keep])
+
+
+# comparisons and the forced reads
+
+def write_comparison(path, finals, unresolved=(), vdd=0.7, fall=500 * PS):
+    time = np.arange(0.0, fall + 150 * PS, 5 * PS)
+    names, columns = ["time"], [time]
+    for index, final in enumerate(finals):
+        cmp = np.where(time > 150 * PS, final * vdd, (1 - final) * vdd)
+        resolved = 0.0 if index in unresolved else vdd
+        outp = np.where((time > 100 * PS) & (time < fall), resolved if final else 0.0, 0.0)
+        outn = np.where((time > 100 * PS) & (time < fall), 0.0 if final else resolved, 0.0)
+        names += [f"v(s{index}_cmp)", f"v(xs{index}.cmp_outp)", f"v(xs{index}.cmp_outn)"]
+        columns += [cmp, outp, outn]
+    write_columns(path, names, columns)
+
+
+def test_decisions_are_read_after_the_high_phase(tmp_path):
+    write_comparison(tmp_path / "cmp.txt", [1, 0, 1])
+    started, decisions, resolved = zq.read_decisions(tmp_path / "cmp.txt", [0, 1, 2], 0.7, 500 * PS)
+    assert decisions == {0: 1, 1: 0, 2: 1}
+    assert started == {0: 0, 1: 1, 2: 0}
+    assert all(resolved.values())
+
+
+def test_an_unresolved_slicer_is_reported(tmp_path):
+    write_comparison(tmp_path / "cmp.txt", [1, 0], unresolved=(1,))
+    _, _, resolved = zq.read_decisions(tmp_path / "cmp.txt", [0, 1], 0.7, 500 * PS)
+    assert resolved == {0: True, 1: False}
+
+
+def test_a_mid_level_decision_or_missing_seed_fails(tmp_path):
+    write_comparison(tmp_path / "cmp.txt", [1])
+    text = (tmp_path / "cmp.txt").read_text().splitlines()
+    fields = text[-1].split()
+    fields[1] = "3.5e-01"
+    text[-1] = " ".join(fields)
+    (tmp_path / "cmp.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(zq.MeasurementError, match="neither"):
+        zq.read_decisions(tmp_path / "cmp.txt", [0], 0.7, 500 * PS)
+    write_comparison(tmp_path / "other.txt", [1])
+    with pytest.raises(zq.MeasurementError, match="no v"):
+        zq.read_decisions(tmp_path / "other.txt", [0, 1], 0.7, 500 * PS)
+
+
+def test_forced_codes_lie_five_percent_either_side_of_the_trip():
+    # 2 % a code around 100 ohm, trip between codes 9 and 10
+    resistance = 100.0 * 1.02 ** -(np.arange(20) - 10)
+    strong, weak = zq.forced_codes(resistance, 10)
+    assert strong == 13 and weak == 6
+    assert resistance[strong] <= 0.95 * resistance[10]
+    assert resistance[weak] >= 1.05 * resistance[9]
+
+
+def test_forced_codes_past_the_ends_are_none():
+    resistance = 100.0 * 1.02 ** -(np.arange(6) - 2)
+    assert zq.forced_codes(resistance, 1) == (4, None)
+
+
+class ScriptedComparator:
+    """Decides by the true margin plus a fixed offset whose sign turns with swap; can invert."""
+
+    def __init__(self, tables, offset, inverted=False):
+        self.compare = training.table_compare(tables, offset)
+        self.inverted = inverted
+        self.latched = {}
+
+    def run(self, requests, latched=None):
+        return {index: int(self.compare(*request) != self.inverted) for index, request in requests.items()}
+
+
+def toy_tables():
+    codes = np.arange(96)
+    units = np.maximum(codes / 2, 0.01)
+    pull_up = (0.35 * VDDQ * units / 30 / (1 + 0.35 * units / 30) * 2 - 0.35 * VDDQ).tolist()
+    return {
+        "pull_up": pull_up,
+        "termination": (np.linspace(-0.3, 0.1, 256)).tolist(),
+        "pull_down": [(np.linspace(-0.2, 0.2, 96) + 0.001 * (zpu - 30)).tolist() for zpu in range(48)],
+        "slew": np.linspace(-0.2, 0.1, 32).tolist(),
+        "reference_v": {"pull_up": 0.35, "termination": 0.4, "pull_down": 0.43, "slew": 0.37},
+    }
+
+
+def test_forced_reads_count_no_miss_on_a_right_comparator_and_every_read_on_a_crossed_one():
+    tables = toy_tables()
+    results = {0: training.zq_calibrate(training.table_compare(tables, 0.004)),
+               1: training.zq_calibrate(training.table_compare(tables, -0.006))}
+    assert zq.forced_reads(ScriptedComparator(tables, 0.0), tables, VDDQ, results) == []
+    crossed = zq.forced_reads(ScriptedComparator(tables, 0.0, inverted=True), tables, VDDQ, results)
+    assert len(crossed) == 2 * 4 * 2 * 2
+    assert (1, "slew", 1, 0) in crossed
+
+
+# search codes and the plant's table shape
+
+def test_port_levels_of_a_half_unit_code():
+    levels = zq.port_levels("pull_up", 2 * 13 + 1)
+    assert [levels[f"rpu{bit}"] for bit in range(8)] == [1, 0, 1, 1, 0, 0, 0, 0]
+    assert levels["rpu_half"] == 1
+    assert levels["sel0"] == 0 and levels["sel1"] == 0
+    assert not any(levels[port] for port in zq.CODE_PORTS["termination"] + zq.COPY_PORTS)
+
+
+def test_port_levels_of_the_pull_down_step_carry_the_pull_up_copy():
+    levels = zq.port_levels("pull_down", 60, zpu_units=31)
+    copy = training.driver_code(31)
+    assert [levels[f"zpu{bit}"] for bit in range(8)] == [(copy >> bit) & 1 for bit in range(8)]
+    assert levels["sel1"] == 1 and levels["sel0"] == 0
+
+
+def legs_folder(folder, leg_ohms, off_ohms=1e9):
+    """Linear legs into zq: each code port's leg a resistor to VDDQ."""
+    voltage = np.arange(0.0, VDDQ + 1e-9, zq.SWEEP_STEP)
+    write_columns(folder / "off.txt", ["v-sweep", "i(vzq)"], [voltage, (VDDQ - voltage) / off_ohms])
+    resistor_ports = zq.CODE_PORTS["pull_up"] + zq.CODE_PORTS["termination"]
+    write_columns(folder / "resistor_legs.txt", ["v-sweep"] + [f"@r.xcal.{port}[i]" for port in resistor_ports],
+                  [voltage] + [(VDDQ - voltage) / leg_ohms[port] for port in resistor_ports])
+    for port in zq.CODE_PORTS["slew"]:
+        write_columns(folder / f"{port}.txt", ["v-sweep", "i(vzq)"],
+                      [voltage, (VDDQ - voltage) / off_ohms + (VDDQ - voltage) / leg_ohms[port]])
+
+
+def test_zq_side_tables_solve_each_code_against_the_240_ohm(tmp_path):
+    leg_ohms = {}
+    for bit, weight in enumerate((1, 2, 4, 8, 8, 8, 8, 8)):
+        leg_ohms[f"rpu{bit}"] = 4 * 240 * 24 / weight / 4
+    leg_ohms["rpu_half"] = 2 * 240 * 24
+    for bit in range(8):
+        leg_ohms[f"rtt{bit}"] = 180.0 * 121 / (1 << bit)
+    for bit in range(5):
+        leg_ohms[f"rsl{bit}"] = 240.0 * 16 / (1 << bit)
+    legs_folder(tmp_path, leg_ohms)
+    references = {"pull_up": VDDQ / 2, "termination": VDDQ * 240 / 420, "pull_down": 0.4, "slew": VDDQ / 2}
+    tables = zq.zq_side_tables(tmp_path, references)
+    assert [len(tables[replica]) for replica in ("pull_up", "termination", "slew")] == [96, 256, 32]
+    # 24 units is 240 ohm, 121 termination units 180 ohm, 16 slew units 240 ohm
+    assert tables["pull_up"][48] == pytest.approx(0.0, abs=2e-5)
+    assert tables["termination"][121] == pytest.approx(0.0, abs=2e-5)
+    assert tables["slew"][16] == pytest.approx(0.0, abs=2e-5)
+    assert tables["pull_up"][50] > 0 > tables["pull_up"][46]
+    assert np.all(np.diff(tables["termination"]) > 0)
+
+
+def test_a_missing_slew_leg_fails(tmp_path):
+    legs_folder(tmp_path, {port: 1000.0 for ports in zq.CODE_PORTS.values() for port in ports})
+    (tmp_path / "rsl3.txt").unlink()
+    with pytest.raises(zq.MeasurementError, match="missing"):
+        zq.zq_side_tables(tmp_path, {"pull_up": 0.3, "termination": 0.3, "pull_down": 0.3, "slew": 0.3})
+
+
+def test_pull_down_table_has_a_row_of_96_for_every_copy_code(tmp_path):
+    index = np.arange(96 * 48)
+    write_columns(tmp_path / "pull_down.txt", ["v-sweep", "v(xcal.ref_pd)", "v(xcal.pd_node)"],
+                  [index % 96, np.full(index.size, 0.43), 0.43 + 0.001 * (index % 96 - 60) * -1])
+    table = zq.pull_down_table(tmp_path)
+    assert len(table) == 48 and all(len(row) == 96 for row in table)
+    assert table[0][60] == pytest.approx(0.0, abs=1e-9)
+    assert table[5][70] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_references_are_read_from_the_log():
+    text = "\n".join(f"v(xcal.{net}) = {0.3 + 0.01 * i:.6e}" for i, net in enumerate(zq.REFERENCE_NETS.values()))
+    references = zq.parse_references(text)
+    assert references["pull_up"] == pytest.approx(0.30) and references["slew"] == pytest.approx(0.33)
+    with pytest.raises(zq.MeasurementError):
+        zq.parse_references(text.replace("ref_tt", "ref_xx"))
+
+
+def test_balance_meets_the_resistor_and_refuses_a_leg_that_never_does():
+    voltage = np.linspace(0.0, VDDQ, 141)
+    assert zq.balance(voltage, (VDDQ - voltage) / 240.0) == pytest.approx(VDDQ / 2, abs=1e-9)
+    with pytest.raises(zq.MeasurementError):
+        zq.balance(voltage, np.full_like(voltage, 1.0))
+
+
+def test_pull_down_table_narrowed_to_the_copy_codes_found(tmp_path):
+    index = np.arange(96 * 3)
+    write_columns(tmp_path / "pull_down.txt", ["v-sweep", "v(xcal.ref_pd)", "v(xcal.pd_node)"],
+                  [index % 96, np.full(index.size, 0.43), 0.43 - 0.001 * (index // 96)])
+    table = zq.pull_down_table(tmp_path, (29, 31))
+    assert len(table) == 48 and table[28] is None and table[32] is None
+    assert table[31][0] == pytest.approx(0.002, abs=1e-9)
+    with pytest.raises(zq.MeasurementError, match="points"):
+        zq.pull_down_table(tmp_path, (29, 32))
+
+
+def test_every_comparator_device_gets_its_own_mismatch():
+    names = zq.mismatch_parameters()
+    assert {"dvt_input", "dvt_reference", "dvt_set_n", "dvt_pre_inp0", "dvt_pre_ref3"} <= set(names)
+    first, again = zq.seed_mismatch(zq.SEEDS[0]), zq.seed_mismatch(zq.SEEDS[0])
+    assert first == again and first != zq.seed_mismatch(zq.SEEDS[1])
+    spread = np.std([value for seed in zq.SEEDS for value in zq.seed_mismatch(seed).values()])
+    assert 0.009 < spread < 0.015
