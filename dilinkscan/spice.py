@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|"
-    r"^error|\berror:|could not find|unknown subckt|no such vector|"
+    r"^error\b|\berror:|could not find|unknown subckt|no such vector|"
     r"cannot open|unable to find definition|measure .* failed|"
     r"non-increasing PWL time points)",
     re.IGNORECASE | re.MULTILINE,

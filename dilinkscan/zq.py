@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -310,16 +311,125 @@ CLOCK_OHM = 200
 # The bench holds clk high for 0.2 ns, where the logic holds it at least 8 ns, because the
 # slicer resolves and sets the latch well within that; one that has not is rerun with 8 ns.
 LOGIC_HIGH = 8e-9
-# Ways to simulate a comparison deck, tried in this order from the last one that worked. A plain
-# Newton start fails on these cells. Source stepping alone finds the operating point in half the
-# time that gmin stepping takes, where it succeeds (at ss). At tt and ff it fails, and a 5 ps step
-# stopped at the clock edge on a timestep too small (also with 60 ps clock edges at tt). One deck
-# at ff needed 10 Gohm on each node as well, as the driver's own bench does.
+# Ways to simulate a comparison deck, tried in this order for each deck: the options, the largest
+# step and whether Newton starts from start_voltages(). ngspice falls back to gmin stepping
+# within the same run where Newton fails. From ngspice's all-zero start Newton fails on these
+# cells, because the kit's BSIM-CMG has no voltage limiting: the first Newton step throws the
+# slicer's cross-coupled pair and the static inverters so far out that the model returns NaN.
+# The same NaN stops a 5 ps step at the clock edge at tt, and about one deck in a hundred at ff
+# with 3 ps, which the 2 ps step then runs. A seed that sits right at its trip can read either
+# way with the step: at tt one pull-down boundary moved by a half unit from 2 to 3 ps, and no
+# code moved. One deck at ff once needed 10 Gohm on each node as well, as the driver's own
+# bench does.
 SOLVERS = (
-    (".option gminsteps=0 noopiter", 5e-12),
-    ("* ngspice's own operating-point search", 2e-12),
-    (".option itl1=2000 rshunt=1e10", 2e-12),
+    ("* Newton from the clock-low start", 3e-12, True),
+    ("* Newton from the clock-low start, short steps", 2e-12, True),
+    (".option itl1=2000 rshunt=1e10", 2e-12, False),
 )
+# no more decks than this run at once
+PARALLEL_DECKS = 2
+
+
+# clock-low start
+
+# reference taps as fractions of VDDQ, from the string in zq_calibration
+REFERENCE_FRACTIONS = {"ref_pu": 0.4963, "ref_tt": 0.5716, "ref_slew": 0.5316, "ref_pd": 0.6198}
+# Rough chord resistance of one replica unit at tt near its balance, resistor (scaled by rscale)
+# and transistor apart. It only places Newton's start, so a corner's spread of 30 % is harmless.
+UNIT_OHM = {"pull_up": (4000, 1850), "termination": (12900, 4400), "slew": (0, 3400), "pull_down": (6800, 3100)}
+
+
+def port_weights(replica):
+    """Units (or binary weights) of each code port of a replica."""
+    ports = CODE_PORTS[replica]
+    if replica in ("pull_up", "pull_down"):
+        return dict(zip(ports, [1, 2, 4, 8, 8, 8, 8, 8, 0.5]))
+    return {port: 1 << bit for bit, port in enumerate(ports)}
+
+
+def start_voltages(name, levels, latched, corner):
+    """Every node of one seed's cell, clk low, as a start for Newton.
+
+    Digital nodes get their levels. The replica nodes come from a linear divider of unit
+    resistances, and the comparator's nodes follow the sides that the mux and swap select.
+    The latch is left to the .ic lines.
+    """
+    high, top, rscale = corner["vdd"], corner["vddq"], corner["rscale"]
+    cell, calibration, slicer = f"x{name}.", f"x{name}.xcalibration.", f"x{name}.xcomparator."
+    nodes = {f"{name}_clk": 0.0}
+    nodes.update({f"{name}_{port}": high for port in CELL_PORTS[1:] if levels[port]})
+
+    # static inverters
+    inverters = [("pu_gate", "pull_up"), ("tt_gate", "termination"), ("sl_gate", "slew")]
+    for prefix, replica in inverters:
+        for bit, port in enumerate(CODE_PORTS[replica]):
+            suffix = "_half" if port.endswith("_half") else str(bit)
+            nodes[f"{calibration}{prefix}{suffix}"] = 0.0 if levels[port] else high
+    for bit, port in enumerate(COPY_PORTS):
+        nodes[f"{calibration}cp_gate{bit}"] = 0.0 if levels[port] else high
+    for port in ("sel0", "sel1", "swap"):
+        nodes[f"{calibration}{port}_b"] = 0.0 if levels[port] else high
+
+    # replica dividers
+    def conductances(replica, ports, weights):
+        resistor, transistor = UNIT_OHM[replica]
+        unit = resistor * rscale + transistor
+        return {port: weights[port] / unit for port in ports if levels[port]}, transistor / unit
+
+    zq_legs = {}
+    for replica in ("pull_up", "termination", "slew"):
+        legs, share = conductances(replica, CODE_PORTS[replica], port_weights(replica))
+        zq_legs[replica] = (legs, share)
+    up = sum(sum(legs.values()) for legs, _ in zq_legs.values())
+    zq_node = top * up / (up + 1 / PRECISION_OHM)
+    copy, copy_share = conductances("pull_up", COPY_PORTS, dict(zip(COPY_PORTS, [1, 2, 4, 8, 8, 8, 8, 8])))
+    down, down_share = conductances("pull_down", CODE_PORTS["pull_down"], port_weights("pull_down"))
+    copy_total, down_total = sum(copy.values()), sum(down.values()) + 1 / (1e6 * rscale)
+    pd_node = top * copy_total / (copy_total + down_total)
+    nodes[f"{name}_zq"] = zq_node
+    nodes[f"{calibration}pd_node"] = pd_node
+    for prefix, replica in (("pu_mid", "pull_up"), ("tt_mid", "termination")):
+        legs, share = zq_legs[replica]
+        for bit, port in enumerate(CODE_PORTS[replica]):
+            suffix = "_half" if port.endswith("_half") else str(bit)
+            nodes[f"{calibration}{prefix}{suffix}"] = top - (top - zq_node) * share if port in legs else zq_node
+    for bit, port in enumerate(COPY_PORTS):
+        nodes[f"{calibration}cp_mid{bit}"] = top - (top - pd_node) * copy_share if port in copy else pd_node
+    for bit, port in enumerate(CODE_PORTS["pull_down"]):
+        suffix = "_half" if port.endswith("_half") else str(bit)
+        nodes[f"{calibration}pd_mid{suffix}"] = pd_node * down_share if port in down else pd_node
+    references = {net: top * fraction for net, fraction in REFERENCE_FRACTIONS.items()}
+    nodes.update({f"{calibration}{net}": value for net, value in references.items()})
+
+    # mux, swap and preamplifier
+    sel0, sel1 = levels["sel0"], levels["sel1"]
+    mux = {
+        "a_low": zq_node,
+        "a_high": zq_node if sel0 else references["ref_pd"],
+        "b_low": references["ref_tt"] if sel0 else references["ref_pu"],
+        "b_high": references["ref_slew"] if sel0 else pd_node,
+    }
+    mux["side_a"] = mux["a_high"] if sel1 else mux["a_low"]
+    mux["side_b"] = mux["b_high"] if sel1 else mux["b_low"]
+    inp, ref = (mux["side_b"], mux["side_a"]) if levels["swap"] else (mux["side_a"], mux["side_b"])
+    # The tail sits a weak-inversion Vgs below the higher input until the loads limit the
+    # current, and the higher input takes most of it, which pulls down the opposite output.
+    tail = min(max(max(inp, ref) - 0.29, 0.05), 0.22)
+    mux.update({"pre_inp": inp, "pre_ref": ref, "pre_tail": tail})
+    nodes.update({f"{calibration}{net}": value for net, value in mux.items()})
+    share = 0.5 + 0.4 * math.tanh((inp - ref) / 0.1)
+    drop = 2.67 * tail
+    outputs = {"cmp_ref": high - drop * share, "cmp_inp": high - drop * (1 - share)}
+    nodes.update({f"{cell}{net}": value for net, value in outputs.items()})
+
+    # slicer in reset, steering and latch
+    nodes[f"{slicer}tail"] = max(outputs.values()) - 0.015
+    nodes.update({f"{slicer}{net}": high for net in ("sense_p", "sense_n", "drain_p", "drain_n")})
+    nodes.update({f"{cell}cmp_outp": 0.0, f"{cell}cmp_outn": 0.0, f"{calibration}set": 0.0,
+                  f"{calibration}reset": 0.0, f"{calibration}latch_set_stack": high,
+                  f"{calibration}latch_reset_stack": high, f"{name}_cmp": high if latched else 0.0,
+                  f"x{name}_load.out": 0.0 if latched else high})
+    return nodes
 
 
 def comparison_deck(corner, requests, output, high_phase=CLOCK_HIGH, solver=0):
@@ -329,7 +439,7 @@ def comparison_deck(corner, requests, output, high_phase=CLOCK_HIGH, solver=0):
     select and swap port, and latched is the decision the latch holds from before. solver picks
     one of SOLVERS.
     """
-    options, step = SOLVERS[solver]
+    options, step, start = SOLVERS[solver]
     high = corner["vdd"]
     fall = CLOCK_RISE + CLOCK_EDGE + high_phase
     stop = fall + CLOCK_EDGE + READ_AFTER_FALL
@@ -341,6 +451,7 @@ def comparison_deck(corner, requests, output, high_phase=CLOCK_HIGH, solver=0):
     lines += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
     saves = []
     initial = []
+    nodesets = []
     for index, (levels, mismatch, latched) in sorted(requests.items()):
         name = f"s{index}"
         ports = [f"{name}_{port}" if levels[port] else "0" for port in CELL_PORTS[1:]]
@@ -363,8 +474,12 @@ def comparison_deck(corner, requests, output, high_phase=CLOCK_HIGH, solver=0):
         saves += [f"v({name}_cmp)", f"v(x{name}.cmp_outp)", f"v(x{name}.cmp_outn)"]
         latch, latch_b = (high, 0) if latched else (0, high)
         initial.append(f"v(x{name}.xcalibration.latch)={latch} v(x{name}.xcalibration.latch_b)={latch_b}")
+        if start:
+            nodesets.append(" ".join(f"v({node})={value:.4f}"
+                                     for node, value in start_voltages(name, levels, latched, corner).items()))
     lines += [FLOP_INPUT, ""]
     lines += [".ic " + text for text in initial]
+    lines += [".nodeset " + text for text in nodesets]
     lines += [
         f".tran 1p {stop * 1e12:.3f}p 0 {step * 1e12:.3f}p",
         ".control",
@@ -422,58 +537,78 @@ def read_decisions(path, indices, vdd, fall):
 
 
 class Comparator:
-    """Runs one comparison a seed in one deck, and reruns an unresolved seed with the logic's whole high phase."""
+    """Runs one comparison a seed, each in its own deck, and reruns an unresolved seed with the logic's
+    whole high phase.
+
+    A deck holds one seed because a deck's time steps and Newton iterations are those of its
+    busiest cell: eight cells in one deck cost twice as much as eight decks.
+    """
 
     def __init__(self, corner, folder, mismatches):
         self.corner = corner
         self.folder = Path(folder)
         self.mismatches = mismatches
         self.latched = {index: 0 for index in mismatches}
-        self.solver = 0
         self.rounds = 0
+        self.decks = 0
+        self.fallbacks = 0
         self.reruns = 0
+        self.count_lock = threading.Lock()
 
     def run(self, requests, latched=None):
         """requests: {seed index: (replica, code, zpu_units, swap)}; latched: the latch's state before,
         by default the last decision. Returns {seed index: zq_cmp}."""
         latched = {**self.latched, **(latched or {})}
-        started, decisions, unresolved = self._deck(requests, latched, CLOCK_HIGH)
+        started, decisions, unresolved = self._round(requests, latched, CLOCK_HIGH)
         astray = [index for index in requests if started[index] != latched[index]]
         if astray:
             raise MeasurementError(f"the latch of seeds {astray} did not start where it was put")
         if unresolved:
             self.reruns += len(unresolved)
-            _, slow, still = self._deck({index: requests[index] for index in unresolved}, latched, LOGIC_HIGH)
+            _, slow, still = self._round({index: requests[index] for index in unresolved}, latched, LOGIC_HIGH)
             if still:
                 raise MeasurementError(f"seeds {sorted(still)} unresolved after {LOGIC_HIGH * 1e9:.0f} ns")
             decisions.update(slow)
         self.latched.update(decisions)
         return decisions
 
-    def _deck(self, requests, latched, high_phase):
-        """One deck, with the first of SOLVERS from the last that worked that simulates it."""
+    def _round(self, requests, latched, high_phase):
+        """A deck a seed, PARALLEL_DECKS at a time."""
+        from concurrent.futures import ThreadPoolExecutor
+
         self.rounds += 1
-        name = f"round{self.rounds:03d}"
+        folder = self.folder / f"round{self.rounds:03d}"
+        with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+            futures = [pool.submit(self._deck, folder, index, request, latched[index], high_phase)
+                       for index, request in sorted(requests.items())]
+            found = [future.result() for future in futures]
+        started = {index: first for index, first, _, _ in found}
+        decisions = {index: decision for index, _, decision, _ in found}
+        return started, decisions, [index for index, _, _, done in found if not done]
+
+    def _deck(self, folder, index, request, latched, high_phase):
+        """One seed's deck, with the first of SOLVERS that simulates it. Returns (index, started, decision, resolved)."""
+        replica, code, zpu_units, swap = request
+        levels = port_levels(replica, code, zpu_units)
+        levels["swap"] = swap
+        cells = {index: (levels, self.mismatches[index], latched)}
+        name = f"s{index}"
         output = f"{name}.txt"
-        cells = {}
-        for index, (replica, code, zpu_units, swap) in requests.items():
-            levels = port_levels(replica, code, zpu_units)
-            levels["swap"] = swap
-            cells[index] = (levels, self.mismatches[index], latched[index])
-        while True:
+        for solver in range(len(SOLVERS)):
+            with self.count_lock:
+                self.decks += 1
             try:
-                spice.run(comparison_deck(self.corner, cells, output, high_phase, self.solver), self.folder / name,
-                          name, [output])
+                spice.run(comparison_deck(self.corner, cells, output, high_phase, solver), folder, name, [output])
                 break
             except spice.SimulationError:
-                if self.solver == len(SOLVERS) - 1:
+                if solver == len(SOLVERS) - 1:
                     raise
-                self.solver += 1
+                with self.count_lock:
+                    self.fallbacks += 1
         fall = CLOCK_RISE + CLOCK_EDGE + high_phase
-        found = read_decisions(self.folder / name / output, requests, self.corner["vdd"], fall)
-        (self.folder / name / output).unlink()
-        started, decisions, resolved = found
-        return started, decisions, [index for index, done in resolved.items() if not done]
+        started, decisions, resolved = read_decisions(folder / output, [index], self.corner["vdd"], fall)
+        (folder / output).unlink()
+        return index, started[index], decisions[index], resolved[index]
 
 
 # the search, every seed in step
@@ -485,7 +620,6 @@ def lockstep_calibrate(comparator, indices):
     Returns {index: ZqResult or training.Failed}.
     """
     import queue
-    import threading
 
     asked = {index: queue.Queue() for index in indices}
     answered = {index: queue.Queue() for index in indices}
@@ -601,24 +735,15 @@ def forced_reads(comparator, tables, vddq, results):
 
 # the driver and termination at each seed's codes
 
-def driver_ports():
-    """The driver's ports, so that the bench drives sr0 and sr1 once the driver has them."""
-    text = spice.circuit("driver").read_text()
-    match = re.search(r"(?im)^\s*\.subckt\s+driver\s+(.*)$", text)
-    if not match:
-        raise spice.SimulationError("no .subckt driver in circuits/driver.sp")
-    return match.group(1).split()
-
-
 def code_nodes(rail, value, width):
     return " ".join(rail if (value >> bit) & 1 else "0" for bit in range(width))
 
 
-def driver_instance(name, data, codes, pad, slew_ports):
-    """A driver instance; codes is (zpd, zpu, slew setting)."""
+def driver_instance(name, data, codes, pad):
+    """A driver instance; codes is (zpd, zpu, slew setting on sr0 and sr1)."""
     zpd, zpu, setting = codes
-    slew = f" {code_nodes('vdd', setting, 2)}" if slew_ports else ""
-    return f"X{name} {data} {code_nodes('vdd', zpd, 8)} {code_nodes('vdd', zpu, 8)}{slew} {pad} vddq vdd 0 driver"
+    return (f"X{name} {data} {code_nodes('vdd', zpd, 8)} {code_nodes('vdd', zpu, 8)} {code_nodes('vdd', setting, 2)} "
+            f"{pad} vddq vdd 0 driver")
 
 
 def deck_head(title, corner, parents):
@@ -631,11 +756,10 @@ def deck_head(title, corner, parents):
 
 def impedance_deck(corner, driver_codes, termination_codes):
     """Pad forced from 0.2 V to VDDQ for every distinct driver and termination code, each through its own sense source."""
-    slew_ports = "sr0" in driver_ports()
     lines = deck_head("zq impedance sweeps", corner, ("driver", "termination"))
     lines += ["Vstatic_q static_q 0 0", "Vforce force 0 0.3"]
     for index, codes in enumerate(driver_codes):
-        lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}", slew_ports),
+        lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}"),
                   f"Vsense_driver{index} force driver_pad{index} 0"]
     for index, code in enumerate(termination_codes):
         lines += [f"Xtermination{index} termination_pad{index} {code_nodes('vdd', code, 8)} vddq vdd 0 termination",
@@ -706,7 +830,6 @@ EDGE_STOP = 1300e-12
 
 def edge_deck(corner, driver_codes, output):
     """Each distinct code's driver into its pad, a 50 ohm line and the far-end termination, one rise and one fall."""
-    slew_ports = "sr0" in driver_ports()
     lines = deck_head("zq driver edges", corner, ("driver",))
     lines.append(f"Vdata data_source 0 pulse(0 {{vdd}} {EDGE_START * 1e12:.0f}p 15p 15p "
                  f"{(EDGE_PERIOD / 2 - 15e-12) * 1e12:.0f}p {EDGE_PERIOD * 1e12:.0f}p)")
@@ -714,7 +837,7 @@ def edge_deck(corner, driver_codes, output):
     for index, codes in enumerate(driver_codes):
         lines += [
             f"Rdata{index} data_source data{index} 50",
-            driver_instance(f"driver{index}", f"data{index}", codes, f"pad{index}", slew_ports),
+            driver_instance(f"driver{index}", f"data{index}", codes, f"pad{index}"),
             f"Xpad{index} pad{index} 0 pad",
             f"Tline{index} pad{index} 0 far{index} 0 z0=50 td=150p",
             f"Xfar_pad{index} far{index} 0 pad",
@@ -820,8 +943,6 @@ def main():
         print(f"zq bench failed: {error}", file=sys.stderr)
         return 1
 
-    if "sr0" not in driver_ports():
-        print("# the driver has no sr0 and sr1 yet, so its edges ran without the slew setting")
     rpd = worst(found["pull_down"])
     rpu = worst(found["pull_up"])
     rtt = worst(found["termination"])
@@ -830,8 +951,8 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"# {comparator.rounds} comparison decks, {comparator.reruns} comparisons rerun with the whole high phase, "
-          f"solver {comparator.solver} of 0 to {len(SOLVERS) - 1} at the end")
+    print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks, {comparator.fallbacks} of them "
+          f"rerun with a slower solver, {comparator.reruns} comparisons rerun with the whole high phase")
     print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
     print(f"rpd_min_ohm = {rpd[0]:.3f}")
     print(f"rpd_max_ohm = {rpd[1]:.3f}")

@@ -178,7 +178,8 @@ The bench
 
 ``python3 -m dilinkscan.zq`` runs at every corner. Eight fixed seeds of 12 mV sigma delvtrand sit on
 every comparator device (slicer, preamplifier input devices, steering gates and latch). Each seed
-has its own zq cell, 240 Ω, pad and code sources in one deck. Every round of the search applies
+has its own deck with its own zq cell, 240 Ω, pad and code sources, two decks running at once. Every
+round of the search applies
 each seed's own next code, computes an operating point and runs one clock pulse with 20 ps
 edges behind 200 Ω. The pulse is high for 0.2 ns, where the logic holds it at least 8 ns,
 because the slicer resolves within 45 ps of the edge; a seed whose slicer has not resolved by
@@ -243,9 +244,9 @@ signoff/dilinkscan.toml that lists zq_calibration among the library cells.
      - 0
      - 0
    * - CPU time (s)
-     - 355
-     - 151
-     - 336
+     - 161
+     - 147
+     - 140
      - 180
 
 .. list-table:: Codes found (units, or the termination code)
@@ -273,8 +274,11 @@ signoff/dilinkscan.toml that lists zq_calibration among the library cells.
      - 20 to 21
      - 11 to 12 (0)
 
-The bench misses its CPU budget of 3 minutes a corner at tt and ff. Source stepping fails there,
-so every comparison deck falls back to gmin stepping and a 2 ps step, about 4 s for eight seeds.
+Each comparison runs in a deck of its own, two at a time, at about 0.2 CPU s with a 3 ps step.
+Newton starts from an estimate of every node with clk low (``zq.start_voltages``), because from
+ngspice's all-zero start the kit's BSIM-CMG, which has no voltage limiting, returns NaN on the
+first step. About one deck in a hundred at ff meets the same NaN at the clock edge and is run
+again with a 2 ps step.
 
 At the crossings only the nominal cell was run: the codes come from ``replica_tables`` through
 ``training.table_compare`` with no comparator offset, then the same sweeps and edges.

@@ -34,3 +34,10 @@ def test_missing_output_fails(tmp_path):
 def test_deck_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DECK.format(points="0 0 10p 0.7").replace("R1 a 0 1k", "X1 a 0 nothing"), tmp_path, "broken")
+
+
+def test_error_lines_are_fatal_and_an_error_count_is_not():
+    assert spice.FATAL.search("Error: no such vector v(x)")
+    assert spice.FATAL.search("error on line 12")
+    assert not spice.FATAL.search("errors = 0")
+    assert not spice.FATAL.search("mode_errors = 0")

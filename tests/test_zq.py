@@ -317,3 +317,97 @@ def test_every_comparator_device_gets_its_own_mismatch():
     assert first == again and first != zq.seed_mismatch(zq.SEEDS[1])
     spread = np.std([value for seed in zq.SEEDS for value in zq.seed_mismatch(seed).values()])
     assert 0.009 < spread < 0.015
+
+
+# comparison decks: Newton's start and the fallback
+
+CORNER = {"corner": "tt", "vdd": 0.7, "vddq": 0.7, "rscale": 1.0, "cscale": 1.0,
+          "header": "header.spice", "netlist": "cells.spice"}
+
+
+def start(replica, code, swap=0, latched=0, zpu_units=None, corner=CORNER):
+    levels = zq.port_levels(replica, code, zpu_units)
+    levels["swap"] = swap
+    return zq.start_voltages("s3", levels, latched, corner)
+
+
+def test_start_puts_zq_near_its_tap_at_the_nominal_code_and_off_it_elsewhere():
+    tap = zq.REFERENCE_FRACTIONS["ref_pu"] * VDDQ
+    assert start("pull_up", 48)["s3_zq"] == pytest.approx(tap, rel=0.1)
+    assert start("pull_up", 24)["s3_zq"] < 0.8 * tap < 1.2 * tap < start("pull_up", 95)["s3_zq"]
+    assert start("pull_up", 0)["s3_zq"] == 0.0
+    tap = zq.REFERENCE_FRACTIONS["ref_pd"] * VDDQ
+    assert start("pull_down", 50, zpu_units=24)["xs3.xcalibration.pd_node"] == pytest.approx(tap, rel=0.1)
+
+
+def test_start_sets_the_inverters_and_the_latch_from_the_levels():
+    nodes = start("termination", 0b10000001, latched=1)
+    assert nodes["xs3.xcalibration.tt_gate0"] == 0.0 and nodes["xs3.xcalibration.tt_gate1"] == 0.7
+    assert nodes["xs3.xcalibration.tt_gate7"] == 0.0 and nodes["xs3.xcalibration.pu_gate0"] == 0.7
+    assert nodes["xs3.xcalibration.sel0_b"] == 0.0 and nodes["xs3.xcalibration.sel1_b"] == 0.7
+    assert nodes["s3_cmp"] == 0.7 and nodes["xs3_load.out"] == 0.0
+    nodes = start("termination", 0b10000001, latched=0)
+    assert nodes["s3_cmp"] == 0.0 and nodes["xs3_load.out"] == 0.7
+    assert nodes["xs3.xcomparator.sense_p"] == 0.7 and nodes["xs3.cmp_outp"] == 0.0
+
+
+def test_swap_crosses_the_preamplifier_inputs_and_outputs():
+    straight, crossed = start("pull_up", 95, swap=0), start("pull_up", 95, swap=1)
+    zq_node, tap = straight["s3_zq"], zq.REFERENCE_FRACTIONS["ref_pu"] * VDDQ
+    assert straight["xs3.xcalibration.pre_inp"] == zq_node and straight["xs3.xcalibration.pre_ref"] == tap
+    assert crossed["xs3.xcalibration.pre_inp"] == tap and crossed["xs3.xcalibration.pre_ref"] == zq_node
+    # a strong replica lifts pre_inp, which pulls cmp_ref down
+    assert straight["xs3.cmp_ref"] < straight["xs3.cmp_inp"]
+    assert crossed["xs3.cmp_ref"] > crossed["xs3.cmp_inp"]
+
+
+def test_the_start_goes_into_the_deck_only_for_the_solvers_that_use_it(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt zq_calibration\n.ends\n")
+    corner = {**CORNER, "netlist": str(tmp_path / "cells.spice")}
+    levels = zq.port_levels("slew", 16)
+    levels["swap"] = 1
+    cells = {3: (levels, zq.seed_mismatch(zq.SEEDS[3]), 1)}
+    first = zq.comparison_deck(corner, cells, "s3.txt", solver=0)
+    last = zq.comparison_deck(corner, cells, "s3.txt", solver=len(zq.SOLVERS) - 1)
+    nodesets = [line for line in first.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 1 and "v(s3_zq)=" in nodesets[0] and "latch)" not in nodesets[0]
+    assert ".ic v(xs3.xcalibration.latch)=0.7 v(xs3.xcalibration.latch_b)=0" in first
+    assert ".nodeset" not in last and ".tran 1p 310.000p 0 2.000p" in last
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run that fails the first `failures` calls and then writes a seed that decides 1."""
+    calls = []
+
+    def run(deck, folder, name, outputs):
+        calls.append(deck)
+        if len(calls) <= failures:
+            raise zq.spice.SimulationError("timestep too small")
+        folder.mkdir(parents=True, exist_ok=True)
+        index = int(name[1:])
+        write_comparison(folder / "scratch.txt", [0] * index + [1], fall=zq.CLOCK_RISE + zq.CLOCK_EDGE + zq.CLOCK_HIGH)
+        lines = (folder / "scratch.txt").read_text().splitlines()
+        header = lines[0].split()
+        keep = [0] + [header.index(key) for key in (f"v(s{index}_cmp)", f"v(xs{index}.cmp_outp)", f"v(xs{index}.cmp_outn)")]
+        rows = [" ".join(line.split()[column] for column in keep) for line in lines]
+        (folder / outputs[0]).write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(zq.spice, "run", run)
+    return calls
+
+
+def test_a_deck_that_fails_is_rerun_with_the_next_solver(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, failures=1)
+    comparator = zq.Comparator(CORNER, tmp_path, {2: zq.seed_mismatch(zq.SEEDS[2])})
+    monkeypatch.setattr(zq, "cell_includes", lambda corner: [])
+    assert comparator.run({2: ("pull_up", 48, None, 0)}) == {2: 1}
+    assert comparator.decks == 2 and comparator.fallbacks == 1
+    assert ".nodeset" in calls[0] and "0 3.000p" in calls[0] and "0 2.000p" in calls[1]
+
+
+def test_a_deck_that_no_solver_runs_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, failures=len(zq.SOLVERS))
+    monkeypatch.setattr(zq, "cell_includes", lambda corner: [])
+    comparator = zq.Comparator(CORNER, tmp_path, {0: zq.seed_mismatch(zq.SEEDS[0])})
+    with pytest.raises(zq.spice.SimulationError):
+        comparator.run({0: ("slew", 16, None, 1)})
