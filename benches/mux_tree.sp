@@ -7,6 +7,10 @@
 .include circuits/driver.sp
 .include circuits/pad.sp
 
+* itl1 and rshunt: at ss and 0 C the operating point with the driver's pre-driver stacks failed on a
+* timestep too small; 10 Gohm a node is 70 pA at VDD, far below any current here
+.option itl1=2000 rshunt=1e10
+
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
 
