@@ -599,6 +599,7 @@ def crossings(arguments, config):
     benches = crossing_benches(config, arguments.bench)
     left_out = [name for name in crossing_benches(config) if name not in benches]
     out = ROOT / arguments.out
+    revision = commit()
     jobs = {crossing.name: [Job(bench, crossing.corner, crossing.at, out / crossing.name / bench,
                                 signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench))
                             for bench in benches]
@@ -606,7 +607,7 @@ def crossings(arguments, config):
     run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
     if left_out or len(chosen) < len(CROSSINGS):
         left_out = left_out + [f"the crossing {crossing.title}" for crossing in CROSSINGS if crossing not in chosen]
-    text = crossings_doc(config, chosen, benches, jobs, commit(), left_out, arguments.jobs, arguments.invocation)
+    text = crossings_doc(config, chosen, benches, jobs, revision, left_out, arguments.jobs, arguments.invocation)
     verdicts = [verdict for group in jobs.values() for job in group for verdict in crossing_verdicts(config, job)]
     return text, verdicts
 
@@ -618,6 +619,7 @@ def wire2(arguments, config):
     left_out = [name for name in names if name not in benches]
     reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
     out = ROOT / arguments.out
+    revision = commit()
     runs = {}
     for corner, bench in itertools.product(corners, benches):
         wires = (1, 2) if reached[bench] else (None,)
@@ -631,7 +633,7 @@ def wire2(arguments, config):
         pair = (runs[corner, bench, 1], runs[corner, bench, 2]) if reached[bench] else (runs[corner, bench, None],) * 2
         changes += wire_changes(config, corner, bench, pair, reached[bench])
     unswept = [name for name in benches if not reached[name]]
-    text = wire2_doc(config, corners, changes, unswept, commit(), left_out, benches, arguments.jobs,
+    text = wire2_doc(config, corners, changes, unswept, revision, left_out, benches, arguments.jobs,
                      arguments.invocation, Path(arguments.out))
     return text, [change.wire2 if not change.wire1.problem else change.wire1 for change in changes]
 
