@@ -2,11 +2,12 @@ Characterisation
 ================
 
 One characterisation a corner feeds the MER model, the plant that dq_logic trains on and the lane
-bench. ``characterise(corner, folder)`` in ``dilinkscan/characterise.py`` runs five kinds of deck on
+bench. ``characterise(corner, folder)`` in ``dilinkscan/characterise.py`` runs six kinds of deck on
 the corner's transistors, four at a time with one thread each, and returns a ``Characterisation``:
-the victim's four edges and both neighbours' rise and fall at the slicer input, each slicer's
-offset and sampling delay, the DAC map and its settling, and the absolute sampling instants of all
-128 delay codes with the delay line's settling. The lane bench writes it as
+the ZQ loop's margin tables, the victim's four edges and both neighbours' rise and fall at the
+slicer input with the driver and termination at the codes that ZQ finds, each slicer's offset and
+sampling delay, the DAC map and its settling, and the absolute sampling instants of all 128 delay
+codes with the delay line's settling. The lane bench writes it as
 ``characterisation.json`` in its run folder, and ``make fixtures`` cuts that down into
 ``tests/cases/plant_{tt,ss,ff}.json``.
 
@@ -36,6 +37,11 @@ Decks
      - WCK through its channel copies, the WCK receiver, the delay line at code 64 and the clock
        buffer, loaded by the four slicers and dfe_select, 2.5 ns
      - absolute clk_e and clk_o edges at code 64
+   * - legs, pull_down
+     - the zq_calibration cell's replicas, each swept by DC at every search code against the 240 Ω
+       (the pull-down against every pull-up copy code), before any other deck, because the edges
+       belong to the driver and termination codes that ZQ finds
+     - the plant's ZQ margin tables, and the codes that training.zq_calibrate finds on them
    * - wck_probe, wck_sweep0
      - the wck bench's own decks (no channel, 5 fF clock loads) at every 8th code and 127
      - arrivals of each code relative to the WCK pins, and the code settling

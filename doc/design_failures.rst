@@ -227,3 +227,33 @@ A planted slip that no row caught
    A channel whose board capacitive coupling was entered a decade low raised FEXT to −22 dB but left
    the eye width at 0.29 UI and the penalty at 34.6 mV at tt, inside both limits. The planted slip
    now counts the section length twice in the mutual capacitance (−18 dB), which closes the eye.
+
+Crossings
+---------
+
+The crossings (ss at 0 °C, ff at 105 °C and 0.665 V, and the passives' spread against the
+transistors') run outside CI through ``make crossings``. doc/crossings.rst holds the tables and
+names the run.
+
+Mux tree bench at ss and 0 °C
+   With the slew-controlled pre-driver the mux tree's bench stopped on "timestep too small" at its
+   operating point at ss and 0 °C, as the driver bench had. It now runs with ``itl1=2000`` and 10 GΩ
+   on each node, and passes there.
+
+Pull-down at ss with low resistors
+   At ss with resistors and capacitors at 0.85 the calibrated pull-down reads 35.8 to 43.5 Ω over its
+   seeds. With the resistors 15 % low and the transistors slow, the transistor's share of the leg
+   grows and its R(V) spreads about ±9.7 % at one code, which leaves no room for the code step and the
+   comparator's residual. A leg with a smaller transistor share would fix it and is not built, so the
+   case stands in signoff/pending.
+
+Pull-up near VDDQ at ff, hot and low supply
+   At ff, 105 °C and 0.665 V the pull-up reads 74.1 Ω in the last 5 mV below VDDQ, against 58 to 62 Ω
+   below 0.60 V. The pad current there is about 17 µA short, which fits the leakage of the disabled
+   pull-down's slvt devices at 105 °C; a separate run to confirm it was not made. It stands in
+   signoff/pending.
+
+WCK receiver swing at ff, hot and low supply
+   At ff, 105 °C and 0.665 V with rscale at 0.85 the receiver swings 0.294 V, under its 0.3 V row. It
+   stands in signoff/pending and was not mended.
+

@@ -246,10 +246,11 @@ rows had a third review before they were built (rows 24 to 31).
        by transient waits the DAC's settling at every code, 30 to 400 CPU-min a corner.
      - serious
      - The lane and model at wire 2 come from `make wire2`, recorded in doc/wire2.rst. The slicer and
-       ZQ benches evaluate each code from an operating point with the code applied and run their seeds
-       as parallel instances in one deck.
-     - Now: each bench prints its CPU time (slicer about 80 s, zq about 140 s a corner), and CI's
-       total in the README.
+       ZQ benches evaluate each code from an operating point with the code applied. The slicer bench
+       runs its seeds as parallel instances in one deck, and the ZQ bench runs one short deck a seed,
+       two at a time, because one shared deck ran at the time step of its busiest cell.
+     - Now: each bench prints its CPU time (in the CI run of the README, slicer 86 to 101 s of
+       ngspice and zq 165 to 172 s a corner), and CI's total in the README.
    * - 28
      - The FIFO's write clock is missing from an SDC that names only clk_word and clk_ser, so the
        crossing is never timed.

@@ -22,36 +22,44 @@ from the model or from the RTL.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/dilinkscan.toml`, as CI runs it, on
-commit cc17a73 (the documents changed after it, no source did). The prefix of each figure names its
-bench in that run. The lane carries 127 compared bits of PRBS7 at each corner with both neighbours
-switching, with the codes that dq_logic found on the model. That is a short noiseless run, so it
-shows that the lane works but proves no error rate. The model's figures at 1e-12 are estimates
-from 2^18 UI of nine lines, with 3 mV rms of input noise and 1 ps rms of WCK jitter. The driver and
-termination rows hold at tt only, because both run a register-held nominal code until ZQ
-calibration exists, and a dash marks a figure that the run does not make.
+All figures below come from one run of `.ci/run` on a clean clone of commit d3eca00, which ends in
+`signoff run signoff/dilinkscan.toml` (later commits changed documents only). The prefix of each
+figure names its bench in that run. The lane carries 127 compared bits of PRBS7 at each corner with
+both neighbours switching, with the codes that dq_logic found on the model, ZQ codes included. That
+is a short noiseless run, so it shows that the lane works but proves no error rate. The model's
+figures at 1e-12 are estimates from 2^18 UI of nine lines, with 3 mV rms of input noise and 1 ps rms
+of WCK jitter. The driver, termination and slicer rows are the worst of 8 mismatch seeds. A dash
+marks a figure that the run does not make.
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | lane.bit_errors (bits) | schematic | 0 | 0 | 0 | max 0 (tt, every corner) |
 | lane.bits_compared (bits) | schematic | 127 | 127 | 127 | min 127 |
-| lane.eye_height_mv (mV) | schematic | 184.5 | 141.1 | 204.4 | min 60 at ss |
-| lane.decision_margin_mv (mV) | schematic | 89.6 | 67.5 | 95.8 | min 22 (project) |
-| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.604 | 0.490 | 0.774 | max 1.0 at tt |
-| lane.model_eye_height_mv (mV) | model, noiseless | 188.2 | 144.1 | 204.3 |  |
-| lane.model_error_pct (%) | model against schematic | 2.0 | 2.1 | 0.1 | max 20 |
+| lane.eye_height_mv (mV) | schematic | 187.5 | 159.7 | 201.0 | min 60 at ss |
+| lane.decision_margin_mv (mV) | schematic | 92.6 | 77.7 | 94.7 | min 22 (project) |
+| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.609 | 0.517 | 0.748 | max 1.0 at tt |
+| lane.model_eye_height_mv (mV) | model, noiseless | 187.4 | 161.5 | 201.7 |  |
+| lane.model_error_pct (%) | model against schematic | 0.03 | 1.17 | 0.32 | max 20 |
 | lane.training_ready | RTL on the model | 1 | 1 | 1 | min 1 (project) |
-| lane.clock_instant_error_ps (ps) | schematic against model | 0.25 | 0.34 | 0.13 | max 2 (project) |
-| model.eye_width_ui (UI) | model estimate at 1e-12 | 0.544 | 0.367 | 0.598 | min 0.25, stretch 0.35 |
-| model.eye_height_mv (mV) | model estimate at 1e-12 | 115.9 | 56.0 | 123.2 |  |
-| model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.7 | 11.9 | 16.3 | max 40 |
-| model.eye_width_dbi_off_ui (UI) | model estimate at 1e-12 | 0.533 | 0.355 | 0.589 |  |
-| model.eye_height_dbi_off_mv (mV) | model estimate at 1e-12 | 117.2 | 49.0 | 118.9 |  |
-| model.crosstalk_penalty_dbi_off_mv (mV) | model estimate at 1e-12 | 1.8 | 15.1 | 17.8 |  |
+| lane.clock_instant_error_ps (ps) | schematic against model | 0.29 | 0.28 | 0.21 | max 2 (project) |
+| model.eye_width_ui (UI) | model estimate at 1e-12 | 0.540 | 0.497 | 0.542 | min 0.25, stretch 0.35 |
+| model.eye_height_mv (mV) | model estimate at 1e-12 | 115.0 | 88.9 | 117.2 |  |
+| model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.9 | 8.4 | 7.4 | max 40 |
+| model.eye_width_dbi_off_ui (UI) | model estimate at 1e-12 | 0.530 | 0.493 | 0.533 |  |
+| model.eye_height_dbi_off_mv (mV) | model estimate at 1e-12 | 117.0 | 86.9 | 116.3 |  |
+| model.crosstalk_penalty_dbi_off_mv (mV) | model estimate at 1e-12 | 1.9 | 9.5 | 7.2 |  |
 | model.bits_simulated (bits) | model | 4455479 | 4455479 | 4455479 |  |
 | logic.failures (cases) | RTL | 0 | — | — | max 0 |
-| logic.cases_run (cases) | RTL | 30 | — | — | min 3 |
+| logic.cases_run (cases) | RTL | 36 | — | — | min 3 |
 | logic.reset_unknown_bits (bits) | RTL in Icarus | 0 | — | — | max 0 |
+| zq.rpd_min_ohm / rpd_max_ohm (ohm) | schematic, ZQ codes | 37.4 / 40.6 | 37.7 / 42.1 | 37.3 / 41.7 | 36 to 44 |
+| zq.rpu_min_ohm / rpu_max_ohm (ohm) | schematic, ZQ codes | 58.6 / 61.6 | 57.9 / 63.7 | 58.1 / 63.4 | 54 to 66 |
+| zq.rtt_min_ohm / rtt_max_ohm (ohm) | schematic, ZQ codes | 58.6 / 61.2 | 57.9 / 62.1 | 58.5 / 60.9 | 54 to 66 |
+| zq.rise_min_ps / rise_max_ps (ps) | schematic, ZQ codes and slew | 18.9 / 18.9 | 18.9 / 18.9 | 20.2 / 20.6 | 15 to 25 |
+| zq.fall_min_ps / fall_max_ps (ps) | schematic, ZQ codes and slew | 18.4 / 18.4 | 21.5 / 21.5 | 17.9 / 18.2 | 15 to 25 |
+| zq.forced_reads (reads) | schematic | 0 | 0 | 0 | max 0 (project) |
+| slicer.residual_offset_mv (mV) | schematic | 4.91 | 3.15 | 3.30 | max 8 |
+| slicer.reference_motion_mv (mV) | schematic | 0.59 | 0.34 | 1.03 | max 2 (project) |
 | wck.step_ps (ps), wire 1 / 2 | schematic | — | 2.79 / 2.54 | — | max 4 at ss |
 | wck.range_ps (ps), wire 1 / 2 | schematic | 191 / 176 | 315 / 290 | 116 / 107 | min 69 |
 | wck.min_step_ps (ps), wire 1 / 2 | schematic | 1.23 / 1.18 | 2.02 / 1.90 | 0.69 / 0.63 | above 0 (project) |
@@ -62,28 +70,30 @@ calibration exists, and a dash marks a figure that the run does not make.
 | dfe.errors, dfe.mode_errors (bits) | schematic | 0 | 0 | 0 | max 0 |
 | muxtree.errors (bits) | schematic | 0 | 0 | 0 | max 0 |
 | muxtree.dcd_ps (ps) | schematic | 0.01 | 0.06 | 0.01 | max 1 |
-| driver.rpd_min_ohm / rpd_max_ohm (ohm) | schematic | 39.0 / 42.3 | — | — | 36 to 44 at tt |
-| driver.rpu_min_ohm / rpu_max_ohm (ohm) | schematic | 58.8 / 61.6 | — | — | 54 to 66 at tt |
-| driver.rise_ps (ps) | schematic | 17.3 | 20.8 | 16.1 | 15 to 25 |
-| driver.fall_ps (ps) | schematic | 17.5 | 24.7 | 14.4 | 15 to 25 |
-| termination.r_min_ohm / r_max_ohm (ohm) | schematic | 58.6 / 61.2 | — | — | 54 to 66 at tt |
 | strongarm.resolve_ps (ps) | schematic | 9.9 | 13.2 | 8.0 | max 25 |
 | strongarm.kickback_mv (mV) | schematic | 0.37 | 0.29 | 0.52 | max 5 |
 | dac.settle_ns (ns) | schematic | 4.84 | 6.37 | 3.53 | max 20 |
 | dac.current_ua (uA) | schematic | 6.3 | 5.2 | 7.8 | max 50 |
 | clkbuf.skew_ps (ps) | schematic | 0.64 | 1.05 | 0.47 | max 2 (project) |
 
-The codes that dq_logic found, with the training time, were delay 42 and thresholds 46, 25, 44, 28
-(e+, e−, o+, o−) at tt after 1,403,504 UI of training, delay 34 and 49, 24, 46, 27 at ss, and delay
-91 and 46, 26, 44, 28 at ff. The earlier Python search on the model picked a neighbouring eye, one UI
-away, at ss and ff. Both are valid centres, and the lane runs the logic's codes. The e+ slicer, which
-trips 41 to 45 mV low, trains with its open range reaching code 63, the top of the DAC, so its code
-sits about one LSB below the middle of its eye at every corner.
+The wck rows run at both wire values in CI. Every other row with the delay line's wire loads
+doubled is in doc/wire2.rst, from `make wire2`, and every row holds at wire 2 at every corner. The
+model's eye width moves by 0.2 % or less and the lane's decision margin by up to 3.3 %. The small
+figures move more, because the logic trains again at wire 2: the crosstalk penalty reads 2.1, 4.9
+and 9.4 mV at tt, ss and ff (limit 40) and the clock instant error 0.05 to 0.40 ps (limit 2). The
+crossings are in doc/crossings.rst.
 
-One row is unmet: the driver's falling edge at ff is 14.4 ps, under the plan's 15 to 25 ps. It
-stands in signoff/pending with its reason, with every row and part of the specification that is
-not built yet (the slicer residual bench, the logic's flow, ZQ calibration and the rows with the
-delay line's wire loads doubled).
+dq_logic's ZQ step found pull-up 24, termination 96 and pull-down 25 units with slew setting 1 at
+tt, 30, 121 and 30 with setting 3 at ss, and 19, 79 and 20 with setting 0 at ff, the same codes as
+the reference rule on the characterised ZQ tables. Training then found delay 43 and thresholds 46,
+24, 43, 27 (e+, e−, o+, o−) at tt after 1,500,752 UI, delay 33 and 48, 25, 45, 28 at ss, and delay
+96 and 46, 25, 43, 27 at ff. The e+ slicer, which trips 41 to 45 mV low, trains with its open range
+reaching code 63, the top of the DAC, so its code sits about one LSB below the middle of its eye.
+
+Every row of the specification that is built is met at the locked corners. signoff/pending holds
+the logic's flow rows and the layout fault, which are not built, and the crossings' misses: the
+pull-down at ss with the passives at 0.85, the pull-up near VDDQ and the WCK receiver's swing at ff
+with 105 °C and 0.665 V, and the decks that signoff would not run at the passive crossings.
 
 ### CPU time
 
@@ -91,17 +101,21 @@ One thread a simulation. The lane and model benches run their characterisation d
 
 | bench, a corner | tt | ss | ff | budget |
 |---|---|---|---|---|
-| characterisation (edge 189 to 196 s, slicers, DAC, WCK pin and sweep), ngspice | 418 s | 425 s | 415 s | 10 CPU-min |
-| lane, every child process (characterisation, training in Verilator, transistor deck) | 1037 s | 1012 s | 1025 s | 30 CPU-min |
-| of which the transistor lane deck | 581 s | 551 s | 571 s | |
-| model, whole bench | 500 s | 520 s | 550 s | 15 CPU-min |
-| logic (no corners) | 204 s | | | 5 CPU-min |
+| characterisation (ZQ tables 18 to 21 s, edges 106 to 109 s, slicers, DAC, WCK pin and sweep), ngspice | 217 s | 212 s | 209 s | 10 CPU-min |
+| lane, every child process (characterisation, training in Verilator, transistor deck) | 466 s | 449 s | 469 s | 30 CPU-min |
+| of which the transistor lane deck | 244 s | 227 s | 250 s | |
+| model, whole bench | 232 s | 227 s | 225 s | 15 CPU-min |
+| zq, whole bench | 165 s | 167 s | 172 s | 3 CPU-min |
+| slicer, ngspice (35 transients) | 93 s | 101 s | 86 s | 3 CPU-min |
+| logic (no corners) | 71 s | | | 5 CPU-min |
 
-The whole CI run, with the wck benches at both wire values (269 to 371 s each), the block benches
-and the two planted faults (the model fault reruns the model bench at every corner, 450 to 467 s
-each, and the logic fault the logic bench, 118 s), took 1429 s of wall time on 8 cores. The command
-benches and the faults printed 137 CPU-min between them, and the block decks and unit tests come on
-top of that.
+The whole CI run, with the wck benches at both wire values (105 to 125 s of ngspice each), the block
+benches and the three planted faults (the model fault reruns the model bench at every corner, 168
+to 194 s each, the zq fault the zq bench, and the logic fault the logic bench, 38 s), took 1054 s
+of wall time on 8 cores. The benches above, the wck runs and the faults add up to about 72 CPU-min,
+and the block decks and unit tests come on top of that. The lane deck took 551 to 581 s and the
+edge deck 189 to 196 s in the CI run before this one. The decks now carry the ZQ codes and 10 GΩ on
+each node, and which of these, or the load on the machine, halved their CPU time was not looked into.
 
 ## Set-up
 
@@ -123,7 +137,10 @@ Other targets: `make bench BENCH=model CORNER=ss` (one bench at one corner), `ma
 line at both wire values), `make rtl` (lint, an Icarus compile and a synthesis that must hold no
 latch), `make fixtures` (reruns the lane at every corner and rewrites the plant fixtures in
 tests/cases/), `make channel` (regenerates circuits/channel.sp and its plot), `make eye` and
-`make bathtub` (copy the plots of the last lane and model runs at typical into doc/).
+`make bathtub` (copy the plots of the last lane and model runs at typical into doc/), `make crossings`
+(every block bench at the four crossings, into doc/crossings.rst) and `make wire2` (every bench at
+every corner with the delay line's wire loads as estimated and doubled, into doc/wire2.rst, about
+40 minutes on 8 cores).
 
 `signoff sim` keeps a bench's output in its command.log until the bench ends. The lane and model
 benches print the start, end and CPU time of each deck there as it happens, so
@@ -133,13 +150,13 @@ benches print the start, end and CPU time of each deck there as it happens, so
 
 | folder | contents |
 |---|---|
-| circuits/ | one leaf block a file, the parent levels (mux_tree, driver, termination) and the generated channel |
-| benches/ | plain ngspice decks, one for each block, run by signoff at every corner |
+| circuits/ | one leaf block a file, the parent levels (mux_tree, driver, termination, zq) and the generated channel |
+| benches/ | plain ngspice decks, one for each block, run by signoff at every corner; the driver and termination decks hold no row now (their rows come from the zq bench at the ZQ codes) and run only by hand, for example `signoff sim signoff/dilinkscan.toml driver --corner ss --at slew=3` |
 | rtl/ | dq_logic, one SystemVerilog module a file |
-| dilinkscan/ | the lane, model, logic and wck command benches, the characterisation, the MER model and the plant, the training rule's reference, the channel generator and the measurements |
+| dilinkscan/ | the lane, model, logic, wck, zq and slicer command benches, the characterisation, the MER model and the plant, the training rule's reference, the channel generator, the measurements and the crossings and wire-2 sweeps |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of every measurement the project writes, the logic's cocotb cases in tests/logic/, planted slips in tests/faults/, and input files and plant fixtures in tests/cases/ |
-| doc/ | the logic's ports and registers, the characterisation, the design review, the design failures and the plots |
+| doc/ | the logic's ports and registers, the characterisation, ZQ calibration, the driver's slew settings, the slicer residual bench, the crossings, the wire-2 table, the design review, the design failures and the plots |
 
 ## The lane bench
 
@@ -152,8 +169,13 @@ slicer's offset and sampling delay with the lane's own mismatch, the DAC map and
 absolute sampling instant of every delay code with the delay line's settling. doc/characterisation.rst
 describes the decks, the solve and how its edges compare with the separate decks that it replaced.
 
+The characterisation starts with the ZQ loop: DC sweeps of the zq_calibration cell's replicas give
+the plant's ZQ tables, and the reference rule on those tables gives the driver, termination and slew
+codes that every later deck runs.
+
 dq_logic then trains the lane in Verilator, around a plant built from that characterisation, from
-reset until READY. The plant is the MER model of the victim with both neighbours: it serialises
+reset until READY, ZQ step included. The bench stops unless the logic's ZQ codes equal those that
+the characterisation ran with. The plant is the MER model of the victim with both neighbours: it serialises
 tx_data as the mux tree does (bit 0 first), samples the line at the instants that the delay code
 gives, with the loop-unrolled DFE, and applies each code change through the characterised settling.
 The transistor deck then sends the tx_data words that dq_logic's own PRBS7 generator produced in
@@ -207,23 +229,57 @@ off.
 
 dq_logic serialises 16-bit words at 1 GHz into bytes for the mux tree, brings the received bytes
 from the WCK side through a small FIFO into its own clocks, generates and checks PRBS7, PRBS15 and
-PRBS31, holds the byte's DC bus inversion, and trains the four thresholds and the delay code through
-a bring-up sequencer: enable and settle, ZQ calibration (bypassed by a register bit until the ZQ block
-exists), PRBS lock, threshold training, delay centring, threshold retraining and a final check, each
-with a time-out counted in scan points, ending in READY or in FAILED with a cause code. The driver and
-termination codes are held in a register for now. doc/logic.rst gives the ports, the register map,
-the training rule and the cause codes. dilinkscan/training.py is the same rule in Python, run on the
-plant's settled stream, and the logic bench holds the RTL's codes to it.
+PRBS31, holds the byte's DC bus inversion, and trains the lane through a bring-up sequencer: enable
+and settle, ZQ calibration, PRBS lock, threshold training, delay centring, threshold retraining and a
+final check, each with a time-out counted in scan points, ending in READY or in FAILED with a cause
+code. doc/logic.rst gives the ports, the register map, the training rule and the cause codes.
+dilinkscan/training.py is the same rule in Python, run on the plant's settled stream, and the logic
+bench holds the RTL's codes to it.
 
-The logic bench (`logic`) runs 28 cocotb cases in Verilator around the plant on the committed
+The ZQ step calibrates the pull-up, termination, pull-down and slew replicas of the zq_calibration
+cell in turn. Each replica's boundary is searched by bisection after both ends are tried, once with
+the comparator's inputs straight and once swapped, and the two are averaged, which cancels the
+comparator's offset to first order. The driver replicas count half units, so the nearer of two
+bracketing driver codes is chosen. The logic counts units and encodes them as the driver's segments
+weigh them, and maps the slew replica's count to the pre-driver setting through limits held in a
+register. A register bit still bypasses the step and takes the codes from a register.
+
+The logic bench (`logic`) runs 34 cocotb cases in Verilator around the plant on the committed
 fixtures tests/cases/plant_{tt,ss,ff}.json, which `make fixtures` writes from the lane's
 characterisation, and a reset test in Icarus that counts output bits that read X or Z. The cases
 cover training at each corner, a calibration that can't succeed, 60 mV of offset on one slicer, the
 starting phase swept over 1 UI in 8 steps, an eye edge between two coarse columns, the RTL against
 the reference rule, a zero settle time, bus inversion on all 256 bytes, the error map read through
 the registers, each step's time-out, all 128 delay codes with the clock-domain crossing at its worst
-phase, and the line sequence against the Python PRBS. One more case applies the planted 8:16 slip
+phase, and the line sequence against the Python PRBS. Six cases cover ZQ: the step against the
+reference at tt, ss and ff, ±15 mV of comparator offset (no code moves by more than one unit), a
+ZQ that can't converge (the 240 Ω resistor missing), and every unit count from 0 to 47 with its code
+and a conductance that rises by exactly one unit a step. One more case applies the planted 8:16 slip
 to a copy of rtl/ and must fail.
+
+## Calibration and every corner
+
+ZQ calibration (doc/zq.rst) measures scaled replicas of the driver's legs and of the termination
+against the off-die 240 Ω precision resistor on the zq pin. The comparator is a slicer behind a
+preamplifier, with an SR latch on its return-to-zero outputs and a slow clock from the logic. Each
+reference tap sits where the calibrated leg's R(V) is centred on its target at ss. A fifth,
+resistor-free replica gives a count that follows transistor speed alone, and the logic turns it into
+the driver's pre-driver setting (doc/driver_slew.rst), so that the pad's edges stay within 15 to
+25 ps at every corner. The zq bench calibrates 8 seeds of 12 mV sigma mismatch on every comparator
+device by the logic's rule, then sweeps the driver and termination from 0.2 V to VDDQ and runs the
+pad's edges with each seed's codes. The lane and the model run the codes that the rule finds on the
+characterised tables of the ZQ loop, and the lane checks that dq_logic found the same.
+
+The slicer bench (doc/slicer_residual.rst) trains 8 seeds of slicer and threshold DAC on
+transistors, each with 12 mV sigma on every device and 25 mV imposed on the slicer, against a DC eye
+by training.threshold_search, and measures each slicer's trip point with its trained code. It also
+prints how far the DAC's output moves at the sampling edges while the decisions toggle.
+
+Beyond the locked corners, `make crossings` runs every block bench at ss and 0 °C, at ff with 105 °C
+and 0.665 V, and with the resistors and capacitors at 0.85 at ss and 1.15 at ff (doc/crossings.rst).
+Nothing analog is drawn on ASAP7, so the delay line's wire loads doubled stand in for its layout:
+`make wire2` runs every bench at every corner with the wire loads at 1 and 2 and writes how each row
+moves (doc/wire2.rst). The wck rows run at both wire values in CI as well.
 
 ## Planted faults
 
@@ -231,6 +287,7 @@ to a copy of rtl/ and must fail.
 |---|---|---|
 | fault_logic | tests/faults/logic_deser_order.patch: the 8:16 stage packs the later byte first | logic_failures |
 | fault_circuit_model | tests/faults/channel_mutual_capacitance.patch: the channel generator counts the section length twice in the mutual capacitance, so FEXT at 8 GHz rises from −34 to about −18 dB | eye_width |
+| fault_circuit_zq | tests/faults/zq_comparator_polarity.patch: the comparator's outputs are crossed into the ZQ cell's SR latch on the unswapped path, so zq_cmp reads strong for a weak replica | zq_forced_reads |
 
 ## Parts not built yet
 
@@ -239,8 +296,8 @@ rules below are part of their description.
 
 | part | what it holds | rules it must keep |
 |---|---|---|
-| zq_calibration | replica driver and termination legs against an off-die 240 Ω resistor, with a slicer cell as comparator, and the sequencer's ZQ step | The comparator's own offset is nulled before calibration, because 17 mV of input-pair offset alone is a 10 % impedance error against 240 Ω. Its bench runs with 12 mV of mismatch over fixed seeds. |
-| slicer bench | slicer and DAC with 25 mV imposed offset and 12 mV mismatch over fixed seeds | It trains by the logic's own rule from dilinkscan/training.py. |
 | flow | the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate | The write clock of the receive FIFO is constrained and declared asynchronous. |
-| wire-doubled rows | every row with the delay line's wire loads doubled | Only the wck rows run at wire 2 so far. |
-| faults | a second planted circuit slip (in the ZQ cell or the driver) and a layout slip in the flow | Each is a patch applied to a copy, which says in its first lines that it is a deliberate test bug. |
+| layout fault | a planted slip in the flow's floorplan, pins or constraints | It is a patch applied to a copy, which says in its first lines that it is a deliberate test bug. |
+
+The crossings' misses stand in signoff/pending too, each with its figure and cause (doc/crossings.rst
+and doc/design_failures.rst).
