@@ -50,6 +50,15 @@ Floating pull-down node
    With both the pull-down replica and its pull-up copy off, the internal node that the comparator
    reads had no DC path. A 1 MΩ bleed to vss holds it, which draws 0.04 % of the current at balance.
 
+ZQ bench over its CPU budget
+   Every comparison deck failed plain Newton from ngspice's all-zero start at tt and ff, because the
+   kit's BSIM-CMG has no voltage limiting and the first step threw the slicer's cross-coupled pair
+   and the static inverters far enough out that the model returned NaN. The decks fell back to gmin
+   stepping with a 2 ps step, 355 CPU-s at tt against 180. The bench now gives Newton a start
+   voltage for every node with the clock low, runs each seed in its own deck (a shared deck runs at
+   the time step of its busiest cell) with a 3 ps step, and keeps the slower solvers as a fallback
+   for a deck that fails. It takes 161 to 172 CPU-s a corner with the same codes.
+
 Lane operating point at ff
    The clock pin deck at ff, with the termination at its ZQ code of 79, ended its operating point
    in NaN ("timestep too small" at the initial time point), while code 96 converged. The lane's decks
