@@ -87,8 +87,9 @@ dq_logic's ZQ step found pull-up 24, termination 96 and pull-down 25 units with 
 tt, 30, 121 and 30 with setting 3 at ss, and 19, 79 and 20 with setting 0 at ff, the same codes as
 the reference rule on the characterised ZQ tables. Training then found delay 43 and thresholds 46,
 24, 43, 27 (e+, e−, o+, o−) at tt after 1,500,752 UI, delay 33 and 48, 25, 45, 28 at ss, and delay
-96 and 46, 25, 43, 27 at ff. The e+ slicer, which trips 41 to 45 mV low, trains with its open range
-reaching code 63, the top of the DAC, so its code sits about one LSB below the middle of its eye.
+96 and 46, 25, 43, 27 at ff. The e+ slicer trips 41 to 45 mV low, and at tt and ss its open range
+reaches code 63, the top of the DAC (read from the reference rule's scan on the fixtures; ff was not
+read), so its trained code sits below the middle of its eye there.
 
 Every row of the specification that is built is met at the locked corners. signoff/pending holds
 the logic's flow rows and the layout fault, which are not built, and the crossings' misses: the
