@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from dilinkscan import spice, training
+from dilinkscan.lanedeck import code_nodes
 
 # the off-die precision resistor on the zq pin, a bench part with no spread
 PRECISION_OHM = 240
@@ -735,14 +736,10 @@ def forced_reads(comparator, tables, vddq, results):
 
 # the driver and termination at each seed's codes
 
-def code_nodes(rail, value, width):
-    return " ".join(rail if (value >> bit) & 1 else "0" for bit in range(width))
-
-
 def driver_instance(name, data, codes, pad):
     """A driver instance; codes is (zpd, zpu, slew setting on sr0 and sr1)."""
     zpd, zpu, setting = codes
-    return (f"X{name} {data} {code_nodes('vdd', zpd, 8)} {code_nodes('vdd', zpu, 8)} {code_nodes('vdd', setting, 2)} "
+    return (f"X{name} {data} {code_nodes(zpd, 8)} {code_nodes(zpu, 8)} {code_nodes(setting, 2)} "
             f"{pad} vddq vdd 0 driver")
 
 
@@ -762,7 +759,7 @@ def impedance_deck(corner, driver_codes, termination_codes):
         lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}"),
                   f"Vsense_driver{index} force driver_pad{index} 0"]
     for index, code in enumerate(termination_codes):
-        lines += [f"Xtermination{index} termination_pad{index} {code_nodes('vdd', code, 8)} vddq vdd 0 termination",
+        lines += [f"Xtermination{index} termination_pad{index} {code_nodes(code, 8)} vddq vdd 0 termination",
                   f"Vsense_termination{index} force termination_pad{index} 0"]
     drivers = " ".join(f"i(vsense_driver{index})" for index in range(len(driver_codes)))
     terminations = " ".join(f"i(vsense_termination{index})" for index in range(len(termination_codes)))
