@@ -47,6 +47,15 @@ async def start(dut, characterisation, settings=None, rx_phase=0.0, **plant_opti
     return harness
 
 
+async def run_on(dut, harness, characterisation, settings=None, **plant_options):
+    """A harness on this plant: a new one for the first run, the same one restarted for each later run."""
+    if harness is None:
+        return await start(dut, characterisation, settings, **plant_options)
+    await harness.restart(characterisation, **plant_options)
+    await harness.configure(**(settings or {}))
+    return harness
+
+
 async def check_against_reference(harness, trained, expected):
     """Codes, lock point, delay run, shift and the scan points of every step."""
     assert trained.ready, f"training ended in {trained.status & 0xF} with cause {trained.cause}, not READY"
@@ -309,11 +318,7 @@ async def zero_settle(dut):
     runs = ((corner, 0, False), (instant, 4, True), (slow, 4, False), (slow, 64, True))
     harness = None
     for plant_corner, settle, same in runs:
-        if harness is None:
-            harness = await start(dut, plant_corner, {"settle": settle})
-        else:
-            await harness.restart(plant_corner)
-            await harness.configure(settle=settle)
+        harness = await run_on(dut, harness, plant_corner, {"settle": settle})
         trained = await harness.train()
         codes = (trained.thr_codes, trained.dly_code) if trained.ready else None
         dut._log.info("settling %.3g ns, settle %d words: %s, settled reference %s",
@@ -479,11 +484,7 @@ async def crossing_worst_phase(dut):
     for code in (expected.dly_code, 0):
         phase = crossing_phase(corner, code)
         dut._log.info("rx_clk on a clk_ser edge at delay code %d: %.0f ps later", code, phase * 1e12)
-        if harness is None:
-            harness = await start(dut, corner, rx_phase=phase)
-        else:
-            await harness.restart(corner, rx_phase=phase)
-            await harness.configure()
+        harness = await run_on(dut, harness, corner, rx_phase=phase)
         trained = await harness.train()
         await check_against_reference(harness, trained, expected)
         assert await mission_errors(harness) == 0, "errors on the mission checker after READY"
@@ -596,11 +597,7 @@ async def zq_comparator_offset(dut):
     plain, _ = zq_reference(characterisation)
     harness = None
     for offset in (0.015, -0.015):
-        if harness is None:
-            harness = await start(dut, characterisation, ZQ_ONLY, zq_offset=offset)
-        else:
-            await harness.restart(characterisation, zq_offset=offset)
-            await harness.configure(**ZQ_ONLY)
+        harness = await run_on(dut, harness, characterisation, ZQ_ONLY, zq_offset=offset)
         await harness.train(zq_bypass=False)
         found = await check_zq(harness, characterisation, {"zq_offset": offset})
         dut._log.info("%+.0f mV: boundaries %s, units %s against %s without offset", offset * 1e3,
@@ -626,11 +623,7 @@ async def zq_no_code(dut):
     runs = ((broken_zq(corner, pull_up=0.2), (), 1), (broken_zq(corner, pull_down=-0.2), ("pull_up", "termination"), 2))
     harness = None
     for characterisation, found, failing in runs:
-        if harness is None:
-            harness = await start(dut, characterisation, {"zq_bypass": False})
-        else:
-            await harness.restart(characterisation)
-            await harness.configure(zq_bypass=False)
+        harness = await run_on(dut, harness, characterisation, {"zq_bypass": False})
         trained = await harness.train(zq_bypass=False)
         expected = reference(characterisation, zq_bypass=False)
         assert expected.cause == CAUSE["zq_no_code"], f"the reference rule ends with {expected.cause_name}"
