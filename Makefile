@@ -4,7 +4,7 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps lane wck channel unit test signoff bench eye fixtures clean rtl logic crossings wire2
+.PHONY: deps lane wck channel touchstone unit test signoff bench fixtures clean rtl logic logic-plots crossings wire2 flow datasheet
 
 deps: build/.deps
 
@@ -15,14 +15,11 @@ build/.deps: requirements.txt
 lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# the lane's eye at typical, for the datasheet; it comes from the run that `make lane` leaves
-eye:
-	cp build/signoff/dilinkscan.sim.lane/spec/lane/tt/lane_eye.png doc/lane_eye_tt.png
-
-# the model's bathtub at typical, for the datasheet; it comes from the run that `make bench BENCH=model` leaves
-.PHONY: bathtub
-bathtub:
-	cp build/signoff/dilinkscan.sim.model/spec/model/tt/bathtub.png doc/bathtub_tt.png
+# the datasheet's tables and the README's results table from one CI run's signoff folder, with its plots;
+# RUN is build/signoff/dilinkscan of the clone that .ci/run ran in, COMMIT the commit that it was cloned at
+datasheet:
+	@test -n "$(RUN)" -a -n "$(COMMIT)" || { echo "usage: make datasheet RUN=folder COMMIT=hash"; exit 1; }
+	$(PYTHON) -m dilinkscan.datasheet $(RUN) --commit $(COMMIT) --wire2 doc/wire2.rst --plots
 
 # plant fixtures for the logic and model tests, from the lane bench's characterisation at each corner;
 # the lane writes it before training, so a lane that fails later still leaves it
@@ -43,6 +40,10 @@ bench: deps
 channel: deps
 	$(PYTHON) -m dilinkscan.channel --out circuits/channel.sp --plot doc/channel_loss.png
 
+# the bundle's six-port S-parameters, 10 MHz to 40 GHz, into build/ (never committed)
+touchstone: deps
+	$(PYTHON) -m dilinkscan.channel --touchstone build/channel/channel.s6p
+
 # dq_logic: lint, a compile in Icarus and a synthesis that must hold no latch
 rtl:
 	mkdir -p build
@@ -50,6 +51,16 @@ rtl:
 	iverilog -g2012 -s dq_logic -o build/dq_logic.vvp rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top dq_logic; synth -top dq_logic; \
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/dq_logic_cells.txt stat"
+
+# dq_logic's margin maps and training traces on the plant fixtures, for the datasheet
+logic-plots: deps
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m dilinkscan.logicplots --corner $$corner --out doc || exit 1; \
+	done
+
+# dq_logic through the kit's stock OpenROAD flow, as the flow bench runs it, into build/flow_bench
+flow: deps
+	SIGNOFF_DIR=build/flow_bench $(PYTHON) -m dilinkscan.flow
 
 # dq_logic's closed-loop cases, reset test and planted slip, in build/logic
 logic: deps

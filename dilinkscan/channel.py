@@ -4,6 +4,7 @@ import math
 import pathlib
 
 import numpy as np
+import skrf
 from scipy.optimize import nnls
 
 from dilinkscan import spice
@@ -204,43 +205,59 @@ def _shunt_admittance(shunt, omega):
     return s[..., None] * maxwell
 
 
-def sparameters(frequency, route=ROUTE, lines=3):
-    """S-parameters of the ladder, ports ordered tx lines then rx lines, 50 ohm reference."""
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+def frequency_grid(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim == 0:
+        frequency = frequency[None]
+    if frequency.ndim != 1 or frequency.size == 0:
+        raise ValueError(f"frequency must be a non-empty list, got shape {frequency.shape}")
+    if not np.all(np.isfinite(frequency)) or frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be finite, non-negative and increasing")
+    return frequency
+
+
+def ladder_network(frequency, series, shunts, z0=PORT_IMPEDANCE):
+    """Cascade of coupled series impedances with a shunt admittance at every node, both ends included.
+
+    series holds one (frequencies, lines, lines) impedance matrix a section and shunts one
+    admittance matrix a node. Ports are the tx lines then the rx lines.
+    """
+    frequency = frequency_grid(frequency)
+    series = [np.asarray(z, dtype=complex) for z in series]
+    shunts = [np.asarray(y, dtype=complex) for y in shunts]
+    if not series or len(shunts) != len(series) + 1:
+        raise ValueError(f"{len(series)} sections need {len(series) + 1} nodes, got {len(shunts)}")
+    shape = series[0].shape
+    if len(shape) != 3 or shape[0] != len(frequency) or shape[1] != shape[2]:
+        raise ValueError(f"impedance shape {shape} does not fit {len(frequency)} frequencies")
+    if any(matrix.shape != shape for matrix in series + shunts):
+        raise ValueError(f"every impedance and admittance must have shape {shape}")
+
+    # A lone shunt step has no Y matrix, so each section carries its own node on the rx side
+    # and the first section also the tx end node. The series resistance keeps Z invertible at DC.
+    grid = skrf.Frequency.from_f(frequency, unit="Hz")
+    zero = np.zeros(shape, dtype=complex)
+    steps = []
+    for index, impedance in enumerate(series):
+        through = np.linalg.inv(impedance)
+        near = shunts[0] if index == 0 else zero
+        admittance = np.block([[through + near, -through], [-through, through + shunts[index + 1]]])
+        steps.append(skrf.Network(frequency=grid, s=skrf.network.y2s(admittance, z0), z0=z0))
+    return skrf.network.cascade_list(steps)
+
+
+def network(frequency, route=ROUTE, lines=3):
+    frequency = frequency_grid(frequency)
     omega = 2 * np.pi * frequency
     ladder = sections(route, lines)
-    shunts = node_shunts(ladder)
-    count = len(frequency)
-    identity = np.broadcast_to(np.eye(lines), (count, lines, lines))
-    zero = np.zeros((count, lines, lines))
+    series = [_series_impedance(section, omega) for section in ladder]
+    shunts = [_shunt_admittance(node, omega) for node in node_shunts(ladder)]
+    return ladder_network(frequency, series, shunts)
 
-    def series(z):
-        return np.block([[identity, z], [zero, identity]])
 
-    def shunt(y):
-        return np.block([[identity, zero], [y, identity]])
-
-    steps = [shunt(_shunt_admittance(shunts[0], omega))]
-    for section, node in zip(ladder, shunts[1:]):
-        steps += [series(_series_impedance(section, omega)), shunt(_shunt_admittance(node, omega))]
-
-    def cascade(chain):
-        total = chain[0]
-        for matrix in chain[1:]:
-            total = total @ matrix
-        return total
-
-    z0 = PORT_IMPEDANCE
-    result = np.zeros((count, 2 * lines, 2 * lines), dtype=complex)
-    for order, (near, far) in ((steps, (0, 1)), (steps[::-1], (1, 0))):
-        abcd = cascade(order)
-        a, b = abcd[:, :lines, :lines], abcd[:, :lines, lines:]
-        c, d = abcd[:, lines:, :lines], abcd[:, lines:, lines:]
-        inverse = np.linalg.inv(a + b / z0 + c * z0 + d)
-        rows, columns = slice(near * lines, (near + 1) * lines), slice(far * lines, (far + 1) * lines)
-        result[:, rows, rows] = (a + b / z0 - c * z0 - d) @ inverse
-        result[:, columns, rows] = 2 * inverse
-    return result
+def sparameters(frequency, route=ROUTE, lines=3):
+    """S-parameters of the ladder, ports ordered tx lines then rx lines, 50 ohm reference."""
+    return network(frequency, route, lines).s
 
 
 def bundle_port(line, end):
@@ -304,6 +321,26 @@ def group_delay(frequency, route=ROUTE):
     span = np.array([frequency * 0.99, frequency * 1.01])
     phase = np.unwrap(np.angle(victim_responses(span, route)[0]))
     return -(phase[1] - phase[0]) / (2 * np.pi * (span[1] - span[0]))
+
+
+# Touchstone
+
+# Uniform 10 MHz steps to 40 GHz, five times the Nyquist frequency of 16 Gb/s
+TOUCHSTONE_FREQUENCY = np.linspace(10e6, 40e9, 4000)
+
+
+def write_touchstone(path, frequency=TOUCHSTONE_FREQUENCY):
+    """The bundle's six ports as a Touchstone file, tx lines then rx lines, 50 ohm reference."""
+    path = pathlib.Path(path)
+    suffix = f".s{2 * len(BUNDLE)}p"
+    if path.suffix.lower() != suffix:
+        raise ValueError(f"{path}: the bundle's Touchstone file must end in {suffix}")
+    channel = network(frequency)
+    channel.port_names = [f"{line}_{end}" for end in ("tx", "rx") for line in BUNDLE]
+    channel.comments = " Channel ladder of dilinkscan/channel.py between 50 ohm ports, pads excluded"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    channel.write_touchstone(str(path), skrf_comment=False)
+    return channel
 
 
 # Netlist
@@ -527,11 +564,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the channel ladder netlist.")
     parser.add_argument("--out", type=pathlib.Path, help="netlist to write")
     parser.add_argument("--plot", type=pathlib.Path, help="loss and crosstalk plot to write")
+    parser.add_argument("--touchstone", type=pathlib.Path, help="six-port Touchstone file to write")
     arguments = parser.parse_args(argv)
     if arguments.out:
         arguments.out.write_text(netlist())
     if arguments.plot:
         plot(arguments.plot)
+    if arguments.touchstone:
+        write_touchstone(arguments.touchstone)
     for name, value in summary().items():
         print(f"channel {name}: {value:.4g}")
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, logictrain, measure, mer, plots, spice, waveform
+from dilinkscan import characterise, logictrain, measure, mer, plots, sbr, spice, waveform
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
-from dilinkscan.lanedeck import UI, Codes, Stimulus, Timing, lane_deck
+from dilinkscan.lanedeck import METERS, UI, Codes, Stimulus, Timing, lane_deck, meter_name
 from dilinkscan.prbs import byte_bits, prbs
 
 SPU = characterise.EDGE_SPU
@@ -40,7 +40,8 @@ def lane_stimulus(mismatch, victim_bits):
 # decks
 
 SAVES = ("v(inp)", "v(clk_e)", "v(clk_o)", "v(d_even)", "v(d_odd)",
-         "v(ref_ep)", "v(ref_em)", "v(ref_op)", "v(ref_om)", "i(vdd_ip)", "i(vddq_ip)")
+         "v(ref_ep)", "v(ref_em)", "v(ref_op)", "v(ref_om)", "i(vdd_ip)", "i(vddq_ip)",
+         *(f"i({meter_name(block, rail)})" for block, rail in METERS))
 
 
 def deck_job(corner, name, stimulus, codes, timing):
@@ -235,10 +236,31 @@ def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, de
     model_values = measure.sample(grid, model, instants)
     model_eye = measure.eye_height_after_dfe(model_values, sent[indices], previous)
 
+    # single-bit response on the same bits, neighbours and instants
+    linear = sbr.superpose(victim, stimulus.victim, aggressors, list(stimulus.aggressors), SPU, 0, len(model))
+    sbr_values = measure.sample(grid, linear, instants)
+    sbr_eye = measure.eye_height_after_dfe(sbr_values, sent[indices], previous)
+    model_errors = model_values - values
+    sbr_errors = sbr_values - values
+    worst = sbr.worst_bit(sbr_errors)
+    patterns = np.array([sbr.pattern(sent, index) for index in indices])
+    alike = patterns == patterns[worst]
+    print(f"# sbr departs most on {patterns[worst]} (bit {indices[worst]}): {sbr_errors[worst] * 1e3:+.1f} mV "
+          f"from the schematic's {values[worst] * 1e3:.1f} mV and {np.mean(sbr_errors[alike]) * 1e3:+.1f} mV "
+          f"on average over the {alike.sum()} such bits, where the mer model is "
+          f"{model_errors[worst] * 1e3:+.1f} mV off")
+    if plot:
+        plots.sbr_departure(indices, sent[indices], values, model_values, sbr_values, worst,
+                            f"{plot[0]}: v(inp) at the slicers around the worst SBR bit",
+                            plot[1].with_name("sbr_departure.png"))
+
     # energy of the IP's own rails over the compared bits
     start, stop = timing.launch(offset) + cursor, timing.launch(offset + COMPARED_BITS) + cursor
     energy = measure.energy_per_bit(t, [(vdd, wave["i(vdd_ip)"]), (corner["vddq"], wave["i(vddq_ip)"])],
                                     start, stop, COMPARED_BITS)
+    blocks = block_energy(t, wave, corner, start, stop, COMPARED_BITS)
+    print(f"# energy by block, pJ/bit: " + ", ".join(f"{block} {value * 1e12:.4f}" for block, value in blocks.items())
+          + f"; together {sum(blocks.values()) * 1e12:.4f} against the rails' {energy * 1e12:.4f}")
     return {
         "bit_errors": errors,
         "bits_compared": compared,
@@ -247,7 +269,23 @@ def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, de
         "energy_pj_per_bit": energy * 1e12,
         "model_eye_height_mv": model_eye * 1e3,
         "model_error_pct": abs(model_eye - eye) / abs(eye) * 100,
+        "model_worst_error_mv": abs(model_errors[sbr.worst_bit(model_errors)]) * 1e3,
+        "sbr_eye_height_mv": sbr_eye * 1e3,
+        "sbr_error_pct": abs(sbr_eye - eye) / abs(eye) * 100,
+        "sbr_worst_error_mv": abs(sbr_errors[worst]) * 1e3,
+        **{f"energy_{block}_pj_per_bit": value * 1e12 for block, value in blocks.items()},
     }
+
+
+def block_energy(t, wave, corner, start, stop, bits):
+    """Energy per bit of each metered block; the meters read positive into the block."""
+    volts = {"vdd": corner["vdd"], "vddq": corner["vddq"]}
+    energy = {}
+    for block, rail in METERS:
+        current = -np.asarray(wave[f"i({meter_name(block, rail)})"], dtype=float)
+        energy[block] = energy.get(block, 0.0) + measure.energy_per_bit(t, [(volts[rail], current)], start, stop,
+                                                                        bits)
+    return energy
 
 
 if __name__ == "__main__":

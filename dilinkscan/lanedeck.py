@@ -236,8 +236,48 @@ def _wck_path(codes):
     ]
 
 
+# Blocks of the lane deck whose supply currents are metered, by instance name
+BLOCKS = {
+    "serialiser": ("Xtree",),
+    "driver": ("Xdriver",),
+    "termination": ("Xtermination",),
+    "receiver": ("Xslicer_", "Xdfe", "Xdac_"),
+    "clocking": ("Rterm_wckt", "Rterm_wckc", "Xwck_receiver", "Xdelay", "Xclock"),
+}
+RAILS = ("vdd", "vddq")
+METERS = (("serialiser", "vdd"), ("driver", "vdd"), ("driver", "vddq"), ("termination", "vdd"),
+          ("termination", "vddq"), ("receiver", "vdd"), ("receiver", "vddq"), ("clocking", "vdd"),
+          ("clocking", "vddq"))
+
+
+def meter_name(block, rail):
+    return f"vmeter_{block}_{rail}"
+
+
+def metered(lines):
+    """Each block's instances moved onto their own supply nodes, behind 0 V meters from vdd and vddq."""
+    result = []
+    used = set()
+    for line in lines:
+        fields = line.split()
+        block = next((name for name, prefixes in BLOCKS.items()
+                      if fields and fields[0].startswith(prefixes)), None)
+        if block is not None:
+            rails = [field for field in fields if field in RAILS]
+            used.update((block, rail) for rail in rails)
+            line = " ".join(f"{field}_{block}" if field in RAILS else field for field in fields)
+        result.append(line)
+    if used != set(METERS):
+        missing = sorted(f"{block} on {rail}" for block, rail in set(METERS) - used)
+        extra = sorted(f"{block} on {rail}" for block, rail in used - set(METERS))
+        raise ValueError(f"lane deck supplies differ from the meters: missing {missing}, unmetered {extra}")
+    meters = ["* supply meters, one a block and rail"]
+    meters += [f"{meter_name(block, rail)} {rail} {rail}_{block} 0" for block, rail in METERS]
+    return result + meters + [""]
+
+
 def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
-    """The whole lane as one ngspice deck."""
+    """The whole lane as one ngspice deck, with each block's supply current metered."""
     lines = _head("dilinkscan lane", corner, TX_CELLS + RX_CELLS)
     lines.append("* transmitter")
     lines += word_sources(stimulus.victim, timing, int(tstop // WORD) + 2)
@@ -254,6 +294,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
 
     lines += _slicers(stimulus.mismatch, dac)
     lines += _wck_path(codes)
+    lines = metered(lines)
     lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"
 

@@ -123,6 +123,8 @@ class Harness:
         self.started_at = 0
         self.problem = None
         self.comparisons = []
+        # called with the harness after each served block
+        self.on_block = None
 
     @staticmethod
     def edge(cycle):
@@ -270,6 +272,8 @@ class Harness:
         for delivery, byte, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12, saves=True):
             self.pending.append((int(round(delivery * 1e12)) + origin, byte, saved))
         self.dut.rx_schedule.value = self._schedule(base)
+        if self.on_block is not None:
+            self.on_block(self)
 
     def _schedule(self, base):
         """Slot j: byte count, then (rx_clk edge after the cycle's edge less 1 ps, byte) for each."""
@@ -429,20 +433,22 @@ def rtl_sources(rtl=RTL):
     return sources
 
 
-def build(folder, rtl=RTL, runtime_from=None):
+def build(folder, rtl=RTL, runtime_from=None, readable=(), jobs=4):
     """Verilate dq_logic inside dq_bench once into folder; a failed build raises.
 
-    We call Verilator as cocotb's runner does, except that only dq_bench's own signals are made
-    public and the model is compiled at -O2, which together run the bench about twice as fast.
-    Verilator's own runtime does not depend on the design, so a second build can take its
-    objects from runtime_from.
+    We call Verilator as cocotb's runner does, except that only dq_bench's own signals (and the
+    sequencer's signals named in readable) are made public and the model is compiled at -O2, which
+    together run the bench about twice as fast. Verilator's own runtime does not depend on the
+    design, so a second build can take its objects from runtime_from.
     """
     import cocotb_tools.config
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     control = folder / "public.vlt"
-    control.write_text('`verilator_config\npublic_flat_rw -module "dq_bench" -var "*"\n')
+    control.write_text('`verilator_config\npublic_flat_rw -module "dq_bench" -var "*"\n'
+                       + "".join(f'public_flat_rd -module "training_sequencer" -var "{name}"\n'
+                                 for name in readable))
     libraries = cocotb_tools.config.libs_dir
     verilate = ["verilator", "-cc", "--exe", "-Mdir", str(folder), "--top-module", "dq_bench", "--vpi",
                 "--prefix", "Vtop", "-o", "dq_bench",
@@ -450,7 +456,7 @@ def build(folder, rtl=RTL, runtime_from=None):
                 "--timing", "--no-sched-zero-delay", "-Wno-fatal", "--timescale", "1ps/1ps", f"-GBLOCK={BLOCK}",
                 str(cocotb_tools.config.share_dir / "lib" / "verilator" / "verilator.cpp"),
                 *map(str, rtl_sources(rtl)), str(BENCH_TOP), str(control)]
-    compile_model = ["make", "-j", "4", "-C", str(folder), "-f", "Vtop.mk", "OPT_FAST=-O2"]
+    compile_model = ["make", "-j", str(jobs), "-C", str(folder), "-f", "Vtop.mk", "OPT_FAST=-O2"]
     for runtime in sorted(Path(runtime_from).glob("verilated*.o")) if runtime_from else []:
         shutil.copy2(runtime, folder / runtime.name)
         compile_model += ["-o", runtime.name]

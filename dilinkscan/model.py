@@ -1,5 +1,6 @@
 """The model bench: a byte of nine lines through the MER model, with bus inversion, at an estimated 1e-12."""
 
+import re
 import resource
 import sys
 import time
@@ -9,7 +10,8 @@ from pathlib import Path
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-from dilinkscan import characterise, dbi, mer, plant, plots, spice, statistics, training
+from dilinkscan import characterise, dbi, mer, plant, plots, spice, statistics, training, zq
+from dilinkscan.lanedeck import code_nodes
 from dilinkscan.plots import plt
 from dilinkscan.prbs import prbs
 
@@ -352,6 +354,219 @@ def byte_eye(characterisation, codes, inversion, bits=BITS, step=TIME_STEP, nois
                    superposition_seconds=superposing)
 
 
+# energy
+
+# low enough that every device capacitance at the pads charges fully through its leg
+PROBE_FREQUENCY = 100e6
+CODE_WIDTHS = {"zpd": 8, "zpu": 8, "ztt": 8, "slew": 2}
+SUPPLY_LINE = re.compile(r"^line_supply (low|high) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+PROBE_LINE = re.compile(r"^pad_admittance (low|high) (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def line_codes(characterisation):
+    """The calibrated driver, termination and slew codes that the characterisation ran with."""
+    codes = characterisation.extra.get("codes")
+    if not isinstance(codes, dict):
+        raise ValueError("characterisation holds no ZQ codes")
+    checked = {}
+    for name, width in CODE_WIDTHS.items():
+        value = codes.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << width:
+            raise ValueError(f"ZQ code {name} = {value!r} is not a {width}-bit code")
+        checked[name] = value
+    return checked
+
+
+def supply_deck(corner, codes):
+    """One line at DC, the driver's pull-down and then its pull-up against the termination.
+
+    The channel netlist sets the DC resistance between them. Beside the line, each pad with its
+    own driver or termination is held at mid-swing from a supply of its own and probed with AC
+    for its capacitance, once in each driver state.
+    """
+    driver = f"{code_nodes(codes['zpd'], 8)} {code_nodes(codes['zpu'], 8)} {code_nodes(codes['slew'], 2)}"
+    termination = code_nodes(codes["ztt"], 8)
+    lines = zq.deck_head("dilinkscan line supply", corner, ("driver", "termination", "channel"))
+    lines += [
+        "Vddq_bench vddq_bench 0 {vddq}",
+        "Vddq_probe vddq_probe 0 {vddq}",
+        "Vdata data 0 0",
+        "",
+        "* the line, neighbours and WCK idle high",
+        f"Xdriver data {driver} pad_tx vddq vdd 0 driver",
+        "Xchannel pad_tx agg1_tx agg2_tx wckt_tx wckc_tx inp agg1_rx agg2_rx wckt_rx wckc_rx 0 channel",
+        f"Xtermination inp {termination} vddq vdd 0 termination",
+    ]
+    for node in ("agg1", "agg2", "wckt", "wckc"):
+        lines += [f"Ridle_{node} {node}_tx vddq_bench 40", f"Rterm_{node} {node}_rx vddq_bench 60"]
+    lines += [
+        "",
+        "* capacitance probes",
+        f"Xdriver_probe data {driver} probe_tx vddq_probe vdd 0 driver",
+        "Xpad_probe_tx probe_tx 0 pad",
+        "Vprobe_tx probe_tx 0 dc {0.7*vddq} ac 1",
+        f"Xtermination_probe probe_rx {termination} vddq_probe vdd 0 termination",
+        "Xpad_probe_rx probe_rx 0 pad",
+        "Vprobe_rx probe_rx 0 dc {0.7*vddq} ac 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* Straight to gmin stepping: the driver's plain Newton fails here after all its iterations",
+        "option noopiter",
+    ]
+
+    def levels(state):
+        return ["let drawn = -i(vddq)", "let tx = v(pad_tx)", "let rx = v(inp)",
+                f'echo "line_supply {state} $&drawn $&tx $&rx"', f'set {state}_tx = "$&tx"',
+                f'set {state}_rx = "$&rx"']
+
+    def admittance(state):
+        return [f"ac lin 1 {PROBE_FREQUENCY:.6g} {PROBE_FREQUENCY:.6g}", "let probe_tx = -imag(i(vprobe_tx))",
+                "let probe_rx = -imag(i(vprobe_rx))", f'echo "pad_admittance {state} $&probe_tx $&probe_rx"']
+
+    lines += ["op", "let high = v(vdd)", 'set high_text = "$&high"', *levels("low"),
+              "alter vdata dc=$high_text", "op", *levels("high")]
+    lines += [
+        "let middle_tx = ($low_tx + $high_tx) / 2",
+        "let middle_rx = ($low_rx + $high_rx) / 2",
+        'set middle_tx_text = "$&middle_tx"',
+        'set middle_rx_text = "$&middle_rx"',
+        "alter vprobe_tx dc=$middle_tx_text",
+        "alter vprobe_rx dc=$middle_rx_text",
+    ]
+    lines += ["alter vdata dc=0", *admittance("low"), "alter vdata dc=$high_text", *admittance("high")]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class LineSupply:
+    """What one line draws from VDDQ: its DC current in each state and its pads' charge per transition."""
+
+    vddq: float
+    low_current: float
+    high_current: float
+    swing: tuple
+    capacitance: tuple
+
+    def __post_init__(self):
+        values = [self.vddq, self.low_current, self.high_current, *self.swing, *self.capacitance]
+        if len(self.swing) != 2 or len(self.capacitance) != 2 or not np.all(np.isfinite(values)):
+            raise ValueError("line supply needs finite currents and a swing and capacitance at each pad")
+        if not self.vddq > 0 or not self.low_current > 0:
+            raise ValueError(f"a line sending 0 draws {self.low_current:.3g} A from {self.vddq} V")
+        if not 0 <= self.high_current < self.low_current:
+            raise ValueError(f"a line sending 1 draws {self.high_current:.3g} A, against "
+                             f"{self.low_current:.3g} A sending 0")
+        if not all(0 < swing <= self.vddq for swing in self.swing) or not all(c > 0 for c in self.capacitance):
+            raise ValueError(f"pad swings {self.swing} V or capacitances {self.capacitance} F out of range")
+
+    @property
+    def transition_energy(self):
+        """Energy from VDDQ per transition of the line, beyond its DC currents.
+
+        A rise draws C dV VDDQ into a pad and a fall withholds C dV (VDDQ - dV) from the
+        termination, so a rise and a fall together cost C dV^2 at each pad.
+
+        The channel's own 6.8 pF is left out. The line is close to matched at both ends, so the
+        charge that it holds travels with the wave that the DC currents already count; taken as
+        lumped it would add 0.6 pJ a transition. A transient of the driver, channel and
+        termination at tt drew 0.045 pJ a transition above the DC currents with alternating bits
+        and 0.11 pJ with runs of four, against 0.042 pJ from this sum, so the switching term is
+        low by up to 0.07 pJ a transition at long runs.
+        """
+        return 0.5 * sum(c * swing ** 2 for c, swing in zip(self.capacitance, self.swing))
+
+
+def parse_supply(text, vddq):
+    """A LineSupply from the supply deck's log; every state must be printed once, as numbers."""
+    found = {}
+    for pattern, kind in ((SUPPLY_LINE, "line_supply"), (PROBE_LINE, "pad_admittance")):
+        for match in pattern.finditer(text):
+            key = (kind, match.group(1))
+            if key in found:
+                raise ValueError(f"{kind} {match.group(1)} printed twice")
+            try:
+                found[key] = [float(value) for value in match.groups()[1:]]
+            except ValueError:
+                raise ValueError(f"{kind} {match.group(1)}: a value is not a number") from None
+    missing = [f"{kind} {state}" for kind in ("line_supply", "pad_admittance") for state in ("low", "high")
+               if (kind, state) not in found]
+    if missing:
+        raise ValueError("supply deck printed no " + ", ".join(missing))
+    (low_current, low_tx, low_rx), (high_current, high_tx, high_rx) = (found["line_supply", state]
+                                                                       for state in ("low", "high"))
+    admittance = np.mean([found["pad_admittance", state] for state in ("low", "high")], axis=0)
+    return LineSupply(vddq=vddq, low_current=low_current, high_current=high_current,
+                      swing=(high_tx - low_tx, high_rx - low_rx),
+                      capacitance=tuple(float(y) / (2 * np.pi * PROBE_FREQUENCY) for y in admittance))
+
+
+def line_supply(corner, characterisation, folder):
+    codes = line_codes(characterisation)
+    log = spice.run(supply_deck(corner, codes), folder, "supply")
+    return parse_supply(Path(log).read_text(), characterisation.vddq)
+
+
+@dataclass
+class ByteEnergy:
+    lines: int
+    uis: int
+    zeros: int
+    transitions: int
+    static: float
+    switching: float
+
+    @property
+    def per_bit(self):
+        return (self.static + self.switching) / (dbi.DATA_LINES * self.uis)
+
+    @property
+    def zero_fraction(self):
+        return self.zeros / (self.lines * self.uis)
+
+    @property
+    def transitions_per_ui(self):
+        """A line, on average."""
+        return self.transitions / (self.lines * self.uis)
+
+
+def sent_lines(data, inversion):
+    """The lines that carry the byte: DQ0 to DQ7 and DBI with inversion, DQ0 to DQ7 without."""
+    return dbi.encode(data) if inversion else dbi.idle(data)[:, :dbi.DATA_LINES]
+
+
+def byte_energy(lines, supply, ui):
+    """Energy from VDDQ of every line over its UIs, DC in each state and the pads' charge at each transition."""
+    lines = np.asarray(lines)
+    if lines.ndim != 2 or lines.shape[0] < 2 or not np.all((lines == 0) | (lines == 1)):
+        raise ValueError(f"lines of shape {lines.shape} are not UIs of 0 and 1 by line")
+    zeros = int(np.count_nonzero(lines == 0))
+    transitions = int(np.count_nonzero(np.diff(lines, axis=0)))
+    static = supply.vddq * ui * (zeros * supply.low_current + (lines.size - zeros) * supply.high_current)
+    return ByteEnergy(lines=lines.shape[1], uis=lines.shape[0], zeros=zeros, transitions=transitions,
+                      static=static, switching=transitions * supply.transition_energy)
+
+
+def energy_report(supply, energies):
+    """Figure lines of energy per bit with bus inversion on and off."""
+    print(f"# VDDQ at the calibrated codes: a line sending 0 draws {supply.low_current * 1e3:.3f} mA, one sending 1 "
+          f"{supply.high_current * 1e6:.2f} uA; pads swing {supply.swing[0] * 1e3:.1f} mV at the driver and "
+          f"{supply.swing[1] * 1e3:.1f} mV at the receiver")
+    print(f"# switching: characterised pads with their driver and termination, {supply.capacitance[0] * 1e15:.1f} and "
+          f"{supply.capacitance[1] * 1e15:.1f} fF by AC at {PROBE_FREQUENCY / 1e6:.0f} MHz, "
+          f"{supply.transition_energy * 1e12:.4f} pJ a transition")
+    for inversion, suffix in ((True, ""), (False, "_dbi_off")):
+        energy = energies[inversion]
+        print(f"# bus inversion {'on' if inversion else 'off'}, {energy.lines} lines over {energy.uis} UIs: zeros "
+              f"{energy.zero_fraction:.4f} of line UIs, {energy.transitions_per_ui:.4f} transitions a line a UI, "
+              f"static {energy.static / (dbi.DATA_LINES * energy.uis) * 1e12:.4f} and switching "
+              f"{energy.switching / (dbi.DATA_LINES * energy.uis) * 1e12:.4f} pJ a bit")
+        print(f"energy{suffix}_pj_per_bit = {energy.per_bit * 1e12:.4f}")
+    print("# left out: the channel's own capacitance, which travels with the wave that the termination's "
+          "DC current already counts, and the pre-driver, serialiser, clocks and receiver")
+
+
 # bench
 
 def train_codes(characterisation):
@@ -423,6 +638,9 @@ def main():
         return 0
     print(f"# codes from the training rule on the plant: delay {codes[1]}, thresholds "
           f"{' '.join(str(code) for code in codes[0])} (e+ e- o+ o-)")
+    supply = line_supply(corner, characterisation, folder / "supply")
+    print(f"# the receiver swings {supply.swing[1] * 1e3:.1f} mV at DC, and the characterised edges settle at "
+          f"{-characterisation.victim.fall_11[-1] * 1e3:.1f} mV")
 
     started = cpu_seconds(resource.RUSAGE_SELF)
     eyes = {inversion: byte_eye(characterisation, codes, inversion) for inversion in (True, False)}
@@ -433,6 +651,9 @@ def main():
     report(eyes[False], "_dbi_off", "bus inversion off")
     print(f"# {bits} bits superposed on nine lines with inversion and eight without, {BITS} UIs a line")
     print(f"bits_simulated = {bits}")
+    data = byte_data(BITS)[WARM_UP:]
+    energy_report(supply, {inversion: byte_energy(sent_lines(data, inversion), supply, characterisation.ui)
+                           for inversion in (True, False)})
     superposing = sum(eye.superposition_seconds for eye in eyes.values())
     print(f"# speed: superposition {bits / superposing:.3g} bits per CPU second, with histograms and tails "
           f"{bits / spent:.3g}")

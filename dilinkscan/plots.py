@@ -37,3 +37,33 @@ def save_small(figure, path):
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+def sbr_departure(indices, bits, values, model_values, sbr_values, worst, title, path, span=30):
+    """Sampled v(inp) of the schematic, the MER model and the SBR prediction over `span` bits around `worst`."""
+    first = int(np.clip(worst - span // 2, 0, max(len(values) - span, 0)))
+    shown = slice(first, first + span)
+    x = np.asarray(indices)[shown]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": (3, 2)})
+    for series, label, style in ((values, "schematic", dict(color="black", marker="o", markersize=4)),
+                                 (model_values, "MER model", dict(color="tab:blue", marker="x", markersize=5)),
+                                 (sbr_values, "SBR", dict(color="tab:red", marker="+", markersize=7))):
+        top.plot(x, np.asarray(series)[shown] * 1e3, linewidth=0.6, label=label, **style)
+    for index, bit in zip(x, np.asarray(bits)[shown]):
+        top.annotate(str(bit), (index, 0), xycoords=("data", "axes fraction"), xytext=(0, 3),
+                     textcoords="offset points", ha="center", fontsize=6)
+    top.axvline(indices[worst], color="grey", linewidth=0.6, linestyle="--")
+    top.set_ylabel("v(inp) (mV)")
+    top.legend(fontsize=7, loc="best")
+    top.set_title(title, fontsize=9)
+
+    for series, color in ((model_values, "tab:blue"), (sbr_values, "tab:red")):
+        error = (np.asarray(series) - np.asarray(values))[shown] * 1e3
+        bottom.plot(x, error, color=color, marker=".", linewidth=0.6)
+    bottom.axhline(0.0, color="grey", linewidth=0.6)
+    bottom.axvline(indices[worst], color="grey", linewidth=0.6, linestyle="--")
+    bottom.set_xlabel("bit index (the sent bits run along the foot of the upper panel)")
+    bottom.set_ylabel("minus schematic (mV)")
+    figure.tight_layout()
+    save_small(figure, path)

@@ -211,6 +211,27 @@ Zero settle time
    The zero_settle case therefore also runs a plant that settles four times slower and checks that
    4 word clocks move the codes while the default 64 does not.
 
+Sequencer too slow for the word clock
+   The first pass through the flow closed at −605 ps of setup slack at the slow corner after the
+   clock tree (−690 ps before placement). The worst path ran from the error count through the
+   zero test, the run bookkeeping's subtractions and comparison, and the midpoint adder into
+   dly_code, about 1.65 ns at SS in one 1 ns clock. The counts are now compared in a register stage,
+   the run lengths are compared ahead of the count from registers that only move at a decision,
+   and the decisions pass one more register stage, so P_FLUSH waits two more clocks (4 in all). The
+   codes the sequencer finds did not change in any logic case. A scan point takes 88 word clocks
+   where it took 86.
+
+APB decode through an adder
+   The timeout registers were written and read at ``9 * (index - 8)``, which synthesis built as
+   a multiplier and subtractor on paddr, 330 ps of the 1 ns path from the port to prdata. Each slot
+   is now selected by comparing the index with a constant.
+
+Margin map with a reset
+   The map's 1,024 flip-flops had an asynchronous reset. On asap7 the only such cell also has a
+   set, and the flow tied each set pin to its own tie cell, which added 1,024 cells and nets that
+   the detailed router had to reach. The map has no reset now, as a memory would have none, and
+   reads undefined until the first scan writes it.
+
 Model
 -----
 

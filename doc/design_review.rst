@@ -255,9 +255,14 @@ rows had a third review before they were built (rows 24 to 31).
      - The FIFO's write clock is missing from an SDC that names only clk_word and clk_ser, so the
        crossing is never timed.
      - serious
-     - A 500 ps clock on the FIFO's write side, declared asynchronous, with set_max_delay
-       -datapath_only on the FIFO's paths, and the count of unconstrained endpoints printed.
-     - Waits for the logic's flow.
+     - A 500 ps rx_clk on the FIFO's write side with rx_data's input delay referenced to it,
+       asynchronous to clk_word. Towards clk_ser the FIFO's paths carry set_max_delay 500
+       -ignore_clock_latency (OpenSTA's form of -datapath_only) and no hold check, because a clock
+       group there would remove the limit. The flow bench prints the count of unconstrained
+       endpoints and reads setup and hold slack at both corners (doc/flow.rst).
+     - Now: the flow bench (rows flow_slack_slow, flow_slack_fast and flow_unconstrained, 0
+       endpoints), and fault_layout, whose SDC has no write clock and must fail
+       flow_unconstrained.
    * - 29
      - A ZQ counter stepping zpd as a binary number is not monotonic, since 0000_1111 is 15 units and
        0001_0000 only 8.

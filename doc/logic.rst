@@ -394,7 +394,8 @@ with 1 to act and always read 0.
 
 The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
 threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
-errors that saturates at 15.
+errors that saturates at 15. The cells have no reset, as a memory has none, so the map reads
+undefined until the first scan has written all of it.
 
 STATUS.state takes these values: 0 idle, 1 enable and settle, 2 ZQ calibration, 3 PRBS lock,
 4 threshold training, 5 delay centring, 6 threshold retraining, 7 final check, 8 READY, 9 FAILED,
@@ -457,9 +458,13 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 1
      - 2
 
-With the reset values a run without a shift takes about 76,500 word clocks (77 µs), two thirds of it in
-PRBS lock, and ZQ calibration adds about 5,500 when it runs. TRAIN_TIME holds the figure of the last
-run.
+With the reset values, training on the tt fixture with ZQ calibration reaches READY after 95,329
+word clocks (95 µs, from ``make logic-plots``), most of it in PRBS lock. TRAIN_TIME holds the figure
+of the last run.
+
+A scan point ends four clocks after its last counted word. The error count settles three clocks
+after that word, and we compare it, and then register each decision, before the point's outcome is
+applied, so that no path in clk_word holds a count, a comparison and an adder at once.
 
 ZQ calibration
 ~~~~~~~~~~~~~~
@@ -721,9 +726,8 @@ Verification
 ``verilator --lint-only -Wall`` with three waivers, each commented in the source (unused APB
 address and data bits, and generator and checker outputs left open). It compiles with
 ``iverilog -g2012`` without messages. ``yosys`` (read_slang, then ``synth -top dq_logic``) maps it
-to 11,127 generic cells, 2,184 of them flip-flops and 1,024 of those in the margin map, and the
-target fails if any latch is left. The ZQ step added 1,025 of those cells and 180 of the
-flip-flops. The reference has its own tests in tests/test_training.py.
+to 10,685 generic cells, 2,301 of them flip-flops and 1,024 of those in the margin map, and the
+target fails if any latch is left. The reference has its own tests in tests/test_training.py.
 
 The logic bench holds the ZQ step to the reference comparison by comparison on each corner's ZQ
 tables and then trains to READY. It also runs the step with a comparator offset of +15 mV and of
@@ -731,4 +735,5 @@ tables and then trains to READY. It also runs the step with a comparator offset 
 that have no code, at its time-out, and with the pull-up and pull-down boundaries placed at every
 unit count from 0 to 47, where each step must add exactly one unit of conductance. The bench's
 comparator takes its new decision 7.5 ns after zq_clk rises, so a logic that read it during the
-high phase would read the previous one. The logic has not been through the OpenROAD flow yet.
+high phase would read the previous one. doc/flow.rst has the logic through the kit's stock
+OpenROAD flow.

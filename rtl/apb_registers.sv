@@ -118,7 +118,8 @@ module apb_registers (
                     8'h06: final_length <= pwdata[11:0];
                     8'h07: zq_codes     <= pwdata[25:0];
                     8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E:
-                        timeouts[9 * (index - 8'h08) +: 9] <= pwdata[8:0];
+                        for (int i = 0; i < 7; i++)
+                            if (index[2:0] == 3'(i)) timeouts[9 * i +: 9] <= pwdata[8:0];
                     8'h12: thr_override <= {pwdata[29:24], pwdata[21:16], pwdata[13:8],
                                             pwdata[5:0]};
                     8'h13: dly_override <= {pwdata[9:8], pwdata[6:0]};
@@ -144,6 +145,12 @@ module apb_registers (
     logic [31:0] points_word [4];
     logic        map_access;
 
+    always_comb begin
+        timeout_word = '0;
+        for (int i = 0; i < 7; i++)
+            if (index[2:0] == 3'(i)) timeout_word = {23'd0, timeouts[9 * i +: 9]};
+    end
+
     assign ctrl_word         = {22'd0, scan_slicer, 5'd0, zq_bypass, manual, 1'b0};
     assign thr_word          = {2'b00, thr_applied[23:18], 2'b00, thr_applied[17:12],
                                 2'b00, thr_applied[11:6], 2'b00, thr_applied[5:0]};
@@ -154,7 +161,6 @@ module apb_registers (
     assign prbs_word         = {26'd0, check_enable, tx_user, 2'd0, prbs_order};
     assign lock_word         = {lock_errors, 2'd0, lock_thr_code, 1'b0, lock_dly_code};
     assign run_word          = {17'd0, run_high, 1'b0, run_low};
-    assign timeout_word      = (index[2:0] == 3'd7) ? '0 : {23'd0, timeouts[9 * index[2:0] +: 9]};
     assign points_word[0]    = {7'd0, points[17:9], 7'd0, points[8:0]};
     assign points_word[1]    = {7'd0, points[35:27], 7'd0, points[26:18]};
     assign points_word[2]    = {7'd0, points[53:45], 7'd0, points[44:36]};

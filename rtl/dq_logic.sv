@@ -231,7 +231,7 @@ module dq_logic (
     );
 
     margin_map map (
-        .clk(clk_word), .rst_n(rst_word_n), .write(map_write), .row(map_row),
+        .clk(clk_word), .write(map_write), .row(map_row),
         .column(map_column), .value(map_value), .read_word(map_word), .read_data(map_data)
     );
 

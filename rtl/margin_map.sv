@@ -1,9 +1,9 @@
 // 16 x 16 cells of 4-bit counts, one written at a time and read as 32 words of eight cells.
 // Cell (t, d) is threshold row t and delay column d, and word 2t + d / 8 holds it at
-// bits 4 (d mod 8) + 3 to 4 (d mod 8).
+// bits 4 (d mod 8) + 3 to 4 (d mod 8). The cells have no reset, like a memory: every scan
+// writes all 256 before it reports done, and the map reads undefined until the first scan.
 module margin_map (
     input  logic        clk,
-    input  logic        rst_n,
     input  logic        write,
     input  logic [3:0]  row,
     input  logic [3:0]  column,
@@ -14,12 +14,8 @@ module margin_map (
 
     logic [3:0] cells [256];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int i = 0; i < 256; i++) cells[i] <= '0;
-        end else if (write) begin
-            cells[{row, column}] <= value;
-        end
+    always_ff @(posedge clk) begin
+        if (write) cells[{row, column}] <= value;
     end
 
     always_comb begin

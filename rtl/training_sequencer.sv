@@ -85,10 +85,15 @@ module training_sequencer (
     // Word clocks of zq_clock high
     localparam logic [11:0] ZQ_HIGH = 12'd8;
 
+    // The counts settle three clocks after the last counted word, and each decision then passes
+    // two register stages so that no path at 1 GHz holds a count, a comparison and an adder at
+    // once. P_FLUSH waits for all five.
+    localparam logic [2:0] FLUSH = 3'd4;
+
     logic [3:0]  step;
     logic [2:0]  phase;
     logic [11:0] timer;
-    logic [1:0]  flush;
+    logic [2:0]  flush;
     logic        seeding;
     logic        settled;
 
@@ -248,11 +253,35 @@ module training_sequencer (
     logic lock_found;
     logic seed_take;
 
-    assign balanced   = ones >= ones_low && ones <= ones_high;
-    assign lock_take  = balanced && (!best_valid || errors < best_errors);
+    logic        open_now;
+    logic        below_best;
+    logic        below_kept;
+    logic [15:0] errors_q;
+    logic [3:0]  map_count;
+
+    // Counts compared
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open_now   <= 1'b0;
+            balanced   <= 1'b0;
+            below_best <= 1'b0;
+            below_kept <= 1'b0;
+            errors_q   <= '0;
+            map_count  <= '0;
+        end else begin
+            open_now   <= errors == 16'd0;
+            balanced   <= ones >= ones_low && ones <= ones_high;
+            below_best <= errors < best_errors;
+            below_kept <= errors < kept_errors;
+            errors_q   <= errors;
+            map_count  <= (errors > 16'd15) ? 4'd15 : errors[3:0];
+        end
+    end
+
+    assign lock_take  = balanced && (!best_valid || below_best);
     assign lock_last  = lock_dly_index == 4'd15 && lock_thr_index == 4'd15;
     assign lock_found = best_valid || lock_take;
-    assign seed_take  = seed_ok && (!kept_valid || errors < kept_errors);
+    assign seed_take  = seed_ok && (!kept_valid || below_kept);
 
     logic [3:0] next_dly_index;
     logic [3:0] next_thr_index;
@@ -266,7 +295,6 @@ module training_sequencer (
 
     // Run bookkeeping, shared by the coarse threshold sweep and delay centring
 
-    logic        open_now;
     logic [6:0]  code;
     logic        in_run;
     logic [6:0]  run_start;
@@ -277,8 +305,6 @@ module training_sequencer (
     logic [1:0]  search;
     logic [5:0]  low_code;
     logic [5:0]  high_code;
-
-    assign open_now = errors == 16'd0;
 
     // The run that ends at this point, if any: a closing run ends at code - 1, and an open
     // last code ends one at code itself
@@ -291,18 +317,38 @@ module training_sequencer (
 
     assign last_code = (step == DELAY) ? 7'd127 : 7'd15;
 
+    // Lengths compared ahead of the count, for a run that closes here and for one still open
+    logic [6:0] code_before;
+    logic       at_last;
+    logic       longer_closed;
+    logic       longer_open;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_before   <= '0;
+            at_last       <= 1'b0;
+            longer_closed <= 1'b0;
+            longer_open   <= 1'b0;
+        end else begin
+            code_before   <= code - 7'd1;
+            at_last       <= code == last_code;
+            longer_closed <= !run_found || (code - 7'd1 - run_start) > (best_high - best_low);
+            longer_open   <= !run_found || (in_run ? code - run_start : 7'd0) > (best_high - best_low);
+        end
+    end
+
     always_comb begin
         ends_run  = 1'b0;
         end_start = in_run ? run_start : code;
         end_stop  = code;
         if (in_run && !open_now) begin
             ends_run = 1'b1;
-            end_stop = code - 7'd1;
-        end else if (open_now && code == last_code) begin
+            end_stop = code_before;
+        end else if (open_now && at_last) begin
             ends_run = 1'b1;
         end
-        end_bounded = end_start != 7'd0 && !(open_now && code == last_code);
-        end_better  = !run_found || (end_stop - end_start) > (best_high - best_low);
+        end_bounded = end_start != 7'd0 && !(open_now && at_last);
+        end_better  = (in_run && !open_now) ? longer_closed : longer_open;
     end
 
     logic       take_run;
@@ -376,6 +422,59 @@ module training_sequencer (
                             pull_up_bound[0]};
     assign zq_active     = step == ZQ;
 
+    // Decisions registered
+    logic        take_run_q;
+    logic [6:0]  end_start_q;
+    logic [6:0]  end_stop_q;
+    logic        final_found_q;
+    logic [6:0]  final_low_q;
+    logic [6:0]  final_high_q;
+    logic        ends_run_q;
+    logic [6:0]  left_final_q;
+    logic [7:0]  right_final_q;
+    logic        all_open_q;
+    logic [5:0]  middle_q;
+    logic [7:0]  next_weak_q;
+    logic [7:0]  next_enough_q;
+    logic        zq_bounded_q;
+    logic        zq_no_code_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            take_run_q <= '0;
+            end_start_q <= '0;
+            end_stop_q <= '0;
+            final_found_q <= '0;
+            final_low_q <= '0;
+            final_high_q <= '0;
+            ends_run_q <= '0;
+            left_final_q <= '0;
+            right_final_q <= '0;
+            all_open_q <= '0;
+            middle_q <= '0;
+            next_weak_q <= '0;
+            next_enough_q <= '0;
+            zq_bounded_q <= '0;
+            zq_no_code_q <= '0;
+        end else begin
+            take_run_q <= take_run;
+            end_start_q <= end_start;
+            end_stop_q <= end_stop;
+            final_found_q <= final_found;
+            final_low_q <= final_low;
+            final_high_q <= final_high;
+            ends_run_q <= ends_run;
+            left_final_q <= left_final;
+            right_final_q <= right_final;
+            all_open_q <= all_open;
+            middle_q <= middle;
+            next_weak_q <= next_weak;
+            next_enough_q <= next_enough;
+            zq_bounded_q <= zq_bounded;
+            zq_no_code_q <= zq_no_code;
+        end
+    end
+
     function automatic logic [1:0] forced_mode(input logic minus);
         return minus ? FORCE_MINUS : FORCE_PLUS;
     endfunction
@@ -396,13 +495,35 @@ module training_sequencer (
     logic [8:0] step_limit;
     logic [11:0] window;
 
-    assign step_slot  = (step >= ENABLE && step <= FINAL) ? 3'(step - ENABLE) : 3'd0;
-    assign step_limit = timeouts[9 * step_slot +: 9];
+    always_comb begin
+        case (step)
+            ENABLE:    step_slot = 3'd0;
+            ZQ:        step_slot = 3'd1;
+            LOCK:      step_slot = 3'd2;
+            THRESHOLD: step_slot = 3'd3;
+            DELAY:     step_slot = 3'd4;
+            RETRAIN:   step_slot = 3'd5;
+            FINAL:     step_slot = 3'd6;
+            default:   step_slot = 3'd0;
+        endcase
+        step_limit = '0;
+        for (int i = 0; i < 7; i++)
+            if (step_slot == 3'(i)) step_limit = timeouts[9 * i +: 9];
+    end
 
     always_comb begin
         if (step == LOCK && !seeding) window = lock_dwell;
         else if (step == FINAL)       window = final_length;
         else                          window = dwell;
+    end
+
+    // The count's last timer value, ready a clock after the step changes and used no sooner
+    // than P_SETTLE
+    logic [11:0] window_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) window_last <= '0;
+        else        window_last <= (window == 12'd0) ? 12'd0 : window - 12'd1;
     end
 
     assign counting     = phase == P_COUNT;
@@ -503,7 +624,7 @@ module training_sequencer (
                         zq_clock <= 1'b1;
                         phase    <= P_CLOCK;
                     end else if (timer == 12'd0) begin
-                        timer <= (window == 12'd0) ? 12'd0 : window - 12'd1;
+                        timer <= window_last;
                         phase <= seeding ? P_SEED : P_COUNT;
                     end else begin
                         timer <= timer - 12'd1;
@@ -511,20 +632,20 @@ module training_sequencer (
                 end
                 P_SEED: begin
                     seed_ok <= received[15:9] != 7'd0;
-                    timer   <= (window == 12'd0) ? 12'd0 : window - 12'd1;
+                    timer   <= window_last;
                     phase   <= P_COUNT;
                 end
                 P_COUNT: begin
                     if (timer == 12'd0) begin
-                        flush <= 2'd2;
+                        flush <= FLUSH;
                         phase <= P_FLUSH;
                     end else begin
                         timer <= timer - 12'd1;
                     end
                 end
                 P_FLUSH: begin
-                    if (flush == 2'd0) phase <= P_DONE;
-                    else               flush <= flush - 2'd1;
+                    if (flush == 3'd0) phase <= P_DONE;
+                    else               flush <= flush - 3'd1;
                 end
                 // The latch holds its result until the next rising edge, so we let the
                 // synchroniser take it only after the falling edge, when even a slow
@@ -532,7 +653,7 @@ module training_sequencer (
                 P_CLOCK: begin
                     if (timer == 12'd0) begin
                         zq_clock <= 1'b0;
-                        flush    <= 2'd2;
+                        flush    <= FLUSH;
                         phase    <= P_FLUSH;
                     end else begin
                         timer <= timer - 12'd1;
@@ -603,24 +724,24 @@ module training_sequencer (
                     end
 
                     ZQ: begin
-                        if (zq_no_code) begin
+                        if (zq_no_code_q) begin
                             step  <= FAILED;
                             cause <= ZQ_NO_CODE;
                             phase <= P_IDLE;
                         end else if (zq_search == Z_LOW) begin
                             zq_search <= Z_HIGH;
                             zq_code   <= zq_top;
-                        end else if (!zq_bounded) begin
+                        end else if (!zq_bounded_q) begin
                             zq_search <= Z_BISECT;
-                            zq_weak   <= next_weak;
-                            zq_enough <= next_enough;
-                            zq_code   <= 8'(({1'b0, next_weak} + {1'b0, next_enough}) >> 1);
+                            zq_weak   <= next_weak_q;
+                            zq_enough <= next_enough_q;
+                            zq_code   <= 8'(({1'b0, next_weak_q} + {1'b0, next_enough_q}) >> 1);
                         end else begin
                             case (zq_sel)
-                                PULL_UP:     pull_up_bound[zq_swap]     <= next_enough[6:0];
-                                TERMINATION: termination_bound[zq_swap] <= next_enough;
-                                PULL_DOWN:   pull_down_bound[zq_swap]   <= next_enough[6:0];
-                                default:     slew_bound[zq_swap]        <= next_enough[4:0];
+                                PULL_UP:     pull_up_bound[zq_swap]     <= next_enough_q[6:0];
+                                TERMINATION: termination_bound[zq_swap] <= next_enough_q;
+                                PULL_DOWN:   pull_down_bound[zq_swap]   <= next_enough_q[6:0];
+                                default:     slew_bound[zq_swap]        <= next_enough_q[4:0];
                             endcase
                             zq_search <= Z_LOW;
                             zq_code   <= '0;
@@ -644,7 +765,7 @@ module training_sequencer (
                         if (!seeding) begin
                             if (lock_take) begin
                                 best_valid     <= 1'b1;
-                                best_errors    <= errors;
+                                best_errors    <= errors_q;
                                 best_dly_index <= lock_dly_index;
                                 best_thr_index <= lock_thr_index;
                             end
@@ -663,14 +784,14 @@ module training_sequencer (
                                 kept_valid <= 1'b0;
                                 lock_dly_code <= {chosen_dly_index, 3'b000};
                                 lock_thr_code <= {chosen_thr_index, 2'b00};
-                                lock_errors   <= lock_take ? errors : best_errors;
+                                lock_errors   <= lock_take ? errors_q : best_errors;
                                 for (int i = 0; i < 4; i++) thr[i] <= {chosen_thr_index, 2'b00};
                                 dly_code      <= {chosen_dly_index, 3'b000};
                             end
                         end else begin
                             if (seed_take) begin
                                 kept_valid  <= 1'b1;
-                                kept_errors <= errors;
+                                kept_errors <= errors_q;
                             end
                             if (attempt != 2'd3) begin
                                 attempt <= attempt + 2'd1;
@@ -697,17 +818,17 @@ module training_sequencer (
                     THRESHOLD, RETRAIN: begin
                         case (search)
                             COARSE: begin
-                                if (take_run) begin
+                                if (take_run_q) begin
                                     run_found <= 1'b1;
-                                    best_low  <= end_start;
-                                    best_high <= end_stop;
+                                    best_low  <= end_start_q;
+                                    best_high <= end_stop_q;
                                 end
                                 if (open_now && !in_run) run_start <= code;
                                 in_run <= open_now;
                                 if (code != 7'd15) begin
                                     code        <= code + 7'd1;
                                     thr[slicer] <= {code[3:0] + 4'd1, 2'b00};
-                                end else if (!final_found) begin
+                                end else if (!final_found_q) begin
                                     step          <= FAILED;
                                     cause         <= (step == THRESHOLD) ? THRESHOLD_CLOSED
                                                                          : RETRAIN_CLOSED;
@@ -715,16 +836,16 @@ module training_sequencer (
                                     dfe_mode      <= NORMAL;
                                     phase         <= P_IDLE;
                                 end else begin
-                                    low_code  <= {final_low[3:0], 2'b00};
-                                    high_code <= {final_high[3:0], 2'b00};
-                                    if (final_low == 7'd0) begin
+                                    low_code  <= {final_low_q[3:0], 2'b00};
+                                    high_code <= {final_high_q[3:0], 2'b00};
+                                    if (final_low_q == 7'd0) begin
                                         search      <= UP;
-                                        code        <= {final_high[4:0], 2'b01};
-                                        thr[slicer] <= {final_high[3:0], 2'b01};
+                                        code        <= {final_high_q[4:0], 2'b01};
+                                        thr[slicer] <= {final_high_q[3:0], 2'b01};
                                     end else begin
                                         search      <= DOWN;
-                                        code        <= {final_low[4:0], 2'b00} - 7'd1;
-                                        thr[slicer] <= {final_low[3:0], 2'b00} - 6'd1;
+                                        code        <= {final_low_q[4:0], 2'b00} - 7'd1;
+                                        thr[slicer] <= {final_low_q[3:0], 2'b00} - 6'd1;
                                     end
                                 end
                             end
@@ -747,7 +868,7 @@ module training_sequencer (
                                     code        <= code + 7'd1;
                                     thr[slicer] <= code[5:0] + 6'd1;
                                 end else begin
-                                    thr[slicer] <= middle;
+                                    thr[slicer] <= middle_q;
                                     search      <= COARSE;
                                     code        <= '0;
                                     in_run      <= 1'b0;
@@ -771,21 +892,21 @@ module training_sequencer (
                     end
 
                     DELAY: begin
-                        if (take_run) begin
+                        if (take_run_q) begin
                             run_found <= 1'b1;
-                            best_low  <= end_start;
-                            best_high <= end_stop;
+                            best_low  <= end_start_q;
+                            best_high <= end_stop_q;
                         end
-                        if (ends_run && end_start == 7'd0 && !open_now) left_length <= code;
+                        if (ends_run_q && end_start_q == 7'd0 && !open_now) left_length <= code;
                         if (open_now && !in_run) run_start <= code;
                         in_run <= open_now;
                         if (code != 7'd127) begin
                             code     <= code + 7'd1;
                             dly_code <= code + 7'd1;
-                        end else if (final_found) begin
-                            run_low  <= final_low;
-                            run_high <= final_high;
-                            dly_code <= 7'(({1'b0, final_low} + {1'b0, final_high}) >> 1);
+                        end else if (final_found_q) begin
+                            run_low  <= final_low_q;
+                            run_high <= final_high_q;
+                            dly_code <= 7'(({1'b0, final_low_q} + {1'b0, final_high_q}) >> 1);
                             step     <= RETRAIN;
                             slicer   <= '0;
                             search   <= COARSE;
@@ -794,14 +915,14 @@ module training_sequencer (
                             run_found <= 1'b0;
                             thr[0]   <= 6'd0;
                             dfe_mode <= FORCE_PLUS;
-                        end else if (shift != 2'b00 || all_open
-                                     || (left_final == 7'd0 && right_final == 8'd0)) begin
+                        end else if (shift != 2'b00 || all_open_q
+                                     || (left_final_q == 7'd0 && right_final_q == 8'd0)) begin
                             step  <= FAILED;
                             cause <= DELAY_NO_RUN;
                             phase <= P_IDLE;
                         end else begin
                             // a later sampling instant sees a later bit
-                            shift       <= ({1'b0, left_final} >= right_final) ? 2'b01 : 2'b11;
+                            shift       <= ({1'b0, left_final_q} >= right_final_q) ? 2'b01 : 2'b11;
                             code        <= '0;
                             dly_code    <= '0;
                             in_run      <= 1'b0;
@@ -825,7 +946,7 @@ module training_sequencer (
                         map_write  <= 1'b1;
                         map_row    <= scan_row;
                         map_column <= scan_column;
-                        map_value  <= (errors > 16'd15) ? 4'd15 : errors[3:0];
+                        map_value  <= map_count;
                         if (scan_row != 4'd15) begin
                             scan_row            <= scan_row + 4'd1;
                             thr[scan_slicer_q]  <= {scan_row + 4'd1, 2'b00};

@@ -3,6 +3,7 @@ import pathlib
 
 import numpy as np
 import pytest
+import skrf
 
 from dilinkscan import channel, spice
 
@@ -75,6 +76,85 @@ def test_pulse_of_pure_delay():
     assert voltage.max() == pytest.approx(0.5, abs=1e-3)
     half = time[np.argmax(voltage > 0.25)]
     assert half == pytest.approx(50e-12 + delay + 7.5e-12, abs=1e-12)
+
+
+# Cascade by scikit-rf, closed forms
+
+def test_series_impedance_between_coupled_lines():
+    frequency = np.array([1e9, 8e9, 16e9])
+    omega = 2 * np.pi * frequency
+    self_impedance = 3.0 + 1j * omega * 2e-9
+    mutual = 1j * omega * 0.6e-9
+    impedance = np.array([[self_impedance, mutual], [mutual, self_impedance]]).transpose(2, 0, 1)
+    s = channel.ladder_network(frequency, [impedance], [np.zeros_like(impedance)] * 2).s
+
+    # Even and odd modes see Zs + Zm and Zs - Zm in series between 50 ohm ports.
+    even, odd = self_impedance + mutual, self_impedance - mutual
+    through = {"even": 100 / (even + 100), "odd": 100 / (odd + 100)}
+    reflection = {"even": even / (even + 100), "odd": odd / (odd + 100)}
+    assert np.allclose(s[:, 2, 0], (through["even"] + through["odd"]) / 2, rtol=1e-12)
+    assert np.allclose(s[:, 3, 0], (through["even"] - through["odd"]) / 2, rtol=1e-12)
+    assert np.allclose(s[:, 0, 0], (reflection["even"] + reflection["odd"]) / 2, rtol=1e-12)
+    assert np.allclose(s[:, 1, 0], (reflection["even"] - reflection["odd"]) / 2, rtol=1e-12)
+    assert np.allclose(s[:, 0, 2], s[:, 2, 0], rtol=1e-12)
+
+
+def test_shunt_on_the_rx_side_only():
+    # 20 ohm in series, then 30 ohm to ground at the rx port
+    frequency = np.array([1e9, 5e9])
+    resistor = np.full((2, 1, 1), 20.0)
+    conductance = np.full((2, 1, 1), 1 / 30)
+    s = channel.ladder_network(frequency, [resistor], [np.zeros_like(resistor), conductance]).s
+    parallel = 50 * 30 / 80
+    from_tx = 20 + parallel
+    from_rx = 30 * 70 / 100
+    assert np.allclose(s[:, 0, 0], (from_tx - 50) / (from_tx + 50), rtol=1e-12)
+    assert np.allclose(s[:, 1, 1], (from_rx - 50) / (from_rx + 50), rtol=1e-12)
+    assert np.allclose(s[:, 1, 0], 2 * parallel / (from_tx + 50), rtol=1e-12)
+
+
+def test_lossless_ladder_matches_image_parameters():
+    # 40 pi sections of 0.3 nH with 0.1 pF split over their ends, a 54.8 ohm line at low frequency
+    inductance, capacitance, count = 0.3e-9, 0.1e-12, 40
+    frequency = np.array([1e9, 5e9, 10e9, 20e9])
+    omega = 2 * np.pi * frequency
+    series = [(1j * omega * inductance)[:, None, None]] * count
+    node = (1j * omega * capacitance)[:, None, None]
+    s = channel.ladder_network(frequency, series, [node / 2] + [node] * (count - 1) + [node / 2]).s
+
+    # n identical symmetric sections give A = D = cosh(n theta), B = Zi sinh(n theta) and
+    # C = sinh(n theta) / Zi, with cosh(theta) = 1 - w^2 L C / 2 and Zi the image impedance.
+    theta = np.arccosh((1 - omega ** 2 * inductance * capacitance / 2).astype(complex))
+    image = np.sqrt(inductance / capacitance) / np.sqrt(1 - omega ** 2 * inductance * capacitance / 4)
+    a = d = np.cosh(count * theta)
+    b, c = image * np.sinh(count * theta), np.sinh(count * theta) / image
+    denominator = a + b / 50 + c * 50 + d
+    assert np.allclose(s[:, 1, 0], 2 / denominator, rtol=1e-9)
+    assert np.allclose(s[:, 0, 0], (a + b / 50 - c * 50 - d) / denominator, rtol=1e-9, atol=1e-12)
+    assert np.allclose(np.abs(s[:, 0, 0]) ** 2 + np.abs(s[:, 1, 0]) ** 2, 1, rtol=1e-9)
+
+
+# Touchstone
+
+def test_touchstone_reads_back(tmp_path):
+    frequency = [10e6, 1e9, 8e9, 16e9]
+    path = tmp_path / "channel" / "channel.s6p"
+    written = channel.write_touchstone(path, frequency)
+    read = skrf.Network(str(path))
+    assert np.array_equal(read.f, frequency)
+    assert np.array_equal(read.s, written.s)
+    assert np.all(read.z0 == 50)
+    assert read.port_names == ["agg1_tx", "dq_tx", "agg2_tx", "agg1_rx", "dq_rx", "agg2_rx"]
+    through, fext1, _ = channel.victim_responses(frequency)
+    assert np.allclose(read.s[:, 4, 1], through, rtol=1e-12)
+    assert np.allclose(read.s[:, 4, 0], fext1, rtol=1e-12)
+
+
+def test_touchstone_grid_reaches_40ghz():
+    grid = channel.TOUCHSTONE_FREQUENCY
+    assert grid[0] == pytest.approx(10e6)
+    assert grid[-1] == pytest.approx(40e9)
+    assert np.allclose(np.diff(grid), 10e6)
 
 
 # Netlist
@@ -153,6 +233,31 @@ def test_garbled_table_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(ValueError):
         channel.read_table(path, 3)
+
+
+@pytest.mark.parametrize("frequency", [[], np.full((2, 3), 1e9), [8e9, 1e9], [-1e9, 1e9], [1e9, np.nan]])
+def test_bad_frequency_list_fails(frequency):
+    with pytest.raises(ValueError):
+        channel.sparameters(frequency)
+
+
+def test_ladder_of_wrong_shape_fails():
+    frequency = np.array([1e9, 2e9])
+    impedance = np.ones((2, 2, 2))
+    with pytest.raises(ValueError):
+        channel.ladder_network(frequency, [impedance], [impedance])
+    with pytest.raises(ValueError):
+        channel.ladder_network(frequency, [impedance], [impedance, np.ones((2, 3, 3))])
+    with pytest.raises(ValueError):
+        channel.ladder_network(frequency, [np.ones((3, 2, 2))], [np.ones((3, 2, 2))] * 2)
+    with pytest.raises(ValueError):
+        channel.ladder_network(frequency, [], [impedance])
+
+
+def test_touchstone_of_wrong_port_count_fails(tmp_path):
+    with pytest.raises(ValueError):
+        channel.write_touchstone(tmp_path / "channel.s4p", [1e9])
+    assert not (tmp_path / "channel.s4p").exists()
 
 
 def test_failed_ngspice_run_fails(tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dilinkscan import characterise, lane, mer
-from dilinkscan.lanedeck import UI, Stimulus, Timing
+from dilinkscan.lanedeck import METERS, UI, Stimulus, Timing, meter_name
 from dilinkscan.prbs import prbs
 
 SPU = lane.SPU
@@ -10,6 +10,11 @@ VDD = 0.7
 CORNER = {"vdd": VDD, "vddq": VDD}
 DELAYS = np.array([2e-12, 2e-12, 3e-12, 3e-12])
 OFFSETS = np.zeros(4)
+
+# current into each block's meter (A); vdd adds up to the 1 mA of i(vdd_ip), vddq to its 2 mA
+BLOCK_CURRENTS = {("serialiser", "vdd"): 0.1e-3, ("driver", "vdd"): 0.2e-3, ("driver", "vddq"): 0.9e-3,
+                  ("termination", "vdd"): 0.05e-3, ("termination", "vddq"): 0.8e-3, ("receiver", "vdd"): 0.25e-3,
+                  ("receiver", "vddq"): 0.1e-3, ("clocking", "vdd"): 0.4e-3, ("clocking", "vddq"): 0.2e-3}
 
 
 def linear_edges():
@@ -45,6 +50,8 @@ def synthetic_lane(flip=None, swap=False):
     cursor = lane.main_cursor_delay(victim) / SPU * UI
     first = timing.launch(0) + cursor + 0.5 * UI
     wave = {"time": t, "v(inp)": inp, "i(vdd_ip)": np.full_like(t, -1e-3), "i(vddq_ip)": np.full_like(t, -2e-3)}
+    for (block, rail), current in BLOCK_CURRENTS.items():
+        wave[f"i({meter_name(block, rail)})"] = np.full_like(t, current)
     clock_edges = [first + phase * UI - DELAYS[2 * phase] + 2 * UI * np.arange(run.bits // 2 + 2) for phase in (0, 1)]
     values = [np.interp(edges + DELAYS[2 * phase], t, inp) for phase, edges in enumerate(clock_edges)]
     if swap:
@@ -93,6 +100,17 @@ def test_clean_lane_has_no_errors_and_the_model_agrees():
 def test_energy_counts_both_rails():
     # 0.7 V at 1 mA and 0.7 V at 2 mA over one UI a bit
     assert measure()["energy_pj_per_bit"] == pytest.approx(2.1e-3 * UI * 1e12, rel=1e-3)
+
+
+def test_energy_by_block_adds_up_with_the_right_sign():
+    figures = measure()
+    assert set(BLOCK_CURRENTS) == set(METERS)
+    # driver: 0.7 V at 0.2 mA and 0.7 V at 0.9 mA; serialiser 0.7 V at 0.1 mA
+    assert figures["energy_driver_pj_per_bit"] == pytest.approx(1.1e-3 * VDD * UI * 1e12, rel=1e-3)
+    assert figures["energy_serialiser_pj_per_bit"] == pytest.approx(0.1e-3 * VDD * UI * 1e12, rel=1e-3)
+    together = sum(figures[f"energy_{block}_pj_per_bit"] for block in ("serialiser", "driver", "termination",
+                                                                      "receiver", "clocking"))
+    assert together == pytest.approx(figures["energy_pj_per_bit"], rel=1e-3)
 
 
 def test_margin_is_half_the_eye_at_centred_thresholds():

@@ -80,3 +80,27 @@ def test_clock_pin_deck_loads_the_clocks_as_the_lane_does():
     assert "Xchannel pad_tx" in deck and "Xdfe ep_p" in deck
     assert deck.count(" slicer ") == 4 and "dvt_input=0.025" in deck
     assert "threshold_dac" not in deck and "Xtree" not in deck
+
+
+METERED = ["Xtree d0 q vdd 0 mux_tree", "Xdriver q a pad_tx vddq vdd 0 driver",
+           "Xtermination inp a vddq vdd 0 termination", "Xslicer_ep inp ref clk p n vdd 0 slicer",
+           "Xdac_ep c ref_ep vddq vdd 0 threshold_dac", "Rterm_wckt wckt_rx vddq {60*rscale}",
+           "Xclock ckd clk_e vdd 0 clock_buffer", "Rterm_agg1 agg1_rx vddq_bench {60*rscale}"]
+
+
+def test_metered_blocks_move_onto_their_own_rails():
+    result = lanedeck.metered(METERED)
+    assert result[0] == "Xtree d0 q vdd_serialiser 0 mux_tree"
+    assert result[1] == "Xdriver q a pad_tx vddq_driver vdd_driver 0 driver"
+    assert result[5] == "Rterm_wckt wckt_rx vddq_clocking {60*rscale}"
+    assert result[7] == METERED[7]
+    assert "vmeter_driver_vddq vddq vddq_driver 0" in result
+    assert "vmeter_clocking_vddq vddq vddq_clocking 0" in result
+    assert sum(line.startswith("vmeter_") for line in result) == len(lanedeck.METERS)
+
+
+def test_metered_fails_on_a_missing_or_unmetered_rail():
+    with pytest.raises(ValueError, match="receiver on vddq"):
+        lanedeck.metered([line for line in METERED if not line.startswith("Xdac")])
+    with pytest.raises(ValueError, match="serialiser on vddq"):
+        lanedeck.metered(METERED + ["Xtree_extra a vddq 0 mux_tree"])

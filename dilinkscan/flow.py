@@ -1,0 +1,178 @@
+"""dq_logic through the kit's stock OpenROAD flow, with figures read from the flow's own reports."""
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from dilinkscan.spice import progress
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+DESIGN = "dq_logic"
+STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+RENDER = Path(__file__).with_name("layout_png.py")
+THREADS = os.cpu_count() or 4
+
+
+def paths(work):
+    work = Path(work)
+    tail = Path("asap7") / DESIGN / "base"
+    return {
+        "corners": work / "reports" / tail / "6_corners.rpt",
+        "finish": work / "reports" / tail / "6_finish.rpt",
+        "route": work / "logs" / tail / "5_2_route.log",
+        "metrics": work / "logs" / tail / "6_report.json",
+        "gds": work / "results" / tail / "6_final.gds",
+    }
+
+
+def read_corners(path):
+    """Worst setup and hold slack at each corner (ps), and the count of unconstrained endpoints."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no corners report {path}")
+    slack = {}
+    unconstrained = None
+    for line in path.read_text().splitlines():
+        if match := re.fullmatch(r"slack (\w+) (setup|hold) (-?\d+(?:\.\d+)?) ps", line.strip()):
+            slack[(match[1], match[2])] = float(match[3])
+        elif match := re.fullmatch(r"unconstrained endpoints (\d+)", line.strip()):
+            unconstrained = int(match[1])
+        elif line.startswith("slack ") or line.startswith("unconstrained "):
+            raise ValueError(f"{path}: unreadable line {line!r}")
+    for corner in ("slow", "fast"):
+        for check in ("setup", "hold"):
+            if (corner, check) not in slack:
+                raise ValueError(f"{path}: no {check} slack at the {corner} corner")
+    if unconstrained is None:
+        raise ValueError(f"{path}: no count of unconstrained endpoints")
+    return slack, unconstrained
+
+
+def worst_slack(slack, corner):
+    """The worse of setup and hold at one corner."""
+    return min(slack[corner, "setup"], slack[corner, "hold"])
+
+
+def read_route_violations(path):
+    """Violations left after the detailed router's last iteration."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no route log {path}")
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", path.read_text())
+    if not counts:
+        raise ValueError(f"{path}: the detailed router reported no violation count")
+    return int(counts[-1])
+
+
+def read_power(path):
+    """Total power at each corner (W), from the finish report's report_power tables."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no finish report {path}")
+    power = {}
+    corner = None
+    section = False
+    for line in path.read_text().splitlines():
+        if "report_power" in line:
+            section = True
+        elif section and line.startswith("Corner:"):
+            corner = line.split(":", 1)[1].strip()
+        elif section and corner and line.startswith("Total"):
+            fields = line.split()
+            try:
+                power[corner] = float(fields[4])
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}: unreadable power line {line!r}") from None
+            corner = None
+    for name in ("slow", "fast"):
+        if name not in power:
+            raise ValueError(f"{path}: no power at the {name} corner")
+    return power
+
+
+def read_metrics(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no metrics {path}")
+    metrics = json.loads(path.read_text())
+    try:
+        return int(metrics["finish__design__instance__count__stdcell"]), \
+            float(metrics["finish__design__instance__area__stdcell"]), \
+            float(metrics["finish__design__core__area"])
+    except KeyError as missing:
+        raise ValueError(f"{path}: no {missing}") from None
+
+
+def run_stage(stage, work, log, threads=THREADS):
+    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"NUM_CORES={threads}", stage]
+    progress(f"flow stage {stage} started")
+    started = time.time()
+    with open(log, "a") as handle:
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    progress(f"flow stage {stage} finished in {time.time() - started:.0f} s, CPU time {cpu:.0f} s")
+    if os.waitstatus_to_exitcode(status) != 0:
+        tail = log.read_text(errors="replace").splitlines()[-20:]
+        raise RuntimeError(f"flow stage {stage} failed; the end of {log}:\n" + "\n".join(tail))
+    return cpu
+
+
+def render(gds, png):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise RuntimeError("PYTHON_EXE is not set, so the layout can't be drawn")
+    log = Path(png).with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run([python, str(RENDER), str(gds), str(png)], stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not Path(png).exists():
+        raise RuntimeError(f"the layout was not drawn; see {log}")
+
+
+def main():
+    if "FLOW_HOME" not in os.environ:
+        print("flow bench: FLOW_HOME is not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/flow_bench")).resolve()
+    work = folder / "work"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "flow.log"
+    log.write_text("")
+
+    started = time.time()
+    cpu = sum(run_stage(stage, work, log) for stage in STAGES)
+    wall = time.time() - started
+
+    reports = paths(work)
+    slack, unconstrained = read_corners(reports["corners"])
+    violations = read_route_violations(reports["route"])
+    power = read_power(reports["finish"])
+    cells, area, core = read_metrics(reports["metrics"])
+    render(reports["gds"], folder / "layout.png")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"# routed dq_logic on asap7: {cells} cells, {area:.0f} um2 of cells in a {core:.0f} um2 core")
+    for corner in ("slow", "fast"):
+        print(f"# {corner} corner: setup slack {slack[corner, 'setup']:.1f} ps, hold slack "
+              f"{slack[corner, 'hold']:.1f} ps, power {power[corner] * 1e3:.2f} mW (the flow's vectorless estimate)")
+    print(f"# flow wall time {wall:.0f} s, CPU time {cpu + own.ru_utime + own.ru_stime:.0f} s")
+    print(f"slack_slow_ns = {worst_slack(slack, 'slow') / 1e3:.4f}")
+    print(f"slack_fast_ns = {worst_slack(slack, 'fast') / 1e3:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"unconstrained_endpoints = {unconstrained}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"power_slow_mw = {power['slow'] * 1e3:.3f}")
+    print(f"power_fast_mw = {power['fast'] * 1e3:.3f}")
+    print(f"wall_s = {wall:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

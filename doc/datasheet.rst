@@ -1,0 +1,1082 @@
+dilinkscan datasheet
+====================
+
+dilinkscan is one DQ bit of a GDDR6-style graphics memory interface, running at 16 Gb/s on the ASAP7
+predictive PDK. The transmitter takes 16-bit words from the logic at 1 GHz through an RTL 16:8 stage
+and a transistor 8:1 mux tree, whose last stage runs at half rate, into a segmented pseudo-open-drain
+driver with a 40 Ω pull-down and a 60 Ω pull-up. The receiver terminates the line with 60 Ω to VDDQ
+and samples it at half rate with four StrongARM slicers. Their thresholds sit at the two levels that
+the first post-cursor can leave, and dfe_select picks the right one from the other phase's decision,
+so the one-tap DFE is loop-unrolled. The forwarded 8 GHz WCK passes a clock receiver, a switched-load
+delay line of 128 codes and a clock buffer before it clocks the slicers.
+
+dq_logic, in SystemVerilog, serialises the words, calibrates the driver, the termination and the
+driver's slew against the off-die 240 Ω on the zq pin, and trains the four thresholds and the WCK
+delay code. A multiple-edge-response (MER) model of a whole byte, built from ngspice runs of the same
+transistors at each corner, predicts the eye at an estimated 1e-12 and stands in for the analog slice
+while the logic trains.
+
+The design is pre-layout. Nothing analog is drawn on ASAP7, and the circuits are hand-written SPICE
+for ngspice 45 with estimated wire loads. Every figure here says whether it comes from the schematic,
+from the model, from the RTL or from the logic's routed layout in the kit's stock OpenROAD flow. The
+channel is our own coupled RLGC model of two packages and 30 mm of board, and no compliance with a
+standard is claimed.
+
+Block diagram
+-------------
+
+::
+
+    16 bits @ 1 GHz    8 bits @ 2 GHz         16 Gb/s        coupled RLGC channel           60 ohm to VDDQ
+    dq_logic ──► ser16to8 ──► mux tree ──► driver ──► pad ═══ pkg + 30 mm + pkg ═══ pad ──┬── slicer e+ ─┐
+     (RTL)         (RTL)      8:4 4:2 2:1  40 ohm PD  200 fF  neighbours: bench drivers   │   slicer e- ─┤ dfe_select ──► d_even
+       ▲                      2/4/8 GHz    60 ohm PU          (PRBS9, PRBS11)              │   slicer o+ ─┤ (loop-unrolled,
+       │ thr_code x4, dly_code, dfe_mode                                                  │   slicer o- ─┘  1 tap)    ──► d_odd
+       │                                                                                  │     ▲ ref from threshold_dac x4
+       └─ trained on the MER model     WCK_t/c 8 GHz ═══ channel copies ═══ pads ──► wck_receiver ──► delay_line ──► clock_buffer ──► clk_e, clk_o
+                                                                                                    (dly_code)
+
+In the benches the neighbours are bench drivers of 40 Ω with 15 ps edges, and the mux tree's clocks
+come from bench sources behind 50 Ω.
+
+Ports
+-----
+
+The analog slice has the ports below. The codes are static CMOS levels that dq_logic drives from
+clk_word. doc/logic.rst gives dq_logic's own ports, its register map and its training rule, and
+doc/zq.rst the ZQ cell's ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 16 46
+
+   * - Port
+     - Dir
+     - Width
+     - Block
+     - Meaning
+   * - d0 .. d7
+     - in
+     - 8
+     - mux_tree
+     - tx_data from dq_logic at 2 GHz, d0 leaves first
+   * - clk2, clk4, clk8 and complements
+     - in
+     - 6
+     - mux_tree
+     - clocks of the three 2:1 stages at 2, 4 and 8 GHz
+   * - dq
+     - inout
+     - 1
+     - driver, termination
+     - the DQ pad, with 200 fF of pad and ESD
+   * - zpd[7:0], zpu[7:0]
+     - in
+     - 2 × 8
+     - driver
+     - pull-down and pull-up segments
+   * - sr1, sr0
+     - in
+     - 2
+     - driver
+     - pre-driver strength (dq_logic's slew)
+   * - ztt[7:0]
+     - in
+     - 8
+     - termination
+     - termination legs to VDDQ
+   * - c[5:0] of each DAC
+     - in
+     - 4 × 6
+     - threshold_dac
+     - thr_code0 to thr_code3, the e+, e−, o+ and o− thresholds
+   * - m1, m0
+     - in
+     - 2
+     - dfe_select
+     - dfe_mode
+   * - d_even, d_odd
+     - out
+     - 2
+     - dfe_select
+     - decisions at clk_e and clk_o, the even and odd bits of rx_data
+   * - wck_t, wck_c
+     - in
+     - 2
+     - wck_receiver
+     - forwarded 8 GHz WCK, each pin terminated with 60 Ω to VDDQ
+   * - b[6:0]
+     - in
+     - 7
+     - delay_line
+     - dly_code
+   * - clk_e, clk_o and complements
+     - out
+     - 4
+     - clock_buffer
+     - slicer clocks of the even and odd bits
+   * - zq
+     - inout
+     - 1
+     - zq_calibration
+     - pin with the off-die 240 Ω precision resistor to vss
+   * - replica codes, sel1, sel0, swap, clk
+     - in
+     -
+     - zq_calibration
+     - dq_logic's zq_* ports, one replica and one comparison at a time
+   * - zq_cmp
+     - out
+     - 1
+     - zq_calibration
+     - 1 when the selected replica is stronger than its target, latched until the next clock
+   * - vdd, vddq, vss
+     -
+     -
+     -
+     - core supply, I/O supply and ground
+
+The codes that dq_logic sets are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 30 12 32
+
+   * - Code
+     - Width
+     - Coding
+     - Range
+     - Meaning
+   * - thr_code0 .. 3
+     - 4 × 6
+     - binary, ratiometric to VDDQ
+     - 0 to 63
+     - slicer threshold, rising with the code
+   * - dly_code
+     - 7
+     - binary
+     - 0 to 127
+     - WCK delay, rising with the code
+   * - dfe_mode
+     - 2
+     - 0, 1, 2
+     -
+     - normal, force the + slicers, force the − slicers (training and the margin scan)
+   * - zpd, zpu
+     - 2 × 8
+     - bits 0 to 2 weigh 1, 2 and 4 units, bits 3 to 7 one 8-unit segment each, filled from bit 3
+     - 0 to 47 units
+     - pull-down and pull-up strength, 24 units (0011_1000) nominal at tt
+   * - ztt
+     - 8
+     - binary
+     - 0 to 255
+     - termination strength, 96 nominal at tt
+   * - slew
+     - 2
+     - binary, sr1 the high bit
+     - 0 to 3
+     - pre-driver strength, 3 the strongest and fastest
+
+The table below gives each code's span and step at each corner, the codes that ZQ calibration found
+and the codes that dq_logic trained in the lane. ZQ reports the pull-up and pull-down in units and
+encodes them onto zpu and zpd as the segments weigh them. The slew setting comes from the count of the
+ZQ cell's resistor-free replica (doc/driver_slew.rst).
+
+.. begin codes, generated by python3 -m dilinkscan.datasheet
+
+Generated from .ci/run on a clean clone of commit 931680a, whose signoff run ended OPEN, by ``python3 -m
+dilinkscan.datasheet RUN --commit 931680a``. The DAC map, the ZQ result and the trained codes come from
+the lane bench, and the delay line's figures from the wck bench at wire 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - thr_code span, code 0 to 63 (mV)
+     - 325 to 650
+     - 309 to 617
+     - 341 to 682
+   * - thr_code step, mean (mV)
+     - 5.15
+     - 4.89
+     - 5.41
+   * - dly_code range, wck bench (ps)
+     - 191.1
+     - 315.4
+     - 115.8
+   * - dly_code step, mean (ps)
+     - 1.51
+     - 2.48
+     - 0.912
+   * - dly_code step, largest (ps)
+     - 1.68
+     - 2.79
+     - 1.04
+   * - dly_code step, smallest (ps)
+     - 1.23
+     - 2.02
+     - 0.691
+   * - zpu and zpd (units), ztt
+     - 24, 25, 96
+     - 30, 30, 121
+     - 19, 20, 79
+   * - slew replica (units) and slew
+     - 16 (1)
+     - 25 (3)
+     - 12 (0)
+   * - dly_code trained
+     - 43
+     - 33
+     - 96
+   * - thr_code trained (e+, e−, o+, o−)
+     - 46, 24, 43, 27
+     - 48, 25, 45, 28
+     - 46, 25, 43, 27
+
+.. end codes
+
+Operating conditions
+--------------------
+
+The specification allows 0.7 V ±5 % over 0 to 105 °C, with VDDQ equal to VDD, and a 15 % spread of
+the resistors and capacitors, which are ideal because ASAP7 has no models of either. The three locked
+corners pair slow transistors with a hot die, a low supply and high passives, and fast transistors
+with the opposite. Every local net carries 0.15 fF scaled by cscale, and the delay line's nets are
+scaled by wire as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD and VDDQ (V)
+     - Temperature (°C)
+     - rscale and cscale
+     - wire
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+     - 1
+   * - ss
+     - ss
+     - 0.665
+     - 105
+     - 1.15
+     - 1
+   * - ff
+     - ff
+     - 0.735
+     - 0
+     - 0.85
+     - 1
+
+The wire parameter stands in for layout. ``make wire2`` runs every bench at every corner with the delay
+line's wire loads doubled (doc/wire2.rst), and the results table carries its worst value for each row.
+The wck rows run at both wire values in CI as well.
+
+``make crossings`` runs each block bench at the crossings that the ranges also allow: ss at 0 °C, ff
+with 105 °C and 0.665 V, ss with the passives at 0.85 and ff with them at 1.15 (doc/crossings.rst).
+Every row held at ss and 0 °C is met. At ff with 105 °C and 0.665 V the pull-up's resistance rises
+past its 66 Ω limit in the last few millivolts below VDDQ, and the WCK receiver's swing with rscale
+at 0.85 falls under its 0.3 V row. At ss with the passives at 0.85 the calibrated pull-down falls
+under 36 Ω, and at ff with the passives at 1.15 every row that ran is met. signoff refuses the DAC,
+driver and termination decks at the two passive crossings, so the DAC's rows were not run there, and
+the driver's and termination's impedance and edges come from the zq bench instead. The misses and the
+decks that did not run stand in signoff/pending.
+
+Results
+-------
+
+The table holds every row of the specification and of the project at every corner. The lane carries
+127 compared bits of PRBS7 a corner through the transistors with both neighbours switching, with the
+codes that dq_logic found on the model. That is a short noiseless run, so it shows that the lane works
+but proves no error rate. The model's figures at 1e-12 are estimates from 2^18 UI on each of nine
+lines, with 3 mV rms of input noise and 1 ps rms of WCK jitter added analytically. The driver,
+termination and slicer rows are the worst of 8 mismatch seeds. The worst column gives the held value
+nearest its limit, and the status column is signoff's own verdict from the run's report, where open
+marks a row that stands in signoff/pending. The README's results table comes from the same run and
+adds the figures that hold no row.
+
+.. begin rows, generated by python3 -m dilinkscan.datasheet
+
+This table is generated from .ci/run on a clean clone of commit 931680a, whose signoff run ended OPEN,
+by ``python3 -m dilinkscan.datasheet RUN --commit 931680a``. Each held value comes from that run's
+values.csv, which signoff judged, and the prefix of each figure names its bench. A value in parentheses
+was printed by the bench at a corner where its row is not held. The wire-2 column gives the worst value
+at the row's corners with the delay line's wire loads doubled, from doc/wire2.rst (commit 578b5ea),
+which ``make wire2`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Meaning
+     - Source
+     - tt
+     - ss
+     - ff
+     - Worst
+     - Wire 2, worst
+     - Limit
+     - Status
+   * - prbs_typical (``lane.bit_errors``)
+     - bit errors in PRBS7 through the channel, neighbours switching, at typical
+     - schematic
+     - 0
+     - (0)
+     - (0)
+     - 0 (tt)
+     - 0 (tt)
+     - at most 0 bits
+     - met
+   * - prbs_corners (``lane.bit_errors``)
+     - bit errors in PRBS7 through the channel, neighbours switching
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - 0 (tt)
+     - at most 0 bits
+     - met
+   * - prbs_bits (``lane.bits_compared``)
+     - bits compared with those sent, at each corner
+     - schematic
+     - 127
+     - 127
+     - 127
+     - 127 (tt)
+     - 127 (tt)
+     - at least 127 bits
+     - met
+   * - eye_height_slow (``lane.eye_height_mv``)
+     - eye height at the slicer inputs after the DFE
+     - schematic
+     - (187.5)
+     - 159.7
+     - (201.0)
+     - 159.7 (ss)
+     - 161.3 (ss)
+     - at least 60 mV
+     - met
+   * - energy_typical (``lane.energy_pj_per_bit``)
+     - energy per bit, clock buffers and termination counted
+     - schematic
+     - 0.609
+     - (0.517)
+     - (0.748)
+     - 0.609 (tt)
+     - 0.607 (tt)
+     - at most 1 pJ/bit
+     - met
+   * - model_agreement (``lane.model_error_pct``)
+     - difference in eye height on the same bits
+     - model against schematic
+     - 0.0350
+     - 1.17
+     - 0.324
+     - 1.17 (ss)
+     - 1.06 (ss)
+     - at most 20 %
+     - met
+   * - slicer_residual (``slicer.residual_offset_mv``)
+     - residual slicer offset after threshold training, 25 mV input-referred offset imposed
+     - schematic
+     - 4.91
+     - 3.15
+     - 3.30
+     - 4.91 (tt)
+     - no wire load
+     - at most 8 mV
+     - met
+   * - wck_step_slow (``wck.step_ps``)
+     - largest WCK delay step, with the delay line's wire loads as estimated and doubled
+     - schematic
+     - (1.68 / 1.55)
+     - 2.79 / 2.54
+     - (1.04 / 0.951)
+     - 2.79 (ss, wire 1)
+     - 2.54 (ss)
+     - at most 4 ps
+     - met
+   * - wck_range (``wck.range_ps``)
+     - WCK delay range, with the delay line's wire loads as estimated and doubled
+     - schematic
+     - 191.1 / 176.0
+     - 315.4 / 290.3
+     - 115.8 / 106.7
+     - 106.7 (ff, wire 2)
+     - 106.7 (ff)
+     - at least 69 ps
+     - met
+   * - crosstalk_penalty (``model.crosstalk_penalty_mv``)
+     - loss of eye height with both neighbours switching
+     - model estimate at 1e-12, 3 mV rms noise, 1 ps rms WCK jitter
+     - 1.89
+     - 8.43
+     - 7.37
+     - 8.43 (ss)
+     - 9.39 (ff)
+     - at most 40 mV
+     - met
+   * - eye_width (``model.eye_width_ui``)
+     - eye width at an estimated 1e-12, with 1 ps rms WCK jitter and 3 mV rms input noise
+     - model estimate at 1e-12, 3 mV rms noise, 1 ps rms WCK jitter
+     - 0.540
+     - 0.497
+     - 0.542
+     - 0.497 (ss)
+     - 0.498 (ss)
+     - at least 0.25 UI
+     - met
+   * - eye_width_stretch (``model.eye_width_ui``)
+     - eye width at an estimated 1e-12, with 1 ps rms WCK jitter and 3 mV rms input noise
+     - model estimate at 1e-12, 3 mV rms noise, 1 ps rms WCK jitter
+     - 0.540
+     - 0.497
+     - 0.542
+     - 0.497 (ss)
+     - 0.498 (ss)
+     - at least 0.35 UI (stretch)
+     - met (stretch)
+   * - logic_failures (``logic.failures``)
+     - failed cases of the self-checking bench that closes the loops around the model
+     - RTL
+     - 0
+     - —
+     - —
+     - 0 (tt)
+     - —
+     - at most 0 cases
+     - met
+   * - logic_cases (``logic.cases_run``)
+     - cases run, a calibration that can't succeed among them
+     - RTL
+     - 36
+     - —
+     - —
+     - 36 (tt)
+     - —
+     - at least 3 cases
+     - met
+   * - logic_reset (``logic.reset_unknown_bits``)
+     - output bits unknown after reset
+     - RTL in Icarus
+     - 0
+     - —
+     - —
+     - 0 (tt)
+     - —
+     - at most 0 bits
+     - met
+   * - flow_slack_slow (``flow.slack_slow_ns``)
+     - worst setup or hold slack at the kit's slow corner, 5 % derate
+     - routed logic from the flow
+     - open (not built)
+     - —
+     - —
+     - —
+     - —
+     - at least 0 ns
+     - open
+   * - flow_slack_fast (``flow.slack_fast_ns``)
+     - worst setup or hold slack at the kit's fast corner, 5 % derate
+     - routed logic from the flow
+     - open (not built)
+     - —
+     - —
+     - —
+     - —
+     - at least 0 ns
+     - open
+   * - flow_violations (``flow.route_violations``)
+     - violations left by the detailed router
+     - routed logic from the flow
+     - open (not built)
+     - —
+     - —
+     - —
+     - —
+     - at most 0 violations
+     - open
+   * - decision_margin (``lane.decision_margin_mv``)
+     - smallest decision margin of the slicer that dfe_select used, 7.03 times 3 mV rms
+     - schematic
+     - 92.6
+     - 77.7
+     - 94.7
+     - 77.7 (ss)
+     - 80.2 (ss)
+     - at least 22 mV (project)
+     - met
+   * - training_ready (``lane.training_ready``)
+     - dq_logic in Verilator ended READY on the plant of the corner's own characterisation
+     - RTL around the model
+     - 1
+     - 1
+     - 1
+     - 1 (tt)
+     - 1 (tt)
+     - at least 1 flag (project)
+     - met
+   * - clock_instant (``lane.clock_instant_error_ps``)
+     - clk_e and clk_o in the lane deck at the trained delay code against the model's instants, worse phase
+     - schematic against model
+     - 0.289
+     - 0.283
+     - 0.215
+     - 0.289 (tt)
+     - 0.402 (ss)
+     - at most 2 ps (project)
+     - met
+   * - wck_min_step (``wck.min_step_ps``)
+     - smallest WCK delay step on the worse edge, which must stay above zero
+     - schematic
+     - 1.23 / 1.18
+     - 2.02 / 1.90
+     - 0.691 / 0.632
+     - 0.632 (ff, wire 2)
+     - 0.632 (ff)
+     - at least 0.01 ps (project)
+     - met
+   * - wck_dcd (``wck.dcd_ps``)
+     - delay line duty-cycle distortion, worst code
+     - schematic
+     - 0.527 / 0.472
+     - 0.581 / 0.571
+     - 0.680 / 0.422
+     - 0.680 (ff, wire 1)
+     - 0.571 (ss)
+     - at most 1 ps (project)
+     - met
+   * - wckrx_swing (``wckrx.swing_v``)
+     - WCK receiver differential stage swing, resistors at both ends of their spread
+     - schematic
+     - 0.360 / 0.390
+     - 0.308 / 0.341
+     - 0.385 / 0.417
+     - 0.308 (ss, rscale 0.85)
+     - no wire load
+     - at least 0.3 V (project)
+     - met
+   * - wckrx_dcd (``wckrx.dcd_ps``)
+     - WCK receiver duty-cycle distortion, resistors at both ends of their spread
+     - schematic
+     - 0.158 / 0.0825
+     - 0.130 / 0.119
+     - 0.0955 / 0.0544
+     - 0.158 (tt, rscale 0.85)
+     - no wire load
+     - at most 2 ps (project)
+     - met
+   * - dfe_loop (``dfe.loop_ps``)
+     - slicer resolution plus dfe_select, the loop-unrolled feedback path
+     - schematic
+     - 23.4
+     - 31.5
+     - 18.9
+     - 31.5 (ss)
+     - no wire load
+     - at most 50 ps (project)
+     - met
+   * - zq_forced_reads (``zq.forced_reads``)
+     - latched ZQ comparator read after the clock's high phase with each replica forced 5 % strong and 5 % weak, wrong reads over 8 seeds and both swap states
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - no wire load
+     - at most 0 reads (project)
+     - met
+   * - slicer_reference_motion (``slicer.reference_motion_mv``)
+     - peak-to-peak of the DAC's output at the sampling edges with the decisions toggling, trained code, worst of 8 seeds
+     - schematic
+     - 0.590
+     - 0.343
+     - 1.02
+     - 1.02 (ff)
+     - no wire load
+     - at most 2 mV (project)
+     - met
+   * - slicer_seeds (``slicer.seeds``)
+     - mismatch seeds of the slicer residual bench
+     - schematic
+     - 8
+     - 8
+     - 8
+     - 8 (tt)
+     - no wire load
+     - at least 8 seeds (project)
+     - met
+   * - mux_errors (``muxtree.errors``)
+     - mux tree output against the serial order, PRBS7 words at 2 GHz into the driver
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - no wire load
+     - at most 0 bits (project)
+     - met
+   * - mux_dcd (``muxtree.dcd_ps``)
+     - width difference of alternate UIs at the mux tree output
+     - schematic
+     - 0.00717
+     - 0.0640
+     - 0.0125
+     - 0.0640 (ss)
+     - no wire load
+     - at most 1 ps (project)
+     - met
+   * - driver_pulldown_min (``zq.rpd_min_ohm``)
+     - pull-down 40 ohm -10 %, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 37.4
+     - 37.7
+     - 37.3
+     - 37.3 (ff)
+     - no wire load
+     - at least 36 ohm (project)
+     - met
+   * - driver_pulldown_max (``zq.rpd_max_ohm``)
+     - pull-down 40 ohm +10 %, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 40.6
+     - 42.1
+     - 41.7
+     - 42.1 (ss)
+     - no wire load
+     - at most 44 ohm (project)
+     - met
+   * - driver_pullup_min (``zq.rpu_min_ohm``)
+     - pull-up 60 ohm -10 %, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 58.6
+     - 57.9
+     - 58.1
+     - 57.9 (ss)
+     - no wire load
+     - at least 54 ohm (project)
+     - met
+   * - driver_pullup_max (``zq.rpu_max_ohm``)
+     - pull-up 60 ohm +10 %, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 61.6
+     - 63.7
+     - 63.4
+     - 63.7 (ss)
+     - no wire load
+     - at most 66 ohm (project)
+     - met
+   * - driver_rise_min (``zq.rise_min_ps``)
+     - fastest 20-80 % rising edge at the pad into the line, ZQ codes and slew setting of each of 8 comparator seeds
+     - schematic
+     - 18.9
+     - 18.9
+     - 20.2
+     - 18.9 (tt)
+     - no wire load
+     - at least 15 ps (project)
+     - met
+   * - driver_rise_max (``zq.rise_max_ps``)
+     - slowest 20-80 % rising edge at the pad into the line, ZQ codes and slew setting of each of 8 comparator seeds
+     - schematic
+     - 18.9
+     - 18.9
+     - 20.6
+     - 20.6 (ff)
+     - no wire load
+     - at most 25 ps (project)
+     - met
+   * - driver_fall_min (``zq.fall_min_ps``)
+     - fastest 20-80 % falling edge at the pad into the line, ZQ codes and slew setting of each of 8 comparator seeds
+     - schematic
+     - 18.4
+     - 21.5
+     - 17.9
+     - 17.9 (ff)
+     - no wire load
+     - at least 15 ps (project)
+     - met
+   * - driver_fall_max (``zq.fall_max_ps``)
+     - slowest 20-80 % falling edge at the pad into the line, ZQ codes and slew setting of each of 8 comparator seeds
+     - schematic
+     - 18.4
+     - 21.5
+     - 18.1
+     - 21.5 (ss)
+     - no wire load
+     - at most 25 ps (project)
+     - met
+   * - termination_min (``zq.rtt_min_ohm``)
+     - termination 60 ohm -10 % to VDDQ, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 58.6
+     - 57.9
+     - 58.5
+     - 57.9 (ss)
+     - no wire load
+     - at least 54 ohm (project)
+     - met
+   * - termination_max (``zq.rtt_max_ohm``)
+     - termination 60 ohm +10 % to VDDQ, pad from 0.2 V to VDDQ, with the ZQ codes that the logic's rule finds, worst of 8 comparator seeds
+     - schematic
+     - 61.2
+     - 62.1
+     - 60.9
+     - 62.1 (ss)
+     - no wire load
+     - at most 66 ohm (project)
+     - met
+   * - slicer_resolution (``strongarm.resolve_ps``)
+     - clock edge to a resolved output at 10 mV of input
+     - schematic
+     - 9.89
+     - 13.2
+     - 7.96
+     - 13.2 (ss)
+     - no wire load
+     - at most 25 ps (project)
+     - met
+   * - slicer_kickback (``strongarm.kickback_mv``)
+     - kickback at the slicer input through the line and termination
+     - schematic
+     - 0.367
+     - 0.286
+     - 0.518
+     - 0.518 (ff)
+     - no wire load
+     - at most 5 mV (project)
+     - met
+   * - dac_monotonic (``dac.monotonic``)
+     - every threshold DAC step above zero
+     - schematic
+     - 1
+     - 1
+     - 1
+     - 1 (tt)
+     - no wire load
+     - at least 1 flag (project)
+     - met
+   * - dac_settling (``dac.settle_ns``)
+     - a 32-code step settles to half an LSB into a slicer input
+     - schematic
+     - 4.84
+     - 6.37
+     - 3.53
+     - 6.37 (ss)
+     - no wire load
+     - at most 20 ns (project)
+     - met
+   * - dac_current (``dac.current_ua``)
+     - threshold DAC current from VDDQ
+     - schematic
+     - 6.32
+     - 5.22
+     - 7.82
+     - 7.82 (ff)
+     - no wire load
+     - at most 50 uA (project)
+     - met
+   * - dfe_errors (``dfe.errors``)
+     - wrong decisions of the loop-unrolled DFE on its switching pattern
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - no wire load
+     - at most 0 bits (project)
+     - met
+   * - dfe_mode_errors (``dfe.mode_errors``)
+     - decisions that do not follow the forced + or - slicer
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - no wire load
+     - at most 0 bits (project)
+     - met
+   * - clock_skew (``clkbuf.skew_ps``)
+     - even-odd skew of the slicer clocks
+     - schematic
+     - 0.641
+     - 1.05
+     - 0.466
+     - 1.05 (ss)
+     - no wire load
+     - at most 2 ps (project)
+     - met
+
+.. end rows
+
+Bus inversion on and off
+------------------------
+
+The model bench sends the byte of nine lines (8 DQ and DBI) through the DC bus-inversion encoder,
+which inverts a byte with more than four zeros, and then sends the same data on the eight DQ lines
+with inversion off. Each line couples to its nearest neighbours through the characterised neighbour
+edges. The eye figures are the worst line's estimates at 1e-12 with the noise and jitter above. The
+crosstalk penalty holds the victim's coded sequence and compares its eye with the neighbours quiet
+against switching.
+
+A pseudo-open-drain line draws DC current from VDDQ only while it sends a 0, through the driver's
+pull-down and the termination, so capping the zeros at four a UI saves energy as well as crosstalk.
+The energy figure counts that DC current, from a DC run of the driver and termination at the
+corner's calibrated codes, and the charge of the pads at each transition, over every line and divided
+by the eight data bits. The pre-driver, serialiser, clocks and receiver are left out, because
+inversion does not move them to first order. So is the channel's own capacitance, whose charge
+travels with the wave that the termination's DC current already counts.
+
+.. begin inversion, generated by python3 -m dilinkscan.datasheet
+
+Generated by ``python3 -m dilinkscan.datasheet`` from the model bench of .ci/run on a clean clone of
+commit 931680a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - eye height at 1e-12 (mV), inversion on
+     - 115.0
+     - 88.9
+     - 117.2
+   * - eye height at 1e-12 (mV), inversion off
+     - 117.0
+     - 86.9
+     - 116.3
+   * - eye width at 1e-12 (UI), inversion on
+     - 0.540
+     - 0.497
+     - 0.542
+   * - eye width at 1e-12 (UI), inversion off
+     - 0.530
+     - 0.493
+     - 0.533
+   * - crosstalk penalty at 1e-12 (mV), inversion on
+     - 1.89
+     - 8.43
+     - 7.37
+   * - crosstalk penalty at 1e-12 (mV), inversion off
+     - 1.87
+     - 9.46
+     - 7.24
+   * - energy a data bit from VDDQ (pJ/bit), inversion on
+     - —
+     - —
+     - —
+   * - energy a data bit from VDDQ (pJ/bit), inversion off
+     - —
+     - —
+     - —
+   * - bits superposed, both settings together
+     - 4455479
+     - 4455479
+     - 4455479
+
+.. end inversion
+
+Where the single-bit response departs
+-------------------------------------
+
+A single-bit-response (SBR) tool builds the line from one pulse response added up linearly, one pulse
+for each 1. We take the pulse from the lane's own characterisation at the same corner, as the rising
+edge after 00 followed one UI later by the falling edge after 01, and the neighbours enter the same
+linear way. The pseudo-open-drain line is not linear, because its pull-up and pull-down differ, so a
+rise after 10 is not the mirror of a fall after 01 and the SBR misses the patterns where that matters.
+The MER model keeps all four edges.
+
+The lane bench compares the schematic, the MER model and the SBR prediction on the deck's own bits,
+neighbour sequences and sampling instants. The table gives each one's eye height after the DFE, the
+two models' errors against the schematic, the worst single bit's error, and the pattern (three
+previous bits and the bit) where the SBR departs most.
+
+.. begin departure, generated by python3 -m dilinkscan.datasheet
+
+Generated by ``python3 -m dilinkscan.datasheet`` from the lane bench of .ci/run on a clean clone of
+commit 931680a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - eye height after the DFE, schematic (mV)
+     - 187.5
+     - 159.7
+     - 201.0
+   * - eye height, MER model (mV)
+     - 187.4
+     - 161.5
+     - 201.7
+   * - eye height, single-bit response (mV)
+     - —
+     - —
+     - —
+   * - eye height error, MER model (%)
+     - 0.0350
+     - 1.17
+     - 0.324
+   * - eye height error, single-bit response (%)
+     - —
+     - —
+     - —
+   * - worst bit's error, MER model (mV)
+     - —
+     - —
+     - —
+   * - worst bit's error, single-bit response (mV)
+     - —
+     - —
+     - —
+   * - pattern where the single-bit response departs most
+     - —
+     - —
+     - —
+
+.. end departure
+
+.. image:: sbr_departure_tt.png
+   :alt: Sampled v(inp) of the schematic, the MER model and the SBR prediction around the worst SBR bit at tt
+
+The plot shows 30 bits around the bit where the SBR departs most at tt, with the two models' errors
+below. The lane bench writes the same plot at ss and ff (doc/sbr_departure_ss.png and
+doc/sbr_departure_ff.png).
+
+Energy by block
+---------------
+
+Each block of the transistor lane draws its VDD and VDDQ current through its own 0 V meter in the
+lane deck, so the blocks add up to the rails' figure of the results table. The energy is taken over
+the lane's 127 compared bits and divided by them. The driver's and the termination's share is mostly
+the static current of a 0 on the line, which bus inversion lowers for the byte (see above). The
+clocking block holds the whole WCK path with its two 60 Ω terminations, which a byte of eight DQ
+shares in an interface, so here one bit carries all of it. The mux tree's clocks come from bench
+sources, so the serialiser's figure holds only the tree's own switching, and the bench drivers of
+the neighbours are not counted either.
+
+.. begin energy, generated by python3 -m dilinkscan.datasheet
+
+.. end energy
+
+Routed logic
+------------
+
+dq_logic goes through the kit's stock OpenROAD flow in one run of the flow bench (``python3 -m
+dilinkscan.flow``), from synthesis to the finished layout, and is timed at the kit's slow and fast
+corners with a 5 % derate. The slack is the worse of setup and hold at each corner. The SDC in flow/
+clocks clk_word, clk_ser and rx_clk, the receive FIFO's write clock from the WCK side, and declares
+rx_clk asynchronous to the word side. The flow bench counts the timing endpoints that no clock
+reaches, which must be none. The power is the flow's own vectorless estimate.
+
+.. begin flow, generated by python3 -m dilinkscan.datasheet
+
+Generated by ``python3 -m dilinkscan.datasheet`` from the flow bench of .ci/run on a clean clone of
+commit 931680a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Name
+     - Value
+     - Limit
+   * - worst slack at the slow corner (ns)
+     - ``flow.slack_slow_ns``
+     - —
+     - at least 0 ns
+   * - worst slack at the fast corner (ns)
+     - ``flow.slack_fast_ns``
+     - —
+     - at least 0 ns
+   * - violations after detailed routing
+     - ``flow.route_violations``
+     - —
+     - at most 0 violations
+   * - unconstrained endpoints
+     - ``flow.unconstrained_endpoints``
+     - —
+     - —
+   * - standard cells
+     - ``flow.cells``
+     - —
+     - —
+   * - cell area (µm²)
+     - ``flow.area_um2``
+     - —
+     - —
+   * - power at the slow corner (mW)
+     - ``flow.power_slow_mw``
+     - —
+     - —
+   * - power at the fast corner (mW)
+     - ``flow.power_fast_mw``
+     - —
+     - —
+   * - flow wall time (s)
+     - ``flow.wall_s``
+     - —
+     - —
+
+.. end flow
+
+.. image:: dq_logic_layout.png
+   :alt: dq_logic after routing in the kit's stock OpenROAD flow
+
+Plots
+-----
+
+.. image:: channel_loss.png
+   :alt: Insertion loss and far-end crosstalk of the channel model
+
+The channel's insertion loss and far-end crosstalk from each neighbour, between 50 Ω ports with the
+pads left out (``make channel``).
+
+.. image:: lane_eye_tt.png
+   :alt: The lane's eye at tt
+
+.. image:: lane_eye_ss.png
+   :alt: The lane's eye at ss
+
+.. image:: lane_eye_ff.png
+   :alt: The lane's eye at ff
+
+The eyes are v(inp) of the lane's transistor deck at tt, ss and ff, folded on each bit's own sampling
+instant, with the four effective thresholds (the DAC's reference plus the slicer's own offset)
+dashed.
+
+.. image:: bathtub_tt.png
+   :alt: The model's bathtub at tt
+
+The bathtub is the model's estimate of each slicer's error ratio at tt against the sampling instant,
+for the line with the narrowest eye, with inversion on and the noise and jitter above.
+
+.. image:: margin_map_tt.png
+   :alt: dq_logic's margin map at tt, read through the registers
+
+The margin map is what dq_logic's margin scan stores after training at tt, read through the
+registers, for each of the four slicers. A cell counts the slicer's own errors at threshold code 4t
+and delay code 8d, saturating at 15, and the plus marks the trained codes. The maps at ss and ff are
+doc/margin_map_ss.png and doc/margin_map_ff.png.
+
+.. image:: training_trace_tt.png
+   :alt: dq_logic's training at tt, codes and errors against time
+
+The training trace follows dq_logic through its steps at tt: the ZQ search, PRBS lock, threshold
+training, delay centring, threshold retraining and the final check, with the codes and the errors of
+every scan point. The traces at ss and ff are doc/training_trace_ss.png and
+doc/training_trace_ff.png. The map and the trace run dq_logic on the plant fixtures in tests/cases/,
+not on the run of the tables.

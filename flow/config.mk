@@ -1,0 +1,26 @@
+# dq_logic through the stock asap7 flow
+FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = dq_logic
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/dq_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# synthesis at the slow corner; timing repair and sign-off at both
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.50
+
+# ps
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 10
+
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

@@ -1,0 +1,79 @@
+import json
+
+import pytest
+
+from dilinkscan import flow
+
+CORNERS = """slack slow setup 12.50 ps
+slack slow hold 40.00 ps
+slack fast setup 250.00 ps
+slack fast hold -3.25 ps
+unconstrained endpoints 2
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_corners_known_answer(tmp_path):
+    slack, unconstrained = flow.read_corners(write(tmp_path, "c.rpt", CORNERS))
+    assert slack["slow", "setup"] == 12.5 and slack["fast", "hold"] == -3.25
+    assert unconstrained == 2
+    assert flow.worst_slack(slack, "slow") == 12.5
+    assert flow.worst_slack(slack, "fast") == -3.25
+
+
+def test_worst_slack_either_order():
+    assert flow.worst_slack({("slow", "setup"): -5.0, ("slow", "hold"): 7.0}, "slow") == -5.0
+    assert flow.worst_slack({("slow", "setup"): 7.0, ("slow", "hold"): -5.0}, "slow") == -5.0
+
+
+def test_corners_missing_or_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        flow.read_corners(tmp_path / "none.rpt")
+    with pytest.raises(ValueError, match="hold slack at the fast"):
+        flow.read_corners(write(tmp_path, "a.rpt", CORNERS.replace("slack fast hold -3.25 ps\n", "")))
+    with pytest.raises(ValueError, match="unreadable"):
+        flow.read_corners(write(tmp_path, "b.rpt", CORNERS.replace("-3.25 ps", "nan ps")))
+    with pytest.raises(ValueError, match="unconstrained"):
+        flow.read_corners(write(tmp_path, "d.rpt", CORNERS.replace("unconstrained endpoints 2\n", "")))
+
+
+def test_route_violations_last_iteration(tmp_path):
+    log = "[INFO DRT-0199]   Number of violations = 3542.\n[INFO DRT-0199]   Number of violations = 7.\n"
+    assert flow.read_route_violations(write(tmp_path, "r.log", log)) == 7
+    with pytest.raises(ValueError):
+        flow.read_route_violations(write(tmp_path, "e.log", "routing ended\n"))
+    with pytest.raises(FileNotFoundError):
+        flow.read_route_violations(tmp_path / "none.log")
+
+
+POWER = """==========================================================================
+finish report_power
+--------------------------------------------------------------------------
+Corner: slow
+Total                  3.75e-03   1.83e-03   2.45e-05   5.60e-03 100.0%
+Corner: fast
+Total                  6.00e-03   3.00e-03   6.10e-05   9.06e-03 100.0%
+"""
+
+
+def test_power_each_corner(tmp_path):
+    power = flow.read_power(write(tmp_path, "p.rpt", POWER))
+    assert power == {"slow": 5.60e-03, "fast": 9.06e-03}
+    with pytest.raises(ValueError, match="fast"):
+        flow.read_power(write(tmp_path, "q.rpt", POWER.split("Corner: fast")[0]))
+    with pytest.raises(ValueError, match="unreadable"):
+        flow.read_power(write(tmp_path, "s.rpt", POWER.replace("5.60e-03 100.0%", "")))
+
+
+def test_metrics(tmp_path):
+    path = write(tmp_path, "m.json", json.dumps({"finish__design__instance__count__stdcell": 15713,
+                                                  "finish__design__instance__area__stdcell": 2047.2,
+                                                  "finish__design__core__area": 4530.8}))
+    assert flow.read_metrics(path) == (15713, 2047.2, 4530.8)
+    with pytest.raises(ValueError):
+        flow.read_metrics(write(tmp_path, "n.json", "{}"))
