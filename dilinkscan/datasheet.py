@@ -13,6 +13,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dilinkscan import sweeps
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/dilinkscan.toml"
 PENDING = "signoff/pending"
@@ -35,21 +37,9 @@ class DatasheetError(RuntimeError):
 # configuration
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float = None
-    maximum: float = None
-    unit: str = ""
+class Row(sweeps.Row):
     about: str = ""
-    corners: tuple = None
-    at: dict = field(default_factory=dict)
-    stretch: bool = False
     project: bool = False
-
-    @property
-    def bench(self):
-        return self.figure.split(".", 1)[0]
 
     @property
     def source(self):
@@ -61,15 +51,8 @@ class Row:
         return self.about.split(":", 1)[1].strip() if ":" in self.about else self.about
 
     def limit_text(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            text = f"{self.minimum:g} to {self.maximum:g}{unit}"
-        elif self.minimum is not None:
-            text = f"at least {self.minimum:g}{unit}"
-        else:
-            text = f"at most {self.maximum:g}{unit}"
         notes = [note for note, flag in (("project", self.project), ("stretch", self.stretch)) if flag]
-        return text + (f" ({', '.join(notes)})" if notes else "")
+        return super().limit_text() + (f" ({', '.join(notes)})" if notes else "")
 
     def short_limit(self, corners):
         """The limit as the README gives it, with the row's corners where its bench runs at more."""
@@ -129,9 +112,10 @@ def load_configuration(config, root):
                 raise DatasheetError(f"row {entry.get('name')} in {file} has no limit")
             at = {key: [float(value) for value in (values if isinstance(values, list) else [values])]
                   for key, values in entry.get("at", {}).items()}
-            rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                            entry.get("about", ""), tuple(entry["corners"]) if "corners" in entry else None, at,
-                            entry.get("stretch", False), project))
+            rows.append(Row(entry["name"], entry["figure"], minimum=entry.get("min"), maximum=entry.get("max"),
+                            unit=entry.get("unit", ""), corners=tuple(entry["corners"]) if "corners" in entry else None,
+                            at=at, stretch=entry.get("stretch", False), about=entry.get("about", ""),
+                            project=project))
     if not corners:
         raise DatasheetError(f"{path} and its includes name no corner")
     return Configuration(path.name.split(".")[0], corners, benches, rows)

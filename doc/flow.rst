@@ -86,8 +86,9 @@ The margin map lost its reset, which removed 1,024 tie cells that the router had
 Results
 -------
 
-From ``signoff sim signoff/dilinkscan.toml flow`` on the working tree of this change, on 8 idle
-cores. The CI run's figures are in the datasheet.
+From the flow bench in ``.ci/run`` on a clean clone of commit d2aab93. A run of
+``signoff sim signoff/dilinkscan.toml flow`` on the same sources before it gave the same figures to
+the last digit, so the flow is repeatable.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +109,9 @@ cores. The CI run's figures are in the datasheet.
 
 The router left no violation and no endpoint is unconstrained. The routed logic holds 15,564
 cells (ties, taps and buffers included, fill excluded) with 2,000 µm² of cell area in a 6,072 µm²
-core. The run took 439 s of wall time and 32 CPU-min, 27 of them in the detailed router.
+core. In CI, sharing the cores with the lane and model benches, the flow took 659 s of wall time and
+43 CPU-min. Alone on 8 cores it took 439 s and 32 CPU-min, 27 of them in the detailed router, whose
+first pass leaves about 2,900 violations that three more passes clear.
 
 .. image:: dq_logic_layout.png
    :width: 60 %

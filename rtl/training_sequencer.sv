@@ -441,37 +441,37 @@ module training_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            take_run_q <= '0;
-            end_start_q <= '0;
-            end_stop_q <= '0;
+            take_run_q    <= '0;
+            end_start_q   <= '0;
+            end_stop_q    <= '0;
             final_found_q <= '0;
-            final_low_q <= '0;
-            final_high_q <= '0;
-            ends_run_q <= '0;
-            left_final_q <= '0;
+            final_low_q   <= '0;
+            final_high_q  <= '0;
+            ends_run_q    <= '0;
+            left_final_q  <= '0;
             right_final_q <= '0;
-            all_open_q <= '0;
-            middle_q <= '0;
-            next_weak_q <= '0;
+            all_open_q    <= '0;
+            middle_q      <= '0;
+            next_weak_q   <= '0;
             next_enough_q <= '0;
-            zq_bounded_q <= '0;
-            zq_no_code_q <= '0;
+            zq_bounded_q  <= '0;
+            zq_no_code_q  <= '0;
         end else begin
-            take_run_q <= take_run;
-            end_start_q <= end_start;
-            end_stop_q <= end_stop;
+            take_run_q    <= take_run;
+            end_start_q   <= end_start;
+            end_stop_q    <= end_stop;
             final_found_q <= final_found;
-            final_low_q <= final_low;
-            final_high_q <= final_high;
-            ends_run_q <= ends_run;
-            left_final_q <= left_final;
+            final_low_q   <= final_low;
+            final_high_q  <= final_high;
+            ends_run_q    <= ends_run;
+            left_final_q  <= left_final;
             right_final_q <= right_final;
-            all_open_q <= all_open;
-            middle_q <= middle;
-            next_weak_q <= next_weak;
+            all_open_q    <= all_open;
+            middle_q      <= middle;
+            next_weak_q   <= next_weak;
             next_enough_q <= next_enough;
-            zq_bounded_q <= zq_bounded;
-            zq_no_code_q <= zq_no_code;
+            zq_bounded_q  <= zq_bounded;
+            zq_no_code_q  <= zq_no_code;
         end
     end
 
