@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 700
+WIDTH = 560
 
 # asap7 routing layers, drawing datatype, and their colours; M1 is left out, it is almost all
 # inside the cells
