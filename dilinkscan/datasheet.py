@@ -369,21 +369,11 @@ def number(value):
     return f"{value:#.3g}"
 
 
-def margin(row, value):
-    """Distance inside the nearer limit, negative outside it."""
-    margins = []
-    if row.minimum is not None:
-        margins.append(value - row.minimum)
-    if row.maximum is not None:
-        margins.append(row.maximum - value)
-    return min(margins)
-
-
 def worst(row, entries):
     """The (label, value) pair nearest the row's limit or furthest beyond it; the first on a tie."""
     if not entries:
         raise ValueError(f"no value of {row.name}")
-    return min(entries, key=lambda entry: margin(row, entry[1]))
+    return min(entries, key=lambda entry: row.margin(entry[1]))
 
 
 class Tables:
