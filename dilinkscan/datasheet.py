@@ -455,7 +455,8 @@ class Tables:
             for at in expected:
                 texts.append(number(found[at]) if at in found else DASH)
                 if at in found:
-                    entries.append((", ".join([corner] + ([at_label(at)] if at else [])), found[at]))
+                    place = "one run, no corner" if "no_corners" in self.config.benches.get(row.bench, {}) else corner
+                    entries.append((", ".join([place] + ([at_label(at)] if at else [])), found[at]))
             cells.append(" / ".join(texts))
 
         if entries:

@@ -451,7 +451,7 @@ which ``make wire2`` writes.
      - 0
      - —
      - —
-     - 0 (tt)
+     - 0 (one run, no corner)
      - —
      - at most 0 cases
      - met
@@ -461,7 +461,7 @@ which ``make wire2`` writes.
      - 36
      - —
      - —
-     - 36 (tt)
+     - 36 (one run, no corner)
      - —
      - at least 3 cases
      - met
@@ -471,7 +471,7 @@ which ``make wire2`` writes.
      - 0
      - —
      - —
-     - 0 (tt)
+     - 0 (one run, no corner)
      - —
      - at most 0 bits
      - met
@@ -481,7 +481,7 @@ which ``make wire2`` writes.
      - 0.0409
      - —
      - —
-     - 0.0409 (tt)
+     - 0.0409 (one run, no corner)
      - —
      - at least 0 ns
      - met
@@ -491,7 +491,7 @@ which ``make wire2`` writes.
      - 0.0235
      - —
      - —
-     - 0.0235 (tt)
+     - 0.0235 (one run, no corner)
      - —
      - at least 0 ns
      - met
@@ -501,7 +501,7 @@ which ``make wire2`` writes.
      - 0
      - —
      - —
-     - 0 (tt)
+     - 0 (one run, no corner)
      - —
      - at most 0 violations
      - met
@@ -511,7 +511,7 @@ which ``make wire2`` writes.
      - 0
      - —
      - —
-     - 0 (tt)
+     - 0 (one run, no corner)
      - —
      - at most 0 endpoints (project)
      - met

@@ -101,7 +101,9 @@ PASS, by `python3 -m dilinkscan.datasheet RUN --commit d2aab93`. Rerun it rather
 <!-- end results -->
 
 The wck rows run at both wire values in CI. Every other row with the delay line's wire loads
-doubled is in doc/wire2.rst, from `make wire2`, and every row holds at wire 2 at every corner. The
+doubled is in doc/wire2.rst, from `make wire2` on commit 578b5ea, before the flow and the rows that
+came with it, and every row there holds at wire 2 at every corner. The flow's rows have no wire
+parameter, since the delay line is not in the logic. The
 model's eye width moves by 0.2 % or less and the lane's decision margin by up to 3.3 %. The small
 figures move more, because the logic trains again at wire 2: the crosstalk penalty reads 2.1, 4.9
 and 9.4 mV at tt, ss and ff (limit 40) and the clock instant error 0.05 to 0.40 ps (limit 2). The
@@ -119,7 +121,8 @@ read), so its trained code sits below the middle of its eye there.
 The lane's eye reads 185.0, 164.1 and 200.1 mV where that earlier run read 187.5, 159.7 and
 201.0 mV. A scan point now takes two more word clocks, so training ends at another phase of PRBS7
 and the lane sends other bits against the same neighbour sequences (the lane decks' victim sources
-differ between the two runs). The MER model follows the schematic within 0.33 % on both.
+differ between the two runs). The MER model follows the schematic within 0.33 % in this run and
+within 1.17 % in the earlier one.
 
 Every row of the specification is met at the locked corners, with all four planted faults caught,
 and the run ended SIGNOFF PASS. signoff/pending holds only the crossings' misses, which are rows of
