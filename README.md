@@ -149,12 +149,17 @@ model benches run their characterisation decks side by side.
 The whole CI run took 1462 s of wall time on 8 cores. The spec check took 856 s, most of it
 waiting for the flow, which started about 3 minutes in and shared the cores with the lane and model
 benches. The faults took 576 s, set by the layout fault's second pass through the flow (574 s of
-wall time, 2,608 CPU-s); the model fault reruns the model bench at every corner (180 to 252 s each),
+wall time, 2,608 CPU-s). The model fault reruns the model bench at every corner (180 to 252 s each),
 the zq fault the zq bench, and the logic fault the logic bench (45 s). With the wck benches at both
 wire values (78 to 114 s of ngspice each), the benches and faults add up to about 160 CPU-min, and
 the block decks and unit tests come on top of that. The flow is the one bench over its budget: it
 takes 32 to 43 CPU-min, 27 of them or more in the detailed router, which needs four passes to clear
 the 2,900 to 3,200 violations of its first.
+
+A later CI run on a clean clone of ae5a808, whose changes after d2aab93 are documents, the datasheet
+generator, the layout picture's width and the alignment of one register block in the sequencer,
+ended SIGNOFF PASS with every value in values.csv the same, in 1196 s (the flow 538 s, the layout
+fault's flow 434 s).
 
 ## Set-up
 
