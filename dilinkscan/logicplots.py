@@ -8,14 +8,13 @@ import time
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ClockCycles
 from cocotb.utils import get_sim_time
 
 from dilinkscan import logictrain
 from dilinkscan.characterise import Characterisation
 from dilinkscan.logicbench import cpu_seconds
-from dilinkscan.logictrain import (CTRL, CYCLE, DELAY_RESULT, FIRST_EDGE, LOCK_RESULT, READY_STATE, ROOT,
-                                   SCAN_START, STATUS, TRAIN_TIME, ZQ_BYPASS, Harness, LogicError, driver_units)
+from dilinkscan.logictrain import (CYCLE, DELAY_RESULT, FIRST_EDGE, LOCK_RESULT, ROOT, TRAIN_TIME, Harness,
+                                   LogicError, driver_units)
 from dilinkscan.training import ZQ_REPLICAS
 
 # STATUS.state values
@@ -30,8 +29,6 @@ REPLICA_NAMES = {"pull_up": "pull-up", "termination": "termination", "pull_down"
 DONE_PHASE = 6
 # the sequencer signals that the plots read besides the ports
 INTERNALS = ("step", "phase", "errors")
-SCAN_POLL = 256
-SCAN_POLLS = 400
 LARGEST_PNG = 150_000
 
 
@@ -132,17 +129,6 @@ async def watch_points(dut, trace):
                       strong=int(dut.zq_cmp.value), **ports(dut))
 
 
-async def scan_map(harness, slicer, zq_bypass):
-    """The margin map of one slicer, started and read through the registers."""
-    await harness.write(CTRL, SCAN_START | slicer << 8 | (ZQ_BYPASS if zq_bypass else 0))
-    for _ in range(SCAN_POLLS):
-        await ClockCycles(harness.dut.clk_word, SCAN_POLL)
-        status = await harness.read(STATUS)
-        if status >> 13 & 1 and status & 0xF == READY_STATE:
-            return await harness.read_map()
-    raise LogicError(f"the margin scan of slicer {slicer} did not end within {SCAN_POLLS * SCAN_POLL} word clocks")
-
-
 @cocotb.test()
 async def datasheet_run(dut):
     """Train on the fixture in LOGICPLOTS_FIXTURE while tracing, then scan every slicer's map."""
@@ -180,7 +166,7 @@ async def datasheet_run(dut):
     run = await harness.read(DELAY_RESULT)
     units = (await harness.zq_result())["units"] if not zq_bypass else None
 
-    maps = [await scan_map(harness, slicer, zq_bypass) for slicer in range(4)]
+    maps = [await harness.scan_map(slicer, zq_bypass) for slicer in range(4)]
     record = {"corner": characterisation.corner, "zq_bypass": zq_bypass, "thr_codes": list(trained.thr_codes),
               "dly_code": trained.dly_code, "zpu": driver_units(trained.zpu), "zpd": driver_units(trained.zpd),
               "ztt": trained.ztt, "slew": trained.slew, "zq_units": units, "train_time": train_time,

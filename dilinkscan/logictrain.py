@@ -10,7 +10,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 from dilinkscan.characterise import Characterisation
@@ -51,6 +51,9 @@ MAP = 0x80
 ZQ_SETTLE, SLEW_LIMITS, ZQ_APPLIED, ZQ_UNITS, ZQ_BOUNDS_0, ZQ_BOUNDS_1 = range(0x100, 0x118, 4)
 START, MANUAL, ZQ_BYPASS, SCAN_START = 1, 2, 4, 16
 READY_STATE, FAILED_STATE = 8, 9
+# the margin scan's status is polled every SCAN_POLL word clocks, at most SCAN_POLLS times
+SCAN_POLL = 256
+SCAN_POLLS = 400
 STEPS = ("enable", "zq", "lock", "threshold", "delay", "retrain", "final")
 # The enable step reloads the transmit generator, which breaks the line's pattern once, within
 # this many words of the start of training
@@ -393,6 +396,16 @@ class Harness:
             for j in range(8):
                 cells[n // 2][8 * (n % 2) + j] = word >> (4 * j) & 0xF
         return cells
+
+    async def scan_map(self, slicer, zq_bypass=True, polls=SCAN_POLLS, poll=SCAN_POLL):
+        """Margin map of one slicer, its scan started and read through the registers."""
+        await self.write(CTRL, SCAN_START | slicer << 8 | (ZQ_BYPASS if zq_bypass else 0))
+        for _ in range(polls):
+            await ClockCycles(self.dut.clk_word, poll)
+            status = await self.read(STATUS)
+            if status >> 13 & 1 and (status & 0xF) == READY_STATE:
+                return await self.read_map()
+        raise LogicError(f"the margin scan of slicer {slicer} did not end within {polls * poll} word clocks")
 
     async def capture_tx(self, bytes_wanted):
         """tx_data bytes in the order they leave, from the next block on."""

@@ -10,8 +10,8 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from dilinkscan import dbi, logictrain, training
 from dilinkscan.characterise import Characterisation
-from dilinkscan.logictrain import (CTRL, DELAY_RESULT, ERROR_COUNT, LOCK_RESULT, PRBS_CTRL, SCAN_START, STATUS,
-                                   ZQ_APPLIED, ZQ_BYPASS, Harness, driver_units)
+from dilinkscan.logictrain import (DELAY_RESULT, ERROR_COUNT, LOCK_RESULT, PRBS_CTRL, ZQ_APPLIED, Harness,
+                                   driver_units)
 from dilinkscan.plant import STREAM, Plant
 from dilinkscan.prbs import prbs
 
@@ -395,16 +395,7 @@ async def error_map(dut):
     harness, trained, expected = await train_and_check(dut, corner, mission=False)
     plant = Plant(corner)
     for slicer in (0, 3):
-        await harness.write(CTRL, ZQ_BYPASS | SCAN_START | slicer << 8)
-        for _ in range(400):
-            for _ in range(256):
-                await RisingEdge(dut.clk_word)
-            status = await harness.read(STATUS)
-            if status >> 13 & 1 and status & 0xF == logictrain.READY_STATE:
-                break
-        else:
-            raise AssertionError("margin scan not done")
-        cells = np.array(await harness.read_map())
+        cells = np.array(await harness.scan_map(slicer))
         low, high = map_bounds(plant, trained, expected, slicer, 16)
         outside = np.argwhere((cells < low) | (cells > high))
         assert outside.size == 0, f"slicer {slicer}: cells {outside.tolist()[:5]} off the model, " \
