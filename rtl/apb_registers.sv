@@ -37,6 +37,9 @@ module apb_registers (
     output logic        check_enable,
     output logic        check_clear,
     output logic        order_changed,
+    output logic        pam3,
+    output logic [4:0]  ffe_weight,
+    output logic [5:0]  mid_share,
 
     input  logic        enable_all,
     input  logic [23:0] status,
@@ -56,6 +59,9 @@ module apb_registers (
     input  logic [5:0]  zpd_units,
     input  logic [4:0]  slew_units,
     input  logic [53:0] zq_boundaries,
+    input  logic [15:0] invalid_pairs,
+    input  logic [3:0]  pam3_status,
+    input  logic [31:0] zq_legs,
     output logic [4:0]  map_word,
     input  logic [31:0] map_data
 );
@@ -96,6 +102,9 @@ module apb_registers (
             check_enable <= 1'b0;
             check_clear  <= 1'b0;
             order_changed <= 1'b0;
+            pam3         <= 1'b0;
+            ffe_weight   <= '0;
+            mid_share    <= 6'd16;
         end else begin
             start        <= 1'b0;
             scan_start   <= 1'b0;
@@ -132,6 +141,11 @@ module apb_registers (
                     end
                     8'h40: zq_settle    <= pwdata[11:0];
                     8'h41: slew_limits  <= {pwdata[20:16], pwdata[12:8], pwdata[4:0]};
+                    8'h48: begin
+                        pam3       <= pwdata[0];
+                        ffe_weight <= pwdata[12:8];
+                        mid_share  <= (pwdata[21:16] > 6'd32) ? 6'd32 : pwdata[21:16];
+                    end
                     default: ;
                 endcase
             end
@@ -210,6 +224,10 @@ module apb_registers (
                 8'h43: read_value = zq_units_word;
                 8'h44: read_value = zq_bounds_word[0];
                 8'h45: read_value = zq_bounds_word[1];
+                8'h48: read_value = {10'd0, mid_share, 3'd0, ffe_weight, 7'd0, pam3};
+                8'h49: read_value = {16'd0, invalid_pairs};
+                8'h4A: read_value = {28'd0, pam3_status};
+                8'h4B: read_value = zq_legs;
                 default: read_value = '0;
             endcase
         end

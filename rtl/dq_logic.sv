@@ -1,5 +1,6 @@
-// Digital half of one DQ bit. Words of 16 bits at clk_word go out as bytes at clk_ser, and
-// received bytes cross from the WCK-side rx_clk through a small FIFO and come back as words.
+// Digital half of one DQ bit. Words of 16 bits (NRZ) or 24 bits in 16 symbols (PAM3) at clk_word
+// go out as four streams of bytes at clk_ser, and received bytes of upper and lower decisions cross
+// from the WCK-side rx_clk through a small FIFO and come back as words.
 // The training sequencer owns the four thresholds, the delay code and dfe_mode unless the
 // register block switches them to manual values. It also runs the ZQ cell's replicas, and the
 // driver, termination and slew codes that it finds replace the register-held ones unless ZQ is
@@ -10,10 +11,11 @@ module dq_logic (
     input  logic        rx_clk,
     input  logic        rst_n,
 
-    input  logic [15:0] tx_word,
-    output logic [15:0] rx_word,
-    output logic [7:0]  tx_data,
+    input  logic [23:0] tx_word,
+    output logic [23:0] rx_word,
+    output logic [31:0] tx_data,
     input  logic [7:0]  rx_data,
+    input  logic [7:0]  rx_lower,
 
     output logic [5:0]  thr_code0,
     output logic [5:0]  thr_code1,
@@ -21,8 +23,8 @@ module dq_logic (
     output logic [5:0]  thr_code3,
     output logic [6:0]  dly_code,
     output logic [1:0]  dfe_mode,
-    output logic [7:0]  zpd,
-    output logic [7:0]  zpu,
+    output logic [15:0] zpd,
+    output logic [15:0] zpu,
     output logic [7:0]  ztt,
     output logic [1:0]  slew,
     output logic [7:0]  zq_rpu,
@@ -110,6 +112,12 @@ module dq_logic (
     logic [5:0]  zpd_units;
     logic [4:0]  slew_units;
     logic [53:0] zq_boundaries;
+    logic        pam3;
+    logic [4:0]  ffe_weight;
+    logic [5:0]  mid_share;
+    logic [15:0] invalid_pairs;
+    logic [3:0]  pam3_status;
+    logic [31:0] zq_legs;
 
     apb_registers registers (
         .clk(clk_word), .rst_n(rst_word_n),
@@ -127,16 +135,37 @@ module dq_logic (
         .lock_errors(lock_errors), .run_low(run_low), .run_high(run_high), .points(points),
         .zq_applied(zq_applied), .zpu_units(zpu_units), .ztt_units(ztt_units),
         .zpd_units(zpd_units), .slew_units(slew_units), .zq_boundaries(zq_boundaries),
-        .map_word(map_word), .map_data(map_data)
+        .map_word(map_word), .map_data(map_data),
+        .pam3(pam3), .ffe_weight(ffe_weight), .mid_share(mid_share), .invalid_pairs(invalid_pairs),
+        .pam3_status(pam3_status), .zq_legs(zq_legs)
     );
 
     // Transmit path
     logic        training;
     logic [1:0]  tx_order;
     logic [15:0] prbs_word;
-    logic [15:0] word_out;
+    logic [23:0] prbs_wide;
+    logic [30:0] tx_next_history;
+    logic        seq_two_level;
+    logic        two_level;
+    logic        switching;
+    logic        coded_next;
+    logic [23:0] word_out;
+    logic        word_coded;
 
     assign tx_order = training ? 2'd0 : prbs_order;
+
+    // PAM3 training locks on the two-level stream and moves to 3b2s at the first word that starts
+    // from the PRBS7 seed after the sequencer lets go of two_level. The wide generator starts
+    // from the same seed there, so the receiver can find that word in its own expected sequence.
+    assign switching  = two_level && !seq_two_level && tx_next_history == 31'd1;
+    assign coded_next = pam3 && !two_level;
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n)                 two_level <= 1'b0;
+        else if (pam3 && seq_two_level)  two_level <= 1'b1;
+        else if (switching || !pam3)     two_level <= 1'b0;
+    end
 
     // Reseed on a change of order and when training starts, because a PRBS31 history can
     // end in seven zeros, which would stop PRBS7
@@ -144,46 +173,137 @@ module dq_logic (
     prbs_generator tx_generator (
         .clk(clk_word), .rst_n(rst_word_n), .order(tx_order), .load(order_changed || enable_all),
         .load_history(31'd1),
-        .word(prbs_word), .lookahead(), .next_history()
+        .word(prbs_word), .lookahead(), .next_history(tx_next_history)
+    );
+
+    prbs_generator #(.WIDTH(24)) tx_wide_generator (
+        .clk(clk_word), .rst_n(rst_word_n), .order(tx_order),
+        .load(order_changed || enable_all || switching), .load_history(31'd1),
+        .word(prbs_wide), .lookahead(), .next_history()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n) word_out <= '0;
-        else             word_out <= (tx_user && !training) ? tx_word : prbs_word;
+        if (!rst_word_n) begin
+            word_out   <= '0;
+            word_coded <= 1'b0;
+        end else begin
+            if (tx_user && !training) word_out <= coded_next ? tx_word : {8'd0, tx_word[15:0]};
+            else                      word_out <= coded_next ? prbs_wide : {8'd0, prbs_word};
+            word_coded <= coded_next;
+        end
     end
 
-    ser16to8 serialiser (
+    // Streams a, b, a_post and b_post, the post pair running on across words
+    logic [63:0] streams;
+    logic        last_a;
+    logic        last_b;
+
+    pam3_encoder symbol_encoder (
+        .word(word_out), .coded(word_coded), .previous_a(last_a), .previous_b(last_b),
+        .streams(streams)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            last_a <= 1'b0;
+            last_b <= 1'b0;
+        end else begin
+            last_a <= streams[15];
+            last_b <= streams[31];
+        end
+    end
+
+    ser16to8 #(.LANES(4)) serialiser (
         .clk_word(clk_word), .rst_word_n(rst_word_n), .clk_ser(clk_ser), .rst_ser_n(rst_ser_n),
-        .word(word_out), .tx_data(tx_data)
+        .word(streams), .tx_data(tx_data)
     );
 
     // Receive path
-    logic [7:0] rx_byte;
-    logic       rx_running_ser;
-    logic       rx_running;
+    logic [15:0] rx_bytes;
+    logic [15:0] upper_word;
+    logic [15:0] lower_word;
+    logic        rx_running_ser;
+    logic        rx_running;
 
-    rx_fifo fifo (
-        .rx_clk(rx_clk), .rst_rx_n(rst_rx_n), .rx_data(rx_data), .clk_ser(clk_ser),
-        .rst_ser_n(rst_ser_n), .byte_out(rx_byte), .running(rx_running_ser)
+    rx_fifo #(.WIDTH(16)) fifo (
+        .rx_clk(rx_clk), .rst_rx_n(rst_rx_n), .rx_data({rx_lower, rx_data}), .clk_ser(clk_ser),
+        .rst_ser_n(rst_ser_n), .byte_out(rx_bytes), .running(rx_running_ser)
     );
 
-    deser8to16 deserialiser (
+    deser8to16 upper_deserialiser (
         .clk_ser(clk_ser), .rst_ser_n(rst_ser_n), .clk_word(clk_word), .rst_word_n(rst_word_n),
-        .byte_in(rx_byte), .word(rx_word)
+        .byte_in(rx_bytes[7:0]), .word(upper_word)
+    );
+
+    deser8to16 lower_deserialiser (
+        .clk_ser(clk_ser), .rst_ser_n(rst_ser_n), .clk_word(clk_word), .rst_word_n(rst_word_n),
+        .byte_in(rx_bytes[15:8]), .word(lower_word)
     );
 
     bit_sync running_sync (
         .clk(clk_word), .rst_n(rst_word_n), .in(rx_running_ser), .out(rx_running)
     );
 
-    // The sequencer runs its own PRBS7 check, so the per-bit flags stay unused
+    // PAM3 decoding, one clock behind the symbols. NRZ words pass straight from the 8:16 stage
+    // as before, so only the PAM3 words are one clock later.
+    logic        pair_phase;
+    logic        last_upper;
+    logic        last_lower;
+    logic [23:0] decoded_bits;
+    logic [7:0]  invalid;
+    logic [23:0] decoded_word;
+    logic [7:0]  invalid_flags;
+
+    pam3_decoder symbol_decoder (
+        .upper(upper_word), .lower(lower_word), .previous_upper(last_upper),
+        .previous_lower(last_lower), .pair_phase(pair_phase), .bits(decoded_bits), .invalid(invalid)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            last_upper    <= 1'b0;
+            last_lower    <= 1'b0;
+            decoded_word  <= '0;
+            invalid_flags <= '0;
+        end else begin
+            last_upper    <= upper_word[15];
+            last_lower    <= lower_word[15];
+            decoded_word  <= decoded_bits;
+            invalid_flags <= invalid;
+        end
+    end
+
+    assign rx_word = pam3 ? decoded_word : {8'd0, upper_word};
+
+    // Mission checks. The sequencer runs its own PRBS7 check, so the per-bit flags stay unused.
+    logic [15:0] nrz_error_count;
+    logic [15:0] pam3_error_count;
+    logic        invalid_counting;
+
     /* verilator lint_off PINCONNECTEMPTY */
     prbs_checker mission_checker (
-        .clk(clk_word), .rst_n(rst_word_n), .order(prbs_order), .received(rx_word),
-        .enable(check_enable), .clear(check_clear), .errors(), .count(error_count)
+        .clk(clk_word), .rst_n(rst_word_n), .order(prbs_order), .received(upper_word),
+        .enable(check_enable), .clear(check_clear), .errors(), .count(nrz_error_count)
+    );
+
+    prbs_checker #(.WIDTH(24)) pam3_checker (
+        .clk(clk_word), .rst_n(rst_word_n), .order(prbs_order), .received(decoded_word),
+        .enable(check_enable), .clear(check_clear), .errors(), .count(pam3_error_count)
     );
     /* verilator lint_on PINCONNECTEMPTY */
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) invalid_counting <= 1'b0;
+        else             invalid_counting <= check_enable && pam3;
+    end
+
+    error_accumulator #(.WIDTH(8)) invalid_count (
+        .clk(clk_word), .rst_n(rst_word_n), .clear(check_clear), .enable(invalid_counting),
+        .bits(invalid_flags), .total(invalid_pairs)
+    );
+
+    assign error_count = pam3 ? pam3_error_count : nrz_error_count;
 
     // Training
     logic [23:0] seq_thr;
@@ -215,7 +335,8 @@ module dq_logic (
         .zq_bypass(zq_bypass), .zq_settle(zq_settle), .zq_strong(zq_seen),
         .settle(settle), .dwell(dwell), .lock_dwell(lock_dwell),
         .final_length(final_length), .timeouts(timeouts), .rx_running(rx_running),
-        .received(rx_word),
+        .received(upper_word), .received_lower(lower_word), .pam3(pam3), .coded(!two_level),
+        .two_level(seq_two_level), .pair_phase(pair_phase),
         .thr_codes(seq_thr), .dly_code(seq_dly), .dfe_mode(seq_mode), .state(seq_state),
         .cause(seq_cause), .failed_slicer(failed_slicer), .shift(shift),
         .zq_bypassed(zq_bypassed), .scan_done(scan_done), .training(training),
@@ -300,14 +421,29 @@ module dq_logic (
     assign thr_code3 = thr_applied[23:18];
     assign dly_code  = dly_applied[6:0];
     assign dfe_mode  = dly_applied[8:7];
-    assign zpd       = zq_applied[7:0];
-    assign zpu       = zq_applied[15:8];
     assign ztt       = zq_applied[23:16];
     assign slew      = zq_applied[25:24];
     assign tx_en     = enables[0];
     assign rx_en     = enables[1];
     assign term_en   = enables[2];
     assign wck_en    = enables[3];
+
+    // Driver legs split into their groups, a few clocks behind ZQ_APPLIED
+    logic zpd_clipped;
+    logic zpu_clipped;
+
+    leg_split pull_down_split (
+        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[7:0]), .weight(pam3 ? ffe_weight : 5'd0),
+        .share(pam3 ? mid_share : 6'd16), .leg(zpd), .clipped(zpd_clipped)
+    );
+
+    leg_split pull_up_split (
+        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[15:8]), .weight(pam3 ? ffe_weight : 5'd0),
+        .share(pam3 ? mid_share : 6'd16), .leg(zpu), .clipped(zpu_clipped)
+    );
+
+    assign zq_legs     = {zpu, zpd};
+    assign pam3_status = {zpu_clipped, zpd_clipped, pair_phase, word_coded};
 
     assign status = {zq_found, shift, failed_slicer, zq_seen, rx_running, scan_done, zq_bypassed,
                      seq_cause, 2'b00, failed, ready, seq_state};

@@ -1,13 +1,15 @@
-// Saturating 16-bit count of the set bits of one word a clock. The population count is
-// registered, and the sum is split into two bytes with a registered carry, so that no path
-// holds a 16-bit adder. total settles three clocks after the last enabled word.
-module error_accumulator (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        clear,
-    input  logic        enable,
-    input  logic [15:0] bits,
-    output logic [15:0] total
+// Saturating 16-bit count of the set bits of one word a clock, for words of up to 31 bits. The
+// population count is registered, and the sum is split into two bytes with a registered carry,
+// so that no path holds a 16-bit adder. total settles three clocks after the last enabled word.
+module error_accumulator #(
+    parameter int WIDTH = 16
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             clear,
+    input  logic             enable,
+    input  logic [WIDTH-1:0] bits,
+    output logic [15:0]      total
 );
 
     logic [4:0] population;
@@ -19,7 +21,7 @@ module error_accumulator (
 
     always_comb begin
         population = '0;
-        for (int i = 0; i < 16; i++) population = population + 5'(bits[i]);
+        for (int i = 0; i < WIDTH; i++) population = population + 5'(bits[i]);
     end
 
     logic [4:0] population_q;

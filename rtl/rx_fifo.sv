@@ -3,17 +3,19 @@
 // behind. The pointers are never moved again. A slot is read one to three clk_ser cycles
 // after it is written, so rx_clk can move 315 ps later (the delay range at ss) and still
 // leave 185 ps of margin.
-module rx_fifo (
-    input  logic       rx_clk,
-    input  logic       rst_rx_n,
-    input  logic [7:0] rx_data,
-    input  logic       clk_ser,
-    input  logic       rst_ser_n,
-    output logic [7:0] byte_out,
-    output logic       running
+module rx_fifo #(
+    parameter int WIDTH = 8
+) (
+    input  logic             rx_clk,
+    input  logic             rst_rx_n,
+    input  logic [WIDTH-1:0] rx_data,
+    input  logic             clk_ser,
+    input  logic             rst_ser_n,
+    output logic [WIDTH-1:0] byte_out,
+    output logic             running
 );
 
-    logic [7:0] slots [4];
+    logic [WIDTH-1:0] slots [4];
     logic [1:0] write_pointer;
     logic       writing;
 

@@ -1,20 +1,22 @@
-// Sends word[7:0] then word[15:8] on tx_data, one byte a clk_ser cycle. The clk_ser side
+// Sends each lane's word[7:0] then word[15:8], one byte a lane a clk_ser cycle. The clk_ser side
 // tells the mid-word edge from the word-aligned one by comparing a word-rate toggle with its
 // own copy from the previous clk_ser edge. A simulator that updates the clk_word flops before
 // the clk_ser flops sample them at a shared edge sees the toggle and the word early together,
 // so the byte order holds and the bytes only leave half a word sooner.
-module ser16to8 (
-    input  logic        clk_word,
-    input  logic        rst_word_n,
-    input  logic        clk_ser,
-    input  logic        rst_ser_n,
-    input  logic [15:0] word,
-    output logic [7:0]  tx_data
+module ser16to8 #(
+    parameter int LANES = 1
+) (
+    input  logic                 clk_word,
+    input  logic                 rst_word_n,
+    input  logic                 clk_ser,
+    input  logic                 rst_ser_n,
+    input  logic [16*LANES-1:0]  word,
+    output logic [8*LANES-1:0]   tx_data
 );
 
-    logic [15:0] held;
-    logic        toggle;
-    logic        toggle_seen;
+    logic [16*LANES-1:0] held;
+    logic                toggle;
+    logic                toggle_seen;
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
@@ -32,7 +34,9 @@ module ser16to8 (
             tx_data     <= '0;
         end else begin
             toggle_seen <= toggle;
-            tx_data     <= (toggle != toggle_seen) ? held[7:0] : held[15:8];
+            for (int i = 0; i < LANES; i++)
+                tx_data[8 * i +: 8] <= (toggle != toggle_seen) ? held[16 * i +: 8]
+                                                               : held[16 * i + 8 +: 8];
         end
     end
 

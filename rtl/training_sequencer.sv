@@ -21,10 +21,15 @@ module training_sequencer (
     input  logic [62:0] timeouts,
     input  logic        rx_running,
     input  logic [15:0] received,
+    input  logic [15:0] received_lower,
+    input  logic        pam3,
+    input  logic        coded,
 
     output logic [23:0] thr_codes,
     output logic [6:0]  dly_code,
     output logic [1:0]  dfe_mode,
+    output logic        two_level,
+    output logic        pair_phase,
     output logic [3:0]  state,
     output logic [3:0]  cause,
     output logic [1:0]  failed_slicer,
@@ -995,6 +1000,13 @@ module training_sequencer (
     end
 
     assign train_time = {time_high, time_low};
+    assign two_level  = 1'b0;
+    assign pair_phase = 1'b0;
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic pam3_unused;
+    assign pam3_unused = pam3 ^ coded ^ ^received_lower;
+    /* verilator lint_on UNUSEDSIGNAL */
     assign state      = step;
 
     always_comb begin
