@@ -12,8 +12,15 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
 	mkdir -p build && touch $@
 
+# signoff prints a bench's output only when the bench ends, so a follower prints each deck's start, end
+# and CPU time from the benches' own logs as they run
+define followed
+$(1) & run=$$!; $(PYTHON) -m dilinkscan.progress $(2) --pid $$run & follower=$$!; \
+wait $$run; status=$$?; wait $$follower; exit $$status
+endef
+
 lane: deps
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(call followed,signoff sim $(CONFIG) lane --corner $(CORNER),build/signoff/dilinkscan.sim.lane)
 
 # the datasheet's tables and the README's results table from one CI run's signoff folder, with its plots;
 # RUN is build/signoff/dilinkscan of the clone that .ci/run ran in, COMMIT the commit that it was cloned at
@@ -35,7 +42,7 @@ wck: deps
 	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
 
 bench: deps
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(call followed,signoff sim $(CONFIG) $(BENCH) --corner $(CORNER),build/signoff/dilinkscan.sim.$(BENCH))
 
 channel: deps
 	$(PYTHON) -m dilinkscan.channel --out circuits/channel.sp --plot doc/channel_loss.png
@@ -82,7 +89,8 @@ signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  name=$$(basename $$config .toml); \
+	  ( $(call followed,signoff run $$config,build/signoff/$$name) ) || exit 1; \
 	  echo "pending list:"; cat signoff/pending; \
 	done
 
