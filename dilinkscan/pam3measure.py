@@ -22,10 +22,13 @@ def _symbols(symbols, name):
 
 
 def _matched(values, symbols, phases):
+    """values as (n,), one trace for every slicer, or (4, n), each slicer's own samples in thr_code order."""
     values = np.asarray(values, dtype=float)
     symbols = _symbols(symbols, "symbols")
     phases = np.asarray(phases)
-    if values.ndim != 1 or not values.shape == symbols.shape == phases.shape:
+    if values.ndim == 1:
+        values = np.broadcast_to(values, (4,) + values.shape)
+    if values.ndim != 2 or values.shape[0] != 4 or not values.shape[1:] == symbols.shape == phases.shape:
         raise ValueError(f"lengths differ: {values.shape}, {symbols.shape}, {phases.shape}")
     if not np.all(np.isfinite(values)):
         raise ValueError("values hold a non-finite number")
@@ -35,13 +38,17 @@ def _matched(values, symbols, phases):
 
 
 def eye_heights(values, symbols, phases):
-    """Each eye's height at each phase: lowest sample of the symbol above less the highest of the one below."""
+    """Each eye's height at each phase: lowest sample of the symbol above less the highest of the one below.
+
+    Each eye and phase is read from the samples of its own slicer.
+    """
     values, symbols, phases = _matched(values, symbols, phases)
     heights = {}
     for name, below, above in EYES:
         for phase in (0, 1):
-            high = values[(symbols == above) & (phases == phase)]
-            low = values[(symbols == below) & (phases == phase)]
+            own = values[EYE_SLICER[name, phase]]
+            high = own[(symbols == above) & (phases == phase)]
+            low = own[(symbols == below) & (phases == phase)]
             if high.size == 0 or low.size == 0:
                 raise ValueError(f"no samples of symbol {below} or {above} at phase {phase} for the {name} eye")
             heights[name, phase] = float(high.min() - low.max())
@@ -65,7 +72,7 @@ def decision_margin(values, references, offsets, symbols, phases):
     values, symbols, phases = _matched(values, symbols, phases)
     references = np.asarray(references, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
-    if references.shape != (4, values.size) or offsets.shape != (4,):
+    if references.shape != values.shape or offsets.shape != (4,):
         raise ValueError(f"references {references.shape} and offsets {offsets.shape} do not fit four slicers")
     margins = []
     for name, below, above in EYES:
@@ -75,7 +82,7 @@ def decision_margin(values, references, offsets, symbols, phases):
             if not np.any(chosen):
                 raise ValueError(f"no samples for the {name} eye at phase {phase}")
             sign = np.where(symbols[chosen] == above, 1.0, -1.0)
-            margins.append(np.min(sign * (values[chosen] - references[slicer, chosen] - offsets[slicer])))
+            margins.append(np.min(sign * (values[slicer, chosen] - references[slicer, chosen] - offsets[slicer])))
     return float(min(margins))
 
 

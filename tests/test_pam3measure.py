@@ -94,3 +94,19 @@ def test_rlm():
     assert pam3measure.rlm(0.70, 0.48, 0.28) == pytest.approx(2 * 0.20 / 0.42)
     with pytest.raises(ValueError):
         pam3measure.rlm(0.28, 0.49, 0.70)
+
+
+def test_each_eye_reads_its_own_slicers():
+    symbols = np.array([2, 1, 0, 2, 1, 0])
+    phases = np.array([0, 0, 0, 1, 1, 1])
+    level = np.choose(symbols, [0.28, 0.49, 0.70]).astype(float)
+    values = np.tile(level, (4, 1))
+    # the odd - slicer samples late, where its MID has fallen by 50 mV
+    values[3, 4] = 0.44
+    heights = pam3measure.eye_heights(values, symbols, phases)
+    assert heights["lower", 1] == pytest.approx(0.44 - 0.28)
+    assert heights["upper", 1] == pytest.approx(0.70 - 0.49)
+    references = np.tile([[0.60], [0.38], [0.60], [0.38]], (1, 6))
+    assert pam3measure.decision_margin(values, references, np.zeros(4), symbols, phases) == pytest.approx(0.06)
+    with pytest.raises(ValueError):
+        pam3measure.eye_heights(values[:3], symbols, phases)
