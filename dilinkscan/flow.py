@@ -22,12 +22,34 @@ def paths(work):
     work = Path(work)
     tail = Path("asap7") / DESIGN / "base"
     return {
+        "constraints": work / "reports" / tail / "2_constraints.rpt",
         "corners": work / "reports" / tail / "6_corners.rpt",
         "finish": work / "reports" / tail / "6_finish.rpt",
         "route": work / "logs" / tail / "5_2_route.log",
         "metrics": work / "logs" / tail / "6_report.json",
         "gds": work / "results" / tail / "6_final.gds",
     }
+
+
+def unconstrained_line(line, path):
+    """The count on an 'unconstrained endpoints N' line, or None for any other line."""
+    if match := re.fullmatch(r"unconstrained endpoints (\d+)", line.strip()):
+        return int(match[1])
+    if line.startswith("unconstrained "):
+        raise ValueError(f"{path}: unreadable line {line!r}")
+    return None
+
+
+def read_unconstrained(path):
+    """Endpoints no clock reaches, from the floorplan's constraints report."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no constraints report {path}")
+    counts = [count for line in path.read_text().splitlines()
+              if (count := unconstrained_line(line, path)) is not None]
+    if len(counts) != 1:
+        raise ValueError(f"{path}: {len(counts)} counts of unconstrained endpoints, expected one")
+    return counts[0]
 
 
 def read_corners(path):
@@ -40,9 +62,9 @@ def read_corners(path):
     for line in path.read_text().splitlines():
         if match := re.fullmatch(r"slack (\w+) (setup|hold) (-?\d+(?:\.\d+)?) ps", line.strip()):
             slack[(match[1], match[2])] = float(match[3])
-        elif match := re.fullmatch(r"unconstrained endpoints (\d+)", line.strip()):
-            unconstrained = int(match[1])
-        elif line.startswith("slack ") or line.startswith("unconstrained "):
+        elif (count := unconstrained_line(line, path)) is not None:
+            unconstrained = count
+        elif line.startswith("slack "):
             raise ValueError(f"{path}: unreadable line {line!r}")
     for corner in ("slow", "fast"):
         for check in ("setup", "hold"):
@@ -108,16 +130,16 @@ def read_metrics(path):
         raise ValueError(f"{path}: no {missing}") from None
 
 
-def run_stage(stage, work, log, threads=THREADS):
+def run_stage(stage, work, log, threads=THREADS, label="flow"):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={threads}", stage]
-    progress(f"flow stage {stage} started")
+    progress(f"{label} stage {stage} started")
     started = time.time()
     with open(log, "a") as handle:
         process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
-    progress(f"flow stage {stage} finished in {time.time() - started:.0f} s, CPU time {cpu:.0f} s")
+    progress(f"{label} stage {stage} finished in {time.time() - started:.0f} s, CPU time {cpu:.0f} s")
     if os.waitstatus_to_exitcode(status) != 0:
         tail = log.read_text(errors="replace").splitlines()[-20:]
         raise RuntimeError(f"flow stage {stage} failed; the end of {log}:\n" + "\n".join(tail))

@@ -23,4 +23,5 @@ export PLACE_DENSITY     = 0.50
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 10
 
+export POST_FLOORPLAN_TCL    = $(FLOW_DIR)/constraints.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

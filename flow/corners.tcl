@@ -1,13 +1,7 @@
 # worst setup and hold slack at each corner, and endpoints no clock reaches
 set report $::env(REPORTS_DIR)/6_corners.rpt
-set checks $::env(REPORTS_DIR)/6_check_setup.rpt
-check_setup -verbose -unconstrained_endpoints > $checks
-
-set handle [open $checks r]
-set text [read $handle]
-close $handle
-set count 0
-regexp {There (?:is|are) (\d+) unconstrained endpoints?} $text -> count
+source [file join [file dirname [info script]] unconstrained.tcl]
+set count [count_unconstrained $::env(REPORTS_DIR)/6_check_setup.rpt]
 
 set out [open $report w]
 foreach scene $::env(CORNERS) {

@@ -1,4 +1,5 @@
 import json
+import subprocess
 
 import pytest
 
@@ -77,3 +78,49 @@ def test_metrics(tmp_path):
     assert flow.read_metrics(path) == (15713, 2047.2, 4530.8)
     with pytest.raises(ValueError):
         flow.read_metrics(write(tmp_path, "n.json", "{}"))
+
+
+def test_unconstrained_known_answer(tmp_path):
+    assert flow.read_unconstrained(write(tmp_path, "u.rpt", "unconstrained endpoints 36\n")) == 36
+    assert flow.read_unconstrained(write(tmp_path, "z.rpt", "unconstrained endpoints 0\n")) == 0
+
+
+def test_unconstrained_missing_or_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        flow.read_unconstrained(tmp_path / "none.rpt")
+    with pytest.raises(ValueError, match="0 counts"):
+        flow.read_unconstrained(write(tmp_path, "e.rpt", ""))
+    with pytest.raises(ValueError, match="unreadable"):
+        flow.read_unconstrained(write(tmp_path, "g.rpt", "unconstrained endpoints -3\n"))
+    with pytest.raises(ValueError, match="2 counts"):
+        flow.read_unconstrained(write(tmp_path, "t.rpt", "unconstrained endpoints 0\nunconstrained endpoints 4\n"))
+
+
+# check_setup stands in for OpenSTA's, writing a canned report where the flow redirects it
+COUNT_SCRIPT = """
+proc check_setup { args } {
+  set handle [open [lindex $args end] w]
+  puts -nonewline $handle $::canned
+  close $handle
+}
+source {%s}
+set ::canned [read [open {%s}]]
+puts [count_unconstrained {%s}]
+"""
+
+
+def count_unconstrained(tmp_path, text):
+    canned = write(tmp_path, "canned.txt", text)
+    script = write(tmp_path, "count.tcl", COUNT_SCRIPT % (flow.ROOT / "flow" / "unconstrained.tcl", canned,
+                                                          tmp_path / "checks.rpt"))
+    done = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    return done.returncode, done.stdout.strip()
+
+
+def test_count_unconstrained_script(tmp_path):
+    assert count_unconstrained(tmp_path, "") == (0, "0")
+    assert count_unconstrained(tmp_path, "Warning: There are 36 unconstrained endpoints.\n  rx_fifo/slot_0/D\n") \
+        == (0, "36")
+    assert count_unconstrained(tmp_path, "Warning: There is 1 unconstrained endpoint.\n") == (0, "1")
+    status, _ = count_unconstrained(tmp_path, "Warning: unconstrained endpoints found\n")
+    assert status != 0
