@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import measure, mer, spice, training, waveform, wck, zq
+from dilinkscan import measure, mer, pam3mer, spice, training, waveform, wck, zq
 from dilinkscan.lanedeck import (BENCH_CELLS, EDGE, UI, Codes, Stimulus, Timing, bench_reference, clock_pin_deck,
                                  clock_source, edge_deck, mismatch_parameters)
 from dilinkscan.prbs import prbs
@@ -41,6 +41,8 @@ class Characterisation:
     stronger than its target: one a search code for pull_up (96), termination (256) and slew (32),
     one a search code for each pull-up unit count 0 to 47 for pull_down, and the reference
     voltage of each replica in reference_v.
+
+    pam3, when present, holds the PAM3 edges at the same samples a UI (pam3mer.Pam3Edges).
     """
 
     corner: str
@@ -60,6 +62,7 @@ class Characterisation:
     source: str = ""
     extra: dict = field(default_factory=dict)
     zq: dict | None = None
+    pam3: pam3mer.Pam3Edges | None = None
 
     def __post_init__(self):
         self.validate()
@@ -108,6 +111,12 @@ class Characterisation:
                 raise ValueError(f"{name} {getattr(self, name)} is not positive")
         if self.zq is not None:
             self.zq = self._checked_zq(self.zq)
+        if self.pam3 is not None:
+            if not isinstance(self.pam3, pam3mer.Pam3Edges):
+                raise ValueError("PAM3 section is not a set of PAM3 edges")
+            self.pam3.validate()
+            if self.pam3.spu != self.spu:
+                raise ValueError(f"PAM3 edges taken at {self.pam3.spu} samples a UI, not {self.spu}")
 
     @staticmethod
     def _checked_zq(tables):
@@ -144,7 +153,8 @@ class Characterisation:
                                                    for name in VICTIM_EDGES})
         aggressors = replace(self.aggressors, spu=spu, rise=[np.asarray(e)[::step] for e in self.aggressors.rise],
                              fall=[np.asarray(e)[::step] for e in self.aggressors.fall])
-        return replace(self, spu=spu, victim=victim, aggressors=aggressors)
+        pam3 = None if self.pam3 is None else self.pam3.resampled(spu)
+        return replace(self, spu=spu, victim=victim, aggressors=aggressors, pam3=pam3)
 
     def to_dict(self, generated=None):
         data = {"generated": generated} if generated else {}
@@ -165,6 +175,8 @@ class Characterisation:
             data["zq"] = {replica: np.asarray(self.zq[replica], dtype=float).tolist()
                           for replica in training.ZQ_REPLICAS}
             data["zq"]["reference_v"] = dict(self.zq["reference_v"])
+        if self.pam3 is not None:
+            data["pam3"] = self.pam3.to_dict()
         return data
 
     def to_json(self, path, generated=None):
@@ -191,7 +203,8 @@ class Characterisation:
                        even_instant=np.array(data["even_instant"], dtype=float),
                        odd_instant=np.array(data["odd_instant"], dtype=float),
                        delay_settle=float(data["delay_settle"]), source=str(data.get("source", "")),
-                       extra=dict(data.get("extra", {})), zq=data.get("zq"))
+                       extra=dict(data.get("extra", {})), zq=data.get("zq"),
+                       pam3=None if data.get("pam3") is None else pam3mer.Pam3Edges.from_dict(data["pam3"], spu))
         except (KeyError, TypeError) as error:
             raise ValueError(f"characterisation record incomplete or garbled: {error!r}") from None
 

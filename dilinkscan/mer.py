@@ -167,17 +167,27 @@ def _tail_columns(count, launches, start, spu, free, taus, length):
     return columns
 
 
-def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus, lead):
+def _phase_count(low, high, r, spu):
+    """Samples j of phase r (j % spu == r) with low <= j < high."""
+    return max(0, -(-(high - r) // spu) - -(-(low - r) // spu))
+
+
+def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus, lead, held=None, gauge=()):
     """Starting level and one edge response for each list of launches.
 
     Samples lead to free[e] of response e are unknowns of their own, and the `lead` samples
     before them are zero, as they are before a response crosses the channel. From free[e] on the
-    response is sign * (final + tail) of its tail group, tails[e] = (group, sign), where a group's
-    tail is a sum of exponentials of time constants tail_taus[group] (UI) with unknown amplitudes,
-    or a held final value where there are none. Finals and tails are shared by every phase; a
-    sample at phase r within its UI only sees free samples of that same phase, so each phase is
-    its own small problem. We remove the shared unknowns per phase by projection, solve for them
-    from what is left, and then finish each phase. Responses come out `length` samples long.
+    response is the sum of sign * (final + tail) over its terms tails[e] = ((group, sign), ...),
+    where a group's tail is a sum of exponentials of time constants tail_taus[group] (UI) with
+    unknown amplitudes, and its final a held value unless held[group] is False. Finals and tails
+    are shared by every phase; a sample at phase r within its UI only sees free samples of that
+    same phase, so each phase is its own small problem. We remove the shared unknowns per phase by
+    projection, solve for them from what is left, and then finish each phase. Responses come out
+    `length` samples long. A launch listed twice counts twice.
+
+    gauge lists the sample spans (low, high) of the free samples' known null directions, one span
+    a direction. Each phase must then lose exactly that many ranks, and it is solved at minimum
+    norm, which fixes the gauge without changing what the edges predict.
     """
     count = len(v)
     responses = len(launches)
@@ -186,13 +196,16 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
         raise ValueError(f"waveform of {count} samples ends before the longest free edge "
                          f"after the first launch at sample {start}")
 
-    sizes = [1 + len(t) for t in tail_taus]
+    held = [True] * len(tail_taus) if held is None else list(held)
+    skip = [0 if h else 1 for h in held]
+    sizes = [1 + len(t) - k for t, k in zip(tail_taus, skip)]
     offsets = np.concatenate([[1], 1 + np.cumsum(sizes)])
     shared_full = np.zeros((count, offsets[-1]))
     shared_full[:, 0] = 1.0
-    for n, f, (group, sign) in zip(launches, free, tails):
-        columns = _tail_columns(count, n, start, spu, f, tail_taus[group], length)
-        shared_full[:, offsets[group]:offsets[group + 1]] += sign * columns
+    for n, f, terms in zip(launches, free, tails):
+        for group, sign in terms:
+            columns = _tail_columns(count, n, start, spu, f, tail_taus[group], length)
+            shared_full[:, offsets[group]:offsets[group + 1]] += sign * columns[:, skip[group]:]
 
     projected_shared = []
     projected_values = []
@@ -215,10 +228,14 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
         target = np.column_stack([shared_full[rows], v[rows]])
         if local.shape[1]:
             solution, _, rank, _ = np.linalg.lstsq(local, target, rcond=None)
-            if rank < local.shape[1]:
+            deficit = sum(_phase_count(low, high, r, spu) for low, high in gauge)
+            if gauge and rank > local.shape[1] - deficit:
+                raise ValueError(f"phase {r} of {spu} has rank {rank} of {local.shape[1]}, above the "
+                                 f"{local.shape[1] - deficit} that its gauge leaves")
+            if rank < local.shape[1] - deficit:
                 missing = [names[e] for e in range(responses) if counts[e] and
                            np.linalg.matrix_rank(local[:, columns[e]:columns[e + 1]]) < counts[e]]
-                raise ValueError(f"bits do not excite {', '.join(missing) or 'the edges independently'} "
+                raise ValueError(f"the sequences do not excite {', '.join(missing) or 'the edges independently'} "
                                  f"over their free length (phase {r} of {spu})")
             remainder = target - local @ solution
         else:
@@ -233,7 +250,7 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
     y = np.concatenate(projected_values)
     common, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
     if rank < a.shape[1]:
-        raise ValueError("bits do not separate the level from the edge tails")
+        raise ValueError("the sequences do not separate the level from the edge tails")
 
     edges = np.zeros((responses, length))
     for r, (first, counts, columns, solution) in enumerate(solutions):
@@ -241,11 +258,14 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
         for e in range(responses):
             at = r + (first + np.arange(counts[e])) * spu
             edges[e, at] = phase[columns[e]:columns[e + 1]]
-    for e, (f, (group, sign)) in enumerate(zip(free, tails)):
-        tail = np.full(length - f, common[offsets[group]])
-        for k, shape in enumerate(_tail_shapes(length - f, spu, tail_taus[group])):
-            tail += common[offsets[group] + 1 + k] * shape
-        edges[e, f:] = sign * tail
+    for e, (f, terms) in enumerate(zip(free, tails)):
+        edges[e, f:] = 0.0
+        for group, sign in terms:
+            base = offsets[group]
+            tail = np.full(length - f, common[base] if held[group] else 0.0)
+            for k, shape in enumerate(_tail_shapes(length - f, spu, tail_taus[group])):
+                tail += common[base + 1 - skip[group] + k] * shape
+            edges[e, f:] += sign * tail
     return float(common[0]), edges
 
 
@@ -292,7 +312,7 @@ def extract_edges(v, victim_bits, aggressor_bits_list, spu, start, victim_ui, ag
     names = list(transitions)
     launches = list(transitions.values())
     free = [victim_ui * spu] * 4
-    tails = [(0, 1.0), (0, 1.0), (0, -1.0), (0, -1.0)]
+    tails = [((0, 1.0),), ((0, 1.0),), ((0, -1.0),), ((0, -1.0),)]
     group_taus = [tail_taus]
     for i, bits in enumerate(aggressor_bits_list):
         bits = _bits(bits, f"aggressor {i} bits")
@@ -302,7 +322,7 @@ def extract_edges(v, victim_bits, aggressor_bits_list, spu, start, victim_ui, ag
             names.append(f"aggressor {i} {kind}")
             launches.append(n)
             free.append(aggressor_ui * spu)
-            tails.append((len(group_taus) - 1, sign))
+            tails.append(((len(group_taus) - 1, sign),))
     if len(names) == 4:
         raise ValueError("no aggressor sequences")
 
