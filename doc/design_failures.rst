@@ -258,6 +258,23 @@ A planted slip that no row caught
    the eye width at 0.29 UI and the penalty at 34.6 mV at tt, inside both limits. The planted slip
    now counts the section length twice in the mutual capacitance (−18 dB), which closes the eye.
 
+PAM3 edge solve and BLAS threads
+   The first PAM3 solve of 520 symbols at 25 samples a UI took 124 CPU-s when run by hand with the
+   default BLAS thread count on the shared machine, against 0.9 CPU-s with one thread. Each phase's
+   least-squares problem is small, so the extra threads only spin. The solve runs with
+   ``OPENBLAS_NUM_THREADS=1``, as the Makefile sets it.
+
+Rank of the PAM3 edges
+   The expected rank of 233 for 288 unknowns a phase (12 free UI) holds only when the waveform runs
+   on past a last symbol that enters a changing pair, which breaks that pair's lag chain. When the
+   waveform ends at the last symbol, as it does in the solve, all six chains hold and the rank is
+   222. The solver checks for exactly 6 (F − L − 1) lost ranks a phase.
+
+Direction of the PAM3 gauge
+   The first gauge test moved g(t − UI) onto the edges out of a pair and the prediction changed by
+   0.44 V. The edge out of a pair is launched one UI after the edge into it, so it must take
+   g(t + UI). The solver's rank count was the same either way, so only the test showed it.
+
 Crossings
 ---------
 

@@ -1,0 +1,134 @@
+PAM3 mode
+=========
+
+Model
+-----
+
+The PAM3 model extends the multiple-edge responses of Hybrid Statistical and Time-Domain
+Simulation Methodology for High-speed Links (Section III.A) to three levels. With the 2-tap
+transmit FFE the driver's output depends on the current symbol and the one before it, so we treat
+the pair (s[n-1], s[n]) as the driver's state and give every change of that pair its own edge.
+The edge launched with symbol n is keyed by the triple (x, y, z) = (s[n-2], s[n-1], s[n]), which
+takes the driver from pair (x, y) to pair (y, z). Every triple except the three constant ones
+changes the pair, which gives 24 edges. The slicer input is
+
+   v(t) = level(start pair) + Σ\ :sub:`n` E\ :sub:`s[n-2] s[n-1] s[n]`\ (t − n UI),
+
+where the line is settled at a constant pair before the first symbol. This is order 2, as in NRZ.
+An order-3 set would need 72 edges, and we keep order 2 unless the fit residual of a transistor
+deck shows a need.
+
+``extract_pam3_edges`` in ``dilinkscan/pam3mer.py`` solves the 24 edges and both neighbours'
+edges together from one waveform, with the same per-phase least-squares solver as the NRZ edges.
+Each victim edge is zero for a lead time, free up to ``victim_ui``, and after that follows the
+settled levels of the pairs it leaves and enters, with exponential tails of the given time
+constants. Only a constant pair can settle, so only the three constant pairs carry a held level of
+their own. The other six pairs carry tails only.
+
+The gauge
+~~~~~~~~~
+
+The pair-change edges are linearly dependent for every symbol sequence. A pair whose two symbols
+differ lasts exactly one UI, so adding any function g(t) to the three edges into it and taking
+g(t + UI) off the three edges out of it leaves every waveform unchanged. Each of the six changing
+pairs gives one such lag chain, so with F free UI and a lead of L UI every sample phase loses
+6 (F − L − 1) ranks. With 12 free UI and no lead that is 288 unknowns at rank 222. When the
+waveform runs on past a last symbol that enters a changing pair, that pair's chain is broken and
+the rank is 233.
+
+The solver fixes the gauge by taking the minimum-norm solution of each phase. It also checks that
+each phase loses exactly the expected number of ranks. A deck that leaves an edge unexcited (for
+example one that never sends a mid symbol) then fails with the names of the missing edges rather
+than returning zeros. The edges that come out differ from the driver's "true" edges by a gauge, so
+a single edge has no meaning on its own, but every prediction is the same. The tests add random
+gauge functions to a solved set and check that an unseen sequence is predicted to within 1 nV.
+
+A consequence for anyone plotting the edges is that the settled level of a constant pair is the
+reliable quantity. ``Pam3Edges.settled_level(s)`` gives the level of a long run of symbol s, and it
+does not depend on the gauge.
+
+Residual and cost
+~~~~~~~~~~~~~~~~~
+
+The fit's rms residual over the whole deck is stored with the edges. On a synthetic three-level FFE
+line with a symbol-dependent bump, 520 random symbols and both neighbours sending PAM3, the solve
+recovers the line with a residual below 1 µV and predicts an unseen sequence to better than 1 µV.
+No transistor deck has been fitted yet, so the residual on real edges is not known.
+
+At 25 samples a UI and 520 symbols the solve takes about 0.9 CPU-s with one BLAS thread. Note that
+the same solve took 124 CPU-s with the default thread count on a loaded machine, so it must run
+with ``OPENBLAS_NUM_THREADS=1``, as the Makefile sets it.
+
+Neighbours
+~~~~~~~~~~
+
+Both neighbours send their own PAM3 symbols from 40 Ω bench drivers at 0, VDDQ/2 and VDDQ. Their
+coupling into the victim is linear in the source voltage, so a step of k half swings adds k times
+a half-swing response. We fit a rise and a fall a neighbour at half swing, free up to
+``neighbour_ui`` and then held, with the rise and fall sharing one final value. The alternative,
+holding each neighbour at half its NRZ rise and fall, is available through the ``neighbour_edges``
+argument, so both residuals can be compared on the same deck. Until a PAM3 transistor deck has
+been fitted, the fitted rise and fall are the default.
+
+The record
+~~~~~~~~~~
+
+A characterisation carries its PAM3 edges as the optional ``pam3`` section, at the record's own
+samples a UI. Records without it, including every NRZ fixture, read and write exactly as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Contents
+   * - ``weight``, ``share``
+     - FFE weight and mid share at which the edges were taken, in 32nds
+   * - ``start``
+     - the constant pair [s, s] at which ``level`` was taken
+   * - ``level``
+     - slicer input at the start pair, neighbours at ``neighbour_start``, in volts
+   * - ``residual_rms``
+     - rms fit residual over the deck, in volts
+   * - ``neighbour_start``
+     - the two neighbours' symbols at ``level``
+   * - ``source``
+     - what produced the section
+   * - ``edges``
+     - the 24 edges keyed "xyz" (for example "201"), equal whole-UI lengths, sample 0 at the launch
+       of z
+   * - ``neighbour_rise``, ``neighbour_fall``
+     - each neighbour's response to a half-swing rise and fall, as long as the edges
+
+Loading checks that all 24 edges are present with no others, of equal whole-UI length and finite,
+that the start pair is constant, that the weight is 0 to 31 and the share 0 to 32, and that both
+neighbours are present. A section that fails any of these stops the load.
+
+``pam3_superpose(record, symbols, neighbour_symbols, start, count)`` gives the noiseless slicer
+input from symbols. ``pam3_superpose_streams`` takes the four driver streams (a, b, a_post and
+b_post, one bit each a UI) instead, and first checks them. The pair a and b must be a thermometer
+code (b without a is an error, which is how a swapped a and b shows up), and the post streams must
+equal ``ternary.post_streams`` of the main streams. An uninverted or unswapped post tap therefore
+raises an error instead of modelling a line that the edges do not describe.
+
+The synthetic record
+~~~~~~~~~~~~~~~~~~~~
+
+Until a PAM3 transistor characterisation exists, the logic's tests use a synthetic record built
+from an NRZ one by a linear FFE driver. With R(t) the NRZ rise after 00 normalised to a unit step,
+swing its final value and α = weight/32, the pair (y, z) drives (1 − α) z + α (2 − y) half swings,
+so
+
+   E\ :sub:`xyz`\ (t) = ((1 − α)(z − y) + α (x − y)) / 2 · swing · R(t).
+
+The start pair is the NRZ deck's idle level (high), and each neighbour's half-swing edges are half
+its NRZ edges. The mid share does not enter a linear driver and is only recorded. For example, at
+tt with α = 1/4 the long-run levels are 385, 490 and 595 mV.
+
+``tests/cases/pam3_plant_{tt,ss,ff}.json`` are generated from ``tests/cases/plant_{tt,ss,ff}.json``
+at weight 8/32 and share 17/32 by::
+
+   python3 -m dilinkscan.pam3mer tests/cases/plant_tt.json tests/cases/pam3_plant_tt.json
+
+and likewise for ss and ff. Each file says so in its ``generated`` line, and a test checks that
+the generator still writes the committed section.
