@@ -13,24 +13,44 @@ POD driver: impedance over pad voltage and edge rate into the line
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
 
-* codes as unit counts, binary in bits 0-2 and thermometer in bits 3-7
+* codes as unit counts, split in NRZ between the main groups (a takes the odd
+* unit) with the post groups off; in each group bits 0-2 are binary and the
+* 8-unit segments fill from bit 3 up
 .param zpd_code=24 zpu_code=24
-Vzpd0 zpd0 0 {vdd*(floor(zpd_code/1)%2)}
-Vzpd1 zpd1 0 {vdd*(floor(zpd_code/2)%2)}
-Vzpd2 zpd2 0 {vdd*(floor(zpd_code/4)%2)}
-Vzpd3 zpd3 0 {vdd*(floor(zpd_code/8)>=1)}
-Vzpd4 zpd4 0 {vdd*(floor(zpd_code/8)>=2)}
-Vzpd5 zpd5 0 {vdd*(floor(zpd_code/8)>=3)}
-Vzpd6 zpd6 0 {vdd*(floor(zpd_code/8)>=4)}
-Vzpd7 zpd7 0 {vdd*(floor(zpd_code/8)>=5)}
-Vzpu0 zpu0 0 {vdd*(floor(zpu_code/1)%2)}
-Vzpu1 zpu1 0 {vdd*(floor(zpu_code/2)%2)}
-Vzpu2 zpu2 0 {vdd*(floor(zpu_code/4)%2)}
-Vzpu3 zpu3 0 {vdd*(floor(zpu_code/8)>=1)}
-Vzpu4 zpu4 0 {vdd*(floor(zpu_code/8)>=2)}
-Vzpu5 zpu5 0 {vdd*(floor(zpu_code/8)>=3)}
-Vzpu6 zpu6 0 {vdd*(floor(zpu_code/8)>=4)}
-Vzpu7 zpu7 0 {vdd*(floor(zpu_code/8)>=5)}
+.param zpd_a={floor((zpd_code+1)/2)} zpd_b={zpd_code-floor((zpd_code+1)/2)}
+.param zpu_a={floor((zpu_code+1)/2)} zpu_b={zpu_code-floor((zpu_code+1)/2)}
+Vzpd0 zpd0 0 {vdd*(floor(zpd_a/1)%2)}
+Vzpd1 zpd1 0 {vdd*(floor(zpd_a/2)%2)}
+Vzpd2 zpd2 0 {vdd*(floor(zpd_a/4)%2)}
+Vzpd3 zpd3 0 {vdd*(floor(zpd_a/8)>=1)}
+Vzpd4 zpd4 0 {vdd*(floor(zpd_a/8)>=2)}
+Vzpd5 zpd5 0 {vdd*(floor(zpd_b/1)%2)}
+Vzpd6 zpd6 0 {vdd*(floor(zpd_b/2)%2)}
+Vzpd7 zpd7 0 {vdd*(floor(zpd_b/4)%2)}
+Vzpd8 zpd8 0 {vdd*(floor(zpd_b/8)>=1)}
+Vzpd9 zpd9 0 {vdd*(floor(zpd_b/8)>=2)}
+Vzpd10 zpd10 0 0
+Vzpd11 zpd11 0 0
+Vzpd12 zpd12 0 0
+Vzpd13 zpd13 0 0
+Vzpd14 zpd14 0 0
+Vzpd15 zpd15 0 0
+Vzpu0 zpu0 0 {vdd*(floor(zpu_a/1)%2)}
+Vzpu1 zpu1 0 {vdd*(floor(zpu_a/2)%2)}
+Vzpu2 zpu2 0 {vdd*(floor(zpu_a/4)%2)}
+Vzpu3 zpu3 0 {vdd*(floor(zpu_a/8)>=1)}
+Vzpu4 zpu4 0 {vdd*(floor(zpu_a/8)>=2)}
+Vzpu5 zpu5 0 {vdd*(floor(zpu_b/1)%2)}
+Vzpu6 zpu6 0 {vdd*(floor(zpu_b/2)%2)}
+Vzpu7 zpu7 0 {vdd*(floor(zpu_b/4)%2)}
+Vzpu8 zpu8 0 {vdd*(floor(zpu_b/8)>=1)}
+Vzpu9 zpu9 0 {vdd*(floor(zpu_b/8)>=2)}
+Vzpu10 zpu10 0 0
+Vzpu11 zpu11 0 0
+Vzpu12 zpu12 0 0
+Vzpu13 zpu13 0 0
+Vzpu14 zpu14 0 0
+Vzpu15 zpu15 0 0
 
 * pre-driver setting 0 to 3 (sr1 the high bit), 1 at tt
 .param slew=1
@@ -40,14 +60,18 @@ Vsr1 sr1 0 {vdd*(floor(slew/2)%2)}
 * static driver for the impedance sweeps
 Vstatic_q static_q 0 0
 Vforce force 0 0.45
-Xstatic static_q zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 sr0 sr1 force vddq vdd 0 driver
+Xstatic static_q static_q static_q static_q
++ zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7 zpd8 zpd9 zpd10 zpd11 zpd12 zpd13 zpd14 zpd15
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 zpu8 zpu9 zpu10 zpu11 zpu12 zpu13 zpu14 zpu15
++ sr0 sr1 force vddq vdd 0 driver
 
 * switching driver into a pad, a 50 ohm line and the far-end termination
 Vdata data_source 0 pulse(0 {vdd} 100p 15p 15p 785p 1600p)
 Rdata data_source data 50
-Xdriver data zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 sr0 sr1 pad vddq vdd 0 driver
+Xdriver data data data data
++ zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 zpd7 zpd8 zpd9 zpd10 zpd11 zpd12 zpd13 zpd14 zpd15
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpu7 zpu8 zpu9 zpu10 zpu11 zpu12 zpu13 zpu14 zpu15
++ sr0 sr1 pad vddq vdd 0 driver
 Xpad pad 0 pad
 Tline pad 0 far 0 z0=50 td=150p
 Xfar_pad far 0 pad

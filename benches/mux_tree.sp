@@ -64,11 +64,14 @@ Rd7 d7_source d7 100
 
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 clk2 clk2b clk4 clk4b clk8 clk8b q vdd 0 mux_tree
 
-* driver at its nominal codes and the typical slew setting 1, pad and termination
+* driver at its nominal NRZ codes (24 units a leg, 12 on each main group) and
+* the typical slew setting 1, every group on q, pad and termination
 Vcode_on code_on 0 {vdd}
 Vcode_off code_off 0 0
-Xdriver q code_off code_off code_off code_on code_on code_on code_off code_off
-+ code_off code_off code_off code_on code_on code_on code_off code_off code_on code_off pad vddq vdd 0 driver
+Xdriver q q q q
++ code_off code_off code_on code_on code_off code_off code_off code_on code_on code_off code_off code_off code_off code_off code_off code_off
++ code_off code_off code_on code_on code_off code_off code_off code_on code_on code_off code_off code_off code_off code_off code_off code_off
++ code_on code_off pad vddq vdd 0 driver
 Xpad pad 0 pad
 Rtermination pad vddq {60*rscale}
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import measure, mer, pam3mer, spice, training, waveform, wck, zq
+from dilinkscan import measure, mer, pam3mer, spice, ternary, training, waveform, wck, zq
 from dilinkscan.lanedeck import (BENCH_CELLS, EDGE, UI, Codes, Stimulus, Timing, bench_reference, clock_pin_deck,
                                  clock_source, edge_deck, mismatch_parameters)
 from dilinkscan.prbs import prbs
@@ -585,8 +585,9 @@ WCK_CODE_STEP = 8
 
 
 def zq_codes(calibrated):
-    """The lane's driver, termination and slew codes from a ZQ result."""
-    return dict(zpd=calibrated.zpd, zpu=calibrated.zpu, ztt=calibrated.ztt,
+    """The lane's driver leg codes (NRZ split), termination and slew codes from a ZQ result."""
+    return dict(zpd=ternary.leg_code(calibrated.zpd_units), zpu=ternary.leg_code(calibrated.zpu_units),
+                ztt=calibrated.ztt,
                 slew=training.slew_setting(calibrated.slew_units))
 
 

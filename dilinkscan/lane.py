@@ -149,9 +149,10 @@ def main():
     print(f"# the earlier search on the model (widest run at half the best opening), for comparison only: "
           f"delay {search.delay_code}, thresholds {' '.join(str(code) for code in search.threshold_codes)}")
     found = {"zpd": trained.zpd, "zpu": trained.zpu, "ztt": trained.ztt, "slew": trained.slew}
-    print(f"# dq_logic's ZQ codes: zpd {found['zpd']:08b}, zpu {found['zpu']:08b}, ztt {found['ztt']}, "
+    print(f"# dq_logic's ZQ codes: zpd {found['zpd']:016b}, zpu {found['zpu']:016b}, ztt {found['ztt']}, "
           f"slew setting {found['slew']}")
-    # the edges were characterised with the reference rule's ZQ codes, so the logic must agree with it
+    # The edges were characterised with the reference rule's ZQ codes, so the logic must agree with it.
+    # We compare whole leg codes, so that the logic's split among the driver's groups is checked too.
     if found != record.extra["codes"]:
         print(f"lane bench: dq_logic's ZQ codes {found} differ from the characterisation's "
               f"{record.extra['codes']}", file=sys.stderr)

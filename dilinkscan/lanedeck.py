@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from dilinkscan import spice
+from dilinkscan import spice, ternary
 
 UI = 62.5e-12
 WORD = 8 * UI
@@ -68,6 +68,21 @@ def bits_to_levels(bits, high):
 
 def code_nodes(value, width):
     return " ".join("vdd" if (value >> index) & 1 else "0" for index in range(width))
+
+
+def nrz_streams(data):
+    """The driver's group inputs in NRZ: every group on the one data node."""
+    return (data,) * 4
+
+
+def driver_instance(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
+    """The driver on its streams a, b, a_post and b_post, with codes' 16-bit leg codes zpd and zpu and slew setting."""
+    if len(streams) != 4:
+        raise ValueError(f"the driver takes four streams (a, b, a_post, b_post), not {len(streams)}")
+    for leg in (codes.zpd, codes.zpu):
+        ternary.leg_units(leg)
+    return (f"X{name} {' '.join(streams)} {code_nodes(codes.zpd, ternary.LEG_BITS)} "
+            f"{code_nodes(codes.zpu, ternary.LEG_BITS)} {code_nodes(codes.slew, 2)} {pad} {vddq} vdd 0 driver")
 
 
 BENCH_CELLS = """
@@ -185,7 +200,7 @@ def _head(title, corner, cells):
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
     lines = [
-        f"Xdriver q {code_nodes(codes.zpd, 8)} {code_nodes(codes.zpu, 8)} {code_nodes(codes.slew, 2)} pad_tx vddq vdd 0 driver",
+        driver_instance(codes, nrz_streams("q")),
         "Xpad_tx pad_tx 0 pad",
         "",
         "* neighbours and WCK, bench drivers",

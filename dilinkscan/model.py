@@ -11,7 +11,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
 from dilinkscan import characterise, dbi, mer, plant, plots, spice, statistics, training, zq
-from dilinkscan.lanedeck import code_nodes
+from dilinkscan.lanedeck import Codes, code_nodes, driver_instance, nrz_streams
 from dilinkscan.plots import plt
 from dilinkscan.prbs import prbs
 
@@ -358,7 +358,7 @@ def byte_eye(characterisation, codes, inversion, bits=BITS, step=TIME_STEP, nois
 
 # low enough that every device capacitance at the pads charges fully through its leg
 PROBE_FREQUENCY = 100e6
-CODE_WIDTHS = {"zpd": 8, "zpu": 8, "ztt": 8, "slew": 2}
+CODE_WIDTHS = {"zpd": 16, "zpu": 16, "ztt": 8, "slew": 2}
 SUPPLY_LINE = re.compile(r"^line_supply (low|high) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 PROBE_LINE = re.compile(r"^pad_admittance (low|high) (\S+) (\S+)\s*$", re.MULTILINE)
 
@@ -384,7 +384,7 @@ def supply_deck(corner, codes):
     own driver or termination is held at mid-swing from a supply of its own and probed with AC
     for its capacitance, once in each driver state.
     """
-    driver = f"{code_nodes(codes['zpd'], 8)} {code_nodes(codes['zpu'], 8)} {code_nodes(codes['slew'], 2)}"
+    driver = Codes(zpd=codes["zpd"], zpu=codes["zpu"], slew=codes["slew"])
     termination = code_nodes(codes["ztt"], 8)
     lines = zq.deck_head("dilinkscan line supply", corner, ("driver", "termination", "channel"))
     lines += [
@@ -393,7 +393,7 @@ def supply_deck(corner, codes):
         "Vdata data 0 0",
         "",
         "* the line, neighbours and WCK idle high",
-        f"Xdriver data {driver} pad_tx vddq vdd 0 driver",
+        driver_instance(driver, nrz_streams("data")),
         "Xchannel pad_tx agg1_tx agg2_tx wckt_tx wckc_tx inp agg1_rx agg2_rx wckt_rx wckc_rx 0 channel",
         f"Xtermination inp {termination} vddq vdd 0 termination",
     ]
@@ -402,7 +402,7 @@ def supply_deck(corner, codes):
     lines += [
         "",
         "* capacitance probes",
-        f"Xdriver_probe data {driver} probe_tx vddq_probe vdd 0 driver",
+        driver_instance(driver, nrz_streams("data"), "probe_tx", "driver_probe", "vddq_probe"),
         "Xpad_probe_tx probe_tx 0 pad",
         "Vprobe_tx probe_tx 0 dc {0.7*vddq} ac 1",
         f"Xtermination_probe probe_rx {termination} vddq_probe vdd 0 termination",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import spice, training
+from dilinkscan import lanedeck, spice, ternary, training
 from dilinkscan.lanedeck import code_nodes
 
 # the off-die precision resistor on the zq pin, a bench part with no spread
@@ -737,10 +737,10 @@ def forced_reads(comparator, tables, vddq, results):
 # the driver and termination at each seed's codes
 
 def driver_instance(name, data, codes, pad):
-    """A driver instance; codes is (zpd, zpu, slew setting on sr0 and sr1)."""
+    """An NRZ driver instance; codes is (zpd, zpu as 16-bit leg codes, slew setting on sr0 and sr1)."""
     zpd, zpu, setting = codes
-    return (f"X{name} {data} {code_nodes(zpd, 8)} {code_nodes(zpu, 8)} {code_nodes(setting, 2)} "
-            f"{pad} vddq vdd 0 driver")
+    return lanedeck.driver_instance(lanedeck.Codes(zpd=zpd, zpu=zpu, slew=setting), lanedeck.nrz_streams(data),
+                                    pad, name)
 
 
 def deck_head(title, corner, parents):
@@ -889,7 +889,9 @@ def worst(values):
 # the bench
 
 def seed_codes(result):
-    return result.zpd, result.zpu, training.slew_setting(result.slew_units)
+    """A seed's NRZ leg codes and slew setting; more than 46 units on a leg can't be split and fails."""
+    return (ternary.leg_code(result.zpd_units), ternary.leg_code(result.zpu_units),
+            training.slew_setting(result.slew_units))
 
 
 def main():
@@ -906,8 +908,9 @@ def main():
             if isinstance(result, training.Failed):
                 print(f"# seed {SEEDS[index]}: no code ({result})")
             else:
-                print(f"# seed {SEEDS[index]}: zpu {result.zpu_units} units ({result.zpu:08b}), ztt {result.ztt}, "
-                      f"zpd {result.zpd_units} units ({result.zpd:08b}), slew {result.slew_units} units "
+                zpd, zpu, _ = seed_codes(result)
+                print(f"# seed {SEEDS[index]}: zpu {result.zpu_units} units ({zpu:016b}), ztt {result.ztt}, "
+                      f"zpd {result.zpd_units} units ({zpd:016b}), slew {result.slew_units} units "
                       f"(setting {training.slew_setting(result.slew_units)}), boundaries {result.boundaries}")
         if failed:
             # Forced reads still run, about the nominal cell's trips, so that a comparator that

@@ -261,3 +261,13 @@ def test_mismatch_is_fixed_and_imposes_the_offset_on_one_device():
              for slicer in SLICER_NODES}
     assert first["ep"]["dvt_input"] - draws["ep"]["dvt_input"] == pytest.approx(characterise.IMPOSED_OFFSET)
     assert first["op"]["dvt_input"] == pytest.approx(draws["op"]["dvt_input"])
+
+
+def test_zq_codes_give_the_driver_nrz_leg_codes():
+    calibrated = characterise.training.ZqResult(zpu_units=24, ztt=96, zpd_units=25, slew_units=16, comparisons=0,
+                                                boundaries={})
+    codes = characterise.zq_codes(calibrated)
+    assert (codes["zpd"], codes["zpu"], codes["ztt"]) == (0x18D, 0x18C, 96)
+    with pytest.raises(ValueError):
+        characterise.zq_codes(characterise.training.ZqResult(zpu_units=47, ztt=96, zpd_units=25, slew_units=16,
+                                                             comparisons=0, boundaries={}))

@@ -116,7 +116,8 @@ def test_missing_or_garbled_supply_log_fails(log):
         model.parse_supply(log, 0.7)
 
 
-CODES = {"zpd": 57, "zpu": 56, "ztt": 96, "slew": 1}
+# leg codes of 25 and 24 units, split 13 and 12 on the main groups
+CODES = {"zpd": 0x18D, "zpu": 0x18C, "ztt": 96, "slew": 1}
 
 
 def characterisation(codes):
@@ -128,15 +129,18 @@ def test_codes_come_from_the_characterisation():
     assert model.line_codes(characterisation(dict(CODES))) == CODES
     corner = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
     deck = model.supply_deck(corner, CODES)
-    assert "Xdriver data vdd 0 0 vdd vdd vdd 0 0 0 0 0 vdd vdd vdd 0 0 vdd 0 pad_tx vddq vdd 0 driver" in deck
+    assert ("Xdriver data data data data vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
+            "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 pad_tx vddq vdd 0 driver") in deck
+    assert ("Xdriver_probe data data data data vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
+            "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 probe_tx vddq_probe vdd 0 driver") in deck
     assert "Xtermination inp 0 0 0 0 0 vdd vdd 0 vddq vdd 0 termination" in deck
     assert "Xchannel pad_tx agg1_tx agg2_tx wckt_tx wckc_tx inp agg1_rx agg2_rx wckt_rx wckc_rx 0 channel" in deck
     assert "channel.sp" in deck and "option noopiter" in deck
 
 
-@pytest.mark.parametrize("codes", [None, "57", {"zpu": 56, "ztt": 96, "slew": 1}, dict(CODES, zpd=256),
-                                   dict(CODES, slew=4), dict(CODES, ztt=-1), dict(CODES, zpu="56"),
-                                   dict(CODES, zpd=57.0), dict(CODES, slew=True)])
+@pytest.mark.parametrize("codes", [None, "397", {"zpu": 396, "ztt": 96, "slew": 1}, dict(CODES, zpd=1 << 16),
+                                   dict(CODES, slew=4), dict(CODES, ztt=-1), dict(CODES, zpu="396"),
+                                   dict(CODES, zpd=397.0), dict(CODES, slew=True), dict(CODES, ztt=256)])
 def test_missing_or_garbled_codes_fail(codes):
     with pytest.raises(ValueError):
         model.line_codes(characterisation(codes))

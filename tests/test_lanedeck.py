@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from dilinkscan import lanedeck
+from dilinkscan import lanedeck, ternary
 from dilinkscan.lanedeck import UI, Timing
 from dilinkscan.prbs import prbs
 
@@ -52,6 +52,48 @@ def test_last_stage_inputs_hold_each_bit_while_the_stage_samples_it():
         # the stage samples bit n through the clk8 phase before it launches
         for time in (timing.launch(n) - UI + 5e-12, timing.launch(n) - 1e-12):
             assert level_at(points, time) == bits[n], f"bit {n}"
+
+
+# driver instance
+
+def test_driver_instance_puts_each_stream_on_its_group():
+    codes = lanedeck.Codes(zpd=ternary.leg_code(25), zpu=ternary.leg_code(24), slew=1)
+    line = lanedeck.driver_instance(codes, ("a", "b", "a_post", "b_post"))
+    assert line == ("Xdriver a b a_post b_post vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
+                    "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 pad_tx vddq vdd 0 driver")
+
+
+def test_driver_instance_at_a_pam3_split_sets_the_post_bits():
+    # 24 units at weight 8 and share 16: 9 and 9 on the main groups, 3 and 3 on the post groups
+    codes = lanedeck.Codes(zpd=ternary.leg_code(24, 8, 16), zpu=0, slew=2)
+    fields = lanedeck.driver_instance(codes, lanedeck.nrz_streams("q"), "pad", "dut", "vddq_dut").split()
+    zpd = [field == "vdd" for field in fields[5:21]]
+    assert zpd == [True, False, False, True, False] * 2 + [True, True, False] * 2
+    assert fields[:5] == ["Xdut", "q", "q", "q", "q"] and fields[-5:] == ["pad", "vddq_dut", "vdd", "0", "driver"]
+    assert fields[37:39] == ["0", "vdd"]
+
+
+@pytest.mark.parametrize("codes, streams", [
+    (lanedeck.Codes(zpd=0x18C, zpu=0x18C), ("q", "q")),
+    (lanedeck.Codes(zpd=0x18C, zpu=0x18C), ("q",) * 5),
+    (lanedeck.Codes(zpd=0x10, zpu=0x18C), ("q",) * 4),
+    (lanedeck.Codes(zpd=0x18C, zpu=1 << 16), ("q",) * 4),
+    (lanedeck.Codes(zpd=-1, zpu=0x18C), ("q",) * 4),
+])
+def test_driver_instance_refuses_bad_codes_or_streams(codes, streams):
+    with pytest.raises(ValueError):
+        lanedeck.driver_instance(codes, streams)
+
+
+def test_lane_decks_drive_every_group_from_the_mux_tree():
+    timing = Timing()
+    victim = np.array([1, 0] * 21, dtype=np.int8)
+    stimulus = lanedeck.Stimulus(victim=victim, aggressors=(victim, victim), bits=len(victim))
+    codes = lanedeck.Codes(zpd=ternary.leg_code(25), zpu=ternary.leg_code(24), slew=1)
+    deck = lanedeck.lane_deck(CORNER, stimulus, codes, timing, 3e-9, ["v(inp)"], "out.txt")
+    driver = next(line for line in deck.splitlines() if line.startswith("Xdriver"))
+    assert driver.split()[:5] == ["Xdriver", "q", "q", "q", "q"]
+    assert driver.endswith("pad_tx vddq_driver vdd_driver 0 driver")
 
 
 def test_edge_deck_starts_the_last_stage_on_the_first_bits():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dilinkscan import training, zq
+from dilinkscan import ternary, training, zq
 
 VDDQ = 0.7
 PS = 1e-12
@@ -411,3 +411,34 @@ def test_a_deck_that_no_solver_runs_fails(tmp_path, monkeypatch):
     comparator = zq.Comparator(CORNER, tmp_path, {0: zq.seed_mismatch(zq.SEEDS[0])})
     with pytest.raises(zq.spice.SimulationError):
         comparator.run({0: ("slew", 16, None, 1)})
+
+
+# the driver's NRZ leg codes
+
+def zq_result(zpu_units, zpd_units, slew_units=16):
+    return training.ZqResult(zpu_units=zpu_units, ztt=96, zpd_units=zpd_units, slew_units=slew_units,
+                             comparisons=0, boundaries={})
+
+
+def test_seed_codes_split_each_leg_over_the_main_groups():
+    zpd, zpu, setting = zq.seed_codes(zq_result(24, 25))
+    assert (zpd, zpu) == (0b0000_0001_1000_1101, 0b0000_0001_1000_1100)
+    assert ternary.leg_units(zpd) == {"main_a": 13, "main_b": 12, "post_a": 0, "post_b": 0}
+    assert setting == training.slew_setting(16)
+
+
+@pytest.mark.parametrize("zpu_units, zpd_units", [(47, 24), (24, 47)])
+def test_seed_codes_refuse_a_leg_that_the_main_groups_cannot_hold(zpu_units, zpd_units):
+    with pytest.raises(ValueError):
+        zq.seed_codes(zq_result(zpu_units, zpd_units))
+
+
+def test_sweep_decks_drive_every_group_from_one_data_node():
+    corner = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    codes = [zq.seed_codes(zq_result(24, 25)), zq.seed_codes(zq_result(46, 0))]
+    impedance = zq.impedance_deck(corner, codes, [96])
+    edges = zq.edge_deck(corner, codes, "edges.txt")
+    assert ("Xdriver0 static_q static_q static_q static_q vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
+            "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 driver_pad0 vddq vdd 0 driver") in impedance
+    assert ("Xdriver1 data1 data1 data1 data1 " + "0 " * 16 + "vdd " * 10 + "0 " * 6
+            + "vdd 0 pad1 vddq vdd 0 driver") in edges
