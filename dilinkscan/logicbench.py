@@ -23,6 +23,9 @@ GROUPS = {
     "crossing": ("crossing_worst_phase",),
     "ports": ("bus_inversion", "line_prbs"),
     "zq": ("zq_tt", "zq_ss", "zq_ff", "zq_comparator_offset", "zq_no_code", "zq_unit_steps"),
+    "pam3_streams": ("pam3_line_streams", "pam3_post_streams"),
+    "pam3": ("pam3_train_tt", "pam3_either_pair_phase", "pam3_offset_61mv", "pam3_eye_cut_0", "pam3_eye_cut_127",
+             "pam3_closed_eye", "pam3_rtl_matches_reference", "pam3_mode_switch", "pam3_round_trip"),
 }
 CASES = tuple(case for group in GROUPS.values() for case in group)
 FAULT = ROOT / "tests" / "faults" / "logic_deser_order.patch"
@@ -67,6 +70,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="run these cases alone, while working")
     parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases",
                         help="folder of the plant fixtures")
+    parser.add_argument("--rtl", type=Path, default=logictrain.RTL, help="folder of the RTL sources")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,7 +110,7 @@ def main(argv=None):
     # closed-loop cases on one Verilator build
     broken = False
     try:
-        build = logictrain.build(folder / "verilator")
+        build = logictrain.build(folder / "verilator", arguments.rtl)
     except LogicError as error:
         build, broken = None, True
         print(f"# {error}")

@@ -10,11 +10,13 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
+from dilinkscan import ternary
 from dilinkscan.characterise import Characterisation
-from dilinkscan.plant import Plant
+from dilinkscan.plant import plant_for
 from dilinkscan.prbs import byte_bits, is_prbs7
 from dilinkscan.training import ZQ_REPLICAS
 
@@ -22,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCH_TOP = ROOT / "tests" / "logic" / "dq_bench.sv"
 
-# Bench timing in ps. A byte that tx_data takes at a clk_ser edge leaves the mux tree
+# Bench timing in ps. The stream bytes that tx_data takes at a clk_ser edge leave the mux trees
 # TX_LATENCY later, which is long enough that the plant always holds the line bits that the next
 # block of received words needs. WORD_LATENCY runs from a word's last sample to its rx_clk edge
 # and must exceed two clk_word cycles, so that a code change reaches every word it affects
@@ -30,6 +32,8 @@ BENCH_TOP = ROOT / "tests" / "logic" / "dq_bench.sv"
 BLOCK = 32
 SLOTS = BLOCK + 4
 HISTORY = 2 * BLOCK + 8
+# a schedule slot: a count and three deliveries of a 10-bit time and two bytes
+SLOT_BITS = 80
 FIRST_EDGE = 500
 CYCLE = 1000
 TX_LATENCY = (SLOTS + 2) * CYCLE
@@ -49,7 +53,9 @@ LOCK_RESULT, DELAY_RESULT = 0x5C, 0x60
 POINTS = (0x64, 0x68, 0x6C, 0x70)
 MAP = 0x80
 ZQ_SETTLE, SLEW_LIMITS, ZQ_APPLIED, ZQ_UNITS, ZQ_BOUNDS_0, ZQ_BOUNDS_1 = range(0x100, 0x118, 4)
+PAM3_CTRL, INVALID_PAIRS, PAM3_STATUS, ZQ_LEGS = 0x120, 0x124, 0x128, 0x12C
 START, MANUAL, ZQ_BYPASS, SCAN_START = 1, 2, 4, 16
+TX_USER, CHECK_ENABLE = 0x10, 0x20
 READY_STATE, FAILED_STATE = 8, 9
 # the margin scan's status is polled every SCAN_POLL word clocks, at most SCAN_POLLS times
 SCAN_POLL = 256
@@ -60,8 +66,8 @@ STEPS = ("enable", "zq", "lock", "threshold", "delay", "retrain", "final")
 RELOAD_WORDS = 200
 
 # every output of dq_logic with its width
-OUTPUTS = {"rx_word": 16, "tx_data": 8, "thr_code0": 6, "thr_code1": 6, "thr_code2": 6, "thr_code3": 6,
-           "dly_code": 7, "dfe_mode": 2, "zpd": 8, "zpu": 8, "ztt": 8, "slew": 2, "zq_rpu": 8, "zq_rpu_half": 1,
+OUTPUTS = {"rx_word": 24, "tx_data": 32, "thr_code0": 6, "thr_code1": 6, "thr_code2": 6, "thr_code3": 6,
+           "dly_code": 7, "dfe_mode": 2, "zpd": 16, "zpu": 16, "ztt": 8, "slew": 2, "zq_rpu": 8, "zq_rpu_half": 1,
            "zq_rtt": 8, "zq_rpd": 8, "zq_rpd_half": 1, "zq_rsl": 5, "zq_sel": 2, "zq_swap": 1, "zq_clk": 1,
            "tx_en": 1, "rx_en": 1, "term_en": 1, "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
            "dbi_n_out": 1, "dbi_data_out": 8}
@@ -87,11 +93,24 @@ class Trained:
     zpu: int | None = None
     ztt: int | None = None
     slew: int | None = None
+    pam3: bool = False
+    weight: int | None = None
+    share: int | None = None
+    pair_phase: int | None = None
+    zpd_leg: int | None = None
+    zpu_leg: int | None = None
+    line_invalid_pairs: int = 0
+    tx_cycles: list = field(default_factory=list)
 
 
 def driver_units(code):
-    """Units of a driver leg's code, its bits weighing 1, 2, 4 and then 8 each."""
+    """Units of an 8-bit driver code (a ZQ replica's), its bits weighing 1, 2, 4 and then 8 each."""
     return (code & 7) + 8 * bin(code >> 3).count("1")
+
+
+def leg_units(code):
+    """Units of a 16-bit leg code (zpd or zpu) over all four driver groups."""
+    return sum(ternary.leg_units(code).values())
 
 
 @dataclass
@@ -111,7 +130,7 @@ class Harness:
 
     def __init__(self, dut, characterisation, rx_phase=0.0, **plant_options):
         self.dut = dut
-        self.plant = Plant(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
+        self.plant = plant_for(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
         self.origin = ORIGIN
         self.replacement = None
         self.consumed = 0
@@ -120,7 +139,7 @@ class Harness:
         self.ready = False
         self.failed = False
         self.cycle = 0
-        self.tx_bytes = []
+        self.tx_cycles = []
         self.keep_tx = False
         self.done = cocotb.triggers.Event()
         self.started_at = 0
@@ -143,14 +162,14 @@ class Harness:
                      "dbi_dq_in"):
             getattr(dut, name).value = 0
         dut.dbi_n_in.value = 1
-        if len(dut.snapshot) != 8 * HISTORY + 128 or len(dut.rx_schedule) != 56 * SLOTS + 32:
+        if len(dut.snapshot) != 32 * HISTORY + 128 or len(dut.rx_schedule) != SLOT_BITS * SLOTS + 32:
             raise LogicError(f"dq_bench was built for another block than {BLOCK} cycles")
 
-        # An earlier test may have run in this simulation, so the plant's line starts at the next byte
+        # An earlier test may have run in this simulation, so the plant's line starts at the next cycle
         snapshot = dut.snapshot.value.to_unsigned()
         self.consumed = (snapshot >> 96) & 0xFFFF_FFFF
         self.origin = FIRST_EDGE + CYCLE // 2 * self.consumed + TX_LATENCY
-        dut.rx_schedule.value = (snapshot & 0xFFFF_FFFF) + 2 << (SLOTS * 56)
+        dut.rx_schedule.value = (snapshot & 0xFFFF_FFFF) + 2 << (SLOTS * SLOT_BITS)
         dut.zq_cmp.value = 0
         await RisingEdge(dut.clk_word)
         cocotb.start_soon(self._serve())
@@ -165,9 +184,9 @@ class Harness:
             await RisingEdge(self.dut.clk_word)
 
     async def restart(self, characterisation, rx_phase=0.0, **plant_options):
-        """Reset dq_logic and go on with a fresh plant, whose line starts at the next tx byte."""
+        """Reset dq_logic and go on with a fresh plant, whose line starts at the next tx cycle."""
         self.dut.rst_n.value = 0
-        self.replacement = Plant(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
+        self.replacement = plant_for(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
         while self.replacement is not None:
             await self.dut.wake.value_change
         await self._release()
@@ -218,7 +237,7 @@ class Harness:
         driven = [name for name, code in codes.items() if code and name != replica]
         if driven:
             raise LogicError(f"replicas {driven} driven while zq_sel selects {replica}")
-        return replica, codes[replica], driver_units(dut.zpu.value.to_unsigned()), int(dut.zq_swap.value)
+        return replica, codes[replica], leg_units(dut.zpu.value.to_unsigned()), int(dut.zq_swap.value)
 
     def _service(self):
         snapshot = self.dut.snapshot.value.to_unsigned()
@@ -235,14 +254,15 @@ class Harness:
             self.pending = []
             self.codes = None
 
-        # new tx bytes, oldest first
-        if count - self.consumed > HISTORY:
-            raise LogicError(f"{count - self.consumed} tx bytes since the last look, more than {HISTORY} kept")
-        fresh = (history & ((1 << (8 * (count - self.consumed))) - 1)).to_bytes(HISTORY, "little")
-        fresh = fresh[:count - self.consumed][::-1]
-        self.plant.transmit_many(list(fresh))
+        # new tx cycles of four stream bytes, oldest first
+        new = count - self.consumed
+        if new > HISTORY:
+            raise LogicError(f"{new} tx cycles since the last look, more than {HISTORY} kept")
+        fresh = (history & ((1 << (32 * new)) - 1)).to_bytes(4 * HISTORY, "little")
+        fresh = [int.from_bytes(fresh[4 * k:4 * k + 4], "little") for k in range(new - 1, -1, -1)]
         if self.keep_tx:
-            self.tx_bytes += list(fresh)
+            self.tx_cycles += fresh
+        self.plant.transmit_streams(fresh)
         self.consumed = count
 
         thr = tuple((codes >> (6 * s)) & 63 for s in range(4))
@@ -272,17 +292,18 @@ class Harness:
         horizon = first + CYCLE * SLOTS
         self.plant.advance(self.plant_time(horizon))
         origin = self.origin
-        for delivery, byte, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12, saves=True):
-            self.pending.append((int(round(delivery * 1e12)) + origin, byte, saved))
+        for delivery, value, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12, saves=True):
+            self.pending.append((int(round(delivery * 1e12)) + origin, value, saved))
         self.dut.rx_schedule.value = self._schedule(base)
         if self.on_block is not None:
             self.on_block(self)
 
     def _schedule(self, base):
-        """Slot j: byte count, then (rx_clk edge after the cycle's edge less 1 ps, byte) for each."""
+        """Slot j: delivery count, then (rx_clk edge after the cycle's edge less 1 ps, upper byte, lower
+        byte) for each."""
         slots = [0] * SLOTS
         start = FIRST_EDGE + CYCLE * base
-        for edge_time, byte, _ in self.pending:
+        for edge_time, value, _ in self.pending:
             offset = edge_time - start - 1
             slot = offset // CYCLE
             if not 0 <= slot < SLOTS:
@@ -290,9 +311,9 @@ class Harness:
             entry = slots[slot]
             count = entry & 3
             if count == 3:
-                raise LogicError("more than three received bytes in one clk_word cycle")
-            slots[slot] = (entry + 1) | (offset - CYCLE * slot) << (2 + 18 * count) | byte << (12 + 18 * count)
-        packed = b"".join(slot.to_bytes(7, "little") for slot in slots) + base.to_bytes(4, "little")
+                raise LogicError("more than three received words in one clk_word cycle")
+            slots[slot] = (entry + 1) | (offset - CYCLE * slot) << (2 + 26 * count) | value << (12 + 26 * count)
+        packed = b"".join(slot.to_bytes(SLOT_BITS // 8, "little") for slot in slots) + base.to_bytes(4, "little")
         return int.from_bytes(packed, "little")
 
     # APB
@@ -334,6 +355,14 @@ class Harness:
             await self.write(TIMEOUT[step], value)
         await self.write(CTRL, ZQ_BYPASS if zq_bypass else 0)
 
+    async def set_pam3(self, weight, share, on=True):
+        """PAM3 mode on or off, with its FFE weight and mid share in 32nds."""
+        if not (0 <= weight < ternary.STEPS and 0 <= share <= ternary.STEPS):
+            raise LogicError(f"FFE weight {weight} or mid share {share} out of range")
+        await self.write(PAM3_CTRL, int(on) | weight << 8 | share << 16)
+        if hasattr(self.plant, "set_driver"):
+            self.plant.set_driver(on)
+
     async def train(self, limit=TRAINING_LIMIT, zq_bypass=True):
         """Start training and wait, at most `limit` word clocks, for READY or FAILED."""
         self.done.clear()
@@ -360,10 +389,16 @@ class Harness:
         dly = await self.read(DLY_CODE)
         time = await self.read(TRAIN_TIME)
         applied = await self.read(ZQ_APPLIED)
+        control = await self.read(PAM3_CTRL)
+        pam3_status = await self.read(PAM3_STATUS)
+        legs = await self.read(ZQ_LEGS)
         return Trained(ready=(status & 0xF) == READY_STATE and bool(status >> 4 & 1), cause=status >> 8 & 0xF,
                        thr_codes=tuple(thr >> (8 * s) & 63 for s in range(4)), dly_code=dly & 127,
                        training_bits=16 * time, line_slips=len(self.line_slips()), status=status,
-                       zpd=applied & 0xFF, zpu=applied >> 8 & 0xFF, ztt=applied >> 16 & 0xFF, slew=applied >> 24 & 3)
+                       zpd=applied & 0xFF, zpu=applied >> 8 & 0xFF, ztt=applied >> 16 & 0xFF, slew=applied >> 24 & 3,
+                       pam3=bool(control & 1), weight=control >> 8 & 31, share=control >> 16 & 63,
+                       pair_phase=pam3_status >> 1 & 1, zpd_leg=legs & 0xFFFF, zpu_leg=legs >> 16,
+                       line_invalid_pairs=getattr(self.plant, "invalid_pairs", 0))
 
     async def zq_result(self):
         """Units and boundaries of the last ZQ run, and which replicas it found."""
@@ -407,14 +442,21 @@ class Harness:
                 return await self.read_map()
         raise LogicError(f"the margin scan of slicer {slicer} did not end within {polls * poll} word clocks")
 
-    async def capture_tx(self, bytes_wanted):
-        """tx_data bytes in the order they leave, from the next block on."""
-        self.tx_bytes = []
+    async def capture_streams(self, cycles_wanted):
+        """tx_data of each clk_ser cycle (a, b, a_post and b_post from byte 0 up) in the order they
+        leave, from the next block on."""
+        self.tx_cycles = []
         self.keep_tx = True
-        while len(self.tx_bytes) < bytes_wanted:
+        while len(self.tx_cycles) < cycles_wanted:
+            if self.problem:
+                raise LogicError(f"plant stopped: {self.problem!r}")
             await self.dut.wake.value_change
         self.keep_tx = False
-        return list(self.tx_bytes[:bytes_wanted])
+        return list(self.tx_cycles[:cycles_wanted])
+
+    async def capture_tx(self, bytes_wanted):
+        """Stream a's bytes, which carry the bits in NRZ, in the order they leave."""
+        return [cycle & 0xFF for cycle in await self.capture_streams(bytes_wanted)]
 
 
 @cocotb.test()
@@ -432,6 +474,33 @@ async def lane_training(dut):
         if not is_prbs7(byte_bits(trained.tx_words)):
             raise LogicError("the tx_data words after READY are not PRBS7")
     Path(os.environ["LOGICTRAIN_RESULT"]).write_text(json.dumps(asdict(trained)) + "\n")
+
+
+@cocotb.test()
+async def pam3_lane_training(dut):
+    """Train in PAM3 from reset on the characterisation in LOGICTRAIN_PLANT and write the outcome."""
+    options = json.loads(os.environ.get("LOGICTRAIN_OPTIONS", "{}"))
+    weight, share = options.pop("weight"), options.pop("share")
+    zq_bypass = options.pop("zq_bypass", True)
+    harness = Harness(dut, Characterisation.from_json(os.environ["LOGICTRAIN_PLANT"]),
+                      rx_phase=options.pop("rx_phase", 0.0), zq_offset=options.pop("zq_offset", 0.0))
+    await harness.start()
+    await harness.configure(zq_bypass=zq_bypass, **options)
+    await harness.set_pam3(weight, share)
+    trained = await harness.train(zq_bypass=zq_bypass)
+    if trained.ready:
+        trained.tx_cycles = await harness.capture_streams(TX_WORDS)
+        if not is_prbs7(coded_bits(trained.tx_cycles)):
+            raise LogicError("the symbols sent after READY are not PRBS7 in 3b2s")
+    Path(os.environ["LOGICTRAIN_RESULT"]).write_text(json.dumps(asdict(trained)) + "\n")
+
+
+def coded_bits(cycles):
+    """Bits of tx_data cycles sent in PAM3, decoded from streams a and b in pairs from the first symbol."""
+    cycles = np.asarray(cycles, dtype=np.uint32)
+    streams = np.unpackbits(cycles.view(np.uint8).reshape(-1, 4), axis=1, bitorder="little")
+    bits, _ = ternary.decode(streams[:, 0:8].ravel().astype(np.int8) + streams[:, 8:16].ravel())
+    return bits
 
 
 # building and running
@@ -546,7 +615,7 @@ def read_results(path, testcases):
     return verdicts
 
 
-def train(characterisation, folder, **options):
+def train(characterisation, folder, testcase="lane_training", **options):
     """Build dq_logic in folder, train it round a plant of the characterisation, return Trained.
 
     Training calibrates ZQ on the characterisation's ZQ tables when zq_bypass=False is among
@@ -562,12 +631,27 @@ def train(characterisation, folder, **options):
     characterisation.to_json(plant_file)
     result = folder / "trained.json"
     result.unlink(missing_ok=True)
-    passed, message = run(build_dir, "dilinkscan.logictrain", "lane_training", folder / "run",
+    passed, message = run(build_dir, "dilinkscan.logictrain", testcase, folder / "run",
                           env={"LOGICTRAIN_PLANT": str(plant_file.resolve()),
                                "LOGICTRAIN_RESULT": str(result.resolve()),
-                               "LOGICTRAIN_OPTIONS": json.dumps(options)})["lane_training"]
+                               "LOGICTRAIN_OPTIONS": json.dumps(options)})[testcase]
     if not passed or not result.exists():
         raise LogicError(f"training run failed: {message}; see {folder / 'run' / 'run.log'}")
     data = json.loads(result.read_text())
     data["thr_codes"] = tuple(data["thr_codes"])
     return Trained(**data)
+
+
+def train_pam3(characterisation, folder, weight=None, share=None, **options):
+    """Build dq_logic in folder and train it in PAM3 round a plant of the characterisation's pam3 section.
+
+    weight and share (in 32nds) default to those at which the section's edges were taken. Returns
+    Trained with its pair phase, leg codes and the tx_data cycles that followed READY.
+    """
+    section = getattr(characterisation, "pam3", None)
+    if section is None:
+        raise LogicError(f"the characterisation at {characterisation.corner} holds no pam3 section")
+    weight = section.weight if weight is None else weight
+    share = section.share if share is None else share
+    return train(characterisation, folder, testcase="pam3_lane_training", weight=int(weight), share=int(share),
+                 **options)

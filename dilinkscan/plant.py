@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from dilinkscan import pam3mer, ternary
 from dilinkscan.prbs import prbs
 from dilinkscan.training import DRIVER_UNITS, ZQ_REPLICAS, ZQ_TOP, table_compare
 
@@ -39,6 +40,10 @@ class CausalityError(RuntimeError):
     """The plant was asked for a decision that depends on codes or bits it has not been given yet."""
 
 
+class StreamError(RuntimeError):
+    """The driver's four streams are not a line that the plant's edges describe."""
+
+
 class Plant:
     """Line, slicers, DACs and WCK delay of one characterised corner, a received word at a time.
 
@@ -47,6 +52,8 @@ class Plant:
     the delay code then in force. Received word w holds samples 8w to 8w + 7, bit 0 first, and
     reaches rx_data word_latency after its last sample.
     """
+
+    MODES = (NORMAL, FORCE_PLUS, FORCE_MINUS)
 
     def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9,
                  zq_offset=0.0):
@@ -347,6 +354,21 @@ class Plant:
         for byte in data:
             self.transmit(byte)
 
+    def transmit_streams(self, cycles):
+        """tx_data of several clk_ser cycles, byte 0 (stream a) first; the NRZ line is stream a.
+
+        In NRZ the main tap's b group must carry the same bits as its a group, and a cycle where it
+        does not is a driver the NRZ edges do not describe.
+        """
+        data = []
+        for cycle in cycles:
+            cycle = int(cycle)
+            if (cycle ^ (cycle >> 8)) & 0xFF:
+                raise StreamError(f"NRZ streams a {cycle & 0xFF:#04x} and b {cycle >> 8 & 0xFF:#04x} differ "
+                                  f"at line bit {self.line_bits + 8 * len(data)}")
+            data.append(cycle & 0xFF)
+        self.transmit_many(data)
+
     def _relock(self, n):
         self.line_locked = False
         self.steady_from = None
@@ -381,7 +403,7 @@ class Plant:
         if (thr, dly, mode) == self.codes:
             return
         self.thresholds(thr)
-        if not 0 <= dly < DELAY_CODES or mode not in (NORMAL, FORCE_PLUS, FORCE_MINUS):
+        if not 0 <= dly < DELAY_CODES or mode not in self.MODES:
             raise ValueError(f"delay code {dly} or dfe_mode {mode} out of range")
         if time < self.latest_sample:
             raise CausalityError(f"a code change at {time:.4g} s comes after a sample at {self.latest_sample:.4g} s")
@@ -619,3 +641,476 @@ def _solve_instant(knots, base):
             if t0 <= t <= t1:
                 return t
     return base + last_value
+
+
+# PAM3
+
+PAM3_MODE = 3
+# slicers whose decisions are the upper and lower ones, by sample phase
+UPPER_SLICERS = (0, 2)
+LOWER_SLICERS = (1, 3)
+# three periods of PRBS7 fill 254 symbols, pattern bit 0 in symbol 0
+CODED_BITS = 3 * PATTERN_BITS
+CODED_SYMBOLS = 2 * PATTERN_BITS
+CODED = ternary.encode(np.resize(PATTERN, CODED_BITS))
+# the start of every 7-bit window of PRBS7, -1 for a window that PRBS7 never holds
+WINDOW_START = np.full(128, -1, dtype=np.int64)
+for _window, _start in _WINDOWS.items():
+    WINDOW_START[sum(bit << i for i, bit in enumerate(_window))] = _start
+WAVE_CHUNK = 512
+WAVE_CHUNKS_KEPT = 8
+
+
+class Prbs7Follower:
+    """PRBS7 on a growing bit stream, relocked after each break.
+
+    A break in a lock that has held for a whole period is a slip, reported at its bit.
+    """
+
+    def __init__(self):
+        self.bits = np.zeros(0, dtype=np.int8)
+        self.count = 0
+        self.locked = False
+        self.phase = 0
+        self.steady_from = None
+
+    @property
+    def confirmed(self):
+        return self.locked and self.count - self.steady_from >= PATTERN_BITS
+
+    def feed(self, bits):
+        """Bits (0, 1, or -1 for no bit) after those fed before; returns the bits at which it slipped."""
+        bits = np.asarray(bits, dtype=np.int8)
+        start = self.count
+        if start + bits.size > self.bits.size:
+            grown = np.zeros(max(2 * self.bits.size, start + bits.size, 4096), dtype=np.int8)
+            grown[:start] = self.bits[:start]
+            self.bits = grown
+        self.bits[start:start + bits.size] = bits
+        self.count = end = start + bits.size
+        slips = []
+        n = start
+        while n < end:
+            if self.locked:
+                expected = PATTERN[(np.arange(n, end) + self.phase) % PATTERN_BITS]
+                wrong = np.flatnonzero(self.bits[n:end] != expected)
+                if wrong.size == 0:
+                    return slips
+                n += int(wrong[0])
+                if n >= self.steady_from + PATTERN_BITS:
+                    slips.append(n)
+                self.locked = False
+                self.steady_from = None
+
+            # relock on the first 7-bit window from here that PRBS7 holds
+            first = max(n, 6)
+            if first >= end:
+                return slips
+            windows = np.lib.stride_tricks.sliding_window_view(self.bits[first - 6:end], 7)
+            valid = np.all(windows >= 0, axis=1)
+            codes = (np.where(valid[:, None], windows, 0).astype(np.int64) << np.arange(7)).sum(axis=1)
+            found = np.flatnonzero(valid & (WINDOW_START[codes] >= 0))
+            if found.size == 0:
+                return slips
+            n = first + int(found[0])
+            self.phase = int((WINDOW_START[codes[found[0]]] - (n - 6)) % PATTERN_BITS)
+            self.locked = True
+            self.steady_from = n - 6
+            n += 1
+        return slips
+
+
+class Pam3Plant(Plant):
+    """The PAM3 line of a characterisation with a pam3 section, upper and lower decisions a word at a time.
+
+    Plant time and sample k are as in Plant, one symbol a UI. A received word carries the upper
+    decisions of samples 8w to 8w + 7 in bits 7:0 and the lower ones in bits 15:8. In the NRZ
+    dfe_modes the four slicers decide as in Plant on the same line, and the lower byte reads 0.
+    """
+
+    MODES = (NORMAL, FORCE_PLUS, FORCE_MINUS, PAM3_MODE)
+
+    def __init__(self, characterisation, nrz_driver=False, **options):
+        self.pam3 = getattr(characterisation, "pam3", None)
+        if self.pam3 is None:
+            raise ValueError(f"the characterisation at {characterisation.corner} holds no pam3 section")
+        # The PAM3 edges hold only at their own FFE weight and share, so a driver switched to NRZ
+        # is the NRZ plant of the same record, kept in step with this one.
+        self.nrz = Plant(characterisation, **options) if nrz_driver else None
+        super().__init__(characterisation, **options)
+        self.driver_changes = [(0, not nrz_driver)]
+
+    def reset(self):
+        super().reset()
+        self.symbols = np.full(1024, self._idle_symbol(), dtype=np.int8)
+        self.last_streams = (0, 0)
+        self.last_cycle = None
+        self.two_level = Prbs7Follower()
+        self.coded = (Prbs7Follower(), Prbs7Follower())
+        self.pairs_fed = [0, 1]
+        self.invalid_pairs = 0
+        self.forced_low = set()
+        self.received = {}
+        self._waves = {}
+
+    def set_driver(self, pam3):
+        """The driver in PAM3 (its FFE on) or NRZ from the next symbol sent."""
+        if not pam3 and self.nrz is None:
+            raise ValueError("this PAM3 plant was built without the NRZ driver")
+        self.driver_changes.append((self.line_bits, bool(pam3)))
+
+    def _driver_pam3(self, symbol):
+        state = self.driver_changes[0][1]
+        for start, pam3 in self.driver_changes:
+            if symbol >= start:
+                state = pam3
+        return state
+
+    def _idle_symbol(self):
+        return self.pam3.start[0]
+
+    # the line
+
+    def transmit_streams(self, cycles):
+        """tx_data of several clk_ser cycles: bytes a, b, a_post and b_post, bit 0 of each first."""
+        cycles = np.asarray(list(cycles), dtype=np.uint32)
+        if cycles.size == 0:
+            return
+        streams = np.unpackbits(cycles.view(np.uint8).reshape(-1, 4), axis=1, bitorder="little")
+        a, b, a_post, b_post = (streams[:, 8 * s:8 * s + 8].ravel().astype(np.int8) for s in range(4))
+        n = self.line_bits
+        self._check_streams(a, b, a_post, b_post, n)
+        self.last_streams = (int(a[-1]), int(b[-1]))
+
+        symbols = (a + b).astype(np.int8)
+        size = symbols.size
+        if self.nrz is not None:
+            self.nrz.transmit_many(np.packbits(a.reshape(-1, 8), axis=1, bitorder="little").ravel().tolist())
+        if n + size > len(self.symbols):
+            grown = np.full(max(2 * len(self.symbols), n + size), self._idle_symbol(), dtype=np.int8)
+            grown[:n] = self.symbols[:n]
+            self.symbols = grown
+        self.symbols[n:n + size] = symbols
+        self.line_bits = n + size
+        self._follow(n)
+
+    def _follow(self, first):
+        """The line check on the symbols from `first` on: two-level PRBS7, or 3b2s of PRBS7 at either pair phase."""
+        symbols = self.symbols[first:self.line_bits]
+        self.two_level.feed(np.where(symbols == ternary.MID, -1, symbols // 2))
+        for phase, follower in enumerate(self.coded):
+            start = self.pairs_fed[phase]
+            stop = start + 2 * ((self.line_bits - start) // 2)
+            if stop <= start:
+                continue
+            pairs = self.symbols[start:stop]
+            bits, _ = ternary.decode(pairs)
+            invalid = (pairs[0::2] == ternary.LOW) & (pairs[1::2] == ternary.LOW)
+            confirmed = follower.confirmed
+            slips = follower.feed(bits)
+            self.pairs_fed[phase] = stop
+            # a break of the confirmed 3b2s stream is the line's own error
+            if confirmed:
+                self.invalid_pairs += int(np.count_nonzero(invalid))
+                for bit in slips:
+                    symbol = start + 2 * ((bit - (follower.count - bits.size)) // 3)
+                    self.slips.append(symbol)
+                    self.line_errors += 1
+
+    def force_low(self, word):
+        """Received word `word` reads low on every slicer, as a burst on the line would make it."""
+        if word < self.next_word:
+            raise CausalityError(f"word {word} is already received")
+        self.forced_low.add(int(word))
+
+    @property
+    def line_mode(self):
+        """('two_level', None), ('coded', pair phase) or (None, None), from the line check."""
+        if self.two_level.confirmed:
+            return "two_level", None
+        for phase, follower in enumerate(self.coded):
+            if follower.confirmed:
+                return "coded", phase
+        return None, None
+
+    @property
+    def line_confirmed(self):
+        return self.line_mode[0] is not None
+
+    def sent_bits(self):
+        return self.symbols[:self.line_bits].copy()
+
+    # the waveform
+
+    def _wave(self, first, last):
+        """Noiseless line at grid points first to last (inclusive), symbol n spanning n spu to (n + 1) spu - 1."""
+        if first < 0:
+            raise ValueError("no waveform before the first symbol")
+        if last // self.spu >= self.line_bits:
+            raise CausalityError(f"line symbol {last // self.spu} asked for, {self.line_bits} sent")
+        size = WAVE_CHUNK * self.spu
+        pieces = []
+        for chunk in range(first // size, last // size + 1):
+            wave = self._chunk(chunk)
+            low = max(first - chunk * size, 0)
+            high = min(last - chunk * size + 1, size)
+            if high > len(wave):
+                wave = self._chunk(chunk, refresh=True)
+            pieces.append(wave[low:high])
+        return np.concatenate(pieces)
+
+    def _chunk(self, chunk, refresh=False):
+        wave = self._waves.get(chunk)
+        end = min((chunk + 1) * WAVE_CHUNK, self.line_bits)
+        if wave is None or refresh and len(wave) < (end - chunk * WAVE_CHUNK) * self.spu:
+            lead = self.length + 4
+            start = chunk * WAVE_CHUNK - lead
+            if start < 0:
+                window = np.concatenate([np.full(-start, self._idle_symbol(), dtype=np.int8), self.symbols[:end]])
+            else:
+                window = self.symbols[start:end]
+            wave = self._superpose(window, start)[lead * self.spu:]
+            self._waves[chunk] = wave
+            for old in [key for key in self._waves if key < chunk - WAVE_CHUNKS_KEPT]:
+                del self._waves[old]
+        return wave
+
+    def _line_at(self, positions):
+        positions = np.asarray(positions, dtype=float)
+        low = np.floor(positions).astype(np.int64)
+        first, last = int(low.min()), int(low.max()) + 1
+        wave = self._wave(first, last)
+        fraction = positions - low
+        return (1 - fraction) * wave[low - first] + fraction * wave[low + 1 - first]
+
+    # decisions
+
+    def _decide(self, values, limits, slicers_phase, mode, state):
+        """Upper and lower decisions of samples in order, and the DFE state after them."""
+        upper = (values[:, 0] > limits[:, 0]).astype(np.int64)
+        lower = (values[:, 1] > limits[:, 1]).astype(np.int64)
+        if mode == PAM3_MODE:
+            return upper, lower, state
+        if mode == FORCE_PLUS:
+            return upper, np.zeros_like(upper), int(upper[-1])
+        if mode == FORCE_MINUS:
+            return lower, np.zeros_like(lower), int(lower[-1])
+        decided = np.zeros_like(upper)
+        for j in range(len(upper)):
+            state = int(upper[j] if state else lower[j])
+            decided[j] = state
+        return decided, np.zeros_like(upper), state
+
+    def _samples(self, k, times):
+        """Each sample's + and - slicer instants, shape (len(k), 2)."""
+        phase = k % 2
+        slicers = 2 * phase[:, None] + np.array([0, 1])[None, :]
+        return times[:, None] + self.slicer_skew[slicers], slicers
+
+    def receive(self, until, saves=False):
+        words = []
+        while True:
+            w = self.next_word
+            last = self.sample_time(8 * w + 7)
+            delivery = last + self.word_latency
+            if delivery >= until:
+                return words
+            if not self._driver_pam3(8 * w):
+                words += self._nrz_words(w, until, saves)
+                continue
+            run = self._settled_run(w, until)
+            if run:
+                words += self._settled_words(w, run, saves)
+                continue
+            saved = self.save() if saves else None
+            value = self._word(w, last)
+            self.next_word = w + 1
+            words.append((delivery, value, saved) if saves else (delivery, value))
+
+    def _nrz_words(self, w, until, saves):
+        """Words from the NRZ plant, which takes over this plant's place in the received stream."""
+        nrz = self.nrz
+        nrz.next_word, nrz.decision, nrz.latest_sample = w, self.decision, self.latest_sample
+        nrz.known_until = self.known_until
+        switch = next((start for start, pam3 in self.driver_changes if start > 8 * w and pam3), None)
+        run = nrz._settled_run(w, until)
+        if switch is not None:
+            run = min(run, max(0, (switch - 8 * w) // 8))
+        if run:
+            words = nrz._settled_words(w, run, saves)
+        else:
+            saved = self.save() if saves else None
+            last = nrz.sample_time(8 * w + 7)
+            byte = nrz._word(w, last)
+            nrz.next_word = w + 1
+            entry = (last + nrz.word_latency, byte)
+            words = [entry + (saved,) if saves else entry]
+        self.next_word, self.decision, self.latest_sample = nrz.next_word, nrz.decision, nrz.latest_sample
+        return words
+
+    def change_codes(self, time, thr, dly, mode):
+        if self.nrz is not None:
+            self.nrz.latest_sample = self.latest_sample
+            self.nrz.change_codes(time, thr, dly, NORMAL if int(mode) == PAM3_MODE else mode)
+        super().change_codes(time, thr, dly, mode)
+
+    def advance(self, time):
+        super().advance(time)
+        if self.nrz is not None:
+            self.nrz.advance(time)
+
+    def _settled_run(self, w, until):
+        if self.noise:
+            return 0
+        ui = self.ui
+        start = self.sample_time(8 * w)
+        if start - 2 * ui < self.timing_settled or start < self.dac_settled:
+            return 0
+        odd = self.delay_knots[1][-1][1]
+        last_due = (until - self.word_latency - odd) / ui
+        last_known = (self.known_until - self.skew_after - odd) / ui
+        last_sent = self.line_bits - 4 - (self.skew_after + odd) / ui
+        limit = min(last_due, last_known, last_sent)
+        run = max(0, math.ceil((limit - 6) / 8) - w)
+        switch = next((start for start, pam3 in self.driver_changes if start > 8 * w and not pam3), None)
+        return run if switch is None else min(run, max(0, (switch - 8 * w) // 8))
+
+    def _settled_words(self, w, count, saves):
+        ui = self.ui
+        k = np.arange(8 * w, 8 * (w + count))
+        phase = k % 2
+        times = np.where(phase == 0, self.delay_knots[0][-1][1], self.delay_knots[1][-1][1]) + (k - phase) * ui
+        instants, slicers = self._samples(k, times)
+        values = self._line_at(instants / ui * self.spu)
+        thr = self.codes[0]
+        limits = (self.dac_map[np.asarray(thr)] + self.offsets)[slicers]
+        mode = self.codes[2]
+        words = []
+        state = self.decision
+        latest = self.latest_sample
+        for index in range(count):
+            span = slice(8 * index, 8 * index + 8)
+            before = state
+            upper, lower, state = self._decide(values[span], limits[span], None, mode, state)
+            value = int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
+            if w + index in self.forced_low:
+                value = 0
+            self.received[w + index] = value
+            last = times[8 * index + 7]
+            entry = (last + self.word_latency, value)
+            words.append(entry + ((w + index, before, latest, None),) if saves else entry)
+            latest = last + self.skew_after
+        self.decision = state
+        self.latest_sample = max(self.latest_sample, latest)
+        self.next_word = w + count
+        return words
+
+    def _word(self, w, last):
+        first = 8 * w
+        latest = last + self.skew_after
+        if latest > self.known_until:
+            raise CausalityError(f"word {w} samples up to {latest:.4g} s, codes known up to {self.known_until:.4g} s")
+        self.latest_sample = max(self.latest_sample, latest)
+        k = np.arange(first, first + 8)
+        times = np.array([self.sample_time(int(i)) for i in k])
+        instants, slicers = self._samples(k, times)
+        values = self._line_at(instants / self.ui * self.spu)
+        if self.noise:
+            values = values + self.noise * self.random.standard_normal(values.shape)
+
+        limits = np.array([[self._dac_value(s, t) for s, t in zip(row_slicers, row_times)]
+                           for row_slicers, row_times in zip(slicers, instants)]) + self.offsets[slicers]
+        upper = np.zeros(8, dtype=np.int64)
+        lower = np.zeros(8, dtype=np.int64)
+        state = self.decision
+        for j in range(8):
+            decided_upper, decided_lower, state = self._decide(values[j:j + 1], limits[j:j + 1], None,
+                                                               self._mode(times[j]), state)
+            upper[j], lower[j] = decided_upper[0], decided_lower[0]
+        self.decision = state
+        value = 0 if w in self.forced_low else int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
+        self.received[w] = value
+        return value
+
+    # the settled stream, for the reference rule
+
+    def pam3_values(self, dly_code, coded=True):
+        """Each slicer's input over one period of the line's steady PRBS7 at a settled delay code.
+
+        coded selects 3b2s (254 symbols, pattern bit 0 in symbol 0) or the two-level lock stream
+        (high for a 1, two periods), while the neighbours send 3b2s. Returns (values, symbols): values[k, 0] at the + slicer and
+        values[k, 1] at the - slicer of sample k's phase, each at its own instant.
+        """
+        if not 0 <= dly_code < DELAY_CODES:
+            raise ValueError(f"delay code {dly_code} outside 0 to {DELAY_CODES - 1}")
+        key = ("pam3", int(dly_code), bool(coded))
+        if key not in self._values:
+            symbols = self._steady_symbols(coded)
+            period = len(symbols)
+            wave = self._periodic_wave(coded)
+            k = np.arange(period)
+            phase = k % 2
+            base = self.instants[phase, dly_code] + (k - phase) * self.ui
+            instants, _ = self._samples(k, base)
+            positions = np.mod(instants / self.ui * self.spu, period * self.spu)
+            low = np.floor(positions).astype(np.int64)
+            fraction = positions - low
+            extended = np.concatenate([wave, wave[:1]])
+            self._values[key] = ((1 - fraction) * extended[low] + fraction * extended[low + 1], symbols.copy())
+        return self._values[key]
+
+    def _periodic_wave(self, coded):
+        key = ("pam3 wave", bool(coded))
+        if key not in self._values:
+            symbols = self._steady_symbols(coded)
+            period = len(symbols)
+            repeats = 2 + (self.length + 8) // period
+            self._values[key] = self._superpose(np.tile(symbols, repeats))[(repeats - 1) * period * self.spu:]
+        return self._values[key]
+
+    @staticmethod
+    def _steady_symbols(coded):
+        return CODED.copy() if coded else np.resize(2 * PATTERN, CODED_SYMBOLS).astype(np.int8)
+
+    def steady_decisions(self, thr_codes, dly_code, coded=True):
+        """Upper and lower decisions of one period of the steady line at settled codes, and the symbols sent."""
+        values, symbols = self.pam3_values(dly_code, coded)
+        k = np.arange(len(symbols))
+        slicers = 2 * (k % 2)[:, None] + np.array([0, 1])[None, :]
+        decisions = values > self.thresholds(thr_codes)[slicers]
+        return decisions[:, 0].astype(np.int8), decisions[:, 1].astype(np.int8), symbols
+
+    # the model
+
+    def _check_streams(self, a, b, a_post, b_post, first):
+        """The model's stream check on each cycle with the one before it, so that a slip at a cycle's
+        first symbol shows too. An all-zero cycle is tx_data's reset value and is left out."""
+        cycles = np.stack([a, b, a_post, b_post]).reshape(4, -1, 8)
+        previous = self.last_cycle
+        for index in range(cycles.shape[1]):
+            cycle = cycles[:, index, :]
+            if not cycle.any():
+                previous = None
+                continue
+            streams = cycle if previous is None else np.concatenate([previous[:, -1:], cycle], axis=1)
+            try:
+                pam3mer.symbols_from_streams(*streams)
+            except ValueError as error:
+                raise StreamError(f"driver streams at symbol {first + 8 * index}: {error}") from None
+            previous = cycle
+        self.last_cycle = previous
+
+    def _neighbour_symbols(self, first, count):
+        return [CODED[(np.arange(first, first + count) + phase) % CODED_SYMBOLS] for phase in self.neighbour_phases]
+
+    def _superpose(self, symbols, first=0):
+        """The model's line for symbols that start at line symbol `first`, the neighbours sending 3b2s PRBS7."""
+        symbols = np.asarray(symbols, dtype=np.int8)
+        return pam3mer.pam3_superpose(self.characterisation, symbols, self._neighbour_symbols(first, len(symbols)),
+                                      0, len(symbols) * self.spu)
+
+def plant_for(characterisation, **options):
+    """A PAM3 plant where the characterisation has a pam3 section, the NRZ plant otherwise."""
+    if getattr(characterisation, "pam3", None) is not None:
+        return Pam3Plant(characterisation, **options)
+    return Plant(characterisation, **options)

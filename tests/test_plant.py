@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from dilinkscan import characterise, mer, plant, training
+from dilinkscan import characterise, mer, pam3mer, plant, ternary, training
 from dilinkscan.plant import FORCE_MINUS, FORCE_PLUS, NORMAL, PATTERN, Plant
 from dilinkscan.prbs import prbs
 
@@ -419,3 +419,197 @@ def test_synthetic_zq_tables_track_the_corner():
     assert counts["ff"].zpu_units < counts["tt"].zpu_units == 24 < counts["ss"].zpu_units
     assert counts["ff"].ztt < counts["tt"].ztt < counts["ss"].ztt
     assert [training.slew_setting(counts[corner].slew_units) for corner in ("ff", "tt", "ss")] == [0, 1, 2]
+
+
+# driver streams
+
+def nrz_cycles(data):
+    """tx_data of each cycle in NRZ: the bits on a and b, the post copies inverted and swapped."""
+    cycles, previous = [], 0
+    for byte in data:
+        post = ~((byte << 1 | previous) & 0xFF) & 0xFF
+        cycles.append(byte | byte << 8 | post << 16 | post << 24)
+        previous = byte >> 7
+    return cycles
+
+
+def test_nrz_plant_takes_stream_a():
+    data = prbs_bytes(64)
+    streams, bytes_only = Plant(step_corner()), Plant(step_corner())
+    streams.transmit_streams(nrz_cycles(data))
+    bytes_only.transmit_many(data)
+    assert np.array_equal(streams.sent_bits(), bytes_only.sent_bits())
+    assert streams.line_confirmed and not streams.slips
+
+
+def test_nrz_streams_a_and_b_apart_fail():
+    cycles = nrz_cycles(prbs_bytes(8))
+    cycles[5] ^= 1 << 12
+    with pytest.raises(plant.StreamError):
+        Plant(step_corner()).transmit_streams(cycles)
+
+
+def test_follower_locks_confirms_and_reports_a_slip_once():
+    bits = np.resize(np.roll(PATTERN, -40), 600)
+    bits[400] ^= 1
+    follower = plant.Prbs7Follower()
+    slips = []
+    for start in range(0, 600, 37):
+        slips += follower.feed(bits[start:start + 37])
+    assert slips == [400]
+    assert follower.confirmed and follower.phase == 40
+
+
+def test_follower_slip_before_a_whole_period_is_a_relock():
+    bits = np.resize(PATTERN, 400)
+    bits[60] ^= 1
+    follower = plant.Prbs7Follower()
+    assert follower.feed(bits) == []
+    assert follower.confirmed
+
+
+def test_follower_skips_missing_bits():
+    bits = np.resize(PATTERN, 400).astype(np.int8)
+    bits[200:210] = -1
+    follower = plant.Prbs7Follower()
+    assert follower.feed(bits) == [200]
+    assert follower.confirmed and follower.steady_from == 210
+
+
+# the PAM3 plant on the model's edges of an ideal driver without FFE, levels 0.3, 0.5 and 0.7 V
+
+def pam3_corner(**options):
+    return pam3mer.with_synthetic_pam3(step_corner(**dict(dict(tau=1e-12, delay_settle=1e-12), **options)),
+                                       weight=0, share=16)
+
+
+def pam3_cycles(symbols, a_before=0, b_before=0):
+    a, b = ternary.thermometer(symbols)
+    a_post, b_post = ternary.post_streams(a, b, a_before, b_before)
+    packed = [np.packbits(stream.reshape(-1, 8), axis=1, bitorder="little").ravel().astype(np.uint32)
+              for stream in (a, b, a_post, b_post)]
+    return list(packed[0] | packed[1] << 8 | packed[2] << 16 | packed[3] << 24)
+
+
+def pam3_run(model, symbols, thr=(42, 22, 42, 22), dly=0, mode=plant.PAM3_MODE):
+    """Symbols out a cycle at a time, as the bench sends them, and the symbols decided."""
+    model.change_codes(0.0, thr, dly, mode)
+    cycles = pam3_cycles(symbols)
+    received = []
+    for n in range(0, len(cycles), 2):
+        model.transmit_streams(cycles[n:n + 2])
+        now = (n + 2) * 8 * UI
+        model.advance(now)
+        received += [value for _, value in model.receive(now - 40 * UI)]
+    upper = np.array([(value >> j) & 1 for value in received for j in range(8)], dtype=np.int8)
+    lower = np.array([(value >> j) & 1 for value in received for j in range(8, 16)], dtype=np.int8)
+    return ternary.symbols_from_decisions(upper, lower), upper, lower
+
+
+def test_pam3_plant_decides_three_levels_at_a_known_latency():
+    symbols = np.resize(plant.CODED, 254 * 4)
+    decided, _, _ = pam3_run(plant.Pam3Plant(pam3_corner()), symbols)
+    # clk_e samples 0.2 UI and clk_o 1.2 UI after launch, so sample k holds symbol k - 3
+    assert np.array_equal(decided[3:600], symbols[:597])
+
+
+def test_pam3_thresholds_split_upper_and_lower():
+    symbols = np.resize(plant.CODED, 1016)
+    # the upper threshold above the high level reads no high, the lower below the low level reads no low
+    _, upper, lower = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(63, 0, 63, 0))
+    assert not upper.any() and lower[3:].all()
+    _, upper, lower = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(42, 22, 42, 22))
+    assert np.array_equal(upper[3:400], (symbols[:397] == ternary.HIGH).astype(np.int8))
+    assert np.array_equal(lower[3:400], (symbols[:397] >= ternary.MID).astype(np.int8))
+
+
+def test_pam3_nrz_modes_read_the_plus_or_minus_slicer():
+    symbols = np.resize(2 * PATTERN, 600).astype(np.int8)
+    decided, upper, lower = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(32, 32, 32, 32),
+                                     mode=FORCE_PLUS)
+    assert np.array_equal(upper[3:500], PATTERN[np.arange(497) % 127]) and not lower.any()
+
+
+def test_pam3_line_check_follows_3b2s_and_counts_invalid_pairs():
+    model = plant.Pam3Plant(pam3_corner())
+    symbols = np.resize(plant.CODED, 800).astype(np.int8)
+    model.transmit_streams(pam3_cycles(symbols[:400]))
+    assert model.line_mode == ("coded", 0) and model.invalid_pairs == 0
+    broken = symbols[400:].copy()
+    broken[10:12] = ternary.LOW
+    model.transmit_streams(pam3_cycles(broken, *(int(s[0]) for s in ternary.thermometer(symbols[399:400]))))
+    assert model.invalid_pairs == 1 and model.slips == [410]
+
+
+def test_pam3_line_check_takes_the_pair_phase_and_the_two_level_stream():
+    model = plant.Pam3Plant(pam3_corner())
+    odd = np.concatenate([[ternary.HIGH], np.resize(plant.CODED, 600)]).astype(np.int8)
+    model.transmit_streams(pam3_cycles(odd[:600]))
+    assert model.line_mode == ("coded", 1)
+    two_level = plant.Pam3Plant(pam3_corner())
+    two_level.transmit_streams(pam3_cycles(np.resize(2 * PATTERN, 400).astype(np.int8)))
+    assert two_level.line_mode == ("two_level", None) and two_level.invalid_pairs == 0
+
+
+def test_pam3_stream_slip_stops_the_plant():
+    cycles = pam3_cycles(np.resize(plant.CODED, 64))
+    cycles[3] ^= 1 << 20
+    with pytest.raises(plant.StreamError):
+        plant.Pam3Plant(pam3_corner()).transmit_streams(cycles)
+
+
+def test_pam3_forced_word_reads_low():
+    model = plant.Pam3Plant(pam3_corner())
+    model.force_low(20)
+    decided, _, _ = pam3_run(model, np.resize(plant.CODED, 1016))
+    assert not decided[160:168].any() and decided[168:176].any()
+
+
+def test_pam3_steady_decisions_match_the_closed_loop():
+    model = plant.Pam3Plant(pam3_corner())
+    upper, lower, symbols = model.steady_decisions((42, 22, 42, 22), 0)
+    decided = ternary.symbols_from_decisions(upper, lower)
+    assert np.array_equal(decided, np.roll(symbols, 3))
+
+
+def test_plant_for_picks_by_the_pam3_section():
+    assert type(plant.plant_for(step_corner())) is Plant
+    assert type(plant.plant_for(pam3_corner())) is plant.Pam3Plant
+
+
+def test_pam3_post_tap_inverted_without_the_swap_stops_the_plant():
+    symbols = np.resize(plant.CODED, 64)
+    a, b = ternary.thermometer(symbols)
+    a_post = np.concatenate([[1], 1 - a[:-1]]).astype(np.int8)
+    b_post = np.concatenate([[1], 1 - b[:-1]]).astype(np.int8)
+    packed = [np.packbits(stream.reshape(-1, 8), axis=1, bitorder="little").ravel().astype(np.uint32)
+              for stream in (a, b, a_post, b_post)]
+    cycles = list(packed[0] | packed[1] << 8 | packed[2] << 16 | packed[3] << 24)
+    with pytest.raises(plant.StreamError, match="post"):
+        plant.Pam3Plant(pam3_corner()).transmit_streams(cycles)
+
+
+def test_pam3_reset_cycles_pass_and_lead_into_the_line():
+    model = plant.Pam3Plant(pam3_corner())
+    model.transmit_streams([0, 0, 0])
+    model.transmit_streams(pam3_cycles(np.resize(plant.CODED, 64)))
+    assert model.line_bits == 88 and np.array_equal(model.sent_bits()[:24], np.zeros(24))
+
+
+def test_pam3_plant_with_the_nrz_driver_reads_as_the_nrz_plant():
+    corner = pam3_corner(tau=1e-9)
+    data = prbs_bytes(400)
+    nrz = [byte for _, byte in run(Plant(corner), data, [(0.0, (32, 32, 32, 32), 3, NORMAL)])]
+    model = plant.Pam3Plant(corner, nrz_driver=True)
+    model.change_codes(0.0, (32, 32, 32, 32), 3, NORMAL)
+    cycles = nrz_cycles(data)
+    received = []
+    for n in range(0, len(cycles), 2):
+        model.transmit_streams(cycles[n:n + 2])
+        now = (n + 2) * 8 * UI
+        model.advance(now)
+        received += [value for _, value in model.receive(now - 40 * UI)]
+    count = min(len(received), len(nrz))
+    assert count > 300 and received[:count] == nrz[:count]
+    model.set_driver(True)
+    assert model.driver_changes[-1] == (model.line_bits, True)

@@ -8,11 +8,11 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from dilinkscan import dbi, logictrain, training
+from dilinkscan import dbi, logictrain, ternary, training
 from dilinkscan.characterise import Characterisation
-from dilinkscan.logictrain import (DELAY_RESULT, ERROR_COUNT, LOCK_RESULT, PRBS_CTRL, ZQ_APPLIED, Harness,
-                                   driver_units)
-from dilinkscan.plant import STREAM, Plant
+from dilinkscan.logictrain import (DELAY_RESULT, ERROR_COUNT, INVALID_PAIRS, LOCK_RESULT, PRBS_CTRL, TX_USER,
+                                   ZQ_APPLIED, Harness, driver_units)
+from dilinkscan.plant import STREAM, Pam3Plant, Plant
 from dilinkscan.prbs import prbs
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[1] / "cases"))
@@ -550,10 +550,22 @@ async def check_zq(harness, characterisation, plant_options=None):
     assert result["units"] == zq_units(expected), f"units {result['units']}, reference {zq_units(expected)}"
     applied = await harness.read(ZQ_APPLIED)
     codes = (applied & 255, applied >> 8 & 255, applied >> 16 & 255, applied >> 24 & 3)
+    wanted = (expected.zpd, expected.zpu, expected.ztt, training.slew_setting(expected.slew_units))
+    assert codes == wanted, f"codes {codes}, reference {wanted}"
+
+    # The pins carry each leg's units split among the driver groups, NRZ's even split here. A count
+    # that the groups can't hold must show as clipped.
     dut = harness.dut
     pins = tuple(getattr(dut, name).value.to_unsigned() for name in ("zpd", "zpu", "ztt", "slew"))
-    wanted = (expected.zpd, expected.zpu, expected.ztt, training.slew_setting(expected.slew_units))
-    assert codes == pins == wanted, f"codes {codes} on the pins {pins}, reference {wanted}"
+    clipped = await harness.read(logictrain.PAM3_STATUS) >> 2 & 3
+    for index, (leg, units) in enumerate((("zpd", expected.zpd_units), ("zpu", expected.zpu_units))):
+        try:
+            code = ternary.leg_code(units)
+        except ValueError as error:
+            assert clipped >> index & 1, f"{leg} of {units} units is not flagged as clipped ({error})"
+            continue
+        assert pins[index] == code, f"{leg} pins {pins[index]:#06x} for {units} units, reference {code:#06x}"
+    assert pins[2:] == wanted[2:], f"ztt and slew pins {pins[2:]}, reference {wanted[2:]}"
     return expected
 
 
@@ -663,3 +675,344 @@ async def zq_unit_steps(dut):
             assert driver_units(previous[1]) - driver_units(zpd) == 1, \
                 f"zpd {previous[1]:08b} to {zpd:08b} is not one unit weaker"
         previous = (zpu, zpd)
+
+
+# (o) PAM3
+
+def pam3_fixture(corner):
+    return Characterisation.from_json(CASES / f"pam3_plant_{corner}.json")
+
+
+def stream_bits(cycles):
+    """Streams a, b, a_post and b_post as bit arrays from tx_data cycles."""
+    cycles = np.asarray(cycles, dtype=np.uint32)
+    bits = np.unpackbits(cycles.view(np.uint8).reshape(-1, 4), axis=1, bitorder="little").astype(np.int8)
+    return tuple(bits[:, 8 * s:8 * s + 8].ravel() for s in range(4))
+
+
+def word_bits(words, width=24):
+    words = np.asarray(words, dtype=np.int64)
+    return ((words[:, None] >> np.arange(width)[None, :]) & 1).astype(np.int8).ravel()
+
+
+def reference_streams(words):
+    """ternary's four streams for tx words sent one after another, bit 0 of each first."""
+    symbols = ternary.encode(word_bits(words))
+    a, b = ternary.thermometer(symbols)
+    a_post, b_post = ternary.post_streams(a, b)
+    return symbols, (a, b, a_post, b_post)
+
+
+async def drive_words(dut, words):
+    for word in words:
+        await RisingEdge(dut.clk_word)
+        dut.tx_word.value = int(word)
+
+
+async def send_user_words(harness, words, cycles):
+    """Send tx words through tx_word and capture the streams of `cycles` clk_ser cycles meanwhile."""
+    await harness.write(PRBS_CTRL, TX_USER)
+    driver = cocotb.start_soon(drive_words(harness.dut, words))
+    # the first block after this may still hold cycles from before the words
+    for _ in range(2 * logictrain.BLOCK):
+        await RisingEdge(harness.dut.clk_word)
+    captured = await harness.capture_streams(cycles)
+    await driver
+    return captured
+
+
+def align(captured, reference, unique=True):
+    """Offset into the reference symbols at which the captured symbols lie, the first if not unique."""
+    size = len(captured)
+    found = [offset for offset in range(len(reference) - size + 1)
+             if np.array_equal(reference[offset:offset + size], captured)]
+    assert found, "the captured symbols are nowhere in the sent words"
+    assert len(found) == 1 or not unique, f"the captured symbols lie at {found[:4]} in the sent words, not at one place"
+    return found[0]
+
+
+async def pam3_user_streams(dut, words, cycles, unique=True):
+    """The RTL's four streams for the tx words in PAM3 mode, aligned with ternary's reference."""
+    record = pam3_fixture("tt")
+    harness = await start(dut, record)
+    await harness.set_pam3(*pam3_split(record))
+    captured = stream_bits(await send_user_words(harness, words, cycles))
+    symbols, reference = reference_streams(words)
+    sent = captured[0] + captured[1]
+    offset = align(sent, symbols, unique)
+    return harness, captured, tuple(stream[offset:offset + len(sent)] for stream in reference), offset
+
+
+def pam3_split(record):
+    """FFE weight and mid share (in 32nds) of the record's PAM3 driver."""
+    return int(record.pam3.weight), int(record.pam3.share)
+
+
+@cocotb.test()
+async def pam3_line_streams(dut):
+    words = np.random.default_rng(3).integers(0, 1 << 24, 400)
+    _, captured, reference, _ = await pam3_user_streams(dut, words, 512)
+    for name, ours, theirs in zip(("a", "b", "a_post", "b_post"), captured, reference):
+        wrong = np.flatnonzero(ours != theirs)
+        assert wrong.size == 0, f"stream {name} differs from ternary's at {wrong.size} of {len(ours)} symbols, " \
+                                f"first at {wrong[0]}"
+
+
+@cocotb.test()
+async def pam3_post_streams(dut):
+    # one word holds every 3b2s code once, and two such words put each symbol after each other one
+    every_code = sum(value << (3 * value) for value in range(8))
+    reversed_codes = sum((7 - value) << (3 * value) for value in range(8))
+    words = [every_code, reversed_codes] * 100
+    _, (a, b, a_post, b_post), _, _ = await pam3_user_streams(dut, words, 256, unique=False)
+    symbols = a + b
+    wanted = {ternary.LOW: (1, 1), ternary.MID: (1, 0), ternary.HIGH: (0, 0)}
+    seen = set()
+    for n in range(1, len(symbols)):
+        previous = int(symbols[n - 1])
+        assert (a_post[n], b_post[n]) == wanted[previous], \
+            f"after symbol {previous} the post streams read ({a_post[n]}, {b_post[n]}), not {wanted[previous]}"
+        seen.add((previous, int(symbols[n])))
+    assert len(seen) == 9, f"only the symbol pairs {sorted(seen)} were sent"
+
+
+def pam3_latency(values, symbols):
+    """How many symbols back sample k decides: the shift at which the upper slicers' input best follows the symbols."""
+    scores = [np.corrcoef(values[:, 0], np.roll(symbols, shift))[0, 1] for shift in range(len(symbols))]
+    return int(np.argmax(scores))
+
+
+def pam3_open_codes(plant, dly, slicer):
+    """Threshold codes of one slicer that separate its two symbols (high from mid, or mid from low)
+    on the settled 3b2s line at this delay code."""
+    values, symbols = plant.pam3_values(dly)
+    sent = np.roll(symbols, pam3_latency(values, symbols))
+    phase, column = slicer // 2, slicer % 2
+    mask = np.arange(len(sent)) % 2 == phase
+    seen, decided = values[mask, column], sent[mask]
+    above, below = (ternary.HIGH, ternary.MID) if column == 0 else (ternary.MID, ternary.LOW)
+    limits = plant.dac_map + plant.offsets[slicer]
+    return [code for code in range(64)
+            if seen[decided == below].max() <= limits[code] < seen[decided == above].min()]
+
+
+def pam3_open_delays(plant):
+    return [code for code in range(128) if all(pam3_open_codes(plant, code, s) for s in range(4))]
+
+
+async def pam3_start(dut, record, settings=None, rx_phase=0.0, harness=None, **plant_options):
+    """A harness in PAM3 at the record's FFE weight and share, started or restarted on this plant."""
+    harness = await run_on(dut, harness, record, settings, rx_phase=rx_phase, **plant_options)
+    await harness.set_pam3(*pam3_split(record))
+    return harness
+
+
+async def pam3_mission(harness, words=1024):
+    """Bit errors and invalid pairs that the mission checks count over a stretch after READY."""
+    await harness.write(PRBS_CTRL, 0x60)
+    for _ in range(256):
+        await RisingEdge(harness.dut.clk_word)
+    errors, invalid = await harness.read(ERROR_COUNT), await harness.read(INVALID_PAIRS)
+    for _ in range(words):
+        await RisingEdge(harness.dut.clk_word)
+    return await harness.read(ERROR_COUNT) - errors, await harness.read(INVALID_PAIRS) - invalid
+
+
+async def check_pam3(harness, trained, mission=True):
+    """READY in PAM3 on a clean 3b2s line, each threshold inside its open range and the delay code in an open run."""
+    assert trained.ready, \
+        f"PAM3 training ended in state {trained.status & 0xF} with cause {training.CAUSES.get(trained.cause)}, not READY"
+    assert trained.pam3, "PAM3_CTRL reads NRZ"
+    plant = harness.plant
+    assert not harness.line_slips(), f"the line left 3b2s PRBS7 during training at symbols {harness.line_slips()[:4]}"
+    assert plant.invalid_pairs == 0, f"the line sent {plant.invalid_pairs} low-low pairs"
+    assert plant.line_mode[0] == "coded", f"the line ends in {plant.line_mode}, not 3b2s"
+    opened = [pam3_open_codes(plant, trained.dly_code, slicer) for slicer in range(4)]
+    for slicer, codes in enumerate(opened):
+        assert trained.thr_codes[slicer] in codes, \
+            f"slicer {slicer} at {trained.thr_codes[slicer]}, open codes {codes[:1] + codes[-1:]} at delay {trained.dly_code}"
+    if mission:
+        errors, invalid = await pam3_mission(harness)
+        assert (errors, invalid) == (0, 0), f"{errors} bit errors and {invalid} invalid pairs after READY"
+
+
+def pam3_reference(record, plant_options=None, **settings):
+    """The PAM3 reference rule on the settled line of the same plant."""
+    rule = getattr(training, "train_pam3", None)
+    assert rule is not None, "training holds no PAM3 reference rule"
+    settings.pop("zq_settle", None)
+    timeouts = dict(training.TIMEOUTS, **settings.pop("timeouts", {}))
+    plant = Pam3Plant(record, **(plant_options or {}))
+    return rule(plant, training.Settings(timeouts=timeouts, **settings))
+
+
+async def pam3_train_and_check(dut, record, settings=None, rx_phase=0.0, harness=None, **plant_options):
+    harness = await pam3_start(dut, record, settings, rx_phase, harness, **plant_options)
+    trained = await harness.train()
+    dut._log.info("PAM3 at %s: state %d, cause %s, codes %s, delay %d, pair phase %s", record.corner,
+                  trained.status & 0xF, training.CAUSES.get(trained.cause), trained.thr_codes, trained.dly_code,
+                  trained.pair_phase)
+    await check_pam3(harness, trained)
+    return harness, trained
+
+
+@cocotb.test()
+async def pam3_train_tt(dut):
+    await pam3_train_and_check(dut, pam3_fixture("tt"))
+
+
+@cocotb.test()
+async def pam3_either_pair_phase(dut):
+    # Sampling one UI later moves every received symbol to the next place in the word, so the
+    # pairs the receiver must find start on the other phase.
+    record = pam3_fixture("ss")
+    later = replace(record, even_instant=record.even_instant + record.ui, odd_instant=record.odd_instant + record.ui)
+    harness, first = await pam3_train_and_check(dut, record)
+    harness, second = await pam3_train_and_check(dut, later, harness=harness)
+    assert {first.pair_phase, second.pair_phase} == {0, 1}, \
+        f"pair phases {first.pair_phase} and {second.pair_phase} one UI apart"
+
+
+@cocotb.test()
+async def pam3_offset_61mv(dut):
+    # 61 mV on the upper e+ slicer still leaves its threshold inside the DAC's span at ss
+    await pam3_train_and_check(dut, with_offset(pam3_fixture("ss"), 0, 0.061))
+
+
+def cut_record(record, end):
+    """The record with its instants moved so that the widest open delay run ends at code `end` (0 or 127)."""
+    for step in range(16):
+        shift = step * record.ui / 16
+        moved = replace(record, even_instant=record.even_instant + shift, odd_instant=record.odd_instant + shift)
+        opened = pam3_open_delays(Pam3Plant(moved))
+        runs = []
+        for code in opened:
+            if runs and runs[-1][1] == code - 1:
+                runs[-1][1] = code
+            else:
+                runs.append([code, code])
+        if runs:
+            low, high = max(runs, key=lambda run: run[1] - run[0])
+            if end in (low, high) and high - low >= 8:
+                return moved, (low, high), shift
+    raise AssertionError(f"no shift of the instants cuts the widest open run at code {end}")
+
+
+async def eye_cut_case(dut, end):
+    moved, run, shift = cut_record(pam3_fixture("tt"), end)
+    dut._log.info("instants %.1f ps later: open delay run %d..%d", shift * 1e12, *run)
+    _, trained = await pam3_train_and_check(dut, moved)
+    assert run[0] <= trained.dly_code <= run[1], f"delay code {trained.dly_code} outside the open run {run}"
+
+
+@cocotb.test()
+async def pam3_eye_cut_0(dut):
+    await eye_cut_case(dut, 0)
+
+
+@cocotb.test()
+async def pam3_eye_cut_127(dut):
+    await eye_cut_case(dut, 127)
+
+
+@cocotb.test()
+async def pam3_closed_eye(dut):
+    # the victim's PAM3 edges at a twentieth of their size under three times the crosstalk
+    record = pam3_fixture("tt")
+    section = record.pam3
+    small = replace(section, edges={key: edge / 20 for key, edge in section.edges.items()},
+                    neighbour_rise=[3 * edge for edge in section.neighbour_rise],
+                    neighbour_fall=[3 * edge for edge in section.neighbour_fall])
+    closed = replace(record, pam3=small)
+    assert not pam3_open_delays(Pam3Plant(closed)), "the shrunken PAM3 eye is still open"
+    expected = pam3_reference(closed)
+    assert expected.state == "FAILED", "the shrunken PAM3 eye still trains on the reference rule"
+    harness = await pam3_start(dut, closed)
+    trained = await harness.train()
+    assert not trained.ready and trained.status & 0xF == logictrain.FAILED_STATE, "PAM3 training did not end FAILED"
+    assert trained.cause == expected.cause, \
+        f"cause {training.CAUSES.get(trained.cause)}, reference {expected.cause_name}"
+
+
+@cocotb.test()
+async def pam3_rtl_matches_reference(dut):
+    record = pam3_fixture("ss")
+    harness, trained = await pam3_train_and_check(dut, record)
+    expected = pam3_reference(record)
+    assert expected.state == "READY", f"the reference rule ends {expected.state}, cause {expected.cause_name}"
+    assert (trained.thr_codes, trained.dly_code) == (expected.thr_codes, expected.dly_code), \
+        f"codes {trained.thr_codes} at delay {trained.dly_code}, reference {expected.thr_codes} at {expected.dly_code}"
+    assert trained.pair_phase == expected.pair_phase, \
+        f"pair phase {trained.pair_phase}, reference {expected.pair_phase}"
+
+
+def nrz_slips(harness):
+    """Slips of the NRZ line inside a PAM3 plant, after the reload that starts training."""
+    return [bit for bit in harness.plant.nrz.slips if bit > harness.started_at + 16 * logictrain.RELOAD_WORDS]
+
+
+@cocotb.test()
+async def pam3_mode_switch(dut):
+    # one simulation without a reset: NRZ, PAM3, then NRZ again
+    record = pam3_fixture("tt")
+    expected = reference(record)
+    harness = await start(dut, record, nrz_driver=True)
+    for pam3 in (False, True, False):
+        await harness.set_pam3(*pam3_split(record), on=pam3)
+        trained = await harness.train()
+        dut._log.info("%s: state %d, codes %s, delay %d", "PAM3" if pam3 else "NRZ", trained.status & 0xF,
+                      trained.thr_codes, trained.dly_code)
+        if pam3:
+            await check_pam3(harness, trained)
+            continue
+        assert not trained.pam3, "PAM3_CTRL still reads PAM3"
+        await check_against_reference(harness, trained, expected)
+        assert not nrz_slips(harness), f"the NRZ line slipped at bits {nrz_slips(harness)[:4]}"
+        assert await mission_errors(harness) == 0, "errors on the mission checker after READY in NRZ"
+
+
+async def received_words(dut, count):
+    words = []
+    for _ in range(count):
+        await FallingEdge(dut.clk_word)
+        words.append(dut.rx_word.value.to_unsigned())
+    return words
+
+
+def invalid_pairs(plant, first, last, start):
+    """Low-low pairs among the plant's received samples of words first to last, pairs from sample parity `start`."""
+    upper = np.array([(plant.received[w] >> j) & 1 for w in range(first, last + 1) for j in range(8)])
+    lower = np.array([(plant.received[w] >> j) & 1 for w in range(first, last + 1) for j in range(8, 16)])
+    symbols = ternary.symbols_from_decisions(upper, lower)[start:]
+    symbols = symbols[:len(symbols) // 2 * 2]
+    return int(np.count_nonzero((symbols[0::2] == ternary.LOW) & (symbols[1::2] == ternary.LOW)))
+
+
+@cocotb.test()
+async def pam3_round_trip(dut):
+    harness, trained = await pam3_train_and_check(dut, pam3_fixture("tt"))
+    every_code = sum(value << (3 * value) for value in range(8))
+    words = [every_code ^ (0xFFFFFF if n % 3 == 2 else 0) for n in range(600)]
+
+    # every code out and back through the line
+    await harness.write(PRBS_CTRL, TX_USER | logictrain.CHECK_ENABLE)
+    driver = cocotb.start_soon(drive_words(dut, words))
+    received = await received_words(dut, 400)
+    found = [lag for lag in range(1, 200) if received[lag:lag + 150] == words[:150]]
+    assert found, "the tx words do not come back on rx_word"
+    assert received[found[0]:found[0] + 150] == words[:150]
+
+    # a burst that reads every slicer low makes low-low pairs, which the receiver flags and decodes as 000
+    plant = harness.plant
+    first = plant.next_word + 64
+    plant.force_low(first)
+    plant.force_low(first + 1)
+    before = await harness.read(INVALID_PAIRS)
+    await driver
+    after = await harness.read(INVALID_PAIRS)
+    clean = plant.next_word - 200, plant.next_word - 120
+    starts = [start for start in (0, 1) if invalid_pairs(plant, *clean, start) == 0]
+    assert len(starts) == 1, f"the received pairs hold no low-low pair from sample parities {starts}"
+    wanted = invalid_pairs(plant, first - 1, first + 2, starts[0])
+    assert wanted >= 7 and after - before == wanted, \
+        f"INVALID_PAIRS rose by {after - before} for {wanted} low-low pairs received"

@@ -9,7 +9,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from dilinkscan.logictrain import OUTPUTS
 
-INPUTS = ("rst_n", "tx_word", "rx_data", "zq_cmp", "psel", "penable", "pwrite", "paddr", "pwdata", "dbi_data_in",
+INPUTS = ("rst_n", "tx_word", "rx_data", "rx_lower", "zq_cmp", "psel", "penable", "pwrite", "paddr", "pwdata", "dbi_data_in",
           "dbi_dq_in", "dbi_n_in")
 
 
