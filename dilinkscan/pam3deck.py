@@ -6,14 +6,14 @@ import numpy as np
 
 from dilinkscan import spice, ternary
 from dilinkscan.lanedeck import (BENCH_CELLS, EDGE, RX_CELLS, UI, WORD, Timing, bench_reference, clock_source,
-                                 code_nodes, metered, mismatch_parameters, pwl, wck_sources)
+                                 code_nodes, driver_instance, metered, mismatch_parameters, pwl, wck_sources)
 
 STREAMS = ("a", "b", "a_post", "b_post")
 # driver group inputs, one a stream
 GROUP_INPUTS = ("qa", "qb", "qpa", "qpb")
 SLICERS = ("ep", "em", "op", "om")
 LEVEL_TEXT = {ternary.LOW: "0", ternary.MID: "{vddq/2}", ternary.HIGH: "{vddq}"}
-TX_CELLS = ("tx_pam3", "driver")
+TX_CELLS = ("mux_tree", "tx_pam3", "driver")
 PAM3_MODE = "vdd vdd"
 
 
@@ -93,11 +93,6 @@ def stream_stage3_sources(stream, bits, timing, tstop, settle=20e-12):
     return lines
 
 
-def driver_line(codes, inputs=GROUP_INPUTS, pad="pad_tx"):
-    return (f"Xdriver {' '.join(inputs)} {code_nodes(codes.zpd, ternary.LEG_BITS)} "
-            f"{code_nodes(codes.zpu, ternary.LEG_BITS)} {code_nodes(codes.slew, 2)} {pad} vddq vdd 0 driver")
-
-
 def _head(title, corner, cells):
     lines = [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {spice.circuit(name)}" for name in cells]
@@ -116,7 +111,7 @@ def _head(title, corner, cells):
 
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
-    lines = [driver_line(codes), "Xpad_tx pad_tx 0 pad", "", "* neighbours sending PAM3 and WCK, bench drivers"]
+    lines = [driver_instance(codes, GROUP_INPUTS), "Xpad_tx pad_tx 0 pad", "", "* neighbours sending PAM3 and WCK, bench drivers"]
     lines += pam3_line_source("agg1", stimulus.aggressors[0], timing.aggressor_launch, "agg1_tx")
     lines += pam3_line_source("agg2", stimulus.aggressors[1], timing.aggressor_launch, "agg2_tx")
     lines += wck_sources(timing, tstop)
