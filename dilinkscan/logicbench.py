@@ -24,8 +24,8 @@ GROUPS = {
     "ports": ("bus_inversion", "line_prbs"),
     "zq": ("zq_tt", "zq_ss", "zq_ff", "zq_comparator_offset", "zq_no_code", "zq_unit_steps"),
     "pam3_streams": ("pam3_line_streams", "pam3_post_streams"),
-    "pam3": ("pam3_train_tt", "pam3_either_pair_phase", "pam3_offset_61mv", "pam3_eye_cut_0", "pam3_eye_cut_127",
-             "pam3_closed_eye", "pam3_rtl_matches_reference", "pam3_mode_switch", "pam3_round_trip"),
+    "pam3": ("pam3_training_tt", "pam3_either_pair_phase", "pam3_offset_61mv", "pam3_eye_cut_0", "pam3_eye_cut_127",
+             "pam3_closed_eye", "pam3_reference_codes", "pam3_mode_switch", "pam3_round_trip"),
 }
 CASES = tuple(case for group in GROUPS.values() for case in group)
 FAULT = ROOT / "tests" / "faults" / "logic_deser_order.patch"

@@ -477,7 +477,7 @@ async def lane_training(dut):
 
 
 @cocotb.test()
-async def pam3_lane_training(dut):
+async def training_pam3(dut):
     """Train in PAM3 from reset on the characterisation in LOGICTRAIN_PLANT and write the outcome."""
     options = json.loads(os.environ.get("LOGICTRAIN_OPTIONS", "{}"))
     weight, share = options.pop("weight"), options.pop("share")
@@ -653,5 +653,5 @@ def train_pam3(characterisation, folder, weight=None, share=None, **options):
         raise LogicError(f"the characterisation at {characterisation.corner} holds no pam3 section")
     weight = section.weight if weight is None else weight
     share = section.share if share is None else share
-    return train(characterisation, folder, testcase="pam3_lane_training", weight=int(weight), share=int(share),
+    return train(characterisation, folder, testcase="training_pam3", weight=int(weight), share=int(share),
                  **options)

@@ -142,6 +142,14 @@ class Plant:
             if not np.all(np.isfinite(table)):
                 raise ValueError("edges hold a non-finite value")
 
+        # grid points only: tap k of phase r is sample r + k spu of each edge
+        from dilinkscan.mer import EdgeTable
+        phases = np.arange(self.spu) / self.spu
+        self.victim_sum = EdgeTable(self.victim_edges[:4], self.spu)
+        self.victim_taps = self.victim_sum.table(phases, (0, self.length))
+        self.neighbour_sums = [EdgeTable(edges[:2], self.spu) for edges in neighbours]
+        self.neighbour_taps = [edges.table(phases, (0, self.length)) for edges in self.neighbour_sums]
+
     def _grid_values(self, grid, periodic=False, line=None, phase=0):
         """Noiseless waveform at grid points j (time j / spu UI), by superposing every edge.
 
@@ -151,7 +159,7 @@ class Plant:
         grid = np.asarray(grid, dtype=np.int64)
         spu, length = self.spu, self.length
         newest = grid // spu
-        column = (grid % spu)[:, None] + spu * np.arange(length)[None, :]
+        phase_index = grid % spu
         bits = newest[:, None] - np.arange(length)[None, :]
         settled = newest - length
 
@@ -162,13 +170,14 @@ class Plant:
             victim = line
         value = self.level + self.swing * (victim(settled) - self.idle)
         code = 4 * victim(bits - 2) + 2 * victim(bits - 1) + victim(bits)
-        value = value + self.victim_edges[VICTIM_ROW[code], column].sum(axis=1)
+        value = value + self.victim_sum.at(self.victim_taps, VICTIM_ROW[code], phase_index)
 
-        for edges, final, offset in zip(self.neighbour_edges, self.neighbour_finals, self.neighbour_phases):
+        for edges, taps, final, offset in zip(self.neighbour_sums, self.neighbour_taps, self.neighbour_finals,
+                                              self.neighbour_phases):
             def neighbour(n):
                 return PATTERN[np.mod(n + phase + offset, PATTERN_BITS)]
             code = 2 * neighbour(bits - 1) + neighbour(bits)
-            value = value + final * neighbour(settled) + edges[NEIGHBOUR_ROW[code], column].sum(axis=1)
+            value = value + final * neighbour(settled) + edges.at(taps, NEIGHBOUR_ROW[code], phase_index)
         return value
 
     def _periodic_value(self, position):
@@ -657,7 +666,10 @@ CODED = ternary.encode(np.resize(PATTERN, CODED_BITS))
 WINDOW_START = np.full(128, -1, dtype=np.int64)
 for _window, _start in _WINDOWS.items():
     WINDOW_START[sum(bit << i for i, bit in enumerate(_window))] = _start
-WAVE_CHUNK = 512
+WAVE_CHUNK = 128
+# the line check's followers that lag a leader catch up over this many symbols once it breaks
+CATCH_UP = 512
+INVERSE_THREE = 85
 WAVE_CHUNKS_KEPT = 8
 
 
@@ -679,7 +691,11 @@ class Prbs7Follower:
         return self.locked and self.count - self.steady_from >= PATTERN_BITS
 
     def feed(self, bits):
-        """Bits (0, 1, or -1 for no bit) after those fed before; returns the bits at which it slipped."""
+        """Bits (0, 1, or -1 for no bit) after those fed before; returns the bits at which it slipped.
+
+        While locked, bit n must be the xor of the bits 7 and 6 before it. After a break the
+        follower relocks on the first window of 7 bits, not all zero, that ends at the break or later.
+        """
         bits = np.asarray(bits, dtype=np.int8)
         start = self.count
         if start + bits.size > self.bits.size:
@@ -688,32 +704,37 @@ class Prbs7Follower:
             self.bits = grown
         self.bits[start:start + bits.size] = bits
         self.count = end = start + bits.size
+
+        # breaks of the recurrence, and the windows that a relock can start from
+        first = max(start, 7)
+        span = self.bits[first - 7:end] if end > first else np.zeros(7, dtype=np.int8)
+        valid = span >= 0
+        follows = (span[7:] == span[:-7] ^ span[1:-6]) & valid[7:] & valid[:-7] & valid[1:-6]
+        breaks = first + np.flatnonzero(~follows)
+        low = max(start, 6)
+        windows = np.lib.stride_tricks.sliding_window_view(self.bits[low - 6:end], 7) if end > low \
+            else np.zeros((0, 7), dtype=np.int8)
+        usable = np.all(windows >= 0, axis=1) & np.any(windows == 1, axis=1)
+        ends = low + np.flatnonzero(usable)
+
         slips = []
         n = start
         while n < end:
             if self.locked:
-                expected = PATTERN[(np.arange(n, end) + self.phase) % PATTERN_BITS]
-                wrong = np.flatnonzero(self.bits[n:end] != expected)
-                if wrong.size == 0:
+                index = np.searchsorted(breaks, n)
+                if index == breaks.size:
                     return slips
-                n += int(wrong[0])
+                n = int(breaks[index])
                 if n >= self.steady_from + PATTERN_BITS:
                     slips.append(n)
                 self.locked = False
                 self.steady_from = None
-
-            # relock on the first 7-bit window from here that PRBS7 holds
-            first = max(n, 6)
-            if first >= end:
+            index = np.searchsorted(ends, n)
+            if index == ends.size:
                 return slips
-            windows = np.lib.stride_tricks.sliding_window_view(self.bits[first - 6:end], 7)
-            valid = np.all(windows >= 0, axis=1)
-            codes = (np.where(valid[:, None], windows, 0).astype(np.int64) << np.arange(7)).sum(axis=1)
-            found = np.flatnonzero(valid & (WINDOW_START[codes] >= 0))
-            if found.size == 0:
-                return slips
-            n = first + int(found[0])
-            self.phase = int((WINDOW_START[codes[found[0]]] - (n - 6)) % PATTERN_BITS)
+            n = int(ends[index])
+            window = self.bits[n - 6:n + 1].astype(np.int64)
+            self.phase = int((WINDOW_START[(window << np.arange(7)).sum()] - (n - 6)) % PATTERN_BITS)
             self.locked = True
             self.steady_from = n - 6
             n += 1
@@ -746,8 +767,10 @@ class Pam3Plant(Plant):
         self.last_streams = (0, 0)
         self.last_cycle = None
         self.two_level = Prbs7Follower()
-        self.coded = (Prbs7Follower(), Prbs7Follower())
-        self.pairs_fed = [0, 1]
+        self.coded = [Prbs7Follower(), Prbs7Follower()]
+        self.fed = {"two_level": 0, 0: 0, 1: 1}
+        self.steady = None
+        self.neighbour_shift = 0
         self.invalid_pairs = 0
         self.forced_low = set()
         self.received = {}
@@ -795,27 +818,86 @@ class Pam3Plant(Plant):
         self._follow(n)
 
     def _follow(self, first):
-        """The line check on the symbols from `first` on: two-level PRBS7, or 3b2s of PRBS7 at either pair phase."""
-        symbols = self.symbols[first:self.line_bits]
-        self.two_level.feed(np.where(symbols == ternary.MID, -1, symbols // 2))
-        for phase, follower in enumerate(self.coded):
-            start = self.pairs_fed[phase]
-            stop = start + 2 * ((self.line_bits - start) // 2)
-            if stop <= start:
-                continue
-            pairs = self.symbols[start:stop]
-            bits, _ = ternary.decode(pairs)
-            invalid = (pairs[0::2] == ternary.LOW) & (pairs[1::2] == ternary.LOW)
-            confirmed = follower.confirmed
-            slips = follower.feed(bits)
-            self.pairs_fed[phase] = stop
-            # a break of the confirmed 3b2s stream is the line's own error
-            if confirmed:
-                self.invalid_pairs += int(np.count_nonzero(invalid))
-                for bit in slips:
-                    symbol = start + 2 * ((bit - (follower.count - bits.size)) // 3)
-                    self.slips.append(symbol)
-                    self.line_errors += 1
+        """The line check on the symbols sent since the last: two-level PRBS7, or 3b2s of PRBS7 at
+        either pair phase. While one of them has held for a period the others are left behind, and
+        they catch up over the last CATCH_UP symbols once it breaks."""
+        leader = self.line_mode
+        broke = False
+        if leader[0] != "two_level":
+            broke |= self._feed_coded(0) if leader == ("coded", 0) else False
+            broke |= self._feed_coded(1) if leader == ("coded", 1) else False
+        else:
+            broke |= self._feed_two_level()
+        if leader[0] is not None and not broke and self.line_mode == leader:
+            self._settle_phase()
+            return
+
+        # no leader, or it broke: every follower takes the recent symbols
+        for name in ("two_level", 0, 1):
+            behind = self.line_bits - CATCH_UP - self.fed[name]
+            if behind > 0:
+                skip = behind + (behind & 1 if name != "two_level" else 0)
+                self.fed[name] += skip
+                if name == "two_level":
+                    self.two_level = Prbs7Follower()
+                else:
+                    self.coded[name] = Prbs7Follower()
+            if name == "two_level":
+                self._feed_two_level()
+            else:
+                self._feed_coded(name)
+        self._settle_phase()
+
+    def _feed_two_level(self):
+        start = self.fed["two_level"]
+        symbols = self.symbols[start:self.line_bits]
+        self.fed["two_level"] = self.line_bits
+        before = self.two_level.locked
+        slips = self.two_level.feed(np.where(symbols == ternary.MID, -1, symbols // 2))
+        return bool(slips) or (before and not self.two_level.locked)
+
+    def _feed_coded(self, phase):
+        follower = self.coded[phase]
+        start = self.fed[phase]
+        stop = start + 2 * ((self.line_bits - start) // 2)
+        if stop <= start:
+            return False
+        pairs = self.symbols[start:stop]
+        bits, _ = ternary.decode(pairs)
+        invalid = (pairs[0::2] == ternary.LOW) & (pairs[1::2] == ternary.LOW)
+        confirmed = follower.confirmed
+        fed_before = follower.count
+        slips = follower.feed(bits)
+        self.fed[phase] = stop
+        # a break of the confirmed 3b2s stream is the line's own error
+        if confirmed:
+            self.invalid_pairs += int(np.count_nonzero(invalid))
+            for bit in slips:
+                self.slips.append(start + 2 * ((bit - fed_before) // 3))
+                self.line_errors += 1
+        return bool(slips) or (confirmed and not follower.locked)
+
+    def _settle_phase(self):
+        """Where the line has followed its steady stream since, and that stream's phase q: symbol n
+        is CODED[(n + q) % 254], or 2 PRBS7 over two periods, from symbol steady_symbol on."""
+        kind, phase = self.line_mode
+        if kind == "coded":
+            follower = self.coded[phase]
+            origin = self.fed[phase] - 2 * (follower.count // 3)
+            shift = (2 * ((INVERSE_THREE * follower.phase) % PATTERN_BITS) - origin) % CODED_SYMBOLS
+            steady = origin + 2 * (follower.steady_from // 3 + 1)
+        elif kind == "two_level":
+            follower = self.two_level
+            origin = self.fed["two_level"] - follower.count
+            shift = (follower.phase - origin) % PATTERN_BITS
+            steady = origin + follower.steady_from
+        else:
+            self.steady = None
+            return
+        self.steady = (kind, shift, steady)
+        if self.neighbour_shift != shift:
+            self.neighbour_shift = shift
+            self._waves = {}
 
     def force_low(self, word):
         """Received word `word` reads low on every slicer, as a burst on the line would make it."""
@@ -877,11 +959,27 @@ class Pam3Plant(Plant):
 
     def _line_at(self, positions):
         positions = np.asarray(positions, dtype=float)
+        steady = self._steady_line_at(positions)
+        if steady is not None:
+            return steady
         low = np.floor(positions).astype(np.int64)
         first, last = int(low.min()), int(low.max()) + 1
         wave = self._wave(first, last)
         fraction = positions - low
         return (1 - fraction) * wave[low - first] + fraction * wave[low + 1 - first]
+
+    def _steady_line_at(self, positions):
+        """The line from its periodic form where every symbol the positions depend on is in the steady stream."""
+        if self.steady is None:
+            return None
+        kind, shift, since = self.steady
+        if positions.min() / self.spu - self.length - 2 < since or positions.max() / self.spu + 2 >= self.line_bits:
+            return None
+        wave = self._periodic_wave(kind == "coded")
+        shifted = np.mod(positions + shift * self.spu, len(wave))
+        low = np.floor(shifted).astype(np.int64)
+        fraction = shifted - low
+        return (1 - fraction) * wave[low] + fraction * wave[(low + 1) % len(wave)]
 
     # decisions
 
@@ -988,11 +1086,21 @@ class Pam3Plant(Plant):
         words = []
         state = self.decision
         latest = self.latest_sample
+        if mode != NORMAL:
+            # no decision depends on the one before, so every word is decided at once
+            upper, lower, _ = self._decide(values, limits, None, mode, state)
+            packed = ((upper.reshape(count, 8) << np.arange(8)).sum(axis=1)
+                      | (lower.reshape(count, 8) << np.arange(8, 16)).sum(axis=1)).tolist()
+            states = upper.reshape(count, 8)[:, -1]
         for index in range(count):
-            span = slice(8 * index, 8 * index + 8)
             before = state
-            upper, lower, state = self._decide(values[span], limits[span], None, mode, state)
-            value = int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
+            if mode != NORMAL:
+                value = packed[index]
+                state = state if mode == PAM3_MODE else int(states[index])
+            else:
+                span = slice(8 * index, 8 * index + 8)
+                upper, lower, state = self._decide(values[span], limits[span], None, mode, state)
+                value = int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
             if w + index in self.forced_low:
                 value = 0
             self.received[w + index] = value
@@ -1065,7 +1173,7 @@ class Pam3Plant(Plant):
             symbols = self._steady_symbols(coded)
             period = len(symbols)
             repeats = 2 + (self.length + 8) // period
-            self._values[key] = self._superpose(np.tile(symbols, repeats))[(repeats - 1) * period * self.spu:]
+            self._values[key] = self._superpose(np.tile(symbols, repeats), 0, 0)[(repeats - 1) * period * self.spu:]
         return self._values[key]
 
     @staticmethod
@@ -1083,31 +1191,40 @@ class Pam3Plant(Plant):
     # the model
 
     def _check_streams(self, a, b, a_post, b_post, first):
-        """The model's stream check on each cycle with the one before it, so that a slip at a cycle's
-        first symbol shows too. An all-zero cycle is tx_data's reset value and is left out."""
+        """The model's stream check on each run of cycles together with the symbol before it, so that a
+        slip at a run's first symbol shows too. An all-zero cycle is tx_data's reset value and is left out."""
         cycles = np.stack([a, b, a_post, b_post]).reshape(4, -1, 8)
-        previous = self.last_cycle
-        for index in range(cycles.shape[1]):
-            cycle = cycles[:, index, :]
-            if not cycle.any():
-                previous = None
+        zero = ~cycles.any(axis=(0, 2))
+        index = 0
+        while index < cycles.shape[1]:
+            if zero[index]:
+                self.last_cycle = None
+                index += 1
                 continue
-            streams = cycle if previous is None else np.concatenate([previous[:, -1:], cycle], axis=1)
+            stop = index + 1
+            while stop < cycles.shape[1] and not zero[stop]:
+                stop += 1
+            streams = cycles[:, index:stop, :].reshape(4, -1)
+            if self.last_cycle is not None:
+                streams = np.concatenate([self.last_cycle, streams], axis=1)
             try:
                 pam3mer.symbols_from_streams(*streams)
             except ValueError as error:
-                raise StreamError(f"driver streams at symbol {first + 8 * index}: {error}") from None
-            previous = cycle
-        self.last_cycle = previous
+                raise StreamError(f"driver streams from symbol {first + 8 * index}: {error}") from None
+            self.last_cycle = streams[:, -1:]
+            index = stop
 
-    def _neighbour_symbols(self, first, count):
-        return [CODED[(np.arange(first, first + count) + phase) % CODED_SYMBOLS] for phase in self.neighbour_phases]
+    def _neighbour_symbols(self, first, count, shift=None):
+        """The neighbours' 3b2s, each its own phase after the victim's steady stream, as in Plant."""
+        shift = self.neighbour_shift if shift is None else shift
+        return [CODED[(np.arange(first, first + count) + shift + phase) % CODED_SYMBOLS]
+                for phase in self.neighbour_phases]
 
-    def _superpose(self, symbols, first=0):
+    def _superpose(self, symbols, first=0, shift=None):
         """The model's line for symbols that start at line symbol `first`, the neighbours sending 3b2s PRBS7."""
         symbols = np.asarray(symbols, dtype=np.int8)
-        return pam3mer.pam3_superpose(self.characterisation, symbols, self._neighbour_symbols(first, len(symbols)),
-                                      0, len(symbols) * self.spu)
+        return pam3mer.pam3_superpose(self.characterisation, symbols,
+                                      self._neighbour_symbols(first, len(symbols), shift), 0, len(symbols) * self.spu)
 
 def plant_for(characterisation, **options):
     """A PAM3 plant where the characterisation has a pam3 section, the NRZ plant otherwise."""

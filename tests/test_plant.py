@@ -528,6 +528,10 @@ def test_pam3_nrz_modes_read_the_plus_or_minus_slicer():
     decided, upper, lower = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(32, 32, 32, 32),
                                      mode=FORCE_PLUS)
     assert np.array_equal(upper[3:500], PATTERN[np.arange(497) % 127]) and not lower.any()
+    _, upper, lower = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(63, 32, 63, 32), mode=FORCE_MINUS)
+    assert np.array_equal(upper[3:500], PATTERN[np.arange(497) % 127]) and not lower.any()
+    _, upper, _ = pam3_run(plant.Pam3Plant(pam3_corner()), symbols, thr=(32, 32, 32, 32), mode=NORMAL)
+    assert np.array_equal(upper[3:500], PATTERN[np.arange(497) % 127])
 
 
 def test_pam3_line_check_follows_3b2s_and_counts_invalid_pairs():

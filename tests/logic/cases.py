@@ -857,7 +857,7 @@ async def pam3_train_and_check(dut, record, settings=None, rx_phase=0.0, harness
 
 
 @cocotb.test()
-async def pam3_train_tt(dut):
+async def pam3_training_tt(dut):
     await pam3_train_and_check(dut, pam3_fixture("tt"))
 
 
@@ -935,7 +935,7 @@ async def pam3_closed_eye(dut):
 
 
 @cocotb.test()
-async def pam3_rtl_matches_reference(dut):
+async def pam3_reference_codes(dut):
     record = pam3_fixture("ss")
     harness, trained = await pam3_train_and_check(dut, record)
     expected = pam3_reference(record)

@@ -64,3 +64,14 @@ def test_every_case_is_in_one_group(monkeypatch):
     tests = {name for name, value in vars(cases).items() if type(value).__name__ == "TestGenerator"}
     assert len(logicbench.CASES) == len(set(logicbench.CASES))
     assert set(logicbench.CASES) == tests
+
+
+def test_no_case_name_ends_in_another(monkeypatch):
+    # cocotb picks tests by a regex that matches any name ending in the one asked for
+    monkeypatch.syspath_prepend(str(logictrain.ROOT / "tests" / "logic"))
+    import cases
+
+    names = [name for name, value in vars(cases).items() if type(value).__name__ == "TestGenerator"]
+    names += ["lane_training", "training_pam3"]
+    clashes = [(short, name) for short in names for name in names if name != short and name.endswith(short)]
+    assert not clashes, f"case names that select others too: {clashes}"
