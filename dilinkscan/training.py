@@ -4,6 +4,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from dilinkscan import ternary
+from dilinkscan.prbs import prbs
+
 PERIOD = 254
 WORD = 16
 THRESHOLD_CODES = 64
@@ -16,7 +19,7 @@ SEED_ATTEMPTS = 4
 # words of counting pipeline, the decision and the start of the next point
 SEED_OVERHEAD = 6
 
-NORMAL, FORCE_PLUS, FORCE_MINUS = 0, 1, 2
+NORMAL, FORCE_PLUS, FORCE_MINUS, PAM3_MODE = 0, 1, 2, 3
 
 # thr_code order e+ e- o+ o-, each with its dfe_mode, phase and the previous bit it speculates on
 SLICERS = ((FORCE_PLUS, 0, 1), (FORCE_MINUS, 0, 0), (FORCE_PLUS, 1, 1), (FORCE_MINUS, 1, 0))
@@ -39,6 +42,7 @@ CAUSES = {
     12: "final_timeout",
     13: "final_errors",
     14: "zq_no_code",
+    15: "pair_tie",
 }
 CAUSE = {name: code for code, name in CAUSES.items()}
 
@@ -103,6 +107,11 @@ class Result:
     zpu: int | None = None
     ztt: int | None = None
     slew: int | None = None
+    mode: str = "nrz"
+    pair_counts: tuple | None = None
+    pair_phase: int | None = None
+    final_bit_errors: int | None = None
+    final_invalid_pairs: int | None = None
 
     @property
     def cause_name(self):
@@ -212,6 +221,11 @@ class Trainer:
             wrong &= (index % 2 == phase) & (np.roll(expected, 1) == previous)
         return int(wrong.sum())
 
+    def point_errors(self, thr, dly, mode, slicer=None):
+        """Errors of one point against the expected sequence, of one slicer or of all."""
+        received, _ = self.stream(thr, dly, mode)
+        return self.counted_errors(received, self.shifted(self.result.shift), slicer)
+
     # Steps
 
     def enable(self):
@@ -282,8 +296,7 @@ class Trainer:
                 self.start_point(step)
                 thr = list(self.thr)
                 thr[slicer] = code
-                received, _ = self.stream(thr, self.dly, mode)
-                errors = self.counted_errors(received, self.shifted(self.result.shift), slicer)
+                errors = self.point_errors(thr, self.dly, mode, slicer)
                 self.record(step, thr, self.dly, mode, errors)
                 return errors > 0
 
@@ -298,8 +311,7 @@ class Trainer:
             opened = []
             for dly in range(DELAY_CODES):
                 self.start_point("delay")
-                received, _ = self.stream(self.thr, dly, NORMAL)
-                errors = self.counted_errors(received, self.shifted(result.shift))
+                errors = self.point_errors(self.thr, dly, NORMAL)
                 self.record("delay", self.thr, dly, NORMAL, errors)
                 opened.append(errors == 0)
 
@@ -310,8 +322,8 @@ class Trainer:
                 return
 
             # No bounded run, so we look for the remnant of an eye at either end. A later
-            # sampling instant sees a later bit, so the eye beyond a run cut by code 0 wants
-            # the sequence advanced.
+            # sampling instant sees a later bit (a later symbol in PAM3), so the eye beyond a run
+            # cut by code 0 wants the sequence advanced.
             if result.shift != 0 or all(opened):
                 raise Failed(CAUSE["delay_no_run"])
             left = opened.index(False) if opened[0] else 0
@@ -343,6 +355,7 @@ class Trainer:
             self.zq()
             self.lock()
             result.lock_latency = self.latency(0)
+            self.pair()
             self.train_thresholds("threshold")
             self.centre_delay()
             self.train_thresholds("retrain")
@@ -359,10 +372,133 @@ class Trainer:
             result.failed_slicer = failure.slicer
         return result
 
+    def pair(self):
+        """NRZ has no pairs."""
 
-def train(oracle, settings=None):
+
+# PAM3: 3b2s symbols of PRBS7 from the default seed, one period of 254 symbols (381 bits)
+PAM3_PATTERN = ternary.encode(prbs(7, 3 * 127))
+
+
+class Pam3Trainer(Trainer):
+    """dq_logic's training in PAM3 on an oracle whose steady_symbols(thr_codes, dly_code, coded)
+    returns the upper decisions, the lower decisions and the sent symbols of one 254-symbol period,
+    with dfe_mode at 3. coded is False for the two-level PRBS7 of lock (HIGH for 1, LOW for 0)
+    and True for the 3b2s stream. Index parity is slicer phase, as in NRZ."""
+
+    def __init__(self, oracle, settings):
+        super().__init__(oracle, settings)
+        self.result.mode = "pam3"
+
+    def symbols(self, thr, dly, coded):
+        answer = self.oracle.steady_symbols(tuple(int(c) for c in thr), int(dly), bool(coded))
+        upper, lower, sent = (np.asarray(part) for part in answer)
+        if any(part.shape != (PERIOD,) for part in (upper, lower, sent)):
+            raise ValueError(f"the oracle must return {PERIOD} upper and lower decisions and sent symbols")
+        if not (np.isin(upper, (0, 1)).all() and np.isin(lower, (0, 1)).all()):
+            raise ValueError("the oracle returned decisions other than 0 and 1")
+        allowed = (ternary.LOW, ternary.MID, ternary.HIGH) if coded else (ternary.LOW, ternary.HIGH)
+        if not np.isin(sent, allowed).all():
+            raise ValueError(f"the oracle sent symbols other than {allowed}")
+        return upper.astype(np.int8), lower.astype(np.int8), sent.astype(np.int8)
+
+    # Lock runs as in NRZ on the upper decisions of the two-level stream
+    def stream(self, thr, dly, mode):
+        upper, _, sent = self.symbols(thr, dly, coded=False)
+        return upper, (sent // ternary.HIGH).astype(np.int8)
+
+    def record(self, step, thr, dly, mode, errors):
+        super().record(step, thr, dly, PAM3_MODE, errors)
+
+    def pair(self):
+        """The 3b2s pattern placed at the lock, at the pair phase that the lock point confirms.
+
+        The transmitter starts 3b2s at a word that begins from the PRBS7 seed, so the pattern
+        starts where the expected two-level sequence is at the seed. That happens twice a
+        period, 127 symbols apart, and the two placements pair the symbols differently. The
+        upper decisions at the lock point, counted on the HIGH and LOW symbols, tell them apart.
+        """
+        bits = self.expected
+        starts = [i for i in range(PERIOD)
+                  if bits[(i - 1) % PERIOD] == 1 and not any(bits[(i - j) % PERIOD] for j in range(2, 8))]
+        if len(starts) != 2:
+            raise ValueError(f"the expected PRBS7 reaches its seed {len(starts)} times a period, not twice")
+
+        self.start_point("lock")
+        upper, _, _ = self.symbols(self.thr, self.dly, coded=True)
+        placed, counts = [], []
+        for start in starts:
+            pattern = np.roll(PAM3_PATTERN, start)
+            outer = pattern != ternary.MID
+            placed.append(pattern)
+            counts.append(int(((upper != (pattern == ternary.HIGH)) & outer).sum()))
+        self.record("lock", self.thr, self.dly, PAM3_MODE, min(counts))
+        self.result.pair_counts = tuple(counts)
+        if counts[0] == counts[1]:
+            raise Failed(CAUSE["pair_tie"])
+        chosen = int(np.argmin(counts))
+        self.expected = placed[chosen]
+        self.pair_start = starts[chosen] % 2
+
+    def slicer_errors(self, upper, lower, expected, slicer=None):
+        """Errors of one slicer, or of all four, on the symbols that each eye separates."""
+        index = np.arange(PERIOD)
+        high = expected == ternary.HIGH
+        at_least_mid = expected >= ternary.MID
+        upper_wrong = (upper != high) & at_least_mid
+        lower_wrong = (lower != at_least_mid) & ~high
+        if slicer is None:
+            return int(upper_wrong.sum() + lower_wrong.sum())
+        phase, minus = divmod(slicer, 2)
+        wrong = lower_wrong if minus else upper_wrong
+        return int((wrong & (index % 2 == phase)).sum())
+
+    def point_errors(self, thr, dly, mode, slicer=None):
+        upper, lower, _ = self.symbols(thr, dly, coded=True)
+        return self.slicer_errors(upper, lower, self.shifted(self.result.shift), slicer)
+
+    @property
+    def pair_first(self):
+        """Parity of the positions where a pair starts, after the shift."""
+        return (self.pair_start - self.result.shift) % 2
+
+    def final(self):
+        """Zero bit errors and zero invalid pairs, decoded at the pair phase."""
+        self.start_point("final")
+        upper, lower, _ = self.symbols(self.thr, self.dly, coded=True)
+        expected = self.shifted(self.result.shift)
+        received = ternary.symbols_from_decisions(upper, lower)
+        self.record("final", self.thr, self.dly, PAM3_MODE, int((received != expected).sum()))
+        first = self.pair_first
+        bits, invalid = ternary.decode(np.roll(received, -first))
+        wanted, _ = ternary.decode(np.roll(expected, -first))
+        result = self.result
+        result.final_bit_errors = int((bits != wanted).sum())
+        result.final_invalid_pairs = invalid
+        if result.final_bit_errors or invalid:
+            raise Failed(CAUSE["final_errors"])
+
+    def latency(self, shift):
+        if shift is None or self.result.pair_counts is None:
+            return super().latency(0)
+        _, _, sent = self.symbols(self.thr, self.dly, coded=True)
+        expected = self.shifted(shift)
+        for lag in range(PERIOD):
+            if np.array_equal(expected, np.roll(sent, lag)):
+                return lag
+        return None
+
+    def run(self):
+        result = super().run()
+        if result.state == "READY":
+            result.pair_phase = self.pair_first
+        return result
+
+
+def train(oracle, settings=None, pam3=False):
     """Train the four thresholds and the delay code as dq_logic does, and return a Result."""
-    return Trainer(oracle, settings or Settings()).run()
+    trainer = Pam3Trainer if pam3 else Trainer
+    return trainer(oracle, settings or Settings()).run()
 
 
 def margin_map(oracle, result, slicer, settings=None):
@@ -373,17 +509,16 @@ def margin_map(oracle, result, slicer, settings=None):
     """
     if result.state != "READY":
         raise ValueError("the margin scan runs only after READY")
-    trainer = Trainer(oracle, settings or Settings())
+    trainer = (Pam3Trainer if result.mode == "pam3" else Trainer)(oracle, settings or Settings())
     trainer.expected = result.expected
+    trainer.result.shift = result.shift
     mode = SLICERS[slicer][0]
     errors = np.zeros((16, 16), dtype=int)
     for column, dly in enumerate(COARSE_DELAYS):
         for row, code in enumerate(COARSE_THRESHOLDS):
             thr = list(result.thr_codes)
             thr[slicer] = code
-            received, _ = trainer.stream(thr, dly, mode)
-            errors[row, column] = trainer.counted_errors(
-                received, trainer.shifted(result.shift), slicer)
+            errors[row, column] = trainer.point_errors(thr, dly, mode, slicer)
     return errors
 
 

@@ -145,7 +145,10 @@ module dq_logic (
     logic [1:0]  tx_order;
     logic [15:0] prbs_word;
     logic [23:0] prbs_wide;
+    // only the PRBS7 part of the history is compared
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [30:0] tx_next_history;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic        seq_two_level;
     logic        two_level;
     logic        switching;
@@ -158,7 +161,7 @@ module dq_logic (
     // PAM3 training locks on the two-level stream and moves to 3b2s at the first word that starts
     // from the PRBS7 seed after the sequencer lets go of two_level. The wide generator starts
     // from the same seed there, so the receiver can find that word in its own expected sequence.
-    assign switching  = two_level && !seq_two_level && tx_next_history == 31'd1;
+    assign switching  = two_level && !seq_two_level && tx_next_history[6:0] == 7'd1;
     assign coded_next = pam3 && !two_level;
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
@@ -380,7 +383,7 @@ module dq_logic (
             failed      <= 1'b0;
         end else begin
             thr_applied <= manual ? thr_override : seq_thr;
-            dly_applied <= manual ? dly_override : {seq_mode, seq_dly};
+            dly_applied <= manual ? dly_override : {pam3 ? 2'b11 : seq_mode, seq_dly};
             zq_applied[7:0]   <= (zq_found[2] && !zq_bypass) ? driver_code(zpd_units) : zq_codes[7:0];
             zq_applied[15:8]  <= (zq_found[0] && !zq_bypass) ? driver_code(zpu_units) : zq_codes[15:8];
             zq_applied[23:16] <= (zq_found[1] && !zq_bypass) ? ztt_units : zq_codes[23:16];

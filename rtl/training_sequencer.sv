@@ -4,6 +4,10 @@
 // with a self-synchronising check and seeds the expected sequence at its best point; after that
 // the expected sequence runs in lockstep and is never re-seeded, and delay centring may only view
 // it one bit advanced or delayed. The time-out of each step counts its scan points.
+//
+// In PAM3 we lock exactly so on a two-level PRBS7, then let the transmitter move to 3b2s and
+// pick the pair phase at the lock point. From there every count compares the upper and lower
+// decisions with an expected symbol stream, which delay centring may move by one symbol.
 module training_sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -72,7 +76,8 @@ module training_sequencer (
     // Causes
     localparam logic [3:0] LOCK_NO_POINT = 4'd4, LOCK_NO_SEED = 4'd5,
                            THRESHOLD_CLOSED = 4'd7, DELAY_NO_RUN = 4'd9,
-                           RETRAIN_CLOSED = 4'd11, FINAL_ERRORS = 4'd13, ZQ_NO_CODE = 4'd14;
+                           RETRAIN_CLOSED = 4'd11, FINAL_ERRORS = 4'd13, ZQ_NO_CODE = 4'd14,
+                           PAIR_TIE = 4'd15;
 
     // Scan point phases
     localparam logic [2:0] P_IDLE = 3'd0, P_START = 3'd1, P_SETTLE = 3'd2, P_SEED = 3'd3,
@@ -100,6 +105,7 @@ module training_sequencer (
     logic [11:0] timer;
     logic [2:0]  flush;
     logic        seeding;
+    logic        pairing;
     logic        settled;
 
     logic [1:0]  scan_slicer_q;
@@ -119,6 +125,9 @@ module training_sequencer (
     logic        seed_load;
     logic        keep_load;
     logic [30:0] seed_history;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [30:0] kept_next;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     always_comb begin
         seed_history = '0;
@@ -134,7 +143,7 @@ module training_sequencer (
 
     prbs_generator kept (
         .clk(clk), .rst_n(rst_n), .order(2'd0), .load(keep_load), .load_history(candidate_next),
-        .word(kept_word), .lookahead(kept_lookahead), .next_history()
+        .word(kept_word), .lookahead(kept_lookahead), .next_history(kept_next)
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
@@ -160,6 +169,85 @@ module training_sequencer (
             view_last <= view[15];
         end
     end
+
+    // PAM3 expected symbols. The transmitter starts 3b2s at a word that begins from the PRBS7
+    // seed, and every 127 words the kept sequence reaches the seed at a word boundary too. Both
+    // patterns are loaded there: the first from the seed, for pairs that start on even symbols,
+    // and the second from the seed advanced by 65 bits and viewed one symbol late, for pairs that
+    // start on odd ones. Only one of them matches the line, and a reload in lockstep changes
+    // nothing, because 127 words are 3048 bits, 24 PRBS7 periods.
+    localparam logic [30:0] ODD_PAIRS_HISTORY = 31'd36;
+
+    logic pattern_hit;
+    logic pattern_loaded;
+    logic pick;
+    logic two_level_q;
+
+    assign pattern_hit = kept_next[6:0] == 7'd1 && !keep_load;
+
+    logic [18:0] even_a;
+    logic [18:0] even_b;
+    logic [18:0] odd_a;
+    logic [18:0] odd_b;
+
+    pam3_pattern even_pattern (
+        .clk(clk), .rst_n(rst_n), .load(pattern_hit), .load_history(31'd1),
+        .line_a(even_a), .line_b(even_b)
+    );
+
+    pam3_pattern odd_pattern (
+        .clk(clk), .rst_n(rst_n), .load(pattern_hit), .load_history(ODD_PAIRS_HISTORY),
+        .line_a(odd_a), .line_b(odd_b)
+    );
+
+    // Symbol j of the previous word sits at line index j + 2 - delay, where the delay in symbols
+    // is the pick's own (0 or 1) less the shift, so -1 to 2
+    logic [1:0]  view_select;
+    logic [18:0] picked_a;
+    logic [18:0] picked_b;
+    logic [15:0] expected_a;
+    logic [15:0] expected_b;
+    logic [15:0] odd_view_a;
+    logic [15:0] odd_view_b;
+    logic [15:0] upper_q;
+    logic [15:0] lower_q;
+
+    assign view_select = pairing ? 2'd1 : 2'd1 + 2'(pick) + 2'(shift == 2'b11) - 2'(shift == 2'b01);
+    assign picked_a    = (pick && !pairing) ? odd_a : even_a;
+    assign picked_b    = (pick && !pairing) ? odd_b : even_b;
+    assign odd_view_a  = odd_a[16:1];
+    assign odd_view_b  = odd_b[16:1];
+    assign pair_phase  = pick ^ shift[0];
+
+    assign expected_a = (view_select == 2'd0) ? picked_a[18:3] : (view_select == 2'd1) ? picked_a[17:2]
+                      : (view_select == 2'd2) ? picked_a[16:1] : picked_a[15:0];
+    assign expected_b = (view_select == 2'd0) ? picked_b[18:3] : (view_select == 2'd1) ? picked_b[17:2]
+                      : (view_select == 2'd2) ? picked_b[16:1] : picked_b[15:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            upper_q <= '0;
+            lower_q <= '0;
+        end else begin
+            upper_q <= received;
+            lower_q <= received_lower;
+        end
+    end
+
+    // Each slicer counts on the symbols that its eye separates, the upper on high against mid
+    // and the lower on mid against low. The pair check counts the upper decisions on high and
+    // low symbols alone, which the lock point's single threshold slices right.
+    logic [15:0] upper_errors;
+    logic [15:0] lower_errors;
+    logic [15:0] symbol_errors;
+    logic [15:0] pair_errors;
+    logic [15:0] odd_pair_errors;
+
+    assign upper_errors    = expected_a & (upper_q ^ expected_b);
+    assign lower_errors    = ~expected_b & (lower_q ^ expected_a);
+    assign symbol_errors   = (upper_q ^ expected_b) | ((upper_q | lower_q) ^ expected_a);
+    assign pair_errors     = ~(expected_a ^ expected_b) & (upper_q ^ expected_b);
+    assign odd_pair_errors = ~(odd_view_a ^ odd_view_b) & (upper_q ^ odd_view_b);
 
     // Error bits of the current word
     logic [6:0]  received_last;
@@ -189,11 +277,21 @@ module training_sequencer (
 
     assign forced = step == THRESHOLD || step == RETRAIN || step == SCAN;
 
+    logic [15:0] phase_mask;
+    logic [15:0] pam3_slicer_errors;
+
+    assign phase_mask         = phase_odd ? 16'hAAAA : 16'h5555;
+    assign pam3_slicer_errors = (speculation ? upper_errors : lower_errors) & phase_mask;
+
     always_comb begin
-        if (step == LOCK && seeding) error_bits = received ^ candidate_word;
-        else if (step == LOCK)       error_bits = self_check;
-        else if (forced)             error_bits = (received ^ view) & slicer_mask;
-        else                         error_bits = received ^ view;
+        if (step == LOCK && seeding)      error_bits = received ^ candidate_word;
+        else if (step == LOCK && pairing) error_bits = pair_errors;
+        else if (step == LOCK)            error_bits = self_check;
+        else if (pam3 && forced)          error_bits = pam3_slicer_errors;
+        else if (pam3 && step == DELAY)   error_bits = upper_errors | lower_errors;
+        else if (pam3)                    error_bits = symbol_errors;
+        else if (forced)                  error_bits = (received ^ view) & slicer_mask;
+        else                              error_bits = received ^ view;
     end
 
     logic [15:0] error_flags;
@@ -212,7 +310,7 @@ module training_sequencer (
         end else begin
             received_last <= received[15:9];
             error_flags   <= error_bits;
-            one_flags     <= received;
+            one_flags     <= pairing ? odd_pair_errors : received;
             counted       <= counting;
         end
     end
@@ -263,6 +361,8 @@ module training_sequencer (
     logic        below_kept;
     logic [15:0] errors_q;
     logic [3:0]  map_count;
+    logic        odd_pairs_fewer;
+    logic        pairs_tied;
 
     // Counts compared
     always_ff @(posedge clk or negedge rst_n) begin
@@ -273,6 +373,8 @@ module training_sequencer (
             below_kept <= 1'b0;
             errors_q   <= '0;
             map_count  <= '0;
+            odd_pairs_fewer <= 1'b0;
+            pairs_tied      <= 1'b0;
         end else begin
             open_now   <= errors == 16'd0;
             balanced   <= ones >= ones_low && ones <= ones_high;
@@ -280,6 +382,8 @@ module training_sequencer (
             below_kept <= errors < kept_errors;
             errors_q   <= errors;
             map_count  <= (errors > 16'd15) ? 4'd15 : errors[3:0];
+            odd_pairs_fewer <= ones < errors;
+            pairs_tied      <= ones == errors;
         end
     end
 
@@ -517,9 +621,9 @@ module training_sequencer (
     end
 
     always_comb begin
-        if (step == LOCK && !seeding) window = lock_dwell;
-        else if (step == FINAL)       window = final_length;
-        else                          window = dwell;
+        if (step == LOCK && !seeding && !pairing) window = lock_dwell;
+        else if (step == FINAL)                   window = final_length;
+        else                                      window = dwell;
     end
 
     // The count's last timer value, ready a clock after the step changes and used no sooner
@@ -543,6 +647,10 @@ module training_sequencer (
             timer          <= '0;
             flush          <= '0;
             seeding        <= 1'b0;
+            pairing        <= 1'b0;
+            pick           <= 1'b0;
+            pattern_loaded <= 1'b0;
+            two_level_q    <= 1'b0;
             settled        <= 1'b0;
             for (int i = 0; i < 4; i++) begin
                 thr[i]         <= 6'd32;
@@ -608,6 +716,7 @@ module training_sequencer (
         end else begin
             enable_all <= 1'b0;
             map_write  <= 1'b0;
+            if (pattern_hit) pattern_loaded <= 1'b1;
 
             // Scan point
             case (phase)
@@ -624,7 +733,10 @@ module training_sequencer (
                     end
                 end
                 P_SETTLE: begin
-                    if (timer == 12'd0 && step == ZQ) begin
+                    // the pair check waits for 3b2s on the line and in the patterns
+                    if (pairing && !(coded && pattern_loaded)) begin
+                        timer <= timer;
+                    end else if (timer == 12'd0 && step == ZQ) begin
                         timer    <= ZQ_HIGH - 12'd1;
                         zq_clock <= 1'b1;
                         phase    <= P_CLOCK;
@@ -674,6 +786,9 @@ module training_sequencer (
                 phase       <= P_START;
                 settled     <= 1'b0;
                 seeding     <= 1'b0;
+                pairing     <= 1'b0;
+                pick        <= 1'b0;
+                two_level_q <= pam3;
                 for (int i = 0; i < 4; i++) thr[i] <= 6'd32;
                 for (int i = 0; i < 7; i++) step_points[i] <= '0;
                 dly_code    <= '0;
@@ -767,7 +882,24 @@ module training_sequencer (
                     end
 
                     LOCK: begin
-                        if (!seeding) begin
+                        if (pairing) begin
+                            if (pairs_tied) begin
+                                step  <= FAILED;
+                                cause <= PAIR_TIE;
+                                phase <= P_IDLE;
+                            end else begin
+                                pick      <= odd_pairs_fewer;
+                                pairing   <= 1'b0;
+                                step      <= THRESHOLD;
+                                slicer    <= '0;
+                                search    <= COARSE;
+                                code      <= '0;
+                                in_run    <= 1'b0;
+                                run_found <= 1'b0;
+                                thr[0]    <= 6'd0;
+                                dfe_mode  <= FORCE_PLUS;
+                            end
+                        end else if (!seeding) begin
                             if (lock_take) begin
                                 best_valid     <= 1'b1;
                                 best_errors    <= errors_q;
@@ -805,6 +937,12 @@ module training_sequencer (
                                 step  <= FAILED;
                                 cause <= LOCK_NO_SEED;
                                 phase <= P_IDLE;
+                            end else if (pam3) begin
+                                seeding        <= 1'b0;
+                                settled        <= 1'b0;
+                                pairing        <= 1'b1;
+                                pattern_loaded <= 1'b0;
+                                two_level_q    <= 1'b0;
                             end else begin
                                 seeding   <= 1'b0;
                                 settled   <= 1'b0;
@@ -1000,13 +1138,8 @@ module training_sequencer (
     end
 
     assign train_time = {time_high, time_low};
-    assign two_level  = 1'b0;
-    assign pair_phase = 1'b0;
+    assign two_level  = two_level_q && training;
 
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic pam3_unused;
-    assign pam3_unused = pam3 ^ coded ^ ^received_lower;
-    /* verilator lint_on UNUSEDSIGNAL */
     assign state      = step;
 
     always_comb begin

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from dilinkscan.prbs import prbs
-from dilinkscan.training import (CAUSE, DRIVER_UNITS, PERIOD, ZQ_REPLICAS, ZQ_TOP, Failed, Settings, driver_code,
-                                 margin_map, slew_setting, train, widest_run, zq_boundary, zq_calibrate)
+from dilinkscan import ternary
+from dilinkscan.training import (CAUSE, DRIVER_UNITS, PAM3_PATTERN, PERIOD, ZQ_REPLICAS, ZQ_TOP, Failed, Settings,
+                                 driver_code, margin_map, slew_setting, train, widest_run, zq_boundary, zq_calibrate)
 
 PATTERN = prbs(7, 127)
 LSB = 5.0
@@ -397,3 +398,177 @@ def test_garbled_oracle_fails(received):
 def test_short_dwell_is_refused():
     with pytest.raises(ValueError):
         train(ToyLink(), Settings(dwell=15))
+
+
+# PAM3
+
+TWO_LEVEL = (ternary.HIGH * PATTERN[np.arange(PERIOD) % 127]).astype(np.int8)
+
+
+class Pam3Link:
+    """Noiseless PAM3 link with levels of -100, 0 and +100 mV. A symbol-centre value is
+    level[m] + post * level[m-1], held flat for most of a UI and ramped linearly into the next
+    symbol over `ramp` UI. Below code two_level_closed_below the two-level stream reads as noise."""
+
+    def __init__(self, post=0.1, offsets=(0, 0, 0, 0), codes_per_ui=60.0, start=0.0, ramp=0.25, latency=40,
+                 two_level_closed_below=0):
+        self.post = post
+        self.offsets = offsets
+        self.codes_per_ui = codes_per_ui
+        self.start = start
+        self.ramp = ramp
+        self.latency = latency
+        self.two_level_closed_below = two_level_closed_below
+
+    def steady_symbols(self, thr_codes, dly_code, coded):
+        sent = PAM3_PATTERN if coded else TWO_LEVEL
+        level = 100.0 * (sent.astype(float) - 1)
+
+        def centre(n):
+            return level[n % PERIOD] + self.post * level[(n - 1) % PERIOD]
+
+        k = np.arange(PERIOD)
+        u = k - self.latency + self.start + dly_code / self.codes_per_ui
+        n = np.floor(u).astype(int)
+        w = np.clip((u - n - (1 - self.ramp)) / self.ramp, 0, 1)
+        v = (1 - w) * centre(n) + w * centre(n + 1)
+        if not coded and dly_code < self.two_level_closed_below:
+            v = np.where(k % 3 == 0, -v, v)
+        refs = np.array([LSB * (c - 32) + o for c, o in zip(thr_codes, self.offsets)])
+        upper = (v > refs[2 * (k % 2)]).astype(np.int8)
+        lower = (v > refs[2 * (k % 2) + 1]).astype(np.int8)
+        return upper, lower, sent
+
+    def open_codes(self, slicer):
+        """Threshold codes that slice the flat part of the trained eye right for one slicer."""
+        spread = 100 * self.post
+        low, high = (spread, 100 - spread) if slicer in (0, 2) else (spread - 100, -spread)
+        codes = [c for c in range(64) if low <= LSB * (c - 32) + self.offsets[slicer] < high]
+        return codes[0], codes[-1]
+
+    def pair_phase(self, dly_code):
+        """Parity of the received symbols that start a pair at a delay code in a flat part."""
+        return (self.latency - int(np.floor(self.start + dly_code / self.codes_per_ui))) % 2
+
+
+def test_pam3_trains_each_slicer_on_its_own_eye():
+    # e+ at +8 mV is open from code 33 to 48, e- at -6 mV from 16 to 31
+    link = Pam3Link(offsets=(8, -6, 0, 12), start=-0.125)
+    assert link.open_codes(0) == (33, 48) and link.open_codes(1) == (16, 31)
+    result = train(link, pam3=True)
+    assert result.state == "READY" and result.cause == 0 and result.mode == "pam3"
+    assert result.thr_codes == tuple((low + high) // 2 for low, high in map(link.open_codes, range(4)))
+    assert result.thr_codes == (40, 23, 41, 19)
+    assert result.shift == 0
+    low, high = result.delay_run
+    assert 0 < low < 15 < 45 < high < 127
+    assert result.dly_code == (low + high) // 2
+    assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
+    # 256 lock points, four seed attempts and the pair check
+    assert result.point_counts["lock"] == 261
+    assert min(result.pair_counts) == 0 and max(result.pair_counts) > 50
+    assert result.latency == result.lock_latency
+    assert {point.dfe_mode for point in result.points} == {3}
+
+
+@pytest.mark.parametrize("latency", [40, 41])
+def test_pam3_pair_phase_follows_the_line(latency):
+    link = Pam3Link(start=-0.125, latency=latency)
+    result = train(link, pam3=True)
+    assert result.state == "READY"
+    assert result.pair_phase == link.pair_phase(result.dly_code)
+    # the pair phase that was not kept reads about half its high and low symbols wrong
+    assert sorted(result.pair_counts)[0] == 0 and sorted(result.pair_counts)[1] > 50
+
+
+def test_pam3_eye_cut_by_code_zero_moves_one_symbol():
+    link = Pam3Link(start=0.0)
+    result = train(link, pam3=True)
+    assert result.state == "READY"
+    assert result.lock_dly_code == 0 and result.shift == 1
+    assert result.latency == result.lock_latency - 1
+    assert result.point_counts["delay"] == 256
+    low, high = result.delay_run
+    assert 45 < low < 60 and 105 < high < 127
+    # one symbol later, so the pairs start on the other parity
+    assert result.pair_phase == link.pair_phase(result.dly_code) == (link.pair_phase(0) + 1) % 2
+    assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
+
+
+def test_pam3_eye_cut_by_code_127_moves_one_symbol_back():
+    # The flat parts of the eyes span codes 30 to 75 and 90 to 135. The two-level stream is
+    # unreadable below code 90, so the lock lands on the eye that the top of the range cuts, and
+    # the eye before it must be taken.
+    link = Pam3Link(start=-1.5, two_level_closed_below=90)
+    result = train(link, pam3=True)
+    assert result.state == "READY"
+    assert result.lock_dly_code >= 96 and result.shift == -1
+    assert result.latency == result.lock_latency + 1
+    assert 20 < result.delay_run[0] < 30 and 75 < result.delay_run[1] < 90
+    assert abs(result.dly_code - 52) <= 6
+    assert result.pair_phase == link.pair_phase(result.dly_code)
+    assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
+
+
+def test_pam3_closed_eye_fails_on_the_first_slicer():
+    # Half a level of post-cursor closes both PAM3 eyes but leaves the two-level eye open
+    link = Pam3Link(post=0.5, start=-0.125)
+    result = train(link, pam3=True)
+    assert result.state == "FAILED"
+    assert result.cause == CAUSE["threshold_closed"] and result.failed_slicer == 0
+    assert result.point_counts["lock"] == 261 and result.point_counts["threshold"] == 16
+
+
+def test_pam3_margin_map_opens_on_the_slicer_own_range():
+    link = Pam3Link(offsets=(8, -6, 0, 12), start=-0.125)
+    result = train(link, pam3=True)
+    errors = margin_map(link, result, 1)
+    low, high = link.open_codes(1)
+    for column in range(1, 6):
+        opened = [row for row in range(16) if errors[row, column] == 0]
+        assert opened == [row for row in range(16) if low <= 4 * row <= high]
+
+
+class FinalFlip(Pam3Link):
+    """A lower decision flipped on one symbol of the call-th 3b2s answer."""
+
+    def __init__(self, call, position, **options):
+        super().__init__(**options)
+        self.call = call
+        self.position = position
+        self.calls = 0
+
+    def steady_symbols(self, thr_codes, dly_code, coded):
+        upper, lower, sent = super().steady_symbols(thr_codes, dly_code, coded)
+        if coded:
+            if self.calls == self.call:
+                lower = lower.copy()
+                lower[self.position] ^= 1
+            self.calls += 1
+        return upper, lower, sent
+
+
+def test_pam3_final_check_counts_an_invalid_pair():
+    link = Pam3Link(start=-0.125)
+    trained = train(link, pam3=True)
+    # a (LOW, MID) pair whose MID reads LOW
+    expected = np.roll(trained.expected, -trained.shift)
+    first = trained.pair_phase
+    position = next(i for i in range(first, PERIOD - 1, 2)
+                    if expected[i] == ternary.LOW and expected[i + 1] == ternary.MID) + 1
+    # the pair check, then every threshold and delay point, then the final check
+    call = 1 + sum(point.step in ("threshold", "delay", "retrain") for point in trained.points)
+    result = train(FinalFlip(call, position, start=-0.125), pam3=True)
+    # (LOW, MID) carries 000, which the low-low pair also decodes as, so only the pair count sees it
+    assert result.state == "FAILED" and result.cause == CAUSE["final_errors"]
+    assert result.final_invalid_pairs == 1 and result.final_bit_errors == 0
+
+
+def test_pam3_oracle_must_send_two_levels_for_lock():
+    class Garbled(Pam3Link):
+        def steady_symbols(self, thr_codes, dly_code, coded):
+            upper, lower, _ = super().steady_symbols(thr_codes, dly_code, coded)
+            return upper, lower, PAM3_PATTERN
+
+    with pytest.raises(ValueError):
+        train(Garbled(), pam3=True)
