@@ -269,19 +269,6 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
     return float(common[0]), edges
 
 
-def _synthesise(level, edges, launches, spu, start, count):
-    """Equation 2: shifted edge responses summed onto the starting level."""
-    steps = np.zeros(count)
-    for edge, n in zip(edges, launches):
-        change = np.diff(edge, prepend=0.0)
-        for launch in start + np.asarray(n, dtype=np.int64) * spu:
-            if launch >= count:
-                break
-            stop = min(launch + len(change), count)
-            steps[launch:stop] += change[:stop - launch]
-    return level + np.cumsum(steps)
-
-
 def extract_edges(v, victim_bits, aggressor_bits_list, spu, start, victim_ui, aggressor_ui, length_ui, tail_taus=(),
                   lead_ui=0):
     """The victim's four edges and each neighbour's rise and fall, solved together from one waveform.
@@ -328,12 +315,119 @@ def extract_edges(v, victim_bits, aggressor_bits_list, spu, start, victim_ui, ag
 
     level, edges = _solve_edges(v, launches, names, spu, start, free, length_ui * spu, tails, group_taus,
                                 lead_ui * spu)
-    model = _synthesise(level, edges, launches, spu, start, len(v))
-    residual = float(np.sqrt(np.mean((v - model) ** 2)))
-    victim = VictimEdges(level, *edges[:4], residual_rms=residual, spu=spu)
-    aggressors = AggressorEdges(rise=list(edges[4::2]), fall=list(edges[5::2]), level=level,
-                                residual_rms=residual, spu=spu)
+    victim = VictimEdges(level, *edges[:4], residual_rms=0.0, spu=spu)
+    aggressors = AggressorEdges(rise=list(edges[4::2]), fall=list(edges[5::2]), level=level, residual_rms=0.0,
+                                spu=spu)
+    model = superpose(victim, victim_bits, aggressors, aggressor_bits_list, spu, start, len(v))
+    victim.residual_rms = aggressors.residual_rms = float(np.sqrt(np.mean((v - model) ** 2)))
     return victim, aggressors
+
+
+# superposition
+
+@dataclass
+class TapTable:
+    """Every edge of a line sampled `tap` symbols after its launch plus each delay (UI).
+
+    values has shape (taps, edges + 1, delays), the last edge row zero for a symbol that launches
+    nothing, and matrix holds the same values edge by edge with the taps from high - 1 down to
+    low, in the order of the indicator windows. From tap `high` on every edge is at its final.
+    """
+
+    low: int
+    high: int
+    values: np.ndarray
+    matrix: np.ndarray
+
+
+class EdgeTable:
+    """One line's edge responses, row c launched by a symbol of transition code c, and their sum.
+
+    Equation 2 of Hybrid Statistical and Time-Domain Simulation Methodology for High-speed Links
+    (Section III.A), evaluated at chosen instants: the value delay UI after the launch of symbol n
+    is the sum over taps k of the edge launched by symbol n - k, taken k + delay UI after its
+    launch, plus the finals of every edge launched before the taps. Code -1 launches nothing.
+    """
+
+    def __init__(self, rows, spu):
+        self.rows = np.atleast_2d(np.asarray(rows, dtype=float))
+        if self.rows.shape[1] == 0 or not np.all(np.isfinite(self.rows)):
+            raise ValueError("edges must be finite and not empty")
+        self.spu = spu
+        self.finals = self.rows[:, -1]
+
+    def table(self, delays, taps=None, dtype=np.float64):
+        delays = np.atleast_1d(np.asarray(delays, dtype=float))
+        if taps is None:
+            taps = (int(np.floor(-delays.max())),
+                    int(np.ceil((self.rows.shape[1] - 1) / self.spu - delays.min())) + 1)
+        low, high = taps
+        at = (np.arange(low, high)[:, None] + delays[None, :]) * self.spu
+        samples = np.arange(self.rows.shape[1])
+        values = np.zeros((high - low, len(self.rows) + 1, len(delays)), dtype=dtype)
+        for c, row in enumerate(self.rows):
+            values[:, c] = np.interp(at, samples, row, left=0.0, right=row[-1])
+        matrix = values[::-1, :-1].transpose(1, 0, 2).reshape(-1, len(delays))
+        return TapTable(low, high, values, np.ascontiguousarray(matrix))
+
+    def indicators(self, codes, table):
+        """Each edge's launch flags, padded for the table's taps, and the running sum of finals."""
+        codes = np.asarray(codes)
+        dtype = table.values.dtype
+        front, back = max(0, table.high - 1), max(0, -table.low)
+        flags = np.zeros((len(self.rows), front + len(codes) + back), dtype=dtype)
+        flags[:, front:front + len(codes)] = codes[None, :] == np.arange(len(self.rows))[:, None]
+        finals = np.where(codes >= 0, self.finals[np.maximum(codes, 0)], 0.0)
+        return flags, np.concatenate([[0.0], np.cumsum(finals)])
+
+    def values(self, table, indicators, newest):
+        """Sum at every delay of the table after the launch of each symbol newest[p], shape (points, delays).
+
+        indicators come from indicators() at the same taps; symbols before the first launch nothing.
+        """
+        flags, total = indicators
+        newest = np.asarray(newest, dtype=np.int64)
+        coded = len(total) - 1
+        if newest.size and (newest.min() < 0 or newest.max() >= coded):
+            raise ValueError(f"symbols {newest.min()} to {newest.max()} outside the {coded} coded")
+        taps = table.high - table.low
+        start = newest - table.high + 1 + max(0, table.high - 1)
+        view = np.lib.stride_tricks.sliding_window_view(flags, taps, axis=1)
+        result = np.hstack([view[c, start] for c in range(len(self.rows))]) @ table.matrix
+
+        # edges launched before the taps have settled
+        result += total[np.clip(newest - table.high + 1, 0, coded)].astype(table.values.dtype)[:, None]
+        return result
+
+    @staticmethod
+    def at(table, window, which):
+        """Moving part of the sum at one delay a point: window[p, k] is the code of tap k, which[p] the delay."""
+        window = np.where(np.asarray(window) < 0, table.values.shape[1] - 1, window)
+        taps = np.arange(window.shape[1])
+        return table.values[taps[None, :], window, np.asarray(which)[:, None]].sum(axis=1)
+
+    def waveform(self, codes, start, count):
+        """Sum of every edge over samples 0 to count - 1, symbol n launched at sample start + n spu."""
+        spu = self.spu
+        symbols = max(0, -(-(count - start) // spu))
+        table = self.table(np.arange(spu) / spu)
+        values = self.values(table, self.indicators(codes, table), np.arange(symbols))
+        return np.concatenate([np.zeros(min(start, count)), values.ravel()[:max(0, count - start)]])
+
+
+def victim_codes(bits):
+    """Victim transition code of each bit: rise_00, rise_10, fall_11, fall_01 as 0 to 3, -1 for none."""
+    codes = np.full(len(bits), -1, dtype=np.int64)
+    for c, launches in enumerate(victim_transitions(bits).values()):
+        codes[launches] = c
+    return codes
+
+
+def aggressor_codes(bits):
+    codes = np.full(len(bits), -1, dtype=np.int64)
+    for c, launches in enumerate(aggressor_transitions(bits).values()):
+        codes[launches] = c
+    return codes
 
 
 def superpose(victim, bits, aggressors, aggressor_bits_list, spu, start, count):
@@ -346,9 +440,8 @@ def superpose(victim, bits, aggressors, aggressor_bits_list, spu, start, count):
         raise ValueError(f"victim edges were taken at {victim.spu} samples a UI, not {spu}")
     _covers(bits, "bits", spu, start, count)
 
-    transitions = victim_transitions(bits)
-    edges = [victim.rise_00, victim.rise_10, victim.fall_11, victim.fall_01]
-    waveform = _synthesise(victim.level, edges, transitions.values(), spu, start, count)
+    edges = EdgeTable([victim.rise_00, victim.rise_10, victim.fall_11, victim.fall_01], spu)
+    waveform = victim.level + edges.waveform(victim_codes(bits), start, count)
 
     # Neighbours add edges only, since their level is the quiet victim's own
     if aggressors is None:
@@ -361,9 +454,8 @@ def superpose(victim, bits, aggressors, aggressor_bits_list, spu, start, count):
     for i, aggressor_bits in enumerate(aggressor_bits_list):
         aggressor_bits = _bits(aggressor_bits, f"aggressor {i} bits")
         _covers(aggressor_bits, f"aggressor {i} bits", spu, start, count)
-        transitions = aggressor_transitions(aggressor_bits)
-        waveform += _synthesise(0.0, [aggressors.rise[i], aggressors.fall[i]],
-                                [transitions["rise"], transitions["fall"]], spu, start, count)
+        edges = EdgeTable([aggressors.rise[i], aggressors.fall[i]], spu)
+        waveform += edges.waveform(aggressor_codes(aggressor_bits), start, count)
     return waveform
 
 

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
 
 from dilinkscan import characterise, dbi, mer, plant, plots, spice, statistics, training, zq
 from dilinkscan.lanedeck import Codes, code_nodes, driver_instance, nrz_streams
@@ -117,44 +116,22 @@ class Superposition:
         self.level = characterisation.victim.level
         self.plan = plan
         victim = characterisation.victim
-        self.victim_edges = balanced([victim.rise_00, victim.rise_10], [victim.fall_11, victim.fall_01])
+        self.victim = mer.EdgeTable(balanced([victim.rise_00, victim.rise_10], [victim.fall_11, victim.fall_01]),
+                                    self.spu)
         aggressors = characterisation.aggressors
-        self.neighbour_edges = [balanced([aggressors.rise[i]], [aggressors.fall[i]]) for i in range(2)]
-        length = len(self.victim_edges[0]) / self.spu
+        self.neighbours = [mer.EdgeTable(balanced([aggressors.rise[i]], [aggressors.fall[i]]), self.spu)
+                           for i in range(2)]
+        length = self.victim.rows.shape[1] / self.spu
 
         # taps from the latest bit that has reached the slicer to the earliest that still moves it
         delays = np.concatenate([plan.delay(s) for s in range(statistics.SLICER_COUNT)]) / self.ui
         self.tap_low = int(np.floor(-delays.max()))
         self.tap_high = int(np.ceil(length - delays.min())) + 1
-        taps = np.arange(self.tap_high - 1, self.tap_low - 1, -1)
-        self.taps = len(taps)
-        self.victim_table = [self._table(self.victim_edges, plan.delay(s) / self.ui, taps)
+        taps = (self.tap_low, self.tap_high)
+        self.victim_table = [self.victim.table(plan.delay(s) / self.ui, taps, np.float32)
                              for s in range(statistics.SLICER_COUNT)]
-        self.neighbour_table = [[self._table(edges, plan.delay(s) / self.ui, taps) for edges in self.neighbour_edges]
+        self.neighbour_table = [[edges.table(plan.delay(s) / self.ui, taps, np.float32) for edges in self.neighbours]
                                 for s in range(statistics.SLICER_COUNT)]
-        self.victim_final = np.array([e[-1] for e in self.victim_edges])
-        self.neighbour_final = [np.array([e[-1] for e in edges]) for edges in self.neighbour_edges]
-
-    def _table(self, edges, delays, taps):
-        """Tap values of each edge at each scanned delay, rows in the order of the indicator windows."""
-        samples = np.arange(len(edges[0]))
-        rows = []
-        for edge in edges:
-            at = (delays[None, :] + taps[:, None]) * self.spu
-            rows.append(np.interp(at, samples, edge, left=0.0, right=edge[-1]))
-        return np.concatenate(rows).astype(np.float32)
-
-    def _indicators(self, transitions, count):
-        """Edge indicators padded so that window m + 1 holds taps tap_high - 1 down to tap_low."""
-        windows, totals = [], []
-        for launches in transitions:
-            flags = np.zeros(count, dtype=np.float32)
-            flags[launches] = 1.0
-            padded = np.concatenate([np.zeros(self.tap_high, np.float32), flags,
-                                     np.zeros(max(0, -self.tap_low) + 1, np.float32)])
-            windows.append(sliding_window_view(padded, self.taps))
-            totals.append(np.concatenate([[0.0], np.cumsum(flags)]))
-        return windows, np.array(totals)
 
     def decided_bits(self, count):
         """Bits every slicer can decide with the whole of its taps inside the sequence."""
@@ -170,38 +147,30 @@ class Superposition:
         count = len(bits)
         if bits[0] != 1:
             raise ValueError("a line must start idle high, the level of its characterised edges")
-        victim = self._indicators(mer.victim_transitions(bits).values(), count)
+        victim = self.victim.indicators(mer.victim_codes(bits), self.victim_table[0])
         others = []
         for side, neighbour in enumerate(neighbours):
             if neighbour is None:
                 continue
             if len(neighbour) != count:
                 raise ValueError(f"neighbour of {len(neighbour)} bits beside a line of {count}")
-            transitions = mer.aggressor_transitions(neighbour)
-            others.append((side, self._indicators([transitions["rise"], transitions["fall"]], count)))
+            edges = self.neighbours[side]
+            others.append((side, edges.indicators(mer.aggressor_codes(neighbour), self.neighbour_table[0][side])))
 
         decided, phase = self.decided_bits(count)
         if decided.size == 0:
-            raise ValueError(f"{count} bits are too few for taps of {self.taps} UI")
+            raise ValueError(f"{count} bits are too few for taps of {self.tap_high - self.tap_low} UI")
         slicer = 2 * phase + 1 - bits[decided - 1]
         for s in range(statistics.SLICER_COUNT):
             mine = decided[slicer == s]
             for start in range(0, mine.size, CHUNK):
                 rows = mine[start:start + CHUNK]
-                alone = self._sum(victim, rows, self.victim_table[s], self.victim_final)
+                alone = self.victim.values(self.victim_table[s], victim, rows)
                 alone += np.float32(self.level)
                 shared = np.zeros_like(alone)
                 for side, indicators in others:
-                    shared += self._sum(indicators, rows, self.neighbour_table[s][side], self.neighbour_final[side])
+                    shared += self.neighbours[side].values(self.neighbour_table[s][side], indicators, rows)
                 yield alone, shared, s, bits[rows]
-
-    def _sum(self, indicators, rows, table, finals):
-        windows, totals = indicators
-        matrix = np.hstack([window[rows + 1] for window in windows])
-        held = (finals @ totals[:, np.maximum(rows - self.tap_high + 1, 0)]).astype(np.float32)
-        values = matrix @ table
-        values += held[:, None]
-        return values
 
 
 # the byte

@@ -198,6 +198,33 @@ def victim_transitions(symbols, before=None):
     return {key: np.flatnonzero(code == 9 * key[0] + 3 * key[1] + key[2]) for key in EDGES}
 
 
+def victim_codes(symbols, before=None):
+    """Index into EDGES of the edge each symbol launches, -1 for none."""
+    codes = np.full(len(symbols), -1, dtype=np.int64)
+    for c, launches in enumerate(victim_transitions(symbols, before).values()):
+        codes[launches] = c
+    return codes
+
+
+# a neighbour's step of -2 to 2 half swings, by row of neighbour_rows
+NEIGHBOUR_STEPS = (-2, -1, 1, 2)
+
+
+def neighbour_rows(rise, fall):
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    return [2 * fall, fall, rise, 2 * rise]
+
+
+def neighbour_codes(symbols, before=None):
+    symbols = np.asarray(symbols, dtype=np.int64)
+    before = int(symbols[0]) if before is None else int(before)
+    step = np.diff(symbols, prepend=before)
+    codes = np.full(len(symbols), -1, dtype=np.int64)
+    for c, size in enumerate(NEIGHBOUR_STEPS):
+        codes[step == size] = c
+    return codes
+
+
 def neighbour_transitions(symbols, before=None):
     """Launches of half-swing rises and falls, a launch listed once for each half swing of its step."""
     symbols = np.asarray(symbols, dtype=np.int64)
@@ -266,6 +293,7 @@ def extract_pam3_edges(v, symbols, neighbour_symbols, spu, start, victim_ui, nei
     gauge = [((lead_ui + 1) * spu, victim_ui * spu)] * sum(1 for y, z in PAIRS if y != z)
 
     fixed = np.zeros(len(v))
+    given = None
     if neighbour_edges is None:
         for i, line in enumerate(neighbour_symbols):
             group_taus.append(())
@@ -279,24 +307,19 @@ def extract_pam3_edges(v, symbols, neighbour_symbols, spu, start, victim_ui, nei
         rises, falls = neighbour_edges
         if len(rises) != NEIGHBOURS or len(falls) != NEIGHBOURS:
             raise ValueError(f"given neighbour edges are not the rise and fall of {NEIGHBOURS} neighbours")
-        for line, rise, fall in zip(neighbour_symbols, rises, falls):
-            moves = neighbour_transitions(line)
-            fixed += mer._synthesise(0.0, [np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)],
-                                     [moves["rise"], moves["fall"]], spu, start, len(v))
+        given = [_held(edge, length) for edge in rises], [_held(edge, length) for edge in falls]
+        for line, rise, fall in zip(neighbour_symbols, *given):
+            fixed += mer.EdgeTable(neighbour_rows(rise, fall), spu).waveform(neighbour_codes(line), start, len(v))
 
     level, edges = mer._solve_edges(v - fixed, launches, names, spu, start, free, length, tails, group_taus,
                                     lead_ui * spu, held=held, gauge=gauge)
-    model = fixed + mer._synthesise(level, edges, launches, spu, start, len(v))
-    residual = float(np.sqrt(np.mean((v - model) ** 2)))
-
-    if neighbour_edges is None:
-        rises, falls = list(edges[len(EDGES)::2]), list(edges[len(EDGES) + 1::2])
-    else:
-        rises, falls = [_held(edge, length) for edge in rises], [_held(edge, length) for edge in falls]
-    return Pam3Edges(edges=dict(zip(EDGES, edges[:len(EDGES)])), level=level, start=(first, first),
-                     neighbour_rise=rises, neighbour_fall=falls,
-                     neighbour_start=tuple(int(line[0]) for line in neighbour_symbols), residual_rms=residual,
-                     spu=spu, weight=weight, share=share, source="extract_pam3_edges()")
+    rises, falls = given or (list(edges[len(EDGES)::2]), list(edges[len(EDGES) + 1::2]))
+    found = Pam3Edges(edges=dict(zip(EDGES, edges[:len(EDGES)])), level=level, start=(first, first),
+                      neighbour_rise=rises, neighbour_fall=falls,
+                      neighbour_start=tuple(int(line[0]) for line in neighbour_symbols), residual_rms=0.0,
+                      spu=spu, weight=weight, share=share, source="extract_pam3_edges()")
+    model = pam3_superpose(found, symbols, neighbour_symbols, start, len(v))
+    return replace(found, residual_rms=float(np.sqrt(np.mean((v - model) ** 2))))
 
 
 def _held(edge, length):
@@ -323,9 +346,8 @@ def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None
     mer._covers(symbols, "symbols", spu, start, count)
     before = _before(before, symbols, "victim")
 
-    transitions = victim_transitions(symbols, before)
-    waveform = mer._synthesise(edges.settled_level(before), [edges.edges[key] for key in EDGES],
-                               transitions.values(), spu, start, count)
+    table = mer.EdgeTable([edges.edges[key] for key in EDGES], spu)
+    waveform = edges.settled_level(before) + table.waveform(victim_codes(symbols, before), start, count)
     if neighbour_symbols is None:
         return waveform
 
@@ -337,10 +359,9 @@ def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None
         line = _symbols(line, f"neighbour {i} symbols")
         mer._covers(line, f"neighbour {i} symbols", spu, start, count)
         settled = _before(settled, line, f"neighbour {i}")
-        moves = neighbour_transitions(line, settled)
+        table = mer.EdgeTable(neighbour_rows(edges.neighbour_rise[i], edges.neighbour_fall[i]), spu)
         offset = (settled - edges.neighbour_start[i]) * edges.neighbour_final(i)
-        waveform += mer._synthesise(offset, [edges.neighbour_rise[i], edges.neighbour_fall[i]],
-                                    [moves["rise"], moves["fall"]], spu, start, count)
+        waveform += offset + table.waveform(neighbour_codes(line, settled), start, count)
     return waveform
 
 

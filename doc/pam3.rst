@@ -105,7 +105,9 @@ that the start pair is constant, that the weight is 0 to 31 and the share 0 to 3
 neighbours are present. A section that fails any of these stops the load.
 
 ``pam3_superpose(record, symbols, neighbour_symbols, start, count)`` gives the noiseless slicer
-input from symbols. ``pam3_superpose_streams`` takes the four driver streams (a, b, a_post and
+input from symbols. It sums the edges through ``mer.EdgeTable``, the same edge table that the NRZ
+waveform, the model bench and the logic's plant use, with one table row an edge and a neighbour's
+step of two half swings as a row of its own. ``pam3_superpose_streams`` takes the four driver streams (a, b, a_post and
 b_post, one bit each a UI) instead, and first checks them. The pair a and b must be a thermometer
 code (b without a is an error, which is how a swapped a and b shows up), and the post streams must
 equal ``ternary.post_streams`` of the main streams. An uninverted or unswapped post tap therefore

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from dilinkscan import mer
+from dilinkscan.characterise import Characterisation
 from dilinkscan.prbs import prbs
 
+CASES = Path(__file__).parent / "cases"
 SPU = 8
 LENGTH_UI = 24
 START = 13
@@ -144,6 +148,61 @@ def test_superpose_of_given_edges_matches_reference():
     victim = mer.VictimEdges(level=0.28, residual_rms=0.0, spu=SPU, **edges)
     model = mer.superpose(victim, bits, None, [], SPU, START, count)
     np.testing.assert_allclose(model, reference_waveform(0.28, edges, bits, SPU, START, count), atol=1e-12)
+
+
+# the edge table
+
+def plain_sum(rows, codes, spu, newest, delays):
+    """Every launched edge interpolated at each instant and added up, one at a time."""
+    samples = np.arange(rows.shape[1])
+    values = np.zeros((len(newest), len(delays)))
+    for p, n in enumerate(newest):
+        for m in range(n + 1):
+            if codes[m] >= 0:
+                at = (n - m + np.asarray(delays)) * spu
+                values[p] += np.interp(at, samples, rows[codes[m]], left=0.0, right=rows[codes[m]][-1])
+    return values
+
+
+def fixture_rows():
+    c = Characterisation.from_json(CASES / "plant_tt.json")
+    victim = c.victim
+    return np.array([victim.rise_00, victim.rise_10, victim.fall_11, victim.fall_01]), c.spu
+
+
+def test_edge_table_matches_a_plain_sum_between_samples():
+    rows, spu = fixture_rows()
+    bits = np.concatenate([[1, 1], prbs(7, 150, seed=0x21)])
+    codes = mer.victim_codes(bits)
+    assert list(np.flatnonzero(codes >= 0)) == sorted(np.concatenate(list(mer.victim_transitions(bits).values())))
+    edges = mer.EdgeTable(rows, spu)
+    delays = np.array([-0.6, 0.0, 0.37, 1.52, 3.9])
+    table = edges.table(delays)
+    newest = np.array([0, 1, 5, 60, 61, 140, 151])
+    values = edges.values(table, edges.indicators(codes, table), newest)
+    np.testing.assert_allclose(values, plain_sum(rows, codes, spu, newest, delays), atol=1e-12)
+
+    # one delay a point picks the same values
+    samples = np.arange(spu) / spu
+    table = edges.table(samples, (0, rows.shape[1] // spu))
+    which = np.array([0, 3, 24, 11, 7, 19, 2])
+    window = np.stack([np.where(n - np.arange(table.high) >= 0, codes[np.maximum(n - np.arange(table.high), 0)], -1)
+                       for n in newest])
+    moving = mer.EdgeTable.at(table, window, which)
+    settled = plain_sum(rows, codes, spu, newest, samples)[np.arange(len(newest)), which]
+    held = [sum(rows[codes[m]][-1] for m in range(n - table.high + 1) if codes[m] >= 0) for n in newest]
+    np.testing.assert_allclose(moving + held, settled, atol=1e-12)
+
+
+def test_edge_table_inputs_are_checked():
+    rows, spu = fixture_rows()
+    edges = mer.EdgeTable(rows, spu)
+    codes = mer.victim_codes(prbs(7, 40))
+    table = edges.table(np.array([0.5]))
+    with pytest.raises(ValueError, match="outside"):
+        edges.values(table, edges.indicators(codes, table), np.array([3, 40]))
+    with pytest.raises(ValueError, match="finite"):
+        mer.EdgeTable(np.where(rows == rows[0, 300], np.nan, rows), spu)
 
 
 # sampling and decisions
