@@ -31,9 +31,11 @@ Xodd_plus inp ref_plus clk_o op_p op_n vdd vss slicer
 Xodd_minus inp ref_minus clk_o om_p om_n vdd vss slicer
 Vm0 m0 vss 0
 Vm1 m1 vss 0
-Xselect ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd vdd vss dfe_select
+Xselect ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd d_even_lower d_odd_lower vdd vss dfe_select
 Cd_even d_even vss 1f
 Cd_odd d_odd vss 1f
+Cd_even_lower d_even_lower vss 1f
+Cd_odd_lower d_odd_lower vss 1f
 
 .tran 0.25p 1.4n
 

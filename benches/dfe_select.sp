@@ -122,7 +122,7 @@ Xeven_plus inp ref_even_plus clk_e ep_p ep_n vdd vss slicer
 Xeven_minus inp ref_even_minus clk_e em_p em_n vdd vss slicer
 Xodd_plus inp ref_odd_plus clk_o op_p op_n vdd vss slicer
 Xodd_minus inp ref_odd_minus clk_o om_p om_n vdd vss slicer
-Xselect ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd vdd vss dfe_select
+Xselect ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd d_even_lower d_odd_lower vdd vss dfe_select
 
 * deserialiser stand-in: 1 fF and an inverter on each output
 Cd_even d_even vss 1f
@@ -131,6 +131,90 @@ Nread_even_down read_even d_even vss vss nmos_rvt l=20n nfin=1
 Cd_odd d_odd vss 1f
 Nread_odd_up read_odd d_odd vdd vdd pmos_rvt l=20n nfin=1
 Nread_odd_down read_odd d_odd vss vss nmos_rvt l=20n nfin=1
+Cd_even_lower d_even_lower vss 1f
+Nread_even_lower_up read_even_lower d_even_lower vdd vdd pmos_rvt l=20n nfin=1
+Nread_even_lower_down read_even_lower d_even_lower vss vss nmos_rvt l=20n nfin=1
+Cd_odd_lower d_odd_lower vss 1f
+Nread_odd_lower_up read_odd_lower d_odd_lower vdd vdd pmos_rvt l=20n nfin=1
+Nread_odd_lower_down read_odd_lower d_odd_lower vss vss nmos_rvt l=20n nfin=1
+
+* PAM3 case: a second select in mode 11 with its own clock buffer and four slicers, each on its own
+* pad at 10 mV either side of its reference, so that every decision is independent of the others.
+* Each input changes half a clock period before its slicer samples.
+.param high={mid+overdrive} low={mid-overdrive}
+Rsource_pam3 clock_source pam3_ckd {400*rscale}
+Xbuffer_pam3 pam3_ckd pam3_clk_e pam3_clk_eb pam3_clk_o pam3_clk_ob vdd vss clock_buffer
+Vpam3_ep pam3_ep_source vss PWL(0 {low} 695p {low} 710p {high} 945p {high} 960p {low} 1445p {low}
++ 1460p {high} 1570p {high} 1585p {low} 1695p {low} 1710p {high} 1820p {high} 1835p {low}
++ 2195p {low} 2210p {high} 2695p {high} 2710p {low} 2945p {low} 2960p {high} 3070p {high}
++ 3085p {low} 3445p {low} 3460p {high} 3570p {high} 3585p {low} 3695p {low} 3710p {high}
++ 3945p {high} 3960p {low} 4195p {low} 4210p {high} 4570p {high} 4585p {low} 4695p {low}
++ 4710p {high} 4820p {high} 4835p {low} 4945p {low} 4960p {high} 5070p {high} 5085p {low}
++ 5320p {low} 5335p {high} 5945p {high} 5960p {low} 6070p {low} 6085p {high} 6195p {high}
++ 6210p {low})
+Rpam3_ep pam3_ep_source pam3_in_ep {60*rscale}
+Cpam3_ep pam3_in_ep vss {200f*cscale}
+Vpam3_em pam3_em_source vss PWL(0 {low} 195p {low} 210p {high} 570p {high} 585p {low} 695p {low}
++ 710p {high} 820p {high} 835p {low} 945p {low} 960p {high} 1070p {high} 1085p {low} 1320p {low}
++ 1335p {high} 1945p {high} 1960p {low} 2070p {low} 2085p {high} 2195p {high} 2210p {low}
++ 2695p {low} 2710p {high} 3070p {high} 3085p {low} 3445p {low} 3460p {high} 3570p {high}
++ 3585p {low} 3820p {low} 3835p {high} 3945p {high} 3960p {low} 4195p {low} 4210p {high}
++ 4445p {high} 4460p {low} 4570p {low} 4585p {high} 4820p {high} 4835p {low} 4945p {low}
++ 4960p {high} 5070p {high} 5085p {low} 5195p {low} 5210p {high} 5445p {high} 5460p {low}
++ 5570p {low} 5585p {high} 6070p {high} 6085p {low} 6195p {low} 6210p {high})
+Rpam3_em pam3_em_source pam3_in_em {60*rscale}
+Cpam3_em pam3_in_em vss {200f*cscale}
+Vpam3_op pam3_op_source vss PWL(0 {low} 257.5p {low} 272.5p {high} 507.5p {high} 522.5p {low}
++ 632.5p {low} 647.5p {high} 882.5p {high} 897.5p {low} 1007.5p {low} 1022.5p {high} 1132.5p {high}
++ 1147.5p {low} 1257.5p {low} 1272.5p {high} 1507.5p {high} 1522.5p {low} 1632.5p {low}
++ 1647.5p {high} 2132.5p {high} 2147.5p {low} 2257.5p {low} 2272.5p {high} 2507.5p {high}
++ 2522.5p {low} 2882.5p {low} 2897.5p {high} 3132.5p {high} 3147.5p {low} 3257.5p {low}
++ 3272.5p {high} 3382.5p {high} 3397.5p {low} 3632.5p {low} 3647.5p {high} 3757.5p {high}
++ 3772.5p {low} 3882.5p {low} 3897.5p {high} 4257.5p {high} 4272.5p {low} 4382.5p {low}
++ 4397.5p {high} 4757.5p {high} 4772.5p {low} 5007.5p {low} 5022.5p {high} 5257.5p {high}
++ 5272.5p {low} 5507.5p {low} 5522.5p {high} 5632.5p {high} 5647.5p {low} 5757.5p {low}
++ 5772.5p {high} 5882.5p {high} 5897.5p {low} 6007.5p {low} 6022.5p {high} 6132.5p {high}
++ 6147.5p {low} 6257.5p {low} 6272.5p {high})
+Rpam3_op pam3_op_source pam3_in_op {60*rscale}
+Cpam3_op pam3_in_op vss {200f*cscale}
+Vpam3_om pam3_om_source vss PWL(0 {high} 257.5p {high} 272.5p {low} 382.5p {low} 397.5p {high}
++ 757.5p {high} 772.5p {low} 1007.5p {low} 1022.5p {high} 1257.5p {high} 1272.5p {low} 1507.5p {low}
++ 1522.5p {high} 1632.5p {high} 1647.5p {low} 1757.5p {low} 1772.5p {high} 1882.5p {high}
++ 1897.5p {low} 2007.5p {low} 2022.5p {high} 2132.5p {high} 2147.5p {low} 2257.5p {low}
++ 2272.5p {high} 3132.5p {high} 3147.5p {low} 3882.5p {low} 3897.5p {high} 4007.5p {high}
++ 4022.5p {low} 4632.5p {low} 4647.5p {high} 4882.5p {high} 4897.5p {low} 5382.5p {low}
++ 5397.5p {high} 5507.5p {high} 5522.5p {low} 5632.5p {low} 5647.5p {high} 5757.5p {high}
++ 5772.5p {low} 6132.5p {low} 6147.5p {high})
+Rpam3_om pam3_om_source pam3_in_om {60*rscale}
+Cpam3_om pam3_in_om vss {200f*cscale}
+Vref_pam3 pam3_ref_source vss {mid}
+Rref_pam3_ep pam3_ref_source pam3_ref_ep {3k*rscale}
+Cref_pam3_ep pam3_ref_ep vss {20f*cscale}
+Rref_pam3_em pam3_ref_source pam3_ref_em {3k*rscale}
+Cref_pam3_em pam3_ref_em vss {20f*cscale}
+Rref_pam3_op pam3_ref_source pam3_ref_op {3k*rscale}
+Cref_pam3_op pam3_ref_op vss {20f*cscale}
+Rref_pam3_om pam3_ref_source pam3_ref_om {3k*rscale}
+Cref_pam3_om pam3_ref_om vss {20f*cscale}
+Xpam3_ep pam3_in_ep pam3_ref_ep pam3_clk_e pam3_ep_p pam3_ep_n vdd vss slicer
+Xpam3_em pam3_in_em pam3_ref_em pam3_clk_e pam3_em_p pam3_em_n vdd vss slicer
+Xpam3_op pam3_in_op pam3_ref_op pam3_clk_o pam3_op_p pam3_op_n vdd vss slicer
+Xpam3_om pam3_in_om pam3_ref_om pam3_clk_o pam3_om_p pam3_om_n vdd vss slicer
+Xselect_pam3 pam3_ep_p pam3_ep_n pam3_em_p pam3_em_n pam3_op_p pam3_op_n pam3_om_p pam3_om_n
++ pam3_clk_e pam3_clk_eb pam3_clk_o pam3_clk_ob vdd vdd pam3_d_even pam3_d_odd pam3_d_even_lower pam3_d_odd_lower
++ vdd vss dfe_select
+Cpam3_d_even pam3_d_even vss 1f
+Npam3_read_d_even_up pam3_read_d_even pam3_d_even vdd vdd pmos_rvt l=20n nfin=1
+Npam3_read_d_even_down pam3_read_d_even pam3_d_even vss vss nmos_rvt l=20n nfin=1
+Cpam3_d_odd pam3_d_odd vss 1f
+Npam3_read_d_odd_up pam3_read_d_odd pam3_d_odd vdd vdd pmos_rvt l=20n nfin=1
+Npam3_read_d_odd_down pam3_read_d_odd pam3_d_odd vss vss nmos_rvt l=20n nfin=1
+Cpam3_d_even_lower pam3_d_even_lower vss 1f
+Npam3_read_d_even_lower_up pam3_read_d_even_lower pam3_d_even_lower vdd vdd pmos_rvt l=20n nfin=1
+Npam3_read_d_even_lower_down pam3_read_d_even_lower pam3_d_even_lower vss vss nmos_rvt l=20n nfin=1
+Cpam3_d_odd_lower pam3_d_odd_lower vss 1f
+Npam3_read_d_odd_lower_up pam3_read_d_odd_lower pam3_d_odd_lower vdd vdd pmos_rvt l=20n nfin=1
+Npam3_read_d_odd_lower_down pam3_read_d_odd_lower pam3_d_odd_lower vss vss nmos_rvt l=20n nfin=1
 
 .tran 0.25p 6500p
 
@@ -257,11 +341,53 @@ while n < 100
   let n = n + 1
 end
 
+* PAM3: slicer k of each name samples on rising edge k + 1 of its clock and is read 3 ps before
+* the next one, as in NRZ. Sample 0 follows the latch's power-up state and is not counted.
+compose sent_ep values 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
+compose sent_em values 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1
+compose sent_op values 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
+compose sent_om values 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1
+let pam3_errors = 0
+let k = 1
+while k < 50
+  let next = k + 2
+  let read_even = 0
+  let read_odd = 0
+  meas tran read_even WHEN v(pam3_clk_e)=$&half RISE=$&next
+  meas tran read_odd WHEN v(pam3_clk_o)=$&half RISE=$&next
+  let read_even = read_even - 3e-12
+  let read_odd = read_odd - 3e-12
+  meas tran upper_even FIND v(pam3_d_even) AT=$&read_even
+  meas tran lower_even FIND v(pam3_d_even_lower) AT=$&read_even
+  meas tran upper_odd FIND v(pam3_d_odd) AT=$&read_odd
+  meas tran lower_odd FIND v(pam3_d_odd_lower) AT=$&read_odd
+  if read_even < 0
+    let pam3_errors = pam3_errors + 4
+  end
+  if read_odd < 0
+    let pam3_errors = pam3_errors + 4
+  end
+  if (upper_even > half) <> sent_ep[k]
+    let pam3_errors = pam3_errors + 1
+  end
+  if (lower_even > half) <> sent_em[k]
+    let pam3_errors = pam3_errors + 1
+  end
+  if (upper_odd > half) <> sent_op[k]
+    let pam3_errors = pam3_errors + 1
+  end
+  if (lower_odd > half) <> sent_om[k]
+    let pam3_errors = pam3_errors + 1
+  end
+  let k = k + 1
+end
+
 let loop_ps = loop*1e12
 let margin_mv = margin*1e3
 echo "loop_ps = $&loop_ps"
 echo "errors = $&errors"
 echo "mode_errors = $&mode_errors"
 echo "margin_mv = $&margin_mv"
+echo "pam3_errors = $&pam3_errors"
 .endc
 .end

@@ -1,7 +1,8 @@
 * dfe_select: loop-unrolled one-tap DFE with merged select and latch
-.subckt dfe_select ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd vdd vss
+.subckt dfe_select ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob m0 m1 d_even d_odd d_even_lower d_odd_lower vdd vss
 
-* mode decode, where m1 m0 = 11 acts as 01
+* mode decode
+* PAM3 (m1 m0 = 11) runs the main path as force +, so d_even and d_odd carry the upper eye there.
 Nm0_up m0_b m0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static
 Nm0_down m0_b m0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static
 Nminus_off_up minus_off m1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static
@@ -14,6 +15,12 @@ Nnormal_down normal_on m0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static
 Nnormal_down2 normal_on m1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static
 Nnormal_off_up normal_off normal_on vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static
 Nnormal_off_down normal_off normal_on vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static
+Npam3_b_up pam3_b m0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static
+Npam3_b_up2 pam3_b m1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static
+Npam3_b_down pam3_b m0 pam3_b_mid vss nmos_rvt l=20n nfin=1 $ 1 fin: static
+Npam3_b_down2 pam3_b_mid m1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static
+Npam3_up pam3 pam3_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives two static feet
+Npam3_down pam3 pam3_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives two static feet
 
 * even foot clocks
 * Each foot clock is the phase clock gated by the mode. It switches off a few ps after its clock
@@ -67,6 +74,30 @@ Nkeep_qb_down_e qb_even q_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keepe
 Nout_up_e d_even qb_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: outside the loop, read a phase later
 Nout_down_e d_even qb_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: outside the loop, read a phase later
 
+* even lower latch
+* The - slicers' decisions in PAM3, off the NRZ loop. Its foot is static, because nothing here
+* selects and a slow slicer reset only fights the precharge with the value already held. In NRZ
+* the foot is off, the domino nodes stay high and the latch holds whatever it had.
+Nprecharge_lower_set_e lower_set_e_b clk_e vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: a whole low phase to recharge
+Nprecharge_lower_reset_e lower_reset_e_b clk_e vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: a whole low phase to recharge
+Nlower_set_e lower_set_e_b em_p lower_e vss nmos_slvt l=20n nfin=1 $ 1 fin: least load on the slicer in the NRZ loop
+Nlower_reset_e lower_reset_e_b em_n lower_e vss nmos_slvt l=20n nfin=1 $ 1 fin: least load on the slicer in the NRZ loop
+Nfoot_lower_e lower_e pam3 vss vss nmos_slvt l=20n nfin=2 $ 2 fins: shared by set and reset
+Nlower_set_up_e lower_set_e lower_set_e_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives one 2-fin pull-down
+Nlower_set_down_e lower_set_e lower_set_e_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the domino node
+Nlower_reset_up_e lower_reset_e lower_reset_e_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives one 2-fin pull-down
+Nlower_reset_down_e lower_reset_e lower_reset_e_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the domino node
+Nlower_q_up_e lower_q_even lower_set_e_b vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_q_down_e lower_q_even lower_reset_e vss vss nmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_qb_up_e lower_qb_even lower_reset_e_b vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_qb_down_e lower_qb_even lower_set_e vss vss nmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_keep_q_up_e lower_q_even lower_qb_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_q_down_e lower_q_even lower_qb_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_qb_up_e lower_qb_even lower_q_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_qb_down_e lower_qb_even lower_q_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_out_up_e d_even_lower lower_qb_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: as d_even
+Nlower_out_down_e d_even_lower lower_qb_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as d_even
+
 * odd foot clocks
 Nfoot_clock_normal_up_o foot_normal_o_mid normal_off vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: foot on before a 10 mV slicer resolves
 Nfoot_clock_normal_up2_o foot_clock_normal_o clk_ob foot_normal_o_mid vdd pmos_slvt l=20n nfin=3 $ 3 fins: foot on before a 10 mV slicer resolves
@@ -110,6 +141,27 @@ Nkeep_qb_down_o qb_odd q_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
 Nout_up_o d_odd qb_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: outside the loop, read a phase later
 Nout_down_o d_odd qb_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: outside the loop, read a phase later
 
+* odd lower latch
+Nprecharge_lower_set_o lower_set_o_b clk_o vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: a whole low phase to recharge
+Nprecharge_lower_reset_o lower_reset_o_b clk_o vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: a whole low phase to recharge
+Nlower_set_o lower_set_o_b om_p lower_o vss nmos_slvt l=20n nfin=1 $ 1 fin: least load on the slicer in the NRZ loop
+Nlower_reset_o lower_reset_o_b om_n lower_o vss nmos_slvt l=20n nfin=1 $ 1 fin: least load on the slicer in the NRZ loop
+Nfoot_lower_o lower_o pam3 vss vss nmos_slvt l=20n nfin=2 $ 2 fins: shared by set and reset
+Nlower_set_up_o lower_set_o lower_set_o_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives one 2-fin pull-down
+Nlower_set_down_o lower_set_o lower_set_o_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the domino node
+Nlower_reset_up_o lower_reset_o lower_reset_o_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives one 2-fin pull-down
+Nlower_reset_down_o lower_reset_o lower_reset_o_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the domino node
+Nlower_q_up_o lower_q_odd lower_set_o_b vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_q_down_o lower_q_odd lower_reset_o vss vss nmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_qb_up_o lower_qb_odd lower_reset_o_b vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_qb_down_o lower_qb_odd lower_set_o vss vss nmos_slvt l=20n nfin=2 $ 2 fins: overrides the keeper
+Nlower_keep_q_up_o lower_q_odd lower_qb_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_q_down_o lower_q_odd lower_qb_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_qb_up_o lower_qb_odd lower_q_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_keep_qb_down_o lower_qb_odd lower_q_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_out_up_o d_odd_lower lower_qb_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: as d_odd
+Nlower_out_down_o d_odd_lower lower_qb_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as d_odd
+
 Cm0_b m0_b vss {0.15f*cscale}
 Cminus_off minus_off vss {0.15f*cscale}
 Cminus_off_mid minus_off_mid vss {0.15f*cscale}
@@ -146,4 +198,21 @@ Cset_o set_o vss {0.15f*cscale}
 Creset_o reset_o vss {0.15f*cscale}
 Cq_odd q_odd vss {0.15f*cscale}
 Cqb_odd qb_odd vss {0.15f*cscale}
+Cpam3_b pam3_b vss {0.15f*cscale}
+Cpam3_b_mid pam3_b_mid vss {0.15f*cscale}
+Cpam3 pam3 vss {0.15f*cscale}
+Clower_set_e_b lower_set_e_b vss {0.15f*cscale}
+Clower_reset_e_b lower_reset_e_b vss {0.15f*cscale}
+Clower_e lower_e vss {0.15f*cscale}
+Clower_set_e lower_set_e vss {0.15f*cscale}
+Clower_reset_e lower_reset_e vss {0.15f*cscale}
+Clower_q_even lower_q_even vss {0.15f*cscale}
+Clower_qb_even lower_qb_even vss {0.15f*cscale}
+Clower_set_o_b lower_set_o_b vss {0.15f*cscale}
+Clower_reset_o_b lower_reset_o_b vss {0.15f*cscale}
+Clower_o lower_o vss {0.15f*cscale}
+Clower_set_o lower_set_o vss {0.15f*cscale}
+Clower_reset_o lower_reset_o vss {0.15f*cscale}
+Clower_q_odd lower_q_odd vss {0.15f*cscale}
+Clower_qb_odd lower_qb_odd vss {0.15f*cscale}
 .ends dfe_select

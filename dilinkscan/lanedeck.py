@@ -232,9 +232,12 @@ def _slicers(mismatch, reference):
         parameters = mismatch_parameters(mismatch.get(name, {}))
         lines.append(f"Xslicer_{name} inp ref_{name} {clock} {name}_p {name}_n vdd 0 slicer {parameters}")
     return lines + [
-        "Xdfe ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob 0 0 d_even d_odd vdd 0 dfe_select",
+        "Xdfe ep_p ep_n em_p em_n op_p op_n om_p om_n clk_e clk_eb clk_o clk_ob 0 0 "
+        "d_even d_odd d_even_lower d_odd_lower vdd 0 dfe_select",
         "Xload_even d_even vdd_bench 0 bench_load",
         "Xload_odd d_odd vdd_bench 0 bench_load",
+        "Xload_even_lower d_even_lower vdd_bench 0 bench_load",
+        "Xload_odd_lower d_odd_lower vdd_bench 0 bench_load",
         "",
     ]
 

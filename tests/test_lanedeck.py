@@ -124,6 +124,14 @@ def test_clock_pin_deck_loads_the_clocks_as_the_lane_does():
     assert "threshold_dac" not in deck and "Xtree" not in deck
 
 
+def test_lane_decks_load_all_four_dfe_select_outputs():
+    deck = lanedeck.clock_pin_deck(CORNER, {}, lanedeck.Codes(), Timing(), 2.5e-9, ["v(clk_e)"], "pin.txt")
+    select = next(line for line in deck.splitlines() if line.startswith("Xdfe"))
+    assert select.split()[-7:] == ["d_even", "d_odd", "d_even_lower", "d_odd_lower", "vdd", "0", "dfe_select"]
+    for output in ("d_even", "d_odd", "d_even_lower", "d_odd_lower"):
+        assert f" {output} vdd_bench 0 bench_load" in deck
+
+
 METERED = ["Xtree d0 q vdd 0 mux_tree", "Xdriver q a pad_tx vddq vdd 0 driver",
            "Xtermination inp a vddq vdd 0 termination", "Xslicer_ep inp ref clk p n vdd 0 slicer",
            "Xdac_ep c ref_ep vddq vdd 0 threshold_dac", "Rterm_wckt wckt_rx vddq {60*rscale}",
