@@ -148,9 +148,10 @@ def main():
     search = model_search(record, stimulus)
     print(f"# the earlier search on the model (widest run at half the best opening), for comparison only: "
           f"delay {search.delay_code}, thresholds {' '.join(str(code) for code in search.threshold_codes)}")
-    found = {"zpd": trained.zpd, "zpu": trained.zpu, "ztt": trained.ztt, "slew": trained.slew}
-    print(f"# dq_logic's ZQ codes: zpd {found['zpd']:016b}, zpu {found['zpu']:016b}, ztt {found['ztt']}, "
-          f"slew setting {found['slew']}")
+    found = {"zpd": trained.zpd_leg, "zpu": trained.zpu_leg, "ztt": trained.ztt, "slew": trained.slew}
+    print(f"# dq_logic's ZQ codes: zpd {found['zpd']:016b}, zpu {found['zpu']:016b} (leg codes of "
+          f"{logictrain.leg_units(found['zpd'])} and {logictrain.leg_units(found['zpu'])} units), "
+          f"ztt {found['ztt']}, slew setting {found['slew']}")
     # The edges were characterised with the reference rule's ZQ codes, so the logic must agree with it.
     # We compare whole leg codes, so that the logic's split among the driver's groups is checked too.
     if found != record.extra["codes"]:
