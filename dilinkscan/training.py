@@ -479,8 +479,9 @@ class Pam3Trainer(Trainer):
             raise Failed(CAUSE["final_errors"])
 
     def latency(self, shift):
-        if shift is None or self.result.pair_counts is None:
-            return super().latency(0)
+        # before the pair check the line still carries the two-level stream
+        if self.result.pair_counts is None:
+            return super().latency(shift)
         _, _, sent = self.symbols(self.thr, self.dly, coded=True)
         expected = self.shifted(shift)
         for lag in range(PERIOD):

@@ -6,7 +6,8 @@ into bytes for the mux tree, brings the received bytes from the WCK side into th
 clocks, calibrates the driver, the termination and the driver's slew against the ZQ cell, and trains
 the four slicer thresholds and the WCK delay code on a PRBS7 pattern. Software talks to it through a
 small APB register block, which also holds fallback driver and termination codes, the enables and
-the margin scan's map.
+the margin scan's map. A mode bit switches the whole path to PAM3, 24 bits a word in 16 ternary
+symbols, which is described in its own section below.
 
 The logic has three clock domains. clk_word (1 GHz) and clk_ser (2 GHz) come from one source with
 their rising edges aligned. rx_clk is the WCK-side word clock (clk_e divided by 4, 2 GHz) and its
@@ -16,8 +17,8 @@ each of the three domains.
 Ports
 -----
 
-Every bus carries its earliest bit in bit 0. In rx_data and rx_word the even bits are clk_e
-decisions (d_even) and the odd bits are clk_o decisions (d_odd).
+Every bus carries its earliest bit in bit 0. In rx_data and rx_lower the even bits are clk_e
+decisions and the odd bits are clk_o decisions, and in NRZ so are the bits of rx_word.
 
 .. list-table::
    :header-rows: 1
@@ -50,24 +51,34 @@ decisions (d_even) and the odd bits are clk_o decisions (d_odd).
      - active-low reset
    * - tx_word
      - in
-     - 16
+     - 24
      - clk_word
-     - mission data, bit 0 sent first, used when PRBS_CTRL.tx_user is set and no training runs
+     - mission data, bit 0 sent first, used when PRBS_CTRL.tx_user is set and no training runs;
+       NRZ sends bits 15:0
    * - tx_data
      - out
-     - 8
+     - 4 × 8
      - clk_ser
-     - to the mux tree (d0 to d7), bit 0 leaves first, so word[7:0] goes out before word[15:8]
+     - to the four mux trees, bytes a [7:0], b [15:8], a_post [23:16] and b_post [31:24], bit 0 of
+       each leaving first; in NRZ a and b carry the bits, so [7:0] sends word[7:0] before
+       word[15:8] as it always has
    * - rx_data
      - in
      - 8
      - rx_clk
-     - received byte, sampled on the rising edge of rx_clk, bit 0 earliest (a clk_e decision)
+     - received byte of d_even and d_odd (the upper decisions in PAM3), sampled on the rising edge
+       of rx_clk, bit 0 earliest (a clk_e decision)
+   * - rx_lower
+     - in
+     - 8
+     - rx_clk
+     - lower decisions in PAM3, framed and sampled as rx_data, unused in NRZ
    * - rx_word
      - out
-     - 16
+     - 24
      - clk_word
-     - received word from the 8:16 stage, the earlier byte in [7:0]
+     - NRZ: received word from the 8:16 stage in [15:0], the earlier byte in [7:0], and [23:16] at
+       0. PAM3: the 24 decoded bits of a word, one clock later
    * - thr_code0 .. thr_code3
      - out
      - 4 × 6
@@ -82,12 +93,19 @@ decisions (d_even) and the odd bits are clk_o decisions (d_odd).
      - out
      - 2
      - clk_word
-     - 0 normal, 1 force the + slicers, 2 force the − slicers
-   * - zpd, zpu, ztt
+     - 0 normal, 1 force the + slicers, 2 force the − slicers, 3 PAM3 (all four decisions out),
+       always 3 in PAM3 unless CTRL.manual is set
+   * - zpd, zpu
      - out
-     - 3 × 8
+     - 2 × 16
      - clk_word
-     - driver pull-down, pull-up and termination codes, from ZQ calibration or from ZQ_CODES
+     - driver pull-down and pull-up leg codes, the calibrated units split among the four groups
+       (main_a [4:0], main_b [9:5], post_a [12:10], post_b [15:13])
+   * - ztt
+     - out
+     - 8
+     - clk_word
+     - termination code, from ZQ calibration or from ZQ_CODES
    * - slew
      - out
      - 2
@@ -391,6 +409,29 @@ with 1 to act and always read 0.
      - ro
      - boundaries straight and swapped: pull-down [6:0] and [14:8], slew [20:16] and [28:24]
      - 0
+   * - 0x120
+     - PAM3_CTRL
+     - rw
+     - [0] mode (0 NRZ, 1 PAM3), [12:8] FFE weight (α = weight / 32), [21:16] mid share
+       (s = share / 32, a write above 32 stores 32)
+     - 0x0010_0000
+   * - 0x124
+     - INVALID_PAIRS
+     - ro
+     - [15:0] received low-low pairs while check_en is set in PAM3, saturating, cleared with
+       ERROR_COUNT
+     - 0
+   * - 0x128
+     - PAM3_STATUS
+     - ro
+     - [0] the transmitter sends 3b2s, [1] pair phase (pairs start on odd symbols), [2] zpd
+       clipped, [3] zpu clipped
+     - 0
+   * - 0x12C
+     - ZQ_LEGS
+     - ro
+     - leg codes on the outputs: [15:0] zpd, [31:16] zpu
+     - 0x018C_018C
 
 The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
 threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
@@ -401,7 +442,7 @@ STATUS.state takes these values: 0 idle, 1 enable and settle, 2 ZQ calibration, 
 4 threshold training, 5 delay centring, 6 threshold retraining, 7 final check, 8 READY, 9 FAILED,
 10 margin scan. STATUS.shift is the one-UI shift that delay centring applied to the expected
 sequence, as a 2-bit signed number (1 for a sequence advanced by one bit, 3 for one delayed by one
-bit). STATUS.failed_slicer names the slicer (0 e+, 1 e−, 2 o+, 3 o−) whose eye was found closed.
+bit, or by one symbol in PAM3). STATUS.failed_slicer names the slicer (0 e+, 1 e−, 2 o+, 3 o−) whose eye was found closed.
 STATUS.zq_found has one bit a replica in zq_sel order, set when the last run found its code.
 
 Writing CTRL.start while no training runs starts one from the enable step, clears the cause,
@@ -663,6 +704,9 @@ they were, dfe_mode may still force a slicer, and failed is set with the cause i
      - zq_no_code
      - a ZQ replica read strong at code 0 or weak at its top code, the first replica whose
        STATUS.zq_found bit is clear
+   * - 15
+     - pair_tie
+     - PAM3 only: both pair phases counted the same errors at the lock point
 
 Margin scan
 -----------
@@ -673,6 +717,153 @@ its sign forced and the other three slicers at their trained codes. Each point c
 training does over DWELL words and stores the count, saturated at 15, in the map. STATUS.state
 reads 10 and ready is low while the scan runs. At the end the trained codes come back, READY
 returns and STATUS.scan_done is set.
+
+PAM3 mode
+---------
+
+With PAM3_CTRL.mode set, a word carries 24 bits in 16 symbols of three levels. Every three bits,
+b0 first, form the value v = b0 + 2 b1 + 4 b2, which is sent as the symbol pair of index v + 1,
+first symbol (v + 1) / 3 and second (v + 1) mod 3 with 0 low, 1 mid and 2 high. The low-low pair
+is never sent, because the low level is the one that draws current in the POD driver. The PRBS
+generator runs on the bits before coding, 24 a word, so a PRBS7 pattern repeats every 254 symbols
+(381 bits). PAM3_CTRL is written before training starts, and a change of mode needs a new
+training run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bits b0 b1 b2
+     - Value
+     - Pair
+     - a (first, second)
+     - b (first, second)
+   * - 0 0 0
+     - 0
+     - low, mid
+     - 0, 1
+     - 0, 0
+   * - 1 0 0
+     - 1
+     - low, high
+     - 0, 1
+     - 0, 1
+   * - 0 1 0
+     - 2
+     - mid, low
+     - 1, 0
+     - 0, 0
+   * - 1 1 0
+     - 3
+     - mid, mid
+     - 1, 1
+     - 0, 0
+   * - 0 0 1
+     - 4
+     - mid, high
+     - 1, 1
+     - 0, 1
+   * - 1 0 1
+     - 5
+     - high, low
+     - 1, 0
+     - 1, 0
+   * - 0 1 1
+     - 6
+     - high, mid
+     - 1, 1
+     - 1, 0
+   * - 1 1 1
+     - 7
+     - high, high
+     - 1, 1
+     - 1, 1
+
+The driver takes each symbol as a thermometer pair, a (the symbol is at least mid) and b (the
+symbol is high), and the FFE's post tap takes the previous symbol inverted and swapped,
+a_post[n] = not b[n−1] and b_post[n] = not a[n−1], so that a previous mid drives the post tap to
+its own mid. The post streams run on across bytes and words. tx_data carries the four streams a
+byte each, eight symbols a clk_ser cycle. In NRZ a and b both carry the bit, so the post streams
+are the previous bit inverted and byte 0 is exactly the NRZ byte.
+
+On the receive side the FIFO carries rx_data and rx_lower together, and each has its own 8:16
+stage. A symbol reads high when its upper decision is 1, mid when only its lower decision is 1,
+and low otherwise. The decoder pairs the symbols of a word at the pair phase that training found
+(PAM3_STATUS.pair_phase), taking the first symbol of the first pair from the previous word when
+the pairs start on odd symbols. A low-low pair decodes as 000 and counts in INVALID_PAIRS. The
+mission checker runs on the 24 decoded bits in PAM3, so ERROR_COUNT counts bit errors there.
+
+ZQ runs as in NRZ. The units of each driver leg (from ZQ, or from the driver code in ZQ_CODES
+while ZQ is bypassed, 8 units for each of its bits 3 to 7) are split among the leg's four groups.
+The post tap gets round(units × weight / 32) and the main tap the rest, and each tap's a group
+gets round(tap × share / 32) with the rest on its b group, both rounding half up. NRZ uses weight
+0 and share 16. The main groups hold 23 units (1, 2, 4, 8 and 8) and the post groups 7 (1, 2 and
+4). A group that would need more is held at its size and PAM3_STATUS flags the leg as clipped, so
+a wrong code never goes out silently. In NRZ 47 units would need 24 on main_a and clip, and 46
+units and fewer fit. At weight 8 and share 17, 24 units split as main_a 10, main_b 8, post_a 3
+and post_b 3, which is zpd 0x6D0A. The split takes four word clocks after a change of
+ZQ_APPLIED or PAM3_CTRL.
+
+PAM3 training
+~~~~~~~~~~~~~
+
+PAM3 training runs the NRZ steps with three changes. First, lock can't put one code on all four
+slicers while the line carries mid symbols, because the upper and lower thresholds lie about
+100 mV apart. The transmitter therefore sends the two-level PRBS7 (a = b = the PRBS bit, high
+and low symbols only) from the start of training, and PRBS lock and its four seed attempts run
+exactly as in NRZ on the upper decisions.
+
+Second, both ends then move to 3b2s at an agreed word. The transmitter switches at the first word
+whose PRBS7 history is back at the seed (history 1, the default seed of dilinkscan.prbs), and from
+that word it codes the PRBS7 that starts from the seed. The receiver's locked sequence reaches
+the seed at a word boundary every 127 words, and we load two expected symbol patterns there: one
+from the seed, and one from the seed advanced by 65 bits and viewed one symbol late. The latency
+of the line is only known modulo 127 symbols from the lock, and 127 is odd, so these are the two
+pair phases that the lock allows, and exactly one of them matches the line. One more lock point,
+the pair check, waits until the transmitter has switched and the patterns are loaded, settles,
+and counts both over DWELL words at the lock point. Only the high and low symbols are counted,
+because the lock's single threshold slices those right, and the pattern with fewer errors is
+kept. Equal counts end in FAILED with pair_tie. A healthy lock therefore takes 261 points in PAM3.
+
+Third, every later count compares the upper and lower decisions with the expected symbols. No
+slicer is forced and nothing is gated on a speculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Count
+     - Symbols counted
+     - Error
+   * - e+ and o+ (threshold training, retraining, margin scan), own phase only
+     - high and mid
+     - upper decision differs from (symbol is high)
+   * - e− and o− (threshold training, retraining, margin scan), own phase only
+     - mid and low
+     - lower decision differs from (symbol is at least mid)
+   * - delay centring
+     - all
+     - any of the four slicer errors above
+   * - final check
+     - all
+     - the decided symbol differs from the expected one
+   * - pair check
+     - high and low
+     - upper decision differs from (symbol is high)
+
+Threshold training keeps the NRZ search, a coarse pass and then each edge code by code, and each
+threshold goes to the middle of its open range. Delay centring takes the middle of the widest
+bounded run in which all four slicers are open. When a run is cut by code 0 or 127, the expected
+symbol stream moves by one symbol (STATUS.shift, with the same signs as in NRZ) and the pair phase
+toggles with it. Moving the expected bits by one, as NRZ does, would pair the second symbol of one
+pair with the first of the next. 3b2s maps the eight values one to one onto the eight sent pairs,
+so a final check with no symbol error is exactly one with zero bit errors and zero invalid pairs.
+
+dilinkscan.training.train(oracle, pam3=True) is the reference for this rule. Its oracle answers
+steady_symbols(thr_codes, dly_code, coded) with the upper decisions, the lower decisions and the
+sent symbols of one 254-symbol period, where coded is false for the two-level stream. The result
+adds the pair check's two counts, the pair phase, and the final check's bit errors and invalid
+pairs.
 
 Data paths and clock crossings
 ------------------------------
@@ -723,11 +914,13 @@ Verification
 ------------
 
 ``make rtl`` runs the three checks that the RTL must pass. It lints clean under
-``verilator --lint-only -Wall`` with three waivers, each commented in the source (unused APB
-address and data bits, and generator and checker outputs left open). It compiles with
-``iverilog -g2012`` without messages. ``yosys`` (read_slang, then ``synth -top dq_logic``) maps it
-to 10,685 generic cells, 2,301 of them flip-flops and 1,024 of those in the margin map, and the
-target fails if any latch is left. The reference has its own tests in tests/test_training.py.
+``verilator --lint-only -Wall`` with its waivers commented in the source (unused APB address and
+data bits, generator and checker outputs left open, the upper PRBS history bits beside a PRBS7
+seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``iverilog -g2012``
+with one message, that the register read process is made sensitive to the whole address.
+``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,072 generic cells, 2,883 of
+them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
+left. The reference has its own tests in tests/test_training.py.
 
 The logic bench holds the ZQ step to the reference comparison by comparison on each corner's ZQ
 tables and then trains to READY. It also runs the step with a comparator offset of +15 mV and of
