@@ -17,6 +17,8 @@ SLICERS = ("even+", "even-", "odd+", "odd-")
 SLICER_CLASS = {"even+": (0, 1), "even-": (0, 0), "odd+": (1, 1), "odd-": (1, 0)}
 DELAY_CODES = 128
 THRESHOLD_CODES = 64
+# singular values below this fraction of the largest are a gauge of the shared tails
+TAIL_RCOND = 1e-9
 
 
 @dataclass
@@ -248,9 +250,22 @@ def _solve_edges(v, launches, names, spu, start, free, length, tails, tail_taus,
     # level, held values and tails
     a = np.vstack(projected_shared)
     y = np.concatenate(projected_values)
-    common, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
-    if rank < a.shape[1]:
-        raise ValueError("the sequences do not separate the level from the edge tails")
+    if not gauge:
+        common, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+        if rank < a.shape[1]:
+            raise ValueError("the sequences do not separate the level from the edge tails")
+    else:
+        # With several time constants the tails of the pairs that change come out dependent on each
+        # other to about 1e-11, so we take them at minimum norm as well. The level and the held
+        # values must still be free of that null space.
+        scale = np.linalg.norm(a, axis=0)
+        scale[scale == 0] = 1.0
+        _, values, vt = np.linalg.svd(a / scale, full_matrices=False)
+        kept = values > TAIL_RCOND * values[0]
+        pinned = [0] + [offsets[g] for g in range(len(held)) if held[g]]
+        if np.any(np.abs(vt[~kept][:, pinned]) > 1e-6):
+            raise ValueError("the sequences do not separate the level from the edge tails")
+        common = np.linalg.lstsq(a / scale, y, rcond=TAIL_RCOND)[0] / scale
 
     edges = np.zeros((responses, length))
     for r, (first, counts, columns, solution) in enumerate(solutions):

@@ -43,6 +43,14 @@ than returning zeros. The edges that come out differ from the driver's "true" ed
 a single edge has no meaning on its own, but every prediction is the same. The tests add random
 gauge functions to a solved set and check that an unseen sequence is predicted to within 1 nV.
 
+The tails need the same care. With the three time constants of the NRZ fit (2, 6 and 20 UI) the
+exponential tails of the changing pairs come out dependent on each other, with two singular values
+near 1e-11 of the largest at 125 samples a UI, so the strict rank check stopped the solve. The
+shared tails are therefore also taken at minimum norm (singular values below 1e-9 of the largest
+are dropped), and the solve checks that neither the level nor a constant pair's held level lies in
+the dropped directions. A test with an exactly representable three-tail line recovers an unseen
+sequence to within 1 µV, which shows that the dropped directions do not change a prediction.
+
 A consequence for anyone plotting the edges is that the settled level of a constant pair is the
 reliable quantity. ``Pam3Edges.settled_level(s)`` gives the level of a long run of symbol s, and it
 does not depend on the gauge.
@@ -55,9 +63,15 @@ line with a symbol-dependent bump, 520 random symbols and both neighbours sendin
 recovers the line with a residual below 1 µV and predicts an unseen sequence to better than 1 µV.
 No transistor deck has been fitted yet, so the residual on real edges is not known.
 
-At 25 samples a UI and 520 symbols the solve takes about 0.9 CPU-s with one BLAS thread. Note that
-the same solve took 124 CPU-s with the default thread count on a loaded machine, so it must run
-with ``OPENBLAS_NUM_THREADS=1``, as the Makefile sets it.
+With 520 symbols the solve takes about 0.7 CPU-s at 25 samples a UI and 3.2 CPU-s at the
+characterisation's 125 samples a UI, with one BLAS thread. Note that a solve at 25 samples a UI
+took 124 CPU-s with the default thread count on a loaded machine, so it must run with
+``OPENBLAS_NUM_THREADS=1``, as the Makefile sets it.
+
+The synthetic record built from the tt fixture (below), sampled up to 125 samples a UI and fitted
+with 12 free UI, a 4 UI lead and the three tails, leaves 0.83 mV rms. That residual comes from
+the NRZ rise's own shape between 12 and 16 UI, which the NRZ fit leaves free and this fit does
+not.
 
 Neighbours
 ~~~~~~~~~~

@@ -124,6 +124,23 @@ def test_tails_beyond_the_free_span_are_fitted():
     assert extract(v, victim, neighbours).residual_rms > 10 * found.residual_rms
 
 
+def test_three_tail_constants_fit_and_predict():
+    """The characterisation's own tails, 2, 6 and 20 UI, whose changing-pair terms are dependent."""
+    taus = (2.0, 6.0, 20.0)
+    truth = known_edges()
+    t = np.arange(LENGTH_UI * SPU) / SPU
+    after = np.clip(t - FREE_UI, 0.0, None)
+    tail = sum(amplitude * (np.exp(-after / tau) - 1) for amplitude, tau in zip((0.05, 0.03, 0.04), taus))
+    edges = {(x, y, z): edge + (drive(y, z) - drive(x, y)) * SWING * np.where(t < FREE_UI, 0.0, tail)
+             for (x, y, z), edge in truth.edges.items()}
+    truth = replace(truth, edges=edges)
+    v, victim, neighbours = deck(truth, seed=6)
+    found = extract(v, victim, neighbours, tail_taus=taus)
+    expected, predicted = unseen(truth, found)
+    assert found.residual_rms < 1e-6
+    assert np.max(np.abs(predicted - expected)) < 1e-6
+
+
 def test_given_neighbour_edges_leave_the_same_fit():
     truth = known_edges()
     v, victim, neighbours = deck(truth)
