@@ -71,7 +71,7 @@ took 124 CPU-s with the default thread count on a loaded machine, so it must run
 The synthetic record built from the tt fixture (below), sampled up to 125 samples a UI and fitted
 with 12 free UI, a 4 UI lead and the three tails, leaves 0.83 mV rms. That residual comes from
 the NRZ rise's own shape between 12 and 16 UI, which the NRZ fit leaves free and this fit does
-not.
+not. With 16 free UI, as in the NRZ fit, the same record leaves 0.06 mV at 6.8 CPU-s.
 
 Neighbours
 ~~~~~~~~~~
