@@ -7,7 +7,7 @@ from pathlib import Path
 
 from dilinkscan import flow
 
-STAGES = ("synth", "floorplan")
+STAGES = ("synth", "do-2_1_floorplan")
 
 
 def main():
