@@ -275,6 +275,13 @@ Direction of the PAM3 gauge
    0.44 V. The edge out of a pair is launched one UI after the edge into it, so it must take
    g(t + UI). The solver's rank count was the same either way, so only the test showed it.
 
+Dependent PAM3 tails
+   At the characterisation's 125 samples a UI with tails of 2, 6 and 20 UI the PAM3 solve stopped
+   on "the sequences do not separate the level from the edge tails". The changing pairs' tails had
+   two singular values near 1e-11 of the largest, below the rank tolerance, while 25 samples a UI
+   still passed. Those tails are now taken at minimum norm, and the level and the held levels are
+   checked to lie outside the dropped directions.
+
 Crossings
 ---------
 
