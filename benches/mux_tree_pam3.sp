@@ -1,4 +1,4 @@
-16 Gb/s PAM3 serialiser: four mux trees on one clock buffer into the driver's group inputs
+16 Gb/s PAM3 serialiser: four mux trees on one clock buffer into the driver's four groups
 .include circuits/mux_stage1.sp
 .include circuits/mux_stage2.sp
 .include circuits/mux_stage3.sp
@@ -6,9 +6,10 @@
 .include circuits/tx_clock_buffer.sp
 .include circuits/tx_pam3.sp
 .include circuits/driver_segment.sp
+.include circuits/driver.sp
 .include circuits/pad.sp
 
-* itl1 and rshunt as in the NRZ mux tree bench, for the driver segments' operating point at ss
+* itl1 and rshunt as in the NRZ mux tree bench, for the driver's operating point at ss
 .option itl1=2000 rshunt=1e10
 
 Vdd vdd 0 {vdd}
@@ -173,15 +174,14 @@ Xtx da0 da1 da2 da3 da4 da5 da6 da7
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6 dpb7
 + clk2 clk2b clk4 clk4b clk8 clk8b qa qb qpa qpb vdd 0 tx_pam3
 
-* group inputs
-* Until the four-group driver is in, each tree drives the input of its group's largest segment,
-* 8 units on the main groups and 4 on the post groups, enabled at slew setting 1 into one pad.
+* driver on the four streams, 24 units a leg split for FFE weight 8/32 (9 and 9 on the main groups,
+* 3 and 3 on the post groups), slew setting 1
 Vcode_on code_on 0 {vdd}
 Vcode_off code_off 0 0
-Xmain_a qa code_on code_on code_on code_off pad vddq vdd 0 driver_segment w=8
-Xmain_b qb code_on code_on code_on code_off pad vddq vdd 0 driver_segment w=8
-Xpost_a qpa code_on code_on code_on code_off pad vddq vdd 0 driver_segment w=4
-Xpost_b qpb code_on code_on code_on code_off pad vddq vdd 0 driver_segment w=4
+Xdriver qa qb qpa qpb
++ code_on code_off code_off code_on code_off code_on code_off code_off code_on code_off code_on code_on code_off code_on code_on code_off
++ code_on code_off code_off code_on code_off code_on code_off code_off code_on code_off code_on code_on code_off code_on code_on code_off
++ code_on code_off pad vddq vdd 0 driver
 Xpad pad 0 pad
 Rtermination pad vddq {60*rscale}
 

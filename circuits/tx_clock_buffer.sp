@@ -34,18 +34,25 @@ Nclk4b_up clk4b clk4b_mid vdd vdd pmos_rvt l=20n nfin=10 $ 10 fins: four trees, 
 Nclk4b_down clk4b clk4b_mid vss vss nmos_rvt l=20n nfin=10 $ 10 fins: four trees, fan-out of four
 
 * clk8 pair, 48 fins of gate each
-Nclk8_first_up clk8_mid clk8_in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: fan-out of four into the output stage
-Nclk8_first_down clk8_mid clk8_in vss vss nmos_rvt l=20n nfin=2 $ 2 fins: fan-out of four into the output stage
-Nclk8b_first_up clk8b_mid clk8b_in vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: fan-out of four into the output stage
-Nclk8b_first_down clk8b_mid clk8b_in vss vss nmos_rvt l=20n nfin=2 $ 2 fins: fan-out of four into the output stage
-Nclk8_cross_up clk8_mid clk8b_mid vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: pulls the pair together, half the first stage
-Nclk8_cross_down clk8_mid clk8b_mid vss vss nmos_rvt l=20n nfin=1 $ 1 fin: pulls the pair together, half the first stage
-Nclk8b_cross_up clk8b_mid clk8_mid vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: pulls the pair together, half the first stage
-Nclk8b_cross_down clk8b_mid clk8_mid vss vss nmos_rvt l=20n nfin=1 $ 1 fin: pulls the pair together, half the first stage
-Nclk8_up clk8 clk8_mid vdd vdd pmos_rvt l=20n nfin=6 $ 6 fins: four trees, fan-out of four
-Nclk8_down clk8 clk8_mid vss vss nmos_rvt l=20n nfin=6 $ 6 fins: four trees, fan-out of four
-Nclk8b_up clk8b clk8b_mid vdd vdd pmos_rvt l=20n nfin=6 $ 6 fins: four trees, fan-out of four
-Nclk8b_down clk8b clk8b_mid vss vss nmos_rvt l=20n nfin=6 $ 6 fins: four trees, fan-out of four
+* clk8 sets every output edge. The trees' pass gates kick charge into clk8 and clk8b through
+* their overlap as the data switch, more or less with the data, so the output stage is sized
+* at fan-out two and cross-coupled at the output as well, which keeps the pair's edges coincident.
+Nclk8_first_up clk8_mid clk8_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
+Nclk8_first_down clk8_mid clk8_in vss vss nmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
+Nclk8b_first_up clk8b_mid clk8b_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
+Nclk8b_first_down clk8b_mid clk8b_in vss vss nmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
+Nclk8_cross_up clk8_mid clk8b_mid vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: pulls the pair together, two thirds of the first stage
+Nclk8_cross_down clk8_mid clk8b_mid vss vss nmos_rvt l=20n nfin=2 $ 2 fins: pulls the pair together, two thirds of the first stage
+Nclk8b_cross_up clk8b_mid clk8_mid vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: pulls the pair together, two thirds of the first stage
+Nclk8b_cross_down clk8b_mid clk8_mid vss vss nmos_rvt l=20n nfin=2 $ 2 fins: pulls the pair together, two thirds of the first stage
+Nclk8_up clk8 clk8_mid vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: four trees at fan-out two, against the data kick
+Nclk8_down clk8 clk8_mid vss vss nmos_rvt l=20n nfin=12 $ 12 fins: four trees at fan-out two, against the data kick
+Nclk8b_up clk8b clk8b_mid vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: four trees at fan-out two, against the data kick
+Nclk8b_down clk8b clk8b_mid vss vss nmos_rvt l=20n nfin=12 $ 12 fins: four trees at fan-out two, against the data kick
+Nclk8_hold_up clk8 clk8b vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: a quarter of the output stage, aligns the pair at the trees
+Nclk8_hold_down clk8 clk8b vss vss nmos_rvt l=20n nfin=3 $ 3 fins: a quarter of the output stage, aligns the pair at the trees
+Nclk8b_hold_up clk8b clk8 vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: a quarter of the output stage, aligns the pair at the trees
+Nclk8b_hold_down clk8b clk8 vss vss nmos_rvt l=20n nfin=3 $ 3 fins: a quarter of the output stage, aligns the pair at the trees
 
 * local wiring
 Cclk2_mid clk2_mid vss {0.15f*cscale}
