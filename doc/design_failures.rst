@@ -311,3 +311,19 @@ WCK receiver swing at ff, hot and low supply
    At ff, 105 °C and 0.665 V with rscale at 0.85 the receiver swings 0.294 V, under its 0.3 V row. It
    stands in signoff/pending and was not mended.
 
+
+PAM3 serialisers
+----------------
+
+Skew of the four mux trees at ss
+   The first tx_clock_buffer drove clk8 at a fan-out of four (6-fin output inverters), and the bench
+   loaded each tree with one driver segment of its group's largest weight. The skew was 1.57 ps at
+   tt but 2.62 ps at ss, over the 2 ps row. In the ss waveforms the high phase of the trees' clk8
+   moved between 60.1 and 64.6 ps and clk8 rose 0.1 to 2.8 ps before clk8b fell, both with the data.
+   We put this down to the trees' pass gates kicking charge into clk8 and clk8b through their
+   overlap when the data switch, which a 6-fin driver could not hold off. Rising outputs then came
+   1.1 ps after falling ones, and the lighter post outputs 0.8 ps ahead of the main ones. clk8's
+   output stage went to 12 fins with 3-fin cross-coupled inverters at its outputs, the post outputs
+   got a 16-fin inverter to match the driver's 23 units of main group input against 7, and the bench
+   moved to the four-group driver. The skew is now 0.78 ps at tt and 1.50 ps at ss. The three
+   changes went in together, so their shares of the gain were not separated.
