@@ -479,8 +479,8 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 70
      - 80
    * - PRBS lock
-     - 256 points of the coarse grid, then four seed attempts
-     - 260
+     - 256 points of the coarse grid, then four seed attempts, and in PAM3 the pair check
+     - 260 (NRZ), 261 (PAM3)
      - 264
    * - threshold training
      - each slicer in turn, 16 coarse points and up to four at each edge
@@ -863,7 +863,9 @@ dilinkscan.training.train(oracle, pam3=True) is the reference for this rule. Its
 steady_symbols(thr_codes, dly_code, coded) with the upper decisions, the lower decisions and the
 sent symbols of one 254-symbol period, where coded is false for the two-level stream. The result
 adds the pair check's two counts, the pair phase, and the final check's bit errors and invalid
-pairs.
+pairs. The reference counts the pair check over one period and the RTL over DWELL words, so their
+counts can differ where the lock point carries errors, and only the choice between the two phases
+has to agree.
 
 Data paths and clock crossings
 ------------------------------
@@ -918,7 +920,7 @@ Verification
 data bits, generator and checker outputs left open, the upper PRBS history bits beside a PRBS7
 seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``iverilog -g2012``
 with one message, that the register read process is made sensitive to the whole address.
-``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,072 generic cells, 2,883 of
+``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,203 generic cells, 2,920 of
 them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
 left. The reference has its own tests in tests/test_training.py.
 

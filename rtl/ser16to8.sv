@@ -1,8 +1,10 @@
 // Sends each lane's word[7:0] then word[15:8], one byte a lane a clk_ser cycle. The clk_ser side
 // tells the mid-word edge from the word-aligned one by comparing a word-rate toggle with its
-// own copy from the previous clk_ser edge. A simulator that updates the clk_word flops before
-// the clk_ser flops sample them at a shared edge sees the toggle and the word early together,
-// so the byte order holds and the bytes only leave half a word sooner.
+// own copy from the previous clk_ser edge, one edge ahead, and registers the choice, so that
+// the clk_word-to-clk_ser path of the toggle ends in a single flop and not in every byte's
+// multiplexer. A simulator that updates the clk_word flops before the clk_ser flops sample them
+// at a shared edge sees the toggle and the word early together, so the byte order holds and the
+// bytes only leave half a word sooner.
 module ser16to8 #(
     parameter int LANES = 1
 ) (
@@ -17,6 +19,7 @@ module ser16to8 #(
     logic [16*LANES-1:0] held;
     logic                toggle;
     logic                toggle_seen;
+    logic                low_next;
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
@@ -31,12 +34,13 @@ module ser16to8 #(
     always_ff @(posedge clk_ser or negedge rst_ser_n) begin
         if (!rst_ser_n) begin
             toggle_seen <= 1'b0;
+            low_next    <= 1'b0;
             tx_data     <= '0;
         end else begin
             toggle_seen <= toggle;
+            low_next    <= toggle == toggle_seen;
             for (int i = 0; i < LANES; i++)
-                tx_data[8 * i +: 8] <= (toggle != toggle_seen) ? held[16 * i +: 8]
-                                                               : held[16 * i + 8 +: 8];
+                tx_data[8 * i +: 8] <= low_next ? held[16 * i +: 8] : held[16 * i + 8 +: 8];
         end
     end
 

@@ -602,7 +602,6 @@ module training_sequencer (
 
     logic [2:0] step_slot;
     logic [8:0] step_limit;
-    logic [11:0] window;
 
     always_comb begin
         case (step)
@@ -620,19 +619,32 @@ module training_sequencer (
             if (step_slot == 3'(i)) step_limit = timeouts[9 * i +: 9];
     end
 
-    always_comb begin
-        if (step == LOCK && !seeding && !pairing) window = lock_dwell;
-        else if (step == FINAL)                   window = final_length;
-        else                                      window = dwell;
-    end
-
     // The count's last timer value, ready a clock after the step changes and used no sooner
-    // than P_SETTLE
+    // than P_SETTLE. Each window is decremented ahead in its own register, so that the step
+    // decode only drives a multiplexer here.
+    function automatic logic [11:0] last_word(input logic [11:0] words);
+        return (words == 12'd0) ? 12'd0 : words - 12'd1;
+    endfunction
+
+    logic [11:0] dwell_last;
+    logic [11:0] lock_dwell_last;
+    logic [11:0] final_last;
     logic [11:0] window_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) window_last <= '0;
-        else        window_last <= (window == 12'd0) ? 12'd0 : window - 12'd1;
+        if (!rst_n) begin
+            dwell_last      <= '0;
+            lock_dwell_last <= '0;
+            final_last      <= '0;
+            window_last     <= '0;
+        end else begin
+            dwell_last      <= last_word(dwell);
+            lock_dwell_last <= last_word(lock_dwell);
+            final_last      <= last_word(final_length);
+            if (step == LOCK && !seeding && !pairing) window_last <= lock_dwell_last;
+            else if (step == FINAL)                   window_last <= final_last;
+            else                                      window_last <= dwell_last;
+        end
     end
 
     assign counting     = phase == P_COUNT;
