@@ -2,7 +2,8 @@
 // The post tap takes round(units * weight / 32) units and the main tap the rest, and each tap's a
 // group takes round(tap * share / 32) with the rest on its b group, rounding half up. The input is
 // a code in the 8-bit driver format (bits 0 to 2 binary, 8 units for each of bits 3 to 7), and
-// a group that would need more units than it has is held at its size with clipped set.
+// a group that would need more units than it has is held at its size with clipped set. The code
+// follows a change of the inputs seven clocks later.
 module leg_split (
     input  logic        clk,
     input  logic        rst_n,
@@ -19,24 +20,19 @@ module leg_split (
         return {held[4:3] == 2'd2, held[4:3] != 2'd0, held[2:0]};
     endfunction
 
-    function automatic logic [5:0] share_of(input logic [5:0] units, input logic [5:0] part);
-        return 6'((11'(units) * 11'(part) + 11'd16) >> 5);
-    endfunction
-
     // Every stage carries its operands along, so that a change of the inputs never mixes two
-    // splits. The share register stops at 32, so no product below reaches 2048.
+    // splits. The share register stops at 32.
 
     // Units
     logic [2:0] segments;
+    logic [5:0] units;
+    logic [4:0] weight_q;
+    logic [5:0] share_q;
 
     always_comb begin
         segments = '0;
         for (int i = 3; i < 8; i++) segments = segments + 3'(code[i]);
     end
-
-    logic [5:0] units;
-    logic [4:0] weight_q;
-    logic [5:0] share_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,43 +46,67 @@ module leg_split (
         end
     end
 
-    // Tap units
-    logic [5:0] post;
-    logic [5:0] main;
-    logic [5:0] share_taps;
+    // Post tap, two clocks
     logic [5:0] post_units;
+    logic [5:0] units_held [2];
+    logic [5:0] share_held [3];
 
-    assign post_units = share_of(units, {1'b0, weight_q});
+    scaled_share post_share (
+        .clk(clk), .rst_n(rst_n), .units(units), .part({1'b0, weight_q}), .result(post_units)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            post       <= '0;
-            main       <= '0;
-            share_taps <= '0;
+            for (int i = 0; i < 2; i++) units_held[i] <= '0;
+            for (int i = 0; i < 3; i++) share_held[i] <= '0;
         end else begin
-            post       <= post_units;
-            main       <= units - post_units;
-            share_taps <= share_q;
+            units_held[0] <= units;
+            units_held[1] <= units_held[0];
+            share_held[0] <= share_q;
+            share_held[1] <= share_held[0];
+            share_held[2] <= share_held[1];
         end
     end
 
-    // Group units
-    logic [5:0] main_a;
-    logic [5:0] post_a;
-    logic [5:0] main_total;
-    logic [5:0] post_total;
+    // Main tap
+    logic [5:0] main;
+    logic [5:0] post;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            main_a     <= '0;
-            post_a     <= '0;
-            main_total <= '0;
-            post_total <= '0;
+            main <= '0;
+            post <= '0;
         end else begin
-            main_a     <= share_of(main, share_taps);
-            post_a     <= share_of(post, share_taps);
-            main_total <= main;
-            post_total <= post;
+            main <= units_held[1] - post_units;
+            post <= post_units;
+        end
+    end
+
+    // a groups, two clocks
+    logic [5:0] main_a;
+    logic [5:0] post_a;
+    logic [5:0] main_held [2];
+    logic [5:0] post_held [2];
+
+    scaled_share main_share (
+        .clk(clk), .rst_n(rst_n), .units(main), .part(share_held[2]), .result(main_a)
+    );
+
+    scaled_share post_a_share (
+        .clk(clk), .rst_n(rst_n), .units(post), .part(share_held[2]), .result(post_a)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i < 2; i++) begin
+                main_held[i] <= '0;
+                post_held[i] <= '0;
+            end
+        end else begin
+            main_held[0] <= main;
+            main_held[1] <= main_held[0];
+            post_held[0] <= post;
+            post_held[1] <= post_held[0];
         end
     end
 
@@ -94,8 +114,8 @@ module leg_split (
     logic [5:0] main_b;
     logic [5:0] post_b;
 
-    assign main_b = main_total - main_a;
-    assign post_b = post_total - post_a;
+    assign main_b = main_held[1] - main_a;
+    assign post_b = post_held[1] - post_a;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
