@@ -259,7 +259,7 @@ class Harness:
         if new > HISTORY:
             raise LogicError(f"{new} tx cycles since the last look, more than {HISTORY} kept")
         fresh = (history & ((1 << (32 * new)) - 1)).to_bytes(4 * HISTORY, "little")
-        fresh = [int.from_bytes(fresh[4 * k:4 * k + 4], "little") for k in range(new - 1, -1, -1)]
+        fresh = np.frombuffer(fresh, dtype="<u4", count=new)[::-1].tolist()
         if self.keep_tx:
             self.tx_cycles += fresh
         self.plant.transmit_streams(fresh)
@@ -292,8 +292,9 @@ class Harness:
         horizon = first + CYCLE * SLOTS
         self.plant.advance(self.plant_time(horizon))
         origin = self.origin
-        for delivery, value, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12, saves=True):
-            self.pending.append((int(round(delivery * 1e12)) + origin, value, saved))
+        self.pending += [(int(round(delivery * 1e12)) + origin, value, saved)
+                         for delivery, value, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12,
+                                                                          saves=True)]
         self.dut.rx_schedule.value = self._schedule(base)
         if self.on_block is not None:
             self.on_block(self)

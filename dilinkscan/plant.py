@@ -369,14 +369,13 @@ class Plant:
         In NRZ the main tap's b group must carry the same bits as its a group, and a cycle where it
         does not is a driver the NRZ edges do not describe.
         """
-        data = []
-        for cycle in cycles:
-            cycle = int(cycle)
-            if (cycle ^ (cycle >> 8)) & 0xFF:
-                raise StreamError(f"NRZ streams a {cycle & 0xFF:#04x} and b {cycle >> 8 & 0xFF:#04x} differ "
-                                  f"at line bit {self.line_bits + 8 * len(data)}")
-            data.append(cycle & 0xFF)
-        self.transmit_many(data)
+        cycles = np.asarray(cycles, dtype=np.int64)
+        a, b = cycles & 0xFF, cycles >> 8 & 0xFF
+        apart = np.flatnonzero(a != b)
+        if apart.size:
+            n = int(apart[0])
+            raise StreamError(f"NRZ streams a {a[n]:#04x} and b {b[n]:#04x} differ at line bit {self.line_bits + 8 * n}")
+        self.transmit_many(a.tolist())
 
     def _relock(self, n):
         self.line_locked = False
@@ -1062,7 +1061,7 @@ class Pam3Plant(Plant):
             return 0
         ui = self.ui
         start = self.sample_time(8 * w)
-        if start - 2 * ui < self.timing_settled or start < self.dac_settled:
+        if start - 2 * ui < self.timing_settled:
             return 0
         odd = self.delay_knots[1][-1][1]
         last_due = (until - self.word_latency - odd) / ui
@@ -1080,36 +1079,43 @@ class Pam3Plant(Plant):
         times = np.where(phase == 0, self.delay_knots[0][-1][1], self.delay_knots[1][-1][1]) + (k - phase) * ui
         instants, slicers = self._samples(k, times)
         values = self._line_at(instants / ui * self.spu)
-        thr = self.codes[0]
-        limits = (self.dac_map[np.asarray(thr)] + self.offsets)[slicers]
+        # the references may still be settling, which each sample sees at its own instant
+        if times[0] < self.dac_settled:
+            limits = self._dac_values(slicers, instants) + self.offsets[slicers]
+        else:
+            limits = (self.dac_map[np.asarray(self.codes[0])] + self.offsets)[slicers]
         mode = self.codes[2]
-        words = []
-        state = self.decision
-        latest = self.latest_sample
-        if mode != NORMAL:
-            # no decision depends on the one before, so every word is decided at once
-            upper, lower, _ = self._decide(values, limits, None, mode, state)
-            packed = ((upper.reshape(count, 8) << np.arange(8)).sum(axis=1)
-                      | (lower.reshape(count, 8) << np.arange(8, 16)).sum(axis=1)).tolist()
-            states = upper.reshape(count, 8)[:, -1]
-        for index in range(count):
-            before = state
-            if mode != NORMAL:
-                value = packed[index]
-                state = state if mode == PAM3_MODE else int(states[index])
-            else:
-                span = slice(8 * index, 8 * index + 8)
-                upper, lower, state = self._decide(values[span], limits[span], None, mode, state)
-                value = int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
-            if w + index in self.forced_low:
-                value = 0
-            self.received[w + index] = value
-            last = times[8 * index + 7]
-            entry = (last + self.word_latency, value)
-            words.append(entry + ((w + index, before, latest, None),) if saves else entry)
-            latest = last + self.skew_after
-        self.decision = state
-        self.latest_sample = max(self.latest_sample, latest)
+        above = values > limits
+        if mode == NORMAL:
+            # each decision picks its slicer by the one before
+            plus, minus = above[:, 0].tolist(), above[:, 1].tolist()
+            decided = []
+            state = self.decision
+            for j in range(len(plus)):
+                state = plus[j] if state else minus[j]
+                decided.append(state)
+            upper = np.array(decided, dtype=np.int64).reshape(count, 8)
+            lower = np.zeros_like(upper)
+        else:
+            upper, lower, _ = self._decide(values, limits, None, mode, self.decision)
+            upper, lower = upper.reshape(count, 8), lower.reshape(count, 8)
+        packed = ((upper << np.arange(8)).sum(axis=1) | (lower << np.arange(8, 16)).sum(axis=1)).tolist()
+        states = [self.decision] + (upper[:, -1].tolist() if mode != PAM3_MODE else [self.decision] * count)
+
+        indices = range(w, w + count)
+        for index in self.forced_low.intersection(indices):
+            packed[index - w] = 0
+        self.received.update(zip(indices, packed))
+        lasts = times[7::8]
+        deliveries = (lasts + self.word_latency).tolist()
+        if saves:
+            latests = [self.latest_sample] + (lasts[:-1] + self.skew_after).tolist()
+            words = [(delivery, value, (v, state, latest, None))
+                     for delivery, value, v, state, latest in zip(deliveries, packed, indices, states, latests)]
+        else:
+            words = list(zip(deliveries, packed))
+        self.decision = int(states[-1])
+        self.latest_sample = max(self.latest_sample, float(lasts[-1]) + self.skew_after)
         self.next_word = w + count
         return words
 
@@ -1126,19 +1132,47 @@ class Pam3Plant(Plant):
         if self.noise:
             values = values + self.noise * self.random.standard_normal(values.shape)
 
-        limits = np.array([[self._dac_value(s, t) for s, t in zip(row_slicers, row_times)]
-                           for row_slicers, row_times in zip(slicers, instants)]) + self.offsets[slicers]
-        upper = np.zeros(8, dtype=np.int64)
-        lower = np.zeros(8, dtype=np.int64)
+        limits = self._dac_values(slicers, instants) + self.offsets[slicers]
+        modes = self._modes(times)
         state = self.decision
-        for j in range(8):
-            decided_upper, decided_lower, state = self._decide(values[j:j + 1], limits[j:j + 1], None,
-                                                               self._mode(times[j]), state)
-            upper[j], lower[j] = decided_upper[0], decided_lower[0]
+        if np.all(modes == modes[0]):
+            upper, lower, state = self._decide(values, limits, None, int(modes[0]), state)
+        else:
+            upper = np.zeros(8, dtype=np.int64)
+            lower = np.zeros(8, dtype=np.int64)
+            for j in range(8):
+                decided_upper, decided_lower, state = self._decide(values[j:j + 1], limits[j:j + 1], None,
+                                                                   int(modes[j]), state)
+                upper[j], lower[j] = decided_upper[0], decided_lower[0]
         self.decision = state
         value = 0 if w in self.forced_low else int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
         self.received[w] = value
         return value
+
+    def _dac_values(self, slicers, times):
+        """Each reference at its own time, as _dac_value gives it for one."""
+        values = np.empty(times.shape)
+        for slicer in range(4):
+            mask = slicers == slicer
+            if not mask.any():
+                continue
+            at = times[mask]
+            segments = self.dac_segments[slicer]
+            start_time, start, target = segments[0]
+            chosen = np.zeros(at.shape, dtype=np.int64)
+            for index, segment in enumerate(segments):
+                chosen = np.where(at >= segment[0], index, chosen)
+            table = np.array(segments)
+            began, begun, aim = table[chosen, 0], table[chosen, 1], table[chosen, 2]
+            elapsed = np.maximum(at - began, 0.0)
+            values[mask] = np.where(at <= began, begun, aim + (begun - aim) * np.exp(-elapsed / self.tau))
+        return values
+
+    def _modes(self, times):
+        modes = np.full(times.shape, self.mode_changes[0][1], dtype=np.int64)
+        for start, mode in self.mode_changes:
+            modes = np.where(times >= start, mode, modes)
+        return modes
 
     # the settled stream, for the reference rule
 
@@ -1180,8 +1214,9 @@ class Pam3Plant(Plant):
     def _steady_symbols(coded):
         return CODED.copy() if coded else np.resize(2 * PATTERN, CODED_SYMBOLS).astype(np.int8)
 
-    def steady_decisions(self, thr_codes, dly_code, coded=True):
-        """Upper and lower decisions of one period of the steady line at settled codes, and the symbols sent."""
+    def steady_symbols(self, thr_codes, dly_code, coded=True):
+        """Upper and lower decisions of one period of the steady line at settled codes, dfe_mode 3, and
+        the symbols sent; the reference rule's oracle in PAM3."""
         values, symbols = self.pam3_values(dly_code, coded)
         k = np.arange(len(symbols))
         slicers = 2 * (k % 2)[:, None] + np.array([0, 1])[None, :]

@@ -571,7 +571,7 @@ def test_pam3_forced_word_reads_low():
 
 def test_pam3_steady_decisions_match_the_closed_loop():
     model = plant.Pam3Plant(pam3_corner())
-    upper, lower, symbols = model.steady_decisions((42, 22, 42, 22), 0)
+    upper, lower, symbols = model.steady_symbols((42, 22, 42, 22), 0)
     decided = ternary.symbols_from_decisions(upper, lower)
     assert np.array_equal(decided, np.roll(symbols, 3))
 
@@ -617,3 +617,28 @@ def test_pam3_plant_with_the_nrz_driver_reads_as_the_nrz_plant():
     assert count > 300 and received[:count] == nrz[:count]
     model.set_driver(True)
     assert model.driver_changes[-1] == (model.line_bits, True)
+
+
+def test_pam3_dac_step_reads_wrong_early_and_right_late():
+    # the upper references start at the top code and step to the middle of the upper eye at 40 ns
+    model = plant.Pam3Plant(pam3_corner(tau=2e-9))
+    model.change_codes(0.0, (63, 22, 63, 22), 0, plant.PAM3_MODE)
+    symbols = np.resize(plant.CODED, 254 * 8)
+    cycles = pam3_cycles(symbols)
+    received = []
+    for n in range(0, len(cycles), 2):
+        model.transmit_streams(cycles[n:n + 2])
+        now = (n + 2) * 8 * UI
+        if n == 80:
+            model.change_codes(40e-9, (42, 22, 42, 22), 0, plant.PAM3_MODE)
+        model.advance(now)
+        received += [value for _, value in model.receive(now - 40 * UI)]
+    upper = np.array([(value >> j) & 1 for value in received for j in range(8)], dtype=np.int8)
+    step = int(40e-9 / UI)
+    wanted = (symbols[:len(upper) - 3] == ternary.HIGH).astype(np.int8)
+    # The reset codes settle to the top code by 20 ns. The step of 0.21 V falls under the 0.1 V
+    # between the upper reference and the high level 2 ns ln 2.1 = 1.48 ns (23.7 UI) after it.
+    first = step + int(np.argmax(upper[step:]))
+    assert not upper[int(20e-9 / UI):step].any() and upper[:int(2e-9 / UI)].any()
+    assert 22 <= first - step <= 28
+    assert np.array_equal(upper[step + int(20e-9 / UI):][3:], wanted[step + int(20e-9 / UI):][:len(upper) - step - int(20e-9 / UI) - 3])

@@ -20,6 +20,8 @@ CAUSE = training.CAUSE
 WORD = 16
 # settle and lock dwell for runs that only need to reach a step, not to train well
 QUICK = {"settle": 24, "lock_dwell": 16}
+# a settle that still lets every code settle fully, for PAM3 cases about other things than timing
+SETTLED = {"settle": 24}
 
 
 def fixture(corner):
@@ -777,27 +779,33 @@ async def pam3_post_streams(dut):
 
 
 def pam3_latency(values, symbols):
-    """How many symbols back sample k decides: the shift at which the upper slicers' input best follows the symbols."""
-    scores = [np.corrcoef(values[:, 0], np.roll(symbols, shift))[0, 1] for shift in range(len(symbols))]
+    """How many symbols back sample k decides: the circular shift at which the upper slicers' input
+    best follows the symbols."""
+    seen = values[:, 0] - values[:, 0].mean()
+    sent = symbols - symbols.mean()
+    scores = np.fft.irfft(np.fft.rfft(seen) * np.conj(np.fft.rfft(sent)), len(sent))
     return int(np.argmax(scores))
 
 
-def pam3_open_codes(plant, dly, slicer):
-    """Threshold codes of one slicer that separate its two symbols (high from mid, or mid from low)
+def pam3_open_ranges(plant, dly):
+    """Threshold codes of each slicer that separate its two symbols (high from mid, or mid from low)
     on the settled 3b2s line at this delay code."""
     values, symbols = plant.pam3_values(dly)
     sent = np.roll(symbols, pam3_latency(values, symbols))
-    phase, column = slicer // 2, slicer % 2
-    mask = np.arange(len(sent)) % 2 == phase
-    seen, decided = values[mask, column], sent[mask]
-    above, below = (ternary.HIGH, ternary.MID) if column == 0 else (ternary.MID, ternary.LOW)
-    limits = plant.dac_map + plant.offsets[slicer]
-    return [code for code in range(64)
-            if seen[decided == below].max() <= limits[code] < seen[decided == above].min()]
+    ranges = []
+    for slicer in range(4):
+        phase, column = slicer // 2, slicer % 2
+        mask = np.arange(len(sent)) % 2 == phase
+        seen, decided = values[mask, column], sent[mask]
+        above, below = (ternary.HIGH, ternary.MID) if column == 0 else (ternary.MID, ternary.LOW)
+        limits = plant.dac_map + plant.offsets[slicer]
+        ranges.append([code for code in range(64)
+                       if seen[decided == below].max() <= limits[code] < seen[decided == above].min()])
+    return ranges
 
 
 def pam3_open_delays(plant):
-    return [code for code in range(128) if all(pam3_open_codes(plant, code, s) for s in range(4))]
+    return [code for code in range(128) if all(pam3_open_ranges(plant, code))]
 
 
 async def pam3_start(dut, record, settings=None, rx_phase=0.0, harness=None, **plant_options):
@@ -827,7 +835,7 @@ async def check_pam3(harness, trained, mission=True):
     assert not harness.line_slips(), f"the line left 3b2s PRBS7 during training at symbols {harness.line_slips()[:4]}"
     assert plant.invalid_pairs == 0, f"the line sent {plant.invalid_pairs} low-low pairs"
     assert plant.line_mode[0] == "coded", f"the line ends in {plant.line_mode}, not 3b2s"
-    opened = [pam3_open_codes(plant, trained.dly_code, slicer) for slicer in range(4)]
+    opened = pam3_open_ranges(plant, trained.dly_code)
     for slicer, codes in enumerate(opened):
         assert trained.thr_codes[slicer] in codes, \
             f"slicer {slicer} at {trained.thr_codes[slicer]}, open codes {codes[:1] + codes[-1:]} at delay {trained.dly_code}"
@@ -838,12 +846,10 @@ async def check_pam3(harness, trained, mission=True):
 
 def pam3_reference(record, plant_options=None, **settings):
     """The PAM3 reference rule on the settled line of the same plant."""
-    rule = getattr(training, "train_pam3", None)
-    assert rule is not None, "training holds no PAM3 reference rule"
     settings.pop("zq_settle", None)
     timeouts = dict(training.TIMEOUTS, **settings.pop("timeouts", {}))
     plant = Pam3Plant(record, **(plant_options or {}))
-    return rule(plant, training.Settings(timeouts=timeouts, **settings))
+    return training.train(plant, training.Settings(timeouts=timeouts, **settings), pam3=True)
 
 
 async def pam3_train_and_check(dut, record, settings=None, rx_phase=0.0, harness=None, **plant_options):
@@ -863,12 +869,12 @@ async def pam3_training_tt(dut):
 
 @cocotb.test()
 async def pam3_either_pair_phase(dut):
-    # Sampling one UI later moves every received symbol to the next place in the word, so the
+    # Sampling one UI earlier moves every received symbol to the next place in the word, so the
     # pairs the receiver must find start on the other phase.
     record = pam3_fixture("ss")
-    later = replace(record, even_instant=record.even_instant + record.ui, odd_instant=record.odd_instant + record.ui)
-    harness, first = await pam3_train_and_check(dut, record)
-    harness, second = await pam3_train_and_check(dut, later, harness=harness)
+    earlier = replace(record, even_instant=record.even_instant - record.ui, odd_instant=record.odd_instant - record.ui)
+    harness, first = await pam3_train_and_check(dut, record, SETTLED)
+    harness, second = await pam3_train_and_check(dut, earlier, SETTLED, harness=harness)
     assert {first.pair_phase, second.pair_phase} == {0, 1}, \
         f"pair phases {first.pair_phase} and {second.pair_phase} one UI apart"
 
@@ -876,43 +882,86 @@ async def pam3_either_pair_phase(dut):
 @cocotb.test()
 async def pam3_offset_61mv(dut):
     # 61 mV on the upper e+ slicer still leaves its threshold inside the DAC's span at ss
-    await pam3_train_and_check(dut, with_offset(pam3_fixture("ss"), 0, 0.061))
+    await pam3_train_and_check(dut, with_offset(pam3_fixture("ss"), 0, 0.061), SETTLED)
 
 
-def cut_record(record, end):
-    """The record with its instants moved so that the widest open delay run ends at code `end` (0 or 127)."""
-    for step in range(16):
-        shift = step * record.ui / 16
-        moved = replace(record, even_instant=record.even_instant + shift, odd_instant=record.odd_instant + shift)
-        opened = pam3_open_delays(Pam3Plant(moved))
-        runs = []
-        for code in opened:
-            if runs and runs[-1][1] == code - 1:
-                runs[-1][1] = code
-            else:
-                runs.append([code, code])
-        if runs:
-            low, high = max(runs, key=lambda run: run[1] - run[0])
-            if end in (low, high) and high - low >= 8:
-                return moved, (low, high), shift
-    raise AssertionError(f"no shift of the instants cuts the widest open run at code {end}")
+def uniform_delay_line(record, start, span):
+    """The record with a delay line that moves both instants evenly over `span` from `start`."""
+    gap = float(np.mean(record.odd_instant - record.even_instant))
+    even = start + np.arange(128) * span / 127
+    return replace(record, even_instant=even, odd_instant=even + gap)
 
 
-async def eye_cut_case(dut, end):
-    moved, run, shift = cut_record(pam3_fixture("tt"), end)
-    dut._log.info("instants %.1f ps later: open delay run %d..%d", shift * 1e12, *run)
-    _, trained = await pam3_train_and_check(dut, moved)
-    assert run[0] <= trained.dly_code <= run[1], f"delay code {trained.dly_code} outside the open run {run}"
+def lock_errors(plant, dly):
+    """Fewest PRBS7 recurrence errors of the two-level stream over the lock's coarse codes."""
+    counts = []
+    for code in training.COARSE_THRESHOLDS:
+        upper, _, _ = plant.steady_symbols((code,) * 4, dly, coded=False)
+        counts.append(int((upper ^ np.roll(upper, 6) ^ np.roll(upper, 7)).sum()))
+    return min(counts)
+
+
+def bent_delay_line(record):
+    """The record with a delay line bent so that the eye in which lock lands is cut by code 127.
+
+    Lock takes the first coarse point that reads the two-level stream cleanly, so codes 0 to 112
+    are packed where even that stream has errors, codes 112 to 120 cross one whole PAM3 eye to the
+    middle of the next, and codes 120 to 127 stay inside that next eye.
+    """
+    ui = record.ui
+    uniform = uniform_delay_line(record, 0.05 * ui, 3 * ui)
+    plant = Pam3Plant(uniform)
+    instants = uniform.even_instant
+    opened = [all(pam3_open_ranges(plant, code)) for code in range(128)]
+
+    # the lock's worst point after the first eye, then the second PAM3 eye after it
+    first_open = opened.index(True)
+    errors = {code: lock_errors(plant, code) for code in range(first_open, min(first_open + 64, 128))}
+    closed = max(errors, key=errors.get)
+    runs, code = [], closed
+    while code < 128 and len(runs) < 2:
+        if opened[code]:
+            end = code
+            while end + 1 < 128 and opened[end + 1]:
+                end += 1
+            runs.append((code, end))
+            code = end
+        code += 1
+    assert len(runs) == 2 and errors[closed] > 0, f"no closed lock point followed by two PAM3 eyes on {record.corner}"
+    low, high = runs[1]
+    centre, inside = instants[(low + high) // 2], instants[high - 1]
+    margin = 0.01 * ui
+    even = np.concatenate([np.linspace(instants[closed] - margin, instants[closed] + margin, 113),
+                           np.linspace(instants[closed] + margin, centre, 9)[1:],
+                           np.linspace(centre, inside, 8)[1:]])
+    gap = float(np.mean(record.odd_instant - record.even_instant))
+    return replace(record, even_instant=even, odd_instant=even + gap)
+
+
+async def eye_cut_case(dut, record, shift):
+    """READY with the expected symbols moved by `shift`, as the reference rule ends on the same plant."""
+    expected = pam3_reference(record)
+    assert expected.state == "READY" and expected.shift == shift, \
+        f"the reference rule ends {expected.state} ({expected.cause_name}) with shift {expected.shift}, not {shift}"
+    dut._log.info("reference: lock at delay %s, run %s, shift %d", expected.lock_dly_code, expected.delay_run, shift)
+    harness, trained = await pam3_train_and_check(dut, record, SETTLED)
+    moved = {0: 0, 1: 1, 3: -1}.get(trained.status >> 18 & 3)
+    assert moved == shift, f"the RTL moved the symbols by {moved}, not {shift}"
+    assert (trained.thr_codes, trained.dly_code, trained.pair_phase) == \
+        (expected.thr_codes, expected.dly_code, expected.pair_phase), \
+        f"codes {trained.thr_codes} at delay {trained.dly_code}, pair phase {trained.pair_phase}; reference " \
+        f"{expected.thr_codes} at {expected.dly_code}, pair phase {expected.pair_phase}"
 
 
 @cocotb.test()
 async def pam3_eye_cut_0(dut):
-    await eye_cut_case(dut, 0)
+    # at tt the first clean lock point lies in an eye that code 0 cuts
+    await eye_cut_case(dut, pam3_fixture("tt"), 1)
 
 
 @cocotb.test()
 async def pam3_eye_cut_127(dut):
-    await eye_cut_case(dut, 127)
+    await eye_cut_case(dut, bent_delay_line(pam3_fixture("tt")), -1)
 
 
 @cocotb.test()
@@ -927,7 +976,7 @@ async def pam3_closed_eye(dut):
     assert not pam3_open_delays(Pam3Plant(closed)), "the shrunken PAM3 eye is still open"
     expected = pam3_reference(closed)
     assert expected.state == "FAILED", "the shrunken PAM3 eye still trains on the reference rule"
-    harness = await pam3_start(dut, closed)
+    harness = await pam3_start(dut, closed, SETTLED)
     trained = await harness.train()
     assert not trained.ready and trained.status & 0xF == logictrain.FAILED_STATE, "PAM3 training did not end FAILED"
     assert trained.cause == expected.cause, \
@@ -937,8 +986,9 @@ async def pam3_closed_eye(dut):
 @cocotb.test()
 async def pam3_reference_codes(dut):
     record = pam3_fixture("ss")
-    harness, trained = await pam3_train_and_check(dut, record)
-    expected = pam3_reference(record)
+    settings = {"settle": 40, "dwell": 20, "final_length": 64}
+    harness, trained = await pam3_train_and_check(dut, record, settings, neighbour_phases=(30, 100))
+    expected = pam3_reference(record, {"neighbour_phases": (30, 100)}, **settings)
     assert expected.state == "READY", f"the reference rule ends {expected.state}, cause {expected.cause_name}"
     assert (trained.thr_codes, trained.dly_code) == (expected.thr_codes, expected.dly_code), \
         f"codes {trained.thr_codes} at delay {trained.dly_code}, reference {expected.thr_codes} at {expected.dly_code}"
@@ -956,7 +1006,7 @@ async def pam3_mode_switch(dut):
     # one simulation without a reset: NRZ, PAM3, then NRZ again
     record = pam3_fixture("tt")
     expected = reference(record)
-    harness = await start(dut, record, nrz_driver=True)
+    harness = await start(dut, record, SETTLED, nrz_driver=True)
     for pam3 in (False, True, False):
         await harness.set_pam3(*pam3_split(record), on=pam3)
         trained = await harness.train()
@@ -990,17 +1040,19 @@ def invalid_pairs(plant, first, last, start):
 
 @cocotb.test()
 async def pam3_round_trip(dut):
-    harness, trained = await pam3_train_and_check(dut, pam3_fixture("tt"))
+    harness, trained = await pam3_train_and_check(dut, pam3_fixture("tt"), SETTLED)
     every_code = sum(value << (3 * value) for value in range(8))
     words = [every_code ^ (0xFFFFFF if n % 3 == 2 else 0) for n in range(600)]
 
     # every code out and back through the line
     await harness.write(PRBS_CTRL, TX_USER | logictrain.CHECK_ENABLE)
     driver = cocotb.start_soon(drive_words(dut, words))
-    received = await received_words(dut, 400)
-    found = [lag for lag in range(1, 200) if received[lag:lag + 150] == words[:150]]
+    # the receiver's words start wherever the pairs fall, so the bits are compared as one stream
+    sent, back = word_bits(words), word_bits(await received_words(dut, 400))
+    found = [offset for offset in range(0, 24 * 200, 3) if np.array_equal(back[offset:offset + 3600], sent[:3600])]
     assert found, "the tx words do not come back on rx_word"
-    assert received[found[0]:found[0] + 150] == words[:150]
+    values = sent[:3600].reshape(-1, 3) @ np.array([1, 2, 4])
+    assert set(values.tolist()) == set(range(8)), "not every 3b2s code went round"
 
     # a burst that reads every slicer low makes low-low pairs, which the receiver flags and decodes as 000
     plant = harness.plant
