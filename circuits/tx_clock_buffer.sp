@@ -3,7 +3,7 @@
 
 * Each clock and its complement pass two inverters, and cross-coupled inverters on the middle
 * nodes pull the complementary edges together, so clkb stays coincident with clk as the trees need.
-* A tree loads clk2 with 24 fins of gate, clk4 with 20 and clk8 with 12, on each rail.
+* A tree puts 24 fins of gate on clk2, 20 on clk4 and 12 on clk8, and as many on each complement.
 
 * clk2 pair, 96 fins of gate each
 Nclk2_first_up clk2_mid clk2_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
@@ -35,8 +35,8 @@ Nclk4b_down clk4b clk4b_mid vss vss nmos_rvt l=20n nfin=10 $ 10 fins: four trees
 
 * clk8 pair, 48 fins of gate each
 * clk8 sets every output edge. The trees' pass gates kick charge into clk8 and clk8b through
-* their overlap as the data switch, more or less with the data, so the output stage is sized
-* at fan-out two and cross-coupled at the output as well, which keeps the pair's edges coincident.
+* their overlap when the data switch, by an amount that depends on the data. We size the output
+* stage at fan-out two and cross-couple the outputs as well, to keep the pair's edges coincident.
 Nclk8_first_up clk8_mid clk8_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
 Nclk8_first_down clk8_mid clk8_in vss vss nmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage
 Nclk8b_first_up clk8b_mid clk8b_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: fan-out of four into the output stage

@@ -99,7 +99,9 @@ dfe.pam3_errors counts the decisions that differ from the pattern.
      - 0
 
 The runs were ``signoff sim signoff/dilinkscan.toml dfe --corner tt`` and ``--corner ss``, before
-on the committed tree and after with the PAM3 mode. The NRZ loop is 0.2 ps slower at ss. The bench
+on the committed tree and after with the PAM3 mode. The NRZ loop is 0.2 ps slower at ss. At ff
+(run after the change only) the loop is 19.04 ps against 18.9 ps in the datasheet, the margin
+7.92 mV, and all three error counts are 0. The bench
 took 162 CPU-s at tt before and 387 CPU-s after, because the PAM3 case doubles the devices. The
 strongarm and clkbuf benches, which also place dfe_select, gave 9.88 ps, 0.353 mV and 0.64 ps at tt
 after the change, against 9.89 ps, 0.367 mV and 0.641 ps in the datasheet.
@@ -155,33 +157,40 @@ four-group driver at 24 units a leg split for FFE weight 8/32, slew setting 1, i
    * - Figure
      - tt
      - ss
+     - ff
      - Limit
    * - muxpam3.skew_ps
      - 0.782
      - 1.495
+     - 0.495
      - at most 2
    * - muxpam3.errors
+     - 0
      - 0
      - 0
      - 0
    * - muxpam3.dcd_qa_ps
      - 0.002
      - 0.070
+     - 0.042
      - at most 1
    * - muxpam3.dcd_qb_ps
      - 0.014
      - 0.133
+     - 0.029
      - at most 1
    * - muxpam3.dcd_qpa_ps
      - 0.010
      - 0.140
+     - 0.013
      - at most 1
    * - muxpam3.dcd_qpb_ps
      - 0.006
      - 0.107
+     - 0.010
      - at most 1
 
 The skew is the largest spread of the mid-supply crossings among the outputs that switch on one
 clk8 edge, rising and falling alike, and the DCD is measured as in the NRZ bench. The runs were
-``signoff sim signoff/dilinkscan.toml muxpam3 --corner tt`` and ``--corner ss``, about 470 CPU-s
-each. ff has not been run.
+``signoff sim signoff/dilinkscan.toml muxpam3 --corner tt``, ``--corner ss`` and ``--corner ff``,
+460 to 490 CPU-s each.
