@@ -232,6 +232,35 @@ Margin map with a reset
    the detailed router had to reach. The map has no reset now, as a memory would have none, and
    reads undefined until the first scan writes it.
 
+Cases picked by the end of their name
+   cocotb's runner selects tests with a pattern that takes every test whose name ends in the one
+   asked for, so the NRZ group that asked for train_tt also ran the PAM3 case then named
+   pam3_train_tt, and the NRZ lane training ran its PAM3 twin. The PAM3 cases were renamed, and a
+   unit test checks that no case name ends in another.
+
+PAM3 plant too slow
+   The first PAM3 plant took about 2 ms a received word, so one PAM3 training would have cost
+   minutes. Its line check relocked a PRBS7 follower at nearly every bit of a stream it did not
+   follow, scanning the rest of the block each time, the model's stream check ran once a clk_ser
+   cycle, the last chunk of the line was superposed again for every block, and a reference still
+   settling sent every word through the sample-by-sample path. The followers now step from break
+   to break of the PRBS7 recurrence and wait behind the one that leads, the streams are checked a
+   run of cycles at a time, a steady line is read from its periodic form, and settling references
+   are evaluated for a whole run of words at once. A received word costs about 10 µs.
+
+A driver leg of 47 units in NRZ
+   zq_unit_steps fails at 47 units. NRZ's even split puts 24 units on main_a, which holds 23, so
+   dq_logic clips the leg to 46 units and flags it, and the pull-down replica is then calibrated
+   against a pull-up copy of 46 units where the reference rule uses 47. The driver's groups can
+   carry 46 units in NRZ, one fewer than the leg had, and this is not mended.
+
+PAM3 lock in an eye that only two levels open
+   PAM3 training locks on the two-level stream at the first coarse point that reads it cleanly.
+   That stream's eye is wider than the PAM3 eyes, so at some starting phases the lock lands where
+   the two-level eye is open and the PAM3 eyes are closed, and the threshold step then ends in
+   threshold_closed. The reference rule does so at tt with the instants 2/8, 5/8 and −3/8 UI
+   later, and at ss with them 4/8 UI earlier. No logic case covers these phases yet.
+
 Model
 -----
 
@@ -310,6 +339,18 @@ Pull-up near VDDQ at ff, hot and low supply
 WCK receiver swing at ff, hot and low supply
    At ff, 105 °C and 0.665 V with rscale at 0.85 the receiver swings 0.294 V, under its 0.3 V row. It
    stands in signoff/pending and was not mended.
+
+
+PAM3 driver
+-----------
+
+Levels deck stuck in its operating point
+   The first levels deck of the pam3driver bench held 13 drivers (high, low and the mid level at
+   11 shares) and solved three separate operating points with plain Newton first, as the driver
+   bench does. At tt it had not finished the first one after 3.7 CPU-min and was stopped. The deck
+   now goes straight to gmin stepping (``option noopiter``, as the line supply deck of the model
+   does), scans 7 shares, and takes the ±100 µA probe points from one DC sweep that continues from
+   its first point. It takes 142 CPU-s at tt.
 
 
 PAM3 serialisers

@@ -1,0 +1,265 @@
+PAM3 driver
+===========
+
+The POD driver is built from four groups of the same leaf segment (``driver_segment``), each
+group with its own data input and its own pull-up and pull-down enables. Every leg's calibrated
+ZQ units are divided among the groups by the logic (``ternary.split_units``): the post tap takes
+weight/32 of them, and each tap gives share/32 of its units to its a group and the rest to its b
+group. One ZQ calibration therefore serves NRZ and PAM3, and a unit is the same leg as in the
+eight-segment driver that came before, about 4 % of the nominal conductance.
+
+Groups
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Segments (units)
+     - Units
+     - Bits of zpd and zpu
+     - Data input
+     - Stream
+   * - main a
+     - 1, 2, 4, 8, 8
+     - 23
+     - 4:0
+     - qa
+     - a (symbol at least mid)
+   * - main b
+     - 1, 2, 4, 8, 8
+     - 23
+     - 9:5
+     - qb
+     - b (symbol high)
+   * - post a
+     - 1, 2, 4
+     - 7
+     - 12:10
+     - qpa
+     - a_post = not b of the previous symbol
+   * - post b
+     - 1, 2, 4
+     - 7
+     - 15:13
+     - qpb
+     - b_post = not a of the previous symbol
+
+In every group bits 0 to 2 are binary, and a main group's two 8-unit segments fill from its bit 3
+up. A data input that is high turns its group's pull-up on and its pull-down off.
+
+The legs of a disabled segment still load the pad, so we sized each group to the largest share it
+has to carry and not to a whole leg. A main group holds 23 units, half of a 46-unit leg in NRZ.
+A post group holds 7, which covers the post tap of the ss code (30 units at weight 8/32 give
+8 post units, about 4 on each post group). That makes 60 units a leg on the pad against 47 before.
+We measured the capacitance of the driver's legs at the pad with an AC probe at 100 MHz, the pad
+held at 0.7 VDDQ, at tt and without the pad cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Legs
+     - Eight segments (47 units)
+     - Four groups (60 units)
+     - Ratio
+   * - every code 0
+     - 22.2 fF
+     - 29.9 fF
+     - 1.35
+   * - 24 units a leg, data low
+     - 27.5 fF
+     - 35.1 fF
+     - 1.28
+   * - 24 units a leg, data high
+     - 19.9 fF
+     - 27.5 fF
+     - 1.38
+
+The worst ratio, 1.38, is inside the limit of 1.5 times the old capacitance.
+
+NRZ
+---
+
+In NRZ the weight is 0, so the post groups carry no units, and the share is 16/32, so the two
+main groups split each leg with main a taking the odd unit. For example the tt codes of 25 and
+24 units are zpd = 0x018D (13 and 12 units) and zpu = 0x018C (12 and 12). A leg of more than
+46 units can't be split, and ``ternary.leg_code`` raises rather than returning a clipped code.
+
+Every NRZ deck ties all four data inputs to the one data node. The mux tree then drives the data
+buffers of all four groups, 60 fins of input against 47 before, which is more than any one of the
+four trees carries in PAM3. The NRZ edges and the lane's switching energy are therefore on the
+safe side, and no group input is left static at a level that PAM3 never holds it at.
+
+The NRZ rows at tt, before (the eight-segment driver) and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Row
+   * - zq.rpd_min_ohm / rpd_max_ohm
+     - 37.4 / 40.6
+     - 37.4 / 40.6
+     - 36 to 44
+   * - zq.rpu_min_ohm / rpu_max_ohm
+     - 58.6 / 61.6
+     - 58.6 / 61.6
+     - 54 to 66
+   * - zq.rise_min_ps / rise_max_ps
+     - 18.9 / 18.9
+     - 19.0 / 19.0
+     - 15 to 25
+   * - zq.fall_min_ps / fall_max_ps
+     - 18.4 / 18.4
+     - 18.6 / 18.6
+     - 15 to 25
+   * - zq.forced_reads
+     - 0
+     - 0
+     - 0
+   * - driver bench rise_ps / fall_ps (24 units)
+     - 18.7 / 18.6
+     - 18.8 / 18.8
+     -
+   * - muxtree.errors / dcd_ps
+     - 0 / 0.007
+     - 0 / 0.009
+     - 0 / at most 1
+   * - muxtree.latency_ps
+     - 153.0
+     - 154.0
+     -
+   * - lane.bit_errors
+     - 0
+     - 0
+     - 0
+   * - lane.eye_height_mv
+     - 185.0
+     - 182.9
+     - at least 60 at ss
+   * - lane.decision_margin_mv
+     - 91.6
+     - 89.9
+     - at least 22
+   * - lane.model_error_pct
+     - 0.17
+     - 0.35
+     - at most 20
+   * - lane.energy_pj_per_bit
+     - 0.610
+     - 0.612
+     - at most 1
+
+The before column of the zq and lane rows is the CI run of commit d2aab93 with the eight-segment
+driver, and the driver and muxtree figures before come from the same benches on that driver. The
+heavier input load of the four groups costs the mux tree 1 ps of latency, and the extra 8 fF of
+disabled legs on the pad takes 2 mV off the lane's eye at tt.
+
+The driver's 16 segments also make the transistor decks slower. Run side by side on the same
+loaded machine, the characterisation's edge deck took 236 CPU-s with the eight-segment driver and
+338 CPU-s with the four groups. The whole lane bench at tt took 1542 CPU-s, of which 861 s in the
+lane deck, but both numbers were taken with every core busy, and the old driver was not rerun
+through the whole lane under the same load. Every after figure
+is from ``signoff sim signoff/dilinkscan.toml BENCH --corner tt``; ss and ff were not run for
+this change.
+
+Levels of long runs
+-------------------
+
+In a long run of one symbol the post tap sits at that symbol inverted and swapped, so the groups
+pull as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - a, b
+     - a_post, b_post
+     - Pulling up
+     - Pulling down
+   * - high
+     - 1, 1
+     - 0, 0
+     - main a, main b
+     - post a, post b
+   * - mid
+     - 1, 0
+     - 1, 0
+     - main a, post a
+     - main b, post b
+   * - low
+     - 0, 0
+     - 1, 1
+     - post a, post b
+     - main a, main b
+
+The high and low levels don't depend on the share. The mid level moves with it, and we pick the
+share that gives the best level mismatch
+
+   RLM = 2 min(Vhigh − Vmid, Vmid − Vlow) / (Vhigh − Vlow),
+
+which must be at least 0.95 at every corner with the FFE on. The units are whole, so a step of
+the share moves the mid level by 4 to 22 mV, and often only one of the two legs changes.
+
+The pam3driver bench (``python3 -m dilinkscan.pam3driver``) finds the corner's ZQ units from the
+nominal replicas with the logic's rule, as the characterisation does. It then solves every level's
+long run at DC into 60 Ω to VDDQ at the pad, with the mid level at shares 14 to 20, and fails if
+the best share lies at either end of that scan. A lossless line between pad and termination would
+give the same DC levels, and the channel's resistance moves all three levels by one affine map,
+which leaves RLM unchanged. The output impedance at the mid level comes from the pad's move under
+±100 µA with the termination taken out. A transient then sends every change between levels once
+into a 50 Ω line and the far-end 60 Ω, and takes the 20-80 % time of the main tap's step, from
+the data edge to one UI later, before the post tap's own step arrives.
+
+Results at tt (ZQ 24 units up and 25 down, slew setting 1, FFE weight 8/32):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Mid level
+     - RLM
+   * - 14/32
+     - 437.8 mV
+     - 0.726
+   * - 15/32
+     - 450.2 mV
+     - 0.837
+   * - 16/32
+     - 467.8 mV
+     - 0.995
+   * - 17/32
+     - 472.2 mV
+     - 0.965
+   * - 18/32
+     - 485.8 mV
+     - 0.844
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Row
+   * - pam3driver.share
+     - 16
+     -
+   * - high, mid, low level at the pad
+     - 579.8, 467.8, 356.9 mV
+     -
+   * - pam3driver.rlm
+     - 0.995
+     - at least 0.95
+   * - pam3driver.mid_impedance_ohm
+     - 50.7 Ω
+     - 40 to 60
+   * - pam3driver.edge_min_ps / edge_max_ps
+     - 16.8 / 17.8
+     -
+
+At share 16/32 the codes are zpd = 0x6D2A and zpu = 0x6D29. The figures come from
+``signoff sim signoff/dilinkscan.toml pam3driver --corner tt`` on commit 054332e, which took
+261 CPU-s (levels deck 142 s, replica tables 49 s, edges 70 s). The share at ss and ff was not
+run yet, and the logic needs one share a corner.
