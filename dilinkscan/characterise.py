@@ -659,14 +659,18 @@ def interpolated_arrivals(arrivals):
     return result
 
 
-def characterise(corner, folder, mismatch=None):
-    """Every characterisation deck of one corner, four at a time, gathered into a Characterisation."""
+def characterise(corner, folder, mismatch=None, tables=None):
+    """Every characterisation deck of one corner, four at a time, gathered into a Characterisation.
+
+    tables are the corner's ZQ replica tables where the caller has them already.
+    """
     folder = Path(folder)
     mismatch = slicer_mismatch() if mismatch is None else mismatch
     timing = Timing()
 
     # ZQ first, because the edges belong to the driver and termination codes that it finds
-    tables = zq.replica_tables(corner, folder / "zq")
+    if tables is None:
+        tables = zq.replica_tables(corner, folder / "zq")
     calibrated = training.zq_calibrate(training.table_compare(tables))
     codes = Codes(threshold=(32, 32, 32, 32), delay=PIN_CODE, **zq_codes(calibrated))
     stimulus = edge_stimulus(mismatch)

@@ -15,21 +15,20 @@ from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
 from dilinkscan.prbs import prbs
 
 SPU = characterise.EDGE_SPU
-# the PAM3 edges: free for 12 UI, then the pairs' settled levels with the NRZ edges' tails
-VICTIM_FREE_UI = 12
+# the PAM3 edges: free for 16 UI as the NRZ ones, then the pairs' settled levels with their tails
+VICTIM_FREE_UI = 16
 NEIGHBOUR_FREE_UI = characterise.AGGRESSOR_FREE_UI
 EDGE_TAIL_UI = characterise.EDGE_TAIL_UI
-IDLE_SYMBOLS = 16
-SETTLE_SYMBOLS = 16
+# HIGH symbols ahead of dq_logic's own, long enough for the WCK path's clocks to settle
+IDLE_SYMBOLS = 32
 # three periods of PRBS7, 381 bits in 254 symbols
 COMPARED_BITS = 381
 COMPARED_SYMBOLS = 254
-LANE_SYMBOLS = IDLE_SYMBOLS + SETTLE_SYMBOLS + COMPARED_SYMBOLS + 8
 TAIL_UI = 12
 SLICERS = characterise.SLICER_NODES
 # FFE weight and mid share, in 32nds, register-held in this mode
 FFE_WEIGHT = 8
-MID_SHARE = {"tt": 17, "ss": 17, "ff": 17}
+MID_SHARE = {"tt": 16, "ss": 16, "ff": 16}
 
 # edge characterisation: random symbols on the victim, PAM3 of its own on each neighbour
 EDGE_SYMBOLS = 520
@@ -72,9 +71,13 @@ def tx_symbols(cycles):
 
 
 def lane_stimulus(mismatch, symbols):
-    victim = idle_then(symbols, LANE_SYMBOLS)
-    aggressors = tuple(idle_then(neighbour_symbols(order, LANE_SYMBOLS), LANE_SYMBOLS) for order in (9, 11))
-    return Pam3Stimulus(victim=victim, aggressors=aggressors, symbols=LANE_SYMBOLS, mismatch=mismatch)
+    """dq_logic's symbols after the idle ones; the compared window starts with its first pair."""
+    if len(symbols) < COMPARED_SYMBOLS + 2:
+        raise ValueError(f"{len(symbols)} symbols from dq_logic, fewer than the {COMPARED_SYMBOLS} compared and two more")
+    count = IDLE_SYMBOLS + len(symbols)
+    victim = idle_then(symbols, count)
+    aggressors = tuple(idle_then(neighbour_symbols(order, count), count) for order in (9, 11))
+    return Pam3Stimulus(victim=victim, aggressors=aggressors, symbols=count, mismatch=mismatch)
 
 
 SAVES = ("v(inp)", "v(clk_e)", "v(clk_o)", "v(d_even)", "v(d_odd)", "v(d_even_lower)", "v(d_odd_lower)",
@@ -95,7 +98,7 @@ def characterise_pam3(corner, folder, mismatch, weight, share):
     deck = edge_deck(corner, stimulus, codes, timing, stop, ["v(inp)"], "edges.txt", characterise.EDGE_CLOCK_RISE)
     with ThreadPoolExecutor(max_workers=2) as pool:
         edges = pool.submit(spice.run, deck, folder / "pam3_edges", "pam3_edges", ["edges.txt"])
-        record = characterise.characterise(corner, folder / "nrz", mismatch)
+        record = characterise.characterise(corner, folder / "nrz", mismatch, tables)
         edges.result()
     wave = waveform.read_wrdata(folder / "pam3_edges" / "edges.txt")
     record.pam3 = solve_edges(wave, stimulus, timing, weight, share)
@@ -118,10 +121,18 @@ def solve_edges(wave, stimulus, timing, weight, share):
                                       characterise.TAIL_TAUS, characterise.EDGE_LEAD_UI, weight=weight, share=share)
 
 
-def main_cursor_delay(edges):
-    """Launch to the 50 % point of the edge from LOW LOW to HIGH, in samples."""
-    edge = edges.edges[ternary.LOW, ternary.LOW, ternary.HIGH]
-    return float(np.argmax(edge >= 0.5 * edge[-1]))
+def main_cursor_delay(record):
+    """Launch to the 50 % point of a step from a run of LOW to a run of HIGH, in samples.
+
+    A single pair-change edge depends on the solve's gauge, and a step between two constant
+    pairs does not.
+    """
+    edges = record.pam3
+    before = 4
+    symbols = np.array([ternary.LOW] * before + [ternary.HIGH] * (edges.length // edges.spu + 2), dtype=np.int8)
+    step = pam3mer.pam3_superpose(edges, symbols, None, 0, len(symbols) * edges.spu)[before * edges.spu:]
+    low, high = edges.settled_level(ternary.LOW), edges.settled_level(ternary.HIGH)
+    return float(np.argmax(step >= 0.5 * (low + high)))
 
 
 def decisions(wave, corner):
@@ -149,21 +160,21 @@ def measure_lane(corner, wave, stimulus, timing, record, pair_start):
     """
     t = wave["time"]
     instants, phases, received = decisions(wave, corner)
-    cursor = main_cursor_delay(record.pam3) / SPU * UI
+    cursor = main_cursor_delay(record) / SPU * UI
 
-    # the first compared symbol begins a pair after the settling symbols
-    first = IDLE_SYMBOLS + SETTLE_SYMBOLS
-    first += (pair_start - first) % 2
+    # the first compared symbol begins a pair
+    first = pair_start
     predicted = np.floor((instants - timing.launch(0) - cursor) / UI).astype(int)
     start = int(np.searchsorted(predicted, first))
-    if start + COMPARED_SYMBOLS > len(received):
-        raise ValueError(f"{len(received) - start} sampling edges after symbol {first}, not {COMPARED_SYMBOLS}")
-    window = slice(start, start + COMPARED_SYMBOLS)
+    if start + COMPARED_SYMBOLS + 1 > len(received):
+        raise ValueError(f"{len(received) - start} sampling edges after symbol {first}, not {COMPARED_SYMBOLS + 1}")
     guess = int(predicted[start])
-    offset = pam3measure.align(stimulus.victim, received[window], [guess + shift for shift in range(-2, 3)])
-    # the pair framing is the sender's, so a lock on an odd offset from the first pair is moved to it
+    offset = pam3measure.align(stimulus.victim, received[start:start + COMPARED_SYMBOLS],
+                               [guess + shift for shift in range(-2, 3)])
+    # the window is decoded in the sender's pairs, so a lock between two pairs moves it on by a symbol
     if (offset - pair_start) % 2:
-        raise ValueError(f"the received symbols lock at symbol {offset}, off the sender's pair framing")
+        start, offset = start + 1, offset + 1
+    window = slice(start, start + COMPARED_SYMBOLS)
     sent_symbols = stimulus.victim[offset:offset + COMPARED_SYMBOLS]
     sent_bits, invalid_sent = ternary.decode(sent_symbols)
     if invalid_sent:
