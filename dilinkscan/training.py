@@ -46,8 +46,8 @@ CAUSES = {
 }
 CAUSE = {name: code for code, name in CAUSES.items()}
 
-# ZQ counts comparisons, 70 at most in a healthy run
-TIMEOUTS = {"enable": 4, "zq": 80, "lock": 264, "threshold": 104, "delay": 264, "retrain": 104,
+# ZQ counts comparisons, 70 at most in a healthy run; PAM3's lock counts 277 points
+TIMEOUTS = {"enable": 4, "zq": 80, "lock": 280, "threshold": 104, "delay": 264, "retrain": 104,
             "final": 2}
 
 
@@ -108,6 +108,7 @@ class Result:
     ztt: int | None = None
     slew: int | None = None
     mode: str = "nrz"
+    lock_run: tuple | None = None
     pair_counts: tuple | None = None
     pair_phase: int | None = None
     final_bit_errors: int | None = None
@@ -439,6 +440,27 @@ class Pam3Trainer(Trainer):
         chosen = int(np.argmin(counts))
         self.expected = placed[chosen]
         self.pair_start = starts[chosen] % 2
+
+        self.centre_lock()
+
+    def centre_lock(self):
+        """The delay at which thresholds are trained: the middle of the widest run of coarse delays
+        at which the pair check's count is zero, or the lock's own delay if there is none.
+
+        The two-level eye is wider than either PAM3 eye, so the lock's first error-free point
+        can sit where a PAM3 eye is still closed.
+        """
+        opened = []
+        for dly in COARSE_DELAYS:
+            self.start_point("lock")
+            upper, _, _ = self.symbols(self.thr, dly, coded=True)
+            errors = int(((upper != (self.expected == ternary.HIGH)) & (self.expected != ternary.MID)).sum())
+            self.record("lock", self.thr, dly, PAM3_MODE, errors)
+            opened.append(errors == 0)
+        run = widest_run(opened, bounded=False)
+        if run is not None:
+            self.result.lock_run = (COARSE_DELAYS[run[0]], COARSE_DELAYS[run[1]])
+            self.dly = (COARSE_DELAYS[run[0]] + COARSE_DELAYS[run[1]]) // 2
 
     def slicer_errors(self, upper, lower, expected, slicer=None):
         """Errors of one slicer, or of all four, on the symbols that each eye separates."""

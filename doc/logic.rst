@@ -285,7 +285,7 @@ with 1 to act and always read 0.
      - TIMEOUT_LOCK
      - rw
      - [8:0] scan points
-     - 264
+     - 280
    * - 0x2C
      - TIMEOUT_THRESHOLD
      - rw
@@ -479,9 +479,10 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 70
      - 80
    * - PRBS lock
-     - 256 points of the coarse grid, then four seed attempts, and in PAM3 the pair check
-     - 260 (NRZ), 261 (PAM3)
-     - 264
+     - 256 points of the coarse grid, then four seed attempts, and in PAM3 the pair check and
+       the 16 points that place the threshold training
+     - 260 (NRZ), 277 (PAM3)
+     - 280
    * - threshold training
      - each slicer in turn, 16 coarse points and up to four at each edge
      - 96
@@ -801,7 +802,7 @@ gets round(tap × share / 32) with the rest on its b group, both rounding half u
 4). A group that would need more is held at its size and PAM3_STATUS flags the leg as clipped, so
 a wrong code never goes out silently. In NRZ 47 units would need 24 on main_a and clip, and 46
 units and fewer fit. At weight 8 and share 17, 24 units split as main_a 10, main_b 8, post_a 3
-and post_b 3, which is zpd 0x6D0A. The split takes four word clocks after a change of
+and post_b 3, which is zpd 0x6D0A. The split takes seven word clocks after a change of
 ZQ_APPLIED or PAM3_CTRL.
 
 PAM3 training
@@ -823,7 +824,17 @@ pair phases that the lock allows, and exactly one of them matches the line. One 
 the pair check, waits until the transmitter has switched and the patterns are loaded, settles,
 and counts both over DWELL words at the lock point. Only the high and low symbols are counted,
 because the lock's single threshold slices those right, and the pattern with fewer errors is
-kept. Equal counts end in FAILED with pair_tie. A healthy lock therefore takes 261 points in PAM3.
+kept. Equal counts end in FAILED with pair_tie.
+
+The two-level eye is wider than either PAM3 eye, and the lock takes the first error-free point in
+scan order, so the lock's delay can sit at the edge of the eye where no coarse threshold opens a
+PAM3 eye. This happens on the ff plant fixture, where the lock lands on delay code 8 and e− is
+open only from code 25 to 27 there. Before the thresholds are trained, we therefore repeat the
+pair check's count with the kept pair phase at delay codes 0, 8, .. 120 and the lock's thresholds,
+and move the delay code to the middle of the widest run of error-free points (the lowest on a
+tie), or leave it at the lock's delay if there is none. The count follows the expected sequence,
+so the eyes of the neighbouring symbols stay closed in it. A healthy lock takes 277 points in
+PAM3, and TIMEOUT_LOCK is 280 from reset for this reason.
 
 Third, every later count compares the upper and lower decisions with the expected symbols. No
 slicer is forced and nothing is gated on a speculation.
@@ -862,10 +873,10 @@ so a final check with no symbol error is exactly one with zero bit errors and ze
 dilinkscan.training.train(oracle, pam3=True) is the reference for this rule. Its oracle answers
 steady_symbols(thr_codes, dly_code, coded) with the upper decisions, the lower decisions and the
 sent symbols of one 254-symbol period, where coded is false for the two-level stream. The result
-adds the pair check's two counts, the pair phase, and the final check's bit errors and invalid
-pairs. The reference counts the pair check over one period and the RTL over DWELL words, so their
-counts can differ where the lock point carries errors, and only the choice between the two phases
-has to agree.
+adds the pair check's two counts, the run of coarse delays that placed the threshold training
+(lock_run), the pair phase, and the final check's bit errors and invalid pairs. The reference
+counts the pair check over one period and the RTL over DWELL words, so their counts can differ
+where the lock point carries errors, and only the choice between the two phases has to agree.
 
 Data paths and clock crossings
 ------------------------------
@@ -920,7 +931,7 @@ Verification
 data bits, generator and checker outputs left open, the upper PRBS history bits beside a PRBS7
 seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``iverilog -g2012``
 with one message, that the register read process is made sensitive to the whole address.
-``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,203 generic cells, 2,920 of
+``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,418 generic cells, 3,077 of
 them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
 left. The reference has its own tests in tests/test_training.py.
 

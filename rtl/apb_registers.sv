@@ -66,7 +66,7 @@ module apb_registers (
     input  logic [31:0] map_data
 );
 
-    localparam logic [62:0] TIMEOUT_RESET = {9'd2, 9'd104, 9'd264, 9'd104, 9'd264, 9'd80, 9'd4};
+    localparam logic [62:0] TIMEOUT_RESET = {9'd2, 9'd104, 9'd264, 9'd104, 9'd280, 9'd80, 9'd4};
     localparam logic [14:0] SLEW_LIMITS_RESET = {5'd22, 5'd18, 5'd14};
 
     logic       write;

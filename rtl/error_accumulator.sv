@@ -1,6 +1,7 @@
 // Saturating 16-bit count of the set bits of one word a clock, for words of up to 31 bits. The
 // population count is registered, and the sum is split into two bytes with a registered carry,
-// so that no path holds a 16-bit adder. total settles three clocks after the last enabled word.
+// so that no path holds a 16-bit adder. total settles three clocks after the last enabled word,
+// and four for words of more than 16 bits, whose two halves are counted apart first.
 module error_accumulator #(
     parameter int WIDTH = 16
 ) (
@@ -13,15 +14,46 @@ module error_accumulator #(
 );
 
     logic [4:0] population;
+    logic       counting;
     logic       adding;
     logic [7:0] low;
     logic [7:0] high;
     logic       carry;
     logic       full;
 
-    always_comb begin
-        population = '0;
-        for (int i = 0; i < WIDTH; i++) population = population + 5'(bits[i]);
+    function automatic logic [4:0] ones_in(input logic [15:0] word);
+        logic [4:0] sum;
+        sum = '0;
+        for (int i = 0; i < 16; i++) sum = sum + 5'(word[i]);
+        return sum;
+    endfunction
+
+    if (WIDTH > 16) begin : halves
+        logic [4:0] first;
+        logic [4:0] second;
+        logic       enabled;
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                first   <= '0;
+                second  <= '0;
+                enabled <= 1'b0;
+            end else if (clear) begin
+                first   <= '0;
+                second  <= '0;
+                enabled <= 1'b0;
+            end else begin
+                first   <= ones_in(bits[15:0]);
+                second  <= ones_in(16'(bits[WIDTH-1:16]));
+                enabled <= enable;
+            end
+        end
+
+        assign population = first + second;
+        assign counting   = enabled;
+    end else begin : whole
+        assign population = ones_in(16'(bits));
+        assign counting   = enable;
     end
 
     logic [4:0] population_q;
@@ -45,8 +77,8 @@ module error_accumulator #(
             carry        <= 1'b0;
             full         <= 1'b0;
         end else begin
-            population_q <= enable ? population : 5'd0;
-            adding       <= enable;
+            population_q <= counting ? population : 5'd0;
+            adding       <= counting;
             if (adding) low <= low_sum[7:0];
             carry <= adding & low_sum[8];
             if (carry) begin

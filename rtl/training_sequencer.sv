@@ -106,6 +106,7 @@ module training_sequencer (
     logic [2:0]  flush;
     logic        seeding;
     logic        pairing;
+    logic        centring;
     logic        settled;
 
     logic [1:0]  scan_slicer_q;
@@ -279,13 +280,16 @@ module training_sequencer (
 
     logic [15:0] phase_mask;
     logic [15:0] pam3_slicer_errors;
+    logic        paired;
+
+    assign paired = pairing || centring;
 
     assign phase_mask         = phase_odd ? 16'hAAAA : 16'h5555;
     assign pam3_slicer_errors = (speculation ? upper_errors : lower_errors) & phase_mask;
 
     always_comb begin
         if (step == LOCK && seeding)      error_bits = received ^ candidate_word;
-        else if (step == LOCK && pairing) error_bits = pair_errors;
+        else if (step == LOCK && paired)  error_bits = pair_errors;
         else if (step == LOCK)            error_bits = self_check;
         else if (pam3 && forced)          error_bits = pam3_slicer_errors;
         else if (pam3 && step == DELAY)   error_bits = upper_errors | lower_errors;
@@ -584,6 +588,11 @@ module training_sequencer (
         end
     end
 
+    // Middle of the PAM3 pair count's run of coarse delays
+    logic [6:0] lock_middle;
+
+    assign lock_middle = 7'({3'd0, final_low_q[3:0]} + {3'd0, final_high_q[3:0]}) << 2;
+
     function automatic logic [1:0] forced_mode(input logic minus);
         return minus ? FORCE_MINUS : FORCE_PLUS;
     endfunction
@@ -641,7 +650,7 @@ module training_sequencer (
             dwell_last      <= last_word(dwell);
             lock_dwell_last <= last_word(lock_dwell);
             final_last      <= last_word(final_length);
-            if (step == LOCK && !seeding && !pairing) window_last <= lock_dwell_last;
+            if (step == LOCK && !seeding && !pairing && !centring) window_last <= lock_dwell_last;
             else if (step == FINAL)                   window_last <= final_last;
             else                                      window_last <= dwell_last;
         end
@@ -663,6 +672,7 @@ module training_sequencer (
             pick           <= 1'b0;
             pattern_loaded <= 1'b0;
             two_level_q    <= 1'b0;
+            centring       <= 1'b0;
             settled        <= 1'b0;
             for (int i = 0; i < 4; i++) begin
                 thr[i]         <= 6'd32;
@@ -801,6 +811,7 @@ module training_sequencer (
                 pairing     <= 1'b0;
                 pick        <= 1'b0;
                 two_level_q <= pam3;
+                centring    <= 1'b0;
                 for (int i = 0; i < 4; i++) thr[i] <= 6'd32;
                 for (int i = 0; i < 7; i++) step_points[i] <= '0;
                 dly_code    <= '0;
@@ -902,6 +913,26 @@ module training_sequencer (
                             end else begin
                                 pick      <= odd_pairs_fewer;
                                 pairing   <= 1'b0;
+                                centring  <= 1'b1;
+                                code      <= '0;
+                                in_run    <= 1'b0;
+                                run_found <= 1'b0;
+                                dly_code  <= '0;
+                            end
+                        end else if (centring) begin
+                            if (take_run_q) begin
+                                run_found <= 1'b1;
+                                best_low  <= end_start_q;
+                                best_high <= end_stop_q;
+                            end
+                            if (open_now && !in_run) run_start <= code;
+                            in_run <= open_now;
+                            if (code != 7'd15) begin
+                                code     <= code + 7'd1;
+                                dly_code <= {code[3:0] + 4'd1, 3'b000};
+                            end else begin
+                                centring  <= 1'b0;
+                                dly_code  <= final_found_q ? lock_middle : lock_dly_code;
                                 step      <= THRESHOLD;
                                 slicer    <= '0;
                                 search    <= COARSE;

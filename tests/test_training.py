@@ -464,8 +464,8 @@ def test_pam3_trains_each_slicer_on_its_own_eye():
     assert 0 < low < 15 < 45 < high < 127
     assert result.dly_code == (low + high) // 2
     assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
-    # 256 lock points, four seed attempts and the pair check
-    assert result.point_counts["lock"] == 261
+    # 256 lock points, four seed attempts, the pair check and 16 coarse delays
+    assert result.point_counts["lock"] == 277
     assert min(result.pair_counts) == 0 and max(result.pair_counts) > 50
     assert result.latency == result.lock_latency
     assert {point.dfe_mode for point in result.points} == {3}
@@ -510,13 +510,29 @@ def test_pam3_eye_cut_by_code_127_moves_one_symbol_back():
     assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
 
 
+def test_pam3_thresholds_are_trained_inside_the_lock_eye():
+    # The lock takes the first error-free point, delay code 8, at the edge of the two-level eye,
+    # where no coarse threshold opens the PAM3 eyes. The pair check's count is zero from code 8 to
+    # 56, so the thresholds are trained at code 32.
+    link = Pam3Link(post=0.2, ramp=0.5, start=-0.25)
+    result = train(link, pam3=True)
+    assert result.state == "READY"
+    assert result.lock_dly_code == 8 and result.lock_run == (8, 56)
+    training = [point for point in result.points if point.step == "threshold"]
+    assert {point.dly_code for point in training} == {32}
+    centring = [point for point in result.points if point.step == "lock"][-16:]
+    assert [point.dly_code for point in centring] == list(range(0, 128, 8))
+    assert all(point.errors == 0 for point in centring[1:8]) and centring[0].errors > 0
+    assert result.final_bit_errors == 0 and result.final_invalid_pairs == 0
+
+
 def test_pam3_closed_eye_fails_on_the_first_slicer():
     # Half a level of post-cursor closes both PAM3 eyes but leaves the two-level eye open
     link = Pam3Link(post=0.5, start=-0.125)
     result = train(link, pam3=True)
     assert result.state == "FAILED"
     assert result.cause == CAUSE["threshold_closed"] and result.failed_slicer == 0
-    assert result.point_counts["lock"] == 261 and result.point_counts["threshold"] == 16
+    assert result.point_counts["lock"] == 277 and result.point_counts["threshold"] == 16
 
 
 def test_pam3_margin_map_opens_on_the_slicer_own_range():
@@ -556,8 +572,8 @@ def test_pam3_final_check_counts_an_invalid_pair():
     first = trained.pair_phase
     position = next(i for i in range(first, PERIOD - 1, 2)
                     if expected[i] == ternary.LOW and expected[i + 1] == ternary.MID) + 1
-    # the pair check, then every threshold and delay point, then the final check
-    call = 1 + sum(point.step in ("threshold", "delay", "retrain") for point in trained.points)
+    # the pair check and 16 coarse delays, then every threshold and delay point, then the final check
+    call = 17 + sum(point.step in ("threshold", "delay", "retrain") for point in trained.points)
     result = train(FinalFlip(call, position, start=-0.125), pam3=True)
     # (LOW, MID) carries 000, which the low-low pair also decodes as, so only the pair count sees it
     assert result.state == "FAILED" and result.cause == CAUSE["final_errors"]
