@@ -15,15 +15,13 @@ from dilinkscan.logictrain import ROOT, LogicError
 
 # cases that share one simulation, one after another
 GROUPS = {
-    "corners": ("train_tt", "train_ss", "train_ff"),
-    "rules": ("offset_60mv", "edge_between_columns", "rtl_matches_reference", "zero_settle", "error_map"),
+    "rules": ("train_tt", "train_ss", "train_ff", "offset_60mv", "edge_between_columns", "rtl_matches_reference",
+              "zero_settle", "error_map"),
     "failures": ("cant_calibrate_offset", "cant_calibrate_closed_eye",
                  *(f"timeout_{step}" for step in logictrain.STEPS)),
     "phases": tuple(f"start_phase_{step}" for step in range(8)),
-    "crossing": ("crossing_worst_phase",),
-    "ports": ("bus_inversion", "line_prbs"),
+    "ports": ("bus_inversion", "line_prbs", "crossing_worst_phase", "pam3_line_streams", "pam3_post_streams"),
     "zq": ("zq_tt", "zq_ss", "zq_ff", "zq_comparator_offset", "zq_no_code", "zq_unit_steps"),
-    "pam3_streams": ("pam3_line_streams", "pam3_post_streams"),
     "pam3": ("pam3_training_tt", "pam3_either_pair_phase", "pam3_offset_61mv", "pam3_eye_cut_0", "pam3_eye_cut_127",
              "pam3_closed_eye", "pam3_reference_codes", "pam3_mode_switch", "pam3_round_trip"),
 }

@@ -292,7 +292,7 @@ class Harness:
         horizon = first + CYCLE * SLOTS
         self.plant.advance(self.plant_time(horizon))
         origin = self.origin
-        self.pending += [(int(round(delivery * 1e12)) + origin, value, saved)
+        self.pending += [(round(delivery * 1e12) + origin, value, saved)
                          for delivery, value, saved in self.plant.receive(self.plant_time(horizon) + 0.5e-12,
                                                                           saves=True)]
         self.dut.rx_schedule.value = self._schedule(base)

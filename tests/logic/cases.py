@@ -835,6 +835,9 @@ async def check_pam3(harness, trained, mission=True):
     assert not harness.line_slips(), f"the line left 3b2s PRBS7 during training at symbols {harness.line_slips()[:4]}"
     assert plant.invalid_pairs == 0, f"the line sent {plant.invalid_pairs} low-low pairs"
     assert plant.line_mode[0] == "coded", f"the line ends in {plant.line_mode}, not 3b2s"
+    for leg, code, pins in (("zpd", trained.zpd, trained.zpd_leg), ("zpu", trained.zpu, trained.zpu_leg)):
+        wanted = ternary.leg_code(driver_units(code), trained.weight, trained.share)
+        assert pins == wanted, f"{leg} split as {pins:#06x}, ternary's split {wanted:#06x}"
     opened = pam3_open_ranges(plant, trained.dly_code)
     for slicer, codes in enumerate(opened):
         assert trained.thr_codes[slicer] in codes, \
