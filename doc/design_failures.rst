@@ -254,12 +254,20 @@ A driver leg of 47 units in NRZ
    against a pull-up copy of 46 units where the reference rule uses 47. The driver's groups can
    carry 46 units in NRZ, one fewer than the leg had, and this is not mended.
 
+Pull-up copy moving under the pull-down comparison
+   Since the leg split was pipelined over seven word clocks, zq_unit_steps also stops earlier: with
+   a ZQ settle of 4 word clocks the pull-up leg pins still change while zq_clk is high for the
+   pull-down replica, so its comparator would see a moving pull-up copy. With a settle of 12 the
+   run goes on to the 47-unit miss above. The sequencer waits only the settle register, not the
+   split's latency, and this is not mended.
+
 PAM3 lock in an eye that only two levels open
    PAM3 training locks on the two-level stream at the first coarse point that reads it cleanly.
    That stream's eye is wider than the PAM3 eyes, so at some starting phases the lock lands where
    the two-level eye is open and the PAM3 eyes are closed, and the threshold step then ends in
-   threshold_closed. The reference rule does so at tt with the instants 2/8, 5/8 and −3/8 UI
-   later, and at ss with them 4/8 UI earlier. No logic case covers these phases yet.
+   threshold_closed. The reference rule does so at tt with the instants 2/8 UI later and at ss
+   with them 4/8 UI earlier, both times locking at delay code 0. No logic case covers these phases
+   yet.
 
 Model
 -----
