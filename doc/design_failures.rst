@@ -265,9 +265,10 @@ PAM3 lock in an eye that only two levels open
    PAM3 training locks on the two-level stream at the first coarse point that reads it cleanly.
    That stream's eye is wider than the PAM3 eyes, so at some starting phases the lock lands where
    the two-level eye is open and the PAM3 eyes are closed, and the threshold step then ends in
-   threshold_closed. The reference rule does so at tt with the instants 2/8 UI later and at ss
-   with them 4/8 UI earlier, both times locking at delay code 0. No logic case covers these phases
-   yet.
+   threshold_closed. With threshold training placed in the middle of the widest clean run of
+   coarse delays, the reference rule still does so at tt with the instants 2/8 UI later, at ss
+   with them 4/8 UI earlier and at ff with them 6/8 UI later, each time locking at delay code 0.
+   No logic case covers these phases yet.
 
 Model
 -----
