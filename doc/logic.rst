@@ -808,7 +808,7 @@ ZQ_APPLIED or PAM3_CTRL.
 PAM3 training
 ~~~~~~~~~~~~~
 
-PAM3 training runs the NRZ steps with three changes. First, lock can't put one code on all four
+PAM3 training runs the NRZ steps with a few changes. First, lock can't put one code on all four
 slicers while the line carries mid symbols, because the upper and lower thresholds lie about
 100 mV apart. The transmitter therefore sends the two-level PRBS7 (a = b = the PRBS bit, high
 and low symbols only) from the start of training, and PRBS lock and its four seed attempts run
@@ -828,15 +828,15 @@ kept. Equal counts end in FAILED with pair_tie.
 
 The two-level eye is wider than either PAM3 eye, and the lock takes the first error-free point in
 scan order, so the lock's delay can sit at the edge of the eye where no coarse threshold opens a
-PAM3 eye. This happens on the ff plant fixture, where the lock lands on delay code 8 and e− is
-open only from code 25 to 27 there. Before the thresholds are trained, we therefore repeat the
+PAM3 eye. On the ff PAM3 plant fixture the reference rule's lock lands on delay code 8, where e−
+is open only from code 25 to 27. Before the thresholds are trained, we therefore repeat the
 pair check's count with the kept pair phase at delay codes 0, 8, .. 120 and the lock's thresholds,
 and move the delay code to the middle of the widest run of error-free points (the lowest on a
 tie), or leave it at the lock's delay if there is none. The count follows the expected sequence,
 so the eyes of the neighbouring symbols stay closed in it. A healthy lock takes 277 points in
 PAM3, and TIMEOUT_LOCK is 280 from reset for this reason.
 
-Third, every later count compares the upper and lower decisions with the expected symbols. No
+After that, every count compares the upper and lower decisions with the expected symbols. No
 slicer is forced and nothing is gated on a speculation.
 
 .. list-table::
