@@ -283,6 +283,81 @@ rows had a third review before they were built (rows 24 to 31).
      - Replica scales that land on whole fins.
      - Now: zq_calibration's replicas (reasons beside the devices) and the zq bench.
 
+The PAM3 mode
+-------------
+
+The plan for the PAM3 mode (three levels at 16 GBd with transmit FFE on the same slice) had a
+fourth review before it was built (rows 32 to 38). The reviewer checked it against the landed
+circuits, RTL, edge solver and fixtures with a conductance model of the driver, and simulated
+nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The pair-change edges are linearly dependent for every symbol sequence, so a plain
+       least-squares solve is rank deficient (288 unknowns a phase at rank 233 with 12 free UI) and
+       returns an arbitrary split.
+     - serious
+     - A fixed gauge (minimum norm in each phase), order 2 unless the residual shows a need, and
+       about 520 symbols in the deck.
+     - Now: tests/test_pam3mer.py recovers a known three-level FFE line from 520 random symbols,
+       predicts an unseen one, asserts the rank deficit and moves the edges by a random gauge with
+       no change in prediction. The pam3 bench prints the transistor fit's residual and the edge
+       deck's CPU time.
+   * - 33
+     - NRZ's lock puts one coarse code on all four slicers, and no single code decodes a mid
+       symbol, so PAM3 training fails at lock.
+     - serious
+     - Lock on a two-level PRBS7 through the PAM3 driver with NRZ's rule, then switch both ends to
+       3b2s at an agreed word, which fixes the pair phase.
+     - Now: the logic cases pam3_training_tt, pam3_either_pair_phase (both pair phases at reset)
+       and pam3_offset_61mv (61 mV on an upper slicer), each ending READY on the PAM3 plant.
+   * - 34
+     - An eye cut by code 0 or 127 moves the expected bits by one, which in PAM3 pairs the second
+       symbol of one pair with the first of the next.
+     - serious
+     - The expected symbol stream moves by one symbol and the pair phase toggles with it. The
+       final check needs zero invalid pairs as well as zero bit errors.
+     - Now: the logic cases pam3_eye_cut_0 and pam3_eye_cut_127, each ending READY with the
+       reference rule's shift and codes.
+   * - 35
+     - At today's LSB a wider DAC span needs 7 bits, and a 16-point coarse pass then steps over a
+       30 mV open range.
+     - minor
+     - A wider span comes with 7 bits and a 32-point coarse pass, or a moved 6-bit span where every
+       open range fits.
+     - Waits: the DAC's span is not moved yet (pam3_dac_span in signoff/pending). At FFE weight
+       8/32 the PAM3 thresholds sit inside today's span.
+   * - 36
+     - The energy budget of 0.40 pJ/bit leaves out the WCK path's share at 24 Gb/s and the static
+       current of the three levels.
+     - minor
+     - A target of 0.45 pJ/bit with each term listed, and the four trees' clock buffers counted.
+     - Now: pam3.energy_pj_per_bit at tt with its split by block (serialiser with the four trees
+       and tx_clock_buffer, driver, termination, receiver, clocking).
+   * - 37
+     - Shares set for weight 0 give RLM 0.944 at tt with the FFE on, and post streams inverted
+       without the swap move each level after a mid by 6 to 9 mV.
+     - minor
+     - Invert and swap the post streams, set the mid share per corner with the FFE on, and define
+       RLM on long-run levels with the FFE on.
+     - Now: the pam3driver bench's RLM with the ZQ codes (project row), and the logic cases
+       pam3_post_streams and pam3_line_streams, which hold the RTL's four streams to the
+       reference bit for bit. The planted slip pam3_post_inversion is caught by them.
+   * - 38
+     - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
+       45 mV, under the 60 mV target.
+     - minor
+     - Target 45 mV at ss, with the fixture's linear noiseless estimate of 67 to 69 mV beside it.
+     - pam3.eye_height_mv at ss from the pam3 bench (row pam3_eye_height_slow).
+
 Cases from a reading of the plan
 --------------------------------
 
