@@ -931,7 +931,7 @@ Verification
 data bits, generator and checker outputs left open, the upper PRBS history bits beside a PRBS7
 seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``iverilog -g2012``
 with one message, that the register read process is made sensitive to the whole address.
-``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,418 generic cells, 3,077 of
+``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,253 generic cells, 3,087 of
 them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
 left. The reference has its own tests in tests/test_training.py.
 
