@@ -189,6 +189,34 @@ def edge_times(time, pad, symbols=EDGE_SYMBOLS, run_ui=RUN_UI):
     return found
 
 
+def read_edges(path):
+    """The edge run's columns, with rows that repeat the last time kept dropped.
+
+    At ss the solver takes steps of less than 1e-18 s near the post tap's edge, which the file
+    prints as the same time many times over, with the pad moving by less than 1 nV. A time that
+    goes back still fails.
+    """
+    from dilinkscan.waveform import read_wrdata
+
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    kept, last = lines[:1], None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            time = float(fields[0])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}:{number}: no time in {line.strip()!r}") from None
+        if last is not None and time < last:
+            raise MeasurementError(f"{path}:{number}: time goes back")
+        if last is None or time > last:
+            kept.append(line)
+            last = time
+    cleaned = path.with_name(path.stem + "_once" + path.suffix)
+    cleaned.write_text("\n".join(kept) + "\n")
+    return read_wrdata(cleaned)
+
+
 # the bench
 
 NAMES = {ternary.LOW: "low", ternary.MID: "mid", ternary.HIGH: "high"}
@@ -221,9 +249,7 @@ def main():
 
         spice.run(edge_deck(corner, units_up, units_down, setting, share, "edges.txt"), folder / "edges", "edges",
                   ["edges.txt"])
-        from dilinkscan.waveform import read_wrdata
-
-        wave = read_wrdata(folder / "edges" / "edges.txt")
+        wave = read_edges(folder / "edges" / "edges.txt")
         edges = edge_times(wave["time"], wave["v(pad)"])
     except (spice.SimulationError, MeasurementError, zq.MeasurementError, training.Failed, ValueError) as error:
         print(f"pam3driver bench failed: {error}", file=sys.stderr)

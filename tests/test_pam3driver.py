@@ -141,3 +141,16 @@ def test_levels_deck_probes_every_pad_from_one_sweep():
     assert deck.count(" probe 0 1") == len(SHARES) + 2
     assert "dc vprobe -0.0001 " in deck and "option noopiter" in deck
     assert 'echo "level mid18 $&nominal_mid18 $&sunk_mid18 $&sourced_mid18"' in deck
+
+
+def test_read_edges_keeps_a_repeated_row_once_and_refuses_time_going_back(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text(" time v(pad)\n 1.0e-12 0.5 \n 2.0e-12 0.6 \n 2.0e-12 0.6 \n 3.0e-12 0.7 \n")
+    wave = pam3driver.read_edges(path)
+    assert list(wave["time"]) == [1.0e-12, 2.0e-12, 3.0e-12] and list(wave["v(pad)"]) == [0.5, 0.6, 0.7]
+    path.write_text(" time v(pad)\n 1.0e-12 0.5 \n 2.0e-12 0.6 \n 1.5e-12 0.65 \n 3.0e-12 0.7 \n")
+    with pytest.raises(pam3driver.MeasurementError):
+        pam3driver.read_edges(path)
+    path.write_text(" time v(pad)\n 1.0e-12 0.5 \n 2.0e-12 \n 3.0e-12 0.7 \n")
+    with pytest.raises(ValueError):
+        pam3driver.read_edges(path)
