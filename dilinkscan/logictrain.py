@@ -314,8 +314,11 @@ class Harness:
             if count == 3:
                 raise LogicError("more than three received words in one clk_word cycle")
             slots[slot] = (entry + 1) | (offset - CYCLE * slot) << (2 + 26 * count) | value << (12 + 26 * count)
-        packed = b"".join(slot.to_bytes(SLOT_BITS // 8, "little") for slot in slots) + base.to_bytes(4, "little")
-        return int.from_bytes(packed, "little")
+        packed = base << (SLOT_BITS * SLOTS)
+        for index, slot in enumerate(slots):
+            if slot:
+                packed |= slot << (SLOT_BITS * index)
+        return packed
 
     # APB
 

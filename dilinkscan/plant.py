@@ -34,6 +34,9 @@ for _start in range(PATTERN_BITS):
 BYTE_BITS = [np.array([(byte >> j) & 1 for j in range(8)], dtype=np.int8) for byte in range(256)]
 PATTERN_BYTES = [sum(int(PATTERN[(start + j) % PATTERN_BITS]) << j for j in range(8)) for start in range(PATTERN_BITS)]
 SENT = np.resize(PATTERN, STREAM).astype(np.int8)
+# sample phase of each sample of the period, and the period wrapped on by 8 samples
+PHASE = np.arange(STREAM) % 2
+WRAPPED = np.arange(STREAM + 8) % STREAM
 
 
 class CausalityError(RuntimeError):
@@ -223,8 +226,8 @@ class Plant:
                 raise ValueError(f"dfe_mode {mode} is not 0, 1 or 2")
             values = self.steady_values(int(dly), phase)
             limits = self.thresholds(key[0])
-            plus = values[0] > np.resize(limits[0::2], STREAM)
-            minus = values[1] > np.resize(limits[1::2], STREAM)
+            plus = values[0] > limits[0::2][PHASE]
+            minus = values[1] > limits[1::2][PHASE]
             after_zero = plus if mode == FORCE_PLUS else minus
             after_one = minus if mode == FORCE_MINUS else plus
             found = (after_zero.astype(int).tolist(), after_one.astype(int).tolist())
@@ -245,12 +248,12 @@ class Plant:
             after_zero, after_one = self.decisions(*key)
             values = self.steady_values(int(dly), phase)
             limits = self.thresholds(key[0])
-            distance = np.abs(values - np.stack([np.resize(limits[0::2], STREAM), np.resize(limits[1::2], STREAM)]))
-            closest = np.resize(distance.min(axis=0), STREAM + 8)
+            distance = np.abs(values - np.stack([limits[0::2][PHASE], limits[1::2][PHASE]]))
+            closest = distance.min(axis=0)[WRAPPED]
             word_margin = np.lib.stride_tricks.sliding_window_view(closest, 8).min(axis=1)[:STREAM:2]
 
-            zero = np.resize(after_zero, STREAM + 8)
-            one = np.resize(after_one, STREAM + 8)
+            zero = np.asarray(after_zero)[WRAPPED]
+            one = np.asarray(after_one)[WRAPPED]
             starts = np.arange(0, STREAM, 2)
             words = []
             for entry in (0, 1):
