@@ -1,6 +1,9 @@
+import numpy as np
 import pytest
 
-from dilinkscan import logicbench, logictrain
+from dilinkscan import logicbench, logictrain, ternary
+from dilinkscan.characterise import Characterisation
+from dilinkscan.prbs import prbs
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
@@ -75,3 +78,32 @@ def test_no_case_name_ends_in_another(monkeypatch):
     names += ["lane_training", "training_pam3"]
     clashes = [(short, name) for short in names for name in names if name != short and name.endswith(short)]
     assert not clashes, f"case names that select others too: {clashes}"
+
+
+def test_coded_bits_decode_the_streams_from_the_first_symbol():
+    bits = np.resize(prbs(7, 127), 192)
+    symbols = ternary.encode(bits)
+    a, b = ternary.thermometer(symbols)
+    packed = [np.packbits(stream.reshape(-1, 8), axis=1, bitorder="little").ravel().astype(np.int64)
+              for stream in (a, b)]
+    cycles = (packed[0] | packed[1] << 8 | 0xFFFF << 16).tolist()
+    assert np.array_equal(logictrain.coded_bits(cycles), bits)
+    # one symbol later the pairs straddle the words' pairs
+    later = ternary.encode(bits)[1:-1]
+    a, b = ternary.thermometer(np.concatenate([later, [ternary.HIGH, ternary.HIGH]]))
+    packed = [np.packbits(stream.reshape(-1, 8), axis=1, bitorder="little").ravel().astype(np.int64)
+              for stream in (a, b)]
+    assert not np.array_equal(logictrain.coded_bits((packed[0] | packed[1] << 8).tolist()), bits)
+
+
+def test_leg_units_add_every_group():
+    assert logictrain.leg_units(ternary.leg_code(35, 8, 17)) == 35
+    assert logictrain.leg_units(ternary.leg_code(20)) == 20
+    with pytest.raises(ValueError):
+        logictrain.leg_units(1 << 16)
+
+
+def test_train_pam3_needs_a_pam3_section(tmp_path):
+    record = Characterisation.from_json(logictrain.ROOT / "tests" / "cases" / "plant_tt.json")
+    with pytest.raises(logictrain.LogicError, match="pam3"):
+        logictrain.train_pam3(record, tmp_path)
