@@ -377,7 +377,8 @@ class Plant:
         apart = np.flatnonzero(a != b)
         if apart.size:
             n = int(apart[0])
-            raise StreamError(f"NRZ streams a {a[n]:#04x} and b {b[n]:#04x} differ at line bit {self.line_bits + 8 * n}")
+            raise StreamError(f"NRZ streams a {a[n]:#04x} and b {b[n]:#04x} differ "
+                              f"at line bit {self.line_bits + 8 * n}")
         self.transmit_many(a.tolist())
 
     def _relock(self, n):
@@ -657,9 +658,6 @@ def _solve_instant(knots, base):
 # PAM3
 
 PAM3_MODE = 3
-# slicers whose decisions are the upper and lower ones, by sample phase
-UPPER_SLICERS = (0, 2)
-LOWER_SLICERS = (1, 3)
 # three periods of PRBS7 fill 254 symbols, pattern bit 0 in symbol 0
 CODED_BITS = 3 * PATTERN_BITS
 CODED_SYMBOLS = 2 * PATTERN_BITS
@@ -669,10 +667,11 @@ WINDOW_START = np.full(128, -1, dtype=np.int64)
 for _window, _start in _WINDOWS.items():
     WINDOW_START[sum(bit << i for i, bit in enumerate(_window))] = _start
 WAVE_CHUNK = 128
+WAVE_CHUNKS_KEPT = 8
 # the line check's followers that lag a leader catch up over this many symbols once it breaks
 CATCH_UP = 512
+# 3 x 85 = 1 modulo 127
 INVERSE_THREE = 85
-WAVE_CHUNKS_KEPT = 8
 
 
 class Prbs7Follower:
@@ -766,7 +765,6 @@ class Pam3Plant(Plant):
     def reset(self):
         super().reset()
         self.symbols = np.full(1024, self._idle_symbol(), dtype=np.int8)
-        self.last_streams = (0, 0)
         self.last_cycle = None
         self.two_level = Prbs7Follower()
         self.coded = [Prbs7Follower(), Prbs7Follower()]
@@ -805,7 +803,6 @@ class Pam3Plant(Plant):
         a, b, a_post, b_post = (streams[:, 8 * s:8 * s + 8].ravel().astype(np.int8) for s in range(4))
         n = self.line_bits
         self._check_streams(a, b, a_post, b_post, n)
-        self.last_streams = (int(a[-1]), int(b[-1]))
 
         symbols = (a + b).astype(np.int8)
         size = symbols.size
@@ -985,7 +982,7 @@ class Pam3Plant(Plant):
 
     # decisions
 
-    def _decide(self, values, limits, slicers_phase, mode, state):
+    def _decide(self, values, limits, mode, state):
         """Upper and lower decisions of samples in order, and the DFE state after them."""
         upper = (values[:, 0] > limits[:, 0]).astype(np.int64)
         lower = (values[:, 1] > limits[:, 1]).astype(np.int64)
@@ -1100,7 +1097,7 @@ class Pam3Plant(Plant):
             upper = np.array(decided, dtype=np.int64).reshape(count, 8)
             lower = np.zeros_like(upper)
         else:
-            upper, lower, _ = self._decide(values, limits, None, mode, self.decision)
+            upper, lower, _ = self._decide(values, limits, mode, self.decision)
             upper, lower = upper.reshape(count, 8), lower.reshape(count, 8)
         packed = ((upper << np.arange(8)).sum(axis=1) | (lower << np.arange(8, 16)).sum(axis=1)).tolist()
         states = [self.decision] + (upper[:, -1].tolist() if mode != PAM3_MODE else [self.decision] * count)
@@ -1139,13 +1136,13 @@ class Pam3Plant(Plant):
         modes = self._modes(times)
         state = self.decision
         if np.all(modes == modes[0]):
-            upper, lower, state = self._decide(values, limits, None, int(modes[0]), state)
+            upper, lower, state = self._decide(values, limits, int(modes[0]), state)
         else:
             upper = np.zeros(8, dtype=np.int64)
             lower = np.zeros(8, dtype=np.int64)
             for j in range(8):
-                decided_upper, decided_lower, state = self._decide(values[j:j + 1], limits[j:j + 1], None,
-                                                                   int(modes[j]), state)
+                decided_upper, decided_lower, state = self._decide(values[j:j + 1], limits[j:j + 1], int(modes[j]),
+                                                                   state)
                 upper[j], lower[j] = decided_upper[0], decided_lower[0]
         self.decision = state
         value = 0 if w in self.forced_low else int((upper << np.arange(8)).sum() | (lower << np.arange(8, 16)).sum())
@@ -1183,8 +1180,9 @@ class Pam3Plant(Plant):
         """Each slicer's input over one period of the line's steady PRBS7 at a settled delay code.
 
         coded selects 3b2s (254 symbols, pattern bit 0 in symbol 0) or the two-level lock stream
-        (high for a 1, two periods), while the neighbours send 3b2s. Returns (values, symbols): values[k, 0] at the + slicer and
-        values[k, 1] at the - slicer of sample k's phase, each at its own instant.
+        (high for a 1, two periods), while the neighbours send 3b2s. Returns (values, symbols), with
+        values[k, 0] at the + slicer and values[k, 1] at the - slicer of sample k's phase, each at
+        its own instant.
         """
         if not 0 <= dly_code < DELAY_CODES:
             raise ValueError(f"delay code {dly_code} outside 0 to {DELAY_CODES - 1}")

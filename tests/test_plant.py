@@ -641,4 +641,5 @@ def test_pam3_dac_step_reads_wrong_early_and_right_late():
     first = step + int(np.argmax(upper[step:]))
     assert not upper[int(20e-9 / UI):step].any() and upper[:int(2e-9 / UI)].any()
     assert 22 <= first - step <= 28
-    assert np.array_equal(upper[step + int(20e-9 / UI):][3:], wanted[step + int(20e-9 / UI):][:len(upper) - step - int(20e-9 / UI) - 3])
+    late = step + int(20e-9 / UI)
+    assert np.array_equal(upper[late + 3:], wanted[late:len(upper) - 3])

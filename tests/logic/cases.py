@@ -829,7 +829,8 @@ async def pam3_mission(harness, words=1024):
 async def check_pam3(harness, trained, mission=True):
     """READY in PAM3 on a clean 3b2s line, each threshold inside its open range and the delay code in an open run."""
     assert trained.ready, \
-        f"PAM3 training ended in state {trained.status & 0xF} with cause {training.CAUSES.get(trained.cause)}, not READY"
+        f"PAM3 training ended in state {trained.status & 0xF} with cause {training.CAUSES.get(trained.cause)}, " \
+        "not READY"
     assert trained.pam3, "PAM3_CTRL reads NRZ"
     plant = harness.plant
     assert not harness.line_slips(), f"the line left 3b2s PRBS7 during training at symbols {harness.line_slips()[:4]}"
@@ -841,7 +842,8 @@ async def check_pam3(harness, trained, mission=True):
     opened = pam3_open_ranges(plant, trained.dly_code)
     for slicer, codes in enumerate(opened):
         assert trained.thr_codes[slicer] in codes, \
-            f"slicer {slicer} at {trained.thr_codes[slicer]}, open codes {codes[:1] + codes[-1:]} at delay {trained.dly_code}"
+            f"slicer {slicer} at {trained.thr_codes[slicer]}, open codes {codes[:1] + codes[-1:]} " \
+            f"at delay {trained.dly_code}"
     if mission:
         errors, invalid = await pam3_mission(harness)
         assert (errors, invalid) == (0, 0), f"{errors} bit errors and {invalid} invalid pairs after READY"
