@@ -580,6 +580,19 @@ def test_pam3_final_check_counts_an_invalid_pair():
     assert result.final_invalid_pairs == 1 and result.final_bit_errors == 0
 
 
+def test_pam3_pair_tie_fails():
+    class DeadAfterLock(Pam3Link):
+        # upper decisions stuck at 0 once 3b2s starts, so both pair phases miss every high symbol
+        def steady_symbols(self, thr_codes, dly_code, coded):
+            upper, lower, sent = super().steady_symbols(thr_codes, dly_code, coded)
+            return (np.zeros_like(upper) if coded else upper), lower, sent
+
+    result = train(DeadAfterLock(start=-0.125), pam3=True)
+    assert result.state == "FAILED" and result.cause == CAUSE["pair_tie"]
+    assert result.pair_counts[0] == result.pair_counts[1] > 0
+    assert result.point_counts["lock"] == 261
+
+
 def test_pam3_oracle_must_send_two_levels_for_lock():
     class Garbled(Pam3Link):
         def steady_symbols(self, thr_codes, dly_code, coded):
