@@ -643,3 +643,28 @@ def test_pam3_dac_step_reads_wrong_early_and_right_late():
     assert 22 <= first - step <= 28
     late = step + int(20e-9 / UI)
     assert np.array_equal(upper[late + 3:], wanted[late:len(upper) - 3])
+
+
+def test_pam3_plant_switches_driver_between_nrz_and_pam3():
+    model = plant.Pam3Plant(pam3_corner(), nrz_driver=True)
+    model.change_codes(0.0, (32, 32, 32, 32), 0, NORMAL)
+    nrz = nrz_cycles(prbs_bytes(120))
+    last = int(PATTERN[(8 * 120 - 1) % 127])
+    coded = pam3_cycles(np.resize(plant.CODED, 8 * 120), last, last)
+    received = []
+    for n in range(0, 240, 2):
+        if n == 120:
+            model.set_driver(True)
+            model.change_codes(n * 8 * UI, (42, 22, 42, 22), 0, plant.PAM3_MODE)
+        model.transmit_streams((nrz if n < 120 else coded)[n % 120:n % 120 + 2])
+        now = (n + 2) * 8 * UI
+        model.advance(now)
+        received += [value for _, value in model.receive(now - 40 * UI)]
+    upper = np.array([(value >> j) & 1 for value in received for j in range(8)], dtype=np.int8)
+    lower = np.array([(value >> j) & 1 for value in received for j in range(8, 16)], dtype=np.int8)
+    decided = ternary.symbols_from_decisions(upper, lower)
+    # NRZ words first, the bits on the + slicers and nothing below; then the 3b2s symbols
+    assert np.array_equal(upper[3:900], PATTERN[np.arange(897) % 127]) and not lower[:900].any()
+    sent = model.sent_bits()
+    start = 8 * 120 + 40
+    assert np.array_equal(decided[start:], sent[start - 3:len(decided) - 3])
