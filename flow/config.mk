@@ -19,6 +19,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
 
+# Cells are kept at least one site apart. Abutted cells make the router's pin access search their
+# combined access patterns, which took about 9 CPU-min in global routing and again in detailed
+# routing. Apart, each cell is checked alone.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ps
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 10
