@@ -107,3 +107,14 @@ def test_train_pam3_needs_a_pam3_section(tmp_path):
     record = Characterisation.from_json(logictrain.ROOT / "tests" / "cases" / "plant_tt.json")
     with pytest.raises(logictrain.LogicError, match="pam3"):
         logictrain.train_pam3(record, tmp_path)
+
+
+def test_pam3_fault_patch_says_what_it_is_and_drops_the_swap(tmp_path):
+    patch = logictrain.ROOT / "tests" / "faults" / "pam3_post_inversion.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    rtl = logicbench.patched_rtl(tmp_path / "copy", patch)
+    clean = (logictrain.RTL / "pam3_encoder.sv").read_text()
+    patched = (rtl / "pam3_encoder.sv").read_text()
+    swapped = "{~{a[14:0], previous_a}, ~{b[14:0], previous_b}, b, a}"
+    assert swapped in clean
+    assert clean.replace(swapped, "{~{b[14:0], previous_b}, ~{a[14:0], previous_a}, b, a}") == patched
