@@ -377,3 +377,20 @@ Skew of the four mux trees at ss
    got a 16-fin inverter to match the driver's 23 units of main group input against 7, and the bench
    moved to the four-group driver. The skew is now 0.78 ps at tt and 1.50 ps at ss. The three
    changes went in together, so their shares of the gain were not separated.
+
+
+Logic flow
+----------
+
+Flow too slow for CI
+   The flow took 32 CPU-min alone and 43 in CI, and the planted SDC fault reran all of it only to
+   count unconstrained endpoints. Two causes were found. The router's pin access searched about
+   10,500 groups of abutted cells together and spent 9 to 10 CPU-min on it, once before global
+   routing and once in the detailed router. With one free site on each side of every cell
+   (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, and 2 in global placement) each cell is checked alone
+   and pin access takes under a minute, which cut the flow's CPU time by a fifth with the slack and
+   the router's count still clean. The count of unconstrained endpoints moved to a constraints
+   bench that stops after the floorplan's first step and takes about 2 CPU-min. The detailed
+   router's first pass still leaves about 2,800 violations, over 1,100 of them M2 end-of-line
+   keep-out inside the cells' pin access, and its first two passes remain the larger part of the
+   flow's time. The runs are in "dq_logic through the OpenROAD flow", section Router time.

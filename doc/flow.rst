@@ -1,9 +1,10 @@
 dq_logic through the OpenROAD flow
 ==================================
 
-dq_logic goes through the kit's stock OpenROAD flow for asap7 with two short files in flow/: a
-config.mk that names the RTL, the SDC and the corners, and the SDC itself. Nothing in the flow's
-scripts is changed. The flow bench (``python3 -m dilinkscan.flow``, signoff bench ``flow``) runs
+dq_logic goes through the kit's stock OpenROAD flow for asap7 with a few short files in flow/: a
+config.mk that names the RTL, the SDC, the corners and the placement settings, the SDC itself, and
+two report scripts that the flow's hooks call after the floorplan and after the final report.
+Nothing in the flow's own scripts is changed. The flow bench (``python3 -m dilinkscan.flow``, signoff bench ``flow``) runs
 its stages one after another, prints each stage's start, end and CPU time as it goes, and then
 reads its figures from the flow's own reports. ``make flow`` does the same into build/flow_bench.
 
@@ -24,6 +25,8 @@ Settings
      - 5 % in the SDC (late 1.05, early 0.95), on data and clock paths at both corners
    * - Floorplan
      - 30 % core utilisation, square, 2 µm margin; placement density 0.5
+   * - Cell padding
+     - 2 sites each side in global placement, 1 in detailed placement
    * - Repair margins
      - 10 ps of setup and of hold
    * - Threads
@@ -74,6 +77,40 @@ tests/faults/sdc_no_write_clock.patch) drops rx_clk from the SDC, as an SDC writ
 word clocks alone would, and must leave the FIFO's write side unconstrained, which the row
 flow_unconstrained catches.
 
+Constraints bench
+-----------------
+
+The count of unconstrained endpoints depends on the SDC and the netlist only, so it does not wait
+for the routed layout. The constraints bench (``python3 -m dilinkscan.constraints``, signoff bench
+``constraints``) runs synthesis and the first floorplan step, where flow/constraints.tcl (the
+floorplan's POST_FLOORPLAN_TCL hook) writes reports/asap7/dq_logic/base/2_constraints.rpt from
+OpenSTA's check_setup. It prints each stage's start, end and CPU time like the flow bench, then the
+count as ``unconstrained_endpoints``, which the row flow_unconstrained reads. The flow bench still
+prints its own count on the routed netlist. Both go through the same Tcl procedure in
+flow/unconstrained.tcl, which stops the run if check_setup mentions unconstrained endpoints in a
+line it can't read, so a changed message can never pass as zero.
+
+We checked it with ``signoff sim signoff/dilinkscan.toml constraints`` with the bench of commit
+64e0745, on the working tree and on a git worktree with the fault's patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Tree
+     - unconstrained endpoints
+     - CPU time
+   * - clean
+     - 0
+     - 115 s
+   * - with sdc_no_write_clock.patch
+     - 68
+     - 125 s
+
+The 68 are the FIFO's 64 slot flops, its two write pointer flops and the two rx_clk synchroniser
+flops. The last CI run counted 36 on the routed netlist with the same patch. The fault now costs
+about 2 CPU-min instead of a whole flow of about 43.
+
 Closing timing
 --------------
 
@@ -86,9 +123,9 @@ The margin map lost its reset, which removed 1,024 tie cells that the router had
 Results
 -------
 
-From the flow bench in ``.ci/run`` on a clean clone of commit d2aab93. A run of
-``signoff sim signoff/dilinkscan.toml flow`` on the same sources before it gave the same figures to
-the last digit, so the flow is repeatable.
+From the flow with the cell padding of commit 134accf on the RTL of commit a8d01df, at three
+threads (the run named in Router time below). The same RTL without the padding gave the figures of
+the CI run of commit d2aab93 to the last digit, so both runs are of one design.
 
 .. list-table::
    :header-rows: 1
@@ -98,20 +135,95 @@ the last digit, so the flow is repeatable.
      - slow
      - fast
    * - worst setup slack
-     - 40.9 ps
-     - 284.6 ps
+     - 49.7 ps
+     - 288.3 ps
    * - worst hold slack
-     - 55.0 ps
-     - 23.5 ps
+     - 40.5 ps
+     - 15.6 ps
    * - power, the flow's vectorless estimate
-     - 6.29 mW
-     - 10.20 mW
+     - 6.43 mW
+     - 10.40 mW
 
-The router left no violation and no endpoint is unconstrained. The routed logic holds 15,564
-cells (ties, taps and buffers included, fill excluded) with 2,000 µm² of cell area in a 6,072 µm²
-core. In CI, sharing the cores with the lane and model benches, the flow took 659 s of wall time and
-43 CPU-min. Alone on 8 cores it took 439 s and 32 CPU-min, 27 of them in the detailed router, whose
-first pass leaves about 2,900 violations that three more passes clear.
+The router left no violation and no endpoint is unconstrained. The routed logic holds 15,641
+cells (ties, taps and buffers included, fill excluded) with 2,006 µm² of cell area in a 6,072 µm²
+core. The picture below is of the CI run of d2aab93, before the padding.
 
 .. image:: dq_logic_layout.png
    :width: 60 %
+
+Router time
+-----------
+
+Before the padding, in CI and sharing the cores with the lane and model benches, the flow took
+659 s of wall time and 43 CPU-min. Alone on 8 cores it took 439 s and 32 CPU-min, 27 of them in the
+detailed router. To see where the time goes we ran the flow's stages through
+``dilinkscan.flow.run_stage`` at ``NUM_CORES=3``, with a design config that includes
+flow/config.mk and points VERILOG_FILES at a copy of rtl/ from commit a8d01df, once with the
+settings of commit a8d01df and once with the padding of commit 134accf. The second run took
+synthesis and the floorplan from the first, since the padding does not reach them. The machine was
+shared with other work at a load of 12 to 18 on 8 cores, which roughly doubles every CPU time
+against a quiet machine, so the ratios carry over to CI and the seconds do not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - CPU time (s)
+     - before
+     - after
+   * - synthesis
+     - 55
+     - 55
+   * - floorplan
+     - 74
+     - 74
+   * - placement
+     - 310
+     - 319
+   * - clock tree
+     - 87
+     - 74
+   * - global route
+     - 711
+     - 157
+   * - of which pin access
+     - 561
+     - 44
+   * - detailed route
+     - 4,669
+     - 3,928
+   * - of which pin access
+     - 582
+     - 43
+   * - of which first pass
+     - 1,626
+     - 1,624
+   * - of which second pass
+     - 1,756
+     - 1,692
+   * - of which later passes
+     - 632
+     - 475
+   * - fill and finish
+     - 115
+     - 117
+   * - whole flow
+     - 6,033
+     - 4,742
+   * - whole flow, wall time
+     - 5,161
+     - 4,341
+
+Pin access ran twice, once before global routing and again in the detailed router, and each time
+it spent most of its 9 to 10 CPU-min on about 10,500 groups of abutted cells, whose access
+patterns it searches together. With one free site on each side of every cell, each cell is its
+own group, and pin access takes under a minute. That is a fifth of the flow's CPU time.
+
+The detailed router's first pass is not cheaper. It left 2,940 violations before and 2,782 after,
+and in both runs more than 1,100 of them are end-of-line keep-out on M2, with spacing, short and
+recheck entries on M2 and M3 making up most of the rest. Spreading the cells did not reduce them,
+which points inside the cells rather than between them. OpenROAD's tracker has a report of the
+same thing on asap7 ("drt: pin access issues with EOL rules"), where pin access picks access points
+on neighbouring M2 tracks of one cell that the M2 end-of-line keep-out then forbids. We tried no
+other setting against it, so the first two passes still take 55 CPU-min at this load, more than
+half of the flow.
