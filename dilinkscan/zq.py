@@ -743,17 +743,20 @@ def driver_instance(name, data, codes, pad):
                                     pad, name)
 
 
-def deck_head(title, corner, parents):
+def deck_head(title, corner, parents, shunt="1e10"):
     # The driver's operating point needs more than 100 iterations at ss and 0 C, and 10 Gohm on
     # each node to converge at all there, as in its own bench
     return [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"] + [
         f".include {spice.circuit(name)}" for name in parents] + [
-        "", ".option itl1=2000 rshunt=1e10", "", "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
+        "", f".option itl1=2000 rshunt={shunt}", "", "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
 
 
 def impedance_deck(corner, driver_codes, termination_codes):
     """Pad forced from 0.2 V to VDDQ for every distinct driver and termination code, each through its own sense source."""
-    lines = deck_head("zq impedance sweeps", corner, ("driver", "termination"))
+    # At ff and 0 C each point of the sweeps took about 15 CPU-s with 10 Gohm a node, on the floating
+    # nodes of the driver's disabled segments; 1 Gohm (0.7 nA at VDDQ, under 1e-5 of the pad current
+    # 5 mV below VDDQ) brings the deck to 36 CPU-s there
+    lines = deck_head("zq impedance sweeps", corner, ("driver", "termination"), shunt="1e9")
     lines += ["Vstatic_q static_q 0 0", "Vforce force 0 0.3"]
     for index, codes in enumerate(driver_codes):
         lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}"),

@@ -394,3 +394,23 @@ Flow too slow for CI
    router's first pass still leaves about 2,800 violations, over 1,100 of them M2 end-of-line
    keep-out inside the cells' pin access, and its first two passes remain the larger part of the
    flow's time. The runs are in "dq_logic through the OpenROAD flow", section Router time.
+
+PAM3 driver at ss and ff
+------------------------
+
+Repeated times in the PAM3 edge run at ss
+   At ss the solver took steps of less than 1e-18 s near the post tap's edge, and the edge run's
+   file printed the same time a dozen times over, which the waveform reader refuses. The bench now
+   drops each row that repeats the last time kept and still fails on a time that goes back.
+
+Impedance sweeps at ff with the four-group driver
+   With the driver's 16 segments the zq bench's impedance sweeps at ff and 0 °C took about 15 CPU-s
+   a point, and the bench ran out of its 20 minutes. The same deck with the eight-segment driver
+   took 24 CPU-s in all. Many more disabled segments now sit on the pad, and their floating stack
+   nodes slowed every point. The sweep deck now holds each node with 1 GΩ instead of 10 GΩ
+   (0.7 nA at VDDQ, under 1e-5 of the pad current 5 mV below VDDQ), and took 36 CPU-s at ff.
+
+Level mismatch at ss
+   At ss both legs calibrate to 30 units, and one step of the share moves the mid level about
+   15 mV, so the best share (16/32) leaves RLM at 0.945 against the 0.95 row. A share for each leg
+   reaches 0.982 in a levels deck run outside the bench, and is not built.

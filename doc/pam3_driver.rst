@@ -90,7 +90,45 @@ buffers of all four groups, 60 fins of input against 47 before, which is more th
 four trees carries in PAM3. The NRZ edges and the lane's switching energy are therefore on the
 safe side, and no group input is left static at a level that PAM3 never holds it at.
 
-The NRZ rows at tt, before (the eight-segment driver) and after:
+The zq rows, with the eight-segment driver (before) and with the four groups (after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before / after
+     - ss before / after
+     - ff before / after
+     - Row
+   * - zq.rpd_min_ohm / rpd_max_ohm
+     - 37.4 / 40.6, 37.4 / 40.6
+     - 37.7 / 42.1, 37.7 / 42.1
+     - 37.3 / 41.7, 37.3 / 41.7
+     - 36 to 44
+   * - zq.rpu_min_ohm / rpu_max_ohm
+     - 58.6 / 61.6, 58.6 / 61.6
+     - 57.9 / 63.7, 57.7 / 65.2
+     - 58.1 / 63.4, 58.1 / 63.4
+     - 54 to 66
+   * - zq.rise_min_ps / rise_max_ps
+     - 18.9 / 18.9, 19.0 / 19.0
+     - 18.9 / 18.9, 19.5 / 19.5
+     - 20.2 / 20.6, 20.4 / 20.7
+     - 15 to 25
+   * - zq.fall_min_ps / fall_max_ps
+     - 18.4 / 18.4, 18.6 / 18.6
+     - 21.5 / 21.5, 22.1 / 22.1
+     - 17.9 / 18.1, 18.1 / 18.2
+     - 15 to 25
+   * - zq.forced_reads
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0
+
+At ss the pull-up's largest reading, 5 mV below VDDQ, rose from 63.7 to 65.2 Ω. The current
+there is only about 80 µA, and the 30 disabled units of pull-down on the pad (17 before) leak
+a little more of it away. The other blocks' rows at tt, before and after:
 
 .. list-table::
    :header-rows: 1
@@ -99,26 +137,6 @@ The NRZ rows at tt, before (the eight-segment driver) and after:
      - Before
      - After
      - Row
-   * - zq.rpd_min_ohm / rpd_max_ohm
-     - 37.4 / 40.6
-     - 37.4 / 40.6
-     - 36 to 44
-   * - zq.rpu_min_ohm / rpu_max_ohm
-     - 58.6 / 61.6
-     - 58.6 / 61.6
-     - 54 to 66
-   * - zq.rise_min_ps / rise_max_ps
-     - 18.9 / 18.9
-     - 19.0 / 19.0
-     - 15 to 25
-   * - zq.fall_min_ps / fall_max_ps
-     - 18.4 / 18.4
-     - 18.6 / 18.6
-     - 15 to 25
-   * - zq.forced_reads
-     - 0
-     - 0
-     - 0
    * - driver bench rise_ps / fall_ps (24 units)
      - 18.7 / 18.6
      - 18.8 / 18.8
@@ -152,18 +170,22 @@ The NRZ rows at tt, before (the eight-segment driver) and after:
      - 0.612
      - at most 1
 
-The before column of the zq and lane rows is the CI run of commit d2aab93 with the eight-segment
-driver, and the driver and muxtree figures before come from the same benches on that driver. The
-heavier input load of the four groups costs the mux tree 1 ps of latency, and the extra 8 fF of
-disabled legs on the pad takes 2 mV off the lane's eye at tt.
+The zq and lane figures before are the CI run of commit d2aab93 with the eight-segment driver,
+and the driver and muxtree figures before come from the same benches on that driver. The
+heavier input load of the four groups costs the mux tree 1 ps of latency. The lane's eye at tt
+is 2 mV lower, which fits the extra 8 fF of disabled legs on the pad.
 
-The driver's 16 segments also make the transistor decks slower. Run side by side on the same
-loaded machine, the characterisation's edge deck took 236 CPU-s with the eight-segment driver and
-338 CPU-s with the four groups. The whole lane bench at tt took 1542 CPU-s, of which 861 s in the
-lane deck, but both numbers were taken with every core busy, and the old driver was not rerun
-through the whole lane under the same load. Every after figure
-is from ``signoff sim signoff/dilinkscan.toml BENCH --corner tt``; ss and ff were not run for
-this change.
+The driver's 16 segments also make the transistor decks slower. The driver bench took 174 CPU-s
+with the eight-segment driver and 341 CPU-s with the four groups, both run at the same time on the
+same machine. The characterisation's edge deck took 236 CPU-s with the old driver and 338 CPU-s
+with the new one, run at different times. The whole lane bench at tt took 1542 CPU-s, of which
+861 s in the lane deck, with every core of the machine busy, and the old driver was not rerun
+through the whole lane under the same load.
+
+Every after figure is from ``signoff sim signoff/dilinkscan.toml BENCH --corner CORNER``. The zq
+runs at tt and ss held every node of the impedance sweeps with 10 GΩ. At ff the sweeps with 10 GΩ
+ran out of the bench's 20 minutes, so the sweep deck now uses 1 GΩ (0.7 nA at VDDQ), with which
+ff took 36 CPU-s. The tt and ss runs were not repeated with 1 GΩ.
 
 Levels of long runs
 -------------------
@@ -213,53 +235,81 @@ which leaves RLM unchanged. The output impedance at the mid level comes from the
 into a 50 Ω line and the far-end 60 Ω, and takes the 20-80 % time of the main tap's step, from
 the data edge to one UI later, before the post tap's own step arrives.
 
-Results at tt (ZQ 24 units up and 25 down, slew setting 1, FFE weight 8/32):
+Results at tt (ZQ 24 units up and 25 down, slew setting 1) and ss (30 and 30, setting 3), FFE
+weight 8/32:
 
 .. list-table::
    :header-rows: 1
 
    * - Share
-     - Mid level
-     - RLM
+     - Mid level, tt
+     - RLM, tt
+     - Mid level, ss
+     - RLM, ss
    * - 14/32
      - 437.8 mV
      - 0.726
+     - 411.8 mV
+     - 0.803
    * - 15/32
      - 450.2 mV
      - 0.837
+     - 411.8 mV
+     - 0.803
    * - 16/32
      - 467.8 mV
      - 0.995
+     - 426.3 mV
+     - 0.945
    * - 17/32
      - 472.2 mV
      - 0.965
+     - 441.0 mV
+     - 0.911
    * - 18/32
      - 485.8 mV
      - 0.844
+     - 455.9 mV
+     - 0.764
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - Row
    * - pam3driver.share
+     - 16
      - 16
      -
    * - high, mid, low level at the pad
      - 579.8, 467.8, 356.9 mV
+     - 533.5, 426.3, 330.4 mV
      -
    * - pam3driver.rlm
      - 0.995
+     - 0.945 (missed)
      - at least 0.95
    * - pam3driver.mid_impedance_ohm
      - 50.7 Ω
+     - 51.0 Ω
      - 40 to 60
    * - pam3driver.edge_min_ps / edge_max_ps
      - 16.8 / 17.8
+     - 16.0 / 21.6
      -
 
-At share 16/32 the codes are zpd = 0x6D2A and zpu = 0x6D29. The figures come from
-``signoff sim signoff/dilinkscan.toml pam3driver --corner tt`` on commit 054332e, which took
-261 CPU-s (levels deck 142 s, replica tables 49 s, edges 70 s). The share at ss and ff was not
-run yet, and the logic needs one share a corner.
+At tt and share 16/32 the codes are zpd = 0x6D2A and zpu = 0x6D29. The figures come from
+``signoff sim signoff/dilinkscan.toml pam3driver --corner tt`` on commit 054332e (261 CPU-s:
+levels deck 142 s, replica tables 49 s, edges 70 s) and ``--corner ss`` on commit aca29f4
+(163 CPU-s). ff was not run.
+
+At ss no single share meets the row. Both legs calibrate to 30 units there, so every step of the
+share moves one unit from pull-down to pull-up on both legs at once, and the mid level jumps
+about 15 mV, from 5.7 mV under the middle at 16/32 to 9.1 mV over it at 17/32. The share register
+splits both legs alike. With a share of its own for each leg, the mid level can move by half that
+step. We checked this with a levels deck outside the bench at ss: zpu at share 17/32 and zpd at
+16/32 put the mid at 430.1 mV, which gives RLM 0.982 (the other mixed pair, zpu 16 and zpd 17,
+gives 0.948). A share for each leg is a change to the group split rule and to dq_logic's share
+registers, and is not built.

@@ -442,3 +442,10 @@ def test_sweep_decks_drive_every_group_from_one_data_node():
             "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 driver_pad0 vddq vdd 0 driver") in impedance
     assert ("Xdriver1 data1 data1 data1 data1 " + "0 " * 16 + "vdd " * 10 + "0 " * 6
             + "vdd 0 pad1 vddq vdd 0 driver") in edges
+
+
+def test_impedance_sweeps_shunt_each_node_with_1_gohm_and_the_edges_with_10():
+    corner = {"corner": "ff", "header": "header.spice", "netlist": "cells.spice"}
+    codes = [zq.seed_codes(zq_result(19, 20))]
+    assert ".option itl1=2000 rshunt=1e9" in zq.impedance_deck(corner, codes, [79])
+    assert ".option itl1=2000 rshunt=1e10" in zq.edge_deck(corner, codes, "edges.txt")
