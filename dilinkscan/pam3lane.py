@@ -248,7 +248,7 @@ def main():
         print(f"# ngspice CPU time of characterisation deck {name}: {seconds:.0f} s")
 
     # dq_logic trains in PAM3 on the model
-    trained = logictrain.train_pam3(record, folder / "logic", weight=weight, share=share)
+    trained = logictrain.train_pam3(record, folder / "logic", weight=weight, share=share, zq_bypass=False)
     print(f"# dq_logic {'READY' if trained.ready else 'FAILED'} (cause {trained.cause}) in PAM3: delay "
           f"{trained.dly_code}, thresholds {' '.join(str(code) for code in trained.thr_codes)} (e+ e- o+ o-)")
     print(f"training_ready = {int(trained.ready)}")

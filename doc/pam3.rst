@@ -1,6 +1,83 @@
 PAM3 mode
 =========
 
+The PAM3 mode runs the same slice at three levels and 16 GBd, so the lane carries 24 Gb/s with
+the same WCK, channel, pads, slicers and clocks as NRZ. It is selected by PAM3_CTRL.mode in
+dq_logic, and NRZ with the FFE weight at zero is exactly the NRZ lane. This note gives the whole
+mode in one place. The logic's ports, registers and training rule are in the logic document, the
+driver's groups in the PAM3 driver note, and the serialiser's and dfe_select's changes in the PAM3
+blocks note.
+
+Coding
+------
+
+Every three bits are sent as two ternary symbols (3b2s). The value v = b0 + 2 b1 + 4 b2, with b0
+sent first, goes out as the symbol pair of index v + 1, so the pair (low, low) is never sent. The
+low level is the one that draws current through the termination, so dropping that pair bounds the
+line's static current. A received low-low pair is counted as invalid. PRBS7 runs on the bits before
+coding, so one period of 127 bits takes 84.7 symbols, and three periods (381 bits) take exactly 254
+symbols. The coding rule is ``dilinkscan/ternary.py``, which the RTL follows bit for bit.
+
+Each symbol drives two thermometer streams, a (symbol at least mid) and b (symbol high). A long
+run of mid, for example, sends a = 1 and b = 0, so the main a group pulls up while the main b group
+pulls down, and the mid level is set by the share of units between them.
+
+Transmit FFE
+------------
+
+A linear estimate from the NRZ fixtures showed that at 16 GBd the PAM3 eye on this channel is
+closed without equalisation and stays near 10 mV even with a full PAM3 DFE. A 2-tap transmit FFE
+of weight 1/4 opens it, so the transmitter has the FFE and the receiver keeps its four slicers,
+two thresholds a phase with the DFE off.
+
+The driver's conductance is split into four groups (main a, main b, post a, post b). With FFE weight
+α the post tap carries α of each leg's calibrated units and the main tap the rest. The post groups
+are driven by the previous symbol inverted, and the thermometer bits are swapped as well as
+inverted (a_post[n] = not b[n-1], b_post[n] = not a[n-1]). Without the swap a previous mid would
+drive the post tap to the opposite split instead of its own mid, and each level after a mid would
+drop by 6 to 9 mV. The logic sends the four streams as four bytes a clk_ser cycle into four copies
+of the mux tree, which share one clock buffer (tx_clock_buffer) and leave within 2 ps of each
+other.
+
+The weight and the mid share are registers in 32nds (PAM3_CTRL). In this release both are held in
+the register: the pam3 bench writes weight 8 (α = 1/4) and share 16 at every corner. Training
+them from the margin scan is not built yet.
+
+Levels and thresholds
+---------------------
+
+With α = 1/4 a long run of high leaves a quarter of the units pulling down through the post tap,
+and a long run of low a quarter pulling up, so the levels are pulled in from the NRZ rails. The
+steps between the levels are then about ((1 − α) h0 − α h−1)/2, which is about 90 mV at ss. The
+e+ and o+ slicers take the upper threshold (high against mid) and the e− and o− slicers the lower
+one (mid against low). dfe_select's mode 11 passes all four decisions, the + slicers on d_even and
+d_odd and the − slicers on d_even_lower and d_odd_lower, so no DFE loop runs in PAM3.
+
+Training
+--------
+
+The logic's PAM3 training uses the NRZ margin scan with three changes. Lock runs on a two-level
+PRBS7 (high and low symbols only) through the PAM3 driver, whose eye is twice a PAM3 step, so
+NRZ's lock rule works unchanged. Both ends then switch to 3b2s at an agreed word, which also fixes
+the pair phase. Each slicer counts errors only on the symbols that its eye separates (the upper
+slicers on high against mid, the lower on mid against low). Where the widest delay run is cut by
+code 0 or 127, the expected symbol stream moves by one symbol and the pair phase toggles with it.
+The final check needs zero bit errors and zero invalid pairs. The logic document gives the sequence
+with its counts, and ``dilinkscan.training`` holds the same rule as the Python reference.
+
+The pam3 bench
+--------------
+
+The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs at every corner. It characterises the
+corner (ZQ, slicers, DACs, the WCK path and the NRZ edges as the lane bench does, and the PAM3
+edge deck of 520 random symbols with both neighbours sending their own PAM3), solves the PAM3 edges,
+trains dq_logic in Verilator in PAM3 on that model, and runs the whole transistor lane with the
+codes that the logic found. The lane deck holds the four mux trees with their clock buffer, the
+four-group driver, the channel with both neighbours sending PAM3 from 40 Ω bench drivers, the
+termination, the four slicers on their DACs, dfe_select in its PAM3 mode and the WCK path. It sends
+32 idle high symbols and then 256 of the logic's own symbols, and compares 381 bits (254 symbols
+in the sender's pairs) after decoding.
+
 Model
 -----
 
