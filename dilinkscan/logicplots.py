@@ -14,7 +14,7 @@ from dilinkscan import logictrain
 from dilinkscan.characterise import Characterisation
 from dilinkscan.logicbench import cpu_seconds
 from dilinkscan.logictrain import (CYCLE, DELAY_RESULT, FIRST_EDGE, LOCK_RESULT, ROOT, TRAIN_TIME, Harness,
-                                   LogicError, driver_units)
+                                   LogicError, driver_units, leg_units)
 from dilinkscan.training import ZQ_REPLICAS
 
 # STATUS.state values
@@ -95,8 +95,8 @@ def ports(dut):
     values = {f"thr{s}": getattr(dut, f"thr_code{s}").value.to_unsigned() for s in range(4)}
     values["dly"] = dut.dly_code.value.to_unsigned()
     values["mode"] = dut.dfe_mode.value.to_unsigned()
-    values["zpu"] = driver_units(dut.zpu.value.to_unsigned())
-    values["zpd"] = driver_units(dut.zpd.value.to_unsigned())
+    values["zpu"] = leg_units(dut.zpu.value.to_unsigned())
+    values["zpd"] = leg_units(dut.zpd.value.to_unsigned())
     values["ztt"] = dut.ztt.value.to_unsigned()
     values["slew"] = dut.slew.value.to_unsigned()
     replica = dut.zq_sel.value.to_unsigned()
