@@ -60,36 +60,42 @@ def stream_nodes(symbol):
     return tuple("vdd" if level else "0" for level in LONG_RUN_STREAMS[symbol])
 
 
-def levels_deck(corner, units_up, units_down, setting, shares):
-    """Every level's long run at DC into 60 ohm to VDDQ, the mid level once a share, each on its own pad.
-
-    One DC sweep of a bench control voltage pushes -PROBE_CURRENT, 0 and +PROBE_CURRENT into
-    every pad at once, for the output impedance.
-    """
-    lines = zq.deck_head("pam3 driver levels", corner, ("driver",))
+def level_cases(shares):
+    """(name, symbol, share) of every long run that the levels decks solve: high, low and the mid at each share."""
     cases = [("high", ternary.HIGH, shares[0]), ("low", ternary.LOW, shares[0])]
-    cases += [(f"mid{share}", ternary.MID, share) for share in shares]
-    lines.append("Vprobe probe 0 0")
-    for name, symbol, share in cases:
-        zpd, zpu = level_codes(units_up, units_down, share)
-        codes = Codes(zpd=zpd, zpu=zpu, slew=setting)
-        lines += [driver_instance(codes, stream_nodes(symbol), f"pad_{name}", f"driver_{name}"),
-                  f"Rtermination_{name} pad_{name} vddq {{{TERMINATION_OHM}*rscale}}",
-                  f"Gprobe_{name} 0 pad_{name} probe 0 1"]
+    return cases + [(f"mid{share}", ternary.MID, share) for share in shares]
+
+
+def levels_deck(corner, units_up, units_down, setting, case):
+    """One long run at DC into 60 ohm to VDDQ.
+
+    A DC sweep of a bench control voltage pushes -PROBE_CURRENT, 0 and +PROBE_CURRENT into the
+    pad, for the output impedance. We run a deck a case, because at ff one deck of all nine
+    cases had not left its first operating point after 8 CPU-min, and one case takes a few seconds.
+    """
+    name, symbol, share = case
+    lines = zq.deck_head(f"pam3 driver level {name}", corner, ("driver",))
+    zpd, zpu = level_codes(units_up, units_down, share)
+    codes = Codes(zpd=zpd, zpu=zpu, slew=setting)
     lines += [
+        "Vprobe probe 0 0",
+        driver_instance(codes, stream_nodes(symbol), f"pad_{name}", f"driver_{name}"),
+        f"Rtermination_{name} pad_{name} vddq {{{TERMINATION_OHM}*rscale}}",
+        f"Gprobe_{name} 0 pad_{name} probe 0 1",
         "",
         ".control",
         "set num_threads=1",
         "option numdgt=9",
-        "* Straight to gmin stepping: plain Newton on this many drivers fails after all its iterations",
+        "* Straight to gmin stepping: plain Newton on the driver runs through all its iterations first",
         "option noopiter",
         f"dc vprobe {-PROBE_CURRENT:g} {PROBE_CURRENT * 1.001:g} {PROBE_CURRENT:g}",
+        f"let sunk_{name} = v(pad_{name})[0]",
+        f"let nominal_{name} = v(pad_{name})[1]",
+        f"let sourced_{name} = v(pad_{name})[2]",
+        f'echo "level {name} $&nominal_{name} $&sunk_{name} $&sourced_{name}"',
+        ".endc",
+        ".end",
     ]
-    for name, _, _ in cases:
-        lines += [f"let sunk_{name} = v(pad_{name})[0]", f"let nominal_{name} = v(pad_{name})[1]",
-                  f"let sourced_{name} = v(pad_{name})[2]",
-                  f'echo "level {name} $&nominal_{name} $&sunk_{name} $&sourced_{name}"']
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,8 +240,9 @@ def main():
         print(f"# ZQ at {corner['corner']}: pull-up {units_up} units, pull-down {units_down} units, "
               f"slew setting {setting}; FFE weight {FFE_WEIGHT}/{ternary.STEPS}")
 
-        log = spice.run(levels_deck(corner, units_up, units_down, setting, shares), folder / "levels", "levels")
-        levels = parse_levels(Path(log).read_text(), shares)
+        logs = [spice.run(levels_deck(corner, units_up, units_down, setting, case), folder / "levels", case[0])
+                for case in level_cases(shares)]
+        levels = parse_levels("\n".join(Path(log).read_text() for log in logs), shares)
         high, low = levels["high"][0], levels["low"][0]
         for share in shares:
             mid = levels[f"mid{share}"][0]

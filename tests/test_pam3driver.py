@@ -75,15 +75,19 @@ def driver_lines(deck):
     return {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("Xdriver")}
 
 
-def test_levels_deck_drives_each_long_run_as_the_post_tap_sees_it():
-    deck = pam3driver.levels_deck(CORNER, 24, 25, 1, SHARES)
-    drivers = driver_lines(deck)
+def test_levels_decks_drive_each_long_run_as_the_post_tap_sees_it():
+    cases = pam3driver.level_cases(SHARES)
+    assert [name for name, _, _ in cases] == ["high", "low", "mid15", "mid16", "mid17", "mid18"]
+    drivers = {}
+    for case in cases:
+        deck = pam3driver.levels_deck(CORNER, 24, 25, 1, case)
+        drivers.update(driver_lines(deck))
+        assert f"Rtermination_{case[0]} pad_{case[0]} vddq {{60*rscale}}" in deck
     assert drivers["Xdriver_high"][1:5] == ["vdd", "vdd", "0", "0"]
     assert drivers["Xdriver_low"][1:5] == ["0", "0", "vdd", "vdd"]
     assert drivers["Xdriver_mid17"][1:5] == ["vdd", "0", "vdd", "0"]
     zpd = sum(1 << bit for bit, node in enumerate(drivers["Xdriver_mid17"][5:21]) if node == "vdd")
     assert zpd == ternary.leg_code(25, 8, 17)
-    assert "Rtermination_mid16 pad_mid16 vddq {60*rscale}" in deck
 
 
 def test_edge_deck_streams_follow_the_thermometer_and_post_rules():
@@ -136,9 +140,9 @@ def test_edge_times_of_a_short_run_fails():
         pam3driver.edge_times(time[keep], pad[keep], symbols, run_ui=2)
 
 
-def test_levels_deck_probes_every_pad_from_one_sweep():
-    deck = pam3driver.levels_deck(CORNER, 24, 25, 1, SHARES)
-    assert deck.count(" probe 0 1") == len(SHARES) + 2
+def test_levels_deck_probes_its_pad_from_one_sweep():
+    deck = pam3driver.levels_deck(CORNER, 24, 25, 1, ("mid18", ternary.MID, 18))
+    assert deck.count(" probe 0 1") == 1 and deck.count("Xdriver") == 1
     assert "dc vprobe -0.0001 " in deck and "option noopiter" in deck
     assert 'echo "level mid18 $&nominal_mid18 $&sunk_mid18 $&sourced_mid18"' in deck
 
