@@ -410,7 +410,13 @@ Impedance sweeps at ff with the four-group driver
    nodes slowed every point. The sweep deck now holds each node with 1 GΩ instead of 10 GΩ
    (0.7 nA at VDDQ, under 1e-5 of the pad current 5 mV below VDDQ), and took 36 CPU-s at ff.
 
-Level mismatch at ss
+Level mismatch at ss and ff
    At ss both legs calibrate to 30 units, and one step of the share moves the mid level about
-   15 mV, so the best share (16/32) leaves RLM at 0.945 against the 0.95 row. A share for each leg
-   reaches 0.982 in a levels deck run outside the bench, and is not built.
+   15 mV, so the best share (16/32) leaves RLM at 0.945 against the 0.95 row. At ff, with 19 and
+   20 units, the best share gives 0.872. A share for each leg reaches 0.982 at ss and 0.966 at ff
+   in levels decks run outside the bench, and is not built.
+
+PAM3 levels deck at ff
+   One levels deck of all nine long runs had not left its first operating point after 8 CPU-min
+   at ff, and the bench ran out of its 10 minutes. A deck with one driver solves in 3 to 4 CPU-s,
+   so the bench now runs a deck a case.

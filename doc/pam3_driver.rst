@@ -235,8 +235,8 @@ which leaves RLM unchanged. The output impedance at the mid level comes from the
 into a 50 Ω line and the far-end 60 Ω, and takes the 20-80 % time of the main tap's step, from
 the data edge to one UI later, before the post tap's own step arrives.
 
-Results at tt (ZQ 24 units up and 25 down, slew setting 1) and ss (30 and 30, setting 3), FFE
-weight 8/32:
+Results at tt (ZQ 24 units up and 25 down, slew setting 1), ss (30 and 30, setting 3) and ff
+(19 and 20, setting 0), FFE weight 8/32:
 
 .. list-table::
    :header-rows: 1
@@ -256,21 +256,29 @@ weight 8/32:
      - 0.837
      - 411.8 mV
      - 0.803
+     - 489.2 mV
+     - 0.767
    * - 16/32
      - 467.8 mV
      - 0.995
      - 426.3 mV
      - 0.945
+     - 526.3 mV
+     - 0.872
    * - 17/32
      - 472.2 mV
      - 0.965
      - 441.0 mV
      - 0.911
+     - 526.3 mV
+     - 0.872
    * - 18/32
      - 485.8 mV
      - 0.844
      - 455.9 mV
      - 0.764
+     - 530.8 mV
+     - 0.828
 
 .. list-table::
    :header-rows: 1
@@ -278,38 +286,45 @@ weight 8/32:
    * - Figure
      - tt
      - ss
+     - ff
      - Row
    * - pam3driver.share
+     - 16
      - 16
      - 16
      -
    * - high, mid, low level at the pad
      - 579.8, 467.8, 356.9 mV
      - 533.5, 426.3, 330.4 mV
+     - 615.7, 526.3, 410.6 mV
      -
    * - pam3driver.rlm
      - 0.995
      - 0.945 (missed)
+     - 0.872 (missed)
      - at least 0.95
    * - pam3driver.mid_impedance_ohm
      - 50.7 Ω
      - 51.0 Ω
+     - 53.1 Ω
      - 40 to 60
    * - pam3driver.edge_min_ps / edge_max_ps
      - 16.8 / 17.8
      - 16.0 / 21.6
+     - 17.2 / 18.9
      -
 
 At tt and share 16/32 the codes are zpd = 0x6D2A and zpu = 0x6D29. The figures come from
 ``signoff sim signoff/dilinkscan.toml pam3driver --corner tt`` on commit 054332e (261 CPU-s:
-levels deck 142 s, replica tables 49 s, edges 70 s) and ``--corner ss`` on commit aca29f4
-(163 CPU-s). ff was not run.
+levels deck 142 s, replica tables 49 s, edges 70 s), ``--corner ss`` on commit aca29f4
+(163 CPU-s) and ``--corner ff`` on commit b6d050c, with a levels deck a case (172 CPU-s).
 
-At ss no single share meets the row. Both legs calibrate to 30 units there, so every step of the
+At ss and ff no single share meets the row. Both legs calibrate to 30 units there, so every step of the
 share moves one unit from pull-down to pull-up on both legs at once, and the mid level jumps
 about 15 mV, from 5.7 mV under the middle at 16/32 to 9.1 mV over it at 17/32. The share register
 splits both legs alike. With a share of its own for each leg, the mid level can move by half that
 step. We checked this with a levels deck outside the bench at ss: zpu at share 17/32 and zpd at
 16/32 put the mid at 430.1 mV, which gives RLM 0.982 (the other mixed pair, zpu 16 and zpd 17,
-gives 0.948). A share for each leg is a change to the group split rule and to dq_logic's share
-registers, and is not built.
+gives 0.948). At ff, with 19 and 20 units, the steps are coarser still, and zpu at 14/32 with zpd
+at 16/32 gives 0.966 where the best single share gives 0.872. A share for each leg is a change to
+the group split rule and to dq_logic's share registers, and is not built.
