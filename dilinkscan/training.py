@@ -553,6 +553,8 @@ def margin_map(oracle, result, slicer, settings=None):
 ZQ_REPLICAS = ("pull_up", "termination", "pull_down", "slew")
 ZQ_TOP = {"pull_up": 95, "termination": 255, "pull_down": 95, "slew": 31}
 DRIVER_UNITS = 47
+# a driver leg holds 46 units on its two main groups, so a replica's 47 units clamp there
+LEG_UNITS = 46
 
 
 @dataclass
@@ -631,7 +633,7 @@ def zq_calibrate(compare, start_point=lambda: None):
         boundaries[replica] = tuple(found)
         if replica in ("pull_up", "pull_down"):
             # half units: the nearer whole unit to the boundary's estimate, half a step below the mean
-            units[replica] = min((found[0] + found[1] + 1) >> 2, DRIVER_UNITS)
+            units[replica] = min((found[0] + found[1] + 1) >> 2, LEG_UNITS)
         else:
             units[replica] = (found[0] + found[1]) >> 1
     return ZqResult(units["pull_up"], units["termination"], units["pull_down"], units["slew"], count, boundaries)

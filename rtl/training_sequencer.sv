@@ -94,6 +94,10 @@ module training_sequencer (
 
     // Word clocks of zq_clock high
     localparam logic [11:0] ZQ_HIGH = 12'd8;
+    // a driver leg's units and the word clocks from new units to settled leg codes (the applied
+    // register and the seven-clock split), with a clock to spare
+    localparam logic [5:0]  LEG_UNITS = 6'd46;
+    localparam logic [11:0] LEG_LATENCY = 12'd10;
 
     // The counts settle three clocks after the last counted word, and each decision then passes
     // two register stages so that no path at 1 GHz holds a count, a comparison and an adder at
@@ -524,11 +528,14 @@ module training_sequencer (
     assign zq_no_code  = (zq_search == Z_LOW && zq_strong) || (zq_search == Z_HIGH && !zq_strong);
 
     // Units from the two boundaries. The driver replicas count half units, and their mean is
-    // rounded to the nearer whole unit, a half unit rounding down. Boundaries of at most 95
-    // give at most 47 units, so no clamp is needed.
-    assign zpu_units  = 6'(({1'b0, pull_up_bound[0]} + {1'b0, pull_up_bound[1]} + 8'd1) >> 2);
+    // rounded to the nearer whole unit, a half unit rounding down. Boundaries of at most 95 give
+    // up to 47 units, but a leg of the driver holds 46 on its two main groups, so we clamp there.
+    logic [5:0] zpu_mean, zpd_mean;
+    assign zpu_mean   = 6'(({1'b0, pull_up_bound[0]} + {1'b0, pull_up_bound[1]} + 8'd1) >> 2);
+    assign zpd_mean   = 6'(({1'b0, pull_down_bound[0]} + {1'b0, pull_down_bound[1]} + 8'd1) >> 2);
+    assign zpu_units  = (zpu_mean > LEG_UNITS) ? LEG_UNITS : zpu_mean;
     assign ztt_units  = 8'(({1'b0, termination_bound[0]} + {1'b0, termination_bound[1]}) >> 1);
-    assign zpd_units  = 6'(({1'b0, pull_down_bound[0]} + {1'b0, pull_down_bound[1]} + 8'd1) >> 2);
+    assign zpd_units  = (zpd_mean > LEG_UNITS) ? LEG_UNITS : zpd_mean;
     assign slew_units = 5'(({1'b0, slew_bound[0]} + {1'b0, slew_bound[1]}) >> 1);
     assign zq_boundaries = {slew_bound[1], slew_bound[0], pull_down_bound[1], pull_down_bound[0],
                             termination_bound[1], termination_bound[0], pull_up_bound[1],
@@ -750,7 +757,9 @@ module training_sequencer (
                         phase    <= P_IDLE;
                     end else begin
                         if (step != SCAN) step_points[step_slot] <= step_points[step_slot] + 9'd1;
-                        timer <= (step == ZQ) ? zq_settle : settle;
+                        // the driver's leg codes follow new units LEG_LATENCY clocks later, and the
+                        // ZQ cell's pull-up copy must hold still through a comparison
+                        timer <= (step != ZQ) ? settle : (zq_settle < LEG_LATENCY) ? LEG_LATENCY : zq_settle;
                         phase <= settled ? P_SEED : P_SETTLE;
                     end
                 end

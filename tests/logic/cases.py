@@ -647,12 +647,15 @@ async def zq_no_code(dut):
 async def zq_unit_steps(dut):
     # The pull-up boundary is placed at each unit count in turn, and the pull-down one at the
     # count from the top, so both legs' codes step through every count. The driver's bits weigh
-    # 1, 2, 4 and then 8 each, so the conductance must rise by exactly one unit a step.
+    # 1, 2, 4 and then 8 each, so the conductance must rise by exactly one unit a step. The
+    # replicas reach 47 units and a driver leg holds 46, so the last step checks the clamp.
     corner = with_zq(fixture("tt"))
     step = 0.05
     harness = None
     previous = None
     for units in range(training.DRIVER_UNITS + 1):
+        calibrated_up = min(units, training.LEG_UNITS)
+        calibrated_down = min(training.DRIVER_UNITS - units, training.LEG_UNITS)
         tables = dict(corner.zq)
         tables["pull_up"] = np.where(np.arange(96) > 2 * units, step, -step)
         down = np.where(np.arange(96) > 2 * (training.DRIVER_UNITS - units), step, -step)
@@ -666,15 +669,15 @@ async def zq_unit_steps(dut):
         assert trained.cause == CAUSE["lock_timeout"], f"the ZQ run ended with {training.CAUSES.get(trained.cause)}"
         found = await check_zq(harness, characterisation)
         down_units = training.DRIVER_UNITS - units
-        assert (found.zpu_units, found.zpd_units) == (units, down_units), \
+        assert (found.zpu_units, found.zpd_units) == (calibrated_up, calibrated_down), \
             f"boundaries placed at {units} and {down_units} units give {found.zpu_units} and {found.zpd_units}"
         zpu, zpd = trained.zpu, trained.zpd
-        assert zpu == training.driver_code(units) and zpd == training.driver_code(down_units), \
+        assert zpu == training.driver_code(calibrated_up) and zpd == training.driver_code(calibrated_down), \
             f"{units} units: zpu {zpu:08b}, zpd {zpd:08b}"
         if previous is not None:
-            assert driver_units(zpu) - driver_units(previous[0]) == 1, \
+            assert driver_units(zpu) - driver_units(previous[0]) == (units <= training.LEG_UNITS), \
                 f"zpu {previous[0]:08b} to {zpu:08b} is not one unit stronger"
-            assert driver_units(previous[1]) - driver_units(zpd) == 1, \
+            assert driver_units(previous[1]) - driver_units(zpd) == (units > 1), \
                 f"zpd {previous[1]:08b} to {zpd:08b} is not one unit weaker"
         previous = (zpu, zpd)
 
