@@ -15,6 +15,9 @@ SLICERS = ("ep", "em", "op", "om")
 LEVEL_TEXT = {ternary.LOW: "0", ternary.MID: "{vddq/2}", ternary.HIGH: "{vddq}"}
 TX_CELLS = ("mux_tree", "tx_pam3", "driver")
 PAM3_MODE = "vdd vdd"
+# The clock buffer delays clk8 by about 18 ps at tt and 22 ps at ss, so the last stages' inputs
+# change 40 ps after the bench's closing edge, still well inside the next half period
+STAGE3_SETTLE = 40e-12
 
 
 @dataclass
@@ -197,14 +200,16 @@ def edge_deck(corner, stimulus, codes, timing, tstop, saves, output, clock_rise)
     each slicer output drives a bench inverter in place of dfe_select.
     """
     lines = _head("dilinkscan pam3 edges", corner, ("driver",) + RX_CELLS)
-    lines.append("* transmitter from the four last mux stages")
-    lines += clock_source("clk8", 2 * UI, timing.clk8_rise)
-    lines += clock_source("clk8b", 2 * UI, timing.clk8_rise, invert=True)
+    lines.append("* transmitter from the four last mux stages, clocked through the serialiser's clock buffer")
+    lines += _clocks(timing)
+    lines += ["Xclocks clk2 clk2b clk4 clk4b clk8 clk8b tree_clk2 tree_clk2b tree_clk4 tree_clk4b tree_clk8 "
+              "tree_clk8b vdd 0 tx_clock_buffer"]
     high = corner["vdd"]
     for stream, output_node in zip(STREAMS, GROUP_INPUTS):
         bits = streams(stimulus.victim, stimulus.before)[stream]
-        lines += stream_stage3_sources(stream, bits, timing, tstop)
-        lines.append(f"Xthird_{stream} {stream}_even {stream}_odd clk8 clk8b {output_node} vdd 0 mux_stage3")
+        lines += stream_stage3_sources(stream, bits, timing, tstop, settle=STAGE3_SETTLE)
+        lines.append(f"Xthird_{stream} {stream}_even {stream}_odd tree_clk8 tree_clk8b {output_node} vdd 0 "
+                     "mux_stage3")
         # hold both latches at the first bits, so the line starts settled there
         lines.append(f".ic v(xthird_{stream}.a_store)={high if bits[0] else 0} "
                      f"v(xthird_{stream}.b_store)={high if bits[1] else 0}")

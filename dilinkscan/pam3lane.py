@@ -190,7 +190,12 @@ def measure_lane(corner, wave, stimulus, timing, record, pair_start):
     margin = pam3measure.decision_margin(values, references, record.offsets, sent_symbols, phases)
 
     # the model on the deck's own symbols, neighbours and instants
-    model = pam3mer.pam3_superpose(record, stimulus.victim, list(stimulus.aggressors), 0, len(stimulus.victim) * SPU)
+    # the deck's lines hold after their last symbol, past the last sampling instant
+    def held(symbols):
+        return np.concatenate([symbols, np.full(TAIL_UI, symbols[-1], dtype=np.int8)])
+
+    victim = held(stimulus.victim)
+    model = pam3mer.pam3_superpose(record, victim, [held(line) for line in stimulus.aggressors], 0, len(victim) * SPU)
     grid = timing.launch(0) + np.arange(len(model)) * UI / SPU
     model_values = np.stack([measure.sample(grid, model, row) for row in at])
     model_heights = pam3measure.eye_heights(model_values, sent_symbols, phases)
