@@ -298,9 +298,10 @@ def test_zq_calibrate_known_answer():
 
 
 @pytest.mark.parametrize("pair, units", [((47, 49), 24), ((48, 50), 24), ((50, 51), 25), ((51, 52), 26),
-                                         ((52, 51), 26), ((94, 95), 47), ((1, 1), 0)])
+                                         ((52, 51), 26), ((92, 93), 46), ((94, 95), 46), ((1, 1), 0)])
 def test_zq_half_units_round_to_the_nearer_unit(pair, units):
-    # 48 half units is 24.0, 49 rounds a half down, 50.5 rounds to 25 and 51.5 up to 26
+    # 48 half units is 24.0, 49 rounds a half down, 50.5 rounds to 25 and 51.5 up to 26; the
+    # replicas' 47 units clamp to the 46 that a driver leg holds
     found = zq_calibrate(Boundaries({"pull_up": pair, "pull_down": pair}))
     assert found.zpu_units == found.zpd_units == units
 
