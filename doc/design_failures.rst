@@ -420,3 +420,40 @@ PAM3 levels deck at ff
    One levels deck of all nine long runs had not left its first operating point after 8 CPU-min
    at ff, and the bench ran out of its 10 minutes. A deck with one driver solves in 3 to 4 CPU-s,
    so the bench now runs a deck a case.
+
+The PAM3 lane
+-------------
+
+Lane sampled 15 ps early
+   The first PAM3 lane at tt trained READY on its model (delay 39, thresholds 48, 20, 44 and 23)
+   and then read 2 bit errors in 381, with eyes of 24.9 to 36.5 mV on the transistors against 70
+   to 72 mV in the model and a decision margin of −3.8 mV. The edge deck had clocked its four last
+   mux stages straight from the bench's clk8, while the lane's four trees take their clocks
+   through tx_clock_buffer, which adds about 18 ps at tt. The model's symbols therefore launched
+   earlier than the lane's, and the trained instant sat about 15 ps early in the lane's eye.
+   Sampling the same lane waveform 10 to 15 ps later gave 68 to 76 mV. The edge deck now clocks
+   its last stages through tx_clock_buffer as well, with their inputs changing 40 ps after the
+   bench's closing edge so that they stay clear of the buffered one.
+
+ZQ codes of the bench and the logic apart
+   The pam3 bench first trained with ZQ bypassed, so dq_logic drove the register-held 24 units
+   on the pull-down leg where the characterisation had calibrated 25. The bench stopped, as it
+   must when the two disagree, after a 27 CPU-min edge deck. It now trains with the logic's ZQ
+   step, as the NRZ lane does.
+
+A replica's 47 units on a 46-unit leg
+   The ZQ replicas reach 47 units, and the four-group driver holds 46 on a leg's two main groups
+   in NRZ. The logic bench's zq_unit_steps case failed at 47, where the leg split clipped the
+   pull-up to 46 while the pull-down was compared against 47, and also where a short zq_settle let
+   the leg codes move under a comparison, since they follow new units seven clocks later. The
+   RTL and the reference rule now clamp a calibrated leg at 46 units, and a ZQ comparison waits
+   at least 10 word clocks after a change whatever zq_settle holds. The case checks the clamp at
+   its last step.
+
+CPU of the PAM3 decks
+   The PAM3 edge deck of 520 symbols took 1,645 CPU-s at tt and the PAM3 lane deck of 300 UI
+   2,133 CPU-s, on a machine shared with other runs (load 10 to 14 on 8 cores for the first,
+   about 1 to 2 for most of the second). The lane deck holds 1,847 transistors, 716 of them in
+   the four trees and their clock buffer and 640 in the driver, against about 770 in the first
+   NRZ lane, and a time step of 2 ps in place of 1 ps saved about a third on a 5 ns run while 3 ps
+   aborted, so the decks keep 1 ps.
