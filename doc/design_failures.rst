@@ -455,5 +455,6 @@ CPU of the PAM3 decks
    2,133 CPU-s, on a machine shared with other runs (load 10 to 14 on 8 cores for the first,
    about 1 to 2 for most of the second). The lane deck holds 1,847 transistors, 716 of them in
    the four trees and their clock buffer and 640 in the driver, against about 770 in the first
-   NRZ lane, and a time step of 2 ps in place of 1 ps saved about a third on a 5 ns run while 3 ps
-   aborted, so the decks keep 1 ps.
+   NRZ lane. A 5 ns piece of the edge deck with a largest time step of 2 ps took 326 CPU-s, where
+   the same piece at 1 ps had not finished in that time, and at 3 ps it aborted on a time step too
+   small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps.
