@@ -10,13 +10,21 @@ pre-layout design: nothing analog is drawn on ASAP7, and every figure below come
 from the model, from the RTL or from the logic routed in the kit's stock OpenROAD flow. The datasheet
 is doc/datasheet.rst.
 
+The same slice also runs a PAM3 mode at 16 GBd, 24 Gb/s in three levels with a 2-tap transmit FFE
+(doc/pam3.rst). Three bits go out as two ternary symbols (3b2s) without the low-low pair, four mux
+trees carry the driver's main and post streams into a driver split into four groups, and the four
+slicers take two thresholds a phase with the DFE off. dq_logic trains it on a PAM3 edge model built
+from its own transistor deck at each corner, and the pam3 bench runs the whole PAM3 lane on
+transistors with the codes that the logic found. The PAM3 mode is not signed off: its rows stand in
+signoff/pending until the mode holds at every corner with its estimate at 1e-12.
+
 ```
- 16 bits @ 1 GHz    8 bits @ 2 GHz         16 Gb/s        coupled RLGC channel           60 ohm to VDDQ
- dq_logic ──► ser16to8 ──► mux tree ──► driver ──► pad ═══ pkg + 30 mm + pkg ═══ pad ──┬── slicer e+ ─┐
-  (RTL)         (RTL)      8:4 4:2 2:1  40 ohm PD  200 fF  neighbours: bench drivers   │   slicer e- ─┤ dfe_select ──► d_even
-    ▲                      2/4/8 GHz    60 ohm PU          (PRBS9, PRBS11)              │   slicer o+ ─┤ (loop-unrolled,
-    │ thr_code x4, dly_code, dfe_mode                                                  │   slicer o- ─┘  1 tap)    ──► d_odd
-    │                                                                                  │     ▲ ref from threshold_dac x4
+ 16 or 24 bits @ 1 GHz  4 x 8 bits @ 2 GHz        16 Gb/s NRZ, 24 Gb/s PAM3   coupled RLGC channel        60 ohm to VDDQ
+ dq_logic ──► serialiser ──► mux tree x4 ──► driver ──► pad ═══ pkg + 30 mm + pkg ═══ pad ──┬── slicer e+ ─┐
+  (RTL)       (RTL: 3b2s,    8:4 4:2 2:1     4 groups:  200 fF  neighbours: bench drivers  │   slicer e- ─┤ dfe_select ──► d_even, d_odd
+    ▲          a, b, a_post, tx_clock_buffer main a/b,          (PRBS9, PRBS11; their own  │   slicer o+ ─┤ NRZ: 1-tap DFE  (upper eye in PAM3)
+    │          b_post)       2/4/8 GHz       post a/b           PAM3 in the PAM3 mode)     │   slicer o- ─┘ PAM3: mode 11 ──► d_even_lower,
+    │ thr_code x4, dly_code, dfe_mode, PAM3_CTRL (mode, FFE weight, mid share)              │     ▲ ref from threshold_dac x4      d_odd_lower
     └─ trained on the MER model     WCK_t/c 8 GHz ═══ channel copies ═══ pads ──► wck_receiver ──► delay_line ──► clock_buffer ──► clk_e, clk_o
                                                                                                  (dly_code)
 ```
@@ -191,23 +199,24 @@ folder), `make crossings` (every block bench at the four crossings, into doc/cro
 `make wire2` (every bench at every corner with the delay line's wire loads as estimated and doubled,
 into doc/wire2.rst, about 40 minutes on 8 cores).
 
-`signoff sim` keeps a bench's output in its command.log until the bench ends. The lane and model
-benches print the start, end and CPU time of each deck there as it happens, and the flow bench each
-stage's, so `tail -f build/signoff/dilinkscan.sim.lane/spec/lane/tt/command.log` shows a run's
-progress (the flow's is under spec/flow/tt, although the flow runs no corner).
+`signoff` keeps a bench's output in its command.log until the bench ends. The command benches print
+the start, end and CPU time of each deck there as it happens (the flow and constraints benches each
+stage's), and `make lane`, `make bench` and `make signoff` (so CI too) run `python3 -m
+dilinkscan.progress` beside signoff, which copies those lines to the terminal as they appear, each
+with its bench and corner.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| circuits/ | one leaf block a file, the parent levels (mux_tree, driver, termination, zq) and the generated channel |
+| circuits/ | one leaf block a file, the parent levels (mux_tree, tx_pam3, driver, termination, zq) and the generated channel |
 | benches/ | plain ngspice decks, one for each block, run by signoff at every corner; the driver and termination decks hold no row now (their rows come from the zq bench at the ZQ codes) and run only by hand, for example `signoff sim signoff/dilinkscan.toml driver --corner ss --at slew=3` |
 | rtl/ | dq_logic, one SystemVerilog module a file |
 | flow/ | dq_logic's configuration and SDC for the kit's stock OpenROAD flow, and the script that reports slack at each corner |
-| dilinkscan/ | the lane, model, logic, wck, zq, slicer and flow command benches, the characterisation, the MER model, the single-bit-response comparison and the plant, the training rule's reference, the channel generator, the measurements, the crossings and wire-2 sweeps, the logic's plots and the datasheet's generator |
+| dilinkscan/ | the lane, pam3, model, logic, wck, zq, slicer, pam3driver, constraints and flow command benches, the characterisation, the MER models (NRZ and PAM3), the single-bit-response comparison and the plant, the training rule's reference, the 3b2s code and the driver's group split (ternary.py), the channel generator, the measurements, the crossings and wire-2 sweeps, the logic's plots, the progress follower and the datasheet's generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of every measurement the project writes, the logic's cocotb cases in tests/logic/, planted slips in tests/faults/, and input files and plant fixtures in tests/cases/ |
-| doc/ | the datasheet, the logic's ports and registers, the logic's flow, the characterisation, ZQ calibration, the driver's slew settings, the slicer residual bench, the crossings, the wire-2 table, the design review, the design failures and the plots |
+| doc/ | the datasheet, the PAM3 mode (pam3.rst, pam3_driver.rst, pam3_blocks.rst), the logic's ports and registers, the logic's flow, the characterisation, ZQ calibration, the driver's slew settings, the slicer residual bench, the crossings, the wire-2 table, the design review, the design failures and the plots |
 
 ## The lane bench
 
@@ -276,6 +285,35 @@ off.
 
 ![Bathtub at typical](doc/bathtub_tt.png)
 
+## The PAM3 mode
+
+The pam3 bench (`python3 -m dilinkscan.pam3lane`, `make bench BENCH=pam3`) runs at every corner.
+It characterises the corner as the lane bench does and runs, beside it, a PAM3 edge deck of 520
+random symbols from four last mux stages (clocked through tx_clock_buffer as the four trees are)
+into the four-group driver at FFE weight 8/32 and mid share 16/32, with both neighbours sending
+their own PAM3. The 24 pair-change edges and each neighbour's half-swing edges are solved together
+at minimum norm, since the pair-change edges are linearly dependent for every sequence (the
+design review's finding 32; doc/pam3.rst). dq_logic then trains in PAM3 on that model in
+Verilator, ZQ step included, and the transistor deck sends 32 idle high symbols and 256 of the
+logic's own symbols through the four mux trees, the driver, the channel and the receiver with
+dfe_select in its PAM3 mode. The bench decodes the decisions in the sender's pairs and compares
+381 bits (three periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux tree, whose
+output drives all four of the driver's groups.
+
+| figure | definition |
+|---|---|
+| pam3.bit_errors, pam3.bits_compared, pam3.invalid_pairs | the upper (d_even, d_odd) and lower (d_even_lower, d_odd_lower) decisions read 100 ps after their own clock edge, turned into symbols, aligned with the sent symbols within two of the latency that the edges predict, and decoded in the sender's pairs |
+| pam3.eye_height_mv | the worse of the upper and lower eyes at each phase: lowest sample of the symbol above less the highest of the symbol below, each eye read at its own slicers' instants (clock crossing plus sampling delay) |
+| pam3.decision_margin_mv | smallest (v(inp) − v(ref) − offset) of any slicer on the symbols that its eye separates, signed by the right decision |
+| pam3.energy_pj_per_bit | energy from the IP's rails over the compared symbols, divided by the 381 bits, with its split by block |
+| pam3.model_error_pct | the noiseless PAM3 model's eye height on the deck's own symbols, neighbours and instants, against the transistors' |
+| pam3.training_ready | 1 when dq_logic ended READY in PAM3 on the corner's own PAM3 model |
+
+The pam3driver bench measures the driver's long-run PAM3 levels into 60 Ω to VDDQ at each corner's
+ZQ units, with the level mismatch RLM = 2 min(high − mid, mid − low)/(high − low) and the output
+impedance at the mid level, and the muxpam3 bench the four trees' skew, errors and duty cycle. The
+dfe bench adds a PAM3 case in which every slicer has its own pattern.
+
 ## The logic
 
 dq_logic serialises 16-bit words at 1 GHz into bytes for the mux tree, brings the received bytes
@@ -295,18 +333,24 @@ bracketing driver codes is chosen. The logic counts units and encodes them as th
 weigh them, and maps the slew replica's count to the pre-driver setting through limits held in a
 register. A register bit still bypasses the step and takes the codes from a register.
 
-The logic bench (`logic`) runs 34 cocotb cases in Verilator around the plant on the committed
+The logic bench (`logic`) runs 47 cocotb cases in Verilator around the plant on the committed
 fixtures tests/cases/plant_{tt,ss,ff}.json, which `make fixtures` writes from the lane's
-characterisation, and a reset test in Icarus that counts output bits that read X or Z. The cases
-cover training at each corner, a calibration that can't succeed, 60 mV of offset on one slicer, the
-starting phase swept over 1 UI in 8 steps, an eye edge between two coarse columns, the RTL against
-the reference rule, a zero settle time, bus inversion on all 256 bytes, the error map read through
-the registers, each step's time-out, all 128 delay codes with the clock-domain crossing at its worst
-phase, and the line sequence against the Python PRBS. Six cases cover ZQ: the step against the
-reference at tt, ss and ff, ±15 mV of comparator offset (no code moves by more than one unit), a
-ZQ that can't converge (the 240 Ω resistor missing), and every unit count from 0 to 47 with its code
-and a conductance that rises by exactly one unit a step. One more case applies the planted 8:16 slip
-to a copy of rtl/ and must fail.
+characterisation, and on the PAM3 fixtures tests/cases/pam3_plant_{tt,ss,ff}.json, which
+`python3 -m dilinkscan.pam3mer` builds from them with a linear FFE driver, and a reset test in
+Icarus that counts output bits that read X or Z. The NRZ cases cover training at each corner, a
+calibration that can't succeed, 60 mV of offset on one slicer, the starting phase swept over 1 UI in
+8 steps, an eye edge between two coarse columns, the RTL against the reference rule, a zero settle
+time, bus inversion on all 256 bytes, the error map read through the registers, each step's
+time-out, all 128 delay codes with the clock-domain crossing at its worst phase, and the line
+sequence against the Python PRBS. Six cases cover ZQ: the step against the reference at tt, ss and
+ff, ±15 mV of comparator offset (no code moves by more than one unit), a ZQ that can't converge
+(the 240 Ω resistor missing), and every unit count from 0 to 47 with its code and a conductance that
+rises by exactly one unit a step, up to the 46 units that a driver leg holds. Eleven cases cover
+PAM3: the 3b2s round trip with the low-low pair counted, the post streams after each symbol, the
+four streams against the reference bit for bit, training at tt from either pair phase and with
+61 mV on an upper slicer, eyes cut at delay code 0 and 127, a closed eye that must fail, the RTL's
+codes against the reference rule's, and NRZ, PAM3 and NRZ again in one run. One more case applies
+the planted 8:16 slip to a copy of rtl/ and must fail.
 
 ## Calibration and every corner
 
@@ -359,7 +403,8 @@ bits where the single-bit response departs most.
 | fault_logic | tests/faults/logic_deser_order.patch: the 8:16 stage packs the later byte first | logic_failures |
 | fault_circuit_model | tests/faults/channel_mutual_capacitance.patch: the channel generator counts the section length twice in the mutual capacitance, so FEXT at 8 GHz rises from −34 to about −18 dB | eye_width |
 | fault_circuit_zq | tests/faults/zq_comparator_polarity.patch: the comparator's outputs are crossed into the ZQ cell's SR latch on the unswapped path, so zq_cmp reads strong for a weak replica | zq_forced_reads |
-| fault_layout | tests/faults/sdc_no_write_clock.patch: the flow's SDC declares only clk_ser and clk_word, so the receive FIFO's write side has no clock | flow_unconstrained |
+| fault_layout | tests/faults/sdc_no_write_clock.patch: the flow's SDC declares only clk_ser and clk_word, so the receive FIFO's write side has no clock; it is caught by the constraints bench (synthesis and floorplan), not by a second pass of the whole flow | flow_unconstrained |
+| pam3_fault_logic | tests/faults/pam3_post_inversion.patch: the post streams are the previous symbol inverted without the swap (a_post = not a[n−1]) | logic_failures |
 
 ## Release check
 
