@@ -408,14 +408,17 @@ bits where the single-bit response departs most.
 
 ## Release check
 
-`signoff run signoff/dilinkscan.toml --release` ran once, on the clean clone of commit d2aab93 that
-the results table comes from, after its CI run. It ended SIGNOFF PASS (exit 0): spec 49 of 49 items
-(777 s) and faults 4 of 4 (488 s), with the lock passed and the Liberty checks not applicable to a
-configuration of kind models. Every part of the specification is built.
+`signoff run signoff/dilinkscan.toml --release` ran once, on the clean clone of commit d2aab93,
+before the PAM3 mode. It ended SIGNOFF PASS (exit 0): spec 49 of 49 items (777 s) and faults 4 of 4
+(488 s), with the lock passed and the Liberty checks not applicable to a configuration of kind
+models. The release check was not run again for the PAM3 mode. The locked PAM3 rows now stand in
+signoff/pending (`dilinkscan:spec:pam3_*`), so a release can't be cut until they are met or shown
+out of reach.
 
-These rows of signoff/pending still stand. They are the project's own rows outside the locked
-corners, so they do not hold the release, and each is written down with its cause in
-doc/crossings.rst and doc/design_failures.rst.
+These project rows of signoff/pending stand beside the PAM3 rows, each written down with its
+cause in doc/crossings.rst, doc/pam3_driver.rst and doc/design_failures.rst. The PAM3 parts that are
+not built yet are listed there too: the driver fault, the FFE weight and mid share trained by the
+logic, and the threshold DAC's moved span.
 
 | row | where | reason |
 |---|---|---|
@@ -423,3 +426,4 @@ doc/crossings.rst and doc/design_failures.rst.
 | crossing_ff_hot_low_pullup | ff, 105 °C, 0.665 V | the pull-up reads 74.1 Ω in the last 5 mV below VDDQ (58 to 62 Ω below 0.60 V), which fits the disabled pull-down's leakage, not confirmed; not mended |
 | crossing_ff_hot_low_wckrx_swing | ff, 105 °C, 0.665 V, rscale 0.85 | the WCK receiver swings 0.294 V against its 0.3 V row; not mended |
 | crossing_passive_decks | ss and ff with the passives moved | tool: signoff refuses `--at rscale` and `--at cscale` for the DAC, driver and termination decks, so the zq bench's sweeps and edges stand in for the driver and termination, and the DAC's rows did not run there |
+| driver_pam3_rlm | ss and ff | the driver's PAM3 level mismatch reads 0.945 at ss and 0.872 at ff against 0.95 (0.995 at tt), because one share register serves both legs; a share for each leg gave 0.982 and 0.966 outside the bench and is not built |
