@@ -4,7 +4,7 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps lane wck channel touchstone unit test signoff bench fixtures clean rtl logic logic-plots crossings wire2 flow datasheet
+.PHONY: deps lane pam3-corners wck channel touchstone unit test signoff bench fixtures clean rtl logic logic-plots crossings wire2 flow datasheet
 
 deps: build/.deps
 
@@ -40,6 +40,13 @@ fixtures: deps
 wck: deps
 	signoff sim $(CONFIG) wck --corner $(CORNER)
 	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
+
+# the pam3 bench at every corner, which CI leaves at tt for its CPU
+pam3-corners: deps
+	for corner in tt ss ff; do \
+	  ( DILINKSCAN_PAM3_CORNERS=tt,ss,ff $(call followed,signoff sim $(CONFIG) pam3 --corner $$corner,build/signoff/dilinkscan.sim.pam3) ) \
+	  || exit 1; \
+	done
 
 bench: deps
 	$(call followed,signoff sim $(CONFIG) $(BENCH) --corner $(CORNER),build/signoff/dilinkscan.sim.$(BENCH))

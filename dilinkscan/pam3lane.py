@@ -1,5 +1,6 @@
 """The pam3 bench: characterise the corner in PAM3, train dq_logic on its PAM3 model, run the transistor lane."""
 
+import os
 import resource
 import sys
 import time
@@ -15,6 +16,8 @@ from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
 from dilinkscan.prbs import prbs
 
 SPU = characterise.EDGE_SPU
+# corners at which the bench runs, tt unless this names others (tt,ss,ff for every corner)
+CORNERS_VARIABLE = "DILINKSCAN_PAM3_CORNERS"
 # the PAM3 edges: free for 16 UI as the NRZ ones, then the pairs' settled levels with their tails
 VICTIM_FREE_UI = 16
 NEIGHBOUR_FREE_UI = characterise.AGGRESSOR_FREE_UI
@@ -234,6 +237,14 @@ def measure_lane(corner, wave, stimulus, timing, record, pair_start):
 def main():
     started = time.time()
     corner = spice.corner_environment()
+
+    # The PAM3 decks cost about an hour of CPU a corner, which CI's time can't hold at three
+    # corners, so the bench runs its lane at the corners named here and fails at the others
+    corners = os.environ.get(CORNERS_VARIABLE, "tt").split(",")
+    if corner["corner"] not in corners:
+        print(f"pam3 bench: not run at {corner['corner']}, which {CORNERS_VARIABLE} ({','.join(corners)}) "
+              f"leaves out; its PAM3 edge and lane decks take about 60 CPU-min a corner", file=sys.stderr)
+        return 1
     folder = Path(corner["dir"])
     timing = Timing()
     mismatch = slicer_mismatch()
