@@ -18,8 +18,10 @@ from dilinkscan.prbs import prbs
 SPU = characterise.EDGE_SPU
 # corners at which the bench runs, tt unless this names others (tt,ss,ff for every corner)
 CORNERS_VARIABLE = "DILINKSCAN_PAM3_CORNERS"
-# the PAM3 edges: free for 16 UI as the NRZ ones, then the pairs' settled levels with their tails
-VICTIM_FREE_UI = 16
+# the PAM3 edges: free for 12 UI, then the pairs' settled levels with their tails. On the tt deck of
+# 520 symbols a fit of its first 360 at 12 UI predicted the last 140 within 1.05 mV rms, where the
+# whole deck at 16 UI left 1.17 mV on them, so the deck runs 360 symbols
+VICTIM_FREE_UI = 12
 NEIGHBOUR_FREE_UI = characterise.AGGRESSOR_FREE_UI
 EDGE_TAIL_UI = characterise.EDGE_TAIL_UI
 # HIGH symbols ahead of dq_logic's own, long enough for the WCK path's clocks to settle
@@ -34,7 +36,7 @@ FFE_WEIGHT = 8
 MID_SHARE = {"tt": 16, "ss": 16, "ff": 16}
 
 # edge characterisation: random symbols on the victim, PAM3 of its own on each neighbour
-EDGE_SYMBOLS = 520
+EDGE_SYMBOLS = 360
 EDGE_IDLE_SYMBOLS = 4
 EDGE_SEED = 2027
 

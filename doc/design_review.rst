@@ -310,7 +310,8 @@ nothing.
      - Now: tests/test_pam3mer.py recovers a known three-level FFE line from 520 random symbols,
        predicts an unseen one, asserts the rank deficit and moves the edges by a random gauge with
        no change in prediction. The pam3 bench prints the transistor fit's residual and the edge
-       deck's CPU time.
+       deck's CPU time. The transistor deck carries 360 symbols at 12 free UI, because at tt a fit
+       of the first 360 symbols of a 520-symbol deck predicted the other 140 within 1.05 mV rms.
    * - 33
      - NRZ's lock puts one coarse code on all four slicers, and no single code decodes a mid
        symbol, so PAM3 training fails at lock.

@@ -71,7 +71,7 @@ The pam3 bench
 The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs at tt in CI, and at every corner with
 ``make pam3-corners``, because its two PAM3 decks take about an hour of CPU a corner. It characterises the
 corner (ZQ, slicers, DACs, the WCK path and the NRZ edges as the lane bench does, and the PAM3
-edge deck of 520 random symbols with both neighbours sending their own PAM3), solves the PAM3 edges,
+edge deck of 360 random symbols with both neighbours sending their own PAM3), solves the PAM3 edges,
 trains dq_logic in Verilator in PAM3 on that model, and runs the whole transistor lane with the
 codes that the logic found. The lane deck holds the four mux trees with their clock buffer, the
 four-group driver, the channel with both neighbours sending PAM3 from 40 Ω bench drivers, the
