@@ -287,20 +287,20 @@ off.
 
 ## The PAM3 mode
 
-The pam3 bench (`python3 -m dilinkscan.pam3lane`, `make bench BENCH=pam3`) runs its lane at tt
-in CI and fails at ss and ff with a message that says so, because its PAM3 edge and lane decks take
-about 60 CPU-min a corner, which CI's time can't hold three times over. `make pam3-corners` runs it
-at every corner, with DILINKSCAN_PAM3_CORNERS=tt,ss,ff. It characterises the corner as the lane bench does and runs, beside it, a PAM3 edge deck of 360
-random symbols from four last mux stages (clocked through tx_clock_buffer as the four trees are)
-into the four-group driver at FFE weight 8/32 and mid share 16/32, with both neighbours sending
-their own PAM3. The 24 pair-change edges and each neighbour's half-swing edges are solved together
-at minimum norm, since the pair-change edges are linearly dependent for every sequence (the
-design review's finding 32; doc/pam3.rst). dq_logic then trains in PAM3 on that model in
-Verilator, ZQ step included, and the transistor deck sends 32 idle high symbols and 256 of the
-logic's own symbols through the four mux trees, the driver, the channel and the receiver with
-dfe_select in its PAM3 mode. The bench decodes the decisions in the sender's pairs and compares
-381 bits (three periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux tree, whose
-output drives all four of the driver's groups.
+The pam3 bench (`python3 -m dilinkscan.pam3lane`, `make bench BENCH=pam3`) runs its lane at tt in CI
+and fails at ss and ff with a message that says so, because its PAM3 edge and lane decks take about
+60 CPU-min a corner, which CI's time can't hold three times over. `make pam3-corners` runs it at
+every corner, with DILINKSCAN_PAM3_CORNERS=tt,ss,ff. It characterises the corner as the lane bench
+does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
+through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
+share 16/32, with both neighbours sending their own PAM3. The 24 pair-change edges and each
+neighbour's half-swing edges are solved together at minimum norm, since the pair-change edges are
+linearly dependent for every sequence (the design review's finding 32; doc/pam3.rst). dq_logic then
+trains in PAM3 on that model in Verilator, ZQ step included, and the transistor deck sends 32 idle
+high symbols and 256 of the logic's own symbols through the four mux trees, the driver, the channel
+and the receiver with dfe_select in its PAM3 mode. The bench decodes the decisions in the sender's
+pairs and compares 381 bits (three periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux
+tree, whose output drives all four of the driver's groups.
 
 | figure | definition |
 |---|---|
