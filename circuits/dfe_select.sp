@@ -95,6 +95,7 @@ Nlower_keep_q_up_e lower_q_even lower_qb_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 
 Nlower_keep_q_down_e lower_q_even lower_qb_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
 Nlower_keep_qb_up_e lower_qb_even lower_q_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
 Nlower_keep_qb_down_e lower_qb_even lower_q_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_clear_e lower_q_even pam3_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holds the unused latch at 0 in NRZ, which gave the operating point one solution where it found none at ss
 Nlower_out_up_e d_even_lower lower_qb_even vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: as d_even
 Nlower_out_down_e d_even_lower lower_qb_even vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as d_even
 
@@ -159,6 +160,7 @@ Nlower_keep_q_up_o lower_q_odd lower_qb_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fi
 Nlower_keep_q_down_o lower_q_odd lower_qb_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
 Nlower_keep_qb_up_o lower_qb_odd lower_q_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
 Nlower_keep_qb_down_o lower_qb_odd lower_q_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak keeper
+Nlower_clear_o lower_q_odd pam3_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as the even clear
 Nlower_out_up_o d_odd_lower lower_qb_odd vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: as d_odd
 Nlower_out_down_o d_odd_lower lower_qb_odd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: as d_odd
 

@@ -458,3 +458,13 @@ CPU of the PAM3 decks
    NRZ lane. A 5 ns piece of the edge deck with a largest time step of 2 ps took 326 CPU-s, where
    the same piece at 1 ps had not finished in that time, and at 3 ps it aborted on a time step too
    small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps.
+
+No operating point at ss with dfe_select's PAM3 latches
+   The CI run of a79d218 lost the NRZ lane and the model bench at ss: the clock pin deck's
+   operating point failed (timestep too small at the transient's first point, after gmin and
+   source stepping both failed). The same deck passed at tt and ff, and with more iterations
+   (itl1 2000, itl6 500) or more gmin and source steps it still failed. dfe_select's two new
+   lower latches hold their last level in NRZ with their feet off and nothing to set them, so a
+   cross-coupled pair had no defined state at the operating point. A 1-fin clear on each latch's
+   q, on while the mode is not PAM3, holds it at 0, and the deck then solved. The clear is off in
+   PAM3 and adds one device's drain to q.
