@@ -68,8 +68,8 @@ with its counts, and ``dilinkscan.training`` holds the same rule as the Python r
 The pam3 bench
 --------------
 
-The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs at tt in CI, and at every corner with
-``make pam3-corners``, because its two PAM3 decks take about an hour of CPU a corner. It characterises the
+The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs with ``make pam3-corners`` and not in
+CI, because its two PAM3 decks take about an hour of CPU a corner. It characterises the
 corner (ZQ, slicers, DACs, the WCK path and the NRZ edges as the lane bench does, and the PAM3
 edge deck of 360 random symbols with both neighbours sending their own PAM3), solves the PAM3 edges,
 trains dq_logic in Verilator in PAM3 on that model, and runs the whole transistor lane with the

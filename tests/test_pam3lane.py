@@ -10,8 +10,8 @@ def signoff_corner(monkeypatch, tmp_path, corner):
         monkeypatch.setenv("SIGNOFF_" + name, value)
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_other_corners_fail_unless_named(monkeypatch, tmp_path, capsys, corner):
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corners_fail_unless_named(monkeypatch, tmp_path, capsys, corner):
     signoff_corner(monkeypatch, tmp_path, corner)
     monkeypatch.delenv(pam3lane.CORNERS_VARIABLE, raising=False)
     monkeypatch.setattr(pam3lane, "characterise_pam3", lambda *args: pytest.fail("characterised"))

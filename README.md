@@ -138,6 +138,35 @@ the project's own outside the locked corners: the pull-down at ss with the passi
 pull-up near VDDQ and the WCK receiver's swing at ff with 105 °C and 0.665 V, and the decks that
 signoff would not run at the passive crossings.
 
+### This change: the PAM3 mode
+
+The table above is the last signed-off run, before the PAM3 mode. This change's own CI run, .ci/run
+on a clean clone of commit a79d218 (the pam3 bench then ran at every corner with a 520-symbol edge
+deck), did not end in a verdict in time to be generated into the table, and its lane and model
+benches at ss stopped on the clock pin deck's operating point, which dfe_select's clear on its
+unused latches mended in 853a167. The figures below are read from that run's command logs, each
+with its bench and corner, except where another run is named. The run of 853a167 is `make lane
+CORNER=ss` and `make bench BENCH=dfe CORNER=ss` on that commit, which met every lane and dfe row at ss.
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| lane.bit_errors (bits) | schematic | 0 | 0 (run of 853a167) | 0 | max 0 |
+| lane.eye_height_mv (mV) | schematic | 182.9 | 160.8 (run of 853a167) | 195.6 | min 60 at ss |
+| lane.decision_margin_mv (mV) | schematic | 89.9 | 72.4 (run of 853a167) | 96.3 | min 22 (project) |
+| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.612 | 0.520 (run of 853a167) | 0.750 | max 1 at tt |
+| lane.model_error_pct (%) | model against schematic | 0.35 | 1.37 (run of 853a167) | 0.25 | max 20 |
+| model.eye_width_ui (UI) | model estimate at 1e-12 | 0.538 | not run (pin deck) | 0.541 | min 0.25 |
+| model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.74 | not run (pin deck) | 5.79 | max 40 |
+| zq.rpu_min_ohm / rpu_max_ohm (ohm) | schematic, ZQ codes | 58.6 / 61.6 | 57.7 / 65.3 | 58.1 / 63.4 | 54 to 66 (project) |
+| zq.rpd_min_ohm / rpd_max_ohm (ohm) | schematic, ZQ codes | 37.4 / 40.6 | 37.7 / 42.1 | 37.3 / 41.7 | 36 to 44 (project) |
+| logic.failures / cases_run | RTL | 0 / 47 | | | max 0, min 3 |
+| constraints.unconstrained_endpoints | synthesised logic at floorplan | 0 | | | max 0 (project) |
+| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 47, 20, 44, 23) | not run | not run | pending |
+| pam3driver.rlm | schematic, long runs, share 16/32 | 0.995 | 0.945 | 0.872 | min 0.95 (project, pending at ss and ff) |
+| pam3driver.mid_impedance_ohm (ohm) | schematic | 50.7 | 51.0 | 53.1 | 40 to 60 (project) |
+| muxpam3.skew_ps (ps) | schematic | 0.78 | 1.50 | 0.50 | max 2 (project) |
+| dfe.loop_ps (ps) | schematic | 23.6 | 31.7 (also in the run of 853a167) | 19.0 | max 50 (project) |
+
 ### CPU time
 
 One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The lane and
@@ -168,6 +197,18 @@ A later CI run on a clean clone of ae5a808, whose changes after d2aab93 are docu
 generator, the layout picture's width and the alignment of one register block in the sequencer,
 ended SIGNOFF PASS with every value in values.csv the same, in 1196 s (the flow 538 s, the layout
 fault's flow 434 s).
+
+With the PAM3 mode the CI run of a79d218 printed far more CPU: the lane bench 1,800 CPU-s a corner
+(955 s of it the lane deck), the model bench 830 to 850, zq 450 to 550, the logic bench 337, the
+constraints bench 154, and the pam3 bench at tt about 5,000 (the 520-symbol PAM3 edge deck 2,101
+and the PAM3 lane deck, stopped by the limit), on a machine at a load of 12 to 18. The four-group driver makes every NRZ
+deck about 1.4 times as costly, and the PAM3 lane deck holds 1,847 transistors. Together the
+benches and faults come to about 470 CPU-min against the budget of 200, which stands as a miss in
+signoff/pending (ci_cpu_budget). In that run signoff's 90-minute limit stopped the pam3 bench at
+tt in its lane deck, after dq_logic had trained READY, and its 45-minute limit stopped the flow in
+its last stage. The pam3 bench is therefore left out of CI (it fails at once unless
+DILINKSCAN_PAM3_CORNERS names the corner), its edge deck is 360 symbols, and the flow's limit is 90
+minutes.
 
 ## Set-up
 
@@ -287,10 +328,10 @@ off.
 
 ## The PAM3 mode
 
-The pam3 bench (`python3 -m dilinkscan.pam3lane`, `make bench BENCH=pam3`) runs its lane at tt in CI
-and fails at ss and ff with a message that says so, because its PAM3 edge and lane decks take about
-60 CPU-min a corner, which CI's time can't hold three times over. `make pam3-corners` runs it at
-every corner, with DILINKSCAN_PAM3_CORNERS=tt,ss,ff. It characterises the corner as the lane bench
+The pam3 bench (`python3 -m dilinkscan.pam3lane`) is not run in CI: it fails at once at every
+corner unless DILINKSCAN_PAM3_CORNERS names the corner, because its PAM3 edge and lane decks take
+about 60 CPU-min a corner, more than CI's 120 minutes hold beside the other benches. `make
+pam3-corners` runs it at every corner. It characterises the corner as the lane bench
 does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
 through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
 share 16/32, with both neighbours sending their own PAM3. The 24 pair-change edges and each
