@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from dilinkscan import spice, ternary
-from dilinkscan.lanedeck import (BENCH_CELLS, EDGE, RX_CELLS, UI, WORD, Timing, bench_reference, clock_source,
-                                 code_nodes, driver_instance, metered, mismatch_parameters, pwl, wck_sources)
+from dilinkscan.lanedeck import (EDGE, RX_CELLS, UI, WORD, Timing, bench_reference, clock_source,
+                                 _head, _wck_path, code_nodes, driver_instance, metered, mismatch_parameters, pwl,
+                                 wck_sources)
 
 STREAMS = ("a", "b", "a_post", "b_post")
 # driver group inputs, one a stream
@@ -96,23 +97,6 @@ def stream_stage3_sources(stream, bits, timing, tstop, settle=20e-12):
     return lines
 
 
-def _head(title, corner, cells):
-    lines = [f"{title} at {corner['corner']}", f".include {corner['header']}", f".include {corner['netlist']}"]
-    lines += [f".include {spice.circuit(name)}" for name in cells]
-    lines += [f".include {spice.circuit('channel')}", BENCH_CELLS]
-    # as the NRZ lane: the ff operating point can end in NaN without it, and 10 Gohm a node is 70 pA
-    lines += [".option rshunt=1e10", ""]
-    lines += [
-        "* supplies: IP rails apart from bench rails, so energy counts the IP alone",
-        "Vdd_ip vdd 0 {vdd}",
-        "Vddq_ip vddq 0 {vddq}",
-        "Vdd_bench vdd_bench 0 {vdd}",
-        "Vddq_bench vddq_bench 0 {vddq}",
-        "",
-    ]
-    return lines
-
-
 def _line_and_neighbours(stimulus, codes, timing, tstop):
     lines = [driver_instance(codes, GROUP_INPUTS), "Xpad_tx pad_tx 0 pad", "", "* neighbours sending PAM3 and WCK, bench drivers"]
     lines += pam3_line_source("agg1", stimulus.aggressors[0], timing.aggressor_launch, "agg1_tx")
@@ -152,18 +136,6 @@ def _receiver(mismatch, codes):
         "",
     ]
     return lines
-
-
-def _wck_path(codes):
-    return [
-        "* WCK path",
-        "Rterm_wckt wckt_rx vddq {60*rscale}",
-        "Rterm_wckc wckc_rx vddq {60*rscale}",
-        "Xwck_receiver wckt_rx wckc_rx ck vdd 0 wck_receiver",
-        f"Xdelay ck {code_nodes(codes.delay, 7)} ckd vdd 0 delay_line",
-        "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer",
-        "",
-    ]
 
 
 def _clocks(timing):
