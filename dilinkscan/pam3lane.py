@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, logictrain, measure, pam3measure, pam3mer, spice, ternary, waveform, zq
+from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, spice, ternary, waveform, zq
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Timing, meter_name
 from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
@@ -211,11 +211,7 @@ def measure_lane(corner, wave, stimulus, timing, record, pair_start):
     vdd, vddq = corner["vdd"], corner["vddq"]
     energy = measure.energy_per_bit(t, [(vdd, wave["i(vdd_ip)"]), (vddq, wave["i(vddq_ip)"])], start_time,
                                     stop_time, compared)
-    blocks = {}
-    for block, rail in METERS:
-        current = -np.asarray(wave[f"i({meter_name(block, rail)})"], dtype=float)
-        blocks[block] = blocks.get(block, 0.0) + measure.energy_per_bit(
-            t, [({"vdd": vdd, "vddq": vddq}[rail], current)], start_time, stop_time, compared)
+    blocks = lane.block_energy(t, wave, corner, start_time, stop_time, compared)
     print("# energy by block, pJ/bit: " + ", ".join(f"{block} {value * 1e12:.4f}" for block, value in blocks.items())
           + f"; together {sum(blocks.values()) * 1e12:.4f} against the rails' {energy * 1e12:.4f}")
     for (eye, phase), value in sorted(heights.items()):
