@@ -43,20 +43,22 @@ Rleg3 leg3 rung3 {(240k - 3.2k)*rscale} $ 2R: switches stay small against it
 Rleg4 leg4 rung4 {(240k - 3.2k)*rscale} $ 2R: switches stay small against it
 Rleg5 leg5 ref {(240k - 3.2k)*rscale} $ 2R: switches stay small against it
 Rleg_end leg_end rung0 {(240k - 3.2k)*rscale} $ 2R termination
-Rrung1 rung0 rung1 {120k*rscale} $ R: 56 kohm at ref with the offset resistors
-Rrung2 rung1 rung2 {120k*rscale} $ R: 56 kohm at ref with the offset resistors
-Rrung3 rung2 rung3 {120k*rscale} $ R: 56 kohm at ref with the offset resistors
-Rrung4 rung3 rung4 {120k*rscale} $ R: 56 kohm at ref with the offset resistors
-Rrung5 rung4 ref {120k*rscale} $ R: 56 kohm at ref with the offset resistors
+Rrung1 rung0 rung1 {120k*rscale} $ R: 62 kohm at ref with the offset resistors
+Rrung2 rung1 rung2 {120k*rscale} $ R: 62 kohm at ref with the offset resistors
+Rrung3 rung2 rung3 {120k*rscale} $ R: 62 kohm at ref with the offset resistors
+Rrung4 rung3 rung4 {120k*rscale} $ R: 62 kohm at ref with the offset resistors
+Rrung5 rung4 ref {120k*rscale} $ R: 62 kohm at ref with the offset resistors
 
 * offset and scale
 * The ladder looks into ref through the same R at every code, so two plain resistors there set the map
-* exactly. We get ref = vddq*(code + 63.2)/136, which is 0.7*vddq at code 32 with a step of vddq/136.
-Rhigh ref vddq {120k*64/63.2*rscale} $ weight 63.2 against the ladder's 64
-Rlow ref vss {120k*64/8.8*rscale} $ weight 8.8 against the ladder's 64
+* exactly. We get ref = vddq*(code + 58.5)/124, from 0.472*vddq at code 0 to 0.980*vddq at code 63.
+* The NRZ e+ slicer, which carries the imposed offset, needs up to 0.95*vddq and the e- slicer down to
+* 0.51*vddq, so the step is vddq/124 rather than vddq/136, which leaves 4 codes beyond both.
+Rhigh ref vddq {120k*64/58.5*rscale} $ weight 58.5 against the ladder's 64: centres the span on the open ranges
+Rlow ref vss {120k*64/1.5*rscale} $ weight 1.5 against the ladder's 64: sets the step to vddq/124
 
 * reference decoupling
-* This cap soaks up the slicer's kickback. With 56 kohm behind it a 32-code step settles in under 10 ns.
+* This cap soaks up the slicer's kickback. With 62 kohm behind it a 32-code step settles in under 10 ns.
 Cdecouple ref vss {20f*cscale}
 
 * local wiring

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, logictrain, measure, mer, plots, sbr, spice, waveform
+from dilinkscan import characterise, logictrain, measure, mer, plots, sbr, spice, training, waveform
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Codes, Stimulus, Timing, lane_deck, meter_name
+from dilinkscan.plant import Plant
 from dilinkscan.prbs import byte_bits, prbs
 
 SPU = characterise.EDGE_SPU
@@ -142,6 +143,8 @@ def main():
     if not trained.ready:
         print("lane bench: dq_logic did not reach READY on the model", file=sys.stderr)
         return 1
+    end_codes = dac_end_codes(record, trained)
+
     sent = byte_bits(trained.tx_words)
     print(f"# the lane sends {len(sent)} bits of dq_logic's tx_data, a PRBS7 in the mux tree's order")
     stimulus = lane_stimulus(mismatch, sent)
@@ -174,9 +177,30 @@ def main():
     print(f"# ngspice CPU time {sum(spice.CPU_SECONDS.values()):.0f} s, of which the lane deck "
           f"{spice.CPU_SECONDS[str(folder / 'lane' / 'lane')]:.0f} s; every child process "
           f"{children.ru_utime + children.ru_stime:.0f} s, the bench itself {own.ru_utime + own.ru_stime:.0f} s")
+    figures["dac_end_codes"] = end_codes
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def dac_end_codes(record, trained):
+    """The smallest distance in codes from a slicer's open range at the retrain step to a DAC end.
+
+    The harness does not see the logic's own scan counts, so the reference rule runs on the same
+    model and its ranges stand in for the logic's, which the logic bench holds equal on the fixtures.
+    """
+    reference = training.train(Plant(record), training.Settings(zq_bypass=False))
+    if reference.state != "READY":
+        raise ValueError(f"the reference rule ends {reference.state} ({reference.cause_name}) on the model")
+    ranges = reference.open_ranges["retrain"]
+    end_codes = training.dac_end_codes(ranges)
+    agree = reference.thr_codes == tuple(trained.thr_codes) and reference.dly_code == trained.dly_code
+    print(f"# open ranges at the retrain step, from the reference rule on the same model (the harness does not "
+          f"see dq_logic's scan counts): " + ", ".join(f"{name} {low}-{high}" for name, (low, high)
+                                                       in zip(("e+", "e-", "o+", "o-"), ranges))
+          + f" at delay {reference.dly_code}; the reference trains {' '.join(map(str, reference.thr_codes))}, "
+          + ("as dq_logic does" if agree else "which differs from dq_logic's codes"))
+    return end_codes
 
 
 def measure_lane(corner, wave, stimulus, timing, victim, aggressors, offsets, delays, plot=None):

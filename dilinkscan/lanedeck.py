@@ -317,9 +317,9 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
     return "\n".join(lines) + "\n"
 
 
-# The DACs hold one code through the edge deck, so a bench level behind the ladder's 56 kohm and its
+# The DACs hold one code through the edge deck, so a bench level behind the ladder's 62 kohm and its
 # 20 fF stands in for each
-DAC_RESISTANCE = "{56k*rscale}"
+DAC_RESISTANCE = "{62k*rscale}"
 DAC_CAPACITANCE = "{20f*cscale}"
 
 

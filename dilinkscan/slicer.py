@@ -30,9 +30,9 @@ TRIP_DECISIONS = 3
 TRIP_SPAN = 0.075
 TRIP_STEPS = 10
 
-# The reference sits behind about 56 kohm and 20 fF. Five time constants take its mean within 1 %
+# The reference sits behind about 62 kohm and 20 fF. Five time constants take its mean within 1 %
 # of where the kickback leaves it, and the last eight clock cycles are measured.
-REFERENCE_TAU = 56e3 * 20e-15
+REFERENCE_TAU = 62e3 * 20e-15
 MOTION_TAUS = 5
 MOTION_WINDOW = 8
 
@@ -520,6 +520,7 @@ def main():
         residual = {seed: trips[seed] - centre for seed in bench.seeds}
         offset = {seed: trips[seed] - bench.references[seed][trained[seed]] for seed in bench.seeds}
         ranges = {seed: open_range(trained[seed], known[seed]) for seed in bench.seeds}
+        end_codes = training.dac_end_codes(ranges.values())
         step = np.mean([lsb(bench.references[seed]) for seed in bench.seeds])
         worst_seed, worst_residual = worst(residual)
         motion_seed, worst_motion = worst({seed: motion[seed].at_edges for seed in bench.seeds})
@@ -562,9 +563,12 @@ def main():
     print(f"# worst residual at seed {worst_seed}, worst reference motion at seed {motion_seed}")
     print(f"# CPU time: ngspice {ngspice:.0f} s in {bench.transients} transients, Python "
           f"{python.ru_utime + python.ru_stime:.0f} s")
+    print(f"# DAC ends: the smallest distance in codes from a seed's open range, as the rule's own scan found it "
+          f"on transistors, to code 0 or {training.THRESHOLD_CODES - 1}")
     print(f"residual_offset_mv = {abs(worst_residual) * 1e3:.3f}")
     print(f"reference_motion_mv = {worst_motion * 1e3:.3f}")
     print(f"seeds = {len(bench.seeds)}")
+    print(f"dac_end_codes = {end_codes}")
     return 0
 
 

@@ -1,5 +1,6 @@
 """Reference of dq_logic's training rule, run on a steady-state oracle."""
 
+import numbers
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -113,6 +114,7 @@ class Result:
     pair_phase: int | None = None
     final_bit_errors: int | None = None
     final_invalid_pairs: int | None = None
+    open_ranges: dict = field(default_factory=dict)
 
     @property
     def cause_name(self):
@@ -142,8 +144,9 @@ def widest_run(open_flags, bounded):
     return best
 
 
-def threshold_search(closed):
-    """The middle of the open range of one threshold, or None when no coarse code is open.
+def open_range(closed):
+    """The widest open run of one threshold as (lowest, highest) open code, or None when no coarse
+    code is open.
 
     A coarse pass every fourth code finds the widest open run, and each of its edges is then
     searched code by code, because the coarse pitch alone would leave the middle up to two
@@ -163,7 +166,36 @@ def threshold_search(closed):
     while code < THRESHOLD_CODES and not closed(code):
         high = code
         code += 1
-    return (low + high) >> 1
+    return low, high
+
+
+def threshold_search(closed):
+    """The middle of the open range of one threshold, or None when no coarse code is open."""
+    found = open_range(closed)
+    return None if found is None else (found[0] + found[1]) >> 1
+
+
+def dac_end_codes(ranges, codes=THRESHOLD_CODES):
+    """Smallest distance in codes between any slicer's open range and either end of the DAC.
+
+    ranges holds each slicer's (lowest, highest) open code. A range that reaches code 0 or the top
+    code gives 0, since the DAC's end and not the eye then bounds it.
+    """
+    ranges = list(ranges)
+    if not ranges:
+        raise ValueError("no open ranges")
+    distances = []
+    for entry in ranges:
+        try:
+            low, high = entry
+        except (TypeError, ValueError):
+            raise ValueError(f"open range {entry!r} is not a pair of codes") from None
+        if not all(isinstance(code, numbers.Integral) and not isinstance(code, bool) for code in (low, high)):
+            raise ValueError(f"open range {entry!r} is not a pair of whole codes")
+        if not 0 <= low <= high < codes:
+            raise ValueError(f"open range {low} to {high} is not inside codes 0 to {codes - 1}")
+        distances.append(min(int(low), codes - 1 - int(high)))
+    return min(distances)
 
 
 def expected_from_seed(seed_bits, start, count):
@@ -301,10 +333,11 @@ class Trainer:
                 self.record(step, thr, self.dly, mode, errors)
                 return errors > 0
 
-            code = threshold_search(closed)
-            if code is None:
+            found = open_range(closed)
+            if found is None:
                 raise Failed(CAUSE[step + "_closed"], slicer)
-            self.thr[slicer] = code
+            self.result.open_ranges.setdefault(step, []).append(found)
+            self.thr[slicer] = (found[0] + found[1]) >> 1
 
     def centre_delay(self):
         result = self.result

@@ -1,8 +1,12 @@
+from dataclasses import replace
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from dilinkscan import characterise, lane, mer
+from dilinkscan import characterise, lane, mer, training
 from dilinkscan.lanedeck import METERS, UI, Stimulus, Timing, meter_name
+from dilinkscan.plant import Plant
 from dilinkscan.prbs import prbs
 
 SPU = lane.SPU
@@ -176,3 +180,44 @@ def test_clock_instant_error_needs_the_clocks():
     wave["v(clk_o)"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
         lane.clock_instant_error(wave, CORNER, timing, record, 40)
+
+
+def wide_map(record, codes=0):
+    """The synthetic record with a DAC step 1.25 times its own about code 32, moved down by `codes` old steps."""
+    step = float(np.mean(np.diff(record.dac_map)))
+    return replace(record, dac_map=record.dac_map[32] + 1.25 * (record.dac_map - record.dac_map[32]) - codes * step)
+
+
+def reference_codes(record):
+    return training.train(Plant(record), training.Settings(zq_bypass=False))
+
+
+def test_dac_end_codes_known_answers(capsys):
+    record = characterise.synthetic()
+    # the e+ slicer's eye runs past code 63 with the synthetic map
+    assert lane.dac_end_codes(record, reference_codes(record)) == 0
+
+    # e+ open from 26 to 58 on the wider map, 5 codes from the top, and 3 with the map moved down
+    wide = wide_map(record)
+    found = reference_codes(wide)
+    assert found.open_ranges["retrain"][0] == (26, 58)
+    assert lane.dac_end_codes(wide, found) == 5
+    assert "e+ 26-58" in capsys.readouterr().out
+    assert lane.dac_end_codes(wide_map(record, 3), reference_codes(wide_map(record, 3))) == 3
+
+
+def test_dac_end_codes_says_when_the_logic_differs(capsys):
+    wide = wide_map(characterise.synthetic())
+    found = reference_codes(wide)
+    lane.dac_end_codes(wide, found)
+    assert "as dq_logic does" in capsys.readouterr().out
+    other = SimpleNamespace(thr_codes=(found.thr_codes[0] + 1,) + found.thr_codes[1:], dly_code=found.dly_code)
+    lane.dac_end_codes(wide, other)
+    assert "differs from dq_logic's codes" in capsys.readouterr().out
+
+
+def test_dac_end_codes_fails_without_an_open_eye():
+    record = characterise.synthetic()
+    shut = replace(record, dac_map=record.vddq + 0.2 + 0.001 * np.arange(64))
+    with pytest.raises(ValueError):
+        lane.dac_end_codes(shut, reference_codes(record))

@@ -4,7 +4,8 @@ import pytest
 from dilinkscan.prbs import prbs
 from dilinkscan import ternary
 from dilinkscan.training import (CAUSE, DRIVER_UNITS, PAM3_PATTERN, PERIOD, ZQ_REPLICAS, ZQ_TOP, Failed, Settings,
-                                 driver_code, margin_map, slew_setting, train, widest_run, zq_boundary, zq_calibrate)
+                                 dac_end_codes, driver_code, margin_map, open_range, slew_setting, threshold_search,
+                                 train, widest_run, zq_boundary, zq_calibrate)
 
 PATTERN = prbs(7, 127)
 LSB = 5.0
@@ -94,6 +95,45 @@ def test_eye_edges_between_coarse_columns():
     assert 0 < low < 15 < 45 < high < 127
     assert result.dly_code == (low + high) // 2
     assert result.latency == result.lock_latency
+
+
+def test_open_ranges_are_kept_for_each_step():
+    link = ToyLink(offsets=(8, 8, 8, 8), start=-0.125)
+    result = train(link)
+    assert result.open_ranges["retrain"] == [link.open_codes(slicer) for slicer in range(4)]
+    assert result.thr_codes == tuple((low + high) >> 1 for low, high in result.open_ranges["retrain"])
+    assert set(result.open_ranges) == {"threshold", "retrain"}
+    # the - slicers' eyes start at code 3
+    assert dac_end_codes(result.open_ranges["retrain"]) == 3
+
+
+@pytest.mark.parametrize("opened, found", [(range(9, 23), (9, 22)), (range(0, 11), (0, 10)),
+                                           (range(50, 64), (50, 63)), (range(61, 64), None)])
+def test_open_range_edges_and_middle(opened, found):
+    closed = lambda code: code not in opened
+    assert open_range(closed) == found
+    assert threshold_search(closed) == (None if found is None else (found[0] + found[1]) >> 1)
+
+
+def test_dac_end_codes_known_answers():
+    assert dac_end_codes([(9, 40)]) == 9
+    assert dac_end_codes([(20, 56)]) == 7
+    assert dac_end_codes([(0, 30)]) == 0
+    assert dac_end_codes([(30, 63)]) == 0
+    assert dac_end_codes([(5, 10)], codes=12) == 1
+
+
+@pytest.mark.parametrize("ranges", [[(4, 40), (20, 58)], [(20, 58), (4, 40)]])
+def test_dac_end_codes_takes_the_nearer_end_of_the_worst_slicer(ranges):
+    assert dac_end_codes(ranges) == 4
+    assert dac_end_codes([(low, high + 2) for low, high in ranges]) == 3
+
+
+@pytest.mark.parametrize("ranges", [[], [None], [(3,)], [(3, 4, 5)], [(40, 30)], [(-1, 30)], [(10, 64)],
+                                    [(2.5, 30)], [(True, 30)], [("3", 30)], "30"])
+def test_dac_end_codes_refuses_garbled_ranges(ranges):
+    with pytest.raises(ValueError):
+        dac_end_codes(ranges)
 
 
 def test_sixty_millivolt_offset_on_one_slicer():
