@@ -317,9 +317,10 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
     return "\n".join(lines) + "\n"
 
 
-# The DACs hold one code through the edge deck, so a bench level behind the ladder's 62 kohm and its
-# 20 fF stands in for each
-DAC_RESISTANCE = "{62k*rscale}"
+# The DACs hold one code through the edge deck, so a bench level behind 56 kohm and 20 fF stands in
+# for each. The ladder's own output is 62 kohm, but with 62 kohm here the clock pin deck at ss found
+# no transient operating point, and it solves with 56 kohm.
+DAC_RESISTANCE = "{56k*rscale}"
 DAC_CAPACITANCE = "{20f*cscale}"
 
 
