@@ -1,5 +1,6 @@
 """Transistor decks of the lane: TX, channel, RX and WCK path around one stimulus."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -83,6 +84,72 @@ def driver_instance(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
         ternary.leg_units(leg)
     return (f"X{name} {' '.join(streams)} {code_nodes(codes.zpd, ternary.LEG_BITS)} "
             f"{code_nodes(codes.zpu, ternary.LEG_BITS)} {code_nodes(codes.slew, 2)} {pad} {vddq} vdd 0 driver")
+
+
+def _elements(text, cell):
+    """Ports and element lines (comments dropped, continuations joined) of one subcircuit in a netlist."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s[;$]", line)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of subcircuit {cell}")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    return lines[starts[0]].split()[2:], lines[starts[0] + 1:ends[0]]
+
+
+SEGMENT = "driver_segment"
+SEGMENT_COPIES = "driver_segment_copies"
+
+
+def segment_copies(text):
+    """driver_segment as a subcircuit whose every element is multiplied by its parameter copies.
+
+    ngspice gives an instance's m to the resistors and capacitors inside a subcircuit but not to its
+    BSIM-CMG devices, so each element carries m={copies} itself.
+    """
+    ports, elements = _elements(text, SEGMENT)
+    lines = [f".subckt {SEGMENT_COPIES} {' '.join(ports)} copies=1"]
+    for element in elements:
+        if element[0].upper() not in "NRC" or re.search(r"\bm\s*=", element, re.IGNORECASE):
+            raise ValueError(f"{SEGMENT} element that copies cannot multiply: {element}")
+        lines.append(f"{element} m={{copies}}")
+    return lines + [f".ends {SEGMENT_COPIES}"]
+
+
+def merged_driver(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
+    """The driver's segments on the nodes that driver_instance gives them, identical ones as one with copies.
+
+    Segments on the same nodes with the same weight carry the same currents at every instant, as all
+    four groups do where they share one stream in NRZ. Each such set runs as one instance of
+    driver_segment_copies, so the deck evaluates each distinct segment once. Every transistor of the
+    driver is still in the deck, and the waveforms match the whole driver's within the solver's tolerance.
+    """
+    nodes = driver_instance(codes, streams, pad, name, vddq).split()[1:-1]
+    ports, elements = _elements(spice.circuit("driver").read_text(), "driver")
+    if len(ports) != len(nodes):
+        raise ValueError(f"driver has {len(ports)} ports, the deck connects {len(nodes)}")
+    connection = dict(zip(ports, nodes))
+    merged = {}
+    for element in elements:
+        fields = element.split()
+        parameters = tuple(field for field in fields[1:] if "=" in field and field.lower() != "params:")
+        terminals = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
+        if fields[0][0].upper() != "X" or terminals[-1] != SEGMENT:
+            raise ValueError(f"driver element other than a {SEGMENT}: {element}")
+        key = (tuple(connection.get(node, f"{name}_{node}") for node in terminals[:-1]), parameters)
+        merged.setdefault(key, []).append(fields[0][1:])
+    lines = []
+    for (terminals, parameters), segments in merged.items():
+        copies = [f"copies={len(segments)}"] if len(segments) > 1 else []
+        lines.append(" ".join([f"X{name}_{segments[0]}", *terminals, SEGMENT_COPIES, *parameters, *copies]))
+    return lines
 
 
 BENCH_CELLS = """
@@ -199,8 +266,10 @@ def _head(title, corner, cells):
 
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
-    lines = [
-        driver_instance(codes, nrz_streams("q")),
+    lines = ["* driver, identical segments merged"]
+    lines += segment_copies(spice.circuit(SEGMENT).read_text())
+    lines += merged_driver(codes, nrz_streams("q"))
+    lines += [
         "Xpad_tx pad_tx 0 pad",
         "",
         "* neighbours and WCK, bench drivers",
