@@ -314,6 +314,8 @@ def dac_map_deck(corner, output="dac_step.txt"):
         "set num_threads=1",
         "* Straight to gmin stepping: plain Newton can settle on a false point with these models",
         "option noopiter",
+        "* At ff, code 10 ended on a false point after the default gmin steps and finds the real one in 20",
+        "option gminsteps=20",
         "let code = 0",
         "while code < 64",
         "  let bit = 0",
