@@ -144,6 +144,48 @@ Start-up in the edge characterisation
    for 32 bits and the fit starts 8 bits before the data. On the same run the residual fell to
    0.6 mV rms and the difference to 0.9 %.
 
+NRZ decks four to six times slower after the PAM3 changes
+   After the PAM3 changes the NRZ decks printed 4 to 6 times the CPU of the sign-off run (edges
+   384 to 436 CPU-s against 67 to 76, the lane deck 948 against 226 to 241). We ran each deck of
+   the sign-off commit (d2aab93) and of a5d7d07 side by side at tt on one machine. Each pair took
+   the same accepted time points (10,602 in the edge deck, 3,727 and 3,732 in the lane deck's
+   first 3 ns) and the same Newton iterations within 1.5 %, so nothing in the new circuits holds
+   the time step back. The CPU followed the transistor count, and the model evaluation per device
+   and iteration was the same in both. The sign-off commit's own decks took 3 to 4 times their
+   sign-off CPU on this machine (the edge deck 293 CPU-s against 67 to 76), so the rest of the
+   factor came from the machine and its load, not from the design.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck at tt
+        - Transistors, sign-off / PAM3
+        - CPU-s, sign-off / PAM3
+      * - slicers
+        - 178 / 228
+        - 113 / 145
+      * - pin
+        - 343 / 393
+        - 56 / 71
+      * - edges
+        - 472 / 792
+        - 293 / 451
+      * - lane, first 3 ns
+        - 931 / 1,301
+        - 200 / 293
+
+   In NRZ the driver's four groups share one stream, so segments of one weight with the same
+   enables carry the same currents at every instant. The edge and lane decks now run each distinct
+   segment once, as driver_segment_copies with every element multiplied by the number of segments
+   it stands for. The instance's m can't do this, because ngspice passes it to the resistors and
+   capacitors of a subcircuit but not to its BSIM-CMG devices. At tt the edge deck then took 277
+   CPU-s against 440 for the whole driver run beside it, with the same time points. Its clocks
+   moved by 0.0001 ps and v(inp) by at most 0.14 mV. In the lane deck's first 3 ns the clocks
+   moved by at most 0.035 ps and v(inp) by 0.024 mV. In the model bench at tt the edge deck took
+   327 CPU-s against 494 and the characterisation 749 against 894, the fitted edges moved by at
+   most 0.04 mV and the trained codes not at all. The zq bench's pull-down deck and the model
+   bench's supply deck still carry every segment.
+
 Characterisation
 ----------------
 
