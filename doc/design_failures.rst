@@ -102,6 +102,21 @@ Threshold DAC too slow, then too large
    fixed switch allowance off each leg and showed 0.1 LSB of DNL at the major carry at ss. Scaling the
    allowance with rscale brought DNL to 0.05 LSB.
 
+Threshold DAC span cut the e+ slicer's eye
+   The ladder's offset resistors put code 0 at 0.465·VDDQ and code 63 at 0.927·VDDQ, in steps of
+   VDDQ/136. The e+ slicer carries the imposed 25 mV, 41 mV in all with the lane's mismatch seed,
+   and in NRZ it was still open at code 63 at tt, ss and ff. The DAC's end, not the eye, bounded its
+   open range, so its trained code sat one or two codes below the middle of its eye. On a map
+   extended past both ends, the reference rule found the four slicers open from code 6 (e−, tt) to
+   code 66 (e+, ss). That is 61 codes, so no move of the offset resistors at that step leaves two
+   codes at both ends. The step is now VDDQ/124, with Rhigh and Rlow weighted 58.5 and 1.5 against
+   the ladder's 64, which puts code 0 at 0.472·VDDQ and code 63 at 0.980·VDDQ. Every open range
+   then sits at least 4 codes inside both ends in NRZ, and the PAM3 ranges at least 12. The lane
+   and slicer benches print that distance (lane.dac_end_codes, slicer.dac_end_codes). The LSB grows
+   from 5.15 to 5.65 mV at tt and from 5.41 to 5.93 mV at ff, and the ladder's output resistance
+   from 56 to 62 kΩ. The characterisation decks keep their 56 kΩ stand-in for the DAC, because with
+   62 kΩ the clock pin deck at ss stopped on a failed transient operating point.
+
 WCK path
 --------
 
