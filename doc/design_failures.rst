@@ -198,8 +198,10 @@ NRZ decks four to six times slower after the PAM3 changes
    moved by 0.0001 ps and v(inp) by at most 0.14 mV. In the lane deck's first 3 ns the clocks
    moved by at most 0.035 ps and v(inp) by 0.024 mV. In the model bench at tt the edge deck took
    327 CPU-s against 494 and the characterisation 749 against 894, the fitted edges moved by at
-   most 0.04 mV and the trained codes not at all. The zq bench's pull-down deck and the model
-   bench's supply deck still carry every segment.
+   most 0.04 mV and the trained codes not at all. The lane bench at tt trained the same codes as an
+   earlier run with the whole driver, and its lane deck took 855 CPU-s against 1,104 there, with
+   every row met. The zq bench's pull-down deck and the model bench's supply deck still carry every
+   segment.
 
 Characterisation
 ----------------
