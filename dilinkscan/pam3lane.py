@@ -16,8 +16,9 @@ from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
 from dilinkscan.prbs import prbs
 
 SPU = characterise.EDGE_SPU
-# corners at which the bench runs (tt,ss,ff for every corner); none unless it is set
+# corners at which the bench runs (tt,ss,ff for every corner); typical alone unless it is set
 CORNERS_VARIABLE = "DILINKSCAN_PAM3_CORNERS"
+DEFAULT_CORNERS = "tt"
 # the PAM3 edges: free for 12 UI, then the pairs' settled levels with their tails. On the tt deck of
 # 520 symbols a fit of its first 360 at 12 UI predicted the last 140 within 1.05 mV rms, where the
 # whole deck at 16 UI left 1.17 mV on them, so the deck runs 360 symbols
@@ -236,12 +237,12 @@ def main():
     started = time.time()
     corner = spice.corner_environment()
 
-    # The PAM3 decks cost about an hour of CPU a corner, which CI's time can't hold beside the
-    # other benches, so the bench runs only at the corners named here and fails at the others
-    corners = [name for name in os.environ.get(CORNERS_VARIABLE, "").split(",") if name]
+    # The PAM3 decks cost about 90 CPU-min a corner, which CI holds at typical alone,
+    # so the bench runs only at the corners named here and fails at the others
+    corners = [name for name in os.environ.get(CORNERS_VARIABLE, DEFAULT_CORNERS).split(",") if name]
     if corner["corner"] not in corners:
-        print(f"pam3 bench: not run at {corner['corner']}, which {CORNERS_VARIABLE} ({','.join(corners) or 'unset'}) "
-              f"leaves out; its PAM3 edge and lane decks take about 60 CPU-min a corner", file=sys.stderr)
+        print(f"pam3 bench: not run at {corner['corner']}, which {CORNERS_VARIABLE} (now {','.join(corners) or 'empty'}) "
+              f"leaves out; its PAM3 edge and lane decks take about 90 CPU-min a corner", file=sys.stderr)
         return 1
     folder = Path(corner["dir"])
     timing = Timing()
