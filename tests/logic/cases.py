@@ -1,5 +1,6 @@
 """Closed-loop cases of dq_logic around the plant, each a cocotb test run by the logic bench."""
 
+import itertools
 import os
 from dataclasses import replace
 from pathlib import Path
@@ -261,12 +262,15 @@ async def edge_between_columns(dut):
     lsb = float(np.mean(np.diff(corner.dac_map)))
 
     # Move the DAC map a whole number of codes until, for some slicer, the middle of the open
-    # coarse columns lies more than a code from the middle of the open codes.
+    # coarse columns lies more than a code from the middle of the open codes. That needs an open
+    # run of 4n + 3 codes, and a move keeps every run's width, so the step is also stretched by
+    # 3 % either way when the map's own widths don't allow it.
     def coarse_middle(low, high):
         return 2 * (-(-low // 4) + high // 4)
 
-    for codes in range(4):
-        moved = replace(corner, dac_map=np.asarray(corner.dac_map) + codes * lsb)
+    levels = np.asarray(corner.dac_map)
+    for stretch, codes in itertools.product((1.0, 0.97, 1.03), range(4)):
+        moved = replace(corner, dac_map=levels[32] + stretch * (levels - levels[32]) + codes * lsb)
         expected = reference(moved)
         plant = Plant(moved)
         runs = [open_run(open_codes(plant, expected.thr_codes, expected.dly_code, s, expected.expected,
@@ -274,8 +278,8 @@ async def edge_between_columns(dut):
         if any(abs(coarse_middle(low, high) - 0.5 * (low + high)) > 1 for low, high in runs):
             break
     else:
-        raise AssertionError("no DAC shift put an eye edge far enough between coarse columns")
-    dut._log.info("DAC moved %d codes: open runs %s", codes, runs)
+        raise AssertionError("no DAC move or stretch put an eye edge far enough between coarse columns")
+    dut._log.info("DAC stretched by %.2f and moved %d codes: open runs %s", stretch, codes, runs)
 
     _, trained, _ = await train_and_check(dut, moved)
     for slicer, (low, high) in enumerate(runs):
@@ -901,12 +905,18 @@ def uniform_delay_line(record, start, span):
 
 
 def lock_errors(plant, dly):
-    """Fewest PRBS7 recurrence errors of the two-level stream over the lock's coarse codes."""
+    """Fewest PRBS7 recurrence errors of the two-level stream over the lock's coarse codes.
+
+    As in the lock, a code whose ones fall outside a quarter to three quarters of the bits is
+    skipped, because a slicer that reads all zeros above the eye counts no recurrence error. A
+    delay with no such code counts every bit.
+    """
     counts = []
     for code in training.COARSE_THRESHOLDS:
         upper, _, _ = plant.steady_symbols((code,) * 4, dly, coded=False)
-        counts.append(int((upper ^ np.roll(upper, 6) ^ np.roll(upper, 7)).sum()))
-    return min(counts)
+        if 4 * len(upper) <= 16 * int(upper.sum()) <= 12 * len(upper):
+            counts.append(int((upper ^ np.roll(upper, 6) ^ np.roll(upper, 7)).sum()))
+    return min(counts, default=len(upper))
 
 
 def bent_delay_line(record):
