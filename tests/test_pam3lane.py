@@ -1,7 +1,13 @@
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from dilinkscan import pam3lane, ternary
+from dilinkscan import pam3lane, ternary, training
+from dilinkscan.characterise import Characterisation
+from dilinkscan.plant import Pam3Plant
 
 
 def signoff_corner(monkeypatch, tmp_path, corner):
@@ -60,3 +66,41 @@ def test_tx_symbols_from_streams():
         pam3lane.tx_symbols([wrong])
     with pytest.raises(ValueError):
         pam3lane.tx_symbols([])
+
+
+def pam3_fixture(codes_up=0):
+    """The synthetic PAM3 tt fixture, its DAC map raised by codes_up of its own steps."""
+    record = Characterisation.from_json(Path(__file__).parent / "cases" / "pam3_plant_tt.json")
+    step = float(np.mean(np.diff(record.dac_map)))
+    return replace(record, dac_map=record.dac_map + codes_up * step)
+
+
+def pam3_reference(record):
+    return training.train(Pam3Plant(record), training.Settings(zq_bypass=False), pam3=True)
+
+
+def test_dac_end_codes_known_answers(capsys):
+    # e- open from 13 to 25 on the fixture's map, and 3 and 6 codes lower on a map raised by as many
+    record = pam3_fixture()
+    assert pam3lane.dac_end_codes(record, pam3_reference(record)) == 13
+    assert "e- 13-25" in capsys.readouterr().out
+    for up, expected in ((3, 10), (6, 7)):
+        record = pam3_fixture(up)
+        assert pam3lane.dac_end_codes(record, pam3_reference(record)) == expected
+
+
+def test_dac_end_codes_says_when_the_logic_differs(capsys):
+    record = pam3_fixture()
+    found = pam3_reference(record)
+    pam3lane.dac_end_codes(record, found)
+    assert "as dq_logic does" in capsys.readouterr().out
+    other = SimpleNamespace(thr_codes=found.thr_codes[:3] + (found.thr_codes[3] - 1,), dly_code=found.dly_code)
+    pam3lane.dac_end_codes(record, other)
+    assert "differs from dq_logic's codes" in capsys.readouterr().out
+
+
+def test_dac_end_codes_fails_without_an_open_eye():
+    record = pam3_fixture()
+    shut = replace(record, dac_map=record.vddq + 0.2 + 0.001 * np.arange(64))
+    with pytest.raises(ValueError):
+        pam3lane.dac_end_codes(shut, pam3_reference(record))
