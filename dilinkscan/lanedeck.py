@@ -152,6 +152,56 @@ def merged_driver(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
     return lines
 
 
+SEGMENT_SUM = "driver_segment_sum"
+
+
+def segment_sum(text):
+    """driver_segment as one segment of weight w standing for copies segments whose weights sum to w.
+
+    Elements sized by w (nfin or resistance) take the summed w as they are. Elements of fixed size
+    (the 1-fin enable inverters and leg holders, and the local wiring) carry m={copies}, so each
+    keeps its count.
+    """
+    ports, elements = _elements(text, SEGMENT)
+    lines = [f".subckt {SEGMENT_SUM} {' '.join(ports)} copies=1"]
+    for element in elements:
+        if element[0].upper() not in "NRC" or re.search(r"\bm\s*=", element, re.IGNORECASE):
+            raise ValueError(f"{SEGMENT} element that copies cannot multiply: {element}")
+        sized = any(re.search(r"\bw\b", field) for field in element.split()[3:])
+        lines.append(element if sized else f"{element} m={{copies}}")
+    return lines + [f".ends {SEGMENT_SUM}"]
+
+
+def summed_driver(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
+    """The driver's segments with every set on the same nodes (stream, enables) as one driver_segment_sum.
+
+    In PAM3 the four groups carry different streams, so identical segments are rare, but within a
+    group the segments that share their enables differ only in weight. Each such set runs as one
+    segment of the summed weight.
+    """
+    nodes = driver_instance(codes, streams, pad, name, vddq).split()[1:-1]
+    ports, elements = _elements(spice.circuit("driver").read_text(), "driver")
+    if len(ports) != len(nodes):
+        raise ValueError(f"driver has {len(ports)} ports, the deck connects {len(nodes)}")
+    connection = dict(zip(ports, nodes))
+    summed = {}
+    for element in elements:
+        fields = element.split()
+        parameters = [field for field in fields[1:] if "=" in field and field.lower() != "params:"]
+        terminals = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
+        weights = [field.split("=", 1)[1] for field in parameters if field.split("=", 1)[0].lower() == "w"]
+        if fields[0][0].upper() != "X" or terminals[-1] != SEGMENT or len(parameters) != 1 or len(weights) != 1:
+            raise ValueError(f"driver element other than a {SEGMENT} of weight w: {element}")
+        key = tuple(connection.get(node, f"{name}_{node}") for node in terminals[:-1])
+        summed.setdefault(key, []).append((fields[0][1:], int(weights[0])))
+    lines = []
+    for terminals, segments in summed.items():
+        weight = sum(weight for _, weight in segments)
+        lines.append(" ".join([f"X{name}_{segments[0][0]}", *terminals, SEGMENT_SUM, f"w={weight}",
+                               f"copies={len(segments)}"]))
+    return lines
+
+
 BENCH_CELLS = """
 * receiver of a decided bit: one inverter and its wire
 .subckt bench_load in vdd vss

@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from dilinkscan import spice, ternary
-from dilinkscan.lanedeck import (EDGE, RX_CELLS, UI, WORD, Timing, bench_reference, clock_source,
-                                 _head, _wck_path, code_nodes, driver_instance, metered, mismatch_parameters, pwl,
-                                 wck_sources)
+from dilinkscan.lanedeck import (EDGE, RX_CELLS, SEGMENT, UI, WORD, Timing, bench_reference, clock_source,
+                                 _head, _wck_path, code_nodes, metered, mismatch_parameters, pwl, segment_sum,
+                                 summed_driver, wck_sources)
 
 STREAMS = ("a", "b", "a_post", "b_post")
 # driver group inputs, one a stream
@@ -98,7 +98,10 @@ def stream_stage3_sources(stream, bits, timing, tstop, settle=20e-12):
 
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
-    lines = [driver_instance(codes, GROUP_INPUTS), "Xpad_tx pad_tx 0 pad", "", "* neighbours sending PAM3 and WCK, bench drivers"]
+    lines = ["* driver, each group's segments with the same enables as one"]
+    lines += segment_sum(spice.circuit(SEGMENT).read_text())
+    lines += summed_driver(codes, GROUP_INPUTS)
+    lines += ["Xpad_tx pad_tx 0 pad", "", "* neighbours sending PAM3 and WCK, bench drivers"]
     lines += pam3_line_source("agg1", stimulus.aggressors[0], timing.aggressor_launch, "agg1_tx")
     lines += pam3_line_source("agg2", stimulus.aggressors[1], timing.aggressor_launch, "agg2_tx")
     lines += wck_sources(timing, tstop)

@@ -159,6 +159,79 @@ def test_segment_copies_fails_where_it_cannot_multiply(text):
         lanedeck.segment_copies(text)
 
 
+def test_summed_driver_runs_each_groups_segments_of_equal_enables_as_one():
+    # 25 units at FFE 8/32 and mid share 20/32: main 19 (12 a, 7 b), post 6 (4 a, 2 b); pull-up 24 units
+    zpd, zpu = ternary.leg_code(25, 8, 20), ternary.leg_code(24, 8, 20)
+    codes = lanedeck.Codes(zpd=zpd, zpu=zpu, slew=2)
+    lines = lanedeck.summed_driver(codes, ("a", "b", "a_post", "b_post"), "pad")
+    segments = [line.split() for line in lines]
+    assert all(fields[-3] == lanedeck.SEGMENT_SUM and fields[4:6] == ["0", "vdd"] for fields in segments)
+    for group, stream in zip(ternary.GROUPS, ("a", "b", "a_post", "b_post")):
+        rows = [fields for fields in segments if fields[1] == stream]
+        assert sum(copies(fields) for fields in rows) == len(ternary.GROUP_SEGMENTS[group])
+        assert sum(weight(fields) for fields in rows) == ternary.GROUP_UNITS[group]
+        assert len({tuple(fields[2:4]) for fields in rows}) == len(rows)
+        for enable, leg in ((2, zpd), (3, zpu)):
+            units = sum(weight(fields) for fields in rows if fields[enable] == "vdd")
+            assert units == ternary.leg_units(leg)[group], (group, enable)
+    assert len(segments) < 16
+
+
+def test_summed_driver_keeps_a_lone_segment_as_it_is():
+    codes = lanedeck.Codes(zpd=0b1, zpu=0b10, slew=0)
+    segments = [line.split() for line in lanedeck.summed_driver(codes, ("a", "b", "a_post", "b_post"), "pad")]
+    assert segments[0][:4] == ["Xdriver_main_a0", "a", "vdd", "0"] and segments[0][-2:] == ["w=1", "copies=1"]
+    assert segments[1][:4] == ["Xdriver_main_a1", "a", "0", "vdd"] and segments[1][-2:] == ["w=2", "copies=1"]
+    assert segments[2][:4] == ["Xdriver_main_a2", "a", "0", "0"] and segments[2][-2:] == ["w=20", "copies=3"]
+
+
+def test_segment_sum_multiplies_only_the_fixed_size_elements():
+    text = lanedeck.spice.circuit("driver_segment").read_text()
+    lines = lanedeck.segment_sum(text)
+    assert lines[0].startswith(".subckt driver_segment_sum q pden puen sr0 sr1 pad vddq vdd vss")
+    assert lines[0].endswith(" copies=1") and lines[-1] == ".ends driver_segment_sum"
+    assert "Npull_down pd_mid pd_gate vss vss nmos_slvt l=20n nfin={20*w}" in lines
+    assert "Rpull_up pad pu_mid {1000*rscale/w}" in lines
+    assert "Npd_pre_n3 pd_gate pden_b vss vss nmos_rvt l=20n nfin=1 m={copies}" in lines
+    assert "Npden_b_p pden_b pden vdd vdd pmos_rvt l=20n nfin=1 m={copies}" in lines
+    assert "Cpd_gate pd_gate vss {0.15f*cscale} m={copies}" in lines
+    multiplied = [line for line in lines[1:-1] if line.endswith(" m={copies}")]
+    assert len(multiplied) == 10 + 22 and len(lines) == 40 + 2 + 22 + 2
+
+
+@pytest.mark.parametrize("text", [
+    "* no segment here\n",
+    ".subckt driver_segment q pad vss w=1\nXinner q pad vss inverter\n.ends\n",
+    ".subckt driver_segment q pad vss w=1\nNa pad q vss vss nmos_rvt l=20n nfin={w} m=2\n.ends\n",
+])
+def test_segment_sum_fails_where_it_cannot_multiply(text):
+    with pytest.raises(ValueError):
+        lanedeck.segment_sum(text)
+
+
+def test_summed_driver_fails_on_a_driver_without_weights(tmp_path, monkeypatch):
+    (tmp_path / "driver.sp").write_text(DRIVER.replace("vss driver_segment w=2", "vss driver_segment", 1))
+    monkeypatch.setattr(lanedeck.spice, "circuit", lambda name: tmp_path / f"{name}.sp")
+    with pytest.raises(ValueError):
+        lanedeck.summed_driver(lanedeck.Codes(zpd=0x18C, zpu=0x18C), ("a", "b", "a_post", "b_post"))
+
+
+@pytest.mark.parametrize("kind", ["lane", "edge"])
+def test_pam3_decks_run_the_summed_driver(kind):
+    from dilinkscan import pam3deck
+
+    symbols = np.array([2, 0, 1, 2, 1, 0] * 6, dtype=np.int8)
+    stimulus = pam3deck.Pam3Stimulus(victim=symbols, aggressors=(symbols, symbols), symbols=len(symbols))
+    codes = pam3deck.Pam3Codes(zpd=ternary.leg_code(25, 8, 20), zpu=ternary.leg_code(24, 8, 20), ztt=96, slew=1)
+    arguments = (CORNER, stimulus, codes, Timing(), 2e-9, ["v(inp)"], "out.txt")
+    deck = pam3deck.lane_deck(*arguments) if kind == "lane" else pam3deck.edge_deck(*arguments, 55e-12)
+    segments = [line.split() for line in deck.splitlines() if line.startswith("Xdriver_")]
+    assert deck.count(f".subckt {lanedeck.SEGMENT_SUM} ") == 1 and not re.search(r"(?m)^Xdriver ", deck)
+    assert [fields[1] for fields in segments] == sorted((fields[1] for fields in segments), key=["qa", "qb", "qpa", "qpb"].index)
+    assert sum(copies(fields) for fields in segments) == 16 and sum(weight(fields) for fields in segments) == 60
+    assert {fields[6] for fields in segments} == {"pad_tx"}
+
+
 def test_lane_decks_drive_every_group_from_the_mux_tree():
     timing = Timing()
     victim = np.array([1, 0] * 21, dtype=np.int8)
