@@ -168,7 +168,9 @@ def main():
     log.write_text("")
 
     started = time.time()
-    cpu = sum(run_stage(stage, work, log) for stage in STAGES)
+    # Placement runs on one thread, because the threaded global placer spent up to three times the
+    # CPU and saved only a few minutes of wall time.
+    cpu = sum(run_stage(stage, work, log, threads=1 if stage == "place" else THREADS) for stage in STAGES)
     wall = time.time() - started
 
     reports = paths(work)
