@@ -316,9 +316,11 @@ def _head(title, corner, cells):
 
 
 def _line_and_neighbours(stimulus, codes, timing, tstop):
-    lines = ["* driver, identical segments merged"]
-    lines += segment_copies(spice.circuit(SEGMENT).read_text())
-    lines += merged_driver(codes, nrz_streams("q"))
+    # Segments of equal enables run as one of their summed weight. With every device of the merged
+    # segments at m={copies} the edge deck found no operating point at ff.
+    lines = ["* driver, segments of equal enables as one"]
+    lines += segment_sum(spice.circuit(SEGMENT).read_text())
+    lines += summed_driver(codes, nrz_streams("q"))
     lines += [
         "Xpad_tx pad_tx 0 pad",
         "",

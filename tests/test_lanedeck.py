@@ -241,8 +241,8 @@ def test_lane_decks_drive_every_group_from_the_mux_tree():
     segments = [line.split() for line in deck.splitlines() if line.startswith("Xdriver")]
     assert {fields[1] for fields in segments} == {"q"}
     assert all(fields[6:10] == ["pad_tx", "vddq_driver", "vdd_driver", "0"] for fields in segments)
-    assert sum(copies(fields) for fields in segments) == 16
-    assert f".subckt {lanedeck.SEGMENT_COPIES} " in deck
+    assert sum(copies(fields) for fields in segments) == 16 and sum(weight(fields) for fields in segments) == 60
+    assert f".subckt {lanedeck.SEGMENT_SUM} " in deck and f".subckt {lanedeck.SEGMENT_COPIES} " not in deck
 
 
 def test_edge_deck_starts_the_last_stage_on_the_first_bits():
