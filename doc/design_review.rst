@@ -337,8 +337,8 @@ nothing.
      - Now: a moved 6-bit span with a step of VDDQ/124 (was VDDQ/136), so no register, coarse pass
        or RTL changed. The rows dac_end_lane, dac_end_slicer and dac_end_pam3 hold every open range
        at least 2 codes from either end of the DAC. The NRZ lanes at tt, ss and ff found 4, 4 and 5
-       codes, the slicer bench 15, 14 and 16, and the PAM3 ranges of a tt transistor model sit 12 to
-       14 codes from an end. With 6 bits a coarse pass of 16 points steps 4 codes, at most 23.7 mV,
+       codes, the slicer bench 15, 14 and 16. Two tt PAM3 models from transistors, characterised with
+       the old DAC and given the new map, put every PAM3 range 12 and 14 codes from an end. With 6 bits a coarse pass of 16 points steps 4 codes, at most 23.7 mV,
        so it can't step over a 30 mV open range.
    * - 36
      - The energy budget of 0.40 pJ/bit leaves out the WCK path's share at 24 Gb/s and the static
