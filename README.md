@@ -15,7 +15,8 @@ The same slice also runs a PAM3 mode at 16 GBd, 24 Gb/s in three levels with a 2
 trees carry the driver's main and post streams into a driver split into four groups, and the four
 slicers take two thresholds a phase with the DFE off. dq_logic trains it on a PAM3 edge model built
 from its own transistor deck at each corner, and the pam3 bench runs the whole PAM3 lane on
-transistors with the codes that the logic found. The PAM3 mode is not signed off: its rows stand in
+transistors with the codes that the logic found. In CI that bench runs at tt, where the PAM3 lane
+carries PRBS7 without error. The PAM3 mode is not signed off: its other rows stand in
 signoff/pending until the mode holds at every corner with its estimate at 1e-12.
 
 ```
@@ -123,8 +124,10 @@ the reference rule on the characterised ZQ tables. Training then found delay 43 
 24, 43, 27 (e+, e−, o+, o−) at tt after 1,525,264 UI, delay 33 and 48, 25, 45, 28 at ss, and delay
 96 and 46, 25, 43, 27 at ff, the same codes as the CI run before the sequencer's decisions were
 pipelined for the flow. The e+ slicer trips 41 to 45 mV low, and at tt and ss its open range
-reaches code 63, the top of the DAC (read from the reference rule's scan on the fixtures; ff was not
-read), so its trained code sits below the middle of its eye there.
+reached code 63, the top of the DAC (read from the reference rule's scan on the fixtures; ff was not
+read), so its trained code sat below the middle of its eye there. The threshold DAC now steps
+VDDQ/124 from 0.472 VDDQ instead of VDDQ/136 from 0.465 VDDQ, and every open range clears both of its
+ends (rows dac_end_lane, dac_end_slicer and dac_end_pam3, at least 2 codes).
 
 The lane's eye reads 185.0, 164.1 and 200.1 mV where that earlier run read 187.5, 159.7 and
 201.0 mV. A scan point now takes two more word clocks, so training ends at another phase of PRBS7
@@ -206,9 +209,24 @@ deck about 1.4 times as costly, and the PAM3 lane deck holds 1,847 transistors. 
 benches and faults come to about 470 CPU-min against the budget of 200, which stands as a miss in
 signoff/pending (ci_cpu_budget). In that run signoff's 90-minute limit stopped the pam3 bench at
 tt in its lane deck, after dq_logic had trained READY, and its 45-minute limit stopped the flow in
-its last stage. The pam3 bench is therefore left out of CI (it fails at once unless
-DILINKSCAN_PAM3_CORNERS names the corner), its edge deck is 360 symbols, and the flow's limit is 90
-minutes.
+its last stage. Its edge deck is now 360 symbols, and the flow's limit is 90 minutes.
+
+The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
+this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
+an iteration, so nothing in the new circuits holds the time step back. The same edge deck of
+d2aab93 takes 293 CPU-s here against 67 to 76 at its sign-off, so this machine is 3 to 4 times
+slower, and the new transistors add 1.3 to 1.6 times. The lane, edge and PAM3 decks now run each set
+of driver segments with equal enables as one segment of their summed weight (the 1-fin enable and
+holding devices and the wiring multiplied by the segments it stands for), which at tt moved the
+clocks by 0.0003 ps and v(inp) by at most 0.14 mV at the clock crossings, for 45 % of the edge deck's
+CPU. The flow takes the most: with the PAM3 logic (21,626 cells), run alone through signoff sim on 3
+threads, it printed 8,618 CPU-s, 7,329 of
+them in the detailed router, whose first two passes reroute every net whatever the violation count,
+each for 40 to 55 CPU-min on this machine. Global routing shows no overflow. 2,063 of the 3,087 flops
+take an asynchronous reset, which maps to the kit's one such flop and gives each a tie cell, so a
+synchronous reset on the datapath registers would cut the instances by about a fifth; it is not
+built. The pam3 bench at tt printed 5,246 CPU-s of ngspice in a run of a5d7d07 (edge deck 1,627, lane
+deck 2,771, before its driver segments were summed).
 
 ## Set-up
 
@@ -328,10 +346,10 @@ off.
 
 ## The PAM3 mode
 
-The pam3 bench (`python3 -m dilinkscan.pam3lane`) is not run in CI: it fails at once at every
-corner unless DILINKSCAN_PAM3_CORNERS names the corner, because its PAM3 edge and lane decks take
-about 60 CPU-min a corner, more than CI's 120 minutes hold beside the other benches. `make
-pam3-corners` runs it at every corner. It characterises the corner as the lane bench
+The pam3 bench (`python3 -m dilinkscan.pam3lane`) runs at tt in CI. At ss and ff it fails at once
+unless DILINKSCAN_PAM3_CORNERS names the corner, because its PAM3 edge and lane decks take about 90
+CPU-min a corner on this machine, which CI can't hold at every corner beside the other benches.
+`make pam3-corners` runs it at every corner. It characterises the corner as the lane bench
 does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
 through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
 share 16/32, with both neighbours sending their own PAM3. The 24 pair-change edges and each
