@@ -26,7 +26,7 @@ sources, each behind a separate resistor, so a slicer's kickback never reaches a
        device, as in the lane (a positive delvtrand lowers the threshold, so the slicer trips low)
    * - threshold_dac
      - circuits/threshold_dac.sp with 12 mV sigma of delvtrand on every device, set by ``alter`` on
-       each instance because the cell has no mismatch parameters. Its output (about 56 kΩ behind
+       each instance because the cell has no mismatch parameters. Its output (about 62 kΩ behind
        20 fF) is the slicer's reference. The code inputs are DC logic levels
    * - input
      - a bench source behind 27 Ω (the line and the 60 Ω termination in parallel) into the pad's
@@ -70,7 +70,7 @@ first. It is centred on the eye, not on the reference, because an untrained slic
 sits outside ±75 mV of its reference. Ten steps leave 0.15 mV of bracket.
 
 The residual is the trip point minus the eye middle, and the bench prints the worst seed's
-magnitude as slicer.residual_offset_mv. The DAC step is 1 LSB (4.9 mV at ss, 5.2 mV at tt, 5.4 mV at
+magnitude as slicer.residual_offset_mv. The DAC step is 1 LSB (5.4 mV at ss, 5.7 mV at tt, 5.9 mV at
 ff), and the midpoint of the open range can sit up to about 1 LSB from the eye middle, because each
 edge of the range is quantised and the rule rounds the midpoint down. The offset column is the trip
 point minus v(ref) at the trained code, that is the slicer's imposed and random offset.
@@ -80,7 +80,7 @@ Reference motion
 
 The reference moves while the slicer works. The clock's rising edge pulls it down through the
 reference device, and each decision kicks it again. One transient at the trained codes, with the eye
-toggling every cycle, runs for five time constants of the reference (56 kΩ·rscale times
+toggling every cycle, runs for five time constants of the reference (62 kΩ·rscale times
 20 fF·cscale), then eight more cycles. v(ref) sampled at the last eight rising clock edges gives
 slicer.reference_motion_mv, the worst seed's peak-to-peak. A code that decides wrongly anywhere in
 this run fails the bench. Between the edges the reference swings 5 to 11 mV, and the table gives
@@ -134,6 +134,12 @@ ngspice's, one thread a run, in 35 transients.
      - 77
      - 85
      - 75
+
+The table was read with the DAC's earlier step of VDDQ/136 (56 kΩ at the reference). With the step
+of VDDQ/124, `signoff sim` of the slicer bench at each corner on commit a633fda printed a worst
+residual of 4.47, 4.61 and 5.64 mV at tt, ss and ff (LSB 5.65, 5.36 and 5.93 mV), reference motion
+of 0.59, 0.35 and 1.02 mV, and slicer.dac_end_codes of 15, 14 and 16 codes, the smallest distance
+from any seed's open range to an end of the DAC.
 
 The seeds at tt:
 
