@@ -518,6 +518,45 @@ CPU of the PAM3 decks
    the same piece at 1 ps had not finished in that time, and at 3 ps it aborted on a time step too
    small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps.
 
+Summed driver segments in the PAM3 decks
+   In PAM3 the driver's four groups carry four different streams, so the NRZ decks' merge of
+   identical segments finds at most a main group's two 8-unit segments. Within a group, though,
+   the segments that share their enables differ only in weight, and every device of
+   driver_segment scales with w except the 1-fin enable inverters and leg holders. The PAM3 edge
+   and lane decks now run each such set as one driver_segment_sum of the summed weight, whose
+   fixed-size devices and wiring capacitors carry m for the number of segments it stands for.
+   This is exact only as far as BSIM-CMG scales with nfin, so each deck was compared with the
+   whole driver run beside it. The symbols reach the lane deck's line after about 2.6 ns, so its
+   piece runs to 5 ns and is compared from 2.4 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Segments, whole / summed
+        - CPU-s, whole / summed
+        - Largest change
+      * - PAM3 edges at ff, first 2.5 ns
+        - 16 / 9
+        - 280 / 167
+        - v(inp) 0.20 mV (0.036 mV rms)
+      * - PAM3 lane at tt, first 5 ns
+        - 16 / 10
+        - 652 / 569
+        - v(inp) 0.39 mV (0.095 mV rms), 0.17 mV at the 42 sampling instants, clocks 0.096 ps
+
+   In the lane deck the four decisions switched at the same edges and the driver's charge from
+   each rail moved by less than 0.1 %. A whole PAM3 edge deck was not run both ways.
+
+   The zq bench's impedance and edge decks carry NRZ drivers, and they now run identical
+   segments once, as the NRZ lane decks do. On tt decks of three seed codes the impedance sweeps
+   took 120 CPU-s against 189 and the edge deck 72 against 152. The resistances moved by at most
+   0.17 mohm at the ends of the sweeps, and by up to 16 mohm only at the pull-up's points 5 to
+   10 mV below VDDQ, where the chord divides two small numbers. The edges moved by at most
+   0.0034 ps. The model bench's supply deck keeps the whole driver. Merged, its operating point
+   (gmin stepping from the start) took 169 CPU-s against 39, and the line current in the high
+   state moved from 1.69 to 1.87 uA.
+
 No operating point at ss with dfe_select's PAM3 latches
    The CI run of a79d218 lost the NRZ lane and the model bench at ss: the clock pin deck's
    operating point failed (timestep too small at the transient's first point, after gmin and
