@@ -540,6 +540,10 @@ Summed driver segments in the PAM3 decks
         - 16 / 9
         - 280 / 167
         - v(inp) 0.20 mV (0.036 mV rms)
+      * - the same at tt, with the ff codes
+        - 16 / 9
+        - 217 / 158
+        - v(inp) 0.35 mV (0.068 mV rms)
       * - PAM3 lane at tt, first 5 ns
         - 16 / 10
         - 652 / 569
@@ -553,7 +557,10 @@ Summed driver segments in the PAM3 decks
    took 120 CPU-s against 189 and the edge deck 72 against 152. The resistances moved by at most
    0.17 mohm at the ends of the sweeps, and by up to 16 mohm only at the pull-up's points 5 to
    10 mV below VDDQ, where the chord divides two small numbers. The edges moved by at most
-   0.0034 ps. The model bench's supply deck keeps the whole driver. Merged, its operating point
+   0.0034 ps. The bench itself at tt met every row with the merged decks (pull-down 37.401 to
+   40.587 ohm, pull-up 58.567 to 61.593 ohm, rise 19.024 ps, fall 18.649 ps), and its two decks
+   run again with the whole driver gave the same figures but a rise of 19.022 ps. The model
+   bench's supply deck keeps the whole driver. Merged, its operating point
    (gmin stepping from the start) took 169 CPU-s against 39, and the line current in the high
    state moved from 1.69 to 1.87 uA.
 
