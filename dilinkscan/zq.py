@@ -737,10 +737,10 @@ def forced_reads(comparator, tables, vddq, results):
 # the driver and termination at each seed's codes
 
 def driver_instance(name, data, codes, pad):
-    """An NRZ driver's segments, identical ones run once; codes is (zpd, zpu as 16-bit leg codes, slew setting)."""
+    """An NRZ driver instance; codes is (zpd, zpu as 16-bit leg codes, slew setting on sr0 and sr1)."""
     zpd, zpu, setting = codes
-    return lanedeck.merged_driver(lanedeck.Codes(zpd=zpd, zpu=zpu, slew=setting), lanedeck.nrz_streams(data),
-                                  pad, name)
+    return lanedeck.driver_instance(lanedeck.Codes(zpd=zpd, zpu=zpu, slew=setting), lanedeck.nrz_streams(data),
+                                    pad, name)
 
 
 def deck_head(title, corner, parents, shunt="1e10"):
@@ -757,11 +757,10 @@ def impedance_deck(corner, driver_codes, termination_codes):
     # nodes of the driver's disabled segments; 1 Gohm (0.7 nA at VDDQ, under 1e-5 of the pad current
     # 5 mV below VDDQ) brings the deck to 36 CPU-s there
     lines = deck_head("zq impedance sweeps", corner, ("driver", "termination"), shunt="1e9")
-    lines += lanedeck.segment_copies(spice.circuit(lanedeck.SEGMENT).read_text())
     lines += ["Vstatic_q static_q 0 0", "Vforce force 0 0.3"]
     for index, codes in enumerate(driver_codes):
-        lines += driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}")
-        lines.append(f"Vsense_driver{index} force driver_pad{index} 0")
+        lines += [driver_instance(f"driver{index}", "static_q", codes, f"driver_pad{index}"),
+                  f"Vsense_driver{index} force driver_pad{index} 0"]
     for index, code in enumerate(termination_codes):
         lines += [f"Xtermination{index} termination_pad{index} {code_nodes(code, 8)} vddq vdd 0 termination",
                   f"Vsense_termination{index} force termination_pad{index} 0"]
@@ -832,14 +831,13 @@ EDGE_STOP = 1300e-12
 def edge_deck(corner, driver_codes, output):
     """Each distinct code's driver into its pad, a 50 ohm line and the far-end termination, one rise and one fall."""
     lines = deck_head("zq driver edges", corner, ("driver",))
-    lines += lanedeck.segment_copies(spice.circuit(lanedeck.SEGMENT).read_text())
     lines.append(f"Vdata data_source 0 pulse(0 {{vdd}} {EDGE_START * 1e12:.0f}p 15p 15p "
                  f"{(EDGE_PERIOD / 2 - 15e-12) * 1e12:.0f}p {EDGE_PERIOD * 1e12:.0f}p)")
     saves = []
     for index, codes in enumerate(driver_codes):
         lines += [
             f"Rdata{index} data_source data{index} 50",
-            *driver_instance(f"driver{index}", f"data{index}", codes, f"pad{index}"),
+            driver_instance(f"driver{index}", f"data{index}", codes, f"pad{index}"),
             f"Xpad{index} pad{index} 0 pad",
             f"Tline{index} pad{index} 0 far{index} 0 z0=50 td=150p",
             f"Xfar_pad{index} far{index} 0 pad",

@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 import pytest
 
@@ -417,14 +415,6 @@ def test_a_deck_that_no_solver_runs_fails(tmp_path, monkeypatch):
 
 # the driver's NRZ leg codes
 
-def weight(fields):
-    return next(int(field.split("=")[1]) for field in fields if field.startswith("w="))
-
-
-def copies(fields):
-    return next((int(field.split("=")[1]) for field in fields if field.startswith("copies=")), 1)
-
-
 def zq_result(zpu_units, zpd_units, slew_units=16):
     return training.ZqResult(zpu_units=zpu_units, ztt=96, zpd_units=zpd_units, slew_units=slew_units,
                              comparisons=0, boundaries={})
@@ -448,22 +438,10 @@ def test_sweep_decks_drive_every_group_from_one_data_node():
     codes = [zq.seed_codes(zq_result(24, 25)), zq.seed_codes(zq_result(46, 0))]
     impedance = zq.impedance_deck(corner, codes, [96])
     edges = zq.edge_deck(corner, codes, "edges.txt")
-    assert impedance.count(".subckt driver_segment_copies ") == edges.count(".subckt driver_segment_copies ") == 1
-
-    def segments(deck, name):
-        return [line.split() for line in deck.splitlines() if line.startswith(f"X{name}_")]
-
-    def units(fields, enable):
-        return sum(weight(row) * copies(row) for row in fields if row[enable] == "vdd")
-
-    first = segments(impedance, "driver0")
-    assert {row[1] for row in first} == {"static_q"} and {row[6] for row in first} == {"driver_pad0"}
-    assert (units(first, 2), units(first, 3), sum(weight(row) * copies(row) for row in first)) == (25, 24, 60)
-    assert sum(copies(row) for row in first) == 16 and len(first) < 16
-    second = segments(edges, "driver1")
-    assert {row[1] for row in second} == {"data1"} and {row[6] for row in second} == {"pad1"}
-    assert (units(second, 2), units(second, 3), sum(copies(row) for row in second)) == (0, 46, 16)
-    assert not re.search(r"(?m)^Xdriver\d ", impedance + edges)
+    assert ("Xdriver0 static_q static_q static_q static_q vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
+            "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 driver_pad0 vddq vdd 0 driver") in impedance
+    assert ("Xdriver1 data1 data1 data1 data1 " + "0 " * 16 + "vdd " * 10 + "0 " * 6
+            + "vdd 0 pad1 vddq vdd 0 driver") in edges
 
 
 def test_impedance_sweeps_shunt_each_node_with_1_gohm_and_the_edges_with_10():
