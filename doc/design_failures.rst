@@ -200,8 +200,17 @@ NRZ decks four to six times slower after the PAM3 changes
    327 CPU-s against 494 and the characterisation 749 against 894, the fitted edges moved by at
    most 0.04 mV and the trained codes not at all. The lane bench at tt trained the same codes as an
    earlier run with the whole driver, and its lane deck took 855 CPU-s against 1,104 there, with
-   every row met. The zq bench's pull-down deck and the model bench's supply deck still carry every
-   segment.
+   every row met.
+
+   That merge lost the operating point at ff. With every device of a merged segment at
+   m={copies}, the NRZ edge deck at ff and the zq bench's edge deck at ff stopped at the
+   transient's first point ("Transient solution failed"), though the same decks with m taken out
+   solved. The edge and lane decks now run each set of segments with equal enables as one
+   driver_segment_sum of their summed weight, as the PAM3 decks do (below), where only the 1-fin
+   devices and the wiring carry m. That deck solves at ff, and on the first 3 ns of the tt edge deck
+   against the whole driver the clocks moved by 0.0003 ps and v(inp) by at most 0.14 mV at the
+   clock crossings (0.07 mV rms), for 79 CPU-s against 177. The zq bench's decks and the model
+   bench's supply deck carry every segment.
 
 Characterisation
 ----------------
@@ -552,15 +561,11 @@ Summed driver segments in the PAM3 decks
    In the lane deck the four decisions switched at the same edges and the driver's charge from
    each rail moved by less than 0.1 %. A whole PAM3 edge deck was not run both ways.
 
-   The zq bench's impedance and edge decks carry NRZ drivers, and they now run identical
-   segments once, as the NRZ lane decks do. On tt decks of three seed codes the impedance sweeps
-   took 120 CPU-s against 189 and the edge deck 72 against 152. The resistances moved by at most
-   0.17 mohm at the ends of the sweeps, and by up to 16 mohm only at the pull-up's points 5 to
-   10 mV below VDDQ, where the chord divides two small numbers. The edges moved by at most
-   0.0034 ps. The bench itself at tt met every row with the merged decks (pull-down 37.401 to
-   40.587 ohm, pull-up 58.567 to 61.593 ohm, rise 19.024 ps, fall 18.649 ps), and its two decks
-   run again with the whole driver gave the same figures but a rise of 19.022 ps. The model
-   bench's supply deck keeps the whole driver. Merged, its operating point
+   The zq bench's impedance and edge decks were run with identical segments merged at
+   m={copies}. On tt decks of three seed codes the impedance sweeps took 120 CPU-s against 189 and
+   the edge deck 72 against 152, and the bench at tt met every row with the same figures as the
+   whole driver (rise 19.024 against 19.022 ps). At ff its edge deck found no operating point, so
+   the zq decks keep the whole driver. The model bench's supply deck keeps it too. Merged, its operating point
    (gmin stepping from the start) took 169 CPU-s against 39, and the line current in the high
    state moved from 1.69 to 1.87 uA.
 
