@@ -105,53 +105,6 @@ def _elements(text, cell):
 
 
 SEGMENT = "driver_segment"
-SEGMENT_COPIES = "driver_segment_copies"
-
-
-def segment_copies(text):
-    """driver_segment as a subcircuit whose every element is multiplied by its parameter copies.
-
-    ngspice gives an instance's m to the resistors and capacitors inside a subcircuit but not to its
-    BSIM-CMG devices, so each element carries m={copies} itself.
-    """
-    ports, elements = _elements(text, SEGMENT)
-    lines = [f".subckt {SEGMENT_COPIES} {' '.join(ports)} copies=1"]
-    for element in elements:
-        if element[0].upper() not in "NRC" or re.search(r"\bm\s*=", element, re.IGNORECASE):
-            raise ValueError(f"{SEGMENT} element that copies cannot multiply: {element}")
-        lines.append(f"{element} m={{copies}}")
-    return lines + [f".ends {SEGMENT_COPIES}"]
-
-
-def merged_driver(codes, streams, pad="pad_tx", name="driver", vddq="vddq"):
-    """The driver's segments on the nodes that driver_instance gives them, identical ones as one with copies.
-
-    Segments on the same nodes with the same weight carry the same currents at every instant, as all
-    four groups do where they share one stream in NRZ. Each such set runs as one instance of
-    driver_segment_copies, so the deck evaluates each distinct segment once. Every transistor of the
-    driver is still in the deck, and the waveforms match the whole driver's within the solver's tolerance.
-    """
-    nodes = driver_instance(codes, streams, pad, name, vddq).split()[1:-1]
-    ports, elements = _elements(spice.circuit("driver").read_text(), "driver")
-    if len(ports) != len(nodes):
-        raise ValueError(f"driver has {len(ports)} ports, the deck connects {len(nodes)}")
-    connection = dict(zip(ports, nodes))
-    merged = {}
-    for element in elements:
-        fields = element.split()
-        parameters = tuple(field for field in fields[1:] if "=" in field and field.lower() != "params:")
-        terminals = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
-        if fields[0][0].upper() != "X" or terminals[-1] != SEGMENT:
-            raise ValueError(f"driver element other than a {SEGMENT}: {element}")
-        key = (tuple(connection.get(node, f"{name}_{node}") for node in terminals[:-1]), parameters)
-        merged.setdefault(key, []).append(fields[0][1:])
-    lines = []
-    for (terminals, parameters), segments in merged.items():
-        copies = [f"copies={len(segments)}"] if len(segments) > 1 else []
-        lines.append(" ".join([f"X{name}_{segments[0]}", *terminals, SEGMENT_COPIES, *parameters, *copies]))
-    return lines
-
-
 SEGMENT_SUM = "driver_segment_sum"
 
 

@@ -93,32 +93,6 @@ def weight(fields):
     return next(int(field.split("=")[1]) for field in fields if field.startswith("w="))
 
 
-def test_merged_driver_runs_identical_nrz_segments_once():
-    codes = lanedeck.Codes(zpd=ternary.leg_code(25), zpu=ternary.leg_code(24), slew=1)
-    lines = lanedeck.merged_driver(codes, lanedeck.nrz_streams("q"))
-    assert lines == [
-        "Xdriver_main_a0 q vdd 0 vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=1",
-        "Xdriver_main_a1 q 0 0 vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=2 copies=4",
-        "Xdriver_main_a2 q vdd vdd vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=4 copies=2",
-        "Xdriver_main_a3 q vdd vdd vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=8 copies=2",
-        "Xdriver_main_a4 q 0 0 vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=8 copies=2",
-        "Xdriver_main_b0 q 0 0 vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=1 copies=3",
-        "Xdriver_post_a2 q 0 0 vdd 0 pad_tx vddq vdd 0 driver_segment_copies w=4 copies=2",
-    ]
-    segments = [line.split() for line in lines]
-    assert sum(weight(fields) * copies(fields) for fields in segments if fields[2] == "vdd") == 25
-    assert sum(weight(fields) * copies(fields) for fields in segments if fields[3] == "vdd") == 24
-    assert sum(weight(fields) * copies(fields) for fields in segments) == 60
-
-
-def test_merged_driver_keeps_segments_on_separate_streams_apart():
-    codes = lanedeck.Codes(zpd=ternary.leg_code(24), zpu=ternary.leg_code(24), slew=1)
-    segments = [line.split() for line in lanedeck.merged_driver(codes, ("a", "b", "a_post", "b_post"), "pad")]
-    assert len(segments) == 16 and all(copies(fields) == 1 for fields in segments)
-    assert [fields[1] for fields in segments] == ["a"] * 5 + ["b"] * 5 + ["a_post"] * 3 + ["b_post"] * 3
-    assert [weight(fields) for fields in segments] == [1, 2, 4, 8, 8] * 2 + [1, 2, 4] * 2
-
-
 DRIVER = lanedeck.spice.circuit("driver").read_text()
 
 
@@ -129,34 +103,12 @@ DRIVER = lanedeck.spice.circuit("driver").read_text()
     DRIVER.replace(" sr0 sr1 pad vddq", " sr0 sr1 sr2 pad vddq", 1),
     DRIVER.replace("vss driver_segment w=2", "vss driver_segment_fast w=2", 1),
 ])
-def test_merged_driver_fails_on_a_garbled_driver(tmp_path, monkeypatch, text):
+def test_summed_driver_fails_on_a_garbled_driver(tmp_path, monkeypatch, text):
     assert text != DRIVER
     (tmp_path / "driver.sp").write_text(text)
     monkeypatch.setattr(lanedeck.spice, "circuit", lambda name: tmp_path / f"{name}.sp")
     with pytest.raises(ValueError):
-        lanedeck.merged_driver(lanedeck.Codes(zpd=0x18C, zpu=0x18C), lanedeck.nrz_streams("q"))
-
-
-def test_segment_copies_multiplies_every_element():
-    text = lanedeck.spice.circuit("driver_segment").read_text()
-    lines = lanedeck.segment_copies(text)
-    assert lines[0].startswith(".subckt driver_segment_copies q pden puen sr0 sr1 pad vddq vdd vss")
-    assert lines[0].endswith(" copies=1") and lines[-1] == ".ends driver_segment_copies"
-    elements = [line for line in text.splitlines() if line[:1] in ("N", "R", "C")]
-    assert len(lines) == len(elements) + 2
-    assert all(line.endswith(" m={copies}") for line in lines[1:-1])
-    assert "Npull_down pd_mid pd_gate vss vss nmos_slvt l=20n nfin={20*w} m={copies}" in lines
-
-
-@pytest.mark.parametrize("text", [
-    "* no segment here\n",
-    ".subckt driver_segment q pad vss w=1\nNa pad q vss vss nmos_rvt l=20n nfin={w}\n",
-    ".subckt driver_segment q pad vss w=1\nXinner q pad vss inverter\n.ends\n",
-    ".subckt driver_segment q pad vss w=1\nNa pad q vss vss nmos_rvt l=20n nfin={w} m=2\n.ends\n",
-])
-def test_segment_copies_fails_where_it_cannot_multiply(text):
-    with pytest.raises(ValueError):
-        lanedeck.segment_copies(text)
+        lanedeck.summed_driver(lanedeck.Codes(zpd=0x18C, zpu=0x18C), lanedeck.nrz_streams("q"))
 
 
 def test_summed_driver_runs_each_groups_segments_of_equal_enables_as_one():
@@ -242,7 +194,7 @@ def test_lane_decks_drive_every_group_from_the_mux_tree():
     assert {fields[1] for fields in segments} == {"q"}
     assert all(fields[6:10] == ["pad_tx", "vddq_driver", "vdd_driver", "0"] for fields in segments)
     assert sum(copies(fields) for fields in segments) == 16 and sum(weight(fields) for fields in segments) == 60
-    assert f".subckt {lanedeck.SEGMENT_SUM} " in deck and f".subckt {lanedeck.SEGMENT_COPIES} " not in deck
+    assert f".subckt {lanedeck.SEGMENT_SUM} " in deck
 
 
 def test_edge_deck_starts_the_last_stage_on_the_first_bits():
