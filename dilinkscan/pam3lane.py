@@ -41,6 +41,9 @@ MID_SHARE = {"tt": 16, "ss": 16, "ff": 16}
 EDGE_SYMBOLS = 360
 EDGE_IDLE_SYMBOLS = 4
 EDGE_SEED = 2027
+# Under CI's load the PAM3 lane deck at ff ran past spice.run's hour of wall time and was killed,
+# so the PAM3 decks wait as long as the bench's own limit in signoff/dilinkscan.toml
+DECK_TIMEOUT = 150 * 60
 
 
 def neighbour_symbols(order, count, seed=1):
@@ -104,7 +107,8 @@ def characterise_pam3(corner, folder, mismatch, weight, share):
     stop = timing.launch(stimulus.symbols + EDGE_TAIL_UI) + 2 * UI
     deck = edge_deck(corner, stimulus, codes, timing, stop, ["v(inp)"], "edges.txt", characterise.EDGE_CLOCK_RISE)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        edges = pool.submit(spice.run, deck, folder / "pam3_edges", "pam3_edges", ["edges.txt"])
+        edges = pool.submit(spice.run, deck, folder / "pam3_edges", "pam3_edges", ["edges.txt"],
+                            timeout=DECK_TIMEOUT)
         record = characterise.characterise(corner, folder / "nrz", mismatch, tables)
         edges.result()
     wave = waveform.read_wrdata(folder / "pam3_edges" / "edges.txt")
@@ -305,7 +309,7 @@ def main():
     # the transistor lane
     tstop = timing.launch(stimulus.symbols) + TAIL_UI * UI
     spice.run(lane_deck(corner, stimulus, codes, timing, tstop, SAVES, "pam3.txt"), folder / "lane", "pam3",
-              ["pam3.txt"])
+              ["pam3.txt"], timeout=DECK_TIMEOUT)
     finished = time.time()
     wave = waveform.read_wrdata(folder / "lane" / "pam3.txt")
     figures = measure_lane(corner, wave, stimulus, timing, record, IDLE_SYMBOLS)

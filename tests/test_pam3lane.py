@@ -104,3 +104,10 @@ def test_dac_end_codes_fails_without_an_open_eye():
     shut = replace(record, dac_map=record.vddq + 0.2 + 0.001 * np.arange(64))
     with pytest.raises(ValueError):
         pam3lane.dac_end_codes(shut, pam3_reference(record))
+
+
+def test_decks_wait_as_long_as_the_bench():
+    import tomllib
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "dilinkscan.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "pam3")
+    assert pam3lane.DECK_TIMEOUT == bench["minutes"] * 60
