@@ -527,6 +527,13 @@ CPU of the PAM3 decks
    the same piece at 1 ps had not finished in that time, and at 3 ps it aborted on a time step too
    small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps.
 
+PAM3 lane deck killed after an hour
+   Run beside CI's benches at a load of 12 to 15, the PAM3 lane deck at ff was still running an
+   hour after it started, and spice.run's default time-out of 3,600 s of wall time killed it
+   (ngspice exit -9), although the bench had 150 minutes. At ss the same deck had taken 3,285 s
+   with training. The PAM3 decks now wait as long as the bench's own limit, which a test holds
+   equal to the pam3 bench's minutes in the configuration.
+
 Summed driver segments in the PAM3 decks
    In PAM3 the driver's four groups carry four different streams, so the NRZ decks' merge of
    identical segments finds at most a main group's two 8-unit segments. Within a group, though,
