@@ -143,73 +143,67 @@ signoff would not run at the passive crossings.
 
 ### This change: the PAM3 mode
 
-The table above is the last signed-off run, before the PAM3 mode. This change's own CI run, .ci/run
-on a clean clone of commit a79d218 (the pam3 bench then ran at every corner with a 520-symbol edge
-deck), did not end in a verdict in time to be generated into the table, and its lane and model
-benches at ss stopped on the clock pin deck's operating point, which dfe_select's clear on its
-unused latches mended in 853a167. The figures below are read from that run's command logs, each
-with its bench and corner, except where another run is named. The run of 853a167 is `make lane
-CORNER=ss` and `make bench BENCH=dfe CORNER=ss` on that commit, which met every lane and dfe row at ss.
+The table above is the last signed-off run, before the PAM3 mode. This change's own CI run is .ci/run
+on a clean clone of commit 4f249cf, in which the pam3 bench ran at tt. The PAM3 figures at ss come
+from `signoff sim signoff/dilinkscan.toml pam3 --corner ss` with DILINKSCAN_PAM3_CORNERS=tt,ss,ff on
+the tree of 2c34615 (the threshold DAC of VDDQ/124, every driver segment whole). At ff that run's
+lane deck was killed by spice.run's hour of wall time (mended in 7f76e5e), so ff has no PAM3 lane
+figures yet.
 
-| figure | source | tt | ss | ff | limit |
+| figure | source | tt (CI of 4f249cf) | ss (run of 2c34615) | ff | limit |
 |---|---|---|---|---|---|
-| lane.bit_errors (bits) | schematic | 0 | 0 (run of 853a167) | 0 | max 0 |
-| lane.eye_height_mv (mV) | schematic | 182.9 | 160.8 (run of 853a167) | 195.6 | min 60 at ss |
-| lane.decision_margin_mv (mV) | schematic | 89.9 | 72.4 (run of 853a167) | 96.3 | min 22 (project) |
-| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.612 | 0.520 (run of 853a167) | 0.750 | max 1 at tt |
-| lane.model_error_pct (%) | model against schematic | 0.35 | 1.37 (run of 853a167) | 0.25 | max 20 |
-| model.eye_width_ui (UI) | model estimate at 1e-12 | 0.538 | not run (pin deck) | 0.541 | min 0.25 |
-| model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.74 | not run (pin deck) | 5.79 | max 40 |
-| zq.rpu_min_ohm / rpu_max_ohm (ohm) | schematic, ZQ codes | 58.6 / 61.6 | 57.7 / 65.3 | 58.1 / 63.4 | 54 to 66 (project) |
-| zq.rpd_min_ohm / rpd_max_ohm (ohm) | schematic, ZQ codes | 37.4 / 40.6 | 37.7 / 42.1 | 37.3 / 41.7 | 36 to 44 (project) |
-| logic.failures / cases_run | RTL | 0 / 47 | | | max 0, min 3 |
-| constraints.unconstrained_endpoints | synthesised logic at floorplan | 0 | | | max 0 (project) |
-| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 47, 20, 44, 23) | not run | not run | pending |
-| pam3driver.rlm | schematic, long runs, share 16/32 | 0.995 | 0.945 | 0.872 | min 0.95 (project, pending at ss and ff) |
-| pam3driver.mid_impedance_ohm (ohm) | schematic | 50.7 | 51.0 | 53.1 | 40 to 60 (project) |
-| muxpam3.skew_ps (ps) | schematic | 0.78 | 1.50 | 0.50 | max 2 (project) |
-| dfe.loop_ps (ps) | schematic | 23.6 | 31.7 (also in the run of 853a167) | 19.0 | max 50 (project) |
+| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 39, 20) | 1 (delay 12, thresholds 42, 18, 39, 20) | 1 (delay 37, thresholds 43, 19, 40, 21; run of ed01606) | min 1 |
+| pam3.bit_errors (bits) | schematic | 0 | 0 | not run | max 0 |
+| pam3.bits_compared (bits) | schematic | 381 | 381 | not run | min 381 |
+| pam3.eye_height_mv (mV) | schematic, worse eye and phase | 68.6 | 45.9 | not run | min 30 at ss |
+| pam3.decision_margin_mv (mV) | schematic | 30.5 | 19.9 | not run | |
+| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 50.4 | 23.1 | not run | |
+| pam3.model_error_pct (%) | model against schematic | 26.6 | 49.7 | not run | max 20 (pending) |
+| pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.361 | not run | max 0.5 at tt |
+| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 14 | not printed then | not run | min 2 (project) |
+| PAM3 edge fit residual (mV rms) | 360 symbols | 1.63 | 1.75 | 1.40 (run of ed01606) | |
+| lane.eye_height_mv (mV) | schematic | 185.2 | 159.9 | 192.6 | min 60 at ss |
+| lane.decision_margin_mv (mV) | schematic | 87.2 | 75.3 | 88.5 | min 22 (project) |
+| lane.model_error_pct (%) | model against schematic | 0.009 | 1.11 | 0.43 | max 20 |
+| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.612 | 0.520 | 0.750 | max 1 at tt |
+| lane.dac_end_codes (codes) | reference rule on the model | 4 | 4 | 5 | min 2 (project) |
+| model.eye_width_ui (UI) | model estimate at 1e-12 | 0.539 | 0.486 | 0.542 | min 0.25 |
+| model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.88 | 10.45 | 8.13 | max 40 |
+
+The tt energy splits into serialiser 0.007, driver 0.051, termination 0.100, receiver 0.004 and
+clocking 0.277 pJ/bit. In every eye and phase the PAM3 model reads 14 to 23 mV below the
+transistors at tt. Its v(inp) lines up in time with the deck's but is 7.3 mV rms off, and the error
+follows the victim's mean symbol over the last 16 to 64 symbols (about −30 mV per unit), a slow
+droop that the 48-UI edges fitted on 360 random symbols do not hold. pam3_model_agreement stays in
+signoff/pending with that analysis.
 
 ### CPU time
 
-One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The lane and
-model benches run their characterisation decks side by side.
+One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The table gives
+what each bench printed in the CI run of 4f249cf on 8 cores, at a load of 13 to 20 for most of it.
 
-| bench, a corner | tt | ss | ff | budget |
+| bench, a corner | tt | ss | ff | together |
 |---|---|---|---|---|
-| characterisation (ZQ tables 17 to 21 s, edges 67 to 76 s, slicers, DAC, WCK pin and sweep), ngspice | 160 s | 156 s | 157 s | 10 CPU-min |
-| lane, every child process (characterisation, training in Verilator, transistor deck) | 413 s | 395 s | 400 s | 30 CPU-min |
-| of which the transistor lane deck | 241 s | 226 s | 233 s | |
-| model, whole bench | 172 s | 177 s | 179 s | 15 CPU-min |
-| zq, whole bench | 162 s | 168 s | 179 s | 3 CPU-min |
-| slicer, ngspice (35 transients) | 86 s | 91 s | 78 s | 3 CPU-min |
-| logic (no corners) | 48 s | | | 5 CPU-min |
-| flow (no corners), 659 s of wall time | 2,575 s | | | 15 CPU-min |
+| pam3, every child process (PAM3 edge deck 1,230 s, lane deck 2,081 s) | 4,006 s | not run | not run | 67 CPU-min |
+| lane, every child process (lane deck 649 to 722 s) | 1,382 s | 1,407 s | 1,473 s | 71 CPU-min |
+| model, characterisation | 569 s | 590 s | 616 s | 30 CPU-min |
+| zq | 538 s | 547 s | 663 s | 29 CPU-min |
+| wck, wire 1 and 2 | 399 and 388 s | 493 and 508 s | 342 and 329 s | 41 CPU-min |
+| slicer | 390 s | stopped at 10 min | 368 s | 13 CPU-min and more |
+| pam3driver | 189 s | 185 s | 200 s | 10 CPU-min |
+| logic (no corners) | 374 s | | | 6 CPU-min |
+| constraints (no corners) | 179 s | | | 3 CPU-min |
+| flow (no corners), 3,017 s of wall time | 7,672 s | | | 128 CPU-min |
 
-The whole CI run took 1462 s of wall time on 8 cores. The spec check took 856 s, most of it
-waiting for the flow, which started about 3 minutes in and shared the cores with the lane and model
-benches. The faults took 576 s, set by the layout fault's second pass through the flow (574 s of
-wall time, 2,608 CPU-s). The model fault reruns the model bench at every corner (180 to 252 s each),
-the zq fault the zq bench, and the logic fault the logic bench (45 s). With the wck benches at both
-wire values (78 to 114 s of ngspice each), the benches and faults add up to about 160 CPU-min, and
-the block decks and unit tests come on top of that. The flow is the one bench over its budget: it
-takes 32 to 43 CPU-min, 27 of them or more in the detailed router, which needs four passes to clear
-the 2,900 to 3,200 violations of its first.
-
-A later CI run on a clean clone of ae5a808, whose changes after d2aab93 are documents, the datasheet
-generator, the layout picture's width and the alignment of one register block in the sequencer,
-ended SIGNOFF PASS with every value in values.csv the same, in 1196 s (the flow 538 s, the layout
-fault's flow 434 s).
-
-With the PAM3 mode the CI run of a79d218 printed far more CPU: the lane bench 1,800 CPU-s a corner
-(955 s of it the lane deck), the model bench 830 to 850, zq 450 to 550, the logic bench 337, the
-constraints bench 154, and the pam3 bench at tt about 5,000 (the 520-symbol PAM3 edge deck 2,101
-and the PAM3 lane deck, stopped by the limit), on a machine at a load of 12 to 18. The four-group driver makes every NRZ
-deck about 1.4 times as costly, and the PAM3 lane deck holds 1,847 transistors. Together the
-benches and faults come to about 470 CPU-min against the budget of 200, which stands as a miss in
-signoff/pending (ci_cpu_budget). In that run signoff's 90-minute limit stopped the pam3 bench at
-tt in its lane deck, after dq_logic had trained READY, and its 45-minute limit stopped the flow in
-its last stage. Its edge deck is now 360 symbols, and the flow's limit is 90 minutes.
+The benches that print their CPU come to about 400 CPU-min, and the five faults, which rerun the
+model and zq benches at every corner, the logic bench twice and the constraints bench once, add
+about 75 more. The block decks run by signoff print none. That is more than twice the budget of
+200 CPU-min (ci_cpu_budget in signoff/pending). The whole run took 5,746 s for the spec group and
+1,146 s for the faults, and it ended SIGNOFF FAIL on one item that was not pending: the slicer
+bench at ss, which signoff stopped at its 10-minute limit while it was still in its transients
+beside the pam3 bench and the flow. Its limit is now 30 minutes, and that run was not repeated.
+At the NRZ sign-off (d2aab93) the same benches and faults came to about 160 CPU-min, in 1,462 s of
+wall time.
 
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
 this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
@@ -218,15 +212,12 @@ d2aab93 takes 293 CPU-s here against 67 to 76 at its sign-off, so this machine i
 slower, and the new transistors add 1.3 to 1.6 times. The lane, edge and PAM3 decks now run each set
 of driver segments with equal enables as one segment of their summed weight (the 1-fin enable and
 holding devices and the wiring multiplied by the segments it stands for), which at tt moved the
-clocks by 0.0003 ps and v(inp) by at most 0.14 mV at the clock crossings, for 45 % of the edge deck's
-CPU. The flow takes the most: with the PAM3 logic (21,626 cells), run alone through signoff sim on 3
-threads, it printed 8,618 CPU-s, 7,329 of
-them in the detailed router, whose first two passes reroute every net whatever the violation count,
-each for 40 to 55 CPU-min on this machine. Global routing shows no overflow. 2,063 of the 3,087 flops
-take an asynchronous reset, which maps to the kit's one such flop and gives each a tie cell, so a
-synchronous reset on the datapath registers would cut the instances by about a fifth; it is not
-built. The pam3 bench at tt printed 5,246 CPU-s of ngspice in a run of a5d7d07 (edge deck 1,627, lane
-deck 2,771, before its driver segments were summed).
+clocks by 0.0003 ps and v(inp) by at most 0.14 mV at the clock crossings, for 45 % of the edge
+deck's CPU. The flow takes the most. With the PAM3 logic (21,626 cells) its detailed router
+reroutes every net in each of its first two passes, 40 to 55 CPU-min a pass on this machine, though
+global routing shows no overflow. 2,063 of the 3,087 flops take an asynchronous reset, which maps
+to the kit's one such flop and gives each a tie cell, so a synchronous reset on the datapath
+registers would cut the instances by about a fifth. It is not built.
 
 ## Set-up
 
