@@ -201,7 +201,9 @@ about 75 more. The block decks run by signoff print none. That is more than twic
 200 CPU-min (ci_cpu_budget in signoff/pending). The whole run took 5,746 s for the spec group and
 1,146 s for the faults, and it ended SIGNOFF FAIL on one item that was not pending: the slicer
 bench at ss, which signoff stopped at its 10-minute limit while it was still in its transients
-beside the pam3 bench and the flow. Its limit is now 30 minutes, and that run was not repeated.
+beside the pam3 bench and the flow. Its limit is now 30 minutes. Run alone at ss afterwards
+(`signoff sim signoff/dilinkscan.toml slicer --corner ss` on 778296e), it met every row in 391
+CPU-s and about 5 minutes (residual 4.61 mV, dac_end_codes 14). The whole CI was not repeated.
 At the NRZ sign-off (d2aab93) the same benches and faults came to about 160 CPU-min, in 1,462 s of
 wall time.
 
