@@ -147,21 +147,21 @@ The table above is the last signed-off run, before the PAM3 mode. This change's 
 on a clean clone of commit 4f249cf, in which the pam3 bench ran at tt. The PAM3 figures at ss come
 from `signoff sim signoff/dilinkscan.toml pam3 --corner ss` with DILINKSCAN_PAM3_CORNERS=tt,ss,ff on
 the tree of 2c34615 (the threshold DAC of VDDQ/124, every driver segment whole). At ff that run's
-lane deck was killed by spice.run's hour of wall time (mended in 7f76e5e), so ff has no PAM3 lane
-figures yet.
+lane deck was killed by spice.run's hour of wall time (mended in 7f76e5e), and ff comes from the
+same command on 5ef770d.
 
-| figure | source | tt (CI of 4f249cf) | ss (run of 2c34615) | ff | limit |
+| figure | source | tt (CI of 4f249cf) | ss (run of 2c34615) | ff (run of 5ef770d) | limit |
 |---|---|---|---|---|---|
-| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 39, 20) | 1 (delay 12, thresholds 42, 18, 39, 20) | 1 (delay 37, thresholds 43, 19, 40, 21; run of ed01606) | min 1 |
-| pam3.bit_errors (bits) | schematic | 0 | 0 | not run | max 0 |
-| pam3.bits_compared (bits) | schematic | 381 | 381 | not run | min 381 |
-| pam3.eye_height_mv (mV) | schematic, worse eye and phase | 68.6 | 45.9 | not run | min 30 at ss |
-| pam3.decision_margin_mv (mV) | schematic | 30.5 | 19.9 | not run | |
-| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 50.4 | 23.1 | not run | |
-| pam3.model_error_pct (%) | model against schematic | 26.6 | 49.7 | not run | max 20 (pending) |
-| pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.361 | not run | max 0.5 at tt |
-| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 14 | not printed then | not run | min 2 (project) |
-| PAM3 edge fit residual (mV rms) | 360 symbols | 1.63 | 1.75 | 1.40 (run of ed01606) | |
+| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 39, 20) | 1 (delay 12, thresholds 42, 18, 39, 20) | 1 (delay 37, thresholds 43, 19, 40, 21) | min 1 |
+| pam3.bit_errors (bits) | schematic | 0 | 0 | 0 | max 0 |
+| pam3.bits_compared (bits) | schematic | 381 | 381 | 381 | min 381 |
+| pam3.eye_height_mv (mV) | schematic, worse eye and phase | 68.6 | 45.9 | 72.5 | min 30 at ss |
+| pam3.decision_margin_mv (mV) | schematic | 30.5 | 19.9 | 31.4 | |
+| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 50.4 | 23.1 | 53.6 | |
+| pam3.model_error_pct (%) | model against schematic | 26.6 | 49.7 | 26.1 | max 20 (pending) |
+| pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.361 | 0.500 | max 0.5 at tt |
+| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 14 | not printed then | 13 | min 2 (project) |
+| PAM3 edge fit residual (mV rms) | 360 symbols | 1.63 | 1.75 | 1.40 | |
 | lane.eye_height_mv (mV) | schematic | 185.2 | 159.9 | 192.6 | min 60 at ss |
 | lane.decision_margin_mv (mV) | schematic | 87.2 | 75.3 | 88.5 | min 22 (project) |
 | lane.model_error_pct (%) | model against schematic | 0.009 | 1.11 | 0.43 | max 20 |
