@@ -10,7 +10,7 @@ import numpy as np
 from dilinkscan import characterise, logictrain, measure, mer, plots, sbr, spice, training, waveform
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Codes, Stimulus, Timing, lane_deck, meter_name
-from dilinkscan.plant import Plant
+from dilinkscan.plant import Pam3Plant, Plant
 from dilinkscan.prbs import byte_bits, prbs
 
 SPU = characterise.EDGE_SPU
@@ -183,19 +183,21 @@ def main():
     return 0
 
 
-def dac_end_codes(record, trained):
+def dac_end_codes(record, trained, pam3=False):
     """The smallest distance in codes from a slicer's open range at the retrain step to a DAC end.
 
     The harness does not see the logic's own scan counts, so the reference rule runs on the same
     model and its ranges stand in for the logic's, which the logic bench holds equal on the fixtures.
     """
-    reference = training.train(Plant(record), training.Settings(zq_bypass=False))
+    plant = Pam3Plant(record) if pam3 else Plant(record)
+    mode = "PAM3 " if pam3 else ""
+    reference = training.train(plant, training.Settings(zq_bypass=False), pam3=pam3)
     if reference.state != "READY":
-        raise ValueError(f"the reference rule ends {reference.state} ({reference.cause_name}) on the model")
+        raise ValueError(f"the reference rule ends {reference.state} ({reference.cause_name}) on the {mode}model")
     ranges = reference.open_ranges["retrain"]
     end_codes = training.dac_end_codes(ranges)
     agree = reference.thr_codes == tuple(trained.thr_codes) and reference.dly_code == trained.dly_code
-    print(f"# open ranges at the retrain step, from the reference rule on the same model (the harness does not "
+    print(f"# {mode}open ranges at the retrain step, from the reference rule on the same model (the harness does not "
           f"see dq_logic's scan counts): " + ", ".join(f"{name} {low}-{high}" for name, (low, high)
                                                        in zip(("e+", "e-", "o+", "o-"), ranges))
           + f" at delay {reference.dly_code}; the reference trains {' '.join(map(str, reference.thr_codes))}, "

@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, spice, ternary, training, waveform, zq
+from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, spice, ternary, waveform, zq
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Timing, meter_name
 from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
-from dilinkscan.plant import Pam3Plant
 from dilinkscan.prbs import prbs
 
 SPU = characterise.EDGE_SPU
@@ -146,23 +145,6 @@ def main_cursor_delay(record):
     return float(np.argmax(step >= 0.5 * (low + high)))
 
 
-def dac_end_codes(record, trained):
-    """The smallest distance in codes from a slicer's PAM3 open range at the retrain step to a DAC end.
-
-    As in the lane bench, the reference rule's ranges on the same model stand in for the logic's scan.
-    """
-    reference = training.train(Pam3Plant(record), training.Settings(zq_bypass=False), pam3=True)
-    if reference.state != "READY":
-        raise ValueError(f"the reference rule ends {reference.state} ({reference.cause_name}) on the PAM3 model")
-    ranges = reference.open_ranges["retrain"]
-    agree = reference.thr_codes == tuple(trained.thr_codes) and reference.dly_code == trained.dly_code
-    print("# PAM3 open ranges at the retrain step, from the reference rule on the same model: "
-          + ", ".join(f"{name} {low}-{high}" for name, (low, high) in zip(("e+", "e-", "o+", "o-"), ranges))
-          + f" at delay {reference.dly_code}; the reference trains {' '.join(map(str, reference.thr_codes))}, "
-          + ("as dq_logic does" if agree else "which differs from dq_logic's codes"))
-    return training.dac_end_codes(ranges)
-
-
 def decisions(wave, corner):
     """Upper and lower decisions at every sampling edge in time order, with the edge's time and phase."""
     t = wave["time"]
@@ -292,7 +274,7 @@ def main():
     if not trained.ready:
         print("pam3 bench: dq_logic did not reach READY on the PAM3 model", file=sys.stderr)
         return 1
-    end_codes = dac_end_codes(record, trained)
+    end_codes = lane.dac_end_codes(record, trained, pam3=True)
     symbols = tx_symbols(trained.tx_cycles)
     print(f"# the lane sends {len(symbols)} symbols of dq_logic's tx streams, 3b2s of PRBS7 in pairs from the first")
     found = {"zpd": trained.zpd_leg, "zpu": trained.zpu_leg, "ztt": trained.ztt, "slew": trained.slew}

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dilinkscan import pam3lane, ternary, training
+from dilinkscan import lane, pam3lane, ternary, training
 from dilinkscan.characterise import Characterisation
 from dilinkscan.plant import Pam3Plant
 
@@ -82,20 +82,20 @@ def pam3_reference(record):
 def test_dac_end_codes_known_answers(capsys):
     # e- open from 13 to 25 on the fixture's map, and 3 and 6 codes lower on a map raised by as many
     record = pam3_fixture()
-    assert pam3lane.dac_end_codes(record, pam3_reference(record)) == 13
+    assert lane.dac_end_codes(record, pam3_reference(record), pam3=True) == 13
     assert "e- 13-25" in capsys.readouterr().out
     for up, expected in ((3, 10), (6, 7)):
         record = pam3_fixture(up)
-        assert pam3lane.dac_end_codes(record, pam3_reference(record)) == expected
+        assert lane.dac_end_codes(record, pam3_reference(record), pam3=True) == expected
 
 
 def test_dac_end_codes_says_when_the_logic_differs(capsys):
     record = pam3_fixture()
     found = pam3_reference(record)
-    pam3lane.dac_end_codes(record, found)
+    lane.dac_end_codes(record, found, pam3=True)
     assert "as dq_logic does" in capsys.readouterr().out
     other = SimpleNamespace(thr_codes=found.thr_codes[:3] + (found.thr_codes[3] - 1,), dly_code=found.dly_code)
-    pam3lane.dac_end_codes(record, other)
+    lane.dac_end_codes(record, other, pam3=True)
     assert "differs from dq_logic's codes" in capsys.readouterr().out
 
 
@@ -103,7 +103,7 @@ def test_dac_end_codes_fails_without_an_open_eye():
     record = pam3_fixture()
     shut = replace(record, dac_map=record.vddq + 0.2 + 0.001 * np.arange(64))
     with pytest.raises(ValueError):
-        pam3lane.dac_end_codes(shut, pam3_reference(record))
+        lane.dac_end_codes(shut, pam3_reference(record), pam3=True)
 
 
 def test_decks_wait_as_long_as_the_bench():
