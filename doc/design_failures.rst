@@ -585,3 +585,20 @@ No operating point at ss with dfe_select's PAM3 latches
    cross-coupled pair had no defined state at the operating point. A 1-fin clear on each latch's
    q, on while the mode is not PAM3, holds it at 0, and the deck then solved. The clear is off in
    PAM3 and adds one device's drain to q.
+
+Continuous integration
+----------------------
+
+CPU over the 200 CPU-min budget
+   With the PAM3 bench at tt, the CI run of 4f249cf printed about 400 CPU-min in its benches and
+   about 75 in its five faults. The budget is 200. The flow took 128 CPU-min of this (114 of them in
+   the detailed router's first two passes) and the pam3 bench 67. Three attempts were made, each
+   noted above. The planted constraint slip moved to a constraints bench of about 3 CPU-min, and
+   padding the cells cut the router's pin access (Flow too slow for CI). Summing the driver
+   segments that share their enables cut the lane, edge and PAM3 decks by 13 to 55 % (NRZ decks
+   four to six times slower, Summed driver segments in the PAM3 decks). A 2 ps largest time step
+   was tried and dropped, because it moved clk_e by 1.45 ps (Coarser time step). The sign-off
+   commit's own decks run 3 to 4 times slower on this machine than at their sign-off, so most of
+   the gap is the machine. The budget stays open in signoff/pending as ci_cpu_budget. A
+   synchronous reset on the datapath registers, which would drop about 2,000 of the flow's 21,626
+   cells, is the next step and is not built.
