@@ -122,9 +122,14 @@ def best_share(levels, shares):
     high, low = levels["high"][0], levels["low"][0]
     scored = [(rlm(high, levels[f"mid{share}"][0], low), -share) for share in shares]
     value, share = max(scored)
-    if -share in (shares[0], shares[-1]):
-        raise MeasurementError(f"the best share, {-share}/32, is at an end of the scan {shares[0]} to {shares[-1]}")
     return -share, value
+
+
+def share_room(share, shares):
+    """Steps of share between the best share and the nearer end of the scan; 0 at an end, where a better share may lie outside."""
+    if share not in shares:
+        raise MeasurementError(f"share {share}/32 is not in the scan {shares[0]} to {shares[-1]}")
+    return min(share - shares[0], shares[-1] - share)
 
 
 # edges
@@ -248,6 +253,7 @@ def main():
             mid = levels[f"mid{share}"][0]
             print(f"# share {share}/32: mid {mid * 1e3:.1f} mV, RLM {rlm(high, mid, low):.4f}")
         share, value = best_share(levels, shares)
+        room = share_room(share, shares)
         mid = levels[f"mid{share}"]
         impedance = output_impedance(mid[1], mid[2], PROBE_CURRENT, TERMINATION_OHM * corner["rscale"])
         zpd, zpu = level_codes(units_up, units_down, share)
@@ -269,6 +275,7 @@ def main():
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
     print(f"share = {share}")
+    print(f"share_room_steps = {room}")
     print(f"rlm = {value:.4f}")
     print(f"high_mv = {high * 1e3:.2f}")
     print(f"mid_mv = {mid[0] * 1e3:.2f}")

@@ -355,7 +355,9 @@ nothing.
        RLM on long-run levels with the FFE on.
      - Now: the pam3driver bench's RLM with the ZQ codes (project row), and the logic cases
        pam3_post_streams and pam3_line_streams, which hold the RTL's four streams to the
-       reference bit for bit. The planted slip pam3_post_inversion is caught by them.
+       reference bit for bit. The planted slip pam3_post_inversion is caught by them. In the
+       driver, the planted slip pam3_post_b_stream (post b segments on the post a stream) fails
+       the RLM row at tt, and the row driver_pam3_share_room holds the best share inside the scan.
    * - 38
      - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
        45 mV, under the 60 mV target.

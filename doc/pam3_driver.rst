@@ -227,8 +227,9 @@ the share moves the mid level by 4 to 22 mV, and often only one of the two legs 
 
 The pam3driver bench (``python3 -m dilinkscan.pam3driver``) finds the corner's ZQ units from the
 nominal replicas with the logic's rule, as the characterisation does. It then solves every level's
-long run at DC into 60 Ω to VDDQ at the pad, with the mid level at shares 14 to 20, and fails if
-the best share lies at either end of that scan. A lossless line between pad and termination would
+long run at DC into 60 Ω to VDDQ at the pad, with the mid level at shares 14 to 20. It prints
+how many steps the best share sits from the nearer end of that scan (share_room_steps), and a
+project row wants at least one, because at an end a better share may lie outside the scan. A lossless line between pad and termination would
 give the same DC levels, and the channel's resistance moves all three levels by one affine map,
 which leaves RLM unchanged. The output impedance at the mid level comes from the pad's move under
 ±100 µA with the termination taken out. A transient then sends every change between levels once

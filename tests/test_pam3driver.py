@@ -52,10 +52,22 @@ def test_best_share_is_the_one_nearest_the_middle_in_either_order(mids, share):
     assert value == pytest.approx(2 * (0.49 - 0.28 - 0.002) / 0.42)
 
 
-@pytest.mark.parametrize("mids", [{15: 0.49, 16: 0.50, 17: 0.51, 18: 0.52}, {15: 0.44, 16: 0.45, 17: 0.46, 18: 0.47}])
-def test_best_share_at_an_end_of_the_scan_fails(mids):
+@pytest.mark.parametrize("mids, share", [({15: 0.49, 16: 0.50, 17: 0.51, 18: 0.52}, 15),
+                                         ({15: 0.44, 16: 0.45, 17: 0.46, 18: 0.47}, 18)])
+def test_best_share_at_an_end_of_the_scan_leaves_no_room(mids, share):
+    found, _ = pam3driver.best_share(levels_with(mids), SHARES)
+    assert found == share
+    assert pam3driver.share_room(found, SHARES) == 0
+
+
+def test_share_room_counts_to_the_nearer_end_from_either_side():
+    shares = list(range(14, 21))
+    assert pam3driver.share_room(15, shares) == 1
+    assert pam3driver.share_room(19, shares) == 1
+    assert pam3driver.share_room(16, shares) == 2
+    assert pam3driver.share_room(17, shares) == 3
     with pytest.raises(pam3driver.MeasurementError):
-        pam3driver.best_share(levels_with(mids), SHARES)
+        pam3driver.share_room(21, shares)
 
 
 def test_parse_levels_reads_every_case_and_refuses_a_missing_one():

@@ -459,6 +459,7 @@ bits where the single-bit response departs most.
 | fault_circuit_zq | tests/faults/zq_comparator_polarity.patch: the comparator's outputs are crossed into the ZQ cell's SR latch on the unswapped path, so zq_cmp reads strong for a weak replica | zq_forced_reads |
 | fault_layout | tests/faults/sdc_no_write_clock.patch: the flow's SDC declares only clk_ser and clk_word, so the receive FIFO's write side has no clock; it is caught by the constraints bench (synthesis and floorplan), not by a second pass of the whole flow | flow_unconstrained |
 | pam3_fault_logic | tests/faults/pam3_post_inversion.patch: the post streams are the previous symbol inverted without the swap (a_post = not a[n−1]) | logic_failures |
+| pam3_fault_driver | tests/faults/pam3_post_b_stream.patch: the driver's post b segments are wired to the post a stream, so on a long run of mid both post groups pull up (at tt the best share falls to the scan's end, 14/32, with RLM 0.807) | driver_pam3_rlm |
 
 ## Release check
 
@@ -471,8 +472,7 @@ out of reach.
 
 These project rows of signoff/pending stand beside the PAM3 rows, each written down with its
 cause in doc/crossings.rst, doc/pam3_driver.rst and doc/design_failures.rst. The PAM3 parts that are
-not built yet are listed there too: the driver fault, the FFE weight and mid share trained by the
-logic, and the threshold DAC's moved span.
+not built yet are listed there too.
 
 | row | where | reason |
 |---|---|---|
