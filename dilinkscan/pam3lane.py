@@ -296,6 +296,7 @@ def main():
     wave = waveform.read_wrdata(folder / "lane" / "pam3.txt")
     figures = measure_lane(corner, wave, stimulus, timing, record, IDLE_SYMBOLS)
     figures["dac_end_codes"] = end_codes
+    figures["clock_instant_error_ps"] = lane.clock_instant_error(wave, corner, timing, record, codes.delay) * 1e12
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"# wall time: characterisation {characterised - started:.0f} s, training and lane deck "
