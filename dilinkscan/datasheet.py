@@ -706,6 +706,7 @@ README_LINES = (
     (("pam3.model_eye_height_mv",), "mV", "model, noiseless"),
     (("pam3.model_error_pct",), "%", "model against schematic"),
     (("pam3.training_ready",), "", "RTL on the model"),
+    (("pam3.clock_instant_error_ps",), "ps", "schematic against model"),
     (("model.eye_width_ui",), "UI", "model estimate at 1e-12"),
     (("model.eye_height_mv",), "mV", "model estimate at 1e-12"),
     (("model.crosstalk_penalty_mv",), "mV", "model estimate at 1e-12"),
