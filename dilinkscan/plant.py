@@ -59,8 +59,12 @@ class Plant:
     MODES = (NORMAL, FORCE_PLUS, FORCE_MINUS)
 
     def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9,
-                 zq_offset=0.0):
+                 zq_offset=0.0, ffe_weight=0):
         c = characterisation
+        if isinstance(ffe_weight, bool) or not isinstance(ffe_weight, (int, np.integer)) \
+                or not 0 <= ffe_weight < ternary.STEPS:
+            raise ValueError(f"FFE weight {ffe_weight!r} is not a whole 0 to {ternary.STEPS - 1}")
+        self.ffe_weight = int(ffe_weight)
         self.characterisation = c
         self.ui = float(c.ui)
         self.spu = int(c.spu)
@@ -123,6 +127,8 @@ class Plant:
         self.level = float(victim.level)
         # the quiet line idles at the level the characterisation started from, high or low
         self.idle = int(self.level > 0.7 * c.vddq)
+        if self.ffe_weight:
+            edges = self._with_post_tap(edges)
         self.victim_edges = np.vstack(edges + [np.zeros(length)])
 
         neighbours, finals = [], []
@@ -152,6 +158,30 @@ class Plant:
         self.victim_taps = self.victim_sum.table(phases, (0, self.length))
         self.neighbour_sums = [EdgeTable(edges[:2], self.spu) for edges in neighbours]
         self.neighbour_taps = [edges.table(phases, (0, self.length)) for edges in self.neighbour_sums]
+
+    def _with_post_tap(self, edges):
+        """The four victim edges with the transmit FFE's post tap, as a linear driver gives them.
+
+        With alpha = ffe_weight / 32 the main tap drives 1 - alpha of the conductance with the bit
+        and the post tap alpha with the previous bit inverted, so an edge of the history (x, y, z)
+        becomes (1 - alpha) times itself plus alpha times the edge of (not x, not y, not z) one UI
+        later. The idle level and the swing follow the same way, and the swing turns negative
+        above weight 16, where the post tap outweighs the main one.
+        """
+        alpha = self.ffe_weight / ternary.STEPS
+        spu = self.spu
+        # rise_00, rise_10, fall_11, fall_01 and the edge of each history inverted
+        inverse = (2, 3, 0, 1)
+        swing = (1 - 2 * alpha) * self.swing
+        shaped = []
+        for index, sign in zip(range(4), (1, 1, -1, -1)):
+            later = np.concatenate([np.zeros(spu), edges[inverse[index]][:-spu]])
+            edge = (1 - alpha) * edges[index] + alpha * later
+            edge[-1] = sign * swing
+            shaped.append(edge)
+        self.level += (-alpha if self.idle else alpha) * self.swing
+        self.swing = swing
+        return shaped
 
     def _grid_values(self, grid, periodic=False, line=None, phase=0):
         """Noiseless waveform at grid points j (time j / spu UI), by superposing every edge.

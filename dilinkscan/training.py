@@ -62,6 +62,12 @@ class Settings:
     timeouts: dict = field(default_factory=lambda: dict(TIMEOUTS))
     seed_phase: int = 0
     slew_limits: tuple = field(default_factory=lambda: SLEW_LIMITS)
+    # FFE training: the weight that the first pass runs at, the share that the walk starts from,
+    # and the pull-up and pull-down units whose split bounds the scans (None leaves them unbounded)
+    ffe_train: bool = False
+    weight: int = 0
+    share: int = ternary.NRZ_SHARE
+    leg_units: tuple | None = None
 
     def check(self):
         # Shorter windows would make open or closed depend on where the RTL's window falls
@@ -73,6 +79,11 @@ class Settings:
             raise ValueError(f"time-outs must name exactly the steps {STEPS}")
         if len(self.slew_limits) != 3 or not all(0 <= int(limit) <= ZQ_TOP["slew"] for limit in self.slew_limits):
             raise ValueError(f"slew limits {self.slew_limits} are not three counts 0 to {ZQ_TOP['slew']}")
+        if not (0 <= self.weight < ternary.STEPS and 0 <= self.share <= ternary.STEPS):
+            raise ValueError(f"FFE weight {self.weight} or mid share {self.share} out of range")
+        if self.leg_units is not None and (len(self.leg_units) != 2 or not all(
+                0 <= int(units) <= LEG_UNITS for units in self.leg_units)):
+            raise ValueError(f"leg units {self.leg_units} are not a pull-up and a pull-down count 0 to {LEG_UNITS}")
 
 
 @dataclass
@@ -115,6 +126,13 @@ class Result:
     final_bit_errors: int | None = None
     final_invalid_pairs: int | None = None
     open_ranges: dict = field(default_factory=dict)
+    weight: int | None = None
+    share: int | None = None
+    # (weight, worse opening) of each weight scanned and (share, upper, lower openings) of each
+    # share measured, openings in threshold codes
+    weight_scan: list = field(default_factory=list)
+    share_walk: list = field(default_factory=list)
+    ffe_points: int = 0
 
     @property
     def cause_name(self):
@@ -218,6 +236,11 @@ class Trainer:
         self.thr = [32, 32, 32, 32]
         self.dly = 0
         self.expected = None
+        # With FFE training the first pass runs at the middle share, where both PAM3 eyes open
+        # whatever the register holds, and the share's walk starts from the register
+        self.weight, self.share = settings.weight, settings.share
+        if settings.ffe_train:
+            self.set_ffe(self.weight, ternary.NRZ_SHARE)
 
     # Oracle access
 
@@ -323,21 +346,109 @@ class Trainer:
             raise Failed(CAUSE["lock_no_seed"])
         self.expected = kept[1]
 
-    def train_thresholds(self, step):
-        for slicer, (mode, _, _) in enumerate(SLICERS):
-            def closed(code):
-                self.start_point(step)
-                thr = list(self.thr)
-                thr[slicer] = code
-                errors = self.point_errors(thr, self.dly, mode, slicer)
-                self.record(step, thr, self.dly, mode, errors)
-                return errors > 0
+    def slicer_range(self, step, slicer, timed=True):
+        """One slicer's open range at the present codes, its threshold left at the middle."""
+        mode = SLICERS[slicer][0]
 
-            found = open_range(closed)
+        def closed(code):
+            if timed:
+                self.start_point(step)
+            else:
+                self.result.ffe_points += 1
+            thr = list(self.thr)
+            thr[slicer] = code
+            errors = self.point_errors(thr, self.dly, mode, slicer)
+            self.record(step, thr, self.dly, mode, errors)
+            return errors > 0
+
+        found = open_range(closed)
+        if found is not None:
+            self.thr[slicer] = (found[0] + found[1]) >> 1
+        return found
+
+    def train_thresholds(self, step):
+        for slicer in range(len(SLICERS)):
+            found = self.slicer_range(step, slicer)
             if found is None:
                 raise Failed(CAUSE[step + "_closed"], slicer)
             self.result.open_ranges.setdefault(step, []).append(found)
-            self.thr[slicer] = (found[0] + found[1]) >> 1
+
+    # FFE
+
+    def set_ffe(self, weight, share):
+        self.oracle.set_ffe(weight, share)
+        self.weight, self.share = weight, share
+
+    def clipped(self, weight, share):
+        """True where the split of either leg's units needs more than a group holds."""
+        if self.settings.leg_units is None:
+            return False
+        try:
+            for units in self.settings.leg_units:
+                ternary.split_units(int(units), weight, share)
+        except ValueError:
+            return True
+        return False
+
+    def openings(self, step, slicers=(0, 1, 2, 3), stop_closed=False):
+        """Open range widths in codes (0 when closed) of the slicers in turn; with stop_closed the
+        slicers after a closed one are not searched and read 0."""
+        widths = [0] * len(SLICERS)
+        for slicer in slicers:
+            found = self.slicer_range(step, slicer, timed=False)
+            if found is None:
+                if stop_closed:
+                    break
+                continue
+            widths[slicer] = found[1] - found[0] + 1
+        return widths
+
+    def train_weight(self):
+        """Scan every weight from 0 up to the top of the register or the first that the driver's
+        groups can't hold, and keep the first with the widest opening of the worse eye."""
+        result = self.result
+        best = None
+        for weight in range(ternary.STEPS):
+            if self.clipped(weight, self.share):
+                break
+            self.set_ffe(weight, self.share)
+            worse = min(self.openings("weight", stop_closed=True))
+            result.weight_scan.append((weight, worse))
+            if best is None or worse > best[1]:
+                best = (weight, worse)
+        if best is None:
+            raise ValueError(f"the split can't hold weight 0 at share {self.share}")
+        self.set_ffe(best[0], self.share)
+
+    def share_difference(self, share):
+        self.set_ffe(self.weight, share)
+        widths = self.openings("share")
+        upper, lower = min(widths[0], widths[2]), min(widths[1], widths[3])
+        self.result.share_walk.append((share, upper, lower))
+        return upper - lower
+
+    def train_share(self):
+        """Walk the share a step at a time from its register value towards equal upper and lower
+        openings, and keep the nearer of the two shares where their difference changes sign.
+
+        A wider upper eye wants a higher mid, so more share. Of two shares equally near the
+        smaller is kept, so a walk from either end stops at the same share.
+        """
+        share = self.settings.share
+        difference = self.share_difference(share)
+        direction = 1 if difference > 0 else -1
+        while difference:
+            following = share + direction
+            if not 0 <= following <= ternary.STEPS or self.clipped(self.weight, following):
+                break
+            after = self.share_difference(following)
+            if after and (after > 0) == (direction > 0):
+                share, difference = following, after
+                continue
+            if abs(after) < abs(difference) or (abs(after) == abs(difference) and following < share):
+                share = following
+            break
+        self.set_ffe(self.weight, share)
 
     def centre_delay(self):
         result = self.result
@@ -393,6 +504,8 @@ class Trainer:
             self.train_thresholds("threshold")
             self.centre_delay()
             self.train_thresholds("retrain")
+            if self.settings.ffe_train:
+                self.train_ffe()
             self.final()
             result.expected = self.expected
             result.state = "READY"
@@ -408,6 +521,21 @@ class Trainer:
 
     def pair(self):
         """NRZ has no pairs."""
+
+    def train_ffe(self):
+        """Weight (and in PAM3 share), then thresholds, delay and thresholds again at them, each
+        of these steps counting its points afresh."""
+        self.train_weight()
+        if self.result.mode == "pam3":
+            self.train_share()
+        result = self.result
+        result.weight, result.share = self.weight, self.share
+        for step in ("threshold", "delay", "retrain"):
+            result.point_counts[step] = 0
+        result.open_ranges = {}
+        self.train_thresholds("threshold")
+        self.centre_delay()
+        self.train_thresholds("retrain")
 
 
 # PAM3: 3b2s symbols of PRBS7 from the default seed, one period of 254 symbols (381 bits)

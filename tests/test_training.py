@@ -1,14 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from dilinkscan.prbs import prbs
-from dilinkscan import ternary
+from dilinkscan import ternary, training
 from dilinkscan.training import (CAUSE, DRIVER_UNITS, PAM3_PATTERN, PERIOD, ZQ_REPLICAS, ZQ_TOP, Failed, Settings,
                                  dac_end_codes, driver_code, margin_map, open_range, slew_setting, threshold_search,
                                  train, widest_run, zq_boundary, zq_calibrate)
 
 PATTERN = prbs(7, 127)
 LSB = 5.0
+CASES = Path(__file__).parent / "cases"
 
 
 class ToyLink:
@@ -642,3 +645,123 @@ def test_pam3_oracle_must_send_two_levels_for_lock():
 
     with pytest.raises(ValueError):
         train(Garbled(), pam3=True)
+
+
+# FFE weight and mid share
+
+class OpeningTable:
+    """An oracle that only holds the driver's setting, read by OpeningTrainer."""
+
+    def __init__(self):
+        self.settings = []
+
+    def set_ffe(self, weight, share):
+        self.settings.append((weight, share))
+
+
+class OpeningTrainer(training.Trainer):
+    """Trainer whose openings come from a table of (weight, share) to the four slicers' widths."""
+
+    def __init__(self, table, **settings):
+        super().__init__(OpeningTable(), Settings(ffe_train=True, **settings))
+        self.table = table
+        self.asked = []
+
+    def openings(self, step, slicers=(0, 1, 2, 3), stop_closed=False):
+        self.asked.append((step, self.weight, self.share))
+        return list(self.table(self.weight, self.share))
+
+
+def scanned(openings, **settings):
+    trainer = OpeningTrainer(lambda weight, share: openings.get(weight, (0, 0, 0, 0)), **settings)
+    trainer.train_weight()
+    return trainer
+
+
+def test_weight_scan_keeps_the_widest_worse_eye():
+    trainer = scanned({0: (9, 9, 9, 9), 5: (20, 12, 20, 20), 7: (14, 15, 16, 17)})
+    assert trainer.weight == 7
+    assert trainer.result.weight_scan[:8] == [(0, 9), (1, 0), (2, 0), (3, 0), (4, 0), (5, 12), (6, 0), (7, 14)]
+    assert len(trainer.result.weight_scan) == 32
+
+
+def test_weight_scan_takes_the_worse_eye_in_either_slicer_order():
+    assert scanned({3: (8, 30, 30, 30), 4: (10, 10, 10, 10)}).weight == 4
+    assert scanned({3: (30, 30, 30, 8), 4: (10, 10, 10, 10)}).weight == 4
+    assert scanned({3: (10, 10, 10, 10), 4: (30, 8, 30, 30)}).weight == 3
+
+
+def test_weight_scan_ties_to_the_smaller_weight():
+    assert scanned({0: (12, 12, 12, 12), 6: (12, 13, 12, 14)}).weight == 0
+    assert scanned({0: (12, 12, 12, 12), 6: (13, 13, 13, 13)}).weight == 6
+
+
+def test_weight_scan_stops_where_the_split_clips():
+    # 25 units at share 16 hold at most 14 on the post groups, so weight 18 (14 units) is the last
+    trainer = scanned({weight: (weight,) * 4 for weight in range(32)}, leg_units=(25, 24))
+    assert trainer.result.weight_scan[-1] == (18, 18)
+    assert trainer.weight == 18
+
+
+def walked(start, difference, top=32):
+    """Share walk on a table whose upper less lower opening is difference(share)."""
+    trainer = OpeningTrainer(lambda weight, share: (20 + difference(share), 20, 20 + difference(share), 20),
+                             share=start)
+    trainer.weight = 8
+    trainer.train_share()
+    return trainer
+
+
+@pytest.mark.parametrize("start", [0, 9, 32])
+def test_share_walks_to_the_crossing_from_either_side(start):
+    trainer = walked(start, lambda share: 3 * (19 - share) - 1)
+    # 19 gives -1 and 18 gives 2
+    assert trainer.share == 19
+    shares = [share for share, _, _ in trainer.result.share_walk]
+    assert shares == (list(range(start, 20)) if start < 19 else list(range(start, 17, -1)))
+
+
+@pytest.mark.parametrize("start", [0, 32])
+def test_share_tie_goes_to_the_smaller_share(start):
+    assert walked(start, lambda share: 2 * (21 - share) - 1).share == 20
+
+
+def test_share_wider_upper_eye_raises_the_share():
+    assert walked(16, lambda share: 40 - share).share == 32
+    assert walked(16, lambda share: -share - 1).share == 0
+    assert walked(12, lambda share: 0).share == 12
+
+
+def test_share_takes_the_worse_eye_of_each_threshold():
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 5, 10) if share < 20 else (30, 10, 30, 5), share=19)
+    trainer.train_share()
+    assert trainer.result.share_walk[:2] == [(19, 5, 10), (18, 5, 10)]
+    assert trainer.share == 0
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 5, 10) if share < 20 else (30, 10, 30, 5), share=20)
+    trainer.train_share()
+    assert trainer.result.share_walk[:2] == [(20, 30, 5), (21, 30, 5)]
+    assert trainer.share == 32
+
+
+def test_ffe_setting_out_of_range_fails():
+    with pytest.raises(ValueError):
+        Settings(ffe_train=True, weight=32).check()
+    with pytest.raises(ValueError):
+        Settings(ffe_train=True, share=33).check()
+    with pytest.raises(ValueError):
+        Settings(ffe_train=True, leg_units=(25,)).check()
+
+
+def test_ffe_training_on_the_tt_fixture():
+    from dilinkscan.characterise import Characterisation
+    from dilinkscan.ffe import FfeOracle
+
+    record = Characterisation.from_json(CASES / "pam3_plant_tt.json")
+    units = (record.extra["zq_units"]["pull_up"], record.extra["zq_units"]["pull_down"])
+    result = train(FfeOracle(record, pam3=True, weight=8, share=17),
+                   Settings(ffe_train=True, weight=8, share=17, leg_units=units), pam3=True)
+    assert result.state == "READY"
+    assert (result.weight, result.share) == (7, 16)
+    openings = dict(result.weight_scan)
+    assert openings[7] == max(openings.values()) > openings[0] > 0
+    assert all(opening == 0 for weight, opening in result.weight_scan if weight >= 12)

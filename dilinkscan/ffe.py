@@ -1,0 +1,110 @@
+"""The plant at any FFE weight and mid share, by a linear driver around the characterised record."""
+
+from dataclasses import replace
+
+import numpy as np
+
+from dilinkscan import ternary
+from dilinkscan.pam3mer import EDGES
+from dilinkscan.plant import Pam3Plant, Plant
+from dilinkscan.ternary import HIGH, LOW, MID, STEPS
+
+
+def check_setting(weight, share):
+    for name, value, top in (("FFE weight", weight, STEPS - 1), ("mid share", share, STEPS)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise ValueError(f"{name} {value!r} is not a whole 0 to {top}")
+
+
+def drive(weight, share, centred_share):
+    """Slicer level of each settled pair (y, z) in swings above the low rail, for a linear driver.
+
+    The main tap drives 1 - alpha of the conductance with z and the post tap alpha with y inverted
+    and swapped, so a previous mid drives the post tap to its own mid. A mid sits halfway at
+    centred_share, and each step of share moves it by 1/32 of its tap's swing.
+    """
+    check_setting(weight, share)
+    alpha = weight / STEPS
+    level = {LOW: 0.0, MID: 0.5 + (share - centred_share) / STEPS, HIGH: 1.0}
+    return lambda y, z: (1 - alpha) * level[z] + alpha * level[HIGH - y]
+
+
+def pam3_section(characterisation, weight, share):
+    """The record's PAM3 edges moved from their own weight and share to these.
+
+    Each edge (x, y, z) changes by the linear driver's change of (drive(y, z) - drive(x, y)) times
+    the NRZ rise after 00, and the start level likewise, so the record's own weight and share give
+    its edges back exactly. The record's mid is taken to sit halfway at its own share.
+    """
+    c = characterisation
+    base = getattr(c, "pam3", None)
+    if base is None:
+        raise ValueError(f"the characterisation at {c.corner} holds no pam3 section")
+    check_setting(weight, share)
+    if (weight, share) == (base.weight, base.share):
+        return base
+    rise = np.asarray(c.victim.rise_00, dtype=float)
+    swing = float(rise[-1])
+    if not swing > 0:
+        raise ValueError(f"NRZ rise after 00 ends at {swing:.4g} V, not a positive step")
+    if len(rise) != base.length:
+        raise ValueError(f"NRZ rise of {len(rise)} samples against PAM3 edges of {base.length}")
+
+    new = drive(weight, share, base.share)
+    old = drive(base.weight, base.share, base.share)
+    edges = {(x, y, z): base.edges[(x, y, z)] + rise * ((new(y, z) - new(x, y)) - (old(y, z) - old(x, y)))
+             for x, y, z in EDGES}
+    first = base.start[0]
+    level = base.level + swing * (new(first, first) - old(first, first))
+    return replace(base, edges=edges, level=level, weight=int(weight), share=int(share),
+                   source=f"{base.source}; moved to weight {weight}/32 and share {share}/32 by a linear driver")
+
+
+def at_setting(characterisation, weight, share):
+    """A copy of a PAM3 record with its section at this weight and share."""
+    return replace(characterisation, pam3=pam3_section(characterisation, weight, share))
+
+
+class FfeOracle:
+    """The reference rule's oracle with the driver at a weight and share that the rule sets.
+
+    Each setting gets its own plant from the record as characterised, NRZ by the post tap of
+    Plant and PAM3 by pam3_section. In NRZ both groups of each tap carry the bit, so the share
+    does not enter.
+    """
+
+    def __init__(self, characterisation, pam3, weight=0, share=ternary.NRZ_SHARE, **options):
+        if pam3 and getattr(characterisation, "pam3", None) is None:
+            raise ValueError(f"the characterisation at {characterisation.corner} holds no pam3 section")
+        self.characterisation = characterisation
+        self.pam3 = bool(pam3)
+        self.options = options
+        self.plants = {}
+        self.settings = []
+        self.set_ffe(weight, share)
+
+    def set_ffe(self, weight, share):
+        check_setting(weight, share)
+        self.weight, self.share = int(weight), int(share)
+        self.settings.append((self.weight, self.share))
+
+    @property
+    def plant(self):
+        key = (self.weight, self.share) if self.pam3 else self.weight
+        found = self.plants.get(key)
+        if found is None:
+            if self.pam3:
+                found = Pam3Plant(at_setting(self.characterisation, self.weight, self.share), **self.options)
+            else:
+                found = Plant(self.characterisation, ffe_weight=self.weight, **self.options)
+            self.plants[key] = found
+        return found
+
+    def steady_stream(self, thr_codes, dly_code, dfe_mode):
+        return self.plant.steady_stream(thr_codes, dly_code, dfe_mode)
+
+    def steady_symbols(self, thr_codes, dly_code, coded=True):
+        return self.plant.steady_symbols(thr_codes, dly_code, coded)
+
+    def zq_strong(self, *arguments, **keywords):
+        return self.plant.zq_strong(*arguments, **keywords)

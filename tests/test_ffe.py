@@ -1,0 +1,109 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dilinkscan import ffe, pam3mer
+from dilinkscan.characterise import Characterisation
+from dilinkscan.plant import Plant
+from dilinkscan.ternary import HIGH, LOW, MID
+
+from test_plant import HIGH as RAIL_HIGH, LOW as RAIL_LOW, SPU, step_corner
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def pam3_tt():
+    return Characterisation.from_json(CASES / "pam3_plant_tt.json")
+
+
+def test_weight_zero_is_the_nrz_plant():
+    corner = step_corner(post_cursor=0.2)
+    assert np.array_equal(Plant(corner, ffe_weight=0).steady_values(40), Plant(corner).steady_values(40))
+
+
+def test_post_tap_edges_are_the_inverted_history_one_ui_later():
+    corner = step_corner(arrival=1.3, post_cursor=0.2)
+    plain, shaped = Plant(corner), Plant(corner, ffe_weight=8)
+    alpha = 0.25
+    # rise_00 takes fall_11 one UI late, and fall_01 takes rise_10
+    for row, inverse in ((0, 2), (3, 1)):
+        expected = (1 - alpha) * plain.victim_edges[row]
+        expected[SPU:] += alpha * plain.victim_edges[inverse][:-SPU]
+        assert np.allclose(shaped.victim_edges[row][:-1], expected[:-1])
+    assert shaped.victim_edges[0][-1] == pytest.approx(0.5 * plain.swing)
+
+
+@pytest.mark.parametrize("weight", [4, 8, 24])
+def test_long_runs_sit_alpha_in_from_each_rail(weight):
+    alpha = weight / 32
+    swing = RAIL_HIGH - RAIL_LOW
+    shaped = Plant(step_corner(arrival=1.5), ffe_weight=weight)
+    line = np.array([1] * 20 + [0] * 20, dtype=np.int8)
+    values = shaped._grid_values(np.array([15 * SPU, 35 * SPU]), line=lambda n: line[np.clip(n, 0, 39)])
+    assert values[0] == pytest.approx(RAIL_HIGH - alpha * swing, abs=1e-9)
+    assert values[1] == pytest.approx(RAIL_LOW + alpha * swing, abs=1e-9)
+
+
+@pytest.mark.parametrize("weight", [-1, 32, 1.5, True])
+def test_bad_nrz_weight_fails(weight):
+    with pytest.raises(ValueError):
+        Plant(step_corner(), ffe_weight=weight)
+
+
+def test_section_at_its_own_setting_is_the_record(pam3_tt):
+    section = pam3_tt.pam3
+    assert ffe.pam3_section(pam3_tt, section.weight, section.share) is section
+
+
+@pytest.mark.parametrize("weight", [0, 5, 12])
+def test_section_matches_the_synthetic_driver_at_the_record_share(pam3_tt, weight):
+    moved = ffe.pam3_section(pam3_tt, weight, pam3_tt.pam3.share)
+    built = pam3mer.synthetic_pam3(pam3_tt, weight, pam3_tt.pam3.share)
+    for key in pam3mer.EDGES:
+        assert np.abs(moved.edges[key] - built.edges[key]).max() < 2e-6
+    assert moved.level == pytest.approx(built.level, abs=2e-6)
+    assert (moved.weight, moved.share) == (weight, pam3_tt.pam3.share)
+
+
+def test_share_moves_the_mid_alone(pam3_tt):
+    swing = float(pam3_tt.victim.rise_00[-1])
+    share = pam3_tt.pam3.share
+    low, high = ffe.pam3_section(pam3_tt, 8, share), ffe.pam3_section(pam3_tt, 8, share + 4)
+    assert high.settled_level(MID) - low.settled_level(MID) == pytest.approx(4 / 32 * swing, abs=1e-6)
+    for symbol in (LOW, HIGH):
+        assert high.settled_level(symbol) == pytest.approx(low.settled_level(symbol), abs=1e-6)
+
+
+def test_weight_pulls_the_rails_in(pam3_tt):
+    swing = float(pam3_tt.victim.rise_00[-1])
+    zero, quarter = ffe.pam3_section(pam3_tt, 0, 16), ffe.pam3_section(pam3_tt, 8, 16)
+    assert zero.settled_level(HIGH) - quarter.settled_level(HIGH) == pytest.approx(swing / 4, abs=1e-6)
+    assert quarter.settled_level(LOW) - zero.settled_level(LOW) == pytest.approx(swing / 4, abs=1e-6)
+
+
+@pytest.mark.parametrize("weight, share", [(32, 16), (-1, 16), (8, 33), (8, -1), (8.0, 16), (8, None)])
+def test_bad_setting_fails(pam3_tt, weight, share):
+    with pytest.raises(ValueError):
+        ffe.pam3_section(pam3_tt, weight, share)
+
+
+def test_record_without_pam3_fails():
+    with pytest.raises(ValueError):
+        ffe.pam3_section(step_corner(), 8, 16)
+    with pytest.raises(ValueError):
+        ffe.FfeOracle(step_corner(), pam3=True)
+
+
+def test_oracle_follows_its_setting(pam3_tt):
+    oracle = ffe.FfeOracle(pam3_tt, pam3=True, weight=8, share=16)
+    first = oracle.plant
+    oracle.set_ffe(0, 16)
+    assert oracle.plant is not first and oracle.plant.pam3.weight == 0
+    oracle.set_ffe(8, 16)
+    assert oracle.plant is first
+    nrz = ffe.FfeOracle(step_corner(), pam3=False, weight=4, share=0)
+    plant = nrz.plant
+    nrz.set_ffe(4, 32)
+    assert nrz.plant is plant and plant.ffe_weight == 4
