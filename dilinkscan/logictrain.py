@@ -53,7 +53,8 @@ LOCK_RESULT, DELAY_RESULT = 0x5C, 0x60
 POINTS = (0x64, 0x68, 0x6C, 0x70)
 MAP = 0x80
 ZQ_SETTLE, SLEW_LIMITS, ZQ_APPLIED, ZQ_UNITS, ZQ_BOUNDS_0, ZQ_BOUNDS_1 = range(0x100, 0x118, 4)
-PAM3_CTRL, INVALID_PAIRS, PAM3_STATUS, ZQ_LEGS = 0x120, 0x124, 0x128, 0x12C
+PAM3_CTRL, INVALID_PAIRS, PAM3_STATUS, ZQ_LEGS, FFE_APPLIED = 0x120, 0x124, 0x128, 0x12C, 0x130
+FFE_TRAIN = 2
 START, MANUAL, ZQ_BYPASS, SCAN_START = 1, 2, 4, 16
 TX_USER, CHECK_ENABLE = 0x10, 0x20
 READY_STATE, FAILED_STATE = 8, 9
@@ -71,8 +72,10 @@ OUTPUTS = {"rx_word": 24, "tx_data": 32, "thr_code0": 6, "thr_code1": 6, "thr_co
            "zq_rtt": 8, "zq_rpd": 8, "zq_rpd_half": 1, "zq_rsl": 5, "zq_sel": 2, "zq_swap": 1, "zq_clk": 1,
            "tx_en": 1, "rx_en": 1, "term_en": 1, "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
            "dbi_n_out": 1, "dbi_data_out": 8}
-# far more word clocks than any training at the reset settle and dwell takes
+# far more word clocks than any training at the reset settle and dwell takes, and than one that
+# trains the FFE weight and share as well
 TRAINING_LIMIT = 400_000
+FFE_TRAINING_LIMIT = 1_500_000
 
 
 class LogicError(RuntimeError):
@@ -101,6 +104,9 @@ class Trained:
     zpu_leg: int | None = None
     line_invalid_pairs: int = 0
     tx_cycles: list = field(default_factory=list)
+    ffe_train: bool = False
+    applied_weight: int | None = None
+    applied_share: int | None = None
 
 
 def driver_units(code):
@@ -128,9 +134,13 @@ class Comparison:
 class Harness:
     """Clocks come from dq_bench; the plant answers a block of clk_word cycles at a time."""
 
-    def __init__(self, dut, characterisation, rx_phase=0.0, **plant_options):
+    def __init__(self, dut, characterisation, rx_phase=0.0, follow_ffe=False, **plant_options):
         self.dut = dut
         self.plant = plant_for(characterisation, word_latency=WORD_LATENCY + rx_phase, **plant_options)
+        # With follow_ffe the plant's driver takes the weight and share that dq_logic applies;
+        # without, it stays at the record's own setting, as every case did before FFE training
+        self.follow_ffe = follow_ffe
+        self.ffe = None
         self.origin = ORIGIN
         self.replacement = None
         self.consumed = 0
@@ -253,6 +263,7 @@ class Harness:
             self.origin = FIRST_EDGE + CYCLE // 2 * self.consumed + TX_LATENCY
             self.pending = []
             self.codes = None
+            self.ffe = None
 
         # new tx cycles of four stream bytes, oldest first
         new = count - self.consumed
@@ -268,6 +279,7 @@ class Harness:
         thr = tuple((codes >> (6 * s)) & 63 for s in range(4))
         dly = (codes >> 24) & 127
         mode = (codes >> 31) & 3
+        ffe = ((codes >> 36) & 31, (codes >> 41) & 63) if self.follow_ffe else None
         self.ready = bool((codes >> 33) & 1)
         self.failed = bool((codes >> 34) & 1)
         if (codes >> 35) & 1:
@@ -276,13 +288,16 @@ class Harness:
             self.done.set()
 
         # The codes changed at the edge before the snapshot, so every word not yet played is taken back
-        if (thr, dly, mode) != self.codes:
+        if (thr, dly, mode) != self.codes or ffe != self.ffe:
             committed = self.edge(woke + 1)
             for index, (edge_time, _, saved) in enumerate(self.pending):
                 if edge_time > committed:
                     self.plant.restore(saved)
                     del self.pending[index:]
                     break
+            if ffe != self.ffe:
+                self.plant.set_ffe(*ffe)
+                self.ffe = ffe
             self.plant.change_codes(self.plant_time(self.edge(cycle)), thr, dly, mode)
             self.codes = (thr, dly, mode)
 
@@ -359,11 +374,11 @@ class Harness:
             await self.write(TIMEOUT[step], value)
         await self.write(CTRL, ZQ_BYPASS if zq_bypass else 0)
 
-    async def set_pam3(self, weight, share, on=True):
-        """PAM3 mode on or off, with its FFE weight and mid share in 32nds."""
+    async def set_pam3(self, weight, share, on=True, ffe_train=False):
+        """PAM3 mode on or off, with its FFE weight and mid share in 32nds and FFE training on or off."""
         if not (0 <= weight < ternary.STEPS and 0 <= share <= ternary.STEPS):
             raise LogicError(f"FFE weight {weight} or mid share {share} out of range")
-        await self.write(PAM3_CTRL, int(on) | weight << 8 | share << 16)
+        await self.write(PAM3_CTRL, int(on) | FFE_TRAIN * bool(ffe_train) | weight << 8 | share << 16)
         if hasattr(self.plant, "set_driver"):
             self.plant.set_driver(on)
 
@@ -396,13 +411,16 @@ class Harness:
         control = await self.read(PAM3_CTRL)
         pam3_status = await self.read(PAM3_STATUS)
         legs = await self.read(ZQ_LEGS)
+        ffe_applied = await self.read(FFE_APPLIED)
         return Trained(ready=(status & 0xF) == READY_STATE and bool(status >> 4 & 1), cause=status >> 8 & 0xF,
                        thr_codes=tuple(thr >> (8 * s) & 63 for s in range(4)), dly_code=dly & 127,
                        training_bits=16 * time, line_slips=len(self.line_slips()), status=status,
                        zpd=applied & 0xFF, zpu=applied >> 8 & 0xFF, ztt=applied >> 16 & 0xFF, slew=applied >> 24 & 3,
                        pam3=bool(control & 1), weight=control >> 8 & 31, share=control >> 16 & 63,
                        pair_phase=pam3_status >> 1 & 1, zpd_leg=legs & 0xFFFF, zpu_leg=legs >> 16,
-                       line_invalid_pairs=getattr(self.plant, "invalid_pairs", 0))
+                       line_invalid_pairs=getattr(self.plant, "invalid_pairs", 0),
+                       ffe_train=bool(control & FFE_TRAIN), applied_weight=ffe_applied >> 8 & 31,
+                       applied_share=ffe_applied >> 16 & 63)
 
     async def zq_result(self):
         """Units and boundaries of the last ZQ run, and which replicas it found."""

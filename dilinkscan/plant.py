@@ -1,6 +1,7 @@
 """The MER model of the victim line and both neighbours, as the plant that dq_logic trains on."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -182,6 +183,23 @@ class Plant:
         self.level += (-alpha if self.idle else alpha) * self.swing
         self.swing = swing
         return shaped
+
+    def set_ffe(self, weight, share=ternary.NRZ_SHARE):
+        """The driver's FFE weight from here on; both groups of a tap carry the bit, so the share
+        does not enter.
+
+        The whole line is taken at the new weight, which is exact once the edges of the bits sent
+        before the change have settled (48 UI, far inside a scan point's settle time).
+        """
+        if isinstance(weight, bool) or not isinstance(weight, (int, np.integer)) or not 0 <= weight < ternary.STEPS:
+            raise ValueError(f"FFE weight {weight!r} is not a whole 0 to {ternary.STEPS - 1}")
+        if int(weight) == self.ffe_weight:
+            return
+        self.ffe_weight = int(weight)
+        self._load_edges(self.characterisation)
+        self.periodic = self._grid_values(np.arange(PATTERN_BITS * self.spu), periodic=True)
+        self._values, self._decisions, self._tables = {}, {}, {}
+        self._current = None
 
     def _grid_values(self, grid, periodic=False, line=None, phase=0):
         """Noiseless waveform at grid points j (time j / spu UI), by superposing every edge.
@@ -786,6 +804,7 @@ class Pam3Plant(Plant):
         self.pam3 = getattr(characterisation, "pam3", None)
         if self.pam3 is None:
             raise ValueError(f"the characterisation at {characterisation.corner} holds no pam3 section")
+        self.record = characterisation
         # The PAM3 edges hold only at their own FFE weight and share, so a driver switched to NRZ
         # is the NRZ plant of the same record, kept in step with this one.
         self.nrz = Plant(characterisation, **options) if nrz_driver else None
@@ -811,6 +830,20 @@ class Pam3Plant(Plant):
         if not pam3 and self.nrz is None:
             raise ValueError("this PAM3 plant was built without the NRZ driver")
         self.driver_changes.append((self.line_bits, bool(pam3)))
+
+    def set_ffe(self, weight, share):
+        """The driver's FFE weight and mid share from here on, as ffe.pam3_section moves the record's
+        edges; the whole line is taken at the new setting, as in Plant.set_ffe."""
+        from dilinkscan import ffe
+
+        if (weight, share) == (self.pam3.weight, self.pam3.share):
+            return
+        self.pam3 = ffe.pam3_section(self.record, weight, share)
+        self.characterisation = replace(self.record, pam3=self.pam3)
+        self._waves, self._values = {}, {}
+        self._current = None
+        if self.nrz is not None:
+            self.nrz.set_ffe(weight)
 
     def _driver_pam3(self, symbol):
         state = self.driver_changes[0][1]

@@ -338,6 +338,19 @@ PAM3 lock in an eye that only two levels open
    with them 4/8 UI earlier and at ff with them 6/8 UI later, each time locking at delay code 0.
    No logic case covers these phases yet.
 
+FFE weight scan led by the first pass
+   On a fixture whose edges settle within a UI, where weight 0 gives the widest eye, the
+   reference rule kept weight 6 when its first pass ran at weight 8. The eye at weight 8 is open
+   at a single delay code there, so the scan ran at a delay away from the middle of the eyes at
+   the other weights. With the first pass at weight 0 the scan keeps 0. The scan still runs at the
+   first pass's delay, and the logic document says so; ffe_weight_zero_kept starts at weight 0.
+
+NRZ plant started on PAM3 streams
+   The first NRZ FFE case failed at once with "NRZ streams a and b differ at line bit 0" when it
+   ran after a PAM3 case in the same simulation, since the NRZ plant read the four PAM3 streams
+   still in the bench's history. cocotb runs the cases in the order of the file, so the NRZ FFE
+   cases now come before the PAM3 ones.
+
 Model
 -----
 

@@ -355,7 +355,13 @@ nothing.
        RLM on long-run levels with the FFE on.
      - Now: the pam3driver bench's RLM with the ZQ codes (project row), and the logic cases
        pam3_post_streams and pam3_line_streams, which hold the RTL's four streams to the
-       reference bit for bit. The planted slip pam3_post_inversion is caught by them.
+       reference bit for bit. The planted slip pam3_post_inversion is caught by them. With FFE
+       training on, dq_logic sets the weight and then the share from the two PAM3 openings. The
+       logic cases ffe_pam3_tt, ffe_pam3_ss and ffe_pam3_ff hold the trained weight, share and
+       codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_32 walk
+       the share from either end of its range, and ffe_weight_zero_kept keeps weight 0 where the
+       edges settle within a UI. On the linear plant the share lands within one of the record's
+       own, and a share trained on transistor edges was not run.
    * - 38
      - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
        45 mV, under the 60 mV target.

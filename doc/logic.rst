@@ -412,8 +412,9 @@ with 1 to act and always read 0.
    * - 0x120
      - PAM3_CTRL
      - rw
-     - [0] mode (0 NRZ, 1 PAM3), [12:8] FFE weight (α = weight / 32), [21:16] mid share
-       (s = share / 32, a write above 32 stores 32)
+     - [0] mode (0 NRZ, 1 PAM3), [1] FFE training, [12:8] FFE weight (α = weight / 32), [21:16]
+       mid share (s = share / 32, a write above 32 stores 32). With FFE training set, the weight
+       is where training starts and the share is where the share walk starts.
      - 0x0010_0000
    * - 0x124
      - INVALID_PAIRS
@@ -432,6 +433,12 @@ with 1 to act and always read 0.
      - ro
      - leg codes on the outputs: [15:0] zpd, [31:16] zpu
      - 0x018C_018C
+   * - 0x130
+     - FFE_APPLIED
+     - ro
+     - weight [12:8] and share [21:16] that the leg split applies, the trained ones after a run
+       with FFE training
+     - 0x0010_0000
 
 The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
 threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
@@ -440,7 +447,7 @@ undefined until the first scan has written all of it.
 
 STATUS.state takes these values: 0 idle, 1 enable and settle, 2 ZQ calibration, 3 PRBS lock,
 4 threshold training, 5 delay centring, 6 threshold retraining, 7 final check, 8 READY, 9 FAILED,
-10 margin scan. STATUS.shift is the one-UI shift that delay centring applied to the expected
+10 margin scan, 11 FFE weight scan, 12 mid share walk. STATUS.shift is the one-UI shift that delay centring applied to the expected
 sequence, as a 2-bit signed number (1 for a sequence advanced by one bit, 3 for one delayed by one
 bit, or by one symbol in PAM3). STATUS.failed_slicer names the slicer (0 e+, 1 e−, 2 o+, 3 o−) whose eye was found closed.
 STATUS.zq_found has one bit a replica in zq_sel order, set when the last run found its code.
@@ -499,6 +506,14 @@ reset values sit a little above the largest count that a healthy run can reach.
      - one point of FINAL_LENGTH words in normal mode, which must count no error
      - 1
      - 2
+   * - FFE weight scan (FFE training only)
+     - threshold searches of the four slicers at each weight
+     - 32 weights
+     - none
+   * - mid share walk (FFE training and PAM3 only)
+     - threshold searches of the four slicers at each share of the walk
+     - 33 shares
+     - none
 
 With the reset values, training on the tt fixture with ZQ calibration reaches READY after 95,329
 word clocks (95 µs, from ``make logic-plots``), most of it in PRBS lock. TRAIN_TIME holds the figure
@@ -798,7 +813,7 @@ ZQ runs as in NRZ. The units of each driver leg (from ZQ, or from the driver cod
 while ZQ is bypassed, 8 units for each of its bits 3 to 7) are split among the leg's four groups.
 The post tap gets round(units × weight / 32) and the main tap the rest, and each tap's a group
 gets round(tap × share / 32) with the rest on its b group, both rounding half up. NRZ uses weight
-0 and share 16. The main groups hold 23 units (1, 2, 4, 8 and 8) and the post groups 7 (1, 2 and
+0 and share 16, or with FFE training the sequencer's weight and share 16. The main groups hold 23 units (1, 2, 4, 8 and 8) and the post groups 7 (1, 2 and
 4). A group that would need more is held at its size and PAM3_STATUS flags the leg as clipped, so
 a wrong code never goes out silently. In NRZ 47 units would need 24 on main_a and clip, and 46
 units and fewer fit. At weight 8 and share 17, 24 units split as main_a 10, main_b 8, post_a 3
@@ -878,6 +893,50 @@ adds the pair check's two counts, the run of coarse delays that placed the thres
 counts the pair check over one period and the RTL over DWELL words, so their counts can differ
 where the lock point carries errors, and only the choice between the two phases has to agree.
 
+FFE weight and mid share
+------------------------
+
+With PAM3_CTRL.ffe_train set, training trains the driver's FFE weight in either mode and, in
+PAM3, its mid share. The first pass (lock, threshold training, delay centring and retraining)
+runs at the register's weight and at share 16, where a mid sits between the rails and both PAM3
+eyes open whatever share the register holds. After retraining the sequencer scans the weight from
+0 up, one weight at a time. At each weight it searches each slicer's open range at the centred
+delay, as threshold training does, and takes the narrowest range (the worse eye, all four slicers
+in both modes) as that weight's opening. A slicer found closed ends its weight at opening 0
+without searching the slicers after it. The scan keeps the first weight with the widest opening,
+so a tie goes to the smaller weight and a line on which weight 0 is best keeps 0. It stops after
+weight 31, or earlier at the first weight whose split the driver's groups can't hold
+(PAM3_STATUS clipped, read at the weight's first point). With 24 units a leg this happens at
+weight 20, where the post tap would need 15 units.
+
+In PAM3 the share then walks from the register's share. At each share the sequencer searches all
+four slicers and compares the upper opening (the narrower of e+ and o+) with the lower one (e−
+and o−). A wider upper eye wants a higher mid, so the share steps up, and a wider lower eye steps
+it down. The walk goes on while the difference keeps its sign and stops at the first share where
+it is zero or has turned. Of the last two shares the one with the smaller difference is kept, the
+lower share on a tie, so walks from either end stop at the same share. The walk also stops at 0,
+at 32 and before a share that clips.
+
+Thresholds, delay and retraining then run once more at the chosen weight and share, each counting
+its points afresh against its own time-out, and the final check follows. The weight scan and the
+share walk have no time-out, because each is bounded by its range. FFE_APPLIED reads the weight and
+share that the split applies. On the tt PAM3 fixture, starting at weight 8 and share 17, the scan
+and the walk take 1,307 points (24 units a leg) and the run ends at weight 7 and share 16. A walk from share 0 or
+32 adds about 1,200 points.
+
+The scan runs at the first pass's delay. Where the first pass's weight leaves only a narrow eye,
+the delay can sit away from the middle of the eyes at other weights, and the scan then favours
+weights near the first pass's. On the settled-edge fixture a first pass at weight 8 centres on a
+one-code delay run and the scan keeps weight 6, while a first pass at weight 0 keeps 0. We start
+PAM3 training at weight 8 for this reason, and the opening of a weight is not a statement about
+its eye at its own best delay.
+
+The reference is Settings(ffe_train=True, weight, share, leg_units) with an oracle that also
+answers set_ffe(weight, share), for example dilinkscan.ffe.FfeOracle. leg_units are the pull-up
+and pull-down units whose split bounds the scan and the walk. The result adds the weight, the
+share, the opening of every weight scanned (weight_scan), the openings of every share measured
+(share_walk) and the scan's points (ffe_points).
+
 Data paths and clock crossings
 ------------------------------
 
@@ -931,7 +990,7 @@ Verification
 data bits, generator and checker outputs left open, the upper PRBS history bits beside a PRBS7
 seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``iverilog -g2012``
 with one message, that the register read process is made sensitive to the whole address.
-``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 15,253 generic cells, 3,087 of
+``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 16,474 generic cells, 3,150 of
 them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
 left. The reference has its own tests in tests/test_training.py.
 

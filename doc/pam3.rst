@@ -39,9 +39,9 @@ drop by 6 to 9 mV. The logic sends the four streams as four bytes a clk_ser cycl
 of the mux tree, which share one clock buffer (tx_clock_buffer) and leave within 2 ps of each
 other.
 
-The weight and the mid share are registers in 32nds (PAM3_CTRL). In this release both are held in
-the register: the pam3 bench writes weight 8 (α = 1/4) and share 16 at every corner. Training
-them from the margin scan is not built yet.
+The weight and the mid share are registers in 32nds (PAM3_CTRL). The pam3 bench writes weight 8
+(α = 1/4) and share 16 at every corner and trains with them held. With PAM3_CTRL.ffe_train set,
+dq_logic trains both instead, as the next section and the logic document describe.
 
 Levels and thresholds
 ---------------------
@@ -64,6 +64,68 @@ slicers on high against mid, the lower on mid against low). Where the widest del
 code 0 or 127, the expected symbol stream moves by one symbol and the pair phase toggles with it.
 The final check needs zero bit errors and zero invalid pairs. The logic document gives the sequence
 with its counts, and ``dilinkscan.training`` holds the same rule as the Python reference.
+
+With FFE training on, a first pass at the register's weight and at share 16 is followed by a scan
+of every weight the driver's groups can hold. The scan keeps the first weight with the widest
+opening of the worse slicer, and the share then walks from its register value to where the upper
+and lower openings cross. Thresholds and delay are trained once more at the chosen weight and
+share. On the plant fixtures, starting at weight 8 and share 17, the reference rule keeps these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 36 24
+
+   * - Fixture
+     - PAM3 weight, share
+     - PAM3 opening at weights 0, 8 and the kept one (codes)
+     - NRZ weight
+   * - tt
+     - 7, 16
+     - 3, 12, 13
+     - 0
+   * - ss
+     - 7, 16
+     - 0, 11, 12
+     - 0
+   * - ff
+     - 6, 17
+     - 2, 11, 12
+     - 0
+
+The openings are each weight's narrowest open range in threshold codes at the first pass's delay.
+The figures come from the reference rule with 24 units a leg, as the logic cases run it. In NRZ
+the speculative DFE already takes out the first post-cursor, so the post tap mostly takes swing
+off the eye, and no NRZ weight opens the worse eye wider than weight 0 (33 codes at weight 0 and
+30 at weight 8 at tt, with the first pass at weight 8). The NRZ lane therefore keeps weight 0, which is the signed-off lane. The logic
+cases ffe_pam3_tt, ffe_pam3_ss, ffe_pam3_ff, ffe_nrz_tt, ffe_nrz_ss and ffe_nrz_ff hold the RTL's
+weight, share and codes to the reference at each fixture, ffe_weight_zero_kept keeps weight 0 on
+a fixture whose edges settle within a UI (tests/cases/pam3_plant_settled.json, written by
+``python3 -m dilinkscan.ffe``), and ffe_share_from_0 and ffe_share_from_32 walk the share from
+either end of its range to the same share.
+
+The plant at another weight
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the logic to scan, the plant must answer at any weight and share, while a record holds edges
+taken at one setting. We move a record by a linear driver. The four groups add their conductance
+into the same pad, so we take the line as the main tap's response to the symbol stream, weighted
+by 1 − α, plus the post tap's response to the inverted and swapped stream one UI later, weighted by
+α. A mid sits halfway between the rails at the record's own share, and each step of share moves
+it by 1/32 of its tap's swing. ``ffe.pam3_section`` adds the change that this driver makes between
+the record's setting and the new one to each of the record's 24 edges, on the shape of the NRZ
+rise after 00, so the record's own setting gives its edges back exactly. The NRZ plant takes the
+post tap on its four edges directly (``Plant(ffe_weight=...)``): the edge of a history (x, y, z)
+becomes (1 − α) times itself plus α times the edge of the inverted history one UI later. In the
+closed loop the plant follows the weight and share that dq_logic applies (FFE_APPLIED), and after
+a change takes the whole line at the new setting. That is exact once the edges of the older
+symbols have settled, 48 UI, far inside a scan point's settle time.
+
+The PAM3 fixtures are themselves this linear driver at weight 8 and share 17, so the linear FFE
+has not been checked against transistors at a second weight. A PAM3 edge deck at another weight
+was not run, and the pam3 bench runs at weight 8 alone. The linear driver also leaves out the
+POD driver's asymmetry, which in the transistors makes the post tap's step larger at the high
+level than at the low one and moves the mid's best share by corner (the driver note), so on the
+fixtures the share walk lands within one of the record's share by construction.
 
 The pam3 bench
 --------------

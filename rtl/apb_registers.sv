@@ -40,6 +40,7 @@ module apb_registers (
     output logic        pam3,
     output logic [4:0]  ffe_weight,
     output logic [5:0]  mid_share,
+    output logic        ffe_train,
 
     input  logic        enable_all,
     input  logic [23:0] status,
@@ -62,6 +63,8 @@ module apb_registers (
     input  logic [15:0] invalid_pairs,
     input  logic [3:0]  pam3_status,
     input  logic [31:0] zq_legs,
+    input  logic [4:0]  weight_applied,
+    input  logic [5:0]  share_applied,
     output logic [4:0]  map_word,
     input  logic [31:0] map_data
 );
@@ -105,6 +108,7 @@ module apb_registers (
             pam3         <= 1'b0;
             ffe_weight   <= '0;
             mid_share    <= 6'd16;
+            ffe_train    <= 1'b0;
         end else begin
             start        <= 1'b0;
             scan_start   <= 1'b0;
@@ -143,6 +147,7 @@ module apb_registers (
                     8'h41: slew_limits  <= {pwdata[20:16], pwdata[12:8], pwdata[4:0]};
                     8'h48: begin
                         pam3       <= pwdata[0];
+                        ffe_train  <= pwdata[1];
                         ffe_weight <= pwdata[12:8];
                         mid_share  <= (pwdata[21:16] > 6'd32) ? 6'd32 : pwdata[21:16];
                     end
@@ -224,10 +229,11 @@ module apb_registers (
                 8'h43: read_value = zq_units_word;
                 8'h44: read_value = zq_bounds_word[0];
                 8'h45: read_value = zq_bounds_word[1];
-                8'h48: read_value = {10'd0, mid_share, 3'd0, ffe_weight, 7'd0, pam3};
+                8'h48: read_value = {10'd0, mid_share, 3'd0, ffe_weight, 6'd0, ffe_train, pam3};
                 8'h49: read_value = {16'd0, invalid_pairs};
                 8'h4A: read_value = {28'd0, pam3_status};
                 8'h4B: read_value = zq_legs;
+                8'h4C: read_value = {10'd0, share_applied, 3'd0, weight_applied, 8'd0};
                 default: read_value = '0;
             endcase
         end

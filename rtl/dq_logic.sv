@@ -115,6 +115,9 @@ module dq_logic (
     logic        pam3;
     logic [4:0]  ffe_weight;
     logic [5:0]  mid_share;
+    logic        ffe_train;
+    logic [4:0]  applied_weight;
+    logic [5:0]  applied_share;
     logic [15:0] invalid_pairs;
     logic [3:0]  pam3_status;
     logic [31:0] zq_legs;
@@ -137,7 +140,8 @@ module dq_logic (
         .zpd_units(zpd_units), .slew_units(slew_units), .zq_boundaries(zq_boundaries),
         .map_word(map_word), .map_data(map_data),
         .pam3(pam3), .ffe_weight(ffe_weight), .mid_share(mid_share), .invalid_pairs(invalid_pairs),
-        .pam3_status(pam3_status), .zq_legs(zq_legs)
+        .pam3_status(pam3_status), .zq_legs(zq_legs), .ffe_train(ffe_train),
+        .weight_applied(applied_weight), .share_applied(applied_share)
     );
 
     // Transmit path
@@ -312,6 +316,10 @@ module dq_logic (
     logic [23:0] seq_thr;
     logic [6:0]  seq_dly;
     logic [1:0]  seq_mode;
+    logic [4:0]  seq_weight;
+    logic [5:0]  seq_share;
+    logic        zpd_clipped;
+    logic        zpu_clipped;
     logic [3:0]  seq_state;
     logic [3:0]  seq_cause;
     logic [1:0]  failed_slicer;
@@ -339,6 +347,8 @@ module dq_logic (
         .settle(settle), .dwell(dwell), .lock_dwell(lock_dwell),
         .final_length(final_length), .timeouts(timeouts), .rx_running(rx_running),
         .received(upper_word), .received_lower(lower_word), .pam3(pam3), .coded(!two_level),
+        .ffe_train(ffe_train), .weight_start(ffe_weight), .share_start(mid_share),
+        .ffe_clipped(zpd_clipped || zpu_clipped), .ffe_weight(seq_weight), .mid_share(seq_share),
         .two_level(seq_two_level), .pair_phase(pair_phase),
         .thr_codes(seq_thr), .dly_code(seq_dly), .dfe_mode(seq_mode), .state(seq_state),
         .cause(seq_cause), .failed_slicer(failed_slicer), .shift(shift),
@@ -431,18 +441,19 @@ module dq_logic (
     assign term_en   = enables[2];
     assign wck_en    = enables[3];
 
-    // Driver legs split into their groups, a few clocks behind ZQ_APPLIED
-    logic zpd_clipped;
-    logic zpu_clipped;
+    // Driver legs split into their groups, a few clocks behind ZQ_APPLIED. With FFE training on,
+    // the sequencer's weight drives both modes and its share PAM3; NRZ keeps the middle share.
+    assign applied_weight = ffe_train ? seq_weight : pam3 ? ffe_weight : 5'd0;
+    assign applied_share  = !pam3 ? 6'd16 : ffe_train ? seq_share : mid_share;
 
     leg_split pull_down_split (
-        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[7:0]), .weight(pam3 ? ffe_weight : 5'd0),
-        .share(pam3 ? mid_share : 6'd16), .leg(zpd), .clipped(zpd_clipped)
+        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[7:0]), .weight(applied_weight),
+        .share(applied_share), .leg(zpd), .clipped(zpd_clipped)
     );
 
     leg_split pull_up_split (
-        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[15:8]), .weight(pam3 ? ffe_weight : 5'd0),
-        .share(pam3 ? mid_share : 6'd16), .leg(zpu), .clipped(zpu_clipped)
+        .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[15:8]), .weight(applied_weight),
+        .share(applied_share), .leg(zpu), .clipped(zpu_clipped)
     );
 
     assign zq_legs     = {zpu, zpd};

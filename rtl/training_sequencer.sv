@@ -8,6 +8,10 @@
 // In PAM3 we lock exactly so on a two-level PRBS7, then let the transmitter move to 3b2s and
 // pick the pair phase at the lock point. From there every count compares the upper and lower
 // decisions with an expected symbol stream, which delay centring may move by one symbol.
+//
+// With FFE training on, the retrained codes are followed by a scan of the FFE weight, which keeps
+// the first weight with the widest opening of the worse slicer, and in PAM3 by a walk of the mid
+// share to where the upper and lower openings cross. Thresholds and delay are then trained again.
 module training_sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -28,10 +32,16 @@ module training_sequencer (
     input  logic [15:0] received_lower,
     input  logic        pam3,
     input  logic        coded,
+    input  logic        ffe_train,
+    input  logic [4:0]  weight_start,
+    input  logic [5:0]  share_start,
+    input  logic        ffe_clipped,
 
     output logic [23:0] thr_codes,
     output logic [6:0]  dly_code,
     output logic [1:0]  dfe_mode,
+    output logic [4:0]  ffe_weight,
+    output logic [5:0]  mid_share,
     output logic        two_level,
     output logic        pair_phase,
     output logic [3:0]  state,
@@ -71,7 +81,8 @@ module training_sequencer (
     // Steps, as STATUS.state reads them
     localparam logic [3:0] IDLE = 4'd0, ENABLE = 4'd1, ZQ = 4'd2, LOCK = 4'd3,
                            THRESHOLD = 4'd4, DELAY = 4'd5, RETRAIN = 4'd6, FINAL = 4'd7,
-                           READY = 4'd8, FAILED = 4'd9, SCAN = 4'd10;
+                           READY = 4'd8, FAILED = 4'd9, SCAN = 4'd10, WEIGHT = 4'd11,
+                           SHARE = 4'd12;
 
     // Causes
     localparam logic [3:0] LOCK_NO_POINT = 4'd4, LOCK_NO_SEED = 4'd5,
@@ -280,7 +291,10 @@ module training_sequencer (
 
     logic forced;
 
-    assign forced = step == THRESHOLD || step == RETRAIN || step == SCAN;
+    logic ffe_step;
+
+    assign ffe_step = step == WEIGHT || step == SHARE;
+    assign forced   = step == THRESHOLD || step == RETRAIN || step == SCAN || ffe_step;
 
     logic [15:0] phase_mask;
     logic [15:0] pam3_slicer_errors;
@@ -554,6 +568,7 @@ module training_sequencer (
     logic [7:0]  right_final_q;
     logic        all_open_q;
     logic [5:0]  middle_q;
+    logic [6:0]  opening_q;
     logic [7:0]  next_weak_q;
     logic [7:0]  next_enough_q;
     logic        zq_bounded_q;
@@ -572,6 +587,7 @@ module training_sequencer (
             right_final_q <= '0;
             all_open_q    <= '0;
             middle_q      <= '0;
+            opening_q     <= '0;
             next_weak_q   <= '0;
             next_enough_q <= '0;
             zq_bounded_q  <= '0;
@@ -588,6 +604,7 @@ module training_sequencer (
             right_final_q <= right_final;
             all_open_q    <= all_open;
             middle_q      <= middle;
+            opening_q     <= 7'({1'b0, search_high} - {1'b0, search_low}) + 7'd1;
             next_weak_q   <= next_weak;
             next_enough_q <= next_enough;
             zq_bounded_q  <= zq_bounded;
@@ -599,6 +616,53 @@ module training_sequencer (
     logic [6:0] lock_middle;
 
     assign lock_middle = 7'({3'd0, final_low_q[3:0]} + {3'd0, final_high_q[3:0]}) << 2;
+
+    // FFE bookkeeping. A search ends at a closed coarse pass (width 0) or at the last point of
+    // its upward walk.
+    logic        second_pass;
+    logic        ffe_first;
+    logic [6:0]  worse;
+    logic        best_valid_weight;
+    logic [4:0]  best_weight;
+    logic [6:0]  best_opening;
+    logic [6:0]  upper_open;
+    logic        share_started;
+    logic        share_up;
+    logic [6:0]  last_size;
+    logic [5:0]  last_share;
+
+    logic        ffe_end;
+    logic [6:0]  ffe_width;
+    logic [6:0]  worse_now;
+    logic [6:0]  lower_now;
+    logic        upper_wider;
+    logic        openings_equal;
+    logic [6:0]  difference_size;
+    logic        weight_better;
+    logic        keep_later;
+
+    always_comb begin
+        ffe_end   = 1'b0;
+        ffe_width = '0;
+        if (ffe_step && phase == P_DONE) begin
+            if (search == COARSE && code == 7'd15 && !final_found_q) begin
+                ffe_end = 1'b1;
+            end else if (search == UP && !(open_now && code != 7'd63)) begin
+                ffe_end   = 1'b1;
+                ffe_width = opening_q;
+            end
+        end
+    end
+
+    assign worse_now       = (slicer == 2'd0 || ffe_width < worse) ? ffe_width : worse;
+    assign lower_now       = (ffe_width < worse) ? ffe_width : worse;
+    // both differences side by side, so that the size needs no negation after the subtraction
+    assign upper_wider     = upper_open > lower_now;
+    assign openings_equal  = upper_open == lower_now;
+    assign difference_size = upper_wider ? upper_open - lower_now : lower_now - upper_open;
+    assign weight_better   = !best_valid_weight || worse_now > best_opening;
+    assign keep_later      = difference_size < last_size
+                             || (difference_size == last_size && mid_share < last_share);
 
     function automatic logic [1:0] forced_mode(input logic minus);
         return minus ? FORCE_MINUS : FORCE_PLUS;
@@ -668,6 +732,60 @@ module training_sequencer (
     assign keep_load    = phase == P_DONE && step == LOCK && seeding && seed_take;
     assign clear_counts = phase == P_START;
 
+    // FFE step changes, called from the sequencer's decisions
+
+    task automatic first_slicer();
+        slicer    <= '0;
+        search    <= COARSE;
+        code      <= '0;
+        in_run    <= 1'b0;
+        run_found <= 1'b0;
+        thr[0]    <= 6'd0;
+        dfe_mode  <= FORCE_PLUS;
+    endtask
+
+    // Each pass counts its own points
+    task automatic second_training();
+        step           <= THRESHOLD;
+        second_pass    <= 1'b1;
+        step_points[3] <= '0;
+        step_points[4] <= '0;
+        step_points[5] <= '0;
+        first_slicer();
+    endtask
+
+    task automatic end_weight(input logic [4:0] chosen);
+        ffe_weight <= chosen;
+        if (pam3) begin
+            step          <= SHARE;
+            mid_share     <= share_start;
+            share_started <= 1'b0;
+            ffe_first     <= 1'b1;
+            first_slicer();
+        end else begin
+            second_training();
+        end
+    endtask
+
+    task automatic end_share(input logic [5:0] chosen);
+        mid_share <= chosen;
+        second_training();
+    endtask
+
+    task automatic walk_share(input logic up);
+        if ((up && mid_share == 6'd32) || (!up && mid_share == 6'd0)) begin
+            end_share(mid_share);
+        end else begin
+            share_up        <= up;
+            share_started   <= 1'b1;
+            last_share      <= mid_share;
+            last_size       <= difference_size;
+            mid_share       <= up ? mid_share + 6'd1 : mid_share - 6'd1;
+            ffe_first       <= 1'b1;
+            first_slicer();
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step           <= IDLE;
@@ -688,6 +806,19 @@ module training_sequencer (
             for (int i = 0; i < 7; i++) step_points[i] <= '0;
             trained_dly    <= '0;
             dly_code       <= '0;
+            ffe_weight     <= '0;
+            mid_share      <= 6'd16;
+            second_pass    <= 1'b0;
+            ffe_first      <= 1'b0;
+            worse          <= '0;
+            best_valid_weight <= 1'b0;
+            best_weight    <= '0;
+            best_opening   <= '0;
+            upper_open     <= '0;
+            share_started  <= 1'b0;
+            share_up       <= 1'b0;
+            last_size      <= '0;
+            last_share     <= '0;
             dfe_mode       <= NORMAL;
             cause          <= '0;
             failed_slicer  <= '0;
@@ -750,16 +881,22 @@ module training_sequencer (
             // Scan point
             case (phase)
                 P_START: begin
-                    if (step != SCAN && step_points[step_slot] >= step_limit) begin
+                    if (step != SCAN && !ffe_step && step_points[step_slot] >= step_limit) begin
                         step     <= FAILED;
                         cause    <= timeout_cause(step);
                         dfe_mode <= NORMAL;
                         phase    <= P_IDLE;
                     end else begin
-                        if (step != SCAN) step_points[step_slot] <= step_points[step_slot] + 9'd1;
+                        if (step != SCAN && !ffe_step) step_points[step_slot] <= step_points[step_slot] + 9'd1;
                         // the driver's leg codes follow new units LEG_LATENCY clocks later, and the
-                        // ZQ cell's pull-up copy must hold still through a comparison
-                        timer <= (step != ZQ) ? settle : (zq_settle < LEG_LATENCY) ? LEG_LATENCY : zq_settle;
+                        // ZQ cell's pull-up copy must hold still through a comparison; the FFE
+                        // steps read the split's clip flag at their first point, so they wait too
+                        if (step == ZQ)
+                            timer <= (zq_settle < LEG_LATENCY) ? LEG_LATENCY : zq_settle;
+                        else if (ffe_step)
+                            timer <= (settle < LEG_LATENCY) ? LEG_LATENCY : settle;
+                        else
+                            timer <= settle;
                         phase <= settled ? P_SEED : P_SETTLE;
                     end
                 end
@@ -838,6 +975,11 @@ module training_sequencer (
                 lock_thr_code <= '0;
                 lock_errors <= '0;
                 enable_all  <= 1'b1;
+                second_pass <= 1'b0;
+                if (ffe_train) begin
+                    ffe_weight <= weight_start;
+                    mid_share  <= 6'd16;
+                end
             end else if (scan_start && step == READY) begin
                 step          <= SCAN;
                 phase         <= P_START;
@@ -1010,7 +1152,8 @@ module training_sequencer (
                         end
                     end
 
-                    THRESHOLD, RETRAIN: begin
+                    THRESHOLD, RETRAIN, WEIGHT, SHARE: begin
+                        ffe_first <= 1'b0;
                         case (search)
                             COARSE: begin
                                 if (take_run_q) begin
@@ -1024,12 +1167,14 @@ module training_sequencer (
                                     code        <= code + 7'd1;
                                     thr[slicer] <= {code[3:0] + 4'd1, 2'b00};
                                 end else if (!final_found_q) begin
-                                    step          <= FAILED;
-                                    cause         <= (step == THRESHOLD) ? THRESHOLD_CLOSED
-                                                                         : RETRAIN_CLOSED;
-                                    failed_slicer <= slicer;
-                                    dfe_mode      <= NORMAL;
-                                    phase         <= P_IDLE;
+                                    if (!ffe_step) begin
+                                        step          <= FAILED;
+                                        cause         <= (step == THRESHOLD) ? THRESHOLD_CLOSED
+                                                                             : RETRAIN_CLOSED;
+                                        failed_slicer <= slicer;
+                                        dfe_mode      <= NORMAL;
+                                        phase         <= P_IDLE;
+                                    end
                                 end else begin
                                     low_code  <= {final_low_q[3:0], 2'b00};
                                     high_code <= {final_high_q[3:0], 2'b00};
@@ -1077,13 +1222,62 @@ module training_sequencer (
                                         dfe_mode    <= NORMAL;
                                         dly_code    <= '0;
                                         left_length <= '0;
-                                    end else begin
+                                    end else if (step == RETRAIN && ffe_train && !second_pass) begin
+                                        step              <= WEIGHT;
+                                        ffe_weight        <= '0;
+                                        ffe_first         <= 1'b1;
+                                        best_valid_weight <= 1'b0;
+                                        first_slicer();
+                                    end else if (step == RETRAIN) begin
                                         step     <= FINAL;
                                         dfe_mode <= NORMAL;
                                     end
                                 end
                             end
                         endcase
+
+                        if (ffe_step && ffe_first && ffe_clipped) begin
+                            // the driver's groups can't hold this setting, so the scan or walk ends
+                            if (step == WEIGHT) end_weight(best_weight);
+                            else                end_share(share_started ? last_share : 6'd16);
+                        end else if (ffe_end && step == WEIGHT) begin
+                            worse <= worse_now;
+                            if (slicer == 2'd3 || ffe_width == 7'd0) begin
+                                if (weight_better) begin
+                                    best_valid_weight <= 1'b1;
+                                    best_weight       <= ffe_weight;
+                                    best_opening      <= worse_now;
+                                end
+                                if (ffe_weight == 5'd31) begin
+                                    end_weight(weight_better ? ffe_weight : best_weight);
+                                end else begin
+                                    ffe_weight <= ffe_weight + 5'd1;
+                                    ffe_first  <= 1'b1;
+                                    first_slicer();
+                                end
+                            end
+                        end else if (ffe_end) begin
+                            if (slicer == 2'd0)      upper_open <= ffe_width;
+                            else if (slicer == 2'd1) worse <= ffe_width;
+                            else if (slicer == 2'd2) upper_open <= (ffe_width < upper_open) ? ffe_width : upper_open;
+                            if (slicer != 2'd3 && ffe_width == 7'd0) begin
+                                slicer             <= slicer + 2'd1;
+                                search             <= COARSE;
+                                code               <= '0;
+                                in_run             <= 1'b0;
+                                run_found          <= 1'b0;
+                                thr[slicer + 2'd1] <= 6'd0;
+                                dfe_mode           <= forced_mode(!slicer[0]);
+                            end else if (slicer == 2'd3) begin
+                                // a wider upper eye wants a higher mid
+                                if (!share_started && openings_equal)
+                                    end_share(mid_share);
+                                else if (!share_started || (!openings_equal && upper_wider == share_up))
+                                    walk_share(share_started ? share_up : upper_wider);
+                                else
+                                    end_share(keep_later ? mid_share : last_share);
+                            end
+                        end
                     end
 
                     DELAY: begin
@@ -1171,7 +1365,7 @@ module training_sequencer (
     logic [15:0] time_high;
     logic        time_carry;
 
-    assign training = step >= ENABLE && step <= FINAL;
+    assign training = (step >= ENABLE && step <= FINAL) || ffe_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -107,3 +107,25 @@ def test_oracle_follows_its_setting(pam3_tt):
     plant = nrz.plant
     nrz.set_ffe(4, 32)
     assert nrz.plant is plant and plant.ffe_weight == 4
+
+
+def test_settled_fixture_is_its_generator_output(pam3_tt):
+    committed = Characterisation.from_json(CASES / "pam3_plant_settled.json")
+    built = ffe.settled_within_a_ui(pam3_tt)
+    assert np.array_equal(committed.victim.rise_00, built.victim.rise_00)
+    for key in pam3mer.EDGES:
+        assert np.allclose(committed.pam3.edges[key], built.pam3.edges[key], atol=1e-12)
+    assert (committed.pam3.weight, committed.pam3.share) == (0, pam3_tt.pam3.share)
+    assert "python3 -m dilinkscan.ffe" in (CASES / "pam3_plant_settled.json").read_text()[:200]
+
+
+def test_settled_edges_reach_their_swing_within_a_ui(pam3_tt):
+    built = ffe.settled_within_a_ui(pam3_tt)
+    rise = built.victim.rise_00
+    swing = rise[-1]
+    start = np.argmax(rise > 0)
+    assert rise[start + SPU_TT] == pytest.approx(swing)
+    assert swing == pytest.approx(pam3_tt.victim.rise_00[-1])
+
+
+SPU_TT = 25

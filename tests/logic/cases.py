@@ -844,7 +844,7 @@ async def check_pam3(harness, trained, mission=True):
     assert plant.invalid_pairs == 0, f"the line sent {plant.invalid_pairs} low-low pairs"
     assert plant.line_mode[0] == "coded", f"the line ends in {plant.line_mode}, not 3b2s"
     for leg, code, pins in (("zpd", trained.zpd, trained.zpd_leg), ("zpu", trained.zpu, trained.zpu_leg)):
-        wanted = ternary.leg_code(driver_units(code), trained.weight, trained.share)
+        wanted = ternary.leg_code(driver_units(code), trained.applied_weight, trained.applied_share)
         assert pins == wanted, f"{leg} split as {pins:#06x}, ternary's split {wanted:#06x}"
     opened = pam3_open_ranges(plant, trained.dly_code)
     for slicer, codes in enumerate(opened):
@@ -1086,3 +1086,121 @@ async def pam3_round_trip(dut):
     wanted = invalid_pairs(plant, first - 1, first + 2, starts[0])
     assert wanted >= 7 and after - before == wanted, \
         f"INVALID_PAIRS rose by {after - before} for {wanted} low-low pairs received"
+
+
+# (p) FFE weight and mid share trained
+
+def ffe_reference(record, pam3, weight, share, units, **settings):
+    """The reference rule with FFE training, on an oracle that moves the record's driver."""
+    from dilinkscan.ffe import FfeOracle
+
+    timeouts = dict(training.TIMEOUTS, **settings.pop("timeouts", {}))
+    oracle = FfeOracle(record, pam3, weight=weight, share=share)
+    return training.train(oracle, training.Settings(timeouts=timeouts, ffe_train=True, weight=weight, share=share,
+                                                    leg_units=units, **settings), pam3=pam3)
+
+
+async def ffe_train_and_check(dut, record, pam3, weight, share, settings=None):
+    """Train with the FFE steps on a plant that follows the applied weight and share, and hold the
+    outcome to the reference rule: weight, share, codes and, in NRZ, every step's points."""
+    settings = dict(settings or {})
+    harness = await start(dut, record, settings, follow_ffe=True)
+    await harness.set_pam3(weight, share, on=pam3, ffe_train=True)
+    trained = await harness.train(limit=logictrain.FFE_TRAINING_LIMIT)
+    units = (driver_units(trained.zpu), driver_units(trained.zpd))
+    expected = ffe_reference(record, pam3, weight, share, units, **settings)
+    dut._log.info("FFE on %s (%s): state %d, weight %s, share %s, codes %s, delay %d; reference weight %s, "
+                  "share %s, scan %s, walk %s", record.corner, "PAM3" if pam3 else "NRZ", trained.status & 0xF,
+                  trained.applied_weight, trained.applied_share, trained.thr_codes, trained.dly_code,
+                  expected.weight, expected.share, expected.weight_scan, expected.share_walk)
+    assert expected.state == "READY", f"the reference rule ends {expected.state}, cause {expected.cause_name}"
+    assert trained.ready, f"training ended in {trained.status & 0xF} with cause {trained.cause}, not READY"
+    assert trained.ffe_train, "PAM3_CTRL does not read FFE training on"
+    assert trained.applied_weight == expected.weight, \
+        f"weight {trained.applied_weight}, reference {expected.weight} (scan {expected.weight_scan})"
+    if pam3:
+        assert trained.applied_share == expected.share, \
+            f"share {trained.applied_share}, reference {expected.share} (walk {expected.share_walk})"
+        assert (trained.thr_codes, trained.dly_code) == (expected.thr_codes, expected.dly_code), \
+            f"codes {trained.thr_codes} at delay {trained.dly_code}, reference {expected.thr_codes} at " \
+            f"{expected.dly_code}"
+        await check_pam3(harness, trained)
+    else:
+        assert trained.applied_share == ternary.NRZ_SHARE, f"NRZ share {trained.applied_share}"
+        await check_against_reference(harness, trained, expected)
+        assert not harness.line_slips(), f"the line left PRBS7 during training at bits {harness.line_slips()[:4]}"
+        assert await mission_errors(harness) == 0, "errors on the mission checker after READY"
+    return harness, trained, expected
+
+
+# cocotb runs the cases in this order, and an NRZ plant can't start on the PAM3 streams that a
+# PAM3 case leaves, so NRZ goes first
+async def ffe_nrz_corner(dut, corner):
+    # the first pass runs at weight 8, so that the scan has somewhere to move from
+    _, trained, expected = await ffe_train_and_check(dut, fixture(corner), False, 8, ternary.NRZ_SHARE)
+    assert dict(expected.weight_scan)[trained.applied_weight] > 0, "the NRZ weight kept a closed eye"
+
+
+@cocotb.test()
+async def ffe_nrz_tt(dut):
+    await ffe_nrz_corner(dut, "tt")
+
+
+@cocotb.test()
+async def ffe_nrz_ss(dut):
+    await ffe_nrz_corner(dut, "ss")
+
+
+@cocotb.test()
+async def ffe_nrz_ff(dut):
+    await ffe_nrz_corner(dut, "ff")
+
+
+async def ffe_pam3_corner(dut, corner):
+    record = pam3_fixture(corner)
+    await ffe_train_and_check(dut, record, True, *pam3_split(record))
+
+
+@cocotb.test()
+async def ffe_pam3_tt(dut):
+    await ffe_pam3_corner(dut, "tt")
+
+
+@cocotb.test()
+async def ffe_pam3_ss(dut):
+    await ffe_pam3_corner(dut, "ss")
+
+
+@cocotb.test()
+async def ffe_pam3_ff(dut):
+    await ffe_pam3_corner(dut, "ff")
+
+
+@cocotb.test()
+async def ffe_weight_zero_kept(dut):
+    record = Characterisation.from_json(CASES / "pam3_plant_settled.json")
+    _, trained, expected = await ffe_train_and_check(dut, record, True, 0, record.pam3.share)
+    assert trained.applied_weight == 0, f"weight {trained.applied_weight} on edges that settle within a UI"
+    openings = dict(expected.weight_scan)
+    assert openings[0] > max(opening for weight, opening in openings.items() if weight), \
+        f"weight 0 is not strictly best on the settled edges: {expected.weight_scan}"
+
+
+async def ffe_share_from(dut, share):
+    record = pam3_fixture("tt")
+    _, trained, expected = await ffe_train_and_check(dut, record, True, record.pam3.weight, share)
+    walked = [entry[0] for entry in expected.share_walk]
+    assert walked[0] == share and len(walked) > 8, f"the share walked {walked} from {share}"
+    return trained.applied_share
+
+
+@cocotb.test()
+async def ffe_share_from_0(dut):
+    share = await ffe_share_from(dut, 0)
+    assert abs(share - pam3_fixture("tt").pam3.share) <= 1, f"share {share} from 0"
+
+
+@cocotb.test()
+async def ffe_share_from_32(dut):
+    share = await ffe_share_from(dut, 32)
+    assert abs(share - pam3_fixture("tt").pam3.share) <= 1, f"share {share} from 32"

@@ -94,8 +94,9 @@ module dq_bench #(
     logic [63:0] codes_seen;
     logic [31:0] last_wake;
 
-    assign codes = {28'd0, starved, failed, ready, dfe_mode, dly_code, thr_code3, thr_code2, thr_code1,
-                    thr_code0};
+    // the driver's FFE weight and mid share as dq_logic applies them, for a plant that follows them
+    assign codes = {17'd0, dut.applied_share, dut.applied_weight, starved, failed, ready, dfe_mode, dly_code,
+                    thr_code3, thr_code2, thr_code1, thr_code0};
 
     initial begin
         cycle        = '0;
@@ -116,7 +117,8 @@ module dq_bench #(
     // Python wakes every BLOCK cycles and on every code change
     always @(posedge clk_word) begin
         cycle <= cycle + 32'd1;
-        if (cycle - last_wake >= BLOCK || codes_seen[32:0] != codes_before[32:0]) begin
+        if (cycle - last_wake >= BLOCK || codes_seen[32:0] != codes_before[32:0]
+            || codes_seen[46:36] != codes_before[46:36]) begin
             wake      <= ~wake;
             last_wake <= cycle;
         end
