@@ -435,6 +435,10 @@ class Trainer:
         smaller is kept, so a walk from either end stops at the same share.
         """
         share = self.settings.share
+        # a start that the groups can't hold leaves the first pass's share
+        if self.clipped(self.weight, share):
+            self.set_ffe(self.weight, ternary.NRZ_SHARE)
+            return
         difference = self.share_difference(share)
         direction = 1 if difference > 0 else -1
         while difference:

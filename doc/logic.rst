@@ -915,7 +915,7 @@ and o−). A wider upper eye wants a higher mid, so the share steps up, and a wi
 it down. The walk goes on while the difference keeps its sign and stops at the first share where
 it is zero or has turned. Of the last two shares the one with the smaller difference is kept, the
 lower share on a tie, so walks from either end stop at the same share. The walk also stops at 0,
-at 32 and before a share that clips.
+at 32 and before a share that clips, and a start share that clips leaves share 16.
 
 Thresholds, delay and retraining then run once more at the chosen weight and share, each counting
 its points afresh against its own time-out, and the final check follows. The weight scan and the

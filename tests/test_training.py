@@ -765,3 +765,15 @@ def test_ffe_training_on_the_tt_fixture():
     openings = dict(result.weight_scan)
     assert openings[7] == max(openings.values()) > openings[0] > 0
     assert all(opening == 0 for weight, opening in result.weight_scan if weight >= 12)
+
+
+def test_share_walk_stops_where_the_split_clips():
+    # 46 units at weight 8 put 12 on the post tap, whose a group overflows its 7 from share 20 up
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=32, leg_units=(46, 46))
+    trainer.weight = 8
+    trainer.train_share()
+    assert trainer.share == 16 and trainer.result.share_walk == []
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=17, leg_units=(46, 46))
+    trainer.weight = 8
+    trainer.train_share()
+    assert trainer.share == 19 and [entry[0] for entry in trainer.result.share_walk] == [17, 18, 19]
