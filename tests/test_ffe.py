@@ -129,3 +129,29 @@ def test_settled_edges_reach_their_swing_within_a_ui(pam3_tt):
 
 
 SPU_TT = 25
+
+
+def test_linear_difference_of_a_linear_record_is_its_rounding(pam3_tt):
+    found = ffe.linear_difference(pam3_tt)
+    assert found["largest"] < 1e-6 and found["rms"] < 1e-6
+    assert all(abs(value) < 1e-6 for value in found["levels"].values())
+
+
+def test_linear_difference_finds_a_moved_edge_and_level(pam3_tt):
+    from dataclasses import replace
+
+    edges = dict(pam3_tt.pam3.edges)
+    edges[(2, 2, 0)] = edges[(2, 2, 0)] + 0.005
+    moved = replace(pam3_tt, pam3=replace(pam3_tt.pam3, edges=edges, level=pam3_tt.pam3.level - 0.002))
+    found = ffe.linear_difference(moved)
+    assert found["worst_edge"] == "220"
+    assert found["largest"] == pytest.approx(0.005, abs=1e-6)
+    # the start pair is high: every level moves with the start, and the low one with edge 220 too
+    assert found["levels"][HIGH] == pytest.approx(-0.002, abs=1e-6)
+    assert found["levels"][LOW] == pytest.approx(0.003, abs=1e-6)
+    assert found["levels"][MID] == pytest.approx(-0.002, abs=1e-6)
+
+
+def test_linear_difference_needs_a_pam3_section():
+    with pytest.raises(ValueError):
+        ffe.linear_difference(step_corner())
