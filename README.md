@@ -387,7 +387,7 @@ bracketing driver codes is chosen. The logic counts units and encodes them as th
 weigh them, and maps the slew replica's count to the pre-driver setting through limits held in a
 register. A register bit still bypasses the step and takes the codes from a register.
 
-The logic bench (`logic`) runs 47 cocotb cases in Verilator around the plant on the committed
+The logic bench (`logic`) runs 56 cocotb cases in Verilator around the plant on the committed
 fixtures tests/cases/plant_{tt,ss,ff}.json, which `make fixtures` writes from the lane's
 characterisation, and on the PAM3 fixtures tests/cases/pam3_plant_{tt,ss,ff}.json, which
 `python3 -m dilinkscan.pam3mer` builds from them with a linear FFE driver, and a reset test in
@@ -403,8 +403,11 @@ rises by exactly one unit a step, up to the 46 units that a driver leg holds. El
 PAM3: the 3b2s round trip with the low-low pair counted, the post streams after each symbol, the
 four streams against the reference bit for bit, training at tt from either pair phase and with
 61 mV on an upper slicer, eyes cut at delay code 0 and 127, a closed eye that must fail, the RTL's
-codes against the reference rule's, and NRZ, PAM3 and NRZ again in one run. One more case applies
-the planted 8:16 slip to a copy of rtl/ and must fail.
+codes against the reference rule's, and NRZ, PAM3 and NRZ again in one run. Nine cases train the
+FFE weight, and in PAM3 the mid share, on a plant that follows the driver's setting: the weight,
+share and codes against the reference rule in NRZ and in PAM3 at tt, ss and ff, weight 0 kept
+where the edges settle within a UI (tests/cases/pam3_plant_settled.json), and the share walked from
+0 and from 32. One more case applies the planted 8:16 slip to a copy of rtl/ and must fail.
 
 ## Calibration and every corner
 
@@ -471,8 +474,9 @@ out of reach.
 
 These project rows of signoff/pending stand beside the PAM3 rows, each written down with its
 cause in doc/crossings.rst, doc/pam3_driver.rst and doc/design_failures.rst. The PAM3 parts that are
-not built yet are listed there too: the driver fault, the FFE weight and mid share trained by the
-logic, and the threshold DAC's moved span.
+not built yet are listed there too: the driver fault and the threshold DAC's moved span. The logic
+trains the FFE weight and mid share (doc/pam3.rst), and what is left of that, a check of the
+plant's linear FFE against transistors and the NRZ lane at its trained weight, stands there as well.
 
 | row | where | reason |
 |---|---|---|
