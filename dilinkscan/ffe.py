@@ -112,28 +112,31 @@ class FfeOracle:
 
 # the linear driver against a characterised section
 
-def linear_difference(characterisation):
-    """How far the record's PAM3 edges lie from the linear driver at their own weight and share.
+def linear_difference(characterisation, symbols=None):
+    """How far the record's PAM3 line lies from the linear driver at its own weight and share.
 
     The linear driver is built on the record's own NRZ rise after 00, the edge that pam3_section
-    moves every record by. Returns the largest and the rms difference over the 24 edges in volts,
-    the edge with the largest, and the settled level's difference for each symbol, record less
-    linear driver.
+    moves every record by. A single solved edge carries a gauge, so we compare what the edges
+    predict: the victim's line alone over one period of the 3b2s PRBS7 pattern (after a period
+    to settle), and the settled level of each symbol. Returns the largest and the rms difference of
+    the line in volts and the level differences, record less linear driver.
     """
     from dilinkscan import pam3mer
+    from dilinkscan.training import PAM3_PATTERN
 
     section = getattr(characterisation, "pam3", None)
     if section is None:
         raise ValueError(f"the characterisation at {characterisation.corner} holds no pam3 section")
     linear = pam3mer.synthetic_pam3(characterisation, section.weight, section.share)
-    if linear.start != section.start:
-        raise ValueError(f"the record starts at {section.start} and its linear driver at {linear.start}")
-    differences = {key: section.edges[key] - linear.edges[key] for key in EDGES}
-    worst = max(EDGES, key=lambda key: np.abs(differences[key]).max())
-    stacked = np.concatenate(list(differences.values()))
+    pattern = PAM3_PATTERN if symbols is None else np.asarray(symbols)
+    line = np.tile(pattern, 3)
+    period = len(pattern) * section.spu
+    lines = [pam3mer.pam3_superpose(edges, line, None, 0, len(line) * section.spu)[period:2 * period]
+             for edges in (section, linear)]
+    difference = lines[0] - lines[1]
     levels = {symbol: section.settled_level(symbol) - linear.settled_level(symbol) for symbol in (LOW, MID, HIGH)}
-    return {"largest": float(np.abs(differences[worst]).max()), "rms": float(np.sqrt(np.mean(stacked ** 2))),
-            "worst_edge": pam3mer.edge_name(worst), "levels": levels}
+    return {"largest": float(np.abs(difference).max()), "rms": float(np.sqrt(np.mean(difference ** 2))),
+            "levels": levels}
 
 
 # a record on which no FFE weight helps
@@ -166,6 +169,23 @@ def settled_within_a_ui(characterisation, weight=0, share=None):
 COMMAND = "python3 -m dilinkscan.ffe"
 
 
+def print_rule(record):
+    """The reference rule with FFE training on the record and on its linear twin, from its own setting."""
+    from dilinkscan import pam3mer
+    from dilinkscan.training import Settings, train
+
+    section = record.pam3
+    units = record.extra.get("zq_units") if record.extra else None
+    legs = (units["pull_up"], units["pull_down"]) if units else None
+    twin = replace(record, pam3=pam3mer.synthetic_pam3(record, section.weight, section.share))
+    for name, plant in (("record", record), ("linear twin", twin)):
+        result = train(FfeOracle(plant, True, weight=section.weight, share=section.share),
+                       Settings(ffe_train=True, weight=section.weight, share=section.share, leg_units=legs), pam3=True)
+        openings = " ".join(f"{weight}:{opening}" for weight, opening in result.weight_scan)
+        print(f"{name}: {result.state}, weight {result.weight}, share {result.share}, codes {result.thr_codes} at "
+              f"delay {result.dly_code}; openings {openings}; share walk {result.share_walk}")
+
+
 def main(argv=None):
     import argparse
     from pathlib import Path
@@ -183,9 +203,10 @@ def main(argv=None):
         found = linear_difference(source)
         levels = ", ".join(f"{name} {found['levels'][symbol] * 1e3:+.2f}"
                            for name, symbol in (("low", LOW), ("mid", MID), ("high", HIGH)))
-        print(f"{arguments.source}: weight {source.pam3.weight}/32, share {source.pam3.share}/32; edges differ by "
-              f"{found['largest'] * 1e3:.2f} mV at most (edge {found['worst_edge']}) and {found['rms'] * 1e3:.2f} mV "
-              f"rms; settled levels {levels} mV")
+        print(f"{arguments.source}: weight {source.pam3.weight}/32, share {source.pam3.share}/32; the victim's line "
+              f"over the 3b2s PRBS7 period differs by {found['largest'] * 1e3:.2f} mV at most and "
+              f"{found['rms'] * 1e3:.2f} mV rms; settled levels {levels} mV")
+        print_rule(source)
         return 0
     if arguments.fixture is None:
         parser.error("a fixture to write is needed without --check")

@@ -937,6 +937,16 @@ and pull-down units whose split bounds the scan and the walk. The result adds th
 share, the opening of every weight scanned (weight_scan), the openings of every share measured
 (share_walk) and the scan's points (ffe_points).
 
+The logic bench's ffe cases train with PAM3_CTRL.ffe_train on a plant that follows FFE_APPLIED
+and hold the result to the reference. ffe_nrz_tt, ffe_nrz_ss and ffe_nrz_ff start NRZ at weight 8
+and compare the weight, the codes and every step's points. ffe_pam3_tt, ffe_pam3_ss and
+ffe_pam3_ff start PAM3 at the fixture's weight 8 and share 17 and compare the weight, the share and
+the codes, and then run the PAM3 checks of the other cases. ffe_weight_zero_kept must keep weight 0
+on tests/cases/pam3_plant_settled.json, and ffe_share_from_0 and ffe_share_from_32 walk the share
+from either end to within one of the fixture's share. In the run of 5d46b46
+(``python3 -m dilinkscan.logicbench``) all 56 cases passed, the ffe cases took 196 CPU-s and the
+whole bench 501 CPU-s.
+
 Data paths and clock crossings
 ------------------------------
 
@@ -992,7 +1002,9 @@ seed compare, and the PAM3 pattern encoders' post streams). It compiles with ``i
 with one message, that the register read process is made sensitive to the whole address.
 ``yosys`` (read_slang, then ``synth -top dq_logic``) maps it to 16,474 generic cells, 3,150 of
 them flip-flops and 1,024 of those in the margin map, and the target fails if any latch is
-left. The reference has its own tests in tests/test_training.py.
+left. The reference has its own tests in tests/test_training.py. The FFE steps added two
+comparisons, a subtraction and a share step on the decision path of a scan point; the OpenROAD
+flow was not run again after them, so their slack at the slow corner is not known.
 
 The logic bench holds the ZQ step to the reference comparison by comparison on each corner's ZQ
 tables and then trains to READY. It also runs the step with a comparator offset of +15 mV and of

@@ -120,12 +120,43 @@ closed loop the plant follows the weight and share that dq_logic applies (FFE_AP
 a change takes the whole line at the new setting. That is exact once the edges of the older
 symbols have settled, 48 UI, far inside a scan point's settle time.
 
-The PAM3 fixtures are themselves this linear driver at weight 8 and share 17, so the linear FFE
-has not been checked against transistors at a second weight. A PAM3 edge deck at another weight
-was not run, and the pam3 bench runs at weight 8 alone. The linear driver also leaves out the
-POD driver's asymmetry, which in the transistors makes the post tap's step larger at the high
-level than at the low one and moves the mid's best share by corner (the driver note), so on the
-fixtures the share walk lands within one of the record's share by construction.
+We checked the linear driver where transistors give both ends of a step of weight. The pam3 bench
+at tt (``signoff sim signoff/dilinkscan.toml pam3 --corner tt --out build/signoff/ffe_pam3_tt`` on
+the tree of c57621a, stopped once it had written characterisation.json) characterises the NRZ
+edges at weight 0 and the PAM3 edges of the four-group driver at weight 8 and share 16 side by
+side. ``python3 -m dilinkscan.ffe --check`` on that record builds the linear driver at weight 8 on
+the record's own NRZ rise and compares what the two predict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - At tt, weight 8, share 16
+     - Transistor PAM3 edges
+     - Linear driver on the NRZ rise
+   * - settled low, mid, high at the slicer input
+     - 329, 437, 583 mV
+     - 385, 490, 595 mV
+   * - victim line over the 3b2s PRBS7 period, difference
+     - 75.1 mV at most, 23.5 mV rms
+     -
+   * - worse opening at weight 8 (codes)
+     - 8
+     - 13
+   * - weight and share the reference rule keeps
+     - 7, 16
+     - 7, 15
+
+The transistors' post tap lifts the low level far less than a linear sum of conductances would,
+and the mid follows the low level down. That fits the post tap's pull-up legs working at a small
+gate drive near the low level, which no separate run has confirmed. Over a step of 8/32 the linear driver is therefore some tens of mV off in level and
+about 5 codes off in opening, although here it ranks the weights the same and puts the share
+within one. ``ffe.pam3_section`` moves a record from its own characterised setting, so on a
+transistor record the same error grows with the distance from that setting. A PAM3 edge deck at a
+second weight was not run, so how well the linear step from weight 8 to 7 or to 0 holds on
+transistors is not known, and the pam3 bench keeps training with weight 8 and share 16 held. The
+PAM3 fixtures are themselves the linear driver at weight 8 and share 17, so on them the share walk
+lands within one of the record's share by construction.
 
 The pam3 bench
 --------------

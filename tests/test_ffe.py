@@ -132,24 +132,53 @@ SPU_TT = 25
 
 
 def test_linear_difference_of_a_linear_record_is_its_rounding(pam3_tt):
+    # the fixture's edges are rounded to 1 uV, which adds up over the pattern
     found = ffe.linear_difference(pam3_tt)
-    assert found["largest"] < 1e-6 and found["rms"] < 1e-6
-    assert all(abs(value) < 1e-6 for value in found["levels"].values())
+    assert found["largest"] < 2e-5 and found["rms"] < 2e-5
+    assert all(abs(value) < 2e-5 for value in found["levels"].values())
 
 
-def test_linear_difference_finds_a_moved_edge_and_level(pam3_tt):
+def gauged(section, pair, shift):
+    """The section with g(t) added to the edges into a changing pair and g(t + UI) taken off those out of it."""
     from dataclasses import replace
 
+    spu, length = section.spu, section.length
+    g = np.zeros(length)
+    g[3 * spu:9 * spu] = shift * np.sin(np.linspace(0, np.pi, 6 * spu))
+    later = np.concatenate([g[spu:], np.zeros(spu)])
+    edges = dict(section.edges)
+    for key in pam3mer.EDGES:
+        if key[1:] == pair:
+            edges[key] = edges[key] + g
+        if key[:2] == pair:
+            edges[key] = edges[key] - later
+    return replace(section, edges=edges)
+
+
+def test_linear_difference_ignores_the_gauge_and_finds_a_level(pam3_tt):
+    from dataclasses import replace
+
+    moved = replace(pam3_tt, pam3=gauged(pam3_tt.pam3, (HIGH, MID), 0.05))
+    assert np.abs(moved.pam3.edges[(LOW, HIGH, MID)] - pam3_tt.pam3.edges[(LOW, HIGH, MID)]).max() > 0.04
+    assert ffe.linear_difference(moved)["largest"] < 2e-5
+    lower = replace(pam3_tt, pam3=replace(pam3_tt.pam3, level=pam3_tt.pam3.level - 0.002))
+    found = ffe.linear_difference(lower)
+    assert found["largest"] == pytest.approx(0.002, abs=2e-5) and found["rms"] == pytest.approx(0.002, abs=2e-5)
+    assert all(value == pytest.approx(-0.002, abs=2e-5) for value in found["levels"].values())
+
+
+def test_linear_difference_finds_a_bump_on_one_edge(pam3_tt):
+    from dataclasses import replace
+
+    spu = pam3_tt.pam3.spu
     edges = dict(pam3_tt.pam3.edges)
-    edges[(2, 2, 0)] = edges[(2, 2, 0)] + 0.005
-    moved = replace(pam3_tt, pam3=replace(pam3_tt.pam3, edges=edges, level=pam3_tt.pam3.level - 0.002))
-    found = ffe.linear_difference(moved)
-    assert found["worst_edge"] == "220"
-    assert found["largest"] == pytest.approx(0.005, abs=1e-6)
-    # the start pair is high: every level moves with the start, and the low one with edge 220 too
-    assert found["levels"][HIGH] == pytest.approx(-0.002, abs=1e-6)
-    assert found["levels"][LOW] == pytest.approx(0.003, abs=1e-6)
-    assert found["levels"][MID] == pytest.approx(-0.002, abs=1e-6)
+    bump = np.zeros(pam3_tt.pam3.length)
+    bump[2 * spu:3 * spu] = 0.005
+    edges[(HIGH, MID, LOW)] = edges[(HIGH, MID, LOW)] + bump
+    found = ffe.linear_difference(replace(pam3_tt, pam3=replace(pam3_tt.pam3, edges=edges)))
+    assert found["largest"] == pytest.approx(0.005, abs=2e-5)
+    assert 1e-4 < found["rms"] < 0.003
+    assert all(abs(value) < 2e-5 for value in found["levels"].values())
 
 
 def test_linear_difference_needs_a_pam3_section():
