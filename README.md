@@ -195,6 +195,10 @@ what each bench printed in the CI run of 4f249cf on 8 cores, at a load of 13 to 
 | constraints (no corners) | 179 s | | | 3 CPU-min |
 | flow (no corners), 3,017 s of wall time | 7,672 s | | | 128 CPU-min |
 
+The logic bench has grown by the nine FFE cases since that run. Run alone on this machine at 5d46b46
+it took 501 CPU-s for its 56 cases, 196 of them in the FFE cases, so with the two logic faults,
+which rerun it, CI gains about 10 CPU-min.
+
 The benches that print their CPU come to about 400 CPU-min, and the five faults, which rerun the
 model and zq benches at every corner, the logic bench twice and the constraints bench once, add
 about 75 more. The block decks run by signoff print none. That is more than twice the budget of
