@@ -508,11 +508,11 @@ reset values sit a little above the largest count that a healthy run can reach.
      - 2
    * - FFE weight scan (FFE training only)
      - threshold searches of the four slicers at each weight
-     - 32 weights
+     - 1,307 on the tt PAM3 fixture with the walk
      - none
    * - mid share walk (FFE training and PAM3 only)
      - threshold searches of the four slicers at each share of the walk
-     - 33 shares
+     - about 1,200 more from share 0 or 32
      - none
 
 With the reset values, training on the tt fixture with ZQ calibration reaches READY after 95,329
