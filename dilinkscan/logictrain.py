@@ -504,12 +504,14 @@ async def training_pam3(dut):
     options = json.loads(os.environ.get("LOGICTRAIN_OPTIONS", "{}"))
     weight, share = options.pop("weight"), options.pop("share")
     zq_bypass = options.pop("zq_bypass", True)
+    ffe_train = options.pop("ffe_train", False)
     harness = Harness(dut, Characterisation.from_json(os.environ["LOGICTRAIN_PLANT"]),
-                      rx_phase=options.pop("rx_phase", 0.0), zq_offset=options.pop("zq_offset", 0.0))
+                      rx_phase=options.pop("rx_phase", 0.0), zq_offset=options.pop("zq_offset", 0.0),
+                      follow_ffe=ffe_train)
     await harness.start()
     await harness.configure(zq_bypass=zq_bypass, **options)
-    await harness.set_pam3(weight, share)
-    trained = await harness.train(zq_bypass=zq_bypass)
+    await harness.set_pam3(weight, share, ffe_train=ffe_train)
+    trained = await harness.train(limit=FFE_TRAINING_LIMIT if ffe_train else TRAINING_LIMIT, zq_bypass=zq_bypass)
     if trained.ready:
         trained.tx_cycles = await harness.capture_streams(TX_WORDS)
         if not is_prbs7(coded_bits(trained.tx_cycles)):
@@ -667,7 +669,8 @@ def train(characterisation, folder, testcase="lane_training", **options):
 def train_pam3(characterisation, folder, weight=None, share=None, **options):
     """Build dq_logic in folder and train it in PAM3 round a plant of the characterisation's pam3 section.
 
-    weight and share (in 32nds) default to those at which the section's edges were taken. Returns
+    weight and share (in 32nds) default to those at which the section's edges were taken. With
+    ffe_train=True among the options the logic trains both, on a plant that follows them. Returns
     Trained with its pair phase, leg codes and the tx_data cycles that followed READY.
     """
     section = getattr(characterisation, "pam3", None)

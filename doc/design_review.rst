@@ -361,7 +361,8 @@ nothing.
        codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_32 walk
        the share from either end of its range, and ffe_weight_zero_kept keeps weight 0 where the
        edges settle within a UI. On the linear plant the share lands within one of the record's
-       own, and a share trained on transistor edges was not run.
+       own. On the tt transistor characterisation at weight 8 and share 16, moved by the linear
+       FFE, dq_logic and the reference both keep weight 7 and share 16 (doc/pam3.rst).
    * - 38
      - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
        45 mV, under the 60 mV target.

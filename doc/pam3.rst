@@ -147,6 +147,11 @@ the record's own NRZ rise and compares what the two predict.
      - 7, 16
      - 7, 15
 
+dq_logic trained in Verilator on the same record, with ZQ and FFE training on and starting at
+weight 8 and share 16 (``logictrain.train_pam3(record, folder, weight=8, share=16, zq_bypass=False,
+ffe_train=True)``), ends at weight 7 and share 16 with thresholds 43, 18, 40 and 20 at delay 50,
+exactly as the reference rule does on it.
+
 The transistors' post tap lifts the low level far less than a linear sum of conductances would,
 and the mid follows the low level down. That fits the post tap's pull-up legs working at a small
 gate drive near the low level, which no separate run has confirmed. Over a step of 8/32 the linear driver is therefore some tens of mV off in level and
