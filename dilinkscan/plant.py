@@ -1,6 +1,7 @@
 """The MER model of the victim line and both neighbours, as the plant that dq_logic trains on."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -59,8 +60,12 @@ class Plant:
     MODES = (NORMAL, FORCE_PLUS, FORCE_MINUS)
 
     def __init__(self, characterisation, neighbour_phases=(42, 85), noise=0.0, seed=1, word_latency=2.5e-9,
-                 zq_offset=0.0):
+                 zq_offset=0.0, ffe_weight=0):
         c = characterisation
+        if isinstance(ffe_weight, bool) or not isinstance(ffe_weight, (int, np.integer)) \
+                or not 0 <= ffe_weight < ternary.STEPS:
+            raise ValueError(f"FFE weight {ffe_weight!r} is not a whole 0 to {ternary.STEPS - 1}")
+        self.ffe_weight = int(ffe_weight)
         self.characterisation = c
         self.ui = float(c.ui)
         self.spu = int(c.spu)
@@ -123,6 +128,8 @@ class Plant:
         self.level = float(victim.level)
         # the quiet line idles at the level the characterisation started from, high or low
         self.idle = int(self.level > 0.7 * c.vddq)
+        if self.ffe_weight:
+            edges = self._with_post_tap(edges)
         self.victim_edges = np.vstack(edges + [np.zeros(length)])
 
         neighbours, finals = [], []
@@ -152,6 +159,47 @@ class Plant:
         self.victim_taps = self.victim_sum.table(phases, (0, self.length))
         self.neighbour_sums = [EdgeTable(edges[:2], self.spu) for edges in neighbours]
         self.neighbour_taps = [edges.table(phases, (0, self.length)) for edges in self.neighbour_sums]
+
+    def _with_post_tap(self, edges):
+        """The four victim edges with the transmit FFE's post tap, as a linear driver gives them.
+
+        With alpha = ffe_weight / 32 the main tap drives 1 - alpha of the conductance with the bit
+        and the post tap alpha with the previous bit inverted, so an edge of the history (x, y, z)
+        becomes (1 - alpha) times itself plus alpha times the edge of (not x, not y, not z) one UI
+        later. The idle level and the swing follow the same way, and the swing turns negative
+        above weight 16, where the post tap outweighs the main one.
+        """
+        alpha = self.ffe_weight / ternary.STEPS
+        spu = self.spu
+        # rise_00, rise_10, fall_11, fall_01 and the edge of each history inverted
+        inverse = (2, 3, 0, 1)
+        swing = (1 - 2 * alpha) * self.swing
+        shaped = []
+        for index, sign in zip(range(4), (1, 1, -1, -1)):
+            later = np.concatenate([np.zeros(spu), edges[inverse[index]][:-spu]])
+            edge = (1 - alpha) * edges[index] + alpha * later
+            edge[-1] = sign * swing
+            shaped.append(edge)
+        self.level += (-alpha if self.idle else alpha) * self.swing
+        self.swing = swing
+        return shaped
+
+    def set_ffe(self, weight, share=ternary.NRZ_SHARE):
+        """The driver's FFE weight from here on; both groups of a tap carry the bit, so the share
+        does not enter.
+
+        The whole line is taken at the new weight, which is exact once the edges of the bits sent
+        before the change have settled (48 UI, far inside a scan point's settle time).
+        """
+        if isinstance(weight, bool) or not isinstance(weight, (int, np.integer)) or not 0 <= weight < ternary.STEPS:
+            raise ValueError(f"FFE weight {weight!r} is not a whole 0 to {ternary.STEPS - 1}")
+        if int(weight) == self.ffe_weight:
+            return
+        self.ffe_weight = int(weight)
+        self._load_edges(self.characterisation)
+        self.periodic = self._grid_values(np.arange(PATTERN_BITS * self.spu), periodic=True)
+        self._values, self._decisions, self._tables = {}, {}, {}
+        self._current = None
 
     def _grid_values(self, grid, periodic=False, line=None, phase=0):
         """Noiseless waveform at grid points j (time j / spu UI), by superposing every edge.
@@ -756,6 +804,7 @@ class Pam3Plant(Plant):
         self.pam3 = getattr(characterisation, "pam3", None)
         if self.pam3 is None:
             raise ValueError(f"the characterisation at {characterisation.corner} holds no pam3 section")
+        self.record = characterisation
         # The PAM3 edges hold only at their own FFE weight and share, so a driver switched to NRZ
         # is the NRZ plant of the same record, kept in step with this one.
         self.nrz = Plant(characterisation, **options) if nrz_driver else None
@@ -781,6 +830,20 @@ class Pam3Plant(Plant):
         if not pam3 and self.nrz is None:
             raise ValueError("this PAM3 plant was built without the NRZ driver")
         self.driver_changes.append((self.line_bits, bool(pam3)))
+
+    def set_ffe(self, weight, share):
+        """The driver's FFE weight and mid share from here on, as ffe.pam3_section moves the record's
+        edges; the whole line is taken at the new setting, as in Plant.set_ffe."""
+        from dilinkscan import ffe
+
+        if (weight, share) == (self.pam3.weight, self.pam3.share):
+            return
+        self.pam3 = ffe.pam3_section(self.record, weight, share)
+        self.characterisation = replace(self.record, pam3=self.pam3)
+        self._waves, self._values = {}, {}
+        self._current = None
+        if self.nrz is not None:
+            self.nrz.set_ffe(weight)
 
     def _driver_pam3(self, symbol):
         state = self.driver_changes[0][1]

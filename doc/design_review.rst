@@ -358,6 +358,13 @@ nothing.
        reference bit for bit. The planted slip pam3_post_inversion is caught by them. In the
        driver, the planted slip pam3_post_b_stream (post b segments on the post a stream) fails
        the RLM row at tt, and the row driver_pam3_share_room holds the best share inside the scan.
+       With FFE training on, dq_logic sets the weight and then the share from the two PAM3 openings. The
+       logic cases ffe_pam3_tt, ffe_pam3_ss and ffe_pam3_ff hold the trained weight, share and
+       codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_32 walk
+       the share from either end of its range, and ffe_weight_zero_kept keeps weight 0 where the
+       edges settle within a UI. On the linear plant the share lands within one of the record's
+       own. On the tt transistor characterisation at weight 8 and share 16, moved by the linear
+       FFE, dq_logic and the reference both keep weight 7 and share 16 (doc/pam3.rst).
    * - 38
      - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
        45 mV, under the 60 mV target.
