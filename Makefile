@@ -80,7 +80,7 @@ flow: deps
 logic: deps
 	SIGNOFF_DIR=build/logic $(PYTHON) -m dilinkscan.logicbench
 
-# every block bench once at the crossings that the specification's ranges allow, into doc/crossings.rst
+# every block bench and the pam3 lane once at the crossings that the specification's ranges allow, into doc/crossings.rst
 crossings: deps
 	$(PYTHON) -m dilinkscan.sweeps crossings
 

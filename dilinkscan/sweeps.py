@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -22,6 +23,8 @@ TOOLS = ("signoff", "ngspice", "git")
 JOBS = 6
 LOGS = ("run.log", "post.log", "command.log")
 NOT_AT_CROSSINGS = ("lane", "model", "logic")
+# benches that run only at the corners an environment variable names (dilinkscan.pam3lane.CORNERS_VARIABLE)
+CORNER_VARIABLES = {"pam3": "DILINKSCAN_PAM3_CORNERS"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -125,6 +128,7 @@ class Job:
     seconds: float = 0.0
     points: list = field(default_factory=list)
     problem: str = None
+    env: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -315,18 +319,28 @@ def signoff_command(bench, corner, at, out):
     return command + ["-j", "1", "--out", str(out)]
 
 
+def bench_environment(bench, corner):
+    """Variables that a bench needs to run at corner at all, such as the pam3 bench's list of corners."""
+    return {CORNER_VARIABLES[bench]: corner} if bench in CORNER_VARIABLES else {}
+
+
+def command_text(job):
+    return " ".join([f"{key}={value}" for key, value in sorted(job.env.items())] + job.command)
+
+
 def label(job):
     return " ".join([job.bench, job.corner] + [f"{key}={value:g}" for key, value in job.at.items()])
 
 
 def run_job(job, config):
     """One signoff sim call; its run folders become points."""
-    spice.progress(f"start {label(job)}")
+    spice.progress(f"start {label(job)}: {command_text(job)}")
     started = time.monotonic()
     job.out.parent.mkdir(parents=True, exist_ok=True)
     log = job.out.parent / f"{job.out.name}.signoff.log"
     with open(log, "w") as handle:
-        done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                              env={**os.environ, **job.env})
     job.returncode = done.returncode
     job.seconds = time.monotonic() - started
     read_points(job, config, log)
@@ -393,6 +407,15 @@ def job_points(job):
 
 # crossings
 
+def crossing_jobs(crossings, benches, out):
+    """{crossing name: a Job for each bench}, each with its own run folder and environment."""
+    return {crossing.name: [Job(bench, crossing.corner, crossing.at, out / crossing.name / bench,
+                                signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench),
+                                env=bench_environment(bench, crossing.corner))
+                            for bench in benches]
+            for crossing in crossings}
+
+
 def crossing_benches(config, chosen=None):
     names = [bench["name"] for bench in config.benches
              if bench["name"] not in NOT_AT_CROSSINGS and "no_corners" not in bench]
@@ -437,6 +460,12 @@ def crossings_doc(config, crossings, benches, jobs, revision, left_out, workers,
     lines += paragraph(
         f"with BENCH each of {listing(benches)}, at most {workers} at a time. The lane, model and logic "
         "benches are left out, because the lane's figures rest on these blocks and the logic has no corner.")
+    gated = [name for name in benches if name in CORNER_VARIABLES]
+    for name in gated:
+        lines += paragraph(
+            f"The {name} bench runs only at the corners that {CORNER_VARIABLES[name]} names, so each crossing "
+            f"runs it with the variable set to its own corner, as in ``{CORNER_VARIABLES[name]}=ss signoff sim "
+            f"{CONFIG} {name} --corner ss ...``.")
     if left_out:
         lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
     verdicts = {crossing.name: [v for job in jobs[crossing.name] for v in crossing_verdicts(config, job)]
@@ -600,10 +629,7 @@ def crossings(arguments, config):
     left_out = [name for name in crossing_benches(config) if name not in benches]
     out = ROOT / arguments.out
     revision = commit()
-    jobs = {crossing.name: [Job(bench, crossing.corner, crossing.at, out / crossing.name / bench,
-                                signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench))
-                            for bench in benches]
-            for crossing in chosen}
+    jobs = crossing_jobs(chosen, benches, out)
     run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
     if left_out or len(chosen) < len(CROSSINGS):
         left_out = left_out + [f"the crossing {crossing.title}" for crossing in CROSSINGS if crossing not in chosen]

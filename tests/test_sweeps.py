@@ -292,3 +292,39 @@ def test_missing_tool_stops_the_sweep(monkeypatch, tmp_path, capsys):
     assert sweeps.main(["crossings", "--doc", str(tmp_path / "crossings.rst")]) == 2
     assert "signoff" in capsys.readouterr().err
     assert not (tmp_path / "crossings.rst").exists()
+
+
+# the pam3 bench at the crossings
+
+def test_pam3_runs_at_each_crossing_corner(tmp_path):
+    jobs = sweeps.crossing_jobs(sweeps.CROSSINGS, ["pam3", "zq"], tmp_path)
+    for crossing in sweeps.CROSSINGS:
+        pam3, zq = jobs[crossing.name]
+        assert pam3.env == {"DILINKSCAN_PAM3_CORNERS": crossing.corner}
+        assert zq.env == {}
+        assert pam3.command[pam3.command.index("--corner") + 1] == crossing.corner
+    assert {jobs[name][0].env["DILINKSCAN_PAM3_CORNERS"] for name in jobs} == {"ss", "ff"}
+
+
+def test_corner_variable_is_the_pam3_bench_own():
+    from dilinkscan import pam3lane
+
+    assert sweeps.CORNER_VARIABLES["pam3"] == pam3lane.CORNERS_VARIABLE
+
+
+def test_command_text_leads_with_the_environment():
+    job = Job("pam3", "ff", {"temp": 105}, None, ["signoff", "sim"], env={"DILINKSCAN_PAM3_CORNERS": "ff"})
+    assert sweeps.command_text(job) == "DILINKSCAN_PAM3_CORNERS=ff signoff sim"
+
+
+@pytest.mark.parametrize("env, returncode", [({"DILINKSCAN_PAM3_CORNERS": "ff"}, 0), ({}, 3),
+                                             ({"DILINKSCAN_PAM3_CORNERS": "ss"}, 3)])
+def test_run_job_hands_the_environment_to_the_bench(tmp_path, monkeypatch, env, returncode):
+    import sys
+
+    monkeypatch.delenv("DILINKSCAN_PAM3_CORNERS", raising=False)
+    check = "import os, sys; sys.exit(0 if os.environ.get('DILINKSCAN_PAM3_CORNERS') == 'ff' else 3)"
+    job = Job("pam3", "ff", {}, tmp_path / "pam3", [sys.executable, "-c", check], env=env)
+    sweeps.run_job(job, configuration(RESOLVE))
+    assert job.returncode == returncode
+    assert job.problem.startswith("did not run")
