@@ -30,12 +30,12 @@ Npd_fast0_p2 pd_stack pden_b pd_fast0_p vdd pmos_rvt l=20n nfin={w} ; w fins: pa
 Npd_fast1_p1 pd_fast1_p sr1_b vdd vdd pmos_rvt l=20n nfin={4*w} ; 4w fins: pair adds about 2w for sr1
 Npd_fast1_p2 pd_stack pden_b pd_fast1_p vdd pmos_rvt l=20n nfin={4*w} ; 4w fins: pair adds about 2w for sr1
 Npd_pre_p2 pd_gate q_buffer pd_stack vdd pmos_rvt l=20n nfin={w} ; w fins: slow turn-on sets the falling pad edge
-Npd_pre_n1 pd_gate q_buffer pd_off vss nmos_lvt l=20n nfin={w} ; w fins lvt: turns off the 30w leg about as fast as the pull-up turns on
-Npd_pre_n2 pd_off pden vss vss nmos_lvt l=20n nfin={w} ; w fins lvt: as pd_pre_n1
-Npd_fast0_n2 pd_off pden pd_fast0_n vss nmos_lvt l=20n nfin={w} ; w fins lvt: as pd_pre_n1
-Npd_fast0_n1 pd_fast0_n sr0 vss vss nmos_lvt l=20n nfin={w} ; w fins lvt: as pd_pre_n1
-Npd_fast1_n2 pd_off pden pd_fast1_n vss nmos_lvt l=20n nfin={4*w} ; 4w fins lvt: as pd_pre_n1
-Npd_fast1_n1 pd_fast1_n sr1 vss vss nmos_lvt l=20n nfin={4*w} ; 4w fins lvt: as pd_pre_n1
+Npd_pre_n1 pd_gate q_buffer pd_off vss nmos_rvt l=20n nfin={w} ; w fins: turn-off as slow as turn-on
+Npd_pre_n2 pd_off pden vss vss nmos_rvt l=20n nfin={w} ; w fins: same stack as the turn-on side
+Npd_fast0_n2 pd_off pden pd_fast0_n vss nmos_rvt l=20n nfin={w} ; w fins: as the turn-on side
+Npd_fast0_n1 pd_fast0_n sr0 vss vss nmos_rvt l=20n nfin={w} ; w fins: as the turn-on side
+Npd_fast1_n2 pd_off pden pd_fast1_n vss nmos_rvt l=20n nfin={4*w} ; 4w fins: as the turn-on side
+Npd_fast1_n1 pd_fast1_n sr1 vss vss nmos_rvt l=20n nfin={4*w} ; 4w fins: as the turn-on side
 Npd_pre_n3 pd_gate pden_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: holds a disabled leg off
 
 * pull-up pre-driver
@@ -54,8 +54,8 @@ Npu_fast1_n2 pu_stack puen pu_fast1_n vss nmos_rvt l=20n nfin={4*w} ; 4w fins: p
 Npu_fast1_n1 pu_fast1_n sr1 vss vss nmos_rvt l=20n nfin={4*w} ; 4w fins: pair adds about 2w for sr1
 
 * legs
-Npull_down pd_mid pd_gate vss vss nmos_lvt l=20n nfin={30*w} ; 30w fins lvt: about a fifth of the leg, and a quarter of 20w slvt's leakage when off at 105 C
-Rpull_down pad pd_mid {680*rscale/w} ; about 78 % of the leg, 31 ohm of 40 at code 22
+Npull_down pd_mid pd_gate vss vss nmos_slvt l=20n nfin={20*w} ; 20w fins: 30 % of the leg, slvt for a flat R over pad voltage
+Rpull_down pad pd_mid {680*rscale/w} ; 70 % of the leg, 28 ohm of 40 at code 24
 Npull_up pu_mid pu_gate vddq vddq pmos_slvt l=20n nfin={16*w} ; 16w fins: 30 % of the leg, slvt for a flat R over pad voltage
 Rpull_up pad pu_mid {1000*rscale/w} ; 70 % of the leg, 42 ohm of 60 at code 24
 

@@ -148,23 +148,23 @@ Ncp7 cp_mid7 cp_gate7 vddq vddq pmos_slvt l=20n nfin=32 $ 8 units
 Rcp7 cp_mid7 pd_node {500*rscale}
 
 * pull-down replica legs, 1/10 scale, gates straight from the code
-Npd0 pd_mid0 rpd0 vss vss nmos_lvt l=20n nfin=3 $ 1 unit
+Npd0 pd_mid0 rpd0 vss vss nmos_slvt l=20n nfin=2 $ 1 unit
 Rpd0 pd_node pd_mid0 {6800*rscale}
-Npd1 pd_mid1 rpd1 vss vss nmos_lvt l=20n nfin=6 $ 2 units
+Npd1 pd_mid1 rpd1 vss vss nmos_slvt l=20n nfin=4 $ 2 units
 Rpd1 pd_node pd_mid1 {3400*rscale}
-Npd2 pd_mid2 rpd2 vss vss nmos_lvt l=20n nfin=12 $ 4 units
+Npd2 pd_mid2 rpd2 vss vss nmos_slvt l=20n nfin=8 $ 4 units
 Rpd2 pd_node pd_mid2 {1700*rscale}
-Npd3 pd_mid3 rpd3 vss vss nmos_lvt l=20n nfin=24 $ 8 units
+Npd3 pd_mid3 rpd3 vss vss nmos_slvt l=20n nfin=16 $ 8 units
 Rpd3 pd_node pd_mid3 {850*rscale}
-Npd4 pd_mid4 rpd4 vss vss nmos_lvt l=20n nfin=24 $ 8 units
+Npd4 pd_mid4 rpd4 vss vss nmos_slvt l=20n nfin=16 $ 8 units
 Rpd4 pd_node pd_mid4 {850*rscale}
-Npd5 pd_mid5 rpd5 vss vss nmos_lvt l=20n nfin=24 $ 8 units
+Npd5 pd_mid5 rpd5 vss vss nmos_slvt l=20n nfin=16 $ 8 units
 Rpd5 pd_node pd_mid5 {850*rscale}
-Npd6 pd_mid6 rpd6 vss vss nmos_lvt l=20n nfin=24 $ 8 units
+Npd6 pd_mid6 rpd6 vss vss nmos_slvt l=20n nfin=16 $ 8 units
 Rpd6 pd_node pd_mid6 {850*rscale}
-Npd7 pd_mid7 rpd7 vss vss nmos_lvt l=20n nfin=24 $ 8 units
+Npd7 pd_mid7 rpd7 vss vss nmos_slvt l=20n nfin=16 $ 8 units
 Rpd7 pd_node pd_mid7 {850*rscale}
-Npd_half pd_mid_half rpd_half vss vss nmos_lvt l=20n nfin=2 $ half unit, 2 fins for the 1.5 that the scale asks
+Npd_half pd_mid_half rpd_half vss vss nmos_slvt l=20n nfin=1 $ half unit
 Rpd_half pd_node pd_mid_half {13600*rscale}
 Rpd_bleed pd_node vss {1meg*rscale} $ holds the node while both sides are off, 0.04 % of the current at balance
 

@@ -337,7 +337,7 @@ PARALLEL_DECKS = 2
 REFERENCE_FRACTIONS = {"ref_pu": 0.4963, "ref_tt": 0.5716, "ref_slew": 0.5316, "ref_pd": 0.6198}
 # Rough chord resistance of one replica unit at tt near its balance, resistor (scaled by rscale)
 # and transistor apart. It only places Newton's start, so a corner's spread of 30 % is harmless.
-UNIT_OHM = {"pull_up": (4000, 1850), "termination": (12900, 4400), "slew": (0, 3400), "pull_down": (6800, 1900)}
+UNIT_OHM = {"pull_up": (4000, 1850), "termination": (12900, 4400), "slew": (0, 3400), "pull_down": (6800, 3100)}
 
 
 def port_weights(replica):

@@ -142,7 +142,7 @@ def test_segment_sum_multiplies_only_the_fixed_size_elements():
     lines = lanedeck.segment_sum(text)
     assert lines[0].startswith(".subckt driver_segment_sum q pden puen sr0 sr1 pad vddq vdd vss")
     assert lines[0].endswith(" copies=1") and lines[-1] == ".ends driver_segment_sum"
-    assert "Npull_down pd_mid pd_gate vss vss nmos_lvt l=20n nfin={30*w}" in lines
+    assert "Npull_down pd_mid pd_gate vss vss nmos_slvt l=20n nfin={20*w}" in lines
     assert "Rpull_up pad pu_mid {1000*rscale/w}" in lines
     assert "Npd_pre_n3 pd_gate pden_b vss vss nmos_rvt l=20n nfin=1 m={copies}" in lines
     assert "Npden_b_p pden_b pden vdd vdd pmos_rvt l=20n nfin=1 m={copies}" in lines
