@@ -401,21 +401,171 @@ Mux tree bench at ss and 0 °C
    on each node, and passes there.
 
 Pull-down at ss with low resistors
-   At ss with resistors and capacitors at 0.85 the calibrated pull-down reads 35.8 to 43.5 Ω over its
-   seeds. With the resistors 15 % low and the transistors slow, the transistor's share of the leg
-   grows and its R(V) spreads about ±9.7 % at one code, which leaves no room for the code step and the
-   comparator's residual. A leg with a smaller transistor share would fix it and is not built, so the
-   case stands in signoff/pending.
+   At ss with resistors and capacitors at 0.85 the calibrated pull-down read 35.85 to 43.52 Ω
+   (``signoff sim signoff/dilinkscan.toml zq --corner ss --at rscale=0.85 --at cscale=0.85``), with
+   every seed at 26 units. To test the stated cause we reran the bench's impedance deck with the
+   driver at 25, 26 and 27 units (ngspice, outside the bench). They read 37.29 to 45.26, 35.85 to
+   43.52 and 34.52 to 41.91 Ω. Each spans a ratio of 1.214 over the pad range, against the window's
+   44/36 = 1.222, and a unit moves the leg by 4 %, so no whole code fits. The cause was confirmed:
+   the slvt transistor takes too large a share of the leg there.
 
 Pull-up near VDDQ at ff, hot and low supply
-   At ff, 105 °C and 0.665 V the pull-up reads 74.1 Ω in the last 5 mV below VDDQ, against 58 to 62 Ω
-   below 0.60 V. The pad current there is about 17 µA short, which fits the leakage of the disabled
-   pull-down's slvt devices at 105 °C; a separate run to confirm it was not made. It stands in
-   signoff/pending.
+   At ff, 105 °C and 0.665 V the pull-up read 57.7 to 79.6 Ω (``signoff sim signoff/dilinkscan.toml
+   zq --corner ff --at temp=105 --at vdd=0.665 --at vddq=0.665``), and 74.1 Ω in the run behind
+   doc/crossings.rst. The chord over the last 5 mV below VDDQ was the high end. We reran the bench's
+   impedance deck as it was and with Npull_down taken out of every segment (ngspice, outside the
+   bench). With the leg in place the pad sank 23.8 µA at VDDQ, where the pull-up gives none, and
+   without it 0.03 µA, while the pull-up then read 57.75 to 61.54 Ω over the whole range. The stated
+   cause was confirmed. The off pull-down transistors (60 units of 20 slvt fins) leak 396 nA a unit
+   at 105 °C, and the chord near VDDQ counts all of it against the pull-up.
+
+Both misses come from the pull-down transistor, so the attempts below served both. A deck of one
+pull-down unit gave each candidate's R(V) spread at ss with the passives at 0.85 and its off current
+at ff, 105 °C and 0.665 V (ngspice, outside the benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down unit
+     - R(V) max/min, 0.2 V to VDDQ
+     - Off current (nA)
+   * - slvt 20 fins + 680 Ω (before)
+     - 1.217
+     - 396
+   * - slvt 30 fins + 750 Ω
+     - 1.077
+     - 594
+   * - slvt, two 40-fin devices in series + 680 Ω
+     - 1.101
+     - 312
+   * - lvt 20 fins + 680 Ω
+     - 1.293
+     - 63
+   * - lvt 30 fins + 680 Ω
+     - 1.134
+     - 94
+   * - lvt 40 fins + 700 Ω
+     - 1.064
+     - 126
+   * - rvt 40 fins + 680 Ω
+     - 1.118
+     - 17
+
+lvt at 30 fins a unit cuts the spread from 1.217 to 1.134 and the leakage by four, with 1.5 times
+the gate load.
+In every attempt the zq replica's pull-down legs followed at 1/10 scale (nmos_lvt 3 fins a unit,
+the half unit at 2 fins for the 1.5 that the scale asks). Each attempt ran ``signoff sim
+signoff/dilinkscan.toml zq`` with the condition's ``--at`` values.
+
+Attempt 1, lvt leg alone
+   Both rows were met (35.85 became 36.22 Ω at ss with low passives, 79.6 became 61.8 Ω at ff and
+   105 °C), but the rising edge missed its 25 ps row: 25.6 ps at ss, 29.5 ps at ff and 27.9 ps at
+   ff and 105 °C. The pre-driver's rvt turn-off stack discharged the larger gate too slowly, and the
+   pull-down still held the pad while the pull-up turned on.
+
+Attempt 2, turn-off stack at twice the fins
+   The rising edge overshot to 14.1 ps at ss and 12.5 ps at ff, under the 15 ps row. The rising
+   edge follows the turn-off strength steeply, because the overlap of the two legs sets most of it.
+
+Attempt 3, turn-off stack in lvt at its old fin counts
+   Both rows were met, and so was every row of the zq bench at tt, ss, ff and three crossings. At ff
+   with resistors and capacitors at 1.15, where the slvt leg rose in 23.5 ps ("ZQ calibration",
+   section Results), the rising edge took 26.2 ps against its 25 ps row. That crossing's ff transistors pick setting 0, in which the
+   turn-off stack is its data and enable devices alone, and the lvt devices gained less there than
+   at setting 3. The leg was reverted to slvt, so both rows stand in signoff/pending with the figures
+   of the slvt leg. The mux tree bench with this driver met its rows at tt, ss and ff. The PAM3 mux
+   tree and pam3driver runs were stopped when the leg was reverted.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Pull-down (Ω)
+        - Pull-up (Ω)
+        - Termination (Ω)
+        - Rise, fall (ps)
+      * - tt
+        - 37.38 to 40.75
+        - 58.57 to 61.59
+        - 58.65 to 61.16
+        - 20.17 to 20.57, 19.14 to 19.43
+      * - ss
+        - 38.30 to 40.71
+        - 57.75 to 62.66
+        - 57.94 to 62.11
+        - 19.30, 23.02
+      * - ff
+        - 37.93 to 41.27
+        - 58.10 to 63.42
+        - 58.54 to 60.93
+        - 22.90 to 23.03, 17.55 to 17.77
+      * - ss, 0 °C
+        - 38.35 to 40.58
+        - 58.72 to 62.38
+        - 58.16 to 61.64
+        - 17.19 to 17.46, 20.00 to 20.38
+      * - ff, 105 °C, 0.665 V
+        - 37.74 to 39.13
+        - 57.74 to 61.81
+        - 58.59 to 61.25
+        - 20.83, 20.85
+      * - ss, passives 0.85
+        - 36.22 to 40.94
+        - 55.17 to 62.64
+        - 56.65 to 64.26
+        - 17.57, 22.95
+      * - ff, passives 1.15
+        - 40.17 to 40.76
+        - 60.91 to 62.13
+        - 59.14 to 60.62
+        - 26.20 (missed), 18.05
+
+   Two changes are left for the next round. With the setting-0 enable device of the turn-off stack
+   at 2w lvt fins, setting 0 would gain a third in strength and setting 3 about 5 % (as series
+   conductances), which should bring the fast corners' rising edge back without taking the slow
+   ones under 15 ps. The pull-down's tap in the zq cell (0.6198 VDDQ) was set for the slvt leg.
+   With the lvt leg the pull-down landed low in its window (36.22 Ω at ss with low passives), so
+   the tap should be re-centred on the new leg's R(V).
 
 WCK receiver swing at ff, hot and low supply
-   At ff, 105 °C and 0.665 V with rscale at 0.85 the receiver swings 0.294 V, under its 0.3 V row. It
-   stands in signoff/pending and was not mended.
+   At ff, 105 °C and 0.665 V with rscale at 0.85 the receiver swung 0.294 V, under its 0.3 V row.
+   For the diagnosis we reran the deck that ``signoff sim signoff/dilinkscan.toml wckrx --corner ff
+   --at temp=105 --at vdd=0.665 --at vddq=0.665 --at rscale=0.85`` wrote, with more measurements
+   added (ngspice, outside the bench). The bias was right. The tail carried 333 µA, 4.2 times the
+   replica's 80 µA, and the input was ±183 mV differential. The stage had run out of headroom
+   instead. At the low output (0.310 V) the tail node sat at 0.285 V, so the on input device was in
+   triode with 25 mV across it. The tail node followed the output down, and the off device, with
+   0.40 V on its gate, carried 54 µA (16 % of the tail), which held the high output at 0.604 V.
+   The same ±183 mV from ideal square sources at 1 GHz swung only 0.317 V, so bandwidth was not
+   the cause.
+
+   The fix, at the first attempt, moved the input pair and the replica's input device from slvt to
+   lvt at the same fin counts. The higher threshold lowers the tail node, and the replica still
+   sets the tail current because it uses the same flavour. The table gives the swing at rscale 0.85
+   and 1.15. The slvt figures at the corners are from the CI run of d2aab93, and the lvt figures from
+   ``signoff sim signoff/dilinkscan.toml wckrx`` on this change, where the duty-cycle distortion
+   stays under 0.25 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - slvt input pair (V)
+        - lvt input pair (V)
+      * - tt
+        - 0.360 / 0.390
+        - 0.397 / 0.417
+      * - ss
+        - 0.308 / 0.341
+        - 0.352 / 0.377
+      * - ff
+        - 0.385 / 0.417
+        - 0.423 / 0.444
+      * - ff, 105 °C, 0.665 V
+        - 0.294 / not run
+        - 0.346 / 0.373
+
+   The receiver is part of the WCK path, lane, model and pam3 benches, so their figures move with it.
 
 
 PAM3 driver
