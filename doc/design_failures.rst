@@ -565,7 +565,13 @@ WCK receiver swing at ff, hot and low supply
         - 0.294 / not run
         - 0.346 / 0.373
 
-   The receiver is part of the WCK path, lane, model and pam3 benches, so their figures move with it.
+   At the other three crossings the lvt pair swings 0.388 V (ss, 0 °C), 0.355 V (ss, passives at
+   0.85) and 0.441 V (ff, passives at 1.15), worst of the rscale values that each run held, with at
+   most 0.36 ps of duty-cycle distortion. The WCK path bench (``signoff sim signoff/dilinkscan.toml
+   wck --corner tt``, ss and ff) meets its rows with the new receiver. Its duty-cycle distortion is
+   0.51, 0.61 and 0.65 ps at tt, ss and ff (0.53, 0.58 and 0.68 ps in the CI run of d2aab93), and its
+   step, range and smallest step moved by at most 0.02 ps. The receiver is also part of the lane,
+   model and pam3 benches, which were not rerun.
 
 
 PAM3 driver
