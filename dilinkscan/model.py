@@ -60,9 +60,11 @@ class Plan:
         return self.launch_to_sample[slicer // 2] + self.slicer_shift[slicer] + self.offsets
 
 
-def sampling_plan(characterisation, delay_code, offsets):
+def sampling_plan(characterisation, delay_code, offsets, peak=None):
+    """peak is the launch to the main cursor's peak, the NRZ victim's own unless given."""
     ui = characterisation.ui
-    peak = pulse_peak(characterisation.victim, characterisation.spu, ui)
+    if peak is None:
+        peak = pulse_peak(characterisation.victim, characterisation.spu, ui)
     first, delays = [], []
     for instant in (characterisation.even_instant[delay_code], characterisation.odd_instant[delay_code]):
         bit = int(np.round((instant - peak) / ui))

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, spice, ternary, waveform, zq
+from dilinkscan import pam3eye
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Timing, meter_name
 from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
@@ -275,6 +276,14 @@ def main():
         print("pam3 bench: dq_logic did not reach READY on the PAM3 model", file=sys.stderr)
         return 1
     end_codes = lane.dac_end_codes(record, trained, pam3=True)
+
+    # the model's eye at an estimated 1e-12, at the trained codes
+    estimated = time.process_time()
+    eye = pam3eye.estimate(record, (tuple(trained.thr_codes), int(trained.dly_code)))
+    pam3eye.report(eye)
+    pam3eye.bathtub_plot(eye, pam3eye.plot_title(eye, corner["corner"]), folder / "pam3_bathtub.png")
+    print(f"# the estimate took {time.process_time() - estimated:.0f} CPU-s")
+
     symbols = tx_symbols(trained.tx_cycles)
     print(f"# the lane sends {len(symbols)} symbols of dq_logic's tx streams, 3b2s of PRBS7 in pairs from the first")
     found = {"zpd": trained.zpd_leg, "zpu": trained.zpu_leg, "ztt": trained.ztt, "slew": trained.slew}
