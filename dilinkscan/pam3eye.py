@@ -121,17 +121,53 @@ def check_histograms(histograms):
         raise ValueError("the instants of a slicer hold unequal counts")
 
 
-def pam3_histograms(section, plan, ui, grid, victim, neighbours, near):
-    """Histograms with the neighbours switching at every instant, and quiet over `near` alone."""
+def pam3_histograms(section, plan, ui, grid, victim, neighbours):
+    """Histograms of every scanned instant with the neighbours switching, and with them quiet."""
     switching = statistics.Histograms(grid, plan.instants)
-    quiet = statistics.Histograms(grid, near.stop - near.start)
+    quiet = statistics.Histograms(grid, plan.instants)
     for slicer, symbols, alone, shared in sampled_values(section, plan, ui, victim, neighbours):
         rows, above = eye_rows(slicer, symbols)
         if not rows.any():
             continue
         switching.add(shared[rows], slicer, above[rows])
-        quiet.add(alone[rows][:, near], slicer, above[rows])
+        quiet.add(alone[rows], slicer, above[rows])
     return switching, quiet
+
+
+@dataclass
+class Sampled:
+    """Both sets of histograms at one set of codes, over instants step apart and centred on the trained one."""
+
+    switching: statistics.Histograms
+    quiet: statistics.Histograms
+    thresholds: np.ndarray
+    codes: tuple
+    offsets: np.ndarray
+    step: float
+    ui: float
+
+    @property
+    def centre(self):
+        return len(self.offsets) // 2
+
+
+def sample(record, codes, symbols=SYMBOLS, step=TIME_STEP, jitter=JITTER, seed=SEED):
+    """Histograms at codes ((e+ e- o+ o- threshold codes), delay code), scanned wide enough for `jitter`."""
+    section = getattr(record, "pam3", None)
+    if not isinstance(section, pam3mer.Pam3Edges):
+        raise ValueError("the characterisation holds no PAM3 section")
+    threshold_codes, delay_code = codes
+    if len(threshold_codes) != statistics.SLICER_COUNT or not all(0 <= code < len(record.dac_map)
+                                                                  for code in threshold_codes):
+        raise ValueError(f"threshold codes {threshold_codes} are not four DAC codes")
+    offsets = model.scan_offsets(record.ui, step, jitter=jitter)
+    plan = sampling_plan(record, delay_code, offsets)
+    thresholds = np.asarray(record.dac_map)[list(threshold_codes)] + np.asarray(record.offsets)
+    victim, neighbours = line_symbols(symbols, seed)
+    switching, quiet = pam3_histograms(section, plan, record.ui, model.grid_for(record), victim, neighbours)
+    return Sampled(switching=switching.cropped(model.TAIL_MARGIN), quiet=quiet.cropped(model.TAIL_MARGIN),
+                   thresholds=thresholds, codes=(tuple(int(c) for c in threshold_codes), int(delay_code)),
+                   offsets=offsets, step=step, ui=record.ui)
 
 
 # the eye
@@ -151,6 +187,7 @@ class Pam3Eye:
     heights: np.ndarray
     quiet_heights: np.ndarray
     widths: np.ndarray
+    quiet_widths: np.ndarray
     noiseless_height: float
     noiseless_widths: np.ndarray
     ui: float
@@ -191,43 +228,45 @@ class Pam3Eye:
         return float(self.penalties[self.most_penalised])
 
 
-def eye_from_histograms(switching, quiet, thresholds, step, centre, noise, jitter):
-    """Heights, quiet heights, widths and bathtub of the four slicers, as model.slicer_eyes reads them."""
-    for histograms in (switching, quiet):
-        check_histograms(histograms)
-    heights, widths, bathtub = model.slicer_eyes(switching, thresholds, step, centre, noise, jitter)
-    quiet_heights = model.centre_openings(statistics.extend_class_tails(quiet.counts), quiet.grid,
-                                          statistics.jitter_weights(step, jitter), noise)
-    return heights, quiet_heights, widths, bathtub
+def eye_from_histograms(histograms, thresholds, step, centre, noise, jitter):
+    """Heights, widths and bathtub of the four slicers, as model.slicer_eyes reads them."""
+    check_histograms(histograms)
+    return model.slicer_eyes(histograms, thresholds, step, centre, noise, jitter)
+
+
+def read_eye(sampled, noise=NOISE, jitter=JITTER):
+    """The eye of sampled histograms with Gaussian input noise and WCK jitter of these rms values."""
+    reach = len(statistics.jitter_weights(sampled.step, jitter)) // 2
+    if reach > (len(sampled.offsets) - 1) // 2 - int(np.ceil(model.SCAN_UI * sampled.ui / sampled.step)):
+        raise ValueError(f"jitter of {jitter * 1e12:.2f} ps rms reaches past the instants scanned")
+    heights, widths, bathtub = eye_from_histograms(sampled.switching, sampled.thresholds, sampled.step,
+                                                   sampled.centre, noise, jitter)
+    quiet_heights, quiet_widths, _ = eye_from_histograms(sampled.quiet, sampled.thresholds, sampled.step,
+                                                         sampled.centre, noise, jitter)
+    clean_height, clean_widths = model.noiseless(sampled.switching, sampled.thresholds, sampled.step, sampled.centre)
+    return Pam3Eye(heights=heights, quiet_heights=quiet_heights, widths=widths, quiet_widths=quiet_widths,
+                   noiseless_height=clean_height, noiseless_widths=clean_widths, ui=sampled.ui,
+                   thresholds=sampled.thresholds, codes=sampled.codes,
+                   samples=int(sampled.switching.counts[0].sum(axis=(1, 2)).min()), noise=noise, jitter=jitter,
+                   instants=sampled.offsets[reach:len(sampled.offsets) - reach], bathtub=bathtub)
 
 
 def estimate(record, codes, symbols=SYMBOLS, step=TIME_STEP, noise=NOISE, jitter=JITTER, seed=SEED):
-    """The PAM3 eye at trained codes ((e+ e- o+ o- threshold codes), delay code) of a record with a pam3 section."""
-    section = getattr(record, "pam3", None)
-    if not isinstance(section, pam3mer.Pam3Edges):
-        raise ValueError("the characterisation holds no PAM3 section")
-    threshold_codes, delay_code = codes
-    if len(threshold_codes) != statistics.SLICER_COUNT or not all(0 <= code < len(record.dac_map)
-                                                                  for code in threshold_codes):
-        raise ValueError(f"threshold codes {threshold_codes} are not four DAC codes")
-    offsets = model.scan_offsets(record.ui, step, jitter=jitter)
-    plan = sampling_plan(record, delay_code, offsets)
-    thresholds = np.asarray(record.dac_map)[list(threshold_codes)] + np.asarray(record.offsets)
-    centre = len(offsets) // 2
-    reach = len(statistics.jitter_weights(step, jitter)) // 2
-    near = slice(centre - reach, centre + reach + 1)
+    """The PAM3 eye of a record with a pam3 section at codes ((e+ e- o+ o- threshold codes), delay code)."""
+    return read_eye(sample(record, codes, symbols, step, jitter, seed), noise, jitter)
 
-    victim, neighbours = line_symbols(symbols, seed)
-    switching, quiet = pam3_histograms(section, plan, record.ui, model.grid_for(record), victim, neighbours, near)
-    switching, quiet = switching.cropped(model.TAIL_MARGIN), quiet.cropped(model.TAIL_MARGIN)
-    heights, quiet_heights, widths, bathtub = eye_from_histograms(switching, quiet, thresholds, step, centre, noise,
-                                                                  jitter)
-    clean_height, clean_widths = model.noiseless(switching, thresholds, step, centre)
-    return Pam3Eye(heights=heights, quiet_heights=quiet_heights, widths=widths, noiseless_height=clean_height,
-                   noiseless_widths=clean_widths, ui=record.ui, thresholds=thresholds,
-                   codes=(tuple(int(c) for c in threshold_codes), int(delay_code)),
-                   samples=int(switching.counts[0].sum(axis=(1, 2)).min()), noise=noise, jitter=jitter,
-                   instants=offsets[reach:len(offsets) - reach], bathtub=bathtub)
+
+def budget(sampled):
+    """Worse width (UI) and height (V) without noise or jitter, with each alone, with both, and with both and
+    the neighbours quiet."""
+    rows = []
+    for name, noise, jitter in (("tails alone", 0.0, 0.0), ("noise", NOISE, 0.0), ("jitter", 0.0, JITTER),
+                                ("noise and jitter", NOISE, JITTER)):
+        found = read_eye(sampled, noise, jitter)
+        rows.append((name, found.width_ui, found.height))
+    rows.append(("noise and jitter, neighbours quiet", float(found.quiet_widths.min() / found.ui),
+                 float(found.quiet_heights.min())))
+    return rows
 
 
 # figures
@@ -248,6 +287,7 @@ def report(eye):
           f"worse eye and phase ({SLICER_NAMES[worse]}: {eye.quiet_heights[worse] * 1e3:.1f} against "
           f"{eye.heights[worse] * 1e3:.1f} mV)")
     print(f"crosstalk_penalty_mv = {eye.penalty * 1e3:.2f}")
+    print(f"# with the neighbours quiet the worse width is {eye.quiet_widths.min() / eye.ui:.3f} UI")
     print(f"# sampled eye, no noise, jitter or tail fit: height {eye.noiseless_height * 1e3:.1f} mV, width "
           f"{eye.noiseless_widths.min() / eye.ui:.3f} UI; at least {eye.samples} symbols a slicer on its two levels")
 
@@ -270,8 +310,8 @@ def bathtub_plot(eye, title, path):
 
 
 def plot_title(eye, corner):
-    return (f"PAM3 model at {corner}: bathtubs at the trained thresholds, {eye.noise * 1e3:.0f} mV rms noise "
-            f"and {eye.jitter * 1e12:.0f} ps rms jitter")
+    return (f"PAM3 model at {corner}: bathtubs with {eye.noise * 1e3:.0f} mV rms noise and "
+            f"{eye.jitter * 1e12:.0f} ps rms jitter")
 
 
 def reference_codes(record):
@@ -292,6 +332,9 @@ def main(argv=None):
     parser.add_argument("record", type=Path, help="a characterisation, for example tests/cases/pam3_plant_tt.json")
     parser.add_argument("--plot", type=Path, help="write the bathtub PNG here")
     parser.add_argument("--symbols", type=int, default=SYMBOLS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--budget", action="store_true",
+                        help="also print the eye without noise or jitter, with each alone, and with the neighbours quiet")
     arguments = parser.parse_args(argv)
     record = Characterisation.from_json(arguments.record)
     if record.pam3 is None:
@@ -302,11 +345,16 @@ def main(argv=None):
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     started = usage.ru_utime + usage.ru_stime
-    eye = estimate(record, codes, symbols=arguments.symbols)
+    sampled = sample(record, codes, symbols=arguments.symbols, seed=arguments.seed)
+    eye = read_eye(sampled)
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"# {arguments.record} at {record.corner}, codes from the training rule on the PAM3 plant")
+    print(f"# {arguments.record} at {record.corner}, codes from the training rule on the PAM3 plant, "
+          f"{arguments.symbols} symbols a line from seed {arguments.seed}")
     report(eye)
     print(f"# estimate CPU time {usage.ru_utime + usage.ru_stime - started:.1f} s")
+    if arguments.budget:
+        for name, width, height in budget(sampled):
+            print(f"# {name}: width {width:.3f} UI, height {height * 1e3:.1f} mV, worse eye and phase")
     if arguments.plot:
         bathtub_plot(eye, plot_title(eye, record.corner), arguments.plot)
     return 0

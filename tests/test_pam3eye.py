@@ -94,6 +94,7 @@ def test_neighbours_switching_lower_every_eye_by_their_coupling():
 
 def eye_with(heights, quiet, widths):
     return pam3eye.Pam3Eye(heights=np.array(heights), quiet_heights=np.array(quiet), widths=np.array(widths),
+                           quiet_widths=np.array(widths),
                            noiseless_height=0.1, noiseless_widths=np.array(widths), ui=UI,
                            thresholds=np.zeros(4), codes=((0, 0, 0, 0), 0), samples=1, noise=3e-3, jitter=1e-12)
 
@@ -143,7 +144,7 @@ def test_garbled_histograms_fail():
         with pytest.raises(ValueError, match=message):
             pam3eye.check_histograms(histograms)
         with pytest.raises(ValueError):
-            pam3eye.eye_from_histograms(histograms, full_histograms(), np.zeros(4), 1e-12, 1, 3e-3, 0.0)
+            pam3eye.eye_from_histograms(histograms, np.zeros(4), 1e-12, 1, 3e-3, 0.0)
 
 
 def test_sampled_values_match_the_whole_superposition():
@@ -236,3 +237,18 @@ def test_bench_prints_the_estimate_after_training(monkeypatch, tmp_path, capsys)
     for name in ("eye_width_ui", "estimate_eye_height_mv", "crosstalk_penalty_mv"):
         assert f"\n{name} = " in printed
     assert (tmp_path / "pam3_bathtub.png").stat().st_size > 1000
+
+
+def test_budget_takes_each_term_apart():
+    sampled = pam3eye.sample(ideal(), CENTRED, symbols=SYMBOLS)
+    rows = {name: (width, height) for name, width, height in pam3eye.budget(sampled)}
+    full = 1 - 0.5 * RAMP_UI
+    assert abs(rows["tails alone"][0] - full) * UI <= 1.5 * model.TIME_STEP
+    assert rows["noise"][1] == pytest.approx(rows["tails alone"][1] - 42.2e-3, abs=1.5e-3)
+    assert (rows["tails alone"][0] - rows["jitter"][0]) * UI == pytest.approx(14.06e-12, rel=0.05)
+    assert rows["noise and jitter, neighbours quiet"] == rows["noise and jitter"]
+    # 3 mV on a ramp of 16 mV/ps is 0.19 ps, which costs 2.6 ps alone and next to nothing beside the jitter
+    assert (rows["tails alone"][0] - rows["noise"][0]) * UI == pytest.approx(2.6e-12, abs=1.2e-12)
+    assert rows["noise and jitter"][0] * UI == pytest.approx(rows["jitter"][0] * UI, abs=1.2e-12)
+    with pytest.raises(ValueError, match="reaches past"):
+        pam3eye.read_eye(sampled, jitter=2e-12)
