@@ -190,6 +190,7 @@ class Pam3Eye:
     quiet_widths: np.ndarray
     noiseless_height: float
     noiseless_widths: np.ndarray
+    quiet_noiseless_height: float
     ui: float
     thresholds: np.ndarray
     codes: tuple
@@ -244,8 +245,10 @@ def read_eye(sampled, noise=NOISE, jitter=JITTER):
     quiet_heights, quiet_widths, _ = eye_from_histograms(sampled.quiet, sampled.thresholds, sampled.step,
                                                          sampled.centre, noise, jitter)
     clean_height, clean_widths = model.noiseless(sampled.switching, sampled.thresholds, sampled.step, sampled.centre)
+    quiet_clean_height, _ = model.noiseless(sampled.quiet, sampled.thresholds, sampled.step, sampled.centre)
     return Pam3Eye(heights=heights, quiet_heights=quiet_heights, widths=widths, quiet_widths=quiet_widths,
-                   noiseless_height=clean_height, noiseless_widths=clean_widths, ui=sampled.ui,
+                   noiseless_height=clean_height, noiseless_widths=clean_widths,
+                   quiet_noiseless_height=quiet_clean_height, ui=sampled.ui,
                    thresholds=sampled.thresholds, codes=sampled.codes,
                    samples=int(sampled.switching.counts[0].sum(axis=(1, 2)).min()), noise=noise, jitter=jitter,
                    instants=sampled.offsets[reach:len(sampled.offsets) - reach], bathtub=bathtub)
@@ -288,7 +291,8 @@ def report(eye):
           f"{eye.heights[worse] * 1e3:.1f} mV)")
     print(f"crosstalk_penalty_mv = {eye.penalty * 1e3:.2f}")
     print(f"# with the neighbours quiet the worse width is {eye.quiet_widths.min() / eye.ui:.3f} UI")
-    print(f"# sampled eye, no noise, jitter or tail fit: height {eye.noiseless_height * 1e3:.1f} mV, width "
+    print(f"# sampled eye, no noise, jitter or tail fit: height {eye.noiseless_height * 1e3:.1f} mV "
+          f"({eye.quiet_noiseless_height * 1e3:.1f} mV with the neighbours quiet), width "
           f"{eye.noiseless_widths.min() / eye.ui:.3f} UI; at least {eye.samples} symbols a slicer on its two levels")
 
 
@@ -334,7 +338,8 @@ def main(argv=None):
     parser.add_argument("--symbols", type=int, default=SYMBOLS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--budget", action="store_true",
-                        help="also print the eye without noise or jitter, with each alone, and with the neighbours quiet")
+                        help="also print the eye without noise or jitter, with each alone, and with the "
+                             "neighbours quiet")
     arguments = parser.parse_args(argv)
     record = Characterisation.from_json(arguments.record)
     if record.pam3 is None:

@@ -95,7 +95,7 @@ def test_neighbours_switching_lower_every_eye_by_their_coupling():
 def eye_with(heights, quiet, widths):
     return pam3eye.Pam3Eye(heights=np.array(heights), quiet_heights=np.array(quiet), widths=np.array(widths),
                            quiet_widths=np.array(widths),
-                           noiseless_height=0.1, noiseless_widths=np.array(widths), ui=UI,
+                           noiseless_height=0.1, noiseless_widths=np.array(widths), quiet_noiseless_height=0.1, ui=UI,
                            thresholds=np.zeros(4), codes=((0, 0, 0, 0), 0), samples=1, noise=3e-3, jitter=1e-12)
 
 
