@@ -388,6 +388,14 @@ Dependent PAM3 tails
    still passed. Those tails are now taken at minimum norm, and the level and the held levels are
    checked to lie outside the dropped directions.
 
+PAM3 estimate spread at 2^17 symbols
+   The first PAM3 estimates ran 2^17 symbols a line. On the ss fixture four runs of 2^17 and 2^18
+   symbols from two seeds gave widths from 0.149 to 0.169 UI, on both sides of the 0.15 UI row,
+   and at 2^15 symbols the tt fixture's upper even eye came out 3.4 mV higher with the neighbours
+   switching than quiet, because each tail fit then rests on a few hundred samples. The estimate
+   now runs 2^19 symbols a line (about 42 CPU-s a fixture), where four seeds at ss give 0.166 to
+   0.173 UI. ``--symbols`` and ``--seed`` of ``python3 -m dilinkscan.pam3eye`` repeat these runs.
+
 Crossings
 ---------
 

@@ -226,3 +226,157 @@ at weight 8/32 and share 17/32 by::
 
 and likewise for ss and ff. Each file says so in its ``generated`` line, and a test checks that
 the generator still writes the committed section.
+
+Eye at an estimated 1e-12
+-------------------------
+
+The transistor lane compares 381 bits, which shows that the eye is open but says nothing about the
+error ratio. The PAM3 model therefore estimates the eye at 1e-12 as the NRZ model does, with the
+statistics of ``dilinkscan/statistics.py`` and the PAM3 superposition of ``pam3_superpose``. The
+module is ``dilinkscan/pam3eye.py``.
+
+Method
+~~~~~~
+
+The victim and both neighbours each send 3b2s of their own PRBS31 from fixed seeds, 2^19 symbols a
+line. The edges remember 48 UI, so the victim's symbol contexts cannot be enumerated (3^48), and we
+rely on the long random sequence instead. The lines are superposed in chunks of 4,096 symbols, each
+with a lead of the edge length and 4 UI more, over which every line settles from its first symbol,
+so a chunk gives exactly what the whole sequence would. Each slicer's input is read at its own
+sampling delay for every symbol of its phase, at 1 ps steps over ±0.75 UI around the trained
+instant plus the reach of the jitter. A clock decides the symbol whose main cursor peaks nearest
+it, and the peak is taken from a lone high among mid symbols.
+
+The upper slicers (e+ and o+) are histogrammed on high against mid symbols, and the lower ones
+(e− and o−) on mid against low, the symbols that each eye separates, as in the training's error
+count. That gives the four conditional histograms of the two eyes at the two phases, once with the
+neighbours switching and once with them quiet at their start symbols, the victim's symbols being
+the same. The noiseless tails of every histogram are carried on by the extreme-value fit of Hybrid
+Statistical and Time-Domain Simulation Methodology for High-speed Links (Section III.C), and 3 mV rms
+of Gaussian input noise and 1 ps rms of WCK jitter are then added analytically. Every step after the
+histograms is the NRZ model's own (``model.slicer_eyes``).
+
+The figures are read per slicer, and the bench prints the worst of the four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ``pam3.eye_width_ui``
+     - width of the run of instants around the trained one whose estimated error ratio stays at or
+       below 1e-12, at the trained threshold of each slicer (its DAC level plus its offset), narrowest
+       slicer
+   * - ``pam3.estimate_eye_height_mv``
+     - lowest level of the upper symbols less the highest of the lower ones at 1e-12, at the trained
+       instant, lowest slicer
+   * - ``pam3.crosstalk_penalty_mv``
+     - height with the neighbours quiet less the height with them switching, largest of the four slicers
+
+The estimate's height is named apart from ``pam3.eye_height_mv``, the transistor lane's eye, and from
+``pam3.model_eye_height_mv``, the noiseless model on the lane's own 254 symbols. Each figure line is
+preceded by a comment that names the noise and jitter, the codes, the slicer that set it and all four
+values.
+
+The pam3 bench runs the estimate on its own characterisation at dq_logic's trained codes, right
+after training and before the lane deck, and writes ``pam3_bathtub.png`` beside its log. The same
+estimate runs on a fixture with::
+
+   python3 -m dilinkscan.pam3eye tests/cases/pam3_plant_tt.json --budget
+
+which takes its codes from the training rule on the PAM3 plant (``dilinkscan.training``). The option
+``--budget`` adds the eye without noise or jitter, with each alone, and with the neighbours quiet,
+and ``--seed`` changes the symbols. A fixture takes about 42 CPU-s at its 25 samples a UI. In a run by
+hand on the tt fixture's edges interpolated to the characterisation's 125 samples a UI, 2^17 symbols
+took 15 CPU-s against 11 CPU-s at 25, so the bench should spend about a minute on it. The pam3 bench
+itself has not been run with the estimate.
+
+Figures from the fixtures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``python3 -m dilinkscan.pam3eye tests/cases/pam3_plant_CORNER.json
+--budget`` at commit 9411e1e, seed 20270115. The fixtures hold the synthetic PAM3 edges (a linear
+FFE on the NRZ rise, the neighbours at half their NRZ edges), so the bench's figures on transistor
+edges will differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (delay; e+ e− o+ o−)
+     - Width (UI)
+     - Height (mV)
+     - Crosstalk penalty (mV)
+     - Width, neighbours quiet (UI)
+   * - tt
+     - 43; 43 19 41 22
+     - 0.238 (upper, even)
+     - 21.7 (upper, even)
+     - 2.6 (upper, even)
+     - 0.263
+   * - ss
+     - 33; 44 19 41 21
+     - 0.173 (lower, odd)
+     - 15.7 (lower, even)
+     - 10.2 (lower, odd)
+     - 0.238
+   * - ff
+     - 31; 44 20 41 22
+     - 0.202 (lower, even)
+     - 23.9 (upper, even)
+     - 1.4 (lower, odd)
+     - 0.241
+
+The width row (0.15 UI) and the crosstalk row (20 mV) are met at every corner from the fixtures.
+The sampled eye, before any tail fit, is 54 to 61 mV high and 0.46 to 0.48 UI wide. Three more seeds
+at ss (7, 11 and 12, the same command with ``--seed`` at commit f0c9afd) gave widths of 0.166, 0.173 and 0.171 UI and heights of 15.1 to 16.2 mV, so the
+estimate carries about ±0.004 UI of sampling spread at 2^19 symbols.
+
+The 0.25 UI stretch is missed at every corner. The budget shows where the width goes (worse slicer
+at each step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tails alone
+     - With 3 mV noise
+     - With 1 ps jitter
+     - Both
+     - Both, neighbours quiet
+   * - tt
+     - 0.403
+     - 0.305
+     - 0.298
+     - 0.238
+     - 0.263
+   * - ss
+     - 0.337
+     - 0.227
+     - 0.247
+     - 0.173
+     - 0.238
+   * - ff
+     - 0.374
+     - 0.271
+     - 0.270
+     - 0.202
+     - 0.241
+
+The victim's own ISI at 1e-12 leaves 0.34 to 0.40 UI. The noise and the jitter each take about
+0.1 UI of it, because the sampled eyes are only 54 to 61 mV high and the edges cross the thresholds
+at a shallow slope, and together they take 0.16 to 0.17 UI. Crosstalk takes 0.025 UI at tt,
+0.039 UI at ff and 0.065 UI at ss. At ss the neighbours lower the sampled eye by 7.5 mV before any
+fit (61.5 against 54.0 mV, and 1.5 mV at tt), and the fitted tails carry that to 10.2 mV at 1e-12.
+A wider eye needs less ISI or a larger step, for example from a trained FFE weight, which is not
+built yet.
+
+The bathtub at tt, from the same command with ``--plot doc/pam3_bathtub_tt.png`` at commit 9411e1e,
+shows all four slicers at their trained thresholds:
+
+.. image:: pam3_bathtub_tt.png
+   :alt: The PAM3 model's bathtubs at tt
+
+The upper eye of the even phase is the narrowest, and its bathtub is centred about 0.05 UI earlier
+than the other three.
