@@ -1,10 +1,4 @@
-"""The PAM3 model's eye at an estimated 1e-12: both eyes and phases, with noise, jitter and crosstalk.
-
-We superpose the PAM3 edges for the victim and both neighbours, each sending 3b2s of its own PRBS31,
-and histogram every slicer's input over the instants around the trained one, the upper slicers on
-high against mid symbols and the lower ones on mid against low. The statistics are the NRZ model's:
-extreme-value tails, then Gaussian input noise and WCK jitter added analytically.
-"""
+"""The PAM3 model's eyes at an estimated 1e-12, with noise, jitter and crosstalk."""
 
 import argparse
 import resource
@@ -15,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from dilinkscan import model, pam3mer, plots, statistics, ternary, training
+from dilinkscan.characterise import Characterisation
+from dilinkscan.plant import Pam3Plant
 from dilinkscan.plots import plt
 from dilinkscan.prbs import prbs
 
@@ -30,7 +26,6 @@ PHASES = ("even", "odd")
 SLICER_NAMES = tuple(f"{eye} eye, {phase} phase" for phase in PHASES for eye in EYES)
 # symbols above and below each eye's threshold
 EYE_CLASSES = ((ternary.HIGH, ternary.MID), (ternary.MID, ternary.LOW))
-COMMAND = "python3 -m dilinkscan.pam3eye"
 
 
 # symbols
@@ -320,8 +315,6 @@ def plot_title(eye, corner):
 
 def reference_codes(record):
     """Codes from dq_logic's training rule on the PAM3 plant, or None where it ends FAILED."""
-    from dilinkscan.plant import Pam3Plant
-
     result = training.train(Pam3Plant(record), training.Settings(zq_bypass=False), pam3=True)
     if result.state != "READY":
         return None
@@ -329,8 +322,6 @@ def reference_codes(record):
 
 
 def main(argv=None):
-    from dilinkscan.characterise import Characterisation
-
     parser = argparse.ArgumentParser(description="PAM3 eye width, height and crosstalk penalty at an estimated "
                                                  "1e-12 from a characterisation with a pam3 section")
     parser.add_argument("record", type=Path, help="a characterisation, for example tests/cases/pam3_plant_tt.json")
