@@ -267,6 +267,22 @@ def budget(sampled):
     return rows
 
 
+def step_settling(section, spans=(4, 12, 24)):
+    """Share of each step between long runs (low to high, mid to high, low to mid) reached `spans` UI
+    after its 50 % point, by step."""
+    length = section.length // section.spu
+    if max(spans) >= length:
+        raise ValueError(f"spans {spans} reach past the edges' {length} UI")
+    shares = {}
+    for before, after in ((ternary.LOW, ternary.HIGH), (ternary.MID, ternary.HIGH), (ternary.LOW, ternary.MID)):
+        symbols = np.array([before] * 4 + [after] * (length + 4), dtype=np.int8)
+        wave = pam3mer.pam3_superpose(section, symbols, None, 0, len(symbols) * section.spu)[4 * section.spu:]
+        share = (wave - section.settled_level(before)) / (section.settled_level(after) - section.settled_level(before))
+        half = int(np.argmax(share >= 0.5))
+        shares[before, after] = [float(share[half + span * section.spu]) for span in spans]
+    return shares
+
+
 # figures
 
 def report(eye):
@@ -351,6 +367,10 @@ def main(argv=None):
     if arguments.budget:
         for name, width, height in budget(sampled):
             print(f"# {name}: width {width:.3f} UI, height {height * 1e3:.1f} mV, worse eye and phase")
+        levels = ", ".join(f"{record.pam3.settled_level(symbol) * 1e3:.1f}" for symbol in pam3mer.SYMBOLS)
+        print(f"# settled levels {levels} mV; share of a step between long runs reached 4, 12 and 24 UI after "
+              "its 50 % point: " + "; ".join(f"{before} to {after} " + " ".join(f"{share:.3f}" for share in shares)
+                                            for (before, after), shares in step_settling(record.pam3).items()))
     if arguments.plot:
         bathtub_plot(eye, plot_title(eye, record.corner), arguments.plot)
     return 0

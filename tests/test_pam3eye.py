@@ -19,14 +19,14 @@ RAMP_UI = 0.4
 SYMBOLS = 1 << 13
 
 
-def ideal(mid=0.5, aggressor=0.0):
+def ideal(mid=0.5, aggressor=0.0, creep=0.0):
     """Three levels on straight ramps with no ISI past the ramp, the mid level at `mid` of the swing.
 
     DAC code c is 0.3 + 0.01 c volts, so codes 10 and 30 sit in the middle of the lower and upper
     eyes at mid = 0.5, and the eye centre is at delay code 64.
     """
     u = np.arange(32 * SPU) / SPU
-    ramp = np.clip((u - DELAY_UI) / RAMP_UI, 0.0, 1.0)
+    ramp = (1 - creep) * np.clip((u - DELAY_UI) / RAMP_UI, 0.0, 1.0) + creep * np.clip((u - DELAY_UI) / 20, 0.0, 1.0)
     level = {ternary.LOW: 0.0, ternary.MID: mid, ternary.HIGH: 1.0}
     edges = {(x, y, z): (level[z] - level[y]) * SWING * ramp for x, y, z in EDGES}
     bump = aggressor * np.exp(-((u - DELAY_UI - 0.5 - RAMP_UI / 2) / 0.15) ** 2)
@@ -252,3 +252,19 @@ def test_budget_takes_each_term_apart():
     assert rows["noise and jitter"][0] * UI == pytest.approx(rows["jitter"][0] * UI, abs=1.2e-12)
     with pytest.raises(ValueError, match="reaches past"):
         pam3eye.read_eye(sampled, jitter=2e-12)
+
+
+def test_step_settling_known_answers():
+    # straight ramps end 0.2 UI after their 50 % point, and the linear fixture's steps all share one shape
+    for shares in pam3eye.step_settling(ideal().pam3).values():
+        assert shares == pytest.approx([1.0, 1.0, 1.0])
+    fixture = pam3eye.step_settling(Characterisation.from_json(CASES / "pam3_plant_tt.json").pam3)
+    assert list(fixture) == [(ternary.LOW, ternary.HIGH), (ternary.MID, ternary.HIGH), (ternary.LOW, ternary.MID)]
+    for shares in fixture.values():
+        assert shares == pytest.approx([0.930, 0.988, 0.996], abs=0.002)
+    # a fifth of each step creeping over 20 UI: the 50 % point is 0.25 UI after the launch
+    for shares in pam3eye.step_settling(ideal(creep=0.2).pam3).values():
+        assert shares == pytest.approx([0.8 + 0.2 * 4.25 / 20, 0.8 + 0.2 * 12.25 / 20, 1.0], abs=1e-6)
+    section = ideal().pam3
+    with pytest.raises(ValueError, match="reach past"):
+        pam3eye.step_settling(section, spans=(4, 40))
