@@ -396,6 +396,16 @@ PAM3 estimate spread at 2^17 symbols
    now runs 2^19 symbols a line (about 42 CPU-s a fixture), where four seeds at ss give 0.166 to
    0.173 UI. ``--symbols`` and ``--seed`` of ``python3 -m dilinkscan.pam3eye`` repeat these runs.
 
+PAM3 eye closed at 1e-12 on the transistor edges
+   On the synthetic fixtures the PAM3 estimate met the 0.15 UI row at every corner, but in the
+   pam3 bench at tt its sampled eye over 2^19 symbols was only 17.0 mV high and the eye was closed
+   at 1e-12 (−35.2 mV). The transistor edges settle slowly between long runs (a step from mid to
+   high has reached 0.86 of its size 12 UI after its 50 % point), and the edge deck, which holds mid
+   for 3 symbols at most, cannot separate the settled levels from the 20 UI tail. A refit of the
+   same waveform with 2 and 6 UI tails settled every step within 4 % by 12 UI and still left the eye
+   closed at 1e-12 (−10.7 mV). Not fixed: the edge deck needs long runs of each level, and the row
+   stays pending.
+
 Crossings
 ---------
 

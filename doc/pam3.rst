@@ -289,8 +289,7 @@ which takes its codes from the training rule on the PAM3 plant (``dilinkscan.tra
 ``--budget`` adds the eye without noise or jitter, with each alone, and with the neighbours quiet,
 and ``--seed`` changes the symbols. A fixture takes about 42 CPU-s at its 25 samples a UI. In a run by
 hand on the tt fixture's edges interpolated to the characterisation's 125 samples a UI, 2^17 symbols
-took 15 CPU-s against 11 CPU-s at 25, so the bench should spend about a minute on it. The pam3 bench
-itself has not been run with the estimate.
+took 15 CPU-s against 11 CPU-s at 25. In the pam3 bench at tt (below) it took 45 CPU-s.
 
 Figures from the fixtures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -380,3 +379,52 @@ shows all four slicers at their trained thresholds:
 
 The upper eye of the even phase is the narrowest, and its bathtub is centred about 0.05 UI earlier
 than the other three.
+
+On the bench's transistor edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pam3 bench at tt (``signoff sim signoff/dilinkscan.toml pam3 --corner tt --out
+build/signoff/est_pam3`` at commit 464bc9c) trained dq_logic to delay 50 and thresholds 42 18 39 20,
+and the estimate on its transistor edges is closed. The bench printed an eye width of 0 UI, an
+estimated height of −35.2 mV and a crosstalk penalty of 7.8 mV. The same figures and the budget
+come from ``python3 -m dilinkscan.pam3eye characterisation.json --budget`` on the bench's own record
+at commit 5511537.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Width (UI)
+     - Height (mV)
+   * - sampled eye over 2^19 symbols, no tails
+     - 0.224
+     - 17.0
+   * - tails alone
+     - 0
+     - −27.7
+   * - noise and jitter
+     - 0
+     - −35.2
+   * - noise and jitter, neighbours quiet
+     - 0
+     - −30.5
+
+The eye is closed at 1e-12 before any noise or jitter is added, and it closes with the length of the
+sequence. With ``--symbols`` the sampled eye is 45.5 mV high at 1,024 symbols, 42.0 mV at 8,192,
+31.0 mV at 65,536 and 17.0 mV at 2^19, so long symbol histories close it.
+
+The steps between long runs show why. On the transistor edges a step from mid to high has reached
+0.79, 0.86 and 0.92 of its size 4, 12 and 24 UI after its 50 % point, and a step from low to mid
+overshoots to 1.14, 1.28 and 1.20. The fixture's steps, built on the NRZ edges at tt, reach 0.93, 0.99
+and 1.00. After a few symbols of one level the line therefore sits 20 to 30 mV from where a long
+run of that level settles. The edge deck's 360 random symbols hold mid for 3 symbols at most
+(low for 6 and high for 5), so its fit cannot tell the held levels from the 20 UI tail, while the
+estimate's 2^19 symbols hold every level far longer. In refits of the same deck waveform by hand
+(not kept), tails of 2 and 6 UI alone moved the settled mid level from 437 to 469 mV and brought
+every step within 4 % of its size by 12 UI. The sampled eye over 2^17 symbols then grew from 28.0 to
+41.5 mV, but the eye at 1e-12 stayed closed (−10.7 mV). With 16 free UI and all three tails it
+closed further (3.5 mV sampled).
+
+The PAM3 eye width row is therefore missed at tt on the transistor edges. The estimate cannot be
+trusted there until the edge deck holds each level long enough to fix its settled value, and even
+the best refit leaves the eye closed at 1e-12.
