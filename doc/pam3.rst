@@ -425,6 +425,12 @@ every step within 4 % of its size by 12 UI. The sampled eye over 2^17 symbols th
 41.5 mV, but the eye at 1e-12 stayed closed (−10.7 mV). With 16 free UI and all three tails it
 closed further (3.5 mV sampled).
 
+The same run's lane deck read 0 bit errors in 381, with transistor eyes of 68.6 to 77.1 mV against
+50.4 to 57.7 mV from the model on the lane's own symbols (``pam3.model_error_pct`` 26.6 %). The model
+is thus already 18 to 20 mV pessimistic over 254 symbols, before the estimate's longer sequence adds
+its long runs.
+
 The PAM3 eye width row is therefore missed at tt on the transistor edges. The estimate cannot be
 trusted there until the edge deck holds each level long enough to fix its settled value, and even
-the best refit leaves the eye closed at 1e-12.
+the best refit leaves the eye closed at 1e-12. The crosstalk row is met in the same run (7.8 mV),
+although it is read from an eye that is closed.
