@@ -9,7 +9,7 @@ Rdivider_bottom swing_ref vss {16k*rscale}
 Rreplica vdd replica {6k*rscale}
 Rsense_t wck_t common {20k*rscale}
 Rsense_c wck_c common {20k*rscale}
-Nreplica_input replica common replica_tail vss nmos_lvt l=20n nfin=32 $ 32 fins lvt: a quarter of one input device, same flavour
+Nreplica_input replica common replica_tail vss nmos_slvt l=20n nfin=32 $ 32 fins: a quarter of one input device
 Nreplica_tail replica_tail bias vss vss nmos_slvt l=20n nfin=16 $ 16 fins: a quarter of the tail
 
 * amplifier holding the replica drain at swing_ref
@@ -25,10 +25,8 @@ Ccompensation bias vss {50f*cscale}
 * differential stage
 Rload_p vdd outp {1.5k*rscale}
 Rload_n vdd outn {1.5k*rscale}
-* lvt and not slvt: with slvt at ff and 105 C the tail sat within 25 mV of the low output, and the
-* off device leaked 16 % of the tail current. The higher threshold drops the tail node for headroom.
-Ninput_t outn wck_t tail vss nmos_lvt l=20n nfin=128 $ 128 fins: low current density steers the tail fully on a 0.18 V input at ss
-Ninput_c outp wck_c tail vss nmos_lvt l=20n nfin=128 $ 128 fins: matches the other input
+Ninput_t outn wck_t tail vss nmos_slvt l=20n nfin=128 $ 128 fins: low current density steers the tail fully on a 0.18 V input at ss
+Ninput_c outp wck_c tail vss nmos_slvt l=20n nfin=128 $ 128 fins: matches the other input
 Ntail tail bias vss vss nmos_slvt l=20n nfin=64 $ 64 fins: stays saturated with the tail node at 0.2 V
 
 * converter: AC-coupled self-biased inverters, cross-coupled at the second stage
