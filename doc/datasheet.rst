@@ -284,10 +284,11 @@ The wck rows run at both wire values in CI as well.
 with 105 °C and 0.665 V, ss with the passives at 0.85 and ff with them at 1.15 (doc/crossings.rst).
 Every row held at ss and 0 °C is met. At ff with 105 °C and 0.665 V the pull-up's resistance rises
 past its 66 Ω limit in the last few millivolts below VDDQ, because the off pull-down leaks there. The
-WCK receiver's swing with rscale at 0.85 fell under its 0.3 V row at that crossing too, and with the
-lvt input pair that replaced the slvt one it reads 0.346 V. At ss with the passives at 0.85 the
+WCK receiver's swing with rscale at 0.85 falls under its 0.3 V row at that crossing too (0.294 V).
+An lvt input pair gave 0.346 V but cost the lane's clock pin deck its operating point at ss, so it
+was taken out again. At ss with the passives at 0.85 the
 calibrated pull-down falls under 36 Ω, and at ff with the passives at 1.15 every row that ran is met.
-The tables of doc/crossings.rst are from the run before the receiver change. signoff refuses the DAC,
+signoff refuses the DAC,
 driver and termination decks at the two passive crossings, so the DAC's rows were not run there, and
 the driver's and termination's impedance and edges come from the zq bench instead. The misses and the
 decks that did not run stand in signoff/pending.

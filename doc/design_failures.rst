@@ -601,8 +601,14 @@ WCK receiver swing at ff, hot and low supply
    most 0.36 ps of duty-cycle distortion. The WCK path bench (``signoff sim signoff/dilinkscan.toml
    wck --corner tt``, ss and ff) meets its rows with the new receiver. Its duty-cycle distortion is
    0.51, 0.61 and 0.65 ps at tt, ss and ff (0.53, 0.58 and 0.68 ps in the CI run of d2aab93), and its
-   step, range and smallest step moved by at most 0.02 ps. The receiver is also part of the lane,
-   model and pam3 benches, which were not rerun.
+   step, range and smallest step moved by at most 0.02 ps.
+
+   The lvt pair was taken out again. With it, the lane bench at ss (``signoff sim
+   signoff/dilinkscan.toml lane --corner ss``) stopped in its clock pin deck, whose transient failed
+   at its first point with every node at NaN. The same deck, rerun in ngspice with only the three
+   receiver devices back in slvt, solved. The receiver keeps its slvt pair, and the row stays in
+   signoff/pending after this one attempt. A start-up aid for the lvt pair's operating point (a
+   nodeset on the tail, or the replica loop held at its bias) was not tried.
 
 
 PAM3 driver
