@@ -630,6 +630,9 @@ module training_sequencer (
     logic        share_up;
     logic [6:0]  last_size;
     logic [5:0]  last_share;
+    // The weight and share decisions take the clock after their last point, because the
+    // opening's subtraction and comparisons did not fit behind the scan in one word clock
+    logic        ffe_decide;
 
     logic        ffe_end;
     logic [6:0]  ffe_width;
@@ -657,10 +660,10 @@ module training_sequencer (
     assign worse_now       = (slicer == 2'd0 || ffe_width < worse) ? ffe_width : worse;
     assign lower_now       = (ffe_width < worse) ? ffe_width : worse;
     // both differences side by side, so that the size needs no negation after the subtraction
-    assign upper_wider     = upper_open > lower_now;
-    assign openings_equal  = upper_open == lower_now;
-    assign difference_size = upper_wider ? upper_open - lower_now : lower_now - upper_open;
-    assign weight_better   = !best_valid_weight || worse_now > best_opening;
+    assign upper_wider     = upper_open > worse;
+    assign openings_equal  = upper_open == worse;
+    assign difference_size = upper_wider ? upper_open - worse : worse - upper_open;
+    assign weight_better   = !best_valid_weight || worse > best_opening;
     assign keep_later      = difference_size < last_size
                              || (difference_size == last_size && mid_share < last_share);
 
@@ -790,6 +793,7 @@ module training_sequencer (
         if (!rst_n) begin
             step           <= IDLE;
             phase          <= P_IDLE;
+            ffe_decide     <= 1'b0;
             timer          <= '0;
             flush          <= '0;
             seeding        <= 1'b0;
@@ -948,10 +952,39 @@ module training_sequencer (
                 default: phase <= P_IDLE;
             endcase
 
+            // FFE decisions, a clock after the last point
+            if (ffe_decide) begin
+                ffe_decide <= 1'b0;
+                phase      <= P_START;
+                if (step == WEIGHT) begin
+                    if (weight_better) begin
+                        best_valid_weight <= 1'b1;
+                        best_weight       <= ffe_weight;
+                        best_opening      <= worse;
+                    end
+                    if (ffe_weight == 5'd31) begin
+                        end_weight(weight_better ? ffe_weight : best_weight);
+                    end else begin
+                        ffe_weight <= ffe_weight + 5'd1;
+                        ffe_first  <= 1'b1;
+                        first_slicer();
+                    end
+                end else begin
+                    // a wider upper eye wants a higher mid
+                    if (!share_started && openings_equal)
+                        end_share(mid_share);
+                    else if (!share_started || (!openings_equal && upper_wider == share_up))
+                        walk_share(share_started ? share_up : upper_wider);
+                    else
+                        end_share(keep_later ? mid_share : last_share);
+                end
+            end
+
             // Start of a training run or a margin scan
             if (start && (step == IDLE || step == READY || step == FAILED)) begin
                 step        <= ENABLE;
                 phase       <= P_START;
+                ffe_decide  <= 1'b0;
                 settled     <= 1'b0;
                 seeding     <= 1'b0;
                 pairing     <= 1'b0;
@@ -1243,18 +1276,8 @@ module training_sequencer (
                         end else if (ffe_end && step == WEIGHT) begin
                             worse <= worse_now;
                             if (slicer == 2'd3 || ffe_width == 7'd0) begin
-                                if (weight_better) begin
-                                    best_valid_weight <= 1'b1;
-                                    best_weight       <= ffe_weight;
-                                    best_opening      <= worse_now;
-                                end
-                                if (ffe_weight == 5'd31) begin
-                                    end_weight(weight_better ? ffe_weight : best_weight);
-                                end else begin
-                                    ffe_weight <= ffe_weight + 5'd1;
-                                    ffe_first  <= 1'b1;
-                                    first_slicer();
-                                end
+                                ffe_decide <= 1'b1;
+                                phase      <= P_IDLE;
                             end
                         end else if (ffe_end) begin
                             if (slicer == 2'd0)      upper_open <= ffe_width;
@@ -1269,13 +1292,9 @@ module training_sequencer (
                                 thr[slicer + 2'd1] <= 6'd0;
                                 dfe_mode           <= forced_mode(!slicer[0]);
                             end else if (slicer == 2'd3) begin
-                                // a wider upper eye wants a higher mid
-                                if (!share_started && openings_equal)
-                                    end_share(mid_share);
-                                else if (!share_started || (!openings_equal && upper_wider == share_up))
-                                    walk_share(share_started ? share_up : upper_wider);
-                                else
-                                    end_share(keep_later ? mid_share : last_share);
+                                worse      <= lower_now;
+                                ffe_decide <= 1'b1;
+                                phase      <= P_IDLE;
                             end
                         end
                     end
