@@ -338,6 +338,15 @@ PAM3 lock in an eye that only two levels open
    with them 4/8 UI earlier and at ff with them 6/8 UI later, each time locking at delay code 0.
    No logic case covers these phases yet.
 
+FFE decisions over a word clock
+   The first sequencer with FFE training took the weight and share decisions in the same clock
+   as the last point of each scan. At the slow corner the path from the scan's code through the
+   lower eye's minimum, the difference of the two openings, its comparison with the last one and
+   the share's step came to about 1.6 ns, and the flow (``make flow`` on 020f2fe) closed at
+   -614 ps of setup slack into mid_share. The decisions now take the following clock, from the
+   openings held in registers, and the scan waits that clock. The CTS stage then reported +13 ps,
+   and the logic bench's weight, share and codes did not change (0 failures of 56).
+
 FFE weight scan led by the first pass
    On a fixture whose edges settle within a UI, where weight 0 gives the widest eye, the
    reference rule kept weight 6 when its first pass ran at weight 8. The eye at weight 8 is open
