@@ -51,6 +51,20 @@ def streams(symbols, before=ternary.HIGH):
     return {"a": a, "b": b, "a_post": a_post, "b_post": b_post}
 
 
+def held_streams(stimulus, count):
+    """The victim's four streams over `count` symbols, the last symbol held after the sequence.
+
+    The line must then sit at the last symbol's own level, as the model takes it. Holding each
+    stream at its own last bit instead leaves the post tap on the symbol before the last, so a
+    sequence ending in MID, LOW would hold the pair (MID, LOW), about 37 mV below LOW at tt.
+    """
+    victim = _symbols(stimulus.victim, "victim symbols")
+    if count < len(victim):
+        raise ValueError(f"{count} symbols of streams cut the victim's {len(victim)}")
+    victim = np.concatenate([victim, np.full(count - len(victim), victim[-1])])
+    return streams(victim, stimulus.before)
+
+
 def _symbols(values, name):
     values = np.asarray(values, dtype=np.int64)
     if values.ndim != 1 or values.size == 0 or np.any((values < ternary.LOW) | (values > ternary.HIGH)):
@@ -155,7 +169,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
     lines = _head("dilinkscan pam3 lane", corner, TX_CELLS + RX_CELLS)
     lines.append("* transmitter: four streams into the four mux trees")
     words = int(tstop // WORD) + 2
-    for stream, bits in streams(stimulus.victim, stimulus.before).items():
+    for stream, bits in held_streams(stimulus, 8 * words).items():
         lines += stream_word_sources(stream, bits, timing, words)
     lines += _clocks(timing)
     inputs = " ".join(f"{stream}_d{lane}" for stream in STREAMS for lane in range(8))
@@ -180,8 +194,9 @@ def edge_deck(corner, stimulus, codes, timing, tstop, saves, output, clock_rise)
     lines += ["Xclocks clk2 clk2b clk4 clk4b clk8 clk8b tree_clk2 tree_clk2b tree_clk4 tree_clk4b tree_clk8 "
               "tree_clk8b vdd 0 tx_clock_buffer"]
     high = corner["vdd"]
+    driven = held_streams(stimulus, max(len(stimulus.victim), int(np.ceil((tstop - timing.launch(0)) / UI)) + 2))
     for stream, output_node in zip(STREAMS, GROUP_INPUTS):
-        bits = streams(stimulus.victim, stimulus.before)[stream]
+        bits = driven[stream]
         lines += stream_stage3_sources(stream, bits, timing, tstop, settle=STAGE3_SETTLE)
         lines.append(f"Xthird_{stream} {stream}_even {stream}_odd tree_clk8 tree_clk8b {output_node} vdd 0 "
                      "mux_stage3")

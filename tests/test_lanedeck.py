@@ -255,3 +255,47 @@ def test_metered_fails_on_a_missing_or_unmetered_rail():
         lanedeck.metered([line for line in METERED if not line.startswith("Xdac")])
     with pytest.raises(ValueError, match="serialiser on vddq"):
         lanedeck.metered(METERED + ["Xtree_extra a vddq 0 mux_tree"])
+
+
+def pam3_deck_lines(kind, victim, stop):
+    from dilinkscan import pam3deck
+
+    stimulus = pam3deck.Pam3Stimulus(victim=victim, aggressors=(victim, victim), symbols=len(victim))
+    arguments = (CORNER, stimulus, pam3deck.Pam3Codes(ztt=96), Timing(), stop, ["v(inp)"], "out.txt")
+    deck = pam3deck.lane_deck(*arguments) if kind == "lane" else pam3deck.edge_deck(*arguments, 55e-12)
+    return deck.splitlines()
+
+
+# after MID, LOW the held line drives main a and b low and both post streams high (LOW inverted)
+HELD_LOW = {"a": 0, "b": 0, "a_post": 1, "b_post": 1}
+
+
+def test_pam3_edge_deck_holds_the_last_symbol_on_every_stream():
+    timing = Timing()
+    victim = np.array([2, 1, 0, 2, 2, 1, 0, 1, 1, 0], dtype=np.int8)
+    lines = pam3_deck_lines("edge", victim, timing.launch(30))
+    for stream, level in HELD_LOW.items():
+        even, odd = pwl_points(lines, f"{stream}_even"), pwl_points(lines, f"{stream}_odd")
+        for n in range(len(victim), 28):
+            points = even if n % 2 == 0 else odd
+            assert level_at(points, timing.launch(n) - 1e-12) == level, f"{stream}, symbol {n}"
+
+
+def test_pam3_lane_deck_holds_the_last_symbol_on_every_stream():
+    victim = np.array([2, 1, 0, 2, 2, 1, 0, 1, 1, 0] * 2, dtype=np.int8)
+    lines = pam3_deck_lines("lane", victim, Timing().launch(60))
+    for stream, level in HELD_LOW.items():
+        for lane in range(8):
+            last = pwl_points(lines, f"{stream}_d{lane}")[-1]
+            assert (last[1] == "{vdd}") == bool(level), f"{stream} d{lane}"
+
+
+def test_pam3_deck_streams_fail_when_cut_short():
+    from dilinkscan import pam3deck
+
+    victim = np.array([2, 1, 0], dtype=np.int8)
+    stimulus = pam3deck.Pam3Stimulus(victim=victim, aggressors=(victim, victim), symbols=3)
+    with pytest.raises(ValueError):
+        pam3deck.held_streams(stimulus, 2)
+    held = pam3deck.held_streams(stimulus, 6)
+    assert list(held["a_post"]) == [0, 0, 1, 1, 1, 1] and list(held["b_post"]) == [0, 0, 0, 1, 1, 1]
