@@ -1,0 +1,101 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dilinkscan import pam3check, ternary
+from dilinkscan.characterise import Characterisation
+
+CASES = Path(__file__).parent / "cases"
+SPU = 25
+
+
+def record():
+    return Characterisation.from_json(CASES / "pam3_plant_tt.json")
+
+
+def test_settled_levels_read_the_last_ui_of_long_runs():
+    symbols = np.array([2] * 10 + [0] * 60 + [1] * 60 + [2] * 5)
+    targets = {0: 0.35, 1: 0.47, 2: 0.58}
+    line = np.repeat([targets[s] for s in symbols], SPU)
+    # a slow approach that has not quite ended in the last UI of each run
+    line = line + 0.002 * np.tile(np.linspace(1, 0, SPU), len(symbols))
+    levels = pam3check.settled_levels(line, symbols, SPU)
+    assert set(levels) == {0, 1}
+    assert levels[0] == pytest.approx(0.351) and levels[1] == pytest.approx(0.471)
+
+
+@pytest.mark.parametrize("line", [np.zeros(10), np.full(135 * SPU, np.nan)])
+def test_settled_levels_fail_on_a_short_or_broken_line(line):
+    with pytest.raises(ValueError):
+        pam3check.settled_levels(line, np.array([2] * 10 + [0] * 60 + [1] * 65), SPU)
+
+
+def eye_line(high_low, mid_high, mid_low, low_high, symbols, delay):
+    """A line whose samples at `delay` give the upper eye high_low - mid_high and the lower mid_low - low_high."""
+    line = np.zeros(len(symbols) * SPU + SPU)
+    values = {2: high_low, 1: (mid_high + mid_low) / 2, 0: low_high}
+    n = np.arange(len(symbols))
+    line[n * SPU + delay] = [values[s] for s in symbols]
+    line[np.flatnonzero(symbols == 1)[0] * SPU + delay] = mid_high
+    line[np.flatnonzero(symbols == 1)[1] * SPU + delay] = mid_low
+    return line
+
+
+def test_worst_eye_is_the_lower_eye():
+    symbols = np.array([2, 1, 0, 1, 2, 0, 1, 2, 1, 0] * 4)
+    upper = eye_line(0.60, 0.50, 0.45, 0.40, symbols, 5)
+    assert pam3check.worst_eye(upper, symbols, 0, len(symbols), SPU, 5) == pytest.approx(0.05)
+    lower = eye_line(0.60, 0.50, 0.42, 0.40, symbols, 5)
+    assert pam3check.worst_eye(lower, symbols, 0, len(symbols), SPU, 5) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("order", [(5, 12), (12, 5)])
+def test_eyes_take_the_decks_best_delay_for_both(order):
+    symbols = np.array([2, 1, 0, 1, 2, 0, 1, 2, 1, 0] * 4)
+    line = eye_line(0.60, 0.50, 0.45, 0.40, symbols, 5) + eye_line(0.60, 0.52, 0.43, 0.40, symbols, 12)
+    model = line.copy()
+    model[np.arange(len(symbols)) * SPU + 5] *= 0.9
+    deck, model_eye, delay = pam3check.eyes(line, model, symbols, 0, len(symbols), SPU, order)
+    assert delay == 5 and deck == pytest.approx(0.05)
+    assert model_eye == pytest.approx(pam3check.worst_eye(model, symbols, 0, len(symbols), SPU, 5))
+
+
+def test_model_of_the_step_deck_sits_at_the_records_levels():
+    edges = record()
+    stimulus = pam3check.step_stimulus()
+    model = pam3check.model_line(edges, stimulus)
+    figures = pam3check.compare(model, model, stimulus, 0, SPU)
+    assert figures["rms_mv"] == 0 and figures["max_mv"] == 0
+    for symbol in (ternary.LOW, ternary.MID):
+        assert figures[f"level_{symbol}_model_mv"] == pytest.approx(edges.pam3.settled_level(symbol) * 1e3, abs=1e-6)
+        assert figures[f"level_{symbol}_deck_mv"] == figures[f"level_{symbol}_model_mv"]
+
+
+def test_a_deck_with_a_wider_swing_shows_a_known_eye_error():
+    edges = record()
+    stimulus = pam3check.coded_stimulus()
+    model = pam3check.model_line(edges, stimulus)
+    middle = edges.pam3.settled_level(ternary.MID)
+    figures = pam3check.compare(middle + 1.1 * (model - middle), model, stimulus, 32, SPU)
+    assert figures["eye_mv"] == pytest.approx(1.1 * figures["model_eye_mv"])
+    assert figures["eye_error_pct"] == pytest.approx(100 / 11)
+    assert "level_0_deck_mv" not in figures
+
+    shifted = pam3check.compare(model + 0.004, model, stimulus, 32, SPU)
+    assert shifted["rms_mv"] == pytest.approx(4.0) and shifted["max_mv"] == pytest.approx(4.0)
+    assert shifted["eye_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_coded_stimulus_is_the_lanes_3b2s_after_its_idle_symbols():
+    stimulus = pam3check.coded_stimulus()
+    assert np.all(stimulus.victim[:32] == ternary.HIGH)
+    bits, invalid = ternary.decode(stimulus.victim[32:32 + 254])
+    assert invalid == 0 and len(bits) == 381
+
+
+def test_compare_fails_on_lines_of_unequal_length():
+    stimulus = pam3check.step_stimulus()
+    model = pam3check.model_line(record(), stimulus)
+    with pytest.raises(ValueError):
+        pam3check.compare(model[:-1], model, stimulus, 0, SPU)
