@@ -139,7 +139,7 @@ Residual and cost
 The fit's rms residual over the whole deck is stored with the edges. On a synthetic three-level FFE
 line with a symbol-dependent bump, 520 random symbols and both neighbours sending PAM3, the solve
 recovers the line with a residual below 1 µV and predicts an unseen sequence to better than 1 µV.
-No transistor deck has been fitted yet, so the residual on real edges is not known.
+On the transistor edge deck of 360 symbols at tt the residual is 0.46 mV (1.63 mV before the fix below).
 
 With 520 symbols the solve takes about 0.7 CPU-s at 25 samples a UI and 3.2 CPU-s at the
 characterisation's 125 samples a UI, with one BLAS thread. Note that a solve at 25 samples a UI
@@ -150,6 +150,75 @@ The synthetic record built from the tt fixture (below), sampled up to 125 sample
 with 12 free UI, a 4 UI lead and the three tails, leaves 0.83 mV rms. That residual comes from
 the NRZ rise's own shape between 12 and 16 UI, which the NRZ fit leaves free and this fit does
 not. With 16 free UI, as in the NRZ fit, the same record leaves 0.06 mV at 6.8 CPU-s.
+
+Agreement with the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pam3 bench compares the model's worst eye with the transistors' on the lane's own symbols,
+neighbours and sampling instants (pam3.model_error_pct). A small fit residual does not show that
+the model predicts a different sequence, since the random edge deck has almost no long runs and
+no 3b2s coding. ``dilinkscan/pam3check.py`` therefore runs an edge deck of a stimulus that the fit
+never saw, with the codes and cells of a pam3 run, and compares it with that run's model::
+
+   python3 -m dilinkscan.pam3check build/signoff/NAME/spec/pam3/tt step build/pam3check/step
+
+The ``step`` stimulus holds LOW and then MID for 90 UI each after HIGH with both neighbours quiet,
+which gives each level after a long run. The ``coded`` stimulus is the lane's own coding (32 idle
+HIGH symbols, then 3b2s of PRBS7, with the lane's neighbours), which gives both worst eyes at the
+deck's best delay. ``--wave`` compares an existing deck output instead of running the deck. At tt
+the step deck took 610 CPU-s and the coded deck 933 CPU-s.
+
+We found this way that the deck's tail matters. The fit takes the 12 UI after the last symbol as
+that symbol held, and in the random deck this tail is the only long run, so it sets the levels.
+The post streams carry the symbol before the current one, so an edge deck that holds each stream
+at its own last bit holds the pair (previous, last) instead. The tt deck of 11c8c7e ended on MID,
+LOW, so its tail sat at the pair (MID, LOW), about 37 mV below LOW, and the fit moved the LOW and
+MID levels down by that much while its residual stayed at 1.63 mV. The eyes of the lane's coding
+then came out about 20 mV short. The PAM3 decks now extend the symbols rather than the streams
+(``pam3deck.held_streams``), so every stream holds the last symbol. The table gives the checks
+against the model of the pam3 run at tt of 11c8c7e and of b72cc7d, on the same step and coded
+decks (run with the edge deck of 11c8c7e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check at tt
+     - Deck
+     - Model before
+     - Model after
+   * - LOW after 90 UI of LOW (mV)
+     - 365.5
+     - 328.7
+     - 362.5
+   * - MID after 90 UI of MID (mV)
+     - 474.3
+     - 437.2
+     - 474.4
+   * - step deck, rms and largest difference (mV)
+     -
+     - 33.6, 49.6
+     - 1.90, 4.03
+   * - coded deck from symbol 32, rms and largest difference (mV)
+     -
+     - 6.46, 16.4
+     - 0.97, 3.68
+   * - coded deck, worst eye (mV)
+     - 70.7
+     - 47.4 (33.0 % off)
+     - 70.6 (0.1 % off)
+   * - edge fit residual over 360 symbols (mV rms)
+     -
+     - 1.63
+     - 0.46
+
+The lane deck of the 11c8c7e run itself trained at the same delay code (50) as the b72cc7d run.
+Measured against the b72cc7d model instead of its own, its worst eye is 67.7 mV in the model
+against 68.6 mV on the transistors (1.4 %), every eye and phase within 1.3 mV, and v(inp) over the
+compared symbols is 2.4 mV rms off the model where it was 7.0 mV. At the sampling instants the
+difference is 1.4 mV rms (6.8 mV before), and it no longer follows the running mean of the symbols.
+Over running means of 8 to 64 symbols it moves about 1 mV per unit of mean symbol, where it moved
+−12 to −22 mV before. The rest of the difference lies between the lane deck and the edge deck,
+since the coded edge deck is within 0.97 mV rms.
 
 Neighbours
 ~~~~~~~~~~
