@@ -99,3 +99,27 @@ def test_compare_fails_on_lines_of_unequal_length():
     model = pam3check.model_line(record(), stimulus)
     with pytest.raises(ValueError):
         pam3check.compare(model[:-1], model, stimulus, 0, SPU)
+
+
+def test_run_deck_takes_the_runs_codes_cells_and_models(tmp_path, monkeypatch):
+    from dataclasses import replace
+
+    folder = tmp_path / "run" / "spec" / "pam3" / "tt"
+    folder.mkdir(parents=True)
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("osdi bsimcmg.osdi\n")
+    edges = replace(record(), extra={"pam3_codes": {"zpd": ternary.leg_code(25, 8, 16),
+                                                    "zpu": ternary.leg_code(24, 8, 16), "ztt": 96, "slew": 1}})
+    decks = []
+
+    def run(text, out, name, outputs, timeout):
+        decks.append(text)
+        pam3check.spice.CPU_SECONDS[str(out / name)] = 1.0
+
+    monkeypatch.setattr(pam3check.spice, "run", run)
+    wave = pam3check.run_deck(folder, pam3check.step_stimulus(), edges, tmp_path / "step")
+    assert wave == tmp_path / "step" / "edges.txt"
+    assert (tmp_path / "step" / ".spiceinit").read_text() == "osdi bsimcmg.osdi\n"
+    deck = decks[0]
+    assert f".include {folder / 'header.spice'}" in deck and f".include {folder / 'cells.spice'}" in deck
+    assert "Xtermination inp 0 0 0 0 0 vdd vdd 0 " in deck
