@@ -585,3 +585,32 @@ No operating point at ss with dfe_select's PAM3 latches
    cross-coupled pair had no defined state at the operating point. A 1-fin clear on each latch's
    q, on while the mode is not PAM3, holds it at 0, and the deck then solved. The clear is off in
    PAM3 and adds one device's drain to q.
+
+PAM3 model 27 % off the lane
+   In the CI run of 4f249cf the PAM3 model's worst eye was 50.4 mV against 68.6 mV on the
+   transistors at tt (26.6 %) and 23.1 against 45.9 mV at ss (49.7 %), with the model's v(inp)
+   7.3 mV rms off the lane's. The edge fit's own residual was only 1.63 mV. We made three
+   attempts, each on the pam3 run at tt of 11c8c7e and its edge waveform.
+
+   First, an edge deck of the lane's own coding (the coded deck of ``dilinkscan.pam3check``, 933
+   CPU-s) gave the same picture, 6.46 mV rms and a worst eye of 47.4 mV in the model against
+   70.7 mV in the deck. The cause therefore sat in the model or its edge deck, not in the lane's
+   mux trees, DACs or WCK path.
+
+   Second, the step deck of long LOW and MID runs (610 CPU-s) showed the model's LOW and MID
+   levels 37 mV below the deck's (328.7 and 437.2 mV against 365.5 and 474.3 mV), while HIGH, the
+   start level, agreed. Refitting the run's edge waveform with fewer or other tails and free spans
+   of 8 to 16 UI moved the fitted LOW level between 321 and 342 mV, so none of these settings was
+   the cause. Leaving the last 12 UI of the deck out of the solve, with a copy of the solver that
+   skips chosen samples and is not kept, put the levels at 363.1 and 475.4 mV, the coded deck at
+   1.01 mV rms and its worst eye within 0.7 % of the deck's.
+
+   Those 12 UI follow the last symbol, which the fit takes as held. The edge deck held each of the
+   four streams at its own last bit, so the post tap stayed on the symbol before the last, and
+   that run's deck, ending on MID, LOW, sat at the pair (MID, LOW) about 37 mV below LOW. The
+   PAM3 edge and lane decks now extend the symbols instead, so all four streams hold the last
+   symbol. The third attempt is the pam3 bench at tt on b72cc7d, which has this change
+   (``signoff sim signoff/dilinkscan.toml pam3 --corner tt``). Its edge fit left 0.46 mV rms, and
+   its lane read 0 bit errors in 381 with a worst eye of 66.4 mV on the transistors and 65.8 mV in
+   the model (0.80 %), every eye and phase within 2.7 mV. The edge deck took 985 CPU-s, the same
+   length of deck as before.
