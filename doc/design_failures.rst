@@ -615,4 +615,5 @@ PAM3 model 27 % off the lane
    the model (0.80 %), every eye and phase within 2.7 mV. The edge deck took 985 CPU-s, the same
    length of deck as before. The same bench at ss (with DILINKSCAN_PAM3_CORNERS=tt,ss) read 0 bit
    errors with a worst eye of 45.6 mV on the transistors and 42.5 mV in the model (6.8 %, where
-   4f249cf gave 49.7 %), with an edge fit residual of 0.51 mV.
+   4f249cf gave 49.7 %), with an edge fit residual of 0.51 mV. At ff it read 0 bit errors with
+   71.7 mV on the transistors and 71.6 mV in the model (0.18 %, where 4f249cf gave 26.1 %).

@@ -219,7 +219,7 @@ difference is 1.4 mV rms (6.8 mV before), and it no longer follows the running m
 Over running means of 8 to 64 symbols it moves about 1 mV per unit of mean symbol, where it moved
 −12 to −22 mV before. The rest of the difference lies between the lane deck and the edge deck,
 since the coded edge deck is within 0.97 mV rms. The pam3 bench itself on b72cc7d printed
-pam3.model_error_pct 0.80 % at tt and 6.8 % at ss, against 26.6 % and 49.7 % before.
+pam3.model_error_pct 0.80 % at tt, 6.8 % at ss and 0.18 % at ff, against 26.6 %, 49.7 % and 26.1 % before.
 
 Neighbours
 ~~~~~~~~~~
