@@ -166,8 +166,8 @@ lands within one of the record's share by construction.
 The pam3 bench
 --------------
 
-The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs with ``make pam3-corners`` and not in
-CI, because its two PAM3 decks take about an hour of CPU a corner. It characterises the
+The pam3 bench (``python3 -m dilinkscan.pam3lane``) runs at tt in CI and at every corner with
+``make pam3-corners``, because its two PAM3 decks take about an hour of CPU a corner. It characterises the
 corner (ZQ, slicers, DACs, the WCK path and the NRZ edges as the lane bench does, and the PAM3
 edge deck of 360 random symbols with both neighbours sending their own PAM3), solves the PAM3 edges,
 trains dq_logic in Verilator in PAM3 on that model, and runs the whole transistor lane with the
@@ -551,54 +551,46 @@ than the other three.
 On the bench's transistor edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pam3 bench at tt (``signoff sim signoff/dilinkscan.toml pam3 --corner tt --out
-build/signoff/est_pam3`` at commit 464bc9c) trained dq_logic to delay 50 and thresholds 42 18 39 20,
-and the estimate on its transistor edges is closed. The bench printed an eye width of 0 UI, an
-estimated height of −35.2 mV and a crosstalk penalty of 7.8 mV. The same figures and the budget
-come from ``python3 -m dilinkscan.pam3eye characterisation.json --budget`` on the bench's own record
-at commit 5511537.
+The first run on transistor edges (the pam3 bench at tt on commit 464bc9c) gave a closed eye, an
+estimated height of −35.2 mV and a width of 0 UI. Its steps between long runs settled slowly (a
+step from mid to high reached 0.86 of its size 12 UI after its 50 % point), and the sampled eye
+closed as the sequence grew, from 45.5 mV at 1,024 symbols to 17.0 mV at 2^19. The cause was the
+edge deck's held tail, which set the fitted low and mid levels 37 mV low (Agreement with the
+transistor lane, above).
+
+With the tail fixed, the estimate on each corner's own record is below. The records come from
+``signoff sim signoff/dilinkscan.toml pam3 --corner CORNER`` on commit b72cc7d (ss and ff with
+DILINKSCAN_PAM3_CORNERS set), and the figures from ``python3 -m dilinkscan.pam3eye
+characterisation.json`` on each record at commit 14b735f, whose reference rule trains the same codes
+as the bench's dq_logic did. The noise is 3 mV rms at the input and the jitter 1 ps rms on WCK.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Corner
      - Width (UI)
      - Height (mV)
-   * - sampled eye over 2^19 symbols, no tails
-     - 0.224
-     - 17.0
-   * - tails alone
-     - 0
-     - −27.7
-   * - noise and jitter
-     - 0
-     - −35.2
-   * - noise and jitter, neighbours quiet
-     - 0
-     - −30.5
+     - Crosstalk penalty (mV)
+     - Sampled eye, no tails (mV, UI)
+   * - tt
+     - 0.210
+     - 18.6
+     - 9.2
+     - 58.5, 0.496
+   * - ss
+     - 0 (closed)
+     - −21.7
+     - 30.4
+     - 26.5, 0.336
+   * - ff
+     - 0.268
+     - 24.8
+     - 1.9
+     - 62.0, 0.496
 
-The eye is closed at 1e-12 before any noise or jitter is added, and it closes with the length of the
-sequence. With ``--symbols`` the sampled eye is 45.5 mV high at 1,024 symbols, 42.0 mV at 8,192,
-31.0 mV at 65,536 and 17.0 mV at 2^19, so long symbol histories close it.
-
-The steps between long runs show why. On the transistor edges a step from mid to high has reached
-0.79, 0.86 and 0.92 of its size 4, 12 and 24 UI after its 50 % point, and a step from low to mid
-overshoots to 1.14, 1.28 and 1.20. The fixture's steps, built on the NRZ edges at tt, reach 0.93, 0.99
-and 1.00. After a few symbols of one level the line therefore sits 20 to 30 mV from where a long
-run of that level settles. The edge deck's 360 random symbols hold mid for 3 symbols at most
-(low for 6 and high for 5), so its fit cannot tell the held levels from the 20 UI tail, while the
-estimate's 2^19 symbols hold every level far longer. In refits of the same deck waveform by hand
-(not kept), tails of 2 and 6 UI alone moved the settled mid level from 437 to 469 mV and brought
-every step within 4 % of its size by 12 UI. The sampled eye over 2^17 symbols then grew from 28.0 to
-41.5 mV, but the eye at 1e-12 stayed closed (−10.7 mV). With 16 free UI and all three tails it
-closed further (3.5 mV sampled).
-
-The same run's lane deck read 0 bit errors in 381, with transistor eyes of 68.6 to 77.1 mV against
-50.4 to 57.7 mV from the model on the lane's own symbols (``pam3.model_error_pct`` 26.6 %). The model
-is thus already 18 to 20 mV pessimistic over 254 symbols, before the estimate's longer sequence adds
-its long runs.
-
-The PAM3 eye width row is therefore missed at tt on the transistor edges. The estimate cannot be
-trusted there until the edge deck holds each level long enough to fix its settled value, and even
-the best refit leaves the eye closed at 1e-12. The crosstalk row is met in the same run (7.8 mV),
-although it is read from an eye that is closed.
+The width row (0.15 UI) is met at tt and ff and the stretch (0.25 UI) at ff alone. At ss the eye is
+closed at 1e-12, and the crosstalk row (20 mV) is missed there. With the neighbours quiet the ss
+sampled eye is 45.5 mV high against 26.5 mV with them switching, so at ss the neighbours take about
+19 mV before any tail is fitted, where at tt they take 5.5 mV. The 254 symbols of the ss lane deck
+gave a transistor eye of 45.6 mV, which the model matched within 6.8 %, so the estimate's longer
+sequence is what finds the worse crosstalk. No attempt at the ss eye has been made yet.
