@@ -141,27 +141,32 @@ the project's own outside the locked corners: the pull-down at ss with the passi
 pull-up near VDDQ and the WCK receiver's swing at ff with 105 °C and 0.665 V, and the decks that
 signoff would not run at the passive crossings.
 
-### This change: the PAM3 mode
+### This change: PAM3 at every corner, first part
 
 The table above is the last signed-off run, before the PAM3 mode. This change's own CI run is .ci/run
-on a clean clone of commit 4f249cf, in which the pam3 bench ran at tt. The PAM3 figures at ss come
-from `signoff sim signoff/dilinkscan.toml pam3 --corner ss` with DILINKSCAN_PAM3_CORNERS=tt,ss,ff on
-the tree of 2c34615 (the threshold DAC of VDDQ/124, every driver segment whole). At ff that run's
-lane deck was killed by spice.run's hour of wall time (mended in 7f76e5e), and ff comes from the
-same command on 5ef770d.
+on a clean clone of commit 14b735f, in which the pam3 bench ran at tt. The PAM3 figures at ss and ff
+come from `signoff sim signoff/dilinkscan.toml pam3 --corner ss` (and ff) with
+DILINKSCAN_PAM3_CORNERS=tt,ss,ff on commit b72cc7d, which holds the PAM3 deck fix below but not the
+estimate at 1e-12. The estimate at ss and ff comes from `python3 -m dilinkscan.pam3eye
+characterisation.json` on those runs' own records at commit 14b735f, and their clock instants from
+the same runs' lane waveforms at the trained delay codes.
 
-| figure | source | tt (CI of 4f249cf) | ss (run of 2c34615) | ff (run of 5ef770d) | limit |
+| figure | source | tt (CI of 14b735f) | ss (run of b72cc7d) | ff (run of b72cc7d) | limit |
 |---|---|---|---|---|---|
-| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 39, 20) | 1 (delay 12, thresholds 42, 18, 39, 20) | 1 (delay 37, thresholds 43, 19, 40, 21) | min 1 |
+| pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 40, 21) | 1 (delay 12, thresholds 43, 18, 38, 21) | 1 (delay 38, thresholds 43, 19, 39, 21) | min 1 (project) |
 | pam3.bit_errors (bits) | schematic | 0 | 0 | 0 | max 0 |
 | pam3.bits_compared (bits) | schematic | 381 | 381 | 381 | min 381 |
-| pam3.eye_height_mv (mV) | schematic, worse eye and phase | 68.6 | 45.9 | 72.5 | min 30 at ss |
-| pam3.decision_margin_mv (mV) | schematic | 30.5 | 19.9 | 31.4 | |
-| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 50.4 | 23.1 | 53.6 | |
-| pam3.model_error_pct (%) | model against schematic | 26.6 | 49.7 | 26.1 | max 20 (pending) |
-| pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.361 | 0.500 | max 0.5 at tt |
-| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 14 | not printed then | 13 | min 2 (project) |
-| PAM3 edge fit residual (mV rms) | 360 symbols | 1.63 | 1.75 | 1.40 | |
+| pam3.eye_height_mv (mV) | schematic, worse eye and phase | 66.4 | 45.6 | 71.7 | min 30 at ss |
+| pam3.decision_margin_mv (mV) | schematic | 32.4 | 19.0 | 31.7 | min 22 (project) |
+| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 65.8 | 42.5 | 71.6 | |
+| pam3.model_error_pct (%) | model against schematic | 0.80 | 6.80 | 0.18 | max 20 |
+| pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.362 | 0.501 | max 0.5 at tt |
+| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 12 | 14 | 13 | min 2 (project) |
+| pam3.clock_instant_error_ps (ps) | schematic against model | 0.224 | 0.152 | 0.172 | max 2 (project) |
+| pam3.eye_width_ui (UI) | PAM3 model estimate at 1e-12 | 0.210 | 0 (closed) | 0.268 | min 0.15, stretch 0.25 |
+| pam3.estimate_eye_height_mv (mV) | PAM3 model estimate at 1e-12 | 18.6 | −21.7 | 24.8 | |
+| pam3.crosstalk_penalty_mv (mV) | PAM3 model estimate at 1e-12 | 9.2 | 30.4 | 1.9 | max 20 |
+| PAM3 edge fit residual (mV rms) | 360 symbols | 0.46 | 0.51 | 0.38 | |
 | lane.eye_height_mv (mV) | schematic | 185.2 | 159.9 | 192.6 | min 60 at ss |
 | lane.decision_margin_mv (mV) | schematic | 87.2 | 75.3 | 88.5 | min 22 (project) |
 | lane.model_error_pct (%) | model against schematic | 0.009 | 1.11 | 0.43 | max 20 |
@@ -169,45 +174,62 @@ same command on 5ef770d.
 | lane.dac_end_codes (codes) | reference rule on the model | 4 | 4 | 5 | min 2 (project) |
 | model.eye_width_ui (UI) | model estimate at 1e-12 | 0.539 | 0.486 | 0.542 | min 0.25 |
 | model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.88 | 10.45 | 8.13 | max 40 |
+| flow.slack_slow_ns / slack_fast_ns (ns) | routed logic from the flow | 0.0324 / 0.0170 | | | min 0 |
 
-The tt energy splits into serialiser 0.007, driver 0.051, termination 0.100, receiver 0.004 and
-clocking 0.277 pJ/bit. In every eye and phase the PAM3 model reads 14 to 23 mV below the
-transistors at tt. Its v(inp) lines up in time with the deck's but is 7.3 mV rms off, and the error
-follows the victim's mean symbol over the last 16 to 64 symbols (about −30 mV per unit), a slow
-droop that the 48-UI edges fitted on 360 random symbols do not hold. pam3_model_agreement stays in
-signoff/pending with that analysis.
+The NRZ figures are those of the CI run of 4f249cf to the digit. The tt energy splits into
+serialiser 0.006, driver 0.052, termination 0.100, receiver 0.004 and clocking 0.277 pJ/bit.
+
+The PAM3 model now follows the transistor lane within 0.2 to 6.8 %, where the CI run of 4f249cf read
+26.6 % at tt and signoff sim runs read 49.7 % at ss and 26.1 % at ff. Its edge deck had held each of
+the four streams at its own last bit, so the post tap stayed on the symbol before the last, and the
+12 UI that the fit takes as the last symbol held sat at the wrong pair. The random deck's only long
+run therefore set the fitted low and mid levels 37 mV low. The PAM3 decks now extend the symbols,
+so every stream holds the last symbol (doc/pam3.rst, Agreement with the transistor lane). The edge
+fit's residual fell from 1.4 to 1.75 mV rms to 0.38 to 0.51 mV rms.
+
+The pam3 bench now prints the model's estimate at 1e-12, with 3 mV rms of input noise and 1 ps rms of
+WCK jitter. The eye is open at tt and ff. At ss it is closed, because the neighbours take about
+19 mV of the sampled eye there, and the crosstalk penalty of 30.4 mV misses its 20 mV row. Both stay
+in signoff/pending, with no attempt at the ss eye yet.
+
+dq_logic can now train the FFE weight in either mode and the PAM3 mid share (PAM3_CTRL.ffe_train),
+held to the reference rule in nine logic cases. The plant moves a record to another weight as a
+linear driver would, and at tt that puts the weight-8 levels up to 56 mV above the transistors'. So
+the pam3 bench still trains with weight 8 and share 16 held, and pam3_ffe_training stays pending.
+The weight and share decisions take the clock after their last point. In the same clock they had
+left the flow at −614 ps of setup slack at the slow corner.
+
+The driver's planted slip pam3_fault_driver (the post b segments wired to the post a stream) fails
+the RLM row at tt. The pam3driver bench now prints how far its best share sits from the ends of its
+scan, instead of stopping at an end (row driver_pam3_share_room, 2 steps at every corner). The pam3
+bench got the NRZ lane's project rows: decision margin, training_ready and clock instant. Of the
+crossings, the pull-down at ss with low passives and the pull-up near VDDQ at ff and 105 °C have
+their causes confirmed by diagnosis runs, and three attempts at an lvt pull-down leg each broke an
+edge row elsewhere, so the leg stays as it was. An lvt input pair in the WCK receiver met its swing
+row at ff, 105 °C and 0.665 V (0.346 V) but cost the NRZ lane's clock pin deck its operating point
+at ss, so it was taken out again (doc/design_failures.rst, Crossings).
 
 ### CPU time
 
 One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The table gives
-what each bench printed in the CI run of 4f249cf on 8 cores, at a load of 13 to 20 for most of it.
+what each bench printed in the CI run of 14b735f on 8 cores.
 
 | bench, a corner | tt | ss | ff | together |
 |---|---|---|---|---|
-| pam3, every child process (PAM3 edge deck 1,230 s, lane deck 2,081 s) | 4,006 s | not run | not run | 67 CPU-min |
-| lane, every child process (lane deck 649 to 722 s) | 1,382 s | 1,407 s | 1,473 s | 71 CPU-min |
-| model, characterisation | 569 s | 590 s | 616 s | 30 CPU-min |
-| zq | 538 s | 547 s | 663 s | 29 CPU-min |
-| wck, wire 1 and 2 | 399 and 388 s | 493 and 508 s | 342 and 329 s | 41 CPU-min |
-| slicer | 390 s | stopped at 10 min | 368 s | 13 CPU-min and more |
-| pam3driver | 189 s | 185 s | 200 s | 10 CPU-min |
-| logic (no corners) | 374 s | | | 6 CPU-min |
-| constraints (no corners) | 179 s | | | 3 CPU-min |
-| flow (no corners), 3,017 s of wall time | 7,672 s | | | 128 CPU-min |
+| pam3, every child process (PAM3 edge deck 1,209 s, lane deck 1,851 s) | 3,701 s | not run | not run | 62 CPU-min |
+| lane, every child process (lane deck 613 to 693 s) | 1,175 s | 1,135 s | 1,229 s | 59 CPU-min |
+| model | 690 s | 631 s | 666 s | 33 CPU-min |
+| zq | 557 s | 571 s | 624 s | 29 CPU-min |
+| wck, wire 1 and 2 | 289 and 313 s | 334 and 340 s | 285 and 277 s | 31 CPU-min |
+| slicer | 280 s | 308 s | 257 s | 14 CPU-min |
+| pam3driver | 157 s | 155 s | 176 s | 8 CPU-min |
+| logic (no corners), 56 cases | 595 s | | | 10 CPU-min |
+| constraints (no corners) | 192 s | | | 3 CPU-min |
+| flow (no corners), 2,793 s of wall time | 7,952 s | | | 133 CPU-min |
 
-The logic bench has grown by the nine FFE cases since that run. Run alone on this machine at 5d46b46
-it took 501 CPU-s for its 56 cases, 196 of them in the FFE cases, so with the two logic faults,
-which rerun it, CI gains about 10 CPU-min.
-
-The benches that print their CPU come to about 400 CPU-min, and the five faults, which rerun the
-model and zq benches at every corner, the logic bench twice and the constraints bench once, add
-about 75 more. The block decks run by signoff print none. That is more than twice the budget of
-200 CPU-min (ci_cpu_budget in signoff/pending). The whole run took 5,746 s for the spec group and
-1,146 s for the faults, and it ended SIGNOFF FAIL on one item that was not pending: the slicer
-bench at ss, which signoff stopped at its 10-minute limit while it was still in its transients
-beside the pam3 bench and the flow. Its limit is now 30 minutes. Run alone at ss afterwards
-(`signoff sim signoff/dilinkscan.toml slicer --corner ss` on 778296e), it met every row in 391
-CPU-s and about 5 minutes (residual 4.61 mV, dac_end_codes 14). The whole CI was not repeated.
+The benches that print their CPU come to about 382 CPU-min, and the six faults FAULTTEXT The block
+decks run by signoff print none. That is about twice the budget of 200 CPU-min (ci_cpu_budget in
+signoff/pending). The whole run took RUNTEXT
 At the NRZ sign-off (d2aab93) the same benches and faults came to about 160 CPU-min, in 1,462 s of
 wall time.
 
