@@ -356,8 +356,8 @@ nothing.
      - Now: the pam3driver bench's RLM with the ZQ codes (project row), and the logic cases
        pam3_post_streams and pam3_line_streams, which hold the RTL's four streams to the
        reference bit for bit. The planted slip pam3_post_inversion is caught by them. In the
-       driver, the planted slip pam3_post_b_stream (post b segments on the post a stream) fails
-       the RLM row at tt, and the row driver_pam3_share_room holds the best share inside the scan.
+       driver, the planted slip pam3_post_b_stream (post b segments on the post a stream) puts the
+       best share at the end of the scan at tt, which fails the row driver_pam3_share_room.
        With FFE training on, dq_logic sets the weight and then the share from the two PAM3 openings. The
        logic cases ffe_pam3_tt, ffe_pam3_ss and ffe_pam3_ff hold the trained weight, share and
        codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_32 walk

@@ -199,8 +199,8 @@ the pam3 bench still trains with weight 8 and share 16 held, and pam3_ffe_traini
 The weight and share decisions take the clock after their last point. In the same clock they had
 left the flow at −614 ps of setup slack at the slow corner.
 
-The driver's planted slip pam3_fault_driver (the post b segments wired to the post a stream) fails
-the RLM row at tt. The pam3driver bench now prints how far its best share sits from the ends of its
+The driver's planted slip pam3_fault_driver (the post b segments wired to the post a stream) puts
+the best share at the end of the scan at tt (row driver_pam3_share_room), with RLM 0.807. The pam3driver bench now prints how far its best share sits from the ends of its
 scan, instead of stopping at an end (row driver_pam3_share_room, 2 steps at every corner). The pam3
 bench got the NRZ lane's project rows: decision margin, training_ready and clock instant. Of the
 crossings, the pull-down at ss with low passives and the pull-up near VDDQ at ff and 105 °C have
@@ -227,9 +227,15 @@ what each bench printed in the CI run of 14b735f on 8 cores.
 | constraints (no corners) | 192 s | | | 3 CPU-min |
 | flow (no corners), 2,793 s of wall time | 7,952 s | | | 133 CPU-min |
 
-The benches that print their CPU come to about 382 CPU-min, and the six faults FAULTTEXT The block
+The benches that print their CPU come to about 382 CPU-min, and the six faults, which rerun the model, zq and pam3driver benches at every corner, the logic bench twice and the constraints bench once, add about 95 more by those benches' own figures. The block
 decks run by signoff print none. That is about twice the budget of 200 CPU-min (ci_cpu_budget in
-signoff/pending). The whole run took RUNTEXT
+signoff/pending). The whole run took 4,928 s for the spec group and 1,024 s for the faults,
+about 6,440 s with the unit tests. Every failure in the spec group is on the pending list. The run
+ended SIGNOFF FAIL on one item, pam3_fault_driver. Its first target, the RLM row, fails at ss and ff
+even without the slip, so signoff counted the fault as able to catch nothing. The fault now aims at
+driver_pam3_share_room, which its patched copy failed at tt (0 steps) in a signoff sim run. A rerun of
+`signoff run signoff/dilinkscan.toml --only faults` on that clone at a11dfa1 had not ended when this
+was written, so the whole CI has not passed on the final commit.
 At the NRZ sign-off (d2aab93) the same benches and faults came to about 160 CPU-min, in 1,462 s of
 wall time.
 
@@ -488,7 +494,7 @@ bits where the single-bit response departs most.
 | fault_circuit_zq | tests/faults/zq_comparator_polarity.patch: the comparator's outputs are crossed into the ZQ cell's SR latch on the unswapped path, so zq_cmp reads strong for a weak replica | zq_forced_reads |
 | fault_layout | tests/faults/sdc_no_write_clock.patch: the flow's SDC declares only clk_ser and clk_word, so the receive FIFO's write side has no clock; it is caught by the constraints bench (synthesis and floorplan), not by a second pass of the whole flow | flow_unconstrained |
 | pam3_fault_logic | tests/faults/pam3_post_inversion.patch: the post streams are the previous symbol inverted without the swap (a_post = not a[n−1]) | logic_failures |
-| pam3_fault_driver | tests/faults/pam3_post_b_stream.patch: the driver's post b segments are wired to the post a stream, so on a long run of mid both post groups pull up (at tt the best share falls to the scan's end, 14/32, with RLM 0.807) | driver_pam3_rlm |
+| pam3_fault_driver | tests/faults/pam3_post_b_stream.patch: the driver's post b segments are wired to the post a stream, so on a long run of mid both post groups pull up (at tt the best share falls to the scan's end, 14/32, with RLM 0.807) | driver_pam3_share_room |
 
 ## Release check
 
