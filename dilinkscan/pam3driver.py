@@ -38,9 +38,13 @@ class MeasurementError(RuntimeError):
 # levels
 
 def rlm(high, mid, low):
-    """Ratio of level mismatch, 2 min(high - mid, mid - low) / (high - low); levels out of order fail."""
-    if not (np.isfinite([high, mid, low]).all() and high > mid > low):
-        raise MeasurementError(f"levels {high:.4f}, {mid:.4f}, {low:.4f} V are not in order")
+    """Ratio of level mismatch, 2 min(high - mid, mid - low) / (high - low).
+
+    A mid on or past high or low closes one eye, which reads 0 or below; a high not above low,
+    or a level that is not a number, fails.
+    """
+    if not (np.isfinite([high, mid, low]).all() and high > low):
+        raise MeasurementError(f"levels {high:.4f}, {mid:.4f}, {low:.4f} V: high is not above low")
     return 2 * min(high - mid, mid - low) / (high - low)
 
 

@@ -17,8 +17,14 @@ def test_rlm_known_answers():
     assert pam3driver.rlm(0.7, 0.47, 0.28) == pytest.approx(0.38 / 0.42)
 
 
-@pytest.mark.parametrize("levels", [(0.28, 0.49, 0.7), (0.7, 0.7, 0.28), (0.7, 0.28, 0.49), (0.7, float("nan"), 0.28)])
-def test_rlm_of_levels_out_of_order_fails(levels):
+@pytest.mark.parametrize("levels, value", [((0.7, 0.7, 0.28), 0.0), ((0.7, 0.77, 0.28), -2 * 0.07 / 0.42),
+                                           ((0.7, 0.21, 0.49), -2 * 0.28 / 0.21)])
+def test_rlm_of_a_mid_on_or_past_a_rail_reads_a_closed_eye(levels, value):
+    assert pam3driver.rlm(*levels) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("levels", [(0.28, 0.49, 0.7), (0.5, 0.5, 0.5), (0.7, float("nan"), 0.28), (float("inf"), 0.5, 0.28)])
+def test_rlm_of_a_high_not_above_low_or_a_garbled_level_fails(levels):
     with pytest.raises(pam3driver.MeasurementError):
         pam3driver.rlm(*levels)
 
