@@ -18,6 +18,10 @@ TAIL_UI = pam3lane.EDGE_TAIL_UI
 # a run's last UI counts as settled after this long; at tt a LOW run is within 0.3 mV of its end at 32 UI
 SETTLE_UI = 48
 STEP_RUNS = ((ternary.HIGH, 8), (ternary.LOW, 90), (ternary.MID, 90))
+# each neighbour in turn through its three levels, the victim held at MID
+NEIGHBOUR_RUNS = ((ternary.HIGH, ternary.HIGH, 8), (ternary.LOW, ternary.HIGH, 40), (ternary.MID, ternary.HIGH, 40),
+                  (ternary.HIGH, ternary.HIGH, 40), (ternary.HIGH, ternary.LOW, 40), (ternary.HIGH, ternary.MID, 40))
+NEIGHBOUR_SETTLE_UI = 32
 
 
 def step_stimulus(mismatch=None):
@@ -32,7 +36,15 @@ def coded_stimulus(mismatch=None):
     return pam3lane.lane_stimulus(mismatch or {}, ternary.encode(prbs(7, 3 * 128)))
 
 
-STIMULI = {"step": step_stimulus, "coded": coded_stimulus}
+def neighbour_stimulus(mismatch=None):
+    """The victim quiet at MID while each neighbour holds LOW, MID and HIGH in turn."""
+    lines = [np.concatenate([np.full(run[-1], run[k], dtype=np.int8) for run in NEIGHBOUR_RUNS]) for k in range(3)]
+    victim = np.full(len(lines[0]), ternary.MID, dtype=np.int8)
+    return Pam3Stimulus(victim=victim, aggressors=tuple(lines[:2]), symbols=len(victim), mismatch=mismatch or {},
+                        before=ternary.MID)
+
+
+STIMULI = {"step": step_stimulus, "coded": coded_stimulus, "neighbours": neighbour_stimulus}
 
 
 def held(symbols):
@@ -66,6 +78,26 @@ def settled_levels(line, symbols, spu, settle_ui=SETTLE_UI):
     return levels
 
 
+def neighbour_shifts(line, aggressors, spu, settle_ui=NEIGHBOUR_SETTLE_UI):
+    """Victim level at the end of each neighbour run longer than settle_ui, less its level at the end of the first.
+
+    Runs are spans over which both neighbours hold their symbols; the result maps each run's index
+    among those kept, from 1, to its shift in volts.
+    """
+    line = np.asarray(line, dtype=float)
+    pairs = np.stack([np.asarray(symbols) for symbols in aggressors], axis=1)
+    if pairs.ndim != 2 or len(pairs) < 2:
+        raise ValueError("need two neighbour sequences of at least two symbols")
+    if line.ndim != 1 or len(line) < len(pairs) * spu or not np.all(np.isfinite(line)):
+        raise ValueError(f"a line of {line.shape} samples does not cover {len(pairs)} symbols")
+    starts = np.flatnonzero(np.any(np.diff(pairs, axis=0, prepend=-1) != 0, axis=1))
+    ends = np.append(starts[1:], len(pairs))
+    levels = [float(np.mean(line[(end - 1) * spu:end * spu])) for end in ends]
+    if len(levels) < 2:
+        raise ValueError("the neighbours never change")
+    return {k: levels[k] - levels[0] for k in range(1, len(levels)) if ends[k] - starts[k] > settle_ui}
+
+
 def worst_eye(line, symbols, first, count, spu, delay):
     """The lower of both eyes at both phases, sampling symbol n at delay samples after its launch."""
     n = np.arange(first, first + count)
@@ -91,6 +123,14 @@ def compare(line, model, stimulus, first, spu=SPU):
     for symbol, level in deck_levels.items():
         figures[f"level_{symbol}_deck_mv"] = level * 1e3
         figures[f"level_{symbol}_model_mv"] = model_levels[symbol] * 1e3
+    if not all(np.all(line == line[0]) for line in stimulus.aggressors):
+        deck_shifts = neighbour_shifts(line, stimulus.aggressors, spu)
+        model_shifts = neighbour_shifts(model, stimulus.aggressors, spu)
+        for k, shift in deck_shifts.items():
+            figures[f"neighbour_run_{k}_deck_mv"] = shift * 1e3
+            figures[f"neighbour_run_{k}_model_mv"] = model_shifts[k] * 1e3
+        if deck_shifts:
+            figures["neighbour_shift_error_mv"] = max(abs(deck_shifts[k] - model_shifts[k]) for k in deck_shifts) * 1e3
     if stimulus.symbols - first >= pam3lane.COMPARED_SYMBOLS:
         delays = range(6 * spu, 8 * spu, max(1, spu // 25))
         deck_eye, model_eye, delay = eyes(line, model, stimulus.victim, first, pam3lane.COMPARED_SYMBOLS, spu, delays)

@@ -263,8 +263,11 @@ never saw, with the codes and cells of a pam3 run, and compares it with that run
 The ``step`` stimulus holds LOW and then MID for 90 UI each after HIGH with both neighbours quiet,
 which gives each level after a long run. The ``coded`` stimulus is the lane's own coding (32 idle
 HIGH symbols, then 3b2s of PRBS7, with the lane's neighbours), which gives both worst eyes at the
-deck's best delay. ``--wave`` compares an existing deck output instead of running the deck. At tt
-the step deck took 610 CPU-s and the coded deck 933 CPU-s.
+deck's best delay. The ``neighbours`` stimulus holds the victim at MID while the first neighbour
+and then the second steps through LOW, MID and HIGH for 40 UI each, and gives the victim's level at
+the end of each such run against its level before the first step (``neighbour_run_N``, deck and
+model). ``--wave`` compares an existing deck output instead of running the deck. At tt the step
+deck took 610 CPU-s and the coded deck 933 CPU-s, and at ss the neighbours deck took 523 CPU-s.
 
 We found this way that the deck's tail matters. The fit takes the 12 UI after the last symbol as
 that symbol held, and in the random deck this tail is the only long run, so it sets the levels.
@@ -593,4 +596,93 @@ closed at 1e-12, and the crosstalk row (20 mV) is missed there. With the neighbo
 sampled eye is 45.5 mV high against 26.5 mV with them switching, so at ss the neighbours take about
 19 mV before any tail is fitted, where at tt they take 5.5 mV. The 254 symbols of the ss lane deck
 gave a transistor eye of 45.6 mV, which the model matched within 6.8 %, so the estimate's longer
-sequence is what finds the worse crosstalk. No attempt at the ss eye has been made yet.
+sequence is what finds the worse crosstalk.
+
+The eye at ss
+~~~~~~~~~~~~~
+
+The pam3 bench at ss on the tree of 5e93f29 (``DILINKSCAN_PAM3_CORNERS=ss signoff sim
+signoff/dilinkscan.toml pam3 --corner ss --out build/signoff/ssp3_ss``) gave the same figures as
+b72cc7d: trained delay 12 and thresholds 43, 18, 38 and 21, a width of 0 UI, a height of −21.65 mV
+and a crosstalk penalty of 30.39 mV, with an edge fit residual of 0.51 mV and an edge deck of
+953 CPU-s.
+
+The crosstalk comes from where the victim samples against the neighbours' edges. The neighbours
+are bench sources that switch at fixed bench times, so their bursts at the slicer input sit at the
+same place in the UI at every corner, while the victim's own edge moves with its transmitter. On
+the ss record a neighbour's half-swing rise dips to −2.7 mV at 5.16 UI after launch, and the
+victim's step from LOW to HIGH crosses its 50 % point at 6.56 UI. On the tt record of an earlier
+pam3 run (the one whose edge deck held the tail at the wrong pair) the dip is at 5.14 UI and the
+victim's 50 % point at 6.30 UI, 0.26 UI earlier. A neighbour's symbols can move the victim's sample
+by at most the sum of its pulse's magnitudes at that sample's phase. ``python3 -m
+dilinkscan.pam3crosstalk build/signoff/ssp3_ss/spec/pam3/ss/characterisation.json --codes
+43,18,38,21,12`` prints that sum and then reruns the estimate with the neighbours' edges moved
+against the victim's. At the trained instant (7.06 UI after launch) the sums are 6.34 and 6.18 mV
+a half swing, where over the whole UI they range from 1.2 to 6.8 mV, so the victim samples close
+to the neighbours' worst phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbours moved (UI)
+     - Width (UI)
+     - Height (mV)
+     - Crosstalk penalty (mV)
+     - Sampled eye (mV)
+   * - −0.50
+     - 0
+     - 6.1
+     - 2.0
+     - 43.0
+   * - −0.25
+     - 0
+     - −15.8
+     - 23.7
+     - 30.0
+   * - 0 (the bench)
+     - 0
+     - −21.6
+     - 30.4
+     - 26.5
+   * - +0.25
+     - 0
+     - 0.1
+     - 9.9
+     - 40.0
+   * - +0.50
+     - 0
+     - 6.0
+     - 1.9
+     - 44.0
+
+The quiet sampled eye is 45.5 mV in every row. Half a UI away from the bench's timing the
+neighbours take 2 mV, so the coupling itself is no larger at ss than at the other corners. The
+timing of the neighbours against the victim is a bench choice that the specification does not fix,
+and over one UI of it the penalty at ss runs from 1.9 to 30.4 mV. The bench keeps its timing,
+because moving the neighbours to where the estimate is best would ease the measurement rather than
+improve the design. Note also that with the neighbours half a UI away the eye still has no width at 1e-12.
+With them quiet its heights at the trained instant are 16.9 mV (upper eyes) and 7.9 to 8.1 mV
+(lower eyes), so the victim's own eye at ss is too small for the trained thresholds to sit inside
+it at 1e-12.
+
+The neighbours' held level is a smaller error of the model. Their fitted edges are free for 10 UI
+and then hold +0.61 and +0.71 mV a half swing, where the transistors settle back to zero. The
+``neighbours`` stimulus of ``dilinkscan.pam3check`` holds the victim at MID while each neighbour
+steps through LOW, MID and HIGH for 40 UI each. Its deck at ss (``python3 -m dilinkscan.pam3check
+build/signoff/ssp3_ss/spec/pam3/ss neighbours build/pam3check/neighbours_ss``, 523 CPU-s) shows
+the victim back within 0.002 mV of its level at the end of every run, about 18 UI after each step,
+while the model leaves it 0.61 to 1.42 mV away. The model follows the deck within 0.73 mV rms and
+1.65 mV at most. A refit of the ss edge waveform with the neighbours' edges free for 20 UI and zero
+after (a change to the solver made by hand and not kept) left 0.44 mV of residual and gave a
+crosstalk penalty of 31.0 mV and a height of −22.3 mV, so the held level is not what closes the
+eye. The bench's fit is unchanged, since the change would move the tt and ff figures, which were
+not rerun with it.
+
+The fixture ``tests/cases/pam3_plant_ss.json`` gives 0.173 UI and 10.2 mV on the same neighbour
+timing for two reasons. Its victim is the linear driver on the NRZ rise of an older plant, whose
+pulse peaks at 6.88 UI against 7.10 UI on the transistor record, so it samples at 6.83 UI, where
+its neighbours' sums are 3.25 and 2.95 mV a half swing. Its levels are also those of the linear
+driver, which puts LOW about 56 mV high at tt, so its quiet sampled eye is 61.5 mV against 45.5 mV.
+
+The design attempts at ss are in the design failures note (PAM3 eye closed at ss). None met the
+width or the crosstalk row, so both stay pending at ss.

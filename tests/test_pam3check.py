@@ -123,3 +123,54 @@ def test_run_deck_takes_the_runs_codes_cells_and_models(tmp_path, monkeypatch):
     deck = decks[0]
     assert f".include {folder / 'header.spice'}" in deck and f".include {folder / 'cells.spice'}" in deck
     assert "Xtermination inp 0 0 0 0 0 vdd vdd 0 " in deck
+
+
+def neighbour_line(stimulus, per_half_swing, spu=SPU):
+    """A victim line that moves per_half_swing[i] for each half swing of neighbour i from HIGH, with a
+    transient at every change that has died out long before the run ends."""
+    line = np.full(stimulus.symbols * spu, 0.45)
+    for symbols, k in zip(stimulus.aggressors, per_half_swing):
+        line += k * np.repeat(np.asarray(symbols, dtype=float) - ternary.HIGH, spu)
+    changes = np.flatnonzero(np.any(np.diff(np.stack(stimulus.aggressors), axis=1) != 0, axis=0)) + 1
+    t = np.arange(len(line)) / spu
+    for n in changes:
+        line += np.where(t >= n, 0.01 * np.exp(-(t - n) / 1.5), 0.0)
+    return line
+
+
+def test_neighbour_shifts_give_each_neighbours_own_move():
+    stimulus = pam3check.neighbour_stimulus()
+    shifts = pam3check.neighbour_shifts(neighbour_line(stimulus, (0.001, -0.003)), stimulus.aggressors, SPU)
+    # agg1 at LOW, MID, HIGH, then agg2 at LOW, MID
+    expected = {1: -0.002, 2: -0.001, 3: 0.0, 4: 0.006, 5: 0.003}
+    assert shifts.keys() == expected.keys()
+    for k, value in expected.items():
+        assert shifts[k] == pytest.approx(value, abs=1e-6)
+
+
+def test_short_neighbour_runs_are_left_out():
+    aggressors = (np.array([2] * 8 + [0] * 10 + [1] * 40), np.full(58, 2))
+    line = np.repeat(0.001 * (aggressors[0] - 2.0), SPU)
+    assert pam3check.neighbour_shifts(line, aggressors, SPU) == {2: pytest.approx(-0.001)}
+
+
+@pytest.mark.parametrize("line, aggressors", [
+    (np.zeros(58 * SPU), (np.full(58, 2), np.full(58, 2))),
+    (np.zeros(10), (np.array([2] * 8 + [0] * 50), np.full(58, 2))),
+    (np.full(58 * SPU, np.nan), (np.array([2] * 8 + [0] * 50), np.full(58, 2))),
+])
+def test_neighbour_shifts_fail_on_quiet_neighbours_or_a_broken_line(line, aggressors):
+    with pytest.raises(ValueError):
+        pam3check.neighbour_shifts(line, aggressors, SPU)
+
+
+def test_compare_reads_a_neighbour_model_that_holds_a_level():
+    stimulus = pam3check.neighbour_stimulus()
+    deck = neighbour_line(stimulus, (0.0, 0.0))
+    model = neighbour_line(stimulus, (0.0, 0.002))
+    figures = pam3check.compare(np.concatenate([deck, deck[-SPU * 12:]]), np.concatenate([model, model[-SPU * 12:]]),
+                                stimulus, 0, SPU)
+    assert figures["neighbour_run_4_deck_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["neighbour_run_4_model_mv"] == pytest.approx(-4.0)
+    assert figures["neighbour_shift_error_mv"] == pytest.approx(4.0)
+    assert "eye_mv" not in figures
