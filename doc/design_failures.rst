@@ -820,6 +820,38 @@ PAM3 model 27 % off the lane
    4f249cf gave 49.7 %), with an edge fit residual of 0.51 mV. At ff it read 0 bit errors with
    71.7 mV on the transistors and 71.6 mV in the model (0.18 %, where 4f249cf gave 26.1 %).
 
+PAM3 eye closed at ss
+   The pam3 bench at ss on 5e93f29 (``DILINKSCAN_PAM3_CORNERS=ss signoff sim
+   signoff/dilinkscan.toml pam3 --corner ss``) read 0 bit errors in 381, a transistor eye of
+   45.6 mV and a decision margin of 19.0 mV, and its estimate at 1e-12 was closed (0 UI, −21.65 mV)
+   with a crosstalk penalty of 30.4 mV. The victim's trained sample at ss lands close to the phase
+   where the bench neighbours' far-end bursts add up most, 6.3 mV a half swing against 1.2 mV at
+   the best phase (PAM3 mode note, The eye at ss). Moved half a UI in the model, the neighbours
+   take only 2 mV, but the eye still has no width, because with the neighbours quiet it is only 8 to
+   17 mV high at 1e-12. The neighbours' held level in the fit was checked on a transistor deck and
+   is not the cause. We made three attempts on the design, and none is kept.
+
+   First, the trained codes. A script run by hand on the ss record (not kept) read the estimate at
+   delay codes 4, 8, 12, 16 and 20 with each slicer's threshold anywhere within 6 codes of its
+   trained one, at 2^18 symbols. No setting gave any width. Delay 8 lowered the penalty to 13.7 mV,
+   but the quiet sampled eye fell from 46.5 to 37.5 mV, and the height only rose from −22.0 to
+   −17.9 mV.
+
+   Second, the FFE weight, screened on the linear driver around the ss record (``ffe.at_setting``,
+   2^17 symbols, codes from the training rule at each weight). Weights 4, 6, 8 and 10 gave quiet
+   sampled eyes of 23.0, 39.0, 47.0 and 31.0 mV and heights of −47.4, −27.6, −26.0 and −37.1 mV,
+   and at weight 12 the training failed. Weight 8 came out best, so no edge deck was run at another
+   weight. The screen shows no more than a direction, since the linear driver is tens of mV off
+   over a step of 8/32.
+
+   Third, the mid share. At ss the lower eyes are the smaller ones (7.9 against 16.9 mV at 1e-12
+   with the neighbours quiet). A PAM3 edge deck at ss at share 17, with the cells and other codes
+   of the run above (1000 CPU-s), moved MID from 447.2 to 461.0 mV with LOW and HIGH unchanged. At
+   the training rule's codes on it (delay 11, thresholds 44, 19, 39 and 22) the estimate read a
+   height of −15.5 mV, a crosstalk penalty of 27.7 mV and still no width. One step of share
+   overshoots, since the upper eyes then set the height (−15.5 against −6.2 mV for the lower ones),
+   so the balance lies near half a step.
+
 Continuous integration
 ----------------------
 

@@ -607,9 +607,11 @@ b72cc7d: trained delay 12 and thresholds 43, 18, 38 and 21, a width of 0 UI, a h
 and a crosstalk penalty of 30.39 mV, with an edge fit residual of 0.51 mV and an edge deck of
 953 CPU-s.
 
-The crosstalk comes from where the victim samples against the neighbours' edges. The neighbours
-are bench sources that switch at fixed bench times, so their bursts at the slicer input sit at the
-same place in the UI at every corner, while the victim's own edge moves with its transmitter. On
+The crosstalk comes from where the victim samples against the neighbours' edges. The model's
+neighbour edges are fitted at the corner itself from the PAM3 edge deck, in which the neighbours
+are the bench's 40 Ω sources with 15 ps edges, swinging VDDQ (0.665 V at ss) into 60 Ω times
+rscale (69 Ω at ss). They switch at fixed bench times, so their bursts at the slicer input sit at
+the same place in the UI at every corner, while the victim's own edge moves with its transmitter. On
 the ss record a neighbour's half-swing rise dips to −2.7 mV at 5.16 UI after launch, and the
 victim's step from LOW to HIGH crosses its 50 % point at 6.56 UI. On the tt record of an earlier
 pam3 run (the one whose edge deck held the tail at the wrong pair) the dip is at 5.14 UI and the
@@ -656,22 +658,22 @@ to the neighbours' worst phase.
      - 44.0
 
 The quiet sampled eye is 45.5 mV in every row. Half a UI away from the bench's timing the
-neighbours take 2 mV, so the coupling itself is no larger at ss than at the other corners. The
-timing of the neighbours against the victim is a bench choice that the specification does not fix,
+neighbours take 2 mV, so it is not the coupling that grows at ss (over the whole UI the summed
+pulse reaches 6.8 mV at ss and 9.1 mV on the earlier tt record). The timing of the neighbours against the victim is a bench choice that the specification does not fix,
 and over one UI of it the penalty at ss runs from 1.9 to 30.4 mV. The bench keeps its timing,
 because moving the neighbours to where the estimate is best would ease the measurement rather than
-improve the design. Note also that with the neighbours half a UI away the eye still has no width at 1e-12.
-With them quiet its heights at the trained instant are 16.9 mV (upper eyes) and 7.9 to 8.1 mV
+improve the design. Note also that with the neighbours half a UI away the eye still has no width
+at 1e-12. With them quiet its heights at the trained instant are 16.9 mV (upper eyes) and 7.9 to 8.1 mV
 (lower eyes), so the victim's own eye at ss is too small for the trained thresholds to sit inside
 it at 1e-12.
 
 The neighbours' held level is a smaller error of the model. Their fitted edges are free for 10 UI
 and then hold +0.61 and +0.71 mV a half swing, where the transistors settle back to zero. The
 ``neighbours`` stimulus of ``dilinkscan.pam3check`` holds the victim at MID while each neighbour
-steps through LOW, MID and HIGH for 40 UI each. Its deck at ss (``python3 -m dilinkscan.pam3check
-build/signoff/ssp3_ss/spec/pam3/ss neighbours build/pam3check/neighbours_ss``, 523 CPU-s) shows
-the victim back within 0.002 mV of its level at the end of every run, about 18 UI after each step,
-while the model leaves it 0.61 to 1.42 mV away. The model follows the deck within 0.73 mV rms and
+steps through LOW, MID and HIGH for 40 UI each. Its deck at ss with the cells and codes of the run
+above (``python3 -m dilinkscan.pam3check build/signoff/ssp3_ss/spec/pam3/ss neighbours OUT``,
+523 CPU-s) shows the victim settle back about 18 UI after each step and end every run within
+0.002 mV of its level, while the model leaves it 0.61 to 1.42 mV away. The model follows the deck within 0.73 mV rms and
 1.65 mV at most. A refit of the ss edge waveform with the neighbours' edges free for 20 UI and zero
 after (a change to the solver made by hand and not kept) left 0.44 mV of residual and gave a
 crosstalk penalty of 31.0 mV and a height of −22.3 mV, so the held level is not what closes the
