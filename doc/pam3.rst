@@ -687,4 +687,6 @@ its neighbours' sums are 3.25 and 2.95 mV a half swing. Its levels are also thos
 driver, which puts LOW about 56 mV high at tt, so its quiet sampled eye is 61.5 mV against 45.5 mV.
 
 The design attempts at ss are in the design failures note (PAM3 eye closed at ss). None met the
-width or the crosstalk row, so both stay pending at ss.
+width, the crosstalk or the decision margin row, so all three stay pending at ss. The nearest was a
+mid share of 17, which took the estimate's height from −21.65 to −15.5 mV and the transistor eye
+from 45.6 to 50.4 mV, and overshoots by about half a step.
