@@ -851,7 +851,7 @@ PAM3 eye closed at ss
    height of −15.5 mV, a crosstalk penalty of 27.7 mV and still no width. One step of share
    overshoots, since the upper eyes then set the height (−15.5 against −6.2 mV for the lower ones),
    so the balance lies near half a step. The whole pam3 bench at ss with share 17 (the tree of
-   c4bc5d8 with MID_SHARE at ss set to 17 in ``dilinkscan/pam3lane.py`` for this run and not kept,
+   d4ca56e with MID_SHARE at ss set to 17 in ``dilinkscan/pam3lane.py`` for this run and not kept,
    ``DILINKSCAN_PAM3_CORNERS=ss signoff sim signoff/dilinkscan.toml pam3 --corner ss``) trained the same codes in dq_logic and read 0 bit errors in 381,
    a transistor eye of 50.4 mV against 45.6 mV at share 16 and a model error of 2.1 % against
    6.8 %, but a decision margin of 17.9 mV against 19.0 mV, so the share alone does not meet the
