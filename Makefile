@@ -4,7 +4,7 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps lane pam3-corners wck channel touchstone unit test signoff bench fixtures clean rtl logic logic-plots crossings wire2 flow datasheet
+.PHONY: deps lane pam3-corners wck channel touchstone unit test signoff bench fixtures clean rtl logic logic-plots crossings crossings-bench wire2 flow datasheet
 
 deps: build/.deps
 
@@ -83,6 +83,10 @@ logic: deps
 # every block bench and the pam3 lane once at the crossings that the specification's ranges allow, into doc/crossings.rst
 crossings: deps
 	$(PYTHON) -m dilinkscan.sweeps crossings
+
+# one bench's part of the crossings (make crossings-bench BENCH=pam3), keeping the document's figures of the others
+crossings-bench: deps
+	$(PYTHON) -m dilinkscan.sweeps crossings --bench $(BENCH) --keep --jobs 2
 
 # every bench at every corner with the delay line's wire loads as estimated and doubled, into doc/wire2.rst;
 # the lane and model take about 17 and 9 CPU-min a corner, so the whole sweep is near 200 CPU-min

@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import os
 import re
@@ -129,6 +130,8 @@ class Job:
     points: list = field(default_factory=list)
     problem: str = None
     env: dict = field(default_factory=dict)
+    revision: str = None
+    invocation: str = None
 
 
 @dataclass
@@ -332,17 +335,24 @@ def label(job):
     return " ".join([job.bench, job.corner] + [f"{key}={value:g}" for key, value in job.at.items()])
 
 
+def record_path(job):
+    return job.out.parent / f"{job.out.name}.run.json"
+
+
 def run_job(job, config):
     """One signoff sim call; its run folders become points."""
     spice.progress(f"start {label(job)}: {command_text(job)}")
     started = time.monotonic()
     job.out.parent.mkdir(parents=True, exist_ok=True)
     log = job.out.parent / f"{job.out.name}.signoff.log"
+    record = {"commit": job.revision, "command": command_text(job), "invocation": job.invocation}
+    record_path(job).write_text(json.dumps(record, indent=1) + "\n")
     with open(log, "w") as handle:
         done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
                               env={**os.environ, **job.env})
     job.returncode = done.returncode
     job.seconds = time.monotonic() - started
+    record_path(job).write_text(json.dumps({**record, "returncode": job.returncode}, indent=1) + "\n")
     read_points(job, config, log)
     state = job.problem or ("a run failed" if any(point.problem for point in job.points) else "figures read")
     spice.progress(f"end {label(job)} after {job.seconds:.0f} s, exit {job.returncode}, {state}")
@@ -393,6 +403,47 @@ def read_points(job, config, log):
             job.problem = f"failed (signoff sim exit 1 with every row met in the logs, see {shown})"
 
 
+def reuse_job(job, config, revision=None):
+    """A job's points from the run folders that an earlier call left, and the commit that it ran at.
+
+    A run without its record takes revision, the commit that the caller names for it.
+    """
+    log = job.out.parent / f"{job.out.name}.signoff.log"
+    record = record_path(job)
+    saved = {}
+    if record.is_file():
+        try:
+            saved = json.loads(record.read_text())
+            job.revision, job.invocation = saved["commit"], saved.get("invocation")
+            command = saved["command"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise SweepError(f"unreadable run record {record}: {error}") from error
+        if command != command_text(job):
+            raise SweepError(f"{record} holds another command: {command}")
+    elif revision:
+        job.revision = revision
+    else:
+        raise SweepError(f"no run record {record}; name the commit of that run with --commit")
+    if not log.is_file():
+        job.problem = "did not run (no signoff log)"
+        return job
+    job.returncode = saved.get("returncode")
+    if job.returncode is None:
+        job.returncode = verdict_code(log.read_text(errors="replace"))
+    read_points(job, config, log)
+    return job
+
+
+def verdict_code(text):
+    """signoff's exit status from the verdict on the last line of its output; 2 when there is none."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    last = lines[-1] if lines else ""
+    for verdict, code in (("SIGNOFF PASS", 0), ("SIGNOFF OPEN", 0), ("SIGNOFF PARTIAL", 0), ("SIGNOFF FAIL", 1)):
+        if last.startswith(verdict):
+            return code
+    return 2
+
+
 def run_jobs(jobs, config, workers):
     order = sorted(jobs, key=lambda job: -config.bench(job.bench).get("minutes", 0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -425,11 +476,141 @@ def crossing_benches(config, chosen=None):
 def crossing_verdicts(config, job):
     rows = config.rows_of(job.bench)
     if not rows:
-        return [Verdict(Row("no row", f"{job.bench}.—"), problem=job.problem)] if job.problem else []
+        return [Verdict(Row(NO_ROW, f"{job.bench}.—"), problem=job.problem)] if job.problem else []
     return [judge(row, job_points(job), skip=tuple(job.at)) for row in rows]
 
 
-def crossings_doc(config, crossings, benches, jobs, revision, left_out, workers, invocation):
+@dataclass
+class Part:
+    """Benches that one call ran at the crossings: their verdicts by crossing and the text that names the runs."""
+
+    benches: list
+    verdicts: dict
+    lines: list
+
+
+PART_MARK = ".. runs of "
+NO_ROW = "no row"
+SECTIONS = {"pam3": "PAM3 lane"}
+
+
+def run_part(config, crossings, benches, jobs, workers, invocation, reused):
+    """The part of the document for the benches that this call ran or read back."""
+    lines = [PART_MARK + " ".join(benches), ""]
+    done = [job for crossing in crossings for job in jobs[crossing.name]]
+    revisions = {job.revision for job in done}
+    if reused or len(revisions) > 1:
+        lines += paragraph(f"The figures of {listing(benches)} come from the runs below, read back from their "
+                           f"folders through {invocation}:")
+        for job in done:
+            folder = job.out.relative_to(ROOT) if job.out.is_relative_to(ROOT) else job.out
+            command = " ".join([f"{key}={value}" for key, value in sorted(job.env.items())]
+                               + signoff_command(job.bench, job.corner, job.at, folder))
+            lines.append(f"- ``{command}`` (commit {job.revision})")
+        lines.append("")
+    else:
+        lines += paragraph(f"The figures of {listing(benches)} come from commit {revisions.pop()}, through "
+                           f"{invocation}, which ran")
+        for crossing in crossings:
+            folder = Path(jobs[crossing.name][0].out).parent if jobs[crossing.name] else Path("build/crossings")
+            folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+            lines.append(f"- ``{' '.join(signoff_command('BENCH', crossing.corner, crossing.at, folder / 'BENCH'))}``")
+        lines.append("")
+        lines += paragraph(f"with BENCH each of {listing(benches)}, at most {workers} at a time.")
+    for name in benches:
+        if name in CORNER_VARIABLES:
+            lines += paragraph(
+                f"The {name} bench runs only at the corners that {CORNER_VARIABLES[name]} names, so each crossing "
+                f"runs it with the variable set to its own corner, as in ``{CORNER_VARIABLES[name]}=ss signoff sim "
+                f"{CONFIG} {name} --corner ss ...``.")
+    verdicts = {crossing.name: [v for job in jobs[crossing.name] for v in crossing_verdicts(config, job)]
+                for crossing in crossings}
+    return Part(list(benches), verdicts, lines)
+
+
+def read_doc(text, config):
+    """The parts of an earlier document, with their verdicts held again to the configuration's rows.
+
+    A document from before parts were marked holds one part, from its first run paragraph to its count of rows.
+    """
+    lines = text.splitlines()
+    rows = {row.name: row for row in config.rows}
+    titles = {crossing.title: crossing.name for crossing in CROSSINGS}
+    count = next((index for index, line in enumerate(lines) if re.match(r"Of \d+ rows held", line)), None)
+    if count is None:
+        raise SweepError("the document has no count of rows held")
+    marks = [index for index, line in enumerate(lines[:count]) if line.startswith(PART_MARK)]
+    parts = []
+    if marks:
+        for first, last in zip(marks, marks[1:] + [count]):
+            benches = lines[first][len(PART_MARK):].split()
+            parts.append(Part(benches, {}, lines[first:last]))
+    else:
+        first = next((index for index, line in enumerate(lines) if line.startswith("The tables come from")), None)
+        if first is None:
+            raise SweepError("the document names no runs")
+        found = re.search(r"with BENCH each of (.+?), at most", " ".join(lines[first:count]))
+        if not found:
+            raise SweepError("the document does not list the benches it ran")
+        benches = re.split(r", | and ", found[1])
+        old = lines[first:count]
+        old[0] = old[0].replace("The tables come from", f"The figures of {listing(benches)} come from", 1)
+        parts.append(Part(benches, {}, [PART_MARK + " ".join(benches), ""] + rewrapped(old)))
+    owner = {bench: part for part in parts for bench in part.benches}
+
+    crossing = None
+    cells = []
+    table_rows = []
+    for index, line in enumerate(lines[count:], count):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if following and set(following) <= set("-~=") and len(following) == len(line) and line in titles:
+            crossing = titles[line]
+        if line.startswith("   * - "):
+            cells = [line[7:]]
+            table_rows.append((crossing, cells))
+        elif line.startswith("     - ") and cells:
+            cells.append(line[7:])
+    for crossing, cells in table_rows:
+        if cells[0] == "Bench":
+            continue
+        if len(cells) != 7 or crossing is None:
+            raise SweepError(f"unreadable table row {' | '.join(cells)}")
+        bench, _, name, value, where, _, verdict = cells
+        if name == NO_ROW and bench in owner:
+            owner[bench].verdicts.setdefault(crossing, []).append(Verdict(Row(NO_ROW, f"{bench}.—"), problem=verdict))
+            continue
+        if name not in rows or rows[name].bench != bench or bench not in owner:
+            raise SweepError(f"the document's row {name} of {bench} is not in the configuration or its runs")
+        where = "" if where == "—" else where
+        if value == "—":
+            held = Verdict(rows[name], where=where, problem=verdict)
+        else:
+            try:
+                held = Verdict(rows[name], float(value), where)
+            except ValueError as error:
+                raise SweepError(f"unreadable value {value!r} of row {name}") from error
+        owner[bench].verdicts.setdefault(crossing, []).append(held)
+    return parts
+
+
+def rewrapped(lines):
+    """Paragraphs joined and wrapped again; list items are left as they are."""
+    result, words = [], []
+    for line in lines + [""]:
+        if line.strip() and not line.startswith("- "):
+            words.append(line.strip())
+            continue
+        if words:
+            result += paragraph(" ".join(words))
+            words = []
+        if line.startswith("- "):
+            result.append(line)
+        elif result and result[-1] != "":
+            result.append("")
+    return result
+
+
+def crossings_doc(config, parts, left_out):
     lines = [
         ".. Generated by dilinkscan/sweeps.py (make crossings). Rerun the target rather than editing this file.",
         "",
@@ -446,39 +627,42 @@ def crossings_doc(config, crossings, benches, jobs, revision, left_out, workers,
         "a row's at values make signoff run the bench more than once, the worst value is given with the "
         "values that gave it. A bench that did not run, or a row whose figure was not printed, counts as a "
         "failure.")
+    benches = [bench for part in parts for bench in part.benches]
     restricted = [row.name for bench in benches for row in config.rows_of(bench) if row.corners]
     if restricted:
         lines += paragraph(
             f"The rows {listing(restricted)} are held at every crossing, although the locked configuration "
             "holds them at some corners only.")
-    lines += paragraph(f"The tables come from commit {revision}, through {invocation}, which ran")
-    for crossing in crossings:
-        folder = Path(jobs[crossing.name][0].out).parent if jobs[crossing.name] else Path("build/crossings")
-        folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-        lines.append(f"- ``{' '.join(signoff_command('BENCH', crossing.corner, crossing.at, folder / 'BENCH'))}``")
-    lines.append("")
-    lines += paragraph(
-        f"with BENCH each of {listing(benches)}, at most {workers} at a time. The lane, model and logic "
-        "benches are left out, because the lane's figures rest on these blocks and the logic has no corner.")
-    gated = [name for name in benches if name in CORNER_VARIABLES]
-    for name in gated:
-        lines += paragraph(
-            f"The {name} bench runs only at the corners that {CORNER_VARIABLES[name]} names, so each crossing "
-            f"runs it with the variable set to its own corner, as in ``{CORNER_VARIABLES[name]}=ss signoff sim "
-            f"{CONFIG} {name} --corner ss ...``.")
+    for part in parts:
+        lines += part.lines
+        if lines[-1] != "":
+            lines.append("")
     if left_out:
-        lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
-    verdicts = {crossing.name: [v for job in jobs[crossing.name] for v in crossing_verdicts(config, job)]
-                for crossing in crossings}
-    everything = [verdict for group in verdicts.values() for verdict in group]
+        lines += paragraph(f"The runs left out {listing(left_out)}, so their rows were not held.")
+    everything = [verdict for part in parts for group in part.verdicts.values() for verdict in group]
     misses = [verdict for verdict in everything if verdict.problem is None and verdict.failed]
     broken = [verdict for verdict in everything if verdict.problem is not None]
     lines += paragraph(
         f"Of {len(everything)} rows held, {len(everything) - len(misses) - len(broken)} were met, "
         f"{len(misses)} missed and {len(broken)} got no value. Each table lists its misses and failures first.")
-    for crossing in crossings:
-        lines += [crossing.title, "-" * len(crossing.title), ""]
-        lines += verdict_table(verdicts[crossing.name])
+
+    def at(crossing, chosen):
+        return [verdict for part in parts for verdict in part.verdicts.get(crossing.name, [])
+                if verdict.row.bench in chosen]
+
+    blocks = [bench for bench in benches if bench not in SECTIONS]
+    for crossing in CROSSINGS:
+        verdicts = at(crossing, blocks)
+        if verdicts:
+            lines += [crossing.title, "-" * len(crossing.title), ""] + verdict_table(verdicts)
+    for bench, title in SECTIONS.items():
+        if bench not in benches:
+            continue
+        lines += [title, "-" * len(title), ""]
+        for crossing in CROSSINGS:
+            verdicts = at(crossing, [bench])
+            if verdicts:
+                lines += [crossing.title, "~" * len(crossing.title), ""] + verdict_table(verdicts)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -623,18 +807,32 @@ def change_table(changes, with_corner=False):
 
 # commands
 
-def crossings(arguments, config):
+def crossings(arguments, config, doc):
     chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.name in arguments.only]
     benches = crossing_benches(config, arguments.bench)
-    left_out = [name for name in crossing_benches(config) if name not in benches]
     out = ROOT / arguments.out
     revision = commit()
+    kept = read_doc(doc.read_text(), config) if arguments.keep else []
+    for part in kept:
+        split = [bench for bench in part.benches if bench in benches]
+        if split and len(split) < len(part.benches):
+            raise SweepError(f"{listing(split)} ran with {listing(part.benches)}: run all of them again or none")
+    kept = [part for part in kept if not set(part.benches) & set(benches)]
     jobs = crossing_jobs(chosen, benches, out)
-    run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
-    if left_out or len(chosen) < len(CROSSINGS):
-        left_out = left_out + [f"the crossing {crossing.title}" for crossing in CROSSINGS if crossing not in chosen]
-    text = crossings_doc(config, chosen, benches, jobs, revision, left_out, arguments.jobs, arguments.invocation)
-    verdicts = [verdict for group in jobs.values() for job in group for verdict in crossing_verdicts(config, job)]
+    for job in (job for group in jobs.values() for job in group):
+        job.revision, job.invocation = revision, arguments.invocation
+    if arguments.reuse:
+        for job in (job for group in jobs.values() for job in group):
+            reuse_job(job, config, arguments.commit)
+    else:
+        run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
+    parts = kept + [run_part(config, chosen, benches, jobs, arguments.jobs, arguments.invocation, arguments.reuse)]
+    held = [bench for part in parts for bench in part.benches]
+    left_out = [name for name in crossing_benches(config) if name not in held]
+    left_out += [f"the crossing {crossing.title} for {listing(benches)}" for crossing in CROSSINGS
+                 if crossing not in chosen]
+    text = crossings_doc(config, parts, left_out)
+    verdicts = [verdict for part in parts for group in part.verdicts.values() for verdict in group]
     return text, verdicts
 
 
@@ -672,6 +870,11 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", choices=[crossing.name for crossing in CROSSINGS], help="only these crossings")
     parser.add_argument("--doc", help="document to write (default doc/crossings.rst or doc/wire2.rst)")
     parser.add_argument("--out", help="folder of the runs (default build/crossings or build/wire2)")
+    parser.add_argument("--keep", action="store_true",
+                        help="crossings: keep the document's figures of every bench that this call does not run")
+    parser.add_argument("--reuse", action="store_true",
+                        help="crossings: read the run folders in --out that an earlier call left, and run nothing")
+    parser.add_argument("--commit", help="with --reuse: the commit of runs that left no record")
     arguments = parser.parse_args(argv)
     words = sys.argv[1:] if argv is None else argv
     arguments.invocation = f"``python3 -m dilinkscan.sweeps {' '.join(words)}``"
@@ -687,7 +890,10 @@ def main(argv=None):
         unknown = set(arguments.bench or []) - {bench["name"] for bench in config.benches}
         if unknown:
             raise SweepError(f"no bench {', '.join(sorted(unknown))} in {CONFIG}")
-        text, verdicts = (crossings if arguments.sweep == "crossings" else wire2)(arguments, config)
+        if arguments.sweep == "crossings":
+            text, verdicts = crossings(arguments, config, doc)
+        else:
+            text, verdicts = wire2(arguments, config)
     except (SweepError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 2

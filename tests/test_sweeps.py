@@ -328,3 +328,143 @@ def test_run_job_hands_the_environment_to_the_bench(tmp_path, monkeypatch, env, 
     sweeps.run_job(job, configuration(RESOLVE))
     assert job.returncode == returncode
     assert job.problem.startswith("did not run")
+
+
+# keeping a document's figures
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+EYE = Row("pam3_eye_height_slow", "pam3.eye_height_mv", minimum=30, unit="mV", corners=("ss",))
+LANE = configuration(SWING, RISE, EYE)
+LANE.benches.append({"name": "driver"})
+
+
+def unmarked():
+    return (CASES / "crossings_unmarked.rst").read_text()
+
+
+def pam3_jobs(tmp_path, values):
+    chosen = sweeps.CROSSINGS[:2]
+    jobs = sweeps.crossing_jobs(chosen, ["pam3"], tmp_path)
+    for crossing, value in zip(chosen, values):
+        job = jobs[crossing.name][0]
+        job.revision = "abc1234"
+        job.points = [Point(dict(crossing.at), {"eye_height_mv": [value]})]
+    return chosen, jobs
+
+
+def test_unmarked_document_reads_as_one_part():
+    (part,) = sweeps.read_doc(unmarked(), LANE)
+    assert part.benches == ["wckrx", "driver"]
+    assert part.lines[0] == ".. runs of wckrx driver"
+    assert "The figures of wckrx and driver come from commit d3eca00" in " ".join(part.lines)
+    assert any(line.startswith("- ``signoff sim") for line in part.lines)
+    cold = {verdict.row.name: verdict for verdict in part.verdicts["ss_cold"]}
+    assert cold["wckrx_swing"].value == 0.3591 and cold["wckrx_swing"].met and cold["wckrx_swing"].where == "rscale 0.85"
+    assert cold["no row"].problem.startswith("did not run") and cold["no row"].row.bench == "driver"
+    hot = {verdict.row.name: verdict for verdict in part.verdicts["ff_hot_low"]}
+    assert hot["wckrx_swing"].value == 0.2939 and hot["wckrx_swing"].failed
+    assert hot["driver_rise"].value is None and hot["driver_rise"].problem.startswith("crashed")
+
+
+def test_kept_values_are_held_to_the_rows_again():
+    tighter = Row("wckrx_swing", "wckrx.swing_v", minimum=0.36, unit="V", at={"rscale": [0.85, 1.15]})
+    config = configuration(tighter, RISE)
+    (part,) = sweeps.read_doc(unmarked(), config)
+    assert not next(v for v in part.verdicts["ss_cold"] if v.row.name == "wckrx_swing").met
+
+
+def test_document_with_a_new_part_reads_back_the_same(tmp_path):
+    kept = sweeps.read_doc(unmarked(), LANE)
+    chosen, jobs = pam3_jobs(tmp_path, [25.0, 41.0])
+    new = sweeps.run_part(LANE, chosen, ["pam3"], jobs, 2, "``sweeps``", reused=False)
+    text = sweeps.crossings_doc(LANE, kept + [new], [])
+    assert sweeps.crossings_doc(LANE, sweeps.read_doc(text, LANE), []) == text
+    assert "The figures of pam3 come from commit abc1234" in text
+    assert "DILINKSCAN_PAM3_CORNERS" in text
+    lines = text.splitlines()
+    section = lines.index("PAM3 lane")
+    assert lines[section + 1] == "---------"
+    assert lines[section + 3] == sweeps.CROSSINGS[0].title and set(lines[section + 4]) == {"~"}
+    # the ss miss leads its table; the block tables stay above the PAM3 section
+    assert lines.index("ss at 0 °C") < section
+    assert "Of 6 rows held, 2 were met, 2 missed and 2 got no value." in " ".join(lines)
+
+
+def test_rerun_bench_replaces_its_kept_rows(tmp_path):
+    chosen, jobs = pam3_jobs(tmp_path, [35.0, 36.0])
+    first = sweeps.crossings_doc(LANE, [sweeps.run_part(LANE, chosen, ["pam3"], jobs, 2, "``a``", False)], [])
+    chosen, jobs = pam3_jobs(tmp_path, [12.0, 36.0])
+    (old,) = sweeps.read_doc(first, LANE)
+    again = sweeps.run_part(LANE, chosen, ["pam3"], jobs, 2, "``b``", False)
+    assert [v.value for v in old.verdicts["ss_cold"]] == [35.0]
+    assert [v.value for v in again.verdicts["ss_cold"]] == [12.0] and again.verdicts["ss_cold"][0].failed
+
+
+def test_reused_runs_name_each_command_and_commit(tmp_path):
+    chosen, jobs = pam3_jobs(tmp_path, [35.0, 36.0])
+    jobs[chosen[1].name][0].revision = "def5678"
+    part = sweeps.run_part(LANE, chosen, ["pam3"], jobs, 2, "``c``", reused=True)
+    bullets = [line for line in part.lines if line.startswith("- ")]
+    assert len(bullets) == 2
+    assert bullets[0].startswith("- ``DILINKSCAN_PAM3_CORNERS=ss signoff sim") and bullets[0].endswith("(commit abc1234)")
+    assert "--at temp=105" in bullets[1] and bullets[1].endswith("(commit def5678)")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Of 4 rows held", "Of four rows held"),
+    lambda text: text.replace("     - 0.3591\n", ""),
+    lambda text: text.replace("0.3591", "0.35.91"),
+    lambda text: text.replace("wckrx_swing", "wckrx_gain", 1),
+    lambda text: text.replace("The tables come from", "Tables from"),
+    lambda text: text.replace("with BENCH each of", "for"),
+])
+def test_garbled_document_fails(change):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_doc(change(unmarked()), LANE)
+
+
+# run records
+
+def test_run_record_gives_the_commit_and_the_exit(tmp_path):
+    job = Job("strongarm", "ss", {"temp": 0}, tmp_path / "strongarm", ["signoff", "sim"])
+    run_folder(tmp_path / "strongarm", "ss_temp_0.0", RUN_LOG)
+    (tmp_path / "strongarm.signoff.log").write_text("SIGNOFF FAIL\n")
+    (tmp_path / "strongarm.run.json").write_text('{"commit": "abc1234", "command": "signoff sim", "returncode": 0}')
+    sweeps.reuse_job(job, configuration(RESOLVE, KICKBACK), "ignored")
+    assert job.revision == "abc1234" and job.returncode == 0 and job.problem is None
+    assert job.points[0].figures["resolve_ps"] == [12.253, 15.0]
+
+
+def test_run_without_record_needs_a_commit(tmp_path):
+    job = Job("strongarm", "ss", {"temp": 0}, tmp_path / "strongarm", ["signoff", "sim"])
+    run_folder(tmp_path / "strongarm", "ss_temp_0.0", RUN_LOG)
+    (tmp_path / "strongarm.signoff.log").write_text("figures\nSIGNOFF PASS\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.reuse_job(job, configuration(RESOLVE, KICKBACK))
+    sweeps.reuse_job(job, configuration(RESOLVE, KICKBACK), "fed9876")
+    assert job.revision == "fed9876" and job.returncode == 0 and job.problem is None
+
+
+@pytest.mark.parametrize("record", ['{"commit": "abc1234", "command": "signoff sim --corner ff"}', "{commit", "[]"])
+def test_record_of_another_run_or_garbled_fails(tmp_path, record):
+    job = Job("strongarm", "ss", {"temp": 0}, tmp_path / "strongarm", ["signoff", "sim"])
+    (tmp_path / "strongarm.signoff.log").write_text("SIGNOFF PASS\n")
+    (tmp_path / "strongarm.run.json").write_text(record)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.reuse_job(job, configuration(RESOLVE, KICKBACK))
+
+
+@pytest.mark.parametrize("text, code", [("x\nSIGNOFF PASS\n", 0), ("SIGNOFF OPEN: 2 pending\n", 0), ("SIGNOFF FAIL\n\n", 1),
+                                        ("SIGNOFF ERROR: bad\n", 2), ("SIGNOFF PASS\nTraceback\n", 2), ("", 2)])
+def test_exit_from_the_last_verdict_line(text, code):
+    assert sweeps.verdict_code(text) == code
+
+
+def test_run_job_leaves_a_record(tmp_path):
+    import json
+    import sys
+
+    job = Job("pam3", "ff", {}, tmp_path / "pam3", [sys.executable, "-c", "raise SystemExit(1)"], revision="abc1234")
+    sweeps.run_job(job, configuration(RESOLVE))
+    record = json.loads((tmp_path / "pam3.run.json").read_text())
+    assert record["commit"] == "abc1234" and record["returncode"] == 1 and record["command"] == sweeps.command_text(job)

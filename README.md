@@ -279,8 +279,9 @@ tests/cases/), `make channel` (regenerates circuits/channel.sp and its plot), `m
 channel's six-port S-parameters into build/channel/, never committed), `make logic-plots` (the margin
 maps and training traces of doc/ from dq_logic on the fixtures), `make datasheet RUN=... COMMIT=...`
 (the datasheet's tables, the README's results table and the plots from one CI run's signoff
-folder), `make crossings` (every block bench at the four crossings, into doc/crossings.rst) and
-`make wire2` (every bench at every corner with the delay line's wire loads as estimated and doubled,
+folder), `make crossings` (every block bench and the pam3 bench at the four crossings, into
+doc/crossings.rst), `make crossings-bench BENCH=...` (one bench at the four crossings, keeping the
+document's figures of the others) and `make wire2` (every bench at every corner with the delay line's wire loads as estimated and doubled,
 into doc/wire2.rst, about 40 minutes on 8 cores).
 
 `signoff` keeps a bench's output in its command.log until the bench ends. The command benches print
