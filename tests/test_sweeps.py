@@ -455,9 +455,19 @@ def test_record_of_another_run_or_garbled_fails(tmp_path, record):
 
 
 @pytest.mark.parametrize("text, code", [("x\nSIGNOFF PASS\n", 0), ("SIGNOFF OPEN: 2 pending\n", 0), ("SIGNOFF FAIL\n\n", 1),
-                                        ("SIGNOFF ERROR: bad\n", 2), ("SIGNOFF PASS\nTraceback\n", 2), ("", 2)])
+                                        ("SIGNOFF ERROR: bad\n", 2), ("SIGNOFF PASS\nTraceback\n", None), ("", None),
+                                        ("row x: missed\nNot a sign-off. Schematic of pad\n", 0)])
 def test_exit_from_the_last_verdict_line(text, code):
     assert sweeps.verdict_code(text) == code
+
+
+def test_run_that_never_ended_is_no_value(tmp_path):
+    job = Job("strongarm", "ss", {"temp": 0}, tmp_path / "strongarm", ["signoff", "sim"])
+    run_folder(tmp_path / "strongarm", "ss_temp_0.0", RUN_LOG)
+    (tmp_path / "strongarm.signoff.log").write_text("")
+    sweeps.reuse_job(job, configuration(RESOLVE, KICKBACK), "fed9876")
+    assert job.problem.startswith("did not end")
+    assert all(verdict.failed for verdict in sweeps.crossing_verdicts(configuration(RESOLVE, KICKBACK), job))
 
 
 def test_run_job_leaves_a_record(tmp_path):
