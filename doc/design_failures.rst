@@ -619,6 +619,30 @@ WCK receiver swing at ff, hot and low supply
    signoff/pending after this one attempt. A start-up aid for the lvt pair's operating point (a
    nodeset on the tail, or the replica loop held at its bias) was not tried.
 
+Clock pin deck at 0 °C
+   The pam3 bench at ss and 0 °C and at ff with the passives at 1.15 (also 0 °C) stopped in its NRZ
+   characterisation. Its clock pin deck, the same deck as the lane bench's, failed its operating
+   point with every node at NaN, after gmin and source stepping (``DILINKSCAN_PAM3_CORNERS=ss signoff
+   sim signoff/dilinkscan.toml pam3 --corner ss --at temp=0`` on 5e93f29, and the same at ff with
+   ``--at rscale=1.15 --at cscale=1.15`` on 011589f). The receiver was the committed one with the
+   slvt pair. We reran the ss deck in ngspice outside the bench. With the receiver replaced by a
+   source at ck, its operating point solved in 6 CPU-s. WCK starts at mid-level, so the receiver's
+   AC-coupled converter, its cross-coupled rails, ck and every stage of the delay line sit at their
+   trip points, and Newton found no solution through that chain. A ``.nodeset`` that starts the
+   converter latched (rail_t at 0, rail_c and ck at VDD) solved the same deck, and on the deck of ss
+   with the passives at 0.85, which had solved without it, moved the settled clk_e and clk_o by under
+   0.0001 ps. The clock pin deck now carries that nodeset. The lane deck and the PAM3 lane deck hold
+   the same path and did not get it, because neither has failed. The lvt pair's failure at ss above
+   had the same symptom in the same deck.
+
+PAM3 training at ss with the passives at 0.85
+   With resistors and capacitors at 0.85 at ss, dq_logic ended FAILED on the PAM3 model with cause
+   7 (threshold_closed), the e+ slicer at threshold code 60 and the delay at 0
+   (``DILINKSCAN_PAM3_CORNERS=ss signoff sim signoff/dilinkscan.toml pam3 --corner ss --at
+   rscale=0.85 --at cscale=0.85`` on 5e93f29). The transistor lane therefore did not run, and every
+   PAM3 row but the training flag got no value there. The e+ slicer is the one that carries the
+   bench's extra 25 mV of offset. The cause was not looked into further, and no attempt was made.
+
 
 PAM3 driver
 -----------
