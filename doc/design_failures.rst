@@ -619,6 +619,51 @@ WCK receiver swing at ff, hot and low supply
    signoff/pending after this one attempt. A start-up aid for the lvt pair's operating point (a
    nodeset on the tail, or the replica loop held at its bias) was not tried.
 
+   Two more attempts kept the slvt pair and were screened on the wckrx bench's own deck, run in
+   ngspice outside signoff with each condition's header, at ff, 105 °C and 0.665 V and at ss, each
+   at rscale 0.85 and 1.15. That deck reproduced the bench (0.294 and 0.308 V at rscale 0.85). The
+   first moved the replica's reference, which sets the low output, and the second scaled the load
+   resistors with the replica resistor in step, which moves the tail current the other way. None
+   reached 0.3 V at ff, 105 °C and 0.665 V, so none went into the receiver.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Receiver
+        - ff, 105 °C, 0.665 V (V)
+        - ss (V)
+      * - as built (reference 0.4·VDD, load 1.5 kΩ)
+        - 0.294 / 0.331
+        - 0.308 / 0.341
+      * - reference 0.5·VDD (20 kΩ over 20 kΩ)
+        - 0.290 / 0.316
+        - 0.293 / 0.314
+      * - reference 0.35·VDD (26 kΩ over 14 kΩ)
+        - 0.286 / 0.330
+        - 0.304 / 0.345
+      * - input pair 64 fins, replica input 16 fins
+        - 0.295 / 0.334
+        - 0.300 / 0.340
+      * - load 3 kΩ, replica 12 kΩ
+        - 0.276 / 0.311
+        - 0.294 / 0.323
+      * - load 1.125 kΩ, replica 4.5 kΩ
+        - 0.298 / 0.336
+        - 0.310 / 0.345
+      * - load 1 kΩ, replica 4 kΩ
+        - 0.299 / 0.337
+        - 0.310 / 0.346
+
+   A higher low output leaves the on device more room but lowers the swing that the replica asks
+   for, and a lower one does the opposite, so the swing hardly moves with the reference. More current
+   helps by a few millivolts at 1.5 times the tail current and gains little beyond that.
+
+   We also tried the lvt pair again on a clock pin deck at ss (the deck of the ss run with the
+   passives at 0.85, with rscale and cscale set back to 1.15), where the slvt receiver solved. With
+   the lvt pair and replica input, with the lvt pair alone, and with a nodeset on every receiver node
+   besides the converter's, the operating point failed with every node at NaN each time. So the lvt
+   pair's failure at ss is not the converter's trip point, and its cause is still open.
+
 Clock pin deck at 0 °C
    The pam3 bench at ss and 0 °C and at ff with the passives at 1.15 (also 0 °C) stopped in its NRZ
    characterisation. Its clock pin deck, the same deck as the lane bench's, failed its operating
@@ -632,8 +677,16 @@ Clock pin deck at 0 °C
    converter latched (rail_t at 0, rail_c and ck at VDD) solved the same deck, and on the deck of ss
    with the passives at 0.85, which had solved without it, moved the settled clk_e and clk_o by under
    0.0001 ps. The clock pin deck now carries that nodeset. The lane deck and the PAM3 lane deck hold
-   the same path and did not get it, because neither has failed. The lvt pair's failure at ss above
-   had the same symptom in the same deck.
+   the same path and did not get it, because neither has failed. The clock pin deck also runs in the
+   lane, model and pam3 benches, which have not been rerun at tt, ss and ff since. The lvt pair's
+   failure at ss above had the same symptom in the same deck.
+
+   The rerun at ss and 0 °C on 77e6ca1 passed the clock pin deck and stopped in the threshold DAC
+   map deck instead, whose code 0 found no operating point. In ngspice outside the bench, 10 GΩ on
+   each node (``rshunt``) solved code 0 and moved the map of the ss run with the passives at 0.85 by
+   at most 7 µV, but code 31 then settled on a false point that drew 6.7 MA, with 20 gmin steps and
+   with 50. The DAC deck was left as it was, so the PAM3 rows at ss and 0 °C got no value, and the
+   pam3 bench was not rerun at ff with the passives at 1.15.
 
 PAM3 training at ss with the passives at 0.85
    With resistors and capacitors at 0.85 at ss, dq_logic ended FAILED on the PAM3 model with cause
