@@ -676,10 +676,11 @@ Clock pin deck at 0 °C
    trip points, and Newton found no solution through that chain. A ``.nodeset`` that starts the
    converter latched (rail_t at 0, rail_c and ck at VDD) solved the same deck, and on the deck of ss
    with the passives at 0.85, which had solved without it, moved the settled clk_e and clk_o by under
-   0.0001 ps. The clock pin deck now carries that nodeset. The lane deck and the PAM3 lane deck hold
-   the same path and did not get it, because neither has failed. The clock pin deck also runs in the
-   lane, model and pam3 benches, which have not been rerun at tt, ss and ff since. The lvt pair's
-   failure at ss above had the same symptom in the same deck.
+   0.0001 ps (and by under 0.00001 ps with that deck's rscale and cscale set back to the ss
+   corner's 1.15). The clock pin deck now carries that nodeset. The lane deck and the PAM3 lane
+   deck hold the same path and did not get it, because neither has failed. The clock pin deck also
+   runs in the lane, model and pam3 benches, which have not been rerun at tt, ss and ff since. The
+   lvt pair's failure at ss above had the same symptom in the same deck.
 
    The rerun at ss and 0 °C on 77e6ca1 passed the clock pin deck and stopped in the threshold DAC
    map deck instead, whose code 0 found no operating point. In ngspice outside the bench, 10 GΩ on
