@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import os
 import re
@@ -129,6 +130,7 @@ class Job:
     points: list = field(default_factory=list)
     problem: str = None
     env: dict = field(default_factory=dict)
+    reused: bool = False
 
 
 @dataclass
@@ -332,15 +334,38 @@ def label(job):
     return " ".join([job.bench, job.corner] + [f"{key}={value:g}" for key, value in job.at.items()])
 
 
-def run_job(job, config):
-    """One signoff sim call; its run folders become points."""
-    spice.progress(f"start {label(job)}: {command_text(job)}")
-    started = time.monotonic()
+EXIT_LINE = re.compile(r"^# signoff sim exit (-?\d+)$", re.M)
+VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b", re.M)
+VERDICT_EXIT = {"PASS": 0, "OPEN": 0, "PARTIAL": 0, "FAIL": 1, "ERROR": 2}
+
+
+def recorded_exit(text):
+    """The exit status that a call's log records, from the sweep's own line or else signoff's verdict; None if neither."""
+    if found := EXIT_LINE.findall(text):
+        return int(found[-1])
+    if found := VERDICT_LINE.findall(text):
+        return VERDICT_EXIT[found[-1]]
+    return None
+
+
+def run_job(job, config, reuse=False):
+    """One signoff sim call; its run folders become points. With reuse, a call that has ended is read, not rerun."""
     job.out.parent.mkdir(parents=True, exist_ok=True)
     log = job.out.parent / f"{job.out.name}.signoff.log"
+    if reuse and job.out.is_dir() and log.is_file():
+        status = recorded_exit(log.read_text(errors="replace"))
+        if status is not None:
+            job.returncode, job.reused = status, True
+            read_points(job, config, log)
+            spice.progress(f"read {label(job)} from its ended run, exit {status}")
+            return job
+    spice.progress(f"start {label(job)}: {command_text(job)}")
+    started = time.monotonic()
     with open(log, "w") as handle:
         done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
                               env={**os.environ, **job.env})
+    with open(log, "a") as handle:
+        handle.write(f"# signoff sim exit {done.returncode}\n")
     job.returncode = done.returncode
     job.seconds = time.monotonic() - started
     read_points(job, config, log)
@@ -352,7 +377,8 @@ def run_job(job, config):
 def read_points(job, config, log):
     shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
     if job.returncode not in (0, 1):
-        tail = [line for line in log.read_text(errors="replace").splitlines() if line.strip()][-1:]
+        tail = [line for line in log.read_text(errors="replace").splitlines()
+                if line.strip() and not EXIT_LINE.match(line)][-1:]
         job.problem = f"did not run (signoff sim exit {job.returncode}: {' '.join(tail)[:160]})"
         return
     folders = sorted(path for path in (job.out / "spec" / job.bench).glob("*") if path.is_dir())
@@ -393,10 +419,10 @@ def read_points(job, config, log):
             job.problem = f"failed (signoff sim exit 1 with every row met in the logs, see {shown})"
 
 
-def run_jobs(jobs, config, workers):
+def run_jobs(jobs, config, workers, reuse=False):
     order = sorted(jobs, key=lambda job: -config.bench(job.bench).get("minutes", 0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda job: run_job(job, config), order))
+        list(pool.map(lambda job: run_job(job, config, reuse), order))
 
 
 def job_points(job):
@@ -551,74 +577,229 @@ def wire_changes(config, corner, bench, runs, reached):
     return changes
 
 
-def wire2_doc(config, corners, changes, unswept, revision, left_out, benches, workers, invocation, out):
-    lines = [
+# the wire-2 document: one table line a row, with the sweep that made it
+
+WIRE2_HEADER = ["Row", "Figure", "At", "Wire 1", "Wire 2", "Change", "Limit", "Verdict at wire 2", "Commit"]
+PART_LINE = re.compile(r"^\.\. part: (\{.*\})$")
+LEGACY_COMMIT = re.compile(r"The tables come from commit (\w+)(?:, with uncommitted changes to (\d+) files)?, "
+                           r"through\s+``(.+?)``", re.S)
+LEGACY_SCOPE = re.compile(r"for CORNER each of (.+?) and BENCH each of (.+?), at most (\d+) at a time", re.S)
+LEGACY_UNSWEPT = re.compile(r"The benches (.+?) hold no net\s+that carries wire", re.S)
+
+
+@dataclass
+class Part:
+    """One wire-2 sweep whose rows the document holds."""
+
+    commit: str
+    invocation: str
+    corners: list
+    benches: list
+    unswept: list
+    workers: int
+    out: str
+    reused: list = field(default_factory=list)
+    uncommitted: int = 0
+
+    def covers(self, corner, bench):
+        return corner in self.corners and bench in self.benches
+
+
+@dataclass
+class Line:
+    """A row's cells at one corner and at values, as the document gives them."""
+
+    corner: str
+    reached: bool
+    cells: dict
+
+    @property
+    def bench(self):
+        return self.cells["Figure"].split(".", 1)[0]
+
+    @property
+    def state(self):
+        """met, missed or broken, as the count paragraph tallies them; a stretch miss gates nothing."""
+        wire1, wire2 = self.cells["Wire 1"], self.cells["Wire 2"]
+        if not NUMBER.fullmatch(wire1) or not (NUMBER.fullmatch(wire2) or wire2 == "same run"):
+            return "broken"
+        verdict = self.cells["Verdict at wire 2"]
+        if verdict.startswith("missed") and "stretch" not in verdict:
+            return "missed"
+        return "met" if verdict.startswith("met") or "stretch" in verdict else "broken"
+
+
+def split_words(text):
+    """'a, b and c' as ['a', 'b', 'c']."""
+    words = re.split(r",\s*|\s+and\s+", " ".join(text.split()))
+    return [word for word in words if word]
+
+
+def legacy_part(text):
+    """The one sweep of a document written before parts were recorded, read from its own sentences."""
+    made, scope = LEGACY_COMMIT.search(text), LEGACY_SCOPE.search(text)
+    if not made or not scope:
+        raise SweepError("the wire-2 document names no commit and scope of its sweep")
+    unswept = LEGACY_UNSWEPT.search(text)
+    invocation = " ".join(made[3].split())
+    return Part(made[1], invocation, split_words(scope[1]), split_words(scope[2]),
+                split_words(unswept[1]) if unswept else [], int(scope[3]), "build/wire2",
+                uncommitted=int(made[2] or 0))
+
+
+def read_tables(text):
+    """(section, [cells]) of every list-table under a section title, each row a dict by header."""
+    lines = text.splitlines()
+    tables, section, index = [], "", 0
+    while index < len(lines):
+        line = lines[index]
+        if index + 1 < len(lines) and line.strip() and re.fullmatch(r"-{3,}", lines[index + 1].strip()):
+            section = line.strip()
+        if line.startswith(".. list-table::"):
+            rows = []
+            index += 1
+            while index < len(lines) and (not lines[index].strip() or lines[index].startswith(" ")):
+                if match := re.fullmatch(r"   \* -(?: (.*))?", lines[index].rstrip()):
+                    rows.append([(match[1] or "").strip()])
+                elif (match := re.fullmatch(r"     -(?: (.*))?", lines[index].rstrip())) and rows:
+                    rows[-1].append((match[1] or "").strip())
+                index += 1
+            if rows:
+                if any(len(row) != len(rows[0]) for row in rows):
+                    raise SweepError(f"a table under {section!r} has rows of unequal length")
+                tables.append((section, [dict(zip(rows[0], row)) for row in rows[1:]]))
+            continue
+        index += 1
+    return tables
+
+
+def read_wire2_doc(text):
+    """The parts and table lines of an earlier wire-2 document; a line without a commit takes the first part's."""
+    parts = [Part(**json.loads(match[1])) for line in text.splitlines() if (match := PART_LINE.match(line))]
+    if not parts:
+        parts = [legacy_part(text)]
+    lines = []
+    for section, rows in read_tables(text):
+        corner = re.fullmatch(r"At (\w+)", section)
+        for cells in rows:
+            missing = {"Row", "Figure", "Wire 1", "Wire 2", "Verdict at wire 2"} - set(cells)
+            if missing or not (corner or cells.get("Corner")):
+                raise SweepError(f"a wire-2 table under {section!r} lacks {', '.join(sorted(missing)) or 'a corner'}")
+            kept = {name: cells.get(name, "") for name in WIRE2_HEADER} | {"Commit": cells.get("Commit")
+                                                                             or parts[0].commit}
+            lines.append(Line(corner[1] if corner else cells["Corner"], corner is not None, kept))
+    return parts, lines
+
+
+def change_line(change, commit):
+    wire1 = change.wire1.problem or f"{change.wire1.value:.4g}"
+    wire2 = change.wire2.problem or f"{change.wire2.value:.4g}"
+    if not change.reached:
+        wire2 = "same run"
+    verdict = change.wire2.text()
+    if change.wire1.problem and not change.wire2.problem:
+        verdict += ", wire 1 gave no value"
+    cells = [change.row.name, change.row.figure, condition_text(change.condition, skip=("wire",)), wire1, wire2,
+             change.change_text(), change.row.limit_text(), verdict, commit]
+    return Line(change.corner, change.reached, dict(zip(WIRE2_HEADER, cells)))
+
+
+def merge_lines(config, part, changes, earlier_parts, earlier_lines):
+    """This sweep's lines with the earlier ones of every bench and corner that it did not run.
+
+    An earlier line survives only while its row is still in the configuration.
+    """
+    names = {row.name for row in config.rows}
+    kept = [line for line in earlier_lines
+            if not part.covers(line.corner, line.bench) and line.cells["Row"] in names]
+    lines = kept + [change_line(change, part.commit) for change in changes]
+    used = {line.cells["Commit"] for line in lines}
+    parts = [earlier for earlier in earlier_parts if earlier.commit in used and earlier.commit != part.commit]
+    return parts + [part], lines
+
+
+def part_paragraphs(part):
+    scope = f"the rows of {listing(part.benches)} at {listing(part.corners)}"
+    changed = f", with uncommitted changes to {part.uncommitted} files" if part.uncommitted else ""
+    lines = paragraph(f"For {scope}, the tables come from commit {part.commit}{changed}, through "
+                      f"``{part.invocation}``, which ran")
+    for wire in (1, 2):
+        command = signoff_command("BENCH", "CORNER", {"wire": wire}, Path(part.out) / "CORNER" / f"BENCH_wire{wire}")
+        lines.append(f"- ``{' '.join(command)}``")
+    lines.append("")
+    gated = [name for name in part.benches if name in CORNER_VARIABLES]
+    text = f"for CORNER each of {listing(part.corners)} and BENCH each of {listing(part.benches)}, at most " \
+           f"{part.workers} at a time."
+    if gated:
+        text += (f" The {listing(gated)} bench ran with {listing(sorted({CORNER_VARIABLES[name] for name in gated}))} "
+                 "set to CORNER, since it runs only at the corners named there.")
+    lines += paragraph(text)
+    if part.unswept:
+        command = " ".join(signoff_command("BENCH", "CORNER", {}, Path(part.out) / "CORNER" / "BENCH"))
+        lines += paragraph(
+            f"The benches {listing(part.unswept)} hold no net that carries wire, and signoff refuses --at wire for "
+            f"a deck that never uses it. Each ran once a corner (``{command}``), so one value stands for both "
+            "wire values in the last table.")
+    if part.reused:
+        lines += paragraph(
+            f"The runs {listing(part.reused)} had ended before this sweep, in the same folders and from the same "
+            "commands, so it read them instead of running them again.")
+    return lines
+
+
+def wire2_doc(config, parts, lines, never_run):
+    text = [
         ".. Generated by dilinkscan/sweeps.py (make wire2). Rerun the target rather than editing this file.",
+        "",
+        *[f".. part: {json.dumps(vars(part), ensure_ascii=False)}" for part in parts],
         "",
         "Wire loads doubled",
         "==================",
         "",
     ]
-    lines += paragraph(
+    text += paragraph(
         "The delay line's local nets carry an estimated 0.15 fF of wire each, scaled by the parameter wire. "
         "Nothing analog is drawn, so we stand in for layout by doubling that estimate and watching every row "
         "move. make wire2 runs each bench at each locked corner with wire at 1 and at 2, and holds the wire-2 "
         "figures to the rows' own limits. A row's corners and at values are kept, so a row held at typical "
         "only appears at typical only. A bench that did not run, or a row whose figure was not printed, "
-        "counts as a failure.")
-    lines += paragraph(f"The tables come from commit {revision}, through {invocation}, which ran")
-    for wire in (1, 2):
-        command = signoff_command("BENCH", "CORNER", {"wire": wire}, out / "CORNER" / f"BENCH_wire{wire}")
-        lines.append(f"- ``{' '.join(command)}``")
-    lines.append("")
-    lines += paragraph(
-        f"for CORNER each of {listing(corners)} and BENCH each of {listing(benches)}, at most {workers} at a "
-        "time. The lane and model benches run their characterisation decks side by side within each call, "
-        "and the logic bench has no corners, so it is not run here.")
-    if unswept:
-        command = " ".join(signoff_command("BENCH", "CORNER", {}, out / "CORNER" / "BENCH"))
-        lines += paragraph(
-            f"The benches {listing(unswept)} hold no net that carries wire, and signoff refuses --at wire for a "
-            f"deck that never uses it. Each ran once a corner (``{command}``), so one value stands for both "
-            "wire values in the last table.")
-    if left_out:
-        lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
-    misses = [change for change in changes if change.wire2.problem is None and change.wire2.failed]
-    broken = [change for change in changes if change.wire1.problem or change.wire2.problem]
-    lines += paragraph(
-        f"Of {len(changes)} rows held at wire 2, {len(changes) - len(misses) - len(broken)} were met, "
-        f"{len(misses)} missed and {len(broken)} got no value at one wire value or both. Each table lists its "
-        "misses and failures first.")
-    for corner in corners:
-        swept = [change for change in changes if change.corner == corner and change.reached]
+        "counts as a failure. The logic bench has no corners, so it is not run here, and the lane and model "
+        "benches run their characterisation decks side by side within each call.")
+    if len(parts) > 1:
+        text += paragraph(
+            "The document holds more than one sweep. A sweep of some benches or corners replaces the lines of "
+            "those benches at those corners and keeps the rest, and the last column of each table names the "
+            "commit of its line.")
+    for part in parts:
+        text += part_paragraphs(part)
+    if never_run:
+        text += paragraph(f"No sweep here ran {listing(never_run)}, so their rows are not held.")
+    states = [line.state for line in lines]
+    text += paragraph(
+        f"Of {len(lines)} rows held at wire 2, {states.count('met')} were met, {states.count('missed')} missed "
+        f"and {states.count('broken')} got no value at one wire value or both. Each table lists its misses and "
+        "failures first.")
+    corners = [corner["name"] for corner in config.corners]
+    for corner in corners + sorted({line.corner for line in lines} - set(corners)):
+        swept = [line for line in lines if line.corner == corner and line.reached]
         title = f"At {corner}"
-        lines += [title, "-" * len(title), ""]
-        lines += change_table(swept) if swept else paragraph("No bench that the wire load reaches ran at this corner.")
-    fixed = [change for change in changes if not change.reached]
+        text += [title, "-" * len(title), ""]
+        text += change_table(swept) if swept else paragraph("No bench that the wire load reaches ran at this corner.")
+    fixed = [line for line in lines if not line.reached]
     if fixed:
         title = "Benches without wire load"
-        lines += [title, "-" * len(title), ""] + change_table(fixed, with_corner=True)
-    return "\n".join(lines).rstrip() + "\n"
+        text += [title, "-" * len(title), ""] + change_table(fixed, with_corner=True)
+    return "\n".join(text).rstrip() + "\n"
 
 
-def change_table(changes, with_corner=False):
-    header = ["Corner"] * with_corner + ["Row", "Figure", "At", "Wire 1", "Wire 2", "Change", "Limit",
-                                         "Verdict at wire 2"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
-    for change in sorted(changes, key=lambda change: not change.failed):
-        wire1 = change.wire1.problem or f"{change.wire1.value:.4g}"
-        wire2 = change.wire2.problem or f"{change.wire2.value:.4g}"
-        if not change.reached:
-            wire2 = "same run"
-        verdict = change.wire2.text()
-        if change.wire1.problem and not change.wire2.problem:
-            verdict += ", wire 1 gave no value"
-        cells = [change.corner] * with_corner + [change.row.name, change.row.figure,
-                                                 condition_text(change.condition, skip=("wire",)),
-                                                 wire1, wire2, change.change_text(), change.row.limit_text(), verdict]
-        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
-    return lines + [""]
+def change_table(lines, with_corner=False):
+    header = ["Corner"] * with_corner + WIRE2_HEADER
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    text += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
+    for line in sorted(lines, key=lambda line: line.state == "met"):
+        cells = [line.corner] * with_corner + [line.cells[name] for name in WIRE2_HEADER]
+        text += [f"   {'*' if index == 0 else ' '} - {cell}".rstrip() for index, cell in enumerate(cells)]
+    return text + [""]
 
 
 # commands
@@ -630,7 +811,7 @@ def crossings(arguments, config):
     out = ROOT / arguments.out
     revision = commit()
     jobs = crossing_jobs(chosen, benches, out)
-    run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs)
+    run_jobs([job for group in jobs.values() for job in group], config, arguments.jobs, reuse=arguments.reuse)
     if left_out or len(chosen) < len(CROSSINGS):
         left_out = left_out + [f"the crossing {crossing.title}" for crossing in CROSSINGS if crossing not in chosen]
     text = crossings_doc(config, chosen, benches, jobs, revision, left_out, arguments.jobs, arguments.invocation)
@@ -638,29 +819,46 @@ def crossings(arguments, config):
     return text, verdicts
 
 
-def wire2(arguments, config):
-    corners = [corner["name"] for corner in config.corners]
-    names = [bench["name"] for bench in config.benches if "no_corners" not in bench]
-    benches = [name for name in names if not arguments.bench or name in arguments.bench]
-    left_out = [name for name in names if name not in benches]
-    reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
-    out = ROOT / arguments.out
-    revision = commit()
+def wire_jobs(corners, benches, reached, out):
+    """{(corner, bench, wire): Job} of a wire-2 sweep; a bench that no wire reaches runs once a corner."""
     runs = {}
     for corner, bench in itertools.product(corners, benches):
-        wires = (1, 2) if reached[bench] else (None,)
-        for wire in wires:
+        for wire in (1, 2) if reached[bench] else (None,):
             at = {"wire": wire} if wire else {}
             folder = out / corner / (f"{bench}_wire{wire}" if wire else bench)
-            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder))
-    run_jobs(list(runs.values()), config, arguments.jobs)
+            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder),
+                                            env=bench_environment(bench, corner))
+    return runs
+
+
+def wire2(arguments, config):
+    corners = [corner["name"] for corner in config.corners]
+    chosen = [corner for corner in corners if not arguments.corner or corner in arguments.corner]
+    names = [bench["name"] for bench in config.benches if "no_corners" not in bench]
+    benches = [name for name in names if not arguments.bench or name in arguments.bench]
+    reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
+    out = ROOT / arguments.out
+    doc = ROOT / arguments.doc
+    earlier_parts, earlier_lines = read_wire2_doc(doc.read_text()) if doc.is_file() else ([], [])
+    revision = commit()
+    changed = re.search(r"uncommitted changes to (\d+) files", revision)
+    runs = wire_jobs(chosen, benches, reached, out)
+    run_jobs(list(runs.values()), config, arguments.jobs, reuse=arguments.reuse)
     changes = []
-    for corner, bench in itertools.product(corners, benches):
+    for corner, bench in itertools.product(chosen, benches):
         pair = (runs[corner, bench, 1], runs[corner, bench, 2]) if reached[bench] else (runs[corner, bench, None],) * 2
         changes += wire_changes(config, corner, bench, pair, reached[bench])
-    unswept = [name for name in benches if not reached[name]]
-    text = wire2_doc(config, corners, changes, unswept, revision, left_out, benches, arguments.jobs,
-                     arguments.invocation, Path(arguments.out))
+    shown = Path(arguments.out)
+    reused = [label(job) for job in runs.values() if job.reused]
+    part = Part(revision.split(",")[0], arguments.invocation.strip("`").split("``")[0], chosen, benches,
+                [name for name in benches if not reached[name]], arguments.jobs, str(shown), reused,
+                int(changed[1]) if changed else 0)
+    parts, lines = merge_lines(config, part, changes, earlier_parts, earlier_lines)
+    held = {(line.corner, line.bench) for line in lines}
+    never_run = [f"{bench} at {corner}" for bench in names for corner in corners
+                 if config.rows_of(bench) and (corner, bench) not in held
+                 and any(not row.corners or corner in row.corners for row in config.rows_of(bench))]
+    text = wire2_doc(config, parts, lines, never_run)
     return text, [change.wire2 if not change.wire1.problem else change.wire1 for change in changes]
 
 
@@ -670,6 +868,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim calls at once (at most 6)")
     parser.add_argument("--bench", nargs="+", help="only these benches")
     parser.add_argument("--only", nargs="+", choices=[crossing.name for crossing in CROSSINGS], help="only these crossings")
+    parser.add_argument("--corner", nargs="+", help="wire2: only these locked corners; the document keeps the others")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read a run that has already ended in its folder instead of running it again")
     parser.add_argument("--doc", help="document to write (default doc/crossings.rst or doc/wire2.rst)")
     parser.add_argument("--out", help="folder of the runs (default build/crossings or build/wire2)")
     arguments = parser.parse_args(argv)
@@ -679,7 +880,8 @@ def main(argv=None):
         arguments.invocation += f" (make {arguments.sweep})"
     arguments.jobs = max(1, min(arguments.jobs, JOBS))
     arguments.out = arguments.out or f"build/{arguments.sweep}"
-    doc = ROOT / (arguments.doc or f"doc/{arguments.sweep}.rst")
+    arguments.doc = arguments.doc or f"doc/{arguments.sweep}.rst"
+    doc = ROOT / arguments.doc
 
     try:
         check_tools()
@@ -687,6 +889,9 @@ def main(argv=None):
         unknown = set(arguments.bench or []) - {bench["name"] for bench in config.benches}
         if unknown:
             raise SweepError(f"no bench {', '.join(sorted(unknown))} in {CONFIG}")
+        unknown = set(arguments.corner or []) - {corner["name"] for corner in config.corners}
+        if unknown:
+            raise SweepError(f"no corner {', '.join(sorted(unknown))} in {CONFIG}")
         text, verdicts = (crossings if arguments.sweep == "crossings" else wire2)(arguments, config)
     except (SweepError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
