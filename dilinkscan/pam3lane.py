@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, spice, ternary, waveform, zq
+from dilinkscan import characterise, lane, logictrain, measure, pam3measure, pam3mer, plots, spice, ternary, waveform, zq
 from dilinkscan import pam3eye
 from dilinkscan.characterise import IMPOSED_OFFSET, MISMATCH_SEED, MISMATCH_SIGMA, slicer_mismatch
 from dilinkscan.lanedeck import METERS, UI, Timing, meter_name
@@ -164,6 +164,30 @@ def decisions(wave, corner):
             ternary.symbols_from_decisions(np.array(columns[2]), np.array(columns[3])))
 
 
+def eye_plot(wave, record, timing, path):
+    """v(inp) of a PAM3 lane run folded on every decision past the idle symbols and before the tail.
+
+    The traces take the colour of the symbol that the slicers decided, so a wrong decision shows
+    in the wrong colour. Each phase is folded on the mean sampling delay of its two slicers.
+    """
+    t = wave["time"]
+    instants, phases, received = decisions(wave, {"vdd": record.vdd})
+    cursor = main_cursor_delay(record) / SPU * UI
+    delays = np.asarray(record.sampling_delay, dtype=float)
+    phase_delay = np.array([delays[:2].mean(), delays[2:].mean()])
+    shown = (instants > timing.launch(IDLE_SYMBOLS) + cursor) & (instants + UI < t[-1] - TAIL_UI * UI)
+    if np.count_nonzero(shown) < 2 * COMPARED_SYMBOLS // 3:
+        raise ValueError(f"{np.count_nonzero(shown)} sampling edges between the idle symbols and the tail")
+    instants, phases, received = instants[shown], phases[shown], received[shown]
+    thresholds = {}
+    for index, (name, label) in enumerate(zip(SLICERS, ("e+", "e−", "o+", "o−"))):
+        own = instants[phases == index // 2] + delays[index]
+        thresholds[label] = float(np.mean(measure.sample(t, wave[f"v(ref_{name})"], own)) + record.offsets[index])
+    title = f"PAM3 lane at {record.corner}: v(inp) at the slicers, {len(received)} symbols, schematic"
+    plots.pam3_eye(t, wave["v(inp)"], instants + phase_delay[phases], received, thresholds, title, path)
+    return len(received)
+
+
 def measure_lane(corner, wave, stimulus, timing, record, pair_start):
     """Bit errors, eye, margin, model agreement and energy of one PAM3 lane run.
 
@@ -305,6 +329,8 @@ def main():
     wave = waveform.read_wrdata(folder / "lane" / "pam3.txt")
     figures = measure_lane(corner, wave, stimulus, timing, record, IDLE_SYMBOLS)
     figures["dac_end_codes"] = end_codes
+    shown = eye_plot(wave, record, timing, folder / "pam3_eye.png")
+    print(f"# eye plot of {shown} symbols in pam3_eye.png")
     figures["clock_instant_error_ps"] = lane.clock_instant_error(wave, corner, timing, record, codes.delay) * 1e12
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

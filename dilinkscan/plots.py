@@ -30,6 +30,30 @@ def lane_eye(t, v, instants, bits, thresholds, title, path):
     save_small(figure, path)
 
 
+def pam3_eye(t, v, instants, symbols, thresholds, title, path):
+    """v(inp) folded on each symbol's sampling instant, coloured by symbol, with the four effective thresholds."""
+    colours = {0: "tab:blue", 1: "tab:green", 2: "tab:red"}
+    symbols = np.asarray(symbols)
+    if len(instants) != len(symbols) or not len(symbols) or not set(np.unique(symbols)) <= set(colours):
+        raise ValueError("a PAM3 eye needs one symbol of 0, 1 or 2 for each sampling instant")
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    span = np.linspace(-UI, UI, 161)
+    for instant, symbol in zip(instants, symbols):
+        window = np.interp(instant + span, t, v)
+        axes.plot(span * 1e12, window * 1e3, color=colours[int(symbol)], linewidth=0.4, alpha=0.5)
+    # the even and odd thresholds lie close together, so their labels go on opposite sides
+    for index, (name, level) in enumerate(thresholds.items()):
+        axes.axhline(level * 1e3, color="grey", linewidth=0.6, linestyle="--")
+        side = UI if index % 4 < 2 else -UI
+        axes.annotate(name, (side * 1e12, level * 1e3), fontsize=7, ha="right" if side > 0 else "left", va="bottom")
+    axes.axvline(0.0, color="black", linewidth=0.6)
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("v(inp) (mV)")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    save_small(figure, path)
+
+
 def save_small(figure, path):
     """A palette PNG, a tenth of the size of matplotlib's own."""
     buffer = io.BytesIO()

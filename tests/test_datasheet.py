@@ -395,3 +395,21 @@ def test_plots_are_copied_and_the_eyes_are_needed(project):
     assert (root / "doc" / "bathtub_tt.png").read_bytes() == b"bathtub"
     assert not (root / "doc" / "sbr_departure_tt.png").exists()
     assert not (root / "doc" / "dq_logic_layout.png").exists()
+    assert not (root / "doc" / "pam3_eye_tt.png").exists()
+
+
+def test_pam3_plots_are_copied_where_the_run_has_them(project):
+    root, run = project
+    for corner in ("tt", "ss", "ff"):
+        (run / "spec" / "lane" / corner).mkdir(parents=True, exist_ok=True)
+        (run / "spec" / "lane" / corner / "lane_eye.png").write_bytes(corner.encode())
+    (run / "spec" / "model" / "tt").mkdir(parents=True, exist_ok=True)
+    (run / "spec" / "model" / "tt" / "bathtub.png").write_bytes(b"bathtub")
+    (run / "spec" / "pam3" / "tt").mkdir(parents=True, exist_ok=True)
+    (run / "spec" / "pam3" / "tt" / "pam3_eye.png").write_bytes(b"pam3 eye")
+    (run / "spec" / "pam3" / "tt" / "pam3_bathtub.png").write_bytes(b"pam3 bathtub")
+    texts, copies, notes = generate(project, with_plots=True)
+    assert (run / "spec" / "pam3" / "tt" / "pam3_eye.png", root / "doc" / "pam3_eye_tt.png") in copies
+    assert (run / "spec" / "pam3" / "tt" / "pam3_bathtub.png", root / "doc" / "pam3_bathtub_tt.png") in copies
+    assert not any("pam3_eye_ss" in str(destination) for _, destination in copies)
+    assert any("pam3/ss/pam3_eye.png" in note for note in notes)

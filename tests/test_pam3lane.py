@@ -111,3 +111,88 @@ def test_decks_wait_as_long_as_the_bench():
     config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "dilinkscan.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "pam3")
     assert pam3lane.DECK_TIMEOUT == bench["minutes"] * 60
+
+
+# the eye plot
+
+def eye_wave(levels):
+    """A lane's waveform with flat references; the sampling edges come from a stubbed decisions()."""
+    t = np.linspace(0, 36e-9, 3601)
+    wave = {"time": t, "v(inp)": 0.45 + 0.05 * np.sin(t / 1e-10)}
+    for name, level in zip(pam3lane.SLICERS, levels):
+        wave[f"v(ref_{name})"] = np.full_like(t, level)
+    return wave
+
+
+def stub_record():
+    return SimpleNamespace(vdd=0.7, corner="tt", sampling_delay=[2e-12, 4e-12, 10e-12, 14e-12],
+                           offsets=np.array([0.001, -0.002, 0.003, -0.004]))
+
+
+def plotted(monkeypatch, wave, record, count=600):
+    timing = pam3lane.Timing()
+    instants = timing.launch(0) + (np.arange(count) + 0.5) * pam3lane.UI
+    phases = np.arange(count) % 2
+    received = np.arange(count) % 3
+    monkeypatch.setattr(pam3lane, "decisions", lambda wave, corner: (instants, phases, received.astype(np.int8)))
+    monkeypatch.setattr(pam3lane, "main_cursor_delay", lambda record: 0.0)
+    seen = {}
+    monkeypatch.setattr(pam3lane.plots, "pam3_eye",
+                        lambda t, v, at, symbols, thresholds, title, path: seen.update(
+                            at=at, symbols=symbols, thresholds=thresholds, title=title))
+    shown = pam3lane.eye_plot(wave, record, timing, "eye.png")
+    return instants, seen, shown
+
+
+def test_eye_plot_thresholds_and_instants_by_slicer(monkeypatch):
+    wave = eye_wave([0.52, 0.43, 0.53, 0.44])
+    instants, seen, shown = plotted(monkeypatch, wave, stub_record())
+    assert list(seen["thresholds"]) == ["e+", "e−", "o+", "o−"]
+    assert np.allclose(list(seen["thresholds"].values()), [0.521, 0.428, 0.533, 0.436])
+    timing = pam3lane.Timing()
+    first = int(np.argmax(instants > timing.launch(pam3lane.IDLE_SYMBOLS)))
+    assert instants[first] > timing.launch(pam3lane.IDLE_SYMBOLS)
+    # even edges move by the even slicers' mean delay (3 ps) and odd ones by the odd slicers' (12 ps)
+    step = seen["at"][:2] - instants[first:first + 2]
+    expected = [3e-12, 12e-12] if first % 2 == 0 else [12e-12, 3e-12]
+    assert np.allclose(step, expected)
+    # the idle symbols and the held tail are left out, and nothing else
+    end = 36e-9 - pam3lane.TAIL_UI * pam3lane.UI
+    assert shown == len(seen["symbols"]) == np.count_nonzero(
+        (instants > timing.launch(pam3lane.IDLE_SYMBOLS)) & (instants + pam3lane.UI < end))
+    assert shown < len(instants) - pam3lane.IDLE_SYMBOLS - pam3lane.TAIL_UI
+    assert "at tt" in seen["title"] and f"{shown} symbols" in seen["title"]
+
+
+def test_eye_plot_without_a_reference_fails(monkeypatch):
+    wave = eye_wave([0.52, 0.43, 0.53, 0.44])
+    del wave["v(ref_om)"]
+    with pytest.raises(KeyError):
+        plotted(monkeypatch, wave, stub_record())
+
+
+def test_eye_plot_of_a_short_run_fails(monkeypatch):
+    with pytest.raises(ValueError):
+        plotted(monkeypatch, eye_wave([0.52, 0.43, 0.53, 0.44]), stub_record(), count=100)
+
+
+def test_pam3_eye_png(tmp_path):
+    from dilinkscan import plots
+
+    t = np.linspace(0, 2e-9, 2001)
+    plots.pam3_eye(t, np.sin(t / 1e-10), [0.5e-9, 0.6e-9, 0.7e-9], [0, 1, 2], {"e+": 0.5}, "eye", tmp_path / "e.png")
+    assert (tmp_path / "e.png").read_bytes()[:4] == b"\x89PNG"
+    for instants, symbols in (([0.5e-9], [0, 1]), ([0.5e-9], [3]), ([], [])):
+        with pytest.raises(ValueError):
+            plots.pam3_eye(t, np.sin(t / 1e-10), instants, symbols, {}, "eye", tmp_path / "f.png")
+
+
+def test_pam3plot_needs_the_record_and_the_lane(tmp_path, capsys):
+    from dilinkscan import pam3plot
+
+    assert pam3plot.main([str(tmp_path), "--out", str(tmp_path / "eye.png")]) == 1
+    assert "characterisation.json" in capsys.readouterr().err
+    (tmp_path / "characterisation.json").write_text("{}")
+    assert pam3plot.main([str(tmp_path), "--out", str(tmp_path / "eye.png")]) == 1
+    assert "pam3.txt" in capsys.readouterr().err
+    assert not (tmp_path / "eye.png").exists()
