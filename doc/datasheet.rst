@@ -70,11 +70,12 @@ doc/zq.rst the ZQ cell's ports.
      - 1
      - driver, termination
      - the DQ pad, with 200 fF of pad and ESD
-   * - zpd[7:0], zpu[7:0]
+   * - zpd[15:0], zpu[15:0]
      - in
-     - 2 × 8
+     - 2 × 16
      - driver
-     - pull-down and pull-up segments
+     - pull-down and pull-up units of the four groups, main a [4:0], main b [9:5], post a [12:10]
+       and post b [15:13]
    * - sr1, sr0
      - in
      - 2
@@ -163,10 +164,12 @@ The codes that dq_logic sets are these.
      -
      - normal, force the + slicers, force the − slicers (training and the margin scan)
    * - zpd, zpu
-     - 2 × 8
-     - bits 0 to 2 weigh 1, 2 and 4 units, bits 3 to 7 one 8-unit segment each, filled from bit 3
-     - 0 to 47 units
-     - pull-down and pull-up strength, 24 units (0011_1000) nominal at tt
+     - 2 × 16
+     - in each group bits 0 to 2 weigh 1, 2 and 4 units, and a main group's two 8-unit segments
+       fill from its bit 3
+     - 0 to 46 units a leg in NRZ
+     - pull-down and pull-up strength, split evenly over the main groups in NRZ (24 units is
+       0x018C at tt)
    * - ztt
      - 8
      - binary
@@ -1095,6 +1098,414 @@ commit d2aab93.
 
 .. image:: dq_logic_layout.png
    :alt: dq_logic after routing in the kit's stock OpenROAD flow
+
+PAM3 mode
+---------
+
+The PAM3 mode runs the same slice at 16 GBd with three levels, so the lane carries 24 Gb/s on the
+same WCK, channel, pads, slicers and clocks. Every three bits go out as two ternary symbols (3b2s),
+and the pair low-low is never sent. The driver's four groups form a 2-tap transmit FFE, the post tap
+taking weight/32 of every leg's calibrated units, and each tap splits its units between its a and b
+groups by the mid share. The pam3 bench holds weight 8 (α = 1/4) and share 16 at every corner. The
+receiver keeps its four slicers with the DFE off: e+ and o+ slice the upper eye (high against mid)
+and e− and o− the lower one (mid against low). The PAM3 mode note gives the coding, the FFE, the
+model and the training, the PAM3 driver note the groups, and the PAM3 receiver select and
+serialisers note the transmitter's four mux trees and dfe_select's PAM3 mode.
+
+Ports and registers
+~~~~~~~~~~~~~~~~~~~
+
+In PAM3 the analog slice differs from NRZ in these ports. The driver's zpd and zpu (Ports, above)
+are the same 16-bit codes in both modes, and in PAM3 the post groups carry weight/32 of each leg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 9 16 44
+
+   * - Port
+     - Dir
+     - Width
+     - Block
+     - Meaning
+   * - da, db, dpa, dpb [7:0]
+     - in
+     - 4 × 8
+     - tx_pam3
+     - tx_data bytes a, b, a_post and b_post at 2 GHz, one mux tree each, d0 first
+   * - qa, qb, qpa, qpb
+     - in
+     - 4
+     - driver
+     - 16 Gb/s streams of the main a, main b, post a and post b groups
+   * - m1, m0
+     - in
+     - 2
+     - dfe_select
+     - 11 in PAM3, which passes all four decisions
+   * - d_even, d_odd
+     - out
+     - 2
+     - dfe_select
+     - upper decisions (e+ and o+)
+   * - d_even_lower, d_odd_lower
+     - out
+     - 2
+     - dfe_select
+     - lower decisions (e− and o−), held in NRZ
+
+dq_logic selects the mode and the FFE through these registers. The logic document gives every
+field and the training sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 64
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x120
+     - PAM3_CTRL
+     - rw
+     - [0] mode (0 NRZ, 1 PAM3), [1] FFE training, [12:8] FFE weight in 32nds, [21:16] mid share
+       in 32nds, reset 0x0010_0000
+   * - 0x124
+     - INVALID_PAIRS
+     - ro
+     - [15:0] received low-low pairs while PRBS_CTRL.check_en is set, saturating
+   * - 0x128
+     - PAM3_STATUS
+     - ro
+     - [0] 3b2s on the transmitter, [1] pair phase, [2] zpd clipped, [3] zpu clipped
+   * - 0x12C
+     - ZQ_LEGS
+     - ro
+     - leg codes on the outputs, [15:0] zpd and [31:16] zpu
+   * - 0x130
+     - FFE_APPLIED
+     - ro
+     - weight [12:8] and share [21:16] that the leg split applies
+
+Levels and thresholds
+~~~~~~~~~~~~~~~~~~~~~
+
+A long run of high still leaves the post tap's quarter of the units pulling down, and a long run of
+low a quarter pulling up, so the three levels sit inside the NRZ swing. The table gives the levels
+at the pad from the pam3driver bench (long runs at weight 8 into 60 Ω to VDDQ, at the best share of
+its scan) and the codes that dq_logic trained in the pam3 bench. The level mismatch (RLM) is
+2 min(high − mid, mid − low) / (high − low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ZQ units up and down, slew setting
+     - 24, 25, 1
+     - 30, 30, 3
+     - 19, 20, 0
+   * - high, mid and low at the pad (mV)
+     - 579.8, 467.8, 356.9
+     - 533.5, 426.3, 330.4
+     - 615.7, 526.3, 410.6
+   * - RLM at share 16
+     - 0.995
+     - 0.945
+     - 0.872
+   * - dly_code trained
+     - 50
+     - 12
+     - 38
+   * - thr_code trained (e+, e−, o+, o−)
+     - 42, 18, 40, 21
+     - 43, 18, 38, 21
+     - 43, 19, 39, 21
+
+The levels come from ``signoff sim signoff/dilinkscan.toml pam3driver`` at tt on commit 054332e,
+at ss on aca29f4 and at ff on b6d050c, as the PAM3 driver note records. The trained codes come
+from the same runs as the results below. Because one share register splits both legs, a step of
+share moves the mid level by about 15 mV at ss, and neither 16 nor 17 meets the RLM row at ss or
+ff. A share for each leg gave 0.982 at ss and 0.966 at ff in decks run outside the bench, and it
+is not built.
+
+PAM3 results
+~~~~~~~~~~~~
+
+The results table above comes from the last signed-off run, before the PAM3 mode, so it holds no
+PAM3 row. The table below gives every PAM3 row of the specification and of the project. CI runs
+the pam3 bench at tt alone, because its PAM3 edge and lane decks take about an hour of CPU a
+corner, so its rows at ss and ff come from runs outside CI:
+
+- tt: the CI run of commit 14b735f (.ci/run on a clean clone).
+- ss and ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner CORNER`` with
+  DILINKSCAN_PAM3_CORNERS=tt,ss,ff on commit b72cc7d. That commit holds the PAM3 decks' held-tail
+  fix but not the estimate at 1e-12, so the eye width, height and crosstalk penalty at ss and ff
+  come from ``python3 -m dilinkscan.pam3eye characterisation.json`` on each run's own record at
+  commit 14b735f, and the clock instant error from the same runs' lane waveforms at the trained
+  delay codes.
+- The block rows (muxpam3, pam3driver and dfe) ran at every corner in the CI run of 14b735f, whose
+  block figures the project does not keep. Their values here come from the ``signoff sim`` runs
+  that the PAM3 driver note and the PAM3 receiver select and serialisers note record.
+
+The pam3 bench compares 381 bits (254 symbols of three periods of PRBS7) a corner through the
+transistors, with both neighbours sending their own PAM3. That is a short noiseless run, so it
+shows that the lane works and proves no error rate. The eye width, estimated height and crosstalk
+penalty are the PAM3 model's estimates at 1e-12 over 2^19 symbols a line, with 3 mV rms of input
+noise and 1 ps rms of WCK jitter. A status of open means that the row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 9 9 9 17 18
+
+   * - Row (figure)
+     - Source
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Status
+   * - pam3_typical (``pam3.bit_errors``)
+     - schematic
+     - 0
+     - (0)
+     - (0)
+     - at most 0 bits at tt
+     - met
+   * - pam3_corners (``pam3.bit_errors``)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - at most 0 bits
+     - met at tt, open at ss and ff (not in CI)
+   * - pam3_bits (``pam3.bits_compared``)
+     - schematic
+     - 381
+     - 381
+     - 381
+     - at least 381 bits
+     - met at tt, open at ss and ff (not in CI)
+   * - pam3_eye_height_slow (``pam3.eye_height_mv``)
+     - schematic, worse eye and phase
+     - (66.4)
+     - 45.6
+     - (71.7)
+     - at least 30 mV at ss
+     - open (not in CI), met in the run
+   * - pam3_energy_typical (``pam3.energy_pj_per_bit``)
+     - schematic
+     - 0.438
+     - (0.362)
+     - (0.501)
+     - at most 0.5 pJ/bit at tt
+     - met
+   * - pam3_model_agreement (``pam3.model_error_pct``)
+     - PAM3 model against schematic
+     - 0.80
+     - 6.80
+     - 0.18
+     - at most 20 %
+     - met at tt, open at ss and ff (not in CI)
+   * - pam3_eye_width (``pam3.eye_width_ui``)
+     - PAM3 model estimate at 1e-12
+     - 0.210
+     - 0 (closed)
+     - 0.268
+     - at least 0.15 UI
+     - met at tt, open at ss (missed) and ff (not in CI)
+   * - pam3_eye_width_stretch (``pam3.eye_width_ui``)
+     - PAM3 model estimate at 1e-12
+     - 0.210
+     - 0 (closed)
+     - 0.268
+     - at least 0.25 UI (stretch)
+     - met at ff alone (stretch)
+   * - pam3_crosstalk_penalty (``pam3.crosstalk_penalty_mv``)
+     - PAM3 model estimate at 1e-12
+     - 9.2
+     - 30.4
+     - 1.9
+     - at most 20 mV
+     - met at tt, open at ss (missed) and ff (not in CI)
+   * - dac_end_pam3 (``pam3.dac_end_codes``)
+     - reference rule on the PAM3 model
+     - 12
+     - 14
+     - 13
+     - at least 2 codes (project)
+     - met at tt, open at ss and ff (not in CI)
+   * - pam3_decision_margin (``pam3.decision_margin_mv``)
+     - schematic
+     - 32.4
+     - 19.0
+     - 31.7
+     - at least 22 mV (project)
+     - met at tt, open at ss (missed) and ff (not in CI)
+   * - pam3_training_ready (``pam3.training_ready``)
+     - RTL around the PAM3 model
+     - 1
+     - 1
+     - 1
+     - at least 1 (project)
+     - met at tt, open at ss and ff (not in CI)
+   * - pam3_clock_instant (``pam3.clock_instant_error_ps``)
+     - schematic against model
+     - 0.224
+     - 0.152
+     - 0.172
+     - at most 2 ps (project)
+     - met at tt, open at ss and ff (not in CI)
+   * - mux_pam3_skew (``muxpam3.skew_ps``)
+     - schematic
+     - 0.782
+     - 1.495
+     - 0.495
+     - at most 2 ps (project)
+     - met
+   * - mux_pam3_errors (``muxpam3.errors``)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - at most 0 bits (project)
+     - met
+   * - mux_pam3_dcd_qa (``muxpam3.dcd_qa_ps``)
+     - schematic
+     - 0.002
+     - 0.070
+     - 0.042
+     - at most 1 ps (project)
+     - met
+   * - mux_pam3_dcd_qb (``muxpam3.dcd_qb_ps``)
+     - schematic
+     - 0.014
+     - 0.133
+     - 0.029
+     - at most 1 ps (project)
+     - met
+   * - mux_pam3_dcd_qpa (``muxpam3.dcd_qpa_ps``)
+     - schematic
+     - 0.010
+     - 0.140
+     - 0.013
+     - at most 1 ps (project)
+     - met
+   * - mux_pam3_dcd_qpb (``muxpam3.dcd_qpb_ps``)
+     - schematic
+     - 0.006
+     - 0.107
+     - 0.010
+     - at most 1 ps (project)
+     - met
+   * - driver_pam3_rlm (``pam3driver.rlm``)
+     - schematic
+     - 0.995
+     - 0.945
+     - 0.872
+     - at least 0.95 (project)
+     - met at tt, open at ss and ff (missed)
+   * - driver_pam3_mid_impedance_min and _max (``pam3driver.mid_impedance_ohm``)
+     - schematic
+     - 50.7
+     - 51.0
+     - 53.1
+     - 40 to 60 ohm (project)
+     - met
+   * - driver_pam3_share_room (``pam3driver.share_room_steps``)
+     - schematic
+     - 2
+     - 2
+     - 2
+     - at least 1 step (project)
+     - met
+   * - dfe_pam3_errors (``dfe.pam3_errors``)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - at most 0 bits (project)
+     - met
+
+A value in parentheses is printed at a corner where its row is not held. Two figures of these runs
+hold no row: the noiseless model's eye on the lane's own symbols (65.8, 42.5 and 71.6 mV at tt, ss
+and ff) and the estimated eye height at 1e-12 (18.6, −21.7 and 24.8 mV).
+
+At ss the estimated eye is closed at 1e-12. With the neighbours quiet its sampled eye is 45.5 mV
+high, against 26.5 mV with them switching, so the neighbours take about 19 mV before any tail is
+fitted, where at tt they take 5.5 mV. The 254 symbols of the ss lane gave a transistor eye of
+45.6 mV, which the model matched within 6.8 %, so the estimate's longer sequence is what finds the
+worse crosstalk. The decision margin at ss misses 22 mV for the driver's RLM of 0.945. Both are
+open in signoff/pending, with no attempt at the ss eye yet.
+
+Energy by block, NRZ and PAM3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pam3 lane deck meters its blocks as the NRZ lane deck does and divides by the decoded bits,
+so both columns are energy a bit. The NRZ figures are those of the energy table above (the CI run
+of d2aab93), and the PAM3 ones are the pam3 bench's in the CI run of 14b735f at tt. The CI run
+of 14b735f printed 0.612 pJ/bit for the whole NRZ lane at tt, against 0.610 in d2aab93. The runs
+of b72cc7d printed 0.362 and 0.501 pJ/bit for the whole PAM3 lane at ss and ff, and their split
+by block is not recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (pJ/bit)
+     - NRZ, tt
+     - PAM3, tt
+   * - serialiser, the mux tree (four trees in PAM3)
+     - 0.00174
+     - 0.006
+   * - driver, pre-driver and legs
+     - 0.0400
+     - 0.052
+   * - termination
+     - 0.153
+     - 0.100
+   * - receiver, slicers, DACs and dfe_select
+     - 0.00479
+     - 0.004
+   * - clocking, WCK terminations, receiver, delay line and buffer
+     - 0.410
+     - 0.277
+   * - the IP's rails together
+     - 0.610
+     - 0.438
+
+A PAM3 bit costs 28 % less than an NRZ bit at tt. Both modes run the same UI, and a PAM3 UI
+carries 1.5 bits. Per UI the clocking draws what it draws in NRZ (0.416 against 0.410 pJ), and so
+does the termination (0.150 against 0.153 pJ), so both fall by a third a bit. The serialiser and
+the driver cost more, because four mux trees and four driver groups switch independently where the
+NRZ lane has one tree.
+
+Eyes and bathtub
+~~~~~~~~~~~~~~~~
+
+.. image:: pam3_eye_tt.png
+   :alt: The PAM3 lane's eye at tt
+
+The eye is v(inp) of the pam3 lane deck at tt, folded on each sampling instant of a phase at the
+mean sampling delay of its two slicers and coloured by the symbol decided (blue low, green mid,
+red high), with the four effective thresholds dashed. It comes from the pam3 bench's run at tt on
+commit 464bc9c, the only PAM3 lane waveform at tt on hand, drawn by ``python3 -m
+dilinkscan.pam3plot RUN/spec/pam3/tt --out doc/pam3_eye_tt.png``. That run came before the held-tail
+fix of the edge deck. It trained the same delay code (50) and thresholds 42, 18, 39 and 20 where
+the CI run of 14b735f trained 42, 18, 40 and 21, and its transistor eye was 68.6 mV against
+66.4 mV. The pam3 bench now writes the same plot as pam3_eye.png beside its log, and ``make
+datasheet`` copies it from a CI run.
+
+The ss eye is not plotted yet, because no ss lane waveform of the pam3 bench is on hand.
+
+.. image:: pam3_bathtub_tt.png
+   :alt: The PAM3 model's bathtubs at tt
+
+The bathtub is the PAM3 model's estimated error ratio of each slicer against its sampling instant
+at its trained threshold, with the noise and jitter above. It comes from ``python3 -m
+dilinkscan.pam3eye tests/cases/pam3_plant_tt.json --plot doc/pam3_bathtub_tt.png`` at commit
+9411e1e, on the tt fixture's synthetic edges (a linear FFE on the NRZ rise), not on transistor
+edges. The pam3 bench writes pam3_bathtub.png from its own record.
 
 Plots
 -----
