@@ -85,9 +85,10 @@ crossings: deps
 	$(PYTHON) -m dilinkscan.sweeps crossings
 
 # every bench at every corner with the delay line's wire loads as estimated and doubled, into doc/wire2.rst;
-# the lane and model take about 17 and 9 CPU-min a corner, so the whole sweep is near 200 CPU-min
+# the lane and model take about 17 and 9 CPU-min a corner and the pam3 bench about 60, so the whole sweep
+# is near 550 CPU-min. BENCHES and CORNERS narrow it, and the document keeps the lines of the rest
 wire2: deps
-	$(PYTHON) -m dilinkscan.sweeps wire2
+	$(PYTHON) -m dilinkscan.sweeps wire2 $(if $(BENCHES),--bench $(BENCHES)) $(if $(CORNERS),--corner $(CORNERS))
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -563,3 +563,16 @@ def test_datasheet_reads_a_merged_document(tmp_path):
     wire2 = datasheet.read_wire2(path)
     assert wire2.cell(datasheet.Row("pam3_eye", "pam3.eye_height_mv", minimum=30), ["tt"]) == "25 (tt), missed"
     assert wire2.cell(datasheet.Row("wck_range", "wck.range_ps", minimum=69), ["tt", "ss"]) == "176 (tt)"
+
+
+def test_unheld_benches_and_rows():
+    config = wire_configuration()
+    config.rows.append(Row("slicer_kickback", "strongarm.kickback_mv", maximum=5, unit="mV"))
+    config.rows.append(Row("eye_slow", "pam3.eye_height_mv", minimum=30, corners=("ss",)))
+    _, lines = sweeps.read_wire2_doc(LEGACY_WIRE2)
+    never_run, newer = sweeps.unheld(config, ["wck", "strongarm", "pam3"], ["tt", "ss"], lines)
+    # the legacy tt line of strongarm is a row that has gone, so the bench counts as run there
+    assert never_run == ["pam3 at tt", "pam3 at ss"]
+    assert newer == ["slicer_resolution at tt", "slicer_kickback at tt and ss"]
+    config.rows[:] = [row for row in config.rows if row.bench != "pam3"]
+    assert sweeps.unheld(config, ["wck", "strongarm", "pam3"], ["tt", "ss"], lines)[0] == []
