@@ -349,16 +349,23 @@ def recorded_exit(text):
 
 
 def run_job(job, config, reuse=False):
-    """One signoff sim call; its run folders become points. With reuse, a call that has ended is read, not rerun."""
+    """One signoff sim call; its run folders become points.
+
+    With reuse, a call that already has a log is read and never started again, since it may still
+    be running into the same folder. One whose log records no exit status did not finish.
+    """
     job.out.parent.mkdir(parents=True, exist_ok=True)
     log = job.out.parent / f"{job.out.name}.signoff.log"
-    if reuse and job.out.is_dir() and log.is_file():
+    if reuse and log.is_file():
+        job.reused = True
         status = recorded_exit(log.read_text(errors="replace"))
-        if status is not None:
-            job.returncode, job.reused = status, True
+        if status is None:
+            job.problem = f"did not finish (no exit status in {log.name})"
+        else:
+            job.returncode = status
             read_points(job, config, log)
-            spice.progress(f"read {label(job)} from its ended run, exit {status}")
-            return job
+        spice.progress(f"read {label(job)} from its earlier run: {job.problem or f'exit {status}'}")
+        return job
     spice.progress(f"start {label(job)}: {command_text(job)}")
     started = time.monotonic()
     with open(log, "w") as handle:
@@ -742,8 +749,8 @@ def part_paragraphs(part):
             "wire values in the last table.")
     if part.reused:
         lines += paragraph(
-            f"The runs {listing(part.reused)} had ended before this sweep, in the same folders and from the same "
-            "commands, so it read them instead of running them again.")
+            f"The runs {listing(part.reused)} were started before this sweep, in the same folders and from the "
+            "same commands, so it read them instead of running them again.")
     return lines
 
 

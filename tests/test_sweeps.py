@@ -453,20 +453,29 @@ def test_recorded_exit():
     assert sweeps.recorded_exit("") is None
 
 
-def test_reuse_reads_an_ended_run_and_reruns_an_unfinished_one(tmp_path):
+def test_reuse_reads_an_earlier_run_and_never_starts_it_again(tmp_path):
     import sys
 
-    job = Job("strongarm", "ss", {}, tmp_path / "strongarm", [sys.executable, "-c", "raise SystemExit(3)"])
-    run_folder(job.out, "ss", RUN_LOG)
+    def job():
+        return Job("strongarm", "ss", {}, tmp_path / "strongarm", [sys.executable, "-c", "raise SystemExit(3)"])
+
+    ended = job()
+    run_folder(ended.out, "ss", RUN_LOG)
     log = tmp_path / "strongarm.signoff.log"
     log.write_text("SIGNOFF PASS\n")
-    sweeps.run_job(job, configuration(RESOLVE, KICKBACK), reuse=True)
-    assert job.reused and job.returncode == 0 and job.points[0].figures["resolve_ps"] == [12.253, 15.0]
+    sweeps.run_job(ended, configuration(RESOLVE, KICKBACK), reuse=True)
+    assert ended.reused and ended.returncode == 0 and ended.points[0].figures["resolve_ps"] == [12.253, 15.0]
 
     log.write_text("deck started\n")
-    again = Job("strongarm", "ss", {}, tmp_path / "strongarm", [sys.executable, "-c", "raise SystemExit(3)"])
-    sweeps.run_job(again, configuration(RESOLVE, KICKBACK), reuse=True)
-    assert not again.reused and again.returncode == 3 and again.problem.startswith("did not run")
+    unfinished = job()
+    sweeps.run_job(unfinished, configuration(RESOLVE, KICKBACK), reuse=True)
+    assert unfinished.reused and unfinished.returncode is None and unfinished.problem.startswith("did not finish")
+    assert log.read_text() == "deck started\n"
+
+    log.unlink()
+    fresh = job()
+    sweeps.run_job(fresh, configuration(RESOLVE, KICKBACK), reuse=True)
+    assert not fresh.reused and fresh.returncode == 3 and fresh.problem.startswith("did not run")
     assert log.read_text().endswith("# signoff sim exit 3\n")
 
 
