@@ -865,11 +865,15 @@ def wire2(arguments, config):
     reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
     out = ROOT / arguments.out
     doc = ROOT / arguments.doc
-    earlier_parts, earlier_lines = read_wire2_doc(doc.read_text()) if doc.is_file() else ([], [])
+    if doc.is_file():
+        read_wire2_doc(doc.read_text())
     revision = commit()
     changed = re.search(r"uncommitted changes to (\d+) files", revision)
     runs = wire_jobs(chosen, benches, reached, out)
     run_jobs(list(runs.values()), config, arguments.jobs, reuse=arguments.reuse)
+
+    # another sweep may have written the document while these ran, so it is read again now
+    earlier_parts, earlier_lines = read_wire2_doc(doc.read_text()) if doc.is_file() else ([], [])
     changes = []
     for corner, bench in itertools.product(chosen, benches):
         pair = (runs[corner, bench, 1], runs[corner, bench, 2]) if reached[bench] else (runs[corner, bench, None],) * 2
