@@ -131,6 +131,7 @@ class Job:
     problem: str = None
     env: dict = field(default_factory=dict)
     reused: bool = False
+    unrecorded: bool = False
 
 
 @dataclass
@@ -335,17 +336,19 @@ def label(job):
 
 
 EXIT_LINE = re.compile(r"^# signoff sim exit (-?\d+)$", re.M)
-VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b", re.M)
-VERDICT_EXIT = {"PASS": 0, "OPEN": 0, "PARTIAL": 0, "FAIL": 1, "ERROR": 2}
+CLOSING_LINE = "Not a sign-off."
 
 
 def recorded_exit(text):
-    """The exit status that a call's log records, from the sweep's own line or else signoff's verdict; None if neither."""
-    if found := EXIT_LINE.findall(text):
-        return int(found[-1])
-    if found := VERDICT_LINE.findall(text):
-        return VERDICT_EXIT[found[-1]]
-    return None
+    """The exit status that the sweep wrote after a call's output, or None."""
+    found = EXIT_LINE.findall(text)
+    return int(found[-1]) if found else None
+
+
+def closed(text):
+    """Whether signoff sim printed its closing line, which it does once every run of the call has ended."""
+    lines = [line for line in text.splitlines() if line.strip() and not EXIT_LINE.match(line)]
+    return bool(lines) and lines[-1].startswith(CLOSING_LINE)
 
 
 def run_job(job, config, reuse=False):
@@ -358,7 +361,11 @@ def run_job(job, config, reuse=False):
     log = job.out.parent / f"{job.out.name}.signoff.log"
     if reuse and log.is_file():
         job.reused = True
-        status = recorded_exit(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        status = recorded_exit(text)
+        if status is None and closed(text):
+            # a call started by hand leaves no status; its figures are judged here all the same
+            job.unrecorded, status = True, 0
         if status is None:
             job.problem = f"did not finish (no exit status in {log.name})"
         else:
@@ -607,6 +614,7 @@ class Part:
     out: str
     reused: list = field(default_factory=list)
     uncommitted: int = 0
+    unrecorded: list = field(default_factory=list)
 
     def covers(self, corner, bench):
         return corner in self.corners and bench in self.benches
@@ -751,6 +759,10 @@ def part_paragraphs(part):
         lines += paragraph(
             f"The runs {listing(part.reused)} were started before this sweep, in the same folders and from the "
             "same commands, so it read them instead of running them again.")
+    if part.unrecorded:
+        lines += paragraph(
+            f"The log of {listing(part.unrecorded)} holds no exit status, because the call was started by hand. "
+            "It ends with signoff's closing line, and its figures were judged against the rows here as any other.")
     return lines
 
 
@@ -880,9 +892,10 @@ def wire2(arguments, config):
         changes += wire_changes(config, corner, bench, pair, reached[bench])
     shown = Path(arguments.out)
     reused = [label(job) for job in runs.values() if job.reused]
+    unrecorded = [label(job) for job in runs.values() if job.unrecorded]
     part = Part(revision.split(",")[0], arguments.invocation.strip("`").split("``")[0], chosen, benches,
                 [name for name in benches if not reached[name]], arguments.jobs, str(shown), reused,
-                int(changed[1]) if changed else 0)
+                int(changed[1]) if changed else 0, unrecorded)
     parts, lines = merge_lines(config, part, changes, earlier_parts, earlier_lines)
     never_run, newer = unheld(config, names, corners, lines)
     text = wire2_doc(config, parts, lines, never_run, newer)

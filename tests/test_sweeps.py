@@ -444,13 +444,16 @@ def test_wire_jobs_set_the_pam3_corner_and_run_a_plain_bench_once(tmp_path):
     assert "wire=2" in runs["ss", "pam3", 2].command and runs["tt", "strongarm", None].env == {}
 
 
-def test_recorded_exit():
-    assert sweeps.recorded_exit("x\n# signoff sim exit 1\nSIGNOFF PASS\n") == 1
-    assert sweeps.recorded_exit("x\nSIGNOFF OPEN: 2 items pending\n") == 0
-    assert sweeps.recorded_exit("SIGNOFF PASS\nSIGNOFF FAIL (exit 1)\n") == 1
-    assert sweeps.recorded_exit("SIGNOFF ERROR: no bench\n") == 2
-    assert sweeps.recorded_exit("deck pam3 started\n") is None
-    assert sweeps.recorded_exit("") is None
+CLOSING = "row a, met on the schematic: 1 (at least 0) at tt\nNot a sign-off. Schematic of slicer; runs in x\n"
+
+
+def test_recorded_exit_and_closing_line():
+    assert sweeps.recorded_exit("x\n# signoff sim exit 0\n# signoff sim exit 1\n") == 1
+    assert sweeps.recorded_exit("# signoff sim exit 2\n") == 2
+    assert sweeps.recorded_exit(CLOSING) is None and sweeps.recorded_exit("") is None
+    assert sweeps.closed(CLOSING) and sweeps.closed(CLOSING + "# signoff sim exit 1\n")
+    assert not sweeps.closed(CLOSING + "row b, met\n") and not sweeps.closed("deck pam3 started\n")
+    assert not sweeps.closed("")
 
 
 def test_reuse_reads_an_earlier_run_and_never_starts_it_again(tmp_path):
@@ -462,9 +465,15 @@ def test_reuse_reads_an_earlier_run_and_never_starts_it_again(tmp_path):
     ended = job()
     run_folder(ended.out, "ss", RUN_LOG)
     log = tmp_path / "strongarm.signoff.log"
-    log.write_text("SIGNOFF PASS\n")
+    log.write_text("# signoff sim exit 1\n")
     sweeps.run_job(ended, configuration(RESOLVE, KICKBACK), reuse=True)
-    assert ended.reused and ended.returncode == 0 and ended.points[0].figures["resolve_ps"] == [12.253, 15.0]
+    assert ended.reused and not ended.unrecorded and ended.returncode == 1
+    assert ended.points[0].figures["resolve_ps"] == [12.253, 15.0]
+
+    log.write_text(CLOSING)
+    by_hand = job()
+    sweeps.run_job(by_hand, configuration(RESOLVE, KICKBACK), reuse=True)
+    assert by_hand.reused and by_hand.unrecorded and by_hand.returncode == 0 and by_hand.problem is None
 
     log.write_text("deck started\n")
     unfinished = job()
@@ -546,12 +555,12 @@ def test_wire2_document_reads_back_as_written():
     config = wire_configuration()
     parts, lines = sweeps.read_wire2_doc(LEGACY_WIRE2)
     part = sweeps.Part("5e93f29", "python3 -m dilinkscan.sweeps wire2 --bench pam3 --corner tt", ["tt"], ["pam3"],
-                       [], 1, "build/wire2", reused=["pam3 tt wire=2"])
+                       [], 1, "build/wire2", reused=["pam3 tt wire=2"], unrecorded=["pam3 tt wire=2"])
     parts, lines = sweeps.merge_lines(config, part, [pam3_change("tt", 66.4, 25.0)], parts, lines)
     text = sweeps.wire2_doc(config, parts, lines, ["pam3 at ss"])
     assert "Of 4 rows held at wire 2, 3 were met, 1 missed and 0 got no value" in text
     assert "No sweep here ran pam3 at ss" in text and "DILINKSCAN_PAM3_CORNERS set to CORNER" in text
-    assert "read them instead of running them again" in text
+    assert "read them instead of running them again" in text and "started by hand" in text
     assert text.index("pam3_eye") < text.index("wck_range")
     read_parts, read_lines = sweeps.read_wire2_doc(text)
     assert read_parts == parts
