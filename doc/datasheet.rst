@@ -1239,12 +1239,15 @@ the pam3 bench at tt alone, because its PAM3 edge and lane decks take about an h
 corner, so its rows at ss and ff come from runs outside CI:
 
 - tt: the CI run of commit 14b735f (.ci/run on a clean clone).
-- ss and ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner CORNER`` with
-  DILINKSCAN_PAM3_CORNERS=tt,ss,ff on commit b72cc7d. That commit holds the PAM3 decks' held-tail
-  fix but not the estimate at 1e-12, so the eye width, height and crosstalk penalty at ss and ff
-  come from ``python3 -m dilinkscan.pam3eye characterisation.json`` on each run's own record at
-  commit 14b735f, and the clock instant error from the same runs' lane waveforms at the trained
-  delay codes.
+- ss: ``signoff sim signoff/dilinkscan.toml pam3 --corner ss`` with DILINKSCAN_PAM3_CORNERS=tt,ss,ff
+  on commit b72cc7d. That commit holds the PAM3 decks' held-tail fix but not the estimate at 1e-12,
+  so the eye width, height and crosstalk penalty come from ``python3 -m dilinkscan.pam3eye
+  characterisation.json`` on the run's own record at commit 14b735f, and the clock instant error
+  from the run's lane waveform at the trained delay code.
+- ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner ff --out build/signoff/dsheet_ff`` with
+  DILINKSCAN_PAM3_CORNERS=ff on commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
+  every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to
+  the digits given here. Its lane deck took 2,013 CPU-s and the whole bench 3,758 CPU-s.
 - The block rows (muxpam3, pam3driver and dfe) ran at every corner in the CI run of 14b735f, whose
   block figures the project does not keep. Their values here come from the ``signoff sim`` runs
   that the PAM3 driver note and the PAM3 receiver select and serialisers note record.
@@ -1428,9 +1431,10 @@ noise and 1 ps rms of WCK jitter. A status of open means that the row stands in 
      - at most 0 bits (project)
      - met
 
-A value in parentheses is printed at a corner where its row is not held. Two figures of these runs
-hold no row: the noiseless model's eye on the lane's own symbols (65.8, 42.5 and 71.6 mV at tt, ss
-and ff) and the estimated eye height at 1e-12 (18.6, −21.7 and 24.8 mV).
+A value in parentheses is printed at a corner where its row is not held. Three figures of these
+runs hold no row: the noiseless model's eye on the lane's own symbols (65.8, 42.5 and 71.6 mV at
+tt, ss and ff), the estimated eye height at 1e-12 (18.6, −21.7 and 24.8 mV) and the received
+low-low pairs (0 at ff, the one run here that printed them).
 
 At ss the estimated eye is closed at 1e-12. With the neighbours quiet its sampled eye is 45.5 mV
 high, against 26.5 mV with them switching, so the neighbours take about 19 mV before any tail is
@@ -1443,11 +1447,11 @@ Energy by block, NRZ and PAM3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pam3 lane deck meters its blocks as the NRZ lane deck does and divides by the decoded bits,
-so both columns are energy a bit. The NRZ figures are those of the energy table above (the CI run
-of d2aab93), and the PAM3 ones are the pam3 bench's in the CI run of 14b735f at tt. The CI run
-of 14b735f printed 0.612 pJ/bit for the whole NRZ lane at tt, against 0.610 in d2aab93. The runs
-of b72cc7d printed 0.362 and 0.501 pJ/bit for the whole PAM3 lane at ss and ff, and their split
-by block is not recorded.
+so every column is energy a bit. The NRZ figures are those of the energy table above (the CI run
+of d2aab93, with the eight-segment driver), and the PAM3 ones come from the pam3 bench in the CI
+run of 14b735f at tt and in the run of 5e93f29 at ff. The CI run of 14b735f printed 0.612 pJ/bit
+for the whole NRZ lane at tt with the four-group driver, against 0.610 in d2aab93. At ss the run
+of b72cc7d printed 0.362 pJ/bit for the whole PAM3 lane, and its split by block is not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -1455,24 +1459,38 @@ by block is not recorded.
    * - Block (pJ/bit)
      - NRZ, tt
      - PAM3, tt
+     - NRZ, ff
+     - PAM3, ff
    * - serialiser, the mux tree (four trees in PAM3)
      - 0.00174
      - 0.006
+     - 0.00211
+     - 0.00799
    * - driver, pre-driver and legs
      - 0.0400
      - 0.052
+     - 0.0451
+     - 0.0567
    * - termination
      - 0.153
      - 0.100
+     - 0.170
+     - 0.108
    * - receiver, slicers, DACs and dfe_select
      - 0.00479
      - 0.004
+     - 0.00596
+     - 0.00462
    * - clocking, WCK terminations, receiver, delay line and buffer
      - 0.410
      - 0.277
+     - 0.525
+     - 0.323
    * - the IP's rails together
      - 0.610
      - 0.438
+     - 0.748
+     - 0.501
 
 A PAM3 bit costs 28 % less than an NRZ bit at tt. Both modes run the same UI, and a PAM3 UI
 carries 1.5 bits. Per UI the clocking draws what it draws in NRZ (0.416 against 0.410 pJ), and so
@@ -1490,13 +1508,18 @@ The eye is v(inp) of the pam3 lane deck at tt, folded on each sampling instant o
 mean sampling delay of its two slicers and coloured by the symbol decided (blue low, green mid,
 red high), with the four effective thresholds dashed. It comes from the pam3 bench's run at tt on
 commit 464bc9c, the only PAM3 lane waveform at tt on hand, drawn by ``python3 -m
-dilinkscan.pam3plot RUN/spec/pam3/tt --out doc/pam3_eye_tt.png``. That run came before the held-tail
+dilinkscan.pam3plot RUN/spec/pam3/tt --out doc/pam3_eye_tt.png`` at commit 279c80e. That run came before the held-tail
 fix of the edge deck. It trained the same delay code (50) and thresholds 42, 18, 39 and 20 where
 the CI run of 14b735f trained 42, 18, 40 and 21, and its transistor eye was 68.6 mV against
 66.4 mV. The pam3 bench now writes the same plot as pam3_eye.png beside its log, and ``make
 datasheet`` copies it from a CI run.
 
-The ss eye is not plotted yet, because no ss lane waveform of the pam3 bench is on hand.
+.. image:: pam3_eye_ff.png
+   :alt: The PAM3 lane's eye at ff
+
+The ff eye comes from the run of 5e93f29 at ff above, drawn by ``python3 -m dilinkscan.pam3plot
+build/signoff/dsheet_ff/spec/pam3/ff --out doc/pam3_eye_ff.png`` at commit 279c80e. The ss eye is
+not plotted yet, because no ss lane waveform of the pam3 bench is on hand.
 
 .. image:: pam3_bathtub_tt.png
    :alt: The PAM3 model's bathtubs at tt
@@ -1505,7 +1528,11 @@ The bathtub is the PAM3 model's estimated error ratio of each slicer against its
 at its trained threshold, with the noise and jitter above. It comes from ``python3 -m
 dilinkscan.pam3eye tests/cases/pam3_plant_tt.json --plot doc/pam3_bathtub_tt.png`` at commit
 9411e1e, on the tt fixture's synthetic edges (a linear FFE on the NRZ rise), not on transistor
-edges. The pam3 bench writes pam3_bathtub.png from its own record.
+edges. The pam3 bench writes pam3_bathtub.png from its own record, and the one below is that of
+the run of 5e93f29 at ff, on its transistor edges.
+
+.. image:: pam3_bathtub_ff.png
+   :alt: The PAM3 model's bathtubs at ff, on the transistor edges of the pam3 bench
 
 Plots
 -----
