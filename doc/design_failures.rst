@@ -836,3 +836,12 @@ CPU over the 200 CPU-min budget
    the gap is the machine. The budget stays open in signoff/pending as ci_cpu_budget. A
    synchronous reset on the datapath registers, which would drop about 2,000 of the flow's 21,626
    cells, is the next step and is not built.
+
+Sweeps
+------
+
+pam3 bench in the wire-2 sweep
+   ``make wire2`` built its signoff sim calls without DILINKSCAN_PAM3_CORNERS, so the pam3 bench
+   would have stopped at once at ss and ff and its rows would have read as not run there. The
+   crossings already set the variable to the crossing's corner. The wire-2 calls now set it to
+   theirs in the same way, and a test checks the environment of every wire-2 call.

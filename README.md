@@ -400,6 +400,13 @@ ZQ units, with the level mismatch RLM = 2 min(high − mid, mid − low)/(high �
 impedance at the mid level, and the muxpam3 bench the four trees' skew, errors and duty cycle. The
 dfe bench adds a PAM3 case in which every slicer has its own pattern.
 
+The pam3 bench also writes pam3_eye.png, v(inp) of its lane deck folded on each sampling instant and
+coloured by the symbol that the slicers decided, beside its bathtub. `python3 -m dilinkscan.pam3plot
+RUN/spec/pam3/CORNER --out PNG` draws the same eye from a finished run folder, and `make datasheet`
+copies the eyes and bathtubs that a CI run holds. The datasheet's section PAM3 mode gathers the
+ports, registers, levels, every PAM3 row at tt, ss and ff with the run behind each figure, the
+energy by block beside NRZ's, and the eyes.
+
 ## The logic
 
 dq_logic serialises 16-bit words at 1 GHz into bytes for the mux tree, brings the received bytes
