@@ -1223,9 +1223,8 @@ its scan) and the codes that dq_logic trained in the pam3 bench. The level misma
      - 43, 18, 38, 21
      - 43, 19, 39, 21
 
-The levels come from ``signoff sim signoff/dilinkscan.toml pam3driver`` at tt on commit 054332e,
-at ss on aca29f4 and at ff on b6d050c, as the PAM3 driver note records. The trained codes come
-from the same runs as the results below. Because one share register splits both legs, a step of
+The levels come from the pam3driver runs and the trained codes from the pam3 runs of the results
+below. Because one share register splits both legs, a step of
 share moves the mid level by about 15 mV at ss, and neither 16 nor 17 meets the RLM row at ss or
 ff. A share for each leg gave 0.982 at ss and 0.966 at ff in decks run outside the bench, and it
 is not built.
@@ -1248,9 +1247,11 @@ corner, so its rows at ss and ff come from runs outside CI:
   DILINKSCAN_PAM3_CORNERS=ff on commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
   every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to
   the digits given here. Its lane deck took 2,013 CPU-s and the whole bench 3,758 CPU-s.
-- The block rows (muxpam3, pam3driver and dfe) ran at every corner in the CI run of 14b735f, whose
-  block figures the project does not keep. Their values here come from the ``signoff sim`` runs
-  that the PAM3 driver note and the PAM3 receiver select and serialisers note record.
+- The block rows (muxpam3, pam3driver and dfe): the wire-2 sweep of commit b9777ba, which ran each
+  of these benches once a corner because no wire load reaches them (Wire loads doubled, below).
+  Every figure equals the runs that the PAM3 driver note and the PAM3 receiver select and
+  serialisers note record, to the digits given. The CI run of 14b735f ran them too, and its block
+  figures are not kept with the project.
 
 The pam3 bench compares 381 bits (254 symbols of three periods of PRBS7) a corner through the
 transistors, with both neighbours sending their own PAM3. That is a short noiseless run, so it
@@ -1443,6 +1444,21 @@ fitted, where at tt they take 5.5 mV. The 254 symbols of the ss lane gave a tran
 worse crosstalk. The decision margin at ss misses 22 mV for the driver's RLM of 0.945. Both are
 open in signoff/pending, with no attempt at the ss eye yet.
 
+Wire loads doubled
+~~~~~~~~~~~~~~~~~~
+
+The pam3 bench ran at tt with the delay line's wire loads as estimated and doubled, and the Wire
+loads doubled document holds each PAM3 row there at both values and names the runs. Every binding
+row holds at wire 2. With the heavier line dq_logic trains at delay
+code 41 instead of 50, with thresholds 42, 17, 39 and 20. The transistor lane hardly moves: its eye
+goes from 66.4 to 67.3 mV, the decision margin from 32.4 to 29.3 mV (row 22 mV), the model's
+error from 0.80 to 1.58 % and the energy stays at 0.438 pJ/bit. The estimate at 1e-12 moves most.
+The eye width falls from 0.210 to 0.180 UI (row 0.15 UI), the estimated height from 18.6 to
+12.0 mV, and the crosstalk penalty rises from 9.2 to 11.9 mV (row 20 mV). At ss and ff the pam3
+bench was not run with doubled wire loads, which stands in signoff/pending as wire2_pam3. The
+muxpam3, pam3driver and dfe benches hold no net that carries wire, so one run a corner stands for
+both values.
+
 Energy by block, NRZ and PAM3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1506,13 +1522,9 @@ Eyes and bathtub
 
 The eye is v(inp) of the pam3 lane deck at tt, folded on each sampling instant of a phase at the
 mean sampling delay of its two slicers and coloured by the symbol decided (blue low, green mid,
-red high), with the four effective thresholds dashed. It comes from the pam3 bench's run at tt on
-commit 464bc9c, the only PAM3 lane waveform at tt on hand, drawn by ``python3 -m
-dilinkscan.pam3plot RUN/spec/pam3/tt --out doc/pam3_eye_tt.png`` at commit 279c80e. That run came before the held-tail
-fix of the edge deck. It trained the same delay code (50) and thresholds 42, 18, 39 and 20 where
-the CI run of 14b735f trained 42, 18, 40 and 21, and its transistor eye was 68.6 mV against
-66.4 mV. The pam3 bench now writes the same plot as pam3_eye.png beside its log, and ``make
-datasheet`` copies it from a CI run.
+red high), with the four effective thresholds dashed. The pam3 bench wrote it as pam3_eye.png in
+its wire-1 run at tt of the wire-2 sweep (Wire loads doubled, above), which trained the codes of the
+CI run of 14b735f and printed its figures to the digits given here.
 
 .. image:: pam3_eye_ff.png
    :alt: The PAM3 lane's eye at ff
@@ -1531,7 +1543,7 @@ dilinkscan.pam3eye tests/cases/pam3_plant_tt.json --plot doc/pam3_bathtub_tt.png
 edges. The pam3 bench writes pam3_bathtub.png from its own record, and the one below is that of
 the run of 5e93f29 at ff, on its transistor edges.
 
-.. image:: pam3_bathtub_ff.png
+.. image:: pam3_bench_bathtub_ff.png
    :alt: The PAM3 model's bathtubs at ff, on the transistor edges of the pam3 bench
 
 Plots

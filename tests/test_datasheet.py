@@ -410,6 +410,6 @@ def test_pam3_plots_are_copied_where_the_run_has_them(project):
     (run / "spec" / "pam3" / "tt" / "pam3_bathtub.png").write_bytes(b"pam3 bathtub")
     texts, copies, notes = generate(project, with_plots=True)
     assert (run / "spec" / "pam3" / "tt" / "pam3_eye.png", root / "doc" / "pam3_eye_tt.png") in copies
-    assert (run / "spec" / "pam3" / "tt" / "pam3_bathtub.png", root / "doc" / "pam3_bathtub_tt.png") in copies
+    assert (run / "spec" / "pam3" / "tt" / "pam3_bathtub.png", root / "doc" / "pam3_bench_bathtub_tt.png") in copies
     assert not any("pam3_eye_ss" in str(destination) for _, destination in copies)
     assert any("pam3/ss/pam3_eye.png" in note for note in notes)
