@@ -1247,8 +1247,9 @@ corner, so its rows at ss and ff come from runs outside CI:
   DILINKSCAN_PAM3_CORNERS=ff on commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
   every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to
   the digits given here. Its lane deck took 2,013 CPU-s and the whole bench 3,758 CPU-s.
-- The block rows (muxpam3, pam3driver and dfe): the wire-2 sweep of commit b9777ba, which ran each
-  of these benches once a corner because no wire load reaches them (Wire loads doubled, below).
+- The block rows (muxpam3, pam3driver and dfe): the wire-2 sweep's runs of commit b9777ba, which
+  ran each of these benches once a corner because no wire load reaches them (Wire loads doubled,
+  below).
   Every figure equals the runs that the PAM3 driver note and the PAM3 receiver select and
   serialisers note record, to the digits given. The CI run of 14b735f ran them too, and its block
   figures are not kept with the project.
@@ -1447,8 +1448,9 @@ open in signoff/pending, with no attempt at the ss eye yet.
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
 
-The pam3 bench ran at tt with the delay line's wire loads as estimated and doubled, and the Wire
-loads doubled document holds each PAM3 row there at both values and names the runs. Every binding
+The pam3 bench ran at tt with the delay line's wire loads as estimated (on commit 7a3c10b, whose
+bench adds only the eye plot to that of 14b735f) and doubled (on 5e93f29), and the Wire loads
+doubled document holds each PAM3 row there at both values and names the runs. Every binding
 row holds at wire 2. With the heavier line dq_logic trains at delay
 code 41 instead of 50, with thresholds 42, 17, 39 and 20. The transistor lane hardly moves: its eye
 goes from 66.4 to 67.3 mV, the decision margin from 32.4 to 29.3 mV (row 22 mV), the model's
