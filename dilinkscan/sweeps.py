@@ -132,6 +132,8 @@ class Job:
     env: dict = field(default_factory=dict)
     revision: str = None
     invocation: str = None
+    reused: bool = False
+    unrecorded: bool = False
 
 
 @dataclass
@@ -339,17 +341,53 @@ def record_path(job):
     return job.out.parent / f"{job.out.name}.run.json"
 
 
-def run_job(job, config):
-    """One signoff sim call; its run folders become points."""
-    spice.progress(f"start {label(job)}: {command_text(job)}")
-    started = time.monotonic()
+EXIT_LINE = re.compile(r"^# signoff sim exit (-?\d+)$", re.M)
+CLOSING_LINE = "Not a sign-off."
+
+
+def recorded_exit(text):
+    """The exit status that the sweep wrote after a call's output, or None."""
+    found = EXIT_LINE.findall(text)
+    return int(found[-1]) if found else None
+
+
+def closed(text):
+    """Whether signoff sim printed its closing line, which it does once every run of the call has ended."""
+    lines = [line for line in text.splitlines() if line.strip() and not EXIT_LINE.match(line)]
+    return bool(lines) and lines[-1].startswith(CLOSING_LINE)
+
+
+def run_job(job, config, reuse=False):
+    """One signoff sim call; its run folders become points.
+
+    With reuse, a call that already has a log is read and never started again, since it may still
+    be running into the same folder. One whose log records no exit status did not finish.
+    """
     job.out.parent.mkdir(parents=True, exist_ok=True)
     log = job.out.parent / f"{job.out.name}.signoff.log"
     record = {"commit": job.revision, "command": command_text(job), "invocation": job.invocation}
+    if reuse and log.is_file():
+        job.reused = True
+        text = log.read_text(errors="replace")
+        status = recorded_exit(text)
+        if status is None and closed(text):
+            # a call started by hand leaves no status; its figures are judged here all the same
+            job.unrecorded, status = True, 0
+        if status is None:
+            job.problem = f"did not finish (no exit status in {log.name})"
+        else:
+            job.returncode = status
+            read_points(job, config, log)
+        spice.progress(f"read {label(job)} from its earlier run: {job.problem or f'exit {status}'}")
+        return job
+    spice.progress(f"start {label(job)}: {command_text(job)}")
+    started = time.monotonic()
     record_path(job).write_text(json.dumps(record, indent=1) + "\n")
     with open(log, "w") as handle:
         done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
                               env={**os.environ, **job.env})
+    with open(log, "a") as handle:
+        handle.write(f"# signoff sim exit {done.returncode}\n")
     job.returncode = done.returncode
     job.seconds = time.monotonic() - started
     record_path(job).write_text(json.dumps({**record, "returncode": job.returncode}, indent=1) + "\n")
@@ -362,7 +400,8 @@ def run_job(job, config):
 def read_points(job, config, log):
     shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
     if job.returncode not in (0, 1):
-        tail = [line for line in log.read_text(errors="replace").splitlines() if line.strip()][-1:]
+        tail = [line for line in log.read_text(errors="replace").splitlines()
+                if line.strip() and not EXIT_LINE.match(line)][-1:]
         job.problem = f"did not run (signoff sim exit {job.returncode}: {' '.join(tail)[:160]})"
         return
     folders = sorted(path for path in (job.out / "spec" / job.bench).glob("*") if path.is_dir())
@@ -453,10 +492,10 @@ def verdict_code(text):
     return None
 
 
-def run_jobs(jobs, config, workers):
+def run_jobs(jobs, config, workers, reuse=False):
     order = sorted(jobs, key=lambda job: -config.bench(job.bench).get("minutes", 0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda job: run_job(job, config), order))
+        list(pool.map(lambda job: run_job(job, config, reuse), order))
 
 
 def job_points(job):
@@ -749,74 +788,237 @@ def wire_changes(config, corner, bench, runs, reached):
     return changes
 
 
-def wire2_doc(config, corners, changes, unswept, revision, left_out, benches, workers, invocation, out):
-    lines = [
+# the wire-2 document: one table line a row, with the sweep that made it
+
+WIRE2_HEADER = ["Row", "Figure", "At", "Wire 1", "Wire 2", "Change", "Limit", "Verdict at wire 2", "Commit"]
+PART_LINE = re.compile(r"^\.\. part: (\{.*\})$")
+LEGACY_COMMIT = re.compile(r"The tables come from commit (\w+)(?:, with uncommitted changes to (\d+) files)?, "
+                           r"through\s+``(.+?)``", re.S)
+LEGACY_SCOPE = re.compile(r"for CORNER each of (.+?) and BENCH each of (.+?), at most (\d+) at a time", re.S)
+LEGACY_UNSWEPT = re.compile(r"The benches (.+?) hold no net\s+that carries wire", re.S)
+
+
+@dataclass
+class WirePart:
+    """One wire-2 sweep whose rows the document holds."""
+
+    commit: str
+    invocation: str
+    corners: list
+    benches: list
+    unswept: list
+    workers: int
+    out: str
+    reused: list = field(default_factory=list)
+    uncommitted: int = 0
+    unrecorded: list = field(default_factory=list)
+
+    def covers(self, corner, bench):
+        return corner in self.corners and bench in self.benches
+
+
+@dataclass
+class Line:
+    """A row's cells at one corner and at values, as the document gives them."""
+
+    corner: str
+    reached: bool
+    cells: dict
+
+    @property
+    def bench(self):
+        return self.cells["Figure"].split(".", 1)[0]
+
+    @property
+    def state(self):
+        """met, missed or broken, as the count paragraph tallies them; a stretch miss gates nothing."""
+        wire1, wire2 = self.cells["Wire 1"], self.cells["Wire 2"]
+        if not NUMBER.fullmatch(wire1) or not (NUMBER.fullmatch(wire2) or wire2 == "same run"):
+            return "broken"
+        verdict = self.cells["Verdict at wire 2"]
+        if verdict.startswith("missed") and "stretch" not in verdict:
+            return "missed"
+        return "met" if verdict.startswith("met") or "stretch" in verdict else "broken"
+
+
+def split_words(text):
+    """'a, b and c' as ['a', 'b', 'c']."""
+    words = re.split(r",\s*|\s+and\s+", " ".join(text.split()))
+    return [word for word in words if word]
+
+
+def legacy_part(text):
+    """The one sweep of a document written before parts were recorded, read from its own sentences."""
+    made, scope = LEGACY_COMMIT.search(text), LEGACY_SCOPE.search(text)
+    if not made or not scope:
+        raise SweepError("the wire-2 document names no commit and scope of its sweep")
+    unswept = LEGACY_UNSWEPT.search(text)
+    invocation = " ".join(made[3].split())
+    return WirePart(made[1], invocation, split_words(scope[1]), split_words(scope[2]),
+                split_words(unswept[1]) if unswept else [], int(scope[3]), "build/wire2",
+                uncommitted=int(made[2] or 0))
+
+
+def read_tables(text):
+    """(section, [cells]) of every list-table under a section title, each row a dict by header."""
+    lines = text.splitlines()
+    tables, section, index = [], "", 0
+    while index < len(lines):
+        line = lines[index]
+        if index + 1 < len(lines) and line.strip() and re.fullmatch(r"-{3,}", lines[index + 1].strip()):
+            section = line.strip()
+        if line.startswith(".. list-table::"):
+            rows = []
+            index += 1
+            while index < len(lines) and (not lines[index].strip() or lines[index].startswith(" ")):
+                if match := re.fullmatch(r"   \* -(?: (.*))?", lines[index].rstrip()):
+                    rows.append([(match[1] or "").strip()])
+                elif (match := re.fullmatch(r"     -(?: (.*))?", lines[index].rstrip())) and rows:
+                    rows[-1].append((match[1] or "").strip())
+                index += 1
+            if rows:
+                if any(len(row) != len(rows[0]) for row in rows):
+                    raise SweepError(f"a table under {section!r} has rows of unequal length")
+                tables.append((section, [dict(zip(rows[0], row)) for row in rows[1:]]))
+            continue
+        index += 1
+    return tables
+
+
+def read_wire2_doc(text):
+    """The parts and table lines of an earlier wire-2 document; a line without a commit takes the first part's."""
+    parts = [WirePart(**json.loads(match[1])) for line in text.splitlines() if (match := PART_LINE.match(line))]
+    if not parts:
+        parts = [legacy_part(text)]
+    lines = []
+    for section, rows in read_tables(text):
+        corner = re.fullmatch(r"At (\w+)", section)
+        for cells in rows:
+            missing = {"Row", "Figure", "Wire 1", "Wire 2", "Verdict at wire 2"} - set(cells)
+            if missing or not (corner or cells.get("Corner")):
+                raise SweepError(f"a wire-2 table under {section!r} lacks {', '.join(sorted(missing)) or 'a corner'}")
+            kept = {name: cells.get(name, "") for name in WIRE2_HEADER} | {"Commit": cells.get("Commit")
+                                                                             or parts[0].commit}
+            lines.append(Line(corner[1] if corner else cells["Corner"], corner is not None, kept))
+    return parts, lines
+
+
+def change_line(change, commit):
+    wire1 = change.wire1.problem or f"{change.wire1.value:.4g}"
+    wire2 = change.wire2.problem or f"{change.wire2.value:.4g}"
+    if not change.reached:
+        wire2 = "same run"
+    verdict = change.wire2.text()
+    if change.wire1.problem and not change.wire2.problem:
+        verdict += ", wire 1 gave no value"
+    cells = [change.row.name, change.row.figure, condition_text(change.condition, skip=("wire",)), wire1, wire2,
+             change.change_text(), change.row.limit_text(), verdict, commit]
+    return Line(change.corner, change.reached, dict(zip(WIRE2_HEADER, cells)))
+
+
+def merge_lines(config, part, changes, earlier_parts, earlier_lines):
+    """This sweep's lines with the earlier ones of every bench and corner that it did not run.
+
+    An earlier line survives only while its row is still in the configuration.
+    """
+    names = {row.name for row in config.rows}
+    kept = [line for line in earlier_lines
+            if not part.covers(line.corner, line.bench) and line.cells["Row"] in names]
+    lines = kept + [change_line(change, part.commit) for change in changes]
+    used = {line.cells["Commit"] for line in lines}
+    parts = [earlier for earlier in earlier_parts if earlier.commit in used and earlier.commit != part.commit]
+    return parts + [part], lines
+
+
+def part_paragraphs(part):
+    scope = f"the rows of {listing(part.benches)} at {listing(part.corners)}"
+    changed = f", with uncommitted changes to {part.uncommitted} files" if part.uncommitted else ""
+    lines = paragraph(f"For {scope}, the tables come from commit {part.commit}{changed}, through "
+                      f"``{part.invocation}``, which ran")
+    for wire in (1, 2):
+        command = signoff_command("BENCH", "CORNER", {"wire": wire}, Path(part.out) / "CORNER" / f"BENCH_wire{wire}")
+        lines.append(f"- ``{' '.join(command)}``")
+    lines.append("")
+    gated = [name for name in part.benches if name in CORNER_VARIABLES]
+    text = f"for CORNER each of {listing(part.corners)} and BENCH each of {listing(part.benches)}, at most " \
+           f"{part.workers} at a time."
+    if gated:
+        text += (f" The {listing(gated)} bench ran with {listing(sorted({CORNER_VARIABLES[name] for name in gated}))} "
+                 "set to CORNER, since it runs only at the corners named there.")
+    lines += paragraph(text)
+    if part.unswept:
+        command = " ".join(signoff_command("BENCH", "CORNER", {}, Path(part.out) / "CORNER" / "BENCH"))
+        lines += paragraph(
+            f"The benches {listing(part.unswept)} hold no net that carries wire, and signoff refuses --at wire for "
+            f"a deck that never uses it. Each ran once a corner (``{command}``), so one value stands for both "
+            "wire values in the last table.")
+    if part.reused:
+        lines += paragraph(
+            f"The runs {listing(part.reused)} were started before this sweep, in the same folders and from the "
+            "same commands, so it read them instead of running them again.")
+    if part.unrecorded:
+        lines += paragraph(
+            f"The log of {listing(part.unrecorded)} holds no exit status, because the call was started by hand. "
+            "It ends with signoff's closing line, and its figures were judged against the rows here as any other.")
+    return lines
+
+
+def wire2_doc(config, parts, lines, never_run, newer=()):
+    text = [
         ".. Generated by dilinkscan/sweeps.py (make wire2). Rerun the target rather than editing this file.",
+        "",
+        *[f".. part: {json.dumps(vars(part), ensure_ascii=False)}" for part in parts],
         "",
         "Wire loads doubled",
         "==================",
         "",
     ]
-    lines += paragraph(
+    text += paragraph(
         "The delay line's local nets carry an estimated 0.15 fF of wire each, scaled by the parameter wire. "
         "Nothing analog is drawn, so we stand in for layout by doubling that estimate and watching every row "
         "move. make wire2 runs each bench at each locked corner with wire at 1 and at 2, and holds the wire-2 "
         "figures to the rows' own limits. A row's corners and at values are kept, so a row held at typical "
         "only appears at typical only. A bench that did not run, or a row whose figure was not printed, "
-        "counts as a failure.")
-    lines += paragraph(f"The tables come from commit {revision}, through {invocation}, which ran")
-    for wire in (1, 2):
-        command = signoff_command("BENCH", "CORNER", {"wire": wire}, out / "CORNER" / f"BENCH_wire{wire}")
-        lines.append(f"- ``{' '.join(command)}``")
-    lines.append("")
-    lines += paragraph(
-        f"for CORNER each of {listing(corners)} and BENCH each of {listing(benches)}, at most {workers} at a "
-        "time. The lane and model benches run their characterisation decks side by side within each call, "
-        "and the logic bench has no corners, so it is not run here.")
-    if unswept:
-        command = " ".join(signoff_command("BENCH", "CORNER", {}, out / "CORNER" / "BENCH"))
-        lines += paragraph(
-            f"The benches {listing(unswept)} hold no net that carries wire, and signoff refuses --at wire for a "
-            f"deck that never uses it. Each ran once a corner (``{command}``), so one value stands for both "
-            "wire values in the last table.")
-    if left_out:
-        lines += paragraph(f"This run left out {listing(left_out)}, so their rows were not held.")
-    misses = [change for change in changes if change.wire2.problem is None and change.wire2.failed]
-    broken = [change for change in changes if change.wire1.problem or change.wire2.problem]
-    lines += paragraph(
-        f"Of {len(changes)} rows held at wire 2, {len(changes) - len(misses) - len(broken)} were met, "
-        f"{len(misses)} missed and {len(broken)} got no value at one wire value or both. Each table lists its "
-        "misses and failures first.")
-    for corner in corners:
-        swept = [change for change in changes if change.corner == corner and change.reached]
+        "counts as a failure. The logic bench has no corners, so it is not run here, and the lane and model "
+        "benches run their characterisation decks side by side within each call.")
+    if len(parts) > 1:
+        text += paragraph(
+            "The document holds more than one sweep. A sweep of some benches or corners replaces the lines of "
+            "those benches at those corners and keeps the rest, and the last column of each table names the "
+            "commit of its line.")
+    for part in parts:
+        text += part_paragraphs(part)
+    if never_run:
+        text += paragraph(f"No sweep here ran {listing(never_run)}, so their rows are not held.")
+    if newer:
+        text += paragraph(f"The rows {listing(newer)} came after the last sweep of their bench there, so "
+                          "they are not held either.")
+    states = [line.state for line in lines]
+    text += paragraph(
+        f"Of {len(lines)} rows held at wire 2, {states.count('met')} were met, {states.count('missed')} missed "
+        f"and {states.count('broken')} got no value at one wire value or both. Each table lists its misses and "
+        "failures first.")
+    corners = [corner["name"] for corner in config.corners]
+    for corner in corners + sorted({line.corner for line in lines} - set(corners)):
+        swept = [line for line in lines if line.corner == corner and line.reached]
         title = f"At {corner}"
-        lines += [title, "-" * len(title), ""]
-        lines += change_table(swept) if swept else paragraph("No bench that the wire load reaches ran at this corner.")
-    fixed = [change for change in changes if not change.reached]
+        text += [title, "-" * len(title), ""]
+        text += change_table(swept) if swept else paragraph("No bench that the wire load reaches ran at this corner.")
+    fixed = [line for line in lines if not line.reached]
     if fixed:
         title = "Benches without wire load"
-        lines += [title, "-" * len(title), ""] + change_table(fixed, with_corner=True)
-    return "\n".join(lines).rstrip() + "\n"
+        text += [title, "-" * len(title), ""] + change_table(fixed, with_corner=True)
+    return "\n".join(text).rstrip() + "\n"
 
 
-def change_table(changes, with_corner=False):
-    header = ["Corner"] * with_corner + ["Row", "Figure", "At", "Wire 1", "Wire 2", "Change", "Limit",
-                                         "Verdict at wire 2"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
-    for change in sorted(changes, key=lambda change: not change.failed):
-        wire1 = change.wire1.problem or f"{change.wire1.value:.4g}"
-        wire2 = change.wire2.problem or f"{change.wire2.value:.4g}"
-        if not change.reached:
-            wire2 = "same run"
-        verdict = change.wire2.text()
-        if change.wire1.problem and not change.wire2.problem:
-            verdict += ", wire 1 gave no value"
-        cells = [change.corner] * with_corner + [change.row.name, change.row.figure,
-                                                 condition_text(change.condition, skip=("wire",)),
-                                                 wire1, wire2, change.change_text(), change.row.limit_text(), verdict]
-        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
-    return lines + [""]
+def change_table(lines, with_corner=False):
+    header = ["Corner"] * with_corner + WIRE2_HEADER
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    text += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
+    for line in sorted(lines, key=lambda line: line.state == "met"):
+        cells = [line.corner] * with_corner + [line.cells[name] for name in WIRE2_HEADER]
+        text += [f"   {'*' if index == 0 else ' '} - {cell}".rstrip() for index, cell in enumerate(cells)]
+    return text + [""]
 
 
 # commands
@@ -849,29 +1051,64 @@ def crossings(arguments, config, doc):
     return text, verdicts
 
 
-def wire2(arguments, config):
-    corners = [corner["name"] for corner in config.corners]
-    names = [bench["name"] for bench in config.benches if "no_corners" not in bench]
-    benches = [name for name in names if not arguments.bench or name in arguments.bench]
-    left_out = [name for name in names if name not in benches]
-    reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
-    out = ROOT / arguments.out
-    revision = commit()
+def unheld(config, benches, corners, lines):
+    """Benches at corners with no line, and rows missing from a bench and corner that has lines."""
+    held = {(line.corner, line.bench) for line in lines}
+    named = {(line.corner, line.cells["Row"]) for line in lines}
+    never_run, newer = [], {}
+    for bench, corner in itertools.product(benches, corners):
+        rows = [row for row in config.rows_of(bench) if not row.corners or corner in row.corners]
+        if rows and (corner, bench) not in held:
+            never_run.append(f"{bench} at {corner}")
+        elif rows:
+            for row in rows:
+                if (corner, row.name) not in named:
+                    newer.setdefault(row.name, []).append(corner)
+    return never_run, [f"{name} at {listing(found)}" for name, found in newer.items()]
+
+
+def wire_jobs(corners, benches, reached, out):
+    """{(corner, bench, wire): Job} of a wire-2 sweep; a bench that no wire reaches runs once a corner."""
     runs = {}
     for corner, bench in itertools.product(corners, benches):
-        wires = (1, 2) if reached[bench] else (None,)
-        for wire in wires:
+        for wire in (1, 2) if reached[bench] else (None,):
             at = {"wire": wire} if wire else {}
             folder = out / corner / (f"{bench}_wire{wire}" if wire else bench)
-            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder))
-    run_jobs(list(runs.values()), config, arguments.jobs)
+            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder),
+                                            env=bench_environment(bench, corner))
+    return runs
+
+
+def wire2(arguments, config):
+    corners = [corner["name"] for corner in config.corners]
+    chosen = [corner for corner in corners if not arguments.corner or corner in arguments.corner]
+    names = [bench["name"] for bench in config.benches if "no_corners" not in bench]
+    benches = [name for name in names if not arguments.bench or name in arguments.bench]
+    reached = {name: reaches_wire(config, config.bench(name)) for name in benches}
+    out = ROOT / arguments.out
+    doc = ROOT / arguments.doc
+    if doc.is_file():
+        read_wire2_doc(doc.read_text())
+    revision = commit()
+    changed = re.search(r"uncommitted changes to (\d+) files", revision)
+    runs = wire_jobs(chosen, benches, reached, out)
+    run_jobs(list(runs.values()), config, arguments.jobs, reuse=arguments.reuse)
+
+    # another sweep may have written the document while these ran, so it is read again now
+    earlier_parts, earlier_lines = read_wire2_doc(doc.read_text()) if doc.is_file() else ([], [])
     changes = []
-    for corner, bench in itertools.product(corners, benches):
+    for corner, bench in itertools.product(chosen, benches):
         pair = (runs[corner, bench, 1], runs[corner, bench, 2]) if reached[bench] else (runs[corner, bench, None],) * 2
         changes += wire_changes(config, corner, bench, pair, reached[bench])
-    unswept = [name for name in benches if not reached[name]]
-    text = wire2_doc(config, corners, changes, unswept, revision, left_out, benches, arguments.jobs,
-                     arguments.invocation, Path(arguments.out))
+    shown = Path(arguments.out)
+    reused = [label(job) for job in runs.values() if job.reused]
+    unrecorded = [label(job) for job in runs.values() if job.unrecorded]
+    part = WirePart(revision.split(",")[0], arguments.invocation.strip("`").split("``")[0], chosen, benches,
+                [name for name in benches if not reached[name]], arguments.jobs, str(shown), reused,
+                int(changed[1]) if changed else 0, unrecorded)
+    parts, lines = merge_lines(config, part, changes, earlier_parts, earlier_lines)
+    never_run, newer = unheld(config, names, corners, lines)
+    text = wire2_doc(config, parts, lines, never_run, newer)
     return text, [change.wire2 if not change.wire1.problem else change.wire1 for change in changes]
 
 
@@ -881,12 +1118,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim calls at once (at most 6)")
     parser.add_argument("--bench", nargs="+", help="only these benches")
     parser.add_argument("--only", nargs="+", choices=[crossing.name for crossing in CROSSINGS], help="only these crossings")
+    parser.add_argument("--corner", nargs="+", help="wire2: only these locked corners; the document keeps the others")
     parser.add_argument("--doc", help="document to write (default doc/crossings.rst or doc/wire2.rst)")
     parser.add_argument("--out", help="folder of the runs (default build/crossings or build/wire2)")
     parser.add_argument("--keep", action="store_true",
                         help="crossings: keep the document's figures of every bench that this call does not run")
     parser.add_argument("--reuse", action="store_true",
-                        help="crossings: read the run folders in --out that an earlier call left, and run nothing")
+                        help="crossings: read the run folders in --out that an earlier call left, and run nothing; "
+                             "wire2: read a run that already has a log instead of running it again")
     parser.add_argument("--commit", help="with --reuse: the commit of runs that left no record")
     arguments = parser.parse_args(argv)
     words = sys.argv[1:] if argv is None else argv
@@ -895,7 +1134,8 @@ def main(argv=None):
         arguments.invocation += f" (make {arguments.sweep})"
     arguments.jobs = max(1, min(arguments.jobs, JOBS))
     arguments.out = arguments.out or f"build/{arguments.sweep}"
-    doc = ROOT / (arguments.doc or f"doc/{arguments.sweep}.rst")
+    arguments.doc = arguments.doc or f"doc/{arguments.sweep}.rst"
+    doc = ROOT / arguments.doc
 
     try:
         check_tools()
@@ -903,6 +1143,9 @@ def main(argv=None):
         unknown = set(arguments.bench or []) - {bench["name"] for bench in config.benches}
         if unknown:
             raise SweepError(f"no bench {', '.join(sorted(unknown))} in {CONFIG}")
+        unknown = set(arguments.corner or []) - {corner["name"] for corner in config.corners}
+        if unknown:
+            raise SweepError(f"no corner {', '.join(sorted(unknown))} in {CONFIG}")
         if arguments.sweep == "crossings":
             text, verdicts = crossings(arguments, config, doc)
         else:
