@@ -591,7 +591,8 @@ WCK_CODE_STEP = 8
 
 def zq_codes(calibrated):
     """The lane's driver leg codes (NRZ split), termination and slew codes from a ZQ result."""
-    return dict(zpd=ternary.leg_code(calibrated.zpd_units), zpu=ternary.leg_code(calibrated.zpu_units),
+    return dict(zpd=ternary.leg_code(calibrated.zpd_units, ternary.PULL_DOWN),
+                zpu=ternary.leg_code(calibrated.zpu_units, ternary.PULL_UP),
                 ztt=calibrated.ztt,
                 slew=training.slew_setting(calibrated.slew_units))
 

@@ -7,11 +7,11 @@ import numpy as np
 from dilinkscan import ternary
 from dilinkscan.pam3mer import EDGES
 from dilinkscan.plant import Pam3Plant, Plant
-from dilinkscan.ternary import HIGH, LOW, MID, STEPS
+from dilinkscan.ternary import HIGH, LOW, MID, SHARE_STEPS, STEPS
 
 
 def check_setting(weight, share):
-    for name, value, top in (("FFE weight", weight, STEPS - 1), ("mid share", share, STEPS)):
+    for name, value, top in (("FFE weight", weight, STEPS - 1), ("mid share", share, SHARE_STEPS)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
             raise ValueError(f"{name} {value!r} is not a whole 0 to {top}")
 
@@ -21,11 +21,11 @@ def drive(weight, share, centred_share):
 
     The main tap drives 1 - alpha of the conductance with z and the post tap alpha with y inverted
     and swapped, so a previous mid drives the post tap to its own mid. A mid sits halfway at
-    centred_share, and each step of share moves it by 1/32 of its tap's swing.
+    centred_share, and each step of share (in 64ths) moves it by 1/64 of its tap's swing.
     """
     check_setting(weight, share)
     alpha = weight / STEPS
-    level = {LOW: 0.0, MID: 0.5 + (share - centred_share) / STEPS, HIGH: 1.0}
+    level = {LOW: 0.0, MID: 0.5 + (share - centred_share) / SHARE_STEPS, HIGH: 1.0}
     return lambda y, z: (1 - alpha) * level[z] + alpha * level[HIGH - y]
 
 
@@ -57,7 +57,7 @@ def pam3_section(characterisation, weight, share):
     first = base.start[0]
     level = base.level + swing * (new(first, first) - old(first, first))
     return replace(base, edges=edges, level=level, weight=int(weight), share=int(share),
-                   source=f"{base.source}; moved to weight {weight}/32 and share {share}/32 by a linear driver")
+                   source=f"{base.source}; moved to weight {weight}/32 and share {share}/64 by a linear driver")
 
 
 def at_setting(characterisation, weight, share):
@@ -203,7 +203,7 @@ def main(argv=None):
         found = linear_difference(source)
         levels = ", ".join(f"{name} {found['levels'][symbol] * 1e3:+.2f}"
                            for name, symbol in (("low", LOW), ("mid", MID), ("high", HIGH)))
-        print(f"{arguments.source}: weight {source.pam3.weight}/32, share {source.pam3.share}/32; the victim's line "
+        print(f"{arguments.source}: weight {source.pam3.weight}/32, share {source.pam3.share}/64; the victim's line "
               f"over the 3b2s PRBS7 period differs by {found['largest'] * 1e3:.2f} mV at most and "
               f"{found['rms'] * 1e3:.2f} mV rms; settled levels {levels} mV")
         print_rule(source)

@@ -25,7 +25,7 @@ GROUPS = {
     "pam3": ("pam3_training_tt", "pam3_either_pair_phase", "pam3_offset_61mv", "pam3_eye_cut_0", "pam3_eye_cut_127",
              "pam3_closed_eye", "pam3_reference_codes", "pam3_mode_switch", "pam3_round_trip"),
     "ffe": ("ffe_nrz_tt", "ffe_nrz_ss", "ffe_nrz_ff", "ffe_pam3_tt", "ffe_pam3_ss", "ffe_pam3_ff",
-            "ffe_weight_zero_kept", "ffe_share_from_0", "ffe_share_from_32"),
+            "ffe_weight_zero_kept", "ffe_share_from_0", "ffe_share_from_64"),
 }
 CASES = tuple(case for group in GROUPS.values() for case in group)
 FAULT = ROOT / "tests" / "faults" / "logic_deser_order.patch"

@@ -279,7 +279,7 @@ class Harness:
         thr = tuple((codes >> (6 * s)) & 63 for s in range(4))
         dly = (codes >> 24) & 127
         mode = (codes >> 31) & 3
-        ffe = ((codes >> 36) & 31, (codes >> 41) & 63) if self.follow_ffe else None
+        ffe = ((codes >> 36) & 31, (codes >> 41) & 127) if self.follow_ffe else None
         self.ready = bool((codes >> 33) & 1)
         self.failed = bool((codes >> 34) & 1)
         if (codes >> 35) & 1:
@@ -375,8 +375,8 @@ class Harness:
         await self.write(CTRL, ZQ_BYPASS if zq_bypass else 0)
 
     async def set_pam3(self, weight, share, on=True, ffe_train=False):
-        """PAM3 mode on or off, with its FFE weight and mid share in 32nds and FFE training on or off."""
-        if not (0 <= weight < ternary.STEPS and 0 <= share <= ternary.STEPS):
+        """PAM3 mode on or off, with its FFE weight in 32nds, mid share in 64ths and FFE training on or off."""
+        if not (0 <= weight < ternary.STEPS and 0 <= share <= ternary.SHARE_STEPS):
             raise LogicError(f"FFE weight {weight} or mid share {share} out of range")
         await self.write(PAM3_CTRL, int(on) | FFE_TRAIN * bool(ffe_train) | weight << 8 | share << 16)
         if hasattr(self.plant, "set_driver"):
@@ -416,11 +416,11 @@ class Harness:
                        thr_codes=tuple(thr >> (8 * s) & 63 for s in range(4)), dly_code=dly & 127,
                        training_bits=16 * time, line_slips=len(self.line_slips()), status=status,
                        zpd=applied & 0xFF, zpu=applied >> 8 & 0xFF, ztt=applied >> 16 & 0xFF, slew=applied >> 24 & 3,
-                       pam3=bool(control & 1), weight=control >> 8 & 31, share=control >> 16 & 63,
+                       pam3=bool(control & 1), weight=control >> 8 & 31, share=control >> 16 & 127,
                        pair_phase=pam3_status >> 1 & 1, zpd_leg=legs & 0xFFFF, zpu_leg=legs >> 16,
                        line_invalid_pairs=getattr(self.plant, "invalid_pairs", 0),
                        ffe_train=bool(control & FFE_TRAIN), applied_weight=ffe_applied >> 8 & 31,
-                       applied_share=ffe_applied >> 16 & 63)
+                       applied_share=ffe_applied >> 16 & 127)
 
     async def zq_result(self):
         """Units and boundaries of the last ZQ run, and which replicas it found."""
@@ -669,7 +669,7 @@ def train(characterisation, folder, testcase="lane_training", **options):
 def train_pam3(characterisation, folder, weight=None, share=None, **options):
     """Build dq_logic in folder and train it in PAM3 round a plant of the characterisation's pam3 section.
 
-    weight and share (in 32nds) default to those at which the section's edges were taken. With
+    weight (in 32nds) and share (in 64ths) default to those at which the section's edges were taken. With
     ffe_train=True among the options the logic trains both, on a plant that follows them. Returns
     Trained with its pair phase, leg codes and the tx_data cycles that followed READY.
     """

@@ -11,7 +11,8 @@ from dilinkscan import spice, ternary, training, zq
 from dilinkscan.lanedeck import Codes, driver_instance
 
 FFE_WEIGHT = 8
-SHARES = range(14, 21)
+# mid shares in 64ths
+SHARES = range(28, 41)
 # long runs: the post tap sits at the symbol inverted, a_post = not b and b_post = not a
 LONG_RUN_STREAMS = {
     ternary.LOW: (0, 0, 1, 1),
@@ -57,7 +58,8 @@ def output_impedance(low_voltage, high_voltage, current, termination):
 
 
 def level_codes(units_up, units_down, share, weight=FFE_WEIGHT):
-    return ternary.leg_code(units_down, weight, share), ternary.leg_code(units_up, weight, share)
+    return (ternary.leg_code(units_down, ternary.PULL_DOWN, weight, share),
+            ternary.leg_code(units_up, ternary.PULL_UP, weight, share))
 
 
 def stream_nodes(symbol):
@@ -132,7 +134,7 @@ def best_share(levels, shares):
 def share_room(share, shares):
     """Steps of share between the best share and the nearer end of the scan; 0 at an end, where a better share may lie outside."""
     if share not in shares:
-        raise MeasurementError(f"share {share}/32 is not in the scan {shares[0]} to {shares[-1]}")
+        raise MeasurementError(f"share {share}/64 is not in the scan {shares[0]} to {shares[-1]}")
     return min(share - shares[0], shares[-1] - share)
 
 
@@ -255,13 +257,13 @@ def main():
         high, low = levels["high"][0], levels["low"][0]
         for share in shares:
             mid = levels[f"mid{share}"][0]
-            print(f"# share {share}/32: mid {mid * 1e3:.1f} mV, RLM {rlm(high, mid, low):.4f}")
+            print(f"# share {share}/64: mid {mid * 1e3:.1f} mV, RLM {rlm(high, mid, low):.4f}")
         share, value = best_share(levels, shares)
         room = share_room(share, shares)
         mid = levels[f"mid{share}"]
         impedance = output_impedance(mid[1], mid[2], PROBE_CURRENT, TERMINATION_OHM * corner["rscale"])
         zpd, zpu = level_codes(units_up, units_down, share)
-        print(f"# levels at share {share}/32 (zpd {zpd:016b}, zpu {zpu:016b}): high {high * 1e3:.1f} mV, "
+        print(f"# levels at share {share}/64 (zpd {zpd:016b}, zpu {zpu:016b}): high {high * 1e3:.1f} mV, "
               f"mid {mid[0] * 1e3:.1f} mV, low {low * 1e3:.1f} mV at the pad into {TERMINATION_OHM} ohm to VDDQ")
 
         spice.run(edge_deck(corner, units_up, units_down, setting, share, "edges.txt"), folder / "edges", "edges",

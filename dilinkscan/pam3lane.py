@@ -33,9 +33,9 @@ COMPARED_BITS = 381
 COMPARED_SYMBOLS = 254
 TAIL_UI = 12
 SLICERS = characterise.SLICER_NODES
-# FFE weight and mid share, in 32nds, register-held in this mode
+# FFE weight in 32nds and mid share in 64ths, register-held in this mode
 FFE_WEIGHT = 8
-MID_SHARE = {"tt": 16, "ss": 16, "ff": 16}
+MID_SHARE = {"tt": 32, "ss": 32, "ff": 32}
 
 # edge characterisation: random symbols on the victim, PAM3 of its own on each neighbour
 EDGE_SYMBOLS = 360
@@ -100,8 +100,8 @@ def characterise_pam3(corner, folder, mismatch, weight, share):
     timing = Timing()
     tables = zq.replica_tables(corner, folder / "zq")
     calibrated = characterise.training.zq_calibrate(characterise.training.table_compare(tables))
-    codes = Pam3Codes(delay=characterise.PIN_CODE, zpd=ternary.leg_code(calibrated.zpd_units, weight, share),
-                      zpu=ternary.leg_code(calibrated.zpu_units, weight, share), ztt=calibrated.ztt,
+    codes = Pam3Codes(delay=characterise.PIN_CODE, zpd=ternary.leg_code(calibrated.zpd_units, ternary.PULL_DOWN, weight, share),
+                      zpu=ternary.leg_code(calibrated.zpu_units, ternary.PULL_UP, weight, share), ztt=calibrated.ztt,
                       slew=characterise.training.slew_setting(calibrated.slew_units))
     stimulus = edge_stimulus(mismatch)
     stop = timing.launch(stimulus.symbols + EDGE_TAIL_UI) + 2 * UI
@@ -254,7 +254,7 @@ def main():
     mismatch = slicer_mismatch()
     weight = FFE_WEIGHT
     share = MID_SHARE[corner["corner"]] if corner["corner"] in MID_SHARE else MID_SHARE["tt"]
-    print(f"# pam3 at {corner['corner']}: FFE weight {weight}/32, mid share {share}/32; slicer mismatch seed "
+    print(f"# pam3 at {corner['corner']}: FFE weight {weight}/32, mid share {share}/64; slicer mismatch seed "
           f"{MISMATCH_SEED}, {MISMATCH_SIGMA * 1e3:.0f} mV sigma a device, {IMPOSED_OFFSET * 1e3:.0f} mV more on "
           "the even + input device")
 

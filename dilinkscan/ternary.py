@@ -23,9 +23,12 @@ GROUP_BITS = {name: len(weights) for name, weights in GROUP_SEGMENTS.items()}
 GROUP_OFFSET = {"main_a": 0, "main_b": 5, "post_a": 10, "post_b": 13}
 LEG_BITS = 16
 
-# FFE weight alpha = weight / 32 and mid share s = share / 32, the fraction of each tap on its a group
+# FFE weight alpha = weight / 32. Each leg gives its own share (in 32nds) of each tap to its a group,
+# and both leg shares follow one mid share register in 64ths
 STEPS = 32
-NRZ_SHARE = 16
+SHARE_STEPS = 64
+NRZ_SHARE = 32
+PULL_DOWN, PULL_UP = "zpd", "zpu"
 
 
 def encode(bits):
@@ -105,18 +108,37 @@ def group_units(code, group):
     return units
 
 
-def split_units(units, weight=0, share=NRZ_SHARE):
+def leg_share(share, leg):
+    """A leg's own share in 32nds for a mid share in 64ths.
+
+    An even share gives both legs share / 2. At an odd share the pull-down takes the step above
+    and the pull-up the step below (never under 0): a pull-down unit moves the mid about three
+    times as far as a pull-up unit, so the mid lands near halfway between the even shares.
+    """
+    if leg not in (PULL_DOWN, PULL_UP):
+        raise ValueError(f"leg {leg!r} is neither {PULL_DOWN} nor {PULL_UP}")
+    if not 0 <= share <= SHARE_STEPS:
+        raise ValueError(f"share {share} outside 0 to {SHARE_STEPS}")
+    half, odd = divmod(share, 2)
+    if leg == PULL_DOWN:
+        return half + odd
+    return max(half - odd, 0)
+
+
+def split_units(units, leg, weight=0, share=NRZ_SHARE):
     """One leg's calibrated units split among the four groups, as dq_logic splits them.
 
     post = round(units * weight / 32), main = units - post, and each tap's a group takes
-    round(tap * share / 32) with the rest on its b group; rounding is half up.
+    round(tap * part / 32) with the rest on its b group, where part is the leg's own share
+    (leg_share); rounding is half up.
     """
-    if not (0 <= weight < STEPS and 0 <= share <= STEPS and units >= 0):
+    if not (0 <= weight < STEPS and 0 <= share <= SHARE_STEPS and units >= 0):
         raise ValueError(f"weight {weight} or share {share} out of range, or {units} units")
+    part = leg_share(share, leg)
     post = (units * weight + STEPS // 2) // STEPS
     main = units - post
-    main_a = (main * share + STEPS // 2) // STEPS
-    post_a = (post * share + STEPS // 2) // STEPS
+    main_a = (main * part + STEPS // 2) // STEPS
+    post_a = (post * part + STEPS // 2) // STEPS
     split = {"main_a": main_a, "main_b": main - main_a, "post_a": post_a, "post_b": post - post_a}
     for group, count in split.items():
         if count > GROUP_UNITS[group]:
@@ -125,9 +147,9 @@ def split_units(units, weight=0, share=NRZ_SHARE):
     return split
 
 
-def leg_code(units, weight=0, share=NRZ_SHARE):
+def leg_code(units, leg, weight=0, share=NRZ_SHARE):
     """The 16-bit code of one leg (zpd or zpu) for its calibrated units."""
-    split = split_units(units, weight, share)
+    split = split_units(units, leg, weight, share)
     return sum(group_code(split[group], group) << GROUP_OFFSET[group] for group in GROUPS)
 
 

@@ -79,7 +79,7 @@ class Settings:
             raise ValueError(f"time-outs must name exactly the steps {STEPS}")
         if len(self.slew_limits) != 3 or not all(0 <= int(limit) <= ZQ_TOP["slew"] for limit in self.slew_limits):
             raise ValueError(f"slew limits {self.slew_limits} are not three counts 0 to {ZQ_TOP['slew']}")
-        if not (0 <= self.weight < ternary.STEPS and 0 <= self.share <= ternary.STEPS):
+        if not (0 <= self.weight < ternary.STEPS and 0 <= self.share <= ternary.SHARE_STEPS):
             raise ValueError(f"FFE weight {self.weight} or mid share {self.share} out of range")
         if self.leg_units is not None and (len(self.leg_units) != 2 or not all(
                 0 <= int(units) <= LEG_UNITS for units in self.leg_units)):
@@ -384,8 +384,8 @@ class Trainer:
         if self.settings.leg_units is None:
             return False
         try:
-            for units in self.settings.leg_units:
-                ternary.split_units(int(units), weight, share)
+            for units, leg in zip(self.settings.leg_units, (ternary.PULL_UP, ternary.PULL_DOWN)):
+                ternary.split_units(int(units), leg, weight, share)
         except ValueError:
             return True
         return False
@@ -443,7 +443,7 @@ class Trainer:
         direction = 1 if difference > 0 else -1
         while difference:
             following = share + direction
-            if not 0 <= following <= ternary.STEPS or self.clipped(self.weight, following):
+            if not 0 <= following <= ternary.SHARE_STEPS or self.clipped(self.weight, following):
                 break
             after = self.share_difference(following)
             if after and (after > 0) == (direction > 0):

@@ -893,7 +893,7 @@ def worst(values):
 
 def seed_codes(result):
     """A seed's NRZ leg codes and slew setting; more than 46 units on a leg can't be split and fails."""
-    return (ternary.leg_code(result.zpd_units), ternary.leg_code(result.zpu_units),
+    return (ternary.leg_code(result.zpd_units, ternary.PULL_DOWN), ternary.leg_code(result.zpu_units, ternary.PULL_UP),
             training.slew_setting(result.slew_units))
 
 

@@ -39,7 +39,7 @@ module apb_registers (
     output logic        order_changed,
     output logic        pam3,
     output logic [4:0]  ffe_weight,
-    output logic [5:0]  mid_share,
+    output logic [6:0]  mid_share,
     output logic        ffe_train,
 
     input  logic        enable_all,
@@ -64,7 +64,7 @@ module apb_registers (
     input  logic [3:0]  pam3_status,
     input  logic [31:0] zq_legs,
     input  logic [4:0]  weight_applied,
-    input  logic [5:0]  share_applied,
+    input  logic [6:0]  share_applied,
     output logic [4:0]  map_word,
     input  logic [31:0] map_data
 );
@@ -107,7 +107,7 @@ module apb_registers (
             order_changed <= 1'b0;
             pam3         <= 1'b0;
             ffe_weight   <= '0;
-            mid_share    <= 6'd16;
+            mid_share    <= 7'd32;
             ffe_train    <= 1'b0;
         end else begin
             start        <= 1'b0;
@@ -149,7 +149,7 @@ module apb_registers (
                         pam3       <= pwdata[0];
                         ffe_train  <= pwdata[1];
                         ffe_weight <= pwdata[12:8];
-                        mid_share  <= (pwdata[21:16] > 6'd32) ? 6'd32 : pwdata[21:16];
+                        mid_share  <= (pwdata[22:16] > 7'd64) ? 7'd64 : pwdata[22:16];
                     end
                     default: ;
                 endcase
@@ -229,11 +229,11 @@ module apb_registers (
                 8'h43: read_value = zq_units_word;
                 8'h44: read_value = zq_bounds_word[0];
                 8'h45: read_value = zq_bounds_word[1];
-                8'h48: read_value = {10'd0, mid_share, 3'd0, ffe_weight, 6'd0, ffe_train, pam3};
+                8'h48: read_value = {9'd0, mid_share, 3'd0, ffe_weight, 6'd0, ffe_train, pam3};
                 8'h49: read_value = {16'd0, invalid_pairs};
                 8'h4A: read_value = {28'd0, pam3_status};
                 8'h4B: read_value = zq_legs;
-                8'h4C: read_value = {10'd0, share_applied, 3'd0, weight_applied, 8'd0};
+                8'h4C: read_value = {9'd0, share_applied, 3'd0, weight_applied, 8'd0};
                 default: read_value = '0;
             endcase
         end

@@ -114,10 +114,10 @@ module dq_logic (
     logic [53:0] zq_boundaries;
     logic        pam3;
     logic [4:0]  ffe_weight;
-    logic [5:0]  mid_share;
+    logic [6:0]  mid_share;
     logic        ffe_train;
     logic [4:0]  applied_weight;
-    logic [5:0]  applied_share;
+    logic [6:0]  applied_share;
     logic [15:0] invalid_pairs;
     logic [3:0]  pam3_status;
     logic [31:0] zq_legs;
@@ -317,7 +317,7 @@ module dq_logic (
     logic [6:0]  seq_dly;
     logic [1:0]  seq_mode;
     logic [4:0]  seq_weight;
-    logic [5:0]  seq_share;
+    logic [6:0]  seq_share;
     logic        zpd_clipped;
     logic        zpu_clipped;
     logic [3:0]  seq_state;
@@ -444,14 +444,14 @@ module dq_logic (
     // Driver legs split into their groups, a few clocks behind ZQ_APPLIED. With FFE training on,
     // the sequencer's weight drives both modes and its share PAM3; NRZ keeps the middle share.
     assign applied_weight = ffe_train ? seq_weight : pam3 ? ffe_weight : 5'd0;
-    assign applied_share  = !pam3 ? 6'd16 : ffe_train ? seq_share : mid_share;
+    assign applied_share  = !pam3 ? 7'd32 : ffe_train ? seq_share : mid_share;
 
-    leg_split pull_down_split (
+    leg_split #(.PULL_UP(1'b0)) pull_down_split (
         .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[7:0]), .weight(applied_weight),
         .share(applied_share), .leg(zpd), .clipped(zpd_clipped)
     );
 
-    leg_split pull_up_split (
+    leg_split #(.PULL_UP(1'b1)) pull_up_split (
         .clk(clk_word), .rst_n(rst_word_n), .code(zq_applied[15:8]), .weight(applied_weight),
         .share(applied_share), .leg(zpu), .clipped(zpu_clipped)
     );

@@ -34,14 +34,14 @@ module training_sequencer (
     input  logic        coded,
     input  logic        ffe_train,
     input  logic [4:0]  weight_start,
-    input  logic [5:0]  share_start,
+    input  logic [6:0]  share_start,
     input  logic        ffe_clipped,
 
     output logic [23:0] thr_codes,
     output logic [6:0]  dly_code,
     output logic [1:0]  dfe_mode,
     output logic [4:0]  ffe_weight,
-    output logic [5:0]  mid_share,
+    output logic [6:0]  mid_share,
     output logic        two_level,
     output logic        pair_phase,
     output logic [3:0]  state,
@@ -629,7 +629,7 @@ module training_sequencer (
     logic        share_started;
     logic        share_up;
     logic [6:0]  last_size;
-    logic [5:0]  last_share;
+    logic [6:0]  last_share;
     // The weight and share decisions take the clock after their last point, because the
     // opening's subtraction and comparisons did not fit behind the scan in one word clock
     logic        ffe_decide;
@@ -637,7 +637,6 @@ module training_sequencer (
     logic        ffe_end;
     logic [6:0]  ffe_width;
     logic [6:0]  worse_now;
-    logic [6:0]  lower_now;
     logic        upper_wider;
     logic        openings_equal;
     logic [6:0]  difference_size;
@@ -658,7 +657,6 @@ module training_sequencer (
     end
 
     assign worse_now       = (slicer == 2'd0 || ffe_width < worse) ? ffe_width : worse;
-    assign lower_now       = (ffe_width < worse) ? ffe_width : worse;
     // both differences side by side, so that the size needs no negation after the subtraction
     assign upper_wider     = upper_open > worse;
     assign openings_equal  = upper_open == worse;
@@ -770,20 +768,20 @@ module training_sequencer (
         end
     endtask
 
-    task automatic end_share(input logic [5:0] chosen);
+    task automatic end_share(input logic [6:0] chosen);
         mid_share <= chosen;
         second_training();
     endtask
 
     task automatic walk_share(input logic up);
-        if ((up && mid_share == 6'd32) || (!up && mid_share == 6'd0)) begin
+        if ((up && mid_share == 7'd64) || (!up && mid_share == 7'd0)) begin
             end_share(mid_share);
         end else begin
             share_up        <= up;
             share_started   <= 1'b1;
             last_share      <= mid_share;
             last_size       <= difference_size;
-            mid_share       <= up ? mid_share + 6'd1 : mid_share - 6'd1;
+            mid_share       <= up ? mid_share + 7'd1 : mid_share - 7'd1;
             ffe_first       <= 1'b1;
             first_slicer();
         end
@@ -811,7 +809,7 @@ module training_sequencer (
             trained_dly    <= '0;
             dly_code       <= '0;
             ffe_weight     <= '0;
-            mid_share      <= 6'd16;
+            mid_share      <= 7'd32;
             second_pass    <= 1'b0;
             ffe_first      <= 1'b0;
             worse          <= '0;
@@ -1011,7 +1009,7 @@ module training_sequencer (
                 second_pass <= 1'b0;
                 if (ffe_train) begin
                     ffe_weight <= weight_start;
-                    mid_share  <= 6'd16;
+                    mid_share  <= 7'd32;
                 end
             end else if (scan_start && step == READY) begin
                 step          <= SCAN;
@@ -1272,7 +1270,7 @@ module training_sequencer (
                         if (ffe_step && ffe_first && ffe_clipped) begin
                             // the driver's groups can't hold this setting, so the scan or walk ends
                             if (step == WEIGHT) end_weight(best_weight);
-                            else                end_share(share_started ? last_share : 6'd16);
+                            else                end_share(share_started ? last_share : 7'd32);
                         end else if (ffe_end && step == WEIGHT) begin
                             worse <= worse_now;
                             if (slicer == 2'd3 || ffe_width == 7'd0) begin
@@ -1292,7 +1290,7 @@ module training_sequencer (
                                 thr[slicer + 2'd1] <= 6'd0;
                                 dfe_mode           <= forced_mode(!slicer[0]);
                             end else if (slicer == 2'd3) begin
-                                worse      <= lower_now;
+                                worse      <= worse_now;
                                 ffe_decide <= 1'b1;
                                 phase      <= P_IDLE;
                             end

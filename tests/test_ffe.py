@@ -71,19 +71,19 @@ def test_share_moves_the_mid_alone(pam3_tt):
     swing = float(pam3_tt.victim.rise_00[-1])
     share = pam3_tt.pam3.share
     low, high = ffe.pam3_section(pam3_tt, 8, share), ffe.pam3_section(pam3_tt, 8, share + 4)
-    assert high.settled_level(MID) - low.settled_level(MID) == pytest.approx(4 / 32 * swing, abs=1e-6)
+    assert high.settled_level(MID) - low.settled_level(MID) == pytest.approx(4 / 64 * swing, abs=1e-6)
     for symbol in (LOW, HIGH):
         assert high.settled_level(symbol) == pytest.approx(low.settled_level(symbol), abs=1e-6)
 
 
 def test_weight_pulls_the_rails_in(pam3_tt):
     swing = float(pam3_tt.victim.rise_00[-1])
-    zero, quarter = ffe.pam3_section(pam3_tt, 0, 16), ffe.pam3_section(pam3_tt, 8, 16)
+    zero, quarter = ffe.pam3_section(pam3_tt, 0, 32), ffe.pam3_section(pam3_tt, 8, 32)
     assert zero.settled_level(HIGH) - quarter.settled_level(HIGH) == pytest.approx(swing / 4, abs=1e-6)
     assert quarter.settled_level(LOW) - zero.settled_level(LOW) == pytest.approx(swing / 4, abs=1e-6)
 
 
-@pytest.mark.parametrize("weight, share", [(32, 16), (-1, 16), (8, 33), (8, -1), (8.0, 16), (8, None)])
+@pytest.mark.parametrize("weight, share", [(32, 32), (-1, 32), (8, 65), (8, -1), (8.0, 32), (8, None)])
 def test_bad_setting_fails(pam3_tt, weight, share):
     with pytest.raises(ValueError):
         ffe.pam3_section(pam3_tt, weight, share)

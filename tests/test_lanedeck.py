@@ -57,15 +57,15 @@ def test_last_stage_inputs_hold_each_bit_while_the_stage_samples_it():
 # driver instance
 
 def test_driver_instance_puts_each_stream_on_its_group():
-    codes = lanedeck.Codes(zpd=ternary.leg_code(25), zpu=ternary.leg_code(24), slew=1)
+    codes = lanedeck.Codes(zpd=ternary.leg_code(25, ternary.PULL_DOWN), zpu=ternary.leg_code(24, ternary.PULL_UP), slew=1)
     line = lanedeck.driver_instance(codes, ("a", "b", "a_post", "b_post"))
     assert line == ("Xdriver a b a_post b_post vdd 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 "
                     "0 0 vdd vdd 0 0 0 vdd vdd 0 0 0 0 0 0 0 vdd 0 pad_tx vddq vdd 0 driver")
 
 
 def test_driver_instance_at_a_pam3_split_sets_the_post_bits():
-    # 24 units at weight 8 and share 16: 9 and 9 on the main groups, 3 and 3 on the post groups
-    codes = lanedeck.Codes(zpd=ternary.leg_code(24, 8, 16), zpu=0, slew=2)
+    # 24 units at weight 8 and share 32/64: 9 and 9 on the main groups, 3 and 3 on the post groups
+    codes = lanedeck.Codes(zpd=ternary.leg_code(24, ternary.PULL_DOWN, 8, 32), zpu=0, slew=2)
     fields = lanedeck.driver_instance(codes, lanedeck.nrz_streams("q"), "pad", "dut", "vddq_dut").split()
     zpd = [field == "vdd" for field in fields[5:21]]
     assert zpd == [True, False, False, True, False] * 2 + [True, True, False] * 2
@@ -112,8 +112,8 @@ def test_summed_driver_fails_on_a_garbled_driver(tmp_path, monkeypatch, text):
 
 
 def test_summed_driver_runs_each_groups_segments_of_equal_enables_as_one():
-    # 25 units at FFE 8/32 and mid share 20/32: main 19 (12 a, 7 b), post 6 (4 a, 2 b); pull-up 24 units
-    zpd, zpu = ternary.leg_code(25, 8, 20), ternary.leg_code(24, 8, 20)
+    # 25 units at FFE 8/32 and mid share 40/64: main 19 (12 a, 7 b), post 6 (4 a, 2 b); pull-up 24 units
+    zpd, zpu = ternary.leg_code(25, ternary.PULL_DOWN, 8, 40), ternary.leg_code(24, ternary.PULL_UP, 8, 40)
     codes = lanedeck.Codes(zpd=zpd, zpu=zpu, slew=2)
     lines = lanedeck.summed_driver(codes, ("a", "b", "a_post", "b_post"), "pad")
     segments = [line.split() for line in lines]
@@ -174,7 +174,8 @@ def test_pam3_decks_run_the_summed_driver(kind):
 
     symbols = np.array([2, 0, 1, 2, 1, 0] * 6, dtype=np.int8)
     stimulus = pam3deck.Pam3Stimulus(victim=symbols, aggressors=(symbols, symbols), symbols=len(symbols))
-    codes = pam3deck.Pam3Codes(zpd=ternary.leg_code(25, 8, 20), zpu=ternary.leg_code(24, 8, 20), ztt=96, slew=1)
+    codes = pam3deck.Pam3Codes(zpd=ternary.leg_code(25, ternary.PULL_DOWN, 8, 40),
+                               zpu=ternary.leg_code(24, ternary.PULL_UP, 8, 40), ztt=96, slew=1)
     arguments = (CORNER, stimulus, codes, Timing(), 2e-9, ["v(inp)"], "out.txt")
     deck = pam3deck.lane_deck(*arguments) if kind == "lane" else pam3deck.edge_deck(*arguments, 55e-12)
     segments = [line.split() for line in deck.splitlines() if line.startswith("Xdriver_")]
@@ -188,7 +189,7 @@ def test_lane_decks_drive_every_group_from_the_mux_tree():
     timing = Timing()
     victim = np.array([1, 0] * 21, dtype=np.int8)
     stimulus = lanedeck.Stimulus(victim=victim, aggressors=(victim, victim), bits=len(victim))
-    codes = lanedeck.Codes(zpd=ternary.leg_code(25), zpu=ternary.leg_code(24), slew=1)
+    codes = lanedeck.Codes(zpd=ternary.leg_code(25, ternary.PULL_DOWN), zpu=ternary.leg_code(24, ternary.PULL_UP), slew=1)
     deck = lanedeck.lane_deck(CORNER, stimulus, codes, timing, 3e-9, ["v(inp)"], "out.txt")
     segments = [line.split() for line in deck.splitlines() if line.startswith("Xdriver")]
     assert {fields[1] for fields in segments} == {"q"}

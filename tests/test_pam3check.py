@@ -108,8 +108,8 @@ def test_run_deck_takes_the_runs_codes_cells_and_models(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (tmp_path / "run" / "spice").mkdir()
     (tmp_path / "run" / "spice" / ".spiceinit").write_text("osdi bsimcmg.osdi\n")
-    edges = replace(record(), extra={"pam3_codes": {"zpd": ternary.leg_code(25, 8, 16),
-                                                    "zpu": ternary.leg_code(24, 8, 16), "ztt": 96, "slew": 1}})
+    edges = replace(record(), extra={"pam3_codes": {"zpd": ternary.leg_code(25, ternary.PULL_DOWN, 8, 32),
+                                                    "zpu": ternary.leg_code(24, ternary.PULL_UP, 8, 32), "ztt": 96, "slew": 1}})
     decks = []
 
     def run(text, out, name, outputs, timeout):

@@ -105,7 +105,7 @@ def test_levels_decks_drive_each_long_run_as_the_post_tap_sees_it():
     assert drivers["Xdriver_low"][1:5] == ["0", "0", "vdd", "vdd"]
     assert drivers["Xdriver_mid17"][1:5] == ["vdd", "0", "vdd", "0"]
     zpd = sum(1 << bit for bit, node in enumerate(drivers["Xdriver_mid17"][5:21]) if node == "vdd")
-    assert zpd == ternary.leg_code(25, 8, 17)
+    assert zpd == ternary.leg_code(25, ternary.PULL_DOWN, 8, 17)
 
 
 def test_edge_deck_streams_follow_the_thermometer_and_post_rules():

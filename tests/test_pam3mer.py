@@ -235,7 +235,7 @@ def test_record_round_trips_through_json(tmp_path):
     record = synthetic_record()
     record.to_json(tmp_path / "record.json", generated="test")
     again = Characterisation.from_json(tmp_path / "record.json")
-    assert again.pam3.weight == 8 and again.pam3.share == 17 and again.pam3.start == (2, 2)
+    assert again.pam3.weight == 8 and again.pam3.share == 34 and again.pam3.start == (2, 2)
     for key in EDGES:
         assert np.array_equal(again.pam3.edges[key], record.pam3.edges[key])
     assert np.array_equal(again.pam3.neighbour_fall[1], record.pam3.neighbour_fall[1])
@@ -273,6 +273,7 @@ def damaged(section):
     (lambda p: p.update(residual_rms=float("inf")), "residual_rms"),
     (lambda p: p.update(weight=32), "weight"),
     (lambda p: p.update(share=8.5), "share"),
+    (lambda p: p.update(share=65), "share"),
     (lambda p: p["neighbour_rise"].pop(), "neighbours"),
     (lambda p: p["neighbour_fall"][0].pop(), "neighbour fall"),
     (lambda p: p.update(neighbour_start=[2]), "neighbour start"),
@@ -357,7 +358,7 @@ def test_synthetic_levels_at_long_runs_are_linear(corner):
     swing = record.victim.rise_00[-1]
     low = record.victim.level - swing
     alpha = section.weight / 32
-    assert (section.weight, section.share) == (8, 17)
+    assert (section.weight, section.share) == (8, 34)
     run = 3 * section.length // section.spu
     for first in pam3mer.SYMBOLS:
         for last in pam3mer.SYMBOLS:

@@ -727,7 +727,7 @@ def test_share_tie_goes_to_the_smaller_share(start):
 
 
 def test_share_wider_upper_eye_raises_the_share():
-    assert walked(16, lambda share: 40 - share).share == 32
+    assert walked(16, lambda share: 80 - share).share == 64
     assert walked(16, lambda share: -share - 1).share == 0
     assert walked(12, lambda share: 0).share == 12
 
@@ -740,14 +740,14 @@ def test_share_takes_the_worse_eye_of_each_threshold():
     trainer = OpeningTrainer(lambda weight, share: (30, 10, 5, 10) if share < 20 else (30, 10, 30, 5), share=20)
     trainer.train_share()
     assert trainer.result.share_walk[:2] == [(20, 30, 5), (21, 30, 5)]
-    assert trainer.share == 32
+    assert trainer.share == 64
 
 
 def test_ffe_setting_out_of_range_fails():
     with pytest.raises(ValueError):
         Settings(ffe_train=True, weight=32).check()
     with pytest.raises(ValueError):
-        Settings(ffe_train=True, share=33).check()
+        Settings(ffe_train=True, share=65).check()
     with pytest.raises(ValueError):
         Settings(ffe_train=True, leg_units=(25,)).check()
 
@@ -758,22 +758,32 @@ def test_ffe_training_on_the_tt_fixture():
 
     record = Characterisation.from_json(CASES / "pam3_plant_tt.json")
     units = (record.extra["zq_units"]["pull_up"], record.extra["zq_units"]["pull_down"])
-    result = train(FfeOracle(record, pam3=True, weight=8, share=17),
-                   Settings(ffe_train=True, weight=8, share=17, leg_units=units), pam3=True)
+    result = train(FfeOracle(record, pam3=True, weight=8, share=34),
+                   Settings(ffe_train=True, weight=8, share=34, leg_units=units), pam3=True)
     assert result.state == "READY"
-    assert (result.weight, result.share) == (7, 16)
+    assert (result.weight, result.share) == (7, 33)
     openings = dict(result.weight_scan)
     assert openings[7] == max(openings.values()) > openings[0] > 0
     assert all(opening == 0 for weight, opening in result.weight_scan if weight >= 12)
 
 
 def test_share_walk_stops_where_the_split_clips():
-    # 46 units at weight 8 put 12 on the post tap, whose a group overflows its 7 from share 20 up
-    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=32, leg_units=(46, 46))
+    # 46 units at weight 8 put 12 on the post tap, whose a group overflows its 7 from 20/32 up,
+    # which the pull-down reaches at share 39 and the pull-up at share 40
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=64, leg_units=(46, 46))
     trainer.weight = 8
     trainer.train_share()
-    assert trainer.share == 16 and trainer.result.share_walk == []
-    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=17, leg_units=(46, 46))
+    assert trainer.share == 32 and trainer.result.share_walk == []
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=34, leg_units=(46, 46))
     trainer.weight = 8
     trainer.train_share()
-    assert trainer.share == 19 and [entry[0] for entry in trainer.result.share_walk] == [17, 18, 19]
+    assert trainer.share == 38 and [entry[0] for entry in trainer.result.share_walk] == [34, 35, 36, 37, 38]
+
+
+@pytest.mark.parametrize("legs, last", [((46, 40), 39), ((40, 46), 38)])
+def test_share_walk_clips_on_the_leg_that_overflows(legs, last):
+    # pull-up units first; 40 units put 10 on the post tap, which holds up to 23/32
+    trainer = OpeningTrainer(lambda weight, share: (30, 10, 30, 10), share=34, leg_units=legs)
+    trainer.weight = 8
+    trainer.train_share()
+    assert trainer.share == last

@@ -564,9 +564,9 @@ async def check_zq(harness, characterisation, plant_options=None):
     dut = harness.dut
     pins = tuple(getattr(dut, name).value.to_unsigned() for name in ("zpd", "zpu", "ztt", "slew"))
     clipped = await harness.read(logictrain.PAM3_STATUS) >> 2 & 3
-    for index, (leg, units) in enumerate((("zpd", expected.zpd_units), ("zpu", expected.zpu_units))):
+    for index, (leg, units) in enumerate(((ternary.PULL_DOWN, expected.zpd_units), (ternary.PULL_UP, expected.zpu_units))):
         try:
-            code = ternary.leg_code(units)
+            code = ternary.leg_code(units, leg)
         except ValueError as error:
             assert clipped >> index & 1, f"{leg} of {units} units is not flagged as clipped ({error})"
             continue
@@ -843,8 +843,8 @@ async def check_pam3(harness, trained, mission=True):
     assert not harness.line_slips(), f"the line left 3b2s PRBS7 during training at symbols {harness.line_slips()[:4]}"
     assert plant.invalid_pairs == 0, f"the line sent {plant.invalid_pairs} low-low pairs"
     assert plant.line_mode[0] == "coded", f"the line ends in {plant.line_mode}, not 3b2s"
-    for leg, code, pins in (("zpd", trained.zpd, trained.zpd_leg), ("zpu", trained.zpu, trained.zpu_leg)):
-        wanted = ternary.leg_code(driver_units(code), trained.applied_weight, trained.applied_share)
+    for leg, code, pins in ((ternary.PULL_DOWN, trained.zpd, trained.zpd_leg), (ternary.PULL_UP, trained.zpu, trained.zpu_leg)):
+        wanted = ternary.leg_code(driver_units(code), leg, trained.applied_weight, trained.applied_share)
         assert pins == wanted, f"{leg} split as {pins:#06x}, ternary's split {wanted:#06x}"
     opened = pam3_open_ranges(plant, trained.dly_code)
     for slicer, codes in enumerate(opened):
@@ -1197,10 +1197,10 @@ async def ffe_share_from(dut, share):
 @cocotb.test()
 async def ffe_share_from_0(dut):
     share = await ffe_share_from(dut, 0)
-    assert abs(share - pam3_fixture("tt").pam3.share) <= 1, f"share {share} from 0"
+    assert abs(share - pam3_fixture("tt").pam3.share) <= 2, f"share {share} from 0"
 
 
 @cocotb.test()
-async def ffe_share_from_32(dut):
-    share = await ffe_share_from(dut, 32)
-    assert abs(share - pam3_fixture("tt").pam3.share) <= 1, f"share {share} from 32"
+async def ffe_share_from_64(dut):
+    share = await ffe_share_from(dut, 64)
+    assert abs(share - pam3_fixture("tt").pam3.share) <= 2, f"share {share} from 64"

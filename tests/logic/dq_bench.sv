@@ -95,7 +95,7 @@ module dq_bench #(
     logic [31:0] last_wake;
 
     // the driver's FFE weight and mid share as dq_logic applies them, for a plant that follows them
-    assign codes = {17'd0, dut.applied_share, dut.applied_weight, starved, failed, ready, dfe_mode, dly_code,
+    assign codes = {16'd0, dut.applied_share, dut.applied_weight, starved, failed, ready, dfe_mode, dly_code,
                     thr_code3, thr_code2, thr_code1, thr_code0};
 
     initial begin

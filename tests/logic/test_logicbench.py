@@ -97,8 +97,9 @@ def test_coded_bits_decode_the_streams_from_the_first_symbol():
 
 
 def test_leg_units_add_every_group():
-    assert logictrain.leg_units(ternary.leg_code(35, 8, 17)) == 35
-    assert logictrain.leg_units(ternary.leg_code(20)) == 20
+    assert logictrain.leg_units(ternary.leg_code(35, ternary.PULL_UP, 8, 33)) == 35
+    assert logictrain.leg_units(ternary.leg_code(35, ternary.PULL_DOWN, 8, 33)) == 35
+    assert logictrain.leg_units(ternary.leg_code(20, ternary.PULL_DOWN)) == 20
     with pytest.raises(ValueError):
         logictrain.leg_units(1 << 16)
 
