@@ -681,10 +681,16 @@ Impedance sweeps at ff with the four-group driver
    (0.7 nA at VDDQ, under 1e-5 of the pad current 5 mV below VDDQ), and took 36 CPU-s at ff.
 
 Level mismatch at ss and ff
-   At ss both legs calibrate to 30 units, and one step of the share moves the mid level about
-   15 mV, so the best share (16/32) leaves RLM at 0.945 against the 0.95 row. At ff, with 19 and
-   20 units, the best share gives 0.872. A share for each leg reaches 0.982 at ss and 0.966 at ff
-   in levels decks run outside the bench, and is not built.
+   One share register in 32nds split both legs alike, so a step moved the pull-up and the
+   pull-down together. At ss both legs calibrate to 30 units, and a step moved the mid about
+   15 mV, so the best share (16/32) left RLM at 0.945 against the 0.95 row. At ff, with 19 and
+   20 units, a step moved two pull-down units at once, and the best share gave 0.872. The share is
+   now one register in 64ths that gives each leg its own share. An even share keeps the old codes,
+   and at an odd share the pull-down takes the step above and the pull-up the step below, which
+   lands the mid near halfway because a pull-down unit moves it about three times as far. The
+   pam3driver bench reads 0.995 at tt (share 32), 0.986 at ss (33) and 0.966 at ff (31). Giving
+   the odd step to one leg alone was not built, because at ff it would leave the mid about 19 or
+   9 mV from the middle (estimated from the unit steps), outside the 5 mV that the row allows.
 
 PAM3 levels deck at ff
    One levels deck of all nine long runs had not left its first operating point after 8 CPU-min

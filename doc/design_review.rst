@@ -353,18 +353,19 @@ nothing.
      - minor
      - Invert and swap the post streams, set the mid share per corner with the FFE on, and define
        RLM on long-run levels with the FFE on.
-     - Now: the pam3driver bench's RLM with the ZQ codes (project row), and the logic cases
+     - Now: the pam3driver bench's RLM with the ZQ codes, met at every corner (0.995, 0.986 and
+       0.966 at tt, ss and ff) with a mid share in 64ths that gives each leg its own share, and the logic cases
        pam3_post_streams and pam3_line_streams, which hold the RTL's four streams to the
        reference bit for bit. The planted slip pam3_post_inversion is caught by them. In the
        driver, the planted slip pam3_post_b_stream (post b segments on the post a stream) puts the
        best share at the end of the scan at tt, which fails the row driver_pam3_share_room.
        With FFE training on, dq_logic sets the weight and then the share from the two PAM3 openings. The
        logic cases ffe_pam3_tt, ffe_pam3_ss and ffe_pam3_ff hold the trained weight, share and
-       codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_32 walk
+       codes to the reference rule at each fixture, ffe_share_from_0 and ffe_share_from_64 walk
        the share from either end of its range, and ffe_weight_zero_kept keeps weight 0 where the
-       edges settle within a UI. On the linear plant the share lands within one of the record's
-       own. On the tt transistor characterisation at weight 8 and share 16, moved by the linear
-       FFE, dq_logic and the reference both keep weight 7 and share 16 (doc/pam3.rst).
+       edges settle within a UI. On the linear plant the share lands within two of the record's
+       own. On the tt transistor characterisation at weight 8 and share 16/32, moved by the linear
+       FFE, dq_logic and the reference both kept weight 7 and share 16/32 (doc/pam3.rst).
    * - 38
      - The step at ss is (0.75 × 244.7 − 0.25 × 18.7)/2 = 90 mV, not 95, and the listed losses leave
        45 mV, under the 60 mV target.

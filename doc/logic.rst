@@ -412,10 +412,10 @@ with 1 to act and always read 0.
    * - 0x120
      - PAM3_CTRL
      - rw
-     - [0] mode (0 NRZ, 1 PAM3), [1] FFE training, [12:8] FFE weight (α = weight / 32), [21:16]
-       mid share (s = share / 32, a write above 32 stores 32). With FFE training set, the weight
-       is where training starts and the share is where the share walk starts.
-     - 0x0010_0000
+     - [0] mode (0 NRZ, 1 PAM3), [1] FFE training, [12:8] FFE weight (α = weight / 32), [22:16]
+       mid share in 64ths (a write above 64 stores 64). With FFE training set, the weight is
+       where training starts and the share is where the share walk starts.
+     - 0x0020_0000
    * - 0x124
      - INVALID_PAIRS
      - ro
@@ -436,9 +436,9 @@ with 1 to act and always read 0.
    * - 0x130
      - FFE_APPLIED
      - ro
-     - weight [12:8] and share [21:16] that the leg split applies, the trained ones after a run
+     - weight [12:8] and share [22:16] that the leg split applies, the trained ones after a run
        with FFE training
-     - 0x0010_0000
+     - 0x0020_0000
 
 The margin map cell (t, d) belongs to threshold code 4t and delay code 8d, so cell (3, 10) is
 threshold code 12 at delay code 80 and sits in MAP_7, bits [11:8]. Each cell is a 4-bit count of
@@ -512,7 +512,7 @@ reset values sit a little above the largest count that a healthy run can reach.
      - none
    * - mid share walk (FFE training and PAM3 only)
      - threshold searches of the four slicers at each share of the walk
-     - about 1,200 more from share 0 or 32
+     - about 2,200 to 2,500 more from share 0 or 64
      - none
 
 With the reset values, training on the tt fixture with ZQ calibration reaches READY after 95,329
@@ -812,12 +812,17 @@ mission checker runs on the 24 decoded bits in PAM3, so ERROR_COUNT counts bit e
 ZQ runs as in NRZ. The units of each driver leg (from ZQ, or from the driver code in ZQ_CODES
 while ZQ is bypassed, 8 units for each of its bits 3 to 7) are split among the leg's four groups.
 The post tap gets round(units × weight / 32) and the main tap the rest, and each tap's a group
-gets round(tap × share / 32) with the rest on its b group, both rounding half up. NRZ uses weight
-0 and share 16, or with FFE training the sequencer's weight and share 16. The main groups hold 23 units (1, 2, 4, 8 and 8) and the post groups 7 (1, 2 and
+gets round(tap × part / 32) with the rest on its b group, both rounding half up. part is the leg's
+own share in 32nds, taken from the mid share in 64ths: half of it at an even share, and at an odd
+share 2k + 1 the pull-down takes k + 1 and the pull-up k − 1 (never below 0). A pull-down unit
+moves the PAM3 mid about three times as far as a pull-up unit, so an odd share lands near halfway
+between its even neighbours (the PAM3 driver document, Mid share). NRZ uses weight 0 and share 32,
+or with FFE training the sequencer's weight and share 32. The main groups hold 23 units (1, 2, 4, 8 and 8) and the post groups 7 (1, 2 and
 4). A group that would need more is held at its size and PAM3_STATUS flags the leg as clipped, so
 a wrong code never goes out silently. In NRZ 47 units would need 24 on main_a and clip, and 46
-units and fewer fit. At weight 8 and share 17, 24 units split as main_a 10, main_b 8, post_a 3
-and post_b 3, which is zpd 0x6D0A. The split takes seven word clocks after a change of
+units and fewer fit. At weight 8 and share 34, 24 units split as main_a 10, main_b 8,
+post_a 3 and post_b 3 on either leg, which is zpd 0x6D0A, and at share 33 the pull-up's 24 units
+split as main_a 8, main_b 10, post_a 3 and post_b 3. The split takes seven word clocks after a change of
 ZQ_APPLIED or PAM3_CTRL.
 
 PAM3 training
@@ -898,7 +903,7 @@ FFE weight and mid share
 
 With PAM3_CTRL.ffe_train set, training trains the driver's FFE weight in either mode and, in
 PAM3, its mid share. The first pass (lock, threshold training, delay centring and retraining)
-runs at the register's weight and at share 16, where a mid sits between the rails and both PAM3
+runs at the register's weight and at share 32, where a mid sits between the rails and both PAM3
 eyes open whatever share the register holds. After retraining the sequencer scans the weight from
 0 up, one weight at a time. At each weight it searches each slicer's open range at the centred
 delay, as threshold training does, and takes the narrowest range (the worse eye, all four slicers
@@ -914,15 +919,17 @@ four slicers and compares the upper opening (the narrower of e+ and o+) with the
 and o−). A wider upper eye wants a higher mid, so the share steps up, and a wider lower eye steps
 it down. The walk goes on while the difference keeps its sign and stops at the first share where
 it is zero or has turned. Of the last two shares the one with the smaller difference is kept, the
-lower share on a tie, so walks from either end stop at the same share. The walk also stops at 0,
-at 32 and before a share that clips, and a start share that clips leaves share 16.
+lower share on a tie. Where several shares give equal openings, a walk from below stops at the
+lowest of them and a walk from above at the highest. The walk also stops at 0, at 64 and before a
+share that clips, and a start share that clips leaves share 32.
 
 Thresholds, delay and retraining then run once more at the chosen weight and share, each counting
 its points afresh against its own time-out, and the final check follows. The weight scan and the
 share walk have no time-out, because each is bounded by its range. FFE_APPLIED reads the weight and
-share that the split applies. On the tt PAM3 fixture, starting at weight 8 and share 17, the scan
-and the walk take 1,307 points (24 units a leg) and the run ends at weight 7 and share 16. A walk from share 0 or
-32 adds about 1,200 points.
+share that the split applies. On the tt PAM3 fixture, starting at weight 8 and share 34, the scan
+and the walk take 1,308 points (24 units a leg) and the run ends at weight 7 and share 33. A walk
+from share 0 takes 3,771 points and ends at 33, and one from 64 takes 3,483 and ends at 35, because
+the openings are equal at 33 to 35.
 
 The scan runs at the first pass's delay. Where the first pass's weight leaves only a narrow eye,
 the delay can sit away from the middle of the eyes at other weights, and the scan then favours
@@ -940,12 +947,13 @@ share, the opening of every weight scanned (weight_scan), the openings of every 
 The logic bench's ffe cases train with PAM3_CTRL.ffe_train on a plant that follows FFE_APPLIED
 and hold the result to the reference. ffe_nrz_tt, ffe_nrz_ss and ffe_nrz_ff start NRZ at weight 8
 and compare the weight, the codes and every step's points. ffe_pam3_tt, ffe_pam3_ss and
-ffe_pam3_ff start PAM3 at the fixture's weight 8 and share 17 and compare the weight, the share and
+ffe_pam3_ff start PAM3 at the fixture's weight 8 and share 34 and compare the weight, the share and
 the codes, and then run the PAM3 checks of the other cases. ffe_weight_zero_kept must keep weight 0
-on tests/cases/pam3_plant_settled.json, and ffe_share_from_0 and ffe_share_from_32 walk the share
-from either end to within one of the fixture's share. In the run of 5d46b46
-(``python3 -m dilinkscan.logicbench``) all 56 cases passed, the ffe cases took 196 CPU-s and the
-whole bench 501 CPU-s.
+on tests/cases/pam3_plant_settled.json, and ffe_share_from_0 and ffe_share_from_64 walk the share
+from either end to within two of the fixture's share. In the run of 7e10545 (``make logic``) all
+56 cases passed, the ffe cases took 261 CPU-s and the whole bench 574 CPU-s, where the run of
+5d46b46 took 196 and 501 CPU-s with the share in 32nds, whose walks from the ends were half as
+long.
 
 Data paths and clock crossings
 ------------------------------

@@ -39,8 +39,8 @@ drop by 6 to 9 mV. The logic sends the four streams as four bytes a clk_ser cycl
 of the mux tree, which share one clock buffer (tx_clock_buffer) and leave within 2 ps of each
 other.
 
-The weight and the mid share are registers in 32nds (PAM3_CTRL). The pam3 bench writes weight 8
-(α = 1/4) and share 16 at every corner and trains with them held. With PAM3_CTRL.ffe_train set,
+The weight is a register in 32nds and the mid share one in 64ths (PAM3_CTRL). The pam3 bench
+writes weight 8 (α = 1/4) and share 32 at every corner and trains with them held. With PAM3_CTRL.ffe_train set,
 dq_logic trains both instead, as the next section and the logic document describe.
 
 Levels and thresholds
@@ -65,30 +65,30 @@ code 0 or 127, the expected symbol stream moves by one symbol and the pair phase
 The final check needs zero bit errors and zero invalid pairs. The logic document gives the sequence
 with its counts, and ``dilinkscan.training`` holds the same rule as the Python reference.
 
-With FFE training on, a first pass at the register's weight and at share 16 is followed by a scan
+With FFE training on, a first pass at the register's weight and at share 32 is followed by a scan
 of every weight the driver's groups can hold. The scan keeps the first weight with the widest
 opening of the worse slicer, and the share then walks from its register value to where the upper
 and lower openings cross. Thresholds and delay are trained once more at the chosen weight and
-share. On the plant fixtures, starting at weight 8 and share 17, the reference rule keeps these:
+share. On the plant fixtures, starting at weight 8 and share 34, the reference rule keeps these:
 
 .. list-table::
    :header-rows: 1
    :widths: 16 24 36 24
 
    * - Fixture
-     - PAM3 weight, share
+     - PAM3 weight, share (64ths)
      - PAM3 opening at weights 0, 8 and the kept one (codes)
      - NRZ weight
    * - tt
-     - 7, 16
+     - 7, 33
      - 3, 12, 13
      - 0
    * - ss
-     - 7, 16
+     - 7, 33
      - 0, 11, 12
      - 0
    * - ff
-     - 6, 17
+     - 6, 34
      - 2, 11, 12
      - 0
 
@@ -100,8 +100,9 @@ off the eye, and no NRZ weight opens the worse eye wider than weight 0 (33 codes
 cases ffe_pam3_tt, ffe_pam3_ss, ffe_pam3_ff, ffe_nrz_tt, ffe_nrz_ss and ffe_nrz_ff hold the RTL's
 weight, share and codes to the reference at each fixture, ffe_weight_zero_kept keeps weight 0 on
 a fixture whose edges settle within a UI (tests/cases/pam3_plant_settled.json, written by
-``python3 -m dilinkscan.ffe``), and ffe_share_from_0 and ffe_share_from_32 walk the share from
-either end of its range to the same share.
+``python3 -m dilinkscan.ffe``), and ffe_share_from_0 and ffe_share_from_64 walk the share from
+either end of its range to within two of the fixture's share (33 from 0 and 35 from 64 at tt, where
+the openings are equal at 33 to 35).
 
 The plant at another weight
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -111,7 +112,7 @@ taken at one setting. We move a record by a linear driver. The four groups add t
 into the same pad, so we take the line as the main tap's response to the symbol stream, weighted
 by 1 − α, plus the post tap's response to the inverted and swapped stream one UI later, weighted by
 α. A mid sits halfway between the rails at the record's own share, and each step of share moves
-it by 1/32 of its tap's swing. ``ffe.pam3_section`` adds the change that this driver makes between
+it by 1/64 of its tap's swing. ``ffe.pam3_section`` adds the change that this driver makes between
 the record's setting and the new one to each of the record's 24 edges, on the shape of the NRZ
 rise after 00, so the record's own setting gives its edges back exactly. The NRZ plant takes the
 post tap on its four edges directly (``Plant(ffe_weight=...)``): the edge of a history (x, y, z)
@@ -123,15 +124,16 @@ symbols have settled, 48 UI, far inside a scan point's settle time.
 We checked the linear driver where transistors give both ends of a step of weight. The pam3 bench
 at tt (``signoff sim signoff/dilinkscan.toml pam3 --corner tt --out build/signoff/ffe_pam3_tt`` on
 the tree of c57621a, stopped once it had written characterisation.json) characterises the NRZ
-edges at weight 0 and the PAM3 edges of the four-group driver at weight 8 and share 16 side by
+edges at weight 0 and the PAM3 edges of the four-group driver at weight 8 and share 16/32 side by
 side. ``python3 -m dilinkscan.ffe --check`` on that record builds the linear driver at weight 8 on
-the record's own NRZ rise and compares what the two predict.
+the record's own NRZ rise and compares what the two predict. The logic then had one share in
+32nds for both legs, and the shares of this check are in those units (16/32 is today's 32/64).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 27 27
 
-   * - At tt, weight 8, share 16
+   * - At tt, weight 8, share 16/32
      - Transistor PAM3 edges
      - Linear driver on the NRZ rise
    * - settled low, mid, high at the slicer input
@@ -159,9 +161,9 @@ about 5 codes off in opening, although here it ranks the weights the same and pu
 within one. ``ffe.pam3_section`` moves a record from its own characterised setting, so on a
 transistor record the same error grows with the distance from that setting. A PAM3 edge deck at a
 second weight was not run, so how well the linear step from weight 8 to 7 or to 0 holds on
-transistors is not known, and the pam3 bench keeps training with weight 8 and share 16 held. The
-PAM3 fixtures are themselves the linear driver at weight 8 and share 17, so on them the share walk
-lands within one of the record's share by construction.
+transistors is not known, and the pam3 bench keeps training with weight 8 and share 32/64 held.
+The PAM3 fixtures are themselves the linear driver at weight 8 and share 34/64, so on them the
+share walk lands within two of the record's share by construction.
 
 The pam3 bench
 --------------
@@ -343,7 +345,7 @@ samples a UI. Records without it, including every NRZ fixture, read and write ex
    * - Key
      - Contents
    * - ``weight``, ``share``
-     - FFE weight and mid share at which the edges were taken, in 32nds
+     - FFE weight (in 32nds) and mid share (in 64ths) at which the edges were taken
    * - ``start``
      - the constant pair [s, s] at which ``level`` was taken
    * - ``level``
@@ -361,7 +363,7 @@ samples a UI. Records without it, including every NRZ fixture, read and write ex
      - each neighbour's response to a half-swing rise and fall, as long as the edges
 
 Loading checks that all 24 edges are present with no others, of equal whole-UI length and finite,
-that the start pair is constant, that the weight is 0 to 31 and the share 0 to 32, and that both
+that the start pair is constant, that the weight is 0 to 31 and the share 0 to 64, and that both
 neighbours are present. A section that fails any of these stops the load.
 
 ``pam3_superpose(record, symbols, neighbour_symbols, start, count)`` gives the noiseless slicer
@@ -388,7 +390,7 @@ its NRZ edges. The mid share does not enter a linear driver and is only recorded
 tt with α = 1/4 the long-run levels are 385, 490 and 595 mV.
 
 ``tests/cases/pam3_plant_{tt,ss,ff}.json`` are generated from ``tests/cases/plant_{tt,ss,ff}.json``
-at weight 8/32 and share 17/32 by::
+at weight 8/32 and share 34/64 by::
 
    python3 -m dilinkscan.pam3mer tests/cases/plant_tt.json tests/cases/pam3_plant_tt.json
 

@@ -4,8 +4,9 @@ PAM3 driver
 The POD driver is built from four groups of the same leaf segment (``driver_segment``), each
 group with its own data input and its own pull-up and pull-down enables. Every leg's calibrated
 ZQ units are divided among the groups by the logic (``ternary.split_units``): the post tap takes
-weight/32 of them, and each tap gives share/32 of its units to its a group and the rest to its b
-group. One ZQ calibration therefore serves NRZ and PAM3, and a unit is the same leg as in the
+weight/32 of them, and each tap gives the leg's own share (in 32nds) of its units to its a group
+and the rest to its b group. Both legs' shares follow one mid share register in 64ths (Mid share,
+below). One ZQ calibration therefore serves NRZ and PAM3, and a unit is the same leg as in the
 eight-segment driver that came before, about 4 % of the nominal conductance.
 
 Groups
@@ -80,9 +81,9 @@ The worst ratio, 1.38, is inside the limit of 1.5 times the old capacitance.
 NRZ
 ---
 
-In NRZ the weight is 0, so the post groups carry no units, and the share is 16/32, so the two
-main groups split each leg with main a taking the odd unit. For example the tt codes of 25 and
-24 units are zpd = 0x018D (13 and 12 units) and zpu = 0x018C (12 and 12). A leg of more than
+In NRZ the weight is 0, so the post groups carry no units, and the share is 32/64 (16/32 on
+each leg), so the two main groups split each leg with main a taking the odd unit. For example the
+tt codes of 25 and 24 units are zpd = 0x018D (13 and 12 units) and zpu = 0x018C (12 and 12). A leg of more than
 46 units can't be split, and ``ternary.leg_code`` raises rather than returning a clipped code.
 
 Every NRZ deck ties all four data inputs to the one data node. The mux tree then drives the data
@@ -222,64 +223,115 @@ share that gives the best level mismatch
 
    RLM = 2 min(Vhigh − Vmid, Vmid − Vlow) / (Vhigh − Vlow),
 
-which must be at least 0.95 at every corner with the FFE on. The units are whole, so a step of
-the share moves the mid level by 4 to 22 mV, and often only one of the two legs changes.
+which must be at least 0.95 at every corner with the FFE on.
 
-The pam3driver bench (``python3 -m dilinkscan.pam3driver``) finds the corner's ZQ units from the
-nominal replicas with the logic's rule, as the characterisation does. It then solves every level's
-long run at DC into 60 Ω to VDDQ at the pad, with the mid level at shares 14 to 20. It prints
-how many steps the best share sits from the nearer end of that scan (share_room_steps), and a
-project row wants at least one, because at an end a better share may lie outside the scan. A lossless line between pad and termination would
-give the same DC levels, and the channel's resistance moves all three levels by one affine map,
-which leaves RLM unchanged. The output impedance at the mid level comes from the pad's move under
-±100 µA with the termination taken out. A transient then sends every change between levels once
-into a 50 Ω line and the far-end 60 Ω, and takes the 20-80 % time of the main tap's step, from
-the data edge to one UI later, before the post tap's own step arrives.
+Mid share
+~~~~~~~~~
 
-Results at tt (ZQ 24 units up and 25 down, slew setting 1), ss (30 and 30, setting 3) and ff
-(19 and 20, setting 0), FFE weight 8/32:
+Each leg splits its taps with its own share in 32nds, and both legs follow one mid share in 64ths
+(PAM3_CTRL, 0 to 64, reset 32). At an even share both legs take half of it, so every even share
+gives exactly the codes that one share of half the value gave both legs before, and NRZ (share 32)
+is unchanged bit for bit. At an odd share 2k + 1 the pull-down takes k + 1 and the pull-up k − 1,
+never less than 0.
 
 .. list-table::
    :header-rows: 1
 
-   * - Share
-     - Mid level, tt
-     - RLM, tt
-     - Mid level, ss
-     - RLM, ss
-   * - 14/32
-     - 437.8 mV
-     - 0.726
-     - 411.8 mV
-     - 0.803
-   * - 15/32
-     - 450.2 mV
-     - 0.837
-     - 411.8 mV
-     - 0.803
-     - 489.2 mV
-     - 0.767
-   * - 16/32
-     - 467.8 mV
-     - 0.995
-     - 426.3 mV
-     - 0.945
-     - 526.3 mV
-     - 0.872
-   * - 17/32
-     - 472.2 mV
-     - 0.965
-     - 441.0 mV
-     - 0.911
-     - 526.3 mV
-     - 0.872
-   * - 18/32
-     - 485.8 mV
-     - 0.844
-     - 455.9 mV
-     - 0.764
-     - 530.8 mV
-     - 0.828
+   * - Mid share (64ths)
+     - Pull-down share (32nds)
+     - Pull-up share (32nds)
+   * - 30
+     - 15
+     - 15
+   * - 31
+     - 16
+     - 14
+   * - 32 (reset, NRZ)
+     - 16
+     - 16
+   * - 33
+     - 17
+     - 15
+   * - 34
+     - 17
+     - 17
+
+In a long run of mid the a groups' pull-up units pull the pad up and the b groups' pull-down units
+pull it down, so a higher share raises the mid through either leg. The legs don't move it alike.
+A pull-down unit has 1.5 times the conductance of a pull-up unit (a 40 Ω leg against a 60 Ω one),
+and the mid sits above VDDQ/2, so more voltage lies across it. A pull-down unit therefore moves the
+mid about three times as far as a pull-up unit. At ss one pull-up unit
+moved it by 3.8 mV and one pull-down unit by about 11 mV (a levels deck with zpu at 17/32 and zpd
+at 16/32 against the single share's 16/32 and 17/32). A step of the pull-down forward with a step
+of the pull-up back therefore lands near halfway between two even shares, where either leg
+stepping forward alone lands about a quarter or three quarters of the way.
+
+ff decided the rule. There the legs calibrate to 19 and 20 units, and from 15/32 to 16/32 the
+pull-down's main and post a groups both round up, so it moves two units at once and the mid jumps
+37 mV (489.2 to 526.3 mV) across the middle at 513.2 mV. From the unit steps of the scan, the
+pull-up alone a step forward would put the mid near 494 mV and the pull-down alone near 522 mV,
+both outside the 5 mV that RLM 0.95 allows there. Only the pull-down at 16/32 with the pull-up at
+14/32 reaches the middle, and share 31 gives that pair.
+
+The price is a mid that is not monotonic in the share everywhere. Where the pull-up's step back
+drops units and the pull-down's step forward moves none, the odd share reads below the even share
+before it: 463.3 mV at 33 against 467.8 mV at 32 at tt, 403.4 mV at 29 against 411.8 mV at 28 at
+ss, and 521.6 mV at 33 against 526.3 mV at 32 at ff. The bench picks the best share of its scan
+and is not affected. The training walk stops where the upper and lower openings cross, and a dip at
+the crossing can stop it a share or two away from the best. Walked on the bench's mid levels, a
+walk from either end stops at share 33 at ss and 31 at ff, the bench's own shares, but at 34 at
+tt (RLM 0.965 against 0.995 at 32), because 32 sits 0.6 mV under the middle and 33 dips below it.
+The pam3 bench holds share 32 and does not walk.
+
+Bench and results
+~~~~~~~~~~~~~~~~~
+
+The pam3driver bench (``python3 -m dilinkscan.pam3driver``) finds the corner's ZQ units from the
+nominal replicas with the logic's rule, as the characterisation does. It then solves every level's
+long run at DC into 60 Ω to VDDQ at the pad, with the mid level at shares 28 to 40 (64ths). It
+prints how many steps the best share sits from the nearer end of that scan (share_room_steps), and
+a project row wants at least one, because at an end a better share may lie outside the scan. A
+lossless line between pad and termination would give the same DC levels, and the channel's
+resistance moves all three levels by one affine map, which leaves RLM unchanged. The output
+impedance at the mid level comes from the pad's move under ±100 µA with the termination taken
+out. A transient then sends every change between levels once into a 50 Ω line and the far-end
+60 Ω, and takes the 20-80 % time of the main tap's step, from the data edge to one UI later,
+before the post tap's own step arrives.
+
+Results at tt (ZQ 24 units up and 25 down, slew setting 1), ss (30 and 30, setting 3) and ff
+(19 and 20, setting 0), FFE weight 8/32, mid level and RLM at each share near the best:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (64ths)
+     - tt
+     - ss
+     - ff
+   * - 30
+     - 450.2 mV, 0.837
+     - 411.8 mV, 0.803
+     - 489.2 mV, 0.767
+   * - 31
+     - 463.3 mV, 0.955
+     - 422.3 mV, 0.906
+     - 516.6 mV, 0.966
+   * - 32
+     - 467.8 mV, 0.995
+     - 426.3 mV, 0.945
+     - 526.3 mV, 0.872
+   * - 33
+     - 463.3 mV, 0.955
+     - 433.3 mV, 0.986
+     - 521.6 mV, 0.918
+   * - 34
+     - 472.2 mV, 0.965
+     - 441.0 mV, 0.911
+     - 526.3 mV, 0.872
+   * - 35
+     - 481.5 mV, 0.882
+     - 448.7 mV, 0.835
+     - 526.3 mV, 0.872
 
 .. list-table::
    :header-rows: 1
@@ -290,42 +342,41 @@ Results at tt (ZQ 24 units up and 25 down, slew setting 1), ss (30 and 30, setti
      - ff
      - Row
    * - pam3driver.share
-     - 16
-     - 16
-     - 16
+     - 32
+     - 33
+     - 31
      -
+   * - pam3driver.share_room_steps
+     - 4
+     - 5
+     - 3
+     - at least 1
    * - high, mid, low level at the pad
      - 579.8, 467.8, 356.9 mV
-     - 533.5, 426.3, 330.4 mV
-     - 615.7, 526.3, 410.6 mV
+     - 533.5, 433.3, 330.4 mV
+     - 615.7, 516.6, 410.6 mV
      -
    * - pam3driver.rlm
      - 0.995
-     - 0.945 (missed)
-     - 0.872 (missed)
+     - 0.986
+     - 0.966
      - at least 0.95
    * - pam3driver.mid_impedance_ohm
      - 50.7 Ω
-     - 51.0 Ω
-     - 53.1 Ω
+     - 54.7 Ω
+     - 58.2 Ω
      - 40 to 60
    * - pam3driver.edge_min_ps / edge_max_ps
-     - 16.8 / 17.8
-     - 16.0 / 21.6
-     - 17.2 / 18.9
+     - 16.9 / 17.8
+     - 16.2 / 20.4
+     - 16.4 / 20.0
      -
 
-At tt and share 16/32 the codes are zpd = 0x6D2A and zpu = 0x6D29. The figures come from
-``signoff sim signoff/dilinkscan.toml pam3driver --corner tt`` on commit 054332e (261 CPU-s:
-levels deck 142 s, replica tables 49 s, edges 70 s), ``--corner ss`` on commit aca29f4
-(163 CPU-s) and ``--corner ff`` on commit b6d050c, with a levels deck a case (172 CPU-s).
-
-At ss and ff no single share meets the row. Both legs calibrate to 30 units there, so every step of the
-share moves one unit from pull-down to pull-up on both legs at once, and the mid level jumps
-about 15 mV, from 5.7 mV under the middle at 16/32 to 9.1 mV over it at 17/32. The share register
-splits both legs alike. With a share of its own for each leg, the mid level can move by half that
-step. We checked this with a levels deck outside the bench at ss: zpu at share 17/32 and zpd at
-16/32 put the mid at 430.1 mV, which gives RLM 0.982 (the other mixed pair, zpu 16 and zpd 17,
-gives 0.948). At ff, with 19 and 20 units, the steps are coarser still, and zpu at 14/32 with zpd
-at 16/32 gives 0.966 where the best single share gives 0.872. A share for each leg is a change to
-the group split rule and to dq_logic's share registers, and is not built.
+At tt and share 32 the codes are zpd = 0x6D2A and zpu = 0x6D29, as before. At ss and share 33
+they are zpd = 0x914C and zpu = 0x918A, and at ff and share 31 zpd = 0x4CE8 and zpu = 0x6906.
+The mid impedance rose from 51.0 to 54.7 Ω at ss and from 53.1 to 58.2 Ω at ff against the
+single share's 16/32, because the pull-up leg now has fewer units on at the mid (at ff 8 instead
+of 10). The figures come from ``signoff sim signoff/dilinkscan.toml pam3driver --corner CORNER
+--out build/signoff/share_CORNER`` with tt, ss and ff (178, 187 and 198 CPU-s). The tt run was on
+the tree of 7e10545. The ss and ff runs started a few minutes before it, with the same ternary.py
+and pam3driver.py and before edits to other files that the bench does not reach.

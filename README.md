@@ -209,6 +209,14 @@ edge row elsewhere, so the leg stays as it was. An lvt input pair in the WCK rec
 row at ff, 105 °C and 0.665 V (0.346 V) but cost the NRZ lane's clock pin deck its operating point
 at ss, so it was taken out again (doc/design_failures.rst, Crossings).
 
+The driver's PAM3 level mismatch now meets its 0.95 row at every corner. The mid share is one
+register in 64ths (PAM3_CTRL [22:16], reset 32) that gives each leg its own share in 32nds. An even
+share gives both legs half of it, so every even share keeps the codes of before, and an odd share
+gives the pull-down the step above and the pull-up the step below. The pam3driver bench reads RLM
+0.995 at tt (share 32), 0.986 at ss (33) and 0.966 at ff (31), with 4, 5 and 3 steps of room and
+mid impedances of 50.7, 54.7 and 58.2 Ω (doc/pam3_driver.rst, Mid share). The pam3 bench still
+holds share 32, whose codes are unchanged.
+
 ### CPU time
 
 One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The table gives
@@ -377,7 +385,7 @@ CPU-min a corner on this machine, which CI can't hold at every corner beside the
 `make pam3-corners` runs it at every corner. It characterises the corner as the lane bench
 does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
 through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
-share 16/32, with both neighbours sending their own PAM3. The 24 pair-change edges and each
+share 32/64, with both neighbours sending their own PAM3. The 24 pair-change edges and each
 neighbour's half-swing edges are solved together at minimum norm, since the pair-change edges are
 linearly dependent for every sequence (the design review's finding 32; doc/pam3.rst). dq_logic then
 trains in PAM3 on that model in Verilator, ZQ step included, and the transistor deck sends 32 idle
@@ -439,7 +447,7 @@ codes against the reference rule's, and NRZ, PAM3 and NRZ again in one run. Nine
 FFE weight, and in PAM3 the mid share, on a plant that follows the driver's setting: the weight,
 share and codes against the reference rule in NRZ and in PAM3 at tt, ss and ff, weight 0 kept
 where the edges settle within a UI (tests/cases/pam3_plant_settled.json), and the share walked from
-0 and from 32. One more case applies the planted 8:16 slip to a copy of rtl/ and must fail.
+0 and from 64. One more case applies the planted 8:16 slip to a copy of rtl/ and must fail.
 
 ## Calibration and every corner
 
@@ -494,7 +502,7 @@ bits where the single-bit response departs most.
 | fault_circuit_zq | tests/faults/zq_comparator_polarity.patch: the comparator's outputs are crossed into the ZQ cell's SR latch on the unswapped path, so zq_cmp reads strong for a weak replica | zq_forced_reads |
 | fault_layout | tests/faults/sdc_no_write_clock.patch: the flow's SDC declares only clk_ser and clk_word, so the receive FIFO's write side has no clock; it is caught by the constraints bench (synthesis and floorplan), not by a second pass of the whole flow | flow_unconstrained |
 | pam3_fault_logic | tests/faults/pam3_post_inversion.patch: the post streams are the previous symbol inverted without the swap (a_post = not a[n−1]) | logic_failures |
-| pam3_fault_driver | tests/faults/pam3_post_b_stream.patch: the driver's post b segments are wired to the post a stream, so on a long run of mid both post groups pull up (at tt the best share falls to the scan's end, 14/32, with RLM 0.807) | driver_pam3_share_room |
+| pam3_fault_driver | tests/faults/pam3_post_b_stream.patch: the driver's post b segments are wired to the post a stream, so on a long run of mid both post groups pull up (at tt the best share falls to the scan's end, 28/64, with RLM 0.807) | driver_pam3_share_room |
 
 ## Release check
 
@@ -518,4 +526,3 @@ plant's linear FFE against transistors and the NRZ lane at its trained weight, s
 | crossing_ff_hot_low_wckrx_swing | ff, 105 °C, 0.665 V, rscale 0.85 | the WCK receiver swings 0.294 V against its 0.3 V row, because its slvt pair runs out of headroom (the tail node within 25 mV of the low output); an lvt pair swung 0.346 V but cost the lane's clock pin deck its operating point at ss, and was taken out |
 | crossing_pam3 | all four crossings | `make crossings` now runs the pam3 bench there with DILINKSCAN_PAM3_CORNERS set to the crossing's corner; at 65 to 90 CPU-min a crossing it has not been run |
 | crossing_passive_decks | ss and ff with the passives moved | tool: signoff refuses `--at rscale` and `--at cscale` for the DAC, driver and termination decks, so the zq bench's sweeps and edges stand in for the driver and termination, and the DAC's rows did not run there |
-| driver_pam3_rlm | ss and ff | the driver's PAM3 level mismatch reads 0.945 at ss and 0.872 at ff against 0.95 (0.995 at tt), because one share register serves both legs; a share for each leg gave 0.982 and 0.966 outside the bench and is not built |
