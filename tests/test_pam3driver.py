@@ -176,3 +176,12 @@ def test_read_edges_keeps_a_repeated_row_once_and_refuses_time_going_back(tmp_pa
     path.write_text(" time v(pad)\n 1.0e-12 0.5 \n 2.0e-12 \n 3.0e-12 0.7 \n")
     with pytest.raises(ValueError):
         pam3driver.read_edges(path)
+
+
+def test_level_codes_give_each_leg_its_own_share():
+    # tt at share 32 keeps the codes of one share for both legs; at ss and share 33 the pull-down
+    # leg is at 17/32 and the pull-up at 15/32
+    assert pam3driver.level_codes(24, 25, 32) == (0x6D2A, 0x6D29)
+    zpd, zpu = pam3driver.level_codes(30, 30, 33)
+    assert ternary.leg_units(zpd)["main_a"] == 12
+    assert ternary.leg_units(zpu)["main_a"] == 10
