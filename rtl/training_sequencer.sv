@@ -662,8 +662,10 @@ module training_sequencer (
     assign openings_equal  = upper_open == worse;
     assign difference_size = upper_wider ? upper_open - worse : worse - upper_open;
     assign weight_better   = !best_valid_weight || worse > best_opening;
+    // Within a walk mid_share is always last_share plus or minus one, so the direction bit stands
+    // in for a 7-bit comparison of the two on this path, which missed setup at the slow corner.
     assign keep_later      = difference_size < last_size
-                             || (difference_size == last_size && mid_share < last_share);
+                             || (difference_size == last_size && !share_up);
 
     function automatic logic [1:0] forced_mode(input logic minus);
         return minus ? FORCE_MINUS : FORCE_PLUS;
