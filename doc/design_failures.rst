@@ -347,6 +347,14 @@ FFE decisions over a word clock
    openings held in registers, and the scan waits that clock. The CTS stage then reported +13 ps,
    and the logic bench's weight, share and codes did not change (0 failures of 56).
 
+Share decision with a 7-bit share
+   With the mid share in 64ths, mid_share and last_share grew to 7 bits, and the flow (``make
+   flow`` on 5d1bb9f) closed at -11.9 ps of setup slack at the slow corner, on the path from the
+   lower opening through the difference, its comparison with the last one and the tie-break
+   mid_share < last_share into mid_share. Within a walk mid_share is always last_share plus or
+   minus one, so the walk's direction bit now stands in for that comparison. The flow on ca646ba
+   closed at +38.3 ps (slow) and +16.1 ps (fast) with no route violation.
+
 FFE weight scan led by the first pass
    On a fixture whose edges settle within a UI, where weight 0 gives the widest eye, the
    reference rule kept weight 6 when its first pass ran at weight 8. The eye at weight 8 is open

@@ -215,7 +215,11 @@ share gives both legs half of it, so every even share keeps the codes of before,
 gives the pull-down the step above and the pull-up the step below. The pam3driver bench reads RLM
 0.995 at tt (share 32), 0.986 at ss (33) and 0.966 at ff (31), with 4, 5 and 3 steps of room and
 mid impedances of 50.7, 54.7 and 58.2 Ω (doc/pam3_driver.rst, Mid share). The pam3 bench still
-holds share 32, whose codes are unchanged.
+holds share 32, whose codes are unchanged. The flow (`make flow` on
+ca646ba) closes dq_logic at +38.3 ps at the slow corner and +16.1 ps at the fast one with no route
+violation and 22,883 cells (21,626 before), after a first run on 5d1bb9f had missed setup by
+11.9 ps in the share walk's decision (doc/design_failures.rst, Logic). It took 2,471 s of wall
+time and 142 CPU-min.
 
 ### CPU time
 
