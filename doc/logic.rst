@@ -953,9 +953,9 @@ on tests/cases/pam3_plant_settled.json, and ffe_share_from_0 and ffe_share_from_
 from either end to within two of the fixture's share. In the run of 7e10545 (``make logic``) all
 56 cases passed, the ffe cases took 261 CPU-s and the whole bench 574 CPU-s, where the run of
 5d46b46 took 196 and 501 CPU-s with the share in 32nds, whose walks from the ends were half as
-long. The walk's tie-break of ca646ba, which reads the walk's direction instead of comparing
-mid_share with last_share, came after that run and has not been through the logic bench. Within a
-walk the two always give the same decision, because mid_share is last_share plus or minus one.
+long. The walk's tie-break of ca646ba reads the walk's direction instead of comparing mid_share
+with last_share, which within a walk always gives the same decision, because mid_share is
+last_share plus or minus one. The logic bench on ca646ba again passed all 56 cases (637 CPU-s).
 
 Data paths and clock crossings
 ------------------------------
