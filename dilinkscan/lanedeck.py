@@ -468,9 +468,5 @@ def clock_pin_deck(corner, mismatch, codes, timing, tstop, saves, output):
 
     lines += _slicers(mismatch, bench_reference)
     lines += _wck_path(codes)
-    # Start the receiver's converter latched. With WCK at mid-level its rails, ck and the delay line all
-    # sit at their trip points, and at 0 C (ss, and ff with the passives at 1.15) that operating point
-    # failed with every node at NaN. The settled clocks move by under 0.001 ps.
-    lines += [f".nodeset v(xwck_receiver.rail_t)=0 v(xwck_receiver.rail_c)={corner['vdd']:g} v(ck)={corner['vdd']:g}", ""]
     lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"

@@ -226,15 +226,6 @@ def test_clock_pin_deck_loads_the_clocks_as_the_lane_does():
     assert "threshold_dac" not in deck and "Xtree" not in deck
 
 
-def test_clock_pin_deck_starts_the_receiver_latched_at_its_corner_supply():
-    deck = lanedeck.clock_pin_deck({**CORNER, "vdd": 0.665}, {}, lanedeck.Codes(), Timing(), 2.5e-9, ["v(clk_e)"],
-                                   "pin.txt")
-    (line,) = [line for line in deck.splitlines() if line.startswith(".nodeset")]
-    assert line.split()[1:] == ["v(xwck_receiver.rail_t)=0", "v(xwck_receiver.rail_c)=0.665", "v(ck)=0.665"]
-    assert "Xwck_receiver wckt_rx wckc_rx ck vdd 0 wck_receiver" in deck
-    assert deck.index(".nodeset") < deck.index(".tran")
-
-
 def test_lane_decks_load_all_four_dfe_select_outputs():
     deck = lanedeck.clock_pin_deck(CORNER, {}, lanedeck.Codes(), Timing(), 2.5e-9, ["v(clk_e)"], "pin.txt")
     select = next(line for line in deck.splitlines() if line.startswith("Xdfe"))
