@@ -1442,8 +1442,15 @@ At ss the estimated eye is closed at 1e-12. With the neighbours quiet its sample
 high, against 26.5 mV with them switching, so the neighbours take about 19 mV before any tail is
 fitted, where at tt they take 5.5 mV. The 254 symbols of the ss lane gave a transistor eye of
 45.6 mV, which the model matched within 6.8 %, so the estimate's longer sequence is what finds the
-worse crosstalk. The decision margin at ss misses 22 mV for the driver's RLM of 0.945. Both are
-open in signoff/pending, with no attempt at the ss eye yet.
+worse crosstalk. The bench's neighbours are 40 Ω sources whose edges keep their bench times at
+every corner, while the victim's slower ss driver moves its sampling instant to within a few
+picoseconds of the phase where their far-end bursts add up most. Moved over one UI in the model, the
+neighbours cost 1.9 to 30.4 mV (``python3 -m dilinkscan.pam3crosstalk`` on the ss record of 5e93f29),
+and even half a UI away the ss eye keeps no width at 1e-12, since with them quiet it is only 8 to
+17 mV high. The decision margin at ss misses 22 mV because the pam3 bench holds the mid share at
+32/64, where the driver's RLM is 0.945. Three attempts (trained codes, FFE weight, share 17/32 on an
+ss edge deck) left all three rows missed. They stay open in signoff/pending, and the attempts are
+in doc/design_failures.rst (PAM3 eye closed at ss).
 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~

@@ -685,12 +685,14 @@ Clock pin deck at 0 °C
    converter latched (rail_t at 0, rail_c and ck at VDD) solved the same deck, and on the deck of ss
    with the passives at 0.85, which had solved without it, moved the settled clk_e and clk_o by under
    0.0001 ps (and by under 0.00001 ps with that deck's rscale and cscale set back to the ss
-   corner's 1.15). The clock pin deck now carries that nodeset. The lane deck and the PAM3 lane
-   deck hold the same path and did not get it, because neither has failed. The clock pin deck also
-   runs in the lane, model and pam3 benches, which have not been rerun at tt, ss and ff since. The
-   lvt pair's failure at ss above had the same symptom in the same deck.
+   corner's 1.15). The clock pin deck carried that nodeset for one commit (77e6ca1). In the CI run
+   of 10dd8b7 the same deck then lost its operating point at tt, with every node at NaN, in the lane,
+   model and pam3 benches alike, while it solved at ss and ff. The nodeset was taken out again
+   (712862f), and the deck is as it was in the CI run of 14b735f, which solved at tt, ss and ff. A
+   start that solves at every corner and at the cold crossings is still open. The lvt pair's failure
+   at ss above had the same symptom in the same deck.
 
-   The rerun at ss and 0 °C on 77e6ca1 passed the clock pin deck and stopped in the threshold DAC
+   The rerun at ss and 0 °C on 77e6ca1, with the nodeset, passed the clock pin deck and stopped in the threshold DAC
    map deck instead, whose code 0 found no operating point. In ngspice outside the bench, 10 GΩ on
    each node (``rshunt``) solved code 0 and moved the map of the ss run with the passives at 0.85 by
    at most 7 µV, but code 31 then settled on a false point that drew 6.7 MA, with 20 gmin steps and

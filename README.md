@@ -536,8 +536,8 @@ plant's linear FFE against transistors and the NRZ lane at its trained weight, s
 | crossing_ss_passives_low_pulldown | ss with the passives at 0.85 | the calibrated pull-down reads 35.85 to 43.52 Ω against 36 to 44 Ω, because its R(V) at any one code spans a ratio of 1.214 there (confirmed at 25, 26 and 27 units); an lvt leg of 30w fins met it (36.22 Ω) but slowed the rising edge to 26.2 ps at ff with the passives at 1.15, and was reverted after three attempts |
 | crossing_ff_hot_low_pullup | ff, 105 °C, 0.665 V | the pull-up reads up to 79.6 Ω in the last 5 mV below VDDQ, because the off pull-down leaks 23.8 µA there (confirmed by a run without it, 57.75 to 61.54 Ω); the same lvt leg met it (61.8 Ω) and was reverted |
 | crossing_ff_hot_low_wckrx_swing | ff, 105 °C, 0.665 V, rscale 0.85 | the WCK receiver swings 0.294 V against its 0.3 V row, because its slvt pair runs out of headroom (the tail node within 25 mV of the low output); an lvt pair swung 0.346 V but cost the lane's clock pin deck its operating point at ss, and was taken out; a moved replica reference and scaled loads swung at most 0.299 V on the bench's deck |
-| crossing_pam3_ss_cold | ss, 0 °C | no value: the clock pin deck lost its operating point (it now starts the WCK receiver's converter latched), and the rerun stopped in the threshold DAC map deck, whose code 0 found no operating point |
+| crossing_pam3_ss_cold | ss, 0 °C | no value: the clock pin deck lost its operating point, and a rerun with the WCK receiver's converter started latched (a nodeset since taken out, because it failed the deck at tt) stopped in the threshold DAC map deck, whose code 0 found no operating point |
 | crossing_pam3_ff_hot_low_eye_width | ff, 105 °C, 0.665 V | the PAM3 eye width at 1e-12 is 0.143 UI against 0.15 UI; every other PAM3 row is met there |
 | crossing_pam3_ss_passives_low | ss with the passives at 0.85 | dq_logic ends FAILED on the PAM3 model (cause 7, threshold_closed, e+ at code 60), so the lane did not run |
-| crossing_pam3_ff_passives_high | ff with the passives at 1.15 | no value: the clock pin deck lost its operating point, and the pam3 bench was not rerun with the deck's nodeset |
+| crossing_pam3_ff_passives_high | ff with the passives at 1.15 | no value: the clock pin deck lost its operating point, and the pam3 bench was not rerun |
 | crossing_passive_decks | ss and ff with the passives moved | tool: signoff refuses `--at rscale` and `--at cscale` for the DAC, driver and termination decks, so the zq bench's sweeps and edges stand in for the driver and termination, and the DAC's rows did not run there |
