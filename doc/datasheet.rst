@@ -1206,11 +1206,19 @@ its scan) and the codes that dq_logic trained in the pam3 bench. The level misma
      - 24, 25, 1
      - 30, 30, 3
      - 19, 20, 0
+   * - best mid share (64ths)
+     - 32
+     - 33
+     - 31
    * - high, mid and low at the pad (mV)
      - 579.8, 467.8, 356.9
-     - 533.5, 426.3, 330.4
-     - 615.7, 526.3, 410.6
-   * - RLM at share 16
+     - 533.5, 433.3, 330.4
+     - 615.7, 516.6, 410.6
+   * - RLM at the best share
+     - 0.995
+     - 0.986
+     - 0.966
+   * - RLM at share 32, which the pam3 bench holds
      - 0.995
      - 0.945
      - 0.872
@@ -1223,11 +1231,12 @@ its scan) and the codes that dq_logic trained in the pam3 bench. The level misma
      - 43, 18, 38, 21
      - 43, 19, 39, 21
 
-The levels come from the pam3driver runs and the trained codes from the pam3 runs of the results
-below. Because one share register splits both legs, a step of
-share moves the mid level by about 15 mV at ss, and neither 16 nor 17 meets the RLM row at ss or
-ff. A share for each leg gave 0.982 at ss and 0.966 at ff in decks run outside the bench, and it
-is not built.
+The levels come from the pam3driver runs of the CI run of 10dd8b7 and the trained codes from the
+pam3 runs of the results below. The mid share is one register in 64ths that gives each leg its own
+share in 32nds. An even share gives both legs half of it, and an odd share 2k+1 gives the pull-down
+k+1 and the pull-up k−1, because a pull-down unit moves the mid about three times as far as a
+pull-up unit. The mid is therefore not monotonic in the share everywhere (at tt share 33 reads
+4.5 mV below share 32), which the bench's scan takes in its stride.
 
 PAM3 results
 ~~~~~~~~~~~~
@@ -1247,12 +1256,12 @@ corner, so its rows at ss and ff come from runs outside CI:
   DILINKSCAN_PAM3_CORNERS=ff on commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
   every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to
   the digits given here. Its lane deck took 2,013 CPU-s and the whole bench 3,758 CPU-s.
-- The block rows (muxpam3, pam3driver and dfe): the wire-2 sweep's runs of commit b9777ba, which
-  ran each of these benches once a corner because no wire load reaches them (Wire loads doubled,
-  below).
-  Every figure equals the runs that the PAM3 driver note and the PAM3 receiver select and
-  serialisers note record, to the digits given. The CI run of 14b735f ran them too, and its block
-  figures are not kept with the project.
+- The muxpam3 and dfe rows: the wire-2 sweep's runs of commit b9777ba, which ran each of these
+  benches once a corner because no wire load reaches them (Wire loads doubled, below). Every
+  figure equals the runs that the PAM3 receiver select and serialisers note records, to the digits
+  given.
+- The pam3driver rows: the CI run of 10dd8b7 (.ci/run on a clean clone), with the mid share in
+  64ths.
 
 The pam3 bench compares 381 bits (254 symbols of three periods of PRBS7) a corner through the
 transistors, with both neighbours sending their own PAM3. That is a short noiseless run, so it
@@ -1407,22 +1416,22 @@ noise and 1 ps rms of WCK jitter. A status of open means that the row stands in 
    * - driver_pam3_rlm (``pam3driver.rlm``)
      - schematic
      - 0.995
-     - 0.945
-     - 0.872
-     - at least 0.95 (project)
-     - met at tt, open at ss and ff (missed)
+     - 0.986
+     - 0.966
+     - at least 0.95
+     - met
    * - driver_pam3_mid_impedance_min and _max (``pam3driver.mid_impedance_ohm``)
      - schematic
      - 50.7
-     - 51.0
-     - 53.1
+     - 54.7
+     - 58.2
      - 40 to 60 ohm (project)
      - met
    * - driver_pam3_share_room (``pam3driver.share_room_steps``)
      - schematic
-     - 2
-     - 2
-     - 2
+     - 4
+     - 5
+     - 3
      - at least 1 step (project)
      - met
    * - dfe_pam3_errors (``dfe.pam3_errors``)

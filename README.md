@@ -141,115 +141,108 @@ the project's own outside the locked corners: the pull-down at ss with the passi
 pull-up near VDDQ and the WCK receiver's swing at ff with 105 °C and 0.665 V, and the decks that
 signoff would not run at the passive crossings.
 
-### This change: PAM3 at every corner, first part
+### This change: PAM3 at every corner, second part
 
-The table above is the last signed-off run, before the PAM3 mode. This change's own CI run is .ci/run
-on a clean clone of commit 14b735f, in which the pam3 bench ran at tt. The PAM3 figures at ss and ff
-come from `signoff sim signoff/dilinkscan.toml pam3 --corner ss` (and ff) with
-DILINKSCAN_PAM3_CORNERS=tt,ss,ff on commit b72cc7d, which holds the PAM3 deck fix below but not the
-estimate at 1e-12. The estimate at ss and ff comes from `python3 -m dilinkscan.pam3eye
-characterisation.json` on those runs' own records at commit 14b735f, and their clock instants from
-the same runs' lane waveforms at the trained delay codes.
+The table above is the last signed-off run, before the PAM3 mode. This change's CI run is .ci/run
+on a clean clone of commit 10dd8b7. In that run the clock pin deck lost its operating point at tt,
+in the lane, model and pam3 benches alike, because a nodeset added for the cold crossings started
+the WCK receiver latched. The nodeset was taken out again (712862f, doc/design_failures.rst,
+Crossings), and those three benches at tt were rerun by `signoff sim signoff/dilinkscan.toml BENCH
+--corner tt` on 712862f. Every other figure at tt, and every NRZ figure at ss and ff, is from the CI
+run of 10dd8b7. The pam3 bench does not run at ss and ff in CI, so its figures there come from
+`signoff sim` runs of 5e93f29 with DILINKSCAN_PAM3_CORNERS naming the corner, whose PAM3 code is that
+of this change (the mid share's even codes are unchanged).
 
-| figure | source | tt (CI of 14b735f) | ss (run of b72cc7d) | ff (run of b72cc7d) | limit |
+| figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | pam3.training_ready | RTL on the PAM3 model | 1 (delay 50, thresholds 42, 18, 40, 21) | 1 (delay 12, thresholds 43, 18, 38, 21) | 1 (delay 38, thresholds 43, 19, 39, 21) | min 1 (project) |
 | pam3.bit_errors (bits) | schematic | 0 | 0 | 0 | max 0 |
 | pam3.bits_compared (bits) | schematic | 381 | 381 | 381 | min 381 |
 | pam3.eye_height_mv (mV) | schematic, worse eye and phase | 66.4 | 45.6 | 71.7 | min 30 at ss |
 | pam3.decision_margin_mv (mV) | schematic | 32.4 | 19.0 | 31.7 | min 22 (project) |
-| pam3.model_eye_height_mv (mV) | PAM3 model, noiseless | 65.8 | 42.5 | 71.6 | |
-| pam3.model_error_pct (%) | model against schematic | 0.80 | 6.80 | 0.18 | max 20 |
+| pam3.model_error_pct (%) | model against schematic | 0.80 | 6.8 | 0.18 | max 20 |
 | pam3.energy_pj_per_bit (pJ/bit) | schematic | 0.438 | 0.362 | 0.501 | max 0.5 at tt |
-| pam3.dac_end_codes (codes) | reference rule on the PAM3 model | 12 | 14 | 13 | min 2 (project) |
-| pam3.clock_instant_error_ps (ps) | schematic against model | 0.224 | 0.152 | 0.172 | max 2 (project) |
 | pam3.eye_width_ui (UI) | PAM3 model estimate at 1e-12 | 0.210 | 0 (closed) | 0.268 | min 0.15, stretch 0.25 |
-| pam3.estimate_eye_height_mv (mV) | PAM3 model estimate at 1e-12 | 18.6 | −21.7 | 24.8 | |
+| pam3.estimate_eye_height_mv (mV) | PAM3 model estimate at 1e-12 | 18.6 | −21.65 | 24.8 | |
 | pam3.crosstalk_penalty_mv (mV) | PAM3 model estimate at 1e-12 | 9.2 | 30.4 | 1.9 | max 20 |
-| PAM3 edge fit residual (mV rms) | 360 symbols | 0.46 | 0.51 | 0.38 | |
+| pam3driver.rlm | schematic, best share | 0.995 (share 32/64) | 0.986 (33/64) | 0.966 (31/64) | min 0.95 |
+| pam3driver.mid_impedance_ohm (Ω) | schematic | 50.7 | 54.7 | 58.2 | 40 to 60 (project) |
+| pam3driver.share_room_steps | schematic | 4 | 5 | 3 | min 1 (project) |
 | lane.eye_height_mv (mV) | schematic | 185.2 | 159.9 | 192.6 | min 60 at ss |
 | lane.decision_margin_mv (mV) | schematic | 87.2 | 75.3 | 88.5 | min 22 (project) |
 | lane.model_error_pct (%) | model against schematic | 0.009 | 1.11 | 0.43 | max 20 |
-| lane.energy_pj_per_bit (pJ/bit) | schematic | 0.612 | 0.520 | 0.750 | max 1 at tt |
-| lane.dac_end_codes (codes) | reference rule on the model | 4 | 4 | 5 | min 2 (project) |
 | model.eye_width_ui (UI) | model estimate at 1e-12 | 0.539 | 0.486 | 0.542 | min 0.25 |
 | model.crosstalk_penalty_mv (mV) | model estimate at 1e-12 | 1.88 | 10.45 | 8.13 | max 40 |
-| flow.slack_slow_ns / slack_fast_ns (ns) | routed logic from the flow | 0.0324 / 0.0170 | | | min 0 |
+| flow.slack_slow_ns / slack_fast_ns (ns) | routed logic from the flow | 0.0383 / 0.0161 | | | min 0 |
 
-The NRZ figures are those of the CI run of 4f249cf to the digit. The tt energy splits into
-serialiser 0.006, driver 0.052, termination 0.100, receiver 0.004 and clocking 0.277 pJ/bit.
+Every NRZ figure at ss and ff is that of the CI run of 14b735f to the digit.
 
-The PAM3 model now follows the transistor lane within 0.2 to 6.8 %, where the CI run of 4f249cf read
-26.6 % at tt and signoff sim runs read 49.7 % at ss and 26.1 % at ff. Its edge deck had held each of
-the four streams at its own last bit, so the post tap stayed on the symbol before the last, and the
-12 UI that the fit takes as the last symbol held sat at the wrong pair. The random deck's only long
-run therefore set the fitted low and mid levels 37 mV low. The PAM3 decks now extend the symbols,
-so every stream holds the last symbol (doc/pam3.rst, Agreement with the transistor lane). The edge
-fit's residual fell from 1.4 to 1.75 mV rms to 0.38 to 0.51 mV rms.
-
-The pam3 bench now prints the model's estimate at 1e-12, with 3 mV rms of input noise and 1 ps rms of
-WCK jitter. The eye is open at tt and ff. At ss it is closed, because the neighbours take about
-19 mV of the sampled eye there, and the crosstalk penalty of 30.4 mV misses its 20 mV row. Both stay
-in signoff/pending, with no attempt at the ss eye yet.
-
-dq_logic can now train the FFE weight in either mode and the PAM3 mid share (PAM3_CTRL.ffe_train),
-held to the reference rule in nine logic cases. The plant moves a record to another weight as a
-linear driver would, and at tt that puts the weight-8 levels up to 56 mV above the transistors'. So
-the pam3 bench still trains with weight 8 and share 16 held, and pam3_ffe_training stays pending.
-The weight and share decisions take the clock after their last point. In the same clock they had
-left the flow at −614 ps of setup slack at the slow corner.
-
-The driver's planted slip pam3_fault_driver (the post b segments wired to the post a stream) puts
-the best share at the end of the scan at tt (row driver_pam3_share_room), with RLM 0.807. The pam3driver bench now prints how far its best share sits from the ends of its
-scan, instead of stopping at an end (row driver_pam3_share_room, 2 steps at every corner). The pam3
-bench got the NRZ lane's project rows: decision margin, training_ready and clock instant. Of the
-crossings, the pull-down at ss with low passives and the pull-up near VDDQ at ff and 105 °C have
-their causes confirmed by diagnosis runs, and three attempts at an lvt pull-down leg each broke an
-edge row elsewhere, so the leg stays as it was. An lvt input pair in the WCK receiver met its swing
-row at ff, 105 °C and 0.665 V (0.346 V) but cost the NRZ lane's clock pin deck its operating point
-at ss, so it was taken out again (doc/design_failures.rst, Crossings).
-
-The driver's PAM3 level mismatch now meets its 0.95 row at every corner. The mid share is one
+**The driver's level mismatch** now meets its 0.95 row at every corner. The mid share is one
 register in 64ths (PAM3_CTRL [22:16], reset 32) that gives each leg its own share in 32nds. An even
 share gives both legs half of it, so every even share keeps the codes of before, and an odd share
-gives the pull-down the step above and the pull-up the step below. The pam3driver bench reads RLM
-0.995 at tt (share 32), 0.986 at ss (33) and 0.966 at ff (31), with 4, 5 and 3 steps of room and
-mid impedances of 50.7, 54.7 and 58.2 Ω (doc/pam3_driver.rst, Mid share). The pam3 bench still
-holds share 32, whose codes are unchanged. The flow (`make flow` on
-ca646ba) closes dq_logic at +38.3 ps at the slow corner and +16.1 ps at the fast one with no route
-violation and 22,883 cells (21,626 before), after a first run on 5d1bb9f had missed setup by
-11.9 ps in the share walk's decision (doc/design_failures.rst, Logic). It took 2,471 s of wall
-time and 142 CPU-min.
+2k+1 gives the pull-down k+1 and the pull-up k−1, because a pull-down unit moves the mid about three
+times as far as a pull-up unit (doc/pam3_driver.rst, Mid share). dq_logic walks the finer share, the
+logic bench holds it to the reference rule in its 56 cases, and the flow closes at +38.3 ps slow and
++16.1 ps fast with 0 violations and 22,883 cells, after a first flow run had missed setup by
+11.9 ps in the share walk's 7-bit decision (doc/design_failures.rst, Logic). The pam3 bench still
+holds share 32/64, at which the ss RLM is 0.945, so the PAM3 decision margin at ss stays missed.
+
+**The PAM3 eye at ss** is still closed at 1e-12, after three recorded attempts (trained codes, FFE
+weight, share 17/32 on an ss edge deck; doc/design_failures.rst, PAM3 eye closed at ss). The cause
+is timing: the bench's neighbours are 40 Ω sources whose edges keep their bench times at every
+corner, and the slower ss driver moves the victim's sampling instant near the phase where the
+neighbours' far-end bursts add up most. `python3 -m dilinkscan.pam3crosstalk` moves the neighbours
+over one UI in the model and reads a penalty of 1.9 to 30.4 mV on the ss record. Even half a UI away
+the ss eye keeps no width at 1e-12. The neighbours' timing is a bench choice that the specification
+does not fix, and it was left as it is (doc/pam3.rst, The eye at ss).
+
+**The datasheet** now holds the PAM3 mode: ports and registers, levels and trained codes, every PAM3
+row at tt, ss and ff with its run, NRZ and PAM3 energy by block, and the eyes at tt and ff with the
+bathtubs. The pam3 bench writes its eye (python3 -m dilinkscan.pam3plot redraws it from a run). The
+ss eye is not plotted yet.
+
+**Wire 2** covers the pam3 bench (`make wire2 BENCHES=pam3 CORNERS=tt`). At tt with the delay line's
+wire loads doubled the PAM3 lane trains delay 41 instead of 50 and reads an eye of 67.3 mV, margin
+29.3 mV, model error 1.58 %, width 0.180 UI and crosstalk 11.9 mV (run of 5e93f29). The doubled runs
+at ss and ff are not run (wire2_pam3 in signoff/pending).
+
+**The crossings** now run the pam3 bench (`make crossings-bench BENCH=pam3`). At ff, 105 °C and
+0.665 V every PAM3 row is met except the width, 0.143 UI against 0.15. At ss with the passives at
+0.85 dq_logic ended FAILED on the PAM3 model (threshold closed on e+ at code 60). At ss and 0 °C and
+at ff with the passives at 1.15 the clock pin deck lost its operating point. Each is a row of
+signoff/pending. The WCK receiver's swing at the hot low crossing got two more recorded attempts
+(replica reference at 0.5 and 0.35 VDD, a 64-fin pair, the load at 2, 0.75 and 0.67 times), none of
+which reached 0.3 V (best 0.299 V), so the receiver is unchanged.
 
 ### CPU time
 
 One thread a simulation, except the flow, which runs OpenROAD with a thread a core. The table gives
-what each bench printed in the CI run of 14b735f on 8 cores.
+what each bench printed in the CI run of 10dd8b7 on 8 cores, and for the lane, model and pam3 benches
+at tt their `signoff sim` runs of 712862f, which ran three at once beside a faults run.
 
 | bench, a corner | tt | ss | ff | together |
 |---|---|---|---|---|
-| pam3, every child process (PAM3 edge deck 1,209 s, lane deck 1,851 s) | 3,701 s | not run | not run | 62 CPU-min |
-| lane, every child process (lane deck 613 to 693 s) | 1,175 s | 1,135 s | 1,229 s | 59 CPU-min |
-| model | 690 s | 631 s | 666 s | 33 CPU-min |
-| zq | 557 s | 571 s | 624 s | 29 CPU-min |
-| wck, wire 1 and 2 | 289 and 313 s | 334 and 340 s | 285 and 277 s | 31 CPU-min |
-| slicer | 280 s | 308 s | 257 s | 14 CPU-min |
-| pam3driver | 157 s | 155 s | 176 s | 8 CPU-min |
-| logic (no corners), 56 cases | 595 s | | | 10 CPU-min |
-| constraints (no corners) | 192 s | | | 3 CPU-min |
-| flow (no corners), 2,793 s of wall time | 7,952 s | | | 133 CPU-min |
+| pam3, every child process | 3,088 s | not run | not run | 51 CPU-min |
+| lane, every child process | 979 s | 1,248 s | 1,321 s | 59 CPU-min |
+| model | 495 s | 657 s | 662 s | 30 CPU-min |
+| zq | 512 s | 548 s | 628 s | 28 CPU-min |
+| wck, wire 1 and 2 | 337 and 348 s | 419 and 432 s | 297 and 291 s | 35 CPU-min |
+| slicer (ngspice) | 351 s | 386 s | 331 s | 18 CPU-min |
+| pam3driver | 218 s | 208 s | 230 s | 11 CPU-min |
+| logic (no corners), 56 cases | 607 s | | | 10 CPU-min |
+| constraints (no corners) | 160 s | | | 3 CPU-min |
+| flow (no corners), 2,641 s of wall time | 8,138 s | | | 136 CPU-min |
 
-The benches that print their CPU come to about 382 CPU-min, and the six faults, which rerun the model, zq and pam3driver benches at every corner, the logic bench twice and the constraints bench once, add about 95 more by those benches' own figures. The block
-decks run by signoff print none. That is about twice the budget of 200 CPU-min (ci_cpu_budget in
-signoff/pending). The whole run took 4,928 s for the spec group and 1,024 s for the faults,
-about 6,440 s with the unit tests. Every failure in the spec group is on the pending list. The run
-ended SIGNOFF FAIL on one item, pam3_fault_driver. Its first target, the RLM row, fails at ss and ff
-even without the slip, so signoff counted the fault as able to catch nothing. The fault now aims at
-driver_pam3_share_room, which its patched copy failed at tt (0 steps) in a signoff sim run. A rerun of
-`signoff run signoff/dilinkscan.toml --only faults` on that clone at a11dfa1 had not ended when this
-was written, so the whole CI has not passed on the final commit.
-At the NRZ sign-off (d2aab93) the same benches and faults came to about 160 CPU-min, in 1,462 s of
-wall time.
+The benches that print their CPU come to about 381 CPU-min. The six faults rerun the model, zq
+and pam3driver benches at every corner, the logic bench twice and the constraints bench once, about
+100 CPU-min more by those benches' own figures. The block decks run by signoff print none. That is
+more than twice the budget of 200 CPU-min (ci_cpu_budget in signoff/pending). The spec group of the
+CI run of 10dd8b7 took 3,399 s of wall time. It ended ERROR on the clock pin deck at tt, and the run
+was stopped in its faults. A `signoff run signoff/dilinkscan.toml --only faults` on a clean clone of
+712862f failed each of the six patched copies on its target row (pam3_fault_driver at tt with 0 steps of
+share room), and its clean reference run had not ended when this was written, so the whole CI has
+not passed on the final commit. At the NRZ sign-off (d2aab93) the same benches and faults
+came to about 160 CPU-min, in 1,462 s of wall time.
 
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
 this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
