@@ -240,8 +240,9 @@ more than twice the budget of 200 CPU-min (ci_cpu_budget in signoff/pending). Th
 CI run of 10dd8b7 took 3,399 s of wall time. It ended ERROR on the clock pin deck at tt, and the run
 was stopped in its faults. A `signoff run signoff/dilinkscan.toml --only faults` on a clean clone of
 712862f failed each of the six patched copies on its target row (pam3_fault_driver at tt with 0 steps of
-share room), and its clean reference run had not ended when this was written, so the whole CI has
-not passed on the final commit. At the NRZ sign-off (d2aab93) the same benches and faults
+share room), but its own clean run of the spec, which ran beside the lane, model and pam3 reruns at tt,
+had not finished after signoff's 60 minutes, so that run ended SIGNOFF FAIL on the time-out and gives
+no verdict on the faults. The whole CI has not passed on the final commit. At the NRZ sign-off (d2aab93) the same benches and faults
 came to about 160 CPU-min, in 1,462 s of wall time.
 
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
