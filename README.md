@@ -265,7 +265,7 @@ The project needs these tools on PATH: ngspice 45 with the OSDI BSIM-CMG model o
 under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog (with -g2012) for the logic, Yosys with
 read_slang for `make rtl`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the logic's flow,
 a Python with the klayout module in `$PYTHON_EXE` to draw the routed layout, Python 3.11 with the
-packages in requirements.txt (cocotb 2 and scikit-rf among them), and `signoff`, the machine's
+packages in requirements.txt, pinned to exact versions (cocotb 2 and scikit-rf among them), and `signoff`, the machine's
 sign-off command. `signoff` judges every row of the specification. Only
 a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means the items in
 signoff/pending are still open.
