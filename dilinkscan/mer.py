@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dilinkscan.measure import decision_margin, eye_height_after_dfe, sample
+from dilinkscan.statistics import to_quanta
 
 # thr_code order, each with the (phase, previous bit) it sees
 SLICERS = ("even+", "even-", "odd+", "odd-")
@@ -362,14 +363,18 @@ class EdgeTable:
     (Section III.A), evaluated at chosen instants: the value delay UI after the launch of symbol n
     is the sum over taps k of the edge launched by symbol n - k, taken k + delay UI after its
     launch, plus the finals of every edge launched before the taps. Code -1 launches nothing.
+
+    A quantised table holds every tap value and final in whole quanta of 0.1 uV, and its sums
+    are int64 quanta, which no summation order can change.
     """
 
-    def __init__(self, rows, spu):
+    def __init__(self, rows, spu, quantised=False):
         self.rows = np.atleast_2d(np.asarray(rows, dtype=float))
         if self.rows.shape[1] == 0 or not np.all(np.isfinite(self.rows)):
             raise ValueError("edges must be finite and not empty")
         self.spu = spu
-        self.finals = self.rows[:, -1]
+        self.quantised = bool(quantised)
+        self.finals = to_quanta(self.rows[:, -1]) if self.quantised else self.rows[:, -1]
 
     def table(self, delays, taps=None, dtype=np.float64):
         delays = np.atleast_1d(np.asarray(delays, dtype=float))
@@ -379,9 +384,18 @@ class EdgeTable:
         low, high = taps
         at = (np.arange(low, high)[:, None] + delays[None, :]) * self.spu
         samples = np.arange(self.rows.shape[1])
+        if self.quantised and dtype != np.float64:
+            raise ValueError("a quantised table is held in float64")
         values = np.zeros((high - low, len(self.rows) + 1, len(delays)), dtype=dtype)
         for c, row in enumerate(self.rows):
             values[:, c] = np.interp(at, samples, row, left=0.0, right=row[-1])
+        if self.quantised:
+            values = to_quanta(values).astype(np.float64)
+
+            # The product in values() runs in float64 for BLAS speed. With whole quanta every partial
+            # sum is a whole number below 2^53, so it is exact in any order and goes to int64 unchanged.
+            if np.abs(values).sum(axis=(0, 1)).max() >= 2.0 ** 52:
+                raise ValueError("edge values too large to sum exactly in quanta")
         matrix = values[::-1, :-1].transpose(1, 0, 2).reshape(-1, len(delays))
         return TapTable(low, high, values, np.ascontiguousarray(matrix))
 
@@ -392,13 +406,16 @@ class EdgeTable:
         front, back = max(0, table.high - 1), max(0, -table.low)
         flags = np.zeros((len(self.rows), front + len(codes) + back), dtype=dtype)
         flags[:, front:front + len(codes)] = codes[None, :] == np.arange(len(self.rows))[:, None]
-        finals = np.where(codes >= 0, self.finals[np.maximum(codes, 0)], 0.0)
-        return flags, np.concatenate([[0.0], np.cumsum(finals)])
+        finals = np.where(codes >= 0, self.finals[np.maximum(codes, 0)], 0)
+        if not self.quantised:
+            finals = finals.astype(float)
+        return flags, np.concatenate([np.zeros(1, dtype=finals.dtype), np.cumsum(finals)])
 
     def values(self, table, indicators, newest):
         """Sum at every delay of the table after the launch of each symbol newest[p], shape (points, delays).
 
         indicators come from indicators() at the same taps; symbols before the first launch nothing.
+        A quantised table gives int64 quanta.
         """
         flags, total = indicators
         newest = np.asarray(newest, dtype=np.int64)
@@ -411,7 +428,10 @@ class EdgeTable:
         result = np.hstack([view[c, start] for c in range(len(self.rows))]) @ table.matrix
 
         # edges launched before the taps have settled
-        result += total[np.clip(newest - table.high + 1, 0, coded)].astype(table.values.dtype)[:, None]
+        settled = total[np.clip(newest - table.high + 1, 0, coded)][:, None]
+        if self.quantised:
+            return result.astype(np.int64) + settled
+        result += settled.astype(table.values.dtype)
         return result
 
     @staticmethod
@@ -427,7 +447,7 @@ class EdgeTable:
         symbols = max(0, -(-(count - start) // spu))
         table = self.table(np.arange(spu) / spu)
         values = self.values(table, self.indicators(codes, table), np.arange(symbols))
-        return np.concatenate([np.zeros(min(start, count)), values.ravel()[:max(0, count - start)]])
+        return np.concatenate([np.zeros(min(start, count), dtype=values.dtype), values.ravel()[:max(0, count - start)]])
 
 
 def victim_codes(bits):

@@ -109,19 +109,21 @@ class Superposition:
     Each line's value is the sum of its edges, shifted to their launches (Hybrid Statistical and
     Time-Domain Simulation Methodology for High-speed Links, Section III.A, equation 2), and the
     neighbours add their own edges as seen at the victim. Evaluated only at the sampling instants,
-    the sum is one matrix product of edge indicators by tap values a slicer.
+    the sum is one matrix product of edge indicators by tap values a slicer. Tap values are whole
+    quanta (statistics.QUANTUM), so a sample is the same integer on every machine.
     """
 
     def __init__(self, characterisation, plan):
         self.ui = characterisation.ui
         self.spu = characterisation.spu
-        self.level = characterisation.victim.level
+        self.level = int(statistics.to_quanta(characterisation.victim.level))
         self.plan = plan
         victim = characterisation.victim
         self.victim = mer.EdgeTable(balanced([victim.rise_00, victim.rise_10], [victim.fall_11, victim.fall_01]),
-                                    self.spu)
+                                    self.spu, quantised=True)
         aggressors = characterisation.aggressors
-        self.neighbours = [mer.EdgeTable(balanced([aggressors.rise[i]], [aggressors.fall[i]]), self.spu)
+        self.neighbours = [mer.EdgeTable(balanced([aggressors.rise[i]], [aggressors.fall[i]]), self.spu,
+                                         quantised=True)
                            for i in range(2)]
         length = self.victim.rows.shape[1] / self.spu
 
@@ -130,9 +132,8 @@ class Superposition:
         self.tap_low = int(np.floor(-delays.max()))
         self.tap_high = int(np.ceil(length - delays.min())) + 1
         taps = (self.tap_low, self.tap_high)
-        self.victim_table = [self.victim.table(plan.delay(s) / self.ui, taps, np.float32)
-                             for s in range(statistics.SLICER_COUNT)]
-        self.neighbour_table = [[edges.table(plan.delay(s) / self.ui, taps, np.float32) for edges in self.neighbours]
+        self.victim_table = [self.victim.table(plan.delay(s) / self.ui, taps) for s in range(statistics.SLICER_COUNT)]
+        self.neighbour_table = [[edges.table(plan.delay(s) / self.ui, taps) for edges in self.neighbours]
                                 for s in range(statistics.SLICER_COUNT)]
 
     def decided_bits(self, count):
@@ -143,8 +144,8 @@ class Superposition:
         phase = np.where((bits - self.plan.first_bit[0]) % 2 == 0, 0, 1)
         return bits, phase
 
-    def run(self, bits, neighbours):
-        """Yield (victim alone, neighbours' share, slicer, sent bits) for chunks of one slicer's bits."""
+    def run_quanta(self, bits, neighbours):
+        """Yield (victim alone, neighbours' share, slicer, sent bits) for chunks of one slicer's bits, in quanta."""
         bits = np.asarray(bits, dtype=np.int8)
         count = len(bits)
         if bits[0] != 1:
@@ -168,11 +169,16 @@ class Superposition:
             for start in range(0, mine.size, CHUNK):
                 rows = mine[start:start + CHUNK]
                 alone = self.victim.values(self.victim_table[s], victim, rows)
-                alone += np.float32(self.level)
+                alone += self.level
                 shared = np.zeros_like(alone)
                 for side, indicators in others:
                     shared += self.neighbours[side].values(self.neighbour_table[s][side], indicators, rows)
                 yield alone, shared, s, bits[rows]
+
+    def run(self, bits, neighbours):
+        """run_quanta in volts."""
+        for alone, shared, s, sent in self.run_quanta(bits, neighbours):
+            yield alone * statistics.QUANTUM, shared * statistics.QUANTUM, s, sent
 
 
 # the byte
@@ -221,9 +227,12 @@ class ByteEye:
 
 
 def grid_for(characterisation):
+    """Bins of VOLTAGE_STEP from -0.25 VDDQ to 1.5 VDDQ, the lowest edge taken down to a whole step."""
     vddq = characterisation.vddq
-    low, high = -0.25 * vddq, 1.5 * vddq
-    return statistics.Grid(low, VOLTAGE_STEP, int(np.ceil((high - low) / VOLTAGE_STEP)))
+    step = int(statistics.to_quanta(VOLTAGE_STEP))
+    low = int(np.floor(statistics.to_quanta(-0.25 * vddq) / step))
+    high = int(np.ceil(statistics.to_quanta(1.5 * vddq) / step))
+    return statistics.Grid(low * step * statistics.QUANTUM, VOLTAGE_STEP, high - low)
 
 
 def line_histograms(superposition, grid, bits, neighbours, near):
@@ -234,7 +243,7 @@ def line_histograms(superposition, grid, bits, neighbours, near):
     switching = statistics.Histograms(grid, superposition.plan.instants)
     quiet = statistics.Histograms(grid, int(near.stop - near.start))
     spent = 0.0
-    chunks = superposition.run(bits, neighbours)
+    chunks = superposition.run_quanta(bits, neighbours)
     while True:
         started = time.process_time()
         chunk = next(chunks, None)

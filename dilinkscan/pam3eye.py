@@ -48,9 +48,8 @@ def pulse_peak(section, ui):
     run = section.length // section.spu + 2
     symbols = np.full(2 * run, ternary.MID, dtype=np.int8)
     symbols[run] = ternary.HIGH
-    wave = pam3mer.pam3_superpose(section, symbols, None, 0, len(symbols) * section.spu)
-    pulse = wave[run * section.spu:] - section.settled_level(ternary.MID)
-    return float(np.argmax(pulse)) / section.spu * ui
+    wave = pam3mer.pam3_superpose(section, symbols, None, 0, len(symbols) * section.spu, quantised=True)
+    return float(np.argmax(wave[run * section.spu:])) / section.spu * ui
 
 
 def sampling_plan(record, delay_code, offsets):
@@ -62,8 +61,10 @@ def sampling_plan(record, delay_code, offsets):
 def sampled_values(section, plan, ui, victim, neighbours, chunk=CHUNK_SYMBOLS):
     """Yield (slicer, symbols, values alone, values with the neighbours) for chunks of decided symbols.
 
-    values[m, r] is the slicer's input for symbol m at scanned instant r. Each chunk is superposed
-    with a lead of the edges' length ahead of it, over which the lines settle from their first symbol.
+    values[m, r] is the slicer's input for symbol m at scanned instant r, in whole quanta
+    (statistics.QUANTUM): the quantised superposition read between its two nearest samples, the
+    step between them taken to the nearest quantum. Each chunk is superposed with a lead of the
+    edges' length ahead of it, over which the lines settle from their first symbol.
     """
     spu = section.spu
     lead = section.length // spu + 4
@@ -74,21 +75,28 @@ def sampled_values(section, plan, ui, victim, neighbours, chunk=CHUNK_SYMBOLS):
     low, high = lead, len(victim) - after
     if high <= low:
         raise ValueError(f"{len(victim)} symbols are too few for edges of {section.length // spu} UI")
+
+    # one sample offset and one fraction an instant, the same for every symbol
+    at = delays * spu
+    offset = np.floor(at).astype(np.int64)
+    fraction = at - offset
+
+    def read(wave, index, s):
+        return wave[index] + np.rint(fraction[s] * (wave[index + 1] - wave[index])).astype(np.int64)
+
     for first in range(low, high, chunk):
         last = min(first + chunk, high)
         window = slice(first - lead, last + after)
         count = (window.stop - window.start) * spu
-        alone = pam3mer.pam3_superpose(section, victim[window], None, 0, count)
-        switching = pam3mer.pam3_superpose(section, victim[window], [line[window] for line in neighbours], 0, count)
+        alone = pam3mer.pam3_superpose(section, victim[window], None, 0, count, quantised=True)
+        switching = pam3mer.pam3_superpose(section, victim[window], [line[window] for line in neighbours], 0, count,
+                                           quantised=True)
         decided = np.arange(first, last)
         phase = (decided - plan.first_bit[0]) % 2
         for s in range(statistics.SLICER_COUNT):
             rows = decided[phase == s // 2]
-            at = ((rows - window.start)[:, None] + delays[s][None, :]) * spu
-            index = np.floor(at).astype(np.int64)
-            fraction = at - index
-            yield (s, victim[rows], (1 - fraction) * alone[index] + fraction * alone[index + 1],
-                   (1 - fraction) * switching[index] + fraction * switching[index + 1])
+            index = (rows - window.start)[:, None] * spu + offset[s][None, :]
+            yield s, victim[rows], read(alone, index, s), read(switching, index, s)
 
 
 # histograms

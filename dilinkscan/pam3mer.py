@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from dilinkscan import mer, ternary
+from dilinkscan.statistics import to_quanta
 from dilinkscan.ternary import HIGH, LOW, MID, SHARE_STEPS, STEPS
 
 SYMBOLS = (LOW, MID, HIGH)
@@ -331,12 +332,15 @@ def _held(edge, length):
 
 # superposition
 
-def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None, neighbour_before=None):
+def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None, neighbour_before=None,
+                   quantised=False):
     """Noiseless slicer input of `count` samples, symbol n launched at sample start + n * spu.
 
     record is a characterisation with a PAM3 section, or the section itself. The victim is settled
     at `before` ahead of symbol 0 (its first symbol by default), each neighbour likewise at
     neighbour_before[i]; neighbour_symbols None leaves both neighbours quiet at their start symbols.
+    With `quantised` every edge sample and level is taken in whole quanta (statistics.QUANTUM) and
+    the waveform is their int64 sum.
     """
     edges = _section(record)
     symbols = _symbols(symbols, "symbols")
@@ -346,8 +350,11 @@ def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None
     mer._covers(symbols, "symbols", spu, start, count)
     before = _before(before, symbols, "victim")
 
-    table = mer.EdgeTable([edges.edges[key] for key in EDGES], spu)
-    waveform = edges.settled_level(before) + table.waveform(victim_codes(symbols, before), start, count)
+    def level(volts):
+        return int(to_quanta(volts)) if quantised else volts
+
+    table = mer.EdgeTable([edges.edges[key] for key in EDGES], spu, quantised=quantised)
+    waveform = level(edges.settled_level(before)) + table.waveform(victim_codes(symbols, before), start, count)
     if neighbour_symbols is None:
         return waveform
 
@@ -359,8 +366,9 @@ def pam3_superpose(record, symbols, neighbour_symbols, start, count, before=None
         line = _symbols(line, f"neighbour {i} symbols")
         mer._covers(line, f"neighbour {i} symbols", spu, start, count)
         settled = _before(settled, line, f"neighbour {i}")
-        table = mer.EdgeTable(neighbour_rows(edges.neighbour_rise[i], edges.neighbour_fall[i]), spu)
-        offset = (settled - edges.neighbour_start[i]) * edges.neighbour_final(i)
+        table = mer.EdgeTable(neighbour_rows(edges.neighbour_rise[i], edges.neighbour_fall[i]), spu,
+                              quantised=quantised)
+        offset = level((settled - edges.neighbour_start[i]) * edges.neighbour_final(i))
         waveform += offset + table.waveform(neighbour_codes(line, settled), start, count)
     return waveform
 

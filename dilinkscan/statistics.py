@@ -8,12 +8,20 @@ from scipy.special import ndtr, ndtri
 TARGET = 1e-12
 SLICER_COUNT = 4
 
+# sampled values are whole quanta of 0.1 uV, and bin edges fall on whole quanta
+QUANTA_PER_VOLT = 10_000_000
+QUANTUM = 1 / QUANTA_PER_VOLT
+
 # tail fit region, as a share of the class beyond a level
 TAIL_START = 0.05
 TAIL_LEAST_COUNT = 8
-TAIL_LEAST_POINTS = 4
-# the fitted tail is carried down to this share, and what lies beyond goes to the grid's last bin
+TAIL_LEAST_LEVELS = 4
+# singular values of the fit below this share of the largest count as lost rank
+TAIL_RCOND = 1e-9
+# the fitted tail is carried down to this share
 TAIL_FLOOR = 1e-30
+# a fitted tail may hold at most this share of its class past the end of the grid, in the last bin
+TAIL_PAST_GRID = 1e-3 * TARGET
 NOISE_SPAN = 10.0
 JITTER_SPAN = 8.5
 
@@ -23,9 +31,33 @@ def q_factor(rate=TARGET):
     return float(-ndtri(rate))
 
 
+def to_quanta(values):
+    """Values in volts as whole quanta (int64), nearest quantum; integer arrays are taken as quanta already."""
+    values = np.asarray(values)
+    if np.issubdtype(values.dtype, np.integer):
+        return values.astype(np.int64)
+    values = values.astype(float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("sampled values hold a non-finite value")
+    if values.size and np.abs(values).max() >= 2.0 ** 52 * QUANTUM:
+        raise ValueError(f"sampled value {np.abs(values).max():.4g} V is too large to count in quanta")
+    return np.rint(values * QUANTA_PER_VOLT).astype(np.int64)
+
+
+def _whole_quanta(volts, name):
+    quanta = volts * QUANTA_PER_VOLT
+    whole = round(quanta)
+    if not abs(quanta - whole) <= 1e-3:
+        raise ValueError(f"grid {name} {volts!r} V is not a whole number of {QUANTUM * 1e6:.1f} uV quanta")
+    return int(whole)
+
+
 @dataclass(frozen=True)
 class Grid:
-    """Uniform voltage bins; bin k spans origin + k step to origin + (k + 1) step."""
+    """Uniform voltage bins; bin k spans origin + k step to origin + (k + 1) step.
+
+    Origin and step are whole quanta. A value on an edge between two bins belongs to the upper one.
+    """
 
     origin: float
     step: float
@@ -34,6 +66,17 @@ class Grid:
     def __post_init__(self):
         if not (np.isfinite(self.origin) and self.step > 0 and self.bins >= 2):
             raise ValueError(f"voltage grid {self.origin}, {self.step}, {self.bins} is not usable")
+        if _whole_quanta(self.step, "step") < 1:
+            raise ValueError(f"grid step {self.step} V is below one quantum")
+        _whole_quanta(self.origin, "origin")
+
+    @property
+    def origin_quanta(self):
+        return _whole_quanta(self.origin, "origin")
+
+    @property
+    def step_quanta(self):
+        return _whole_quanta(self.step, "step")
 
     @property
     def centres(self):
@@ -44,15 +87,16 @@ class Grid:
         return self.origin + np.arange(self.bins + 1) * self.step
 
     def index(self, values):
-        values = np.asarray(values)
+        """Bin of each value, in volts or in whole quanta; integer floor division, so no rounding picks it."""
+        values = to_quanta(values)
+        origin, step = self.origin_quanta, self.step_quanta
+        if values.size == 0:
+            return np.zeros(values.shape, dtype=np.int64)
         low, high = values.min(), values.max()
-        if not (low >= self.origin and high < self.origin + self.bins * self.step):
-            raise ValueError(f"sampled values {low:.4g} to {high:.4g} V fall outside the grid "
+        if not (low >= origin and high < origin + self.bins * step):
+            raise ValueError(f"sampled values {low * QUANTUM:.4g} to {high * QUANTUM:.4g} V fall outside the grid "
                              f"{self.origin:.4g} to {self.edges[-1]:.4g} V")
-        index = ((values - values.dtype.type(self.origin)) * values.dtype.type(1 / self.step)).astype(np.int32)
-
-        # single-precision rounding can carry a value just under the top edge into the next bin
-        return np.minimum(index, self.bins - 1, out=index)
+        return (values - origin) // step
 
 
 # histograms
@@ -72,7 +116,10 @@ class Histograms:
         self.counts = np.zeros((self.instants, SLICER_COUNT, 2, grid.bins), dtype=np.int64)
 
     def add(self, values, slicer, bits):
-        """values[m, r] of bit m at instant r, all decided by one slicer, with their sent values."""
+        """values[m, r] of bit m at instant r, all decided by one slicer, with their sent values.
+
+        Values are in volts, or in whole quanta when of an integer type.
+        """
         values = np.asarray(values)
         bits = np.asarray(bits)
         if values.ndim != 2 or values.shape[1] != self.instants:
@@ -83,8 +130,8 @@ class Histograms:
             raise ValueError(f"slicer {slicer} is not one of 0 to 3")
         bins = self.grid.bins
         flat = self.grid.index(values)
-        flat += (bits.astype(np.int32) * bins)[:, None]
-        flat += (np.arange(self.instants, dtype=np.int32) * (2 * bins))[None, :]
+        flat += (bits.astype(np.int64) * bins)[:, None]
+        flat += (np.arange(self.instants, dtype=np.int64) * (2 * bins))[None, :]
         counts = np.bincount(flat.ravel(), minlength=self.instants * 2 * bins)
         self.counts[:, slicer] += counts.reshape(self.instants, 2, bins)
 
@@ -96,7 +143,7 @@ class Histograms:
         extra = int(np.ceil(margin / self.grid.step))
         low = max(occupied[0] - extra, 0)
         high = min(occupied[-1] + 1 + extra, self.grid.bins)
-        grid = Grid(self.grid.origin + low * self.grid.step, self.grid.step, high - low)
+        grid = Grid((self.grid.origin_quanta + low * self.grid.step_quanta) * QUANTUM, self.grid.step, high - low)
         result = Histograms(grid, self.instants)
         result.counts = np.ascontiguousarray(self.counts[..., low:high])
         return result
@@ -104,100 +151,145 @@ class Histograms:
 
 # extreme-value tails
 
-def gumbel_survival(coefficients, x):
-    """P(X >= x) from ln(-ln(P(X < x))) = a x^2 + b x + c.
+def _tail_fits(position, target, weight, degree):
+    """Weighted least-squares polynomials of many tails at once, as (a, b, c) rows of a z^2 + b z + c.
 
-    Hybrid Statistical and Time-Domain Simulation Methodology for High-speed Links, Section III.C,
-    equations 6 and 7: a Gumbel distribution with a second-order polynomial in its exponent.
+    position, target and weight are (tails, points), weight 0 on unused points. Each row's abscissae
+    are centred and scaled to z from -1 to 1, and returned with the centre and half-span. The solve
+    goes through the singular values of the weighted design, and a row with fewer independent
+    columns than degree + 1 is an error.
     """
-    a, b, c = coefficients
-    x = np.asarray(x, dtype=float)
-    exponent = np.clip(a * x * x + b * x + c, -745.0, 700.0)
-    return -np.expm1(-np.exp(exponent))
+    used = weight > 0
+    if np.any(used.sum(axis=1) <= degree):
+        raise ValueError(f"a tail fit of degree {degree} has too few points")
+    low = np.where(used, position, np.inf).min(axis=1)
+    high = np.where(used, position, -np.inf).max(axis=1)
+    centre, half = (low + high) / 2, (high - low) / 2
+    if np.any(half <= 0):
+        raise ValueError("a tail fit has all its points at one level")
+    z = np.where(used, (position - centre[:, None]) / half[:, None], 0.0)
+    root = np.sqrt(weight)
+    columns = [z * z, z, np.ones_like(z)][2 - degree:]
+    design = root[..., None] * np.stack(columns, axis=-1)
+    u, singular, vt = np.linalg.svd(design, full_matrices=False)
+    rank = (singular > TAIL_RCOND * singular[:, :1]).sum(axis=1)
+    if np.any(rank <= degree):
+        raise ValueError(f"a tail fit of degree {degree} has rank {rank.min()} of {degree + 1}")
+    projected = np.einsum("npk,np->nk", u, root * target) / singular
+    coefficients = np.zeros((len(target), 3))
+    coefficients[:, 2 - degree:] = np.einsum("nkj,nk->nj", vt, projected)
+    return coefficients, centre, half
 
 
-def _solve_fits(z, target, weight):
-    """Weighted least-squares quadratics and straight lines of many tails at once, as (a, b, c) rows."""
-    power = [weight]
-    for _ in range(4):
-        power.append(power[-1] * z)
-    s = [values.sum(axis=1) for values in power]
-    r = [(values * target).sum(axis=1) for values in power[:3]]
-    normal = np.stack([np.stack([s[4], s[3], s[2]], -1), np.stack([s[3], s[2], s[1]], -1),
-                       np.stack([s[2], s[1], s[0]], -1)], -2)
-    right = np.stack([r[2], r[1], r[0]], -1)
-    quadratic = np.full(right.shape, np.nan)
-    line = np.full(right.shape, np.nan)
-    for rows, out in ((slice(0, 3), quadratic), (slice(1, 3), line)):
-        matrix = normal[:, rows, rows]
-        size = matrix.shape[-1]
-        scale = np.abs(matrix).max(axis=(1, 2))
-        solvable = np.abs(np.linalg.det(matrix)) > 1e-9 * scale ** size
-        if np.any(solvable):
-            out[solvable, 3 - size:] = np.linalg.solve(matrix[solvable], right[solvable, rows][..., None])[..., 0]
-    line[:, 0] = 0.0
-    return quadratic, line
+def _counts(counts):
+    counts = np.asarray(counts)
+    if counts.ndim < 1 or counts.shape[-1] < 2:
+        raise ValueError(f"histogram of shape {counts.shape} has no bins")
+    if not (np.issubdtype(counts.dtype, np.integer) or np.issubdtype(counts.dtype, np.floating)):
+        raise ValueError(f"histogram counts of type {counts.dtype} are not numbers")
+    if not np.all(np.isfinite(counts)) or np.any(counts < 0):
+        raise ValueError("histogram counts are not finite and non-negative")
+    return counts
+
+
+def separated_levels(points):
+    """How many of the marked bins (last axis) lie at least two bins apart, counted from the low end.
+
+    A run of L adjacent bins counts (L + 1) // 2, so a level that one sample splits across a bin
+    edge still counts once.
+    """
+    points = np.asarray(points, dtype=bool)
+    index = np.arange(points.shape[-1])
+    starts = points & ~np.concatenate([np.zeros(points.shape[:-1] + (1,), dtype=bool), points[..., :-1]], axis=-1)
+    run_start = np.maximum.accumulate(np.where(starts, index, 0), axis=-1)
+    return (points & ((index - run_start) % 2 == 0)).sum(axis=-1)
 
 
 def extend_upper_tails(counts):
     """Probability mass on each bin, with the upper tail carried on by the extreme-value fit.
 
-    counts has bins on its last axis. Beyond the deepest level that still has TAIL_LEAST_COUNT
-    samples above it, the sampled tail is replaced by the fitted one, scaled to meet it there.
-    A fit that would not fall away (rising ln(-ln P) or too few distinct levels) leaves that
-    histogram's tail as it was sampled, which ends at its largest sample.
+    The fit is that of Hybrid Statistical and Time-Domain Simulation Methodology for High-speed
+    Links, Section III.C, equations 6 and 7: ln(-ln(P(X < x))) as a second-order polynomial in x.
+    counts has bins on its last axis. The fit points are the upper edges of the occupied bins, each
+    a sampled level, from where at most TAIL_START of the class lies above down to the deepest edge
+    that still has TAIL_LEAST_COUNT samples above it, the join. A histogram with fewer than
+    TAIL_LEAST_LEVELS separated levels among them (separated_levels) keeps its sampled tail, which
+    ends at its largest sample, as a bounded sum of a few crosstalk steps should. Beyond the join of
+    any other the sampled tail is replaced by the fitted one, scaled to meet it there. A fitted tail
+    that still holds more than TAIL_PAST_GRID at the end of the grid is an error, and what it holds
+    up to that goes to the last bin.
     """
-    counts = np.asarray(counts)
+    counts = _counts(counts)
     shape = counts.shape
-    counts = counts.reshape(-1, shape[-1]).astype(float)
     bins = shape[-1]
-    totals = counts.sum(axis=1)
+    counts = counts.reshape(-1, bins)
+    if np.issubdtype(counts.dtype, np.integer):
+        counts = counts.astype(np.int64)
+    else:
+        counts = counts.astype(float)
+
+    # count above each bin edge, summed from the far end in a fixed order
+    above = np.zeros((len(counts), bins + 1), dtype=counts.dtype)
+    above[:, :-1] = np.cumsum(counts[:, ::-1], axis=1)[:, ::-1]
+    totals = above[:, 0]
     if np.any(totals <= 0):
         raise ValueError("an empty histogram has no tail")
     pmf = counts / totals[:, None]
+    share = above / totals[:, None]
 
-    # share above each bin's upper edge; the fit points are occupied bins, at their upper edge
-    beyond = np.cumsum(pmf[:, :0:-1], axis=1)[:, ::-1]
-    beyond = np.concatenate([beyond, np.zeros((len(pmf), 1))], axis=1)
-    points = (counts > 0) & (beyond <= TAIL_START) & (beyond * totals[:, None] >= TAIL_LEAST_COUNT)
-    usable = np.flatnonzero(points.sum(axis=1) >= TAIL_LEAST_POINTS)
+    top_of_occupied = np.zeros(above.shape, dtype=bool)
+    top_of_occupied[:, 1:] = counts > 0
+    points = top_of_occupied & (above <= TAIL_START * totals[:, None]) & (above >= TAIL_LEAST_COUNT)
+    usable = np.flatnonzero(separated_levels(points) >= TAIL_LEAST_LEVELS)
     if usable.size == 0:
         return pmf.reshape(shape)
 
-    # levels in units of the fitted span, 0 at the deepest point
+    # points packed to the front of each row
     chosen = points[usable]
-    position = np.arange(1, bins + 1, dtype=float)
-    join = np.where(chosen, position, 0).max(axis=1).astype(int)
-    first = np.where(chosen, position, np.inf).min(axis=1)
-    span = np.maximum(join - first, 1.0)
-    z = (position[None, :] - join[:, None]) / span[:, None]
-    share = np.where(chosen, beyond[usable], 0.5)
-    target = np.where(chosen, np.log(-np.log1p(-share)), 0.0)
+    width = int(chosen.sum(axis=1).max())
+    order = np.argsort(~chosen, axis=1, kind="stable")[:, :width]
+    valid = np.take_along_axis(chosen, order, axis=1)
+    position = order.astype(float)
+    level_share = np.where(valid, np.take_along_axis(share[usable], order, axis=1), 0.5)
+    target = np.log(-np.log1p(-level_share))
 
     # Each point is weighted by the samples beyond it, the inverse of the variance of its
     # logarithm, so the few deepest samples do not bend the fit.
-    weight = np.where(chosen, beyond[usable] * totals[usable, None], 0.0)
-    quadratic, line = _solve_fits(np.where(chosen, z, 0.0), target, weight)
+    weight = np.where(valid, np.take_along_axis(above[usable], order, axis=1), 0).astype(float)
+    quadratic, centre, half = _tail_fits(position, target, weight, 2)
+    line, _, _ = _tail_fits(position, target, weight, 1)
+    join = (centre + half).round().astype(np.int64)
 
-    # The polynomial must fall from the join onwards, so a <= 0 and b < 0 there; a quadratic
-    # that turns up gives way to the straight Gumbel line.
-    good = np.isfinite(quadratic).all(axis=1) & (quadratic[:, 0] <= 0) & (quadratic[:, 1] < 0)
-    fit = np.where(good[:, None], quadratic, line)
-    falls = np.isfinite(fit).all(axis=1) & (fit[:, 1] < 0)
-    usable, fit, join, span = usable[falls], fit[falls], join[falls], span[falls]
-    if usable.size == 0:
-        return pmf.reshape(shape)
+    # At the join (z = 1) the quadratic has value a + b + c and slope 2a + b. Where it curves down
+    # (a <= 0) it goes on past the join. Where it curves up it would turn back, so the tail goes on
+    # from the quadratic's value at the join along the slope of the weighted straight line through
+    # the same points: the value is continuous at the join and the slope is not. At a = 0 the
+    # quadratic is that line, so the two rules meet.
+    a, b, c = quadratic.T
+    curved = a <= 0
+    value = a + b + c
+    slope = np.where(curved, 2 * a + b, line[:, 1])
+    bend = np.where(curved, a, 0.0)
 
-    # fitted share above every bin edge past the join, scaled to meet the sampled share there
-    edges = np.arange(bins + 1)
-    level = np.maximum(edges[None, :] - join[:, None], 0) / span[:, None]
-    fitted = gumbel_survival(fit.T[:, :, None], level)
-    fitted *= (beyond[usable, join - 1] / fitted[:, 0])[:, None]
+    # The targets fall from level to level, so either slope is negative. One that is not comes
+    # from a fault upstream and must not pass as a tail.
+    if np.any(~(slope < 0)):
+        raise ValueError("a tail fit does not fall at its join")
+
+    # fitted share above every edge from the join on, scaled to meet the sampled share there
+    past = np.maximum(np.arange(bins + 1)[None, :] - join[:, None], 0) / half[:, None]
+    exponent = np.clip(value[:, None] + slope[:, None] * past + bend[:, None] * past * past, -745.0, 700.0)
+    fitted = -np.expm1(-np.exp(exponent))
+    fitted *= (share[usable, join] / fitted[:, 0])[:, None]
     fitted[fitted < TAIL_FLOOR] = 0.0
+    if np.any(fitted[:, -1] > TAIL_PAST_GRID):
+        row = int(np.argmax(fitted[:, -1]))
+        raise ValueError(f"a fitted tail still holds {fitted[row, -1]:.3g} of its class at the end of the "
+                         f"grid, {bins - join[row]} bins past its join")
     tail = fitted[:, :-1] - fitted[:, 1:]
     tail[:, -1] += fitted[:, -1]
-    past = edges[None, :-1] >= join[:, None]
-    pmf[usable] = np.where(past, tail, pmf[usable])
+    beyond_join = np.arange(bins)[None, :] >= join[:, None]
+    pmf[usable] = np.where(beyond_join, tail, pmf[usable])
     return pmf.reshape(shape)
 
 
@@ -210,8 +302,8 @@ def extend_class_tails(counts):
 
     counts[..., b, k] as in Histograms; the result is a probability mass of the same shape.
     """
-    counts = np.asarray(counts)
-    if counts.shape[-2] != 2:
+    counts = _counts(counts)
+    if counts.ndim < 2 or counts.shape[-2] != 2:
         raise ValueError("need the ones and zeros of each class")
     pmf = np.empty(counts.shape, dtype=float)
     pmf[..., 0, :] = extend_upper_tails(counts[..., 0, :])
@@ -268,6 +360,8 @@ def error_ratios(pmf, grid, thresholds, sigma):
     """
     pmf = np.asarray(pmf, dtype=float)
     thresholds = np.asarray(thresholds, dtype=float)
+    if pmf.ndim < 3 or pmf.shape[-1] != grid.bins:
+        raise ValueError(f"distributions of shape {pmf.shape} are not on a grid of {grid.bins} bins")
     if thresholds.shape != (pmf.shape[-3],):
         raise ValueError(f"{thresholds.size} thresholds for {pmf.shape[-3]} slicers")
     below = gaussian_cdf(thresholds[:, None] - grid.centres[None, :], sigma)

@@ -3,7 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from dilinkscan import characterise, mer, model, spice
+from dilinkscan import characterise, mer, model, spice, statistics
 from dilinkscan.lanedeck import UI
 
 SPU = 20
@@ -51,6 +51,41 @@ def test_superposition_matches_the_mer_waveform():
         expected = np.interp(at, np.arange(len(wave)), wave)
         assert np.allclose(alone + shared, expected, atol=2e-6)
         assert np.array_equal(sent, bits[rows])
+        checked += len(rows)
+    assert checked > 500
+
+
+def integer_sum(edges, table, codes, rows):
+    """Each tap's whole quanta added in int64, oldest tap first, and the finals of what came before."""
+    values = table.values.astype(np.int64)
+    total = np.zeros((len(rows), values.shape[2]), dtype=np.int64)
+    for k in range(table.high - 1, table.low - 1, -1):
+        total += values[k - table.low, np.where(rows - k >= 0, codes[np.maximum(rows - k, 0)], -1)]
+    finals = np.concatenate([[0], np.cumsum(np.where(codes >= 0, edges.finals[np.maximum(codes, 0)], 0))])
+    return total + finals[np.clip(rows - table.high + 1, 0, len(codes))][:, None]
+
+
+def test_superposition_sums_whole_quanta_in_any_order():
+    c = characterise.synthetic()
+    plan = model.sampling_plan(c, 53, np.array([-3e-12, 0.0, 4e-12]))
+    superposition = model.Superposition(c, plan)
+    generator = np.random.default_rng(7)
+    bits = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
+    neighbour = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
+    victim_codes, neighbour_codes = mer.victim_codes(bits), mer.aggressor_codes(neighbour)
+    quanta = superposition.run_quanta(bits, [neighbour, None])
+    volts = superposition.run(bits, [neighbour, None])
+    checked = 0
+    for (alone, shared, s, sent), (alone_volts, shared_volts, _, _) in zip(quanta, volts):
+        assert alone.dtype == shared.dtype == np.int64
+        decided, phase = superposition.decided_bits(len(bits))
+        rows = decided[(2 * phase + 1 - bits[decided - 1]) == s][:len(sent)]
+        expected = integer_sum(superposition.victim, superposition.victim_table[s], victim_codes, rows)
+        assert np.array_equal(alone, expected + superposition.level)
+        expected = integer_sum(superposition.neighbours[0], superposition.neighbour_table[s][0], neighbour_codes, rows)
+        assert np.array_equal(shared, expected)
+        assert np.array_equal(alone_volts, alone * statistics.QUANTUM)
+        assert np.array_equal(shared_volts, shared * statistics.QUANTUM)
         checked += len(rows)
     assert checked > 500
 
@@ -109,7 +144,7 @@ def test_synthetic_corner_trains_and_opens():
     for line in eye.lines:
         assert 0.0 < line.width <= line.noiseless_widths.min()
         assert 0.0 < line.height < line.noiseless_height
-    assert len(model.byte_eye(c, codes, False, bits=1 << 12).lines) == 8
+    assert len(model.byte_eye(c, codes, False, bits=1 << 15).lines) == 8
 
 
 def line(name, height, quiet, width):

@@ -153,8 +153,10 @@ def test_sampled_values_match_the_whole_superposition():
     plan = pam3eye.sampling_plan(record, 43, np.array([-5e-12, 0.0, 7e-12]))
     victim, neighbours = pam3eye.line_symbols(900, seed=3)
     count = len(victim) * record.spu
-    switching_wave = pam3mer.pam3_superpose(record, victim, neighbours, 0, count)
-    quiet_wave = pam3mer.pam3_superpose(record, victim, None, 0, count)
+    whole = {"switching": pam3mer.pam3_superpose(record, victim, neighbours, 0, count, quantised=True),
+             "quiet": pam3mer.pam3_superpose(record, victim, None, 0, count, quantised=True)}
+    volts = {"switching": pam3mer.pam3_superpose(record, victim, neighbours, 0, count),
+             "quiet": pam3mer.pam3_superpose(record, victim, None, 0, count)}
     parts = {s: [] for s in range(statistics.SLICER_COUNT)}
     for slicer, *values in pam3eye.sampled_values(section, plan, record.ui, victim, neighbours, chunk=200):
         parts[slicer].append(values)
@@ -168,8 +170,12 @@ def test_sampled_values_match_the_whole_superposition():
         rows = rows[(rows - plan.first_bit[0]) % 2 == s // 2][:len(symbols)]
         at = (rows[:, None] * record.ui + plan.delay(s)[None, :]) / record.ui * record.spu
         assert np.array_equal(symbols, victim[rows])
-        assert np.allclose(switching, np.interp(at, np.arange(count), switching_wave), atol=1e-9)
-        assert np.allclose(quiet, np.interp(at, np.arange(count), quiet_wave), atol=1e-9)
+        for name, found in (("switching", switching), ("quiet", quiet)):
+            # chunked and whole sums of the same quanta agree exactly, up to the rounding of the
+            # step between two samples; the quanta stay within the edges' rounding of the volts
+            assert found.dtype == np.int64
+            assert np.abs(found - np.interp(at, np.arange(count), whole[name])).max() <= 0.5 + 1e-6
+            assert np.allclose(found * statistics.QUANTUM, np.interp(at, np.arange(count), volts[name]), atol=5e-6)
         checked += len(rows)
     assert checked > 700
 
@@ -268,3 +274,35 @@ def test_step_settling_known_answers():
     section = ideal().pam3
     with pytest.raises(ValueError, match="reach past"):
         pam3eye.step_settling(section, spans=(4, 40))
+
+
+def test_symmetric_slicers_read_equal_heights():
+    # Every level of the ideal eye sits on a bin edge, where the last bit of a sum once chose the bin
+    quiet = pam3eye.estimate(ideal(), CENTRED, symbols=SYMBOLS)
+    assert np.ptp(quiet.heights) <= 0.1e-3
+    # The upper and lower eye of one phase share the mid symbols and see the neighbours alike
+    coupled = pam3eye.estimate(ideal(aggressor=0.01), CENTRED, symbols=SYMBOLS)
+    assert abs(coupled.heights[0] - coupled.heights[1]) <= 0.1e-3
+    assert abs(coupled.heights[2] - coupled.heights[3]) <= 0.1e-3
+
+
+def test_one_sample_across_a_bin_edge_moves_no_height_by_1_mv():
+    sampled = pam3eye.sample(ideal(aggressor=0.01), CENTRED, symbols=SYMBOLS)
+    found = pam3eye.read_eye(sampled)
+    counts = sampled.switching.counts
+    centre = sampled.centre
+    checked = 0
+    for slicer in range(statistics.SLICER_COUNT):
+        for level, side in ((1, -1), (0, 1)):
+            # the sample of this class nearest the threshold, moved one bin either way
+            occupied = np.flatnonzero(counts[centre, slicer, level])
+            k = occupied[0] if side < 0 else occupied[-1]
+            for step in (side, -side):
+                moved = replace(sampled, switching=statistics.Histograms(sampled.switching.grid, counts.shape[0]))
+                moved.switching.counts = counts.copy()
+                moved.switching.counts[centre, slicer, level, k] -= 1
+                moved.switching.counts[centre, slicer, level, k + step] += 1
+                heights = pam3eye.read_eye(moved).heights
+                assert np.abs(heights - found.heights).max() <= 1e-3
+                checked += 1
+    assert checked == 16
