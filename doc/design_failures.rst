@@ -380,6 +380,16 @@ Unstable estimates at 1e-12
    With 2^15 bits a line the estimated heights on one synthetic corner spread from −9 to 113 mV. The
    bench now runs 2^18 bits a line and weights each tail point by the samples beyond it.
 
+Estimates that turned on the last bit of a sum
+   The unit test of two coupled neighbours on the ideal PAM3 eye read a penalty of 0.140 V on
+   slicer e− against 0.075 V on the other three. Every level of that eye sits on a bin edge, and the
+   superposition's float sum put the samples of a level in either bin by its last bit. The split
+   levels gave one tail enough points for the fit, which carried it 84 mV further than its bounded
+   end. The superposition now adds whole quanta of 0.1 µV as integers, a sample finds its bin by
+   integer floor division, the fit's gate counts separated levels, and a rank test, a continuous
+   join and an error for tail mass past the grid guard the fit itself (doc/pam3.rst, Eye at an
+   estimated 1e-12).
+
 Precision of the error ratio
    Computed as 1 − Φ, the error ratio of the zeros lost all precision below about 1e-16. It is
    computed from the upper tail directly.

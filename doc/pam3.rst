@@ -420,14 +420,45 @@ sampling delay for every symbol of its phase, at 1 ps steps over ±0.75 UI aroun
 instant plus the reach of the jitter. A clock decides the symbol whose main cursor peaks nearest
 it, and the peak is taken from a lone high among mid symbols.
 
+Every edge sample and settled level is rounded to a whole quantum of 0.1 µV before the
+superposition, which then adds integers. A sample is therefore the same on every machine, whatever
+order a BLAS kernel sums in. Between two samples of the superposed waveform the slicer's input is
+interpolated linearly, with the step rounded to the nearest quantum. The NRZ model's byte
+superposition works in the same quanta.
+
 The upper slicers (e+ and o+) are histogrammed on high against mid symbols, and the lower ones
 (e− and o−) on mid against low, the symbols that each eye separates, as in the training's error
 count. That gives the four conditional histograms of the two eyes at the two phases, once with the
 neighbours switching and once with them quiet at their start symbols, the victim's symbols being
-the same. The noiseless tails of every histogram are carried on by the extreme-value fit of Hybrid
+the same. The bins are 0.5 mV wide with their edges on whole quanta, and a sample finds its bin by
+integer floor division, so a sample on an edge always belongs to the bin above it.
+
+The noiseless tails of every histogram are carried on by the extreme-value fit of Hybrid
 Statistical and Time-Domain Simulation Methodology for High-speed Links (Section III.C), and 3 mV rms
 of Gaussian input noise and 1 ps rms of WCK jitter are then added analytically. Every step after the
-histograms is the NRZ model's own (``model.slicer_eyes``).
+histograms is the NRZ model's own (``model.slicer_eyes``). The fit works on one tail at a time.
+
+* Its points are ln(−ln P(X < x)) at the outer edge of every occupied bin, from where 5 % of the
+  class lies beyond down to the deepest edge with 8 samples beyond it, which we call the join.
+  Each point is weighted by the samples beyond it.
+* A tail is fitted only where its points hold at least four separated levels. Occupied bins next
+  to each other count as one level for every two bins, so a level that one sample splits across a
+  bin edge still counts once. A bounded tail, such as the sum of a few neighbours' steps at the
+  centre of an ideal eye, keeps its sampled end.
+* The quadratic is a weighted least-squares solve on abscissae centred and scaled to −1 to 1,
+  through the singular values of the weighted design. A rank below three is an error.
+* Past the join, a quadratic that curves down goes on as it is. One that curves up would turn back,
+  so the tail goes on from the quadratic's value at the join along the slope of the weighted
+  straight line through the same points. The value is continuous at the join and the slope is not.
+  When the quadratic is straight the two rules give the same tail, so a fit that changes from one
+  to the other does not jump.
+* The fitted tail is scaled to meet the sampled share at the join. A tail that still holds more
+  than 1e-15 of its class at the end of the cropped grid (0.2 V past the last sample) is an error,
+  rather than mass piled into the last bin.
+
+In the unit tests, one sample moved across a bin edge, at every bin of both tails of a bounded ISI
+histogram and at the innermost bin of every class of the coupled ideal PAM3 eye, moves no 1e-12
+level by more than 1 mV. The four slicers of the uncoupled ideal eye read the same height.
 
 The figures are read per slicer, and the bench prints the worst of the four.
 
