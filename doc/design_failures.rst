@@ -388,7 +388,12 @@ Estimates that turned on the last bit of a sum
    end. The superposition now adds whole quanta of 0.1 µV as integers, a sample finds its bin by
    integer floor division, the fit's gate counts separated levels, and a rank test, a continuous
    join and an error for tail mass past the grid guard the fit itself (doc/pam3.rst, Eye at an
-   estimated 1e-12).
+   estimated 1e-12). We ran that test's estimate by hand with OpenBLAS held to one kernel at a
+   time (``OPENBLAS_CORETYPE``). On 60be457 e− read 140.06 mV with the Haswell kernel and 75.00 mV
+   with the Prescott one. On 0a74b33 the PAM3 histograms of that case and the NRZ histograms of
+   one line of the ss fixture (2^16 UI) were the same, count for count, under the Haswell,
+   Sandybridge and Prescott kernels, and the four penalties read 75.01, 75.01, 75.63 and 75.61 mV
+   under each.
 
 Precision of the error ratio
    Computed as 1 − Φ, the error ratio of the zeros lost all precision below about 1e-16. It is
