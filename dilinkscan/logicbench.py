@@ -28,6 +28,10 @@ GROUPS = {
             "ffe_weight_zero_kept", "ffe_share_from_0", "ffe_share_from_64"),
 }
 CASES = tuple(case for group in GROUPS.values() for case in group)
+# The cases that the planted logic slips fail: swapped halves of the 8:16 stage fail training at tt,
+# and post streams inverted without the swap fail the post-stream check. The logicguards bench runs
+# these alone, so that each slip reruns a short bench.
+GUARDS = ("train_tt", "pam3_post_streams")
 FAULT = ROOT / "tests" / "faults" / "logic_deser_order.patch"
 FAULT_CASE = "train_tt"
 RESET_CASE = "reset_outputs"
@@ -68,10 +72,15 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="*", help="run these cases alone, while working")
+    parser.add_argument("--guards", action="store_true", help="run only the cases that guard the planted slips")
     parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases",
                         help="folder of the plant fixtures")
     parser.add_argument("--rtl", type=Path, default=logictrain.RTL, help="folder of the RTL sources")
     arguments = parser.parse_args(argv)
+    if arguments.guards:
+        if arguments.only:
+            parser.error("--guards and --only choose the cases in two ways; give one")
+        arguments.only = list(GUARDS)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     environment = {"LOGIC_CASES": str(arguments.cases.resolve()), "OPENBLAS_NUM_THREADS": "1"}

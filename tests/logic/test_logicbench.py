@@ -119,3 +119,41 @@ def test_pam3_fault_patch_says_what_it_is_and_drops_the_swap(tmp_path):
     swapped = "{~{a[14:0], previous_a}, ~{b[14:0], previous_b}, b, a}"
     assert swapped in clean
     assert clean.replace(swapped, "{~{b[14:0], previous_b}, ~{a[14:0], previous_a}, b, a}") == patched
+
+
+def fake_logic(monkeypatch, tmp_path, failing=()):
+    ran = []
+
+    def run(build, module, cases, folder, **options):
+        cases = [cases] if isinstance(cases, str) else list(cases)
+        ran.extend(cases)
+        return {case: (case not in failing, "failed" if case in failing else "passed") for case in cases}
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logicbench.shutil, "which", lambda tool: "/usr/bin/" + tool)
+    monkeypatch.setattr(logictrain, "build", lambda folder, rtl=None, **options: folder)
+    monkeypatch.setattr(logictrain, "run", run)
+    return ran
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("#"))
+
+
+def test_guards_run_the_guard_cases_alone(tmp_path, monkeypatch, capsys):
+    ran = fake_logic(monkeypatch, tmp_path)
+    assert logicbench.main(["--guards"]) == 0
+    assert sorted(ran) == sorted(logicbench.GUARDS)
+    assert figures(capsys.readouterr().out) == {"failures": "0", "cases_run": str(len(logicbench.GUARDS))}
+
+
+def test_a_failed_guard_counts_once(tmp_path, monkeypatch, capsys):
+    fake_logic(monkeypatch, tmp_path, failing=("pam3_post_streams",))
+    logicbench.main(["--guards"])
+    assert figures(capsys.readouterr().out) == {"failures": "1", "cases_run": str(len(logicbench.GUARDS))}
+
+
+def test_guards_are_cases_of_the_bench_and_exclude_only():
+    assert set(logicbench.GUARDS) <= set(logicbench.CASES) and len(set(logicbench.GUARDS)) == len(logicbench.GUARDS)
+    with pytest.raises(SystemExit):
+        logicbench.main(["--guards", "--only", "train_tt"])
