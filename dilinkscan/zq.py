@@ -327,7 +327,7 @@ SOLVERS = (
     ("* Newton from the clock-low start, short steps", 2e-12, True),
     (".option itl1=2000 rshunt=1e10", 2e-12, False),
 )
-# no more decks than this run at once
+# no more ngspice sessions than this run at once
 PARALLEL_DECKS = 2
 
 
@@ -537,12 +537,27 @@ def read_decisions(path, indices, vdd, fall):
     return started, decisions, resolved
 
 
+def session_deck(names):
+    """One ngspice session that sources each named seed deck in turn, as ngspice -b would run it alone.
+
+    Each deck brings its own .control block, and its circuit and plots are dropped before the next.
+    """
+    lines = [f"zq comparison session of {' '.join(names)}", ".control"]
+    for name in names:
+        lines += [f"source {name}.sp", "remcirc", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 class Comparator:
     """Runs one comparison a seed, each in its own deck, and reruns an unresolved seed with the logic's
     whole high phase.
 
     A deck holds one seed because a deck's time steps and Newton iterations are those of its
-    busiest cell: eight cells in one deck cost twice as much as eight decks.
+    busiest cell: eight cells in one deck cost twice as much as eight decks. A round's decks run
+    one after another in PARALLEL_DECKS ngspice sessions, each deck unchanged, so that a seed's
+    waveform is the same as from a process of its own. A session with any error is run again as a
+    deck a seed, each through SOLVERS.
     """
 
     def __init__(self, corner, folder, mismatches):
@@ -552,6 +567,8 @@ class Comparator:
         self.latched = {index: 0 for index in mismatches}
         self.rounds = 0
         self.decks = 0
+        self.sessions = 0
+        self.failed_sessions = 0
         self.fallbacks = 0
         self.reruns = 0
         self.count_lock = threading.Lock()
@@ -574,25 +591,59 @@ class Comparator:
         return decisions
 
     def _round(self, requests, latched, high_phase):
-        """A deck a seed, PARALLEL_DECKS at a time."""
+        """The round's seeds shared among PARALLEL_DECKS sessions."""
         from concurrent.futures import ThreadPoolExecutor
 
         self.rounds += 1
         folder = self.folder / f"round{self.rounds:03d}"
-        with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
-            futures = [pool.submit(self._deck, folder, index, request, latched[index], high_phase)
-                       for index, request in sorted(requests.items())]
-            found = [future.result() for future in futures]
+        indices = sorted(requests)
+        groups = [indices[part::PARALLEL_DECKS] for part in range(PARALLEL_DECKS) if indices[part::PARALLEL_DECKS]]
+        with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+            futures = [pool.submit(self._session, folder, number, {index: requests[index] for index in group},
+                                   latched, high_phase)
+                       for number, group in enumerate(groups)]
+            found = [entry for future in futures for entry in future.result()]
         started = {index: first for index, first, _, _ in found}
         decisions = {index: decision for index, _, decision, _ in found}
-        return started, decisions, [index for index, _, _, done in found if not done]
+        return started, decisions, [index for index, _, _, done in sorted(found) if not done]
 
-    def _deck(self, folder, index, request, latched, high_phase):
-        """One seed's deck, with the first of SOLVERS that simulates it. Returns (index, started, decision, resolved)."""
+    def _cells(self, index, request, latched):
         replica, code, zpu_units, swap = request
         levels = port_levels(replica, code, zpu_units)
         levels["swap"] = swap
-        cells = {index: (levels, self.mismatches[index], latched)}
+        return {index: (levels, self.mismatches[index], latched)}
+
+    def _read(self, folder, index, high_phase):
+        output = folder / f"s{index}.txt"
+        fall = CLOCK_RISE + CLOCK_EDGE + high_phase
+        started, decisions, resolved = read_decisions(output, [index], self.corner["vdd"], fall)
+        output.unlink()
+        return index, started[index], decisions[index], resolved[index]
+
+    def _session(self, folder, number, requests, latched, high_phase):
+        """Seeds' decks with the first of SOLVERS in one session; on any error, a deck a seed.
+        Returns [(index, started, decision, resolved)]."""
+        folder.mkdir(parents=True, exist_ok=True)
+        names = [f"s{index}" for index in sorted(requests)]
+        for index in sorted(requests):
+            deck = comparison_deck(self.corner, self._cells(index, requests[index], latched[index]), f"s{index}.txt",
+                                   high_phase, 0)
+            (folder / f"s{index}.sp").write_text(deck)
+        with self.count_lock:
+            self.sessions += 1
+            self.decks += len(names)
+        try:
+            spice.run(session_deck(names), folder, f"session{number}", [f"{name}.txt" for name in names])
+        except spice.SimulationError:
+            with self.count_lock:
+                self.failed_sessions += 1
+            return [self._deck(folder, index, requests[index], latched[index], high_phase)
+                    for index in sorted(requests)]
+        return [self._read(folder, index, high_phase) for index in sorted(requests)]
+
+    def _deck(self, folder, index, request, latched, high_phase):
+        """One seed's deck, with the first of SOLVERS that simulates it. Returns (index, started, decision, resolved)."""
+        cells = self._cells(index, request, latched)
         name = f"s{index}"
         output = f"{name}.txt"
         for solver in range(len(SOLVERS)):
@@ -606,10 +657,7 @@ class Comparator:
                     raise
                 with self.count_lock:
                     self.fallbacks += 1
-        fall = CLOCK_RISE + CLOCK_EDGE + high_phase
-        started, decisions, resolved = read_decisions(folder / output, [index], self.corner["vdd"], fall)
-        (folder / output).unlink()
-        return index, started[index], decisions[index], resolved[index]
+        return self._read(folder, index, high_phase)
 
 
 # the search, every seed in step
@@ -954,7 +1002,8 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks, {comparator.fallbacks} of them "
+    print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks and {comparator.sessions} ngspice "
+          f"sessions, {comparator.failed_sessions} sessions run again a deck a seed, {comparator.fallbacks} decks "
           f"rerun with a slower solver, {comparator.reruns} comparisons rerun with the whole high phase")
     print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
     print(f"rpd_min_ohm = {rpd[0]:.3f}")

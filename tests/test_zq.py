@@ -375,42 +375,152 @@ def test_the_start_goes_into_the_deck_only_for_the_solvers_that_use_it(tmp_path)
     assert ".nodeset" not in last and ".tran 1p 310.000p 0 2.000p" in last
 
 
-def fake_runs(monkeypatch, failures):
-    """spice.run that fails the first `failures` calls and then writes a seed that decides 1."""
+def seed_output(path, index, final, fall=zq.CLOCK_RISE + zq.CLOCK_EDGE + zq.CLOCK_HIGH):
+    """A seed deck's wrdata file: its latch starts at 1 - final and ends at final."""
+    write_comparison(path.with_suffix(".scratch"), [0] * index + [final], fall=fall)
+    lines = path.with_suffix(".scratch").read_text().splitlines()
+    header = lines[0].split()
+    keep = [0] + [header.index(key) for key in (f"v(s{index}_cmp)", f"v(xs{index}.cmp_outp)", f"v(xs{index}.cmp_outn)")]
+    path.write_text("\n".join(" ".join(line.split()[column] for column in keep) for line in lines) + "\n")
+
+
+def fake_runs(monkeypatch, finals, failed_sessions=(), deck_failures=0, garbled=()):
+    """spice.run that fails the sessions named and the first seed decks asked for, and otherwise writes
+    each seed's output deciding finals[index]; a seed in garbled ends at mid-level."""
     calls = []
 
     def run(deck, folder, name, outputs):
-        calls.append(deck)
-        if len(calls) <= failures:
+        calls.append((name, deck))
+        decks = [call for call, _ in calls if not call.startswith("session")]
+        if name in failed_sessions:
             raise zq.spice.SimulationError("timestep too small")
-        folder.mkdir(parents=True, exist_ok=True)
-        index = int(name[1:])
-        write_comparison(folder / "scratch.txt", [0] * index + [1], fall=zq.CLOCK_RISE + zq.CLOCK_EDGE + zq.CLOCK_HIGH)
-        lines = (folder / "scratch.txt").read_text().splitlines()
-        header = lines[0].split()
-        keep = [0] + [header.index(key) for key in (f"v(s{index}_cmp)", f"v(xs{index}.cmp_outp)", f"v(xs{index}.cmp_outn)")]
-        rows = [" ".join(line.split()[column] for column in keep) for line in lines]
-        (folder / outputs[0]).write_text("\n".join(rows) + "\n")
+        if not name.startswith("session") and len(decks) <= deck_failures:
+            raise zq.spice.SimulationError("timestep too small")
+        for output in outputs:
+            index = int(output[1:-4])
+            seed_output(folder / output, index, finals[index])
+            if index in garbled:
+                lines = (folder / output).read_text().splitlines()
+                fields = lines[-1].split()
+                fields[1] = f"{0.5 * CORNER['vdd']:.9e}"
+                lines[-1] = " ".join(fields)
+                (folder / output).write_text("\n".join(lines) + "\n")
 
     monkeypatch.setattr(zq.spice, "run", run)
+    monkeypatch.setattr(zq, "cell_includes", lambda corner: [])
     return calls
 
 
+def comparator_of(tmp_path, indices):
+    return zq.Comparator(CORNER, tmp_path, {index: zq.seed_mismatch(zq.SEEDS[index]) for index in indices})
+
+
+def test_session_deck_sources_each_seed_deck_in_turn():
+    lines = zq.session_deck(["s1", "s4", "s6"]).splitlines()
+    assert lines[0].startswith("zq comparison session")
+    assert lines[1] == ".control" and lines[-2:] == [".endc", ".end"]
+    assert [line for line in lines if line.startswith("source")] == ["source s1.sp", "source s4.sp", "source s6.sp"]
+    assert lines.index("source s4.sp") == lines.index("source s1.sp") + 3
+    assert lines[lines.index("source s1.sp") + 1:lines.index("source s4.sp")] == ["remcirc", "destroy all"]
+
+
+def test_a_round_runs_in_two_sessions_and_reads_each_seed(tmp_path, monkeypatch):
+    finals = {0: 1, 1: 0, 2: 0, 3: 1, 4: 1}
+    calls = fake_runs(monkeypatch, finals)
+    comparator = comparator_of(tmp_path, finals)
+    requests = {index: ("pull_up", 40 + index, None, index % 2) for index in finals}
+    assert comparator.run(requests, {index: 1 - final for index, final in finals.items()}) == finals
+    sessions = dict(calls)
+    assert sorted(sessions) == ["session0", "session1"]
+    assert "source s0.sp\nremcirc\ndestroy all\nsource s2.sp" in sessions["session0"]
+    assert "source s4.sp" in sessions["session0"]
+    assert "source s1.sp" in sessions["session1"] and "source s3.sp" in sessions["session1"]
+    assert "s0.sp" not in sessions["session1"]
+    assert comparator.sessions == 2 and comparator.decks == 5 and comparator.failed_sessions == 0
+    # each seed's deck is the one it would run alone, with the first solver
+    for index, (replica, code, zpu_units, swap) in requests.items():
+        levels = zq.port_levels(replica, code, zpu_units)
+        levels["swap"] = swap
+        alone = zq.comparison_deck(CORNER, {index: (levels, comparator.mismatches[index], 1 - finals[index])},
+                                   f"s{index}.txt", zq.CLOCK_HIGH, 0)
+        assert (tmp_path / "round001" / f"s{index}.sp").read_text() == alone
+    assert not list((tmp_path / "round001").glob("s*.txt"))
+
+
+def test_a_failed_session_runs_again_a_deck_a_seed(tmp_path, monkeypatch):
+    finals = {0: 1, 1: 0, 2: 1}
+    calls = fake_runs(monkeypatch, finals, failed_sessions=("session0",))
+    comparator = comparator_of(tmp_path, finals)
+    requests = {index: ("slew", 16, None, 1) for index in finals}
+    assert comparator.run(requests, {index: 1 - final for index, final in finals.items()}) == finals
+    names = [name for name, _ in calls]
+    assert names.count("session0") == 1 and names.count("session1") == 1
+    assert sorted(name for name in names if not name.startswith("session")) == ["s0", "s2"]
+    assert comparator.failed_sessions == 1 and comparator.fallbacks == 0 and comparator.decks == 5
+
+
 def test_a_deck_that_fails_is_rerun_with_the_next_solver(tmp_path, monkeypatch):
-    calls = fake_runs(monkeypatch, failures=1)
-    comparator = zq.Comparator(CORNER, tmp_path, {2: zq.seed_mismatch(zq.SEEDS[2])})
-    monkeypatch.setattr(zq, "cell_includes", lambda corner: [])
+    calls = fake_runs(monkeypatch, {2: 1}, failed_sessions=("session0",), deck_failures=1)
+    comparator = comparator_of(tmp_path, [2])
     assert comparator.run({2: ("pull_up", 48, None, 0)}) == {2: 1}
-    assert comparator.decks == 2 and comparator.fallbacks == 1
-    assert ".nodeset" in calls[0] and "0 3.000p" in calls[0] and "0 2.000p" in calls[1]
+    decks = [deck for name, deck in calls if name == "s2"]
+    assert comparator.fallbacks == 1 and len(decks) == 2
+    assert ".nodeset" in decks[0] and "0 3.000p" in decks[0] and "0 2.000p" in decks[1]
 
 
 def test_a_deck_that_no_solver_runs_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, failures=len(zq.SOLVERS))
-    monkeypatch.setattr(zq, "cell_includes", lambda corner: [])
-    comparator = zq.Comparator(CORNER, tmp_path, {0: zq.seed_mismatch(zq.SEEDS[0])})
+    fake_runs(monkeypatch, {0: 1}, failed_sessions=("session0",), deck_failures=len(zq.SOLVERS))
+    comparator = comparator_of(tmp_path, [0])
     with pytest.raises(zq.spice.SimulationError):
         comparator.run({0: ("slew", 16, None, 1)})
+
+
+def test_a_seed_left_at_mid_level_in_a_session_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, {0: 1, 1: 1}, garbled=(1,))
+    comparator = comparator_of(tmp_path, [0, 1])
+    with pytest.raises(zq.MeasurementError, match="neither"):
+        comparator.run({0: ("slew", 16, None, 1), 1: ("slew", 16, None, 1)})
+
+
+SMALL_DECK = """small deck {index}
+V1 a 0 pwl(0 0 10p {level})
+R1 a b 1k
+C1 b 0 {farads}
+.tran 1p 100p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata s{index}.txt v(b)
+.endc
+.end
+"""
+
+
+def test_a_session_writes_what_each_deck_writes_alone(tmp_path):
+    decks = {0: SMALL_DECK.format(index=0, level=0.7, farads="20f"), 1: SMALL_DECK.format(index=1, level=0.5, farads="50f")}
+    for index, text in decks.items():
+        zq.spice.run(text, tmp_path / "alone", f"s{index}", [f"s{index}.txt"])
+        (tmp_path / "together" / f"s{index}.sp").parent.mkdir(exist_ok=True)
+        (tmp_path / "together" / f"s{index}.sp").write_text(text)
+    zq.spice.run(zq.session_deck(["s0", "s1"]), tmp_path / "together", "session0", ["s0.txt", "s1.txt"])
+    for index in decks:
+        alone = (tmp_path / "alone" / f"s{index}.txt").read_text()
+        assert (tmp_path / "together" / f"s{index}.txt").read_text() == alone
+    # a 10 ps ramp to 0.7 V through 1k and 20 fF, 20 ps later
+    tau, ramp = 20e-12, 10e-12
+    expected = 0.7 * (1 - tau / ramp * (np.exp(ramp / tau) - 1) * np.exp(-30e-12 / tau))
+    columns = np.loadtxt(tmp_path / "together" / "s0.txt", skiprows=1)
+    assert np.interp(30e-12, columns[:, 0], columns[:, 1]) == pytest.approx(expected, rel=0.01)
+
+
+def test_a_session_with_a_broken_deck_fails(tmp_path):
+    (tmp_path / "s0.sp").write_text(SMALL_DECK.format(index=0, level=0.7, farads="20f"))
+    (tmp_path / "s1.sp").write_text(SMALL_DECK.format(index=1, level=0.7, farads="20f").replace("R1 a b 1k",
+                                                                                              "X1 a b nothing"))
+    with pytest.raises(zq.spice.SimulationError):
+        zq.spice.run(zq.session_deck(["s0", "s1"]), tmp_path, "session0", ["s0.txt", "s1.txt"])
 
 
 # the driver's NRZ leg codes
