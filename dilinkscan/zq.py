@@ -945,9 +945,30 @@ def seed_codes(result):
             training.slew_setting(result.slew_units))
 
 
-def main():
+def cpu_seconds():
     import resource
 
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_comparisons(comparator, wrong):
+    print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks and {comparator.sessions} ngspice "
+          f"sessions, {comparator.failed_sessions} sessions run again a deck a seed, {comparator.fallbacks} decks "
+          f"rerun with a slower solver, {comparator.reruns} comparisons rerun with the whole high phase")
+    for index, replica, swap, expected in wrong:
+        print(f"# wrong forced read: seed {SEEDS[index]}, {replica}, swap {swap}, forced {'strong' if expected else 'weak'}")
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--forced-reads", action="store_true",
+                        help="calibrate every seed and read the comparator forced strong and weak, without the "
+                             "driver and termination decks")
+    arguments = parser.parse_args(argv)
     corner = spice.corner_environment()
     folder = Path(corner["dir"])
     try:
@@ -970,13 +991,24 @@ def main():
             nominal = training.zq_calibrate(training.table_compare(tables))
             checked = {index: nominal if isinstance(result, training.Failed) else result
                        for index, result in results.items()}
-            print(f"forced_reads = {len(forced_reads(comparator, tables, corner['vddq'], checked))}")
+            wrong = forced_reads(comparator, tables, corner["vddq"], checked)
+            cpu = cpu_seconds()
+            report_comparisons(comparator, wrong)
+            print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+            print(f"forced_reads = {len(wrong)}")
             print(f"# seeds {failed} found no code, so the driver and termination were not run")
             return 0
         # only the pull-down rows of the copy codes that the seeds found
         copies = [result.zpu_units for result in results.values()]
         tables = replica_tables(corner, folder / "tables", (min(copies), max(copies)))
         wrong = forced_reads(comparator, tables, corner["vddq"], results)
+        if arguments.forced_reads:
+            cpu = cpu_seconds()
+            report_comparisons(comparator, wrong)
+            print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+            print(f"forced_reads = {len(wrong)}")
+            print(f"cpu_s = {cpu:.1f}")
+            return 0
 
         driver_codes = sorted({seed_codes(result) for result in results.values()})
         termination_codes = sorted({result.ztt for result in results.values()})
@@ -999,12 +1031,8 @@ def main():
     rtt = worst(found["termination"])
     rise = worst([rise for rise, _ in times])
     fall = worst([fall for _, fall in times])
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks and {comparator.sessions} ngspice "
-          f"sessions, {comparator.failed_sessions} sessions run again a deck a seed, {comparator.fallbacks} decks "
-          f"rerun with a slower solver, {comparator.reruns} comparisons rerun with the whole high phase")
+    cpu = cpu_seconds()
+    report_comparisons(comparator, wrong)
     print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
     print(f"rpd_min_ohm = {rpd[0]:.3f}")
     print(f"rpd_max_ohm = {rpd[1]:.3f}")
@@ -1016,8 +1044,6 @@ def main():
     print(f"rise_max_ps = {rise[1] * 1e12:.3f}")
     print(f"fall_min_ps = {fall[0] * 1e12:.3f}")
     print(f"fall_max_ps = {fall[1] * 1e12:.3f}")
-    for index, replica, swap, expected in wrong:
-        print(f"# wrong forced read: seed {SEEDS[index]}, {replica}, swap {swap}, forced {'strong' if expected else 'weak'}")
     print(f"forced_reads = {len(wrong)}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

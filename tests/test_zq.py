@@ -185,6 +185,8 @@ def test_forced_codes_past_the_ends_are_none():
 class ScriptedComparator:
     """Decides by the true margin plus a fixed offset whose sign turns with swap; can invert."""
 
+    rounds = decks = sessions = failed_sessions = fallbacks = reruns = 0
+
     def __init__(self, tables, offset, inverted=False):
         self.compare = training.table_compare(tables, offset)
         self.inverted = inverted
@@ -559,3 +561,34 @@ def test_impedance_sweeps_shunt_each_node_with_1_gohm_and_the_edges_with_10():
     codes = [zq.seed_codes(zq_result(19, 20))]
     assert ".option itl1=2000 rshunt=1e9" in zq.impedance_deck(corner, codes, [79])
     assert ".option itl1=2000 rshunt=1e10" in zq.edge_deck(corner, codes, "edges.txt")
+
+
+# the forced reads alone
+
+def short_bench(tmp_path, monkeypatch, inverted):
+    tables = toy_tables()
+    results = {index: training.zq_calibrate(training.table_compare(tables, 0.002 * (index - 3)))
+               for index in range(len(zq.SEEDS))}
+    monkeypatch.setattr(zq.spice, "corner_environment", lambda: {**CORNER, "dir": str(tmp_path)})
+    monkeypatch.setattr(zq, "lockstep_calibrate", lambda comparator, indices: dict(results))
+    monkeypatch.setattr(zq, "replica_tables", lambda corner, folder, copies=None: tables)
+    monkeypatch.setattr(zq, "Comparator", lambda corner, folder, mismatches: ScriptedComparator(tables, 0.0, inverted))
+
+    def no_driver_decks(jobs, timeout=None):
+        raise AssertionError("the forced reads ran a driver or termination deck")
+
+    monkeypatch.setattr(zq.spice, "run_parallel", no_driver_decks)
+
+
+def test_forced_reads_alone_print_their_count_and_run_no_driver_deck(tmp_path, monkeypatch, capsys):
+    short_bench(tmp_path, monkeypatch, inverted=False)
+    assert zq.main(["--forced-reads"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "forced_reads = 0" in lines
+    assert not [line for line in lines if line.startswith(("rpd_", "rpu_", "rtt_", "rise_", "fall_"))]
+
+
+def test_forced_reads_alone_count_every_read_of_a_crossed_comparator(tmp_path, monkeypatch, capsys):
+    short_bench(tmp_path, monkeypatch, inverted=True)
+    assert zq.main(["--forced-reads"]) == 0
+    assert f"forced_reads = {len(zq.SEEDS) * 4 * 2 * 2}" in capsys.readouterr().out.splitlines()
