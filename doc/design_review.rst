@@ -373,6 +373,105 @@ nothing.
      - Target 45 mV at ss, with the fixture's linear noiseless estimate of 67 to 69 mV beside it.
      - pam3.eye_height_mv at ss from the pam3 bench (row pam3_eye_height_slow).
 
+Continuous integration and PAM3 at the slow corner
+--------------------------------------------------
+
+The fifth review (rows 39 to 48) read the landed PAM3 mode, its decks, edge model, estimate and
+pending rows, and a clean clone that failed its unit tests on a second machine, then checked the
+plan's sections on continuous integration and on PAM3 at the slow corner against signoff's handling
+of figures and faults. Nothing long was simulated. Rows 40 and 42 to 47 belong to the slow-corner
+work, which is not built yet, so their tests wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A sample that sits exactly on a histogram bin edge goes to either bin by the last bit of a
+       BLAS sum, and the tail fit's gate (8 samples beyond 4 bins) then flips between no fit and an
+       84 mV extrapolation. A clean clone read 0.140 V of penalty on one slicer of a symmetric case
+       against 0.075 V on the other three.
+     - serious
+     - Responses quantised to 0.1 µV and summed exactly, bins found by integer division, gates on
+       separated levels, a least-squares fit on centred and scaled abscissae with a rank test, a
+       continuous join, an error for tail mass past the grid, and pinned packages.
+     - Now: tests/test_statistics.py (a value on a bin edge, one sample moved across an edge within
+       1 mV, a level split across an edge not fitted, a Gaussian tail's Q-level, the join, garbled
+       and past-grid input), tests/test_pam3eye.py (four equal heights of the symmetric slicers,
+       one sample moved within 1 mV, the coupling case at 0.08 ± 0.006) and tests/test_model.py
+       (the superposition equals a tap-by-tap int64 sum). The coupling case gave the same
+       histograms under the Haswell, Sandybridge and Prescott kernels of OpenBLAS.
+   * - 40
+     - The bench neighbours launch at the victim's mux-tree launch, so at ss they lead its pad edge
+       0.26 UI more than at tt, and the ss crosstalk penalty reads 30.4 mV.
+     - serious
+     - Neighbours launch at the victim's characterised pad instant; the crosstalk rows are judged at
+       the worst skew within ±0.1 UI, with the whole-UI sweep printed beside.
+     - Waits: the slow-corner work. Today pam3_crosstalk_penalty stands in signoff/pending at ss.
+   * - 41
+     - A bench that merges lane, model and pam3 can't supply the locked figures, because signoff
+       reads a figure as BENCH.NAME, and a fault reruns every corner of its row.
+     - serious
+     - The three benches stay, at every corner, each running only the decks its figures need. Faults
+       move to short benches and to project rows at one corner.
+     - Now: the pam3 bench at tt, ss and ff in every CI run without the NRZ edge deck; the faults on
+       the logicguards bench (logic_guard_failures), the zq, model and pam3driver benches at tt
+       (zq_forced_reads_typical, crosstalk_penalty_typical, driver_pam3_share_room_typical) and the
+       constraints bench. The README gives CI's printed CPU by bench and by fault.
+   * - 42
+     - A CTLE with a DC gain of 1.5 would lift the ss PAM3 decision margin from 19.0 to 28.5 mV with
+       no equalisation at all, and noise added after it flatters the 1e-12 height by about 14 mV.
+     - serious
+     - Figures after the pre-amplifier referred to the line by its DC gain; noise through abs(H(f))
+       plus its own; the CTLE built only where a study on the ss edges shows its gain.
+     - Waits: the equalisation study of the slow-corner work.
+   * - 43
+     - The pre-amplifier sees up to −371 mV at ff in NRZ and −315 mV for the upper PAM3 slicer at tt,
+       past a ±150 mV linear range, and the worst upper-eye sample follows a long run of lows.
+     - serious
+     - Characterised over ±450 mV with recovery from overdrive; an agreement case of a long low run
+       and a high.
+     - Waits: the rx_ctle bench, if the study builds it.
+   * - 44
+     - With a pre-amplifier in front, the slicer residual bench would judge a path the receiver no
+       longer has, and its pair adds about 17 mV sigma against a span whose e+ range reached code 63
+       once.
+     - serious
+     - The slicer bench gets the pre-amplifier with its mismatch; each path is characterised at its
+       threshold's common mode; every seed's range is checked against both ends of the span.
+     - Waits: the slow-corner work. Today slicer.dac_end_codes holds the slicer alone.
+   * - 45
+     - The lane holds mid share 32/64 at every corner, while the level-mismatch row is read at the
+       best share (0.945 at ss at the lane's share).
+     - minor
+     - The lane runs the share and weight that dq_logic trained, and the row is read there.
+     - Waits: the slow-corner work (pam3_ffe_training in signoff/pending).
+   * - 46
+     - The logic's FFE plant adds tap voltages, where a POD driver is a conductance divider, and the
+       pending row's 56 mV came from a record older than the held-tail fix.
+     - minor
+     - A divider plant from the legs' conductances, checked against a current record.
+     - Waits: the slow-corner work (pam3_ffe_training in signoff/pending).
+   * - 47
+     - The 254-symbol transistor eye at ss passes the 30 mV row while the model's noiseless eye over
+       2^19 symbols at the same codes is 26.5 mV.
+     - minor
+     - A project row on the long noiseless eye at ss.
+     - Waits: the slow-corner work.
+   * - 48
+     - The plan held two CI budgets and two flow figures, 300 CPU-min still needs about 150 min on 2
+       cores, and PAM3 energy with four pre-amplifiers exceeds its target.
+     - minor
+     - One budget table, the 2-core shortfall stated, PAM3 energy target 0.48 pJ/bit.
+     - Now: the README's CPU table from the CI run (wall time, each bench's CPU a corner, each
+       fault's CPU and the tt NRZ edge deck's CPU as the yardstick), and ci_cpu_budget in
+       signoff/pending while the sum is over 300 CPU-min.
+
 Cases from a reading of the plan
 --------------------------------
 
