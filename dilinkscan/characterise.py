@@ -42,7 +42,8 @@ class Characterisation:
     one a search code for each pull-up unit count 0 to 47 for pull_down, and the reference
     voltage of each replica in reference_v.
 
-    pam3, when present, holds the PAM3 edges at the same samples a UI (pam3mer.Pam3Edges).
+    pam3, when present, holds the PAM3 edges at the same samples a UI (pam3mer.Pam3Edges). A record
+    of the pam3 bench has victim and aggressors None, since that bench runs no NRZ edge deck.
     """
 
     corner: str
@@ -50,8 +51,8 @@ class Characterisation:
     vddq: float
     ui: float
     spu: int
-    victim: mer.VictimEdges
-    aggressors: mer.AggressorEdges
+    victim: mer.VictimEdges | None
+    aggressors: mer.AggressorEdges | None
     offsets: np.ndarray
     sampling_delay: np.ndarray
     dac_map: np.ndarray
@@ -68,8 +69,14 @@ class Characterisation:
         self.validate()
 
     @property
+    def nrz_edges(self):
+        return self.victim is not None
+
+    @property
     def data_latency(self):
         """Launch to the 50 % point of the rising edge after 00, in seconds."""
+        if not self.nrz_edges:
+            raise ValueError(f"the characterisation at {self.corner} holds no NRZ edges")
         edge = self.victim.rise_00
         return float(np.argmax(edge >= 0.5 * edge[-1])) / self.spu * self.ui
 
@@ -77,20 +84,10 @@ class Characterisation:
         self.spu = int(self.spu)
         if self.spu < 1 or not self.ui > 0:
             raise ValueError(f"spu {self.spu} and ui {self.ui} must be positive")
-        length = len(self.victim.rise_00)
-        if length == 0 or length % self.spu:
-            raise ValueError(f"edges of {length} samples are not whole UIs at {self.spu} a UI")
-        edges = [getattr(self.victim, name) for name in VICTIM_EDGES] + list(self.aggressors.rise)
-        edges += list(self.aggressors.fall)
-        if len(self.aggressors.rise) != 2 or len(self.aggressors.fall) != 2:
-            raise ValueError("need the rise and fall of two neighbours")
-        for edge in edges:
-            edge = np.asarray(edge, dtype=float)
-            if edge.shape != (length,) or not np.all(np.isfinite(edge)):
-                raise ValueError(f"an edge of shape {edge.shape} is not {length} finite samples")
-        if self.victim.spu != self.spu or self.aggressors.spu != self.spu:
-            raise ValueError(f"edges taken at {self.victim.spu} and {self.aggressors.spu} samples a UI, "
-                             f"not {self.spu}")
+        if (self.victim is None) != (self.aggressors is None):
+            raise ValueError("victim and neighbour edges must be both present or both left out")
+        if self.nrz_edges:
+            self._check_nrz_edges()
         for name, size in (("offsets", 4), ("sampling_delay", 4), ("dac_map", DAC_CODES),
                            ("even_instant", DELAY_CODES), ("odd_instant", DELAY_CODES)):
             value = np.asarray(getattr(self, name), dtype=float)
@@ -117,6 +114,22 @@ class Characterisation:
             self.pam3.validate()
             if self.pam3.spu != self.spu:
                 raise ValueError(f"PAM3 edges taken at {self.pam3.spu} samples a UI, not {self.spu}")
+
+    def _check_nrz_edges(self):
+        length = len(self.victim.rise_00)
+        if length == 0 or length % self.spu:
+            raise ValueError(f"edges of {length} samples are not whole UIs at {self.spu} a UI")
+        edges = [getattr(self.victim, name) for name in VICTIM_EDGES] + list(self.aggressors.rise)
+        edges += list(self.aggressors.fall)
+        if len(self.aggressors.rise) != 2 or len(self.aggressors.fall) != 2:
+            raise ValueError("need the rise and fall of two neighbours")
+        for edge in edges:
+            edge = np.asarray(edge, dtype=float)
+            if edge.shape != (length,) or not np.all(np.isfinite(edge)):
+                raise ValueError(f"an edge of shape {edge.shape} is not {length} finite samples")
+        if self.victim.spu != self.spu or self.aggressors.spu != self.spu:
+            raise ValueError(f"edges taken at {self.victim.spu} and {self.aggressors.spu} samples a UI, "
+                             f"not {self.spu}")
 
     @staticmethod
     def _checked_zq(tables):
@@ -149,10 +162,13 @@ class Characterisation:
         if spu < 1 or self.spu % spu:
             raise ValueError(f"{spu} samples a UI does not divide {self.spu}")
         step = self.spu // spu
-        victim = replace(self.victim, spu=spu, **{name: np.asarray(getattr(self.victim, name))[::step]
-                                                   for name in VICTIM_EDGES})
-        aggressors = replace(self.aggressors, spu=spu, rise=[np.asarray(e)[::step] for e in self.aggressors.rise],
-                             fall=[np.asarray(e)[::step] for e in self.aggressors.fall])
+        victim = aggressors = None
+        if self.nrz_edges:
+            victim = replace(self.victim, spu=spu, **{name: np.asarray(getattr(self.victim, name))[::step]
+                                                       for name in VICTIM_EDGES})
+            aggressors = replace(self.aggressors, spu=spu,
+                                 rise=[np.asarray(e)[::step] for e in self.aggressors.rise],
+                                 fall=[np.asarray(e)[::step] for e in self.aggressors.fall])
         pam3 = None if self.pam3 is None else self.pam3.resampled(spu)
         return replace(self, spu=spu, victim=victim, aggressors=aggressors, pam3=pam3)
 
@@ -160,12 +176,15 @@ class Characterisation:
         data = {"generated": generated} if generated else {}
         data.update({
             "corner": self.corner, "vdd": self.vdd, "vddq": self.vddq, "ui": self.ui, "spu": self.spu,
-            "source": self.source,
-            "victim": {"level": self.victim.level, "residual_rms": self.victim.residual_rms,
-                       **{name: _list(getattr(self.victim, name)) for name in VICTIM_EDGES}},
-            "aggressors": {"level": self.aggressors.level, "residual_rms": self.aggressors.residual_rms,
-                           "rise": [_list(edge) for edge in self.aggressors.rise],
-                           "fall": [_list(edge) for edge in self.aggressors.fall]},
+            "source": self.source, "victim": None, "aggressors": None,
+        })
+        if self.nrz_edges:
+            data["victim"] = {"level": self.victim.level, "residual_rms": self.victim.residual_rms,
+                              **{name: _list(getattr(self.victim, name)) for name in VICTIM_EDGES}}
+            data["aggressors"] = {"level": self.aggressors.level, "residual_rms": self.aggressors.residual_rms,
+                                  "rise": [_list(edge) for edge in self.aggressors.rise],
+                                  "fall": [_list(edge) for edge in self.aggressors.fall]}
+        data.update({
             "offsets": _list(self.offsets), "sampling_delay": _list(self.sampling_delay),
             "dac_map": _list(self.dac_map), "dac_settle_tau": self.dac_settle_tau,
             "even_instant": _list(self.even_instant), "odd_instant": _list(self.odd_instant),
@@ -188,13 +207,18 @@ class Characterisation:
     def from_dict(cls, data):
         try:
             spu = data["spu"]
-            victim = mer.VictimEdges(level=float(data["victim"]["level"]),
-                                     residual_rms=float(data["victim"]["residual_rms"]), spu=spu,
-                                     **{name: np.array(data["victim"][name], dtype=float) for name in VICTIM_EDGES})
-            aggressors = mer.AggressorEdges(rise=[np.array(e, dtype=float) for e in data["aggressors"]["rise"]],
-                                            fall=[np.array(e, dtype=float) for e in data["aggressors"]["fall"]],
-                                            level=float(data["aggressors"]["level"]),
-                                            residual_rms=float(data["aggressors"]["residual_rms"]), spu=spu)
+            # a record without NRZ edges says so with null, and a missing key is garbled
+            victim = aggressors = None
+            if data["victim"] is not None:
+                victim = mer.VictimEdges(level=float(data["victim"]["level"]),
+                                         residual_rms=float(data["victim"]["residual_rms"]), spu=spu,
+                                         **{name: np.array(data["victim"][name], dtype=float)
+                                            for name in VICTIM_EDGES})
+            if data["aggressors"] is not None:
+                aggressors = mer.AggressorEdges(rise=[np.array(e, dtype=float) for e in data["aggressors"]["rise"]],
+                                                fall=[np.array(e, dtype=float) for e in data["aggressors"]["fall"]],
+                                                level=float(data["aggressors"]["level"]),
+                                                residual_rms=float(data["aggressors"]["residual_rms"]), spu=spu)
             return cls(corner=str(data["corner"]), vdd=float(data["vdd"]), vddq=float(data["vddq"]),
                        ui=float(data["ui"]), spu=spu, victim=victim, aggressors=aggressors,
                        offsets=np.array(data["offsets"], dtype=float),
@@ -662,10 +686,11 @@ def interpolated_arrivals(arrivals):
     return result
 
 
-def characterise(corner, folder, mismatch=None, tables=None):
+def characterise(corner, folder, mismatch=None, tables=None, nrz_edges=True):
     """Every characterisation deck of one corner, four at a time, gathered into a Characterisation.
 
-    tables are the corner's ZQ replica tables where the caller has them already.
+    tables are the corner's ZQ replica tables where the caller has them already. With nrz_edges
+    False the NRZ edge deck is not run, and the record holds no victim or neighbour edges.
     """
     folder = Path(folder)
     mismatch = slicer_mismatch() if mismatch is None else mismatch
@@ -679,20 +704,21 @@ def characterise(corner, folder, mismatch=None, tables=None):
     stimulus = edge_stimulus(mismatch)
     edge_stop = timing.launch(stimulus.bits + EDGE_TAIL_UI) + 2 * UI
     clocks = ["v(clk_e)", "v(clk_o)"]
-    jobs = [
-        (edge_deck(corner, stimulus, codes, timing, edge_stop, ["v(inp)"] + clocks, "edges.txt", EDGE_CLOCK_RISE),
-         folder / "edges", "edges", ["edges.txt"]),
-        (slicer_deck(corner, mismatch, "slicers.txt"), folder / "slicers", "slicers", ["slicers.txt"]),
-        (dac_map_deck(corner), folder / "dac", "dac", ["dac_step.txt"]),
-        (clock_pin_deck(corner, mismatch, codes, timing, PIN_STOP, clocks, "pin.txt"), folder / "pin", "pin",
-         ["pin.txt"]),
-    ]
+    jobs = {
+        "slicers": (slicer_deck(corner, mismatch, "slicers.txt"), folder / "slicers", "slicers", ["slicers.txt"]),
+        "dac": (dac_map_deck(corner), folder / "dac", "dac", ["dac_step.txt"]),
+        "pin": (clock_pin_deck(corner, mismatch, codes, timing, PIN_STOP, clocks, "pin.txt"), folder / "pin", "pin",
+                ["pin.txt"]),
+    }
+    if nrz_edges:
+        jobs["edges"] = (edge_deck(corner, stimulus, codes, timing, edge_stop, ["v(inp)"] + clocks, "edges.txt",
+                                   EDGE_CLOCK_RISE), folder / "edges", "edges", ["edges.txt"])
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        runs = [pool.submit(spice.run, *job) for job in jobs]
-        logs = [run.result() for run in runs[2:]]
+        runs = {name: pool.submit(spice.run, *job) for name, job in jobs.items()}
+        logs = {name: runs[name].result() for name in ("dac", "pin")}
         sweep = pool.submit(wck.sweep, corner, folder / "delay", 1, wck_codes())
-        runs[0].result()
-        runs[1].result()
+        for run in runs.values():
+            run.result()
         arrivals = sweep.result()
     cpu = {name: seconds for name, seconds in spice.CPU_SECONDS.items() if Path(name).is_relative_to(folder)}
 
@@ -700,12 +726,14 @@ def characterise(corner, folder, mismatch=None, tables=None):
     slicers = analyse_slicers(waveform.read_wrdata(folder / "slicers" / "slicers.txt"), corner)
     offsets = np.array([slicers[name]["offset"] for name in SLICER_NODES])
     delays = np.array([slicers[name]["sampling_delay"] for name in SLICER_NODES])
-    dac_map = parse_dac_map(Path(logs[0]).read_text())
+    dac_map = parse_dac_map(Path(logs["dac"]).read_text())
     step = waveform.read_wrdata(folder / "dac" / "dac_step.txt")
     tau = dac_settle_tau(step["time"], step["v(ref)"], dac_map)
 
     # edges
-    victim, aggressors = solve_edges(waveform.read_wrdata(folder / "edges" / "edges.txt"), stimulus, timing)
+    victim = aggressors = None
+    if nrz_edges:
+        victim, aggressors = solve_edges(waveform.read_wrdata(folder / "edges" / "edges.txt"), stimulus, timing)
 
     # sampling instants
     pin = waveform.read_wrdata(folder / "pin" / "pin.txt")

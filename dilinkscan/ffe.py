@@ -43,6 +43,8 @@ def pam3_section(characterisation, weight, share):
     check_setting(weight, share)
     if (weight, share) == (base.weight, base.share):
         return base
+    if c.victim is None:
+        raise ValueError(f"the characterisation at {c.corner} holds no NRZ rise to move its PAM3 edges by")
     rise = np.asarray(c.victim.rise_00, dtype=float)
     swing = float(rise[-1])
     if not swing > 0:

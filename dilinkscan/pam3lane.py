@@ -1,6 +1,5 @@
 """The pam3 bench: characterise the corner in PAM3, train dq_logic on its PAM3 model, run the transistor lane."""
 
-import os
 import resource
 import sys
 import time
@@ -17,9 +16,6 @@ from dilinkscan.pam3deck import Pam3Codes, Pam3Stimulus, edge_deck, lane_deck
 from dilinkscan.prbs import prbs
 
 SPU = characterise.EDGE_SPU
-# corners at which the bench runs (tt,ss,ff for every corner); typical alone unless it is set
-CORNERS_VARIABLE = "DILINKSCAN_PAM3_CORNERS"
-DEFAULT_CORNERS = "tt"
 # the PAM3 edges: free for 12 UI, then the pairs' settled levels with their tails. On the tt deck of
 # 520 symbols a fit of its first 360 at 12 UI predicted the last 140 within 1.05 mV rms, where the
 # whole deck at 16 UI left 1.17 mV on them, so the deck runs 360 symbols
@@ -96,7 +92,8 @@ SAVES = ("v(inp)", "v(clk_e)", "v(clk_o)", "v(d_even)", "v(d_odd)", "v(d_even_lo
 
 
 def characterise_pam3(corner, folder, mismatch, weight, share):
-    """The NRZ characterisation of the corner (slicers, DACs, WCK, ZQ) with the PAM3 edges beside it."""
+    """The corner's slicers, DACs, WCK and ZQ as the NRZ characterisation takes them, with the PAM3 edges
+    in place of the NRZ ones."""
     timing = Timing()
     tables = zq.replica_tables(corner, folder / "zq")
     calibrated = characterise.training.zq_calibrate(characterise.training.table_compare(tables))
@@ -109,7 +106,7 @@ def characterise_pam3(corner, folder, mismatch, weight, share):
     with ThreadPoolExecutor(max_workers=2) as pool:
         edges = pool.submit(spice.run, deck, folder / "pam3_edges", "pam3_edges", ["edges.txt"],
                             timeout=DECK_TIMEOUT)
-        record = characterise.characterise(corner, folder / "nrz", mismatch, tables)
+        record = characterise.characterise(corner, folder / "nrz", mismatch, tables, nrz_edges=False)
         edges.result()
     wave = waveform.read_wrdata(folder / "pam3_edges" / "edges.txt")
     record.pam3 = solve_edges(wave, stimulus, timing, weight, share)
@@ -265,14 +262,6 @@ def measure_lane(corner, wave, stimulus, timing, record, pair_start):
 def main():
     started = time.time()
     corner = spice.corner_environment()
-
-    # The PAM3 decks cost about 90 CPU-min a corner, which CI holds at typical alone,
-    # so the bench runs only at the corners named here and fails at the others
-    corners = [name for name in os.environ.get(CORNERS_VARIABLE, DEFAULT_CORNERS).split(",") if name]
-    if corner["corner"] not in corners:
-        print(f"pam3 bench: not run at {corner['corner']}, which {CORNERS_VARIABLE} (now {','.join(corners) or 'empty'}) "
-              f"leaves out; its PAM3 edge and lane decks take about 90 CPU-min a corner", file=sys.stderr)
-        return 1
     folder = Path(corner["dir"])
     timing = Timing()
     mismatch = slicer_mismatch()

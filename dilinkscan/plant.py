@@ -99,7 +99,9 @@ class Plant:
         if not (self.tau > 0 and self.delay_settle > 0):
             raise ValueError("settling times must be positive")
 
-        self.periodic = self._grid_values(np.arange(PATTERN_BITS * self.spu), periodic=True)
+        self.periodic = None
+        if self.victim_edges is not None:
+            self.periodic = self._grid_values(np.arange(PATTERN_BITS * self.spu), periodic=True)
         self._values = {}
         self._decisions = {}
         self._tables = {}
@@ -109,6 +111,8 @@ class Plant:
 
     def _load_edges(self, c):
         victim = c.victim
+        if victim is None:
+            raise ValueError(f"the characterisation at {c.corner} holds no NRZ edges")
         edges = [np.array(getattr(victim, name), dtype=float) for name in ("rise_00", "rise_10", "fall_11", "fall_01")]
         length = len(edges[0])
         if length == 0 or length % self.spu or any(len(edge) != length for edge in edges):
@@ -810,6 +814,17 @@ class Pam3Plant(Plant):
         self.nrz = Plant(characterisation, **options) if nrz_driver else None
         super().__init__(characterisation, **options)
         self.driver_changes = [(0, not nrz_driver)]
+
+    def _load_edges(self, c):
+        if c.victim is not None:
+            super()._load_edges(c)
+            return
+        # the pam3 bench's record holds no NRZ edges, and the PAM3 line takes only their length
+        if self.ffe_weight:
+            raise ValueError(f"the characterisation at {c.corner} holds no NRZ edges for an NRZ post tap")
+        self.length = self.pam3.length // self.spu
+        self.idle = int(self.pam3.start[0] == ternary.HIGH)
+        self.victim_edges = None
 
     def reset(self):
         super().reset()

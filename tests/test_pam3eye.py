@@ -213,7 +213,6 @@ def test_bench_prints_the_estimate_after_training(monkeypatch, tmp_path, capsys)
     for name, value in dict(CORNER="tt", PROCESS="tt", VDD="0.7", TEMP="25", VDDQ="0.7", RSCALE="1", CSCALE="1",
                             WIRE="1", HEADER="h", NETLIST="n", DIR=str(tmp_path)).items():
         monkeypatch.setenv("SIGNOFF_" + name, value)
-    monkeypatch.delenv(pam3lane.CORNERS_VARIABLE, raising=False)
     record = Characterisation.from_json(CASES / "pam3_plant_tt.json")
     record.extra["cpu_seconds"] = {}
     thresholds, delay = pam3eye.reference_codes(record)

@@ -16,40 +16,22 @@ def signoff_corner(monkeypatch, tmp_path, corner):
         monkeypatch.setenv("SIGNOFF_" + name, value)
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_corners_fail_unless_named(monkeypatch, tmp_path, capsys, corner):
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_every_corner_runs(monkeypatch, tmp_path, corner):
     signoff_corner(monkeypatch, tmp_path, corner)
-    monkeypatch.delenv(pam3lane.CORNERS_VARIABLE, raising=False)
-    monkeypatch.setattr(pam3lane, "characterise_pam3", lambda *args: pytest.fail("characterised"))
-    assert pam3lane.main() == 1
-    assert f"not run at {corner}" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("corner, named", [("tt", None), ("ss", "tt,ss,ff"), ("ff", "ff")])
-def test_named_corner_runs(monkeypatch, tmp_path, corner, named):
-    signoff_corner(monkeypatch, tmp_path, corner)
-    if named is None:
-        monkeypatch.delenv(pam3lane.CORNERS_VARIABLE, raising=False)
-    else:
-        monkeypatch.setenv(pam3lane.CORNERS_VARIABLE, named)
+    reached = []
 
     class Reached(Exception):
         pass
 
-    def characterised(*args):
+    def characterised(corner, folder, mismatch, weight, share):
+        reached.append((corner["corner"], folder, weight, share))
         raise Reached
 
     monkeypatch.setattr(pam3lane, "characterise_pam3", characterised)
     with pytest.raises(Reached):
         pam3lane.main()
-
-
-def test_empty_corner_list_runs_nowhere(monkeypatch, tmp_path, capsys):
-    signoff_corner(monkeypatch, tmp_path, "tt")
-    monkeypatch.setenv(pam3lane.CORNERS_VARIABLE, "")
-    monkeypatch.setattr(pam3lane, "characterise_pam3", lambda *args: pytest.fail("characterised"))
-    assert pam3lane.main() == 1
-    assert "not run at tt" in capsys.readouterr().err
+    assert reached == [(corner, tmp_path / "characterisation", pam3lane.FFE_WEIGHT, pam3lane.MID_SHARE[corner])]
 
 
 def test_tx_symbols_from_streams():
