@@ -41,10 +41,10 @@ wck: deps
 	signoff sim $(CONFIG) wck --corner $(CORNER)
 	signoff sim $(CONFIG) wck --corner $(CORNER) --at wire=2
 
-# the pam3 bench at every corner, which CI does not run for its CPU
+# the pam3 bench at tt, ss and ff, one corner after the other
 pam3-corners: deps
 	for corner in tt ss ff; do \
-	  ( DILINKSCAN_PAM3_CORNERS=tt,ss,ff $(call followed,signoff sim $(CONFIG) pam3 --corner $$corner,build/signoff/dilinkscan.sim.pam3) ) \
+	  ( $(call followed,signoff sim $(CONFIG) pam3 --corner $$corner,build/signoff/dilinkscan.sim.pam3) ) \
 	  || exit 1; \
 	done
 

@@ -831,8 +831,8 @@ def plots(run, corners, doc):
     for corner in corners:
         copies.append((spec / "lane" / corner / "lane_eye.png", doc / f"lane_eye_{corner}.png", True))
         copies.append((spec / "lane" / corner / "sbr_departure.png", doc / f"sbr_departure_{corner}.png", False))
-        # CI runs the pam3 bench at typical alone, so its plots are taken where the run has them;
-        # pam3_bathtub_tt.png is the fixture's bathtub of the PAM3 note, so the bench's keeps a name of its own
+        # A pam3 bench that stopped before its estimate or lane deck leaves no plot, so they are taken
+        # where the run has them; pam3_bathtub_tt.png is the fixture's bathtub of the PAM3 note, so the bench's keeps a name of its own
         copies.append((spec / "pam3" / corner / "pam3_eye.png", doc / f"pam3_eye_{corner}.png", False))
         copies.append((spec / "pam3" / corner / "pam3_bathtub.png", doc / f"pam3_bench_bathtub_{corner}.png",
                        False))

@@ -416,6 +416,8 @@ def synthetic_pam3(characterisation, weight=SYNTHETIC_WEIGHT, share=SYNTHETIC_SH
     and is only recorded.
     """
     c = characterisation
+    if c.victim is None:
+        raise ValueError(f"the characterisation at {c.corner} holds no NRZ edges to build the linear driver on")
     rise = np.asarray(c.victim.rise_00, dtype=float)
     swing = float(rise[-1])
     if not swing > 0:

@@ -4,7 +4,6 @@ import argparse
 import itertools
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -24,8 +23,6 @@ TOOLS = ("signoff", "ngspice", "git")
 JOBS = 6
 LOGS = ("run.log", "post.log", "command.log")
 NOT_AT_CROSSINGS = ("lane", "model", "logic")
-# benches that run only at the corners an environment variable names (dilinkscan.pam3lane.CORNERS_VARIABLE)
-CORNER_VARIABLES = {"pam3": "DILINKSCAN_PAM3_CORNERS"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -129,7 +126,6 @@ class Job:
     seconds: float = 0.0
     points: list = field(default_factory=list)
     problem: str = None
-    env: dict = field(default_factory=dict)
     revision: str = None
     invocation: str = None
     reused: bool = False
@@ -324,13 +320,8 @@ def signoff_command(bench, corner, at, out):
     return command + ["-j", "1", "--out", str(out)]
 
 
-def bench_environment(bench, corner):
-    """Variables that a bench needs to run at corner at all, such as the pam3 bench's list of corners."""
-    return {CORNER_VARIABLES[bench]: corner} if bench in CORNER_VARIABLES else {}
-
-
 def command_text(job):
-    return " ".join([f"{key}={value}" for key, value in sorted(job.env.items())] + job.command)
+    return " ".join(job.command)
 
 
 def label(job):
@@ -384,8 +375,7 @@ def run_job(job, config, reuse=False):
     started = time.monotonic()
     record_path(job).write_text(json.dumps(record, indent=1) + "\n")
     with open(log, "w") as handle:
-        done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                              env={**os.environ, **job.env})
+        done = subprocess.run(job.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, "a") as handle:
         handle.write(f"# signoff sim exit {done.returncode}\n")
     job.returncode = done.returncode
@@ -509,8 +499,7 @@ def job_points(job):
 def crossing_jobs(crossings, benches, out):
     """{crossing name: a Job for each bench}, each with its own run folder and environment."""
     return {crossing.name: [Job(bench, crossing.corner, crossing.at, out / crossing.name / bench,
-                                signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench),
-                                env=bench_environment(bench, crossing.corner))
+                                signoff_command(bench, crossing.corner, crossing.at, out / crossing.name / bench))
                             for bench in benches]
             for crossing in crossings}
 
@@ -552,8 +541,7 @@ def run_part(config, crossings, benches, jobs, workers, invocation, reused):
                            f"folders through {invocation}:")
         for job in done:
             folder = job.out.relative_to(ROOT) if job.out.is_relative_to(ROOT) else job.out
-            command = " ".join([f"{key}={value}" for key, value in sorted(job.env.items())]
-                               + signoff_command(job.bench, job.corner, job.at, folder))
+            command = " ".join(signoff_command(job.bench, job.corner, job.at, folder))
             lines.append(f"- ``{command}`` (commit {job.revision})")
         lines.append("")
     else:
@@ -565,12 +553,6 @@ def run_part(config, crossings, benches, jobs, workers, invocation, reused):
             lines.append(f"- ``{' '.join(signoff_command('BENCH', crossing.corner, crossing.at, folder / 'BENCH'))}``")
         lines.append("")
         lines += paragraph(f"with BENCH each of {listing(benches)}, at most {workers} at a time.")
-    for name in benches:
-        if name in CORNER_VARIABLES:
-            lines += paragraph(
-                f"The {name} bench runs only at the corners that {CORNER_VARIABLES[name]} names, so each crossing "
-                f"runs it with the variable set to its own corner, as in ``{CORNER_VARIABLES[name]}=ss signoff sim "
-                f"{CONFIG} {name} --corner ss ...``.")
     verdicts = {crossing.name: [v for job in jobs[crossing.name] for v in crossing_verdicts(config, job)]
                 for crossing in crossings}
     return Part(list(benches), verdicts, lines)
@@ -939,13 +921,8 @@ def part_paragraphs(part):
         command = signoff_command("BENCH", "CORNER", {"wire": wire}, Path(part.out) / "CORNER" / f"BENCH_wire{wire}")
         lines.append(f"- ``{' '.join(command)}``")
     lines.append("")
-    gated = [name for name in part.benches if name in CORNER_VARIABLES]
-    text = f"for CORNER each of {listing(part.corners)} and BENCH each of {listing(part.benches)}, at most " \
-           f"{part.workers} at a time."
-    if gated:
-        text += (f" The {listing(gated)} bench ran with {listing(sorted({CORNER_VARIABLES[name] for name in gated}))} "
-                 "set to CORNER, since it runs only at the corners named there.")
-    lines += paragraph(text)
+    lines += paragraph(f"for CORNER each of {listing(part.corners)} and BENCH each of {listing(part.benches)}, at most "
+                       f"{part.workers} at a time.")
     if part.unswept:
         command = " ".join(signoff_command("BENCH", "CORNER", {}, Path(part.out) / "CORNER" / "BENCH"))
         lines += paragraph(
@@ -1074,8 +1051,7 @@ def wire_jobs(corners, benches, reached, out):
         for wire in (1, 2) if reached[bench] else (None,):
             at = {"wire": wire} if wire else {}
             folder = out / corner / (f"{bench}_wire{wire}" if wire else bench)
-            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder),
-                                            env=bench_environment(bench, corner))
+            runs[corner, bench, wire] = Job(bench, corner, at, folder, signoff_command(bench, corner, at, folder))
     return runs
 
 

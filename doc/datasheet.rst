@@ -1242,18 +1242,18 @@ PAM3 results
 ~~~~~~~~~~~~
 
 The results table above comes from the last signed-off run, before the PAM3 mode, so it holds no
-PAM3 row. The table below gives every PAM3 row of the specification and of the project. CI runs
-the pam3 bench at tt alone, because its PAM3 edge and lane decks take about an hour of CPU a
-corner, so its rows at ss and ff come from runs outside CI:
+PAM3 row. The table below gives every PAM3 row of the specification and of the project. At the
+commits below CI ran the pam3 bench at tt alone, and the bench ran at ss and ff only with an
+environment switch that named the corner, so its rows there come from runs outside CI with that
+switch set:
 
 - tt: the CI run of commit 14b735f (.ci/run on a clean clone).
-- ss: ``signoff sim signoff/dilinkscan.toml pam3 --corner ss`` with DILINKSCAN_PAM3_CORNERS=tt,ss,ff
-  on commit b72cc7d. That commit holds the PAM3 decks' held-tail fix but not the estimate at 1e-12,
-  so the eye width, height and crosstalk penalty come from ``python3 -m dilinkscan.pam3eye
+- ss: ``signoff sim signoff/dilinkscan.toml pam3 --corner ss`` on commit b72cc7d. That commit holds
+  the PAM3 decks' held-tail fix but not the estimate at 1e-12, so the eye width, height and crosstalk penalty come from ``python3 -m dilinkscan.pam3eye
   characterisation.json`` on the run's own record at commit 14b735f, and the clock instant error
   from the run's lane waveform at the trained delay code.
-- ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner ff --out build/signoff/dsheet_ff`` with
-  DILINKSCAN_PAM3_CORNERS=ff on commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
+- ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner ff --out build/signoff/dsheet_ff`` on
+  commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
   every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to
   the digits given here. Its lane deck took 2,013 CPU-s and the whole bench 3,758 CPU-s.
 - The muxpam3 and dfe rows: the wire-2 sweep's runs of commit b9777ba, which ran each of these

@@ -271,3 +271,112 @@ def test_zq_codes_give_the_driver_nrz_leg_codes():
     with pytest.raises(ValueError):
         characterise.zq_codes(characterise.training.ZqResult(zpu_units=47, ztt=96, zpd_units=25, slew_units=16,
                                                              comparisons=0, boundaries={}))
+
+
+# characterise() without ngspice
+
+def stubbed_characterise(monkeypatch, tmp_path):
+    """characterise() with every deck and its reading stubbed; returns the decks that it ran."""
+    from pathlib import Path
+
+    from dilinkscan import wck
+
+    synthetic = characterise.synthetic(spu=characterise.EDGE_SPU, edge_ui=characterise.EDGE_UI)
+    ran = []
+
+    def run(deck, folder, name, outputs=(), timeout=3600):
+        ran.append(name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        log = Path(folder) / f"{name}.log"
+        log.write_text(dac_log(synthetic.dac_map) if name == "dac" else "")
+        characterise.spice.CPU_SECONDS[str(Path(folder) / name)] = 10.0 + len(ran)
+        return log
+
+    def sweep(corner, folder, halves, codes):
+        ran.append("delay")
+        codes = np.asarray(codes)
+        rise = 100e-12 + 1.5e-12 * codes
+        return wck.Arrivals(codes=codes, clk_e_rise=rise, clk_e_fall=rise + UI, clk_o_rise=rise + UI,
+                            settle_cycles=3)
+
+    delays = synthetic.sampling_delay
+    slicers = {name: {"offset": offset, "reference": 0.49, "sampling_delay": delay}
+               for name, offset, delay in zip(SLICER_NODES, synthetic.offsets, delays)}
+    for name in ("edge_deck", "slicer_deck", "dac_map_deck", "clock_pin_deck"):
+        monkeypatch.setattr(characterise, name, lambda *args, deck=name: deck)
+    monkeypatch.setattr(characterise.spice, "run", run)
+    monkeypatch.setattr(characterise.wck, "sweep", sweep)
+    monkeypatch.setattr(characterise, "analyse_slicers", lambda wave, corner: slicers)
+    monkeypatch.setattr(characterise, "dac_settle_tau", lambda t, v, dac_map: 1.2e-9)
+    monkeypatch.setattr(characterise.waveform, "read_wrdata", lambda path: {
+        "time": np.arange(3.0), "v(ref)": np.zeros(3), "v(clk_e)": np.zeros(3), "v(clk_o)": np.zeros(3)})
+    monkeypatch.setattr(characterise, "settled_edge", lambda t, v, level: 2.0e-9)
+    monkeypatch.setattr(characterise, "solve_edges",
+                        lambda wave, stimulus, timing: (ran.append("solved") or synthetic.victim, synthetic.aggressors))
+    return ran, synthetic
+
+
+CHARACTERISE_CORNER = {"corner": "tt", "vdd": VDD, "vddq": VDD}
+
+
+def test_characterise_runs_the_nrz_edge_deck_by_default(monkeypatch, tmp_path):
+    ran, synthetic = stubbed_characterise(monkeypatch, tmp_path)
+    record = characterise.characterise(CHARACTERISE_CORNER, tmp_path, mismatch={}, tables=synthetic.zq)
+    assert sorted(ran) == ["dac", "delay", "edges", "pin", "slicers", "solved"]
+    assert record.nrz_edges and record.victim is synthetic.victim and record.aggressors is synthetic.aggressors
+    assert set(record.extra["cpu_seconds"]) == {"edges", "slicers", "dac", "pin"}
+
+
+def test_characterise_can_leave_the_nrz_edges_out(monkeypatch, tmp_path):
+    ran, synthetic = stubbed_characterise(monkeypatch, tmp_path)
+    record = characterise.characterise(CHARACTERISE_CORNER, tmp_path, mismatch={}, tables=synthetic.zq,
+                                       nrz_edges=False)
+    assert sorted(ran) == ["dac", "delay", "pin", "slicers"]
+    assert not record.nrz_edges and record.victim is None and record.aggressors is None
+    assert set(record.extra["cpu_seconds"]) == {"slicers", "dac", "pin"}
+    np.testing.assert_allclose(record.dac_map, synthetic.dac_map, atol=1e-6)
+    np.testing.assert_array_equal(record.offsets, synthetic.offsets)
+    assert np.all(np.diff(record.even_instant) > 0) and record.extra["codes"]
+
+    # the same instants with the NRZ edges run
+    again = characterise.characterise(CHARACTERISE_CORNER, tmp_path / "again", mismatch={}, tables=synthetic.zq)
+    np.testing.assert_array_equal(record.even_instant, again.even_instant)
+    np.testing.assert_array_equal(record.odd_instant, again.odd_instant)
+    assert record.delay_settle == again.delay_settle and record.extra["codes"] == again.extra["codes"]
+
+
+def without_nrz_edges(record):
+    from dataclasses import replace
+
+    return replace(record, victim=None, aggressors=None)
+
+
+def test_record_without_nrz_edges_round_trips_through_json(tmp_path):
+    from dilinkscan import pam3mer
+
+    record = without_nrz_edges(pam3mer.with_synthetic_pam3(characterise.synthetic()))
+    path = tmp_path / "record.json"
+    record.to_json(path)
+    data = json.loads(path.read_text())
+    assert data["victim"] is None and data["aggressors"] is None
+    copy = characterise.Characterisation.from_json(path)
+    assert copy.victim is None and copy.aggressors is None and not copy.nrz_edges
+    np.testing.assert_array_equal(copy.pam3.edges[(0, 1, 2)], record.pam3.edges[(0, 1, 2)])
+    assert copy.resampled(5).pam3.spu == 5 and copy.resampled(5).victim is None
+    with pytest.raises(ValueError):
+        copy.data_latency
+
+
+@pytest.mark.parametrize("damage", ["no victim key", "victim alone", "neighbours alone"])
+def test_nrz_edges_left_out_only_whole_and_by_name(tmp_path, damage):
+    data = characterise.synthetic().to_dict()
+    if damage == "no victim key":
+        del data["victim"]
+    elif damage == "victim alone":
+        data["aggressors"] = None
+    else:
+        data["victim"] = None
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        characterise.Characterisation.from_json(path)

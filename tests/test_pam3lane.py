@@ -34,6 +34,64 @@ def test_every_corner_runs(monkeypatch, tmp_path, corner):
     assert reached == [(corner, tmp_path / "characterisation", pam3lane.FFE_WEIGHT, pam3lane.MID_SHARE[corner])]
 
 
+def test_characterisation_runs_no_nrz_edge_deck(monkeypatch, tmp_path):
+    record = pam3_fixture()
+    bare = replace(record, victim=None, aggressors=None, pam3=None, extra={"cpu_seconds": {"slicers": 5.0}})
+    asked, ran = [], []
+
+    def characterised(corner, folder, mismatch, tables, nrz_edges=True):
+        asked.append((folder, tables, nrz_edges))
+        return bare
+
+    def run(deck, folder, name, outputs=(), timeout=3600):
+        ran.append((name, timeout))
+        pam3lane.spice.CPU_SECONDS[str(folder / name)] = 7.0
+
+    monkeypatch.setattr(pam3lane.zq, "replica_tables", lambda corner, folder: record.zq)
+    monkeypatch.setattr(pam3lane.characterise, "characterise", characterised)
+    monkeypatch.setattr(pam3lane, "edge_deck", lambda *args: "deck")
+    monkeypatch.setattr(pam3lane.spice, "run", run)
+    monkeypatch.setattr(pam3lane.waveform, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(pam3lane, "solve_edges", lambda *args: record.pam3)
+    found = pam3lane.characterise_pam3({"corner": "ss"}, tmp_path, {}, pam3lane.FFE_WEIGHT, 32)
+    assert asked == [(tmp_path / "nrz", record.zq, False)]
+    assert ran == [("pam3_edges", pam3lane.DECK_TIMEOUT)]
+    assert found.victim is None and found.aggressors is None and found.pam3 is record.pam3
+    assert found.extra["cpu_seconds"] == {"slicers": 5.0, "pam3_edges": 7.0}
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_bench_trains_and_estimates_on_a_record_without_nrz_edges(monkeypatch, tmp_path, capsys, corner):
+    from dilinkscan import pam3eye
+
+    signoff_corner(monkeypatch, tmp_path, corner)
+    record = replace(pam3_fixture(), victim=None, aggressors=None, corner=corner)
+    record.extra["cpu_seconds"] = {"pam3_edges": 100.0}
+    reference = pam3_reference(record)
+    trained = SimpleNamespace(ready=True, cause=0, dly_code=reference.dly_code, thr_codes=reference.thr_codes,
+                              tx_cycles=[])
+
+    class Reached(Exception):
+        pass
+
+    def stop(*args):
+        raise Reached
+
+    estimate = pam3eye.estimate
+    monkeypatch.setattr(pam3lane, "characterise_pam3", lambda *args: record)
+    monkeypatch.setattr(pam3lane.logictrain, "train_pam3", lambda *args, **options: trained)
+    monkeypatch.setattr(pam3eye, "estimate", lambda record, codes: estimate(record, codes, symbols=1 << 14))
+    monkeypatch.setattr(pam3lane, "tx_symbols", stop)
+    with pytest.raises(Reached):
+        pam3lane.main()
+    printed = capsys.readouterr().out
+    assert "# ngspice CPU time of characterisation deck pam3_edges: 100 s" in printed
+    assert "\ntraining_ready = 1" in printed and "as dq_logic does" in printed
+    assert "\neye_width_ui = " in printed
+    again = Characterisation.from_json(tmp_path / "characterisation.json")
+    assert again.victim is None and again.corner == corner and again.pam3.weight == record.pam3.weight
+
+
 def test_tx_symbols_from_streams():
     symbols = np.array([2, 1, 0, 2, 2, 0, 1, 1], dtype=np.int8)
     a, b = ternary.thermometer(symbols)

@@ -668,3 +668,58 @@ def test_pam3_plant_switches_driver_between_nrz_and_pam3():
     sent = model.sent_bits()
     start = 8 * 120 + 40
     assert np.array_equal(decided[start:], sent[start - 3:len(decided) - 3])
+
+
+# a PAM3 record without NRZ edges, as the pam3 bench writes it
+
+def pam3_record_pair():
+    from pathlib import Path
+
+    record = characterise.Characterisation.from_json(Path(__file__).parent / "cases" / "pam3_plant_tt.json")
+    return record, replace(record, victim=None, aggressors=None)
+
+
+def tx_cycles(symbols):
+    a, b = ternary.thermometer(symbols)
+    a_post, b_post = ternary.post_streams(a, b, 1, 1)
+    streams = [np.packbits(stream.reshape(-1, 8), axis=1, bitorder="little").ravel().astype(np.uint32)
+               for stream in (a, b, a_post, b_post)]
+    return streams[0] | streams[1] << 8 | streams[2] << 16 | streams[3] << 24
+
+
+def test_pam3_plant_needs_no_nrz_edges():
+    full, bare = pam3_record_pair()
+    reference = [training.train(plant.Pam3Plant(record), training.Settings(zq_bypass=False), pam3=True)
+                 for record in (full, bare)]
+    assert reference[0].state == reference[1].state == "READY"
+    assert reference[0].thr_codes == reference[1].thr_codes and reference[0].dly_code == reference[1].dly_code
+    assert reference[0].open_ranges == reference[1].open_ranges
+
+    # the closed loop: the same words for the same streams and codes
+    symbols = ternary.encode(prbs(7, 3 * 256))
+    received = []
+    for record in (full, bare):
+        line = plant.Pam3Plant(record)
+        line.change_codes(0.0, reference[0].thr_codes, reference[0].dly_code, plant.PAM3_MODE)
+        line.transmit_streams(tx_cycles(symbols))
+        line.advance(1e-6)
+        received.append(line.receive(480 * UI))
+    assert len(received[0]) > 40 and received[0] == received[1]
+
+
+def test_nrz_uses_of_a_record_without_nrz_edges_fail():
+    from dilinkscan import ffe
+
+    full, bare = pam3_record_pair()
+    with pytest.raises(ValueError, match="no NRZ edges"):
+        Plant(bare)
+    with pytest.raises(ValueError, match="no NRZ edges"):
+        plant.Pam3Plant(bare, nrz_driver=True)
+    with pytest.raises(ValueError, match="no NRZ edges"):
+        plant.Pam3Plant(bare, ffe_weight=4)
+    assert ffe.pam3_section(bare, full.pam3.weight, full.pam3.share) is bare.pam3
+    with pytest.raises(ValueError, match="no NRZ rise"):
+        ffe.pam3_section(bare, full.pam3.weight + 1, full.pam3.share)
+    ffe.pam3_section(full, full.pam3.weight + 1, full.pam3.share)
+    with pytest.raises(ValueError, match="no NRZ edges"):
+        pam3mer.synthetic_pam3(bare)

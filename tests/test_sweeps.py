@@ -296,37 +296,26 @@ def test_missing_tool_stops_the_sweep(monkeypatch, tmp_path, capsys):
 
 # the pam3 bench at the crossings
 
-def test_pam3_runs_at_each_crossing_corner(tmp_path):
+def test_pam3_runs_at_each_crossing_corner_as_any_bench(tmp_path):
     jobs = sweeps.crossing_jobs(sweeps.CROSSINGS, ["pam3", "zq"], tmp_path)
     for crossing in sweeps.CROSSINGS:
         pam3, zq = jobs[crossing.name]
-        assert pam3.env == {"DILINKSCAN_PAM3_CORNERS": crossing.corner}
-        assert zq.env == {}
         assert pam3.command[pam3.command.index("--corner") + 1] == crossing.corner
-    assert {jobs[name][0].env["DILINKSCAN_PAM3_CORNERS"] for name in jobs} == {"ss", "ff"}
+        assert pam3.command == zq.command[:3] + ["pam3"] + zq.command[4:-1] + [str(tmp_path / crossing.name / "pam3")]
+    assert {jobs[name][0].corner for name in jobs} == {"ss", "ff"}
 
 
-def test_corner_variable_is_the_pam3_bench_own():
-    from dilinkscan import pam3lane
-
-    assert sweeps.CORNER_VARIABLES["pam3"] == pam3lane.CORNERS_VARIABLE
-
-
-def test_command_text_leads_with_the_environment():
-    job = Job("pam3", "ff", {"temp": 105}, None, ["signoff", "sim"], env={"DILINKSCAN_PAM3_CORNERS": "ff"})
-    assert sweeps.command_text(job) == "DILINKSCAN_PAM3_CORNERS=ff signoff sim"
+def test_command_text_is_the_command():
+    job = Job("pam3", "ff", {"temp": 105}, None, ["signoff", "sim", "x"])
+    assert sweeps.command_text(job) == "signoff sim x"
 
 
-@pytest.mark.parametrize("env, returncode", [({"DILINKSCAN_PAM3_CORNERS": "ff"}, 0), ({}, 3),
-                                             ({"DILINKSCAN_PAM3_CORNERS": "ss"}, 3)])
-def test_run_job_hands_the_environment_to_the_bench(tmp_path, monkeypatch, env, returncode):
+def test_run_job_records_a_failed_bench(tmp_path):
     import sys
 
-    monkeypatch.delenv("DILINKSCAN_PAM3_CORNERS", raising=False)
-    check = "import os, sys; sys.exit(0 if os.environ.get('DILINKSCAN_PAM3_CORNERS') == 'ff' else 3)"
-    job = Job("pam3", "ff", {}, tmp_path / "pam3", [sys.executable, "-c", check], env=env)
+    job = Job("pam3", "ff", {}, tmp_path / "pam3", [sys.executable, "-c", "import sys; sys.exit(3)"])
     sweeps.run_job(job, configuration(RESOLVE))
-    assert job.returncode == returncode
+    assert job.returncode == 3
     assert job.problem.startswith("did not run")
 
 
@@ -380,7 +369,7 @@ def test_document_with_a_new_part_reads_back_the_same(tmp_path):
     text = sweeps.crossings_doc(LANE, kept + [new], [])
     assert sweeps.crossings_doc(LANE, sweeps.read_doc(text, LANE), []) == text
     assert "The figures of pam3 come from commit abc1234" in text
-    assert "DILINKSCAN_PAM3_CORNERS" in text
+    assert "DILINKSCAN" not in text
     lines = text.splitlines()
     section = lines.index("PAM3 lane")
     assert lines[section + 1] == "---------"
@@ -406,7 +395,8 @@ def test_reused_runs_name_each_command_and_commit(tmp_path):
     part = sweeps.run_part(LANE, chosen, ["pam3"], jobs, 2, "``c``", reused=True)
     bullets = [line for line in part.lines if line.startswith("- ")]
     assert len(bullets) == 2
-    assert bullets[0].startswith("- ``DILINKSCAN_PAM3_CORNERS=ss signoff sim") and bullets[0].endswith("(commit abc1234)")
+    assert bullets[0].startswith("- ``signoff sim") and bullets[0].endswith("(commit abc1234)")
+    assert "pam3 --corner ss --at temp=0" in bullets[0]
     assert "--at temp=105" in bullets[1] and bullets[1].endswith("(commit def5678)")
 
 
@@ -585,13 +575,13 @@ def wire_configuration():
     return config
 
 
-def test_wire_jobs_set_the_pam3_corner_and_run_a_plain_bench_once(tmp_path):
+def test_wire_jobs_run_pam3_at_both_wires_and_a_plain_bench_once(tmp_path):
     runs = sweeps.wire_jobs(["tt", "ss"], ["pam3", "strongarm"], {"pam3": True, "strongarm": False}, tmp_path)
     assert set(runs) == {("tt", "pam3", 1), ("tt", "pam3", 2), ("ss", "pam3", 1), ("ss", "pam3", 2),
                          ("tt", "strongarm", None), ("ss", "strongarm", None)}
-    assert runs["ss", "pam3", 2].env == {"DILINKSCAN_PAM3_CORNERS": "ss"}
+    assert runs["ss", "pam3", 2].command[:6] == ["signoff", "sim", sweeps.CONFIG, "pam3", "--corner", "ss"]
     assert runs["ss", "pam3", 2].command[-4:] == ["-j", "1", "--out", str(tmp_path / "ss" / "pam3_wire2")]
-    assert "wire=2" in runs["ss", "pam3", 2].command and runs["tt", "strongarm", None].env == {}
+    assert "wire=2" in runs["ss", "pam3", 2].command and "--at" not in runs["tt", "strongarm", None].command
 
 
 CLOSING = "row a, met on the schematic: 1 (at least 0) at tt\nNot a sign-off. Schematic of slicer; runs in x\n"
@@ -709,7 +699,7 @@ def test_wire2_document_reads_back_as_written():
     parts, lines = sweeps.merge_lines(config, part, [pam3_change("tt", 66.4, 25.0)], parts, lines)
     text = sweeps.wire2_doc(config, parts, lines, ["pam3 at ss"])
     assert "Of 4 rows held at wire 2, 3 were met, 1 missed and 0 got no value" in text
-    assert "No sweep here ran pam3 at ss" in text and "DILINKSCAN_PAM3_CORNERS set to CORNER" in text
+    assert "No sweep here ran pam3 at ss" in text and "DILINKSCAN" not in text
     assert "read them instead of running them again" in text and "started by hand" in text
     assert text.index("pam3_eye") < text.index("wck_range")
     read_parts, read_lines = sweeps.read_wire2_doc(text)

@@ -15,9 +15,10 @@ The same slice also runs a PAM3 mode at 16 GBd, 24 Gb/s in three levels with a 2
 trees carry the driver's main and post streams into a driver split into four groups, and the four
 slicers take two thresholds a phase with the DFE off. dq_logic trains it on a PAM3 edge model built
 from its own transistor deck at each corner, and the pam3 bench runs the whole PAM3 lane on
-transistors with the codes that the logic found. In CI that bench runs at tt, where the PAM3 lane
-carries PRBS7 without error. The PAM3 mode is not signed off: its other rows stand in
-signoff/pending until the mode holds at every corner with its estimate at 1e-12.
+transistors with the codes that the logic found. CI runs that bench at tt, ss and ff, and in the runs
+recorded below the PAM3 lane carried PRBS7 without error at each. The PAM3 mode is not signed off:
+its other rows stand in signoff/pending until the mode holds at every corner with its estimate at
+1e-12.
 
 ```
  16 or 24 bits @ 1 GHz  4 x 8 bits @ 2 GHz        16 Gb/s NRZ, 24 Gb/s PAM3   coupled RLGC channel        60 ohm to VDDQ
@@ -149,9 +150,9 @@ in the lane, model and pam3 benches alike, because a nodeset added for the cold 
 the WCK receiver latched. The nodeset was taken out again (712862f, doc/design_failures.rst,
 Crossings), and those three benches at tt were rerun by `signoff sim signoff/dilinkscan.toml BENCH
 --corner tt` on 712862f. Every other figure at tt, and every NRZ figure at ss and ff, is from the CI
-run of 10dd8b7. The pam3 bench does not run at ss and ff in CI, so its figures there come from
-`signoff sim` runs of 5e93f29 with DILINKSCAN_PAM3_CORNERS naming the corner, whose PAM3 code is that
-of this change (the mid share's even codes are unchanged).
+run of 10dd8b7. At that commit CI ran the pam3 bench at tt alone, so its figures at ss and ff come
+from `signoff sim` runs of 5e93f29, whose PAM3 code is that of this change (the mid share's even codes
+are unchanged).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -378,20 +379,20 @@ off.
 
 ## The PAM3 mode
 
-The pam3 bench (`python3 -m dilinkscan.pam3lane`) runs at tt in CI. At ss and ff it fails at once
-unless DILINKSCAN_PAM3_CORNERS names the corner, because its PAM3 edge and lane decks take about 90
-CPU-min a corner on this machine, which CI can't hold at every corner beside the other benches.
-`make pam3-corners` runs it at every corner. It characterises the corner as the lane bench
-does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
-through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
-share 32/64, with both neighbours sending their own PAM3. The 24 pair-change edges and each
-neighbour's half-swing edges are solved together at minimum norm, since the pair-change edges are
-linearly dependent for every sequence (the design review's finding 32; doc/pam3.rst). dq_logic then
-trains in PAM3 on that model in Verilator, ZQ step included, and the transistor deck sends 32 idle
-high symbols and 256 of the logic's own symbols through the four mux trees, the driver, the channel
-and the receiver with dfe_select in its PAM3 mode. The bench decodes the decisions in the sender's
-pairs and compares 381 bits (three periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux
-tree, whose output drives all four of the driver's groups.
+The pam3 bench (`python3 -m dilinkscan.pam3lane`) runs at every corner that signoff gives it, so CI
+runs it at tt, ss and ff, and `make pam3-corners` runs those three one after the other. It takes the
+corner's ZQ tables, slicers, DAC maps, clock pin deck and delay-code sweep as the lane bench does,
+but not the lane's NRZ edge deck, which none of its figures use, and runs beside them a PAM3 edge
+deck of 360 random symbols from four last mux stages (clocked through tx_clock_buffer as the four
+trees are) into the four-group driver at FFE weight 8/32 and mid share 32/64, with both neighbours
+sending their own PAM3. The 24 pair-change edges and each neighbour's half-swing edges are solved
+together at minimum norm, since the pair-change edges are linearly dependent for every sequence (the
+design review's finding 32; doc/pam3.rst). dq_logic then trains in PAM3 on that model in Verilator,
+ZQ step included, and the transistor deck sends 32 idle high symbols and 256 of the logic's own
+symbols through the four mux trees, the driver, the channel and the receiver with dfe_select in its
+PAM3 mode. The bench decodes the decisions in the sender's pairs and compares 381 bits (three
+periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux tree, whose output drives all four
+of the driver's groups.
 
 | figure | definition |
 |---|---|
