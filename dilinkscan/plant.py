@@ -819,7 +819,7 @@ class Pam3Plant(Plant):
         if c.victim is not None:
             super()._load_edges(c)
             return
-        # the pam3 bench's record holds no NRZ edges, and the PAM3 line takes only their length
+        # a record of the pam3 bench holds no NRZ edges, so the edge length and idle level come from its PAM3 section
         if self.ffe_weight:
             raise ValueError(f"the characterisation at {c.corner} holds no NRZ edges for an NRZ post tap")
         self.length = self.pam3.length // self.spu
