@@ -246,6 +246,29 @@ had not finished after signoff's 60 minutes, so that run ended SIGNOFF FAIL on t
 no verdict on the faults. The whole CI has not passed on the final commit. At the NRZ sign-off (d2aab93) the same benches and faults
 came to about 160 CPU-min, in 1,462 s of wall time.
 
+The pam3 bench now runs at tt, ss and ff in CI and leaves out the NRZ edge deck, which none of its
+figures use. The model bench runs no transistor lane, and each of its decks serves its figures. The
+ZQ tables give the driver and termination codes of the edge, clock pin and supply decks, the NRZ
+edges, slicers, DAC map, clock pin deck and delay-code sweep give the trained codes and the eye, and
+the supply deck gives the energy. The CPU of each deck at tt is
+below, from `signoff sim signoff/dilinkscan.toml pam3 --corner tt` on 3aa6ded and `signoff sim
+signoff/dilinkscan.toml model --corner tt` on ac15b85, run one after the other beside other work on
+the machine (a load of 5 to 11 on 8 cores). The pam3 run printed the tt figures of the table above
+again: 0 errors in 381 bits, eye 66.4 mV, margin 32.4 mV, model error 0.80 %, width 0.210 UI,
+crosstalk 9.17 mV and 0.438 pJ/bit, with 12 codes to a DAC end and a clock instant error of 0.22 ps.
+It took 500 s of wall time to characterise and 846 s to train and run its lane deck.
+
+| deck at tt, CPU-s | pam3 | model |
+|---|---|---|
+| ZQ tables (legs, pull_down) | 3, 22 | 5, 26 |
+| slicers, DAC map, clock pin deck | 56, 2, 23 | 55, 2, 24 |
+| delay-code sweep (wck_probe, wck_sweep0) | 7, 22 | 7, 21 |
+| NRZ edge deck | not run | 65 |
+| PAM3 edge deck | 469 | not run |
+| supply deck | not run | 17 |
+| PAM3 lane deck | 800 | not run |
+| every child process, and the bench itself | 1,439 and 24 | 242 in all |
+
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
 this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
 an iteration, so nothing in the new circuits holds the time step back. The same edge deck of
