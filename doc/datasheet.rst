@@ -1249,9 +1249,10 @@ switch set:
 
 - tt: the CI run of commit 14b735f (.ci/run on a clean clone).
 - ss: ``signoff sim signoff/dilinkscan.toml pam3 --corner ss`` on commit b72cc7d. That commit holds
-  the PAM3 decks' held-tail fix but not the estimate at 1e-12, so the eye width, height and crosstalk penalty come from ``python3 -m dilinkscan.pam3eye
-  characterisation.json`` on the run's own record at commit 14b735f, and the clock instant error
-  from the run's lane waveform at the trained delay code.
+  the PAM3 decks' held-tail fix but not the estimate at 1e-12, so the eye width, height and
+  crosstalk penalty come from ``python3 -m dilinkscan.pam3eye characterisation.json`` on the run's
+  own record at commit 14b735f, and the clock instant error from the run's lane waveform at the
+  trained delay code.
 - ff: ``signoff sim signoff/dilinkscan.toml pam3 --corner ff --out build/signoff/dsheet_ff`` on
   commit 5e93f29, whose pam3 bench is that of 14b735f. It printed
   every figure itself, and each one equals the b72cc7d run at ff and the estimate on its record to

@@ -566,9 +566,9 @@ edge deck's held tail, which set the fitted low and mid levels 37 mV low (Agreem
 transistor lane, above).
 
 With the tail fixed, the estimate on each corner's own record is below. The records come from
-``signoff sim signoff/dilinkscan.toml pam3 --corner CORNER`` on commit b72cc7d, and the figures from ``python3 -m dilinkscan.pam3eye
-characterisation.json`` on each record at commit 14b735f, whose reference rule trains the same codes
-as the bench's dq_logic did. The noise is 3 mV rms at the input and the jitter 1 ps rms on WCK.
+``signoff sim signoff/dilinkscan.toml pam3 --corner CORNER`` on commit b72cc7d, and the figures from
+``python3 -m dilinkscan.pam3eye characterisation.json`` on each record at commit 14b735f, whose
+reference rule trains the same codes as the bench's dq_logic did. The noise is 3 mV rms at the input and the jitter 1 ps rms on WCK.
 
 .. list-table::
    :header-rows: 1
