@@ -251,23 +251,24 @@ figures use. The model bench runs no transistor lane, and each of its decks serv
 ZQ tables give the driver and termination codes of the edge, clock pin and supply decks, the NRZ
 edges, slicers, DAC map, clock pin deck and delay-code sweep give the trained codes and the eye, and
 the supply deck gives the energy. The CPU of each deck at tt is
-below, from `signoff sim signoff/dilinkscan.toml pam3 --corner tt` on 3aa6ded and `signoff sim
-signoff/dilinkscan.toml model --corner tt` on ac15b85, run one after the other beside other work on
+below, from `signoff sim signoff/dilinkscan.toml model --corner tt` on ac15b85 and `signoff sim
+signoff/dilinkscan.toml pam3 --corner tt` on 6a7ce1a, run one after the other beside other work on
 the machine (a load of 5 to 11 on 8 cores). The pam3 run printed the tt figures of the table above
 again: 0 errors in 381 bits, eye 66.4 mV, margin 32.4 mV, model error 0.80 %, width 0.210 UI,
 crosstalk 9.17 mV and 0.438 pJ/bit, with 12 codes to a DAC end and a clock instant error of 0.22 ps.
-It took 500 s of wall time to characterise and 846 s to train and run its lane deck.
+It took 480 s of wall time to characterise and 907 s to train and run its lane deck. An earlier run
+of the same bench on 3aa6ded printed the same figures.
 
 | deck at tt, CPU-s | pam3 | model |
 |---|---|---|
 | ZQ tables (legs, pull_down) | 3, 22 | 5, 26 |
-| slicers, DAC map, clock pin deck | 56, 2, 23 | 55, 2, 24 |
+| slicers, DAC map, clock pin deck | 56, 2, 25 | 55, 2, 24 |
 | delay-code sweep (wck_probe, wck_sweep0) | 7, 22 | 7, 21 |
 | NRZ edge deck | not run | 65 |
-| PAM3 edge deck | 469 | not run |
+| PAM3 edge deck | 447 | not run |
 | supply deck | not run | 17 |
-| PAM3 lane deck | 800 | not run |
-| every child process, and the bench itself | 1,439 and 24 | 242 in all |
+| PAM3 lane deck | 873 | not run |
+| every child process, and the bench itself | 1,487 and 23 | 242 in all |
 
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
 this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
