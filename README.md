@@ -250,14 +250,14 @@ The pam3 bench now runs at tt, ss and ff in CI and leaves out the NRZ edge deck,
 figures use. The model bench runs no transistor lane, and each of its decks serves its figures. The
 ZQ tables give the driver and termination codes of the edge, clock pin and supply decks, the NRZ
 edges, slicers, DAC map, clock pin deck and delay-code sweep give the trained codes and the eye, and
-the supply deck gives the energy. The CPU of each deck at tt is
-below, from `signoff sim signoff/dilinkscan.toml model --corner tt` on ac15b85 and `signoff sim
-signoff/dilinkscan.toml pam3 --corner tt` on 6a7ce1a, run one after the other beside other work on
-the machine (a load of 5 to 11 on 8 cores). The pam3 run printed the tt figures of the table above
-again: 0 errors in 381 bits, eye 66.4 mV, margin 32.4 mV, model error 0.80 %, width 0.210 UI,
-crosstalk 9.17 mV and 0.438 pJ/bit, with 12 codes to a DAC end and a clock instant error of 0.22 ps.
-It took 480 s of wall time to characterise and 907 s to train and run its lane deck. An earlier run
-of the same bench on 3aa6ded printed the same figures.
+the supply deck gives the energy. The CPU of each deck at tt is below, from `signoff sim
+signoff/dilinkscan.toml model --corner tt` on ac15b85 and `signoff sim signoff/dilinkscan.toml pam3
+--corner tt` on 6a7ce1a, run one after the other beside other work on the machine (a load of 5 to 11
+on 8 cores). The pam3 run printed the tt figures of the table above again: 0 errors in 381 bits, eye
+66.4 mV, margin 32.4 mV, model error 0.80 %, width 0.210 UI, crosstalk 9.17 mV and 0.438 pJ/bit,
+with 12 codes to a DAC end and a clock instant error of 0.22 ps. It took 480 s of wall time to
+characterise and 907 s to train and run its lane deck. An earlier run of the same bench on 3aa6ded
+printed the same figures.
 
 | deck at tt, CPU-s | pam3 | model |
 |---|---|---|
