@@ -15,9 +15,10 @@ The same slice also runs a PAM3 mode at 16 GBd, 24 Gb/s in three levels with a 2
 trees carry the driver's main and post streams into a driver split into four groups, and the four
 slicers take two thresholds a phase with the DFE off. dq_logic trains it on a PAM3 edge model built
 from its own transistor deck at each corner, and the pam3 bench runs the whole PAM3 lane on
-transistors with the codes that the logic found. In CI that bench runs at tt, where the PAM3 lane
-carries PRBS7 without error. The PAM3 mode is not signed off: its other rows stand in
-signoff/pending until the mode holds at every corner with its estimate at 1e-12.
+transistors with the codes that the logic found. CI runs that bench at tt, ss and ff, and in the runs
+recorded below the PAM3 lane carried PRBS7 without error at each. The PAM3 mode is not signed off:
+its other rows stand in signoff/pending until the mode holds at every corner with its estimate at
+1e-12.
 
 ```
  16 or 24 bits @ 1 GHz  4 x 8 bits @ 2 GHz        16 Gb/s NRZ, 24 Gb/s PAM3   coupled RLGC channel        60 ohm to VDDQ
@@ -149,9 +150,9 @@ in the lane, model and pam3 benches alike, because a nodeset added for the cold 
 the WCK receiver latched. The nodeset was taken out again (712862f, doc/design_failures.rst,
 Crossings), and those three benches at tt were rerun by `signoff sim signoff/dilinkscan.toml BENCH
 --corner tt` on 712862f. Every other figure at tt, and every NRZ figure at ss and ff, is from the CI
-run of 10dd8b7. The pam3 bench does not run at ss and ff in CI, so its figures there come from
-`signoff sim` runs of 5e93f29 with DILINKSCAN_PAM3_CORNERS naming the corner, whose PAM3 code is that
-of this change (the mid share's even codes are unchanged).
+run of 10dd8b7. At that commit CI ran the pam3 bench at tt alone, so its figures at ss and ff come
+from `signoff sim` runs of 5e93f29, whose PAM3 code is that of this change (the mid share's even codes
+are unchanged).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -244,6 +245,30 @@ share room), but its own clean run of the spec, which ran beside the lane, model
 had not finished after signoff's 60 minutes, so that run ended SIGNOFF FAIL on the time-out and gives
 no verdict on the faults. The whole CI has not passed on the final commit. At the NRZ sign-off (d2aab93) the same benches and faults
 came to about 160 CPU-min, in 1,462 s of wall time.
+
+The pam3 bench now runs at tt, ss and ff in CI and leaves out the NRZ edge deck, which none of its
+figures use. The model bench runs no transistor lane, and each of its decks serves its figures. The
+ZQ tables give the driver and termination codes of the edge, clock pin and supply decks, the NRZ
+edges, slicers, DAC map, clock pin deck and delay-code sweep give the trained codes and the eye, and
+the supply deck gives the energy. The CPU of each deck at tt is below, from `signoff sim
+signoff/dilinkscan.toml model --corner tt` on ac15b85 and `signoff sim signoff/dilinkscan.toml pam3
+--corner tt` on 6a7ce1a, run one after the other beside other work on the machine (a load of 5 to 11
+on 8 cores). The pam3 run printed the tt figures of the table above again: 0 errors in 381 bits, eye
+66.4 mV, margin 32.4 mV, model error 0.80 %, width 0.210 UI, crosstalk 9.17 mV and 0.438 pJ/bit,
+with 12 codes to a DAC end and a clock instant error of 0.22 ps. It took 480 s of wall time to
+characterise and 907 s to train and run its lane deck. An earlier run of the same bench on 3aa6ded
+printed the same figures.
+
+| deck at tt, CPU-s | pam3 | model |
+|---|---|---|
+| ZQ tables (legs, pull_down) | 3, 22 | 5, 26 |
+| slicers, DAC map, clock pin deck | 56, 2, 25 | 55, 2, 24 |
+| delay-code sweep (wck_probe, wck_sweep0) | 7, 22 | 7, 21 |
+| NRZ edge deck | not run | 65 |
+| PAM3 edge deck | 447 | not run |
+| supply deck | not run | 17 |
+| PAM3 lane deck | 873 | not run |
+| every child process, and the bench itself | 1,487 and 23 | 242 in all |
 
 The decks cost what their transistors cost. The sign-off commit's own decks, rerun beside today's on
 this machine, take as many time steps and Newton iterations as today's, about 11.5 us a transistor
@@ -378,20 +403,20 @@ off.
 
 ## The PAM3 mode
 
-The pam3 bench (`python3 -m dilinkscan.pam3lane`) runs at tt in CI. At ss and ff it fails at once
-unless DILINKSCAN_PAM3_CORNERS names the corner, because its PAM3 edge and lane decks take about 90
-CPU-min a corner on this machine, which CI can't hold at every corner beside the other benches.
-`make pam3-corners` runs it at every corner. It characterises the corner as the lane bench
-does and runs, beside it, a PAM3 edge deck of 360 random symbols from four last mux stages (clocked
-through tx_clock_buffer as the four trees are) into the four-group driver at FFE weight 8/32 and mid
-share 32/64, with both neighbours sending their own PAM3. The 24 pair-change edges and each
-neighbour's half-swing edges are solved together at minimum norm, since the pair-change edges are
-linearly dependent for every sequence (the design review's finding 32; doc/pam3.rst). dq_logic then
-trains in PAM3 on that model in Verilator, ZQ step included, and the transistor deck sends 32 idle
-high symbols and 256 of the logic's own symbols through the four mux trees, the driver, the channel
-and the receiver with dfe_select in its PAM3 mode. The bench decodes the decisions in the sender's
-pairs and compares 381 bits (three periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux
-tree, whose output drives all four of the driver's groups.
+The pam3 bench (`python3 -m dilinkscan.pam3lane`) runs at every corner that signoff gives it, so CI
+runs it at tt, ss and ff, and `make pam3-corners` runs those three one after the other. It takes the
+corner's ZQ tables, slicers, DAC maps, clock pin deck and delay-code sweep as the lane bench does,
+but not the lane's NRZ edge deck, which none of its figures use, and runs beside them a PAM3 edge
+deck of 360 random symbols from four last mux stages (clocked through tx_clock_buffer as the four
+trees are) into the four-group driver at FFE weight 8/32 and mid share 32/64, with both neighbours
+sending their own PAM3. The 24 pair-change edges and each neighbour's half-swing edges are solved
+together at minimum norm, since the pair-change edges are linearly dependent for every sequence (the
+design review's finding 32; doc/pam3.rst). dq_logic then trains in PAM3 on that model in Verilator,
+ZQ step included, and the transistor deck sends 32 idle high symbols and 256 of the logic's own
+symbols through the four mux trees, the driver, the channel and the receiver with dfe_select in its
+PAM3 mode. The bench decodes the decisions in the sender's pairs and compares 381 bits (three
+periods of PRBS7 in 254 symbols). The NRZ lane deck keeps one mux tree, whose output drives all four
+of the driver's groups.
 
 | figure | definition |
 |---|---|
