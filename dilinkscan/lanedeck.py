@@ -316,14 +316,80 @@ def _slicers(mismatch, reference):
     ]
 
 
+# The receiver's converter is AC-coupled, so at the operating point it rests at its trip point, ck
+# sits near mid-supply, and the delay line and the clock buffer behind it start without a level. The
+# DC solve then ended with every node at NaN at some corners. We hold ck at VDD through 100 ohm for
+# the operating point alone, fading the hold out over the first 0.5 ps, and start every inverter
+# behind it at the rail that follows from ck high, which is the same guess at every corner. A
+# voltage-controlled switch in place of the fading hold lost the clock pin deck's operating point at
+# ss, and the hold without the start guesses lost it at ss with the passives at 0.85.
+CK_HOLD = [
+    "* ck held high for the operating point only",
+    "Bhold_ck ck vdd_bench I=(v(ck)-v(vdd_bench))/100*max(0,1-time/0.5p)",
+    ".option noopiter",
+]
+
+
+def chain_levels(instance, known):
+    """Logic levels (True high) of an instance's inverter and pass-gate nodes, from levels at its ports.
+
+    instance is the deck line of one instance; known maps deck nodes to levels and gains the
+    instance's ports that the chain drives. Internal nodes come back as ngspice names (xdelay.n1).
+    """
+    fields = instance.split()
+    ports, elements = _elements(spice.circuit(fields[-1]).read_text(), fields[-1])
+    if len(ports) != len(fields) - 2:
+        raise ValueError(f"{fields[0]} connects {len(fields) - 2} nodes to the {len(ports)} ports of {fields[-1]}")
+    name = {port: node for port, node in zip(ports, fields[1:-1])}
+    prefix = fields[0].lower() + "."
+
+    def node(local):
+        return name.get(local, prefix + local)
+
+    devices = []
+    for element in elements:
+        terminals = element.split()
+        if terminals[0][0].upper() == "N":
+            devices.append((terminals[1], terminals[2], terminals[3], terminals[5].lower()))
+    levels = {}
+    changed = True
+    while changed:
+        changed = False
+        for drain, gate, source, model in devices:
+            value = levels.get(gate, known.get(node(gate)))
+            driven = None
+            if model.startswith("nmos") and source == ports[-1] and value is not None:
+                driven = not value
+            elif model.startswith("pmos") and source == ports[-2] and value is not None:
+                driven = not value
+            elif model.startswith("nmos") and gate == ports[-2]:
+                driven = levels.get(source, known.get(node(source)))
+            if driven is not None and drain not in levels and node(drain) not in known:
+                levels[drain] = driven
+                changed = True
+    result = {node(local): level for local, level in levels.items()}
+    known.update({deck: level for deck, level in result.items() if "." not in deck})
+    return result
+
+
 def _wck_path(codes):
+    receiver = "Xwck_receiver wckt_rx wckc_rx ck vdd 0 wck_receiver"
+    delay = f"Xdelay ck {code_nodes(codes.delay, 7)} ckd vdd 0 delay_line"
+    clock = "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer"
+
+    # start guesses at the rails behind the held ck
+    known = {"ck": True}
+    levels = {**chain_levels(delay, known), **chain_levels(clock, known)}
+    guesses = " ".join(f"v({node})={{vdd}}" if level else f"v({node})=0" for node, level in sorted(levels.items()))
     return [
         "* WCK path",
         "Rterm_wckt wckt_rx vddq {60*rscale}",
         "Rterm_wckc wckc_rx vddq {60*rscale}",
-        "Xwck_receiver wckt_rx wckc_rx ck vdd 0 wck_receiver",
-        f"Xdelay ck {code_nodes(codes.delay, 7)} ckd vdd 0 delay_line",
-        "Xclock ckd clk_e clk_eb clk_o clk_ob vdd 0 clock_buffer",
+        receiver,
+        delay,
+        clock,
+        *CK_HOLD,
+        f".nodeset {guesses}",
         "",
     ]
 
