@@ -319,12 +319,12 @@ def _slicers(mismatch, reference):
 # The receiver's converter is AC-coupled, so at the operating point it rests at its trip point, ck
 # sits near mid-supply, and the delay line and the clock buffer behind it start without a level. The
 # DC solve then ended with every node at NaN at some corners. We hold ck at VDD through 100 ohm for
-# the operating point alone, fading the hold out over the first 0.5 ps, and start every inverter
-# behind it at the rail that follows from ck high, which is the same guess at every corner. A
-# voltage-controlled switch in place of the fading hold lost the clock pin deck's operating point at
-# ss, and the hold without the start guesses lost it at ss with the passives at 0.85.
-CK_HOLD = [
-    "* ck held high for the operating point only",
+# the operating point alone, fading the hold out over the first 0.5 ps, start every inverter behind
+# it at the rail that follows from ck high (the same guess at every corner), and go straight to gmin
+# stepping. With any one of the three left out, some deck lost its operating point at ss or at ss
+# with the passives at 0.85, and so did a voltage-controlled switch in place of the fading hold.
+OPERATING_POINT_AIDS = [
+    "* operating point: ck held high at first, then released",
     "Bhold_ck ck vdd_bench I=(v(ck)-v(vdd_bench))/100*max(0,1-time/0.5p)",
     ".option noopiter",
 ]
@@ -340,6 +340,8 @@ def chain_levels(instance, known):
     ports, elements = _elements(spice.circuit(fields[-1]).read_text(), fields[-1])
     if len(ports) != len(fields) - 2:
         raise ValueError(f"{fields[0]} connects {len(fields) - 2} nodes to the {len(ports)} ports of {fields[-1]}")
+    if [port.lower() for port in ports[-2:]] != ["vdd", "vss"]:
+        raise ValueError(f"{fields[-1]} does not end its ports with vdd and vss")
     name = {port: node for port, node in zip(ports, fields[1:-1])}
     prefix = fields[0].lower() + "."
 
@@ -388,7 +390,7 @@ def _wck_path(codes):
         receiver,
         delay,
         clock,
-        *CK_HOLD,
+        *OPERATING_POINT_AIDS,
         f".nodeset {guesses}",
         "",
     ]

@@ -59,6 +59,29 @@ mux_stage3 always passes the side that is holding, so its operating point can se
 level. The deck holds both latches at the first bits for the operating point, and the line then
 starts settled at its idle level.
 
+The bench WCK drives WCK_t and WCK_c through 40 Ω with 15 ps edges. Both lines sit at VDDQ/2 at
+time 0 and switch at the first edge after it, so the receiver's coupling capacitors start
+balanced whatever the phase (``Timing.wck_rise``). The converter behind them is AC-coupled, so at
+the operating point it rests at its own trip point and ck sits near mid-supply, with the delay line
+and the clock buffer behind it. The pin deck and both lane decks therefore carry three aids for the
+operating point:
+
+* ck is held at VDD through 100 Ω to the bench supply (``Bhold_ck``, a behavioural source whose
+  conductance fades to zero over the first 0.5 ps, a small part of one 15 ps WCK edge), so the
+  energy figures do not see it.
+* every inverter of the delay line and the clock buffer starts at the rail that follows from ck
+  high (a ``.nodeset`` at 0 or ``{vdd}``, the same at every corner).
+* the solve goes straight to gmin stepping (``option noopiter``).
+
+With all three, every deck found its operating point at every corner and crossing that we ran,
+where fewer aids or a start of WCK at a rail lost it somewhere (Design failures, Clock pin deck
+at 0 °C).
+At tt the settled clk_e and clk_o of the pin deck moved by −0.00019 and +0.00009 ps with the aids
+(2457.968482 and 2395.375034 ps against 2457.968672 and 2395.374941 ps, ngspice outside the bench
+with the corner's header and cells and the termination at code 96). ``tests/test_oppoint.py``
+solves the operating point of the three decks at tt at eight WCK phases across 2 UI (the PAM3 lane
+deck at two of them) and of the pin deck at ss and 0 °C and at ff with the passives at 1.15.
+
 Solving the edges
 -----------------
 

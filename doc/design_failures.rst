@@ -699,6 +699,76 @@ Clock pin deck at 0 °C
    with 50. The DAC deck was left as it was, so the PAM3 rows at ss and 0 °C got no value, and the
    pam3 bench was not rerun at ff with the passives at 1.15.
 
+   The converter is AC-coupled, so its operating point is its own trip point at any WCK level, and
+   ck then sits near mid-supply with the delay line and the clock buffer behind it. A start of the
+   bench WCK at a rail does not change that. We tried it with each line at the level it held before
+   its first edge and every edge at its old instant, in ``.op`` runs of the clock pin deck outside
+   the bench (each condition's own header and cells, the termination at the fixture code of its
+   corner). It solved at tt, ff, ss at 0 °C, ff at 105 °C and 0.665 V and ss with the passives at
+   0.85, but lost the operating point at ss and at ff with the passives at 1.15. In the transient
+   at tt it also moved the settled clk_e and clk_o by +0.19 and −0.22 ps, because the coupling
+   capacitors charge to a steered CML output and recover with the receiver's time constant of about
+   1 ns. Both lines at VDDQ at time 0 solved ss at 0 °C and lost tt.
+
+   The fix keeps the mid-level start and gives the operating point three aids in the WCK path of the
+   pin deck and both lane decks (the characterisation document, Decks): ck held at VDD through
+   100 Ω by a behavioural source that fades out over the first 0.5 ps, a ``.nodeset`` at the rails
+   for every inverter of the delay line and the clock buffer as ck high drives them, and ``option
+   noopiter``. Fewer aids left a failure somewhere, each at a condition that the full set solves.
+   A voltage-controlled switch as the hold lost the pin deck at ss. The fading hold alone lost the
+   pin deck at ss with the passives at 0.85 and the NRZ lane deck at ss. With the start guesses added
+   it lost the pin deck at ss and the NRZ lane deck at ss with the passives at 0.85. The hold with
+   ``noopiter`` but no guesses lost the pin deck at ss with the passives at 0.85, and the guesses
+   with ``noopiter`` but no hold lost the pin and NRZ lane decks there. With all three
+   aids every ``.op`` below solved (CPU seconds of each, ngspice outside the bench on ad783ca, each
+   deck with its corner's fixture codes, the lane decks with short stimuli of their own).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Clock pin deck
+        - NRZ lane deck
+        - PAM3 lane deck
+      * - tt
+        - 1.9
+        - 7.6
+        - 14.9
+      * - ss
+        - 3.4
+        - 7.0
+        - 12.3
+      * - ff
+        - 2.7
+        - 17.0
+        - 9.0
+      * - ss, 0 °C
+        - 3.5
+        - 5.1
+        - 8.8
+      * - ff, passives 1.15
+        - 1.8
+        - 5.3
+        - 8.1
+      * - ff, 105 °C, 0.665 V
+        - 2.0
+        - 5.4
+        - 8.4
+      * - ss, passives 0.85
+        - 3.2
+        - 23.2
+        - 8.1
+
+   The pin and NRZ lane decks also solved with the board microstrip doubled to 60 mm at tt, ss and
+   ss at 0 °C. At tt the pin deck's settled clk_e and clk_o moved by −0.00019 and +0.00009 ps
+   against the deck without the aids. The lane bench at ss and 0 °C and at ff with the passives at
+   1.15 was not rerun.
+
+   The threshold DAC map deck has no WCK and no source at a trip point: every code input sits at 0
+   or VDD. Its ``.op`` runs outside the bench on ad783ca solved all 64 codes at ff with the passives
+   at 1.15 but only 11 of 64 at ss and 0 °C, where the others ended on "trouble with node xdac.c0b"
+   after gmin and source stepping. That is a different cause, so the DAC deck was not changed.
+
 PAM3 training at ss with the passives at 0.85
    With resistors and capacitors at 0.85 at ss, dq_logic ended FAILED on the PAM3 model with cause
    7 (threshold_closed), the e+ slicer at threshold code 60 and the delay at 0

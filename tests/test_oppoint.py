@@ -138,6 +138,7 @@ def test_every_deck_holds_ck_for_its_operating_point_alone():
         holds = re.findall(r"^Bhold_ck ck vdd_bench I=\(v\(ck\)-v\(vdd_bench\)\)/100\*max\(0,1-time/0\.5p\)$",
                            deck, re.MULTILINE)
         assert len(holds) == 1
+        assert len(re.findall(r"^\.option noopiter$", deck, re.MULTILINE)) == 1
 
 
 @pytest.mark.parametrize("ck, expected", [(True, True), (False, False)])
