@@ -761,8 +761,13 @@ Clock pin deck at 0 °C
 
    The pin and NRZ lane decks also solved with the board microstrip doubled to 60 mm at tt, ss and
    ss at 0 °C. At tt the pin deck's settled clk_e and clk_o moved by −0.00019 and +0.00009 ps
-   against the deck without the aids. The lane bench at ss and 0 °C and at ff with the passives at
-   1.15 was not rerun.
+   against the deck without the aids. ``signoff sim signoff/dilinkscan.toml lane --corner tt`` on
+   ad783ca read 0 bit errors of 127, an eye of 185.16 mV, a decision margin of 87.16 mV, a model
+   error of 0.0089 % and a clock instant error of 0.235 ps (476 CPU-s of ngspice, the lane deck
+   269 of them). Its lane deck, rerun in ngspice with the three aids taken out, put the last 24
+   clk_e and clk_o edges within 0.0003 ps of the aided deck's and v(inp) within 0.001 mV after the
+   first nanosecond. The lane bench at ss and 0 °C and at ff with the passives at 1.15 was not
+   rerun.
 
    The threshold DAC map deck has no WCK and no source at a trip point: every code input sits at 0
    or VDD. Its ``.op`` runs outside the bench on ad783ca solved all 64 codes at ff with the passives
