@@ -69,16 +69,16 @@ operating point:
 * ck is held at VDD through 100 Ω to the bench supply (``Bhold_ck``, a behavioural source whose
   conductance fades to zero over the first 0.5 ps, a small part of one 15 ps WCK edge), so the
   energy figures do not see it.
-* every inverter of the delay line and the clock buffer starts at the rail that follows from ck
+* Every inverter of the delay line and the clock buffer starts at the rail that follows from ck
   high (a ``.nodeset`` at 0 or ``{vdd}``, the same at every corner).
-* the solve goes straight to gmin stepping (``option noopiter``).
+* The solve goes straight to gmin stepping (``option noopiter``).
 
 With all three, every deck found its operating point at every corner and crossing that we ran,
 where fewer aids or a start of WCK at a rail lost it somewhere (Design failures, Clock pin deck
-at 0 °C).
-At tt the settled clk_e and clk_o of the pin deck moved by −0.00019 and +0.00009 ps with the aids
-(2457.968482 and 2395.375034 ps against 2457.968672 and 2395.374941 ps, ngspice outside the bench
-with the corner's header and cells and the termination at code 96). ``tests/test_oppoint.py``
+at 0 °C). At tt the settled clk_e and clk_o of the pin deck moved by −0.00019 and +0.00009 ps
+with the aids, from 2457.968672 and 2395.374941 ps to 2457.968482 and 2395.375034 ps (ngspice
+outside the bench with the corner's header and cells and the termination at code 96, and the pin
+deck of ``signoff sim signoff/dilinkscan.toml lane --corner tt`` on ad783ca). ``tests/test_oppoint.py``
 solves the operating point of the three decks at tt at eight WCK phases across 2 UI (the PAM3 lane
 deck at two of them) and of the pin deck at ss and 0 °C and at ff with the passives at 1.15.
 
