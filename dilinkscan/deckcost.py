@@ -47,7 +47,8 @@ def corner_files(name, folder):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise spice.SimulationError("PDK_ROOT is not set")
-    folder = Path(folder)
+    # the deck runs in its own folder, so it includes these by absolute path
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     header = folder / "header.spice"

@@ -90,6 +90,7 @@ def test_corner_files_follow_the_locked_corner(tmp_path, monkeypatch):
 def test_decks_are_the_benches_own_with_the_large_deck_options(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     corner = deckcost.corner_files("tt", tmp_path)
+    assert corner["header"] == str((tmp_path / "header.spice").resolve())
     for kind in deckcost.KINDS:
         text = deckcost.deck(kind, corner, stop_ui=40)
         assert ".options klu" in text.splitlines() and f".include {corner['header']}" in text
