@@ -178,7 +178,7 @@ def lane_deck(corner, stimulus, codes, timing, tstop, saves, output):
     lines += _receiver(stimulus.mismatch, codes)
     lines += _wck_path(codes)
     lines = metered(lines)
-    lines += spice.transient(tstop, saves, output, spice.LARGE_DECK_OPTIONS)
+    lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"
 
 
@@ -219,5 +219,5 @@ def edge_deck(corner, stimulus, codes, timing, tstop, saves, output, clock_rise)
             f"Xload_{name}_n {name}_n vdd_bench 0 bench_load",
         ]
     lines.append("")
-    lines += spice.transient(tstop, saves, output, spice.LARGE_DECK_OPTIONS)
+    lines += spice.transient(tstop, saves, output)
     return "\n".join(lines) + "\n"

@@ -42,17 +42,10 @@ def circuit(name):
     return path
 
 
-# The lane and edge decks factor their matrices in about half the time with KLU as with the default
-# Sparse 1.3, and their waveforms agree within a few microvolts. The smaller decks keep Sparse 1.3,
-# because an operating point can fail under KLU and they have little to gain.
-LARGE_DECK_OPTIONS = (".options klu",)
-
-
-def transient(stop, saves, output, options=()):
+def transient(stop, saves, output):
     """Deck tail: a transient at the kit's time step that writes the saved vectors as columns."""
     vectors = " ".join(saves)
     return [
-        *options,
         f".save {vectors}",
         f".tran 0.5p {stop * 1e12:.3f}p 0 1p",
         ".control",

@@ -226,29 +226,6 @@ def test_clock_pin_deck_loads_the_clocks_as_the_lane_does():
     assert "threshold_dac" not in deck and "Xtree" not in deck
 
 
-def test_lane_and_edge_decks_solve_with_klu_at_a_1_ps_step():
-    from dilinkscan import pam3deck
-
-    bits = np.array([1, 0] * 21, dtype=np.int8)
-    symbols = np.array([2, 0, 1, 2, 1, 0] * 7, dtype=np.int8)
-    nrz = lanedeck.Stimulus(victim=bits, aggressors=(bits, bits), bits=len(bits))
-    pam3 = pam3deck.Pam3Stimulus(victim=symbols, aggressors=(symbols, symbols), symbols=len(symbols))
-    codes = lanedeck.Codes(zpd=ternary.leg_code(25, ternary.PULL_DOWN), zpu=ternary.leg_code(24, ternary.PULL_UP))
-    pam3_codes = pam3deck.Pam3Codes(zpd=ternary.leg_code(25, ternary.PULL_DOWN, 8, 40),
-                                    zpu=ternary.leg_code(24, ternary.PULL_UP, 8, 40))
-    common = (Timing(), 3e-9, ["v(inp)"], "out.txt")
-    decks = [lanedeck.lane_deck(CORNER, nrz, codes, *common), lanedeck.edge_deck(CORNER, nrz, codes, *common, 55e-12),
-             pam3deck.lane_deck(CORNER, pam3, pam3_codes, *common),
-             pam3deck.edge_deck(CORNER, pam3, pam3_codes, *common, 55e-12)]
-    for deck in decks:
-        lines = deck.splitlines()
-        assert [line for line in lines if line.startswith(".option")] == [".option rshunt=1e10", ".options klu"]
-        assert lines.index(".options klu") < lines.index(".tran 0.5p 3000.000p 0 1p") < lines.index(".control")
-
-    pin = lanedeck.clock_pin_deck(CORNER, {}, codes, Timing(), 2.5e-9, ["v(clk_e)"], "pin.txt")
-    assert ".options klu" not in pin and ".tran 0.5p 2500.000p 0 1p" in pin
-
-
 def test_lane_decks_load_all_four_dfe_select_outputs():
     deck = lanedeck.clock_pin_deck(CORNER, {}, lanedeck.Codes(), Timing(), 2.5e-9, ["v(clk_e)"], "pin.txt")
     select = next(line for line in deck.splitlines() if line.startswith("Xdfe"))

@@ -41,17 +41,3 @@ def test_error_lines_are_fatal_and_an_error_count_is_not():
     assert spice.FATAL.search("error on line 12")
     assert not spice.FATAL.search("errors = 0")
     assert not spice.FATAL.search("mode_errors = 0")
-
-
-def test_large_deck_options_go_ahead_of_the_transient():
-    plain = spice.transient(1e-9, ["v(a)"], "out.txt")
-    large = spice.transient(1e-9, ["v(a)"], "out.txt", spice.LARGE_DECK_OPTIONS)
-    assert large == [*spice.LARGE_DECK_OPTIONS, *plain]
-    assert ".tran 0.5p 1000.000p 0 1p" in plain and not any(line.startswith(".option") for line in plain)
-
-
-def test_ngspice_solves_a_large_deck_with_klu(tmp_path):
-    lines = ["klu check", "V1 a 0 PWL(0 0 10p 0.7 30p 0.2)", "R1 a b 1k", "C1 b 0 10f"]
-    lines += spice.transient(40e-12, ["v(b)"], "out.txt", spice.LARGE_DECK_OPTIONS)
-    log = spice.run("\n".join(lines) + "\n", tmp_path, "klu", outputs=["out.txt"])
-    assert "Using KLU as Direct Linear Solver" in log.read_text()
