@@ -126,8 +126,8 @@ def deck(kind, corner, stop_ui=None):
 
 
 def variant(text, options=(), largest_step=None):
-    """The deck with options in place of its own solver options and, if given, another largest time step."""
-    lines = [line for line in text.splitlines() if line not in spice.LARGE_DECK_OPTIONS]
+    """The deck with options ahead of its transient and, if given, another largest time step."""
+    lines = text.splitlines()
     transient = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
     if len(transient) != 1:
         raise ValueError(f"{len(transient)} .tran lines in the deck")

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -55,16 +57,15 @@ def test_inp_change_samples_between_time_points():
     assert coarse["inp_grid_worst"] < 1e-6
 
 
-def test_variant_swaps_the_solver_options_and_the_largest_step():
-    lines = ["title", ".option rshunt=1e10"]
-    lines += spice.transient(1e-9, ["v(inp)"], "wave.txt", spice.LARGE_DECK_OPTIONS)
+def test_variant_adds_options_and_sets_the_largest_step():
+    lines = ["title", ".option rshunt=1e10", *spice.transient(1e-9, ["v(inp)"], "wave.txt")]
     text = "\n".join(lines) + "\n"
     plain = deckcost.variant(text).splitlines()
-    assert ".options klu" not in plain and ".tran 0.5p 1000.000p 0 1p" in plain
-    assert plain[plain.index("run") + 1] == "rusage all"
-    changed = deckcost.variant(text, [".options method=gear"], "2p").splitlines()
-    assert ".tran 0.5p 1000.000p 0 2p" in changed
-    assert changed.index(".options method=gear") < changed.index(".save v(inp)") < changed.index(".tran 0.5p 1000.000p 0 2p")
+    assert plain[:-1] == lines[:lines.index("run") + 1] + ["rusage all"] + lines[lines.index("run") + 1:-1]
+    changed = deckcost.variant(text, [".options klu", ".options method=gear"], "2p").splitlines()
+    assert ".tran 0.5p 1000.000p 0 2p" in changed and ".tran 0.5p 1000.000p 0 1p" not in changed
+    assert (changed.index(".options klu") < changed.index(".options method=gear") < changed.index(".save v(inp)")
+            < changed.index(".tran 0.5p 1000.000p 0 2p"))
 
 
 def test_variant_fails_without_a_single_transient():
@@ -87,12 +88,12 @@ def test_corner_files_follow_the_locked_corner(tmp_path, monkeypatch):
         deckcost.corner_files("fs", tmp_path)
 
 
-def test_decks_are_the_benches_own_with_the_large_deck_options(tmp_path, monkeypatch):
+def test_decks_are_the_benches_own(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     corner = deckcost.corner_files("tt", tmp_path)
     assert corner["header"] == str((tmp_path / "header.spice").resolve())
     for kind in deckcost.KINDS:
         text = deckcost.deck(kind, corner, stop_ui=40)
-        assert ".options klu" in text.splitlines() and f".include {corner['header']}" in text
+        assert f".include {corner['header']}" in text and re.search(r"(?m)^\.tran 0\.5p \S+ 0 1p$", text)
     with pytest.raises(ValueError, match="kind"):
         deckcost.deck("pin", corner)
