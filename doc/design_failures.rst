@@ -821,7 +821,8 @@ CPU of the PAM3 decks
    the four trees and their clock buffer and 640 in the driver, against about 770 in the first
    NRZ lane. A 5 ns piece of the edge deck with a largest time step of 2 ps took 326 CPU-s, where
    the same piece at 1 ps had not finished in that time, and at 3 ps it aborted on a time step too
-   small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps.
+   small. The 2 ps waveform was not compared with the 1 ps one, so the decks keep 1 ps. The
+   comparison was made later on the whole deck (Cost of the large decks, below).
 
 PAM3 lane deck killed after an hour
    Run beside CI's benches at a load of 12 to 15, the PAM3 lane deck at ff was still running an
@@ -967,6 +968,152 @@ CPU over the 200 CPU-min budget
    the gap is the machine. The budget stays open in signoff/pending as ci_cpu_budget. A
    synchronous reset on the datapath registers, which would drop about 2,000 of the flow's 21,626
    cells, is the next step and is not built.
+
+Cost of the large decks
+   We tried to make the edge and lane decks cheaper without moving a figure, and nothing passed.
+   Each deck was run outside signoff with the corner's own header and cells, once as its bench
+   builds it (Sparse 1.3, a largest step of 1 ps, signoff's reltol of 1e-3) and once with one
+   change, and the two waveforms were compared. The runs were made with ``python3 -m
+   dilinkscan.deckcost run KIND CORNER build/study NAME`` (with ``--option``, ``--step`` or
+   ``--stop-ui``) and compared with ``python3 -m dilinkscan.deckcost compare KIND CORNER
+   REFERENCE CANDIDATE --eye``, at e14c451 and c2d51ac, which write the same decks. The decks use
+   the ZQ codes of the fixtures' replica tables, and the lane decks fixed threshold and delay
+   codes. The eye heights are the model's at 1e-12 on the
+   fixture of the corner with the run's edges in it (worst NRZ line with bus inversion, lowest
+   PAM3 slicer). A change had to move v(inp) at the clock rises by less than 0.1 mV rms and
+   0.3 mV worst (0.5 mV in PAM3), every clock crossing by less than 0.05 ps, and the edge fit's
+   residual and the eye height by less than 0.1 mV. The CPU seconds are ngspice's own on a
+   machine shared with other runs, so they scatter by 10 to 20 % with its load.
+
+   Most of the CPU goes into evaluating the transistors. In the NRZ edge deck at tt this took 45
+   of 66 CPU-s, factoring and solving the matrix 12, over 10,602 time points at 3.3 Newton
+   iterations each, none rejected. About 63 % of the steps sit at the 1 ps limit, and most of the
+   others are the short steps that ngspice takes after each of the 906 corners of the PWL and
+   PULSE sources. The PAM3 edge deck splits the same way (393 and 73 of 510 CPU-s).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Change
+        - CPU-s, bench / changed
+        - v(inp) at the clock rises, rms / worst
+        - Clock crossings
+        - Eye height
+      * - NRZ edges, tt
+        - 2 ps largest step
+        - 66.3 / 57.0
+        - 0.91 / 2.10 mV
+        - 0.113 ps
+        - −0.44 mV
+      * - NRZ edges, tt
+        - 2 ps and trtol=1
+        - 66.3 / 86.3
+        - 0.028 / 0.084 mV
+        - 0.112 ps
+        - +0.017 mV
+      * - NRZ edges, tt
+        - gear, 2 ps
+        - aborted at 0.78 ns (time step too small)
+        -
+        -
+        -
+      * - NRZ edges, tt
+        - gear, 1 ps
+        - 66.3 / 63.8
+        - 1.12 / 2.16 mV
+        - 0.056 ps
+        - −0.60 mV
+      * - NRZ edges, tt
+        - reltol=2e-3
+        - 66.3 / 63.6
+        - 0.002 / 0.007 mV
+        - 0.001 ps
+        - −0.003 mV
+      * - NRZ edges, tt
+        - abstol=1e-9, vntol=1e-5, chgtol=1e-13
+        - 66.3 / 61.3
+        - 0.002 / 0.005 mV
+        - 0.001 ps
+        - −0.001 mV
+      * - PAM3 edges, tt
+        - 2 ps largest step
+        - 510.5 / 361.9
+        - 0.24 / 0.81 mV (2.02 mV worst between the rises)
+        - 0.113 ps
+        - +0.024 mV
+      * - NRZ edges, tt, ss, ff
+        - KLU
+        - 66.3 / 53.1, 56.5 / 48.4, 69.8 / 63.3
+        - under 0.001 / 0.006 mV
+        - under 0.003 ps
+        - within 0.003 mV
+      * - PAM3 edges, tt
+        - KLU
+        - 510.5 / 448.1
+        - 0.0002 / 0.0023 mV
+        - 0.001 ps
+        - +0.0004 mV
+      * - PAM3 edges, ss and ff, first 80 UI
+        - KLU
+        - 94.8 / 76.9, 111.1 / 98.4
+        - under 0.001 / 0.004 mV
+        - 0.001 ps
+        -
+      * - NRZ lane, tt
+        - KLU
+        - 256.9 / 233.7
+        - 0.0001 / 0.0003 mV after 1.5 ns
+        - 0.0004 ps after 1.5 ns, 0.085 ps before
+        -
+      * - NRZ lane, ss, first 64 UI
+        - KLU
+        - 86.1 / 73.8
+        - 1.51 / 5.52 mV after 1.5 ns
+        - 0.001 ps
+        -
+      * - NRZ lane, ff, first 64 UI
+        - KLU
+        - 88.3 / no operating point
+        -
+        -
+        -
+      * - PAM3 lane, ss, first 80 UI
+        - KLU
+        - 218.4 / 316.2
+        - 0.004 / 0.012 mV after 1.5 ns
+        - 0.045 ps
+        -
+      * - PAM3 lane, ff, first 80 UI
+        - KLU
+        - 247.3 / no operating point
+        -
+        -
+        -
+
+   A 2 ps step moves v(inp) and the clocks past the bar in both edge decks. With trtol=1 the step
+   control brings v(inp) within it, but the clocks still move by 0.11 ps and the deck costs more
+   than at 1 ps, because 2,052 steps are rejected. Gear moves v(inp) by more than 1 mV at 1 ps and
+   aborts at 2 ps. The tolerances do not bind: the Newton iterations fall by 2 to 3 % at most
+   (34,768 to 33,787) and the CPU stays within the load's scatter.
+
+   KLU is the one change that leaves the waveforms as they are. It factors and solves in less than
+   half the time (34 against 73 CPU-s in the PAM3 edge deck), which saves 9 to 20 % of a deck.
+   Its operating point is the trouble. In every NRZ edge deck both gmin steppings failed and
+   source stepping found the point. In the NRZ lane at ss it converged with the termination off
+   (v(inp) at 0.665 V in place of 0.265 V, 4.9 uA through the termination in place of 6.5 mA), and
+   the line was still 0.65 mV away at 2.4 ns. The NRZ and PAM3 lane decks at ff found no operating
+   point at all. The PAM3 lane at ss started from the same point but rejected 83 steps that
+   Sparse 1.3 did not, its clocks crossed up to 0.045 ps away near 4.3 ns, and it took 316 CPU-s
+   against 218. A bench cannot depend on which operating point the solver happens to find, so the
+   decks keep Sparse 1.3 and the 1 ps step. The cost left is the transistors' own
+   evaluation, about 3.3 Newton iterations at each of roughly 1.3 time points a picosecond.
+
+   The lane deck's operating point is poorly conditioned even where KLU finds one, because
+   dfe_select starts undecided, with d_odd at 0.347 V at tt. There KLU put d_even 3.4 mV lower and
+   the receiver's VDD current 33 uA lower than Sparse 1.3 did, and a fall of clk_e and a rise of
+   clk_o at 0.59 ns moved by 0.085 ps. From 0.7 ns on the two runs are the same, so no lane figure
+   sees it.
 
 Sweeps
 ------
