@@ -989,7 +989,9 @@ Cost of the large decks
    of 66 CPU-s, factoring and solving the matrix 12, over 10,602 time points at 3.3 Newton
    iterations each, none rejected. About 63 % of the steps sit at the 1 ps limit, and most of the
    others are the short steps that ngspice takes after each of the 906 corners of the PWL and
-   PULSE sources. The PAM3 edge deck splits the same way (393 and 73 of 510 CPU-s).
+   PULSE sources. The PAM3 edge deck splits the same way (393 and 73 of 510 CPU-s). Everything
+   outside the transient analysis, reading the cards and writing the saved vectors included, took
+   under 0.2 CPU-s a deck, so the saved vectors and the output's sampling leave nothing to cut.
 
    .. list-table::
       :header-rows: 1
