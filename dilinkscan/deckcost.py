@@ -137,8 +137,10 @@ def variant(text, options=(), largest_step=None):
         if len(fields) != 5:
             raise ValueError(f"transient line {lines[index]!r} gives no largest step")
         lines[index] = " ".join(fields[:4] + [largest_step])
-    save = next(i for i, line in enumerate(lines) if line.startswith(".save "))
-    lines[save:save] = list(options)
+    saves = [i for i, line in enumerate(lines) if line.startswith(".save ")]
+    if len(saves) != 1 or "run" not in lines:
+        raise ValueError("the deck has no single .save line or no run command")
+    lines[saves[0]:saves[0]] = list(options)
     # ngspice's counts of time points and iterations, into the log
     run = lines.index("run")
     lines.insert(run + 1, "rusage all")

@@ -73,6 +73,8 @@ def test_variant_fails_without_a_single_transient():
         deckcost.variant("title\n.save v(a)\n.control\nrun\n.endc\n")
     with pytest.raises(ValueError, match="largest step"):
         deckcost.variant("title\n.save v(a)\n.tran 1p 10p\n.control\nrun\n.endc\n", largest_step="2p")
+    with pytest.raises(ValueError, match="save"):
+        deckcost.variant("title\n.tran 1p 10p 0 1p\n.control\nrun\n.endc\n")
 
 
 def test_corner_files_follow_the_locked_corner(tmp_path, monkeypatch):
