@@ -81,15 +81,22 @@ module apb_registers (
     assign pready   = 1'b1;
     assign pslverr  = 1'b0;
 
-    // Writes
+    // The enables reach the pad, termination and WCK receiver, so they keep an asynchronous reset
+    // and stay off from the moment rst_n falls, before any clock runs.
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                         enables <= '0;
+        else if (write && index == 8'h02)   enables <= pwdata[3:0];
+        else if (enable_all)                enables <= 4'hF;
+    end
+
+    // Writes
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             start        <= 1'b0;
             manual       <= 1'b0;
             zq_bypass    <= 1'b1;
             scan_start   <= 1'b0;
             scan_slicer  <= '0;
-            enables      <= '0;
             settle       <= 12'd64;
             dwell        <= 12'd16;
             lock_dwell   <= 12'd127;
@@ -114,7 +121,6 @@ module apb_registers (
             scan_start   <= 1'b0;
             check_clear  <= 1'b0;
             order_changed <= 1'b0;
-            if (enable_all) enables <= 4'hF;
             if (write) begin
                 case (index)
                     8'h00: begin
@@ -124,7 +130,6 @@ module apb_registers (
                         scan_start  <= pwdata[4];
                         scan_slicer <= pwdata[9:8];
                     end
-                    8'h02: enables      <= pwdata[3:0];
                     8'h03: settle       <= pwdata[11:0];
                     8'h04: dwell        <= pwdata[11:0];
                     8'h05: lock_dwell   <= pwdata[11:0];
@@ -239,7 +244,7 @@ module apb_registers (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n)                 prdata <= '0;
         else if (psel && !penable)  prdata <= read_value;
     end

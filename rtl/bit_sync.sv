@@ -7,7 +7,7 @@ module bit_sync (
 
     logic [1:0] stages;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) stages <= 2'b00;
         else        stages <= {stages[0], in};
     end

@@ -61,9 +61,12 @@ module dq_logic (
     output logic [7:0]  dbi_data_out
 );
 
-    // Resets
+    // Resets. The registers that face the pad and the ZQ cell take them asynchronously, every other
+    // register with a reset synchronously, so both uses are allowed here.
+    /* verilator lint_off SYNCASYNCNET */
     logic rst_word_n;
     logic rst_ser_n;
+    /* verilator lint_on SYNCASYNCNET */
     logic rst_rx_n;
 
     reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_n_sync(rst_word_n));
@@ -168,7 +171,7 @@ module dq_logic (
     assign switching  = two_level && !seq_two_level && tx_next_history[6:0] == 7'd1;
     assign coded_next = pam3 && !two_level;
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n)                 two_level <= 1'b0;
         else if (pam3 && seq_two_level)  two_level <= 1'b1;
         else if (switching || !pam3)     two_level <= 1'b0;
@@ -190,7 +193,7 @@ module dq_logic (
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             word_out   <= '0;
             word_coded <= 1'b0;
@@ -211,7 +214,7 @@ module dq_logic (
         .streams(streams)
     );
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             last_a <= 1'b0;
             last_b <= 1'b0;
@@ -267,7 +270,7 @@ module dq_logic (
         .previous_lower(last_lower), .pair_phase(pair_phase), .bits(decoded_bits), .invalid(invalid)
     );
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             last_upper    <= 1'b0;
             last_lower    <= 1'b0;
@@ -300,7 +303,7 @@ module dq_logic (
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) invalid_counting <= 1'b0;
         else             invalid_counting <= check_enable && pam3;
     end
@@ -384,7 +387,7 @@ module dq_logic (
     assign slew_setting = 2'(slew_units >= slew_limits[4:0]) + 2'(slew_units >= slew_limits[9:5])
                         + 2'(slew_units >= slew_limits[14:10]);
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             thr_applied <= {4{6'd32}};
             dly_applied <= '0;
@@ -403,7 +406,8 @@ module dq_logic (
         end
     end
 
-    // ZQ cell, only the selected replica driven
+    // ZQ cell, only the selected replica driven. Its replicas draw current from VDDQ, so these
+    // pins keep an asynchronous reset and every replica is off while rst_n is low.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             zq_rpu      <= '0;
@@ -473,7 +477,7 @@ module dq_logic (
     dbi_encoder encoder (.data(encode_in), .dq(encoded), .dbi_n(encoded_dbi_n));
     dbi_decoder decoder (.dq(decode_in), .dbi_n(decode_dbi_n), .data(decoded));
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             encode_in    <= '0;
             dbi_dq_out   <= '0;

@@ -33,7 +33,7 @@ module error_accumulator #(
         logic [4:0] second;
         logic       enabled;
 
-        always_ff @(posedge clk or negedge rst_n) begin
+        always_ff @(posedge clk) begin
             if (!rst_n) begin
                 first   <= '0;
                 second  <= '0;
@@ -61,7 +61,7 @@ module error_accumulator #(
 
     assign low_sum = {1'b0, low} + {4'd0, population_q};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             population_q <= '0;
             adding       <= 1'b0;

@@ -43,7 +43,7 @@ module leg_split #(
     assign half = share[6:1];
     assign part = !share[0] ? half : !PULL_UP ? half + 6'd1 : (half == 6'd0) ? half : half - 6'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             units    <= '0;
             weight_q <= '0;
@@ -64,7 +64,7 @@ module leg_split #(
         .clk(clk), .rst_n(rst_n), .units(units), .part({1'b0, weight_q}), .result(post_units)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             for (int i = 0; i < 2; i++) units_held[i] <= '0;
             for (int i = 0; i < 3; i++) part_held[i] <= '0;
@@ -81,7 +81,7 @@ module leg_split #(
     logic [5:0] main;
     logic [5:0] post;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             main <= '0;
             post <= '0;
@@ -105,7 +105,7 @@ module leg_split #(
         .clk(clk), .rst_n(rst_n), .units(post), .part(part_held[2]), .result(post_a)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             for (int i = 0; i < 2; i++) begin
                 main_held[i] <= '0;
@@ -126,6 +126,8 @@ module leg_split #(
     assign main_b = main_held[1] - main_a;
     assign post_b = post_held[1] - post_a;
 
+    // The leg code drives the pad's segments directly, so it keeps an asynchronous reset and the
+    // driver is off from the moment rst_n falls.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             leg     <= '0;

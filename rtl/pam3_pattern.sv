@@ -31,18 +31,12 @@ module pam3_pattern (
         .word(bits), .coded(1'b1), .previous_a(1'b0), .previous_b(1'b0), .streams(streams)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            last_a  <= '0;
-            last_b  <= '0;
-            older_a <= '0;
-            older_b <= '0;
-        end else begin
-            last_a  <= streams[15:0];
-            last_b  <= streams[31:16];
-            older_a <= last_a[15:14];
-            older_b <= last_b[15:14];
-        end
+    // No reset, because the lines follow the generator within two clocks
+    always_ff @(posedge clk) begin
+        last_a  <= streams[15:0];
+        last_b  <= streams[31:16];
+        older_a <= last_a[15:14];
+        older_b <= last_b[15:14];
     end
 
     assign line_a = {streams[0], last_a, older_a};

@@ -31,23 +31,21 @@ module prbs_checker #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) history <= '0;
-        else for (int i = 0; i < 31; i++) history[i] <= line[WIDTH + 30 - i];
+    // The history and the flags have no reset. Both hold received words alone after two clocks,
+    // well before a register write can set enable, and nothing is counted until then.
+    always_ff @(posedge clk) begin
+        for (int i = 0; i < 31; i++) history[i] <= line[WIDTH + 30 - i];
     end
 
     // count, one register stage after the check
     logic [WIDTH-1:0] flagged;
     logic        counting;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            flagged  <= '0;
-            counting <= 1'b0;
-        end else begin
-            flagged  <= errors;
-            counting <= enable;
-        end
+    always_ff @(posedge clk) flagged <= errors;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) counting <= 1'b0;
+        else        counting <= enable;
     end
 
     error_accumulator #(.WIDTH(WIDTH)) accumulator (

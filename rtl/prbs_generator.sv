@@ -38,7 +38,7 @@ module prbs_generator #(
         for (int i = 0; i < 31; i++) next_history[i] = line[WIDTH + 30 - i];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n)    history <= 31'd1;
         else if (load) history <= load_history;
         else           history <= next_history;

@@ -19,17 +19,18 @@ module rx_fifo #(
     logic [1:0] write_pointer;
     logic       writing;
 
-    always_ff @(posedge rx_clk or negedge rst_rx_n) begin
+    always_ff @(posedge rx_clk) begin
         if (!rst_rx_n) begin
-            for (int i = 0; i < 4; i++) slots[i] <= '0;
             write_pointer <= 2'd0;
             writing       <= 1'b0;
         end else begin
-            slots[write_pointer] <= rx_data;
-            write_pointer        <= write_pointer + 2'd1;
-            writing              <= 1'b1;
+            write_pointer <= write_pointer + 2'd1;
+            writing       <= 1'b1;
         end
     end
+
+    // The slots have no reset, because none is read before it is written
+    always_ff @(posedge rx_clk) slots[write_pointer] <= rx_data;
 
     logic       writing_seen;
     logic [1:0] read_pointer;
@@ -39,7 +40,7 @@ module rx_fifo #(
     );
 
     // Timing exception: slots and writing are read in clk_ser without a clock relation
-    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    always_ff @(posedge clk_ser) begin
         if (!rst_ser_n) begin
             running      <= 1'b0;
             read_pointer <= 2'd2;

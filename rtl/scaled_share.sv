@@ -12,7 +12,7 @@ module scaled_share (
     logic [8:0] high;
     logic [8:0] low;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             high   <= '0;
             low    <= '0;

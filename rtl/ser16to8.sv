@@ -21,7 +21,7 @@ module ser16to8 #(
     logic                toggle_seen;
     logic                low_next;
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_word) begin
         if (!rst_word_n) begin
             held   <= '0;
             toggle <= 1'b0;
@@ -31,7 +31,7 @@ module ser16to8 #(
         end
     end
 
-    always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    always_ff @(posedge clk_ser) begin
         if (!rst_ser_n) begin
             toggle_seen <= 1'b0;
             low_next    <= 1'b0;

@@ -176,7 +176,7 @@ module training_sequencer (
                          : (shift == 2'b11) ? view_delayed : kept_word;
     assign view_previous = {view[14:0], view_last};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             kept_last <= 1'b0;
             view_last <= 1'b0;
@@ -240,14 +240,9 @@ module training_sequencer (
     assign expected_b = (view_select == 2'd0) ? picked_b[18:3] : (view_select == 2'd1) ? picked_b[17:2]
                       : (view_select == 2'd2) ? picked_b[16:1] : picked_b[15:0];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            upper_q <= '0;
-            lower_q <= '0;
-        end else begin
-            upper_q <= received;
-            lower_q <= received_lower;
-        end
+    always_ff @(posedge clk) begin
+        upper_q <= received;
+        lower_q <= received_lower;
     end
 
     // Each slicer counts on the symbols that its eye separates, the upper on high against mid
@@ -323,18 +318,17 @@ module training_sequencer (
     logic [15:0] errors;
     logic [15:0] ones;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            received_last <= '0;
-            error_flags   <= '0;
-            one_flags     <= '0;
-            counted       <= 1'b0;
-        end else begin
-            received_last <= received[15:9];
-            error_flags   <= error_bits;
-            one_flags     <= pairing ? odd_pair_errors : received;
-            counted       <= counting;
-        end
+    // The received words and the flags have no reset, because a count starts only at a scan
+    // point long after reset and every flag is rewritten each clock
+    always_ff @(posedge clk) begin
+        received_last <= received[15:9];
+        error_flags   <= error_bits;
+        one_flags     <= pairing ? odd_pair_errors : received;
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) counted <= 1'b0;
+        else        counted <= counting;
     end
 
     error_accumulator error_count (
@@ -362,7 +356,7 @@ module training_sequencer (
     logic [15:0] ones_low;
     logic [15:0] ones_high;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             ones_low  <= '0;
             ones_high <= '0;
@@ -387,7 +381,7 @@ module training_sequencer (
     logic        pairs_tied;
 
     // Counts compared
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             open_now   <= 1'b0;
             balanced   <= 1'b0;
@@ -454,7 +448,7 @@ module training_sequencer (
     logic       longer_closed;
     logic       longer_open;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             code_before   <= '0;
             at_last       <= 1'b0;
@@ -574,7 +568,7 @@ module training_sequencer (
     logic        zq_bounded_q;
     logic        zq_no_code_q;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             take_run_q    <= '0;
             end_start_q   <= '0;
@@ -714,7 +708,7 @@ module training_sequencer (
     logic [11:0] final_last;
     logic [11:0] window_last;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             dwell_last      <= '0;
             lock_dwell_last <= '0;
@@ -789,7 +783,7 @@ module training_sequencer (
         end
     endtask
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             step           <= IDLE;
             phase          <= P_IDLE;
@@ -1386,7 +1380,7 @@ module training_sequencer (
 
     assign training = (step >= ENABLE && step <= FINAL) || ffe_step;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             time_low   <= '0;
             time_high  <= '0;
