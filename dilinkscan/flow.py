@@ -15,7 +15,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "dq_logic"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 RENDER = Path(__file__).with_name("layout_png.py")
-THREADS = os.cpu_count() or 4
+THREADS = int(os.environ.get("DILINKSCAN_FLOW_THREADS", "4"))
 
 
 def paths(work):
@@ -89,6 +89,32 @@ def read_route_violations(path):
     if not counts:
         raise ValueError(f"{path}: the detailed router reported no violation count")
     return int(counts[-1])
+
+
+def clock_seconds(text):
+    hours, minutes, seconds = (int(part) for part in text.split(":"))
+    return 3600 * hours + 60 * minutes + seconds
+
+
+def read_route_passes(path):
+    """Violations, CPU seconds and wall seconds after each of the detailed router's passes."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no route log {path}")
+    parts = re.split(r"\[INFO DRT-0195\] Start (\d+)\w\w optimization iteration\.", path.read_text())
+    passes = []
+    for number, block in zip(parts[1::2], parts[2::2]):
+        count = re.search(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", block)
+        spent = count and re.search(r"\[INFO DRT-0267\] cpu time = (\d+:\d\d:\d\d), elapsed time = (\d+:\d\d:\d\d)",
+                                    block[count.end():])
+        if not spent:
+            raise ValueError(f"{path}: pass {number} of the detailed router has no violation count or time")
+        passes.append((int(number), int(count[1]), clock_seconds(spent[1]), clock_seconds(spent[2])))
+    if not passes:
+        raise ValueError(f"{path}: the detailed router reported no pass")
+    if [entry[0] for entry in passes] != list(range(len(passes))):
+        raise ValueError(f"{path}: the detailed router's passes are out of order")
+    return passes
 
 
 def read_power(path):
@@ -176,6 +202,7 @@ def main():
     reports = paths(work)
     slack, unconstrained = read_corners(reports["corners"])
     violations = read_route_violations(reports["route"])
+    passes = read_route_passes(reports["route"])
     power = read_power(reports["finish"])
     cells, area, core = read_metrics(reports["metrics"])
     render(reports["gds"], folder / "layout.png")
@@ -185,6 +212,8 @@ def main():
     for corner in ("slow", "fast"):
         print(f"# {corner} corner: setup slack {slack[corner, 'setup']:.1f} ps, hold slack "
               f"{slack[corner, 'hold']:.1f} ps, power {power[corner] * 1e3:.2f} mW (the flow's vectorless estimate)")
+    for number, count, pass_cpu, pass_wall in passes:
+        print(f"# detailed router pass {number}: {count} violations after it, CPU time {pass_cpu} s, wall time {pass_wall} s")
     print(f"# flow wall time {wall:.0f} s, CPU time {cpu + own.ru_utime + own.ru_stime:.0f} s")
     print(f"slack_slow_ns = {worst_slack(slack, 'slow') / 1e3:.4f}")
     print(f"slack_fast_ns = {worst_slack(slack, 'fast') / 1e3:.4f}")

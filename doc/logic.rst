@@ -14,6 +14,40 @@ their rising edges aligned. rx_clk is the WCK-side word clock (clk_e divided by 
 phase against clk_ser is arbitrary. rst_n is asserted asynchronously and released synchronously in
 each of the three domains.
 
+Reset
+-----
+
+Each domain has its own two-flop synchroniser (reset_sync), which drives its output low as soon as
+rst_n falls and releases it on the second edge of the domain's clock after rst_n rises. Most
+registers take that output as a synchronous reset, so they are cleared at the first clock edge
+after rst_n falls. Because the synchroniser holds its output low for two more edges after rst_n
+rises, every such register is cleared before its domain leaves reset, even when the clock only
+starts after rst_n has risen. Until that first edge the register is unknown, so the registers that
+reach the analog slice keep an asynchronous reset and are safe before any clock runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Reset
+     - Registers
+   * - asynchronous
+     - the three reset synchronisers, the enables (tx_en, rx_en, term_en, wck_en), the driver leg
+       codes zpd and zpu, the ZQ replica pins and zq_clk, and the 8:16 stage
+   * - none
+     - the receive FIFO's four slots, the mission PRBS checkers' history and error flags, the
+       expected PAM3 lines, the sequencer's copies of the received words and its error and ones
+       flags, and the margin map's cells
+   * - synchronous
+     - every other register
+
+A register without a reset is rewritten on every clock from registers that have one, so it holds a
+known value two clocks into reset. None of them is read before it is rewritten: a FIFO slot is
+read one to three clk_ser cycles after it is written, and the flags are counted only once a count
+is enabled, which takes a register write or a scan point. Apart from the half cycle between the
+fall of rst_n and the next clock edge, the logic therefore behaves cycle for cycle as it did when
+every register had an asynchronous reset.
+
 Ports
 -----
 

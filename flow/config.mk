@@ -29,5 +29,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 10
 
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
 export POST_FLOORPLAN_TCL    = $(FLOW_DIR)/constraints.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

@@ -52,6 +52,45 @@ def test_route_violations_last_iteration(tmp_path):
         flow.read_route_violations(tmp_path / "none.log")
 
 
+ROUTE = """[INFO DRT-0267] cpu time = 00:00:16, elapsed time = 00:00:07, memory = 574.93 (MB), peak = 603.42 (MB)
+[INFO DRT-0194] Start detail routing.
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 3407 violations.
+    elapsed time = 00:08:17, memory = 6826.70 (MB).
+[INFO DRT-0199]   Number of violations = 4278.
+Viol/Layer          M1     M2
+eolKeepOut           0   2112
+[INFO DRT-0267] cpu time = 00:16:11, elapsed time = 00:08:18, memory = 6451.08 (MB), peak = 7310.39 (MB)
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 506.
+[INFO DRT-0267] cpu time = 00:17:43, elapsed time = 00:06:20, memory = 7085.40 (MB), peak = 7865.39 (MB)
+[INFO DRT-0195] Start 2nd optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0267] cpu time = 01:00:02, elapsed time = 00:00:09, memory = 7085.40 (MB), peak = 7865.39 (MB)
+[INFO DRT-0198] Complete detail routing.
+"""
+
+
+def test_route_passes_known_answer(tmp_path):
+    passes = flow.read_route_passes(write(tmp_path, "r.log", ROUTE))
+    assert passes == [(0, 4278, 971, 498), (1, 506, 1063, 380), (2, 0, 3602, 9)]
+
+
+def test_route_passes_unfinished_or_missing(tmp_path):
+    cut = ROUTE.split("[INFO DRT-0199]   Number of violations = 0.")[0]
+    with pytest.raises(ValueError, match="pass 2"):
+        flow.read_route_passes(write(tmp_path, "a.log", cut))
+    untimed = ROUTE.replace("[INFO DRT-0267] cpu time = 00:17:43", "[INFO DRT-0267] cpu time = 17:43")
+    with pytest.raises(ValueError, match="pass 1"):
+        flow.read_route_passes(write(tmp_path, "b.log", untimed))
+    with pytest.raises(ValueError, match="no pass"):
+        flow.read_route_passes(write(tmp_path, "c.log", ROUTE.split("[INFO DRT-0195]")[0]))
+    with pytest.raises(ValueError, match="order"):
+        flow.read_route_passes(write(tmp_path, "d.log", ROUTE.replace("Start 1st", "Start 3rd")))
+    with pytest.raises(FileNotFoundError):
+        flow.read_route_passes(tmp_path / "none.log")
+
+
 POWER = """==========================================================================
 finish report_power
 --------------------------------------------------------------------------
