@@ -101,7 +101,7 @@ def read_route_passes(path):
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"no route log {path}")
-    parts = re.split(r"\[INFO DRT-0195\] Start (\d+)\w\w optimization iteration\.", path.read_text())
+    parts = re.split(r"\[INFO DRT-0195\] Start (\d+)\w\w [a-z ]*iteration\.", path.read_text())
     passes = []
     for number, block in zip(parts[1::2], parts[2::2]):
         count = re.search(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", block)

@@ -14,10 +14,10 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-export CORE_UTILIZATION  = 30
+export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.50
+export PLACE_DENSITY     = 0.60
 
 # Cells are kept at least one site apart. Abutted cells make the router's pin access search their
 # combined access patterns, which took about 9 CPU-min in global routing and again in detailed

@@ -64,7 +64,7 @@ eolKeepOut           0   2112
 [INFO DRT-0195] Start 1st optimization iteration.
 [INFO DRT-0199]   Number of violations = 506.
 [INFO DRT-0267] cpu time = 00:17:43, elapsed time = 00:06:20, memory = 7085.40 (MB), peak = 7865.39 (MB)
-[INFO DRT-0195] Start 2nd optimization iteration.
+[INFO DRT-0195] Start 2nd guides tiles iteration.
 [INFO DRT-0199]   Number of violations = 0.
 [INFO DRT-0267] cpu time = 01:00:02, elapsed time = 00:00:09, memory = 7085.40 (MB), peak = 7865.39 (MB)
 [INFO DRT-0198] Complete detail routing.
