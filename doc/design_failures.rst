@@ -753,6 +753,20 @@ Flow too slow for CI
    keep-out inside the cells' pin access, and its first two passes remain the larger part of the
    flow's time. The runs are in "dq_logic through the OpenROAD flow", section Router time.
 
+Router passes of the PAM3 logic
+   With the PAM3 logic the flow took 136 CPU-min in CI, 6,845 CPU-s of them in routing, and the
+   detailed router's first two passes each rerouted every net. Its log showed the global router
+   laying nearly all horizontal wire on M2, where every pin lands, and M4 to M7 almost empty, with
+   more than 3,000 of the 4,278 violations of the first pass on M2. Derating M2 by 70 % in global
+   routing moved about 18 mm of wire to M4 and cut the first pass's M2 end-of-line keep-out from
+   2,112 to 1,614, and a denser placement (45 % utilisation, density 0.6) cut the wire by 14 %.
+   Neither made the first two passes much cheaper: they still take 13 to 17 CPU-min each at three
+   threads on this machine, and the flow 45 CPU-min against the target of 40. Pin access with at
+   least six access points a pin left the first pass as it was. The synchronous reset took away
+   about 2,000 tie cells, but synthesis added 1,114 AND gates and 480 buffers, so the floorplan
+   holds only 1,141 instances fewer. The runs are in "dq_logic through the OpenROAD flow",
+   section Router passes.
+
 PAM3 driver at ss and ff
 ------------------------
 

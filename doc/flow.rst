@@ -2,8 +2,9 @@ dq_logic through the OpenROAD flow
 ==================================
 
 dq_logic goes through the kit's stock OpenROAD flow for asap7 with a few short files in flow/: a
-config.mk that names the RTL, the SDC, the corners and the placement settings, the SDC itself, and
-two report scripts that the flow's hooks call after the floorplan and after the final report.
+config.mk that names the RTL, the SDC, the corners and the placement settings, the SDC itself, the
+global router's layer settings (fastroute.tcl), and two report scripts that the flow's hooks call
+after the floorplan and after the final report.
 Nothing in the flow's own scripts is changed. The flow bench (``python3 -m dilinkscan.flow``, signoff bench ``flow``) runs
 its stages one after another, prints each stage's start, end and CPU time as it goes, and then
 reads its figures from the flow's own reports. ``make flow`` does the same into build/flow_bench.
@@ -24,13 +25,16 @@ Settings
    * - Derate
      - 5 % in the SDC (late 1.05, early 0.95), on data and clock paths at both corners
    * - Floorplan
-     - 30 % core utilisation, square, 2 µm margin; placement density 0.5
+     - 45 % core utilisation, square, 2 µm margin; placement density 0.6
    * - Cell padding
      - 2 sites each side in global placement, 1 in detailed placement
    * - Repair margins
      - 10 ps of setup and of hold
+   * - Global routing
+     - M2 derated by 70 %, every other layer by the kit's 25 %; M2 to M7 for signals, M4 to M7
+       for clocks
    * - Threads
-     - one a core of the machine
+     - four, or DILINKSCAN_FLOW_THREADS; placement runs on one
 
 The flow times both corners in one session. After the finish stage, flow/corners.tcl writes the
 worst setup and hold slack of each corner and the count of unconstrained endpoints into
@@ -123,9 +127,9 @@ The margin map lost its reset, which removed 1,024 tie cells that the router had
 Results
 -------
 
-From the flow with the cell padding of commit 134accf on the RTL of commit a8d01df, at three
-threads (the run named in Router time below). The same RTL without the padding gave the figures of
-the CI run of commit d2aab93 to the last digit, so both runs are of one design.
+From ``DILINKSCAN_FLOW_THREADS=3 SIGNOFF_DIR=build/runC python3 -m dilinkscan.flow`` on the RTL
+and flow files of commit 653675f (run C in Router passes below), on this machine beside other
+work at a load of 4 to 9.
 
 .. list-table::
    :header-rows: 1
@@ -135,18 +139,21 @@ the CI run of commit d2aab93 to the last digit, so both runs are of one design.
      - slow
      - fast
    * - worst setup slack
-     - 49.7 ps
-     - 288.3 ps
+     - 16.0 ps
+     - 290.9 ps
    * - worst hold slack
-     - 40.5 ps
-     - 15.6 ps
+     - 58.3 ps
+     - 24.9 ps
    * - power, the flow's vectorless estimate
-     - 6.43 mW
-     - 10.40 mW
+     - 9.72 mW
+     - 15.70 mW
 
-The router left no violation and no endpoint is unconstrained. The routed logic holds 15,641
-cells (ties, taps and buffers included, fill excluded) with 2,006 µm² of cell area in a 6,072 µm²
-core. The picture below is of the CI run of d2aab93, before the padding.
+The router left no violation and no endpoint is unconstrained. The routed logic holds 20,611
+cells (taps and buffers included, fill excluded) with 2,807 µm² of cell area in a 5,946 µm² core.
+The flow took 1,162 s of wall time and 2,712 CPU-s, 2,369 of them in routing. Note that power is
+higher than in the NRZ runs of the table in Router time, because the PAM3 logic is larger and
+synthesis maps every flop without an asynchronous reset to DFFHQx4, the kit's four-drive flop.
+The picture below is of the CI run of d2aab93, before the padding and the PAM3 logic.
 
 .. image:: dq_logic_layout.png
    :width: 60 %
@@ -227,3 +234,106 @@ same thing on asap7 ("drt: pin access issues with EOL rules"), where pin access 
 on neighbouring M2 tracks of one cell that the M2 end-of-line keep-out then forbids. We tried no
 other setting against it, so the first two passes still take 55 CPU-min at this load, more than
 half of the flow.
+
+Router passes
+-------------
+
+With the PAM3 logic the flow grew to about 21,600 cells, and the CI run of 60be457 took 2,641 s of
+wall time and 136 CPU-min at eight threads beside the other benches, 6,845 CPU-s of them in
+routing. We read the detailed router's log (logs/asap7/dq_logic/base/5_2_route.log) of three runs
+at three threads on this machine, each with the reset scheme of doc/logic.rst. Each run is
+``DILINKSCAN_FLOW_THREADS=3 SIGNOFF_DIR=build/NAME python3 -m dilinkscan.flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - A
+     - B
+     - C
+   * - commit of the flow settings
+     - cd15ec4
+     - d7a1fca
+     - 653675f
+   * - M2 in global routing
+     - derated 25 %
+     - derated 70 %
+     - derated 70 %
+   * - core utilisation, placement density
+     - 30 %, 0.5
+     - 30 %, 0.5
+     - 45 %, 0.6
+   * - global route usage of M2, M4, M6
+     - 30.5, 4.3, 0.0 %
+     - 48.1, 16.9, 1.3 %
+     - 58.4, 22.6, 0.5 %
+   * - wire on M2, M3, M4 after pass 0
+     - 44.4, 43.0, 7.8 mm
+     - 25.7, 41.6, 24.8 mm
+     - 21.3, 36.7, 22.5 mm
+   * - violations after pass 0
+     - 4,278
+     - 3,352
+     - 3,367
+   * - of which M2 end-of-line keep-out
+     - 2,112
+     - 1,614
+     - 1,566
+   * - pass 0, CPU and wall time
+     - 971 s, 498 s
+     - 869 s, 313 s
+     - 828 s, 287 s
+   * - violations after pass 1
+     - 506
+     - 226
+     - 332
+   * - pass 1, CPU and wall time
+     - 1,063 s, 380 s
+     - 1,023 s, 352 s
+     - 957 s, 339 s
+   * - later passes, CPU time
+     - not run
+     - 253 s in 2
+     - 398 s in 3
+   * - routing stage, CPU time
+     - not run
+     - 2,323 s
+     - 2,369 s
+   * - whole flow, CPU and wall time
+     - not run
+     - 2,654 s, 1,163 s
+     - 2,712 s, 1,162 s
+   * - worst slack, slow and fast
+     - not run
+     - 11.3 ps, 20.3 ps
+     - 16.0 ps, 24.9 ps
+
+Run A used the kit's own global routing settings. Its global router left M6 and M7 empty and M4
+and M5 nearly so, and laid almost all horizontal wire on M2, the layer on which every cell pin
+lands through V1. After pass 0 more than 3,000 of the 4,278 violations sat on M2, 2,112 of them
+end-of-line keep-out, and 287 were M1 spacing at the pins. Run A was stopped after pass 1. Its
+synthesis ran again inside the clock tree stage, because the RTL was edited while the run was in
+placement, so its netlist is that of commit cd15ec4, byte for byte the netlist of run B.
+
+Run B derates M2 by 70 % in global routing (flow/fastroute.tcl), which moved about 18 mm of wire
+from M2 to M4 and cut the M2 keep-out violations of pass 0 by a quarter. Run C packs the cells
+closer as well (45 % utilisation and density 0.6), which cut the wire by 14 % and gave 5 ps more
+setup slack at the slow corner. Neither change made pass 0 or pass 1 much cheaper. Each of them
+still routes every net, at 13 to 17 CPU-min a pass, and together they are about 30 of the flow's
+45 CPU-min here. Most of the violations that remain after pass 0 are still M2 end-of-line
+keep-out, as in the NRZ runs above, and about 65,000 of the 180,000 vias are the pins' own V1 in
+every run, so the pin access that the tracker's report describes is left as the cause. A
+detailed route of run C's global route with at least six access points a pin
+(``DETAILED_ROUTE_ARGS="-droute_end_iter 1 -verbose 1 -min_access_points 6" make ... do-5_2_route``,
+stopped in pass 1) generated 8,345 access points instead of 7,159 and left 3,442 violations after
+pass 0, 1,587 of them M2 keep-out, in 862 CPU-s, so it was not kept.
+
+The reset scheme changed the netlist as well. Synthesis of the RTL of 60be457 held 2,154 flops
+with an asynchronous reset (DFFASRHQNx1, each given its own tie cell at the floorplan), and that
+of cd15ec4 holds 127. Synthesis now gives 1,114 more AND gates and 480 more buffers, so the
+floorplan holds 19,850 instances instead of 20,991.
+
+Against the budget of 20 min of wall time and 40 CPU-min, run C took 19.4 min and 45 CPU-min at
+three threads on a shared machine, so the wall time is met here and the CPU time is not. The bench
+runs four threads by default (DILINKSCAN_FLOW_THREADS), which is not yet timed in CI.
