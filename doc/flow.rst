@@ -112,7 +112,8 @@ We checked it with ``signoff sim signoff/dilinkscan.toml constraints`` with the 
      - 125 s
 
 The 68 are the FIFO's 64 slot flops, its two write pointer flops and the two rx_clk synchroniser
-flops. The last CI run counted 36 on the routed netlist with the same patch. The fault now costs
+flops. With the reset scheme and the floorplan of commit 09553c1 the same two runs gave 0 and 68
+again. The last CI run counted 36 on the routed netlist with the same patch. The fault now costs
 about 2 CPU-min instead of a whole flow of about 43.
 
 Closing timing

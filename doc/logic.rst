@@ -48,6 +48,9 @@ is enabled, which takes a register write or a scan point. Apart from the half cy
 fall of rst_n and the next clock edge, the logic therefore behaves cycle for cycle as it did when
 every register had an asynchronous reset.
 
+On commit 09553c1 the logic bench (``make logic``) passed all 56 cases with
+logic.reset_unknown_bits = 0, and the planted slip still failed train_tt.
+
 Ports
 -----
 
