@@ -61,8 +61,8 @@ module dq_logic (
     output logic [7:0]  dbi_data_out
 );
 
-    // Resets. The registers that face the pad and the ZQ cell take them asynchronously, every other
-    // register with a reset synchronously, so both uses are allowed here.
+    // Resets. The registers that face the pad and the ZQ cell and the 8:16 stage take them
+    // asynchronously, every other register with a reset synchronously, so both uses are allowed.
     /* verilator lint_off SYNCASYNCNET */
     logic rst_word_n;
     logic rst_ser_n;
