@@ -335,6 +335,11 @@ with an asynchronous reset (DFFASRHQNx1, each given its own tie cell at the floo
 of cd15ec4 holds 127. Synthesis now gives 1,114 more AND gates and 480 more buffers, so the
 floorplan holds 19,850 instances instead of 20,991.
 
+The same command on commit 40d9eb0, whose RTL differs from run C's in a comment alone, gave run C's
+slack, cells, area, power and violation counts of every pass to the digit, in 1,105 s of wall time
+and 2,590 CPU-s (764 and 897 CPU-s in passes 0 and 1) at a lower load.
+
 Against the budget of 20 min of wall time and 40 CPU-min, run C took 19.4 min and 45 CPU-min at
-three threads on a shared machine, so the wall time is met here and the CPU time is not. The bench
+three threads on a shared machine, and the rerun 18.4 min and 43 CPU-min, so the wall time is met
+here and the CPU time is not. The bench
 runs four threads by default (DILINKSCAN_FLOW_THREADS), which is not yet timed in CI.
