@@ -1069,9 +1069,12 @@ CPU over the 200 CPU-min budget
    four to six times slower, Summed driver segments in the PAM3 decks). A 2 ps largest time step
    was tried and dropped, because it moved clk_e by 1.45 ps (Coarser time step). The sign-off
    commit's own decks run 3 to 4 times slower on this machine than at their sign-off, so most of
-   the gap is the machine. The budget stays open in signoff/pending as ci_cpu_budget. A
-   synchronous reset on the datapath registers, which would drop about 2,000 of the flow's 21,626
-   cells, is the next step and is not built.
+   the gap is the machine. The budget stayed open in signoff/pending as ci_cpu_budget. The plan
+   later set one CI budget of 300 CPU-min in 60 minutes, and the CI run of 62edf54 met it, with
+   the pam3 bench at every corner, the faults on short benches, the synchronous reset and the
+   router settings of Logic flow: 207 CPU-min printed in 2,495 s of wall time. This machine then
+   ran the tt NRZ edge deck in 81 CPU-s, against 293 when these attempts were made. The flow's own
+   budget of 20 minutes and 40 CPU-min is still missed (flow_budget in signoff/pending).
 
 Cost of the large decks
    We tried to make the edge and lane decks cheaper without moving a figure, and nothing passed.

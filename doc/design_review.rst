@@ -468,9 +468,10 @@ work, which is not built yet, so their tests wait for it.
        cores, and PAM3 energy with four pre-amplifiers exceeds its target.
      - minor
      - One budget table, the 2-core shortfall stated, PAM3 energy target 0.48 pJ/bit.
-     - Now: the README's CPU table from the CI run (wall time, each bench's CPU a corner, each
-       fault's CPU and the tt NRZ edge deck's CPU as the yardstick), and ci_cpu_budget in
-       signoff/pending while the sum is over 300 CPU-min.
+     - Now: the README's CPU table from the CI run of 62edf54 (2,495 s of wall time, each bench's
+       CPU a corner, each fault's CPU and the tt NRZ edge deck's 81 CPU-s as the yardstick), 207
+       CPU-min in all against the 300. The 2-core shortfall is stated there. The PAM3 energy row
+       with the pre-amplifiers waits for them.
 
 Cases from a reading of the plan
 --------------------------------
