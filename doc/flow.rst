@@ -340,6 +340,8 @@ slack, cells, area, power and violation counts of every pass to the digit, in 1,
 and 2,590 CPU-s (764 and 897 CPU-s in passes 0 and 1) at a lower load.
 
 Against the budget of 20 min of wall time and 40 CPU-min, run C took 19.4 min and 45 CPU-min at
-three threads on a shared machine, and the rerun 18.4 min and 43 CPU-min, so the wall time is met
-here and the CPU time is not. The bench
-runs four threads by default (DILINKSCAN_FLOW_THREADS), which is not yet timed in CI.
+three threads on a shared machine, and the rerun 18.4 min and 43 CPU-min. The bench runs four
+threads by default (DILINKSCAN_FLOW_THREADS). In the CI run of 62edf54, beside every other bench, it
+took 1,303 s of wall time and 2,634 CPU-s (21.7 min and 43.9 CPU-min) and printed run C's slack,
+cells and power to the digit, so both parts of the budget are missed there (flow_budget in
+signoff/pending).
