@@ -202,7 +202,11 @@ The clock pin deck and both lane decks now hold ck at VDD for the operating poin
 line and clock buffer at their rails and skip the first plain Newton iteration, and a unit test
 finds their operating points at eight phases of the bench WCK across 2 UI (tests/test_oppoint.py).
 Outside the benches their operating points solved at tt, ss, ff and the four crossings, and with
-the channel's microstrip doubled. The crossings themselves were not rerun. A study of the large
+the channel's microstrip doubled. `make crossings` on 06fdfb5 reran every block bench and the pam3
+bench at the four crossings (doc/crossings.rst): 179 of 236 rows met, 5 missed and 52 with no value.
+The clock pin deck now solves at ss and 0 °C and at ff with the passives at 1.15, and the pam3 bench
+then stops in the threshold DAC map deck at both. The dfe bench's deck found no operating point at
+ss and 0 °C, which the crossing run before, on its deck without the PAM3 patterns, had not met. A study of the large
 decks' solver settings (dilinkscan/deckcost.py, doc/design_failures.rst, Continuous integration)
 found no setting that is materially cheaper without moving a figure, so the decks keep Sparse 1.3,
 a 1 ps largest step and reltol 1e-3.
@@ -532,9 +536,10 @@ plant's linear FFE against transistors and the NRZ lane at its trained weight, s
 | crossing_ss_passives_low_pulldown | ss with the passives at 0.85 | the calibrated pull-down reads 35.85 to 43.52 Ω against 36 to 44 Ω, because its R(V) at any one code spans a ratio of 1.214 there (confirmed at 25, 26 and 27 units); an lvt leg of 30w fins met it (36.22 Ω) but slowed the rising edge to 26.2 ps at ff with the passives at 1.15, and was reverted after three attempts |
 | crossing_ff_hot_low_pullup | ff, 105 °C, 0.665 V | the pull-up reads up to 79.6 Ω in the last 5 mV below VDDQ, because the off pull-down leaks 23.8 µA there (confirmed by a run without it, 57.75 to 61.54 Ω); the same lvt leg met it (61.8 Ω) and was reverted |
 | crossing_ff_hot_low_wckrx_swing | ff, 105 °C, 0.665 V, rscale 0.85 | the WCK receiver swings 0.294 V against its 0.3 V row, because its slvt pair runs out of headroom (the tail node within 25 mV of the low output); an lvt pair swung 0.346 V but cost the lane's clock pin deck its operating point at ss, and was taken out; a moved replica reference and scaled loads swung at most 0.299 V on the bench's deck |
-| crossing_pam3_ss_cold | ss, 0 °C | no value: the clock pin deck lost its operating point, and a rerun with the WCK receiver's converter started latched (a nodeset since taken out, because it failed the deck at tt) stopped in the threshold DAC map deck, whose code 0 found no operating point |
+| crossing_pam3_ss_cold | ss, 0 °C | no value: the clock pin deck now solves, and the bench stops in the threshold DAC map deck, whose operating point fails for most codes with every code input at a rail |
 | crossing_pam3_ff_hot_low_eye_width | ff, 105 °C, 0.665 V | the PAM3 eye width at 1e-12 is 0.143 UI against 0.15 UI; every other PAM3 row is met there |
 | crossing_pam3_ss_passives_low | ss with the passives at 0.85 | dq_logic ends FAILED on the PAM3 model (cause 7, threshold_closed, e+ at code 60), so the lane did not run |
-| crossing_pam3_ff_passives_high | ff with the passives at 1.15 | no value: the clock pin deck lost its operating point, and the pam3 bench was not rerun |
+| crossing_pam3_ff_passives_high | ff with the passives at 1.15 | no value: the clock pin deck now solves, and the bench stops in the threshold DAC map deck, where code 35 settles on a false operating point |
+| crossing_ss_cold_dfe | ss, 0 °C | no value: the dfe bench's deck finds no operating point, also with nodesets on its clock buffers, noopiter or 50 gmin steps |
 | crossing_passive_decks | ss and ff with the passives moved | tool: signoff refuses `--at rscale` and `--at cscale` for the DAC, driver and termination decks, so the zq bench's sweeps and edges stand in for the driver and termination, and the DAC's rows did not run there |
 | flow_budget | the flow bench | 1,303 s of wall time and 43.9 CPU-min in the CI run of 62edf54 against the plan's 20 minutes and 40 CPU-min, because the detailed router reroutes every net in its first two passes in every setting tried (doc/flow.rst) |
