@@ -156,7 +156,7 @@ def main(argv=None):
         result = folder / "reset" / "unknown_bits.json"
         result.unlink(missing_ok=True)
         try:
-            icarus = build_icarus(folder / "icarus")
+            icarus = build_icarus(folder / "icarus", arguments.rtl)
         except LogicError as error:
             broken = True
             verdict(RESET_CASE, False, str(error))

@@ -157,3 +157,22 @@ def test_guards_are_cases_of_the_bench_and_exclude_only():
     assert set(logicbench.GUARDS) <= set(logicbench.CASES) and len(set(logicbench.GUARDS)) == len(logicbench.GUARDS)
     with pytest.raises(SystemExit):
         logicbench.main(["--guards", "--only", "train_tt"])
+
+
+def test_the_reset_test_builds_the_rtl_that_the_cases_build(tmp_path, monkeypatch, capsys):
+    fake_logic(monkeypatch, tmp_path)
+    built = {}
+
+    def build_icarus(folder, rtl=logictrain.RTL):
+        built["icarus"] = rtl
+        return folder
+
+    def build(folder, rtl=None, **options):
+        built.setdefault("verilator", rtl)
+        return folder
+
+    monkeypatch.setattr(logicbench, "build_icarus", build_icarus)
+    monkeypatch.setattr(logictrain, "build", build)
+    other = tmp_path / "rtl"
+    logicbench.main(["--only", "train_tt", logicbench.RESET_CASE, "--rtl", str(other)])
+    assert built == {"verilator": other, "icarus": other}
