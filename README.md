@@ -217,7 +217,9 @@ One thread a simulation, except the flow, which runs OpenROAD on four threads. T
 each bench and fault printed in the CI run of 62edf54 (.ci/run on a clean clone with an empty HOME,
 8 cores). CI took 2,495 s of wall time: 212 s of unit tests, 2,125 s for the spec group and 151 s
 for the faults. The yardstick is the tt NRZ edge deck, which took 81 CPU-s in the lane bench and 79
-in the model bench (65 in the fault's rerun on a quieter machine).
+in the model bench (65 in the fault's rerun on a quieter machine). A second .ci/run on a clean clone
+of 1ec9d8d, whose code differs only in the logic bench's --rtl option, printed the same 81 figures
+to the last digit in 2,745 s of wall time (the flow 1,454 s and 2,889 CPU-s at a higher load).
 
 | bench, a corner | tt | ss | ff | together |
 |---|---|---|---|---|
