@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 
 from dilinkscan import logictrain
 from dilinkscan.logictrain import ROOT, LogicError
+from dilinkscan.spice import cpu_seconds
 
 # cases that share one simulation, one after another
 GROUPS = {
@@ -61,12 +61,6 @@ def patched_rtl(folder, patch):
     if done.returncode:
         raise LogicError(f"{patch.name} does not apply: {done.stdout.strip()} {done.stderr.strip()}")
     return copy / "rtl"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

@@ -945,20 +945,16 @@ def seed_codes(result):
             training.slew_setting(result.slew_units))
 
 
-def cpu_seconds():
-    import resource
-
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def report_comparisons(comparator, wrong):
+    """Print the comparator's sessions, its wrong forced reads and the bench's CPU so far, and return that CPU."""
+    cpu = spice.cpu_seconds()
     print(f"# {comparator.rounds} comparison rounds in {comparator.decks} decks and {comparator.sessions} ngspice "
           f"sessions, {comparator.failed_sessions} sessions run again a deck a seed, {comparator.fallbacks} decks "
           f"rerun with a slower solver, {comparator.reruns} comparisons rerun with the whole high phase")
     for index, replica, swap, expected in wrong:
         print(f"# wrong forced read: seed {SEEDS[index]}, {replica}, swap {swap}, forced {'strong' if expected else 'weak'}")
+    print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+    return cpu
 
 
 def main(argv=None):
@@ -992,9 +988,7 @@ def main(argv=None):
             checked = {index: nominal if isinstance(result, training.Failed) else result
                        for index, result in results.items()}
             wrong = forced_reads(comparator, tables, corner["vddq"], checked)
-            cpu = cpu_seconds()
             report_comparisons(comparator, wrong)
-            print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
             print(f"forced_reads = {len(wrong)}")
             print(f"# seeds {failed} found no code, so the driver and termination were not run")
             return 0
@@ -1003,9 +997,7 @@ def main(argv=None):
         tables = replica_tables(corner, folder / "tables", (min(copies), max(copies)))
         wrong = forced_reads(comparator, tables, corner["vddq"], results)
         if arguments.forced_reads:
-            cpu = cpu_seconds()
-            report_comparisons(comparator, wrong)
-            print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+            cpu = report_comparisons(comparator, wrong)
             print(f"forced_reads = {len(wrong)}")
             print(f"cpu_s = {cpu:.1f}")
             return 0
@@ -1031,9 +1023,7 @@ def main(argv=None):
     rtt = worst(found["termination"])
     rise = worst([rise for rise, _ in times])
     fall = worst([fall for _, fall in times])
-    cpu = cpu_seconds()
-    report_comparisons(comparator, wrong)
-    print(f"# CPU time {cpu:.0f} s, of which ngspice {sum(spice.CPU_SECONDS.values()):.0f} s")
+    cpu = report_comparisons(comparator, wrong)
     print(f"rpd_min_ohm = {rpd[0]:.3f}")
     print(f"rpd_max_ohm = {rpd[1]:.3f}")
     print(f"rpu_min_ohm = {rpu[0]:.3f}")

@@ -178,8 +178,8 @@ The bench
 
 ``python3 -m dilinkscan.zq`` runs at every corner. Eight fixed seeds of 12 mV sigma delvtrand sit on
 every comparator device (slicer, preamplifier input devices, steering gates and latch). Each seed
-has its own deck with its own zq cell, 240 Ω, pad and code sources, two decks running at once. Every
-round of the search applies
+has its own deck with its own zq cell, 240 Ω, pad and code sources, and a round's decks run one
+after another in two ngspice sessions. Every round of the search applies
 each seed's own next code, computes an operating point and runs one clock pulse with 20 ps
 edges behind 200 Ω. The pulse is high for 0.2 ns, where the logic holds it at least 8 ns,
 because the slicer resolves within 45 ps of the edge; a seed whose slicer has not resolved by
@@ -191,7 +191,8 @@ each swap state, by the codes whose nominal resistance lies that far from the tr
 starts from the wrong answer each time. ``zq.forced_reads`` counts the wrong reads. Then the
 driver's and termination's impedance sweeps (pad forced from 0.2 V to VDDQ) and the driver's pad
 edges run at each distinct set of the seeds' codes, with the slew setting on sr0 and sr1. The
-bench prints the worst seed of each.
+bench prints the worst seed of each. While working on the comparator, ``python3 -m dilinkscan.zq
+--forced-reads`` stops after the forced reads.
 
 ``replica_tables(corner, folder)`` gives the characterisation the plant's margins from DC
 operating points of the nominal cell: one sweep of zq with every pull-up and termination leg on,
