@@ -30,13 +30,18 @@ def ideal(aggressor=0.0):
 CODES = ((32, 32, 32, 32), 64)
 
 
-def test_superposition_matches_the_mer_waveform():
+def synthetic_superposition(seed):
+    """The synthetic corner's superposition at three instants, with a victim and a neighbour that start idle high."""
     c = characterise.synthetic()
     plan = model.sampling_plan(c, 53, np.array([-3e-12, 0.0, 4e-12]))
-    superposition = model.Superposition(c, plan)
-    generator = np.random.default_rng(4)
+    generator = np.random.default_rng(seed)
     bits = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
     neighbour = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
+    return c, plan, model.Superposition(c, plan), bits, neighbour
+
+
+def test_superposition_matches_the_mer_waveform():
+    c, plan, superposition, bits, neighbour = synthetic_superposition(4)
     victim = model.balanced([c.victim.rise_00, c.victim.rise_10], [c.victim.fall_11, c.victim.fall_01])
     edges = mer.VictimEdges(c.victim.level, *victim, residual_rms=0.0, spu=c.spu)
     crosstalk = model.balanced([c.aggressors.rise[1]], [c.aggressors.fall[1]])
@@ -66,12 +71,7 @@ def integer_sum(edges, table, codes, rows):
 
 
 def test_superposition_sums_whole_quanta_in_any_order():
-    c = characterise.synthetic()
-    plan = model.sampling_plan(c, 53, np.array([-3e-12, 0.0, 4e-12]))
-    superposition = model.Superposition(c, plan)
-    generator = np.random.default_rng(7)
-    bits = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
-    neighbour = np.concatenate([np.ones(60, np.int8), generator.integers(0, 2, 600).astype(np.int8)])
+    c, plan, superposition, bits, neighbour = synthetic_superposition(7)
     victim_codes, neighbour_codes = mer.victim_codes(bits), mer.aggressor_codes(neighbour)
     quanta = superposition.run_quanta(bits, [neighbour, None])
     volts = superposition.run(bits, [neighbour, None])
