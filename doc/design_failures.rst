@@ -463,6 +463,16 @@ Mux tree bench at ss and 0 °C
    operating point at ss and 0 °C, as the driver bench had. It now runs with ``itl1=2000`` and 10 GΩ
    on each node, and passes there.
 
+DFE bench at ss and 0 °C
+   In the crossing run of 06fdfb5 (``make crossings``) the dfe bench's deck, which has carried its
+   PAM3 patterns and a second clock buffer since the run before, found no operating point at ss and
+   0 °C: dynamic and true gmin stepping and source stepping failed, with trouble at node ckd. In
+   ngspice outside the bench, nodesets on both clock buffers' inverters from ck low, those with
+   noopiter, and 50 gmin steps each left the .op failing. The remedy of the mux tree bench above,
+   ``itl1=2000`` with 10 GΩ on each node, solved that .op. It is not in the deck yet, because its
+   transient and the dfe rows at tt, ss and ff were not rerun with it (crossing_ss_cold_dfe in
+   signoff/pending).
+
 Pull-down at ss with low resistors
    At ss with resistors and capacitors at 0.85 the calibrated pull-down read 35.85 to 43.52 Ω
    (``signoff sim signoff/dilinkscan.toml zq --corner ss --at rscale=0.85 --at cscale=0.85``), with

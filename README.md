@@ -542,6 +542,6 @@ plant's linear FFE against transistors and the NRZ lane at its trained weight, s
 | crossing_pam3_ff_hot_low_eye_width | ff, 105 °C, 0.665 V | the PAM3 eye width at 1e-12 is 0.143 UI against 0.15 UI; every other PAM3 row is met there |
 | crossing_pam3_ss_passives_low | ss with the passives at 0.85 | dq_logic ends FAILED on the PAM3 model (cause 7, threshold_closed, e+ at code 60), so the lane did not run |
 | crossing_pam3_ff_passives_high | ff with the passives at 1.15 | no value: the clock pin deck now solves, and the bench stops in the threshold DAC map deck, where code 35 settles on a false operating point |
-| crossing_ss_cold_dfe | ss, 0 °C | no value: the dfe bench's deck finds no operating point, also with nodesets on its clock buffers, noopiter or 50 gmin steps |
+| crossing_ss_cold_dfe | ss, 0 °C | no value: the dfe bench's deck finds no operating point, also with nodesets on its clock buffers, noopiter or 50 gmin steps; the mux tree bench's remedy (itl1=2000, 10 GΩ on each node) solved its .op outside the bench and is not in the deck yet |
 | crossing_passive_decks | ss and ff with the passives moved | tool: signoff refuses `--at rscale` and `--at cscale` for the DAC, driver and termination decks, so the zq bench's sweeps and edges stand in for the driver and termination, and the DAC's rows did not run there |
 | flow_budget | the flow bench | 1,303 s of wall time and 43.9 CPU-min in the CI run of 62edf54 against the plan's 20 minutes and 40 CPU-min, because the detailed router reroutes every net in its first two passes in every setting tried (doc/flow.rst) |
