@@ -131,6 +131,31 @@ class Comparison:
 
 # the cocotb side
 
+async def apb_write(dut, address, value):
+    """One APB write to dq_logic (or to a top that passes its APB port through), on clk_word."""
+    await RisingEdge(dut.clk_word)
+    dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
+    dut.paddr.value, dut.pwdata.value = address, value
+    await RisingEdge(dut.clk_word)
+    dut.penable.value = 1
+    await RisingEdge(dut.clk_word)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+
+async def apb_read(dut, address):
+    """One APB read, the data taken at the access phase's falling edge."""
+    await RisingEdge(dut.clk_word)
+    dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 0, 0
+    dut.paddr.value = address
+    await RisingEdge(dut.clk_word)
+    dut.penable.value = 1
+    await FallingEdge(dut.clk_word)
+    value = dut.prdata.value.to_unsigned()
+    await RisingEdge(dut.clk_word)
+    dut.psel.value, dut.penable.value = 0, 0
+    return value
+
+
 class Harness:
     """Clocks come from dq_bench; the plant answers a block of clk_word cycles at a time."""
 
@@ -338,27 +363,10 @@ class Harness:
     # APB
 
     async def write(self, address, value):
-        dut = self.dut
-        await RisingEdge(dut.clk_word)
-        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
-        dut.paddr.value, dut.pwdata.value = address, value
-        await RisingEdge(dut.clk_word)
-        dut.penable.value = 1
-        await RisingEdge(dut.clk_word)
-        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        await apb_write(self.dut, address, value)
 
     async def read(self, address):
-        dut = self.dut
-        await RisingEdge(dut.clk_word)
-        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 0, 0
-        dut.paddr.value = address
-        await RisingEdge(dut.clk_word)
-        dut.penable.value = 1
-        await FallingEdge(dut.clk_word)
-        value = dut.prdata.value.to_unsigned()
-        await RisingEdge(dut.clk_word)
-        dut.psel.value, dut.penable.value = 0, 0
-        return value
+        return await apb_read(self.dut, address)
 
     # training
 
@@ -590,9 +598,11 @@ get_runner(sys.argv[1]).test(test_module=sys.argv[2], hdl_toplevel=sys.argv[3], 
 
 
 def run(build_dir, module, testcases, folder, env=None, simulator="verilator", toplevel="dq_bench",
-        limit_seconds=1800):
+        limit_seconds=1800, progress=False):
     """Run cocotb tests one after another in one simulation, in a child process.
 
+    The child's output goes to run.log, and with progress its stderr stays the bench's own, so that
+    the progress lines of decks that a test runs reach the terminal as they happen.
     Returns {test: (passed, message)}; a test that left no result failed.
     """
     testcases = [testcases] if isinstance(testcases, str) else list(testcases)
@@ -609,7 +619,7 @@ def run(build_dir, module, testcases, folder, env=None, simulator="verilator", t
         try:
             subprocess.run([sys.executable, "-c", RUNNER, simulator, module, toplevel, ",".join(testcases),
                             str(Path(build_dir).resolve()), str(folder.resolve()), str(results.resolve())],
-                           cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT,
+                           cwd=folder, env=environment, stdout=log, stderr=None if progress else subprocess.STDOUT,
                            timeout=limit_seconds, check=False)
         except subprocess.TimeoutExpired:
             return {case: (False, f"no result within {limit_seconds} s") for case in testcases}

@@ -54,6 +54,14 @@ def port_levels(replica, code, zpu_units=None):
     return levels
 
 
+def request_levels(request):
+    """port_levels() of a comparison (replica, code, zpu_units, swap), with swap set."""
+    replica, code, zpu_units, swap = request
+    levels = port_levels(replica, code, zpu_units)
+    levels["swap"] = swap
+    return levels
+
+
 def _bit_expression(node, port, bit, kind):
     """B-source level of one code port from a swept index on node, so that one DC sweep walks the codes.
 
@@ -576,6 +584,14 @@ class Comparator:
     def run(self, requests, latched=None):
         """requests: {seed index: (replica, code, zpu_units, swap)}; latched: the latch's state before,
         by default the last decision. Returns {seed index: zq_cmp}."""
+        return self.run_levels({index: request_levels(request) for index, request in requests.items()}, latched)
+
+    def run_levels(self, requests, latched=None):
+        """As run(), with each seed's request given as 0 or 1 on every code, select and swap pin of the cell."""
+        for index, levels in requests.items():
+            if set(levels) != set(CELL_PORTS[1:]) or any(level not in (0, 1) for level in levels.values()):
+                raise MeasurementError(f"seed {index}: pin levels {levels} are not 0 or 1 on each of the cell's "
+                                       f"code, select and swap pins")
         latched = {**self.latched, **(latched or {})}
         started, decisions, unresolved = self._round(requests, latched, CLOCK_HIGH)
         astray = [index for index in requests if started[index] != latched[index]]
@@ -607,10 +623,7 @@ class Comparator:
         decisions = {index: decision for index, _, decision, _ in found}
         return started, decisions, [index for index, _, _, done in sorted(found) if not done]
 
-    def _cells(self, index, request, latched):
-        replica, code, zpu_units, swap = request
-        levels = port_levels(replica, code, zpu_units)
-        levels["swap"] = swap
+    def _cells(self, index, levels, latched):
         return {index: (levels, self.mismatches[index], latched)}
 
     def _read(self, folder, index, high_phase):
