@@ -69,7 +69,7 @@ RELOAD_WORDS = 200
 # every output of dq_logic with its width
 OUTPUTS = {"rx_word": 24, "tx_data": 32, "thr_code0": 6, "thr_code1": 6, "thr_code2": 6, "thr_code3": 6,
            "dly_code": 7, "dfe_mode": 2, "zpd": 16, "zpu": 16, "ztt": 8, "slew": 2, "zq_rpu": 8, "zq_rpu_half": 1,
-           "zq_rtt": 8, "zq_rpd": 8, "zq_rpd_half": 1, "zq_rsl": 5, "zq_sel": 2, "zq_swap": 1, "zq_clk": 1,
+           "zq_rtt": 8, "zq_rpd": 8, "zq_rpd_half": 1, "zq_zpu": 8, "zq_rsl": 5, "zq_sel": 2, "zq_swap": 1, "zq_clk": 1,
            "tx_en": 1, "rx_en": 1, "term_en": 1, "wck_en": 1, "ready": 1, "failed": 1, "prdata": 32, "pready": 1, "pslverr": 1, "dbi_dq_out": 8,
            "dbi_n_out": 1, "dbi_data_out": 8}
 # far more word clocks than any training at the reset settle and dwell takes, and than one that
@@ -262,17 +262,22 @@ class Harness:
             raise
 
     def _zq_pins(self):
-        """(replica, search code, pull-up units, swap) on the ZQ cell's pins; every other replica must be off."""
+        """(replica, search code, units of the cell's pull-up copy, swap) on the ZQ cell's pins; every other replica,
+        and the copy outside the pull-down step, must be off."""
         dut = self.dut
         codes = {"pull_up": 2 * driver_units(dut.zq_rpu.value.to_unsigned()) + int(dut.zq_rpu_half.value),
                  "termination": dut.zq_rtt.value.to_unsigned(),
                  "pull_down": 2 * driver_units(dut.zq_rpd.value.to_unsigned()) + int(dut.zq_rpd_half.value),
                  "slew": dut.zq_rsl.value.to_unsigned()}
         replica = ZQ_REPLICAS[dut.zq_sel.value.to_unsigned()]
+        # the copy's pins weigh their bits as the replicas' segments do
+        copy = driver_units(dut.zq_zpu.value.to_unsigned())
         driven = [name for name, code in codes.items() if code and name != replica]
+        if copy and replica != "pull_down":
+            driven.append("pull-up copy")
         if driven:
             raise LogicError(f"replicas {driven} driven while zq_sel selects {replica}")
-        return replica, codes[replica], leg_units(dut.zpu.value.to_unsigned()), int(dut.zq_swap.value)
+        return replica, codes[replica], copy, int(dut.zq_swap.value)
 
     def _service(self):
         snapshot = self.dut.snapshot.value.to_unsigned()

@@ -27,7 +27,7 @@ WIRING = {
     **{f"rtt{bit}": ("zq_rtt", bit) for bit in range(8)},
     **{f"rpd{bit}": ("zq_rpd", bit) for bit in range(8)}, "rpd_half": ("zq_rpd_half", 0),
     **{f"rsl{bit}": ("zq_rsl", bit) for bit in range(5)},
-    **{f"zpu{bit}": ("zpu", bit) for bit in range(8)},
+    **{f"zpu{bit}": ("zq_zpu", bit) for bit in range(8)},
     "sel0": ("zq_sel", 0), "sel1": ("zq_sel", 1), "swap": ("zq_swap", 0),
 }
 

@@ -121,11 +121,19 @@ doc/zq.rst the ZQ cell's ports.
      - 1
      - zq_calibration
      - pin with the off-die 240 Ω precision resistor to vss
-   * - replica codes, sel1, sel0, swap, clk
+   * - rpu[7:0], rpu_half, rtt[7:0], rpd[7:0], rpd_half, rsl[4:0], sel1, sel0, swap, clk
      - in
-     -
+     - 35
      - zq_calibration
-     - dq_logic's zq_* ports, one replica and one comparison at a time
+     - dq_logic's zq_rpu, zq_rpu_half, zq_rtt, zq_rpd, zq_rpd_half, zq_rsl, zq_sel, zq_swap and
+       zq_clk, bit for bit, one replica and one comparison at a time
+   * - zpu[7:0]
+     - in
+     - 8
+     - zq_calibration
+     - the pull-down step's copy of the pull-up leg, from dq_logic's zq_zpu: the pull-up code that
+       the driver applies, coded as the replicas' segments (24 units is 0011_1000), not the
+       driver's 16-bit zpu
    * - zq_cmp
      - out
      - 1

@@ -33,7 +33,8 @@ reach the analog slice keep an asynchronous reset and are safe before any clock 
      - Registers
    * - asynchronous
      - the three reset synchronisers, the enables (tx_en, rx_en, term_en, wck_en), the driver leg
-       codes zpd and zpu, the ZQ replica pins and zq_clk, and the 8:16 stage
+       codes zpd and zpu, the ZQ cell's code, copy, select and swap pins and zq_clk, and the 8:16
+       stage
    * - none
      - the receive FIFO's four slots, the mission PRBS checkers' history and error flags, the
        expected PAM3 lines, the sequencer's copies of the received words and its error and ones
@@ -163,6 +164,12 @@ decisions and the odd bits are clk_o decisions, and in NRZ so are the bits of rx
      - 8, 1
      - clk_word
      - ZQ cell's pull-down replica, segments as zpd plus a half-unit leg
+   * - zq_zpu
+     - out
+     - 8
+     - clk_word
+     - ZQ cell's pull-up copy (its zpu pins) during the pull-down step: ZQ_APPLIED[15:8], the
+       pull-up code that the driver applies, in the replicas' coding; 0 in every other step
    * - zq_rsl
      - out
      - 5
@@ -567,9 +574,11 @@ The ZQ cell holds a replica of each driver leg and of the termination, and a sle
 transistors alone. Its comparator, a slicer with an SR latch on its outputs, holds the selected
 replica against the off-die 240 Ω resistor and reads 1 on zq_cmp when the replica is stronger than
 its target, that is when its resistance is below the target. The pull-down replica pulls against a
-copy of the pull-up leg set by zpu instead, so the step calibrates the replicas in zq_sel order
-(pull-up, termination, pull-down, slew) and puts the pull-up code on zpu before the pull-down
-search starts. Only the selected replica is driven, and the others get code 0.
+copy of the pull-up leg instead, whose zpu pins dq_logic drives from zq_zpu. So the step
+calibrates the replicas in zq_sel order (pull-up, termination, pull-down, slew), and through the
+pull-down search zq_zpu carries ZQ_APPLIED[15:8], the pull-up code that the driver applies, coded as
+the replicas' segments are (below), not the driver's 16-bit leg split on zpu. Only the selected
+replica is driven, and the others, the copy among them, get code 0.
 
 Each replica is searched for its boundary, the smallest search code at which it reads strong. Code 0
 and the top code are compared first. A replica that reads strong at 0 or weak at its top has no

@@ -159,7 +159,9 @@ next rising edge. The logic passes it through two synchroniser flops.
      - termination and slew replica codes, binary
    * - zpu
      - 8
-     - the pull-up code found, for the pull-down step's copy
+     - the pull-up copy's segments, coded as rpu's without the half unit; dq_logic's zq_zpu drives
+       them with the pull-up code that the driver applies (ZQ_APPLIED[15:8]) through the pull-down
+       step, and with 0 otherwise
    * - sel1, sel0
      - 2
      - replica: 0 pull-up, 1 termination, 2 pull-down, 3 slew

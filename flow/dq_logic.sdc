@@ -23,7 +23,7 @@ set_input_delay  200 -clock clk_word $word_inputs
 set_input_delay  100 -clock rx_clk   [get_ports {rx_data* rx_lower*}]
 set_output_delay 100 -clock clk_ser  [get_ports tx_data*]
 set_output_delay 200 -clock clk_word [get_ports {rx_word* thr_code* dly_code* dfe_mode* zpd* zpu* ztt* slew* \
-  zq_rpu* zq_rpu_half zq_rtt* zq_rpd* zq_rpd_half zq_rsl* zq_sel* zq_swap zq_clk tx_en rx_en term_en wck_en ready failed prdata* pready pslverr dbi_dq_out* dbi_n_out dbi_data_out*}]
+  zq_rpu* zq_rpu_half zq_rtt* zq_rpd* zq_rpd_half zq_zpu* zq_rsl* zq_sel* zq_swap zq_clk tx_en rx_en term_en wck_en ready failed prdata* pready pslverr dbi_dq_out* dbi_n_out dbi_data_out*}]
 
 # zq_cmp comes from the ZQ cell's latch, which the logic clocks through zq_clk, and enters two
 # synchroniser flops; it is timed as a word-clock input like the others

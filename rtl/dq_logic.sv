@@ -32,6 +32,7 @@ module dq_logic (
     output logic [7:0]  zq_rtt,
     output logic [7:0]  zq_rpd,
     output logic        zq_rpd_half,
+    output logic [7:0]  zq_zpu,
     output logic [4:0]  zq_rsl,
     output logic [1:0]  zq_sel,
     output logic        zq_swap,
@@ -407,7 +408,9 @@ module dq_logic (
     end
 
     // ZQ cell, only the selected replica driven. Its replicas draw current from VDDQ, so these
-    // pins keep an asynchronous reset and every replica is off while rst_n is low.
+    // pins keep an asynchronous reset and every replica is off while rst_n is low. The pull-down
+    // replica pulls against the cell's copy of the pull-up leg, which takes the pull-up code that
+    // the driver applies, in the replicas' coding, on zq_zpu.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             zq_rpu      <= '0;
@@ -415,6 +418,7 @@ module dq_logic (
             zq_rtt      <= '0;
             zq_rpd      <= '0;
             zq_rpd_half <= 1'b0;
+            zq_zpu      <= '0;
             zq_rsl      <= '0;
             zq_sel      <= '0;
             zq_swap     <= 1'b0;
@@ -425,6 +429,7 @@ module dq_logic (
             zq_rtt      <= (zq_active && seq_zq_sel == 2'd1) ? zq_code : '0;
             zq_rpd      <= (zq_active && seq_zq_sel == 2'd2) ? driver_code(zq_code[6:1]) : '0;
             zq_rpd_half <= zq_active && seq_zq_sel == 2'd2 && zq_code[0];
+            zq_zpu      <= (zq_active && seq_zq_sel == 2'd2) ? zq_applied[15:8] : '0;
             zq_rsl      <= (zq_active && seq_zq_sel == 2'd3) ? zq_code[4:0] : '0;
             zq_sel      <= zq_active ? seq_zq_sel : 2'd0;
             zq_swap     <= zq_active && seq_zq_swap;

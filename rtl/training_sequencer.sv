@@ -886,9 +886,11 @@ module training_sequencer (
                         phase    <= P_IDLE;
                     end else begin
                         if (step != SCAN && !ffe_step) step_points[step_slot] <= step_points[step_slot] + 9'd1;
-                        // the driver's leg codes follow new units LEG_LATENCY clocks later, and the
-                        // ZQ cell's pull-up copy must hold still through a comparison; the FFE
-                        // steps read the split's clip flag at their first point, so they wait too
+                        // a ZQ point waits at least LEG_LATENCY, more than the two clocks from new
+                        // pull-up units to the ZQ cell's copy (ZQ_APPLIED, then zq_zpu), so that the
+                        // copy holds still through a comparison; the driver's leg codes follow new
+                        // units LEG_LATENCY clocks later, and the FFE steps read the split's clip
+                        // flag at their first point, so they wait too
                         if (step == ZQ)
                             timer <= (zq_settle < LEG_LATENCY) ? LEG_LATENCY : zq_settle;
                         else if (ffe_step)

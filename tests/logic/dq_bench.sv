@@ -54,7 +54,7 @@ module dq_bench #(
     logic [15:0] zpd, zpu;
     logic [7:0]  ztt;
     logic [1:0]  slew;
-    logic [7:0]  zq_rpu, zq_rtt, zq_rpd;
+    logic [7:0]  zq_rpu, zq_rtt, zq_rpd, zq_zpu;
     logic        zq_rpu_half, zq_rpd_half;
     logic [4:0]  zq_rsl;
     logic [1:0]  zq_sel;
@@ -67,7 +67,7 @@ module dq_bench #(
         .clk_word, .clk_ser, .rx_clk, .rst_n,
         .tx_word, .tx_data, .rx_data, .rx_lower, .rx_word,
         .thr_code0, .thr_code1, .thr_code2, .thr_code3, .dly_code, .dfe_mode,
-        .zpd, .zpu, .ztt, .slew, .zq_rpu, .zq_rpu_half, .zq_rtt, .zq_rpd, .zq_rpd_half, .zq_rsl,
+        .zpd, .zpu, .ztt, .slew, .zq_rpu, .zq_rpu_half, .zq_rtt, .zq_rpd, .zq_rpd_half, .zq_zpu, .zq_rsl,
         .zq_sel, .zq_swap, .zq_clk, .tx_en, .rx_en, .term_en, .wck_en, .zq_cmp,
         .ready, .failed,
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
