@@ -733,6 +733,7 @@ README_LINES = (
     (("zq.rise_min_ps", "zq.rise_max_ps"), "ps", "schematic, ZQ codes and slew"),
     (("zq.fall_min_ps", "zq.fall_max_ps"), "ps", "schematic, ZQ codes and slew"),
     (("zq.forced_reads",), "reads", SCHEMATIC),
+    (("zqlogic.rpd_min_ohm", "zqlogic.rpd_max_ohm"), "ohm", "RTL's ZQ step on the schematic"),
     (("slicer.residual_offset_mv",), "mV", SCHEMATIC),
     (("slicer.reference_motion_mv",), "mV", SCHEMATIC),
     (("slicer.seeds",), "seeds", SCHEMATIC),

@@ -64,6 +64,21 @@ Lane operating point at ff
    in NaN ("timestep too small" at the initial time point), while code 96 converged. The lane's decks
    now carry 10 GΩ on each node (``rshunt``), which converges at every corner.
 
+Pull-up copy driven by no port of the logic
+   The zq cell's pull-up copy takes its code on zpu[7:0], bits 0 to 2 weighing 1, 2 and 4 units
+   and bits 3 to 7 eight each. dq_logic's only zpu was the driver's 16-bit leg split, which the
+   documents named as the copy's source, and no wiring of it gives the cell a unit count. The
+   logic bench turned the split back into units in Python, and the zq bench set the copy from its
+   own result, so no bench joined the two bit for bit. The zqlogic bench does: dq_logic runs its ZQ
+   step in Icarus, and every rising edge of zq_clk runs a comparison deck of the nominal cell with
+   the levels of dq_logic's ports on its pins. With the copy on zpu[7:0], on 1ed18f3, the copy read
+   20 units for the pull-up's 24 at tt (0x8C of 0x018C) and the pull-down landed at 21 units and
+   44.5 to 48.3 Ω; at ss it read 39 for 30 (29.0 to 32.4 Ω) and at ff 18 for 19 (41.2 to
+   43.9 Ω). dq_logic now drives the copy from zq_zpu, ZQ_APPLIED[15:8] while the pull-down replica
+   is selected and 0 otherwise. On e8b5e17 the copy carries 24, 30 and 19 units and the pull-down
+   reads 37.4 to 40.6, 37.7 to 42.1 and 39.2 to 41.7 Ω at tt, ss and ff (signoff sim of the
+   zqlogic bench at each corner).
+
 Receiver
 --------
 

@@ -512,3 +512,22 @@ Cases from a reading of the plan
        with shorted inputs would miss the clock kick on the reference (finding 25).
      - Now: the zq bench with 12 mV sigma on every comparator device over 8 fixed seeds, and the logic
        case zq_comparator_offset (±15 mV on the plant's comparator moves no code by more than one unit).
+
+Found in the built design
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D
+     - The ZQ cell's pull-up copy had only the driver's 16-bit leg split: 20 units for 24, pull-down
+       44.5 to 48.3 Ω at tt.
+     - serious
+     - zq_zpu drives the copy in the cell's coding.
+     - Now: zqlogic bench, zq_logic_pulldown_min and _max.

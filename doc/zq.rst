@@ -318,6 +318,54 @@ incrementally at VDDQ. The pad current there falls about 17 µA short of the pul
 matches the leakage of the disabled pull-down's slvt devices at 105 °C, and the chord over the
 last 5 mV below VDDQ counts all of it against the pull-up.
 
+The logic's step on the cell
+----------------------------
+
+The zq bench runs the Python reference of the rule, so it can't see how dq_logic's ports reach the
+cell. ``python3 -m dilinkscan.zqlogic`` (the zqlogic bench, every corner) joins the two as the chip
+wires them. dq_logic runs from reset in Icarus with its reset registers, but TIMEOUT_LOCK at 0, so
+training stops at the end of the ZQ step. Each rising edge of zq_clk reads dq_logic's zq_rpu,
+zq_rpu_half, zq_rtt, zq_rpd, zq_rpd_half, zq_rsl, zq_zpu, zq_sel and zq_swap, puts each bit on its
+pin of the nominal zq cell (``zqlogic.WIRING``), and runs one comparison deck of the zq bench. The
+latched zq_cmp goes back to dq_logic 7.5 ns after the edge. The driver and the termination then run
+the impedance sweeps of the zq bench with the codes on dq_logic's zpd, zpu, ztt and slew pins. The
+bench prints the units, the range of units that the cell's copy carried in the pull-down search, and
+the three impedances. Rows zq_logic_pulldown_min and zq_logic_pulldown_max hold the pull-down to 36
+to 44 Ω at every corner.
+
+.. list-table:: zqlogic bench on e8b5e17 (signoff sim at each corner)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - units: pull-up, pull-down, termination code
+     - 24, 25, 96
+     - 30, 30, 121
+     - 19, 20, 79
+   * - copy units in the pull-down search
+     - 24
+     - 30
+     - 19
+   * - rpd (Ω)
+     - 37.4 to 40.6
+     - 37.7 to 42.1
+     - 39.2 to 41.7
+   * - rpu (Ω)
+     - 58.6 to 61.6
+     - 57.7 to 65.3
+     - 61.2 to 63.4
+   * - rtt (Ω)
+     - 58.6 to 61.2
+     - 57.9 to 62.1
+     - 58.5 to 60.2
+   * - comparisons, CPU (s)
+     - 68, 35
+     - 66, 35
+     - 68, 36
+
 Planted slip
 ------------
 

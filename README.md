@@ -312,7 +312,7 @@ with its bench and corner.
 | benches/ | plain ngspice decks, one for each block, run by signoff at every corner; the driver and termination decks hold no row now (their rows come from the zq bench at the ZQ codes) and run only by hand, for example `signoff sim signoff/dilinkscan.toml driver --corner ss --at slew=3` |
 | rtl/ | dq_logic, one SystemVerilog module a file |
 | flow/ | dq_logic's configuration and SDC for the kit's stock OpenROAD flow, and the script that reports slack at each corner |
-| dilinkscan/ | the lane, pam3, model, logic (and its short guard run, logicguards), wck, zq, slicer, pam3driver, constraints and flow command benches, the characterisation, the MER models (NRZ and PAM3), the single-bit-response comparison and the plant, the training rule's reference, the 3b2s code and the driver's group split (ternary.py), the channel generator, the measurements, the crossings and wire-2 sweeps, the logic's plots, the progress follower, the datasheet's generator and the study of the large decks' solver settings (deckcost.py) |
+| dilinkscan/ | the lane, pam3, model, logic (and its short guard run, logicguards), wck, zq, zqlogic, slicer, pam3driver, constraints and flow command benches, the characterisation, the MER models (NRZ and PAM3), the single-bit-response comparison and the plant, the training rule's reference, the 3b2s code and the driver's group split (ternary.py), the channel generator, the measurements, the crossings and wire-2 sweeps, the logic's plots, the progress follower, the datasheet's generator and the study of the large decks' solver settings (deckcost.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of every measurement the project writes, the operating point of the clock pin and lane decks at eight WCK phases (test_oppoint.py), the logic's cocotb cases in tests/logic/, planted slips in tests/faults/, and input files and plant fixtures in tests/cases/ |
 | doc/ | the datasheet, the PAM3 mode (pam3.rst, pam3_driver.rst, pam3_blocks.rst), the logic's ports and registers, the logic's flow, the characterisation, ZQ calibration, the driver's slew settings, the slicer residual bench, the crossings, the wire-2 table, the design review, the design failures and the plots |
@@ -474,7 +474,11 @@ the driver's pre-driver setting (doc/driver_slew.rst), so that the pad's edges s
 25 ps at every corner. The zq bench calibrates 8 seeds of 12 mV sigma mismatch on every comparator
 device by the logic's rule, then sweeps the driver and termination from 0.2 V to VDDQ and runs the
 pad's edges with each seed's codes. The lane and the model run the codes that the rule finds on the
-characterised tables of the ZQ loop, and the lane checks that dq_logic found the same.
+characterised tables of the ZQ loop, and the lane checks that dq_logic found the same. The zqlogic
+bench joins the logic and the cell as the chip wires them: dq_logic runs its own ZQ step in Icarus,
+each rising edge of zq_clk runs a comparison deck of the nominal cell with dq_logic's zq_* ports on
+its pins bit for bit, the pull-up copy among them on zq_zpu, and the driver and termination are then
+swept at the codes on dq_logic's pins (rows zq_logic_pulldown_min and zq_logic_pulldown_max).
 
 The slicer bench (doc/slicer_residual.rst) trains 8 seeds of slicer and threshold DAC on
 transistors, each with 12 mV sigma on every device and 25 mV imposed on the slicer, against a DC eye
