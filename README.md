@@ -204,6 +204,9 @@ finds their operating points at eight phases of the bench WCK across 2 UI (tests
 Outside the benches their operating points solved at tt, ss, ff and the four crossings, and with
 the channel's microstrip doubled. `make crossings` on 06fdfb5 reran every block bench and the pam3
 bench at the four crossings (doc/crossings.rst): 179 of 236 rows met, 5 missed and 52 with no value.
+`make crossings-bench BENCH=zqlogic` on 2267d15 added the zqlogic bench there, which brought the
+count to 186 of 244 met and 6 missed: its pull-down reads 45.26 Ω at ss with the passives at 0.85,
+the leg's R(V) spread that crossing_ss_passives_low_pulldown in signoff/pending records.
 The clock pin deck now solves at ss and 0 °C and at ff with the passives at 1.15, and the pam3 bench
 then stops in the threshold DAC map deck at both. The dfe bench's deck found no operating point at
 ss and 0 °C, which the crossing run before, on its deck without the PAM3 patterns, had not met. A study of the large
