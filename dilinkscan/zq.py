@@ -958,6 +958,13 @@ def seed_codes(result):
             training.slew_setting(result.slew_units))
 
 
+def print_impedances(rpd, rpu, rtt):
+    """The figures of the pull-down, pull-up and termination, each (smallest, largest) in ohms."""
+    for name, (low, high) in (("rpd", rpd), ("rpu", rpu), ("rtt", rtt)):
+        print(f"{name}_min_ohm = {low:.3f}")
+        print(f"{name}_max_ohm = {high:.3f}")
+
+
 def report_comparisons(comparator, wrong):
     """Print the comparator's sessions, its wrong forced reads and the bench's CPU so far, and return that CPU."""
     cpu = spice.cpu_seconds()
@@ -1037,12 +1044,7 @@ def main(argv=None):
     rise = worst([rise for rise, _ in times])
     fall = worst([fall for _, fall in times])
     cpu = report_comparisons(comparator, wrong)
-    print(f"rpd_min_ohm = {rpd[0]:.3f}")
-    print(f"rpd_max_ohm = {rpd[1]:.3f}")
-    print(f"rpu_min_ohm = {rpu[0]:.3f}")
-    print(f"rpu_max_ohm = {rpu[1]:.3f}")
-    print(f"rtt_min_ohm = {rtt[0]:.3f}")
-    print(f"rtt_max_ohm = {rtt[1]:.3f}")
+    print_impedances(rpd, rpu, rtt)
     print(f"rise_min_ps = {rise[0] * 1e12:.3f}")
     print(f"rise_max_ps = {rise[1] * 1e12:.3f}")
     print(f"fall_min_ps = {fall[0] * 1e12:.3f}")

@@ -244,12 +244,7 @@ def main(argv=None):
     print(f"copy_units_min = {copies[0]}")
     print(f"copy_units_max = {copies[1]}")
     print(f"comparisons = {len(result['comparisons'])}")
-    print(f"rpd_min_ohm = {rpd[0]:.3f}")
-    print(f"rpd_max_ohm = {rpd[1]:.3f}")
-    print(f"rpu_min_ohm = {rpu[0]:.3f}")
-    print(f"rpu_max_ohm = {rpu[1]:.3f}")
-    print(f"rtt_min_ohm = {rtt[0]:.3f}")
-    print(f"rtt_max_ohm = {rtt[1]:.3f}")
+    zq.print_impedances(rpd, rpu, rtt)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 

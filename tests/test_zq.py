@@ -592,3 +592,10 @@ def test_forced_reads_alone_count_every_read_of_a_crossed_comparator(tmp_path, m
     short_bench(tmp_path, monkeypatch, inverted=True)
     assert zq.main(["--forced-reads"]) == 0
     assert f"forced_reads = {len(zq.SEEDS) * 4 * 2 * 2}" in capsys.readouterr().out.splitlines()
+
+
+def test_impedance_figures_name_each_leg_low_then_high(capsys):
+    zq.print_impedances((37.4, 40.6), (58.6, 61.6), (58.5, 61.2))
+    assert capsys.readouterr().out.split("\n")[:6] == [
+        "rpd_min_ohm = 37.400", "rpd_max_ohm = 40.600", "rpu_min_ohm = 58.600", "rpu_max_ohm = 61.600",
+        "rtt_min_ohm = 58.500", "rtt_max_ohm = 61.200"]
