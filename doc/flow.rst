@@ -345,3 +345,9 @@ threads by default (DILINKSCAN_FLOW_THREADS). In the CI run of 62edf54, beside e
 took 1,303 s of wall time and 2,634 CPU-s (21.7 min and 43.9 CPU-min) and printed run C's slack,
 cells and power to the digit, so both parts of the budget are missed there (flow_budget in
 signoff/pending).
+
+The RTL of 05c9f5c adds the eight zq_zpu outputs, the ZQ cell's pull-up copy, each from a flop
+with an asynchronous reset. In the CI run of that commit the flow routed 20,587 cells with 2,801 µm²
+of cell area in a 5,938 µm² core, with 0 violations, setup slack 13.0 ps slow and 288.6 ps fast,
+hold slack 57.7 ps slow and 26.2 ps fast, and 9.81 and 15.80 mW. It took 1,236 s of wall time and
+2,598 CPU-s (20.6 min and 43.3 CPU-min), so both parts of the budget are still missed.
