@@ -156,6 +156,27 @@ async def apb_read(dut, address):
     return value
 
 
+async def answer_zq_clock(dut, pins, decide):
+    """The ZQ cell's latch on dq_logic's zq_clk, for ever: at each rising edge strong = decide(pins()),
+    which goes out on zq_cmp ZQ_RESOLVE later; the high phase must last ZQ_HIGH_MIN and pins() must
+    hold still through it, unless a reset cuts it short."""
+    while True:
+        await RisingEdge(dut.zq_clk)
+        rose = get_sim_time("ps")
+        held = pins()
+        strong = decide(held)
+        await Timer(ZQ_RESOLVE, "ps")
+        dut.zq_cmp.value = int(strong)
+        await FallingEdge(dut.zq_clk)
+        # a reset may cut the high phase short
+        if not dut.rst_n.value:
+            continue
+        if get_sim_time("ps") - rose < ZQ_HIGH_MIN:
+            raise LogicError(f"zq_clk high for {get_sim_time('ps') - rose} ps")
+        if pins() != held:
+            raise LogicError("the ZQ codes moved while zq_clk was high")
+
+
 class Harness:
     """Clocks come from dq_bench; the plant answers a block of clk_word cycles at a time."""
 
@@ -238,24 +259,13 @@ class Harness:
 
     async def _comparator(self):
         """The ZQ cell's comparator on the plant's margin tables, latched from each zq_clk edge."""
-        dut = self.dut
+        def decide(pins):
+            strong = self.plant.zq_strong(*pins)
+            self.comparisons.append(Comparison(*pins, strong))
+            return strong
+
         try:
-            while True:
-                await RisingEdge(dut.zq_clk)
-                rose = get_sim_time("ps")
-                pins = self._zq_pins()
-                strong = self.plant.zq_strong(*pins)
-                self.comparisons.append(Comparison(*pins, strong))
-                await Timer(ZQ_RESOLVE, "ps")
-                dut.zq_cmp.value = int(strong)
-                await FallingEdge(dut.zq_clk)
-                # a reset may cut the high phase short
-                if not dut.rst_n.value:
-                    continue
-                if get_sim_time("ps") - rose < ZQ_HIGH_MIN:
-                    raise LogicError(f"zq_clk high for {get_sim_time('ps') - rose} ps")
-                if self._zq_pins() != pins:
-                    raise LogicError("the ZQ codes moved while zq_clk was high")
+            await answer_zq_clock(self.dut, self._zq_pins, decide)
         except Exception as error:
             self.problem = error
             self.done.set()

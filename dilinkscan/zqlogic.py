@@ -14,8 +14,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
-from cocotb.utils import get_sim_time
+from cocotb.triggers import ClockCycles, Timer
 
 from dilinkscan import logicbench, logictrain, spice, training, zq
 from dilinkscan.logictrain import LogicError
@@ -103,25 +102,19 @@ class CellAnswer:
         self.comparisons = []
         self.problem = None
 
+    def pins(self):
+        return pin_levels(port_values(self.dut, self.ports))
+
+    def decide(self, levels):
+        replica = training.ZQ_REPLICAS[levels["sel0"] + 2 * levels["sel1"]]
+        decision = self.comparator.run_levels({0: levels})[0]
+        self.comparisons.append({"replica": replica, "code": search_code(levels, replica),
+                                 "copy_units": copy_units(levels), "swap": levels["swap"], "strong": decision})
+        return decision
+
     async def serve(self):
-        dut = self.dut
         try:
-            while True:
-                await RisingEdge(dut.zq_clk)
-                rose = get_sim_time("ps")
-                levels = pin_levels(port_values(dut, self.ports))
-                replica = training.ZQ_REPLICAS[levels["sel0"] + 2 * levels["sel1"]]
-                decision = self.comparator.run_levels({0: levels})[0]
-                self.comparisons.append({"replica": replica, "code": search_code(levels, replica),
-                                         "copy_units": copy_units(levels), "swap": levels["swap"],
-                                         "strong": decision})
-                await Timer(logictrain.ZQ_RESOLVE, "ps")
-                dut.zq_cmp.value = decision
-                await FallingEdge(dut.zq_clk)
-                if get_sim_time("ps") - rose < logictrain.ZQ_HIGH_MIN:
-                    raise BenchError(f"zq_clk high for {get_sim_time('ps') - rose} ps")
-                if pin_levels(port_values(dut, self.ports)) != levels:
-                    raise BenchError("the cell's pins moved while zq_clk was high")
+            await logictrain.answer_zq_clock(self.dut, self.pins, self.decide)
         except Exception as error:
             self.problem = error
             raise
